@@ -1,0 +1,12 @@
+pub mod cache;
+pub mod cell;
+pub mod deck;
+pub mod flow;
+pub mod kit;
+pub mod liberty;
+pub mod ngspice;
+pub mod pool;
+pub mod prove;
+pub mod report;
+pub mod stage;
+pub mod table;

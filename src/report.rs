@@ -1,0 +1,232 @@
+use crate::flow::{CellResult, Summary};
+use crate::prove::{self, PointCheck, Quantity};
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeSet;
+use std::fmt::Write;
+use std::path::Path;
+
+pub const FULL_SWEEP: usize = 49;
+
+pub fn median(values: &[f64]) -> Option<f64> {
+    let mut sorted: Vec<f64> = values.iter().copied().filter(|v| v.is_finite()).collect();
+    if sorted.is_empty() || sorted.len() != values.len() {
+        return None;
+    }
+    sorted.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    let middle = sorted.len() / 2;
+    Some(if sorted.len() % 2 == 0 { 0.5 * (sorted[middle - 1] + sorted[middle]) } else { sorted[middle] })
+}
+
+pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
+    fitted / node
+}
+
+pub fn cp_within(fitted: f64, node: f64) -> bool {
+    (cp_ratio(fitted, node) - 1.0).abs() <= crate::flow::CP_TOLERANCE
+}
+
+// MISSES
+// Every arc left out and every Cp comparison outside its tolerance, as the
+// keys that signoff/pending must carry.
+pub fn misses(summary: &Summary) -> Vec<(String, String)> {
+    let mut rows = Vec::new();
+    for cell in &summary.cells {
+        for arc in cell.arcs.iter().filter(|a| !a.passed) {
+            rows.push((format!("{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("left out: {}", arc.reason)));
+        }
+        if !cell.arcs.iter().any(|a| a.passed) {
+            rows.push((format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner), "no arc passed the proof".into()));
+        }
+        for edge in &cell.edges {
+            if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
+                if !cp_within(stage.cp, node) {
+                    rows.push((
+                        format!("cp:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge),
+                        format!("fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}", stage.cp * 1e15, node * 1e15, stage.cp / node),
+                    ));
+                }
+            }
+        }
+    }
+    rows
+}
+
+pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let mut rows = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let mut parts = line.splitn(2, char::is_whitespace);
+        let key = parts.next().unwrap_or_default().to_string();
+        let reason = parts.next().unwrap_or_default().trim().to_string();
+        if reason.is_empty() {
+            bail!("{}:{}: row {key} has no reason", path.display(), number + 1);
+        }
+        rows.push((key, reason));
+    }
+    Ok(rows)
+}
+
+// A miss must stand on the list, and an own row of this corner whose arc now
+// passes must come off it.
+pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<()> {
+    let listed: BTreeSet<&str> = pending.iter().map(|(key, _)| key.as_str()).collect();
+    let missed = misses(summary);
+    let mut problems = Vec::new();
+    for (key, reason) in &missed {
+        if !listed.contains(key.as_str()) {
+            problems.push(format!("{key} missed ({reason}) but is not in signoff/pending"));
+        }
+    }
+    let missed_keys: BTreeSet<&str> = missed.iter().map(|(key, _)| key.as_str()).collect();
+    for cell in &summary.cells {
+        for arc in &cell.arcs {
+            let key = format!("{}/{}/{}", cell.cell, cell.corner, arc.arc);
+            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
+                problems.push(format!("{key} passed but still stands in signoff/pending"));
+            }
+        }
+        for edge in &cell.edges {
+            let key = format!("cp:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge);
+            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
+                problems.push(format!("{key} is within tolerance but still stands in signoff/pending"));
+            }
+        }
+    }
+    if !problems.is_empty() {
+        bail!("pending list out of step:\n  {}", problems.join("\n  "));
+    }
+    Ok(())
+}
+
+// REPORT
+fn class_of(cell: &CellResult, arc: &str) -> &'static str {
+    let _ = cell;
+    if arc.starts_with("CLK->") {
+        "edge arcs"
+    } else {
+        "other arcs"
+    }
+}
+
+pub fn render(summary: &Summary) -> Result<String> {
+    let mut out = String::new();
+    writeln!(out, "# BUSARC report, corner {}\n", summary.corner)?;
+    match &summary.library {
+        Some(path) => writeln!(out, "Library written: `{path}`.\n")?,
+        None => writeln!(out, "No library written: no arc passed the proof.\n")?,
+    }
+
+    writeln!(out, "## Runs\n")?;
+    writeln!(out, "| Cell | Anchor decks (shared by the family's tables) | Full sweep per table | Proof decks | Capacitance decks |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- |")?;
+    for cell in &summary.cells {
+        writeln!(out, "| {} | {} | {FULL_SWEEP} | {} | {} |", cell.cell, cell.anchor_runs, cell.proof_runs, cell.cap_runs)?;
+    }
+    let stats = &summary.stats;
+    let cpu = median(&stats.cpu_seconds).map(|m| format!("{m:.2} s")).unwrap_or_else(|| "none run".into());
+    writeln!(
+        out,
+        "\nThis run simulated {} decks, took {} from the cache and had {} fail. Median CPU time per simulated deck: {cpu}. Total CPU time of simulated decks: {:.0} s.\n",
+        stats.fresh,
+        stats.cached,
+        stats.failed,
+        stats.cpu_seconds.iter().sum::<f64>()
+    )?;
+
+    writeln!(out, "## Proof\n")?;
+    writeln!(out, "Bound: {}% or {} ps, whichever is larger. Every written grid point was checked, anchors against their own runs and all others against direct runs, with the committed between points.\n", prove::BOUND_PERCENT, prove::BOUND_SECONDS * 1e12)?;
+    writeln!(out, "| Arc edge | Written | Worst / bound | Worst error | Points | Fitted Cp | Node C | Cp ratio |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- |")?;
+    for cell in &summary.cells {
+        for edge in &cell.edges {
+            let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
+            let count = summary.checks.iter().filter(|c| c.arc == name).count();
+            let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
+            let (cp, node, ratio) = match (edge.stage, edge.cp_node) {
+                (Some(stage), Some(node)) => (format!("{:.3} fF", stage.cp * 1e15), format!("{:.3} fF", node * 1e15), format!("{:.2}", stage.cp / node)),
+                (Some(stage), None) => (format!("{:.3} fF", stage.cp * 1e15), "not measured".into(), "none".into()),
+                _ => ("no fit".into(), "".into(), "".into()),
+            };
+            writeln!(
+                out,
+                "| {name} | {} | {:.2} | {:.2}% | {count} | {cp} | {node} | {ratio} |",
+                if written { "yes" } else { "no" },
+                edge.worst_ratio,
+                edge.worst_percent
+            )?;
+        }
+    }
+
+    writeln!(out, "\n## Arc classes\n")?;
+    writeln!(out, "| Class | Quantity | Points | Worst / bound | Median / bound |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- |")?;
+    let mut classes: Vec<(&str, Quantity, Vec<PointCheck>)> = Vec::new();
+    for cell in &summary.cells {
+        for check in summary.checks.iter().filter(|c| c.arc.starts_with(&format!("{}/", cell.cell))) {
+            let arc = check.arc.split('/').nth(1).unwrap_or("");
+            let class = class_of(cell, arc);
+            match classes.iter_mut().find(|(c, q, _)| *c == class && *q == check.quantity) {
+                Some((_, _, list)) => list.push(check.clone()),
+                None => classes.push((class, check.quantity, vec![check.clone()])),
+            }
+        }
+    }
+    for (class, quantity, list) in &classes {
+        let summary = prove::summarize(list)?;
+        writeln!(out, "| {class} | {quantity:?} | {} | {:.2} | {:.2} |", summary.count, summary.worst_ratio, summary.median_ratio)?;
+    }
+
+    writeln!(out, "\n## Capacitance\n")?;
+    writeln!(out, "| Cell | Pin | Rise mean | Fall mean | Range over side states |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- |")?;
+    for cell in &summary.cells {
+        for caps in &cell.pin_caps {
+            let all: Vec<f64> = caps.rise.iter().chain(&caps.fall).copied().collect();
+            let low = all.iter().copied().fold(f64::INFINITY, f64::min);
+            let high = all.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+            writeln!(
+                out,
+                "| {} | {} | {:.3} fF | {:.3} fF | {:.3} to {:.3} fF |",
+                cell.cell,
+                caps.pin,
+                mean(&caps.rise) * 1e15,
+                mean(&caps.fall) * 1e15,
+                low * 1e15,
+                high * 1e15
+            )?;
+        }
+    }
+
+    let misses = misses(summary);
+    writeln!(out, "\n## Misses\n")?;
+    if misses.is_empty() {
+        writeln!(out, "None.")?;
+    }
+    for (key, reason) in &misses {
+        writeln!(out, "- `{key}`: {reason}")?;
+    }
+    if !summary.failed_runs.is_empty() {
+        writeln!(out, "\n## Failed runs\n")?;
+        for failed in &summary.failed_runs {
+            writeln!(out, "- {failed}")?;
+        }
+    }
+    Ok(out)
+}
+
+pub fn write(dir: &Path, summary: &Summary) -> Result<()> {
+    std::fs::create_dir_all(dir)?;
+    std::fs::write(dir.join(format!("{}.json", summary.corner)), serde_json::to_string_pretty(summary)?)?;
+    std::fs::write(dir.join(format!("{}.md", summary.corner)), render(summary)?)?;
+    Ok(())
+}
+
+pub fn read(path: &Path) -> Result<Summary> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}

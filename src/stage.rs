@@ -1,0 +1,811 @@
+use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::prove::bound;
+
+const LEVEL_20: f64 = 0.223_143_551_314_209_76;
+const LEVEL_50: f64 = std::f64::consts::LN_2;
+const LEVEL_80: f64 = 1.609_437_912_434_100_3;
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Stage {
+    pub a: f64,
+    pub b: f64,
+    pub c: f64,
+    pub r0: f64,
+    pub cp: f64,
+    pub tau0: f64,
+    pub tau1: f64,
+    pub tau2: f64,
+    pub alpha: f64,
+    pub k_tr: f64,
+}
+
+impl Stage {
+    pub fn t_int(&self, slew: f64) -> f64 {
+        self.a + self.b * slew + self.c * slew.sqrt()
+    }
+
+    pub fn tau(&self, slew: f64) -> f64 {
+        self.tau0 + self.tau1 * slew + self.tau2 * slew.sqrt()
+    }
+
+    pub fn crossing(&self, slew: f64, load: f64, level: f64) -> f64 {
+        crossing_time(
+            level * self.r0 * (self.cp + load),
+            self.tau(slew),
+            self.alpha,
+        )
+    }
+
+    pub fn delay(&self, slew: f64, load: f64) -> f64 {
+        self.t_int(slew) + self.crossing(slew, load, LEVEL_50)
+    }
+
+    pub fn transition(&self, slew: f64, load: f64) -> f64 {
+        let swing = self.crossing(slew, load, LEVEL_80) - self.crossing(slew, load, LEVEL_20);
+
+        // Add the slew-driven part of the turn-on in quadrature: a slow input edge sets a
+        // floor under the output edge, and the floor fades once the load sets the edge.
+        self.k_tr * swing.hypot(self.tau1 * slew)
+    }
+}
+
+pub fn crossing_time(q: f64, tau: f64, alpha: f64) -> f64 {
+    // A turn-on time at or below zero is a driver that is fully on at t_int.
+    if tau <= 0.0 {
+        return q;
+    }
+
+    let knee = tau / (alpha + 1.0);
+    if q <= knee {
+        tau * (q / knee).powf(1.0 / (alpha + 1.0))
+    } else {
+        q + tau - knee
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Anchor {
+    pub slew: f64,
+    pub load: f64,
+    pub delay: f64,
+    pub transition: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Fit {
+    pub stage: Stage,
+    pub cost: f64,
+    pub iterations: usize,
+    pub worst_ratio: f64,
+}
+
+// FIT PARAMETERS
+
+const COUNT: usize = 10;
+
+const NAMES: [&str; COUNT] = [
+    "a", "b", "c", "r0", "cp", "tau0", "tau1", "tau2", "alpha", "k_tr",
+];
+
+const MAX_ITERATIONS: usize = 1000;
+
+// Box for the positive parameters, as multiples of the anchors' scales (r0 in time per
+// load, cp in load, tau0 in time); the fit moves their logarithms. Cp and tau0 may rest on
+// their floors, which stand for zero, and alpha on either edge, which stands for a driver
+// that switches at once; any other parameter on an edge is out of range.
+const LIMITS: [Option<(f64, f64)>; COUNT] = [
+    None,
+    None,
+    None,
+    Some((1e-4, 1e4)),
+    Some((1e-6, 1e2)),
+    Some((1e-6, 1e2)),
+    None,
+    None,
+    Some((0.05, 20.0)),
+    Some((0.05, 20.0)),
+];
+
+fn edges(k: usize) -> (f64, f64) {
+    match LIMITS[k] {
+        Some((low, high)) => (low.ln(), high.ln()),
+        None => (f64::NEG_INFINITY, f64::INFINITY),
+    }
+}
+
+fn edge_allowed(k: usize, ceiling: bool) -> bool {
+    matches!((NAMES[k], ceiling), ("cp" | "tau0", false) | ("alpha", _))
+}
+
+type Params = [f64; COUNT];
+
+struct Problem<'a> {
+    anchors: &'a [Anchor],
+    slews: (f64, f64),
+    time: f64,
+    load: f64,
+}
+
+impl Problem<'_> {
+    fn stage(&self, p: &Params) -> Stage {
+        let root = self.time.sqrt();
+        Stage {
+            a: p[0] * self.time,
+            b: p[1],
+            c: p[2] * root,
+            r0: p[3].exp() * self.time / self.load,
+            cp: p[4].exp() * self.load,
+            tau0: p[5].exp() * self.time,
+            tau1: p[6],
+            tau2: p[7] * root,
+            alpha: p[8].exp(),
+            k_tr: p[9].exp(),
+        }
+    }
+
+    fn params(&self, stage: &Stage) -> Params {
+        let root = self.time.sqrt();
+        let mut p = [
+            stage.a / self.time,
+            stage.b,
+            stage.c / root,
+            (stage.r0 * self.load / self.time).ln(),
+            (stage.cp / self.load).ln(),
+            (stage.tau0 / self.time).ln(),
+            stage.tau1,
+            stage.tau2 / root,
+            stage.alpha.ln(),
+            stage.k_tr.ln(),
+        ];
+        clamp(&mut p);
+        p
+    }
+
+    fn residuals(&self, p: &Params) -> Vec<f64> {
+        let stage = self.stage(p);
+        let mut r = Vec::with_capacity(2 * self.anchors.len());
+        for anchor in self.anchors {
+            r.push((stage.delay(anchor.slew, anchor.load) - anchor.delay) / bound(anchor.delay));
+            r.push(
+                (stage.transition(anchor.slew, anchor.load) - anchor.transition)
+                    / bound(anchor.transition),
+            );
+        }
+        r
+    }
+
+    fn feasible(&self, p: &Params) -> bool {
+        lowest_tau(&self.stage(p), self.slews) > 0.0
+    }
+
+    fn jacobian(&self, p: &Params) -> Vec<[f64; COUNT]> {
+        let h = 1e-6;
+        let mut rows = vec![[0.0; COUNT]; 2 * self.anchors.len()];
+        for k in 0..COUNT {
+            let mut up = *p;
+            up[k] += h;
+            let mut down = *p;
+            down[k] -= h;
+            let r_up = self.residuals(&up);
+            let r_down = self.residuals(&down);
+            for (row, (u, d)) in rows.iter_mut().zip(r_up.iter().zip(&r_down)) {
+                row[k] = (u - d) / (2.0 * h);
+            }
+        }
+        rows
+    }
+}
+
+fn clamp(p: &mut Params) {
+    for (k, value) in p.iter_mut().enumerate() {
+        let (floor, ceiling) = edges(k);
+        *value = value.clamp(floor, ceiling);
+    }
+}
+
+fn positive(value: f64) -> bool {
+    value > 0.0 && value.is_finite()
+}
+
+fn sum_of_squares(r: &[f64]) -> f64 {
+    r.iter().map(|v| v * v).sum()
+}
+
+fn lowest_tau(stage: &Stage, slews: (f64, f64)) -> f64 {
+    let (low, high) = (slews.0.sqrt(), slews.1.sqrt());
+    let at = |u: f64| stage.tau0 + stage.tau2 * u + stage.tau1 * u * u;
+    let mut lowest = at(low).min(at(high));
+    if stage.tau1 > 0.0 {
+        let vertex = -stage.tau2 / (2.0 * stage.tau1);
+        if vertex > low && vertex < high {
+            lowest = lowest.min(at(vertex));
+        }
+    }
+    lowest
+}
+
+fn solve<const N: usize>(mut matrix: [[f64; N]; N], mut rhs: [f64; N]) -> Option<[f64; N]> {
+    for col in 0..N {
+        let pivot =
+            (col..N).max_by(|&i, &j| matrix[i][col].abs().total_cmp(&matrix[j][col].abs()))?;
+        if !positive(matrix[pivot][col].abs()) {
+            return None;
+        }
+        matrix.swap(col, pivot);
+        rhs.swap(col, pivot);
+        for row in col + 1..N {
+            let factor = matrix[row][col] / matrix[col][col];
+            for k in col..N {
+                matrix[row][k] -= factor * matrix[col][k];
+            }
+            rhs[row] -= factor * rhs[col];
+        }
+    }
+
+    let mut x = [0.0; N];
+    for row in (0..N).rev() {
+        let tail: f64 = (row + 1..N).map(|k| matrix[row][k] * x[k]).sum();
+        x[row] = (rhs[row] - tail) / matrix[row][row];
+    }
+    x.iter().all(|v| v.is_finite()).then_some(x)
+}
+
+// LEVENBERG-MARQUARDT
+
+struct Descent {
+    params: Params,
+    cost: f64,
+    iterations: usize,
+    converged: bool,
+}
+
+fn descend(problem: &Problem, start: Params) -> Descent {
+    let mut p = start;
+    let mut r = problem.residuals(&p);
+    let mut cost = sum_of_squares(&r);
+    let mut lambda = 1e-3;
+    let mut iterations = 0;
+
+    let finish = |params, cost, iterations, converged| Descent {
+        params,
+        cost,
+        iterations,
+        converged,
+    };
+
+    while iterations < MAX_ITERATIONS {
+        if cost < 1e-24 {
+            return finish(p, cost, iterations, true);
+        }
+
+        // Normal equations
+        let jacobian = problem.jacobian(&p);
+        let mut normal = [[0.0; COUNT]; COUNT];
+        let mut gradient = [0.0; COUNT];
+        for (row, residual) in jacobian.iter().zip(&r) {
+            for i in 0..COUNT {
+                gradient[i] += row[i] * residual;
+                for j in 0..COUNT {
+                    normal[i][j] += row[i] * row[j];
+                }
+            }
+        }
+
+        // Freeze parameters at the box
+        for k in 0..COUNT {
+            let (floor, ceiling) = edges(k);
+            let pushed_down = p[k] <= floor && gradient[k] > 0.0;
+            let pushed_up = p[k] >= ceiling && gradient[k] < 0.0;
+            if pushed_down || pushed_up {
+                for i in 0..COUNT {
+                    normal[k][i] = 0.0;
+                    normal[i][k] = 0.0;
+                }
+                normal[k][k] = 1.0;
+                gradient[k] = 0.0;
+            }
+        }
+        if gradient.iter().all(|g| g.abs() < 1e-15) {
+            return finish(p, cost, iterations, true);
+        }
+
+        let largest = (0..COUNT).map(|k| normal[k][k]).fold(0.0, f64::max);
+        let damping: [f64; COUNT] = std::array::from_fn(|k| normal[k][k].max(1e-9 * largest));
+
+        // Damped trial steps
+        loop {
+            iterations += 1;
+            let mut damped = normal;
+            for k in 0..COUNT {
+                damped[k][k] += lambda * damping[k];
+            }
+
+            if let Some(step) = solve(damped, gradient.map(|g| -g)) {
+                let mut trial = p;
+                for k in 0..COUNT {
+                    trial[k] += step[k];
+                }
+                clamp(&mut trial);
+                let trial_r = problem.residuals(&trial);
+                let trial_cost = sum_of_squares(&trial_r);
+
+                if trial_cost < cost && problem.feasible(&trial) {
+                    let moved = (0..COUNT)
+                        .map(|k| (trial[k] - p[k]).abs())
+                        .fold(0.0, f64::max);
+                    let settled = cost - trial_cost <= 1e-12 * cost || moved < 1e-12;
+                    p = trial;
+                    r = trial_r;
+                    cost = trial_cost;
+                    lambda = (lambda / 10.0).max(1e-12);
+                    if settled {
+                        return finish(p, cost, iterations, true);
+                    }
+                    break;
+                }
+            }
+
+            // No damped step lowers the cost any more, so this is a minimum to working precision.
+            lambda *= 10.0;
+            if lambda > 1e14 {
+                return finish(p, cost, iterations, true);
+            }
+            if iterations >= MAX_ITERATIONS {
+                break;
+            }
+        }
+    }
+
+    finish(p, cost, iterations, false)
+}
+
+// STARTING POINTS
+
+fn first_guess(anchors: &[Anchor]) -> Result<Stage> {
+    // Load slopes at one slew
+    let mut widest: Option<(&Anchor, &Anchor)> = None;
+    for (n, low) in anchors.iter().enumerate() {
+        for high in &anchors[n + 1..] {
+            if low.slew != high.slew || low.load == high.load {
+                continue;
+            }
+            let (low, high) = if low.load < high.load {
+                (low, high)
+            } else {
+                (high, low)
+            };
+            let span = high.load - low.load;
+            if widest.is_none_or(|(l, h)| span > h.load - l.load) {
+                widest = Some((low, high));
+            }
+        }
+    }
+    let Some((low, high)) = widest else {
+        bail!("anchors need two loads at one slew to set the drive resistance");
+    };
+    let span = high.load - low.load;
+
+    let r0 = (high.delay - low.delay) / span / LEVEL_50;
+    if !positive(r0) {
+        bail!(
+            "delay does not grow with load between the anchors at slew {:e}",
+            low.slew
+        );
+    }
+    let k_tr = (high.transition - low.transition) / span / ((LEVEL_80 - LEVEL_20) * r0);
+    if !positive(k_tr) {
+        bail!(
+            "transition does not grow with load between the anchors at slew {:e}",
+            low.slew
+        );
+    }
+    let cp_seen = low.transition / (k_tr * (LEVEL_80 - LEVEL_20) * r0) - low.load;
+    let cp = cp_seen.max(0.1 * low.load);
+
+    Ok(Stage {
+        a: 0.0,
+        b: 0.0,
+        c: 0.0,
+        r0,
+        cp,
+        tau0: 0.0,
+        tau1: 0.0,
+        tau2: 0.0,
+        alpha: 1.0,
+        k_tr,
+    })
+}
+
+fn with_intrinsic_delay(anchors: &[Anchor], mut stage: Stage, time: f64) -> Stage {
+    stage.a = 0.0;
+    stage.b = 0.0;
+    stage.c = 0.0;
+
+    // Intrinsic delay by least squares
+    let mut normal = [[0.0; 3]; 3];
+    let mut rhs = [0.0; 3];
+    for anchor in anchors {
+        let s = anchor.slew / time;
+        let basis = [1.0, s, s.sqrt()];
+        let rest = (anchor.delay - stage.delay(anchor.slew, anchor.load)) / time;
+        for i in 0..3 {
+            rhs[i] += basis[i] * rest;
+            for j in 0..3 {
+                normal[i][j] += basis[i] * basis[j];
+            }
+        }
+    }
+    // Lift the diagonal by a hair so that the solve survives anchors on fewer than three slews.
+    for (i, row) in normal.iter_mut().enumerate() {
+        row[i] *= 1.0 + 1e-12;
+    }
+
+    match solve(normal, rhs) {
+        Some([a, b, c]) => {
+            stage.a = a * time;
+            stage.b = b;
+            stage.c = c * time.sqrt();
+        }
+        None => stage.a = rhs[0] / anchors.len() as f64 * time,
+    }
+    stage
+}
+
+// Turn-on time in RCs, exponent
+const STARTS: [(f64, f64); 6] = [
+    (1.0, 0.3),
+    (3.0, 0.3),
+    (10.0, 0.3),
+    (1.0, 1.0),
+    (3.0, 1.0),
+    (10.0, 1.0),
+];
+
+// FIT
+
+fn checked(anchors: &[Anchor], slews: (f64, f64)) -> Result<()> {
+    let (low, high) = slews;
+    if !(low.is_finite() && high.is_finite() && low >= 0.0 && high >= low) {
+        bail!("slew range [{low:e}, {high:e}] is not a range of non-negative slews");
+    }
+    if anchors.len() < 5 {
+        bail!(
+            "a stage fit needs at least 5 anchors, has {}",
+            anchors.len()
+        );
+    }
+    for (n, anchor) in anchors.iter().enumerate() {
+        let Anchor {
+            slew,
+            load,
+            delay,
+            transition,
+        } = *anchor;
+        if !(slew >= low && slew <= high) {
+            bail!("anchor {n}: slew {slew:e} lies outside [{low:e}, {high:e}]");
+        }
+        if !positive(load) {
+            bail!("anchor {n}: load {load:e} is not a positive capacitance");
+        }
+        if !delay.is_finite() {
+            bail!("anchor {n}: delay {delay:e} is not finite");
+        }
+        if !positive(transition) {
+            bail!("anchor {n}: transition {transition:e} is not a positive time");
+        }
+    }
+    Ok(())
+}
+
+pub fn fit(anchors: &[Anchor], slews: (f64, f64)) -> Result<Fit> {
+    checked(anchors, slews)?;
+
+    // Anchor scales
+    let time = anchors
+        .iter()
+        .map(|anchor| anchor.delay.abs().max(anchor.transition))
+        .fold(0.0, f64::max);
+    let load = anchors.iter().map(|anchor| anchor.load).fold(0.0, f64::max);
+    let smallest_load = anchors
+        .iter()
+        .map(|anchor| anchor.load)
+        .fold(f64::INFINITY, f64::min);
+    let problem = Problem {
+        anchors,
+        slews,
+        time,
+        load,
+    };
+
+    // Descents from fixed starts
+    let guess = first_guess(anchors)?;
+    let mut best: Option<Descent> = None;
+    for (scale, alpha) in STARTS {
+        let mut stage = guess;
+        stage.tau0 = scale * stage.r0 * (stage.cp + smallest_load);
+        stage.alpha = alpha;
+        let stage = with_intrinsic_delay(anchors, stage, time);
+
+        let descent = descend(&problem, problem.params(&stage));
+        if descent.converged && best.as_ref().is_none_or(|b| descent.cost < b.cost) {
+            best = Some(descent);
+        }
+    }
+    let Some(best) = best else {
+        bail!(
+            "stage fit did not converge within {MAX_ITERATIONS} iterations from any of {} starts",
+            STARTS.len()
+        );
+    };
+
+    // Range checks
+    let stage = problem.stage(&best.params);
+    if !best.cost.is_finite() {
+        bail!("stage fit ended on a cost that is not finite");
+    }
+    let values = [
+        stage.a,
+        stage.b,
+        stage.c,
+        stage.r0,
+        stage.cp,
+        stage.tau0,
+        stage.tau1,
+        stage.tau2,
+        stage.alpha,
+        stage.k_tr,
+    ];
+    for k in 0..COUNT {
+        let (floor, ceiling) = edges(k);
+        let on_floor = best.params[k] <= floor && !edge_allowed(k, false);
+        let on_ceiling = best.params[k] >= ceiling && !edge_allowed(k, true);
+        if !values[k].is_finite() || on_floor || on_ceiling {
+            bail!(
+                "stage fit gave {} = {:e}, out of range",
+                NAMES[k],
+                values[k]
+            );
+        }
+    }
+    if !positive(lowest_tau(&stage, slews)) {
+        bail!("stage fit gave a turn-on time tau that is not positive over the slew range");
+    }
+
+    let worst_ratio = problem
+        .residuals(&best.params)
+        .iter()
+        .map(|r| r.abs())
+        .fold(0.0, f64::max);
+
+    Ok(Fit {
+        stage,
+        cost: best.cost,
+        iterations: best.iterations,
+        worst_ratio,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn known() -> Stage {
+        Stage {
+            a: 140e-12,
+            b: 0.02,
+            c: 7e-6,
+            r0: 4000.0,
+            cp: 3e-15,
+            tau0: 40e-12,
+            tau1: 0.01,
+            tau2: 1e-6,
+            alpha: 1.5,
+            k_tr: 0.75,
+        }
+    }
+
+    fn grid() -> (Vec<f64>, Vec<f64>) {
+        let slews = (0..7).map(|k| 20e-12 * 2.2_f64.powi(k)).collect();
+        let loads = (0..7).map(|k| 1e-15 * 2.6_f64.powi(k)).collect();
+        (slews, loads)
+    }
+
+    const LAYOUT: [(usize, usize); 8] = [
+        (0, 0),
+        (0, 6),
+        (6, 0),
+        (6, 6),
+        (3, 3),
+        (3, 0),
+        (0, 1),
+        (6, 1),
+    ];
+
+    fn anchors_of(stage: &Stage) -> Vec<Anchor> {
+        let (slews, loads) = grid();
+        LAYOUT
+            .iter()
+            .map(|&(i, j)| Anchor {
+                slew: slews[i],
+                load: loads[j],
+                delay: stage.delay(slews[i], loads[j]),
+                transition: stage.transition(slews[i], loads[j]),
+            })
+            .collect()
+    }
+
+    fn integrated_crossing(stage: &Stage, slew: f64, load: f64, level: f64) -> f64 {
+        let tau = stage.tau(slew);
+        let conductance = |t: f64| (t / tau).powf(stage.alpha).min(1.0) / stage.r0;
+        let target = level * (stage.cp + load);
+        let dt = tau * 1e-5;
+        let mut t = 0.0;
+        let mut charge = 0.0;
+        loop {
+            let step = (conductance(t) + conductance(t + dt)) / 2.0 * dt;
+            if charge + step >= target {
+                return t + dt * (target - charge) / step;
+            }
+            charge += step;
+            t += dt;
+        }
+    }
+
+    #[test]
+    fn crossing_during_turn_on_matches_integration() {
+        let stage = known();
+        let (slew, load) = (100e-12, 1e-15);
+        let q = LEVEL_50 * stage.r0 * (stage.cp + load);
+        assert!(q < stage.tau(slew) / (stage.alpha + 1.0));
+
+        let closed = stage.crossing(slew, load, LEVEL_50);
+        let numeric = integrated_crossing(&stage, slew, load, LEVEL_50);
+        assert!(
+            (closed - numeric).abs() < 1e-3 * numeric,
+            "{closed:e} vs {numeric:e}"
+        );
+    }
+
+    #[test]
+    fn crossing_after_turn_on_matches_integration() {
+        let stage = known();
+        let (slew, load) = (100e-12, 50e-15);
+        let q = LEVEL_80 * stage.r0 * (stage.cp + load);
+        assert!(q > stage.tau(slew) / (stage.alpha + 1.0));
+
+        let closed = stage.crossing(slew, load, LEVEL_80);
+        let numeric = integrated_crossing(&stage, slew, load, LEVEL_80);
+        assert!(
+            (closed - numeric).abs() < 1e-3 * numeric,
+            "{closed:e} vs {numeric:e}"
+        );
+    }
+
+    #[test]
+    fn crossing_is_continuous_at_the_knee() {
+        let (tau, alpha) = (30e-12, 2.0);
+        let knee = tau / (alpha + 1.0);
+        let below = crossing_time(knee * (1.0 - 1e-9), tau, alpha);
+        let above = crossing_time(knee * (1.0 + 1e-9), tau, alpha);
+        assert!((below - tau).abs() < 1e-6 * tau);
+        assert!((above - tau).abs() < 1e-6 * tau);
+        assert_eq!(crossing_time(5e-12, 0.0, 2.0), 5e-12);
+    }
+
+    #[test]
+    fn delay_and_transition_are_built_from_crossings() {
+        let stage = known();
+        let (slew, load) = (300e-12, 20e-15);
+        let delay = stage.t_int(slew) + stage.crossing(slew, load, 2.0_f64.ln());
+        let swing =
+            stage.crossing(slew, load, 5.0_f64.ln()) - stage.crossing(slew, load, 1.25_f64.ln());
+        let transition = stage.k_tr * (swing * swing + (stage.tau1 * slew).powi(2)).sqrt();
+        assert!((stage.delay(slew, load) - delay).abs() < 1e-24);
+        assert!((stage.transition(slew, load) - transition).abs() < 1e-24);
+    }
+
+    #[test]
+    fn fit_recovers_a_known_stage() {
+        let truth = known();
+        let (slews, loads) = grid();
+        let range = (slews[0], slews[6]);
+        let fit = fit(&anchors_of(&truth), range).unwrap();
+        assert!(fit.worst_ratio < 1e-3, "{fit:?}");
+
+        // Held-out points and centres
+        let mut points = Vec::new();
+        for i in 0..7 {
+            for j in 0..7 {
+                if !LAYOUT.contains(&(i, j)) {
+                    points.push((slews[i], loads[j]));
+                }
+            }
+        }
+        for i in 0..6 {
+            for j in 0..6 {
+                points.push((
+                    (slews[i] + slews[i + 1]) / 2.0,
+                    (loads[j] + loads[j + 1]) / 2.0,
+                ));
+            }
+        }
+        for (slew, load) in points {
+            let delay = crate::prove::ratio(fit.stage.delay(slew, load), truth.delay(slew, load));
+            let transition = crate::prove::ratio(
+                fit.stage.transition(slew, load),
+                truth.transition(slew, load),
+            );
+            assert!(delay <= 0.005, "delay at {slew:e}, {load:e}: {delay}");
+            assert!(
+                transition <= 0.005,
+                "transition at {slew:e}, {load:e}: {transition}"
+            );
+        }
+
+        assert!((fit.stage.r0 - truth.r0).abs() < 0.01 * truth.r0, "{fit:?}");
+        assert!(
+            (fit.stage.k_tr - truth.k_tr).abs() < 0.01 * truth.k_tr,
+            "{fit:?}"
+        );
+    }
+
+    #[test]
+    fn fit_refuses_garbage() {
+        let (slews, _) = grid();
+        let range = (slews[0], slews[6]);
+
+        let mut anchors = anchors_of(&known());
+        anchors[4].delay = f64::NAN;
+        let error = fit(&anchors, range).unwrap_err().to_string();
+        assert!(error.contains("delay"), "{error}");
+
+        let mut anchors = anchors_of(&known());
+        anchors[2].transition = -10e-12;
+        let error = fit(&anchors, range).unwrap_err().to_string();
+        assert!(error.contains("transition"), "{error}");
+
+        let mut anchors = anchors_of(&known());
+        anchors[0].slew = 1e-6;
+        assert!(fit(&anchors, range).is_err());
+
+        assert!(fit(&anchors_of(&known())[..3], range).is_err());
+    }
+
+    #[test]
+    fn fit_names_a_quantity_that_does_not_grow_with_load() {
+        let (slews, _) = grid();
+        let range = (slews[0], slews[6]);
+
+        let mut anchors = anchors_of(&known());
+        for anchor in &mut anchors {
+            anchor.transition = 30e-12;
+        }
+        let error = fit(&anchors, range).unwrap_err().to_string();
+        assert!(error.contains("transition does not grow"), "{error}");
+
+        let mut anchors = anchors_of(&known());
+        for anchor in &mut anchors {
+            anchor.delay = 200e-12 - 1e3 * anchor.load;
+        }
+        let error = fit(&anchors, range).unwrap_err().to_string();
+        assert!(error.contains("delay does not grow"), "{error}");
+    }
+
+    #[test]
+    fn slow_input_sets_a_transition_floor() {
+        let mut stage = known();
+        stage.tau1 = 0.02;
+        let (slew, load) = (2e-9, 1e-15);
+        let swing = stage.crossing(slew, load, LEVEL_80) - stage.crossing(slew, load, LEVEL_20);
+        assert!(stage.transition(slew, load) > stage.k_tr * swing);
+        assert!(stage.transition(slew, load) >= stage.k_tr * 0.02 * slew);
+
+        let heavy = 1e-12;
+        let swing = stage.crossing(slew, heavy, LEVEL_80) - stage.crossing(slew, heavy, LEVEL_20);
+        assert!(
+            (stage.transition(slew, heavy) - stage.k_tr * swing).abs() < 0.001 * stage.k_tr * swing
+        );
+    }
+}
