@@ -272,6 +272,11 @@ pub fn force_schedule(outputs: &[String], ramp: f64) -> (Vec<ForceRamp>, f64) {
     (ramps, time)
 }
 
+pub fn node_capacitance(up: bool, once: f64, twice: f64, swing: f64) -> f64 {
+    let sign = if up { 1.0 } else { -1.0 };
+    sign * (twice - 2.0 * once) / swing
+}
+
 pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: f64) -> Result<(String, Vec<ForceRamp>)> {
     let mut values = common(setting);
     let outputs: Vec<String> = cell.pin.iter().filter(|p| p.direction == crate::cell::Direction::Output).map(|p| p.name.clone()).collect();

@@ -548,10 +548,7 @@ fn capacitances(context: &Session, options: &Options, cell: &CellDef, setting: &
     for ramp in ramps.iter().filter(|r| !r.double) {
         let mut twin = ramp.clone();
         twin.double = true;
-        let once = run.measures[&ramp.measure()];
-        let twice = run.measures[&twin.measure()];
-        let sign = if ramp.up { 1.0 } else { -1.0 };
-        let capacitance = sign * (twice - 2.0 * once) / vdd;
+        let capacitance = deck::node_capacitance(ramp.up, run.measures[&ramp.measure()], run.measures[&twin.measure()], vdd);
         if !(capacitance > 0.0) {
             bail!("{}: {} gave a capacitance of {capacitance:e} F", last.label, ramp.measure());
         }
@@ -711,4 +708,54 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         failed_runs: context.failed_runs.borrow().clone(),
     };
     Ok(summary)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn measures(low: f64, high: f64) -> BTreeMap<String, f64> {
+        BTreeMap::from([
+            ("low_q_1".to_string(), low),
+            ("high_q_3".to_string(), high),
+            ("delay_q_rise".to_string(), 2e-10),
+            ("slew_q_rise".to_string(), 2e-11),
+            ("delay_q_fall".to_string(), 1.8e-10),
+            ("slew_q_fall".to_string(), 1.5e-11),
+        ])
+    }
+
+    #[test]
+    fn rails_just_inside_and_past() {
+        let outputs = ["Q".to_string()];
+        assert!(edge_values(&measures(0.0119, 1.1881), &outputs, 1.2).is_ok());
+        assert!(edge_values(&measures(0.0121, 1.1881), &outputs, 1.2).is_err());
+        assert!(edge_values(&measures(0.0119, 1.1879), &outputs, 1.2).is_err());
+    }
+
+    #[test]
+    fn edge_values_need_every_edge() {
+        let outputs = ["Q".to_string()];
+        let values = edge_values(&measures(0.0, 1.2), &outputs, 1.2).unwrap();
+        assert_eq!(values[&("Q".to_string(), "rise".to_string())], (2e-10, 2e-11));
+        let mut missing = measures(0.0, 1.2);
+        missing.remove("slew_q_fall");
+        assert!(edge_values(&missing, &outputs, 1.2).is_err());
+        let mut negative = measures(0.0, 1.2);
+        negative.insert("delay_q_fall".into(), -1e-12);
+        assert!(edge_values(&negative, &outputs, 1.2).is_err());
+    }
+
+    #[test]
+    fn merged_index_keeps_order_and_drops_repeats() {
+        assert_eq!(merge(&[1.0, 3.0], &[2.0, 3.0, 0.5]), [0.5, 1.0, 2.0, 3.0]);
+        assert_eq!(on_index(&[1.0, 2.0], 2.0), Some(1));
+        assert_eq!(on_index(&[1.0, 2.0], 1.5), None);
+    }
+
+    #[test]
+    fn between_points_are_midpoints() {
+        assert_eq!(midpoint(&[1.0, 3.0, 7.0], 1).unwrap(), 5.0);
+        assert!(midpoint(&[1.0, 3.0], 1).is_err());
+    }
 }

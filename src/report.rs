@@ -72,10 +72,25 @@ pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
 
 // A miss must stand on the list, and an own row of this corner whose arc now
 // passes must come off it.
+// An accuracy gate never stands on the list: signoff's arcs and reference
+// checks, and our own proof, paths, ladder and median figures.
+pub const GATE_KEYS: [&str; 6] = ["busarc:arcs", "busarc:reference", "proof:", "paths:", "ladder:", "median:"];
+
+pub fn gate_rows(pending: &[(String, String)]) -> Vec<String> {
+    pending
+        .iter()
+        .filter(|(key, _)| GATE_KEYS.iter().any(|gate| key.starts_with(gate)))
+        .map(|(key, _)| key.clone())
+        .collect()
+}
+
 pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<()> {
     let listed: BTreeSet<&str> = pending.iter().map(|(key, _)| key.as_str()).collect();
     let missed = misses(summary);
-    let mut problems = Vec::new();
+    let mut problems: Vec<String> = gate_rows(pending)
+        .into_iter()
+        .map(|key| format!("{key} is an accuracy gate and may not stand in signoff/pending"))
+        .collect();
     for (key, reason) in &missed {
         if !listed.contains(key.as_str()) {
             problems.push(format!("{key} missed ({reason}) but is not in signoff/pending"));
@@ -229,4 +244,128 @@ pub fn write(dir: &Path, summary: &Summary) -> Result<()> {
 pub fn read(path: &Path) -> Result<Summary> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::flow::{ArcResult, EdgeResult, RunStats};
+    use crate::stage::Stage;
+
+    fn stage(cp: f64) -> Stage {
+        Stage { a: 1e-10, b: 0.0, c: 0.0, r0: 3e3, cp, tau0: 5e-11, tau1: 0.0, tau2: 0.0, alpha: 0.5, k_tr: 0.7 }
+    }
+
+    fn summary(passed: bool, cp: f64) -> Summary {
+        let edge = EdgeResult {
+            arc: "CLK->Q".into(),
+            output: "Q".into(),
+            edge: "rise".into(),
+            anchors: Vec::new(),
+            stage: Some(stage(cp)),
+            failure: None,
+            worst_ratio: 0.5,
+            worst_percent: 2.5,
+            cp_node: Some(2e-15),
+        };
+        let arc = ArcResult {
+            family: "clk".into(),
+            arc: "CLK->Q".into(),
+            output: "Q".into(),
+            related_pin: "CLK".into(),
+            passed,
+            worst_ratio: if passed { 0.5 } else { 1.5 },
+            reason: if passed { String::new() } else { "rise delay 1.5 times the bound".into() },
+        };
+        Summary {
+            corner: "tt".into(),
+            library: None,
+            cells: vec![CellResult {
+                cell: "sg13g2_dfrbp_1".into(),
+                corner: "tt".into(),
+                index_1: vec![],
+                index_2: vec![],
+                written_index_1: vec![],
+                written_index_2: vec![],
+                edges: vec![edge],
+                arcs: vec![arc],
+                pin_caps: vec![],
+                output_caps: Default::default(),
+                anchor_runs: 8,
+                proof_runs: 53,
+                cap_runs: 7,
+            }],
+            checks: vec![],
+            stats: RunStats::default(),
+            failed_runs: vec![],
+        }
+    }
+
+    fn row(key: &str) -> (String, String) {
+        (key.to_string(), "reason".to_string())
+    }
+
+    #[test]
+    fn median_in_both_orders() {
+        assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median(&[1.0, 2.0, 3.0]), Some(2.0));
+        assert_eq!(median(&[4.0, 1.0]), Some(2.5));
+        assert_eq!(median(&[1.0, 4.0]), Some(2.5));
+        assert_eq!(median(&[]), None);
+        assert_eq!(median(&[1.0, f64::NAN]), None);
+    }
+
+    #[test]
+    fn cp_tolerance_edges() {
+        assert!(cp_within(1.399e-15, 1e-15));
+        assert!(!cp_within(1.401e-15, 1e-15));
+        assert!(cp_within(0.601e-15, 1e-15));
+        assert!(!cp_within(0.599e-15, 1e-15));
+    }
+
+    #[test]
+    fn a_listed_miss_passes_and_an_unlisted_one_fails() {
+        let missed = summary(false, 2e-15);
+        let rows = [row("sg13g2_dfrbp_1/tt/CLK->Q"), row("busarc:liberty:sg13g2_dfrbp_1/tt/present")];
+        assert!(check_pending(&missed, &rows).is_ok());
+        assert!(check_pending(&missed, &rows[..1]).is_err());
+        let error = check_pending(&missed, &[]).unwrap_err();
+        assert!(error.to_string().contains("sg13g2_dfrbp_1/tt/CLK->Q"), "{error}");
+    }
+
+    #[test]
+    fn a_passing_arc_must_leave_the_list() {
+        let passed = summary(true, 2e-15);
+        assert!(check_pending(&passed, &[]).is_ok());
+        assert!(check_pending(&passed, &[row("sg13g2_dfrbp_1/tt/CLK->Q")]).is_err());
+    }
+
+    #[test]
+    fn cp_miss_is_listed() {
+        let far = summary(true, 3e-15);
+        let keys: Vec<String> = misses(&far).into_iter().map(|(key, _)| key).collect();
+        assert_eq!(keys, ["cp:sg13g2_dfrbp_1/tt/CLK->Q/rise"]);
+        assert!(check_pending(&far, &[]).is_err());
+        assert!(check_pending(&far, &[row("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise")]).is_ok());
+        assert!(check_pending(&summary(true, 2e-15), &[row("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise")]).is_err());
+    }
+
+    #[test]
+    fn gate_rows_fail() {
+        let passed = summary(true, 2e-15);
+        for key in ["busarc:arcs:sg13g2_dfrbp_1", "busarc:reference", "paths:shift"] {
+            assert!(check_pending(&passed, &[row(key)]).is_err(), "{key}");
+        }
+        assert!(check_pending(&passed, &[row("busarc:liberty:ss/present")]).is_ok());
+    }
+
+    #[test]
+    fn pending_rows_need_a_reason() {
+        let path = std::env::temp_dir().join(format!("busarc-pending-{}", std::process::id()));
+        std::fs::write(&path, "part:wires  not built yet\n").unwrap();
+        assert_eq!(read_pending(&path).unwrap(), [("part:wires".to_string(), "not built yet".to_string())]);
+        std::fs::write(&path, "part:wires\n").unwrap();
+        assert!(read_pending(&path).is_err());
+        assert!(read_pending(Path::new("/nonexistent/pending")).is_err());
+    }
 }
