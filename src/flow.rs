@@ -169,7 +169,10 @@ impl Session {
         let mut stats = self.stats.borrow_mut();
         for outcome in &outcomes {
             match (&outcome.result, outcome.cached) {
-                (Ok(_), true) => stats.cached += 1,
+                (Ok(run), true) => {
+                    stats.cached += 1;
+                    stats.cpu_seconds.push(run.cpu_seconds);
+                }
                 (Ok(run), false) => {
                     stats.fresh += 1;
                     stats.cpu_seconds.push(run.cpu_seconds);
@@ -676,7 +679,12 @@ pub fn characterise(options: &Options) -> Result<Summary> {
     std::fs::create_dir_all(&prove_dir)?;
     prove::write_csv(&prove_dir.join("errors.csv"), &checks)?;
 
+    let library_path = options.build.join("lib").join(&options.corner.name).join(format!("busarc_{}.lib", options.corner.name));
     let library = if written.is_empty() {
+        // A library from an earlier run must not stand in for this one.
+        if library_path.exists() {
+            std::fs::remove_file(&library_path).with_context(|| format!("removing {}", library_path.display()))?;
+        }
         None
     } else {
         let name = format!("busarc_{}", options.corner.name);
@@ -693,11 +701,9 @@ pub fn characterise(options: &Options) -> Result<Summary> {
             comments.push(format!("Temperature {} C lies outside -40 to 125 C: the device models are extrapolated.", options.corner.temp));
         }
         let library = liberty::Library { name: name.clone(), header, comments, cells: written };
-        let dir = options.build.join("lib").join(&options.corner.name);
-        std::fs::create_dir_all(&dir)?;
-        let path = dir.join(format!("{name}.lib"));
-        liberty::write(&path, &library)?;
-        Some(path.display().to_string())
+        std::fs::create_dir_all(library_path.parent().unwrap())?;
+        liberty::write(&library_path, &library)?;
+        Some(library_path.display().to_string())
     };
     let summary = Summary {
         corner: options.corner.name.clone(),

@@ -25,6 +25,26 @@ pub fn cp_within(fitted: f64, node: f64) -> bool {
     (cp_ratio(fitted, node) - 1.0).abs() <= crate::flow::CP_TOLERANCE
 }
 
+pub const R0_TOLERANCE: f64 = 0.1;
+
+// R0 FROM THE SLOPE
+// A second reading of R0 from the direct runs: at the smallest slew the delay
+// grows by ln2 * R0 per farad between the two largest loads.
+pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
+    let delays: Vec<&PointCheck> = checks.iter().filter(|c| c.arc == arc && c.quantity == Quantity::Delay).collect();
+    let slew = delays.iter().map(|c| c.slew).fold(f64::INFINITY, f64::min);
+    let mut row: Vec<(f64, f64)> = delays
+        .iter()
+        .filter(|c| c.slew == slew && c.kind != prove::PointKind::Between)
+        .map(|c| (c.load, c.measured))
+        .collect();
+    row.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+    row.dedup_by(|a, b| a.0 == b.0);
+    let [.., (load_1, delay_1), (load_2, delay_2)] = row.as_slice() else { return None };
+    let resistance = (delay_2 - delay_1) / (load_2 - load_1) / std::f64::consts::LN_2;
+    resistance.is_finite().then_some(resistance)
+}
+
 // MISSES
 // Every arc left out and every Cp comparison outside its tolerance, as the
 // keys that signoff/pending must carry.
@@ -38,6 +58,15 @@ pub fn misses(summary: &Summary) -> Vec<(String, String)> {
             rows.push((format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner), "no arc passed the proof".into()));
         }
         for edge in &cell.edges {
+            let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
+            if let (Some(stage), Some(slope)) = (edge.stage, slope_resistance(&summary.checks, &name)) {
+                if (stage.r0 / slope - 1.0).abs() > R0_TOLERANCE {
+                    rows.push((
+                        format!("r0:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge),
+                        format!("fitted R0 {:.0} ohm against {slope:.0} ohm from the slope of the direct runs", stage.r0),
+                    ));
+                }
+            }
             if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
                 if !cp_within(stage.cp, node) {
                     rows.push((
@@ -105,9 +134,11 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
             }
         }
         for edge in &cell.edges {
-            let key = format!("cp:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge);
-            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                problems.push(format!("{key} is within tolerance but still stands in signoff/pending"));
+            for check in ["cp", "r0"] {
+                let key = format!("{check}:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge);
+                if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
+                    problems.push(format!("{key} is within tolerance but still stands in signoff/pending"));
+                }
             }
         }
     }
@@ -142,20 +173,20 @@ pub fn render(summary: &Summary) -> Result<String> {
         writeln!(out, "| {} | {} | {FULL_SWEEP} | {} | {} |", cell.cell, cell.anchor_runs, cell.proof_runs, cell.cap_runs)?;
     }
     let stats = &summary.stats;
-    let cpu = median(&stats.cpu_seconds).map(|m| format!("{m:.2} s")).unwrap_or_else(|| "none run".into());
+    let cpu = median(&stats.cpu_seconds).map(|m| format!("{m:.2} s")).unwrap_or_else(|| "none".into());
     writeln!(
         out,
-        "\nThis run simulated {} decks, took {} from the cache and had {} fail. Median CPU time per simulated deck: {cpu}. Total CPU time of simulated decks: {:.0} s.\n",
+        "\nThis run simulated {} decks, took {} from the cache and had {} fail. Per deck, as each was simulated (cached ones included), the median CPU time is {cpu} and the total {:.0} s.\n",
         stats.fresh,
         stats.cached,
         stats.failed,
-        stats.cpu_seconds.iter().sum::<f64>()
+        stats.cpu_seconds.iter().sum::<f64>().abs()
     )?;
 
     writeln!(out, "## Proof\n")?;
     writeln!(out, "Bound: {}% or {} ps, whichever is larger. Every written grid point was checked, anchors against their own runs and all others against direct runs, with the committed between points.\n", prove::BOUND_PERCENT, prove::BOUND_SECONDS * 1e12)?;
-    writeln!(out, "| Arc edge | Written | Worst / bound | Worst error | Points | Fitted Cp | Node C | Cp ratio |")?;
-    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- |")?;
+    writeln!(out, "| Arc edge | Written | Worst / bound | Worst error | Points | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
     for cell in &summary.cells {
         for edge in &cell.edges {
             let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
@@ -166,9 +197,11 @@ pub fn render(summary: &Summary) -> Result<String> {
                 (Some(stage), None) => (format!("{:.3} fF", stage.cp * 1e15), "not measured".into(), "none".into()),
                 _ => ("no fit".into(), "".into(), "".into()),
             };
+            let fitted_r0 = edge.stage.map(|s| format!("{:.0} ohm", s.r0)).unwrap_or_default();
+            let slope_r0 = slope_resistance(&summary.checks, &name).map(|r| format!("{r:.0} ohm")).unwrap_or_else(|| "none".into());
             writeln!(
                 out,
-                "| {name} | {} | {:.2} | {:.2}% | {count} | {cp} | {node} | {ratio} |",
+                "| {name} | {} | {:.2} | {:.2}% | {count} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
                 if written { "yes" } else { "no" },
                 edge.worst_ratio,
                 edge.worst_percent
@@ -303,6 +336,36 @@ mod tests {
 
     fn row(key: &str) -> (String, String) {
         (key.to_string(), "reason".to_string())
+    }
+
+    fn delay(load: f64, measured: f64, slew: f64) -> PointCheck {
+        PointCheck { arc: "x/CLK->Q/rise".into(), quantity: Quantity::Delay, kind: prove::PointKind::Grid, slew, load, predicted: measured, measured }
+    }
+
+    #[test]
+    fn slope_resistance_by_hand() {
+        // 4 kohm: 0.12 pF more load adds ln2 * 4e3 * 0.12e-12 = 332.7 ps
+        let extra = std::f64::consts::LN_2 * 4e3 * 0.12e-12;
+        let checks = [delay(0.3e-12, 1e-9 + extra, 18.6e-12), delay(0.18e-12, 1e-9, 18.6e-12), delay(0.1e-12, 0.5e-9, 18.6e-12), delay(0.3e-12, 9e-9, 2.5e-9)];
+        let found = slope_resistance(&checks, "x/CLK->Q/rise").unwrap();
+        assert!((found - 4e3).abs() < 1e-6, "{found}");
+        assert!(slope_resistance(&checks[..1], "x/CLK->Q/rise").is_none());
+        assert!(slope_resistance(&checks, "x/CLK->Q/fall").is_none());
+    }
+
+    #[test]
+    fn r0_far_from_its_slope_is_a_miss() {
+        let mut far = summary(true, 2e-15);
+        let extra = std::f64::consts::LN_2 * 3.35e3 * 0.12e-12;
+        far.checks = vec![delay(0.18e-12, 1e-9, 18.6e-12), delay(0.3e-12, 1e-9 + extra, 18.6e-12)];
+        for check in &mut far.checks {
+            check.arc = "sg13g2_dfrbp_1/CLK->Q/rise".into();
+        }
+        let keys: Vec<String> = misses(&far).into_iter().map(|(key, _)| key).collect();
+        assert_eq!(keys, ["r0:sg13g2_dfrbp_1/tt/CLK->Q/rise"]);
+        let extra = std::f64::consts::LN_2 * 3.0e3 * 0.12e-12;
+        far.checks[1].measured = 1e-9 + extra;
+        assert!(misses(&far).is_empty());
     }
 
     #[test]

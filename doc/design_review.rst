@@ -1,0 +1,232 @@
+Design review
+=============
+
+The first plan, the BUSARC architecture, was reviewed before any design work
+by reviewers who had no part in it and who saw only the BUSARC request and the
+plan. They worked concrete cases through the plan by reading the kit's shipped
+tables, which stood in for our own simulations, and recomputed its budgets.
+ngspice was not run in that review, so the numbers in the failing cases come
+from the kit's tables. The numbers in the last column come from our own ngspice
+runs. Findings that were made twice are merged, as in the design review of the
+first plan.
+
+We rate a case high when it would write a wrong number into a library or a
+report, leave a check unable to catch its fault, or leave most arcs out of the
+library. Today sg13g2_dfrbp_1 is built at tt. A row whose part is not built yet
+names the part that will cover it, and that part stands on ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The stage was a straight line in load, but Q_N and GCLK delays bend at
+       small loads. For sg13g2_dfrbp_1 CLK to Q_N fall at tt and slew 18.6 ps
+       the slopes are 4.10, 2.60, 2.35, 2.25 and 2.22 ns/pF, and the best
+       straight line misses by 1.74 times the bound. sg13g2_slgcp_1 GCLK rise
+       at 2.5 ns misses by 1.19 times. Both cells would drop out of the
+       library, and the Yosys design would lose its flip-flop.
+     - high
+     - A switched stage whose conductance reaches 1/R0 over a turn-on time
+       tau(s) with exponent alpha (the BUSARC architecture, Stage fit). Fitted
+       to all 49 kit points at tt, 19 of 20 arc edges stayed within 0.1 to 0.9
+       of the bound. An arc that misses now leaves out only that arc, not its
+       cell.
+     - The stage in ``src/stage.rs``, whose unit tests compare the closed-form
+       crossings with numerical integration and refit a known stage.
+       ``busarc run`` at tt proves the four arc edges of sg13g2_dfrbp_1 at 0.72
+       to 0.95 of the bound. The CLK to Q_N fall transition, which the screen
+       on the kit's tables put at 1.1 to 1.4 times the bound, comes out at
+       0.53. The other five cells are not built yet.
+   * - 2
+     - Dropping Cp could not be seen, because ``ln2*R0*Cp`` is a constant that
+       folds into t_int. For sg13g2_dfrbp_1 CLK to Q the delay did not change,
+       and the add-anchor rule repaired the transition miss.
+     - high
+     - In the switched stage Cp acts at small loads, where the turn-on
+       dominates, and cannot fold into t_int. On the kit's tables a refit
+       without Cp misses by 1.2 to 1.8 times the bound on sg13g2_dfrbp_1 arcs,
+       against 0.1 to 0.7 for the full fit. The fitted Cp is also compared with
+       the output node's charge-over-swing capacitance, within 40%.
+     - ``busarc run`` prints the fitted Cp, the node capacitance and their
+       ratio for every arc edge (report column "Cp ratio"). At tt the ratios
+       are 1.15 to 1.62. CLK to Q_N fall, at 1.62, lies outside 40% and is
+       reported as a miss. The planted patch ``tests/faults/drop_cp.patch``
+       holds Cp at zero. In signoff's faults check the refit misses on all
+       four arc edges, at 2.67 to 3.68 times the bound, and the pending check
+       names CLK to Q_N.
+   * - 3
+     - Six anchors could not set the transition terms. For sg13g2_dfrbp_1 CLK
+       to Q fall at tt the fit gives 11.0 ps at (0.3294 ns, 1 fF) against
+       15.9 ps, 2.5 times the 2 ps bound. 11 of 12 arc edges and corners fail
+       in the same way.
+     - high
+     - Eight fixed anchors per deck family, three of them at the smallest load
+       (smallest, middle and largest slew). The cost report counts eight.
+     - ``anchor_points`` in ``src/cell.rs``, with the test
+       ``anchors_on_seven_by_seven``. In ``busarc run`` at tt the point
+       (0.3294 ns, 1 fF) is an anchor, and the fit gives 15.02 ps there
+       against 15.01 ps from its own run.
+   * - 4
+     - Adding anchors when the proof fails moves misses out of the proof, and
+       anchor residuals were never checked. For sg13g2_slgcp_1 GCLK rise four
+       added anchors pass the 39 points left, but the written value at the
+       anchor (2.5 ns, 1 fF) is 11% off. At ss an eight-point list can miss a
+       3.7-times error at (0.174 ns, 1 fF).
+     - high
+     - Anchors are fixed before the proof and never change with its result.
+       Every written point is checked, the anchors against their own runs and
+       all other grid, added and between points against direct runs. CI at ss
+       and ff proves a fixed list of 16 points per family that includes the
+       smallest-load column, and a release proves every point.
+     - ``src/flow.rs`` in ``busarc run``. At tt each arc edge of
+       sg13g2_dfrbp_1 is checked at its 8 anchors, all 41 other grid points,
+       121 added points and 12 fixed between points, 182 points per quantity.
+       The anchors come within 0.13 of the bound and the worst point within
+       0.95. The ss and ff lists come with those corners, which are not built
+       yet.
+   * - 5
+     - A ``.tran`` window sized from the expected delay ends before the input
+       ramps do. At slew 2.5074 ns one ramp lasts 4.18 ns, a flop deck needs
+       three clock ramps (12.5 ns) before its second Q edge, and
+       sg13g2_dfrbp_2 at ss with 0.6 pF needs about 25 ns.
+     - medium
+     - The deck timeline is built from the ramp length s/0.6, the expected
+       delay and the expected transition, and each stimulus waits until the
+       previous output has settled. A deck whose stop time comes before its
+       last expected crossing is refused before it runs.
+     - Tests ``flop_timeline_at_largest_slew_and_load`` (2.5074 ns and
+       0.6 pF, stop time past 25 ns) and ``short_stop_is_refused`` in
+       ``src/deck.rs``.
+   * - 6
+     - The flop decks set no power-up state. With CLK low and RESET_B high,
+       sg13g2_dfrbp_1 holds net5 in a loop with two stable states. If the
+       operating point lands at Q = 1, the first edge gives no Q rise, or a
+       crossing before the clock edge is measured.
+     - high
+     - Each flop deck pulses RESET_B before the measured edges, each
+       ``.measure`` has a TD after its own edge, and the deck checks that the
+       output sits at its expected rail before each edge.
+     - ``decks/ff_clk.sp``, and ``edge_values`` in ``src/flow.rs``, which
+       fails any run in ``busarc run`` whose output starts more than 1% of the
+       supply away from its rail.
+   * - 7
+     - The sweep's worst case took the maximum over the points that survived.
+       If the sg13g2_dfrbp_2 fit fails at ss 125 C, the worst is taken over
+       eight points and names ss 25 C, which understates it.
+     - high
+     - The worst case needs a proven arc at every sweep point. Otherwise it
+       fails and names the missing points.
+     - Not built yet. The sweep part will carry a test that removes one sweep
+       point and expects the failure, next to the worst-case test on unequal
+       inputs in both orders.
+   * - 8
+     - The signoff configuration named six sweep corners that CI never builds,
+       so signoff would fail on every landing. Building them all adds about
+       3,500 CPU seconds, 68 minutes on two cores.
+     - medium
+     - CI builds every corner that the signoff configuration names, the three
+       kit corners and one sweep corner (tt at 125 C). The other sweep corners
+       go in a separate configuration that runs at release.
+     - Partly built. ``signoff/busarc.toml`` names only tt, which CI builds
+       today, and ss and ff stand on ``signoff/pending`` until their libraries
+       are written. The sweep corner and the release configuration come with
+       the sweep part.
+   * - 9
+     - An R0 fitted on lumped loads overshoots the far-end delay of resistive
+       lines. With a square-law stand-in driver, sg13g2_dfrbp_2 on 3,130 um of
+       Metal1 comes out 11.7 to 16.4% late before any ladder error. TopMetal1
+       lumped C stays within 0.8% up to max_capacitance, and lumped C on
+       sg13g2_dfrbp_1 Metal2 at 1,512 um misses by only 3.7%, so the planted
+       lumped-C fault would pass there.
+     - high
+     - The ladder is driven by the switched stage in time, and an
+       effective-capacitance step is added if a first screen against ngspice
+       shows the shift. The wire bound is budgeted as stage error plus ladder
+       error. The checked long lines come from sg13g2_dfrbp_2 on Metal1 and
+       Metal2, where lumped C misses by at least twice the bound. TopMetal1
+       checks the lumped region only.
+     - Not built yet. The wires part will cover it with the wire check against
+       a 200-section ngspice ladder and the planted lumped-C fault, both on
+       ``signoff/pending``.
+   * - 10
+     - The OpenROAD setRC cross-check can neither pass nor catch a factor of
+       two. Metal1 R differs by 12.4 times and Metal2 R by 5.8 times, Metal1 C
+       is a placeholder of 1e-10, and TopMetal1 has no entry.
+     - high
+     - The per-unit values are compared at one point per formula with a
+       calculation from the ITF, to 0.1%. setRC is quoted only for Metal2 C
+       (0.169 against 0.198 fF/um), and the reason for the others is written
+       down.
+     - Not built yet. The wires part will carry the sympy check and the
+       one-point calculations from the ITF.
+   * - 11
+     - The add-anchor loop had no unused grid points left at tt, because 49
+       points minus six anchors leaves 43, all in the proof. The CPU table also
+       left out the between points and the ladder playback, and with them CI
+       comes to about 6,040 CPU seconds, 50 minutes on two cores before
+       installs.
+     - medium
+     - There are no adaptive anchors (finding 4). The between points are a
+       committed fixed list, and the CPU table counts between points,
+       playback, the extra sweep corner and the faults.
+     - ``src/flow.rs`` has no adaptive anchor. The between points are the
+       fixed list of the cell table in ``cells/sg13g2.toml``. The CPU budget
+       is measured in the README.
+   * - 12
+     - The proof cannot see the doubled output inverter, because fit and proof
+       both use the changed netlist. With l of XN16 and XP16 doubled in
+       sg13g2_dfrbp_1, the refit matches its own runs.
+     - high
+     - The fault is caught by signoff's arcs check on CLK to Q of
+       sg13g2_dfrbp_1, which simulates the kit's own netlist.
+     - Not built yet. The inverter fault stands on ``signoff/pending``.
+       signoff's arcs check already simulates the kit's netlist for CLK to Q
+       at tt and passes on the clean library.
+
+Second reading
+--------------
+
+A second reading of the plan, again with nothing simulated, found two further
+cases. Both held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - A
+     - Sweep libraries would ship with 25 of 49 grid points per table never
+       simulated, because a sweep point was to be proven only on a fixed list
+       of 16 points.
+     - high
+     - Before any sweep Liberty is written, every written grid point is proven
+       at that sweep point. That covers all 41 grid points other than the
+       anchors and every added point. The 16-point list serves CI only.
+     - Not built yet. The rule stands in the sweep row of
+       ``signoff/pending``.
+   * - B
+     - The Elmore row and the planned SPICE playback leave out the stage's
+       turn-on time. Past turn-on the stage's delay is
+       ``t_int + Q + tau*alpha/(alpha+1)``, and the Elmore row uses
+       ``t_int + ln2*R0*(...)``, so with alpha = 1, tau = 100 ps and Rw near
+       zero Elmore comes out 50 ps early. A playback of a delayed source with
+       fixed R0 and Cp cannot reproduce the stage, which takes 45 ps after
+       t_int at Q = 10 ps and 250 ps at Q = 200 ps.
+     - high
+     - Elmore becomes ``delay(s, Cw+Cl) + ln2*Rw*(Cw/2+Cl)``, and the playback
+       subcircuit carries the fitted time-varying conductance g(t).
+     - Not built yet. Wires and playback come later, and the rule stands in
+       the playback row of ``signoff/pending``.
