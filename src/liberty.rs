@@ -1682,7 +1682,7 @@ library (busarc_test) {
     ];
 
     fn kit_path(corner: &str) -> PathBuf {
-        let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root for these tests");
         Path::new(&root)
             .join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib")
             .join(format!("sg13g2_stdcell_{corner}.lib"))
@@ -2000,7 +2000,8 @@ library (busarc_test) {
 
     #[test]
     fn missing_file_is_named() {
-        let path = Path::new("/opt/pdk/nokit/libs.ref/nokit_stdcell/lib/nokit_stdcell_typ.lib");
+        let path = std::env::temp_dir().join("nokit/libs.ref/nokit_stdcell/lib/nokit_stdcell_typ.lib");
+        let path = path.as_path();
         let message = error_text(read_kit(path));
         assert!(message.contains(&path.display().to_string()), "{message}");
     }
