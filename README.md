@@ -19,6 +19,8 @@ target/release/busarc run --cells sg13g2_dfrbp_1 --corner tt -j 8
 | `build/lib/CORNER/busarc_CORNER.lib` | the library, with only the arcs that passed the proof |
 | `build/report/CORNER.md` | runs per table, worst errors, Cp comparison, capacitances, misses |
 
+`doc/samples/busarc_tt.lib` is a copy of the library that `make test` writes at tt, kept as a sample. signoff's rebuilt check holds it to the library of each run, so a change that moves the tables must commit a new copy.
+
 `busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit. `busarc pending` compares the misses of a report with `signoff/pending`.
 
 The test command runs the unit tests, the main job at tt, the pending check and the sign-off, and prints the pending list:

@@ -35,10 +35,41 @@ The bound is the specification's: the worst error is at most 5% or 2 ps, whichev
 
 ## Results at tt
 
-These figures come from run T1, the `make test` run of `.ci/run` on a clean clone pinned to two cores (see the README). Every deck was simulated fresh.
+These figures come from run T1, the `make test` run of `.ci/run` on a clean clone of commit 986e19b pinned to two cores, with an empty cache.
 
-RESULTS_T1
+Run T1 asked for 189 decks for sg13g2_dfrbp_1: 8 anchor decks, 174 proof decks and 7 capacitance decks. It simulated 183 of them. The other 6 were between points of the first load interval that coincide with added points, so their decks were identical and came from the cache. The median CPU time per deck was 2.46 s and the total 482 s. A full sweep costs 49 decks per table pair, and here the eight anchors are shared by all eight tables of the CLK family (four arc edges, delay and transition each). The proof cost 174 decks because the 1% interpolation rule added 10 slew points and 3 load points to the kit's 7 by 7 grid, so 121 added points joined the 41 other grid points and the 12 between points.
+
+| Arc edge | Worst / bound, delay | Worst / bound, transition | Worst point | Worst error |
+| --- | --- | --- | --- | --- |
+| CLK->Q rise | 0.67 | 0.72 | transition at 2.5074 ns, 6.6 fF | 1.44 ps (3.8%) |
+| CLK->Q fall | 0.75 | 0.54 | delay at 57.6 ps, 1 fF | 6.63 ps (3.7%) |
+| CLK->Q_N rise | 0.95 | 0.55 | delay at 57.6 ps, 1 fF | 6.61 ps (4.7%) |
+| CLK->Q_N fall | 0.83 | 0.53 | delay at 57.6 ps, 1 fF | 6.35 ps (4.1%) |
+
+Every arc edge passed, so both arcs are written. The stage form holds for the fall transition of Q_N, at 0.53 of the bound. The delay misses that come closest to the bound sit at small slews between the first and fourth kit slew, where t_int(s) is pinned only by the anchors at 18.6 ps and 329.4 ps. There every edge is predicted about 6.5 ps late, so t_int(s) is the first term to revisit when a corner runs short of margin.
+
+The fitted R0 agrees with the one read from the delay slope of the direct runs between 0.18 and 0.3 pF at the smallest slew to 0.4% on every edge (3,975 against 3,970 ohm for Q rise). The fitted Cp is 2.17 to 2.73 fF, against 1.66 to 1.89 fF at the output nodes.
+
+| Arc edge | Fitted Cp | Node capacitance | Ratio |
+| --- | --- | --- | --- |
+| CLK->Q rise | 2.17 fF | 1.89 fF | 1.15 |
+| CLK->Q fall | 2.41 fF | 1.86 fF | 1.30 |
+| CLK->Q_N rise | 2.25 fF | 1.66 fF | 1.35 |
+| CLK->Q_N fall | 2.73 fF | 1.68 fF | 1.62 |
+
+The fall edge of Q_N lies outside 40% and stands on the pending list. Note that the node measurement holds the output stage's gate still, while in a real edge the gate moves against the drain, so the gate-drain overlap counts more than once in the fitted Cp. That would make every fitted Cp read high, as all four do, but it has not been measured.
+
+signoff's reference check in the same run put the median error against the kit's tables at 2.0%.
 
 ## Cp held at zero
 
-CPZERO
+The planted fault `tests/faults/drop_cp.patch` holds Cp at zero in the fit. These figures come from signoff's faults check on commit cbf8770, which planted the patch in its own copy and refit from the cached anchor and proof runs.
+
+| Arc edge | Clean fit, worst / bound | Cp held at zero, worst / bound | Worst point with Cp at zero |
+| --- | --- | --- | --- |
+| CLK->Q rise | 0.72 | 3.68 | transition at 0.952 ns, 6.6 fF: 29.99 ps against 37.34 ps |
+| CLK->Q fall | 0.75 | 2.79 | transition at 2.5074 ns, 5.2 fF: 31.77 ps against 26.19 ps |
+| CLK->Q_N rise | 0.95 | 2.90 | transition at 2.5074 ns, 3.8 fF: 43.09 ps against 37.29 ps |
+| CLK->Q_N fall | 0.83 | 2.67 | delay at 57.6 ps, 12.2 fF: 235.83 ps against 208.08 ps |
+
+Every worst point lies at 12.2 fF or less, where Cp is a large share of the load. Three of the four Cp-free fits already miss their own anchors. The pending check then names both arcs of sg13g2_dfrbp_1, which is how the fault is caught.
