@@ -12,7 +12,9 @@ first plan.
 
 We rate a case high when it would write a wrong number into a library or a
 report, leave a check unable to catch its fault, or leave most arcs out of the
-library. Today sg13g2_dfrbp_1 is built at tt. A row whose part is not built yet
+library. Today sg13g2_dfrbp_1 is built at tt. Figures in the last column come
+from run T1 (the stage method note, Results at tt) unless a row names another
+run. A row whose part is not built yet
 names the part that will cover it, and that part stands on ``signoff/pending``.
 
 Findings
@@ -60,7 +62,8 @@ Findings
        ratio for every arc edge (report column "Cp ratio"). At tt the ratios
        are 1.15 to 1.62. CLK to Q_N fall, at 1.62, lies outside 40% and is
        reported as a miss. The planted patch ``tests/faults/drop_cp.patch``
-       holds Cp at zero. In signoff's faults check the refit misses on all
+       holds Cp at zero. In signoff's faults check on commit cbf8770 the refit
+       misses on all
        four arc edges, at 2.67 to 3.68 times the bound, and the pending check
        names CLK to Q_N.
    * - 3

@@ -14,7 +14,6 @@ use std::path::{Path, PathBuf};
 pub const EDGES: [&str; 2] = ["rise", "fall"];
 pub const REFINE_TOLERANCE: f64 = 0.01;
 pub const REFINE_MAX_ADDED: usize = 8;
-pub const CP_TOLERANCE: f64 = 0.4;
 pub const RAIL_SHARE: f64 = 0.01;
 
 #[derive(Clone, Debug)]

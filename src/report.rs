@@ -22,9 +22,10 @@ pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
 }
 
 pub fn cp_within(fitted: f64, node: f64) -> bool {
-    (cp_ratio(fitted, node) - 1.0).abs() <= crate::flow::CP_TOLERANCE
+    (cp_ratio(fitted, node) - 1.0).abs() <= CP_TOLERANCE
 }
 
+pub const CP_TOLERANCE: f64 = 0.4;
 pub const R0_TOLERANCE: f64 = 0.1;
 
 // R0 FROM THE SLOPE
@@ -99,8 +100,6 @@ pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
     Ok(rows)
 }
 
-// A miss must stand on the list, and an own row of this corner whose arc now
-// passes must come off it.
 // An accuracy gate never stands on the list: signoff's arcs and reference
 // checks, and our own proof, paths, ladder and median figures.
 pub const GATE_KEYS: [&str; 6] = ["busarc:arcs", "busarc:reference", "proof:", "paths:", "ladder:", "median:"];
@@ -113,6 +112,8 @@ pub fn gate_rows(pending: &[(String, String)]) -> Vec<String> {
         .collect()
 }
 
+// A miss must stand on the list, and an own row of this corner whose arc now
+// passes must come off it.
 pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<()> {
     let listed: BTreeSet<&str> = pending.iter().map(|(key, _)| key.as_str()).collect();
     let missed = misses(summary);

@@ -58,4 +58,4 @@ Liberty is read and written by a small reader and writer of our own (`src/libert
 | C8 | all 8 of this machine | 4 min 38 s | 16 min 45 s |
 | C2 | 2 (`taskset -c 0,1`) | 9 min 26 s | 17 min 15 s |
 
-The ngspice runs are about half of the CPU time (189 decks at a median of 2.46 s in run T1, Stage method), and signoff's fault check, which rebuilds and refits in a copy, takes about 2.5 minutes of the rest. CI must end within 60 minutes on two cores.
+The ngspice runs are about half of the CPU time (189 decks at a median of 2.46 s in run T1, Stage method), and signoff's fault check, which rebuilds and refits in a copy, took 157 s of the rest in run C2. CI must end within 60 minutes on two cores.

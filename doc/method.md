@@ -23,9 +23,9 @@ Each deck family has eight fixed anchors on the cell's own kit grid, by (slew in
 
 ## Decks
 
-A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, because the other output's load moves the measured delay. In a one-off ngspice run at 18.6 ps and 1 fF, loading Q_N with 0.3 pF made CLK to Q rise 4.5% faster. The flop deck holds RESET_B low, releases it, clocks in a one, drops the clock and D, and clocks in a zero. Each stimulus waits until the previous output has settled to within 1% of its rail, and the deck reads the output rails just before each measured edge. A run whose output does not start within 1% of the expected rail fails. A deck whose stop time falls before its last expected crossing is refused before it runs.
+A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, because the other output's load moves the measured delay. In run O1, a one-off ngspice run of this deck's flop stimulus at 18.6 ps and 1 fF whose deck was not kept, loading Q_N with 0.3 pF made CLK to Q rise 4.5% faster. The flop deck holds RESET_B low, releases it, clocks in a one, drops the clock and D, and clocks in a zero. Each stimulus waits until the previous output has settled to within 1% of its rail, and the deck reads the output rails just before each measured edge. A run whose output does not start within 1% of the expected rail fails. A deck whose stop time falls before its last expected crossing is refused before it runs.
 
-The transient step is capped at 20 ps with `trtol=0.1` and `reltol=1e-4`. With ngspice's defaults and a 20 ps cap, a one-off run read the Q rise transition at 18.6 ps and 1 fF as 29 ps against 19.2 ps with a 0.2 ps step. With these settings it reads 19.4 ps.
+The transient step is capped at 20 ps with `trtol=0.1` and `reltol=1e-4`. In run O2, one-off ngspice runs of the same stimulus at 18.6 ps and 1 fF whose decks were not kept, ngspice's defaults with a 20 ps cap read the Q rise transition as 29 ps against 19.2 ps with a 0.2 ps step, and these settings read 19.4 ps.
 
 Input pin capacitance is charge over swing, the charge drawn from the pin's source during a 100 ps ramp and the settling after it, divided by the supply, in every side state of the cell table. Liberty gets the mean and the report shows the range. The output node capacitance is measured with the output forced through ramps of 20 ps and 40 ps while the cell holds it at one rail, in both states of the flop. The driver's own current adds charge in proportion to the ramp length and the capacitive charge does not, so C = (q(2T) - 2 q(T)) / swing on a rising ramp and its negative on a falling one. A test recovers a known 2 fF capacitor behind 3 kohm to better than 1% with the same schedule.
 
