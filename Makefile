@@ -1,7 +1,8 @@
 JOBS ?= $(shell nproc)
 BUSARC = target/release/busarc
+CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
 
-.PHONY: test build characterise signoff pending
+.PHONY: test build characterise refit signoff pending
 
 test: build characterise pending signoff
 	@echo "== signoff/pending"
@@ -12,7 +13,11 @@ build:
 	cargo test --release --locked
 
 characterise:
-	$(BUSARC) run --cells sg13g2_dfrbp_1 --corner tt -j $(JOBS)
+	$(BUSARC) run --cells $(CELLS) --corner tt -j $(JOBS)
+
+# Everything after the netlists, for a netlist changed in build/netlists.
+refit:
+	$(BUSARC) characterise --cells $(CELLS) --corner tt -j $(JOBS)
 
 pending:
 	$(BUSARC) pending --report build/report/tt.json --pending signoff/pending

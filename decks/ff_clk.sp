@@ -1,4 +1,4 @@
-* {cell} CLK to outputs, slew {slew_ns} ns, load {load_pf} pF
+* {cell} {related} to outputs, slew {slew_ns} ns, load {load_pf} pF, side state {state}
 * models {models} ngspice {ngspice}
 .lib cornerMOSlv.lib {section}
 .temp {temp}
@@ -9,9 +9,10 @@
 * SUPPLIES AND STIMULUS
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vrst RESET_B 0 pwl(0 0 {t_reset} 0 {t_reset_end} {vdd})
-vd D 0 pwl(0 {vdd} {t_data} {vdd} {t_data_end} 0)
-vclk CLK 0 pwl(0 0 {t_edge1} 0 {t_edge1_end} {vdd} {t_edge2} {vdd} {t_edge2_end} 0 {t_edge3} 0 {t_edge3_end} {vdd})
+vrst {reset} 0 pwl(0 {reset_on} {t_reset} {reset_on} {t_reset_end} {reset_off})
+vdata {data} 0 pwl(0 {vdd} {t_data} {vdd} {t_data_end} 0)
+vclk {related} 0 pwl(0 {idle} {t_edge1} {idle} {t_edge1_end} {active} {t_edge2} {active} {t_edge2_end} {idle} {t_edge3} {idle} {t_edge3_end} {active})
+{side_sources}
 
 * ONE INSTANCE PER MEASURED OUTPUT
 {instances}
@@ -20,23 +21,7 @@ vclk CLK 0 pwl(0 0 {t_edge1} 0 {t_edge1_end} {vdd} {t_edge2} {vdd} {t_edge2_end}
 set num_threads=1
 tran {tstep} {tstop} 0 {tmax}
 
-* rails before each measured edge
-meas tran low_q_1 find v(Q) at={t_edge1}
-meas tran high_qn_1 find v(Q_N) at={t_edge1}
-meas tran high_q_3 find v(Q) at={t_edge3}
-meas tran low_qn_3 find v(Q_N) at={t_edge3}
-
-* D = 1 captured on the first rising edge
-meas tran delay_q_rise trig v(CLK) val={v_in} rise=1 td={t_edge1} targ v(Q) val={v_out} rise=1 td={t_edge1}
-meas tran slew_q_rise trig v(Q) val={v_low} rise=1 td={t_edge1} targ v(Q) val={v_high} rise=1 td={t_edge1}
-meas tran delay_qn_fall trig v(CLK) val={v_in} rise=1 td={t_edge1} targ v(Q_N) val={v_out} fall=1 td={t_edge1}
-meas tran slew_qn_fall trig v(Q_N) val={v_high} fall=1 td={t_edge1} targ v(Q_N) val={v_low} fall=1 td={t_edge1}
-
-* D = 0 captured on the second rising edge
-meas tran delay_q_fall trig v(CLK) val={v_in} rise=1 td={t_edge3} targ v(Q) val={v_out} fall=1 td={t_edge3}
-meas tran slew_q_fall trig v(Q) val={v_high} fall=1 td={t_edge3} targ v(Q) val={v_low} fall=1 td={t_edge3}
-meas tran delay_qn_rise trig v(CLK) val={v_in} rise=1 td={t_edge3} targ v(Q_N) val={v_out} rise=1 td={t_edge3}
-meas tran slew_qn_rise trig v(Q_N) val={v_low} rise=1 td={t_edge3} targ v(Q_N) val={v_high} rise=1 td={t_edge3}
+{measures}
 quit
 .endc
 .end

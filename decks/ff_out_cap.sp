@@ -10,10 +10,11 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* STATE: held in reset, then a one clocked in
-vrst RESET_B 0 pwl(0 0 {t_set} 0 {t_set_end} {vdd})
-vd D 0 {vdd}
-vclk CLK 0 pwl(0 0 {t_clock} 0 {t_clock_end} {vdd})
+* STATE: held in clear, then a one clocked in
+vrst {reset} 0 pwl(0 {reset_on} {t_set} {reset_on} {t_set_end} {reset_off})
+vdata {data} 0 {vdd}
+vclk {clock} 0 pwl(0 0 {t_clock} 0 {t_clock_end} {vdd})
+{side_sources}
 
 * FORCED OUTPUTS
 {forces}

@@ -1,4 +1,4 @@
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -19,6 +19,8 @@ pub struct CellDef {
     pub next_state: Option<String>,
     pub enable: Option<String>,
     pub data_in: Option<String>,
+    pub clock_gate: Option<String>, // clock_gating_integrated_cell
+    pub test_enable: Option<String>,
     pub clear: Option<String>,
     pub preset: Option<String>,
     pub expect: Expect,
@@ -72,13 +74,26 @@ pub struct Family {
     pub timing_type: String,
     pub timing_sense: String,
     pub outputs: Vec<String>,
+    pub side: Vec<Side>,          // allowed side states, slowest one kept
     pub between: Vec<[usize; 2]>, // (slew interval, load interval) midpoints
+}
+
+// Levels held on the other inputs, and the pin clocked or latched in where the
+// timeline has one.
+#[derive(Clone, Debug, Default, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Side {
+    #[serde(default)]
+    pub state: String,
+    pub data: Option<String>,
 }
 
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "snake_case")]
 pub enum Timeline {
-    Flop,
+    Flop,          // clear, clock in a one, clock in a zero
+    LatchGate,     // open the latch on a one, then on a zero
+    Combinational, // related pin up, then down
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -86,6 +101,27 @@ pub enum Timeline {
 pub struct OutputCap {
     pub deck: String,
     pub ramp_ps: f64,
+    #[serde(default)]
+    pub side: Side,
+}
+
+// A pin named by a Liberty expression such as "!RESET_B", with the level that asserts it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Control {
+    pub pin: String,
+    pub active_high: bool,
+}
+
+pub fn control(expression: &str) -> Result<Control> {
+    let text = expression.trim();
+    let (pin, active_high) = match text.strip_prefix('!') {
+        Some(rest) => (rest.trim(), false),
+        None => (text, true),
+    };
+    if pin.is_empty() || !pin.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        bail!("'{expression}' is not a single pin or its negation");
+    }
+    Ok(Control { pin: pin.to_string(), active_high })
 }
 
 // ANCHORS
@@ -133,6 +169,25 @@ impl CellDef {
         self.pin.iter().filter(|pin| pin.direction == Direction::Input)
     }
 
+    pub fn outputs(&self) -> impl Iterator<Item = &PinDef> {
+        self.pin.iter().filter(|pin| pin.direction == Direction::Output)
+    }
+
+    pub fn reset(&self) -> Result<Control> {
+        let clear = self.clear.as_deref().ok_or_else(|| anyhow!("{}: the flop timeline needs a clear pin", self.name))?;
+        control(clear).with_context(|| format!("{}: clear", self.name))
+    }
+
+    pub fn latch_enable(&self) -> Result<Control> {
+        let enable = self.enable.as_deref().ok_or_else(|| anyhow!("{}: a latch needs enable", self.name))?;
+        control(enable).with_context(|| format!("{}: enable", self.name))
+    }
+
+    // Output that carries the inverted state, such as Q_N on IQN.
+    pub fn inverted(&self, output: &str) -> bool {
+        self.pin(output).and_then(|pin| pin.function.as_deref()) == Some(self.state[1].as_str())
+    }
+
     pub fn validate(&self) -> Result<()> {
         let name = &self.name;
         if self.pin.is_empty() || self.family.is_empty() {
@@ -142,7 +197,10 @@ impl CellDef {
             Group::Ff if self.clocked_on.is_none() || self.next_state.is_none() => {
                 bail!("{name}: an ff needs clocked_on and next_state")
             }
-            Group::Latch | Group::ClockGate if self.enable.is_none() => bail!("{name}: a latch needs enable"),
+            Group::Latch if self.enable.is_none() || self.data_in.is_none() => bail!("{name}: a latch needs enable and data_in"),
+            Group::ClockGate if self.clock_gate.is_none() || self.clocked_on.is_none() || self.enable.is_none() => {
+                bail!("{name}: a clock gate needs clock_gate, clocked_on and enable")
+            }
             _ => {}
         }
         if !(self.expect.intrinsic_ns > 0.0 && self.expect.drive_kohm > 0.0) {
@@ -162,16 +220,102 @@ impl CellDef {
             }
         }
         for family in &self.family {
-            if self.pin(&family.related_pin).map(|p| p.direction) != Some(Direction::Input) {
-                bail!("{name}: family {} has related_pin {} that is not an input", family.name, family.related_pin);
+            self.validate_family(family).with_context(|| format!("{name}: family {}", family.name))?;
+        }
+        let driven = self.output_cap_pins().context("output_cap")?;
+        self.check_side(&self.output_cap.side, &driven).with_context(|| format!("{name}: output_cap"))?;
+        Ok(())
+    }
+
+    fn validate_family(&self, family: &Family) -> Result<()> {
+        if self.pin(&family.related_pin).map(|p| p.direction) != Some(Direction::Input) {
+            bail!("related_pin {} is not an input", family.related_pin);
+        }
+        if family.outputs.is_empty() {
+            bail!("measures no output");
+        }
+        for output in &family.outputs {
+            if self.pin(output).map(|p| p.direction) != Some(Direction::Output) {
+                bail!("measures {output}, which is not an output");
             }
-            for output in &family.outputs {
-                if self.pin(output).map(|p| p.direction) != Some(Direction::Output) {
-                    bail!("{name}: family {} measures {output}, which is not an output", family.name);
+        }
+        if family.between.is_empty() {
+            bail!("empty between list");
+        }
+        if family.side.is_empty() {
+            bail!("no side state; write side = [{{ state = \"\" }}] for none");
+        }
+        let edge = matches!(family.timing_type.as_str(), "rising_edge" | "falling_edge");
+        match family.timeline {
+            Timeline::Flop | Timeline::LatchGate => {
+                if !edge {
+                    bail!("timeline {:?} needs timing_type rising_edge or falling_edge, not {}", family.timeline, family.timing_type);
+                }
+                for output in &family.outputs {
+                    let function = self.pin(output).and_then(|p| p.function.as_deref());
+                    if function != Some(self.state[0].as_str()) && function != Some(self.state[1].as_str()) {
+                        bail!("{output} must carry {} or {} on a {:?} timeline", self.state[0], self.state[1], family.timeline);
+                    }
                 }
             }
-            if family.between.is_empty() {
-                bail!("{name}: family {} has an empty between list", family.name);
+            Timeline::Combinational => {
+                if family.timing_type != "combinational" {
+                    bail!("timeline combinational needs timing_type combinational, not {}", family.timing_type);
+                }
+                if !matches!(family.timing_sense.as_str(), "positive_unate" | "negative_unate") {
+                    bail!("timeline combinational needs a unate timing_sense, not {}", family.timing_sense);
+                }
+            }
+        }
+        if family.timeline == Timeline::Flop && self.group != Group::Ff {
+            bail!("timeline flop on a cell that is not an ff");
+        }
+        if family.timeline == Timeline::LatchGate && (self.group != Group::Latch || self.latch_enable()?.pin != family.related_pin) {
+            bail!("timeline latch_gate needs a latch whose enable is {}", family.related_pin);
+        }
+        let mut driven = vec![family.related_pin.clone()];
+        if family.timeline == Timeline::Flop {
+            driven.push(self.reset()?.pin);
+        }
+        for side in &family.side {
+            match (family.timeline, &side.data) {
+                (Timeline::Combinational, Some(data)) => bail!("side data {data}: a combinational timeline has no data pin"),
+                (Timeline::Flop | Timeline::LatchGate, None) => bail!("side state '{}' names no data pin", side.state),
+                _ => {}
+            }
+            self.check_side(side, &driven)?;
+        }
+        Ok(())
+    }
+
+    // Pins that an output capacitance deck drives itself.
+    fn output_cap_pins(&self) -> Result<Vec<String>> {
+        Ok(match self.group {
+            Group::Ff => vec![control(self.clocked_on.as_deref().unwrap_or_default())?.pin, self.reset()?.pin],
+            Group::Latch => vec![self.latch_enable()?.pin],
+            Group::ClockGate => vec![control(self.clocked_on.as_deref().unwrap_or_default())?.pin],
+        })
+    }
+
+    // Every input is driven by the timeline, is the data pin, or is held by the state.
+    fn check_side(&self, side: &Side, driven: &[String]) -> Result<()> {
+        let levels = parse_state(&side.state)?;
+        let mut covered: Vec<&str> = driven.iter().map(String::as_str).collect();
+        if let Some(data) = &side.data {
+            if self.pin(data).map(|p| p.direction) != Some(Direction::Input) || covered.contains(&data.as_str()) {
+                bail!("side data {data} is not a free input");
+            }
+            covered.push(data);
+        }
+        for pin in levels.keys() {
+            if self.pin(pin).map(|p| p.direction) != Some(Direction::Input) || covered.contains(&pin.as_str()) {
+                bail!("side state '{}' sets {pin}, which is not a free input", side.state);
+            }
+            covered.push(pin);
+        }
+        for input in self.inputs() {
+            if !covered.contains(&input.name.as_str()) {
+                bail!("side state '{}' leaves input {} undriven", side.state, input.name);
             }
         }
         Ok(())
@@ -209,7 +353,7 @@ clocked_on = "CLK"
 next_state = "D"
 clear = "!RESET_B"
 expect = { intrinsic_ns = 0.5, drive_kohm = 5.0 }
-output_cap = { deck = "decks/ff_out_cap.sp", ramp_ps = 20 }
+output_cap = { deck = "decks/ff_out_cap.sp", ramp_ps = 20, side = { data = "D" } }
 pin = [
   { name = "CLK", direction = "input", clock = true, states = ["D=0 RESET_B=1"] },
   { name = "D", direction = "input", states = ["CLK=0 RESET_B=1"] },
@@ -224,6 +368,7 @@ related_pin = "CLK"
 timing_type = "rising_edge"
 timing_sense = "non_unate"
 outputs = ["Q"]
+side = [{ data = "D" }]
 between = [[0, 0]]
 "#;
 
@@ -257,6 +402,51 @@ between = [[0, 0]]
         assert!(parse(&GOOD.replace("D=0 RESET_B=1", "Q=0")).is_err());
         assert!(parse(&GOOD.replace("between = [[0, 0]]", "between = []")).is_err());
         assert!(parse(&GOOD.replace("name = \"CLK\"", "name = \"CLK\", colour = \"red\"")).is_err());
+    }
+
+    fn named_error(text: &str, words: &[&str]) {
+        let error = format!("{:#}", parse(text).unwrap_err());
+        for word in words {
+            assert!(error.contains(word), "{word} not named in: {error}");
+        }
+    }
+
+    #[test]
+    fn side_states_are_checked() {
+        named_error(&GOOD.replace("side = [{ data = \"D\" }]\n", ""), &["side"]);
+        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = []"), &["clk", "no side state"]);
+        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ state = \"RESET_B=1\" }]"), &["names no data pin"]);
+        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ data = \"CLK\" }]"), &["CLK", "not a free input"]);
+        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ data = \"D\", state = \"RESET_B=1\" }]"), &["RESET_B", "not a free input"]);
+        named_error(&GOOD.replace("side = { data = \"D\" }", "side = { }"), &["output_cap", "leaves input D undriven"]);
+        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ data = \"D\", state = \"D=x\" }]"), &["D=x"]);
+    }
+
+    #[test]
+    fn timelines_must_fit_the_arc() {
+        named_error(&GOOD.replace("timeline = \"flop\"", "timeline = \"combinational\""), &["timing_type combinational"]);
+        named_error(&GOOD.replace("timeline = \"flop\"", "timeline = \"latch_gate\""), &["latch_gate"]);
+        named_error(&GOOD.replace("timing_type = \"rising_edge\"", "timing_type = \"combinational\""), &["rising_edge or falling_edge"]);
+        named_error(&GOOD.replace("clear = \"!RESET_B\"\n", ""), &["clear"]);
+        named_error(&GOOD.replace("timeline = \"flop\"", "timeline = \"pulse\""), &["timeline", "pulse"]);
+    }
+
+    #[test]
+    fn control_pins() {
+        assert_eq!(control("!RESET_B").unwrap(), Control { pin: "RESET_B".into(), active_high: false });
+        assert_eq!(control("GATE").unwrap(), Control { pin: "GATE".into(), active_high: true });
+        assert!(control("!(A*B)").is_err());
+        assert!(control("").is_err());
+    }
+
+    #[test]
+    fn committed_table_loads() {
+        let table = CellTable::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap();
+        assert_eq!(table.cell.len(), 6);
+        let latch = table.get("sg13g2_dllrq_1").unwrap();
+        assert_eq!(latch.latch_enable().unwrap(), Control { pin: "GATE_N".into(), active_high: false });
+        assert!(table.get("sg13g2_dfrbp_1").unwrap().inverted("Q_N"));
+        assert!(!table.get("sg13g2_dfrbp_1").unwrap().inverted("Q"));
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use crate::cell::{CellDef, Expect, Timeline};
+use crate::cell::{CellDef, Expect, Family, Group, Side, Timeline};
 use crate::kit::{Corner, Netlist};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -40,9 +40,10 @@ pub struct FlopTimes {
     pub last_crossing: f64,
 }
 
-// TIMELINE
-// Reset, clock in a one, drop the clock, drop D, clock in a zero. Each stimulus
-// waits until the previous output has settled.
+// TIMELINES
+// Each stimulus waits until the previous output has settled.
+
+// Clear, clock in a one, return the clock, drop the data, clock in a zero.
 pub fn flop_times(slew: f64, window: &Window) -> FlopTimes {
     let ramp = slew / SLEW_SHARE;
     let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
@@ -54,6 +55,55 @@ pub fn flop_times(slew: f64, window: &Window) -> FlopTimes {
     let last_crossing = edge3 + 0.5 * ramp + window.delay + window.transition;
     let stop = edge3 + ramp.max(0.5 * ramp + settle) + MARGIN;
     FlopTimes { reset, edge1, edge2, data, edge3, ramp, stop, last_crossing }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchTimes {
+    pub close: f64,
+    pub data_up: f64,
+    pub edge1: f64,
+    pub edge2: f64,
+    pub data: f64,
+    pub edge3: f64,
+    pub ramp: f64,
+    pub stop: f64,
+    pub last_crossing: f64,
+}
+
+// Start transparent with the data low, close, raise the data, open (one
+// passes), close, drop the data, open (zero passes).
+pub fn latch_times(slew: f64, window: &Window) -> LatchTimes {
+    let ramp = slew / SLEW_SHARE;
+    let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
+    let close = 2.0 * MARGIN;
+    let data_up = close + RESET_RAMP + MARGIN;
+    let edge1 = data_up + DATA_RAMP + SETUP;
+    let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
+    let data = edge2 + ramp + MARGIN;
+    let edge3 = data + DATA_RAMP + SETUP;
+    let last_crossing = edge3 + 0.5 * ramp + window.delay + window.transition;
+    let stop = edge3 + ramp.max(0.5 * ramp + settle) + MARGIN;
+    LatchTimes { close, data_up, edge1, edge2, data, edge3, ramp, stop, last_crossing }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ToggleTimes {
+    pub edge1: f64,
+    pub edge2: f64,
+    pub ramp: f64,
+    pub stop: f64,
+    pub last_crossing: f64,
+}
+
+// Related pin up, then down, the side state held throughout.
+pub fn toggle_times(slew: f64, window: &Window) -> ToggleTimes {
+    let ramp = slew / SLEW_SHARE;
+    let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
+    let edge1 = 4.0 * MARGIN;
+    let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
+    let last_crossing = edge2 + 0.5 * ramp + window.delay + window.transition;
+    let stop = edge2 + ramp.max(0.5 * ramp + settle) + MARGIN;
+    ToggleTimes { edge1, edge2, ramp, stop, last_crossing }
 }
 
 pub fn check_stop(stop: f64, last_crossing: f64) -> Result<()> {
@@ -155,35 +205,182 @@ pub fn instances(netlist: &Netlist, outputs: &[String], inputs: &[String], load:
     Ok(lines.join("\n"))
 }
 
-pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, setting: &Setting, slew: f64, load: f64) -> Result<String> {
-    let family = &cell.family[family_index];
+// MEASURES
+// One measured input edge: the input ramps from `time`, and an output that
+// follows the state (or the input, when combinational) ends at `level`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MeasuredEdge {
+    pub number: usize,
+    pub time: f64,
+    pub input: String,
+    pub input_rises: bool,
+    pub level: bool,
+}
+
+pub fn output_tag(output: &str) -> String {
+    output.to_ascii_lowercase().replace('_', "")
+}
+
+pub fn edge_name(rises: bool) -> &'static str {
+    if rises {
+        "rise"
+    } else {
+        "fall"
+    }
+}
+
+// Rail measures read each output just before its edge; a run whose output is not at the other rail fails.
+pub fn rail_measure(output: &str, edge: &MeasuredEdge, rises: bool) -> String {
+    format!("{}_{}_{}", if rises { "low" } else { "high" }, output_tag(output), edge.number)
+}
+
+pub fn output_rises(cell: &CellDef, family: &Family, output: &str, edge: &MeasuredEdge) -> bool {
+    match family.timeline {
+        Timeline::Combinational => edge.level != (family.timing_sense == "negative_unate"),
+        _ => edge.level != cell.inverted(output),
+    }
+}
+
+// Measured edges, stop time and last expected crossing.
+pub fn measured_edges(cell: &CellDef, family: &Family, slew: f64, load: f64) -> (Vec<MeasuredEdge>, f64, f64) {
     let window = expected(&cell.expect, slew, load);
+    let active_rises = family.timing_type != "falling_edge";
+    let related = family.related_pin.clone();
+    let edge = |number, time, input_rises, level| MeasuredEdge { number, time, input: related.clone(), input_rises, level };
+    match family.timeline {
+        Timeline::Flop => {
+            let times = flop_times(slew, &window);
+            (vec![edge(1, times.edge1, active_rises, true), edge(3, times.edge3, active_rises, false)], times.stop, times.last_crossing)
+        }
+        Timeline::LatchGate => {
+            let times = latch_times(slew, &window);
+            (vec![edge(1, times.edge1, active_rises, true), edge(3, times.edge3, active_rises, false)], times.stop, times.last_crossing)
+        }
+        Timeline::Combinational => {
+            let times = toggle_times(slew, &window);
+            (vec![edge(1, times.edge1, true, true), edge(2, times.edge2, false, false)], times.stop, times.last_crossing)
+        }
+    }
+}
+
+pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) -> String {
+    let mut rails = vec!["* rails before each measured edge".to_string()];
+    let mut timing = Vec::new();
+    for edge in edges {
+        let trig_edge = edge_name(edge.input_rises);
+        timing.push(format!(
+            "* {} {} at {}",
+            edge.input,
+            edge_name(edge.input_rises),
+            seconds(edge.time)
+        ));
+        for output in &family.outputs {
+            let rises = output_rises(cell, family, output, edge);
+            let tag = output_tag(output);
+            let name = edge_name(rises);
+            let td = seconds(edge.time);
+            rails.push(format!("meas tran {} find v({output}) at={td}", rail_measure(output, edge, rises)));
+            timing.push(format!(
+                "meas tran delay_{tag}_{name} trig v({}) val={{v_in}} {trig_edge}=1 td={td} targ v({output}) val={{v_out}} {name}=1 td={td}",
+                edge.input
+            ));
+            let (from, to) = if rises { ("{v_low}", "{v_high}") } else { ("{v_high}", "{v_low}") };
+            timing.push(format!("meas tran slew_{tag}_{name} trig v({output}) val={from} {name}=1 td={td} targ v({output}) val={to} {name}=1 td={td}"));
+        }
+    }
+    rails.push(String::new());
+    rails.extend(timing);
+    rails.join("\n")
+}
+
+// Rail measures that a run of this family must print.
+pub fn rail_measures(cell: &CellDef, family: &Family) -> Vec<String> {
+    let (edges, _, _) = measured_edges(cell, family, 1e-10, 1e-15);
+    let mut rails = Vec::new();
+    for edge in &edges {
+        for output in &family.outputs {
+            rails.push(rail_measure(output, edge, output_rises(cell, family, output, edge)));
+        }
+    }
+    rails
+}
+
+pub fn side_sources(state: &str, vdd: f64) -> Result<String> {
+    let levels = crate::cell::parse_state(state)?;
+    Ok(levels
+        .iter()
+        .map(|(pin, level)| format!("v{} {pin} 0 {}", pin.to_ascii_lowercase(), if *level { vdd } else { 0.0 }))
+        .collect::<Vec<_>>()
+        .join("\n"))
+}
+
+fn levels(vdd: f64, active_high: bool) -> (String, String) {
+    let (on, off) = if active_high { (vdd, 0.0) } else { (0.0, vdd) };
+    (format!("{on}"), format!("{off}"))
+}
+
+pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &Side, setting: &Setting, slew: f64, load: f64) -> Result<String> {
+    let family = &cell.family[family_index];
+    let context = || format!("{} family {}", cell.name, family.name);
+    let window = expected(&cell.expect, slew, load);
+    let vdd = setting.corner.vdd;
+    let (edges, stop, last_crossing) = measured_edges(cell, family, slew, load);
+    check_stop(stop, last_crossing).with_context(context)?;
+
     let mut values = common(setting);
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     values.insert("instances", instances(setting.netlist, &family.outputs, &inputs, load)?);
     values.insert("slew_ns", format!("{:.6}", slew * 1e9));
     values.insert("load_pf", format!("{:.6}", load * 1e12));
+    values.insert("related", family.related_pin.clone());
+    values.insert("state", if side.state.is_empty() { "none".into() } else { side.state.clone() });
+    values.insert("side_sources", side_sources(&side.state, vdd)?);
+    if let Some(data) = &side.data {
+        values.insert("data", data.clone());
+    }
+    let (active, idle) = levels(vdd, family.timing_type != "falling_edge");
+    values.insert("active", active);
+    values.insert("idle", idle);
+    let ramp = slew / SLEW_SHARE;
+    let mut time = |name: &'static str, end: &'static str, start: f64, length: f64| {
+        values.insert(name, seconds(start));
+        values.insert(end, seconds(start + length));
+    };
     match family.timeline {
         Timeline::Flop => {
             let times = flop_times(slew, &window);
-            check_stop(times.stop, times.last_crossing)
-                .with_context(|| format!("{} family {}", cell.name, family.name))?;
-            values.insert("t_reset", seconds(times.reset));
-            values.insert("t_reset_end", seconds(times.reset + RESET_RAMP));
-            values.insert("t_edge1", seconds(times.edge1));
-            values.insert("t_edge1_end", seconds(times.edge1 + times.ramp));
-            values.insert("t_edge2", seconds(times.edge2));
-            values.insert("t_edge2_end", seconds(times.edge2 + times.ramp));
-            values.insert("t_data", seconds(times.data));
-            values.insert("t_data_end", seconds(times.data + DATA_RAMP));
-            values.insert("t_edge3", seconds(times.edge3));
-            values.insert("t_edge3_end", seconds(times.edge3 + times.ramp));
-            values.insert("tstep", seconds(1e-12));
-            values.insert("tstop", seconds(times.stop));
-            values.insert("tmax", seconds(STEP_MAX));
+            time("t_reset", "t_reset_end", times.reset, RESET_RAMP);
+            time("t_edge1", "t_edge1_end", times.edge1, ramp);
+            time("t_edge2", "t_edge2_end", times.edge2, ramp);
+            time("t_data", "t_data_end", times.data, DATA_RAMP);
+            time("t_edge3", "t_edge3_end", times.edge3, ramp);
+            let reset = cell.reset()?;
+            let (on, off) = levels(vdd, reset.active_high);
+            values.insert("reset", reset.pin);
+            values.insert("reset_on", on);
+            values.insert("reset_off", off);
+        }
+        Timeline::LatchGate => {
+            let times = latch_times(slew, &window);
+            time("t_close", "t_close_end", times.close, RESET_RAMP);
+            time("t_data_up", "t_data_up_end", times.data_up, DATA_RAMP);
+            time("t_edge1", "t_edge1_end", times.edge1, ramp);
+            time("t_edge2", "t_edge2_end", times.edge2, ramp);
+            time("t_data", "t_data_end", times.data, DATA_RAMP);
+            time("t_edge3", "t_edge3_end", times.edge3, ramp);
+        }
+        Timeline::Combinational => {
+            let times = toggle_times(slew, &window);
+            time("t_edge1", "t_edge1_end", times.edge1, ramp);
+            time("t_edge2", "t_edge2_end", times.edge2, ramp);
         }
     }
-    render(template, &values)
+    values.insert("tstep", seconds(1e-12));
+    values.insert("tstop", seconds(stop));
+    values.insert("tmax", seconds(STEP_MAX));
+    let measures = render(&measure_lines(cell, family, &edges), &values)?;
+    values.insert("measures", measures);
+    render(template, &values).with_context(context)
 }
 
 // CHARGE OVER SWING
@@ -251,16 +448,15 @@ impl ForceRamp {
     }
 }
 
-pub fn force_schedule(outputs: &[String], ramp: f64) -> (Vec<ForceRamp>, f64) {
+pub fn force_schedule(outputs: &[(String, bool)], ramp: f64) -> (Vec<ForceRamp>, f64) {
     let mut ramps = Vec::new();
     let mut time = 1e-9;
     for (phase, state) in FORCE_STATES.iter().enumerate() {
         if phase == 1 {
             time += 3e-9; // room for the clock edge that sets the state
         }
-        for (index, output) in outputs.iter().enumerate() {
-            // the inverted output starts high in both phases' first half
-            let starts_high = (index % 2 == 1) == (phase == 0);
+        for (output, inverted) in outputs {
+            let starts_high = (phase == 1) != *inverted;
             for (step, double) in [false, false, true, true].into_iter().enumerate() {
                 let up = (step % 2 == 0) != starts_high;
                 let length = if double { 2.0 * ramp } else { ramp };
@@ -279,12 +475,12 @@ pub fn node_capacitance(up: bool, once: f64, twice: f64, swing: f64) -> f64 {
 
 pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: f64) -> Result<(String, Vec<ForceRamp>)> {
     let mut values = common(setting);
-    let outputs: Vec<String> = cell.pin.iter().filter(|p| p.direction == crate::cell::Direction::Output).map(|p| p.name.clone()).collect();
-    let (ramps, end) = force_schedule(&outputs, ramp);
     let vdd = setting.corner.vdd;
+    let outputs: Vec<(String, bool)> = cell.outputs().map(|p| (p.name.clone(), cell.inverted(&p.name))).collect();
+    let (ramps, end) = force_schedule(&outputs, ramp);
     let mut forces = Vec::new();
     let mut measures = Vec::new();
-    for output in &outputs {
+    for (output, _) in &outputs {
         let mine: Vec<&ForceRamp> = ramps.iter().filter(|r| &r.output == output).collect();
         let first = if mine[0].up { 0.0 } else { vdd };
         let mut points = vec![format!("0 {first}")];
@@ -301,16 +497,45 @@ pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: 
         }
         forces.push(format!("vforce_{} {output} 0 pwl({})", output.to_ascii_lowercase(), points.join(" ")));
     }
+
+    // STATE PINS
+    let side = &cell.output_cap.side;
+    values.insert("side_sources", side_sources(&side.state, vdd)?);
+    if let Some(data) = &side.data {
+        values.insert("data", data.clone());
+    }
+    if let Some(clock) = &cell.clocked_on {
+        values.insert("clock", crate::cell::control(clock)?.pin);
+    }
+    if cell.group == Group::Ff {
+        let reset = cell.reset()?;
+        let (on, off) = levels(vdd, reset.active_high);
+        values.insert("reset", reset.pin);
+        values.insert("reset_on", on);
+        values.insert("reset_off", off);
+    }
+    if cell.group == Group::Latch {
+        let enable = cell.latch_enable()?;
+        let (active, idle) = levels(vdd, enable.active_high);
+        values.insert("enable", enable.pin);
+        values.insert("active", active);
+        values.insert("idle", idle);
+    }
+
     let set_edge = ramps.iter().find(|r| r.state == "set").map(|r| r.start).unwrap_or(end) - 2e-9;
     let mut connected: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
-    connected.extend(outputs.iter().cloned());
+    connected.extend(outputs.iter().map(|(name, _)| name.clone()));
     values.insert("instances", instance(setting.netlist, &connected, "dut"));
     values.insert("forces", forces.join("\n"));
     values.insert("measures", measures.join("\n"));
+    values.insert("t_open_end", seconds(0.5e-9));
+    values.insert("t_open_end_ramp", seconds(0.55e-9));
     values.insert("t_set", seconds(set_edge));
     values.insert("t_set_end", seconds(set_edge + 50e-12));
     values.insert("t_clock", seconds(set_edge + 0.5e-9));
     values.insert("t_clock_end", seconds(set_edge + 0.55e-9));
+    values.insert("t_clock_off", seconds(set_edge + 1.0e-9));
+    values.insert("t_clock_off_end", seconds(set_edge + 1.05e-9));
     values.insert("tstop", seconds(end));
     values.insert("tmax", seconds(ramp / 10.0));
     Ok((render(template, &values)?, ramps))
@@ -370,5 +595,122 @@ mod tests {
         assert!(text.contains("xq_n open_q_n_q Q_N CLK VDD VSS dff"), "{text}");
         assert!(text.contains("cload_q Q 0 1.000000f"));
         assert!(instances(&netlist, &["Z".into()], &[], 1e-15).is_err());
+    }
+
+    // DECKS OF THE COMMITTED CELL TABLE
+    fn table() -> crate::cell::CellTable {
+        crate::cell::CellTable::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap()
+    }
+
+    fn render_family(cell: &CellDef, family_index: usize, side: usize, slew: f64, load: f64) -> String {
+        let ports: Vec<&str> = cell.pin.iter().map(|pin| pin.name.as_str()).collect();
+        let text = format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" "));
+        let netlist = crate::kit::extract_subckt(&text, &cell.name).unwrap();
+        let corner = crate::kit::kit_corner("tt").unwrap();
+        let thresholds = Thresholds { input: 0.5, output: 0.5, low: 0.2, high: 0.8 };
+        let setting = Setting { corner: &corner, netlist: &netlist, models: "m", ngspice: "ngspice-45", thresholds: &thresholds };
+        let family = &cell.family[family_index];
+        let template = load_template(Path::new(env!("CARGO_MANIFEST_DIR")), &family.deck).unwrap();
+        timing_deck(&template, cell, family_index, &family.side[side], &setting, slew, load).unwrap()
+    }
+
+    fn time_of(deck: &str, name: &str) -> f64 {
+        let line = deck.lines().find(|line| line.starts_with(&format!("meas tran {name} "))).unwrap_or_else(|| panic!("no {name} in\n{deck}"));
+        let value = line.split("td=").nth(1).or_else(|| line.split("at=").nth(1)).unwrap();
+        value.split_whitespace().next().unwrap().trim_end_matches('n').parse::<f64>().unwrap() * 1e-9
+    }
+
+    fn stop_of(deck: &str) -> f64 {
+        let line = deck.lines().find(|line| line.starts_with("tran ")).unwrap();
+        line.split_whitespace().nth(2).unwrap().trim_end_matches('n').parse::<f64>().unwrap() * 1e-9
+    }
+
+    #[test]
+    fn toggle_timeline_at_largest_slew_and_load() {
+        let slew = 2.5074e-9;
+        let window = expected(&expect(), slew, 0.3e-12);
+        let times = toggle_times(slew, &window);
+        let ramp = slew / SLEW_SHARE;
+        assert!(times.edge1 > 0.0);
+        assert!(times.edge2 >= times.edge1 + ramp);
+        assert!(times.edge2 >= times.edge1 + 0.5 * ramp + window.delay + 3.0 * window.transition);
+        assert!(times.stop >= times.edge2 + ramp);
+        assert!(times.stop > times.last_crossing);
+    }
+
+    #[test]
+    fn latch_timeline_at_largest_slew_and_load() {
+        let slew = 2.5074e-9;
+        let window = expected(&expect(), slew, 0.3e-12);
+        let times = latch_times(slew, &window);
+        let ramp = slew / SLEW_SHARE;
+        assert!(times.data_up > times.close + RESET_RAMP);
+        assert!(times.edge1 >= times.data_up + DATA_RAMP + SETUP);
+        assert!(times.edge2 >= times.edge1 + ramp);
+        assert!(times.edge2 >= times.edge1 + 0.5 * ramp + window.delay + 3.0 * window.transition);
+        assert!(times.data >= times.edge2 + ramp);
+        assert!(times.edge3 >= times.data + DATA_RAMP + SETUP);
+        assert!(times.stop > times.last_crossing);
+    }
+
+    #[test]
+    fn latch_data_deck_at_largest_slew_and_load() {
+        let cells = table();
+        let cell = cells.get("sg13g2_dlhq_1").unwrap();
+        let (slew, load) = (2.5074e-9, 0.3e-12);
+        let deck = render_family(cell, 1, 0, slew, load);
+        let times = toggle_times(slew, &expected(&cell.expect, slew, load));
+        assert!(deck.contains("vgate GATE 0 1.2"), "{deck}");
+        assert!(deck.contains(&format!("vin D 0 pwl(0 0 {} 0 {} 1.2", seconds(times.edge1), seconds(times.edge1 + slew / SLEW_SHARE))), "{deck}");
+        assert!(deck.contains("meas tran delay_q_rise trig v(D) val=0.600000 rise=1"), "{deck}");
+        assert!(deck.contains("meas tran delay_q_fall trig v(D) val=0.600000 fall=1"), "{deck}");
+        assert!((time_of(&deck, "low_q_1") - times.edge1).abs() < 1e-15);
+        assert!((time_of(&deck, "high_q_2") - times.edge2).abs() < 1e-15);
+        assert!(stop_of(&deck) > times.last_crossing);
+        assert!(stop_of(&deck) >= times.edge2 + slew / SLEW_SHARE);
+    }
+
+    #[test]
+    fn clock_gate_deck_at_largest_slew_and_load() {
+        let cells = table();
+        let cell = cells.get("sg13g2_slgcp_1").unwrap();
+        let (slew, load) = (2.5074e-9, 0.3e-12);
+        for side in 0..cell.family[0].side.len() {
+            let deck = render_family(cell, 0, side, slew, load);
+            let times = toggle_times(slew, &expected(&cell.expect, slew, load));
+            assert!(deck.contains("meas tran delay_gclk_rise trig v(CLK) val=0.600000 rise=1"), "{deck}");
+            assert!(deck.contains("meas tran delay_gclk_fall trig v(CLK) val=0.600000 fall=1"), "{deck}");
+            assert!((time_of(&deck, "low_gclk_1") - times.edge1).abs() < 1e-15);
+            assert!((time_of(&deck, "high_gclk_2") - times.edge2).abs() < 1e-15);
+            assert!(stop_of(&deck) > times.last_crossing);
+            for word in cell.family[0].side[side].state.split_whitespace() {
+                let (pin, level) = word.split_once('=').unwrap();
+                let volts = if level == "1" { "1.2" } else { "0" };
+                assert!(deck.contains(&format!("v{} {pin} 0 {volts}\n", pin.to_ascii_lowercase())), "{word} in {deck}");
+            }
+        }
+    }
+
+    #[test]
+    fn latch_gate_deck_follows_the_enable_sense() {
+        let cells = table();
+        let (slew, load) = (0.0186e-9, 1e-15);
+        let high = render_family(cells.get("sg13g2_dlhq_1").unwrap(), 0, 0, slew, load);
+        let low = render_family(cells.get("sg13g2_dllrq_1").unwrap(), 0, 0, slew, load);
+        assert!(high.contains("venable GATE 0 pwl(0 1.2 "), "{high}");
+        assert!(high.contains("delay_q_rise trig v(GATE) val=0.600000 rise=1"), "{high}");
+        assert!(low.contains("venable GATE_N 0 pwl(0 0 "), "{low}");
+        assert!(low.contains("delay_q_rise trig v(GATE_N) val=0.600000 fall=1"), "{low}");
+        assert!(low.contains("vreset_b RESET_B 0 1.2"), "{low}");
+    }
+
+    #[test]
+    fn flop_deck_measures_both_outputs() {
+        let cells = table();
+        let deck = render_family(cells.get("sg13g2_dfrbp_1").unwrap(), 0, 0, 0.0186e-9, 1e-15);
+        for name in ["low_q_1", "high_qn_1", "high_q_3", "low_qn_3", "delay_q_rise", "delay_qn_fall", "delay_q_fall", "delay_qn_rise", "slew_qn_rise"] {
+            assert!(deck.contains(&format!("meas tran {name} ")), "{name} in {deck}");
+        }
+        assert!(deck.contains("vrst RESET_B 0 pwl(0 0 "), "{deck}");
     }
 }

@@ -1,4 +1,4 @@
-use crate::cell::{anchor_points, CellDef, CellTable, Direction, Family, Group};
+use crate::cell::{anchor_points, CellDef, CellTable, Direction, Family, Group, Timeline};
 use crate::deck::{self, Setting, Thresholds};
 use crate::kit::{Corner, Kit, Netlist};
 use crate::liberty;
@@ -33,6 +33,10 @@ pub struct EdgeResult {
     pub arc: String, // CLK->Q
     pub output: String,
     pub edge: String,
+    #[serde(default)]
+    pub side: String, // side state of the runs
+    #[serde(default)]
+    pub side_delays: Vec<(String, f64)>, // middle anchor, per allowed side state
     pub anchors: Vec<Anchor>,
     pub stage: Option<Stage>,
     pub failure: Option<String>,
@@ -44,6 +48,8 @@ pub struct EdgeResult {
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ArcResult {
     pub family: String,
+    #[serde(default)]
+    pub class: String,
     pub arc: String,
     pub output: String,
     pub related_pin: String,
@@ -65,13 +71,14 @@ pub struct CellResult {
     pub corner: String,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
-    pub written_index_1: Vec<f64>,
-    pub written_index_2: Vec<f64>,
+    pub written: BTreeMap<String, (Vec<f64>, Vec<f64>)>, // per family: written index_1, index_2
     pub edges: Vec<EdgeResult>,
     pub arcs: Vec<ArcResult>,
     pub pin_caps: Vec<PinCap>,
     pub output_caps: BTreeMap<String, BTreeMap<String, f64>>,
     pub anchor_runs: usize,
+    #[serde(default)]
+    pub side_runs: usize,
     pub proof_runs: usize,
     pub cap_runs: usize,
 }
@@ -209,23 +216,22 @@ pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
     })
 }
 
-pub fn output_tag(output: &str) -> String {
-    output.to_ascii_lowercase().replace('_', "")
-}
-
 // Rails before each edge, then one (delay, transition) pair per output edge.
-pub fn edge_values(measures: &BTreeMap<String, f64>, outputs: &[String], vdd: f64) -> Result<BTreeMap<(String, String), (f64, f64)>> {
-    for (name, value) in measures {
-        if name.starts_with("low_") && *value > RAIL_SHARE * vdd {
+// The measure names come from the cell table, so a deck that drops one fails.
+pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Family, vdd: f64) -> Result<BTreeMap<(String, String), (f64, f64)>> {
+    let rails = deck::rail_measures(cell, family);
+    for name in &rails {
+        let Some(&value) = measures.get(name) else { bail!("deck printed no rail measure {name}") };
+        if name.starts_with("low_") && !(value <= RAIL_SHARE * vdd) {
             bail!("{name} = {value:.4} V: output did not start at its low rail");
         }
-        if name.starts_with("high_") && *value < (1.0 - RAIL_SHARE) * vdd {
+        if name.starts_with("high_") && !(value >= (1.0 - RAIL_SHARE) * vdd) {
             bail!("{name} = {value:.4} V: output did not start at its high rail");
         }
     }
     let mut values = BTreeMap::new();
-    for output in outputs {
-        let tag = output_tag(output);
+    for output in &family.outputs {
+        let tag = deck::output_tag(output);
         for edge in EDGES {
             let delay = measures.get(&format!("delay_{tag}_{edge}"));
             let slew = measures.get(&format!("slew_{tag}_{edge}"));
@@ -238,6 +244,25 @@ pub fn edge_values(measures: &BTreeMap<String, f64>, outputs: &[String], vdd: f6
         }
     }
     Ok(values)
+}
+
+// SIDE STATE
+// The slowest delay wins. Delays within SIDE_TIE of the state kept so far are a
+// tie, which keeps the first in the cell table's order: states that do not
+// touch the arc's path differ only by the solver's noise, some 0.02 ps.
+pub const SIDE_TIE: f64 = 0.05e-12;
+
+pub fn slowest(delays: &[f64]) -> Result<usize> {
+    let mut best: Option<(usize, f64)> = None;
+    for (index, &delay) in delays.iter().enumerate() {
+        if !delay.is_finite() {
+            bail!("side state {index} has no finite delay ({delay})");
+        }
+        if best.is_none_or(|(_, kept)| delay > kept + SIDE_TIE) {
+            best = Some((index, delay));
+        }
+    }
+    best.map(|(index, _)| index).ok_or_else(|| anyhow!("no side state to choose from"))
 }
 
 fn kit_grid(kit_cell: &liberty::KitCell, family: &Family) -> Result<(Vec<f64>, Vec<f64>)> {
@@ -290,6 +315,8 @@ fn on_index(index: &[f64], value: f64) -> Option<usize> {
 }
 
 // CHARACTERISE ONE CELL
+type Values = BTreeMap<(String, String), (f64, f64)>;
+
 pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<(CellResult, Vec<PointCheck>)> {
     let netlist = read_netlist(&options.build, &cell.name)?;
     let kit_cell = context.kit_library.cell(&cell.name)?;
@@ -305,66 +332,128 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
     let mut arcs = Vec::new();
     let mut checks = Vec::new();
     let mut anchor_runs = 0;
+    let mut side_runs = 0;
     let mut proof_runs = 0;
     let mut grids = None;
+    let mut written = BTreeMap::new();
 
     for (family_index, family) in cell.family.iter().enumerate() {
         let template = deck::load_template(&options.root, &family.deck)?;
         let (index_1, index_2) = kit_grid(&kit_cell, family)?;
-        let label = |s: f64, c: f64| format!("{}/{}/{} slew {:.4} ns load {:.4} pF", cell.name, options.corner.name, family.name, s * 1e9, c * 1e12);
+        let many = family.side.len() > 1;
+        let label = |s: f64, c: f64, side: usize| {
+            let state = if many { format!(" side {}", family.side[side].state) } else { String::new() };
+            format!("{}/{}/{} slew {:.4} ns load {:.4} pF{state}", cell.name, options.corner.name, family.name, s * 1e9, c * 1e12)
+        };
+        let keys: Vec<(String, String)> =
+            family.outputs.iter().flat_map(|output| EDGES.iter().map(move |edge| (output.clone(), edge.to_string()))).collect();
+        let values_of = |outcome: &Outcome| -> Result<Values> {
+            outcome.result.as_ref().map_err(|e| anyhow!(e.clone())).and_then(|run| edge_values(&run.measures, cell, family, vdd))
+        };
+        let mut family_failure = None;
+
+        // SIDE STATES
+        // Each allowed state runs once at the middle anchor. An arc keeps the state whose
+        // rise and fall delays add up to the most, so its two tables come from one state.
+        let points = anchor_points(index_1.len(), index_2.len());
+        let middle = (index_1[index_1.len() / 2], index_2[index_2.len() / 2]);
+        let mut chosen: BTreeMap<(String, String), usize> = keys.iter().map(|key| (key.clone(), 0)).collect();
+        let mut side_delays: BTreeMap<(String, String), Vec<(String, f64)>> = BTreeMap::new();
+        if many {
+            let mut jobs = Vec::new();
+            for side in 0..family.side.len() {
+                let deck = deck::timing_deck(&template, cell, family_index, &family.side[side], &setting, middle.0, middle.1)?;
+                jobs.push(Job { label: format!("side {}", label(middle.0, middle.1, side)), deck });
+            }
+            let outcomes = context.run(&jobs);
+            side_runs += jobs.len() - 1; // the chosen state's run is an anchor too
+            let mut found = Vec::new();
+            for outcome in &outcomes {
+                match values_of(outcome) {
+                    Ok(values) => found.push(values),
+                    Err(error) => {
+                        context.failed_runs.borrow_mut().push(format!("{}: {error:#}", outcome.label));
+                        family_failure = Some(format!("side-state run failed: {}: {error:#}", outcome.label));
+                    }
+                }
+            }
+            if family_failure.is_none() {
+                for output in &family.outputs {
+                    let arc_keys: Vec<&(String, String)> = keys.iter().filter(|(o, _)| o == output).collect();
+                    let sums: Vec<f64> = found.iter().map(|values| arc_keys.iter().map(|key| values[*key].0).sum()).collect();
+                    let side = slowest(&sums)?;
+                    for key in arc_keys {
+                        chosen.insert(key.clone(), side);
+                        let delays = found.iter().map(|values| values[key].0);
+                        side_delays.insert(key.clone(), family.side.iter().map(|side| side.state.clone()).zip(delays).collect());
+                    }
+                }
+            }
+        }
+        let mut sides: Vec<usize> = chosen.values().copied().collect();
+        sides.sort_unstable();
+        sides.dedup();
 
         // ANCHORS
-        let points = anchor_points(index_1.len(), index_2.len());
         let mut jobs = Vec::new();
-        for &(i, j) in &points {
-            let (s, c) = (index_1[i], index_2[j]);
-            jobs.push(Job { label: format!("anchor {}", label(s, c)), deck: deck::timing_deck(&template, cell, family_index, &setting, s, c)? });
+        for &side in &sides {
+            for &(i, j) in &points {
+                let (s, c) = (index_1[i], index_2[j]);
+                let deck = deck::timing_deck(&template, cell, family_index, &family.side[side], &setting, s, c)?;
+                jobs.push(Job { label: format!("anchor {}", label(s, c, side)), deck });
+            }
         }
-        let outcomes = context.run(&jobs);
-        anchor_runs += jobs.len();
-        let mut anchor_values = Vec::new();
-        let mut anchor_failure = None;
-        for (outcome, &(i, j)) in outcomes.iter().zip(&points) {
-            match outcome.result.as_ref().map_err(|e| anyhow!(e.clone())).and_then(|run| edge_values(&run.measures, &family.outputs, vdd)) {
-                Ok(values) => anchor_values.push(((index_1[i], index_2[j]), values)),
+        let outcomes = if family_failure.is_none() { context.run(&jobs) } else { Vec::new() };
+        anchor_runs += outcomes.len();
+        let mut anchor_values: BTreeMap<usize, Vec<((f64, f64), Values)>> = BTreeMap::new();
+        for (position, outcome) in outcomes.iter().enumerate() {
+            let side = sides[position / points.len()];
+            let (i, j) = points[position % points.len()];
+            match values_of(outcome) {
+                Ok(values) => anchor_values.entry(side).or_default().push(((index_1[i], index_2[j]), values)),
                 Err(error) => {
                     context.failed_runs.borrow_mut().push(format!("{}: {error:#}", outcome.label));
-                    anchor_failure = Some(format!("anchor run failed: {}: {error:#}", outcome.label));
+                    family_failure = Some(format!("anchor run failed: {}: {error:#}", outcome.label));
                 }
             }
         }
 
         // FIT
         let mut family_edges = Vec::new();
-        for output in &family.outputs {
-            for edge in EDGES {
-                let arc = format!("{}->{}", family.related_pin, output);
-                let anchors: Vec<Anchor> = anchor_values
-                    .iter()
-                    .map(|((slew, load), values)| {
-                        let (delay, transition) = values[&(output.clone(), edge.to_string())];
-                        Anchor { slew: *slew, load: *load, delay, transition }
-                    })
-                    .collect();
-                let (stage, failure) = match &anchor_failure {
-                    Some(reason) => (None, Some(reason.clone())),
-                    None => match stage::fit(&anchors, (index_1[0], *index_1.last().unwrap())) {
-                        Ok(fit) => (Some(fit.stage), None),
-                        Err(error) => (None, Some(format!("fit failed: {error:#}"))),
-                    },
-                };
-                family_edges.push(EdgeResult {
-                    arc,
-                    output: output.clone(),
-                    edge: edge.to_string(),
-                    anchors,
-                    stage,
-                    failure,
-                    worst_ratio: f64::NAN,
-                    worst_percent: f64::NAN,
-                    cp_node: None,
-                });
-            }
+        for key in &keys {
+            let (output, edge) = key;
+            let side = chosen[key];
+            let anchors: Vec<Anchor> = anchor_values
+                .get(&side)
+                .map(|list| {
+                    list.iter()
+                        .map(|((slew, load), values)| {
+                            let (delay, transition) = values[key];
+                            Anchor { slew: *slew, load: *load, delay, transition }
+                        })
+                        .collect()
+                })
+                .unwrap_or_default();
+            let (stage, failure) = match &family_failure {
+                Some(reason) => (None, Some(reason.clone())),
+                None => match stage::fit(&anchors, (index_1[0], *index_1.last().unwrap())) {
+                    Ok(fit) => (Some(fit.stage), None),
+                    Err(error) => (None, Some(format!("fit failed: {error:#}"))),
+                },
+            };
+            family_edges.push(EdgeResult {
+                arc: format!("{}->{}", family.related_pin, output),
+                output: output.clone(),
+                edge: edge.clone(),
+                side: family.side[side].state.clone(),
+                side_delays: side_delays.get(key).cloned().unwrap_or_default(),
+                anchors,
+                stage,
+                failure,
+                worst_ratio: f64::NAN,
+                worst_percent: f64::NAN,
+                cp_node: None,
+            });
         }
 
         // PREDICT
@@ -402,16 +491,20 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
             proof_points.push((midpoint(&index_1, i)?, midpoint(&index_2, j)?, PointKind::Between));
         }
         let mut jobs = Vec::new();
-        for &(s, c, kind) in &proof_points {
-            jobs.push(Job { label: format!("prove {kind:?} {}", label(s, c)), deck: deck::timing_deck(&template, cell, family_index, &setting, s, c)? });
+        for &side in &sides {
+            for &(s, c, kind) in &proof_points {
+                let deck = deck::timing_deck(&template, cell, family_index, &family.side[side], &setting, s, c)?;
+                jobs.push(Job { label: format!("prove {kind:?} {}", label(s, c, side)), deck });
+            }
         }
-        let outcomes = if anchor_failure.is_none() { context.run(&jobs) } else { Vec::new() };
+        let outcomes = if family_failure.is_none() { context.run(&jobs) } else { Vec::new() };
         proof_runs += outcomes.len();
 
         // CHECK
         for result in &mut family_edges {
             let Some(stage) = result.stage else { continue };
             let key = (result.output.clone(), result.edge.clone());
+            let side_position = sides.iter().position(|&side| side == chosen[&key]).unwrap_or(0);
             let name = format!("{}/{}/{}", cell.name, result.arc, result.edge);
             let delay_table = Table::from_fn(&written_1, &written_2, |s, c| stage.delay(s, c));
             let transition_table = Table::from_fn(&written_1, &written_2, |s, c| stage.transition(s, c));
@@ -421,13 +514,9 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
                 mine.push(check(&name, Quantity::Transition, PointKind::Anchor, anchor.slew, anchor.load, stage.transition(anchor.slew, anchor.load), anchor.transition));
             }
             let mut run_failure = None;
-            for (outcome, &(s, c, kind)) in outcomes.iter().zip(&proof_points) {
-                let values = outcome
-                    .result
-                    .as_ref()
-                    .map_err(|e| anyhow!(e.clone()))
-                    .and_then(|run| edge_values(&run.measures, &family.outputs, vdd));
-                match values {
+            let mine_outcomes = outcomes.iter().skip(side_position * proof_points.len()).take(proof_points.len());
+            for (outcome, &(s, c, kind)) in mine_outcomes.zip(&proof_points) {
+                match values_of(outcome) {
                     Ok(values) => {
                         let (delay, transition) = values[&key];
                         mine.push(check(&name, Quantity::Delay, kind, s, c, delay_table.bilinear(s, c)?, delay));
@@ -464,6 +553,7 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
             let worst_ratio = mine.iter().map(|e| e.worst_ratio).fold(f64::NAN, f64::max);
             arcs.push(ArcResult {
                 family: family.name.clone(),
+                class: arc_class(cell, family).to_string(),
                 arc,
                 output: output.clone(),
                 related_pin: family.related_pin.clone(),
@@ -473,7 +563,14 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
             });
         }
         edges.extend(family_edges);
-        grids.get_or_insert((index_1, index_2, written_1, written_2));
+        match &grids {
+            Some((first_1, first_2)) if (first_1, first_2) != (&index_1, &index_2) => {
+                bail!("{}: family {} has another kit grid than the first family", cell.name, family.name)
+            }
+            Some(_) => {}
+            None => grids = Some((index_1, index_2)),
+        }
+        written.insert(family.name.clone(), (written_1, written_2));
     }
 
     // CAPACITANCES
@@ -483,25 +580,34 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
         edge.cp_node = output_caps.get(&edge.output).and_then(|caps| caps.get(direction)).copied();
     }
 
-    let (index_1, index_2, written_index_1, written_index_2) = grids.ok_or_else(|| anyhow!("{} has no family", cell.name))?;
+    let (index_1, index_2) = grids.ok_or_else(|| anyhow!("{} has no family", cell.name))?;
     Ok((
         CellResult {
             cell: cell.name.clone(),
             corner: options.corner.name.clone(),
             index_1,
             index_2,
-            written_index_1,
-            written_index_2,
+            written,
             edges,
             arcs,
             pin_caps,
             output_caps,
             anchor_runs,
+            side_runs,
             proof_runs,
             cap_runs,
         },
         checks,
     ))
+}
+
+// Arc classes of the report: clocked arcs, latch data arcs and clock-gate arcs.
+pub fn arc_class(cell: &CellDef, family: &Family) -> &'static str {
+    match (cell.group, family.timeline) {
+        (Group::ClockGate, _) => "clock-gate arcs",
+        (_, Timeline::Combinational) => "latch data arcs",
+        _ => "edge arcs",
+    }
 }
 
 fn check(arc: &str, quantity: Quantity, kind: PointKind, slew: f64, load: f64, predicted: f64, measured: f64) -> PointCheck {
@@ -615,7 +721,9 @@ pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> R
                             .find(|e| e.output == pin.name && e.arc == arc.arc && e.edge == edge)
                             .and_then(|e| e.stage)
                             .ok_or_else(|| anyhow!("{} {} {edge} has no stage", cell.name, arc.arc))?;
-                        Ok(Table::from_fn(&result.written_index_1, &result.written_index_2, |s, c| match quantity {
+                        let (written_1, written_2) =
+                            result.written.get(&arc.family).ok_or_else(|| anyhow!("{} family {} has no written grid", cell.name, arc.family))?;
+                        Ok(Table::from_fn(written_1, written_2, |s, c| match quantity {
                             Quantity::Delay => found.delay(s, c),
                             Quantity::Transition => found.transition(s, c),
                         }))
@@ -649,8 +757,29 @@ pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> R
             clear: cell.clear.clone(),
             preset: cell.preset.clone(),
         }),
-        Group::ClockGate => bail!("{}: clock gates are not written yet", cell.name),
+        Group::ClockGate => Some(liberty::Sequential::ClockGate {
+            kind: cell.clock_gate.clone().unwrap_or_default(),
+            clock: cell.clocked_on.clone().unwrap_or_default(),
+            enable: cell.enable.clone().unwrap_or_default(),
+            test_enable: cell.test_enable.clone(),
+        }),
     };
+    if cell.group == Group::ClockGate {
+        for pin in &mut pins {
+            let role = if Some(&pin.name) == cell.clocked_on.as_ref() {
+                "clock_gate_clock_pin"
+            } else if Some(&pin.name) == cell.enable.as_ref() {
+                "clock_gate_enable_pin"
+            } else if Some(&pin.name) == cell.test_enable.as_ref() {
+                "clock_gate_test_pin"
+            } else if pin.direction == liberty::Direction::Output {
+                "clock_gate_out_pin"
+            } else {
+                continue;
+            };
+            pin.extra.push((role.to_string(), "true".to_string()));
+        }
+    }
     Ok(Some(liberty::Cell { name: cell.name.clone(), area: context.kit.lef_area(&cell.name)?, pins, sequential }))
 }
 
@@ -730,25 +859,65 @@ mod tests {
         ])
     }
 
+    fn cells() -> CellTable {
+        CellTable::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap()
+    }
+
+    // sg13g2_sdfrbpq_1 has one output, Q, on the flop timeline.
+    fn one_output(cells: &CellTable) -> (&CellDef, &Family) {
+        let cell = cells.get("sg13g2_sdfrbpq_1").unwrap();
+        (cell, &cell.family[0])
+    }
+
     #[test]
     fn rails_just_inside_and_past() {
-        let outputs = ["Q".to_string()];
-        assert!(edge_values(&measures(0.0119, 1.1881), &outputs, 1.2).is_ok());
-        assert!(edge_values(&measures(0.0121, 1.1881), &outputs, 1.2).is_err());
-        assert!(edge_values(&measures(0.0119, 1.1879), &outputs, 1.2).is_err());
+        let cells = cells();
+        let (cell, family) = one_output(&cells);
+        assert!(edge_values(&measures(0.0119, 1.1881), cell, family, 1.2).is_ok());
+        assert!(edge_values(&measures(0.0121, 1.1881), cell, family, 1.2).is_err());
+        assert!(edge_values(&measures(0.0119, 1.1879), cell, family, 1.2).is_err());
+    }
+
+    #[test]
+    fn missing_rail_measure_fails() {
+        let cells = cells();
+        let (cell, family) = one_output(&cells);
+        let mut missing = measures(0.0, 1.2);
+        missing.remove("low_q_1");
+        let error = edge_values(&missing, cell, family, 1.2).unwrap_err();
+        assert!(error.to_string().contains("low_q_1"), "{error}");
+        let mut garbled = measures(0.0, 1.2);
+        garbled.insert("high_q_3".into(), f64::NAN);
+        assert!(edge_values(&garbled, cell, family, 1.2).is_err());
+    }
+
+    #[test]
+    fn slowest_side_state_in_both_orders_and_ties() {
+        assert_eq!(slowest(&[2.0e-10, 2.1e-10]).unwrap(), 1);
+        assert_eq!(slowest(&[2.1e-10, 2.0e-10]).unwrap(), 0);
+        assert_eq!(slowest(&[2.0e-10, 2.0e-10, 1.9e-10]).unwrap(), 0);
+        assert_eq!(slowest(&[1.9e-10, 2.0e-10, 2.0e-10]).unwrap(), 1);
+
+        // tie just inside and just past SIDE_TIE
+        assert_eq!(slowest(&[2.0e-10, 2.0e-10 + 0.04e-12]).unwrap(), 0);
+        assert_eq!(slowest(&[2.0e-10, 2.0e-10 + 0.06e-12]).unwrap(), 1);
+        assert_eq!(slowest(&[2.0e-10 + 0.06e-12, 2.0e-10]).unwrap(), 0);
+        assert!(slowest(&[]).is_err());
+        assert!(slowest(&[2.0e-10, f64::NAN]).is_err());
     }
 
     #[test]
     fn edge_values_need_every_edge() {
-        let outputs = ["Q".to_string()];
-        let values = edge_values(&measures(0.0, 1.2), &outputs, 1.2).unwrap();
+        let cells = cells();
+        let (cell, family) = one_output(&cells);
+        let values = edge_values(&measures(0.0, 1.2), cell, family, 1.2).unwrap();
         assert_eq!(values[&("Q".to_string(), "rise".to_string())], (2e-10, 2e-11));
         let mut missing = measures(0.0, 1.2);
         missing.remove("slew_q_fall");
-        assert!(edge_values(&missing, &outputs, 1.2).is_err());
+        assert!(edge_values(&missing, cell, family, 1.2).is_err());
         let mut negative = measures(0.0, 1.2);
         negative.insert("delay_q_fall".into(), -1e-12);
-        assert!(edge_values(&negative, &outputs, 1.2).is_err());
+        assert!(edge_values(&negative, cell, family, 1.2).is_err());
     }
 
     #[test]

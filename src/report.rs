@@ -150,13 +150,8 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
 }
 
 // REPORT
-fn class_of(cell: &CellResult, arc: &str) -> &'static str {
-    let _ = cell;
-    if arc.starts_with("CLK->") {
-        "edge arcs"
-    } else {
-        "other arcs"
-    }
+fn class_of<'a>(cell: &'a CellResult, arc: &str) -> &'a str {
+    cell.arcs.iter().find(|a| a.arc == arc).map(|a| a.class.as_str()).unwrap_or("unclassed arcs")
 }
 
 pub fn render(summary: &Summary) -> Result<String> {
@@ -168,10 +163,32 @@ pub fn render(summary: &Summary) -> Result<String> {
     }
 
     writeln!(out, "## Runs\n")?;
-    writeln!(out, "| Cell | Anchor decks (shared by the family's tables) | Full sweep per table | Proof decks | Capacitance decks |")?;
-    writeln!(out, "| --- | --- | --- | --- | --- |")?;
+    writeln!(out, "| Cell | Families | Anchor decks (shared by the family's tables) | Side-state decks | Full sweep per table | Proof decks | Capacitance decks |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- |")?;
     for cell in &summary.cells {
-        writeln!(out, "| {} | {} | {FULL_SWEEP} | {} | {} |", cell.cell, cell.anchor_runs, cell.proof_runs, cell.cap_runs)?;
+        writeln!(
+            out,
+            "| {} | {} | {} | {} | {FULL_SWEEP} | {} | {} |",
+            cell.cell,
+            cell.written.len(),
+            cell.anchor_runs,
+            cell.side_runs,
+            cell.proof_runs,
+            cell.cap_runs
+        )?;
+    }
+
+    let searched: Vec<_> = summary.cells.iter().flat_map(|cell| cell.edges.iter().map(move |edge| (cell, edge))).filter(|(_, edge)| edge.side_delays.len() > 1).collect();
+    if !searched.is_empty() {
+        writeln!(out, "\nSide states were searched at the middle anchor. Each arc keeps the state whose rise and fall delays add up to the most. The last column is how much faster the kept state is than the slowest state of that edge alone.\n")?;
+        writeln!(out, "| Arc edge | Kept side state | Delays over the allowed states | Short of the edge's slowest |")?;
+        writeln!(out, "| --- | --- | --- | --- |")?;
+        for (cell, edge) in searched {
+            let delays: Vec<String> = edge.side_delays.iter().map(|(state, delay)| format!("{state}: {:.2} ps", delay * 1e12)).collect();
+            let kept = edge.side_delays.iter().find(|(state, _)| *state == edge.side).map(|(_, delay)| *delay).unwrap_or(f64::NAN);
+            let slowest = edge.side_delays.iter().map(|(_, delay)| *delay).fold(f64::NEG_INFINITY, f64::max);
+            writeln!(out, "| {}/{}/{} | {} | {} | {:.2} ps |", cell.cell, edge.arc, edge.edge, edge.side, delays.join(", "), (slowest - kept) * 1e12)?;
+        }
     }
     let stats = &summary.stats;
     let cpu = median(&stats.cpu_seconds).map(|m| format!("{m:.2} s")).unwrap_or_else(|| "none".into());
@@ -186,12 +203,12 @@ pub fn render(summary: &Summary) -> Result<String> {
 
     writeln!(out, "## Proof\n")?;
     writeln!(out, "Bound: {}% or {} ps, whichever is larger. Every written grid point was checked, anchors against their own runs and all others against direct runs, with the committed between points.\n", prove::BOUND_PERCENT, prove::BOUND_SECONDS * 1e12)?;
-    writeln!(out, "| Arc edge | Written | Worst / bound | Worst error | Points | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
-    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
+    writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
     for cell in &summary.cells {
         for edge in &cell.edges {
             let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
-            let count = summary.checks.iter().filter(|c| c.arc == name).count();
+            let mine: Vec<PointCheck> = summary.checks.iter().filter(|c| c.arc == name).cloned().collect();
             let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
             let (cp, node, ratio) = match (edge.stage, edge.cp_node) {
                 (Some(stage), Some(node)) => (format!("{:.3} fF", stage.cp * 1e15), format!("{:.3} fF", node * 1e15), format!("{:.2}", stage.cp / node)),
@@ -200,12 +217,31 @@ pub fn render(summary: &Summary) -> Result<String> {
             };
             let fitted_r0 = edge.stage.map(|s| format!("{:.0} ohm", s.r0)).unwrap_or_default();
             let slope_r0 = slope_resistance(&summary.checks, &name).map(|r| format!("{r:.0} ohm")).unwrap_or_else(|| "none".into());
+            let quantity_worst = |quantity: Quantity| -> String {
+                let list: Vec<PointCheck> = mine.iter().filter(|c| c.quantity == quantity).cloned().collect();
+                prove::worst(&list).map(|w| format!("{:.2}", w.ratio())).unwrap_or_else(|_| "none".into())
+            };
+            let point = prove::worst(&mine)
+                .map(|w| {
+                    format!(
+                        "{} at {:.1} ps, {:.1} fF: {:.2} ps against {:.2} ps",
+                        if w.quantity == Quantity::Delay { "delay" } else { "transition" },
+                        w.slew * 1e12,
+                        w.load * 1e15,
+                        w.predicted * 1e12,
+                        w.measured * 1e12
+                    )
+                })
+                .unwrap_or_else(|_| "none".into());
             writeln!(
                 out,
-                "| {name} | {} | {:.2} | {:.2}% | {count} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
+                "| {name} | {} | {:.2} | {} | {} | {point} | {:.2}% | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
                 if written { "yes" } else { "no" },
                 edge.worst_ratio,
-                edge.worst_percent
+                quantity_worst(Quantity::Delay),
+                quantity_worst(Quantity::Transition),
+                edge.worst_percent,
+                mine.len()
             )?;
         }
     }
@@ -283,6 +319,7 @@ pub fn read(path: &Path) -> Result<Summary> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::BTreeMap;
     use crate::flow::{ArcResult, EdgeResult, RunStats};
     use crate::stage::Stage;
 
@@ -295,6 +332,8 @@ mod tests {
             arc: "CLK->Q".into(),
             output: "Q".into(),
             edge: "rise".into(),
+            side: String::new(),
+            side_delays: vec![],
             anchors: Vec::new(),
             stage: Some(stage(cp)),
             failure: None,
@@ -304,6 +343,7 @@ mod tests {
         };
         let arc = ArcResult {
             family: "clk".into(),
+            class: "edge arcs".into(),
             arc: "CLK->Q".into(),
             output: "Q".into(),
             related_pin: "CLK".into(),
@@ -319,13 +359,13 @@ mod tests {
                 corner: "tt".into(),
                 index_1: vec![],
                 index_2: vec![],
-                written_index_1: vec![],
-                written_index_2: vec![],
+                written: BTreeMap::new(),
                 edges: vec![edge],
                 arcs: vec![arc],
                 pin_caps: vec![],
                 output_caps: Default::default(),
                 anchor_runs: 8,
+                side_runs: 0,
                 proof_runs: 53,
                 cap_runs: 7,
             }],

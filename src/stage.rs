@@ -22,8 +22,10 @@ pub struct Stage {
 }
 
 impl Stage {
+    // The square root bends at the stage's own turn-on time rather than at zero slew, as in
+    // Horowitz's ramp-input delay, so fast inputs see a finite slope.
     pub fn t_int(&self, slew: f64) -> f64 {
-        self.a + self.b * slew + self.c * slew.sqrt()
+        self.a + self.b * slew + self.c * (slew + self.tau0).sqrt()
     }
 
     pub fn tau(&self, slew: f64) -> f64 {
@@ -428,7 +430,7 @@ fn with_intrinsic_delay(anchors: &[Anchor], mut stage: Stage, time: f64) -> Stag
     let mut rhs = [0.0; 3];
     for anchor in anchors {
         let s = anchor.slew / time;
-        let basis = [1.0, s, s.sqrt()];
+        let basis = [1.0, s, (s + stage.tau0 / time).sqrt()];
         let rest = (anchor.delay - stage.delay(anchor.slew, anchor.load)) / time;
         for i in 0..3 {
             rhs[i] += basis[i] * rest;

@@ -6,7 +6,7 @@ use std::process::Command;
 #[test]
 fn two_ramp_method_recovers_a_known_capacitor() {
     let (resistance, capacitance, vdd) = (3.0e3, 2.0e-15, 1.2);
-    let (ramps, end) = force_schedule(&["Q".to_string()], 20e-12);
+    let (ramps, end) = force_schedule(&[("Q".to_string(), false)], 20e-12);
     let ramps: Vec<_> = ramps.into_iter().filter(|r| r.state == "reset").collect();
     let mut points = vec![format!("0 {}", if ramps[0].up { 0.0 } else { vdd })];
     let mut measures = Vec::new();

@@ -2,28 +2,41 @@
 
 BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few ngspice runs. Each arc edge is reduced to the basic stage of the PRACTICS paper (section 3, Access time models): an intrinsic delay, then a driver seen as an equivalent resistance R0 shunted by an intrinsic capacitance Cp. The stage is fitted to eight anchor runs per deck family, predicts the full clock-to-Q delay and transition tables, and is proven against direct transistor-level runs at every written point before the arc reaches a Liberty file. The method and its measured errors are in `doc/method.md`.
 
+## Cells
+
+| Cell | Group | Arcs | timing_type | Deck |
+| --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | ff, clear on RESET_B | CLK to Q, CLK to Q_N | rising_edge | `decks/ff_clk.sp` |
+| sg13g2_dfrbp_2 | ff, clear on RESET_B | CLK to Q, CLK to Q_N | rising_edge | `decks/ff_clk.sp` |
+| sg13g2_sdfrbpq_1 | ff, next_state muxed by SCE | CLK to Q, at the slowest of SCE, SCD and D | rising_edge | `decks/ff_clk.sp` |
+| sg13g2_dlhq_1 | latch on GATE | GATE to Q, D to Q | rising_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
+| sg13g2_dllrq_1 | latch on !GATE_N, clear on RESET_B | GATE_N to Q, D to Q | falling_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
+| sg13g2_slgcp_1 | clock gate, latch_posedge_precontrol | CLK to GCLK | combinational | `decks/toggle.sp` |
+
+Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. An arc that misses the proof is left out of the library and listed in `signoff/pending`, and a cell with no arc left is left out whole. At tt, sg13g2_slgcp_1 is left out today.
+
 ## Commands
 
 The main job writes the Liberty file for the cells and corner asked for. With no arguments it characterises sg13g2_dfrbp_1 at tt.
 
 ```
 cargo build --release
-target/release/busarc run --cells sg13g2_dfrbp_1 --corner tt -j 8
+target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 ```
 
 | Output | Contents |
 | --- | --- |
 | `build/netlists/CELL.sp` | the cell's subcircuit cut from the kit, with the kit file's SHA-256 |
-| `build/fit/CORNER/CELL.json` | anchors, fitted stage per arc edge, proof result, capacitances |
+| `build/fit/CORNER/CELL.json` | anchors, side states, fitted stage per arc edge, proof result, capacitances |
 | `build/prove/CORNER/errors.csv` | every checked point: predicted, measured, bound and ratio |
 | `build/lib/CORNER/busarc_CORNER.lib` | the library, with only the arcs that passed the proof |
-| `build/report/CORNER.md` | runs per table, worst errors, Cp comparison, capacitances, misses |
+| `build/report/CORNER.md` | runs per table, side states, worst errors, Cp and R0 comparisons, capacitances, misses |
 
 `doc/samples/busarc_tt.lib` is a copy of the library that `make test` writes at tt, kept as a sample. signoff's rebuilt check holds it to the library of each run, so a change that moves the tables must commit a new copy.
 
-`busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit. `busarc pending` compares the misses of a report with `signoff/pending`.
+`busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for the six cells). `busarc pending` compares the misses of a report with `signoff/pending`.
 
-The test command runs the unit tests, the main job at tt, the pending check and the sign-off, and prints the pending list:
+The test command runs the unit tests, the main job on the six cells at tt, the pending check and the sign-off, and prints the pending list:
 
 ```
 make test
@@ -47,7 +60,7 @@ Liberty is read and written by a small reader and writer of our own (`src/libert
 
 ## Sign-off
 
-`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet, and the run ends in SIGNOFF OPEN while it holds a row.
+`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Two faults are planted in signoff's copy of the project. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet, and the run ends in SIGNOFF OPEN while it holds a row.
 
 ## CI time
 
