@@ -12,10 +12,10 @@ first plan.
 
 We rate a case high when it would write a wrong number into a library or a
 report, leave a check unable to catch its fault, or leave most arcs out of the
-library. Today sg13g2_dfrbp_1 is built at tt. Figures in the last column come
-from run T1 (the stage method note, Results at tt) unless a row names another
-run. A row whose part is not built yet
-names the part that will cover it, and that part stands on ``signoff/pending``.
+library. Today the six cells are built at tt. Figures in the last column come
+from run T3 (the stage method note, Results at tt) unless a row names another
+run. A row whose part is not built yet names the part that will cover it, and
+that part stands on ``signoff/pending``.
 
 Findings
 --------
@@ -44,10 +44,12 @@ Findings
        cell.
      - The stage in ``src/stage.rs``, whose unit tests compare the closed-form
        crossings with numerical integration and refit a known stage.
-       ``busarc run`` at tt proves the four arc edges of sg13g2_dfrbp_1 at 0.72
-       to 0.95 of the bound. The CLK to Q_N fall transition, which the screen
-       on the kit's tables put at 1.1 to 1.4 times the bound, comes out at
-       0.53. The other five cells are not built yet.
+       ``busarc run`` at tt proves 18 arc edges of five cells within 0.31 to
+       0.99 of the bound. The CLK to Q_N fall transition of sg13g2_dfrbp_1,
+       which the screen on the kit's tables put at 1.1 to 1.4 times the bound,
+       comes out at 0.56. sg13g2_slgcp_1 CLK to GCLK still misses, now on its
+       transition at small loads and mid to slow clock edges (2.51 times the
+       bound at 951.9 ps and 1 fF), so the clock gate is left out and listed.
    * - 2
      - Dropping Cp could not be seen, because ``ln2*R0*Cp`` is a constant that
        folds into t_int. For sg13g2_dfrbp_1 CLK to Q the delay did not change,
@@ -60,12 +62,11 @@ Findings
        the output node's charge-over-swing capacitance, within 40%.
      - ``busarc run`` prints the fitted Cp, the node capacitance and their
        ratio for every arc edge (report column "Cp ratio"). At tt the ratios
-       are 1.15 to 1.62. CLK to Q_N fall, at 1.62, lies outside 40% and is
-       reported as a miss. The planted patch ``tests/faults/drop_cp.patch``
-       holds Cp at zero. In signoff's faults check on commit cbf8770 the refit
-       misses on all
-       four arc edges, at 2.67 to 3.68 times the bound, and the pending check
-       names CLK to Q_N.
+       are 1.09 to 2.27, and eight edges lie outside 40% and are reported as
+       misses. The planted patch ``tests/faults/drop_cp.patch`` holds Cp at
+       zero. In signoff's faults check of run T3 the refit misses on all four
+       arc edges of sg13g2_dfrbp_1, at 2.39 to 3.68 times the bound, and the
+       pending check names both arcs.
    * - 3
      - Six anchors could not set the transition terms. For sg13g2_dfrbp_1 CLK
        to Q fall at tt the fit gives 11.0 ps at (0.3294 ns, 1 fF) against
@@ -92,9 +93,13 @@ Findings
        smallest-load column, and a release proves every point.
      - ``src/flow.rs`` in ``busarc run``. At tt each arc edge of
        sg13g2_dfrbp_1 is checked at its 8 anchors, all 41 other grid points,
-       121 added points and 12 fixed between points, 182 points per quantity.
-       The anchors come within 0.13 of the bound and the worst point within
-       0.95. The ss and ff lists come with those corners, which are not built
+       151 added points and 12 fixed between points, 212 points per quantity.
+       Over the six cells the anchors come within 0.63 of the bound (the
+       clock gate's CLK to GCLK fall delay at 18.6 ps and 23.4 fF) and within
+       0.23 on the five written cells. The clock gate's anchor at (2.5 ns,
+       1 fF) is 1.41 ps off on the rise delay, 0.08 of its bound. CI proves
+       every written point at tt today. The ss and ff corners, where CI will
+       keep sg13g2_dfrbp_1 and the release run the other cells, are not built
        yet.
    * - 5
      - A ``.tran`` window sized from the expected delay ends before the input
@@ -107,8 +112,11 @@ Findings
        previous output has settled. A deck whose stop time comes before its
        last expected crossing is refused before it runs.
      - Tests ``flop_timeline_at_largest_slew_and_load`` (2.5074 ns and
-       0.6 pF, stop time past 25 ns) and ``short_stop_is_refused`` in
-       ``src/deck.rs``.
+       0.6 pF, stop time past 25 ns), ``latch_timeline_at_largest_slew_and_load``,
+       ``toggle_timeline_at_largest_slew_and_load``,
+       ``latch_data_deck_at_largest_slew_and_load``,
+       ``clock_gate_deck_at_largest_slew_and_load`` and
+       ``short_stop_is_refused`` in ``src/deck.rs``.
    * - 6
      - The flop decks set no power-up state. With CLK low and RESET_B high,
        sg13g2_dfrbp_1 holds net5 in a loop with two stable states. If the
@@ -117,10 +125,14 @@ Findings
      - high
      - Each flop deck pulses RESET_B before the measured edges, each
        ``.measure`` has a TD after its own edge, and the deck checks that the
-       output sits at its expected rail before each edge.
-     - ``decks/ff_clk.sp``, and ``edge_values`` in ``src/flow.rs``, which
-       fails any run in ``busarc run`` whose output starts more than 1% of the
-       supply away from its rail.
+       output sits at its expected rail before each edge. A latch deck starts
+       transparent with its data low, and the clock-gate deck holds its side
+       state from the start.
+     - ``decks/ff_clk.sp``, ``decks/latch_gate.sp`` and ``decks/toggle.sp``,
+       and ``edge_values`` in ``src/flow.rs``, which fails any run in
+       ``busarc run`` whose output starts more than 1% of the supply away from
+       its rail or that lacks a rail measure named by the cell table (test
+       ``missing_rail_measure_fails``).
    * - 7
      - The sweep's worst case took the maximum over the points that survived.
        If the sg13g2_dfrbp_2 fit fails at ss 125 C, the worst is taken over
@@ -140,9 +152,9 @@ Findings
        kit corners and one sweep corner (tt at 125 C). The other sweep corners
        go in a separate configuration that runs at release.
      - Partly built. ``signoff/busarc.toml`` names only tt, which CI builds
-       today, and ss and ff stand on ``signoff/pending`` until their libraries
-       are written. The sweep corner and the release configuration come with
-       the sweep part.
+       today for all six cells, and ss and ff stand on ``signoff/pending``
+       until their libraries are written. The sweep corner and the release
+       configuration come with the sweep and release parts.
    * - 9
      - An R0 fitted on lumped loads overshoots the far-end delay of resistive
        lines. With a square-law stand-in driver, sg13g2_dfrbp_2 on 3,130 um of
@@ -191,9 +203,13 @@ Findings
      - high
      - The fault is caught by signoff's arcs check on CLK to Q of
        sg13g2_dfrbp_1, which simulates the kit's own netlist.
-     - Not built yet. The inverter fault stands on ``signoff/pending``.
-       signoff's arcs check already simulates the kit's netlist for CLK to Q
-       at tt and passes on the clean library.
+     - Built, and caught by another check than planned.
+       ``tests/faults/long_inverter.sh`` doubles l of XN16 and XP16 in the
+       copy's netlist before a refit. In run T3 the refit missed its own proof
+       on CLK to Q by 1.02 times the bound (rise transition at 57.6 ps and
+       3.8 fF), so the arc left the library and the pending check named it.
+       signoff's arcs check never saw the changed arc. The ``[[fault]]`` entry
+       names the pending check.
 
 Second reading
 --------------
@@ -233,3 +249,74 @@ cases. Both held for the plan as written.
        subcircuit carries the fitted time-varying conductance g(t).
      - Not built yet. Wires and playback come later, and the rule stands in
        the playback row of ``signoff/pending``.
+
+Review of the CI sample and sweep depths
+----------------------------------------
+
+After the first cell landed, the plan's Proof, Corner sweep, Sign-off and
+budget sections changed. That change was reviewed in one round by a reviewer
+who saw the request, the changed plan and the landed project, as the design
+review of the first plan records. Its failing cases come from run T1 of the
+first cell and from its measured CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A fixed list of kit grid points cannot check the points where the
+       misses are. At tt the refined table of sg13g2_dfrbp_1 held 170
+       points, 121 of them added, and the worst point of every arc edge was
+       an added point. An arc at 0.89 on a list and 1.04 in truth would pass
+       CI and be written.
+     - high
+     - CI samples whole cells, not points, and proves every written point of
+       each cell and corner that it writes. The release run proves the other
+       cells in full.
+     - Every written point of the six cells is proven at tt today. In run T3
+       the worst point of 15 of the 20 arc edges is an added point. The split
+       between CI (sg13g2_dfrbp_1 at every corner) and the release run comes
+       with the kit corners and stands on ``signoff/pending`` as the release
+       row.
+   * - C2
+     - The twelve between points lie on the written grid, because refinement
+       bisects the kit intervals, so the kit slew midpoints and the first
+       load midpoint became written points and their between decks repeat
+       grid decks.
+     - medium
+     - Between points are chosen after refinement, at the midpoint of the
+       written interval that holds the kit midpoint, or of the interval below
+       it where that midpoint was written.
+     - Not built yet. The between-points row of ``signoff/pending`` holds it,
+       and run T3 still takes such repeats from the cache.
+   * - C3
+     - One pending list and one sample library cannot serve two proof depths
+       of the same cell.
+     - medium
+     - With whole cells sampled, each cell and corner has one proof depth.
+       Cells that only the release builds are judged by a release variant of
+       the signoff configuration.
+     - Holds today, since every cell has one depth (every written point at
+       tt in CI). The release variant comes with the release row of
+       ``signoff/pending``.
+   * - C4
+     - A rule that shrinks CI lists by run time can delete a failing case,
+       such as the first review's 3.7-times case at (0.174 ns, 1 fF) at ss.
+     - high
+     - No list ever loses a point. If the budget runs short, a whole cell or
+       corner moves from CI to the release run, keeping its rows.
+     - No list is shrunk. The README gives the CI time of run T3 on two
+       cores.
+   * - C5
+     - The budget divided CPU seconds by two cores, while the measured runs
+       used 1.83 cores of two and had about 180 s that ran alone.
+     - medium
+     - The budget converts at measured rates and counts the faults' fresh
+       decks.
+     - The README records the wall time of ``.ci/run`` on two cores for each
+       issue that adds to CI, now run T3.

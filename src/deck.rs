@@ -45,16 +45,23 @@ pub struct FlopTimes {
 
 // Clear, clock in a one, return the clock, drop the data, clock in a zero.
 pub fn flop_times(slew: f64, window: &Window) -> FlopTimes {
-    let ramp = slew / SLEW_SHARE;
-    let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
     let reset = MARGIN;
     let edge1 = reset + RESET_RAMP + 4.0 * MARGIN;
+    let (ramp, edge2, data, edge3, stop, last_crossing) = second_capture(slew, window, edge1);
+    FlopTimes { reset, edge1, edge2, data, edge3, ramp, stop, last_crossing }
+}
+
+// Ramp, then the times that follow a first capture at edge1: return the
+// clock or enable, drop the data, capture the zero, stop, last crossing.
+fn second_capture(slew: f64, window: &Window, edge1: f64) -> (f64, f64, f64, f64, f64, f64) {
+    let ramp = slew / SLEW_SHARE;
+    let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
     let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
     let data = edge2 + ramp + MARGIN;
     let edge3 = data + DATA_RAMP + SETUP;
     let last_crossing = edge3 + 0.5 * ramp + window.delay + window.transition;
     let stop = edge3 + ramp.max(0.5 * ramp + settle) + MARGIN;
-    FlopTimes { reset, edge1, edge2, data, edge3, ramp, stop, last_crossing }
+    (ramp, edge2, data, edge3, stop, last_crossing)
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -73,16 +80,10 @@ pub struct LatchTimes {
 // Start transparent with the data low, close, raise the data, open (one
 // passes), close, drop the data, open (zero passes).
 pub fn latch_times(slew: f64, window: &Window) -> LatchTimes {
-    let ramp = slew / SLEW_SHARE;
-    let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
     let close = 2.0 * MARGIN;
     let data_up = close + RESET_RAMP + MARGIN;
     let edge1 = data_up + DATA_RAMP + SETUP;
-    let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
-    let data = edge2 + ramp + MARGIN;
-    let edge3 = data + DATA_RAMP + SETUP;
-    let last_crossing = edge3 + 0.5 * ramp + window.delay + window.transition;
-    let stop = edge3 + ramp.max(0.5 * ramp + settle) + MARGIN;
+    let (ramp, edge2, data, edge3, stop, last_crossing) = second_capture(slew, window, edge1);
     LatchTimes { close, data_up, edge1, edge2, data, edge3, ramp, stop, last_crossing }
 }
 

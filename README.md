@@ -64,11 +64,12 @@ Liberty is read and written by a small reader and writer of our own (`src/libert
 
 ## CI time
 
-`.ci/run` was timed on clean clones of commit 5a840a1 with an empty HOME and an empty cache, so every deck was simulated and every crate compiled afresh.
+`.ci/run` was timed on clean clones with an empty HOME and an empty cache, so every deck was simulated and every crate compiled afresh.
 
-| Run | Cores | Wall time | CPU time (user) |
-| --- | --- | --- | --- |
-| C8 | all 8 of this machine | 4 min 38 s | 16 min 45 s |
-| C2 | 2 (`taskset -c 0,1`) | 9 min 26 s | 17 min 15 s |
+| Run | Commit | Cells at tt | Cores | Wall time | CPU time (user) |
+| --- | --- | --- | --- | --- | --- |
+| C8 | 5a840a1 | sg13g2_dfrbp_1 | all 8 of this machine | 4 min 38 s | 16 min 45 s |
+| C2 | 5a840a1 | sg13g2_dfrbp_1 | 2 (`taskset -c 0,1`) | 9 min 26 s | 17 min 15 s |
+| T3 | c4c9b9c | all six | 2 (`taskset -c 0,1`) | 29 min 17 s | 54 min 19 s |
 
-The ngspice runs are about half of the CPU time (189 decks at a median of 2.46 s in run T1, Stage method), and signoff's fault check, which rebuilds and refits in a copy, took 157 s of the rest in run C2. CI must end within 60 minutes on two cores.
+In run T3 the six cells cost 1,239 simulated decks at a median of 1.26 CPU seconds, 2,211 s in all, and signoff's faults check, which refits in its own copy (90 fresh decks for the Cp fault and 183 for the longer inverter), took 431 s. CI must end within 60 minutes on two cores.
