@@ -17,7 +17,7 @@ At large loads the delay grows by ln2 * R0 per farad, as in the paper. At small 
 
 The transition term differs from the first form (k_tr times the 20 to 80% time alone). On the kit's tables, used as a stand-in for our runs in a first screen, the first form missed the fall transition of Q_N by 1.44 times the bound at slow clock edges, where the kit's transition grows like the root sum of squares of its small-load value and about 1% of the clock slew. The slew-driven part of the turn-on is therefore added in quadrature. It sets a floor under the output edge at slow inputs and fades once the load sets the edge.
 
-The square root of t_int(s) was first taken at zero slew. The anchors hold only three slews (18.6, 329.4 and 2,507.4 ps), so t_int(s) between them follows its basis, and sqrt(s) has an infinite slope at zero. Our runs show a delay that rises about linearly up to some 100 ps of slew and bends after that. The plain root therefore predicted the delays of sg13g2_dfrbp_1 and sg13g2_slgcp_1 3 to 8 ps late between 29 and 174 ps. Horowitz's ramp-input delay bends where the input ramp reaches the stage's own time constant, so the root now starts at -tau0, the fitted turn-on time at zero slew. No parameter was added. With the same anchors and proof runs, this took the worst point of sg13g2_dfrbp_1 from 0.95 to 0.72 of the bound and the latch arcs from 0.38 to 0.86 down to 0.31 to 0.43. The worst of sg13g2_dfrbp_2 stayed at 0.99 (the compared runs were the work-tree runs before run T3, from the same decks).
+The square root of t_int(s) was first taken at zero slew. The anchors hold only three slews (18.6, 329.4 and 2,507.4 ps), so t_int(s) between them follows its basis, and sqrt(s) has an infinite slope at zero. Our runs show a delay that rises about linearly up to some 100 ps of slew and bends after that. The plain root therefore predicted the delays of sg13g2_dfrbp_1 and sg13g2_slgcp_1 3 to 8 ps late between 29 and 174 ps. Horowitz's ramp-input delay bends where the input ramp reaches the stage's own time constant, so the root now starts at -tau0, the fitted turn-on time at zero slew. No parameter was added. With the same anchors and proof runs, this took the worst point of sg13g2_dfrbp_1 from 0.95 (run T1) to 0.72 of the bound (run T3), and the latch arcs from 0.38 to 0.86 down to 0.31 to 0.43. The worst of sg13g2_dfrbp_2 stayed at 0.99. The figures for the plain root of the five later cells come from run O3, a work-tree run of the same decks before the change, whose build was not kept.
 
 ## Anchors and fit
 
@@ -72,7 +72,7 @@ These figures come from run T3, the `make test` run of `.ci/run` on a clean clon
 | sg13g2_slgcp_1 CLK->GCLK rise | 0.90 | 2.51 | transition at 951.9 ps, 1 fF | 5.27 ps (12.6%) |
 | sg13g2_slgcp_1 CLK->GCLK fall | 1.41 | 2.37 | transition at 951.9 ps, 1 fF | 4.82 ps (11.9%) |
 
-Every arc of five cells passed and is written. CLK to GCLK of sg13g2_slgcp_1 missed, so the clock gate is left out and stands on the pending list. Its output edge follows slow clock edges at small loads: at 1 fF the measured transition stays at 18.7 ps up to about 100 ps of slew and then grows to 67.4 ps at 2,507.4 ps, roughly as s^0.63 above the knee. The quadrature floor tau1*s grows linearly, and through the three anchor slews it cannot follow that bend. The delay of the fall edge also misses, by 1.41 times the bound at small slews. Two other floors were tried on the same runs (tau(s) - tau0 in place of tau1*s, and the shifted root in tau(s) as well). Neither brought the clock gate within 2.2 times the bound, and the first put sg13g2_dfrbp_2 CLK to Q_N at 1.02, so neither was kept.
+Every arc of five cells passed and is written. CLK to GCLK of sg13g2_slgcp_1 missed, so the clock gate is left out and stands on the pending list. Its output edge follows slow clock edges at small loads. At 1 fF the measured transition stays at 18.7 ps up to about 100 ps of slew and then grows to 67.4 ps at 2,507.4 ps, roughly as s^0.63 above the knee. The quadrature floor tau1*s grows linearly, and through the three anchor slews it cannot follow that bend. The delay of the fall edge also misses, by 1.41 times the bound at small slews. In run O4, refits of the cached decks of run O3 whose builds were not kept, two other forms were tried: tau(s) - tau0 in place of tau1*s as the floor, and the shifted root in tau(s) as well as in t_int(s). Neither brought the clock gate within 2.2 times the bound, and the first put sg13g2_dfrbp_2 CLK to Q_N at 1.02, so neither was kept.
 
 | Arc class | Points per quantity | Worst / bound, delay | Worst / bound, transition | Median / bound, delay | Median / bound, transition |
 | --- | --- | --- | --- | --- | --- |
