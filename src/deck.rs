@@ -242,24 +242,61 @@ pub fn output_rises(cell: &CellDef, family: &Family, output: &str, edge: &Measur
     }
 }
 
-// Measured edges, stop time and last expected crossing.
-pub fn measured_edges(cell: &CellDef, family: &Family, slew: f64, load: f64) -> (Vec<MeasuredEdge>, f64, f64) {
+// One deck's timeline: the placeholder times with their ramp lengths, the
+// measured edges, the stop time and the last expected crossing.
+pub struct Plan {
+    pub times: Vec<(&'static str, &'static str, f64, f64)>, // name, end name, start, length
+    pub edges: Vec<MeasuredEdge>,
+    pub stop: f64,
+    pub last_crossing: f64,
+}
+
+pub fn plan(cell: &CellDef, family: &Family, slew: f64, load: f64) -> Plan {
     let window = expected(&cell.expect, slew, load);
+    let ramp = slew / SLEW_SHARE;
     let active_rises = family.timing_type != "falling_edge";
     let related = family.related_pin.clone();
     let edge = |number, time, input_rises, level| MeasuredEdge { number, time, input: related.clone(), input_rises, level };
     match family.timeline {
         Timeline::Flop => {
-            let times = flop_times(slew, &window);
-            (vec![edge(1, times.edge1, active_rises, true), edge(3, times.edge3, active_rises, false)], times.stop, times.last_crossing)
+            let t = flop_times(slew, &window);
+            Plan {
+                times: vec![
+                    ("t_reset", "t_reset_end", t.reset, RESET_RAMP),
+                    ("t_edge1", "t_edge1_end", t.edge1, ramp),
+                    ("t_edge2", "t_edge2_end", t.edge2, ramp),
+                    ("t_data", "t_data_end", t.data, DATA_RAMP),
+                    ("t_edge3", "t_edge3_end", t.edge3, ramp),
+                ],
+                edges: vec![edge(1, t.edge1, active_rises, true), edge(3, t.edge3, active_rises, false)],
+                stop: t.stop,
+                last_crossing: t.last_crossing,
+            }
         }
         Timeline::LatchGate => {
-            let times = latch_times(slew, &window);
-            (vec![edge(1, times.edge1, active_rises, true), edge(3, times.edge3, active_rises, false)], times.stop, times.last_crossing)
+            let t = latch_times(slew, &window);
+            Plan {
+                times: vec![
+                    ("t_close", "t_close_end", t.close, RESET_RAMP),
+                    ("t_data_up", "t_data_up_end", t.data_up, DATA_RAMP),
+                    ("t_edge1", "t_edge1_end", t.edge1, ramp),
+                    ("t_edge2", "t_edge2_end", t.edge2, ramp),
+                    ("t_data", "t_data_end", t.data, DATA_RAMP),
+                    ("t_edge3", "t_edge3_end", t.edge3, ramp),
+                ],
+                edges: vec![edge(1, t.edge1, active_rises, true), edge(3, t.edge3, active_rises, false)],
+                stop: t.stop,
+                last_crossing: t.last_crossing,
+            }
         }
         Timeline::Combinational => {
-            let times = toggle_times(slew, &window);
-            (vec![edge(1, times.edge1, true, true), edge(2, times.edge2, false, false)], times.stop, times.last_crossing)
+            let t = toggle_times(slew, &window);
+            Plan {
+                times: vec![("t_edge1", "t_edge1_end", t.edge1, ramp), ("t_edge2", "t_edge2_end", t.edge2, ramp)],
+                edges: vec![edge(1, t.edge1, true, true), edge(2, t.edge2, false, false)],
+                stop: t.stop,
+                last_crossing: t.last_crossing,
+            }
         }
     }
 }
@@ -296,9 +333,8 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
 
 // Rail measures that a run of this family must print.
 pub fn rail_measures(cell: &CellDef, family: &Family) -> Vec<String> {
-    let (edges, _, _) = measured_edges(cell, family, 1e-10, 1e-15);
     let mut rails = Vec::new();
-    for edge in &edges {
+    for edge in &plan(cell, family, 1e-10, 1e-15).edges {
         for output in &family.outputs {
             rails.push(rail_measure(output, edge, output_rises(cell, family, output, edge)));
         }
@@ -323,10 +359,9 @@ fn levels(vdd: f64, active_high: bool) -> (String, String) {
 pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &Side, setting: &Setting, slew: f64, load: f64) -> Result<String> {
     let family = &cell.family[family_index];
     let context = || format!("{} family {}", cell.name, family.name);
-    let window = expected(&cell.expect, slew, load);
     let vdd = setting.corner.vdd;
-    let (edges, stop, last_crossing) = measured_edges(cell, family, slew, load);
-    check_stop(stop, last_crossing).with_context(context)?;
+    let plan = plan(cell, family, slew, load);
+    check_stop(plan.stop, plan.last_crossing).with_context(context)?;
 
     let mut values = common(setting);
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
@@ -342,44 +377,21 @@ pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &S
     let (active, idle) = levels(vdd, family.timing_type != "falling_edge");
     values.insert("active", active);
     values.insert("idle", idle);
-    let ramp = slew / SLEW_SHARE;
-    let mut time = |name: &'static str, end: &'static str, start: f64, length: f64| {
+    if family.timeline == Timeline::Flop {
+        let reset = cell.reset()?;
+        let (on, off) = levels(vdd, reset.active_high);
+        values.insert("reset", reset.pin);
+        values.insert("reset_on", on);
+        values.insert("reset_off", off);
+    }
+    for &(name, end, start, length) in &plan.times {
         values.insert(name, seconds(start));
         values.insert(end, seconds(start + length));
-    };
-    match family.timeline {
-        Timeline::Flop => {
-            let times = flop_times(slew, &window);
-            time("t_reset", "t_reset_end", times.reset, RESET_RAMP);
-            time("t_edge1", "t_edge1_end", times.edge1, ramp);
-            time("t_edge2", "t_edge2_end", times.edge2, ramp);
-            time("t_data", "t_data_end", times.data, DATA_RAMP);
-            time("t_edge3", "t_edge3_end", times.edge3, ramp);
-            let reset = cell.reset()?;
-            let (on, off) = levels(vdd, reset.active_high);
-            values.insert("reset", reset.pin);
-            values.insert("reset_on", on);
-            values.insert("reset_off", off);
-        }
-        Timeline::LatchGate => {
-            let times = latch_times(slew, &window);
-            time("t_close", "t_close_end", times.close, RESET_RAMP);
-            time("t_data_up", "t_data_up_end", times.data_up, DATA_RAMP);
-            time("t_edge1", "t_edge1_end", times.edge1, ramp);
-            time("t_edge2", "t_edge2_end", times.edge2, ramp);
-            time("t_data", "t_data_end", times.data, DATA_RAMP);
-            time("t_edge3", "t_edge3_end", times.edge3, ramp);
-        }
-        Timeline::Combinational => {
-            let times = toggle_times(slew, &window);
-            time("t_edge1", "t_edge1_end", times.edge1, ramp);
-            time("t_edge2", "t_edge2_end", times.edge2, ramp);
-        }
     }
     values.insert("tstep", seconds(1e-12));
-    values.insert("tstop", seconds(stop));
+    values.insert("tstop", seconds(plan.stop));
     values.insert("tmax", seconds(STEP_MAX));
-    let measures = render(&measure_lines(cell, family, &edges), &values)?;
+    let measures = render(&measure_lines(cell, family, &plan.edges), &values)?;
     values.insert("measures", measures);
     render(template, &values).with_context(context)
 }

@@ -216,9 +216,12 @@ pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
     })
 }
 
+// (output, edge) to (delay, transition)
+pub type Values = BTreeMap<(String, String), (f64, f64)>;
+
 // Rails before each edge, then one (delay, transition) pair per output edge.
 // The measure names come from the cell table, so a deck that drops one fails.
-pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Family, vdd: f64) -> Result<BTreeMap<(String, String), (f64, f64)>> {
+pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Family, vdd: f64) -> Result<Values> {
     let rails = deck::rail_measures(cell, family);
     for name in &rails {
         let Some(&value) = measures.get(name) else { bail!("deck printed no rail measure {name}") };
@@ -315,7 +318,6 @@ fn on_index(index: &[f64], value: f64) -> Option<usize> {
 }
 
 // CHARACTERISE ONE CELL
-type Values = BTreeMap<(String, String), (f64, f64)>;
 
 pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<(CellResult, Vec<PointCheck>)> {
     let netlist = read_netlist(&options.build, &cell.name)?;
