@@ -299,11 +299,22 @@ fn kit_grid(kit_cell: &liberty::KitCell, family: &Family) -> Result<(Vec<f64>, V
     Ok(grid)
 }
 
-fn midpoint(index: &[f64], interval: usize) -> Result<f64> {
-    match (index.get(interval), index.get(interval + 1)) {
-        (Some(a), Some(b)) => Ok(0.5 * (a + b)),
-        _ => bail!("between point names interval {interval} of an index with {} points", index.len()),
+// A between point lies inside a written interval in its axis. It is the midpoint of
+// the written interval that holds the kit interval's midpoint, or of the one just
+// below where that midpoint became a written point itself.
+pub fn between(kit: &[f64], written: &[f64], interval: usize) -> Result<f64> {
+    let (Some(a), Some(b)) = (kit.get(interval), kit.get(interval + 1)) else {
+        bail!("between point names interval {interval} of an index with {} points", kit.len())
+    };
+    let middle = 0.5 * (a + b);
+    let upper = match on_index(written, middle) {
+        Some(position) => position,
+        None => written.iter().position(|&x| x > middle).ok_or_else(|| anyhow!("kit midpoint {middle:e} lies past the written index"))?,
+    };
+    if upper == 0 {
+        bail!("kit midpoint {middle:e} lies below the written index");
     }
+    Ok(0.5 * (written[upper - 1] + written[upper]))
 }
 
 fn merge(base: &[f64], added: &[f64]) -> Vec<f64> {
@@ -318,113 +329,114 @@ fn on_index(index: &[f64], value: f64) -> Option<usize> {
 }
 
 // CHARACTERISE ONE CELL
+// One family at a time: kit grid, side states, anchors, fit, written grid,
+// proof, check. The cell's capacitances follow once all families are done.
 
-pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<(CellResult, Vec<PointCheck>)> {
-    let netlist = read_netlist(&options.build, &cell.name)?;
-    let kit_cell = context.kit_library.cell(&cell.name)?;
-    let setting = Setting {
-        corner: &options.corner,
-        netlist: &netlist,
-        models: &context.models,
-        ngspice: &context.ngspice,
-        thresholds: &context.thresholds,
-    };
-    let vdd = options.corner.vdd;
-    let mut edges = Vec::new();
-    let mut arcs = Vec::new();
-    let mut checks = Vec::new();
-    let mut anchor_runs = 0;
-    let mut side_runs = 0;
-    let mut proof_runs = 0;
-    let mut grids = None;
-    let mut written = BTreeMap::new();
+struct FamilyWork<'a> {
+    context: &'a Session,
+    cell: &'a CellDef,
+    family_index: usize,
+    family: &'a Family,
+    setting: &'a Setting<'a>,
+    template: String,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    keys: Vec<(String, String)>, // (output, edge)
+    failure: Option<String>,
+}
 
-    for (family_index, family) in cell.family.iter().enumerate() {
-        let template = deck::load_template(&options.root, &family.deck)?;
-        let (index_1, index_2) = kit_grid(&kit_cell, family)?;
-        let many = family.side.len() > 1;
-        let label = |s: f64, c: f64, side: usize| {
-            let state = if many { format!(" side {}", family.side[side].state) } else { String::new() };
-            format!("{}/{}/{} slew {:.4} ns load {:.4} pF{state}", cell.name, options.corner.name, family.name, s * 1e9, c * 1e12)
-        };
-        let keys: Vec<(String, String)> =
-            family.outputs.iter().flat_map(|output| EDGES.iter().map(move |edge| (output.clone(), edge.to_string()))).collect();
-        let values_of = |outcome: &Outcome| -> Result<Values> {
-            outcome.result.as_ref().map_err(|e| anyhow!(e.clone())).and_then(|run| edge_values(&run.measures, cell, family, vdd))
-        };
-        let mut family_failure = None;
+struct Sides {
+    chosen: BTreeMap<(String, String), usize>,
+    delays: BTreeMap<(String, String), Vec<(String, f64)>>,
+    runs: usize,
+}
 
-        // SIDE STATES
-        // Each allowed state runs once at the middle anchor. An arc keeps the state whose
-        // rise and fall delays add up to the most, so its two tables come from one state.
-        let points = anchor_points(index_1.len(), index_2.len());
-        let middle = (index_1[index_1.len() / 2], index_2[index_2.len() / 2]);
-        let mut chosen: BTreeMap<(String, String), usize> = keys.iter().map(|key| (key.clone(), 0)).collect();
-        let mut side_delays: BTreeMap<(String, String), Vec<(String, f64)>> = BTreeMap::new();
-        if many {
-            let mut jobs = Vec::new();
-            for side in 0..family.side.len() {
-                let deck = deck::timing_deck(&template, cell, family_index, &family.side[side], &setting, middle.0, middle.1)?;
-                jobs.push(Job { label: format!("side {}", label(middle.0, middle.1, side)), deck });
-            }
-            let outcomes = context.run(&jobs);
-            side_runs += jobs.len() - 1; // the chosen state's run is an anchor too
-            let mut found = Vec::new();
-            for outcome in &outcomes {
-                match values_of(outcome) {
-                    Ok(values) => found.push(values),
-                    Err(error) => {
-                        context.failed_runs.borrow_mut().push(format!("{}: {error:#}", outcome.label));
-                        family_failure = Some(format!("side-state run failed: {}: {error:#}", outcome.label));
-                    }
-                }
-            }
-            if family_failure.is_none() {
-                for output in &family.outputs {
-                    let arc_keys: Vec<&(String, String)> = keys.iter().filter(|(o, _)| o == output).collect();
-                    let sums: Vec<f64> = found.iter().map(|values| arc_keys.iter().map(|key| values[*key].0).sum()).collect();
-                    let side = slowest(&sums)?;
-                    for key in arc_keys {
-                        chosen.insert(key.clone(), side);
-                        let delays = found.iter().map(|values| values[key].0);
-                        side_delays.insert(key.clone(), family.side.iter().map(|side| side.state.clone()).zip(delays).collect());
-                    }
-                }
-            }
+impl FamilyWork<'_> {
+    fn label(&self, s: f64, c: f64, side: usize) -> String {
+        let state = if self.family.side.len() > 1 { format!(" side {}", self.family.side[side].state) } else { String::new() };
+        format!("{}/{}/{} slew {:.4} ns load {:.4} pF{state}", self.cell.name, self.setting.corner.name, self.family.name, s * 1e9, c * 1e12)
+    }
+
+    fn deck(&self, side: usize, s: f64, c: f64) -> Result<String> {
+        deck::timing_deck(&self.template, self.cell, self.family_index, &self.family.side[side], self.setting, s, c)
+    }
+
+    fn values(&self, outcome: &Outcome) -> Result<Values> {
+        outcome
+            .result
+            .as_ref()
+            .map_err(|e| anyhow!(e.clone()))
+            .and_then(|run| edge_values(&run.measures, self.cell, self.family, self.setting.corner.vdd))
+    }
+
+    fn fail(&mut self, what: &str, outcome: &Outcome, error: &anyhow::Error) {
+        self.context.failed_runs.borrow_mut().push(format!("{}: {error:#}", outcome.label));
+        self.failure = Some(format!("{what} run failed: {}: {error:#}", outcome.label));
+    }
+
+    // Each allowed state runs once at the middle anchor. An arc keeps the state whose
+    // rise and fall delays add up to the most, so its two tables come from one state.
+    fn side_states(&mut self) -> Result<Sides> {
+        let mut sides = Sides { chosen: self.keys.iter().map(|key| (key.clone(), 0)).collect(), delays: BTreeMap::new(), runs: 0 };
+        if self.family.side.len() < 2 {
+            return Ok(sides);
         }
-        let mut sides: Vec<usize> = chosen.values().copied().collect();
-        sides.sort_unstable();
-        sides.dedup();
-
-        // ANCHORS
+        let middle = (self.index_1[self.index_1.len() / 2], self.index_2[self.index_2.len() / 2]);
         let mut jobs = Vec::new();
-        for &side in &sides {
-            for &(i, j) in &points {
-                let (s, c) = (index_1[i], index_2[j]);
-                let deck = deck::timing_deck(&template, cell, family_index, &family.side[side], &setting, s, c)?;
-                jobs.push(Job { label: format!("anchor {}", label(s, c, side)), deck });
+        for side in 0..self.family.side.len() {
+            jobs.push(Job { label: format!("side {}", self.label(middle.0, middle.1, side)), deck: self.deck(side, middle.0, middle.1)? });
+        }
+        let outcomes = self.context.run(&jobs);
+        sides.runs = jobs.len() - 1; // the chosen state's run is an anchor too
+        let mut found = Vec::new();
+        for outcome in &outcomes {
+            match self.values(outcome) {
+                Ok(values) => found.push(values),
+                Err(error) => self.fail("side-state", outcome, &error),
             }
         }
-        let outcomes = if family_failure.is_none() { context.run(&jobs) } else { Vec::new() };
-        anchor_runs += outcomes.len();
-        let mut anchor_values: BTreeMap<usize, Vec<((f64, f64), Values)>> = BTreeMap::new();
-        for (position, outcome) in outcomes.iter().enumerate() {
-            let side = sides[position / points.len()];
-            let (i, j) = points[position % points.len()];
-            match values_of(outcome) {
-                Ok(values) => anchor_values.entry(side).or_default().push(((index_1[i], index_2[j]), values)),
-                Err(error) => {
-                    context.failed_runs.borrow_mut().push(format!("{}: {error:#}", outcome.label));
-                    family_failure = Some(format!("anchor run failed: {}: {error:#}", outcome.label));
-                }
+        if self.failure.is_some() {
+            return Ok(sides);
+        }
+        for output in &self.family.outputs {
+            let arc_keys: Vec<&(String, String)> = self.keys.iter().filter(|(o, _)| o == output).collect();
+            let sums: Vec<f64> = found.iter().map(|values| arc_keys.iter().map(|key| values[*key].0).sum()).collect();
+            let side = slowest(&sums)?;
+            for key in arc_keys {
+                sides.chosen.insert(key.clone(), side);
+                let delays = found.iter().map(|values| values[key].0);
+                sides.delays.insert(key.clone(), self.family.side.iter().map(|side| side.state.clone()).zip(delays).collect());
             }
         }
+        Ok(sides)
+    }
 
-        // FIT
-        let mut family_edges = Vec::new();
-        for key in &keys {
+    fn anchors(&mut self, runs_on: &[usize], points: &[(usize, usize)]) -> Result<(BTreeMap<usize, Vec<((f64, f64), Values)>>, usize)> {
+        let mut jobs = Vec::new();
+        for &side in runs_on {
+            for &(i, j) in points {
+                let (s, c) = (self.index_1[i], self.index_2[j]);
+                jobs.push(Job { label: format!("anchor {}", self.label(s, c, side)), deck: self.deck(side, s, c)? });
+            }
+        }
+        let outcomes = if self.failure.is_none() { self.context.run(&jobs) } else { Vec::new() };
+        let mut found: BTreeMap<usize, Vec<((f64, f64), Values)>> = BTreeMap::new();
+        for (position, outcome) in outcomes.iter().enumerate() {
+            let side = runs_on[position / points.len()];
+            let (i, j) = points[position % points.len()];
+            match self.values(outcome) {
+                Ok(values) => found.entry(side).or_default().push(((self.index_1[i], self.index_2[j]), values)),
+                Err(error) => self.fail("anchor", outcome, &error),
+            }
+        }
+        Ok((found, outcomes.len()))
+    }
+
+    fn fit(&self, sides: &Sides, anchor_values: &BTreeMap<usize, Vec<((f64, f64), Values)>>) -> Vec<EdgeResult> {
+        let mut edges = Vec::new();
+        for key in &self.keys {
             let (output, edge) = key;
-            let side = chosen[key];
+            let side = sides.chosen[key];
             let anchors: Vec<Anchor> = anchor_values
                 .get(&side)
                 .map(|list| {
@@ -436,19 +448,19 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
                         .collect()
                 })
                 .unwrap_or_default();
-            let (stage, failure) = match &family_failure {
+            let (stage, failure) = match &self.failure {
                 Some(reason) => (None, Some(reason.clone())),
-                None => match stage::fit(&anchors, (index_1[0], *index_1.last().unwrap())) {
+                None => match stage::fit(&anchors, (self.index_1[0], *self.index_1.last().unwrap())) {
                     Ok(fit) => (Some(fit.stage), None),
                     Err(error) => (None, Some(format!("fit failed: {error:#}"))),
                 },
             };
-            family_edges.push(EdgeResult {
-                arc: format!("{}->{}", family.related_pin, output),
+            edges.push(EdgeResult {
+                arc: format!("{}->{}", self.family.related_pin, output),
                 output: output.clone(),
                 edge: edge.clone(),
-                side: family.side[side].state.clone(),
-                side_delays: side_delays.get(key).cloned().unwrap_or_default(),
+                side: self.family.side[side].state.clone(),
+                side_delays: sides.delays.get(key).cloned().unwrap_or_default(),
                 anchors,
                 stage,
                 failure,
@@ -457,150 +469,227 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
                 cp_node: None,
             });
         }
+        edges
+    }
 
-        // PREDICT
+    // The kit grid plus every point where bilinear reading would leave the model by
+    // more than REFINE_TOLERANCE, over every fitted edge of the family.
+    fn written_grid(&self, edges: &[EdgeResult]) -> (Vec<f64>, Vec<f64>) {
         let mut added_1 = Vec::new();
         let mut added_2 = Vec::new();
-        for result in &family_edges {
+        for result in edges {
             let Some(stage) = result.stage else { continue };
             for quantity in [Quantity::Delay, Quantity::Transition] {
                 let model = move |s: f64, c: f64| match quantity {
                     Quantity::Delay => stage.delay(s, c),
                     Quantity::Transition => stage.transition(s, c),
                 };
-                let (refined_1, refined_2) = table::refine(&index_1, &index_2, &model, REFINE_TOLERANCE, REFINE_MAX_ADDED);
-                added_1.extend(refined_1.into_iter().filter(|x| on_index(&index_1, *x).is_none()));
-                added_2.extend(refined_2.into_iter().filter(|x| on_index(&index_2, *x).is_none()));
+                let (refined_1, refined_2) = table::refine(&self.index_1, &self.index_2, &model, REFINE_TOLERANCE, REFINE_MAX_ADDED);
+                added_1.extend(refined_1.into_iter().filter(|x| on_index(&self.index_1, *x).is_none()));
+                added_2.extend(refined_2.into_iter().filter(|x| on_index(&self.index_2, *x).is_none()));
             }
         }
-        let written_1 = merge(&index_1, &added_1);
-        let written_2 = merge(&index_2, &added_2);
+        (merge(&self.index_1, &added_1), merge(&self.index_2, &added_2))
+    }
 
-        // PROOF POINTS
-        let mut proof_points = Vec::new();
-        for &s in &written_1 {
-            for &c in &written_2 {
-                let on_kit = on_index(&index_1, s).zip(on_index(&index_2, c));
+    fn proof_points(&self, written: &(Vec<f64>, Vec<f64>), points: &[(usize, usize)]) -> Result<Vec<(f64, f64, PointKind)>> {
+        let mut proof = Vec::new();
+        for &s in &written.0 {
+            for &c in &written.1 {
+                let on_kit = on_index(&self.index_1, s).zip(on_index(&self.index_2, c));
                 if let Some((i, j)) = on_kit {
                     if points.contains(&(i, j)) {
                         continue;
                     }
                 }
-                proof_points.push((s, c, if on_kit.is_some() { PointKind::Grid } else { PointKind::Added }));
+                proof.push((s, c, if on_kit.is_some() { PointKind::Grid } else { PointKind::Added }));
             }
         }
-        for &[i, j] in &family.between {
-            proof_points.push((midpoint(&index_1, i)?, midpoint(&index_2, j)?, PointKind::Between));
+        for &[i, j] in &self.family.between {
+            let s = between(&self.index_1, &written.0, i)?;
+            let c = between(&self.index_2, &written.1, j)?;
+            proof.push((s, c, PointKind::Between));
         }
-        let mut jobs = Vec::new();
-        for &side in &sides {
-            for &(s, c, kind) in &proof_points {
-                let deck = deck::timing_deck(&template, cell, family_index, &family.side[side], &setting, s, c)?;
-                jobs.push(Job { label: format!("prove {kind:?} {}", label(s, c, side)), deck });
-            }
-        }
-        let outcomes = if family_failure.is_none() { context.run(&jobs) } else { Vec::new() };
-        proof_runs += outcomes.len();
+        Ok(proof)
+    }
 
-        // CHECK
-        for result in &mut family_edges {
-            let Some(stage) = result.stage else { continue };
-            let key = (result.output.clone(), result.edge.clone());
-            let side_position = sides.iter().position(|&side| side == chosen[&key]).unwrap_or(0);
-            let name = format!("{}/{}/{}", cell.name, result.arc, result.edge);
-            let delay_table = Table::from_fn(&written_1, &written_2, |s, c| stage.delay(s, c));
-            let transition_table = Table::from_fn(&written_1, &written_2, |s, c| stage.transition(s, c));
-            let mut mine = Vec::new();
-            for anchor in &result.anchors {
-                mine.push(check(&name, Quantity::Delay, PointKind::Anchor, anchor.slew, anchor.load, stage.delay(anchor.slew, anchor.load), anchor.delay));
-                mine.push(check(&name, Quantity::Transition, PointKind::Anchor, anchor.slew, anchor.load, stage.transition(anchor.slew, anchor.load), anchor.transition));
-            }
-            let mut run_failure = None;
-            let mine_outcomes = outcomes.iter().skip(side_position * proof_points.len()).take(proof_points.len());
-            for (outcome, &(s, c, kind)) in mine_outcomes.zip(&proof_points) {
-                match values_of(outcome) {
-                    Ok(values) => {
-                        let (delay, transition) = values[&key];
-                        mine.push(check(&name, Quantity::Delay, kind, s, c, delay_table.bilinear(s, c)?, delay));
-                        mine.push(check(&name, Quantity::Transition, kind, s, c, transition_table.bilinear(s, c)?, transition));
-                    }
-                    Err(error) => run_failure = Some(format!("proof run failed: {}: {error:#}", outcome.label)),
+    fn check(&self, result: &mut EdgeResult, written: &(Vec<f64>, Vec<f64>), proof: &[(f64, f64, PointKind)], outcomes: &[&Outcome]) -> Result<Vec<PointCheck>> {
+        let Some(stage) = result.stage else { return Ok(Vec::new()) };
+        let key = (result.output.clone(), result.edge.clone());
+        let name = format!("{}/{}/{}", self.cell.name, result.arc, result.edge);
+        let delay_table = Table::from_fn(&written.0, &written.1, |s, c| stage.delay(s, c));
+        let transition_table = Table::from_fn(&written.0, &written.1, |s, c| stage.transition(s, c));
+        let mut mine = Vec::new();
+        for anchor in &result.anchors {
+            mine.push(check(&name, Quantity::Delay, PointKind::Anchor, anchor.slew, anchor.load, stage.delay(anchor.slew, anchor.load), anchor.delay));
+            mine.push(check(&name, Quantity::Transition, PointKind::Anchor, anchor.slew, anchor.load, stage.transition(anchor.slew, anchor.load), anchor.transition));
+        }
+        let mut run_failure = None;
+        for (outcome, &(s, c, kind)) in outcomes.iter().zip(proof) {
+            match self.values(outcome) {
+                Ok(values) => {
+                    let (delay, transition) = values[&key];
+                    mine.push(check(&name, Quantity::Delay, kind, s, c, delay_table.bilinear(s, c)?, delay));
+                    mine.push(check(&name, Quantity::Transition, kind, s, c, transition_table.bilinear(s, c)?, transition));
                 }
+                Err(error) => run_failure = Some(format!("proof run failed: {}: {error:#}", outcome.label)),
             }
-            let worst = prove::worst(&mine)?;
-            result.worst_ratio = worst.ratio();
-            result.worst_percent = 100.0 * (worst.predicted - worst.measured).abs() / worst.measured.abs();
-            if run_failure.is_some() {
-                result.failure = run_failure;
-            } else if !worst.passes() {
-                result.failure = Some(format!(
-                    "{:?} {:?} at slew {:.4} ns load {:.4} pF: {:.2} ps against {:.2} ps, {:.2} times the bound",
-                    worst.quantity,
-                    worst.kind,
-                    worst.slew * 1e9,
-                    worst.load * 1e12,
-                    worst.predicted * 1e12,
-                    worst.measured * 1e12,
-                    worst.ratio()
-                ));
-            }
-            checks.extend(mine);
         }
+        let worst = prove::worst(&mine)?;
+        result.worst_ratio = worst.ratio();
+        result.worst_percent = 100.0 * (worst.predicted - worst.measured).abs() / worst.measured.abs();
+        if run_failure.is_some() {
+            result.failure = run_failure;
+        } else if !worst.passes() {
+            result.failure = Some(format!(
+                "{:?} {:?} at slew {:.4} ns load {:.4} pF: {:.2} ps against {:.2} ps, {:.2} times the bound",
+                worst.quantity,
+                worst.kind,
+                worst.slew * 1e9,
+                worst.load * 1e12,
+                worst.predicted * 1e12,
+                worst.measured * 1e12,
+                worst.ratio()
+            ));
+        }
+        Ok(mine)
+    }
 
-        // ARCS
-        for output in &family.outputs {
-            let arc = format!("{}->{}", family.related_pin, output);
-            let mine: Vec<&EdgeResult> = family_edges.iter().filter(|e| &e.output == output).collect();
+    fn arcs(&self, edges: &[EdgeResult]) -> Vec<ArcResult> {
+        let mut arcs = Vec::new();
+        for output in &self.family.outputs {
+            let mine: Vec<&EdgeResult> = edges.iter().filter(|e| &e.output == output).collect();
             let failures: Vec<String> = mine.iter().filter_map(|e| e.failure.as_ref().map(|f| format!("{} {f}", e.edge))).collect();
-            let worst_ratio = mine.iter().map(|e| e.worst_ratio).fold(f64::NAN, f64::max);
             arcs.push(ArcResult {
-                family: family.name.clone(),
-                class: arc_class(cell, family).to_string(),
-                arc,
+                family: self.family.name.clone(),
+                class: arc_class(self.cell, self.family).to_string(),
+                arc: format!("{}->{}", self.family.related_pin, output),
                 output: output.clone(),
-                related_pin: family.related_pin.clone(),
+                related_pin: self.family.related_pin.clone(),
                 passed: failures.is_empty(),
-                worst_ratio,
+                worst_ratio: mine.iter().map(|e| e.worst_ratio).fold(f64::NAN, f64::max),
                 reason: failures.join("; "),
             });
         }
-        edges.extend(family_edges);
-        match &grids {
-            Some((first_1, first_2)) if (first_1, first_2) != (&index_1, &index_2) => {
-                bail!("{}: family {} has another kit grid than the first family", cell.name, family.name)
-            }
-            Some(_) => {}
-            None => grids = Some((index_1, index_2)),
+        arcs
+    }
+}
+
+struct FamilyResult {
+    edges: Vec<EdgeResult>,
+    arcs: Vec<ArcResult>,
+    checks: Vec<PointCheck>,
+    written: (Vec<f64>, Vec<f64>),
+    anchor_runs: usize,
+    side_runs: usize,
+    proof_runs: usize,
+}
+
+fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
+    let sides = work.side_states()?;
+    let mut runs_on: Vec<usize> = sides.chosen.values().copied().collect();
+    runs_on.sort_unstable();
+    runs_on.dedup();
+
+    let points = anchor_points(work.index_1.len(), work.index_2.len());
+    let (anchor_values, anchor_runs) = work.anchors(&runs_on, &points)?;
+    let mut edges = work.fit(&sides, &anchor_values);
+
+    let written = work.written_grid(&edges);
+    let proof = work.proof_points(&written, &points)?;
+    let mut jobs = Vec::new();
+    for &side in &runs_on {
+        for &(s, c, kind) in &proof {
+            jobs.push(Job { label: format!("prove {kind:?} {}", work.label(s, c, side)), deck: work.deck(side, s, c)? });
         }
-        written.insert(family.name.clone(), (written_1, written_2));
+    }
+    let outcomes = if work.failure.is_none() { work.context.run(&jobs) } else { Vec::new() };
+
+    let mut checks = Vec::new();
+    for result in &mut edges {
+        let key = (result.output.clone(), result.edge.clone());
+        let position = runs_on.iter().position(|&side| side == sides.chosen[&key]).unwrap_or(0);
+        let mine: Vec<&Outcome> = outcomes.iter().skip(position * proof.len()).take(proof.len()).collect();
+        checks.extend(work.check(result, &written, &proof, &mine)?);
+    }
+    Ok(FamilyResult {
+        arcs: work.arcs(&edges),
+        edges,
+        checks,
+        written,
+        anchor_runs,
+        side_runs: sides.runs,
+        proof_runs: outcomes.len(),
+    })
+}
+
+pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<(CellResult, Vec<PointCheck>)> {
+    let netlist = read_netlist(&options.build, &cell.name)?;
+    let kit_cell = context.kit_library.cell(&cell.name)?;
+    let setting = Setting {
+        corner: &options.corner,
+        netlist: &netlist,
+        models: &context.models,
+        ngspice: &context.ngspice,
+        thresholds: &context.thresholds,
+    };
+    let mut result = CellResult {
+        cell: cell.name.clone(),
+        corner: options.corner.name.clone(),
+        index_1: Vec::new(),
+        index_2: Vec::new(),
+        written: BTreeMap::new(),
+        edges: Vec::new(),
+        arcs: Vec::new(),
+        pin_caps: Vec::new(),
+        output_caps: BTreeMap::new(),
+        anchor_runs: 0,
+        side_runs: 0,
+        proof_runs: 0,
+        cap_runs: 0,
+    };
+    let mut checks = Vec::new();
+
+    for (family_index, family) in cell.family.iter().enumerate() {
+        let (index_1, index_2) = kit_grid(&kit_cell, family)?;
+        if family_index == 0 {
+            (result.index_1, result.index_2) = (index_1.clone(), index_2.clone());
+        } else if (&result.index_1, &result.index_2) != (&index_1, &index_2) {
+            bail!("{}: family {} has another kit grid than the first family", cell.name, family.name);
+        }
+        let work = FamilyWork {
+            context,
+            cell,
+            family_index,
+            family,
+            setting: &setting,
+            template: deck::load_template(&options.root, &family.deck)?,
+            index_1,
+            index_2,
+            keys: family.outputs.iter().flat_map(|output| EDGES.iter().map(move |edge| (output.clone(), edge.to_string()))).collect(),
+            failure: None,
+        };
+        let done = characterise_family(work)?;
+        result.anchor_runs += done.anchor_runs;
+        result.side_runs += done.side_runs;
+        result.proof_runs += done.proof_runs;
+        result.edges.extend(done.edges);
+        result.arcs.extend(done.arcs);
+        result.written.insert(family.name.clone(), done.written);
+        checks.extend(done.checks);
+    }
+    if cell.family.is_empty() {
+        bail!("{} has no family", cell.name);
     }
 
     // CAPACITANCES
     let (pin_caps, output_caps, cap_runs) = capacitances(context, options, cell, &setting)?;
-    for edge in &mut edges {
+    for edge in &mut result.edges {
         let direction = if edge.edge == "rise" { "up" } else { "down" };
         edge.cp_node = output_caps.get(&edge.output).and_then(|caps| caps.get(direction)).copied();
     }
-
-    let (index_1, index_2) = grids.ok_or_else(|| anyhow!("{} has no family", cell.name))?;
-    Ok((
-        CellResult {
-            cell: cell.name.clone(),
-            corner: options.corner.name.clone(),
-            index_1,
-            index_2,
-            written,
-            edges,
-            arcs,
-            pin_caps,
-            output_caps,
-            anchor_runs,
-            side_runs,
-            proof_runs,
-            cap_runs,
-        },
-        checks,
-    ))
+    (result.pin_caps, result.output_caps, result.cap_runs) = (pin_caps, output_caps, cap_runs);
+    Ok((result, checks))
 }
 
 // Arc classes of the report: clocked arcs, latch data arcs and clock-gate arcs.
@@ -930,8 +1019,31 @@ mod tests {
     }
 
     #[test]
-    fn between_points_are_midpoints() {
-        assert_eq!(midpoint(&[1.0, 3.0, 7.0], 1).unwrap(), 5.0);
-        assert!(midpoint(&[1.0, 3.0], 1).is_err());
+    fn between_points_lie_between_written_points() {
+        let kit = [1.0, 3.0, 7.0, 15.0];
+
+        // unrefined index: the kit midpoint
+        assert_eq!(between(&kit, &kit, 1).unwrap(), 5.0);
+
+        // kit midpoint written: the interval just below it
+        let refined = [1.0, 2.0, 3.0, 5.0, 7.0, 11.0, 15.0];
+        assert_eq!(between(&kit, &refined, 0).unwrap(), 1.5);
+        assert_eq!(between(&kit, &refined, 1).unwrap(), 4.0);
+
+        // kit midpoint inside an added interval
+        let uneven = [1.0, 3.0, 4.0, 7.0, 9.0, 15.0];
+        assert_eq!(between(&kit, &uneven, 1).unwrap(), 5.5);
+        assert_eq!(between(&kit, &uneven, 2).unwrap(), 12.0);
+
+        for written in [&kit[..], &refined[..], &uneven[..]] {
+            for interval in 0..kit.len() - 1 {
+                let value = between(&kit, written, interval).unwrap();
+                assert!(on_index(written, value).is_none(), "{value} is written");
+                assert!(value > kit[interval] && value < kit[interval + 1]);
+            }
+        }
+        assert!(between(&kit, &kit, 3).is_err());
+        assert!(between(&kit, &[8.0, 15.0], 0).is_err());
+        assert!(between(&kit, &[1.0, 1.5], 1).is_err());
     }
 }

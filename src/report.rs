@@ -202,7 +202,7 @@ pub fn render(summary: &Summary) -> Result<String> {
     )?;
 
     writeln!(out, "## Proof\n")?;
-    writeln!(out, "Bound: {}% or {} ps, whichever is larger. Every written grid point was checked, anchors against their own runs and all others against direct runs, with the committed between points.\n", prove::BOUND_PERCENT, prove::BOUND_SECONDS * 1e12)?;
+    writeln!(out, "Bound: {}% or {} ps, whichever is larger. Every written grid point was checked, anchors against their own runs and all others against direct runs, and so were the 12 between points of each family, each inside a written interval in both axes.\n", prove::BOUND_PERCENT, prove::BOUND_SECONDS * 1e12)?;
     writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
     writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
     for cell in &summary.cells {
