@@ -1,10 +1,17 @@
 JOBS ?= $(shell nproc)
 BUSARC = target/release/busarc
+SAMPLE = sg13g2_dfrbp_1
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
+CORNERS = tt ss ff
 
-.PHONY: test build characterise refit signoff pending
+.PHONY: test release build sample full refit pending signoff signoff-release
 
-test: build characterise pending signoff
+# CI proves the sample cell in full at every kit corner; the release proves every cell.
+test: build sample pending signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+release: build full pending signoff-release
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -12,15 +19,21 @@ build:
 	cargo build --release --locked
 	cargo test --release --locked
 
-characterise:
-	$(BUSARC) run --cells $(CELLS) --corner tt -j $(JOBS)
+sample:
+	for corner in $(CORNERS); do $(BUSARC) run --cells $(SAMPLE) --corner $$corner -j $(JOBS) || exit 1; done
 
-# Everything after the netlists, for a netlist changed in build/netlists.
+full:
+	for corner in $(CORNERS); do $(BUSARC) run --cells $(CELLS) --corner $$corner -j $(JOBS) || exit 1; done
+
+# Everything after the netlists at tt, for a netlist changed in build/netlists.
 refit:
-	$(BUSARC) characterise --cells $(CELLS) --corner tt -j $(JOBS)
+	$(BUSARC) characterise --cells $(SAMPLE) --corner tt -j $(JOBS)
 
 pending:
-	$(BUSARC) pending --report build/report/tt.json --pending signoff/pending
+	for corner in $(CORNERS); do $(BUSARC) pending --report build/report/$$corner.json --pending signoff/pending || exit 1; done
 
 signoff:
 	signoff run signoff/busarc.toml
+
+signoff-release:
+	signoff run signoff/busarc.toml -D variant=release

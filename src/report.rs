@@ -107,15 +107,24 @@ pub const GATE_KEYS: [&str; 6] = ["busarc:arcs", "busarc:reference", "proof:", "
 pub fn gate_rows(pending: &[(String, String)]) -> Vec<String> {
     pending
         .iter()
-        .filter(|(key, _)| GATE_KEYS.iter().any(|gate| key.starts_with(gate)))
+        .filter(|(key, _)| GATE_KEYS.iter().any(|gate| plain_key(key).starts_with(gate)))
         .map(|(key, _)| key.clone())
         .collect()
+}
+
+// A row narrowed to one signoff variant (busarc-release:...) counts as busarc:...
+pub fn plain_key(key: &str) -> String {
+    match key.split_once(':') {
+        Some((name, rest)) if name.starts_with("busarc-") => format!("busarc:{rest}"),
+        _ => key.to_string(),
+    }
 }
 
 // A miss must stand on the list, and an own row of this corner whose arc now
 // passes must come off it.
 pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<()> {
-    let listed: BTreeSet<&str> = pending.iter().map(|(key, _)| key.as_str()).collect();
+    let plain: Vec<String> = pending.iter().map(|(key, _)| plain_key(key)).collect();
+    let listed: BTreeSet<&str> = plain.iter().map(String::as_str).collect();
     let missed = misses(summary);
     let mut problems: Vec<String> = gate_rows(pending)
         .into_iter()
@@ -461,6 +470,17 @@ mod tests {
             assert!(check_pending(&passed, &[row(key)]).is_err(), "{key}");
         }
         assert!(check_pending(&passed, &[row("busarc:liberty:ss/present")]).is_ok());
+        assert!(check_pending(&passed, &[row("busarc-release:arcs:sg13g2_dfrbp_1")]).is_err());
+    }
+
+    #[test]
+    fn a_variant_row_stands_for_its_miss() {
+        let missed = summary(false, 2e-15);
+        let narrowed = [row("sg13g2_dfrbp_1/tt/CLK->Q"), row("busarc-release:liberty:sg13g2_dfrbp_1/tt/present")];
+        assert!(check_pending(&missed, &narrowed).is_ok());
+        assert_eq!(plain_key("busarc-ci:liberty:tt/present"), "busarc:liberty:tt/present");
+        assert_eq!(plain_key("busarcs:liberty:tt/present"), "busarcs:liberty:tt/present");
+        assert_eq!(plain_key("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise"), "cp:sg13g2_dfrbp_1/tt/CLK->Q/rise");
     }
 
     #[test]
