@@ -1,6 +1,7 @@
 pub mod cache;
 pub mod cell;
 pub mod deck;
+pub mod drive;
 pub mod flow;
 pub mod kit;
 pub mod liberty;

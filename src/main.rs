@@ -1,6 +1,6 @@
 use anyhow::Result;
 use busarc::flow::{self, Options};
-use busarc::{kit, report};
+use busarc::{drive, kit, report};
 use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -25,6 +25,26 @@ enum Command {
         report: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+    },
+    /// Compare the R0 ratio between two corners with that of the output stage's DC drive current
+    Drive {
+        #[arg(long, default_value = "sg13g2_dfrbp_1")]
+        cell: String,
+        #[arg(long, default_value = "CLK->Q")]
+        arc: String,
+        #[arg(long, default_value = "fall")]
+        edge: String,
+        #[arg(long, value_delimiter = ',', default_value = "tt,ss")]
+        corners: Vec<String>,
+        /// Folder that holds CORNER.json for each corner
+        #[arg(long, default_value = "build/report")]
+        reports: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "cells/sg13g2.toml")]
+        cell_table: PathBuf,
+        #[arg(long, default_value = kit::KIT_NAME)]
+        kit: String,
     },
 }
 
@@ -96,6 +116,20 @@ fn main() -> Result<()> {
             let summary = report::read(&path)?;
             report::check_pending(&summary, &report::read_pending(&pending)?)?;
             eprintln!("pending list matches the misses of {}", path.display());
+            Ok(())
+        }
+        Command::Drive { cell, arc, edge, corners, reports, build, cell_table, kit: kit_name } => {
+            let request = drive::Request {
+                root: std::env::current_dir()?,
+                build,
+                reports,
+                cell_table,
+                kit: kit_name,
+                target: drive::target(&cell, &arc, &edge)?,
+                corners: corners.iter().map(|name| kit::kit_corner(name)).collect::<Result<_>>()?,
+            };
+            let (drives, comparison) = drive::run(&request)?;
+            println!("{}", drive::table(&request.target, &drives, &comparison));
             Ok(())
         }
     }

@@ -36,6 +36,12 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 
 `busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for the six cells). `busarc pending` compares the misses of a report with `signoff/pending`.
 
+`busarc drive` checks how the fitted R0 of one arc edge moves between two corners against a second simulation. It holds the cell in clear, forces the output to the opposite rail with a DC source (`decks/drive.sp`) and takes the stage's current I at each corner. The ratio of VDD/I between the corners must match the ratio of R0 within a factor of 1.1, and the command fails otherwise or when a report lacks the arc edge.
+
+```
+target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --corners tt,ss --reports build/report
+```
+
 The test command runs the unit tests, the main job on the six cells at tt, the pending check and the sign-off, and prints the pending list:
 
 ```
