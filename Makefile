@@ -4,14 +4,14 @@ SAMPLE = sg13g2_dfrbp_1
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
 CORNERS = tt ss ff
 
-.PHONY: test release build sample full refit pending signoff signoff-release
+.PHONY: test release build sample full refit pending drive signoff signoff-release
 
 # CI proves the sample cell in full at every kit corner; the release proves every cell.
-test: build sample pending signoff
+test: build sample pending drive signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-release: build full pending signoff-release
+release: build full pending drive signoff-release
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -31,6 +31,10 @@ refit:
 
 pending:
 	for corner in $(CORNERS); do $(BUSARC) pending --report build/report/$$corner.json --pending signoff/pending || exit 1; done
+
+# R0 of the Q fall at ss over tt against the ratio of the output stage's DC drive
+drive:
+	$(BUSARC) drive --cell $(SAMPLE) --arc 'CLK->Q' --edge fall --corners tt,ss --reports build/report
 
 signoff:
 	signoff run signoff/busarc.toml
