@@ -1,8 +1,9 @@
 JOBS ?= $(shell nproc)
 BUSARC = target/release/busarc
+CORNERS ?= tt,ss,ff
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
 
-.PHONY: test build characterise refit signoff pending
+.PHONY: test build characterise refit signoff pending histograms
 
 test: build characterise pending signoff
 	@echo "== signoff/pending"
@@ -24,3 +25,6 @@ pending:
 
 signoff:
 	signoff run signoff/busarc.toml
+
+histograms:
+	$(BUSARC) histograms --signoff build/signoff/busarc --out build/report --corners $(CORNERS)

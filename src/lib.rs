@@ -2,6 +2,7 @@ pub mod cache;
 pub mod cell;
 pub mod deck;
 pub mod flow;
+pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;

@@ -1,6 +1,6 @@
 use anyhow::Result;
 use busarc::flow::{self, Options};
-use busarc::{kit, report};
+use busarc::{histogram, kit, report};
 use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -25,6 +25,19 @@ enum Command {
         report: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+    },
+    /// Histograms of the tables' error against the kit's, from a sign-off folder
+    Histograms {
+        #[arg(long)]
+        signoff: PathBuf,
+        #[arg(long, default_value = "build/report")]
+        out: PathBuf,
+        #[arg(long, value_delimiter = ',', default_value = "tt,ss,ff")]
+        corners: Vec<String>,
+        #[arg(long, default_value = "cells/sg13g2.toml")]
+        cell_table: PathBuf,
+        #[arg(long, default_value = histogram::FONT)]
+        font: PathBuf,
     },
 }
 
@@ -96,6 +109,13 @@ fn main() -> Result<()> {
             let summary = report::read(&path)?;
             report::check_pending(&summary, &report::read_pending(&pending)?)?;
             eprintln!("pending list matches the misses of {}", path.display());
+            Ok(())
+        }
+        Command::Histograms { signoff, out, corners, cell_table, font } => {
+            let options = histogram::Options { signoff, out, corners, cell_table, font };
+            for path in histogram::run(&options)? {
+                eprintln!("histograms: {}", path.display());
+            }
             Ok(())
         }
     }

@@ -36,6 +36,8 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 
 `busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for the six cells). `busarc pending` compares the misses of a report with `signoff/pending`.
 
+`busarc histograms --signoff build/signoff/busarc` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
+
 The test command runs the unit tests, the main job on the six cells at tt, the pending check and the sign-off, and prints the pending list:
 
 ```
