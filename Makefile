@@ -4,14 +4,14 @@ SAMPLE = sg13g2_dfrbp_1
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
 CORNERS = tt ss ff
 
-.PHONY: test release build sample full refit pending drive signoff signoff-release
+.PHONY: test release build sample full refit pending drive signoff signoff-release histograms histograms-release
 
 # CI proves the sample cell in full at every kit corner; the release proves every cell.
-test: build sample pending drive signoff
+test: build sample pending drive signoff histograms
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-release: build full pending drive signoff-release
+release: build full pending drive signoff-release histograms-release
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -41,3 +41,9 @@ signoff:
 
 signoff-release:
 	signoff run signoff/busarc.toml -D variant=release
+
+histograms:
+	$(BUSARC) histograms --signoff build/signoff/busarc-ci --out build/report
+
+histograms-release:
+	$(BUSARC) histograms --signoff build/signoff/busarc-release --out build/report

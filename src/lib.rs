@@ -3,6 +3,7 @@ pub mod cell;
 pub mod deck;
 pub mod drive;
 pub mod flow;
+pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;

@@ -1,6 +1,6 @@
 use anyhow::Result;
 use busarc::flow::{self, Options};
-use busarc::{drive, kit, report};
+use busarc::{drive, histogram, kit, report};
 use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -45,6 +45,19 @@ enum Command {
         cell_table: PathBuf,
         #[arg(long, default_value = kit::KIT_NAME)]
         kit: String,
+    },
+    /// Histograms of the tables' error against the kit's, from a sign-off folder
+    Histograms {
+        #[arg(long)]
+        signoff: PathBuf,
+        #[arg(long, default_value = "build/report")]
+        out: PathBuf,
+        #[arg(long, value_delimiter = ',', default_value = "tt,ss,ff")]
+        corners: Vec<String>,
+        #[arg(long, default_value = "cells/sg13g2.toml")]
+        cell_table: PathBuf,
+        #[arg(long, default_value = histogram::FONT)]
+        font: PathBuf,
     },
 }
 
@@ -130,6 +143,13 @@ fn main() -> Result<()> {
             };
             let (drives, comparison) = drive::run(&request)?;
             println!("{}", drive::table(&request.target, &drives, &comparison));
+            Ok(())
+        }
+        Command::Histograms { signoff, out, corners, cell_table, font } => {
+            let options = histogram::Options { signoff, out, corners, cell_table, font };
+            for path in histogram::run(&options)? {
+                eprintln!("histograms: {}", path.display());
+            }
             Ok(())
         }
     }
