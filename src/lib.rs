@@ -5,6 +5,7 @@ pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;
+pub mod paths;
 pub mod pool;
 pub mod prove;
 pub mod report;

@@ -1,6 +1,6 @@
-use anyhow::Result;
+use anyhow::{Context, Result};
 use busarc::flow::{self, Options};
-use busarc::{kit, report};
+use busarc::{kit, paths, report};
 use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -26,6 +26,29 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
+    /// Map a sample design with Yosys, time it with OpenSTA, and hold one register's clock-to-Q arrival to its table
+    Paths(PathsArgs),
+}
+
+#[derive(Args, Clone)]
+struct PathsArgs {
+    #[arg(long)]
+    lib: PathBuf,
+    /// shift or full, as named in the cases file
+    #[arg(long)]
+    design: String,
+    #[arg(long, default_value = "build/paths")]
+    out: PathBuf,
+    #[arg(long, default_value = "tests/cases/paths.toml")]
+    cases: PathBuf,
+    #[arg(long, default_value = "synth/map.tcl")]
+    synth_script: PathBuf,
+    #[arg(long, default_value = "sta/paths.tcl")]
+    sta_script: PathBuf,
+    #[arg(long, default_value = "yosys")]
+    yosys: String,
+    #[arg(long, default_value = "sta")]
+    sta: String,
 }
 
 #[derive(Args, Clone)]
@@ -98,5 +121,41 @@ fn main() -> Result<()> {
             eprintln!("pending list matches the misses of {}", path.display());
             Ok(())
         }
+        Command::Paths(args) => paths_command(args),
     }
+}
+
+fn paths_command(args: PathsArgs) -> Result<()> {
+    let options = paths::Options {
+        liberty: args.lib,
+        design: args.design,
+        out: args.out,
+        cases: args.cases,
+        synth_script: args.synth_script,
+        sta_script: args.sta_script,
+        yosys: args.yosys,
+        sta: args.sta,
+    };
+    let label = format!("{} {}", options.liberty.display(), options.design);
+    let outcome = paths::run(&options).with_context(|| format!("paths {label}"))?;
+
+    let cells: Vec<String> = outcome.cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
+    println!("paths {label}: mapped {}, as expected", cells.join(", "));
+    for comparison in &outcome.comparisons {
+        println!(
+            "paths {label}: {} ({}) {} {}, slew {:.3} ps, load {:.3} fF{}: OpenSTA {:.3} ps, table {:.3} ps, {:+.4} ps apart",
+            comparison.register,
+            comparison.cell,
+            comparison.arc,
+            if comparison.rising { "rise" } else { "fall" },
+            comparison.slew * 1e12,
+            comparison.load * 1e15,
+            if comparison.outside { " (outside the table, extrapolated)" } else { "" },
+            comparison.sta_arrival * 1e12,
+            comparison.lookup * 1e12,
+            comparison.difference() * 1e12
+        );
+    }
+    println!("paths {label}: logs in {}", outcome.dir.display());
+    Ok(())
 }

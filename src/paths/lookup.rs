@@ -1,0 +1,187 @@
+use anyhow::{bail, Result};
+
+use crate::table::Table;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Lookup {
+    pub value: f64,
+    pub outside: bool,
+}
+
+// A point outside the grid is extrapolated from the nearest interval of each
+// axis, as OpenSTA does, and marked so that the caller can say so.
+pub fn bilinear(table: &Table, slew: f64, load: f64) -> Result<Lookup> {
+    check_shape(table)?;
+    if !slew.is_finite() || !load.is_finite() {
+        bail!("lookup point ({slew}, {load}) is not finite");
+    }
+
+    let i = interval(&table.index_1, slew);
+    let j = interval(&table.index_2, load);
+    let t = (slew - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i]);
+    let u = (load - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j]);
+    let v = &table.values;
+    let value = (1.0 - t) * (1.0 - u) * v[i][j]
+        + (1.0 - t) * u * v[i][j + 1]
+        + t * (1.0 - u) * v[i + 1][j]
+        + t * u * v[i + 1][j + 1];
+
+    let outside = !(0.0..=1.0).contains(&t) || !(0.0..=1.0).contains(&u);
+    Ok(Lookup { value, outside })
+}
+
+fn interval(index: &[f64], value: f64) -> usize {
+    let above = index.partition_point(|&point| point <= value);
+    above.saturating_sub(1).min(index.len() - 2)
+}
+
+fn check_shape(table: &Table) -> Result<()> {
+    for (name, index) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
+        if index.len() < 2 {
+            bail!("table {name} has {} points, the lookup needs two", index.len());
+        }
+        if index.iter().any(|point| !point.is_finite()) {
+            bail!("table {name} holds a value that is not finite");
+        }
+        if index.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("table {name} is not strictly increasing");
+        }
+    }
+    if table.values.len() != table.index_1.len() {
+        bail!(
+            "table has {} rows for {} index_1 points",
+            table.values.len(),
+            table.index_1.len()
+        );
+    }
+    for (row, values) in table.values.iter().enumerate() {
+        if values.len() != table.index_2.len() {
+            bail!(
+                "table row {row} has {} values for {} index_2 points",
+                values.len(),
+                table.index_2.len()
+            );
+        }
+        if values.iter().any(|value| !value.is_finite()) {
+            bail!("table row {row} holds a value that is not finite");
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // Corners of every cell differ, and no plane fits them, so a swapped
+    // axis, a swapped row or a wrong interval moves the answer.
+    fn sample() -> Table {
+        Table {
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![10.0, 20.0, 50.0],
+            values: vec![
+                vec![1.0, 2.0, 4.0],
+                vec![3.0, 7.0, 8.0],
+                vec![5.0, 6.0, 13.0],
+            ],
+        }
+    }
+
+    fn value(slew: f64, load: f64) -> Lookup {
+        bilinear(&sample(), slew, load).unwrap()
+    }
+
+    #[test]
+    fn grid_points_are_exact() {
+        let table = sample();
+        for (i, &slew) in table.index_1.iter().enumerate() {
+            for (j, &load) in table.index_2.iter().enumerate() {
+                let lookup = value(slew, load);
+                assert_eq!(lookup.value, table.values[i][j]);
+                assert!(!lookup.outside);
+            }
+        }
+    }
+
+    #[test]
+    fn off_the_grid_in_both_axes() {
+        // (1 - 0.5)(1 - 0.5) 1 + 0.5 * 0.5 * 2 + 0.5 * 0.5 * 3 + 0.5 * 0.5 * 7
+        let lookup = value(1.5, 15.0);
+        assert!((lookup.value - 3.25).abs() < 1e-12);
+        assert!(!lookup.outside);
+
+        // t = 0.25, u = 0.7 in the first slew and second load interval
+        let expected = 0.75 * 0.3 * 2.0 + 0.75 * 0.7 * 4.0 + 0.25 * 0.3 * 7.0 + 0.25 * 0.7 * 8.0;
+        assert!((value(1.25, 41.0).value - expected).abs() < 1e-12);
+    }
+
+    #[test]
+    fn last_interval_of_both_axes() {
+        // t = 0.75 between 2 and 4, u = 0.2 between 20 and 50
+        let expected = 0.25 * 0.8 * 7.0 + 0.25 * 0.2 * 8.0 + 0.75 * 0.8 * 6.0 + 0.75 * 0.2 * 13.0;
+        let lookup = value(3.5, 26.0);
+        assert!((lookup.value - expected).abs() < 1e-12);
+        assert!((lookup.value - 7.35).abs() < 1e-12);
+        assert!(!lookup.outside);
+    }
+
+    #[test]
+    fn axes_are_not_interchangeable() {
+        let square = Table {
+            index_1: vec![0.0, 1.0],
+            index_2: vec![0.0, 1.0],
+            values: vec![vec![1.0, 2.0], vec![5.0, 11.0]],
+        };
+        let along_slew = bilinear(&square, 0.5, 0.0).unwrap().value;
+        let along_load = bilinear(&square, 0.0, 0.5).unwrap().value;
+        assert_eq!(along_slew, 3.0);
+        assert_eq!(along_load, 1.5);
+    }
+
+    #[test]
+    fn outside_points_extrapolate_from_the_edge_intervals() {
+        // Past the last slew and load: t = 1.5 from 2 to 4, u = 4/3 from 20 to 50
+        let t = 1.5;
+        let u = 40.0 / 30.0;
+        let expected = (1.0 - t) * (1.0 - u) * 7.0 + (1.0 - t) * u * 8.0 + t * (1.0 - u) * 6.0 + t * u * 13.0;
+        let lookup = value(5.0, 60.0);
+        assert!((lookup.value - expected).abs() < 1e-12);
+        assert!(lookup.outside);
+
+        // Below the first slew alone: t = -0.5 from 1 to 2, u = 0.5 from 10 to 20
+        let expected = 1.5 * 0.5 * 1.0 + 1.5 * 0.5 * 2.0 - 0.5 * 0.5 * 3.0 - 0.5 * 0.5 * 7.0;
+        let lookup = value(0.5, 15.0);
+        assert!((lookup.value - expected).abs() < 1e-12);
+        assert!(lookup.outside);
+
+        // Just past the last load
+        assert!(value(4.0, 50.0 + 1e-9).outside);
+        assert!(!value(4.0, 50.0).outside);
+    }
+
+    #[test]
+    fn bad_points_and_tables_are_refused() {
+        let message = |result: Result<Lookup>| format!("{:#}", result.unwrap_err());
+        assert!(message(bilinear(&sample(), f64::NAN, 20.0)).contains("not finite"));
+        assert!(message(bilinear(&sample(), 2.0, f64::INFINITY)).contains("not finite"));
+
+        let mut ragged = sample();
+        ragged.values[1].pop();
+        assert!(message(bilinear(&ragged, 2.0, 20.0)).contains("row 1 has 2 values"));
+
+        let mut short = sample();
+        short.values.pop();
+        assert!(message(bilinear(&short, 2.0, 20.0)).contains("2 rows for 3"));
+
+        let mut unsorted = sample();
+        unsorted.index_2 = vec![10.0, 50.0, 20.0];
+        assert!(message(bilinear(&unsorted, 2.0, 20.0)).contains("index_2 is not strictly increasing"));
+
+        let mut hole = sample();
+        hole.values[2][0] = f64::NAN;
+        assert!(message(bilinear(&hole, 2.0, 20.0)).contains("row 2 holds a value"));
+
+        let single = Table { index_1: vec![1.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0]] };
+        assert!(message(bilinear(&single, 1.0, 1.5)).contains("index_1 has 1 points"));
+    }
+}

@@ -1,0 +1,25 @@
+design = "tests/cases/paths.v"
+
+# The register compared with the table drives observed_net.
+
+[designs.shift]
+top = "shift_register"
+sdc = "sta/shift.sdc"
+observed_net = "q[0]"
+clock_pin = "CLK"
+
+[designs.shift.cells]
+sg13g2_dfrbp_1 = 4
+
+[designs.full]
+top = "paths_sample"
+sdc = "sta/full.sdc"
+observed_net = "q[0]"
+clock_pin = "CLK"
+
+[designs.full.cells]
+sg13g2_dfrbp_1 = 4
+sg13g2_dlhq_1 = 1
+sg13g2_dllrq_1 = 1
+sg13g2_slgcp_1 = 1
+sg13g2_sdfrbpq_1 = 1

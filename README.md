@@ -44,6 +44,30 @@ make test
 
 CI runs `.ci/run`, which installs `make` from Debian, checks that the machine's tools and kit are there, and calls `make test`.
 
+## Mapping and timing
+
+`busarc paths` maps a small design of our own onto a written library with Yosys, times it with OpenSTA, and holds the clock-to-Q arrival of one register to the library's table. The design is `tests/cases/paths.v`. Its `shift_register` module is a four-bit shift register with an active-low asynchronous reset, so that a library holding only sg13g2_dfrbp_1 can map it alone. The top module `paths_sample` adds a transparent-high latch, an active-low latch with reset, an sg13g2_slgcp_1 and an sg13g2_sdfrbpq_1. Nothing in it needs an inverter, because the libraries hold no combinational cell.
+
+```
+target/release/busarc paths --lib build/lib/tt/busarc_tt.lib --design shift --out build/paths
+```
+
+Yosys runs `synth/map.tcl`, and the mapped cell counts must equal those in `tests/cases/paths.toml`. The dfflibmap pass of Yosys 0.69 maps both latches, but Yosys warns on every latch it infers, so the design instantiates its generic latch cells. ABC cannot load a library without a combinational cell and warns when asked to, so the script runs `abc -liberty` only on a library that holds one and otherwise asserts that no generic cell is left. A cell that the design needs and the library lacks stops the step before Yosys runs. OpenSTA runs `sta/paths.tcl` with `sta/shift.sdc` or `sta/full.sdc`, which set one clock with a propagated 75 ps input transition. Any line from either tool that holds the word warning or error fails the step.
+
+At the register that drives `q[0]`, the arrival of Q after CLK in OpenSTA's report must lie within 0.5 ps of a bilinear lookup in the library's cell_rise or cell_fall table. The lookup takes the clock transition from the SDC and the load from the library's pin capacitances on the net plus its set_load. Outside the table it extrapolates linearly from the edge intervals, as OpenSTA does.
+
+| Make target | Design | Libraries |
+| --- | --- | --- |
+| `make paths` | shift | every `build/lib/{tt,ss,ff}/*.lib`, and a corner without one fails |
+| `make paths-full` | full | `FULL_LIB`, by default `build/lib/tt/busarc_tt.lib` |
+
+On the sample library the comparison reads as follows. The full design does not map at tt today, because sg13g2_slgcp_1 is left out of the library, and the step stops with that cell named.
+
+| Library | Q edge | Clock slew | Load | OpenSTA | Table | Apart |
+| --- | --- | --- | --- | --- | --- | --- |
+| `doc/samples/busarc_tt.lib` | rise | 75 ps | 11.720 fF | 241.042 ps | 241.042 ps | -0.0001 ps |
+| `doc/samples/busarc_tt.lib` | fall | 75 ps | 11.721 fF | 215.332 ps | 215.332 ps | 0.0000 ps |
+
 ## Kit and tools
 
 | Tool | Use |
@@ -52,7 +76,7 @@ CI runs `.ci/run`, which installs `make` from Debian, checks that the machine's 
 | ngspice 45 | every simulation, in batch mode with `PDK=ihp-sg13g2` and one thread per run |
 | Rust stable (cargo) | the `busarc` crate |
 | `signoff` | the project's sign-off, which the project needs; only a last line of SIGNOFF PASS is signed off |
-| OpenSTA and Yosys | read by `signoff` now, and by our own mapping and timing runs once they are built |
+| OpenSTA and Yosys | read by `signoff`, and run by `busarc paths` on a sample design |
 
 Nothing from the kit is committed. A missing kit, cell, corner section or Liberty header field stops the run with an error that names it.
 
