@@ -4,14 +4,14 @@ SAMPLE = sg13g2_dfrbp_1
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
 CORNERS = tt ss ff
 
-.PHONY: test release build sample full refit pending drive signoff signoff-release histograms histograms-release
+.PHONY: test release build sample full refit pending drive paths paths-full signoff signoff-release histograms histograms-release
 
 # CI proves the sample cell in full at every kit corner; the release proves every cell.
-test: build sample pending drive signoff histograms
+test: build sample pending drive paths signoff histograms
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-release: build full pending drive signoff-release histograms-release
+release: build full pending drive paths-full signoff-release histograms-release
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -35,6 +35,14 @@ pending:
 # R0 of the Q fall at ss over tt against the ratio of the output stage's DC drive
 drive:
 	$(BUSARC) drive --cell $(SAMPLE) --arc 'CLK->Q' --edge fall --corners tt,ss --reports build/report
+
+# The shift register on each corner's library; the whole design in the release.
+# A cell that the pending list leaves out of a corner leaves the whole design unmapped there.
+paths:
+	for corner in $(CORNERS); do $(BUSARC) paths --lib build/lib/$$corner/busarc_$$corner.lib --design shift --out build/paths || exit 1; done
+
+paths-full:
+	for corner in $(CORNERS); do $(BUSARC) paths --lib build/lib/$$corner/busarc_$$corner.lib --design full --out build/paths --pending signoff/pending --corner $$corner || exit 1; done
 
 signoff:
 	signoff run signoff/busarc.toml

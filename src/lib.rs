@@ -7,6 +7,7 @@ pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;
+pub mod paths;
 pub mod pool;
 pub mod prove;
 pub mod report;

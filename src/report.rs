@@ -112,6 +112,16 @@ pub fn gate_rows(pending: &[(String, String)]) -> Vec<String> {
         .collect()
 }
 
+// Cells that stand on the list as left out at a corner (busarc:liberty:CELL/CORNER/present).
+pub fn left_out_cells(pending: &[(String, String)], corner: &str) -> Vec<String> {
+    let tail = format!("/{corner}/present");
+    pending
+        .iter()
+        .filter_map(|(key, _)| plain_key(key).strip_prefix("busarc:liberty:")?.strip_suffix(&tail).map(str::to_string))
+        .filter(|cell| !cell.is_empty() && !cell.contains('/'))
+        .collect()
+}
+
 // A row narrowed to one signoff variant (busarc-release:...) counts as busarc:...
 pub fn plain_key(key: &str) -> String {
     match key.split_once(':') {
@@ -471,6 +481,20 @@ mod tests {
         }
         assert!(check_pending(&passed, &[row("busarc:liberty:ss/present")]).is_ok());
         assert!(check_pending(&passed, &[row("busarc-release:arcs:sg13g2_dfrbp_1")]).is_err());
+    }
+
+    #[test]
+    fn left_out_cells_per_corner() {
+        let rows = [
+            row("busarc-release:liberty:sg13g2_slgcp_1/tt/present"),
+            row("busarc:liberty:sg13g2_dlhq_1/ss/present"),
+            row("busarc:liberty:ff/present"),
+            row("sg13g2_slgcp_1/tt/CLK->GCLK"),
+        ];
+        assert_eq!(left_out_cells(&rows, "tt"), ["sg13g2_slgcp_1"]);
+        assert_eq!(left_out_cells(&rows, "ss"), ["sg13g2_dlhq_1"]);
+        assert!(left_out_cells(&rows, "ff").is_empty());
+        assert!(left_out_cells(&[], "tt").is_empty());
     }
 
     #[test]
