@@ -1,0 +1,14 @@
+mod header;
+mod kit;
+mod syntax;
+mod validate;
+mod writer;
+
+#[cfg(test)]
+mod test_support;
+
+pub use header::{Header, OperatingConditions, Template};
+pub use kit::{read_kit, KitCell, KitLibrary, KitPin, KitTiming};
+pub use writer::{
+    render, write, Cell, Direction, Library, Pin, Sequential, Timing, CLOCK_GATE_STATE,
+};

@@ -1,0 +1,359 @@
+use anyhow::{bail, ensure, Result};
+
+#[derive(Clone, Debug, PartialEq)]
+pub(super) struct Group {
+    pub(super) kind: String,
+    pub(super) args: Vec<String>,
+    pub(super) attributes: Vec<Attribute>,
+    pub(super) groups: Vec<Group>,
+    pub(super) line: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub(super) struct Attribute {
+    pub(super) name: String,
+    pub(super) values: Vec<String>,
+    pub(super) line: usize,
+}
+
+impl Group {
+    pub(super) fn name(&self) -> &str {
+        self.args.first().map(String::as_str).unwrap_or("")
+    }
+
+    pub(super) fn attribute(&self, name: &str) -> Option<&Attribute> {
+        self.attributes
+            .iter()
+            .find(|attribute| attribute.name == name)
+    }
+
+    pub(super) fn groups<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |group| group.kind == kind)
+    }
+}
+
+impl Attribute {
+    pub(super) fn text(&self) -> &str {
+        self.values.first().map(String::as_str).unwrap_or("")
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Word(String),
+    Quoted(String),
+    Open,
+    Close,
+    BraceOpen,
+    BraceClose,
+    Colon,
+    Semicolon,
+    Comma,
+}
+
+#[derive(Clone, Debug)]
+struct Lexeme {
+    token: Token,
+    line: usize,
+    starts_line: bool,
+}
+
+pub(super) fn parse(text: &str) -> Result<Group> {
+    let lexemes = lex(text)?;
+    ensure!(!lexemes.is_empty(), "the file holds no library group");
+    let mut parser = Parser {
+        lexemes: &lexemes,
+        position: 0,
+    };
+
+    let root = match parser.statement()? {
+        Statement::Group(group) if group.kind == "library" => group,
+        _ => bail!("the file does not open with a library group"),
+    };
+    if let Some(lexeme) = parser.peek() {
+        if lexeme.token == Token::BraceClose {
+            bail!("line {}: unbalanced brace", lexeme.line);
+        }
+        bail!("line {}: text after the library group", lexeme.line);
+    }
+    Ok(root)
+}
+
+fn lex(text: &str) -> Result<Vec<Lexeme>> {
+    let chars: Vec<char> = text.chars().collect();
+    let mut lexemes = Vec::new();
+    let mut line = 1;
+    let mut starts_line = true;
+    let mut i = 0;
+
+    while i < chars.len() {
+        let c = chars[i];
+        let token_line = line;
+        let punctuation = match c {
+            '(' => Some(Token::Open),
+            ')' => Some(Token::Close),
+            '{' => Some(Token::BraceOpen),
+            '}' => Some(Token::BraceClose),
+            ':' => Some(Token::Colon),
+            ';' => Some(Token::Semicolon),
+            ',' => Some(Token::Comma),
+            _ => None,
+        };
+
+        let token = if let Some(token) = punctuation {
+            i += 1;
+            token
+        } else if c == '\n' {
+            line += 1;
+            starts_line = true;
+            i += 1;
+            continue;
+        } else if c.is_whitespace() {
+            i += 1;
+            continue;
+        } else if let Some(next) = continuation_end(&chars, i) {
+            line += 1;
+            i = next;
+            continue;
+        } else if c == '/' && chars.get(i + 1) == Some(&'*') {
+            let mut j = i + 2;
+            loop {
+                match chars.get(j) {
+                    None => bail!("line {token_line}: comment is never closed"),
+                    Some('*') if chars.get(j + 1) == Some(&'/') => break,
+                    Some('\n') => {
+                        line += 1;
+                        starts_line = true;
+                    }
+                    Some(_) => {}
+                }
+                j += 1;
+            }
+            i = j + 2;
+            continue;
+        } else if c == '"' {
+            let mut quoted = String::new();
+            let mut j = i + 1;
+            loop {
+                match chars.get(j) {
+                    None => bail!("line {token_line}: quoted string is never closed"),
+                    Some('"') => break,
+                    Some('\\') => {
+                        if let Some(next) = continuation_end(&chars, j) {
+                            line += 1;
+                            j = next;
+                            continue;
+                        }
+                        if chars.get(j + 1) == Some(&'"') {
+                            quoted.push('"');
+                            j += 1;
+                        } else {
+                            quoted.push('\\');
+                        }
+                    }
+                    Some('\n') => {
+                        line += 1;
+                        quoted.push('\n');
+                    }
+                    Some(&other) => quoted.push(other),
+                }
+                j += 1;
+            }
+            i = j + 1;
+            Token::Quoted(quoted)
+        } else {
+            let start = i;
+            while i < chars.len() && !ends_word(&chars, i) {
+                i += 1;
+            }
+            Token::Word(chars[start..i].iter().collect())
+        };
+
+        lexemes.push(Lexeme {
+            token,
+            line: token_line,
+            starts_line,
+        });
+        starts_line = false;
+    }
+    Ok(lexemes)
+}
+
+fn continuation_end(chars: &[char], i: usize) -> Option<usize> {
+    if chars.get(i) != Some(&'\\') {
+        return None;
+    }
+    let mut j = i + 1;
+    while matches!(chars.get(j), Some(' ' | '\t' | '\r')) {
+        j += 1;
+    }
+    (chars.get(j) == Some(&'\n')).then_some(j + 1)
+}
+
+fn ends_word(chars: &[char], i: usize) -> bool {
+    let c = chars[i];
+    c.is_whitespace()
+        || "(){}:;,\"".contains(c)
+        || (c == '/' && chars.get(i + 1) == Some(&'*'))
+        || continuation_end(chars, i).is_some()
+}
+
+enum Statement {
+    Attribute(Attribute),
+    Group(Group),
+}
+
+struct Parser<'a> {
+    lexemes: &'a [Lexeme],
+    position: usize,
+}
+
+impl Parser<'_> {
+    fn peek(&self) -> Option<&Lexeme> {
+        self.lexemes.get(self.position)
+    }
+
+    fn next(&mut self) -> Option<&Lexeme> {
+        let lexeme = self.lexemes.get(self.position);
+        self.position += 1;
+        lexeme
+    }
+
+    fn last_line(&self) -> usize {
+        self.lexemes.last().map(|lexeme| lexeme.line).unwrap_or(1)
+    }
+
+    fn statement(&mut self) -> Result<Statement> {
+        let last_line = self.last_line();
+        let (name, line) = match self.next() {
+            Some(Lexeme {
+                token: Token::Word(name),
+                line,
+                ..
+            }) => (name.clone(), *line),
+            Some(lexeme) => bail!(
+                "line {}: expected a name, found {:?}",
+                lexeme.line,
+                lexeme.token
+            ),
+            None => bail!("line {last_line}: the file ends where a statement should be"),
+        };
+
+        match self.next().map(|lexeme| lexeme.token.clone()) {
+            Some(Token::Colon) => self.simple_attribute(name, line).map(Statement::Attribute),
+            Some(Token::Open) => {
+                let args = self.arguments(line)?;
+                match self.peek().map(|lexeme| &lexeme.token) {
+                    Some(Token::BraceOpen) => {
+                        self.position += 1;
+                        self.group_body(name, args, line).map(Statement::Group)
+                    }
+                    Some(Token::Semicolon) => {
+                        self.position += 1;
+                        Ok(Statement::Attribute(Attribute {
+                            name,
+                            values: args,
+                            line,
+                        }))
+                    }
+                    _ => Ok(Statement::Attribute(Attribute {
+                        name,
+                        values: args,
+                        line,
+                    })),
+                }
+            }
+            _ => bail!("line {line}: expected ':' or '(' after {name}"),
+        }
+    }
+
+    fn simple_attribute(&mut self, name: String, line: usize) -> Result<Attribute> {
+        let mut words = Vec::new();
+        while let Some(lexeme) = self.peek() {
+            match &lexeme.token {
+                Token::Word(word) | Token::Quoted(word)
+                    if words.is_empty() || !lexeme.starts_line =>
+                {
+                    words.push(word.clone());
+                    self.position += 1;
+                }
+                Token::Semicolon => {
+                    self.position += 1;
+                    break;
+                }
+                _ => break,
+            }
+        }
+        ensure!(!words.is_empty(), "line {line}: {name} has no value");
+        Ok(Attribute {
+            name,
+            values: vec![words.join(" ")],
+            line,
+        })
+    }
+
+    fn arguments(&mut self, line: usize) -> Result<Vec<String>> {
+        let mut args = Vec::new();
+        let mut pieces: Vec<String> = Vec::new();
+        loop {
+            match self.next().map(|lexeme| lexeme.token.clone()) {
+                Some(Token::Word(piece) | Token::Quoted(piece)) => pieces.push(piece),
+                Some(Token::Comma) => args.push(std::mem::take(&mut pieces).join(" ")),
+                Some(Token::Close) => {
+                    if !pieces.is_empty() || !args.is_empty() {
+                        args.push(pieces.join(" "));
+                    }
+                    return Ok(args);
+                }
+                _ => bail!("line {line}: parenthesis is never closed"),
+            }
+        }
+    }
+
+    fn group_body(&mut self, kind: String, args: Vec<String>, line: usize) -> Result<Group> {
+        let mut group = Group {
+            kind,
+            args,
+            attributes: Vec::new(),
+            groups: Vec::new(),
+            line,
+        };
+        loop {
+            match self.peek().map(|lexeme| &lexeme.token) {
+                None => bail!(
+                    "unbalanced brace: {} ({}) opened at line {line} is never closed",
+                    group.kind,
+                    group.args.join(", ")
+                ),
+                Some(Token::BraceClose) => {
+                    self.position += 1;
+                    return Ok(group);
+                }
+                Some(Token::Semicolon) => self.position += 1,
+                Some(_) => match self.statement()? {
+                    Statement::Attribute(attribute) => group.attributes.push(attribute),
+                    Statement::Group(child) => group.groups.push(child),
+                },
+            }
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn syntax_handles_continuations_comments_and_quotes() {
+        let text = "library (x) {\n  /* a { comment } */\n  comment : \"two \\\n words\";\n  index_1 ( \\\n \"1, 2\", \\\n \"3\" );\n  define (a, b, c);\n  group (\"a b\") { value : 1 }\n}\n";
+        let root = parse(text).unwrap();
+        assert_eq!(root.name(), "x");
+        assert_eq!(root.attribute("comment").unwrap().text(), "two  words");
+        assert_eq!(root.attribute("index_1").unwrap().values, ["1, 2", "3"]);
+        assert_eq!(root.attribute("define").unwrap().values, ["a", "b", "c"]);
+        let group = root.groups("group").next().unwrap();
+        assert_eq!(group.name(), "a b");
+        assert_eq!(group.attribute("value").unwrap().text(), "1");
+        assert_eq!(group.line, 9);
+    }
+}

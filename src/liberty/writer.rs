@@ -1,0 +1,617 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::Path;
+
+use anyhow::{Context, Result};
+use serde::{Deserialize, Serialize};
+
+use super::header::{Header, Units};
+use super::validate::validate;
+use crate::table::Table;
+
+pub const CLOCK_GATE_STATE: (&str, &str) = ("IQ", "IQN");
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Library {
+    pub name: String,
+    pub header: Header,
+    pub comments: Vec<String>,
+    pub cells: Vec<Cell>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub pins: Vec<Pin>,
+    pub sequential: Option<Sequential>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub enum Sequential {
+    Ff {
+        state: (String, String),
+        clocked_on: String,
+        next_state: String,
+        clear: Option<String>,
+        preset: Option<String>,
+    },
+    Latch {
+        state: (String, String),
+        enable: String,
+        data_in: String,
+        clear: Option<String>,
+        preset: Option<String>,
+    },
+    ClockGate {
+        kind: String,
+        clock: String,
+        enable: String,
+        test_enable: Option<String>,
+    },
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Direction {
+    Input,
+    Output,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    pub clock: bool,
+    pub capacitance: Option<(f64, f64, f64)>,
+    pub function: Option<String>,
+    pub max_capacitance: Option<f64>,
+    pub timing: Vec<Timing>,
+    pub extra: Vec<(String, String)>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub cell_rise: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub fall_transition: Option<Table>,
+}
+
+impl Timing {
+    pub(super) fn tables(&self) -> impl Iterator<Item = (&'static str, &Table)> + '_ {
+        [
+            ("cell_rise", &self.cell_rise),
+            ("rise_transition", &self.rise_transition),
+            ("cell_fall", &self.cell_fall),
+            ("fall_transition", &self.fall_transition),
+        ]
+        .into_iter()
+        .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
+    }
+}
+
+impl Sequential {
+    pub(super) fn state(&self) -> (&str, &str) {
+        match self {
+            Sequential::Ff { state, .. } | Sequential::Latch { state, .. } => (&state.0, &state.1),
+            Sequential::ClockGate { .. } => CLOCK_GATE_STATE,
+        }
+    }
+}
+
+pub fn write(path: &Path, library: &Library) -> Result<()> {
+    let text = render(library)?;
+    fs::write(path, text).with_context(|| format!("cannot write Liberty {}", path.display()))
+}
+
+pub fn render(library: &Library) -> Result<String> {
+    validate(library)?;
+    let header = &library.header;
+    let units = header.units()?;
+    let template = &header.delay_template;
+    let scale_1 = units.of_variable(&template.variable_1)?;
+    let scale_2 = units.of_variable(&template.variable_2)?;
+
+    let mut shapes: BTreeMap<(usize, usize), &Table> = BTreeMap::new();
+    for timing in library
+        .cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.timing)
+    {
+        for (_, table) in timing.tables() {
+            shapes
+                .entry((table.index_1.len(), table.index_2.len()))
+                .or_insert(table);
+        }
+    }
+
+    let mut out = Writer::default();
+    out.open(format!("library ({})", library.name));
+
+    // comments
+    if !library.comments.is_empty() {
+        out.line("/*");
+        for comment in &library.comments {
+            out.line(format!("  {comment}"));
+        }
+        out.line("*/");
+    }
+
+    // units and thresholds
+    out.line(format!("delay_model : {};", header.delay_model));
+    out.line(format!("time_unit : \"{}\";", header.time_unit));
+    out.line(format!("voltage_unit : \"{}\";", header.voltage_unit));
+    out.line(format!("current_unit : \"{}\";", header.current_unit));
+    out.line(format!(
+        "pulling_resistance_unit : \"{}\";",
+        header.pulling_resistance_unit
+    ));
+    out.line(format!(
+        "leakage_power_unit : \"{}\";",
+        header.leakage_power_unit
+    ));
+    out.line(format!(
+        "capacitive_load_unit ({}, {});",
+        number(header.capacitive_load_unit.0),
+        header.capacitive_load_unit.1
+    ));
+    for (name, value) in [
+        ("input_threshold_pct_rise", header.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", header.input_threshold_pct_fall),
+        (
+            "output_threshold_pct_rise",
+            header.output_threshold_pct_rise,
+        ),
+        (
+            "output_threshold_pct_fall",
+            header.output_threshold_pct_fall,
+        ),
+        (
+            "slew_lower_threshold_pct_rise",
+            header.slew_lower_threshold_pct_rise,
+        ),
+        (
+            "slew_lower_threshold_pct_fall",
+            header.slew_lower_threshold_pct_fall,
+        ),
+        (
+            "slew_upper_threshold_pct_rise",
+            header.slew_upper_threshold_pct_rise,
+        ),
+        (
+            "slew_upper_threshold_pct_fall",
+            header.slew_upper_threshold_pct_fall,
+        ),
+        ("slew_derate_from_library", header.slew_derate_from_library),
+        ("nom_process", header.nom_process),
+        ("nom_temperature", header.nom_temperature),
+        ("nom_voltage", header.nom_voltage / units.voltage),
+    ] {
+        out.line(format!("{name} : {};", number(value)));
+    }
+
+    // operating point and supplies
+    let conditions = &header.operating_conditions;
+    out.open(format!("operating_conditions ({})", conditions.name));
+    out.line(format!("process : {};", number(conditions.process)));
+    out.line(format!("temperature : {};", number(conditions.temperature)));
+    out.line(format!(
+        "voltage : {};",
+        number(conditions.voltage / units.voltage)
+    ));
+    out.close();
+    out.line(format!(
+        "default_operating_conditions : {};",
+        conditions.name
+    ));
+    out.line(format!(
+        "voltage_map (VDD, {});",
+        number(header.nom_voltage / units.voltage)
+    ));
+    out.line("voltage_map (VSS, 0);");
+
+    // table templates
+    for ((length_1, length_2), table) in &shapes {
+        out.open(format!(
+            "lu_table_template ({})",
+            template_name(*length_1, *length_2)
+        ));
+        out.line(format!("variable_1 : {};", template.variable_1));
+        out.line(format!("variable_2 : {};", template.variable_2));
+        out.line(format!(
+            "index_1 (\"{}\");",
+            numbers(&table.index_1, scale_1)
+        ));
+        out.line(format!(
+            "index_2 (\"{}\");",
+            numbers(&table.index_2, scale_2)
+        ));
+        out.close();
+    }
+
+    for cell in &library.cells {
+        render_cell(&mut out, cell, units, scale_1, scale_2);
+    }
+
+    out.close();
+    Ok(out.text)
+}
+
+fn render_cell(out: &mut Writer, cell: &Cell, units: Units, scale_1: f64, scale_2: f64) {
+    out.open(format!("cell ({})", cell.name));
+    out.line(format!("area : {};", number(cell.area)));
+
+    // supplies
+    for (name, pg_type) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
+        out.open(format!("pg_pin ({name})"));
+        out.line(format!("pg_type : {pg_type};"));
+        out.line(format!("voltage_name : {name};"));
+        out.close();
+    }
+
+    if let Some(Sequential::ClockGate { kind, .. }) = &cell.sequential {
+        out.line(format!("clock_gating_integrated_cell : \"{kind}\";"));
+    }
+
+    for pin in &cell.pins {
+        out.open(format!("pin ({})", pin.name));
+        let direction = match pin.direction {
+            Direction::Input => "input",
+            Direction::Output => "output",
+        };
+        out.line(format!("direction : {direction};"));
+        out.line("related_power_pin : VDD;");
+        out.line("related_ground_pin : VSS;");
+        if pin.clock {
+            out.line("clock : true;");
+        }
+        if let Some((mean, rise, fall)) = pin.capacitance {
+            out.line(format!("capacitance : {};", number(mean / units.cap)));
+            out.line(format!("rise_capacitance : {};", number(rise / units.cap)));
+            out.line(format!("fall_capacitance : {};", number(fall / units.cap)));
+        }
+        if let Some(function) = &pin.function {
+            out.line(format!("function : \"{function}\";"));
+        }
+        if let Some(max_capacitance) = pin.max_capacitance {
+            out.line(format!(
+                "max_capacitance : {};",
+                number(max_capacitance / units.cap)
+            ));
+        }
+        for (name, value) in &pin.extra {
+            out.line(format!("{name} : {value};"));
+        }
+
+        for timing in &pin.timing {
+            out.open("timing ()");
+            out.line(format!("related_pin : \"{}\";", timing.related_pin));
+            out.line(format!("timing_type : {};", timing.timing_type));
+            if !timing.timing_sense.is_empty() {
+                out.line(format!("timing_sense : {};", timing.timing_sense));
+            }
+            for (name, table) in timing.tables() {
+                out.open(format!(
+                    "{name} ({})",
+                    template_name(table.index_1.len(), table.index_2.len())
+                ));
+                out.line(format!(
+                    "index_1 (\"{}\");",
+                    numbers(&table.index_1, scale_1)
+                ));
+                out.line(format!(
+                    "index_2 (\"{}\");",
+                    numbers(&table.index_2, scale_2)
+                ));
+                out.line("values ( \\");
+                for (i, row) in table.values.iter().enumerate() {
+                    let separator = if i + 1 < table.values.len() {
+                        ", \\"
+                    } else {
+                        " \\"
+                    };
+                    out.line(format!("  \"{}\"{separator}", numbers(row, units.time)));
+                }
+                out.line(");");
+                out.close();
+            }
+            out.close();
+        }
+        out.close();
+    }
+
+    // state
+    match &cell.sequential {
+        Some(Sequential::Ff {
+            state,
+            clocked_on,
+            next_state,
+            clear,
+            preset,
+        }) => {
+            out.open(format!("ff ({}, {})", state.0, state.1));
+            out.line(format!("clocked_on : \"{clocked_on}\";"));
+            out.line(format!("next_state : \"{next_state}\";"));
+            render_clear_preset(out, clear, preset);
+            out.close();
+        }
+        Some(Sequential::Latch {
+            state,
+            enable,
+            data_in,
+            clear,
+            preset,
+        }) => {
+            out.open(format!("latch ({}, {})", state.0, state.1));
+            out.line(format!("enable : \"{enable}\";"));
+            out.line(format!("data_in : \"{data_in}\";"));
+            render_clear_preset(out, clear, preset);
+            out.close();
+        }
+        Some(Sequential::ClockGate {
+            kind,
+            clock,
+            enable,
+            test_enable,
+        }) if kind.starts_with("latch_") => {
+            // Write the gate's state as a latch group rather than a statetable with an
+            // internal pin, so the output function can name IQ and both tools see a latch.
+            let transparent = if kind.starts_with("latch_posedge") {
+                format!("!{clock}")
+            } else {
+                clock.clone()
+            };
+            let data_in = match test_enable {
+                Some(test_enable) if kind.contains("precontrol") => {
+                    format!("({enable} + {test_enable})")
+                }
+                _ => enable.clone(),
+            };
+            out.open(format!(
+                "latch ({}, {})",
+                CLOCK_GATE_STATE.0, CLOCK_GATE_STATE.1
+            ));
+            out.line(format!("enable : \"{transparent}\";"));
+            out.line(format!("data_in : \"{data_in}\";"));
+            out.close();
+        }
+        _ => {}
+    }
+
+    out.close();
+}
+
+fn render_clear_preset(out: &mut Writer, clear: &Option<String>, preset: &Option<String>) {
+    if let Some(clear) = clear {
+        out.line(format!("clear : \"{clear}\";"));
+    }
+    if let Some(preset) = preset {
+        out.line(format!("preset : \"{preset}\";"));
+    }
+}
+
+fn template_name(length_1: usize, length_2: usize) -> String {
+    format!("delay_template_{length_1}x{length_2}")
+}
+
+#[derive(Default)]
+struct Writer {
+    text: String,
+    depth: usize,
+}
+
+impl Writer {
+    fn line(&mut self, text: impl AsRef<str>) {
+        for _ in 0..self.depth {
+            self.text.push_str("  ");
+        }
+        self.text.push_str(text.as_ref());
+        self.text.push('\n');
+    }
+
+    fn open(&mut self, head: impl AsRef<str>) {
+        self.line(format!("{} {{", head.as_ref()));
+        self.depth += 1;
+    }
+
+    fn close(&mut self) {
+        self.depth -= 1;
+        self.line("}");
+    }
+}
+
+fn numbers(values: &[f64], scale: f64) -> String {
+    values
+        .iter()
+        .map(|value| number(value / scale))
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+
+    // Round to six significant digits first, so that 999999.7 picks its exponent after rounding.
+    let scientific = format!("{value:.5e}");
+    let (mantissa, exponent) = scientific.split_once('e').unwrap_or((&scientific, "0"));
+    let exponent: i32 = exponent.parse().unwrap_or(0);
+    if (-5..6).contains(&exponent) {
+        let decimals = (5 - exponent).max(0) as usize;
+        trim_zeros(format!("{value:.decimals$}"))
+    } else {
+        format!("{}e{exponent}", trim_zeros(mantissa.to_string()))
+    }
+}
+
+fn trim_zeros(text: String) -> String {
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::kit::read_kit;
+    use crate::liberty::test_support::*;
+
+    #[test]
+    fn numbers_keep_six_significant_digits() {
+        assert_eq!(number(0.0), "0");
+        assert_eq!(number(0.0186), "0.0186");
+        assert_eq!(number(52.6176), "52.6176");
+        assert_eq!(number(0.1 + 0.2), "0.3");
+        assert_eq!(number(-40.0), "-40");
+        assert_eq!(number(0.123456789), "0.123457");
+        assert_eq!(number(999999.7), "1e6");
+        assert_eq!(number(1.27008e6), "1.27008e6");
+        assert_eq!(number(2.5e-7), "2.5e-7");
+    }
+    #[test]
+    fn rendered_flop_reads_back() {
+        let library = flop_library();
+        let text = render(&library).unwrap();
+        assert!(text.starts_with("library (busarc_flop) {\n  /*\n"));
+        assert!(text.contains("lu_table_template (delay_template_8x9)"));
+        assert!(text.contains("voltage_map (VDD, 1.2);"));
+        assert!(text.contains("voltage_map (VSS, 0);"));
+        assert!(text.contains("default_operating_conditions : busarc_test_typ;"));
+        assert!(
+            text.contains("pg_type : primary_power;") && text.contains("pg_type : primary_ground;")
+        );
+        assert_eq!(text.matches("related_power_pin : VDD;").count(), 4);
+        assert_eq!(text.matches("related_ground_pin : VSS;").count(), 4);
+        assert_eq!(text.matches("cell_rise (delay_template_8x9)").count(), 1);
+        assert!(text.contains("ff (IQ, IQN)") && text.contains("clear : \"!RESET_B\";"));
+        assert!(text.contains("function : \"IQ\";"));
+        assert!(text.contains("clock : true;"));
+
+        let path = scratch_file("flop", "");
+        write(&path, &library).unwrap();
+        let kit = read_kit(&path).unwrap();
+
+        let header = kit.header().unwrap();
+        assert_eq!(header.library_name, "busarc_flop");
+        assert_eq!(header.delay_template.name, "delay_template_8x9");
+        assert_eq!(
+            header.operating_conditions,
+            library.header.operating_conditions
+        );
+        assert_eq!(header.nom_voltage, library.header.nom_voltage);
+        assert_eq!(
+            header.slew_derate_from_library,
+            library.header.slew_derate_from_library
+        );
+
+        let cell = kit.cell("test_dfrbp").unwrap();
+        assert_eq!(cell.area, 40.5);
+        let q = cell.pins.iter().find(|pin| pin.name == "Q").unwrap();
+        assert!(near(q.max_capacitance.unwrap(), 0.4e-12, 1e-9));
+        assert_eq!(q.timing.len(), 1);
+        assert_eq!(q.timing[0].timing_type, "rising_edge");
+
+        let written = library.cells[0].pins[0].timing[0]
+            .cell_rise
+            .as_ref()
+            .unwrap();
+        for (kind, table) in &q.timing[0].tables {
+            assert_eq!(table.index_1.len(), 8, "{kind}");
+            assert_eq!(table.index_2.len(), 9, "{kind}");
+            for (read, expected) in table.index_1.iter().zip(&written.index_1) {
+                assert!(near(*read, *expected, 1e-6));
+            }
+            for (read, expected) in table.index_2.iter().zip(&written.index_2) {
+                assert!(near(*read, *expected, 1e-6));
+            }
+            for (read, expected) in table
+                .values
+                .iter()
+                .flatten()
+                .zip(written.values.iter().flatten())
+            {
+                assert!(near(*read, *expected, 1e-5), "{read} against {expected}");
+            }
+        }
+    }
+
+    #[test]
+    fn latch_and_clock_gate_render() {
+        let (slews, loads) = grid_8x9();
+        let table = synthetic_table(&slews, &loads[..7], 90e-12);
+        let mut library = flop_library();
+
+        let mut latch_q = pin("Q", Direction::Output);
+        latch_q.function = Some("IQ".to_string());
+        latch_q
+            .timing
+            .push(delay_timing("GATE", "rising_edge", "non_unate", &table));
+        latch_q
+            .timing
+            .push(delay_timing("D", "combinational", "positive_unate", &table));
+        let mut gate = pin("GATE", Direction::Input);
+        gate.clock = true;
+        library.cells.push(Cell {
+            name: "test_dlhq".to_string(),
+            area: 30.0,
+            pins: vec![latch_q, pin("D", Direction::Input), gate],
+            sequential: Some(Sequential::Latch {
+                state: ("IQ".to_string(), "IQN".to_string()),
+                enable: "GATE".to_string(),
+                data_in: "D".to_string(),
+                clear: None,
+                preset: None,
+            }),
+        });
+
+        let mut gclk = pin("GCLK", Direction::Output);
+        gclk.function = Some(format!("CLK * {}", CLOCK_GATE_STATE.0));
+        gclk.extra
+            .push(("clock_gate_out_pin".to_string(), "true".to_string()));
+        gclk.timing.push(delay_timing(
+            "CLK",
+            "combinational",
+            "positive_unate",
+            &table,
+        ));
+        let mut clk = pin("CLK", Direction::Input);
+        clk.clock = true;
+        clk.extra
+            .push(("clock_gate_clock_pin".to_string(), "true".to_string()));
+        let mut enable = pin("GATE", Direction::Input);
+        enable
+            .extra
+            .push(("clock_gate_enable_pin".to_string(), "true".to_string()));
+        library.cells.push(Cell {
+            name: "test_lgcp".to_string(),
+            area: 27.0,
+            pins: vec![gclk, clk, enable],
+            sequential: Some(Sequential::ClockGate {
+                kind: "latch_posedge".to_string(),
+                clock: "CLK".to_string(),
+                enable: "GATE".to_string(),
+                test_enable: None,
+            }),
+        });
+
+        let text = render(&library).unwrap();
+        assert!(text.contains("lu_table_template (delay_template_8x7)"));
+        assert!(text.contains("lu_table_template (delay_template_8x9)"));
+        assert!(text.contains("latch (IQ, IQN)"));
+        assert!(text.contains("clock_gating_integrated_cell : \"latch_posedge\";"));
+        assert!(text.contains("enable : \"!CLK\";"));
+        assert!(text.contains("clock_gate_enable_pin : true;"));
+
+        let path = scratch_file("latch-gate", &text);
+        let kit = read_kit(&path).unwrap();
+        let gate_cell = kit.cell("test_lgcp").unwrap();
+        assert_eq!(gate_cell.pins[0].timing[0].tables[0].1.index_2.len(), 7);
+    }
+}
