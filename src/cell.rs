@@ -1,6 +1,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
+use std::fmt;
 use std::path::Path;
 
 #[derive(Clone, Debug, Deserialize)]
@@ -71,11 +72,60 @@ pub struct Family {
     pub deck: String,
     pub timeline: Timeline,
     pub related_pin: String,
-    pub timing_type: String,
-    pub timing_sense: String,
+    pub timing_type: TimingType,
+    pub timing_sense: TimingSense,
     pub outputs: Vec<String>,
     pub side: Vec<Side>,          // allowed side states, slowest one kept
     pub between: Vec<[usize; 2]>, // (slew interval, load interval) midpoints
+}
+
+// Liberty words of the arcs that the timelines measure
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum TimingType {
+    Combinational,
+    RisingEdge,
+    FallingEdge,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum TimingSense {
+    PositiveUnate,
+    NegativeUnate,
+    NonUnate,
+}
+
+impl TimingType {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::RisingEdge => "rising_edge",
+            TimingType::FallingEdge => "falling_edge",
+        }
+    }
+}
+
+impl TimingSense {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            TimingSense::PositiveUnate => "positive_unate",
+            TimingSense::NegativeUnate => "negative_unate",
+            TimingSense::NonUnate => "non_unate",
+        }
+    }
+}
+
+impl fmt::Display for TimingType {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.as_str())
+    }
+}
+
+impl fmt::Display for TimingSense {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.as_str())
+    }
 }
 
 // Levels held on the other inputs, and the pin clocked or latched in where the
@@ -145,9 +195,22 @@ pub fn anchor_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
 impl CellTable {
     pub fn load(path: &Path) -> Result<CellTable> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-        let table: CellTable = toml::from_str(&text).with_context(|| format!("cell table {}", path.display()))?;
+        CellTable::parse(&text).with_context(|| format!("cell table {}", path.display()))
+    }
+
+    fn parse(text: &str) -> Result<CellTable> {
+        let table: CellTable = match toml::from_str(text) {
+            Ok(table) => table,
+            Err(error) => {
+                let error = anyhow::Error::new(error);
+                return Err(match failing_cell(text) {
+                    Some(name) => error.context(format!("cell {name}")),
+                    None => error,
+                });
+            }
+        };
         for cell in &table.cell {
-            cell.validate().with_context(|| format!("cell table {}", path.display()))?;
+            cell.validate()?;
         }
         Ok(table)
     }
@@ -245,7 +308,7 @@ impl CellDef {
         if family.side.is_empty() {
             bail!("no side state; write side = [{{ state = \"\" }}] for none");
         }
-        let edge = matches!(family.timing_type.as_str(), "rising_edge" | "falling_edge");
+        let edge = matches!(family.timing_type, TimingType::RisingEdge | TimingType::FallingEdge);
         match family.timeline {
             Timeline::Flop | Timeline::LatchGate => {
                 if !edge {
@@ -259,10 +322,10 @@ impl CellDef {
                 }
             }
             Timeline::Combinational => {
-                if family.timing_type != "combinational" {
+                if family.timing_type != TimingType::Combinational {
                     bail!("timeline combinational needs timing_type combinational, not {}", family.timing_type);
                 }
-                if !matches!(family.timing_sense.as_str(), "positive_unate" | "negative_unate") {
+                if !matches!(family.timing_sense, TimingSense::PositiveUnate | TimingSense::NegativeUnate) {
                     bail!("timeline combinational needs a unate timing_sense, not {}", family.timing_sense);
                 }
             }
@@ -322,6 +385,14 @@ impl CellDef {
     }
 }
 
+// A TOML error gives the line but not the cell, so read each cell alone to find the one that fails.
+fn failing_cell(text: &str) -> Option<String> {
+    let document: toml::Table = toml::from_str(text).ok()?;
+    let cells = document.get("cell")?.as_array()?;
+    let failing = cells.iter().find(|cell| CellDef::deserialize((*cell).clone()).is_err())?;
+    Some(failing.get("name").and_then(toml::Value::as_str).unwrap_or("without a name").to_string())
+}
+
 pub fn parse_state(state: &str) -> Result<BTreeMap<String, bool>> {
     let mut levels = BTreeMap::new();
     for word in state.split_whitespace() {
@@ -373,11 +444,7 @@ between = [[0, 0]]
 "#;
 
     fn parse(text: &str) -> Result<CellTable> {
-        let table: CellTable = toml::from_str(text)?;
-        for cell in &table.cell {
-            cell.validate()?;
-        }
-        Ok(table)
+        CellTable::parse(text)
     }
 
     #[test]
@@ -429,6 +496,31 @@ between = [[0, 0]]
         named_error(&GOOD.replace("timing_type = \"rising_edge\"", "timing_type = \"combinational\""), &["rising_edge or falling_edge"]);
         named_error(&GOOD.replace("clear = \"!RESET_B\"\n", ""), &["clear"]);
         named_error(&GOOD.replace("timeline = \"flop\"", "timeline = \"pulse\""), &["timeline", "pulse"]);
+    }
+
+    #[test]
+    fn liberty_word_typos_name_the_cell() {
+        named_error(&GOOD.replace("timing_type = \"rising_edge\"", "timing_type = \"rising_egde\""), &["cell sg13g2_dfrbp_1", "rising_egde"]);
+        named_error(&GOOD.replace("timing_sense = \"non_unate\"", "timing_sense = \"non_unite\""), &["cell sg13g2_dfrbp_1", "non_unite"]);
+        named_error(&GOOD.replace("timing_type = \"rising_edge\"", "timing_type = \"setup_rising\""), &["cell sg13g2_dfrbp_1", "setup_rising"]);
+        named_error(&GOOD.replace("name = \"sg13g2_dfrbp_1\"\n", ""), &["cell without a name", "name"]);
+    }
+
+    #[test]
+    fn typo_in_committed_table_names_its_cell() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap();
+        for (field, word, typo, cell) in [
+            ("timing_type", "falling_edge", "falling_egde", "sg13g2_dllrq_1"),
+            ("timing_sense", "positive_unate", "positive_unite", "sg13g2_dlhq_1"),
+        ] {
+            let broken = text.replacen(&format!("{field} = \"{word}\""), &format!("{field} = \"{typo}\""), 1);
+            assert_ne!(broken, text, "{field} = {word} is not in the table");
+            let path = std::env::temp_dir().join(format!("busarc-cells-{}-{typo}.toml", std::process::id()));
+            std::fs::write(&path, broken).unwrap();
+            let error = format!("{:#}", CellTable::load(&path).unwrap_err());
+            let _ = std::fs::remove_file(&path);
+            assert!(error.contains(&format!("cell {cell}:")) && error.contains(typo), "{error}");
+        }
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use crate::cell::{CellDef, Expect, Family, Group, Side, Timeline};
+use crate::cell::{CellDef, Expect, Family, Group, Side, Timeline, TimingSense, TimingType};
 use crate::kit::{Corner, Netlist};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -237,7 +237,7 @@ pub fn rail_measure(output: &str, edge: &MeasuredEdge, rises: bool) -> String {
 
 pub fn output_rises(cell: &CellDef, family: &Family, output: &str, edge: &MeasuredEdge) -> bool {
     match family.timeline {
-        Timeline::Combinational => edge.level != (family.timing_sense == "negative_unate"),
+        Timeline::Combinational => edge.level != (family.timing_sense == TimingSense::NegativeUnate),
         _ => edge.level != cell.inverted(output),
     }
 }
@@ -254,7 +254,7 @@ pub struct Plan {
 pub fn plan(cell: &CellDef, family: &Family, slew: f64, load: f64) -> Plan {
     let window = expected(&cell.expect, slew, load);
     let ramp = slew / SLEW_SHARE;
-    let active_rises = family.timing_type != "falling_edge";
+    let active_rises = family.timing_type != TimingType::FallingEdge;
     let related = family.related_pin.clone();
     let edge = |number, time, input_rises, level| MeasuredEdge { number, time, input: related.clone(), input_rises, level };
     match family.timeline {
@@ -374,7 +374,7 @@ pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &S
     if let Some(data) = &side.data {
         values.insert("data", data.clone());
     }
-    let (active, idle) = levels(vdd, family.timing_type != "falling_edge");
+    let (active, idle) = levels(vdd, family.timing_type != TimingType::FallingEdge);
     values.insert("active", active);
     values.insert("idle", idle);
     if family.timeline == Timeline::Flop {

@@ -279,7 +279,7 @@ fn kit_grid(kit_cell: &liberty::KitCell, family: &Family) -> Result<(Vec<f64>, V
         let timing = pin
             .timing
             .iter()
-            .find(|timing| timing.related_pin == family.related_pin && timing.timing_type == family.timing_type)
+            .find(|timing| timing.related_pin == family.related_pin && timing.timing_type == family.timing_type.as_str())
             .ok_or_else(|| anyhow!("kit Liberty {}/{output} has no {} arc from {}", kit_cell.name, family.timing_type, family.related_pin))?;
         let (_, table) = timing
             .tables
@@ -732,8 +732,8 @@ pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> R
                     };
                     entry.timing.push(liberty::Timing {
                         related_pin: family.related_pin.clone(),
-                        timing_type: family.timing_type.clone(),
-                        timing_sense: family.timing_sense.clone(),
+                        timing_type: family.timing_type.to_string(),
+                        timing_sense: family.timing_sense.to_string(),
                         cell_rise: Some(table_for("rise", Quantity::Delay)?),
                         rise_transition: Some(table_for("rise", Quantity::Transition)?),
                         cell_fall: Some(table_for("fall", Quantity::Delay)?),
