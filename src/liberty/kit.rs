@@ -343,7 +343,7 @@ impl KitLibrary {
     }
 }
 
-fn number_list(text: &str) -> impl Iterator<Item = Result<f64>> + '_ {
+pub(super) fn number_list(text: &str) -> impl Iterator<Item = Result<f64>> + '_ {
     text.split(',')
         .map(str::trim)
         .filter(|item| !item.is_empty())

@@ -5,6 +5,8 @@ mod validate;
 mod writer;
 
 #[cfg(test)]
+mod second_reader;
+#[cfg(test)]
 mod test_support;
 
 pub use header::{Header, OperatingConditions, Template};

@@ -66,6 +66,10 @@ pin (X) {
 }
 "#;
 
+pub(super) fn golden_path() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty_writer.lib")
+}
+
 pub(super) fn kit_path(corner: &str) -> PathBuf {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root for these tests");
     Path::new(&root)

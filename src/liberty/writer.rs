@@ -460,6 +460,7 @@ fn trim_zeros(text: String) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::header::{OperatingConditions, Template};
     use crate::liberty::kit::read_kit;
     use crate::liberty::test_support::*;
 
@@ -613,5 +614,242 @@ mod tests {
         let kit = read_kit(&path).unwrap();
         let gate_cell = kit.cell("test_lgcp").unwrap();
         assert_eq!(gate_cell.pins[0].timing[0].tables[0].1.index_2.len(), 7);
+    }
+
+    // GOLDEN FILE
+
+    fn golden_header() -> Header {
+        Header {
+            library_name: "busarc_golden".to_string(),
+            delay_model: "table_lookup".to_string(),
+            time_unit: "1ns".to_string(),
+            voltage_unit: "1V".to_string(),
+            current_unit: "1uA".to_string(),
+            pulling_resistance_unit: "1kohm".to_string(),
+            leakage_power_unit: "1pW".to_string(),
+            capacitive_load_unit: (1.0, "pf".to_string()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            nom_process: 1.0,
+            nom_temperature: 25.0,
+            nom_voltage: 1.2,
+            operating_conditions: OperatingConditions {
+                name: "busarc_golden_typ".to_string(),
+                process: 1.0,
+                temperature: 25.0,
+                voltage: 1.2,
+            },
+            delay_template: Template {
+                name: "delay_template_2x3".to_string(),
+                variable_1: "input_net_transition".to_string(),
+                variable_2: "total_output_net_capacitance".to_string(),
+                index_1: vec![0.02e-9, 0.2e-9],
+                index_2: vec![1e-15, 10e-15, 100e-15],
+            },
+        }
+    }
+
+    fn golden_table(slews: &[f64], loads: &[f64], picoseconds: &[&[f64]]) -> Table {
+        Table {
+            index_1: slews.to_vec(),
+            index_2: loads.to_vec(),
+            values: picoseconds
+                .iter()
+                .map(|row| row.iter().map(|value| value * 1e-12).collect())
+                .collect(),
+        }
+    }
+
+    fn golden_timing(
+        related_pin: &str,
+        timing_type: &str,
+        timing_sense: &str,
+        slews: &[f64],
+        loads: &[f64],
+        tables: [&[&[f64]]; 4],
+    ) -> Timing {
+        let [cell_rise, rise_transition, cell_fall, fall_transition] =
+            tables.map(|values| Some(golden_table(slews, loads, values)));
+        Timing {
+            related_pin: related_pin.to_string(),
+            timing_type: timing_type.to_string(),
+            timing_sense: timing_sense.to_string(),
+            cell_rise,
+            rise_transition,
+            cell_fall,
+            fall_transition,
+        }
+    }
+
+    fn input(name: &str, capacitance: (f64, f64, f64)) -> Pin {
+        let mut pin = pin(name, Direction::Input);
+        pin.capacitance = Some(capacitance);
+        pin
+    }
+
+    fn golden_flop() -> Cell {
+        let mut q = pin("Q", Direction::Output);
+        q.function = Some("IQ".to_string());
+        q.max_capacitance = Some(0.3e-12);
+        q.timing.push(golden_timing(
+            "CLK",
+            "rising_edge",
+            "non_unate",
+            &[0.02e-9, 0.2e-9],
+            &[1e-15, 10e-15, 100e-15],
+            [
+                &[&[151.0, 173.5, 402.25], &[180.0, 202.5, 431.0]],
+                &[&[21.0, 52.0, 388.0], &[35.0, 60.5, 390.0]],
+                &[&[162.0, 181.0, 360.75], &[190.5, 209.0, 389.0]],
+                &[&[18.0, 40.0, 270.0], &[30.0, 47.5, 272.0]],
+            ],
+        ));
+        let mut clk = input("CLK", (2.0e-15, 2.1e-15, 1.9e-15));
+        clk.clock = true;
+
+        Cell {
+            name: "golden_dfrbp_1".to_string(),
+            area: 52.6176,
+            pins: vec![
+                q,
+                clk,
+                input("D", (1.5e-15, 1.4e-15, 1.6e-15)),
+                input("RESET_B", (3.0e-15, 3.0e-15, 3.0e-15)),
+            ],
+            sequential: Some(Sequential::Ff {
+                state: ("IQ".to_string(), "IQN".to_string()),
+                clocked_on: "CLK".to_string(),
+                next_state: "D".to_string(),
+                clear: Some("!RESET_B".to_string()),
+                preset: None,
+            }),
+        }
+    }
+
+    fn golden_latch() -> Cell {
+        let mut q = pin("Q", Direction::Output);
+        q.function = Some("IQ".to_string());
+        q.max_capacitance = Some(0.3e-12);
+        q.timing.push(golden_timing(
+            "GATE",
+            "rising_edge",
+            "non_unate",
+            &[0.02e-9, 0.2e-9],
+            &[1e-15, 100e-15],
+            [
+                &[&[120.0, 350.0], &[141.0, 371.0]],
+                &[&[20.0, 380.0], &[31.0, 382.0]],
+                &[&[130.0, 330.0], &[152.0, 352.0]],
+                &[&[17.0, 265.0], &[28.0, 268.0]],
+            ],
+        ));
+        let mut gate = input("GATE", (1.8e-15, 1.9e-15, 1.7e-15));
+        gate.clock = true;
+
+        Cell {
+            name: "golden_dlhq_1".to_string(),
+            area: 38.1024,
+            pins: vec![q, input("D", (1.6e-15, 1.6e-15, 1.6e-15)), gate],
+            sequential: Some(Sequential::Latch {
+                state: ("IQ".to_string(), "IQN".to_string()),
+                enable: "GATE".to_string(),
+                data_in: "D".to_string(),
+                clear: None,
+                preset: None,
+            }),
+        }
+    }
+
+    fn golden_clock_gate() -> Cell {
+        let mut gclk = pin("GCLK", Direction::Output);
+        gclk.function = Some(format!("CLK * {}", CLOCK_GATE_STATE.0));
+        gclk.max_capacitance = Some(0.3e-12);
+        gclk.extra
+            .push(("clock_gate_out_pin".to_string(), "true".to_string()));
+        gclk.timing.push(golden_timing(
+            "CLK",
+            "combinational",
+            "positive_unate",
+            &[0.02e-9, 0.1e-9, 0.2e-9],
+            &[1e-15, 100e-15],
+            [
+                &[&[60.0, 290.0], &[66.0, 296.0], &[75.0, 305.0]],
+                &[&[15.0, 370.0], &[22.0, 371.0], &[30.0, 373.0]],
+                &[&[58.0, 250.0], &[64.0, 256.0], &[73.0, 265.0]],
+                &[&[12.0, 255.0], &[19.0, 257.0], &[27.0, 260.0]],
+            ],
+        ));
+        let mut clk = input("CLK", (2.4e-15, 2.5e-15, 2.3e-15));
+        clk.clock = true;
+        clk.extra
+            .push(("clock_gate_clock_pin".to_string(), "true".to_string()));
+        let mut gate = input("GATE", (1.2e-15, 1.2e-15, 1.2e-15));
+        gate.extra
+            .push(("clock_gate_enable_pin".to_string(), "true".to_string()));
+        let mut sce = input("SCE", (1.3e-15, 1.3e-15, 1.3e-15));
+        sce.extra
+            .push(("clock_gate_test_pin".to_string(), "true".to_string()));
+
+        Cell {
+            name: "golden_slgcp_1".to_string(),
+            area: 34.4736,
+            pins: vec![clk, gate, sce, gclk],
+            sequential: Some(Sequential::ClockGate {
+                kind: "latch_posedge_precontrol".to_string(),
+                clock: "CLK".to_string(),
+                enable: "GATE".to_string(),
+                test_enable: Some("SCE".to_string()),
+            }),
+        }
+    }
+
+    fn golden_library() -> Library {
+        Library {
+            name: "busarc_golden".to_string(),
+            header: golden_header(),
+            comments: vec!["Tables made up for the writer test.".to_string()],
+            cells: vec![golden_flop(), golden_latch(), golden_clock_gate()],
+        }
+    }
+
+    fn first_difference(rendered: &str, golden: &str) -> String {
+        let mut rendered_lines = rendered.lines();
+        let mut golden_lines = golden.lines();
+        for number in 1.. {
+            match (rendered_lines.next(), golden_lines.next()) {
+                (None, None) => break,
+                (left, right) if left != right => {
+                    return format!("line {number}: rendered {left:?}, golden {right:?}")
+                }
+                _ => {}
+            }
+        }
+        "the line ends differ".to_string()
+    }
+
+    // After an intended change to the writer, rewrite the golden file with
+    // BUSARC_REWRITE_GOLDEN=1 cargo test --release golden and review its diff.
+    #[test]
+    fn render_matches_golden_file() {
+        let path = golden_path();
+        let rendered = render(&golden_library()).unwrap();
+        if std::env::var_os("BUSARC_REWRITE_GOLDEN").is_some() {
+            fs::write(&path, &rendered).unwrap();
+        }
+        let golden = fs::read_to_string(&path)
+            .unwrap_or_else(|error| panic!("cannot read golden file {}: {error}", path.display()));
+        assert!(
+            rendered == golden,
+            "render differs from {}, {}",
+            path.display(),
+            first_difference(&rendered, &golden)
+        );
     }
 }
