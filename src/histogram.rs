@@ -73,7 +73,7 @@ pub fn arc_class(cells: &CellTable, cell: &str, arc: &str, timing_type: Option<&
         .find(|family| family.related_pin == related && family.outputs.iter().any(|name| name == output))
         .ok_or_else(|| anyhow!("arc {arc} of {cell} is not in the cell table"))?;
     if let Some(timing_type) = timing_type {
-        if timing_type != family.timing_type {
+        if timing_type != family.timing_type.as_str() {
             bail!("arc {arc} of {cell} has timing_type {timing_type}, the cell table {}", family.timing_type);
         }
     }
