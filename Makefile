@@ -11,7 +11,7 @@ test: build sample pending drive paths signoff histograms
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-release: build full pending drive paths-full signoff-release histograms-release
+release: build full pending drive paths paths-full signoff-release histograms-release
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

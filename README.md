@@ -13,7 +13,7 @@ BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few n
 | sg13g2_dllrq_1 | latch on !GATE_N, clear on RESET_B | GATE_N to Q, D to Q | falling_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
 | sg13g2_slgcp_1 | clock gate, latch_posedge_precontrol | CLK to GCLK | combinational | `decks/toggle.sp` |
 
-Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. An arc that misses the proof is left out of the library and listed in `signoff/pending`, and a cell with no arc left is left out whole. At tt, sg13g2_slgcp_1 is left out today.
+Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R1, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (`doc/method.md`, Results at the kit corners).
 
 ## Commands
 
@@ -32,9 +32,9 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 | `build/lib/CORNER/busarc_CORNER.lib` | the library, with only the arcs that passed the proof |
 | `build/report/CORNER.md` | runs per table, side states, worst errors, Cp and R0 comparisons, capacitances, misses |
 
-`doc/samples/busarc_tt.lib` is a copy of the library that `make test` writes at tt, kept as a sample. signoff's rebuilt check holds it to the library of each run, so a change that moves the tables must commit a new copy.
+`doc/samples/busarc_tt.lib`, `busarc_ss.lib` and `busarc_ff.lib` are copies of the libraries that `make test` writes, sg13g2_dfrbp_1 alone at each kit corner. signoff's rebuilt check holds them to the libraries of each CI run, so a change that moves the tables must commit new copies.
 
-`busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for the six cells). `busarc pending` compares the misses of a report with `signoff/pending`.
+`busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for sg13g2_dfrbp_1 at tt). `busarc pending` compares the misses of a report with `signoff/pending`.
 
 `busarc drive` checks how the fitted R0 of one arc edge moves between two corners against a second simulation. It holds the cell in clear, forces the output to the opposite rail with a DC source (`decks/drive.sp`) and takes the stage's current I at each corner. The ratio of VDD/I between the corners must match the ratio of R0 within a factor of 1.1, and the command fails otherwise or when a report lacks the arc edge.
 
@@ -44,13 +44,23 @@ target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --c
 
 `busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
 
-The test command runs the unit tests, the main job on the six cells at tt, the pending check and the sign-off, and prints the pending list:
+## CI and release
+
+CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. A written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,500 CPU seconds of ngspice alone (run R1), which does not fit CI on two cores, so CI keeps one cell whole. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone.
+
+| Command | Cells | Corners | Proof | Sign-off |
+| --- | --- | --- | --- | --- |
+| `make test` (CI) | sg13g2_dfrbp_1 | tt, ss, ff | every written point | `signoff run signoff/busarc.toml`, variant `ci` |
+| `make release` | all six | tt, ss, ff | every written point | `signoff run signoff/busarc.toml -D variant=release` |
+
+Both run the unit tests, the pending check at each corner, the drive check, the register design through Yosys and OpenSTA (the shift register in CI, the shift register and the whole design in the release), the sign-off and the error histograms, and print the pending list. The variant picks the cell list from `signoff/busarc.ci.toml` or `signoff/busarc.release.toml`, and a pending row that only the release can fail is narrowed to `busarc-release:`. Each cell and corner thus has one proof depth, and its pending rows read the same in CI and in the release. The release run must pass on all cores before any change to the stage, the decks or the cell table lands.
 
 ```
 make test
+make release
 ```
 
-CI runs `.ci/run`, which installs `make` from Debian, checks that the machine's tools and kit are there, and calls `make test`.
+CI runs `.ci/run`, which installs `make` and `fonts-dejavu-core` from Debian, checks that the machine's tools and kit are there, and calls `make test`.
 
 ## Mapping and timing
 
@@ -66,15 +76,19 @@ At the register that drives `q[0]`, the arrival of Q after CLK in OpenSTA's repo
 
 | Make target | Design | Libraries |
 | --- | --- | --- |
-| `make paths` | shift | every `build/lib/{tt,ss,ff}/*.lib`, and a corner without one fails |
-| `make paths-full` | full | `FULL_LIB`, by default `build/lib/tt/busarc_tt.lib` |
+| `make paths` | shift | `build/lib/CORNER/busarc_CORNER.lib` at tt, ss and ff, and a corner without one fails |
+| `make paths-full` | full | the same libraries; a cell that `signoff/pending` leaves out of a corner leaves the whole design unmapped there, as a listed miss |
 
-On the sample library the comparison reads as follows. The full design does not map at tt today, because sg13g2_slgcp_1 is left out of the library, and the step stops with that cell named.
+On the libraries of run R1 the comparison read as follows, on the six-cell libraries and on CI's sample alike, since sg13g2_dfrbp_1 is written the same in both. The whole design was not mapped at any corner, because sg13g2_slgcp_1 is left out of every library, and it stands on the pending list.
 
-| Library | Q edge | Clock slew | Load | OpenSTA | Table | Apart |
+| Corner | Q edge | Clock slew | Load | OpenSTA | Table | Apart |
 | --- | --- | --- | --- | --- | --- | --- |
-| `doc/samples/busarc_tt.lib` | rise | 75 ps | 11.720 fF | 241.042 ps | 241.042 ps | -0.0001 ps |
-| `doc/samples/busarc_tt.lib` | fall | 75 ps | 11.721 fF | 215.332 ps | 215.332 ps | 0.0000 ps |
+| tt | rise | 75 ps | 11.720 fF | 241.042 ps | 241.042 ps | -0.0001 ps |
+| tt | fall | 75 ps | 11.721 fF | 215.332 ps | 215.332 ps | 0.0000 ps |
+| ss | rise | 75 ps | 11.630 fF | 364.298 ps | 364.298 ps | -0.0002 ps |
+| ss | fall | 75 ps | 11.631 fF | 330.557 ps | 330.557 ps | +0.0004 ps |
+| ff | rise | 75 ps | 11.816 fF | 163.003 ps | 163.003 ps | -0.0003 ps |
+| ff | fall | 75 ps | 11.817 fF | 149.825 ps | 149.825 ps | +0.0003 ps |
 
 ## Kit and tools
 
@@ -88,11 +102,11 @@ On the sample library the comparison reads as follows. The full design does not 
 
 Nothing from the kit is committed. A missing kit, cell, corner section or Liberty header field stops the run with an error that names it.
 
-Liberty is read and written by a small reader and writer of our own (`src/liberty.rs`). The `liberty-db` crate (0.17.5) parses the three SG13G2 corner files, but what it writes does not read in OpenSTA or Yosys: every file begins with a bare `** Generated by liberty-db` line, and `driver_type` values are rewritten in a form that OpenSTA rejects. Building our own cells through it also needs a hand-built BDD variable set for every function string.
+Liberty is read and written by a small reader and writer of our own in `src/liberty/` (syntax, kit reader, header units, writer). The `liberty-db` crate (0.17.5) parses the three SG13G2 corner files and reads our libraries, and a test holds its reading of `doc/samples/busarc_tt.lib` and of the writer's golden file (`tests/cases/liberty_writer.lib`) to ours. What it writes does not read in OpenSTA or Yosys: every file begins with a bare `** Generated by liberty-db` line, and `driver_type` values are rewritten in a form that OpenSTA rejects. Building our own cells through it also needs a hand-built BDD variable set for every function string, so it serves as the second reader only.
 
 ## Sign-off
 
-`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Two faults are planted in signoff's copy of the project. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet, and the run ends in SIGNOFF OPEN while it holds a row.
+`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Two faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet, and the run ends in SIGNOFF OPEN while it holds a row.
 
 ## CI time
 

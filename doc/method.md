@@ -43,69 +43,116 @@ Input pin capacitance is charge over swing, the charge drawn from the pin's sour
 
 ## Proof
 
-The bound is the specification's: the worst error is at most 5% or 2 ps, whichever is larger. Every written point is checked. Anchors are compared with their own runs, and every other grid point, every index point added for interpolation, and the twelve fixed between points of the cell table are compared with direct runs. Between points are compared through bilinear interpolation of the written table, as a timing tool reads it. Points are added to an index where bilinear interpolation of the stage would differ from the stage by more than 1%. Each family keeps its own written index. One point out of bound leaves the arc out of the library.
+The bound is the specification's: the worst error is at most 5% or 2 ps, whichever is larger. Every written point is checked. Anchors are compared with their own runs, and every other grid point and every index point added for interpolation are compared with direct runs. Points are added to an index where bilinear interpolation of the stage would differ from the stage by more than 1%, and each family keeps its own written index. One point out of bound leaves the arc out of that corner's library.
 
-## Results at tt
+Each family also has twelve between points, compared through bilinear interpolation of the written table as a timing tool reads it. The cell table names each by a kit interval in each axis. The point is chosen once the written index is known: the midpoint of the written interval that holds the kit interval's midpoint, or of the interval just below it where that midpoint became a written point itself. A between point therefore never lies on a written index in either axis. Before this rule the refinement had made most kit midpoints written points, and 47 between decks of run T3 repeated grid decks.
 
-These figures come from run T3, the `make test` run of `.ci/run` on a clean clone of commit c4c9b9c pinned to two cores, with an empty cache.
+## Results at the kit corners
 
-| Arc edge | Worst / bound, delay | Worst / bound, transition | Worst point | Worst error |
+These figures come from run R1, `make full` at commit 37ffe21 on all cores of this machine, which characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof. Each corner takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. Decks that earlier runs had simulated were taken from the cache, whose key is the digest of the whole deck, so a cached deck is the same simulation: run R1 simulated 1,928 decks and took 1,878 from the cache.
+
+Worst error over every checked point, as a share of the bound:
+
+| Arc edge | tt | ss | ff | Worst point of the three |
 | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 CLK->Q rise | 0.30 | 0.72 | transition at 2,507.4 ps, 6.6 fF | 1.44 ps (3.8%) |
-| sg13g2_dfrbp_1 CLK->Q fall | 0.24 | 0.54 | transition at 135.3 ps, 3.8 fF | 1.08 ps (4.8%) |
-| sg13g2_dfrbp_1 CLK->Q_N rise | 0.59 | 0.56 | delay at 1,107.5 ps, 1 fF | 9.67 ps (2.9%) |
-| sg13g2_dfrbp_1 CLK->Q_N fall | 0.65 | 0.56 | delay at 1,263 ps, 1 fF | 12.18 ps (3.3%) |
-| sg13g2_dfrbp_2 CLK->Q rise | 0.21 | 0.61 | transition at 2,196.3 ps, 12.4 fF | 1.22 ps (3.2%) |
-| sg13g2_dfrbp_2 CLK->Q fall | 0.25 | 0.78 | transition at 251.7 ps, 12.4 fF | 1.55 ps (4.8%) |
-| sg13g2_dfrbp_2 CLK->Q_N rise | 0.66 | 0.99 | transition at 251.7 ps, 12.4 fF | 2.39 ps (4.9%) |
-| sg13g2_dfrbp_2 CLK->Q_N fall | 0.83 | 0.35 | delay at 1,107.5 ps, 1 fF | 15.09 ps (4.2%) |
-| sg13g2_sdfrbpq_1 CLK->Q rise | 0.37 | 0.78 | transition at 18.6 ps, 3.8 fF | 1.55 ps (4.2%) |
-| sg13g2_sdfrbpq_1 CLK->Q fall | 0.47 | 0.92 | transition at 135.3 ps, 6.6 fF | 1.83 ps (4.6%) |
-| sg13g2_dlhq_1 GATE->Q rise | 0.16 | 0.40 | transition at 2,507.4 ps, 12.2 fF | 1.16 ps (2.0%) |
-| sg13g2_dlhq_1 GATE->Q fall | 0.30 | 0.31 | transition at 485.1 ps, 12.2 fF | 0.70 ps (1.5%) |
-| sg13g2_dlhq_1 D->Q rise | 0.26 | 0.33 | transition at 951.9 ps, 12.2 fF | 0.94 ps (1.6%) |
-| sg13g2_dlhq_1 D->Q fall | 0.38 | 0.34 | delay at 1,263 ps, 1 fF | 6.01 ps (1.9%) |
-| sg13g2_dllrq_1 GATE_N->Q rise | 0.42 | 0.35 | delay at 1,263 ps, 1 fF | 8.35 ps (2.1%) |
-| sg13g2_dllrq_1 GATE_N->Q fall | 0.29 | 0.31 | transition at 2,507.4 ps, 12.2 fF | 0.73 ps (1.5%) |
-| sg13g2_dllrq_1 D->Q rise | 0.38 | 0.35 | delay at 1,263 ps, 1 fF | 7.15 ps (1.9%) |
-| sg13g2_dllrq_1 D->Q fall | 0.43 | 0.34 | delay at 1,263 ps, 1 fF | 6.95 ps (2.1%) |
-| sg13g2_slgcp_1 CLK->GCLK rise | 0.90 | 2.51 | transition at 951.9 ps, 1 fF | 5.27 ps (12.6%) |
-| sg13g2_slgcp_1 CLK->GCLK fall | 1.41 | 2.37 | transition at 951.9 ps, 1 fF | 4.82 ps (11.9%) |
+| sg13g2_dfrbp_1 CLK->Q rise | 0.72 | 0.84 | 0.49 | ss, transition at 96.6 ps and 3.8 fF |
+| sg13g2_dfrbp_1 CLK->Q fall | 0.54 | 0.83 | 0.39 | ss, transition at 96.6 ps and 3.8 fF |
+| sg13g2_dfrbp_1 CLK->Q_N rise | 0.59 | 0.43 | 0.76 | ff, delay at 1,107.5 ps and 1.0 fF |
+| sg13g2_dfrbp_1 CLK->Q_N fall | 0.65 | 0.50 | 0.93 | ff, transition at 1,885.2 ps and 3.8 fF |
+| sg13g2_dfrbp_2 CLK->Q rise | 0.61 | 0.84 | 0.37 | ss, transition at 1,885.2 ps and 6.7 fF |
+| sg13g2_dfrbp_2 CLK->Q fall | 0.78 | 1.04 | 0.54 | ss, transition at 57.6 ps and 6.7 fF |
+| sg13g2_dfrbp_2 CLK->Q_N rise | 0.99 | 0.93 | 0.83 | tt, transition at 251.7 ps and 12.4 fF |
+| sg13g2_dfrbp_2 CLK->Q_N fall | 0.83 | 0.58 | 0.86 | ff, delay at 96.6 ps and 6.7 fF |
+| sg13g2_sdfrbpq_1 CLK->Q rise | 0.78 | 0.82 | 0.71 | ss, transition at 2,507.4 ps and 3.8 fF |
+| sg13g2_sdfrbpq_1 CLK->Q fall | 0.92 | 0.85 | 0.62 | tt, transition at 135.3 ps and 6.6 fF |
+| sg13g2_dlhq_1 GATE->Q rise | 0.68 | 0.73 | 0.41 | ss, transition at 1,574.1 ps and 6.6 fF |
+| sg13g2_dlhq_1 GATE->Q fall | 0.31 | 0.41 | 0.47 | ff, delay at 1,263.0 ps and 1.0 fF |
+| sg13g2_dlhq_1 D->Q rise | 0.67 | 0.71 | 0.48 | ss, transition at 1,574.1 ps and 6.6 fF |
+| sg13g2_dlhq_1 D->Q fall | 0.38 | 0.34 | 0.51 | ff, delay at 116.0 ps and 6.6 fF |
+| sg13g2_dllrq_1 GATE_N->Q rise | 0.46 | 0.38 | 0.54 | ff, transition at 57.6 ps and 6.6 fF |
+| sg13g2_dllrq_1 GATE_N->Q fall | 0.31 | 0.43 | 0.41 | ss, delay at 96.6 ps and 1.0 fF |
+| sg13g2_dllrq_1 D->Q rise | 0.43 | 0.46 | 0.61 | ff, transition at 485.1 ps and 6.6 fF |
+| sg13g2_dllrq_1 D->Q fall | 0.43 | 0.29 | 0.46 | ff, transition at 485.1 ps and 6.6 fF |
+| sg13g2_slgcp_1 CLK->GCLK rise | 2.51 | 2.39 | 1.82 | tt, transition at 951.9 ps and 1.0 fF |
+| sg13g2_slgcp_1 CLK->GCLK fall | 2.37 | 2.61 | 1.53 | ss, transition at 951.9 ps and 1.0 fF |
 
-Every arc of five cells passed and is written. CLK to GCLK of sg13g2_slgcp_1 missed, so the clock gate is left out and stands on the pending list. Its output edge follows slow clock edges at small loads. At 1 fF the measured transition stays at 18.7 ps up to about 100 ps of slew and then grows to 67.4 ps at 2,507.4 ps, roughly as s^0.63 above the knee. The quadrature floor tau1*s grows linearly, and through the three anchor slews it cannot follow that bend. The delay of the fall edge also misses, by 1.41 times the bound at small slews. In run O4, refits of the cached decks of run O3 whose builds were not kept, two other forms were tried: tau(s) - tau0 in place of tau1*s as the floor, and the shifted root in tau(s) as well as in t_int(s). Neither brought the clock gate within 2.2 times the bound, and the first put sg13g2_dfrbp_2 CLK to Q_N at 1.02, so neither was kept.
+17 of 20 arc edges pass at every corner. sg13g2_dfrbp_2 CLK to Q misses at ss by 1.04 times the bound on the fall transition at 57.6 ps and 6.7 fF (41.37 ps against 39.28 ps), so that arc is left out of the ss library, while its CLK to Q_N stays. CLK to GCLK of sg13g2_slgcp_1 misses at every corner, so the clock gate is left out of all three libraries. Both stand on the pending list.
 
-| Arc class | Points per quantity | Worst / bound, delay | Worst / bound, transition | Median / bound, delay | Median / bound, transition |
-| --- | --- | --- | --- | --- | --- |
-| edge arcs (flops and latch enables) | 2,508 | 0.83 | 0.99 | 0.08 | 0.04 |
-| latch data arcs | 496 | 0.43 | 0.35 | 0.07 | 0.02 |
-| clock-gate arcs (left out) | 310 | 1.41 | 2.51 | 0.16 | 0.16 |
+The clock gate's output edge follows slow clock edges at small loads. At tt and 1 fF the measured transition stays at 18.7 ps up to about 100 ps of slew and then grows to 67.4 ps at 2,507.4 ps, roughly as s^0.63 above the knee. The quadrature floor tau1*s grows linearly, and through the three anchor slews it cannot follow that bend. In run O4, refits of the cached decks of run O3 whose builds were not kept, two other forms were tried: tau(s) - tau0 in place of tau1*s as the floor, and the shifted root in tau(s) as well as in t_int(s). Neither brought the clock gate within 2.2 times the bound, and the first put sg13g2_dfrbp_2 CLK to Q_N at 1.02. In run O5, refits at tt of the clock gate alone from a scratch build whose binaries were not kept, four more floors were tried. tau2*sqrt(s) in quadrature came to 1.45 and 1.59 times the bound on the two transitions but moved the fall delay to 1.06. A floor with its own coefficient on sqrt(s) came to 1.41 on the rise and 1.84 on the fall delay. A fourth-power sum in place of the quadrature gave 3.06 with the root and 3.92 with tau1*s. None passes, so the form is unchanged and no other cell was refit with them.
+
+| Corner | Arc class | Points per quantity | Worst / bound, delay | Worst / bound, transition | Median / bound, delay | Median / bound, transition |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | edge arcs (flops and latch enables) | 2,508 | 0.83 | 0.99 | 0.08 | 0.04 |
+| tt | latch data arcs | 496 | 0.43 | 0.67 | 0.08 | 0.02 |
+| tt | clock-gate arcs (left out) | 310 | 1.41 | 2.51 | 0.16 | 0.16 |
+| ss | edge arcs | 2,280 | 0.58 | 1.04 | 0.06 | 0.04 |
+| ss | latch data arcs | 480 | 0.27 | 0.71 | 0.04 | 0.02 |
+| ss | clock-gate arcs (left out) | 310 | 1.41 | 2.61 | 0.20 | 0.15 |
+| ff | edge arcs | 2,420 | 0.86 | 0.93 | 0.15 | 0.06 |
+| ff | latch data arcs | 524 | 0.51 | 0.61 | 0.14 | 0.03 |
+| ff | clock-gate arcs (left out) | 332 | 0.85 | 1.82 | 0.17 | 0.20 |
 
 ### Runs per table
 
-A full sweep costs 49 decks per table pair. The eight anchor decks of a family are shared by all of its tables: eight tables for the two outputs of a flop, four for a latch family or the clock gate.
+A full sweep costs 49 decks per table pair. The eight anchor decks of a family are shared by all of its tables: eight tables for the two outputs of a flop, four for a latch family or the clock gate. Proof decks include the twelve between points of each family.
 
-| Cell | Families | Anchor decks | Side-state decks | Proof decks | Capacitance decks | Written index per family |
+| Cell | Corner | Anchor decks | Side-state decks | Proof decks | Capacitance decks | Written index per family |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | 1 | 8 | 0 | 204 | 7 | 20 by 10 |
-| sg13g2_dfrbp_2 | 1 | 8 | 0 | 202 | 7 | 18 by 11 |
-| sg13g2_sdfrbpq_1 | 1 | 8 | 3 | 154 | 13 | 15 by 10 |
-| sg13g2_dlhq_1 | 2 | 16 | 0 | 232 | 5 | 14 by 8 each |
-| sg13g2_dllrq_1 | 2 | 16 | 0 | 232 | 7 | 14 by 8 each |
-| sg13g2_slgcp_1 | 1 | 8 | 2 | 147 | 7 | 13 by 11 |
+| sg13g2_dfrbp_1 | tt | 8 | 0 | 204 | 7 | 20 by 10 |
+| sg13g2_dfrbp_1 | ss | 8 | 0 | 174 | 7 | 17 by 10 |
+| sg13g2_dfrbp_1 | ff | 8 | 0 | 184 | 7 | 18 by 10 |
+| sg13g2_dfrbp_2 | tt | 8 | 0 | 202 | 7 | 18 by 11 |
+| sg13g2_dfrbp_2 | ss | 8 | 0 | 180 | 7 | 16 by 11 |
+| sg13g2_dfrbp_2 | ff | 8 | 0 | 191 | 7 | 17 by 11 |
+| sg13g2_sdfrbpq_1 | tt | 8 | 3 | 154 | 13 | 15 by 10 |
+| sg13g2_sdfrbpq_1 | ss | 8 | 3 | 144 | 13 | 14 by 10 |
+| sg13g2_sdfrbpq_1 | ff | 8 | 3 | 144 | 13 | 14 by 10 |
+| sg13g2_dlhq_1 | tt | 16 | 0 | 232 | 5 | 14 by 8 |
+| sg13g2_dlhq_1 | ss | 16 | 0 | 224 | 5 | 13 by 8 and 14 by 8 |
+| sg13g2_dlhq_1 | ff | 16 | 0 | 246 | 5 | 14 by 8 and 14 by 9 |
+| sg13g2_dllrq_1 | tt | 16 | 0 | 232 | 7 | 14 by 8 |
+| sg13g2_dllrq_1 | ss | 16 | 0 | 232 | 7 | 14 by 8 |
+| sg13g2_dllrq_1 | ff | 16 | 0 | 260 | 7 | 14 by 9 |
+| sg13g2_slgcp_1 | tt | 8 | 2 | 147 | 7 | 13 by 11 |
+| sg13g2_slgcp_1 | ss | 8 | 2 | 147 | 7 | 13 by 11 |
+| sg13g2_slgcp_1 | ff | 8 | 2 | 158 | 7 | 14 by 11 |
 
-The proof costs far more than the fit, because the 1% interpolation rule adds slew and load points to the kit's 7 by 7 grid and every written point is simulated. Run T3 simulated 1,239 decks at a median of 1.26 CPU seconds, 2,211 s in all. It took 49 more from the cache: 47 between decks that repeat written-point decks (see the between-points row of the pending list) and the middle-anchor decks of the two kept side states.
+The proof costs far more than the fit, because the 1% interpolation rule adds slew and load points to the kit's 7 by 7 grid and every written point is simulated.
 
 ### Side states
 
-sg13g2_sdfrbpq_1 allows four states for CLK to Q (SCE low with SCD at either level, SCE high with D at either level), and sg13g2_slgcp_1 three for CLK to GCLK (GATE, SCE or both high). At the middle anchor all states of each arc gave the same delay to within 0.02 ps, since the scan mux and the enable latch sit off the clock path once the data is stored. The first state of each list was kept.
+sg13g2_sdfrbpq_1 allows four states for CLK to Q (SCE low with SCD at either level, SCE high with D at either level), and sg13g2_slgcp_1 three for CLK to GCLK (GATE, SCE or both high). At the middle anchor all states of each arc gave the same delay to within 0.02 ps at tt, since the scan mux and the enable latch sit off the clock path once the data is stored. The first state of each list was kept.
 
 ### R0 and Cp
 
-The fitted R0 agrees with the one read from the delay slope of the direct runs between the two largest loads at the smallest slew to within 1.6% on every edge. The _1 cells share an output inverter, and their R0 comes out at 3,975 to 3,995 ohm on the rise and 3,164 to 3,212 ohm on the fall. sg13g2_dfrbp_2 gives 1,987 to 1,995 ohm and 1,585 to 1,586 ohm, half as much.
+| Arc edge | R0 tt | R0 ss | R0 ff | Cp tt | Cp ss | Cp ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 CLK->Q rise | 3,975 | 6,227 | 2,523 | 2.17 | 2.25 | 2.20 |
+| sg13g2_dfrbp_1 CLK->Q fall | 3,166 | 5,293 | 2,113 | 2.41 | 2.42 | 2.34 |
+| sg13g2_dfrbp_1 CLK->Q_N rise | 3,984 | 6,241 | 2,529 | 2.25 | 2.34 | 2.30 |
+| sg13g2_dfrbp_1 CLK->Q_N fall | 3,164 | 5,298 | 2,119 | 2.72 | 2.84 | 2.61 |
+| sg13g2_dfrbp_2 CLK->Q rise | 1,987 | 3,113 | 1,261 | 4.30 | 4.41 | 4.45 |
+| sg13g2_dfrbp_2 CLK->Q fall | 1,585 | 2,650 | 1,058 | 5.24 | 5.10 | 5.10 |
+| sg13g2_dfrbp_2 CLK->Q_N rise | 1,995 | 3,124 | 1,267 | 4.49 | 4.61 | 4.67 |
+| sg13g2_dfrbp_2 CLK->Q_N fall | 1,586 | 2,647 | 1,061 | 5.78 | 5.80 | 5.70 |
+| sg13g2_sdfrbpq_1 CLK->Q rise | 3,985 | 6,243 | 2,531 | 2.65 | 2.75 | 2.74 |
+| sg13g2_sdfrbpq_1 CLK->Q fall | 3,179 | 5,311 | 2,121 | 3.27 | 3.23 | 3.06 |
+| sg13g2_dlhq_1 GATE->Q rise | 3,975 | 6,228 | 2,523 | 2.03 | 2.07 | 2.01 |
+| sg13g2_dlhq_1 GATE->Q fall | 3,166 | 5,293 | 2,112 | 2.28 | 2.30 | 2.19 |
+| sg13g2_dlhq_1 D->Q rise | 3,975 | 6,227 | 2,522 | 2.02 | 2.10 | 2.05 |
+| sg13g2_dlhq_1 D->Q fall | 3,169 | 5,300 | 2,114 | 2.26 | 2.26 | 2.16 |
+| sg13g2_dllrq_1 GATE_N->Q rise | 3,979 | 6,233 | 2,526 | 2.26 | 2.31 | 2.30 |
+| sg13g2_dllrq_1 GATE_N->Q fall | 3,168 | 5,296 | 2,114 | 2.35 | 2.35 | 2.25 |
+| sg13g2_dllrq_1 D->Q rise | 3,979 | 6,233 | 2,527 | 2.25 | 2.34 | 2.31 |
+| sg13g2_dllrq_1 D->Q fall | 3,171 | 5,302 | 2,115 | 2.34 | 2.34 | 2.24 |
+| sg13g2_slgcp_1 CLK->GCLK rise | 3,995 | 6,240 | 2,549 | 2.06 | 2.02 | 2.41 |
+| sg13g2_slgcp_1 CLK->GCLK fall | 3,212 | 5,354 | 2,143 | 2.72 | 2.36 | 2.88 |
 
-The fitted Cp is 2.0 to 3.3 fF on the _1 cells and 4.3 to 5.8 fF on sg13g2_dfrbp_2, against 1.7 to 1.9 fF and 2.5 to 3.0 fF at the output nodes. Every ratio lies above one (1.09 to 2.27), and eight edges lie outside 40% and stand on the pending list: CLK to Q_N fall of sg13g2_dfrbp_1, all four edges of sg13g2_dfrbp_2, both edges of sg13g2_sdfrbpq_1 and CLK to GCLK fall. Note that the node measurement holds the output stage's gate still, while in a real edge the gate moves against the drain, so the gate-drain overlap counts about twice in the fitted Cp. That would make every fitted Cp read high, and most on sg13g2_dfrbp_2, whose output devices are twice as wide, as seen. It has not been measured apart.
+R0 is in ohms and Cp in fF. The _1 cells share an output inverter and their R0 agrees to within 1% at each corner, and sg13g2_dfrbp_2 comes out at half of it. Going from tt to ss multiplies R0 by 1.56 to 1.68 and going to ff by 0.63 to 0.67. The fitted R0 agrees with the one read from the delay slope of the direct runs between the two largest loads at the smallest slew to within the report's 10% on every edge.
 
-signoff's reference check in the same run put the median error against the kit's tables at 1.8%.
+`busarc drive` holds sg13g2_dfrbp_1 in clear and forces Q to VDD with a DC source (`decks/drive.sp`), so the Q inverter's pull-down sinks its saturation current I. On the reports of run R1 the R0 of the CLK to Q fall grows from 3,166 ohm at tt to 5,293 ohm at ss, a ratio of 1.672, and VDD/I grows from 4,138 ohm (290.0 uA) to 6,923 ohm (156.0 uA), a ratio of 1.673. The two agree to 0.05%, and the check fails outside a factor of 1.1, which catches a factor of two in either direction or the R0 of the wrong corner.
+
+The fitted Cp is 2.0 to 3.3 fF on the _1 cells and 4.3 to 5.8 fF on sg13g2_dfrbp_2, and it moves little between corners. The output nodes measure 1.65 to 1.94 fF and 2.36 to 3.36 fF. Every ratio lies above one (1.06 to 2.41), and the edges outside 40% stand on the pending list at each corner. Note that the node measurement holds the output stage's gate still, while in a real edge the gate moves against the drain, so the gate-drain overlap counts about twice in the fitted Cp. That would make every fitted Cp read high, and most on sg13g2_dfrbp_2, whose output devices are twice as wide, as seen. It has not been measured apart.
 
 ## Planted faults
 
