@@ -12,9 +12,9 @@ first plan.
 
 We rate a case high when it would write a wrong number into a library or a
 report, leave a check unable to catch its fault, or leave most arcs out of the
-library. Today the six cells are built at tt. Figures in the last column come
-from run T3 (the stage method note, Results at tt) unless a row names another
-run. A row whose part is not built yet names the part that will cover it, and
+library. Today the six cells are built at tt, ss and ff. Figures in the last
+column come from release run R1 (the stage method note, Results at the kit
+corners) unless a row names another run. A row whose part is not built yet names the part that will cover it, and
 that part stands on ``signoff/pending``.
 
 Findings
@@ -50,6 +50,8 @@ Findings
        comes out at 0.56. sg13g2_slgcp_1 CLK to GCLK still misses, now on its
        transition at small loads and mid to slow clock edges (2.51 times the
        bound at 951.9 ps and 1 fF), so the clock gate is left out and listed.
+       At ss and ff the same holds (1.53 to 2.61 times the bound), and
+       sg13g2_dfrbp_2 CLK to Q misses at ss by 1.04.
    * - 2
      - Dropping Cp could not be seen, because ``ln2*R0*Cp`` is a constant that
        folds into t_int. For sg13g2_dfrbp_1 CLK to Q the delay did not change,
@@ -93,14 +95,14 @@ Findings
        smallest-load column, and a release proves every point.
      - ``src/flow.rs`` in ``busarc run``. At tt each arc edge of
        sg13g2_dfrbp_1 is checked at its 8 anchors, all 41 other grid points,
-       151 added points and 12 fixed between points, 212 points per quantity.
-       Over the six cells the anchors come within 0.63 of the bound (the
-       clock gate's CLK to GCLK fall delay at 18.6 ps and 23.4 fF) and within
-       0.23 on the five written cells. The clock gate's anchor at (2.5 ns,
-       1 fF) is 1.41 ps off on the rise delay, 0.08 of its bound. CI proves
-       every written point at tt today. The ss and ff corners, where CI will
-       keep sg13g2_dfrbp_1 and the release run the other cells, are not built
-       yet.
+       151 added points and 12 between points, 212 points per quantity (run
+       T3). The fixed 16-point list of the first plan was dropped for
+       finding C1: CI proves every written point of sg13g2_dfrbp_1 at tt, ss
+       and ff, and the release run every written point of all six cells. At
+       ss the worst points of sg13g2_dfrbp_1 lie at added points (96.6 ps
+       and 3.8 fF for both CLK to Q edges, 0.84 of the bound), and
+       sg13g2_dfrbp_2 CLK to Q misses at (57.6 ps, 6.7 fF), an added point,
+       by 1.04 times the bound, so it is left out of the ss library.
    * - 5
      - A ``.tran`` window sized from the expected delay ends before the input
        ramps do. At slew 2.5074 ns one ramp lasts 4.18 ns, a flop deck needs
@@ -151,10 +153,11 @@ Findings
      - CI builds every corner that the signoff configuration names, the three
        kit corners and one sweep corner (tt at 125 C). The other sweep corners
        go in a separate configuration that runs at release.
-     - Partly built. ``signoff/busarc.toml`` names only tt, which CI builds
-       today for all six cells, and ss and ff stand on ``signoff/pending``
-       until their libraries are written. The sweep corner and the release
-       configuration come with the sweep and release parts.
+     - Partly built. ``signoff/busarc.toml`` names tt, ss and ff, and CI
+       builds all three for sg13g2_dfrbp_1. The release variant
+       (``-D variant=release``) builds the same corners for all six cells.
+       The sweep corner tt at 125 C and ``signoff/sweep.toml`` come with the
+       sweep part, which stands on ``signoff/pending``.
    * - 9
      - An R0 fitted on lumped loads overshoots the far-end delay of resistive
        lines. With a square-law stand-in driver, sg13g2_dfrbp_2 on 3,130 um of
@@ -235,7 +238,9 @@ cases. Both held for the plan as written.
        at that sweep point. That covers all 41 grid points other than the
        anchors and every added point. The 16-point list serves CI only.
      - Not built yet. The rule stands in the sweep row of
-       ``signoff/pending``.
+       ``signoff/pending``. The kit corners already follow it: every written
+       point is proven at tt, ss and ff before a library is written, in CI
+       and in the release run. No 16-point list is left.
    * - B
      - The Elmore row and the planned SPICE playback leave out the stage's
        turn-on time. Past turn-on the stage's delay is
@@ -278,11 +283,11 @@ first cell and from its measured CI runs.
      - CI samples whole cells, not points, and proves every written point of
        each cell and corner that it writes. The release run proves the other
        cells in full.
-     - Every written point of the six cells is proven at tt today. In run T3
-       the worst point of 15 of the 20 arc edges is an added point. The split
-       between CI (sg13g2_dfrbp_1 at every corner) and the release run comes
-       with the kit corners and stands on ``signoff/pending`` as the release
-       row.
+     - ``make test`` proves every written point of sg13g2_dfrbp_1 at tt, ss
+       and ff, and ``make release`` every written point of the six cells at
+       the same corners. In run T3 the worst point of 15 of the 20 arc edges
+       at tt is an added point, and in run R1 the one miss of a written cell,
+       sg13g2_dfrbp_2 CLK to Q at ss, lies on an added point.
    * - C2
      - The twelve between points lie on the written grid, because refinement
        bisects the kit intervals, so the kit slew midpoints and the first
@@ -292,8 +297,12 @@ first cell and from its measured CI runs.
      - Between points are chosen after refinement, at the midpoint of the
        written interval that holds the kit midpoint, or of the interval below
        it where that midpoint was written.
-     - Not built yet. The between-points row of ``signoff/pending`` holds it,
-       and run T3 still takes such repeats from the cache.
+     - ``between`` in ``src/flow.rs``, with the test
+       ``between_points_lie_between_written_points`` on an unrefined index,
+       on a refined one where the kit midpoint was written, and on one where
+       it lies inside an added interval. In run R1 no between deck repeats a
+       grid deck, and the latch arcs' worst at tt moved from 0.40 to 0.68 of
+       the bound once the between points tested interpolation.
    * - C3
      - One pending list and one sample library cannot serve two proof depths
        of the same cell.
@@ -301,22 +310,29 @@ first cell and from its measured CI runs.
      - With whole cells sampled, each cell and corner has one proof depth.
        Cells that only the release builds are judged by a release variant of
        the signoff configuration.
-     - Holds today, since every cell has one depth (every written point at
-       tt in CI). The release variant comes with the release row of
-       ``signoff/pending``.
+     - ``signoff/busarc.toml`` with ``signoff/busarc.ci.toml`` and
+       ``signoff/busarc.release.toml``. A row that only the release can fail
+       is narrowed to ``busarc-release:``, and ``busarc pending`` reads such
+       rows as its own (test ``a_variant_row_stands_for_its_miss``). The
+       committed samples in ``doc/samples/`` hold what CI writes. Run R1
+       ended SIGNOFF OPEN on the release variant with only the three clock
+       gate rows open.
    * - C4
      - A rule that shrinks CI lists by run time can delete a failing case,
        such as the first review's 3.7-times case at (0.174 ns, 1 fF) at ss.
      - high
      - No list ever loses a point. If the budget runs short, a whole cell or
        corner moves from CI to the release run, keeping its rows.
-     - No list is shrunk. The README gives the CI time of run T3 on two
-       cores.
+     - No list is shrunk. CI moved from the six cells at tt to
+       sg13g2_dfrbp_1 at three corners, a whole-cell move, and the other
+       five cells keep their rows in the release run. The README gives the
+       CI time on two cores.
    * - C5
      - The budget divided CPU seconds by two cores, while the measured runs
        used 1.83 cores of two and had about 180 s that ran alone.
      - medium
      - The budget converts at measured rates and counts the faults' fresh
        decks.
-     - The README records the wall time of ``.ci/run`` on two cores for each
-       issue that adds to CI, now run T3.
+     - The README records the wall time of ``.ci/run`` on two cores and on
+       all cores for each issue that adds to CI, and the time of
+       ``make release`` on all cores.

@@ -55,8 +55,8 @@ fn sample_library_maps_the_shift_register() {
 
 #[test]
 fn missing_cell_is_named_before_mapping() {
-    let message = error_text(&options("doc/samples/busarc_tt.lib", "full", "full"));
-    assert!(message.contains("holds no sg13g2_slgcp_1, which design full needs"), "{message}");
+    let message = error_text(&options("tests/cases/paths_small.lib", "full", "full"));
+    assert!(message.contains("holds no sg13g2_dlhq_1, which design full needs"), "{message}");
 }
 
 #[test]
