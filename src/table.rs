@@ -28,6 +28,19 @@ impl Table {
         Ok(self.cell_value(i, j, x, y))
     }
 
+    // Past either end of an index the edge interval is extended, as OpenSTA reads a
+    // table; the flag says that the point lay outside.
+    pub fn extended(&self, x: f64, y: f64) -> Result<(f64, bool)> {
+        self.check_shape()?;
+        if !x.is_finite() || !y.is_finite() {
+            bail!("lookup point ({x}, {y}) is not finite");
+        }
+        let i = nearest_interval(&self.index_1, x);
+        let j = nearest_interval(&self.index_2, y);
+        let inside = |index: &[f64], value: f64| value >= index[0] && value <= index[index.len() - 1];
+        Ok((self.cell_value(i, j, x, y), !(inside(&self.index_1, x) && inside(&self.index_2, y))))
+    }
+
     fn check_shape(&self) -> Result<()> {
         check_index(&self.index_1, "index_1")?;
         check_index(&self.index_2, "index_2")?;
@@ -74,14 +87,17 @@ fn check_index(index: &[f64], name: &str) -> Result<()> {
     Ok(())
 }
 
+fn nearest_interval(index: &[f64], value: f64) -> usize {
+    index.partition_point(|&v| v <= value).saturating_sub(1).min(index.len() - 2)
+}
+
 fn interval(index: &[f64], value: f64, name: &str) -> Result<usize> {
     let first = index[0];
     let last = index[index.len() - 1];
     if !(value >= first && value <= last) {
         bail!("{value:e} lies outside {name} [{first:e}, {last:e}]");
     }
-    let above = index.partition_point(|&v| v <= value);
-    Ok(above.saturating_sub(1).min(index.len() - 2))
+    Ok(nearest_interval(index, value))
 }
 
 pub fn refine(
@@ -187,6 +203,19 @@ mod tests {
         assert!((table.bilinear(3.5, 26.0).unwrap() - 7.35).abs() < 1e-12);
         assert!((table.bilinear(4.0, 35.0).unwrap() - 9.5).abs() < 1e-12);
         assert!((table.bilinear(1.25, 50.0).unwrap() - 5.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn extended_reads_inside_and_past_the_ends() {
+        let table = sample();
+        assert_eq!(table.extended(3.5, 26.0).unwrap(), (table.bilinear(3.5, 26.0).unwrap(), false));
+
+        // last interval of both axes, carried past 4.0 and 50.0
+        let (value, outside) = table.extended(5.0, 60.0).unwrap();
+        assert!(outside);
+        assert!((value - 18.833333333333336).abs() < 1e-12);
+        assert!(table.extended(0.5, 20.0).unwrap().1);
+        assert!(table.extended(f64::NAN, 20.0).is_err());
     }
 
     #[test]

@@ -29,8 +29,8 @@ fn error_text(options: &Options) -> String {
     format!("{:#}", run(options).expect_err("the step must fail"))
 }
 
-// The table values at 75 ps and 11.9 fF rising, 12.3 fF falling, worked by
-// hand from tests/cases/paths_small.lib.
+// The table values at 75 ps and 11.9 fF rising, 12.3 fF falling, worked out
+// from the four table corners in tests/cases/paths_small.lib.
 #[test]
 fn small_library_matches_the_hand_lookup() {
     let outcome = run(&options("tests/cases/paths_small.lib", "shift", "small")).unwrap();

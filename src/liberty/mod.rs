@@ -1,6 +1,6 @@
 mod header;
 mod kit;
-mod syntax;
+pub(crate) mod syntax;
 mod validate;
 mod writer;
 

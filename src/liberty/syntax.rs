@@ -1,39 +1,39 @@
 use anyhow::{bail, ensure, Result};
 
 #[derive(Clone, Debug, PartialEq)]
-pub(super) struct Group {
-    pub(super) kind: String,
-    pub(super) args: Vec<String>,
-    pub(super) attributes: Vec<Attribute>,
-    pub(super) groups: Vec<Group>,
-    pub(super) line: usize,
+pub(crate) struct Group {
+    pub(crate) kind: String,
+    pub(crate) args: Vec<String>,
+    pub(crate) attributes: Vec<Attribute>,
+    pub(crate) groups: Vec<Group>,
+    pub(crate) line: usize,
 }
 
 #[derive(Clone, Debug, PartialEq)]
-pub(super) struct Attribute {
-    pub(super) name: String,
-    pub(super) values: Vec<String>,
-    pub(super) line: usize,
+pub(crate) struct Attribute {
+    pub(crate) name: String,
+    pub(crate) values: Vec<String>,
+    pub(crate) line: usize,
 }
 
 impl Group {
-    pub(super) fn name(&self) -> &str {
+    pub(crate) fn name(&self) -> &str {
         self.args.first().map(String::as_str).unwrap_or("")
     }
 
-    pub(super) fn attribute(&self, name: &str) -> Option<&Attribute> {
+    pub(crate) fn attribute(&self, name: &str) -> Option<&Attribute> {
         self.attributes
             .iter()
             .find(|attribute| attribute.name == name)
     }
 
-    pub(super) fn groups<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+    pub(crate) fn groups<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
         self.groups.iter().filter(move |group| group.kind == kind)
     }
 }
 
 impl Attribute {
-    pub(super) fn text(&self) -> &str {
+    pub(crate) fn text(&self) -> &str {
         self.values.first().map(String::as_str).unwrap_or("")
     }
 }
@@ -58,7 +58,7 @@ struct Lexeme {
     starts_line: bool,
 }
 
-pub(super) fn parse(text: &str) -> Result<Group> {
+pub(crate) fn parse(text: &str) -> Result<Group> {
     let lexemes = lex(text)?;
     ensure!(!lexemes.is_empty(), "the file holds no library group");
     let mut parser = Parser {

@@ -12,27 +12,8 @@ pub struct Lookup {
 // axis, as OpenSTA does, and marked so that the caller can say so.
 pub fn bilinear(table: &Table, slew: f64, load: f64) -> Result<Lookup> {
     check_shape(table)?;
-    if !slew.is_finite() || !load.is_finite() {
-        bail!("lookup point ({slew}, {load}) is not finite");
-    }
-
-    let i = interval(&table.index_1, slew);
-    let j = interval(&table.index_2, load);
-    let t = (slew - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i]);
-    let u = (load - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j]);
-    let v = &table.values;
-    let value = (1.0 - t) * (1.0 - u) * v[i][j]
-        + (1.0 - t) * u * v[i][j + 1]
-        + t * (1.0 - u) * v[i + 1][j]
-        + t * u * v[i + 1][j + 1];
-
-    let outside = !(0.0..=1.0).contains(&t) || !(0.0..=1.0).contains(&u);
+    let (value, outside) = table.extended(slew, load)?;
     Ok(Lookup { value, outside })
-}
-
-fn interval(index: &[f64], value: f64) -> usize {
-    let above = index.partition_point(|&point| point <= value);
-    above.saturating_sub(1).min(index.len() - 2)
 }
 
 fn check_shape(table: &Table) -> Result<()> {

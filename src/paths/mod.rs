@@ -480,7 +480,7 @@ mod tests {
 
     // SMALL LIBRARY AGAINST A REPORT
     // OpenSTA's report on tests/cases/paths_small.lib reads 0.174476 ns rising
-    // and 0.153333 ns falling; the bilinear values by hand are 0.17447578 ns and
+    // and 0.153333 ns falling; the bilinear values from the four table corners are 0.17447578 ns and
     // 0.15333313 ns at 75 ps, 11.9 fF and 12.3 fF.
 
     struct Small {

@@ -4,9 +4,9 @@ use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-// The crate's Liberty reader gives no input pin capacitance, so this small
-// reader takes the cells, their pins and the table templates from the file.
-// Capacitances stay in the library's unit.
+use crate::liberty::syntax::{self, Attribute, Group};
+
+// Pins, their capacitances and the table templates, in the library's unit.
 
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct PinCapacitance {
@@ -57,32 +57,28 @@ pub fn read(path: &Path) -> Result<LibraryPins> {
 }
 
 pub fn parse(text: &str) -> Result<LibraryPins> {
-    let root = tree(text)?;
-    if root.kind != "library" {
-        bail!("the file holds a {} group, not a library", root.kind);
-    }
-
-    for template in root.groups.iter().filter(|group| group.kind == "lu_table_template") {
+    let root = syntax::parse(text)?;
+    for template in root.groups("lu_table_template") {
         check_template(template)?;
     }
 
     let mut cells = BTreeMap::new();
-    for cell in root.groups.iter().filter(|group| group.kind == "cell") {
-        let name = cell.name()?;
+    for cell in root.groups("cell") {
+        let name = cell.name();
         let mut found = LibraryCell {
             sequential: cell.groups.iter().any(|group| SEQUENTIAL_GROUPS.contains(&group.kind.as_str()))
                 || cell.attribute("clock_gating_integrated_cell").is_some(),
             ..LibraryCell::default()
         };
-        for pin in cell.groups.iter().filter(|group| group.kind == "pin") {
+        for pin in cell.groups("pin") {
             found.has_function |= pin.attribute("function").is_some();
             let capacitance = PinCapacitance {
-                direction: pin.attribute("direction").unwrap_or_default().to_string(),
-                capacitance: pin.number("capacitance")?,
-                rise: pin.number("rise_capacitance")?,
-                fall: pin.number("fall_capacitance")?,
-                rise_range: pin.range("rise_capacitance_range")?,
-                fall_range: pin.range("fall_capacitance_range")?,
+                direction: pin.attribute("direction").map(|a| a.text().to_string()).unwrap_or_default(),
+                capacitance: number(pin, "capacitance")?,
+                rise: number(pin, "rise_capacitance")?,
+                fall: number(pin, "fall_capacitance")?,
+                rise_range: range(pin, "rise_capacitance_range")?,
+                fall_range: range(pin, "fall_capacitance_range")?,
             };
             for pin_name in &pin.args {
                 if found.pins.insert(pin_name.clone(), capacitance.clone()).is_some() {
@@ -100,9 +96,9 @@ pub fn parse(text: &str) -> Result<LibraryPins> {
 const SEQUENTIAL_GROUPS: [&str; 5] = ["ff", "latch", "ff_bank", "latch_bank", "statetable"];
 
 // The lookup reads index_1 as the input slew and index_2 as the load.
-fn check_template(template: &Node) -> Result<()> {
-    let variable_1 = template.attribute("variable_1").unwrap_or_default();
-    let variable_2 = template.attribute("variable_2").unwrap_or_default();
+fn check_template(template: &Group) -> Result<()> {
+    let variable = |name| template.attribute(name).map(|a| a.text()).unwrap_or_default();
+    let (variable_1, variable_2) = (variable("variable_1"), variable("variable_2"));
     let holds_load = [variable_1, variable_2].contains(&"total_output_net_capacitance");
     if holds_load && (variable_1, variable_2) != ("input_net_transition", "total_output_net_capacitance") {
         bail!(
@@ -114,247 +110,26 @@ fn check_template(template: &Node) -> Result<()> {
     Ok(())
 }
 
-// SYNTAX
-
-#[derive(Debug, Default)]
-struct Node {
-    kind: String,
-    args: Vec<String>,
-    line: usize,
-    attributes: Vec<(String, String)>,
-    groups: Vec<Node>,
-}
-
-impl Node {
-    fn name(&self) -> Result<&str> {
-        match self.args.as_slice() {
-            [name] => Ok(name),
-            _ => bail!("line {}: {} group needs one name", self.line, self.kind),
-        }
-    }
-
-    fn attribute(&self, name: &str) -> Option<&str> {
-        self.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value.as_str())
-    }
-
-    fn number(&self, name: &str) -> Result<Option<f64>> {
-        match self.attribute(name) {
-            None => Ok(None),
-            Some(text) => Ok(Some(self.capacitance(name, text)?)),
-        }
-    }
-
-    fn range(&self, name: &str) -> Result<Option<(f64, f64)>> {
-        let Some(text) = self.attribute(name) else { return Ok(None) };
-        let values = text
-            .split(',')
-            .map(|part| self.capacitance(name, part.trim()))
-            .collect::<Result<Vec<f64>>>()?;
-        match values.as_slice() {
-            [low, high] if low <= high => Ok(Some((*low, *high))),
-            _ => bail!("line {}: {name} ({text}) in {} is not a range", self.line, self.args.join(", ")),
-        }
-    }
-
-    fn capacitance(&self, name: &str, text: &str) -> Result<f64> {
-        match text.parse::<f64>() {
-            Ok(value) if value.is_finite() && value >= 0.0 => Ok(value),
-            _ => bail!("line {}: {name} {text:?} in {} is not a capacitance", self.line, self.args.join(", ")),
-        }
+fn number(pin: &Group, name: &str) -> Result<Option<f64>> {
+    match pin.attribute(name) {
+        None => Ok(None),
+        Some(attribute) => Ok(Some(capacitance(pin, attribute, attribute.text())?)),
     }
 }
 
-#[derive(Clone, Debug, PartialEq)]
-enum Token {
-    Word(String),
-    Open,
-    Close,
-    BraceOpen,
-    BraceClose,
-    Colon,
-    End,
-}
-
-fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
-    let chars: Vec<char> = text.chars().collect();
-    let mut out = Vec::new();
-    let mut line = 1;
-    let mut i = 0;
-
-    while i < chars.len() {
-        let c = chars[i];
-        match c {
-            '\n' => {
-                out.push((Token::End, line));
-                line += 1;
-                i += 1;
-            }
-            '\\' if chars.get(i + 1) == Some(&'\n') => {
-                line += 1;
-                i += 2;
-            }
-            '\\' if chars.get(i + 1) == Some(&'\r') && chars.get(i + 2) == Some(&'\n') => {
-                line += 1;
-                i += 3;
-            }
-            '/' if chars.get(i + 1) == Some(&'*') => {
-                let start = line;
-                i += 2;
-                loop {
-                    match chars.get(i) {
-                        None => bail!("line {start}: comment is not closed"),
-                        Some('*') if chars.get(i + 1) == Some(&'/') => break,
-                        Some('\n') => line += 1,
-                        _ => {}
-                    }
-                    i += 1;
-                }
-                i += 2;
-            }
-            '"' => {
-                let start = line;
-                let mut word = String::new();
-                i += 1;
-                loop {
-                    match chars.get(i) {
-                        None => bail!("line {start}: quote is not closed"),
-                        Some('"') => break,
-                        Some('\\') if chars.get(i + 1) == Some(&'\n') => {
-                            line += 1;
-                            i += 1;
-                        }
-                        Some('\n') => {
-                            line += 1;
-                            word.push('\n');
-                        }
-                        Some(&other) => word.push(other),
-                    }
-                    i += 1;
-                }
-                out.push((Token::Word(word), line));
-                i += 1;
-            }
-            '(' => {
-                out.push((Token::Open, line));
-                i += 1;
-            }
-            ')' => {
-                out.push((Token::Close, line));
-                i += 1;
-            }
-            '{' => {
-                out.push((Token::BraceOpen, line));
-                i += 1;
-            }
-            '}' => {
-                out.push((Token::BraceClose, line));
-                i += 1;
-            }
-            ':' => {
-                out.push((Token::Colon, line));
-                i += 1;
-            }
-            ';' => {
-                out.push((Token::End, line));
-                i += 1;
-            }
-            ',' => i += 1,
-            c if c.is_whitespace() => i += 1,
-            _ => {
-                let mut word = String::new();
-                while let Some(&next) = chars.get(i) {
-                    if next.is_whitespace() || "(){}:;,\"".contains(next) {
-                        break;
-                    }
-                    word.push(next);
-                    i += 1;
-                }
-                out.push((Token::Word(word), line));
-            }
-        }
-    }
-    Ok(out)
-}
-
-fn tree(text: &str) -> Result<Node> {
-    let tokens = tokens(text)?;
-    let mut position = 0;
-    skip_ends(&tokens, &mut position);
-    let root = statement(&tokens, &mut position)?.ok_or_else(|| anyhow!("the file holds no group"))?;
-    let Statement::Group(root) = root else { bail!("the file does not begin with a group") };
-    skip_ends(&tokens, &mut position);
-    if position != tokens.len() {
-        bail!("line {}: text after the library group", tokens[position].1);
-    }
-    Ok(root)
-}
-
-enum Statement {
-    Group(Node),
-    Attribute(String, String),
-}
-
-fn skip_ends(tokens: &[(Token, usize)], position: &mut usize) {
-    while matches!(tokens.get(*position), Some((Token::End, _))) {
-        *position += 1;
+fn range(pin: &Group, name: &str) -> Result<Option<(f64, f64)>> {
+    let Some(attribute) = pin.attribute(name) else { return Ok(None) };
+    let values = attribute.values.iter().map(|text| capacitance(pin, attribute, text.trim())).collect::<Result<Vec<f64>>>()?;
+    match values.as_slice() {
+        [low, high] if low <= high => Ok(Some((*low, *high))),
+        _ => bail!("line {}: {name} ({}) in {} is not a range", attribute.line, attribute.values.join(", "), pin.args.join(", ")),
     }
 }
 
-fn statement(tokens: &[(Token, usize)], position: &mut usize) -> Result<Option<Statement>> {
-    let Some((token, line)) = tokens.get(*position) else { return Ok(None) };
-    let line = *line;
-    let Token::Word(name) = token else { bail!("line {line}: expected a name, found {token:?}") };
-    *position += 1;
-
-    match tokens.get(*position) {
-        Some((Token::Colon, _)) => {
-            *position += 1;
-            let mut words = Vec::new();
-            while let Some((token, _)) = tokens.get(*position) {
-                *position += 1;
-                match token {
-                    Token::Word(word) => words.push(word.clone()),
-                    Token::End => break,
-                    other => bail!("line {line}: {other:?} inside the value of {name}"),
-                }
-            }
-            Ok(Some(Statement::Attribute(name.clone(), words.join(" "))))
-        }
-        Some((Token::Open, _)) => {
-            *position += 1;
-            let mut args = Vec::new();
-            loop {
-                match tokens.get(*position) {
-                    Some((Token::Word(word), _)) => args.push(word.clone()),
-                    Some((Token::Close, _)) => break,
-                    Some((Token::End, _)) => {}
-                    _ => bail!("line {line}: the arguments of {name} are not closed"),
-                }
-                *position += 1;
-            }
-            *position += 1;
-
-            if !matches!(tokens.get(*position), Some((Token::BraceOpen, _))) {
-                return Ok(Some(Statement::Attribute(name.clone(), args.join(", "))));
-            }
-            *position += 1;
-            let mut node = Node { kind: name.clone(), args, line, ..Node::default() };
-            loop {
-                skip_ends(tokens, position);
-                match tokens.get(*position) {
-                    Some((Token::BraceClose, _)) => break,
-                    None => bail!("line {line}: {name} group is not closed"),
-                    _ => match statement(tokens, position)? {
-                        Some(Statement::Group(group)) => node.groups.push(group),
-                        Some(Statement::Attribute(key, value)) => node.attributes.push((key, value)),
-                        None => bail!("line {line}: {name} group is not closed"),
-                    },
-                }
-            }
-            *position += 1;
-            Ok(Some(Statement::Group(node)))
-        }
-        _ => bail!("line {line}: {name} is neither an attribute nor a group"),
+fn capacitance(pin: &Group, attribute: &Attribute, text: &str) -> Result<f64> {
+    match text.parse::<f64>() {
+        Ok(value) if value.is_finite() && value >= 0.0 => Ok(value),
+        _ => bail!("line {}: {} {text:?} in {} is not a capacitance", attribute.line, attribute.name, pin.args.join(", ")),
     }
 }
 
@@ -466,15 +241,15 @@ mod tests {
             (SMALL.replace("capacitance : 0.002;", "capacitance : -0.002;"), "is not a capacitance"),
             (SMALL.replace("(0.0018, 0.0024)", "(0.0024, 0.0018)"), "(0.0024, 0.0018) in SCD is not a range"),
             (SMALL.replace("(0.0018, 0.0024)", "(0.0018)"), "is not a range"),
-            (SMALL.trim_end().trim_end_matches('}').to_string(), "library group is not closed"),
-            (format!("{SMALL}}}\n"), "text after the library group"),
-            (SMALL.replace("comment } */", "comment }"), "comment is not closed"),
-            (SMALL.replace("\"IQ\"", "\"IQ"), "quote is not closed"),
-            (SMALL.replace("library (small)", "cell (small)"), "not a library"),
+            (SMALL.trim_end().trim_end_matches('}').to_string(), "library (small) opened at line 1 is never closed"),
+            (format!("{SMALL}}}\n"), "unbalanced brace"),
+            (SMALL.replace("comment } */", "comment }"), "comment is never closed"),
+            (SMALL.replace("\"IQ\"", "\"IQ"), "quoted string is never closed"),
+            (SMALL.replace("library (small)", "cell (small)"), "does not open with a library group"),
             (SMALL.replace("pin (CLK) {", "pin (D) {"), "cell flop has pin D twice"),
             (SMALL.replace("cell (gate)", "cell (flop)"), "cell flop appears twice"),
-            (SMALL.replace("area : 10;", "area 10;"), "area is neither"),
-            (String::new(), "holds no group"),
+            (SMALL.replace("area : 10;", "area 10;"), "expected ':' or '(' after area"),
+            (String::new(), "holds no library group"),
         ];
         for (text, expected) in cases {
             let message = format!("{:#}", parse(&text).unwrap_err());
