@@ -80,6 +80,8 @@ Worst error over every checked point, as a share of the bound:
 
 The clock gate's output edge follows slow clock edges at small loads. At tt and 1 fF the measured transition stays at 18.7 ps up to about 100 ps of slew and then grows to 67.4 ps at 2,507.4 ps, roughly as s^0.63 above the knee. The quadrature floor tau1*s grows linearly, and through the three anchor slews it cannot follow that bend. In run O4, refits of the cached decks of run O3 whose builds were not kept, two other forms were tried: tau(s) - tau0 in place of tau1*s as the floor, and the shifted root in tau(s) as well as in t_int(s). Neither brought the clock gate within 2.2 times the bound, and the first put sg13g2_dfrbp_2 CLK to Q_N at 1.02. In run O5, refits at tt of the clock gate alone from a scratch build whose binaries were not kept, four more floors were tried. tau2*sqrt(s) in quadrature came to 1.45 and 1.59 times the bound on the two transitions but moved the fall delay to 1.06. A floor with its own coefficient on sqrt(s) came to 1.41 on the rise and 1.84 on the fall delay. A fourth-power sum in place of the quadrature gave 3.06 with the root and 3.92 with tau1*s. None passes, so the form is unchanged and no other cell was refit with them.
 
+Run O6 screened 15 more forms offline. It refit every arc edge of run R1 from its eight anchors and compared the stage directly with every measured point of that edge, with no new simulation and no interpolated table. No form brought the clock gate within the bound at all three corners. The best, a floor that grows like s below a knee at four times tau0 and like the square root of s above it, came to 0.88 to 1.38 times the bound on the clock gate, but its knee factor was picked on the same data and it still left five edges out of bound. Fitted to every measured point instead of the anchors, the present form still misses the clock gate by 1.13 to 1.80 times the bound, so the miss lies in the form. A floor with a fitted knee came to 0.60 to 1.20 fitted to every point, but from the eight anchors the fit drove its knee to the edge of its range. The miss of sg13g2_dfrbp_2 CLK to Q at ss stayed at 1.04 to 1.05 under every floor, since it lies at a fast edge and a light load.
+
 | Corner | Arc class | Points per quantity | Worst / bound, delay | Worst / bound, transition | Median / bound, delay | Median / bound, transition |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | edge arcs (flops and latch enables) | 2,508 | 0.83 | 0.99 | 0.08 | 0.04 |
