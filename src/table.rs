@@ -59,6 +59,9 @@ impl Table {
                     self.index_2.len()
                 );
             }
+            if row.iter().any(|value| !value.is_finite()) {
+                bail!("table row {i} holds a value that is not finite");
+            }
         }
         Ok(())
     }
@@ -180,21 +183,21 @@ pub fn refine(
     (xs, ys)
 }
 
+// Corners of every cell differ, and no plane fits them, so a swapped axis, a
+// swapped row or a wrong interval moves the answer.
+#[cfg(test)]
+pub(crate) fn sample() -> Table {
+    Table {
+        index_1: vec![1.0, 2.0, 4.0],
+        index_2: vec![10.0, 20.0, 50.0],
+        values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 7.0, 8.0], vec![5.0, 6.0, 13.0]],
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn sample() -> Table {
-        Table {
-            index_1: vec![1.0, 2.0, 4.0],
-            index_2: vec![10.0, 20.0, 50.0],
-            values: vec![
-                vec![1.0, 2.0, 4.0],
-                vec![3.0, 7.0, 8.0],
-                vec![5.0, 6.0, 13.0],
-            ],
-        }
-    }
 
     #[test]
     fn bilinear_between_grid_points() {

@@ -1,4 +1,4 @@
-use anyhow::{bail, Result};
+use anyhow::Result;
 
 use crate::table::Table;
 
@@ -11,62 +11,15 @@ pub struct Lookup {
 // A point outside the grid is extrapolated from the nearest interval of each
 // axis, as OpenSTA does, and marked so that the caller can say so.
 pub fn bilinear(table: &Table, slew: f64, load: f64) -> Result<Lookup> {
-    check_shape(table)?;
     let (value, outside) = table.extended(slew, load)?;
     Ok(Lookup { value, outside })
-}
-
-fn check_shape(table: &Table) -> Result<()> {
-    for (name, index) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
-        if index.len() < 2 {
-            bail!("table {name} has {} points, the lookup needs two", index.len());
-        }
-        if index.iter().any(|point| !point.is_finite()) {
-            bail!("table {name} holds a value that is not finite");
-        }
-        if index.windows(2).any(|pair| pair[1] <= pair[0]) {
-            bail!("table {name} is not strictly increasing");
-        }
-    }
-    if table.values.len() != table.index_1.len() {
-        bail!(
-            "table has {} rows for {} index_1 points",
-            table.values.len(),
-            table.index_1.len()
-        );
-    }
-    for (row, values) in table.values.iter().enumerate() {
-        if values.len() != table.index_2.len() {
-            bail!(
-                "table row {row} has {} values for {} index_2 points",
-                values.len(),
-                table.index_2.len()
-            );
-        }
-        if values.iter().any(|value| !value.is_finite()) {
-            bail!("table row {row} holds a value that is not finite");
-        }
-    }
-    Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    // Corners of every cell differ, and no plane fits them, so a swapped
-    // axis, a swapped row or a wrong interval moves the answer.
-    fn sample() -> Table {
-        Table {
-            index_1: vec![1.0, 2.0, 4.0],
-            index_2: vec![10.0, 20.0, 50.0],
-            values: vec![
-                vec![1.0, 2.0, 4.0],
-                vec![3.0, 7.0, 8.0],
-                vec![5.0, 6.0, 13.0],
-            ],
-        }
-    }
+    use crate::table::sample;
 
     fn value(slew: f64, load: f64) -> Lookup {
         bilinear(&sample(), slew, load).unwrap()
@@ -163,6 +116,6 @@ mod tests {
         assert!(message(bilinear(&hole, 2.0, 20.0)).contains("row 2 holds a value"));
 
         let single = Table { index_1: vec![1.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0]] };
-        assert!(message(bilinear(&single, 1.0, 1.5)).contains("index_1 has 1 points"));
+        assert!(message(bilinear(&single, 1.0, 1.5)).contains("index_1 needs at least two points, has 1"));
     }
 }
