@@ -13,7 +13,7 @@ first plan.
 We rate a case high when it would write a wrong number into a library or a
 report, leave a check unable to catch its fault, or leave most arcs out of the
 library. Today the six cells are built at tt, ss and ff. Figures in the last
-column come from release run R1 (the stage method note, Results at the kit
+column come from release run R2 (the stage method note, Results at the kit
 corners) unless a row names another run. A row whose part is not built yet names the part that will cover it, and
 that part stands on ``signoff/pending``.
 
@@ -286,7 +286,7 @@ first cell and from its measured CI runs.
      - ``make test`` proves every written point of sg13g2_dfrbp_1 at tt, ss
        and ff, and ``make release`` every written point of the six cells at
        the same corners. In run T3 the worst point of 15 of the 20 arc edges
-       at tt is an added point, and in run R1 the one miss of a written cell,
+       at tt is an added point, and in run R2 the one miss of a written cell,
        sg13g2_dfrbp_2 CLK to Q at ss, lies on an added point.
    * - C2
      - The twelve between points lie on the written grid, because refinement
@@ -300,7 +300,7 @@ first cell and from its measured CI runs.
      - ``between`` in ``src/flow.rs``, with the test
        ``between_points_lie_between_written_points`` on an unrefined index,
        on a refined one where the kit midpoint was written, and on one where
-       it lies inside an added interval. In run R1 no between deck repeats a
+       it lies inside an added interval. In run R2 no between deck repeats a
        grid deck, and the latch arcs' worst at tt moved from 0.40 to 0.68 of
        the bound once the between points tested interpolation.
    * - C3
@@ -314,7 +314,7 @@ first cell and from its measured CI runs.
        ``signoff/busarc.release.toml``. A row that only the release can fail
        is narrowed to ``busarc-release:``, and ``busarc pending`` reads such
        rows as its own (test ``a_variant_row_stands_for_its_miss``). The
-       committed samples in ``doc/samples/`` hold what CI writes. Run R1
+       committed samples in ``doc/samples/`` hold what CI writes. Run R2
        ended SIGNOFF OPEN on the release variant with only the three clock
        gate rows open.
    * - C4

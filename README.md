@@ -13,7 +13,7 @@ BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few n
 | sg13g2_dllrq_1 | latch on !GATE_N, clear on RESET_B | GATE_N to Q, D to Q | falling_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
 | sg13g2_slgcp_1 | clock gate, latch_posedge_precontrol | CLK to GCLK | combinational | `decks/toggle.sp` |
 
-Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R1, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (`doc/method.md`, Results at the kit corners).
+Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R2, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (the stage method note, Results at the kit corners).
 
 ## Commands
 
@@ -46,7 +46,7 @@ target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --c
 
 ## CI and release
 
-CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. A written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,500 CPU seconds of ngspice alone (run R1), which does not fit CI on two cores, so CI keeps one cell whole. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone.
+CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. A written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps one cell whole. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone.
 
 | Command | Cells | Corners | Proof | Sign-off |
 | --- | --- | --- | --- | --- |
@@ -79,7 +79,7 @@ At the register that drives `q[0]`, the arrival of Q after CLK in OpenSTA's repo
 | `make paths` | shift | `build/lib/CORNER/busarc_CORNER.lib` at tt, ss and ff, and a corner without one fails |
 | `make paths-full` | full | the same libraries; a cell that `signoff/pending` leaves out of a corner leaves the whole design unmapped there, as a listed miss |
 
-On the libraries of run R1 the comparison read as follows, on the six-cell libraries and on CI's sample alike, since sg13g2_dfrbp_1 is written the same in both. The whole design was not mapped at any corner, because sg13g2_slgcp_1 is left out of every library, and it stands on the pending list.
+On the libraries of run R2 the comparison read as follows, on the six-cell libraries and on CI's sample alike, since sg13g2_dfrbp_1 is written the same in both. The whole design was not mapped at any corner, because sg13g2_slgcp_1 is left out of every library, and it stands on the pending list.
 
 | Corner | Q edge | Clock slew | Load | OpenSTA | Table | Apart |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -49,7 +49,7 @@ Each family also has twelve between points, compared through bilinear interpolat
 
 ## Results at the kit corners
 
-These figures come from run R1, `make full` at commit 37ffe21 on all cores of this machine, which characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof. Each corner takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. Decks that earlier runs had simulated were taken from the cache, whose key is the digest of the whole deck, so a cached deck is the same simulation: run R1 simulated 1,928 decks and took 1,878 from the cache.
+These figures come from run R2, `make release` on a clean clone of commit f71aba3 with an empty cache, on all eight cores of this machine. It characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof, simulating 3,800 decks. Each corner takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. Run R1, the same characterisation from the work tree of commit 37ffe21 with earlier runs in the cache, wrote byte-identical libraries and the same worst errors.
 
 Worst error over every checked point, as a share of the bound:
 
@@ -152,7 +152,7 @@ sg13g2_sdfrbpq_1 allows four states for CLK to Q (SCE low with SCD at either lev
 
 R0 is in ohms and Cp in fF. The _1 cells share an output inverter and their R0 agrees to within 1% at each corner, and sg13g2_dfrbp_2 comes out at half of it. Going from tt to ss multiplies R0 by 1.56 to 1.68 and going to ff by 0.63 to 0.67. The fitted R0 agrees with the one read from the delay slope of the direct runs between the two largest loads at the smallest slew to within the report's 10% on every edge.
 
-`busarc drive` holds sg13g2_dfrbp_1 in clear and forces Q to VDD with a DC source (`decks/drive.sp`), so the Q inverter's pull-down sinks its saturation current I. On the reports of run R1 the R0 of the CLK to Q fall grows from 3,166 ohm at tt to 5,293 ohm at ss, a ratio of 1.672, and VDD/I grows from 4,138 ohm (290.0 uA) to 6,923 ohm (156.0 uA), a ratio of 1.673. The two agree to 0.05%, and the check fails outside a factor of 1.1, which catches a factor of two in either direction or the R0 of the wrong corner.
+`busarc drive` holds sg13g2_dfrbp_1 in clear and forces Q to VDD with a DC source (`decks/drive.sp`), so the Q inverter's pull-down sinks its saturation current I. On the reports of run R2 the R0 of the CLK to Q fall grows from 3,166 ohm at tt to 5,293 ohm at ss, a ratio of 1.672, and VDD/I grows from 4,138 ohm (290.0 uA) to 6,923 ohm (156.0 uA), a ratio of 1.673. The two agree to 0.05%, and the check fails outside a factor of 1.1, which catches a factor of two in either direction or the R0 of the wrong corner.
 
 The fitted Cp is 2.0 to 3.3 fF on the _1 cells and 4.3 to 5.8 fF on sg13g2_dfrbp_2, and it moves little between corners. The output nodes measure 1.65 to 1.94 fF and 2.36 to 3.36 fF. Every ratio lies above one (1.06 to 2.41), and the edges outside 40% stand on the pending list at each corner. Note that the node measurement holds the output stage's gate still, while in a real edge the gate moves against the drain, so the gate-drain overlap counts about twice in the fitted Cp. That would make every fitted Cp read high, and most on sg13g2_dfrbp_2, whose output devices are twice as wide, as seen. It has not been measured apart.
 
