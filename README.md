@@ -106,16 +106,19 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## Sign-off
 
-`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Two faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet, and the run ends in SIGNOFF OPEN while it holds a row.
+`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Two faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet. signoff reads only the rows keyed by its configuration's name, so the release variant ends in SIGNOFF OPEN on the clock gate's rows while CI's variant passes on its one cell. The project's own rows (arcs left out, Cp, parts not built) are checked by `busarc pending`, and nothing is released while the list holds any row.
 
 ## CI time
 
-`.ci/run` was timed on clean clones with an empty HOME and an empty cache, so every deck was simulated and every crate compiled afresh.
+`.ci/run` and `make release` were timed on clean clones with an empty HOME and an empty cache, so every deck was simulated and every crate compiled afresh.
 
-| Run | Commit | Cells at tt | Cores | Wall time | CPU time (user) |
-| --- | --- | --- | --- | --- | --- |
-| C8 | 5a840a1 | sg13g2_dfrbp_1 | all 8 of this machine | 4 min 38 s | 16 min 45 s |
-| C2 | 5a840a1 | sg13g2_dfrbp_1 | 2 (`taskset -c 0,1`) | 9 min 26 s | 17 min 15 s |
-| T3 | c4c9b9c | all six | 2 (`taskset -c 0,1`) | 29 min 17 s | 54 min 19 s |
+| Run | Commit | Command | Cells and corners | Cores | Wall time | CPU time (user) |
+| --- | --- | --- | --- | --- | --- | --- |
+| C8 | 5a840a1 | `.ci/run` | sg13g2_dfrbp_1 at tt | all 8 of this machine | 4 min 38 s | 16 min 45 s |
+| C2 | 5a840a1 | `.ci/run` | sg13g2_dfrbp_1 at tt | 2 (`taskset -c 0,1`) | 9 min 26 s | 17 min 15 s |
+| T3 | c4c9b9c | `.ci/run` | all six at tt | 2 (`taskset -c 0,1`) | 29 min 17 s | 54 min 19 s |
+| T5 | eff622d | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | all 8 | 10 min 26 s | 48 min 32 s |
+| T4 | eff622d | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | 2 (`taskset -c 0,1`) | 28 min 54 s | 54 min 28 s |
+| R2 | f71aba3 | `make release` | all six at tt, ss and ff | all 8 | 23 min 52 s | 118 min 0 s |
 
-In run T3 the six cells cost 1,239 simulated decks at a median of 1.26 CPU seconds, 2,211 s in all, and signoff's faults check, which refits in its own copy (90 fresh decks for the Cp fault and 183 for the longer inverter), took 431 s. CI must end within 60 minutes on two cores.
+In run T4 the sample cost 607 simulated decks (219 at tt, 189 at ss, 199 at ff), compiling the crate and its tests took about 8 minutes, and signoff's faults check, which refits sg13g2_dfrbp_1 at tt in its own copy for each fault, took 422 s. Run R2 simulated 3,800 decks and ended SIGNOFF OPEN on the release variant with only the clock gate's three rows open, while CI's variant ends SIGNOFF PASS on its one cell. CI must end within 60 minutes on two cores, and its budget aims at 45.

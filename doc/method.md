@@ -94,6 +94,24 @@ Run O6 screened 15 more forms offline. It refit every arc edge of run R1 from it
 | ff | latch data arcs | 524 | 0.51 | 0.61 | 0.14 | 0.03 |
 | ff | clock-gate arcs (left out) | 332 | 0.85 | 1.82 | 0.17 | 0.20 |
 
+### Against the kit's tables
+
+signoff's reference check of run R2 put the median error against the kit's tables at 1.80% at tt, 1.67% at ss and 2.09% at ff, against its limit of 25% for plain netlists. `busarc histograms` reads the same comparison, table point by table point, and splits it by arc class. The medians of every corner and class lie 0.75% to 2.33% below the kit's.
+
+| Corner | Arc class | Delay points | Delay median | Slew points | Slew median |
+| --- | --- | --- | --- | --- | --- |
+| tt | flop clock arcs | 1,892 | -1.80% | 1,892 | -1.65% |
+| tt | latch enable arcs | 448 | -1.82% | 448 | -0.99% |
+| tt | latch data arcs | 448 | -2.28% | 448 | -0.99% |
+| ss | flop clock arcs | 1,312 | -2.32% | 1,312 | -1.03% |
+| ss | latch enable arcs | 448 | -1.98% | 448 | -0.75% |
+| ss | latch data arcs | 432 | -2.03% | 432 | -0.75% |
+| ff | flop clock arcs | 1,748 | -1.83% | 1,748 | -2.15% |
+| ff | latch enable arcs | 504 | -1.92% | 504 | -1.29% |
+| ff | latch data arcs | 476 | -2.33% | 476 | -1.23% |
+
+The clock gate has no points, since it is left out at every corner. The flop count at ss is smaller because CLK to Q of sg13g2_dfrbp_2 is left out there.
+
 ### Runs per table
 
 A full sweep costs 49 decks per table pair. The eight anchor decks of a family are shared by all of its tables: eight tables for the two outputs of a flop, four for a latch family or the clock gate. Proof decks include the twelve between points of each family.
@@ -160,7 +178,7 @@ The fitted Cp is 2.0 to 3.3 fF on the _1 cells and 4.3 to 5.8 fF on sg13g2_dfrbp
 
 ### Cp held at zero
 
-`tests/faults/drop_cp.patch` holds Cp at zero in the fit. signoff's faults check in run T3 planted it in its own copy and refit sg13g2_dfrbp_1.
+`tests/faults/drop_cp.patch` holds Cp at zero in the fit. signoff's faults check plants it in its own copy and refits sg13g2_dfrbp_1 at tt. Run T3 and the release variant of run R2 gave the same figures.
 
 | Arc edge | Clean fit, worst / bound | Cp held at zero, worst / bound | Worst point with Cp at zero |
 | --- | --- | --- | --- |
@@ -173,4 +191,4 @@ Every worst point lies at 6.6 fF or less, where Cp is a large share of the load.
 
 ### Longer output inverter
 
-`tests/faults/long_inverter.sh` doubles l of XN16 and XP16, the Q inverter of sg13g2_dfrbp_1, in `build/netlists/sg13g2_dfrbp_1.sp` and the six cells are refit. Fit and proof both simulate the changed netlist. In run T3 the refit still missed its own proof on CLK to Q, by 1.02 times the bound (rise transition at 57.6 ps and 3.8 fF, 50.28 ps against 47.83 ps), so the arc left the library and the pending check named it. signoff's arcs check, which simulates the kit's own netlist, therefore never saw the changed arc. Had the refit passed its proof, the written CLK to Q would have been judged against the kit's netlist there.
+`tests/faults/long_inverter.sh` doubles l of XN16 and XP16, the Q inverter of sg13g2_dfrbp_1, in `build/netlists/sg13g2_dfrbp_1.sp`, and sg13g2_dfrbp_1 is refit at tt (run T3 refit the six cells). Fit and proof both simulate the changed netlist. In runs T3 and R2 the refit still missed its own proof on CLK to Q, by 1.02 times the bound (rise transition at 57.6 ps and 3.8 fF, 50.28 ps against 47.83 ps), so the arc left the library and the pending check named it. signoff's arcs check, which simulates the kit's own netlist, therefore never saw the changed arc. Had the refit passed its proof, the written CLK to Q would have been judged against the kit's netlist there.
