@@ -301,8 +301,9 @@ first cell and from its measured CI runs.
        ``between_points_lie_between_written_points`` on an unrefined index,
        on a refined one where the kit midpoint was written, and on one where
        it lies inside an added interval. In run R2 no between deck repeats a
-       grid deck, and the latch arcs' worst at tt moved from 0.40 to 0.68 of
-       the bound once the between points tested interpolation.
+       grid deck, and the worst of sg13g2_dlhq_1 GATE to Q rise at tt moved
+       from 0.40 of the bound in run T3 to 0.68 once the between points
+       tested interpolation.
    * - C3
      - One pending list and one sample library cannot serve two proof depths
        of the same cell.

@@ -46,7 +46,7 @@ target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --c
 
 ## CI and release
 
-CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. A written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps one cell whole. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone.
+CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. In run R2 a written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps one cell whole. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone.
 
 | Command | Cells | Corners | Proof | Sign-off |
 | --- | --- | --- | --- | --- |
