@@ -2,6 +2,7 @@ pub mod cache;
 pub mod cell;
 pub mod deck;
 pub mod drive;
+pub mod files;
 pub mod flow;
 pub mod histogram;
 pub mod kit;
