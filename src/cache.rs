@@ -38,6 +38,10 @@ impl Cache {
         self.dir.join(format!("{key}.json"))
     }
 
+    pub fn entry_path(&self, key: &str) -> PathBuf {
+        self.path(key)
+    }
+
     pub fn get(&self, deck: &str) -> Lookup {
         let key = key(deck);
         let path = self.path(&key);

@@ -38,10 +38,15 @@ pub struct EdgeResult {
     #[serde(default)]
     pub side_delays: Vec<(String, f64)>, // middle anchor, per allowed side state
     pub anchors: Vec<Anchor>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
     pub stage: Option<Stage>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
     pub failure: Option<String>,
-    pub worst_ratio: f64,
-    pub worst_percent: f64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_ratio: Option<f64>, // none when no point was checked
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_percent: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
     pub cp_node: Option<f64>,
 }
 
@@ -54,7 +59,8 @@ pub struct ArcResult {
     pub output: String,
     pub related_pin: String,
     pub passed: bool,
-    pub worst_ratio: f64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_ratio: Option<f64>,
     pub reason: String,
 }
 
@@ -94,6 +100,7 @@ pub struct RunStats {
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Summary {
     pub corner: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
     pub library: Option<String>,
     pub cells: Vec<CellResult>,
     pub checks: Vec<PointCheck>,
@@ -190,6 +197,12 @@ impl Session {
             }
         }
         outcomes
+    }
+
+    fn refused(&self, outcome: &Outcome, error: &anyhow::Error) {
+        if outcome.result.is_ok() {
+            self.failed_runs.borrow_mut().push(format!("{}: values refused (cache entry {}): {error:#}", outcome.label, self.pool.cache.entry_path(&outcome.key).display()));
+        }
     }
 }
 
@@ -369,8 +382,10 @@ impl FamilyWork<'_> {
             .and_then(|run| edge_values(&run.measures, self.cell, self.family, self.setting.corner.vdd))
     }
 
+    // Session::run has listed a run that ngspice could not finish, so only a
+    // finished run whose values were refused is added here.
     fn fail(&mut self, what: &str, outcome: &Outcome, error: &anyhow::Error) {
-        self.context.failed_runs.borrow_mut().push(format!("{}: {error:#}", outcome.label));
+        self.context.refused(outcome, error);
         self.failure = Some(format!("{what} run failed: {}: {error:#}", outcome.label));
     }
 
@@ -464,8 +479,8 @@ impl FamilyWork<'_> {
                 anchors,
                 stage,
                 failure,
-                worst_ratio: f64::NAN,
-                worst_percent: f64::NAN,
+                worst_ratio: None,
+                worst_percent: None,
                 cp_node: None,
             });
         }
@@ -532,12 +547,15 @@ impl FamilyWork<'_> {
                     mine.push(check(&name, Quantity::Delay, kind, s, c, delay_table.bilinear(s, c)?, delay));
                     mine.push(check(&name, Quantity::Transition, kind, s, c, transition_table.bilinear(s, c)?, transition));
                 }
-                Err(error) => run_failure = Some(format!("proof run failed: {}: {error:#}", outcome.label)),
+                Err(error) => {
+                    self.context.refused(outcome, &error);
+                    run_failure = Some(format!("proof run failed: {}: {error:#}", outcome.label));
+                }
             }
         }
         let worst = prove::worst(&mine)?;
-        result.worst_ratio = worst.ratio();
-        result.worst_percent = 100.0 * (worst.predicted - worst.measured).abs() / worst.measured.abs();
+        result.worst_ratio = Some(worst.ratio());
+        result.worst_percent = Some(100.0 * (worst.predicted - worst.measured).abs() / worst.measured.abs());
         if run_failure.is_some() {
             result.failure = run_failure;
         } else if !worst.passes() {
@@ -567,7 +585,7 @@ impl FamilyWork<'_> {
                 output: output.clone(),
                 related_pin: self.family.related_pin.clone(),
                 passed: failures.is_empty(),
-                worst_ratio: mine.iter().map(|e| e.worst_ratio).fold(f64::NAN, f64::max),
+                worst_ratio: mine.iter().filter_map(|e| e.worst_ratio).reduce(f64::max),
                 reason: failures.join("; "),
             });
         }
@@ -875,7 +893,22 @@ pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> R
 }
 
 // MAIN JOB
+pub fn library_path(build: &Path, corner: &str) -> PathBuf {
+    build.join("lib").join(corner).join(format!("busarc_{corner}.lib"))
+}
+
+// Every file and folder that a run at this corner writes. All of them go before
+// the first deck runs, so build/ never holds two runs' outputs side by side.
+pub fn outputs(build: &Path, corner: &str) -> Vec<PathBuf> {
+    let mut paths = vec![library_path(build, corner), build.join("fit").join(corner), build.join("prove").join(corner)];
+    paths.extend(crate::report::report_paths(&build.join("report"), corner));
+    paths
+}
+
 pub fn characterise(options: &Options) -> Result<Summary> {
+    for path in outputs(&options.build, &options.corner.name) {
+        crate::files::remove_stale(&path)?;
+    }
     let context = Session::open(options)?;
     let mut cells = Vec::new();
     let mut checks = Vec::new();
@@ -887,23 +920,22 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         if let Some(lib_cell) = liberty_cell(&context, cell, &result)? {
             written.push(lib_cell);
         }
-        let fit_dir = options.build.join("fit").join(&options.corner.name);
-        std::fs::create_dir_all(&fit_dir)?;
-        std::fs::write(fit_dir.join(format!("{name}.json")), serde_json::to_string_pretty(&result)?)?;
         cells.push(result);
         checks.extend(mine);
     }
 
+    // FITS AND ERRORS
+    let fit_dir = options.build.join("fit").join(&options.corner.name);
+    for result in &cells {
+        crate::files::write_atomic(&fit_dir.join(format!("{}.json", result.cell)), serde_json::to_string_pretty(result)?)?;
+    }
     let prove_dir = options.build.join("prove").join(&options.corner.name);
-    std::fs::create_dir_all(&prove_dir)?;
     prove::write_csv(&prove_dir.join("errors.csv"), &checks)?;
 
-    let library_path = options.build.join("lib").join(&options.corner.name).join(format!("busarc_{}.lib", options.corner.name));
-    let library = if written.is_empty() {
-        // A library from an earlier run must not stand in for this one.
-        if library_path.exists() {
-            std::fs::remove_file(&library_path).with_context(|| format!("removing {}", library_path.display()))?;
-        }
+    // A run that could not measure writes no library, as its command fails.
+    let library_path = library_path(&options.build, &options.corner.name);
+    let failed_runs = context.failed_runs.borrow().clone();
+    let library = if written.is_empty() || !failed_runs.is_empty() {
         None
     } else {
         let name = format!("busarc_{}", options.corner.name);
@@ -920,7 +952,6 @@ pub fn characterise(options: &Options) -> Result<Summary> {
             comments.push(format!("Temperature {} C lies outside -40 to 125 C: the device models are extrapolated.", options.corner.temp));
         }
         let library = liberty::Library { name: name.clone(), header, comments, cells: written };
-        std::fs::create_dir_all(library_path.parent().unwrap())?;
         liberty::write(&library_path, &library)?;
         Some(library_path.display().to_string())
     };
@@ -930,7 +961,7 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         cells,
         checks,
         stats: context.stats.borrow().clone(),
-        failed_runs: context.failed_runs.borrow().clone(),
+        failed_runs,
     };
     Ok(summary)
 }
@@ -1045,5 +1076,43 @@ mod tests {
         assert!(between(&kit, &kit, 3).is_err());
         assert!(between(&kit, &[8.0, 15.0], 0).is_err());
         assert!(between(&kit, &[1.0, 1.5], 1).is_err());
+    }
+
+    fn stale_options(name: &str) -> Options {
+        let build = std::env::temp_dir().join(format!("busarc-stale-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        Options {
+            root: PathBuf::from(env!("CARGO_MANIFEST_DIR")),
+            build,
+            cell_table: PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
+            kit: "nokit".into(),
+            cells: vec!["sg13g2_dfrbp_1".into()],
+            corner: crate::kit::kit_corner("tt").unwrap(),
+            workers: 1,
+        }
+    }
+
+    #[test]
+    fn earlier_outputs_go_before_a_run() {
+        let options = stale_options("gone");
+        for path in outputs(&options.build, "tt") {
+            crate::files::write_atomic(&path.join("x"), "old").unwrap();
+        }
+        crate::files::write_atomic(&options.build.join("lib/ss/busarc_ss.lib"), "other corner").unwrap();
+        assert!(characterise(&options).is_err()); // nokit stops the run after the removal
+        for path in outputs(&options.build, "tt") {
+            assert!(!path.exists(), "{} left", path.display());
+        }
+        assert!(options.build.join("lib/ss/busarc_ss.lib").exists());
+    }
+
+    #[test]
+    fn an_output_that_cannot_go_stops_the_run() {
+        let options = stale_options("stuck");
+        crate::files::write_atomic(&options.build.join("lib"), "a file where the library folder goes").unwrap();
+        crate::files::write_atomic(&options.build.join("report/tt.md"), "old").unwrap();
+        let error = format!("{:#}", characterise(&options).unwrap_err());
+        assert!(error.contains("busarc_tt.lib") && error.contains("earlier run"), "{error}");
+        assert!(!options.build.join("run").exists() && !options.build.join("fit").exists());
     }
 }

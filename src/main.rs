@@ -136,6 +136,14 @@ fn characterise(options: &Options) -> Result<()> {
     for (key, reason) in report::misses(&summary) {
         eprintln!("miss {key}: {reason}");
     }
+
+    // A miss is a result, but a run that could not measure is a check that did not run.
+    if !summary.failed_runs.is_empty() {
+        for failed in &summary.failed_runs {
+            eprintln!("could not measure: {failed}");
+        }
+        anyhow::bail!("{} runs at {} could not be measured, so no library was written", summary.failed_runs.len(), summary.corner);
+    }
     Ok(())
 }
 

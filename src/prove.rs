@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
 pub const BOUND_PERCENT: f64 = 5.0;
@@ -149,7 +149,7 @@ pub fn write_csv(path: &Path, checks: &[PointCheck]) -> Result<()> {
             check.ratio()
         )?;
     }
-    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+    crate::files::write_atomic(path, text)
 }
 
 #[cfg(test)]

@@ -1,3 +1,4 @@
+use crate::files;
 use crate::flow::{CellResult, Summary};
 use crate::prove::{self, PointCheck, Quantity};
 use anyhow::{bail, Context, Result};
@@ -145,6 +146,9 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
             problems.push(format!("{key} missed ({reason}) but is not in signoff/pending"));
         }
     }
+    for failed in &summary.failed_runs {
+        problems.push(format!("run could not be measured, so its check did not run: {failed}"));
+    }
     let missed_keys: BTreeSet<&str> = missed.iter().map(|(key, _)| key.as_str()).collect();
     for cell in &summary.cells {
         for arc in &cell.arcs {
@@ -176,9 +180,10 @@ fn class_of<'a>(cell: &'a CellResult, arc: &str) -> &'a str {
 pub fn render(summary: &Summary) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "# BUSARC report, corner {}\n", summary.corner)?;
-    match &summary.library {
-        Some(path) => writeln!(out, "Library written: `{path}`.\n")?,
-        None => writeln!(out, "No library written: no arc passed the proof.\n")?,
+    match (&summary.library, summary.failed_runs.len()) {
+        (Some(path), _) => writeln!(out, "Library written: `{path}`.\n")?,
+        (None, 0) => writeln!(out, "No library written: no arc passed the proof.\n")?,
+        (None, failed) => writeln!(out, "No library written: {failed} runs could not be measured (see Failed runs).\n")?,
     }
 
     writeln!(out, "## Runs\n")?;
@@ -254,12 +259,12 @@ pub fn render(summary: &Summary) -> Result<String> {
                 .unwrap_or_else(|_| "none".into());
             writeln!(
                 out,
-                "| {name} | {} | {:.2} | {} | {} | {point} | {:.2}% | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
+                "| {name} | {} | {} | {} | {} | {point} | {} | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
                 if written { "yes" } else { "no" },
-                edge.worst_ratio,
+                edge.worst_ratio.map(|r| format!("{r:.2}")).unwrap_or_else(|| "none".into()),
                 quantity_worst(Quantity::Delay),
                 quantity_worst(Quantity::Transition),
-                edge.worst_percent,
+                edge.worst_percent.map(|p| format!("{p:.2}%")).unwrap_or_else(|| "none".into()),
                 mine.len()
             )?;
         }
@@ -323,11 +328,30 @@ pub fn render(summary: &Summary) -> Result<String> {
     Ok(out)
 }
 
+pub fn report_paths(dir: &Path, corner: &str) -> [std::path::PathBuf; 2] {
+    [dir.join(format!("{corner}.json")), dir.join(format!("{corner}.md"))]
+}
+
+// Every number stands as a number: a value that serde would write as null
+// (NaN, an infinity or a stray None) is refused before anything is written.
 pub fn write(dir: &Path, summary: &Summary) -> Result<()> {
-    std::fs::create_dir_all(dir)?;
-    std::fs::write(dir.join(format!("{}.json", summary.corner)), serde_json::to_string_pretty(summary)?)?;
-    std::fs::write(dir.join(format!("{}.md", summary.corner)), render(summary)?)?;
-    Ok(())
+    let value = serde_json::to_value(summary)?;
+    if let Some(place) = first_null(&value, "report") {
+        bail!("report for {} holds no number at {place}", summary.corner);
+    }
+    let [json, markdown] = report_paths(dir, &summary.corner);
+    let text = render(summary)?;
+    files::write_atomic(&json, serde_json::to_string_pretty(&value)?)?;
+    files::write_atomic(&markdown, text)
+}
+
+fn first_null(value: &serde_json::Value, place: &str) -> Option<String> {
+    match value {
+        serde_json::Value::Null => Some(place.to_string()),
+        serde_json::Value::Array(items) => items.iter().enumerate().find_map(|(i, item)| first_null(item, &format!("{place}[{i}]"))),
+        serde_json::Value::Object(map) => map.iter().find_map(|(key, item)| first_null(item, &format!("{place}.{key}"))),
+        _ => None,
+    }
 }
 
 pub fn read(path: &Path) -> Result<Summary> {
@@ -356,8 +380,8 @@ mod tests {
             anchors: Vec::new(),
             stage: Some(stage(cp)),
             failure: None,
-            worst_ratio: 0.5,
-            worst_percent: 2.5,
+            worst_ratio: Some(0.5),
+            worst_percent: Some(2.5),
             cp_node: Some(2e-15),
         };
         let arc = ArcResult {
@@ -367,7 +391,7 @@ mod tests {
             output: "Q".into(),
             related_pin: "CLK".into(),
             passed,
-            worst_ratio: if passed { 0.5 } else { 1.5 },
+            worst_ratio: Some(if passed { 0.5 } else { 1.5 }),
             reason: if passed { String::new() } else { "rise delay 1.5 times the bound".into() },
         };
         Summary {
@@ -515,5 +539,68 @@ mod tests {
         std::fs::write(&path, "part:wires\n").unwrap();
         assert!(read_pending(&path).is_err());
         assert!(read_pending(Path::new("/nonexistent/pending")).is_err());
+    }
+
+    // a run that could not measure: no fit, no worst, one failed run
+    fn unmeasured() -> Summary {
+        let mut failed = summary(false, 2e-15);
+        let edge = &mut failed.cells[0].edges[0];
+        (edge.stage, edge.worst_ratio, edge.worst_percent, edge.cp_node) = (None, None, None, None);
+        edge.failure = Some("anchor run failed: ngspice exited with status 1".into());
+        failed.cells[0].arcs[0].worst_ratio = None;
+        failed.cells[0].arcs[0].reason = "rise anchor run failed".into();
+        failed.failed_runs = vec!["anchor sg13g2_dfrbp_1/tt/clk: ngspice exited with status 1".into()];
+        failed
+    }
+
+    fn scratch(name: &str) -> std::path::PathBuf {
+        let dir = std::env::temp_dir().join(format!("busarc-report-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        dir
+    }
+
+    #[test]
+    fn unmeasured_run_reads_back_without_null() {
+        let dir = scratch("unmeasured");
+        write(&dir, &unmeasured()).unwrap();
+        let text = std::fs::read_to_string(dir.join("tt.json")).unwrap();
+        assert!(!text.contains("null"), "{text}");
+        let back = read(&dir.join("tt.json")).unwrap();
+        assert_eq!(back.cells[0].edges[0].worst_ratio, None);
+        assert_eq!(misses(&back)[0].0, "sg13g2_dfrbp_1/tt/CLK->Q");
+        let markdown = std::fs::read_to_string(dir.join("tt.md")).unwrap();
+        assert!(markdown.contains("1 runs could not be measured"), "{markdown}");
+
+        // listed or not, a run that could not measure fails the pending check
+        let listed = [row("sg13g2_dfrbp_1/tt/CLK->Q"), row("busarc:liberty:sg13g2_dfrbp_1/tt/present")];
+        let error = check_pending(&back, &listed).unwrap_err().to_string();
+        assert!(error.contains("could not be measured") && error.contains("status 1"), "{error}");
+        let mut measured = back.clone();
+        measured.failed_runs.clear();
+        assert!(check_pending(&measured, &listed).is_ok());
+    }
+
+    #[test]
+    fn a_number_that_is_no_number_is_refused() {
+        let dir = scratch("nan");
+        let mut bad = summary(true, 2e-15);
+        bad.cells[0].edges[0].stage.as_mut().unwrap().cp = f64::NAN;
+        let error = write(&dir, &bad).unwrap_err().to_string();
+        assert!(error.contains("cp"), "{error}");
+        assert!(!dir.join("tt.json").exists() && !dir.join("tt.md").exists());
+        bad.cells[0].edges[0].stage.as_mut().unwrap().cp = f64::INFINITY;
+        assert!(write(&dir, &bad).is_err());
+        write(&dir, &summary(true, 2e-15)).unwrap();
+        assert!(read(&dir.join("tt.json")).is_ok());
+    }
+
+    #[test]
+    fn garbled_report_fails() {
+        let dir = scratch("garbled");
+        write(&dir, &summary(true, 2e-15)).unwrap();
+        let text = std::fs::read_to_string(dir.join("tt.json")).unwrap();
+        std::fs::write(dir.join("tt.json"), &text[..text.len() / 2]).unwrap();
+        assert!(read(&dir.join("tt.json")).is_err());
+        assert!(read(&dir.join("none.json")).is_err());
     }
 }

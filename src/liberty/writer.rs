@@ -1,5 +1,4 @@
 use std::collections::BTreeMap;
-use std::fs;
 use std::path::Path;
 
 use anyhow::{Context, Result};
@@ -104,7 +103,7 @@ impl Sequential {
 
 pub fn write(path: &Path, library: &Library) -> Result<()> {
     let text = render(library)?;
-    fs::write(path, text).with_context(|| format!("cannot write Liberty {}", path.display()))
+    crate::files::write_atomic(path, text).with_context(|| format!("cannot write Liberty {}", path.display()))
 }
 
 pub fn render(library: &Library) -> Result<String> {
@@ -461,6 +460,7 @@ fn trim_zeros(text: String) -> String {
 mod tests {
     use super::*;
     use crate::liberty::header::{OperatingConditions, Template};
+    use std::fs;
     use crate::liberty::kit::read_kit;
     use crate::liberty::test_support::*;
 
