@@ -1,6 +1,7 @@
 use crate::cell::CellDef;
 use crate::deck::{instance, render};
 use crate::kit::{Corner, Netlist};
+use anyhow::Context;
 use serde_json::Value;
 use std::collections::BTreeMap;
 use std::fmt;
@@ -355,8 +356,9 @@ pub fn run(request: &Request) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> 
         let inputs = DeckInputs { cell, netlist: &netlist, corner, target: &request.target, hold: &held, models: &models, ngspice: &ngspice };
         let text = deck(&template, &inputs)?;
         let folder = request.build.join("run").join(format!("drive_{}", corner.name));
-        std::fs::create_dir_all(&folder)?;
-        std::fs::copy(kit.spiceinit(), folder.join(".spiceinit"))?;
+        std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+        std::fs::copy(kit.spiceinit(), folder.join(".spiceinit"))
+            .with_context(|| format!("copying {} into {}", kit.spiceinit().display(), folder.display()))?;
         let key = format!("drive_{}_{}", request.target.cell, corner.name);
         let measured = crate::ngspice::run(&folder, &text, &key)
             .map_err(|error| DriveError::NoMeasure { corner: corner.name.clone(), reason: format!("{error:#}") })?;

@@ -467,7 +467,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
 
     fs::create_dir_all(&options.out).with_context(|| format!("creating {}", options.out.display()))?;
     let report = options.out.join("histograms.md");
-    fs::write(&report, text_report(&options.signoff, &corners, &items)).with_context(|| format!("writing {}", report.display()))?;
+    crate::files::write_atomic(&report, text_report(&options.signoff, &corners, &items))?;
     let mut written = vec![report];
     for corner in &corners {
         for quantity in QUANTITIES {
