@@ -266,8 +266,29 @@ impl CellDef {
             }
             _ => {}
         }
-        if !(self.expect.intrinsic_ns > 0.0 && self.expect.drive_kohm > 0.0) {
+        if !(positive(self.expect.intrinsic_ns) && positive(self.expect.drive_kohm)) {
             bail!("{name}: expect values must be positive");
+        }
+        if !positive(self.output_cap.ramp_ps) {
+            bail!("{name}: output_cap ramp_ps must be positive, not {}", self.output_cap.ramp_ps);
+        }
+        if self.state.iter().any(String::is_empty) || self.state[0] == self.state[1] {
+            bail!("{name}: state needs two different names");
+        }
+        let controls = [
+            ("clocked_on", &self.clocked_on),
+            ("clear", &self.clear),
+            ("preset", &self.preset),
+            ("enable", &self.enable),
+            ("data_in", &self.data_in),
+            ("test_enable", &self.test_enable),
+        ];
+        for (field, expression) in controls {
+            let Some(expression) = expression else { continue };
+            let pin = control(expression).with_context(|| format!("{name}: {field}"))?.pin;
+            if self.pin(&pin).map(|p| p.direction) != Some(Direction::Input) {
+                bail!("{name}: {field} names {pin}, which is not an input");
+            }
         }
         for pin in &self.pin {
             if pin.direction == Direction::Input && pin.states.is_empty() {
@@ -383,6 +404,10 @@ impl CellDef {
         }
         Ok(())
     }
+}
+
+fn positive(value: f64) -> bool {
+    value.is_finite() && value > 0.0
 }
 
 // A TOML error gives the line but not the cell, so read each cell alone to find the one that fails.
@@ -521,6 +546,41 @@ between = [[0, 0]]
             let _ = std::fs::remove_file(&path);
             assert!(error.contains(&format!("cell {cell}:")) && error.contains(typo), "{error}");
         }
+    }
+
+    #[test]
+    fn deck_settings_must_be_positive() {
+        for (setting, value) in [("ramp_ps = 20", "ramp_ps"), ("intrinsic_ns = 0.5", "intrinsic_ns"), ("drive_kohm = 5.0", "drive_kohm")] {
+            assert!(parse(&GOOD.replace(setting, &format!("{value} = 5e-324"))).is_ok(), "{value} at the smallest positive value");
+            for refused in ["0", "-0.0", "-5e-324", "-20", "nan", "inf"] {
+                let error = parse(&GOOD.replace(setting, &format!("{value} = {refused}"))).unwrap_err();
+                assert!(format!("{error:#}").contains("sg13g2_dfrbp_1"), "{value} = {refused}: {error:#}");
+            }
+        }
+        named_error(&GOOD.replace("ramp_ps = 20", "ramp_ps = 0"), &["sg13g2_dfrbp_1", "ramp_ps"]);
+    }
+
+    #[test]
+    fn pin_references_are_checked() {
+        named_error(&GOOD.replace("clocked_on = \"CLK\"", "clocked_on = \"CLKX\""), &["sg13g2_dfrbp_1", "clocked_on", "CLKX"]);
+        named_error(&GOOD.replace("clear = \"!RESET_B\"", "clear = \"!Q\""), &["clear", "Q", "not an input"]);
+        named_error(&GOOD.replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B*D)\""), &["clear", "single pin"]);
+        named_error(&GOOD.replace("clocked_on = \"CLK\"", "clocked_on = \"CLK\"\npreset = \"!SET_B\""), &["preset", "SET_B"]);
+        named_error(&GOOD.replace("state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"IQ\"]"), &["state"]);
+        named_error(&GOOD.replace("state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"\"]"), &["state"]);
+    }
+
+    // Errors of the loader name the cell and the cell-table file.
+    #[test]
+    fn zero_ramp_in_committed_table_names_cell_and_file() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap();
+        let broken = text.replacen("ramp_ps = 20", "ramp_ps = 0", 1);
+        assert_ne!(broken, text);
+        let path = std::env::temp_dir().join(format!("busarc-cells-{}-ramp.toml", std::process::id()));
+        std::fs::write(&path, broken).unwrap();
+        let error = format!("{:#}", CellTable::load(&path).unwrap_err());
+        let _ = std::fs::remove_file(&path);
+        assert!(error.contains(&path.display().to_string()) && error.contains("sg13g2_dfrbp_1") && error.contains("ramp_ps"), "{error}");
     }
 
     #[test]

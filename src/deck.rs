@@ -2,7 +2,7 @@ use crate::cell::{CellDef, Expect, Family, Group, Side, Timeline, TimingSense, T
 use crate::kit::{Corner, Netlist};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub const SLEW_SHARE: f64 = 0.6; // 20-80% of a straight ramp
 pub const STEP_MAX: f64 = 20e-12;
@@ -314,21 +314,32 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
         ));
         for output in &family.outputs {
             let rises = output_rises(cell, family, output, edge);
-            let tag = output_tag(output);
             let name = edge_name(rises);
             let td = seconds(edge.time);
             rails.push(format!("meas tran {} find v({output}) at={td}", rail_measure(output, edge, rises)));
             timing.push(format!(
-                "meas tran delay_{tag}_{name} trig v({}) val={{v_in}} {trig_edge}=1 td={td} targ v({output}) val={{v_out}} {name}=1 td={td}",
+                "meas tran {} trig v({}) val={{v_in}} {trig_edge}=1 td={td} targ v({output}) val={{v_out}} {name}=1 td={td}",
+                delay_measure(output, name),
                 edge.input
             ));
             let (from, to) = if rises { ("{v_low}", "{v_high}") } else { ("{v_high}", "{v_low}") };
-            timing.push(format!("meas tran slew_{tag}_{name} trig v({output}) val={from} {name}=1 td={td} targ v({output}) val={to} {name}=1 td={td}"));
+            timing.push(format!(
+                "meas tran {} trig v({output}) val={from} {name}=1 td={td} targ v({output}) val={to} {name}=1 td={td}",
+                slew_measure(output, name)
+            ));
         }
     }
     rails.push(String::new());
     rails.extend(timing);
     rails.join("\n")
+}
+
+pub fn delay_measure(output: &str, edge: &str) -> String {
+    format!("delay_{}_{edge}", output_tag(output))
+}
+
+pub fn slew_measure(output: &str, edge: &str) -> String {
+    format!("slew_{}_{edge}", output_tag(output))
 }
 
 // Rail measures that a run of this family must print.
@@ -340,6 +351,19 @@ pub fn rail_measures(cell: &CellDef, family: &Family) -> Vec<String> {
         }
     }
     rails
+}
+
+// Every measure that a timing run of this family must print: the rails, then
+// a delay and a slew per output and edge.
+pub fn timing_measures(cell: &CellDef, family: &Family) -> Vec<String> {
+    let mut names = rail_measures(cell, family);
+    for output in &family.outputs {
+        for rises in [true, false] {
+            names.push(delay_measure(output, edge_name(rises)));
+            names.push(slew_measure(output, edge_name(rises)));
+        }
+    }
+    names
 }
 
 pub fn side_sources(state: &str, vdd: f64) -> Result<String> {
@@ -398,6 +422,9 @@ pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &S
 
 // CHARGE OVER SWING
 pub const PIN_RAMP: f64 = 100e-12;
+pub const PIN_CAP_TEMPLATE: &str = "decks/pin_cap.sp";
+pub const CHARGE_RISE: &str = "charge_rise";
+pub const CHARGE_FALL: &str = "charge_fall";
 
 pub fn pin_cap_deck(template: &str, cell: &CellDef, pin: &str, state: &str, setting: &Setting) -> Result<String> {
     let levels = crate::cell::parse_state(state)?;
@@ -554,9 +581,52 @@ pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: 
     Ok((render(template, &values)?, ramps))
 }
 
+// TEMPLATES
+pub struct Template {
+    pub path: PathBuf,
+    pub text: String,
+}
+
+impl Template {
+    pub fn load(root: &Path, relative: &str) -> Result<Template> {
+        let path = root.join(relative);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading deck template {}", path.display()))?;
+        Ok(Template { path, text })
+    }
+
+    pub fn name(&self) -> String {
+        format!("deck template {}", self.path.display())
+    }
+
+    pub fn require_placeholder(&self, key: &str) -> Result<()> {
+        if !self.text.contains(&format!("{{{key}}}")) {
+            bail!("{} has no {{{key}}} placeholder", self.name());
+        }
+        Ok(())
+    }
+
+    // A deck rendered from this template must ask for every measure that its
+    // reader takes, and for each only once.
+    pub fn check_measures(&self, deck: &str, needed: &[String]) -> Result<()> {
+        let asked = crate::ngspice::expected_measures(deck);
+        if asked.is_empty() {
+            bail!("{} asks for no measure", self.name());
+        }
+        for (position, name) in asked.iter().enumerate() {
+            if asked[..position].contains(name) {
+                bail!("{} asks for measure {name} twice", self.name());
+            }
+        }
+        let missing: Vec<&str> = needed.iter().filter(|name| !asked.contains(&name.to_ascii_lowercase())).map(String::as_str).collect();
+        if !missing.is_empty() {
+            bail!("{} does not ask for measure {}", self.name(), missing.join(", "));
+        }
+        Ok(())
+    }
+}
+
 pub fn load_template(root: &Path, relative: &str) -> Result<String> {
-    let path = root.join(relative);
-    std::fs::read_to_string(&path).with_context(|| format!("reading deck template {}", path.display()))
+    Ok(Template::load(root, relative)?.text)
 }
 
 #[cfg(test)]

@@ -1,5 +1,6 @@
 use crate::cell::CellDef;
-use crate::deck::{instance, render};
+use crate::deck::{instance, render, Template};
+use anyhow::Context;
 use crate::kit::{Corner, Netlist};
 use serde_json::Value;
 use std::collections::BTreeMap;
@@ -160,6 +161,13 @@ pub fn deck(template: &str, inputs: &DeckInputs) -> anyhow::Result<String> {
         ("half_measure", HALF_MEASURE.to_string()),
     ]);
     render(template, &values)
+}
+
+// A deck that does not ask for both currents is refused before it runs.
+pub fn checked_deck(template: &Template, inputs: &DeckInputs) -> anyhow::Result<String> {
+    let text = deck(&template.text, inputs).with_context(|| template.name())?;
+    template.check_measures(&text, &[RAIL_MEASURE.to_string(), HALF_MEASURE.to_string()])?;
+    Ok(text)
 }
 
 // CURRENTS
@@ -346,14 +354,18 @@ pub fn run(request: &Request) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> 
 
     let kit = crate::kit::Kit::from_env(&request.kit)?;
     let netlist = crate::flow::read_netlist(&request.build, &request.target.cell)?;
-    let template = crate::deck::load_template(&request.root, TEMPLATE)?;
+    let template = Template::load(&request.root, TEMPLATE)?;
     let models = kit.model_digest()?;
     let ngspice = crate::ngspice::version()?;
-    let mut drives = Vec::new();
-    for (corner, r0) in [first, second].into_iter().zip(r0) {
+    let mut decks = Vec::new();
+    for corner in [first, second] {
         kit.check_section(corner)?;
         let inputs = DeckInputs { cell, netlist: &netlist, corner, target: &request.target, hold: &held, models: &models, ngspice: &ngspice };
-        let text = deck(&template, &inputs)?;
+        decks.push(checked_deck(&template, &inputs)?);
+    }
+
+    let mut drives = Vec::new();
+    for ((corner, r0), text) in [first, second].into_iter().zip(r0).zip(decks) {
         let folder = request.build.join("run").join(format!("drive_{}", corner.name));
         std::fs::create_dir_all(&folder)?;
         std::fs::copy(kit.spiceinit(), folder.join(".spiceinit"))?;
@@ -591,5 +603,26 @@ mod tests {
         let text = deck(&template, &inputs).unwrap();
         assert!(text.contains("meas dc drive_rail find i(vforce) at=0\n"), "{text}");
         assert!(text.contains("xdut open_dut_q Q_N CLK"), "{text}");
+    }
+
+    #[test]
+    fn template_without_a_current_is_refused() {
+        let cell = table_cell("sg13g2_dfrbp_1");
+        let netlist = crate::kit::extract_subckt(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n", "sg13g2_dfrbp_1").unwrap();
+        let mut template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), TEMPLATE).unwrap();
+        let corner = kit_corner("tt").unwrap();
+        let edge = q_fall();
+        let held = hold(&cell, &edge).unwrap();
+        let inputs = DeckInputs { cell: &cell, netlist: &netlist, corner: &corner, target: &edge, hold: &held, models: "m", ngspice: "ngspice-45" };
+        checked_deck(&template, &inputs).unwrap();
+        let full = template.text.clone();
+        for (measure, placeholder) in [(HALF_MEASURE, "{half_measure}"), (RAIL_MEASURE, "{rail_measure}")] {
+            template.text = full.lines().filter(|line| !line.contains(placeholder)).map(|line| format!("{line}\n")).collect();
+            let error = format!("{:#}", checked_deck(&template, &inputs).unwrap_err());
+            assert!(error.contains(measure) && error.contains("drive.sp"), "{error}");
+        }
+        template.text = full.replace("quit", "* {nosuch}\nquit");
+        let error = format!("{:#}", checked_deck(&template, &inputs).unwrap_err());
+        assert!(error.contains("{nosuch}") && error.contains("drive.sp"), "{error}");
     }
 }

@@ -1,5 +1,5 @@
 use crate::cell::{anchor_points, CellDef, CellTable, Direction, Family, Group, Timeline};
-use crate::deck::{self, Setting, Thresholds};
+use crate::deck::{self, Setting, Template, Thresholds};
 use crate::kit::{Corner, Kit, Netlist};
 use crate::liberty;
 use crate::pool::{Job, Outcome, Pool};
@@ -219,12 +219,26 @@ pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
 // (output, edge) to (delay, transition)
 pub type Values = BTreeMap<(String, String), (f64, f64)>;
 
+pub fn measure(measures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
+    match measures.get(&name.to_ascii_lowercase()) {
+        Some(&value) => Ok(value),
+        None => bail!("run has no measure {name}"),
+    }
+}
+
+fn pair(values: &Values, key: &(String, String)) -> Result<(f64, f64)> {
+    match values.get(key) {
+        Some(&found) => Ok(found),
+        None => bail!("no measured delay and transition for {} {}", key.0, key.1),
+    }
+}
+
 // Rails before each edge, then one (delay, transition) pair per output edge.
 // The measure names come from the cell table, so a deck that drops one fails.
 pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Family, vdd: f64) -> Result<Values> {
     let rails = deck::rail_measures(cell, family);
     for name in &rails {
-        let Some(&value) = measures.get(name) else { bail!("deck printed no rail measure {name}") };
+        let Some(&value) = measures.get(name) else { bail!("run has no rail measure {name}") };
         if name.starts_with("low_") && !(value <= RAIL_SHARE * vdd) {
             bail!("{name} = {value:.4} V: output did not start at its low rail");
         }
@@ -234,16 +248,13 @@ pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Fa
     }
     let mut values = BTreeMap::new();
     for output in &family.outputs {
-        let tag = deck::output_tag(output);
         for edge in EDGES {
-            let delay = measures.get(&format!("delay_{tag}_{edge}"));
-            let slew = measures.get(&format!("slew_{tag}_{edge}"));
-            match (delay, slew) {
-                (Some(&delay), Some(&slew)) if delay > 0.0 && slew > 0.0 => {
-                    values.insert((output.clone(), edge.to_string()), (delay, slew));
-                }
-                _ => bail!("deck gives no positive delay and slew for {output} {edge}"),
+            let delay = measure(measures, &deck::delay_measure(output, edge))?;
+            let slew = measure(measures, &deck::slew_measure(output, edge))?;
+            if !(delay > 0.0 && slew > 0.0) {
+                bail!("run gives no positive delay and slew for {output} {edge}: {delay:e} s, {slew:e} s");
             }
+            values.insert((output.clone(), edge.to_string()), (delay, slew));
         }
     }
     Ok(values)
@@ -338,7 +349,7 @@ struct FamilyWork<'a> {
     family_index: usize,
     family: &'a Family,
     setting: &'a Setting<'a>,
-    template: String,
+    template: Template,
     index_1: Vec<f64>,
     index_2: Vec<f64>,
     keys: Vec<(String, String)>, // (output, edge)
@@ -351,6 +362,15 @@ struct Sides {
     runs: usize,
 }
 
+impl Sides {
+    fn side(&self, key: &(String, String)) -> Result<usize> {
+        match self.chosen.get(key) {
+            Some(&side) => Ok(side),
+            None => bail!("no side state chosen for {} {}", key.0, key.1),
+        }
+    }
+}
+
 impl FamilyWork<'_> {
     fn label(&self, s: f64, c: f64, side: usize) -> String {
         let state = if self.family.side.len() > 1 { format!(" side {}", self.family.side[side].state) } else { String::new() };
@@ -358,7 +378,8 @@ impl FamilyWork<'_> {
     }
 
     fn deck(&self, side: usize, s: f64, c: f64) -> Result<String> {
-        deck::timing_deck(&self.template, self.cell, self.family_index, &self.family.side[side], self.setting, s, c)
+        deck::timing_deck(&self.template.text, self.cell, self.family_index, &self.family.side[side], self.setting, s, c)
+            .with_context(|| self.template.name())
     }
 
     fn values(&self, outcome: &Outcome) -> Result<Values> {
@@ -400,11 +421,14 @@ impl FamilyWork<'_> {
         }
         for output in &self.family.outputs {
             let arc_keys: Vec<&(String, String)> = self.keys.iter().filter(|(o, _)| o == output).collect();
-            let sums: Vec<f64> = found.iter().map(|values| arc_keys.iter().map(|key| values[*key].0).sum()).collect();
+            let mut sums = Vec::new();
+            for values in &found {
+                sums.push(arc_keys.iter().map(|key| pair(values, key).map(|found| found.0)).sum::<Result<f64>>()?);
+            }
             let side = slowest(&sums)?;
             for key in arc_keys {
                 sides.chosen.insert(key.clone(), side);
-                let delays = found.iter().map(|values| values[key].0);
+                let delays = found.iter().map(|values| pair(values, key).map(|found| found.0)).collect::<Result<Vec<f64>>>()?;
                 sides.delays.insert(key.clone(), self.family.side.iter().map(|side| side.state.clone()).zip(delays).collect());
             }
         }
@@ -432,22 +456,16 @@ impl FamilyWork<'_> {
         Ok((found, outcomes.len()))
     }
 
-    fn fit(&self, sides: &Sides, anchor_values: &BTreeMap<usize, Vec<((f64, f64), Values)>>) -> Vec<EdgeResult> {
+    fn fit(&self, sides: &Sides, anchor_values: &BTreeMap<usize, Vec<((f64, f64), Values)>>) -> Result<Vec<EdgeResult>> {
         let mut edges = Vec::new();
         for key in &self.keys {
             let (output, edge) = key;
-            let side = sides.chosen[key];
-            let anchors: Vec<Anchor> = anchor_values
-                .get(&side)
-                .map(|list| {
-                    list.iter()
-                        .map(|((slew, load), values)| {
-                            let (delay, transition) = values[key];
-                            Anchor { slew: *slew, load: *load, delay, transition }
-                        })
-                        .collect()
-                })
-                .unwrap_or_default();
+            let side = sides.side(key)?;
+            let mut anchors = Vec::new();
+            for ((slew, load), values) in anchor_values.get(&side).map(Vec::as_slice).unwrap_or_default() {
+                let (delay, transition) = pair(values, key)?;
+                anchors.push(Anchor { slew: *slew, load: *load, delay, transition });
+            }
             let (stage, failure) = match &self.failure {
                 Some(reason) => (None, Some(reason.clone())),
                 None => match stage::fit(&anchors, (self.index_1[0], *self.index_1.last().unwrap())) {
@@ -469,7 +487,7 @@ impl FamilyWork<'_> {
                 cp_node: None,
             });
         }
-        edges
+        Ok(edges)
     }
 
     // The kit grid plus every point where bilinear reading would leave the model by
@@ -528,7 +546,7 @@ impl FamilyWork<'_> {
         for (outcome, &(s, c, kind)) in outcomes.iter().zip(proof) {
             match self.values(outcome) {
                 Ok(values) => {
-                    let (delay, transition) = values[&key];
+                    let (delay, transition) = pair(&values, &key)?;
                     mine.push(check(&name, Quantity::Delay, kind, s, c, delay_table.bilinear(s, c)?, delay));
                     mine.push(check(&name, Quantity::Transition, kind, s, c, transition_table.bilinear(s, c)?, transition));
                 }
@@ -593,7 +611,7 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
 
     let points = anchor_points(work.index_1.len(), work.index_2.len());
     let (anchor_values, anchor_runs) = work.anchors(&runs_on, &points)?;
-    let mut edges = work.fit(&sides, &anchor_values);
+    let mut edges = work.fit(&sides, &anchor_values)?;
 
     let written = work.written_grid(&edges);
     let proof = work.proof_points(&written, &points)?;
@@ -608,7 +626,8 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
     let mut checks = Vec::new();
     for result in &mut edges {
         let key = (result.output.clone(), result.edge.clone());
-        let position = runs_on.iter().position(|&side| side == sides.chosen[&key]).unwrap_or(0);
+        let chosen = sides.side(&key)?;
+        let position = runs_on.iter().position(|&side| side == chosen).unwrap_or(0);
         let mine: Vec<&Outcome> = outcomes.iter().skip(position * proof.len()).take(proof.len()).collect();
         checks.extend(work.check(result, &written, &proof, &mine)?);
     }
@@ -623,21 +642,99 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
     })
 }
 
+// DECKS AND INDEXES BEFORE ANY RUN
+type Grid = (Vec<f64>, Vec<f64>);
+
+fn setting<'a>(context: &'a Session, options: &'a Options, netlist: &'a Netlist) -> Setting<'a> {
+    Setting { corner: &options.corner, netlist, models: &context.models, ngspice: &context.ngspice, thresholds: &context.thresholds }
+}
+
+// A between entry names a slew interval and a load interval of the kit grid.
+pub fn check_between(cell: &CellDef, family: &Family, slews: usize, loads: usize, cell_table: &Path) -> Result<()> {
+    for &[slew, load] in &family.between {
+        if slew + 1 >= slews || load + 1 >= loads {
+            bail!(
+                "cell {} family {} in {}: between [{slew}, {load}] lies outside the kit grid of {slews} slews by {loads} loads",
+                cell.name,
+                family.name,
+                cell_table.display()
+            );
+        }
+    }
+    Ok(())
+}
+
+fn kit_grids(context: &Session, options: &Options, cell: &CellDef) -> Result<Vec<Grid>> {
+    let kit_cell = context.kit_library.cell(&cell.name)?;
+    let mut grids: Vec<Grid> = Vec::new();
+    for family in &cell.family {
+        let grid = kit_grid(&kit_cell, family)?;
+        if grids.first().is_some_and(|first| first != &grid) {
+            bail!("{}: family {} has another kit grid than the first family", cell.name, family.name);
+        }
+        check_between(cell, family, grid.0.len(), grid.1.len(), &options.cell_table)?;
+        grids.push(grid);
+    }
+    if grids.is_empty() {
+        bail!("{} has no family", cell.name);
+    }
+    Ok(grids)
+}
+
+pub struct Templates {
+    pub families: Vec<Template>,
+    pub pin_cap: Template,
+    pub output_cap: Template,
+}
+
+impl Templates {
+    // Each template renders its first deck here, so that one lacking a measure
+    // or a placeholder value is refused before anything runs.
+    pub fn load(root: &Path, cell: &CellDef, setting: &Setting, grids: &[Grid]) -> Result<Templates> {
+        let mut families = Vec::new();
+        for (family_index, (family, (slews, loads))) in cell.family.iter().zip(grids).enumerate() {
+            let template = Template::load(root, &family.deck)?;
+            template.require_placeholder("measures")?;
+            let side = family.side.first().ok_or_else(|| anyhow!("{} family {} has no side state", cell.name, family.name))?;
+            let first = deck::timing_deck(&template.text, cell, family_index, side, setting, slews[0], loads[0]).with_context(|| template.name())?;
+            template.check_measures(&first, &deck::timing_measures(cell, family))?;
+            families.push(template);
+        }
+
+        let pin_cap = Template::load(root, deck::PIN_CAP_TEMPLATE)?;
+        let (pin, state) = cell
+            .inputs()
+            .find_map(|pin| pin.states.first().map(|state| (pin, state)))
+            .ok_or_else(|| anyhow!("{} has no input with a side state", cell.name))?;
+        let first = deck::pin_cap_deck(&pin_cap.text, cell, &pin.name, state, setting).with_context(|| pin_cap.name())?;
+        pin_cap.check_measures(&first, &[deck::CHARGE_RISE.to_string(), deck::CHARGE_FALL.to_string()])?;
+
+        let output_cap = Template::load(root, &cell.output_cap.deck)?;
+        output_cap.require_placeholder("measures")?;
+        let (first, ramps) = deck::output_cap_deck(&output_cap.text, cell, setting, cell.output_cap.ramp_ps * 1e-12).with_context(|| output_cap.name())?;
+        output_cap.check_measures(&first, &ramps.iter().map(deck::ForceRamp::measure).collect::<Vec<_>>())?;
+        Ok(Templates { families, pin_cap, output_cap })
+    }
+}
+
+// The cell's decks and cell-table indexes, refused before any of its runs.
+pub fn check_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<()> {
+    let netlist = read_netlist(&options.build, &cell.name)?;
+    let grids = kit_grids(context, options, cell)?;
+    Templates::load(&options.root, cell, &setting(context, options, &netlist), &grids)?;
+    Ok(())
+}
+
 pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<(CellResult, Vec<PointCheck>)> {
     let netlist = read_netlist(&options.build, &cell.name)?;
-    let kit_cell = context.kit_library.cell(&cell.name)?;
-    let setting = Setting {
-        corner: &options.corner,
-        netlist: &netlist,
-        models: &context.models,
-        ngspice: &context.ngspice,
-        thresholds: &context.thresholds,
-    };
+    let setting = setting(context, options, &netlist);
+    let grids = kit_grids(context, options, cell)?;
+    let mut templates = Templates::load(&options.root, cell, &setting, &grids)?;
     let mut result = CellResult {
         cell: cell.name.clone(),
         corner: options.corner.name.clone(),
-        index_1: Vec::new(),
-        index_2: Vec::new(),
+        index_1: grids[0].0.clone(),
+        index_2: grids[0].1.clone(),
         written: BTreeMap::new(),
         edges: Vec::new(),
         arcs: Vec::new(),
@@ -650,20 +747,15 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
     };
     let mut checks = Vec::new();
 
-    for (family_index, family) in cell.family.iter().enumerate() {
-        let (index_1, index_2) = kit_grid(&kit_cell, family)?;
-        if family_index == 0 {
-            (result.index_1, result.index_2) = (index_1.clone(), index_2.clone());
-        } else if (&result.index_1, &result.index_2) != (&index_1, &index_2) {
-            bail!("{}: family {} has another kit grid than the first family", cell.name, family.name);
-        }
+    let family_templates = std::mem::take(&mut templates.families);
+    for (family_index, ((family, (index_1, index_2)), template)) in cell.family.iter().zip(grids).zip(family_templates).enumerate() {
         let work = FamilyWork {
             context,
             cell,
             family_index,
             family,
             setting: &setting,
-            template: deck::load_template(&options.root, &family.deck)?,
+            template,
             index_1,
             index_2,
             keys: family.outputs.iter().flat_map(|output| EDGES.iter().map(move |edge| (output.clone(), edge.to_string()))).collect(),
@@ -678,12 +770,9 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
         result.written.insert(family.name.clone(), done.written);
         checks.extend(done.checks);
     }
-    if cell.family.is_empty() {
-        bail!("{} has no family", cell.name);
-    }
 
     // CAPACITANCES
-    let (pin_caps, output_caps, cap_runs) = capacitances(context, options, cell, &setting)?;
+    let (pin_caps, output_caps, cap_runs) = capacitances(context, options, cell, &setting, &templates)?;
     for edge in &mut result.edges {
         let direction = if edge.edge == "rise" { "up" } else { "down" };
         edge.cp_node = output_caps.get(&edge.output).and_then(|caps| caps.get(direction)).copied();
@@ -707,32 +796,27 @@ fn check(arc: &str, quantity: Quantity, kind: PointKind, slew: f64, load: f64, p
 
 type Caps = (Vec<PinCap>, BTreeMap<String, BTreeMap<String, f64>>, usize);
 
-fn capacitances(context: &Session, options: &Options, cell: &CellDef, setting: &Setting) -> Result<Caps> {
+fn capacitances(context: &Session, options: &Options, cell: &CellDef, setting: &Setting, templates: &Templates) -> Result<Caps> {
     let vdd = options.corner.vdd;
-    let template = deck::load_template(&options.root, "decks/pin_cap.sp")?;
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
     for pin in cell.inputs() {
         for state in &pin.states {
             jobs.push(Job {
                 label: format!("{}/{} capacitance {} ({state})", cell.name, options.corner.name, pin.name),
-                deck: deck::pin_cap_deck(&template, cell, &pin.name, state, setting)?,
+                deck: deck::pin_cap_deck(&templates.pin_cap.text, cell, &pin.name, state, setting).with_context(|| templates.pin_cap.name())?,
             });
             owners.push(pin.name.clone());
         }
     }
-    let out_template = deck::load_template(&options.root, &cell.output_cap.deck)?;
-    let (out_deck, ramps) = deck::output_cap_deck(&out_template, cell, setting, cell.output_cap.ramp_ps * 1e-12)?;
+    let ramp = cell.output_cap.ramp_ps * 1e-12;
+    let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp).with_context(|| templates.output_cap.name())?;
     jobs.push(Job { label: format!("{}/{} output node capacitance", cell.name, options.corner.name), deck: out_deck });
     let outcomes = context.run(&jobs);
     let mut pin_caps: Vec<PinCap> = Vec::new();
     for (outcome, pin) in outcomes.iter().zip(&owners) {
         let run = outcome.result.as_ref().map_err(|e| anyhow!("{}: {e}", outcome.label))?;
-        let rise = -run.measures["charge_rise"] / vdd;
-        let fall = run.measures["charge_fall"] / vdd;
-        if !(rise > 0.0 && fall > 0.0) {
-            bail!("{}: charge over swing gave {rise:e} F rise, {fall:e} F fall", outcome.label);
-        }
+        let (rise, fall) = pin_charge(&run.measures, vdd).with_context(|| outcome.label.clone())?;
         match pin_caps.iter_mut().find(|p| &p.pin == pin) {
             Some(entry) => {
                 entry.rise.push(rise);
@@ -743,13 +827,29 @@ fn capacitances(context: &Session, options: &Options, cell: &CellDef, setting: &
     }
     let last = outcomes.last().ok_or_else(|| anyhow!("no output capacitance run"))?;
     let run = last.result.as_ref().map_err(|e| anyhow!("{}: {e}", last.label))?;
+    let output_caps = output_node_caps(&run.measures, &ramps, vdd).with_context(|| last.label.clone())?;
+    Ok((pin_caps, output_caps, jobs.len()))
+}
+
+// Charge over swing of one input, on its rising ramp and on its falling one.
+pub fn pin_charge(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<(f64, f64)> {
+    let rise = -measure(measures, deck::CHARGE_RISE)? / vdd;
+    let fall = measure(measures, deck::CHARGE_FALL)? / vdd;
+    if !(rise > 0.0 && fall > 0.0) {
+        bail!("charge over swing gave {rise:e} F rise, {fall:e} F fall");
+    }
+    Ok((rise, fall))
+}
+
+// Per output: the mean up and down capacitance, and one value per forced state.
+pub fn output_node_caps(measures: &BTreeMap<String, f64>, ramps: &[deck::ForceRamp], vdd: f64) -> Result<BTreeMap<String, BTreeMap<String, f64>>> {
     let mut output_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     for ramp in ramps.iter().filter(|r| !r.double) {
         let mut twin = ramp.clone();
         twin.double = true;
-        let capacitance = deck::node_capacitance(ramp.up, run.measures[&ramp.measure()], run.measures[&twin.measure()], vdd);
+        let capacitance = deck::node_capacitance(ramp.up, measure(measures, &ramp.measure())?, measure(measures, &twin.measure())?, vdd);
         if !(capacitance > 0.0) {
-            bail!("{}: {} gave a capacitance of {capacitance:e} F", last.label, ramp.measure());
+            bail!("{} gave a capacitance of {capacitance:e} F", ramp.measure());
         }
         let direction = if ramp.up { "up" } else { "down" };
         let entry = output_caps.entry(ramp.output.clone()).or_default();
@@ -763,7 +863,7 @@ fn capacitances(context: &Session, options: &Options, cell: &CellDef, setting: &
     for caps in output_caps.values_mut() {
         caps.retain(|key, _| !key.ends_with("_count"));
     }
-    Ok((pin_caps, output_caps, jobs.len()))
+    Ok(output_caps)
 }
 
 // LIBERTY
@@ -880,6 +980,9 @@ pub fn characterise(options: &Options) -> Result<Summary> {
     let mut cells = Vec::new();
     let mut checks = Vec::new();
     let mut written = Vec::new();
+    for name in &options.cells {
+        check_cell(&context, options, context.table.get(name)?)?;
+    }
     for name in &options.cells {
         let cell = context.table.get(name)?;
         eprintln!("characterising {name} at {}", options.corner.name);
@@ -1009,6 +1112,236 @@ mod tests {
         let mut negative = measures(0.0, 1.2);
         negative.insert("delay_q_fall".into(), -1e-12);
         assert!(edge_values(&negative, cell, family, 1.2).is_err());
+    }
+
+    #[test]
+    fn missing_delay_or_slew_is_named() {
+        let cells = cells();
+        let (cell, family) = one_output(&cells);
+        for name in ["delay_q_rise", "slew_q_fall"] {
+            let mut missing = measures(0.0, 1.2);
+            missing.remove(name);
+            let error = edge_values(&missing, cell, family, 1.2).unwrap_err();
+            assert!(error.to_string().contains(name), "{error}");
+        }
+        let values = edge_values(&measures(0.0, 1.2), cell, family, 1.2).unwrap();
+        assert_eq!(pair(&values, &("Q".into(), "fall".into())).unwrap(), (1.8e-10, 1.5e-11));
+        let error = pair(&values, &("Q_N".into(), "fall".into())).unwrap_err();
+        assert!(error.to_string().contains("Q_N fall"), "{error}");
+    }
+
+    // MEASURES OF THE CAPACITANCE RUNS
+    #[test]
+    fn pin_charge_needs_both_measures() {
+        let full = BTreeMap::from([("charge_rise".to_string(), -2.4e-15), ("charge_fall".to_string(), 2.2e-15)]);
+        let (rise, fall) = pin_charge(&full, 1.2).unwrap();
+        assert!((rise - 2e-15).abs() < 1e-27 && (fall - 2.2e-15 / 1.2).abs() < 1e-27);
+        for name in ["charge_rise", "charge_fall"] {
+            let mut missing = full.clone();
+            missing.remove(name);
+            let error = pin_charge(&missing, 1.2).unwrap_err();
+            assert!(error.to_string().contains(name), "{error}");
+        }
+        let mut wrong_sign = full.clone();
+        wrong_sign.insert("charge_rise".into(), 2.4e-15);
+        assert!(pin_charge(&wrong_sign, 1.2).is_err());
+    }
+
+    // Forced ramps whose charges give 1 fF up and 2 fF down on every state.
+    fn forced(vdd: f64) -> (Vec<deck::ForceRamp>, BTreeMap<String, f64>) {
+        let (ramps, _) = deck::force_schedule(&[("Q".to_string(), false), ("Q_N".to_string(), true)], 20e-12);
+        let mut charges = BTreeMap::new();
+        for ramp in &ramps {
+            let once = 5e-15;
+            let charge = match (ramp.double, ramp.up) {
+                (false, _) => once,
+                (true, true) => 2.0 * once + 1e-15 * vdd,
+                (true, false) => 2.0 * once - 2e-15 * vdd,
+            };
+            charges.insert(ramp.measure(), charge);
+        }
+        (ramps, charges)
+    }
+
+    #[test]
+    fn output_node_caps_need_every_ramp() {
+        let (ramps, charges) = forced(1.2);
+        let caps = output_node_caps(&charges, &ramps, 1.2).unwrap();
+        for output in ["Q", "Q_N"] {
+            assert!((caps[output]["up"] - 1e-15).abs() < 1e-24, "{caps:?}");
+            assert!((caps[output]["down"] - 2e-15).abs() < 1e-24, "{caps:?}");
+        }
+        for ramp in [&ramps[0], &ramps[3], &ramps[ramps.len() - 1]] {
+            let mut missing = charges.clone();
+            missing.remove(&ramp.measure());
+            let error = output_node_caps(&missing, &ramps, 1.2).unwrap_err();
+            assert!(error.to_string().contains(&ramp.measure()), "{error}");
+        }
+    }
+
+    // TEMPLATES AND INDEXES BEFORE ANY RUN
+    struct Bench {
+        corner: Corner,
+        thresholds: Thresholds,
+        netlists: BTreeMap<String, Netlist>,
+    }
+
+    impl Bench {
+        fn new(cells: &CellTable) -> Bench {
+            let mut netlists = BTreeMap::new();
+            for cell in &cells.cell {
+                let ports: Vec<&str> = cell.pin.iter().map(|pin| pin.name.as_str()).collect();
+                let text = format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" "));
+                netlists.insert(cell.name.clone(), crate::kit::extract_subckt(&text, &cell.name).unwrap());
+            }
+            Bench {
+                corner: crate::kit::kit_corner("tt").unwrap(),
+                thresholds: Thresholds { input: 0.5, output: 0.5, low: 0.2, high: 0.8 },
+                netlists,
+            }
+        }
+
+        fn setting(&self, cell: &CellDef) -> Setting<'_> {
+            Setting { corner: &self.corner, netlist: &self.netlists[&cell.name], models: "m", ngspice: "ngspice-45", thresholds: &self.thresholds }
+        }
+
+        fn templates(&self, root: &Path, cell: &CellDef) -> Result<Templates> {
+            let grid = (vec![0.0186e-9, 0.0372e-9, 0.0744e-9, 0.1488e-9, 0.2976e-9, 0.5952e-9, 1.1904e-9], vec![1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15]);
+            Templates::load(root, cell, &self.setting(cell), &vec![grid; cell.family.len()])
+        }
+    }
+
+    // A copy of decks/ with one template edited.
+    fn scratch_decks(tag: &str, file: &str, edit: impl Fn(&str) -> String) -> PathBuf {
+        let root = std::env::temp_dir().join(format!("busarc-decks-{tag}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&root);
+        std::fs::create_dir_all(root.join("decks")).unwrap();
+        for entry in std::fs::read_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks")).unwrap() {
+            let entry = entry.unwrap();
+            std::fs::copy(entry.path(), root.join("decks").join(entry.file_name())).unwrap();
+        }
+        let path = root.join("decks").join(file);
+        let text = std::fs::read_to_string(&path).unwrap();
+        let edited = edit(&text);
+        assert_ne!(edited, text, "{file} unchanged");
+        std::fs::write(&path, edited).unwrap();
+        root
+    }
+
+    fn refused(tag: &str, file: &str, cell: &str, edit: impl Fn(&str) -> String, words: &[&str]) {
+        let cells = cells();
+        let bench = Bench::new(&cells);
+        let root = scratch_decks(tag, file, edit);
+        let error = bench.templates(&root, cells.get(cell).unwrap()).err().map(|error| format!("{error:#}"));
+        let _ = std::fs::remove_dir_all(&root);
+        let error = error.unwrap_or_else(|| panic!("{file} with {tag} accepted"));
+        let path = root.join("decks").join(file);
+        assert!(error.contains(&path.display().to_string()), "{error}");
+        for word in words {
+            assert!(error.contains(word), "{word} not named in: {error}");
+        }
+    }
+
+    fn without_line(text: &str, start: &str) -> String {
+        text.lines().filter(|line| !line.starts_with(start)).map(|line| format!("{line}\n")).collect()
+    }
+
+    #[test]
+    fn committed_templates_are_accepted() {
+        let cells = cells();
+        let bench = Bench::new(&cells);
+        for cell in &cells.cell {
+            let templates = bench.templates(Path::new(env!("CARGO_MANIFEST_DIR")), cell).unwrap();
+            assert_eq!(templates.families.len(), cell.family.len());
+        }
+    }
+
+    #[test]
+    fn pin_cap_template_without_a_charge_is_refused() {
+        refused("rise", "pin_cap.sp", "sg13g2_dfrbp_1", |text| without_line(text, "meas tran charge_rise"), &["charge_rise"]);
+        refused("fall", "pin_cap.sp", "sg13g2_dlhq_1", |text| without_line(text, "meas tran charge_fall"), &["charge_fall"]);
+    }
+
+    #[test]
+    fn template_without_any_measure_is_refused() {
+        refused("none", "pin_cap.sp", "sg13g2_dfrbp_1", |text| without_line(text, "meas "), &["asks for no measure"]);
+    }
+
+    #[test]
+    fn template_asking_twice_is_refused() {
+        let twice = |text: &str| text.replace("quit\n", "meas tran charge_rise integ i(vpin) from=0 to=1n\nquit\n");
+        refused("twice", "pin_cap.sp", "sg13g2_dfrbp_1", twice, &["charge_rise twice"]);
+    }
+
+    #[test]
+    fn measures_placeholder_is_required() {
+        refused("timing", "ff_clk.sp", "sg13g2_dfrbp_1", |text| text.replace("{measures}", ""), &["{measures}"]);
+        refused("toggle", "toggle.sp", "sg13g2_slgcp_1", |text| text.replace("{measures}", ""), &["{measures}"]);
+        refused("forces", "ff_out_cap.sp", "sg13g2_dfrbp_1", |text| text.replace("{measures}", ""), &["{measures}"]);
+    }
+
+    #[test]
+    fn placeholder_errors_name_their_template() {
+        refused("unknown", "ff_clk.sp", "sg13g2_dfrbp_1", |text| text.replace("quit\n", "* {nosuch}\nquit\n"), &["{nosuch}"]);
+        refused("unknown", "pin_cap.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {nosuch}\nquit\n"), &["{nosuch}"]);
+        refused("unknown", "latch_out_cap.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {nosuch}\nquit\n"), &["{nosuch}"]);
+        refused("unclosed", "toggle.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {nosuch\nquit\n"), &["unclosed"]);
+
+        // a data pin that the latch data family's side state does not give
+        refused("unfilled", "toggle.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {data}\nquit\n"), &["{data}"]);
+    }
+
+    // Decks that ask for every measure of the cell table pass; one rail, delay,
+    // slew or forced-ramp measure dropped from the deck fails with its name.
+    #[test]
+    fn each_measure_of_the_cell_table_is_demanded() {
+        let cells = cells();
+        let bench = Bench::new(&cells);
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let family = &cell.family[0];
+        let templates = bench.templates(root, cell).unwrap();
+        let template = &templates.families[0];
+        let full = deck::timing_deck(&template.text, cell, 0, &family.side[0], &bench.setting(cell), 0.0186e-9, 1e-15).unwrap();
+        let needed = deck::timing_measures(cell, family);
+        assert_eq!(needed.len(), 4 + 2 * 2 * 2, "{needed:?}");
+        for name in ["low_q_1", "high_qn_1", "high_q_3", "low_qn_3", "delay_qn_rise", "slew_q_fall"] {
+            assert!(needed.contains(&name.to_string()), "{name} in {needed:?}");
+        }
+        template.check_measures(&full, &needed).unwrap();
+        for name in &needed {
+            let dropped = without_line(&full, &format!("meas tran {name} "));
+            let error = template.check_measures(&dropped, &needed).unwrap_err();
+            assert!(error.to_string().contains(name.as_str()) && error.to_string().contains("ff_clk.sp"), "{error}");
+        }
+
+        let (forces, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, &bench.setting(cell), 20e-12).unwrap();
+        let needed: Vec<String> = ramps.iter().map(deck::ForceRamp::measure).collect();
+        assert_eq!(needed.len(), 16);
+        templates.output_cap.check_measures(&forces, &needed).unwrap();
+        for name in [&needed[0], &needed[7], &needed[15]] {
+            let error = templates.output_cap.check_measures(&without_line(&forces, &format!("meas tran {name} ")), &needed).unwrap_err();
+            assert!(error.to_string().contains(name.as_str()), "{error}");
+        }
+    }
+
+    #[test]
+    fn between_entries_must_fit_the_kit_grid() {
+        let cells = cells();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let table = Path::new("cells/sg13g2.toml");
+        let mut family = cell.family[0].clone();
+        check_between(cell, &family, 7, 7, table).unwrap();
+        for (entry, slews, loads) in [([5, 5], 7, 7), ([5, 0], 6, 7), ([0, 5], 7, 6), ([6, 0], 7, 7), ([0, 6], 7, 7)] {
+            family.between = vec![[0, 0], entry];
+            let fits = entry[0] + 1 < slews && entry[1] + 1 < loads;
+            let result = check_between(cell, &family, slews, loads, table);
+            assert_eq!(result.is_ok(), fits, "{entry:?} on {slews}x{loads}");
+            if let Err(error) = result {
+                let error = error.to_string();
+                assert!(error.contains("sg13g2_dfrbp_1") && error.contains("family clk") && error.contains("cells/sg13g2.toml"), "{error}");
+            }
+        }
     }
 
     #[test]
