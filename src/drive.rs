@@ -2,7 +2,6 @@ use crate::cell::CellDef;
 use crate::deck::{instance, render, Template};
 use anyhow::Context;
 use crate::kit::{Corner, Netlist};
-use anyhow::Context;
 use serde_json::Value;
 use std::collections::BTreeMap;
 use std::fmt;

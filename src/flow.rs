@@ -1005,17 +1005,24 @@ pub fn outputs(build: &Path, corner: &str) -> Vec<PathBuf> {
     paths
 }
 
-pub fn characterise(options: &Options) -> Result<Summary> {
-    for path in outputs(&options.build, &options.corner.name) {
+pub fn clear_outputs(build: &Path, corner: &str) -> Result<()> {
+    for path in outputs(build, corner) {
         crate::files::remove_stale(&path)?;
     }
+    Ok(())
+}
+
+// Input is checked before the earlier outputs go, so a refused command loses nothing.
+pub fn characterise(options: &Options) -> Result<Summary> {
     let context = Session::open(options)?;
-    let mut cells = Vec::new();
-    let mut checks = Vec::new();
-    let mut written = Vec::new();
     for name in &options.cells {
         check_cell(&context, options, context.table.get(name)?)?;
     }
+    clear_outputs(&options.build, &options.corner.name)?;
+
+    let mut cells = Vec::new();
+    let mut checks = Vec::new();
+    let mut written = Vec::new();
     for name in &options.cells {
         let cell = context.table.get(name)?;
         eprintln!("characterising {name} at {}", options.corner.name);
@@ -1432,20 +1439,24 @@ mod tests {
             crate::files::write_atomic(&path.join("x"), "old").unwrap();
         }
         crate::files::write_atomic(&options.build.join("lib/ss/busarc_ss.lib"), "other corner").unwrap();
-        assert!(characterise(&options).is_err()); // nokit stops the run after the removal
+
+        // refused input loses nothing
+        assert!(format!("{:#}", characterise(&options).unwrap_err()).contains("nokit"));
+        assert!(outputs(&options.build, "tt").iter().all(|path| path.exists()));
+
+        clear_outputs(&options.build, "tt").unwrap();
         for path in outputs(&options.build, "tt") {
             assert!(!path.exists(), "{} left", path.display());
         }
         assert!(options.build.join("lib/ss/busarc_ss.lib").exists());
+        clear_outputs(&options.build, "tt").unwrap();
     }
 
     #[test]
-    fn an_output_that_cannot_go_stops_the_run() {
+    fn an_output_that_cannot_go_is_named() {
         let options = stale_options("stuck");
         crate::files::write_atomic(&options.build.join("lib"), "a file where the library folder goes").unwrap();
-        crate::files::write_atomic(&options.build.join("report/tt.md"), "old").unwrap();
-        let error = format!("{:#}", characterise(&options).unwrap_err());
+        let error = format!("{:#}", clear_outputs(&options.build, "tt").unwrap_err());
         assert!(error.contains("busarc_tt.lib") && error.contains("earlier run"), "{error}");
-        assert!(!options.build.join("run").exists() && !options.build.join("fit").exists());
     }
 }
