@@ -120,14 +120,17 @@ pub fn netlist_path(build: &Path, cell: &str) -> PathBuf {
 }
 
 pub fn write_netlists(options: &Options) -> Result<()> {
-    let kit = Kit::from_env(&options.kit)?;
-    let dir = options.build.join("netlists");
-    std::fs::create_dir_all(&dir)?;
-    for cell in &options.cells {
+    write_cell_netlists(&options.build, &options.kit, &options.cells)
+}
+
+pub fn write_cell_netlists(build: &Path, kit: &str, cells: &[String]) -> Result<()> {
+    let kit = Kit::from_env(kit)?;
+    for cell in cells {
         let netlist = kit.subckt(cell)?;
         let text = format!("* {} sha256 {}\n{}", "sg13g2_stdcell.spice", netlist.source_sha256, netlist.text);
-        std::fs::write(netlist_path(&options.build, cell), text)?;
-        eprintln!("netlist {cell}: {}", netlist_path(&options.build, cell).display());
+        let path = netlist_path(build, cell);
+        crate::files::write_atomic(&path, text)?;
+        eprintln!("netlist {cell}: {}", path.display());
     }
     Ok(())
 }

@@ -1,5 +1,6 @@
 pub mod cache;
 pub mod cell;
+pub mod children;
 pub mod deck;
 pub mod drive;
 pub mod files;
@@ -7,6 +8,7 @@ pub mod flow;
 pub mod histogram;
 pub mod kit;
 pub mod liberty;
+pub mod lock;
 pub mod ngspice;
 pub mod paths;
 pub mod pool;

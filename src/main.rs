@@ -1,11 +1,13 @@
 use anyhow::{Context, Result};
 use busarc::flow::{self, Options};
-use busarc::{drive, histogram, kit, paths, report};
+use busarc::lock::Lock;
+use busarc::pool::MAX_WORKERS;
+use busarc::{children, drive, histogram, kit, paths, report};
 use clap::{Args, Parser, Subcommand};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
-#[command(name = "busarc", about = "Equivalent-RC stage models of SG13G2 sequential cells, proven against ngspice")]
+#[command(name = "busarc", version, about = "Equivalent-RC stage models of SG13G2 sequential cells, proven against ngspice")]
 struct Cli {
     #[command(subcommand)]
     command: Option<Command>,
@@ -16,7 +18,7 @@ enum Command {
     /// Netlists, anchors, fit, prediction, proof, Liberty and report
     Run(Common),
     /// Cut each cell's subcircuit from the kit into build/netlists
-    Netlists(Common),
+    Netlists(NetlistArgs),
     /// Everything after the netlists, reading build/netlists as it stands
     Characterise(Common),
     /// Compare the misses of a report with signoff/pending
@@ -95,13 +97,23 @@ struct Common {
     cells: Vec<String>,
     #[arg(long, default_value = "tt")]
     corner: String,
-    /// Parallel ngspice runs, one thread each
-    #[arg(short = 'j', long)]
+    /// Parallel ngspice runs, one thread each, 1 to 256 [default: the machine's cores, at most 256]
+    #[arg(short = 'j', long, value_parser = parse_jobs)]
     jobs: Option<usize>,
     #[arg(long, default_value = "build")]
     build: PathBuf,
     #[arg(long, default_value = "cells/sg13g2.toml")]
     cell_table: PathBuf,
+    #[arg(long, default_value = kit::KIT_NAME)]
+    kit: String,
+}
+
+#[derive(Args, Clone)]
+struct NetlistArgs {
+    #[arg(long, value_delimiter = ',', default_value = "sg13g2_dfrbp_1")]
+    cells: Vec<String>,
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
     #[arg(long, default_value = kit::KIT_NAME)]
     kit: String,
 }
@@ -112,10 +124,15 @@ struct Defaults {
     common: Common,
 }
 
+fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
+    let jobs: usize = text.parse().map_err(|_| format!("'{text}' is not a whole number of parallel ngspice runs"))?;
+    busarc::pool::check_workers(jobs).map_err(|error| error.to_string())
+}
+
 fn options(common: &Common) -> Result<Options> {
     let workers = match common.jobs {
         Some(jobs) => jobs,
-        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).min(MAX_WORKERS),
     };
     Ok(Options {
         root: std::env::current_dir()?,
@@ -139,8 +156,15 @@ fn characterise(options: &Options) -> Result<()> {
     Ok(())
 }
 
+// One busarc at a time writes a build folder.
+fn hold_build(build: &Path) -> Result<Lock> {
+    std::fs::create_dir_all(build).with_context(|| format!("creating {}", build.display()))?;
+    Lock::take(&build.join("busarc.lock"), &format!("build folder {}", build.display()))
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
+    children::end_on_signals()?;
     let command = match cli.command {
         Some(command) => command,
         None => Command::Run(Defaults::parse_from(["busarc"]).common),
@@ -148,11 +172,19 @@ fn main() -> Result<()> {
     match command {
         Command::Run(common) => {
             let options = options(&common)?;
+            let _build = hold_build(&options.build)?;
             flow::write_netlists(&options)?;
             characterise(&options)
         }
-        Command::Netlists(common) => flow::write_netlists(&options(&common)?),
-        Command::Characterise(common) => characterise(&options(&common)?),
+        Command::Netlists(args) => {
+            let _build = hold_build(&args.build)?;
+            flow::write_cell_netlists(&args.build, &args.kit, &args.cells)
+        }
+        Command::Characterise(common) => {
+            let options = options(&common)?;
+            let _build = hold_build(&options.build)?;
+            characterise(&options)
+        }
         Command::Pending { report: path, pending } => {
             let summary = report::read(&path)?;
             report::check_pending(&summary, &report::read_pending(&pending)?)?;
@@ -160,6 +192,7 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Drive { cell, arc, edge, corners, reports, build, cell_table, kit: kit_name } => {
+            let _build = hold_build(&build)?;
             let request = drive::Request {
                 root: std::env::current_dir()?,
                 build,
@@ -227,4 +260,67 @@ fn paths_command(args: PathsArgs) -> Result<()> {
     }
     println!("paths {label}: logs in {}", outcome.dir.display());
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::CommandFactory;
+
+    fn parse(words: &[&str]) -> std::result::Result<Cli, clap::Error> {
+        Cli::try_parse_from(std::iter::once("busarc").chain(words.iter().copied()))
+    }
+
+    fn jobs(words: &[&str]) -> Option<usize> {
+        match parse(words).unwrap().command {
+            Some(Command::Run(common) | Command::Characterise(common)) => common.jobs,
+            _ => panic!("not a run"),
+        }
+    }
+
+    #[test]
+    fn jobs_just_inside_and_past_the_limits() {
+        assert_eq!(jobs(&["run", "-j", "1"]), Some(1));
+        assert_eq!(jobs(&["run", "-j", "256"]), Some(256));
+        assert_eq!(jobs(&["characterise", "--jobs", "3"]), Some(3));
+        assert_eq!(jobs(&["run"]), None);
+        assert!(parse(&["run", "-j", "-1"]).is_err());
+        for bad in ["0", "257", "18446744073709551615", "18446744073709551616", "two", ""] {
+            let error = parse(&["run", "-j", bad]).err().unwrap_or_else(|| panic!("-j {bad} accepted"));
+            assert_eq!(error.kind(), clap::error::ErrorKind::ValueValidation, "{bad}");
+        }
+        let error = parse(&["run", "-j", "0"]).err().unwrap().to_string();
+        assert!(error.contains("between 1 and 256"), "{error}");
+    }
+
+    #[test]
+    fn help_states_the_limit() {
+        let mut cli = Cli::command();
+        let help = cli.find_subcommand_mut("run").unwrap().render_help().to_string();
+        assert!(help.contains(&format!("1 to {MAX_WORKERS}")), "{help}");
+    }
+
+    #[test]
+    fn version_is_printed() {
+        let error = parse(&["--version"]).err().unwrap();
+        assert_eq!(error.kind(), clap::error::ErrorKind::DisplayVersion);
+        assert!(error.to_string().contains(env!("CARGO_PKG_VERSION")));
+    }
+
+    #[test]
+    fn netlists_takes_only_its_own_options() {
+        assert!(parse(&["netlists", "--cells", "sg13g2_dfrbp_1,sg13g2_dlhq_1", "--build", "b", "--kit", "nokit"]).is_ok());
+        for other in [&["--corner", "tt"][..], &["-j", "2"], &["--cell-table", "cells/sg13g2.toml"]] {
+            let words: Vec<&str> = std::iter::once("netlists").chain(other.iter().copied()).collect();
+            assert!(parse(&words).is_err(), "{other:?}");
+        }
+        let mut cli = Cli::command();
+        let help = cli.find_subcommand_mut("netlists").unwrap().render_help().to_string();
+        for option in ["--cells", "--build", "--kit"] {
+            assert!(help.contains(option), "{help}");
+        }
+        for option in ["--corner", "--jobs", "--cell-table"] {
+            assert!(!help.contains(option), "{help}");
+        }
+    }
 }

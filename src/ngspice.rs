@@ -1,6 +1,9 @@
+use crate::children;
+use crate::files::write_atomic;
+use crate::lock::Lock;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 #[derive(Clone, Debug)]
@@ -80,53 +83,53 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
 // One ngspice at a time in `folder`, which holds the kit's .spiceinit. A failed
 // deck and its log are kept under failed/ for the report.
 pub fn run(folder: &Path, deck: &str, key: &str) -> Result<Run> {
+    run_holding(folder, deck, key, None)
+}
+
+// As run, with the folder's lock passed on to ngspice for as long as it runs.
+pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) -> Result<Run> {
     let deck_path = folder.join("deck.sp");
     let log_path = folder.join("deck.log");
     std::fs::write(&deck_path, deck).with_context(|| format!("writing {}", deck_path.display()))?;
     let log = std::fs::File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
-    let child = Command::new("ngspice")
+    let output = log.try_clone().with_context(|| format!("opening {} for stdout", log_path.display()))?;
+
+    let mut command = Command::new("ngspice");
+    command
         .arg("-b")
         .arg("deck.sp")
         .current_dir(folder)
         .env("PDK", crate::kit::KIT_NAME)
         .env("OMP_NUM_THREADS", "1")
         .stdin(std::process::Stdio::null())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .spawn()
-        .context("starting ngspice")?;
-    let (status, cpu_seconds) = wait_with_usage(child.id())?;
-    let text = String::from_utf8_lossy(&std::fs::read(&log_path)?).into_owned();
-    let parsed = if status == 0 {
+        .stdout(output)
+        .stderr(log);
+    let child = children::spawn(&mut command, lock.map(Lock::fd)).with_context(|| format!("starting ngspice in {}", folder.display()))?;
+    let (status, cpu_seconds) = children::wait(child).with_context(|| format!("ngspice in {}", folder.display()))?;
+
+    let text = std::fs::read(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
+    let text = String::from_utf8_lossy(&text).into_owned();
+    let parsed = if status.success() {
         parse_output(deck, &text)
     } else {
-        Err(anyhow::anyhow!("ngspice exited with status {status}"))
+        Err(anyhow::anyhow!("ngspice ended with {status}"))
     };
     match parsed {
         Ok(measures) => Ok(Run { measures, cpu_seconds }),
-        Err(error) => {
-            let failed = folder.join("failed");
-            std::fs::create_dir_all(&failed)?;
-            std::fs::write(failed.join(format!("{key}.sp")), deck)?;
-            std::fs::write(failed.join(format!("{key}.log")), &text)?;
-            Err(error.context(format!("run kept as {}", failed.join(format!("{key}.sp")).display())))
-        }
+        Err(error) => Err(match keep_failed(folder, key, deck, &text) {
+            Ok((kept_deck, kept_log)) => error.context(format!("deck kept as {} and its log as {}", kept_deck.display(), kept_log.display())),
+            Err(keep_error) => error.context(format!("failed deck not kept: {keep_error:#}")),
+        }),
     }
 }
 
-// wait4 gives the CPU time of this one child, which RUSAGE_CHILDREN cannot
-// when several workers run at once.
-fn wait_with_usage(pid: u32) -> Result<(i32, f64)> {
-    let mut status: libc::c_int = 0;
-    let mut usage = std::mem::MaybeUninit::<libc::rusage>::zeroed();
-    let result = unsafe { libc::wait4(pid as libc::pid_t, &mut status, 0, usage.as_mut_ptr()) };
-    if result < 0 {
-        bail!("waiting for ngspice: {}", std::io::Error::last_os_error());
-    }
-    let usage = unsafe { usage.assume_init() };
-    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
-    let code = if libc::WIFEXITED(status) { libc::WEXITSTATUS(status) } else { -1 };
-    Ok((code, seconds(usage.ru_utime) + seconds(usage.ru_stime)))
+fn keep_failed(folder: &Path, key: &str, deck: &str, log: &str) -> Result<(PathBuf, PathBuf)> {
+    let failed = std::path::absolute(folder.join("failed")).with_context(|| format!("resolving {}", folder.display()))?;
+    let kept_deck = failed.join(format!("{key}.sp"));
+    let kept_log = failed.join(format!("{key}.log"));
+    write_atomic(&kept_deck, deck)?;
+    write_atomic(&kept_log, log)?;
+    Ok((kept_deck, kept_log))
 }
 
 #[cfg(test)]
@@ -174,5 +177,50 @@ mod tests {
     #[test]
     fn deck_without_measures_fails() {
         assert!(parse_output(".control\ntran 1p 1n\n.endc\n", "").is_err());
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("busarc-ngspice-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    const RC: &str = "* rc\nV1 a 0 PULSE(0 1 1n 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 0.1n 20n\nmeas tran top max v(b)\n.endc\n.end\n";
+
+    #[test]
+    fn small_deck_runs() {
+        let folder = scratch("small");
+        let run = run(&folder, RC, "rc").unwrap();
+        assert!(run.measures["top"] > 0.9 && run.measures["top"] < 1.0, "{:?}", run.measures);
+        assert!(!folder.join("failed").exists());
+    }
+
+    #[test]
+    fn failed_run_names_kept_deck_and_log() {
+        let folder = scratch("failed");
+        let deck = RC.replace("meas tran top max v(b)", "meas tran top max v(b)\nmeas tran never when v(b)=5");
+        let error = format!("{:#}", run(&folder, &deck, "k1").unwrap_err());
+        let failed = std::path::absolute(folder.join("failed")).unwrap();
+        for kept in ["k1.sp", "k1.log"] {
+            assert!(error.contains(&failed.join(kept).display().to_string()), "{error}");
+            assert!(failed.join(kept).is_file());
+        }
+    }
+
+    #[test]
+    fn failed_deck_that_cannot_be_kept_says_so() {
+        let folder = scratch("unkept");
+        std::fs::write(folder.join("failed"), "in the way").unwrap();
+        let deck = RC.replace("max v(b)", "when v(b)=5");
+        let error = format!("{:#}", run(&folder, &deck, "k2").unwrap_err());
+        assert!(error.contains("not kept") && error.contains(&folder.join("failed").display().to_string()), "{error}");
+    }
+
+    #[test]
+    fn missing_folder_is_named() {
+        let folder = scratch("gone").join("w9");
+        let error = format!("{:#}", run(&folder, RC, "k3").unwrap_err());
+        assert!(error.contains(&folder.join("deck.sp").display().to_string()), "{error}");
     }
 }

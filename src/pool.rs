@@ -1,9 +1,13 @@
 use crate::cache::{self, Cache, Lookup};
+use crate::lock::Lock;
 use crate::ngspice::{self, Run};
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
+
+// Each worker runs one single-threaded ngspice and owns a folder under build/run.
+pub const MAX_WORKERS: usize = 256;
 
 #[derive(Clone, Debug)]
 pub struct Job {
@@ -19,41 +23,81 @@ pub struct Outcome {
     pub result: std::result::Result<Run, String>,
 }
 
+struct Worker {
+    folder: PathBuf,
+    lock: Lock,
+}
+
 pub struct Pool {
     pub workers: usize,
     pub run_root: PathBuf,
     pub spiceinit: PathBuf,
     pub cache: Cache,
+    ready: Mutex<Vec<Worker>>,
+}
+
+pub fn check_workers(workers: usize) -> Result<usize> {
+    if workers == 0 || workers > MAX_WORKERS {
+        bail!("{workers} parallel ngspice runs asked for: -j must lie between 1 and {MAX_WORKERS}");
+    }
+    Ok(workers)
 }
 
 impl Pool {
     pub fn new(build: &Path, spiceinit: &Path, workers: usize) -> Result<Pool> {
-        let workers = workers.max(1);
+        let workers = check_workers(workers)?;
         let run_root = build.join("run");
-        for index in 0..workers {
-            let folder = run_root.join(format!("w{index}"));
-            std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
-            std::fs::copy(spiceinit, folder.join(".spiceinit"))
-                .with_context(|| format!("copying {} into {}", spiceinit.display(), folder.display()))?;
-        }
-        Ok(Pool { workers, run_root, spiceinit: spiceinit.to_path_buf(), cache: Cache::new(&build.join("cache"))? })
+        std::fs::create_dir_all(&run_root).with_context(|| format!("creating {}", run_root.display()))?;
+        Ok(Pool {
+            workers,
+            run_root,
+            spiceinit: spiceinit.to_path_buf(),
+            cache: Cache::new(&build.join("cache"))?,
+            ready: Mutex::new(Vec::new()),
+        })
     }
 
+    // WORKER FOLDERS
+    // Made on first use, up to the jobs at hand, and locked for the pool's lifetime.
+    fn prepare(&self, count: usize) -> Result<()> {
+        let mut ready = self.ready.lock().unwrap();
+        while ready.len() < count {
+            let folder = self.run_root.join(format!("w{}", ready.len()));
+            std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+            let lock = Lock::take(&folder.join("lock"), &format!("worker folder {}", folder.display()))?;
+            std::fs::copy(&self.spiceinit, folder.join(".spiceinit"))
+                .with_context(|| format!("copying {} into {}", self.spiceinit.display(), folder.display()))?;
+            ready.push(Worker { folder, lock });
+        }
+        Ok(())
+    }
+
+    // RUN
     // Results come back in job order. A failed run is never cached and never
     // turned into a number.
     pub fn run(&self, jobs: &[Job]) -> Vec<Outcome> {
+        let count = self.workers.min(jobs.len());
+        if let Err(error) = self.prepare(count) {
+            let reason = format!("{error:#}");
+            eprintln!("{} runs not started: {reason}", jobs.len());
+            return jobs
+                .iter()
+                .map(|job| Outcome { label: job.label.clone(), key: cache::key(&job.deck), cached: false, result: Err(reason.clone()) })
+                .collect();
+        }
+
+        let ready = self.ready.lock().unwrap();
         let next = AtomicUsize::new(0);
         let done = AtomicUsize::new(0);
         let slots: Vec<Mutex<Option<Outcome>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
         let total = jobs.len();
         std::thread::scope(|scope| {
-            for index in 0..self.workers.min(total.max(1)) {
-                let folder = self.run_root.join(format!("w{index}"));
+            for worker in ready.iter().take(count) {
                 let (next, done, slots) = (&next, &done, &slots);
                 scope.spawn(move || loop {
                     let position = next.fetch_add(1, Ordering::SeqCst);
                     let Some(job) = jobs.get(position) else { break };
-                    let outcome = self.one(&folder, job);
+                    let outcome = self.one(worker, job);
                     let count = done.fetch_add(1, Ordering::SeqCst) + 1;
                     let state = match (&outcome.result, outcome.cached) {
                         (Ok(_), true) => "cached".to_string(),
@@ -68,17 +112,124 @@ impl Pool {
         slots.into_iter().map(|slot| slot.into_inner().unwrap().expect("every job ran")).collect()
     }
 
-    fn one(&self, folder: &Path, job: &Job) -> Outcome {
+    // A run whose only fault is the cache write keeps its values.
+    fn one(&self, worker: &Worker, job: &Job) -> Outcome {
         let key = cache::key(&job.deck);
         match self.cache.get(&job.deck) {
             Lookup::Hit(run) => return Outcome { label: job.label.clone(), key, cached: true, result: Ok(run) },
             Lookup::Bad(reason) => eprintln!("cache entry rerun: {reason}"),
             Lookup::Miss => {}
         }
-        let result = ngspice::run(folder, &job.deck, &key).and_then(|run| {
-            self.cache.put(&job.deck, &run)?;
-            Ok(run)
+        let result = ngspice::run_holding(&worker.folder, &job.deck, &key, Some(&worker.lock)).map(|run| {
+            if let Err(error) = self.cache.put(&job.deck, &run) {
+                eprintln!("warning: {} kept but not cached: {error:#}", job.label);
+            }
+            run
         });
         Outcome { label: job.label.clone(), key, cached: false, result: result.map_err(|e| format!("{e:#}")) }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const RC: &str = "* rc\nV1 a 0 PULSE(0 1 1n 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 0.1n 20n\nmeas tran top max v(b)\n.endc\n.end\n";
+
+    fn scratch(name: &str) -> (PathBuf, PathBuf) {
+        let build = std::env::temp_dir().join(format!("busarc-pool-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        std::fs::create_dir_all(&build).unwrap();
+        let spiceinit = build.join("spiceinit");
+        std::fs::write(&spiceinit, "").unwrap();
+        (build, spiceinit)
+    }
+
+    fn jobs(count: usize) -> Vec<Job> {
+        (0..count).map(|index| Job { label: format!("rc {index}"), deck: format!("* job {index}\n{RC}") }).collect()
+    }
+
+    fn worker_folders(build: &Path) -> usize {
+        std::fs::read_dir(build.join("run")).unwrap().filter(|entry| entry.as_ref().unwrap().file_name().to_string_lossy().starts_with('w')).count()
+    }
+
+    #[test]
+    fn worker_count_limits() {
+        assert!(check_workers(0).unwrap_err().to_string().contains("between 1 and 256"));
+        assert_eq!(check_workers(1).unwrap(), 1);
+        assert_eq!(check_workers(MAX_WORKERS).unwrap(), MAX_WORKERS);
+        assert!(check_workers(MAX_WORKERS + 1).is_err());
+        assert!(check_workers(usize::MAX).is_err());
+
+        let (build, spiceinit) = scratch("limits");
+        assert!(Pool::new(&build, &spiceinit, 0).is_err());
+        assert!(Pool::new(&build, &spiceinit, MAX_WORKERS + 1).is_err());
+        assert!(!build.join("run").exists());
+    }
+
+    #[test]
+    fn folders_follow_the_jobs() {
+        let (build, spiceinit) = scratch("folders");
+        let pool = Pool::new(&build, &spiceinit, 8).unwrap();
+        assert_eq!(worker_folders(&build), 0);
+        let outcomes = pool.run(&jobs(2));
+        assert!(outcomes.iter().all(|outcome| outcome.result.is_ok() && !outcome.cached), "{outcomes:?}");
+        assert_eq!(worker_folders(&build), 2);
+        assert!(pool.run(&jobs(2)).iter().all(|outcome| outcome.cached));
+        assert!(pool.run(&[]).is_empty());
+        assert_eq!(worker_folders(&build), 2);
+        assert_eq!(pool.run(&jobs(3)).len(), 3);
+        assert_eq!(worker_folders(&build), 3);
+    }
+
+    #[test]
+    fn second_pool_on_one_build_is_refused() {
+        let (build, spiceinit) = scratch("second");
+        let first = Pool::new(&build, &spiceinit, 1).unwrap();
+        assert!(first.run(&jobs(1))[0].result.is_ok());
+        let second = Pool::new(&build, &spiceinit, 1).unwrap();
+        let refused = second.run(&jobs(1));
+        let error = refused[0].result.as_ref().unwrap_err();
+        assert!(error.contains("in use") && error.contains(&build.join("run/w0/lock").display().to_string()), "{error}");
+
+        // retried for the reason given at lock::retake
+        drop(first);
+        let freed = (0..200).any(|_| {
+            let started = second.run(&jobs(1))[0].result.is_ok();
+            if !started {
+                std::thread::sleep(std::time::Duration::from_millis(10));
+            }
+            started
+        });
+        assert!(freed);
+    }
+
+    #[test]
+    fn failed_cache_write_keeps_the_run() {
+        let (build, spiceinit) = scratch("cache");
+        let pool = Pool::new(&build, &spiceinit, 1).unwrap();
+        let job = &jobs(1)[0];
+        let entry = build.join("cache").join(format!("{}.json", cache::key(&job.deck)));
+        std::fs::create_dir_all(&entry).unwrap();
+        let outcome = pool.run(std::slice::from_ref(job)).remove(0);
+        let run = outcome.result.expect("values kept");
+        assert!(run.measures["top"] > 0.9 && !outcome.cached);
+        assert!(entry.is_dir());
+    }
+
+    #[test]
+    fn missing_spiceinit_is_named() {
+        let (build, spiceinit) = scratch("spiceinit");
+        std::fs::remove_file(&spiceinit).unwrap();
+        let pool = Pool::new(&build, &spiceinit, 2).unwrap();
+        for outcome in pool.run(&jobs(2)) {
+            let error = outcome.result.unwrap_err();
+            assert!(error.contains(&spiceinit.display().to_string()), "{error}");
+        }
+
+        let blocked = build.join("file");
+        std::fs::write(&blocked, "x").unwrap();
+        let error = format!("{:#}", Pool::new(&blocked, &spiceinit, 1).err().unwrap());
+        assert!(error.contains(&blocked.join("run").display().to_string()), "{error}");
     }
 }
