@@ -44,6 +44,22 @@ target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --c
 
 `busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
 
+## Failures
+
+A run refuses bad input before the first deck: an unknown cell or corner, a cell-table index or deck setting out of range, a deck template that lacks a placeholder or a measure that its reader needs, and `-j` outside 1 to 256. Every error names the file, cell or measure concerned.
+
+| Event | What the run does | Exit |
+| --- | --- | --- |
+| An arc misses the proof | leaves the arc out of the library and lists it in the report | 0 |
+| A timing deck could not be measured (ngspice failed, or a measure was missing or garbled) | names the deck and its log, kept under `build/run/wN/failed/`, and writes the report but no library | 1 |
+| A finished timing run gave values that were refused (an output did not start at its rail) | names the run and its cache entry, and writes the report but no library | 1 |
+| A capacitance deck could not be measured | stops at once, naming the deck and its log, with no report and no library | 1 |
+| A cache entry lacks a measure, or fails its own SHA-256 over the deck and its values | reruns the deck | as the rerun |
+| A cache entry cannot be written | keeps the simulated values and warns with the path | as the run |
+| SIGINT or SIGTERM | ends every ngspice child and prints how many | 130 or 143 |
+
+Each run removes the previous library, report, fits and errors of its corner before its first deck, and writes every file beside its target and renames it into place, so `build/` never mixes two runs. A lock on `build/busarc.lock` refuses a second busarc on the same build folder, and each worker folder stays locked while an ngspice in it is alive. ngspice children also end with busarc when it is killed outright.
+
 ## CI and release
 
 CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. In run R2 a written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps one cell whole. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone.
