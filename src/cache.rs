@@ -168,6 +168,17 @@ mod tests {
     }
 
     #[test]
+    fn empty_or_binary_entry_is_bad() {
+        let cache = scratch("empty");
+        for text in [&b""[..], b"\x00\x17garbage{{", b"null", b"[]"] {
+            std::fs::write(cache.path(&key(DECK)), text).unwrap();
+            assert!(reason(cache.get(DECK)).contains(&cache.path(&key(DECK)).display().to_string()));
+        }
+        cache.put(DECK, &run()).unwrap();
+        assert!(matches!(cache.get(DECK), Lookup::Hit(_)));
+    }
+
+    #[test]
     fn wrong_deck_digest_is_bad() {
         let cache = scratch("digest");
         cache.put(DECK, &run()).unwrap();

@@ -584,6 +584,19 @@ between = [[0, 0]]
     }
 
     #[test]
+    fn unreadable_table_names_its_file() {
+        let path = std::env::temp_dir().join(format!("busarc-cells-{}-garbled.toml", std::process::id()));
+        for (text, word) in [(format!("{GOOD}[[cell]\n"), "TOML parse error"), (String::new(), "cell"), ("\u{0}\u{17}".to_string(), "TOML parse error")] {
+            std::fs::write(&path, &text).unwrap();
+            let error = format!("{:#}", CellTable::load(&path).unwrap_err());
+            assert!(error.contains(&path.display().to_string()) && error.contains(word), "{error}");
+        }
+        let _ = std::fs::remove_file(&path);
+        let error = format!("{:#}", CellTable::load(&path).unwrap_err());
+        assert!(error.contains(&path.display().to_string()), "{error}");
+    }
+
+    #[test]
     fn control_pins() {
         assert_eq!(control("!RESET_B").unwrap(), Control { pin: "RESET_B".into(), active_high: false });
         assert_eq!(control("GATE").unwrap(), Control { pin: "GATE".into(), active_high: true });

@@ -1298,6 +1298,18 @@ mod tests {
     }
 
     #[test]
+    fn missing_template_is_named() {
+        let cells = cells();
+        let bench = Bench::new(&cells);
+        let root = scratch_decks("gone", "ff_clk.sp", |text| format!("{text}\n"));
+        let path = root.join("decks/ff_clk.sp");
+        std::fs::remove_file(&path).unwrap();
+        let error = format!("{:#}", bench.templates(&root, cells.get("sg13g2_dfrbp_1").unwrap()).err().unwrap());
+        let _ = std::fs::remove_dir_all(&root);
+        assert!(error.contains(&path.display().to_string()), "{error}");
+    }
+
+    #[test]
     fn pin_cap_template_without_a_charge_is_refused() {
         refused("rise", "pin_cap.sp", "sg13g2_dfrbp_1", |text| without_line(text, "meas tran charge_rise"), &["charge_rise"]);
         refused("fall", "pin_cap.sp", "sg13g2_dlhq_1", |text| without_line(text, "meas tran charge_fall"), &["charge_fall"]);
@@ -1461,5 +1473,77 @@ mod tests {
         crate::files::write_atomic(&options.build.join("lib"), "a file where the library folder goes").unwrap();
         let error = format!("{:#}", clear_outputs(&options.build, "tt").unwrap_err());
         assert!(error.contains("busarc_tt.lib") && error.contains("earlier run"), "{error}");
+    }
+
+    #[test]
+    fn garbled_netlist_is_named() {
+        let build = std::env::temp_dir().join(format!("busarc-netlist-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        let path = netlist_path(&build, "sg13g2_dfrbp_1");
+        let error = format!("{:#}", read_netlist(&build, "sg13g2_dfrbp_1").unwrap_err());
+        assert!(error.contains(&path.display().to_string()) && error.contains("busarc netlists"), "{error}");
+
+        let digest = format!("* sg13g2_stdcell.spice sha256 {}\n", "0".repeat(64));
+        let subckt = ".subckt sg13g2_dfrbp_1 Q D CLK RESET_B VDD VSS\nXN Q D VSS VSS sg13_lv_nmos w=1u l=130n\n";
+        for (text, word) in [(format!("{subckt}.ends\n"), "no kit digest line"), (format!("{digest}{subckt}"), ".ends"), (String::new(), "no kit digest line")] {
+            crate::files::write_atomic(&path, &text).unwrap();
+            let error = format!("{:#}", read_netlist(&build, "sg13g2_dfrbp_1").unwrap_err());
+            assert!(error.contains(&path.display().to_string()) && error.contains(word), "{error}");
+        }
+        crate::files::write_atomic(&path, format!("{digest}{subckt}.ends\n")).unwrap();
+        assert_eq!(read_netlist(&build, "sg13g2_dfrbp_1").unwrap().ports, ["Q", "D", "CLK", "RESET_B", "VDD", "VSS"]);
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    // A report folder that cannot go must not leave the library, fits and errors
+    // of the earlier run half removed beside its report.
+    #[test]
+    #[ignore = "listed miss: clear_outputs removes outputs in turn and stops at the first that cannot go, so a read-only build/fit or build/report leaves the earlier report beside a library that is gone"]
+    fn nothing_goes_unless_every_output_can() {
+        let options = stale_options("half");
+        let build = &options.build;
+        crate::files::write_atomic(&library_path(build, "tt"), "old library").unwrap();
+        crate::files::write_atomic(&build.join("fit/tt/sg13g2_dfrbp_1.json"), "{}").unwrap();
+        crate::files::write_atomic(&build.join("prove/tt/errors.csv"), "old errors").unwrap();
+        crate::files::write_atomic(&build.join("report"), "a file where the report folder goes").unwrap();
+        assert!(clear_outputs(build, "tt").is_err());
+        for path in [library_path(build, "tt"), build.join("fit/tt/sg13g2_dfrbp_1.json"), build.join("prove/tt/errors.csv")] {
+            assert!(path.exists(), "{} removed by a clearing that failed", path.display());
+        }
+    }
+
+    #[test]
+    #[ignore = "listed miss: a .partial file left by a run killed while writing its library or report stays beside the outputs of every later run"]
+    fn partial_files_go_with_their_outputs() {
+        let options = stale_options("partial");
+        let build = &options.build;
+        let partials = [
+            crate::files::partial_path(&library_path(build, "tt")).unwrap(),
+            crate::files::partial_path(&build.join("report/tt.json")).unwrap(),
+        ];
+        for path in &partials {
+            crate::files::write_atomic(path, "half a file").unwrap();
+        }
+        clear_outputs(build, "tt").unwrap();
+        for path in &partials {
+            assert!(!path.exists(), "{} left", path.display());
+        }
+    }
+
+    // A worker folder in the way keeps this test off ngspice if the cells get past the check.
+    #[test]
+    #[ignore = "listed miss: a cell named twice in --cells is simulated and refused only by the Liberty writer, after the earlier outputs are gone and fit/ and prove/ are written"]
+    fn cell_named_twice_is_refused_before_outputs_go() {
+        let mut options = stale_options("named-again");
+        options.kit = crate::kit::KIT_NAME.into();
+        options.cells = vec!["sg13g2_dfrbp_1".into(), "sg13g2_dfrbp_1".into()];
+        write_cell_netlists(&options.build, &options.kit, &options.cells[..1]).unwrap();
+        for path in outputs(&options.build, "tt") {
+            crate::files::write_atomic(&path.join("x"), "old").unwrap();
+        }
+        crate::files::write_atomic(&options.build.join("run/w0"), "in the way").unwrap();
+        let error = format!("{:#}", characterise(&options).unwrap_err());
+        assert!(error.contains("sg13g2_dfrbp_1") && error.contains("twice"), "{error}");
+        assert!(outputs(&options.build, "tt").iter().all(|path| path.exists()));
     }
 }

@@ -95,6 +95,14 @@ mod tests {
     }
 
     #[test]
+    fn lock_that_is_a_folder_is_named() {
+        let path = scratch("folder");
+        std::fs::create_dir_all(&path).unwrap();
+        let error = format!("{:#}", Lock::take(&path, "build folder b").unwrap_err());
+        assert!(error.contains(&path.display().to_string()), "{error}");
+    }
+
+    #[test]
     fn lock_in_a_missing_folder_names_it() {
         let path = scratch("missing").with_file_name("absent").join("lock");
         let error = format!("{:#}", Lock::take(&path, "folder w0").unwrap_err());

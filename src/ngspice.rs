@@ -208,6 +208,21 @@ mod tests {
         }
     }
 
+    // Every measure printed, and still a failed run.
+    #[test]
+    fn nonzero_exit_fails_and_keeps_the_deck() {
+        let folder = scratch("exit");
+        let deck = RC.replace(".endc", "quit 3\n.endc");
+        let error = format!("{:#}", run(&folder, &deck, "k4").unwrap_err());
+        assert!(error.contains("exit status: 3"), "{error}");
+        let failed = std::path::absolute(folder.join("failed")).unwrap();
+        for kept in ["k4.sp", "k4.log"] {
+            assert!(error.contains(&failed.join(kept).display().to_string()), "{error}");
+        }
+        assert!(std::fs::read_to_string(failed.join("k4.log")).unwrap().contains("top"));
+        assert!(run(&folder, &RC.replace(".endc", "quit 0\n.endc"), "k5").is_ok());
+    }
+
     #[test]
     fn failed_deck_that_cannot_be_kept_says_so() {
         let folder = scratch("unkept");

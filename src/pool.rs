@@ -182,6 +182,26 @@ mod tests {
         assert_eq!(worker_folders(&build), 3);
     }
 
+    // A warm cache needs no ngspice, so it needs no worker folder either.
+    #[test]
+    #[ignore = "listed miss: worker folders are made for every job, cached or not, so -j 256 on a warm cache made 204 folders for no ngspice run, and a blocked build/run/w0 fails runs that the cache holds"]
+    fn cached_jobs_need_no_worker_folder() {
+        let (build, spiceinit) = scratch("cached");
+        let pool = Pool::new(&build, &spiceinit, 8).unwrap();
+        let jobs = jobs(3);
+        for job in &jobs {
+            let measures = std::collections::BTreeMap::from([("top".to_string(), 0.99)]);
+            pool.cache.put(&job.deck, &Run { measures, cpu_seconds: 0.1 }).unwrap();
+        }
+        let outcomes = pool.run(&jobs);
+        assert!(outcomes.iter().all(|outcome| outcome.cached && outcome.result.is_ok()), "{outcomes:?}");
+        assert_eq!(worker_folders(&build), 0);
+
+        std::fs::write(build.join("run/w0"), "in the way").unwrap();
+        let outcomes = pool.run(&jobs);
+        assert!(outcomes.iter().all(|outcome| outcome.cached && outcome.result.is_ok()), "{outcomes:?}");
+    }
+
     #[test]
     fn second_pool_on_one_build_is_refused() {
         let (build, spiceinit) = scratch("second");

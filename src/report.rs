@@ -595,6 +595,69 @@ mod tests {
     }
 
     #[test]
+    fn report_number_of_the_wrong_type_is_refused() {
+        let dir = scratch("string");
+        write(&dir, &summary(true, 2e-15)).unwrap();
+        let path = dir.join("tt.json");
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(&path, text.replacen("\"worst_ratio\": 0.5", "\"worst_ratio\": \"big\"", 1)).unwrap();
+        let error = format!("{:#}", read(&path).unwrap_err());
+        assert!(error.contains(&path.display().to_string()) && error.contains("big"), "{error}");
+    }
+
+    // The writer never writes null, so a null in a report was put there by hand or by a fault.
+    #[test]
+    #[ignore = "listed miss: report::read takes null for an optional number (worst_ratio, cp_node) as none, so an edited or damaged report passes busarc pending"]
+    fn null_in_a_report_is_refused() {
+        let dir = scratch("null");
+        write(&dir, &summary(true, 2e-15)).unwrap();
+        let path = dir.join("tt.json");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let edited = text.replacen("\"worst_ratio\": 0.5", "\"worst_ratio\": null", 1);
+        assert_ne!(edited, text);
+        std::fs::write(&path, edited).unwrap();
+        let error = format!("{:#}", read(&path).unwrap_err());
+        assert!(error.contains(&path.display().to_string()) && error.contains("worst_ratio"), "{error}");
+    }
+
+    #[test]
+    #[ignore = "listed miss: a report that holds no cell passes the pending check, since every check is made per cell of the report"]
+    fn report_without_cells_fails_the_pending_check() {
+        let mut empty = summary(true, 2e-15);
+        empty.cells.clear();
+        assert!(check_pending(&empty, &[]).is_err());
+        assert!(check_pending(&empty, &[row("cp:sg13g2_dfrbp_1/tt/CLK->Q_N/fall")]).is_err());
+        assert!(check_pending(&summary(true, 2e-15), &[]).is_ok());
+    }
+
+    // An edge with no fitted stage had no Cp comparison, so its listed row was never checked.
+    #[test]
+    #[ignore = "listed miss: check_pending calls a listed cp or r0 row of an edge without a stage 'within tolerance' and asks for it to come off the list, though the comparison did not run"]
+    fn cp_row_of_an_unfitted_edge_is_not_called_within_tolerance() {
+        let mut unfitted = unmeasured();
+        unfitted.failed_runs.clear();
+        let rows = [
+            row("sg13g2_dfrbp_1/tt/CLK->Q"),
+            row("busarc:liberty:sg13g2_dfrbp_1/tt/present"),
+            row("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise"),
+        ];
+        if let Err(error) = check_pending(&unfitted, &rows) {
+            assert!(!error.to_string().contains("within tolerance"), "{error}");
+        }
+        let error = check_pending(&summary(true, 2e-15), &rows[2..]).unwrap_err().to_string();
+        assert!(error.contains("within tolerance"), "{error}");
+    }
+
+    #[test]
+    fn garbled_pending_list_is_named() {
+        let path = std::env::temp_dir().join(format!("busarc-pending-garbled-{}", std::process::id()));
+        std::fs::write(&path, b"part:wires  not built yet\n\xff\xfe\n").unwrap();
+        let error = format!("{:#}", read_pending(&path).unwrap_err());
+        assert!(error.contains(&path.display().to_string()), "{error}");
+        let _ = std::fs::remove_file(&path);
+    }
+
+    #[test]
     fn garbled_report_fails() {
         let dir = scratch("garbled");
         write(&dir, &summary(true, 2e-15)).unwrap();

@@ -43,6 +43,19 @@ fn ngspice_children(parent: u32) -> Vec<(i32, char)> {
     found
 }
 
+fn children_named(parent: u32, name: &str) -> Vec<i32> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir("/proc").unwrap().flatten() {
+        let Ok(stat) = std::fs::read_to_string(entry.path().join("stat")) else { continue };
+        let Some((head, tail)) = stat.rsplit_once(')') else { continue };
+        let fields: Vec<&str> = tail.split_whitespace().collect();
+        if head.ends_with(&format!("({name}")) && fields.get(1) == Some(&parent.to_string().as_str()) && fields[0] != "Z" {
+            found.push(entry.file_name().to_string_lossy().parse().unwrap());
+        }
+    }
+    found
+}
+
 fn wait_for_ngspice(run: &mut Child, log: &Path) -> Vec<i32> {
     for _ in 0..POLLS {
         let running: Vec<i32> = ngspice_children(run.id()).into_iter().filter(|(_, state)| *state != 'Z').map(|(pid, _)| pid).collect();
@@ -81,6 +94,49 @@ fn sigterm_ends_ngspice_and_the_run() {
     // free again
     let again = busarc().args(["netlists", "--build"]).arg(dir.join("build")).output().unwrap();
     assert!(again.status.success(), "{}", String::from_utf8_lossy(&again.stderr));
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+// ngspice stands in for a hung run here: a shell that execs sleep, which only
+// the interrupt can end.
+#[test]
+fn sigint_ends_a_hung_ngspice() {
+    let dir = scratch("int");
+    let bin = dir.join("bin");
+    std::fs::create_dir_all(&bin).unwrap();
+    let fake = "#!/bin/sh\nif [ \"$1\" = --version ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\nexec sleep 600\n";
+    std::fs::write(bin.join("ngspice"), fake).unwrap();
+    std::fs::set_permissions(bin.join("ngspice"), std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+    let log = std::fs::File::create(dir.join("busarc.log")).unwrap();
+    let mut run = busarc()
+        .args(["run", "--cells", "sg13g2_dfrbp_1", "--corner", "tt", "-j", "2", "--build"])
+        .arg(dir.join("build"))
+        .env("PATH", format!("{}:{}", bin.display(), std::env::var("PATH").unwrap_or_default()))
+        .stdout(Stdio::null())
+        .stderr(log)
+        .spawn()
+        .unwrap();
+
+    let mut hung = Vec::new();
+    for _ in 0..POLLS {
+        hung = children_named(run.id(), "sleep");
+        if hung.len() == 2 {
+            break;
+        }
+        assert!(run.try_wait().unwrap().is_none(), "{}", std::fs::read_to_string(dir.join("busarc.log")).unwrap_or_default());
+        std::thread::sleep(POLL);
+    }
+    assert_eq!(hung.len(), 2, "two hung runs expected");
+
+    unsafe { libc::kill(run.id() as libc::pid_t, libc::SIGINT) };
+    let status = run.wait().unwrap();
+    let log = std::fs::read_to_string(dir.join("busarc.log")).unwrap();
+    assert_eq!(status.code(), Some(130), "{log}");
+    assert!(log.contains("busarc interrupted by SIGINT, 2 ngspice runs ended"), "{log}");
+    for pid in hung {
+        assert!(!Path::new(&format!("/proc/{pid}")).exists(), "PID {pid} outlived busarc");
+    }
+    assert!(!dir.join("build/lib/tt/busarc_tt.lib").exists() && !dir.join("build/report/tt.json").exists());
     let _ = std::fs::remove_dir_all(&dir);
 }
 

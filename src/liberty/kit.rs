@@ -525,6 +525,42 @@ mod tests {
     }
 
     #[test]
+    fn garbled_table_is_named() {
+        let kit = read_kit(&scratch_file("garbled-index", &SMALL_KIT.replace("index_1 (\"0.01, 0.1\")", "index_1 (\"0.01, x\")")));
+        let message = match kit {
+            Ok(kit) => error_text(kit.cell("test_buffer")),
+            Err(error) => format!("{error:#}"),
+        };
+        assert!(message.contains("index_1") && message.contains("\"x\" is not a number"), "{message}");
+
+        let short = SMALL_KIT.replace("\"0.1, 0.2, 0.3\", \\\n", "");
+        assert_ne!(short, SMALL_KIT);
+        let path = scratch_file("short-values", &short);
+        let message = match read_kit(&path) {
+            Ok(kit) => error_text(kit.cell("test_buffer")),
+            Err(error) => format!("{error:#}"),
+        };
+        assert!(message.contains("1 rows for 2 index_1 points"), "{message}");
+        assert!(message.contains(&path.display().to_string()), "{message}");
+    }
+
+    // The writer refuses such a value only after the run, with no kit file named.
+    #[test]
+    #[ignore = "listed miss: a non-positive max_capacitance in the kit Liberty is read without complaint and refused only by the Liberty writer, after the run has cleared the earlier outputs and written fit/ and prove/"]
+    fn non_positive_max_capacitance_is_refused() {
+        let kit = read_kit(&scratch_file("max-cap", SMALL_KIT)).unwrap();
+        assert!(kit.cell("test_buffer").is_ok());
+        for value in ["0", "-0.1"] {
+            let path = scratch_file("max-cap", &SMALL_KIT.replace("max_capacitance : 0.1;", &format!("max_capacitance : {value};")));
+            let message = match read_kit(&path) {
+                Ok(kit) => error_text(kit.cell("test_buffer")),
+                Err(error) => format!("{error:#}"),
+            };
+            assert!(message.contains("max_capacitance") && message.contains(&path.display().to_string()), "{value}: {message}");
+        }
+    }
+
+    #[test]
     fn missing_file_is_named() {
         let path =
             std::env::temp_dir().join("nokit/libs.ref/nokit_stdcell/lib/nokit_stdcell_typ.lib");

@@ -1,0 +1,98 @@
+# Bad-input probe after issue 7
+
+We tried `busarc` with bad input and faults, as a new user would, on commit 772cf3c (main with the repairs for issue 7). The issue quotes a probe of 54 cases on 7bc760b. Only the rows it quotes are known, so we reran those and added the faults a library engineer is likely to meet. Each case ran in a scratch copy of `decks/`, `cells/`, `tests/`, `sta/`, `synth/` and `signoff/` with the release binary. The warm cache came from one run of sg13g2_dfrbp_1 at tt with `-j 3` (219 decks, 78 s). In the table, `$B` stands for `busarc run --cells sg13g2_dfrbp_1 --corner tt -j 3` on that cache, and its library has SHA-256 e966ebb3.
+
+We ran as root, which ignores file modes, so every read-only case ran as user nobody (`setpriv --reuid=65534`) on a scratch copy owned by nobody. Faults of ngspice itself came from a stand-in `ngspice` first on PATH. It answers `--version` from the real ngspice and then runs the deck and damages its output, or fails outright. Only decks whose cache entry had been deleted reached it: one anchor (0.0186 ns, 1 fF), one proof point (0.2517 ns, 0.3 pF) or one pin capacitance (D with CLK=0 RESET_B=1).
+
+A case passes when its error is clear and names the path, cell or measure, nothing is lost or stale, and the exit code is right. Exit 1 is right when a check could not run, and exit 0 when the result is a listed miss. "Earlier outputs" below are the library, fit, errors and report of the warm run.
+
+## Results
+
+Issue rows are given as "row N". The issue does not say which of rows 35 to 40 is which fault, so those are our own split.
+
+| Case | Command | Expected | Seen | Result |
+| --- | --- | --- | --- | --- |
+| Row 14, pin capacitance entry without charge_rise | `$B` | entry refused and rerun, same library, exit 0 | "cache entry rerun" names the entry file, one deck rerun, e966ebb3, exit 0 | Pass |
+| Row 15, output capacitance entry without one ramp measure | `$B` | as row 14 | as row 14 | Pass |
+| Row 17, anchor delay in an entry raised by 1% | `$B` | refused by the entry's digest | sha256 mismatch named with the file, rerun, e966ebb3, exit 0 | Pass |
+| Entry truncated, empty, binary, without sha256, or copied from another deck | `$B` | refused and rerun | each named with its file and reason, rerun, e966ebb3, exit 0 | Pass |
+| Entry path is a folder | `$B` | rerun, value kept, warning | "kept but not cached" names the path, exit 0 | Pass |
+| Rows 50 and 51, cache folder read-only | `$B` as nobody | values kept with a warning | warning names `.json.partial`, e966ebb3, exit 0 | Pass |
+| Row 19, ngspice exits 1 (anchor, proof point) | `$B` | exit 1, deck and log named, no library | "could not measure" with kept deck and log, library gone, report lists the run, exit 1 | Pass |
+| Row 41, ngspice exits 1 on a pin capacitance | `$B` | exit 1, no earlier output left | kept deck and log named, library, fit, errors and report all gone, exit 1 | Pass |
+| Row 20, ngspice prints an error line | `$B` | as row 19 | "ngspice reported: Error: ..." with kept deck and log, exit 1 | Pass |
+| Row 35, a measure printed as nan | `$B` | as row 19, no null in the report | "measure low_q_1 is not finite", report holds no null, exit 1 | Pass |
+| Rows 36 to 38, a measure garbled, unprinted or failed | `$B` | as row 19 | measure named in each, exit 1 | Pass |
+| Row 39, ngspice ended by SIGSEGV | `$B` | as row 19 | "ngspice ended with signal: 11", exit 1 | Pass |
+| `busarc pending` after any of rows 19 to 39 | `busarc pending --report build/report/tt.json` | exit 1, the run named | "run could not be measured" with the run, exit 1 | Pass, but see F6 |
+| Row 21, `{measures}` replaced by hand lines without low_q_1 | `$B` | refused before any run | "has no {measures} placeholder" with the template path, nothing lost, exit 1 | Pass |
+| Row 22, `meas tran charge_rise` deleted from `decks/pin_cap.sp` | `$B` | refused before any run | "does not ask for measure charge_rise" with the path, exit 1 | Pass |
+| Every `meas` line deleted from `decks/pin_cap.sp` | `$B` | refused | "asks for no measure", exit 1 | Pass |
+| Unknown placeholder in `decks/ff_clk.sp` | `$B` | template and placeholder named | both named with the family, exit 1 | Pass |
+| `decks/ff_clk.sp` missing | `$B` | path named | named, exit 1 | Pass |
+| `between = [[6, 2]]` on a 7 by 7 grid | `$B` | cell and file named | cell, family and `cells/sg13g2.toml` named, exit 1 | Pass |
+| `ramp_ps = 0` | `$B` | refused by the cell table | cell and ramp_ps named, exit 1 | Pass |
+| `busarc --version`, `busarc netlists --help` | as given | version, own options only | "busarc 0.1.0", help lists `--cells`, `--build`, `--kit` | Pass |
+| Rows 44, 46 and 47 | `busarc run -j 0`, `-j 1000`, `-j 18446744073709551615` | refused, nothing made | "-j must lie between 1 and 256", no folder, exit 2 | Pass |
+| `-j -1`, `-j two` | `busarc run -j ...` | refused | clap error, exit 2 | Pass |
+| `-j 256` on the warm cache | `busarc run -j 256` | no more folders than decks to run | 204 worker folders for 0 ngspice runs, exit 0 | Miss, F1 |
+| Row 42, SIGTERM during a cold run | `kill -TERM` | children end, exit 143 | 3 ngspice ended, none left, exit 143, rerun gives e966ebb3 | Pass |
+| SIGINT to busarc, and to its process group | `kill -INT`, `kill -INT -- -PGID` | children end, exit 130 | children ended, exit 130, rerun gives e966ebb3 | Pass |
+| SIGKILL during a cold run, then a rerun | `kill -KILL`, `$B` | no child left, rerun whole | no child left, exit 137, rerun e966ebb3 | Pass |
+| A hung ngspice, then SIGINT | `$B`, `kill -INT` | exit 130, child ended | exit 130, child ended, then one spurious "FAILED: waiting for PID: No child processes" line after the interrupt message | Pass, see F7 |
+| Second run, netlists, characterise or drive on a busy build | `$B` while `$B` runs | refused, lock named | "in use by another busarc (PID ...)" with `build/busarc.lock`, exit 1 | Pass |
+| Unknown cell | `busarc run --cells nocell` | cell named | "no subcircuit nocell" in the kit netlist file, nothing lost, exit 1 | Pass |
+| Kit cell not in the cell table | `busarc run --cells sg13g2_inv_1` | cell named | "not in the cell table", exit 1, its netlist was written first | Pass |
+| A cell named twice | `busarc run --cells sg13g2_dfrbp_1,sg13g2_dfrbp_1` | refused before any output goes | simulated, then "cell sg13g2_dfrbp_1 appears twice" from the Liberty writer, library and report gone, fit and errors written, exit 1 | Miss, F2 |
+| Unknown corner (xx, TT) | `busarc run --corner xx` | corner named | "the kit corners are tt, ss and ff", exit 1 | Pass |
+| Wrong kit, PDK_ROOT wrong or unset | `--kit nokit`, `PDK_ROOT=/nonexistent`, unset | named | each named, nothing lost, exit 1 | Pass |
+| Cell table with a TOML syntax error, a text where a number stands, empty, missing | `$B` | file and cell named | file named, the cell too for the bad field, exit 1 | Pass |
+| Netlist missing, without its digest line, truncated | `busarc characterise -j 3` | path named | named, "run `busarc netlists` first" for the missing one, exit 1 | Pass |
+| ngspice missing from PATH | `PATH=/usr/bin:/bin $B` | named, nothing lost | "ngspice is not on PATH", exit 1 | Pass |
+| Kit Liberty truncated, cell removed, header number garbled, index garbled, table row short, file missing | `PDK_ROOT=/tmp/probe-kit $B` | file and line named, nothing lost | each named with file and line, exit 1 | Pass |
+| Kit Liberty with a garbled template that we never read | as above | same library | e966ebb3, exit 0 | Pass |
+| Kit Liberty `max_capacitance : -1` | as above | file named before any output goes | "pin Q: max_capacitance -0.000000000001 is not a capacitance" after the run, kit file not named, library and report gone, fit and errors written, exit 1 | Miss, F3 |
+| Row 48, whole build read-only | `$B` as nobody | path named, nothing lost | "opening lock file build/busarc.lock: Permission denied", exit 1 | Pass |
+| `build/netlists` read-only | `$B` as nobody | path named | named, nothing lost, exit 1 | Pass |
+| Row 52, `build/lib/tt` read-only | `$B` as nobody | path named, nothing lost | named, all earlier outputs kept, exit 1 | Pass |
+| `build/fit`, `build/prove/tt` or `build/report` read-only | `$B` as nobody | path named, nothing lost | path named, exit 1, but the outputs listed before it are removed, so the earlier report stays beside a library that is gone | Miss, F4 |
+| `build/report` is a file | `$B` | as above | library, fit and errors removed, then refused | Miss, F4 |
+| `build`, `build/run`, `build/cache`, `build/netlists` or `build/lib` is a file | `$B` | path named, nothing lost | named, nothing lost, exit 1 | Pass |
+| `build/run` read-only with `-j 4`, worker folder read-only, `build/run/w0` a file, `w0/lock` a folder | `$B` | path named | path named, exit 1, but every cached run is refused too and the earlier outputs are gone | Miss, F1 |
+| `busarc.lock` a folder, `busarc_tt.lib` a folder | `$B` | named, or replaced | lock named, exit 1; the folder in place of the library is replaced, exit 0 | Pass |
+| `deck.sp` or `deck.log` a folder in each worker | `$B` | path named | "creating build/run/w0/deck.log: Is a directory", exit 1 | Pass |
+| `.partial` files from a killed write, then a run that fails | `$B` with ngspice exiting 1 | stale files gone | `busarc_tt.lib.partial` left in `build/lib/tt` | Miss, F5 |
+| Report truncated, a number as text, report missing | `busarc pending` | path named, exit 1 | named, exit 1 | Pass |
+| Report with `"worst_ratio": null` | `busarc pending` | refused | read as no value, "pending list matches", exit 0 | Miss, F6 |
+| Report with `"cells": []` | `busarc pending` | fails, nothing was checked | "pending list matches", exit 0 | Miss, F6 |
+| Report with one arc edited to `passed: false` | `busarc pending` | fails | unlisted miss named, exit 1 | Pass |
+| Pending list missing, a row without reason, not UTF-8 | `busarc pending` | file and line named | named, exit 1 | Pass |
+| drive without the ss report, without tt, one corner, tt twice, arc `CLK-Q`, edge `up`, unknown cell | `busarc drive ...` | named | each named, exit 1 | Pass |
+| paths with a missing or truncated library, unknown design, no Yosys, no OpenSTA, `--corner` without `--pending`, missing `synth/map.tcl` | `busarc paths ...` | named | each named, exit 1; the valid case maps and agrees within 0.0001 ps | Pass |
+| histograms with a missing or empty sign-off folder, a missing corner, a missing font, `--corners ''` | `busarc histograms ...` | named | each named, exit 1; the empty corner list reads "corner : .../reference..csv is missing" | Pass |
+
+## Finds
+
+- F1. The pool makes its worker folders for the jobs it is given, cached or not, before it looks at the cache. On a warm cache `-j 256` made 204 folders for no ngspice run, and a folder that cannot be made or locked fails every run of the step, cached ones too, after the earlier outputs have gone. Seen with `busarc run -j 256` on a warm cache, and with `chmod a-w build/run; busarc run -j 4` as nobody.
+- F2. `--cells` is not checked for repeats. The run clears the earlier outputs, simulates, writes fit and errors, and only then fails in the Liberty writer, so `build/` holds fit and errors with no library and no report. Seen with `busarc run --cells sg13g2_dfrbp_1,sg13g2_dfrbp_1`.
+- F3. The kit reader takes any number for `max_capacitance`. A non-positive value is caught by the Liberty writer at the end of the run, without the kit file, after the earlier outputs have gone. Seen with a kit copy whose `max_capacitance` values were set to -1.
+- F4. `clear_outputs` removes the library, fit, errors and report in turn and stops at the first that cannot go. The earlier run is then half removed: with `build/fit` read-only the report of the earlier run stays and names a library that is gone. Seen with `chmod a-w build/fit` as nobody, or `build/report` as a file.
+- F5. A `.partial` file left by a killed write is not among the outputs that a run removes, so it stays beside later runs. Seen after `echo half > build/lib/tt/busarc_tt.lib.partial` and a failing run.
+- F6. `busarc pending` passes two reports that check nothing: one with a null where the writer puts a number (`report::read` takes it as no value), and one with no cell at all. Also, after a run that could not fit an edge, it calls that edge's listed `cp:` row "within tolerance" and asks for it to come off the list, though no Cp comparison ran. The command still fails in that case, so only the message is wrong. Seen with `busarc pending` after the anchor faults of rows 19 to 39.
+- F7. After an interrupt the signal watcher reaps the children while a worker still waits for its own, and that worker prints "FAILED: ngspice in build/run/w0: waiting for PID ...: No child processes" after "busarc interrupted by SIGINT". The exit code is right. Seen with a hung ngspice and `kill -INT`.
+
+A hung ngspice holds its run until it is interrupted. We did not count this as a miss, because the project limits runs by count and not by seconds.
+
+## Tests
+
+Each passing case that no test held before now has one: cache entries that are empty or binary, a lock path that is a folder, an ngspice exit status with every measure printed, a cell table that does not parse or is missing, a garbled kit index and a short kit table, a report number of the wrong type, a pending list that is not UTF-8, a missing deck template, netlists that are missing, without a digest or without `.ends`, and in `tests/bad_runs.rs` ngspice missing from PATH, PDK_ROOT unset, and an ngspice that exits 1, dies by SIGSEGV or prints an error line. `tests/interrupt.rs` adds SIGINT on a hung ngspice. The stand-in ngspice of these tests fails at once, so no deck is simulated.
+
+Finds F1 to F6 stand in the tree as tests marked `#[ignore = "listed miss: ..."]`, each failing on this commit: `pool::cached_jobs_need_no_worker_folder`, `flow::cell_named_twice_is_refused_before_outputs_go`, `liberty::kit::non_positive_max_capacitance_is_refused`, `flow::nothing_goes_unless_every_output_can`, `flow::partial_files_go_with_their_outputs`, `report::null_in_a_report_is_refused`, `report::report_without_cells_fails_the_pending_check` and `report::cp_row_of_an_unfitted_edge_is_not_called_within_tolerance`. F7 is a race and has no test.
+
+## Not tried
+
+- A full disk, a network file system, and locks across hosts.
+- Faults at ss and ff, and faults on cells other than sg13g2_dfrbp_1.
+- SIGHUP and SIGQUIT, and a signal while the library is being written.
+- A kit with changed model files (the cache key follows them) and a garbled LEF.
+- `make test`, `make release` and the sign-off, which this probe does not touch.
