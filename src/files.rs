@@ -33,6 +33,50 @@ pub fn remove_stale(path: &Path) -> Result<()> {
     removed.with_context(|| format!("removing {} from an earlier run", path.display()))
 }
 
+// All or none: each path is first renamed aside, and every one is put back if
+// any cannot be, so a clearing that fails leaves the earlier outputs whole.
+pub fn remove_all(paths: &[PathBuf]) -> Result<()> {
+    let mut aside: Vec<(PathBuf, PathBuf)> = Vec::new();
+    for path in paths {
+        let moved = aside_path(path).and_then(|stale| {
+            remove_stale(&stale)?;
+            match std::fs::symlink_metadata(path) {
+                Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(None),
+                Err(error) => Err(error).with_context(|| format!("removing {} from an earlier run", path.display())),
+                Ok(_) => std::fs::rename(path, &stale)
+                    .map(|_| Some(stale))
+                    .with_context(|| format!("removing {} from an earlier run", path.display())),
+            }
+        });
+        match moved {
+            Ok(Some(stale)) => aside.push((path.clone(), stale)),
+            Ok(None) => {}
+            Err(error) => {
+                let unrestored: Vec<String> = aside
+                    .iter()
+                    .filter(|(path, stale)| std::fs::rename(stale, path).is_err())
+                    .map(|(path, stale)| format!("{} (now {})", path.display(), stale.display()))
+                    .collect();
+                if unrestored.is_empty() {
+                    return Err(error.context("nothing was removed"));
+                }
+                return Err(error.context(format!("and could not put back {}", unrestored.join(", "))));
+            }
+        }
+    }
+    for (_, stale) in &aside {
+        remove_stale(stale)?;
+    }
+    Ok(())
+}
+
+pub fn aside_path(path: &Path) -> Result<PathBuf> {
+    let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
+    let mut aside = name.to_os_string();
+    aside.push(".stale");
+    Ok(path.with_file_name(aside))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -74,5 +118,34 @@ mod tests {
         remove_stale(&dir.join("a.lib")).unwrap();
         remove_stale(&dir.join("never")).unwrap();
         assert!(!dir.join("fit").exists() && !dir.join("a.lib").exists());
+    }
+
+    #[test]
+    fn all_go_or_none() {
+        let dir = scratch("all");
+        let paths = [dir.join("lib/a.lib"), dir.join("fit"), dir.join("report/tt.md"), dir.join("never")];
+        write_atomic(&paths[0], "old").unwrap();
+        write_atomic(&paths[1].join("a.json"), "{}").unwrap();
+        write_atomic(&paths[2], "old").unwrap();
+        write_atomic(&aside_path(&paths[1]).unwrap().join("b.json"), "left by a killed clearing").unwrap();
+        remove_all(&paths).unwrap();
+        for path in &paths {
+            assert!(!path.exists() && !aside_path(path).unwrap().exists(), "{} left", path.display());
+        }
+
+        // third path blocked by a file where its folder goes: the first two come back
+        write_atomic(&paths[0], "old").unwrap();
+        write_atomic(&paths[1].join("a.json"), "{}").unwrap();
+        std::fs::remove_dir_all(dir.join("report")).unwrap();
+        write_atomic(&dir.join("report"), "a file").unwrap();
+        let error = format!("{:#}", remove_all(&paths).unwrap_err());
+        assert!(error.contains("report/tt.md") && error.contains("nothing was removed"), "{error}");
+        assert_eq!(std::fs::read_to_string(&paths[0]).unwrap(), "old");
+        assert!(paths[1].join("a.json").exists() && !aside_path(&paths[0]).unwrap().exists());
+
+        // blocked first: nothing moved either
+        let error = format!("{:#}", remove_all(&[paths[2].clone(), paths[0].clone()]).unwrap_err());
+        assert!(error.contains("nothing was removed"), "{error}");
+        assert!(paths[0].exists());
     }
 }

@@ -1008,15 +1008,31 @@ pub fn outputs(build: &Path, corner: &str) -> Vec<PathBuf> {
     paths
 }
 
+// With each output goes the partial copy that a killed write may have left.
 pub fn clear_outputs(build: &Path, corner: &str) -> Result<()> {
+    let mut paths = Vec::new();
     for path in outputs(build, corner) {
-        crate::files::remove_stale(&path)?;
+        paths.push(crate::files::partial_path(&path)?);
+        paths.push(path);
+    }
+    crate::files::remove_all(&paths)
+}
+
+pub fn check_cell_list(cells: &[String]) -> Result<()> {
+    if cells.is_empty() {
+        bail!("no cell asked for");
+    }
+    for (position, name) in cells.iter().enumerate() {
+        if cells[..position].contains(name) {
+            bail!("cell {name} is named twice in the cell list");
+        }
     }
     Ok(())
 }
 
 // Input is checked before the earlier outputs go, so a refused command loses nothing.
 pub fn characterise(options: &Options) -> Result<Summary> {
+    check_cell_list(&options.cells)?;
     let context = Session::open(options)?;
     for name in &options.cells {
         check_cell(&context, options, context.table.get(name)?)?;
@@ -1498,7 +1514,6 @@ mod tests {
     // A report folder that cannot go must not leave the library, fits and errors
     // of the earlier run half removed beside its report.
     #[test]
-    #[ignore = "listed miss: clear_outputs removes outputs in turn and stops at the first that cannot go, so a read-only build/fit or build/report leaves the earlier report beside a library that is gone"]
     fn nothing_goes_unless_every_output_can() {
         let options = stale_options("half");
         let build = &options.build;
@@ -1513,7 +1528,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: a .partial file left by a run killed while writing its library or report stays beside the outputs of every later run"]
     fn partial_files_go_with_their_outputs() {
         let options = stale_options("partial");
         let build = &options.build;
@@ -1532,7 +1546,6 @@ mod tests {
 
     // A worker folder in the way keeps this test off ngspice if the cells get past the check.
     #[test]
-    #[ignore = "listed miss: a cell named twice in --cells is simulated and refused only by the Liberty writer, after the earlier outputs are gone and fit/ and prove/ are written"]
     fn cell_named_twice_is_refused_before_outputs_go() {
         let mut options = stale_options("named-again");
         options.kit = crate::kit::KIT_NAME.into();
@@ -1545,5 +1558,14 @@ mod tests {
         let error = format!("{:#}", characterise(&options).unwrap_err());
         assert!(error.contains("sg13g2_dfrbp_1") && error.contains("twice"), "{error}");
         assert!(outputs(&options.build, "tt").iter().all(|path| path.exists()));
+    }
+
+    #[test]
+    fn cell_list_without_repeats() {
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        assert!(check_cell_list(&names(&["sg13g2_dfrbp_1", "sg13g2_dlhq_1"])).is_ok());
+        let error = check_cell_list(&names(&["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"])).unwrap_err().to_string();
+        assert!(error.contains("sg13g2_dfrbp_1") && error.contains("twice"), "{error}");
+        assert!(check_cell_list(&[]).is_err());
     }
 }

@@ -149,6 +149,9 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
     for failed in &summary.failed_runs {
         problems.push(format!("run could not be measured, so its check did not run: {failed}"));
     }
+    if summary.cells.is_empty() {
+        problems.push(format!("report for {} holds no cell, so nothing was checked", summary.corner));
+    }
     let missed_keys: BTreeSet<&str> = missed.iter().map(|(key, _)| key.as_str()).collect();
     for cell in &summary.cells {
         for arc in &cell.arcs {
@@ -161,7 +164,11 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
             for check in ["cp", "r0"] {
                 let key = format!("{check}:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge);
                 if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                    problems.push(format!("{key} is within tolerance but still stands in signoff/pending"));
+                    if edge.stage.is_none() {
+                        problems.push(format!("{key} stands in signoff/pending, but the edge has no fit, so its comparison did not run"));
+                    } else {
+                        problems.push(format!("{key} is within tolerance but still stands in signoff/pending"));
+                    }
                 }
             }
         }
@@ -354,9 +361,14 @@ fn first_null(value: &serde_json::Value, place: &str) -> Option<String> {
     }
 }
 
+// The writer never writes null, so a null was put there by hand or by a fault.
 pub fn read(path: &Path) -> Result<Summary> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    let value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    if let Some(place) = first_null(&value, "report") {
+        bail!("{} holds null at {place}, where the writer puts a number", path.display());
+    }
+    serde_json::from_value(value).with_context(|| format!("parsing {}", path.display()))
 }
 
 #[cfg(test)]
@@ -605,9 +617,7 @@ mod tests {
         assert!(error.contains(&path.display().to_string()) && error.contains("big"), "{error}");
     }
 
-    // The writer never writes null, so a null in a report was put there by hand or by a fault.
     #[test]
-    #[ignore = "listed miss: report::read takes null for an optional number (worst_ratio, cp_node) as none, so an edited or damaged report passes busarc pending"]
     fn null_in_a_report_is_refused() {
         let dir = scratch("null");
         write(&dir, &summary(true, 2e-15)).unwrap();
@@ -621,7 +631,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: a report that holds no cell passes the pending check, since every check is made per cell of the report"]
     fn report_without_cells_fails_the_pending_check() {
         let mut empty = summary(true, 2e-15);
         empty.cells.clear();
@@ -632,7 +641,6 @@ mod tests {
 
     // An edge with no fitted stage had no Cp comparison, so its listed row was never checked.
     #[test]
-    #[ignore = "listed miss: check_pending calls a listed cp or r0 row of an edge without a stage 'within tolerance' and asks for it to come off the list, though the comparison did not run"]
     fn cp_row_of_an_unfitted_edge_is_not_called_within_tolerance() {
         let mut unfitted = unmeasured();
         unfitted.failed_runs.clear();

@@ -199,7 +199,18 @@ impl KitLibrary {
 
     fn pin(&self, pin: &Group, name: &str, units: Units) -> Result<KitPin> {
         let max_capacitance = match pin.attribute("max_capacitance") {
-            Some(attribute) => Some(self.parse_number(attribute, attribute.text())? * units.cap),
+            Some(attribute) => {
+                let value = self.parse_number(attribute, attribute.text())?;
+                if !(value.is_finite() && value > 0.0) {
+                    bail!(
+                        "kit Liberty {} line {}: pin {name} max_capacitance {} is not a capacitance",
+                        self.path.display(),
+                        attribute.line,
+                        attribute.text().trim()
+                    );
+                }
+                Some(value * units.cap)
+            }
             None => None,
         };
 
@@ -544,12 +555,12 @@ mod tests {
         assert!(message.contains(&path.display().to_string()), "{message}");
     }
 
-    // The writer refuses such a value only after the run, with no kit file named.
     #[test]
-    #[ignore = "listed miss: a non-positive max_capacitance in the kit Liberty is read without complaint and refused only by the Liberty writer, after the run has cleared the earlier outputs and written fit/ and prove/"]
     fn non_positive_max_capacitance_is_refused() {
         let kit = read_kit(&scratch_file("max-cap", SMALL_KIT)).unwrap();
         assert!(kit.cell("test_buffer").is_ok());
+        let tiny = scratch_file("max-cap-tiny", &SMALL_KIT.replace("max_capacitance : 0.1;", "max_capacitance : 1e-300;"));
+        assert!(read_kit(&tiny).unwrap().cell("test_buffer").is_ok());
         for value in ["0", "-0.1"] {
             let path = scratch_file("max-cap", &SMALL_KIT.replace("max_capacitance : 0.1;", &format!("max_capacitance : {value};")));
             let message = match read_kit(&path) {
