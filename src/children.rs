@@ -1,5 +1,6 @@
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeSet;
+use std::io::Write;
 use std::os::fd::RawFd;
 use std::os::unix::process::{CommandExt, ExitStatusExt};
 use std::process::{Child, Command, ExitStatus};
@@ -60,6 +61,10 @@ pub fn wait(child: Child) -> Result<(ExitStatus, f64)> {
         }
         let error = std::io::Error::last_os_error();
         if error.kind() != std::io::ErrorKind::Interrupted {
+            // An interrupt reaps the child under this thread, so the wait fails
+            // with ECHILD. Take the list first, which the watcher holds until exit,
+            // so that no error is printed after the interrupt line.
+            live().remove(&pid);
             bail!("waiting for PID {pid}: {error}");
         }
     }
@@ -114,7 +119,11 @@ fn end(signal: libc::c_int) -> ! {
     }
     let name = if signal == libc::SIGINT { "SIGINT" } else { "SIGTERM" };
     let runs = if live.len() == 1 { "run" } else { "runs" };
-    eprintln!("busarc interrupted by {name}, {} ngspice {runs} ended", live.len());
+
+    // Keep stderr locked until exit, so that a run that ended just before the
+    // interrupt cannot report after this line.
+    let mut stderr = std::io::stderr().lock();
+    let _ = writeln!(stderr, "busarc interrupted by {name}, {} ngspice {runs} ended", live.len());
     std::process::exit(128 + signal)
 }
 
@@ -161,5 +170,16 @@ mod tests {
         assert_eq!(status.code(), Some(3));
         assert!(seconds >= 0.0);
         assert!(spawn(&mut Command::new("/nonexistent/ngspice"), None).is_err());
+    }
+
+    // Without an interrupt a failed wait still comes back to the caller.
+    #[test]
+    fn child_reaped_elsewhere_is_an_error() {
+        let child = spawn(&mut Command::new("true"), None).unwrap();
+        let pid = child.id() as libc::pid_t;
+        assert_eq!(unsafe { libc::waitpid(pid, std::ptr::null_mut(), 0) }, pid);
+        let error = wait(child).unwrap_err().to_string();
+        assert!(error.contains(&format!("waiting for PID {pid}")), "{error}");
+        assert!(!live().contains(&pid));
     }
 }

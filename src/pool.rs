@@ -58,7 +58,8 @@ impl Pool {
     }
 
     // WORKER FOLDERS
-    // Made on first use, up to the jobs at hand, and locked for the pool's lifetime.
+    // Made on first use, up to the decks that ngspice must run, and locked for
+    // the pool's lifetime.
     fn prepare(&self, count: usize) -> Result<()> {
         let mut ready = self.ready.lock().unwrap();
         while ready.len() < count {
@@ -76,50 +77,66 @@ impl Pool {
     // Results come back in job order. A failed run is never cached and never
     // turned into a number.
     pub fn run(&self, jobs: &[Job]) -> Vec<Outcome> {
-        let count = self.workers.min(jobs.len());
-        if let Err(error) = self.prepare(count) {
-            let reason = format!("{error:#}");
-            eprintln!("{} runs not started: {reason}", jobs.len());
-            return jobs
-                .iter()
-                .map(|job| Outcome { label: job.label.clone(), key: cache::key(&job.deck), cached: false, result: Err(reason.clone()) })
-                .collect();
+        let total = jobs.len();
+        let done = AtomicUsize::new(0);
+        let report = |outcome: &Outcome| {
+            let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+            let state = match (&outcome.result, outcome.cached) {
+                (Ok(_), true) => "cached".to_string(),
+                (Ok(run), false) => format!("ok {:.1} s", run.cpu_seconds),
+                (Err(error), _) => format!("FAILED: {error}"),
+            };
+            eprintln!("[{count}/{total}] {} {state}", outcome.label);
+        };
+
+        // cache first
+        let slots: Vec<Mutex<Option<Outcome>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+        let mut uncached = Vec::new();
+        for (position, job) in jobs.iter().enumerate() {
+            match self.cache.get(&job.deck) {
+                Lookup::Hit(run) => {
+                    let outcome = Outcome { label: job.label.clone(), key: cache::key(&job.deck), cached: true, result: Ok(run) };
+                    report(&outcome);
+                    *slots[position].lock().unwrap() = Some(outcome);
+                }
+                Lookup::Bad(reason) => {
+                    eprintln!("cache entry rerun: {reason}");
+                    uncached.push(position);
+                }
+                Lookup::Miss => uncached.push(position),
+            }
         }
 
-        let ready = self.ready.lock().unwrap();
-        let next = AtomicUsize::new(0);
-        let done = AtomicUsize::new(0);
-        let slots: Vec<Mutex<Option<Outcome>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
-        let total = jobs.len();
-        std::thread::scope(|scope| {
-            for worker in ready.iter().take(count) {
-                let (next, done, slots) = (&next, &done, &slots);
-                scope.spawn(move || loop {
-                    let position = next.fetch_add(1, Ordering::SeqCst);
-                    let Some(job) = jobs.get(position) else { break };
-                    let outcome = self.one(worker, job);
-                    let count = done.fetch_add(1, Ordering::SeqCst) + 1;
-                    let state = match (&outcome.result, outcome.cached) {
-                        (Ok(_), true) => "cached".to_string(),
-                        (Ok(run), false) => format!("ok {:.1} s", run.cpu_seconds),
-                        (Err(error), _) => format!("FAILED: {error}"),
-                    };
-                    eprintln!("[{count}/{total}] {} {state}", job.label);
-                    *slots[position].lock().unwrap() = Some(outcome);
-                });
+        // ngspice
+        let count = self.workers.min(uncached.len());
+        if let Err(error) = self.prepare(count) {
+            let reason = format!("{error:#}");
+            eprintln!("{} ngspice runs not started: {reason}", uncached.len());
+            for &position in &uncached {
+                let job = &jobs[position];
+                *slots[position].lock().unwrap() = Some(Outcome { label: job.label.clone(), key: cache::key(&job.deck), cached: false, result: Err(reason.clone()) });
             }
-        });
+        } else {
+            let ready = self.ready.lock().unwrap();
+            let next = AtomicUsize::new(0);
+            std::thread::scope(|scope| {
+                for worker in ready.iter().take(count) {
+                    let (next, uncached, slots, report) = (&next, &uncached, &slots, &report);
+                    scope.spawn(move || loop {
+                        let Some(&position) = uncached.get(next.fetch_add(1, Ordering::SeqCst)) else { break };
+                        let outcome = self.one(worker, &jobs[position]);
+                        report(&outcome);
+                        *slots[position].lock().unwrap() = Some(outcome);
+                    });
+                }
+            });
+        }
         slots.into_iter().map(|slot| slot.into_inner().unwrap().expect("every job ran")).collect()
     }
 
     // A run whose only fault is the cache write keeps its values.
     fn one(&self, worker: &Worker, job: &Job) -> Outcome {
         let key = cache::key(&job.deck);
-        match self.cache.get(&job.deck) {
-            Lookup::Hit(run) => return Outcome { label: job.label.clone(), key, cached: true, result: Ok(run) },
-            Lookup::Bad(reason) => eprintln!("cache entry rerun: {reason}"),
-            Lookup::Miss => {}
-        }
         let result = ngspice::run_holding(&worker.folder, &job.deck, &key, Some(&worker.lock)).map(|run| {
             if let Err(error) = self.cache.put(&job.deck, &run) {
                 eprintln!("warning: {} kept but not cached: {error:#}", job.label);
@@ -146,7 +163,18 @@ mod tests {
     }
 
     fn jobs(count: usize) -> Vec<Job> {
-        (0..count).map(|index| Job { label: format!("rc {index}"), deck: format!("* job {index}\n{RC}") }).collect()
+        jobs_from(0, count)
+    }
+
+    fn jobs_from(first: usize, count: usize) -> Vec<Job> {
+        (first..first + count).map(|index| Job { label: format!("rc {index}"), deck: format!("* job {index}\n{RC}") }).collect()
+    }
+
+    fn warm(pool: &Pool, jobs: &[Job]) {
+        for job in jobs {
+            let measures = std::collections::BTreeMap::from([("top".to_string(), 0.99)]);
+            pool.cache.put(&job.deck, &Run { measures, cpu_seconds: 0.1 }).unwrap();
+        }
     }
 
     fn worker_folders(build: &Path) -> usize {
@@ -179,12 +207,13 @@ mod tests {
         assert!(pool.run(&[]).is_empty());
         assert_eq!(worker_folders(&build), 2);
         assert_eq!(pool.run(&jobs(3)).len(), 3);
+        assert_eq!(worker_folders(&build), 2);
+        assert!(pool.run(&jobs_from(3, 3)).iter().all(|outcome| outcome.result.is_ok() && !outcome.cached));
         assert_eq!(worker_folders(&build), 3);
     }
 
     // A warm cache needs no ngspice, so it needs no worker folder either.
     #[test]
-    #[ignore = "listed miss: worker folders are made for every job, cached or not, so -j 256 on a warm cache made 204 folders for no ngspice run, and a blocked build/run/w0 fails runs that the cache holds"]
     fn cached_jobs_need_no_worker_folder() {
         let (build, spiceinit) = scratch("cached");
         let pool = Pool::new(&build, &spiceinit, 8).unwrap();
@@ -203,19 +232,53 @@ mod tests {
     }
 
     #[test]
+    fn warm_cache_past_the_worker_count_makes_no_folder() {
+        let (build, spiceinit) = scratch("warm");
+        let pool = Pool::new(&build, &spiceinit, 8).unwrap();
+        let jobs = jobs(9);
+        warm(&pool, &jobs);
+        assert!(pool.run(&jobs).iter().all(|outcome| outcome.cached && outcome.result.is_ok()));
+        assert_eq!(worker_folders(&build), 0);
+
+        // one deck for ngspice, one folder
+        std::fs::remove_file(pool.cache.entry_path(&cache::key(&jobs[4].deck))).unwrap();
+        let outcomes = pool.run(&jobs);
+        assert!(!outcomes[4].cached && outcomes[4].result.is_ok(), "{outcomes:?}");
+        assert_eq!(outcomes.iter().filter(|outcome| outcome.cached).count(), 8);
+        assert_eq!(worker_folders(&build), 1);
+    }
+
+    #[test]
+    fn blocked_run_folder_fails_only_the_uncached_jobs() {
+        let (build, spiceinit) = scratch("blocked");
+        let pool = Pool::new(&build, &spiceinit, 4).unwrap();
+        let jobs = jobs(2);
+        warm(&pool, &jobs[..1]);
+        std::fs::remove_dir(build.join("run")).unwrap();
+        std::fs::write(build.join("run"), "in the way").unwrap();
+
+        let outcomes = pool.run(&jobs);
+        assert!(outcomes[0].cached && outcomes[0].result.as_ref().unwrap().measures["top"] == 0.99, "{outcomes:?}");
+        let error = outcomes[1].result.as_ref().unwrap_err();
+        assert!(!outcomes[1].cached && error.contains(&build.join("run/w0").display().to_string()), "{error}");
+        assert!(build.join("run").is_file());
+    }
+
+    #[test]
     fn second_pool_on_one_build_is_refused() {
         let (build, spiceinit) = scratch("second");
         let first = Pool::new(&build, &spiceinit, 1).unwrap();
         assert!(first.run(&jobs(1))[0].result.is_ok());
         let second = Pool::new(&build, &spiceinit, 1).unwrap();
-        let refused = second.run(&jobs(1));
+        let refused = second.run(&jobs_from(1, 1));
         let error = refused[0].result.as_ref().unwrap_err();
         assert!(error.contains("in use") && error.contains(&build.join("run/w0/lock").display().to_string()), "{error}");
+        assert!(second.run(&jobs(1))[0].cached);
 
         // retried for the reason given at lock::retake
         drop(first);
         let freed = (0..200).any(|_| {
-            let started = second.run(&jobs(1))[0].result.is_ok();
+            let started = second.run(&jobs_from(1, 1))[0].result.is_ok();
             if !started {
                 std::thread::sleep(std::time::Duration::from_millis(10));
             }

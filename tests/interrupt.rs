@@ -133,6 +133,7 @@ fn sigint_ends_a_hung_ngspice() {
     let log = std::fs::read_to_string(dir.join("busarc.log")).unwrap();
     assert_eq!(status.code(), Some(130), "{log}");
     assert!(log.contains("busarc interrupted by SIGINT, 2 ngspice runs ended"), "{log}");
+    assert!(log.trim_end().ends_with("2 ngspice runs ended"), "output after the interrupt line: {log}");
     for pid in hung {
         assert!(!Path::new(&format!("/proc/{pid}")).exists(), "PID {pid} outlived busarc");
     }
