@@ -58,9 +58,9 @@ pub fn remove_all(paths: &[PathBuf]) -> Result<()> {
                     .map(|(path, stale)| format!("{} (now {})", path.display(), stale.display()))
                     .collect();
                 if unrestored.is_empty() {
-                    return Err(error.context("nothing was removed"));
+                    return Err(error.context("cannot clear the outputs of an earlier run, so none was removed"));
                 }
-                return Err(error.context(format!("and could not put back {}", unrestored.join(", "))));
+                return Err(error.context(format!("cannot clear the outputs of an earlier run, and could not put back {}", unrestored.join(", "))));
             }
         }
     }
@@ -139,13 +139,13 @@ mod tests {
         std::fs::remove_dir_all(dir.join("report")).unwrap();
         write_atomic(&dir.join("report"), "a file").unwrap();
         let error = format!("{:#}", remove_all(&paths).unwrap_err());
-        assert!(error.contains("report/tt.md") && error.contains("nothing was removed"), "{error}");
+        assert!(error.contains("report/tt.md") && error.contains("none was removed"), "{error}");
         assert_eq!(std::fs::read_to_string(&paths[0]).unwrap(), "old");
         assert!(paths[1].join("a.json").exists() && !aside_path(&paths[0]).unwrap().exists());
 
         // blocked first: nothing moved either
         let error = format!("{:#}", remove_all(&[paths[2].clone(), paths[0].clone()]).unwrap_err());
-        assert!(error.contains("nothing was removed"), "{error}");
+        assert!(error.contains("none was removed"), "{error}");
         assert!(paths[0].exists());
     }
 }

@@ -81,13 +81,27 @@ Issue rows are given as "row N". The issue does not say which of rows 35 to 40 i
 - F6. `busarc pending` passes two reports that check nothing: one with a null where the writer puts a number (`report::read` takes it as no value), and one with no cell at all. Also, after a run that could not fit an edge, it calls that edge's listed `cp:` row "within tolerance" and asks for it to come off the list, though no Cp comparison ran. The command still fails in that case, so only the message is wrong. Seen with `busarc pending` after the anchor faults of rows 19 to 39.
 - F7. After an interrupt the signal watcher reaps the children while a worker still waits for its own, and that worker prints "FAILED: ngspice in build/run/w0: waiting for PID ...: No child processes" after "busarc interrupted by SIGINT". The exit code is right. Seen with a hung ngspice and `kill -INT`.
 
+### Repairs
+
+Each find was repaired after the probe, and its test now runs without `#[ignore]`. F1, F2, F4 and F5 were also rerun by hand on the repaired tree (commands as in the table, with a cache from a run of sg13g2_dfrbp_1 at tt): `-j 200` on a warm cache made no worker folder and gave library e966ebb3, a cell named twice was refused with the earlier outputs in place, a stale `busarc_tt.lib.partial` went with the next run, and with `build/fit` read-only (as nobody) the run stopped with the earlier library, fit, errors and report all in place.
+
+| Find | Repair | Tests |
+| --- | --- | --- |
+| F1 | The pool looks up every job in the cache before it starts a worker, and makes folders only for the decks that ngspice must run. A folder that cannot be made fails only those runs. | `pool::cached_jobs_need_no_worker_folder`, `warm_cache_past_the_worker_count_makes_no_folder`, `blocked_run_folder_fails_only_the_uncached_jobs` |
+| F2 | The cell list is checked for repeats before the session opens. | `flow::cell_named_twice_is_refused_before_outputs_go`, `cell_list_without_repeats` |
+| F3 | The kit reader refuses a `max_capacitance` that is not a positive number, with the file and line. | `liberty::kit::non_positive_max_capacitance_is_refused` |
+| F4 | The earlier outputs are renamed aside first and put back if any cannot be, so they go all or none. | `flow::nothing_goes_unless_every_output_can`, `files::all_go_or_none` |
+| F5 | The partial copy of each output goes with it. | `flow::partial_files_go_with_their_outputs` |
+| F6 | `report::read` refuses a null, the pending check fails a report with no cell, and a listed `cp:` or `r0:` row of an edge without a fit is called unchecked. | `report::null_in_a_report_is_refused`, `report_without_cells_fails_the_pending_check`, `cp_row_of_an_unfitted_edge_is_not_called_within_tolerance` |
+| F7 | A worker whose wait fails takes the child list first, which the signal watcher holds until exit, and the watcher keeps stderr locked from its interrupt line on. | `tests/interrupt.rs::sigint_ends_a_hung_ngspice` checks that the interrupt line is the last line. It failed 3 of 20 runs before the repair and passed 20 of 20 after it. |
+
 A hung ngspice holds its run until it is interrupted. We did not count this as a miss, because the project limits runs by count and not by seconds.
 
 ## Tests
 
 Each passing case that no test held before now has one: cache entries that are empty or binary, a lock path that is a folder, an ngspice exit status with every measure printed, a cell table that does not parse or is missing, a garbled kit index and a short kit table, a report number of the wrong type, a pending list that is not UTF-8, a missing deck template, netlists that are missing, without a digest or without `.ends`, and in `tests/bad_runs.rs` ngspice missing from PATH, PDK_ROOT unset, and an ngspice that exits 1, dies by SIGSEGV or prints an error line. `tests/interrupt.rs` adds SIGINT on a hung ngspice. The stand-in ngspice of these tests fails at once, so no deck is simulated.
 
-Finds F1 to F6 stand in the tree as tests marked `#[ignore = "listed miss: ..."]`, each failing on this commit: `pool::cached_jobs_need_no_worker_folder`, `flow::cell_named_twice_is_refused_before_outputs_go`, `liberty::kit::non_positive_max_capacitance_is_refused`, `flow::nothing_goes_unless_every_output_can`, `flow::partial_files_go_with_their_outputs`, `report::null_in_a_report_is_refused`, `report::report_without_cells_fails_the_pending_check` and `report::cp_row_of_an_unfitted_edge_is_not_called_within_tolerance`. F7 is a race and has no test.
+Finds F1 to F6 first stood in the tree as tests marked `#[ignore = "listed miss: ..."]`, each failing on 772cf3c, and they pass since the repairs: `pool::cached_jobs_need_no_worker_folder`, `flow::cell_named_twice_is_refused_before_outputs_go`, `liberty::kit::non_positive_max_capacitance_is_refused`, `flow::nothing_goes_unless_every_output_can`, `flow::partial_files_go_with_their_outputs`, `report::null_in_a_report_is_refused`, `report::report_without_cells_fails_the_pending_check` and `report::cp_row_of_an_unfitted_edge_is_not_called_within_tolerance`. F7 is a race, which the last-line check of `tests/interrupt.rs` now holds.
 
 ## Not tried
 
