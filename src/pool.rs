@@ -218,10 +218,7 @@ mod tests {
         let (build, spiceinit) = scratch("cached");
         let pool = Pool::new(&build, &spiceinit, 8).unwrap();
         let jobs = jobs(3);
-        for job in &jobs {
-            let measures = std::collections::BTreeMap::from([("top".to_string(), 0.99)]);
-            pool.cache.put(&job.deck, &Run { measures, cpu_seconds: 0.1 }).unwrap();
-        }
+        warm(&pool, &jobs);
         let outcomes = pool.run(&jobs);
         assert!(outcomes.iter().all(|outcome| outcome.cached && outcome.result.is_ok()), "{outcomes:?}");
         assert_eq!(worker_folders(&build), 0);

@@ -361,7 +361,7 @@ fn first_null(value: &serde_json::Value, place: &str) -> Option<String> {
     }
 }
 
-// The writer never writes null, so a null was put there by hand or by a fault.
+// The writer never writes null, so a null comes from an edit or a fault.
 pub fn read(path: &Path) -> Result<Summary> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     let value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;

@@ -25,7 +25,7 @@ Issue rows are given as "row N". The issue does not say which of rows 35 to 40 i
 | Rows 36 to 38, a measure garbled, unprinted or failed | `$B` | as row 19 | measure named in each, exit 1 | Pass |
 | Row 39, ngspice ended by SIGSEGV | `$B` | as row 19 | "ngspice ended with signal: 11", exit 1 | Pass |
 | `busarc pending` after any of rows 19 to 39 | `busarc pending --report build/report/tt.json` | exit 1, the run named | "run could not be measured" with the run, exit 1 | Pass, but see F6 |
-| Row 21, `{measures}` replaced by hand lines without low_q_1 | `$B` | refused before any run | "has no {measures} placeholder" with the template path, nothing lost, exit 1 | Pass |
+| Row 21, `{measures}` replaced by written-out measure lines without low_q_1 | `$B` | refused before any run | "has no {measures} placeholder" with the template path, nothing lost, exit 1 | Pass |
 | Row 22, `meas tran charge_rise` deleted from `decks/pin_cap.sp` | `$B` | refused before any run | "does not ask for measure charge_rise" with the path, exit 1 | Pass |
 | Every `meas` line deleted from `decks/pin_cap.sp` | `$B` | refused | "asks for no measure", exit 1 | Pass |
 | Unknown placeholder in `decks/ff_clk.sp` | `$B` | template and placeholder named | both named with the family, exit 1 | Pass |
@@ -83,7 +83,7 @@ Issue rows are given as "row N". The issue does not say which of rows 35 to 40 i
 
 ### Repairs
 
-Each find was repaired after the probe, and its test now runs without `#[ignore]`. F1, F2, F4 and F5 were also rerun by hand on the repaired tree (commands as in the table, with a cache from a run of sg13g2_dfrbp_1 at tt): `-j 200` on a warm cache made no worker folder and gave library e966ebb3, a cell named twice was refused with the earlier outputs in place, a stale `busarc_tt.lib.partial` went with the next run, and with `build/fit` read-only (as nobody) the run stopped with the earlier library, fit, errors and report all in place.
+Each find was repaired after the probe, and its test is no longer marked as a listed miss. F1, F2, F4 and F5 were also rerun as commands on the repaired tree (commands as in the table, with a cache from a run of sg13g2_dfrbp_1 at tt): `-j 200` on a warm cache made no worker folder and gave library e966ebb3, a cell named twice was refused with the earlier outputs in place, a stale `busarc_tt.lib.partial` went with the next run, and with `build/fit` read-only (as nobody) the run stopped with the earlier library, fit, errors and report all in place.
 
 | Find | Repair | Tests |
 | --- | --- | --- |
