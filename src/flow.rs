@@ -793,7 +793,18 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -
     }
 
     // CAPACITANCES
-    let (pin_caps, output_caps, cap_runs) = capacitances(context, options, cell, &setting, &templates)?;
+    // A capacitance that could not be measured is a failed run like any other, so
+    // the report still comes out and the command fails at its end.
+    let listed = context.failed_runs.borrow().len();
+    let (pin_caps, output_caps, cap_runs) = match capacitances(context, options, cell, &setting, &templates) {
+        Ok(caps) => caps,
+        Err(error) => {
+            if context.failed_runs.borrow().len() == listed {
+                context.failed_runs.borrow_mut().push(format!("{}/{} capacitance: {error:#}", cell.name, options.corner.name));
+            }
+            (Vec::new(), BTreeMap::new(), 0)
+        }
+    };
     for edge in &mut result.edges {
         let direction = if edge.edge == "rise" { "up" } else { "down" };
         edge.cp_node = output_caps.get(&edge.output).and_then(|caps| caps.get(direction)).copied();
@@ -1046,8 +1057,10 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         let cell = context.table.get(name)?;
         eprintln!("characterising {name} at {}", options.corner.name);
         let (result, mine) = characterise_cell(&context, options, cell)?;
-        if let Some(lib_cell) = liberty_cell(&context, cell, &result)? {
-            written.push(lib_cell);
+        if context.failed_runs.borrow().is_empty() {
+            if let Some(lib_cell) = liberty_cell(&context, cell, &result)? {
+                written.push(lib_cell);
+            }
         }
         cells.push(result);
         checks.extend(mine);

@@ -89,7 +89,14 @@ fn failed_run(name: &str, fault: &str, reason: &str) {
     let kept = said.split("deck kept as ").nth(1).and_then(|rest| rest.split_whitespace().next()).expect("a kept deck named");
     assert!(Path::new(kept).is_file(), "{kept}");
     assert!(Path::new(&kept.replace(".sp", ".log")).is_file(), "{kept}");
-    assert!(earlier.iter().all(|path| !path.exists()), "{said}");
+    // earlier library gone, earlier report replaced
+    assert!(!earlier[0].exists(), "{said}");
+    assert!(std::fs::read_to_string(&earlier[1]).unwrap().contains("could not be measured"), "{said}");
+
+    // the report lists every run that could not measure, capacitances too
+    let report = std::fs::read_to_string(build.join("report/tt.json")).expect("report written");
+    assert!(!report.contains("null"));
+    assert!(report.contains("capacitance RESET_B") && report.contains("output node capacitance"), "{report}");
     let _ = std::fs::remove_dir_all(&dir);
 }
 
