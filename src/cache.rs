@@ -50,17 +50,13 @@ impl Cache {
         Ok(Cache { dir: dir.to_path_buf() })
     }
 
-    fn path(&self, key: &str) -> PathBuf {
-        self.dir.join(format!("{key}.json"))
-    }
-
     pub fn entry_path(&self, key: &str) -> PathBuf {
-        self.path(key)
+        self.dir.join(format!("{key}.json"))
     }
 
     pub fn get(&self, deck: &str) -> Lookup {
         let key = key(deck);
-        let path = self.path(&key);
+        let path = self.entry_path(&key);
         let text = match std::fs::read_to_string(&path) {
             Ok(text) => text,
             Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Lookup::Miss,
@@ -75,12 +71,8 @@ impl Cache {
     pub fn put(&self, deck: &str, run: &Run) -> Result<()> {
         let key = key(deck);
         let mut entry = Entry { deck_sha256: key.clone(), measures: run.measures.clone(), cpu_seconds: run.cpu_seconds, sha256: None };
-
-        // Digest the values as they will be read back. serde_json's default float
-        // parser lands one ULP off for about a quarter of the values it writes.
-        let read_back: Entry = serde_json::from_str(&serde_json::to_string(&entry)?)?;
-        entry.sha256 = Some(read_back.digest());
-        write_atomic(&self.path(&key), serde_json::to_string_pretty(&entry)?)
+        entry.sha256 = Some(entry.digest());
+        write_atomic(&self.entry_path(&key), serde_json::to_string_pretty(&entry)?)
     }
 }
 
@@ -130,11 +122,11 @@ mod tests {
     }
 
     fn stored(cache: &Cache, deck: &str) -> serde_json::Value {
-        serde_json::from_str(&std::fs::read_to_string(cache.path(&key(deck))).unwrap()).unwrap()
+        serde_json::from_str(&std::fs::read_to_string(cache.entry_path(&key(deck))).unwrap()).unwrap()
     }
 
     fn store(cache: &Cache, deck: &str, entry: &serde_json::Value) {
-        std::fs::write(cache.path(&key(deck)), serde_json::to_string_pretty(entry).unwrap()).unwrap();
+        std::fs::write(cache.entry_path(&key(deck)), serde_json::to_string_pretty(entry).unwrap()).unwrap();
     }
 
     fn reason(lookup: Lookup) -> String {
@@ -163,7 +155,7 @@ mod tests {
     fn garbled_entry_is_bad() {
         let cache = scratch("garbled");
         cache.put(DECK, &run()).unwrap();
-        std::fs::write(cache.path(&key(DECK)), "{ \"deck_sha256\": ").unwrap();
+        std::fs::write(cache.entry_path(&key(DECK)), "{ \"deck_sha256\": ").unwrap();
         assert!(matches!(cache.get(DECK), Lookup::Bad(_)));
     }
 
@@ -171,8 +163,8 @@ mod tests {
     fn empty_or_binary_entry_is_bad() {
         let cache = scratch("empty");
         for text in [&b""[..], b"\x00\x17garbage{{", b"null", b"[]"] {
-            std::fs::write(cache.path(&key(DECK)), text).unwrap();
-            assert!(reason(cache.get(DECK)).contains(&cache.path(&key(DECK)).display().to_string()));
+            std::fs::write(cache.entry_path(&key(DECK)), text).unwrap();
+            assert!(reason(cache.get(DECK)).contains(&cache.entry_path(&key(DECK)).display().to_string()));
         }
         cache.put(DECK, &run()).unwrap();
         assert!(matches!(cache.get(DECK), Lookup::Hit(_)));
@@ -182,8 +174,8 @@ mod tests {
     fn wrong_deck_digest_is_bad() {
         let cache = scratch("digest");
         cache.put(DECK, &run()).unwrap();
-        let text = std::fs::read_to_string(cache.path(&key(DECK))).unwrap();
-        std::fs::write(cache.path(&key(DECK)), text.replace(&key(DECK), &key("deck b"))).unwrap();
+        let text = std::fs::read_to_string(cache.entry_path(&key(DECK))).unwrap();
+        std::fs::write(cache.entry_path(&key(DECK)), text.replace(&key(DECK), &key("deck b"))).unwrap();
         assert!(matches!(cache.get(DECK), Lookup::Bad(_)));
     }
 
@@ -191,7 +183,7 @@ mod tests {
     fn value_edited_by_one_percent_is_bad() {
         let cache = scratch("edited");
         cache.put(DECK, &run()).unwrap();
-        let path = cache.path(&key(DECK));
+        let path = cache.entry_path(&key(DECK));
         let original = std::fs::read_to_string(&path).unwrap();
         let value = stored(&cache, DECK)["measures"]["charge_fall"].as_f64().unwrap();
         let edited: Vec<String> = original
@@ -254,9 +246,9 @@ mod tests {
     #[test]
     fn entry_that_cannot_be_written_names_its_path() {
         let cache = scratch("blocked");
-        std::fs::create_dir_all(cache.path(&key(DECK))).unwrap();
+        std::fs::create_dir_all(cache.entry_path(&key(DECK))).unwrap();
         let error = format!("{:#}", cache.put(DECK, &run()).unwrap_err());
-        assert!(error.contains(&cache.path(&key(DECK)).display().to_string()), "{error}");
+        assert!(error.contains(&cache.entry_path(&key(DECK)).display().to_string()), "{error}");
         assert!(matches!(cache.get(DECK), Lookup::Bad(_)));
 
         let file = cache.dir.join("plain");

@@ -625,10 +625,6 @@ impl Template {
     }
 }
 
-pub fn load_template(root: &Path, relative: &str) -> Result<String> {
-    Ok(Template::load(root, relative)?.text)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -693,7 +689,7 @@ mod tests {
         let thresholds = Thresholds { input: 0.5, output: 0.5, low: 0.2, high: 0.8 };
         let setting = Setting { corner: &corner, netlist: &netlist, models: "m", ngspice: "ngspice-45", thresholds: &thresholds };
         let family = &cell.family[family_index];
-        let template = load_template(Path::new(env!("CARGO_MANIFEST_DIR")), &family.deck).unwrap();
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &family.deck).unwrap().text;
         timing_deck(&template, cell, family_index, &family.side[side], &setting, slew, load).unwrap()
     }
 

@@ -577,7 +577,7 @@ mod tests {
     fn deck_holds_clear_and_forces_the_output() {
         let cell = table_cell("sg13g2_dfrbp_1");
         let netlist = crate::kit::extract_subckt(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n", "sg13g2_dfrbp_1").unwrap();
-        let template = crate::deck::load_template(Path::new(env!("CARGO_MANIFEST_DIR")), TEMPLATE).unwrap();
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), TEMPLATE).unwrap().text;
         let corner = kit_corner("ss").unwrap();
         let edge = q_fall();
         let held = hold(&cell, &edge).unwrap();

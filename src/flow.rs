@@ -738,19 +738,23 @@ impl Templates {
     }
 }
 
-// The cell's decks and cell-table indexes, refused before any of its runs.
-pub fn check_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<()> {
-    let netlist = read_netlist(&options.build, &cell.name)?;
-    let grids = kit_grids(context, options, cell)?;
-    Templates::load(&options.root, cell, &setting(context, options, &netlist), &grids)?;
-    Ok(())
+pub struct CheckedCell {
+    netlist: Netlist,
+    grids: Vec<Grid>,
+    templates: Templates,
 }
 
-pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<(CellResult, Vec<PointCheck>)> {
+// The cell's decks and cell-table indexes, refused before any of its runs.
+pub fn check_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<CheckedCell> {
     let netlist = read_netlist(&options.build, &cell.name)?;
-    let setting = setting(context, options, &netlist);
     let grids = kit_grids(context, options, cell)?;
-    let mut templates = Templates::load(&options.root, cell, &setting, &grids)?;
+    let templates = Templates::load(&options.root, cell, &setting(context, options, &netlist), &grids)?;
+    Ok(CheckedCell { netlist, grids, templates })
+}
+
+pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef, checked: CheckedCell) -> Result<(CellResult, Vec<PointCheck>)> {
+    let CheckedCell { netlist, grids, mut templates } = checked;
+    let setting = setting(context, options, &netlist);
     let mut result = CellResult {
         cell: cell.name.clone(),
         corner: options.corner.name.clone(),
@@ -1045,18 +1049,19 @@ pub fn check_cell_list(cells: &[String]) -> Result<()> {
 pub fn characterise(options: &Options) -> Result<Summary> {
     check_cell_list(&options.cells)?;
     let context = Session::open(options)?;
+    let mut checked = Vec::new();
     for name in &options.cells {
-        check_cell(&context, options, context.table.get(name)?)?;
+        checked.push(check_cell(&context, options, context.table.get(name)?)?);
     }
     clear_outputs(&options.build, &options.corner.name)?;
 
     let mut cells = Vec::new();
     let mut checks = Vec::new();
     let mut written = Vec::new();
-    for name in &options.cells {
+    for (name, checked) in options.cells.iter().zip(checked) {
         let cell = context.table.get(name)?;
         eprintln!("characterising {name} at {}", options.corner.name);
-        let (result, mine) = characterise_cell(&context, options, cell)?;
+        let (result, mine) = characterise_cell(&context, options, cell, checked)?;
         if context.failed_runs.borrow().is_empty() {
             if let Some(lib_cell) = liberty_cell(&context, cell, &result)? {
                 written.push(lib_cell);
