@@ -48,6 +48,18 @@ pub struct EdgeResult {
     pub worst_percent: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub cp_node: Option<f64>,
+    #[serde(default)]
+    pub coarse: Vec<CoarseTable>, // per quantity, on the written grid
+}
+
+// Cells of a written table whose bilinear reading still leaves the stage by more
+// than REFINE_TOLERANCE once the refinement has spent its added points.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CoarseTable {
+    pub quantity: Quantity,
+    pub cells: usize,
+    pub total: usize,
+    pub worst: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -94,6 +106,8 @@ pub struct RunStats {
     pub fresh: usize,
     pub cached: usize,
     pub failed: usize,
+    #[serde(default)]
+    pub refused: usize, // finished runs whose values were refused
     pub cpu_seconds: Vec<f64>,
 }
 
@@ -204,6 +218,7 @@ impl Session {
 
     fn refused(&self, outcome: &Outcome, error: &anyhow::Error) {
         if outcome.result.is_ok() {
+            self.stats.borrow_mut().refused += 1;
             self.failed_runs.borrow_mut().push(format!("{}: values refused (cache entry {}): {error:#}", outcome.label, self.pool.cache.entry_path(&outcome.key).display()));
         }
     }
@@ -503,6 +518,7 @@ impl FamilyWork<'_> {
                 worst_ratio: None,
                 worst_percent: None,
                 cp_node: None,
+                coarse: Vec::new(),
             });
         }
         Ok(edges)
@@ -528,6 +544,21 @@ impl FamilyWork<'_> {
         (merge(&self.index_1, &added_1), merge(&self.index_2, &added_2))
     }
 
+    fn coarse(&self, result: &mut EdgeResult, written: &(Vec<f64>, Vec<f64>)) -> Result<()> {
+        let Some(stage) = result.stage else { return Ok(()) };
+        for quantity in [Quantity::Delay, Quantity::Transition] {
+            let model = move |s: f64, c: f64| match quantity {
+                Quantity::Delay => stage.delay(s, c),
+                Quantity::Transition => stage.transition(s, c),
+            };
+            let left = table::coarse(&written.0, &written.1, &model, REFINE_TOLERANCE)
+                .with_context(|| format!("{} {} {} {quantity:?} on its written grid", self.cell.name, result.arc, result.edge))?;
+            let total = (written.0.len() - 1) * (written.1.len() - 1);
+            result.coarse.push(CoarseTable { quantity, cells: left.cells, total, worst: left.worst });
+        }
+        Ok(())
+    }
+
     fn proof_points(&self, written: &(Vec<f64>, Vec<f64>), points: &[(usize, usize)]) -> Result<Vec<(f64, f64, PointKind)>> {
         let mut proof = Vec::new();
         for &s in &written.0 {
@@ -549,7 +580,7 @@ impl FamilyWork<'_> {
         Ok(proof)
     }
 
-    fn check(&self, result: &mut EdgeResult, written: &(Vec<f64>, Vec<f64>), proof: &[(f64, f64, PointKind)], outcomes: &[&Outcome]) -> Result<Vec<PointCheck>> {
+    fn check(&self, result: &mut EdgeResult, written: &(Vec<f64>, Vec<f64>), proof: &[(f64, f64, PointKind)], runs: &[&ProofRun]) -> Result<Vec<PointCheck>> {
         let Some(stage) = result.stage else { return Ok(Vec::new()) };
         let key = (result.output.clone(), result.edge.clone());
         let name = format!("{}/{}/{}", self.cell.name, result.arc, result.edge);
@@ -561,22 +592,19 @@ impl FamilyWork<'_> {
             mine.push(check(&name, Quantity::Transition, PointKind::Anchor, anchor.slew, anchor.load, stage.transition(anchor.slew, anchor.load), anchor.transition));
         }
         let mut run_failure = None;
-        for (outcome, &(s, c, kind)) in outcomes.iter().zip(proof) {
-            match self.values(outcome) {
+        for (run, &(s, c, kind)) in runs.iter().zip(proof) {
+            match run {
                 Ok(values) => {
-                    let (delay, transition) = pair(&values, &key)?;
+                    let (delay, transition) = pair(values, &key)?;
                     mine.push(check(&name, Quantity::Delay, kind, s, c, delay_table.bilinear(s, c)?, delay));
                     mine.push(check(&name, Quantity::Transition, kind, s, c, transition_table.bilinear(s, c)?, transition));
                 }
-                Err(error) => {
-                    self.context.refused(outcome, &error);
-                    run_failure = Some(format!("proof run failed: {}: {error:#}", outcome.label));
-                }
+                Err(reason) => run_failure = Some(format!("proof run failed: {reason}")),
             }
         }
         let worst = prove::worst(&mine)?;
         result.worst_ratio = Some(worst.ratio());
-        result.worst_percent = Some(100.0 * (worst.predicted - worst.measured).abs() / worst.measured.abs());
+        result.worst_percent = Some(prove::worst_percent(&mine)?.percent());
         if run_failure.is_some() {
             result.failure = run_failure;
         } else if !worst.passes() {
@@ -614,6 +642,8 @@ impl FamilyWork<'_> {
     }
 }
 
+type ProofRun = std::result::Result<Values, String>;
+
 struct FamilyResult {
     edges: Vec<EdgeResult>,
     arcs: Vec<ArcResult>,
@@ -635,6 +665,9 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
     let mut edges = work.fit(&sides, &anchor_values)?;
 
     let written = work.written_grid(&edges);
+    for result in &mut edges {
+        work.coarse(result, &written)?;
+    }
     let proof = work.proof_points(&written, &points)?;
     let mut jobs = Vec::new();
     for &side in &runs_on {
@@ -644,12 +677,24 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
     }
     let outcomes = if work.failure.is_none() { work.context.run(&jobs) } else { Vec::new() };
 
+    // Every arc edge of the family reads the same proof runs, so a refused run is
+    // listed once, here, and each edge that reads it fails.
+    let runs: Vec<ProofRun> = outcomes
+        .iter()
+        .map(|outcome| {
+            work.values(outcome).map_err(|error| {
+                work.context.refused(outcome, &error);
+                format!("{}: {error:#}", outcome.label)
+            })
+        })
+        .collect();
+
     let mut checks = Vec::new();
     for result in &mut edges {
         let key = (result.output.clone(), result.edge.clone());
         let chosen = sides.side(&key)?;
         let position = runs_on.iter().position(|&side| side == chosen).unwrap_or(0);
-        let mine: Vec<&Outcome> = outcomes.iter().skip(position * proof.len()).take(proof.len()).collect();
+        let mine: Vec<&ProofRun> = runs.iter().skip(position * proof.len()).take(proof.len()).collect();
         checks.extend(work.check(result, &written, &proof, &mine)?);
     }
     Ok(FamilyResult {

@@ -48,15 +48,30 @@ impl PointCheck {
     pub fn passes(&self) -> bool {
         self.ratio() <= 1.0
     }
+
+    pub fn percent(&self) -> f64 {
+        100.0 * (self.predicted - self.measured).abs() / self.measured.abs()
+    }
 }
 
+// Greatest share of the bound, first point on a tie.
 pub fn worst(checks: &[PointCheck]) -> Result<&PointCheck> {
+    greatest(checks, PointCheck::ratio, "error ratio")
+}
+
+// Greatest relative error, which can sit at another point than the worst ratio
+// because the bound has a 2 ps floor.
+pub fn worst_percent(checks: &[PointCheck]) -> Result<&PointCheck> {
+    greatest(checks, PointCheck::percent, "relative error")
+}
+
+fn greatest<'a>(checks: &'a [PointCheck], figure: fn(&PointCheck) -> f64, name: &str) -> Result<&'a PointCheck> {
     let mut worst: Option<(&PointCheck, f64)> = None;
     for check in checks {
-        let r = check.ratio();
-        if r.is_nan() {
+        let value = figure(check);
+        if value.is_nan() {
             bail!(
-                "{} {:?} at slew {:e} s, load {:e} F has no error ratio (predicted {}, measured {})",
+                "{} {:?} at slew {:e} s, load {:e} F has no {name} (predicted {}, measured {})",
                 check.arc,
                 check.quantity,
                 check.slew,
@@ -66,8 +81,8 @@ pub fn worst(checks: &[PointCheck]) -> Result<&PointCheck> {
             );
         }
         match worst {
-            Some((_, w)) if r <= w => {}
-            _ => worst = Some((check, r)),
+            Some((_, kept)) if value <= kept => {}
+            _ => worst = Some((check, value)),
         }
     }
     match worst {
@@ -101,7 +116,7 @@ pub fn summarize(checks: &[PointCheck]) -> Result<Summary> {
         count: checks.len(),
         worst_ratio: worst.ratio(),
         median_ratio,
-        worst_percent: (worst.predicted - worst.measured).abs() / worst.measured.abs() * 100.0,
+        worst_percent: worst_percent(checks)?.percent(),
     })
 }
 
@@ -237,6 +252,25 @@ mod tests {
         ];
         assert!(worst(&checks).is_err());
         assert!(summarize(&checks).is_err());
+    }
+
+    // 1,049 against 1,000 ps is 4.9% and 0.98 of the bound; 20.8 against 19.0 ps
+    // is 9.5% but 0.90 of the bound under the 2 ps floor.
+    #[test]
+    fn worst_percent_has_its_own_point_in_both_orders() {
+        let delay = check(1049e-12, 1000e-12);
+        let mut transition = check(20.8e-12, 19.0e-12);
+        transition.quantity = Quantity::Transition;
+        for checks in [[delay.clone(), transition.clone()], [transition.clone(), delay.clone()]] {
+            assert_eq!(worst(&checks).unwrap().quantity, Quantity::Delay);
+            assert_eq!(worst_percent(&checks).unwrap().quantity, Quantity::Transition);
+            let summary = summarize(&checks).unwrap();
+            assert!((summary.worst_ratio - 0.98).abs() < 1e-9, "{}", summary.worst_ratio);
+            assert!((summary.worst_percent - 180.0 / 19.0).abs() < 1e-9, "{}", summary.worst_percent);
+        }
+        assert!(worst_percent(&[check(0.0, 0.0)]).is_err());
+        assert!(worst_percent(&[check(f64::NAN, 1e-12)]).is_err());
+        assert!(worst_percent(&[]).is_err());
     }
 
     #[test]

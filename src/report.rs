@@ -1,12 +1,10 @@
 use crate::files;
-use crate::flow::{CellResult, Summary};
+use crate::flow::{CellResult, EdgeResult, Summary, REFINE_MAX_ADDED, REFINE_TOLERANCE};
 use crate::prove::{self, PointCheck, Quantity};
 use anyhow::{bail, Context, Result};
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
-
-pub const FULL_SWEEP: usize = 49;
 
 pub fn median(values: &[f64]) -> Option<f64> {
     let mut sorted: Vec<f64> = values.iter().copied().filter(|v| v.is_finite()).collect();
@@ -58,6 +56,18 @@ pub fn misses(summary: &Summary) -> Vec<(String, String)> {
         }
         if !cell.arcs.iter().any(|a| a.passed) {
             rows.push((format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner), "no arc passed the proof".into()));
+        }
+        for arc in &cell.arcs {
+            let coarse: Vec<String> = cell
+                .edges
+                .iter()
+                .filter(|edge| edge.arc == arc.arc)
+                .flat_map(|edge| edge.coarse.iter().filter(|table| table.cells > 0).map(move |table| (edge, table)))
+                .map(|(edge, table)| format!("{} {:?} keeps {} of {} cells above {}%, worst {:.2}%", edge.edge, table.quantity, table.cells, table.total, REFINE_TOLERANCE * 100.0, table.worst * 100.0))
+                .collect();
+            if !coarse.is_empty() {
+                rows.push((format!("refine:{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("after refinement with at most {REFINE_MAX_ADDED} added points per edge and quantity, {}", coarse.join("; "))));
+            }
         }
         for edge in &cell.edges {
             let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
@@ -159,6 +169,10 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
             if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
                 problems.push(format!("{key} passed but still stands in signoff/pending"));
             }
+            let key = format!("refine:{key}");
+            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
+                problems.push(format!("{key} has no table cell above {}% but still stands in signoff/pending", REFINE_TOLERANCE * 100.0));
+            }
         }
         for edge in &cell.edges {
             for check in ["cp", "r0"] {
@@ -180,6 +194,42 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
 }
 
 // REPORT
+fn full_sweep(cell: &CellResult) -> usize {
+    cell.index_1.len() * cell.index_2.len()
+}
+
+// Between points of each arc edge as the proof checked them, one count or several.
+fn between_counts(summary: &Summary) -> String {
+    let mut per_edge: BTreeMap<&str, usize> = BTreeMap::new();
+    for check in summary.checks.iter().filter(|c| c.kind == prove::PointKind::Between && c.quantity == Quantity::Delay) {
+        *per_edge.entry(check.arc.as_str()).or_default() += 1;
+    }
+    let counts: BTreeSet<usize> = per_edge.values().copied().collect();
+    match counts.len() {
+        0 => "none".to_string(),
+        _ => counts.iter().map(usize::to_string).collect::<Vec<_>>().join(" or "),
+    }
+}
+
+fn coarse_cells(edge: &EdgeResult) -> String {
+    if edge.coarse.is_empty() {
+        return "none".into();
+    }
+    let parts: Vec<String> = edge
+        .coarse
+        .iter()
+        .map(|table| {
+            let name = if table.quantity == Quantity::Delay { "delay" } else { "transition" };
+            if table.cells == 0 {
+                format!("{name} 0 of {}", table.total)
+            } else {
+                format!("{name} {} of {} (worst {:.2}%)", table.cells, table.total, table.worst * 100.0)
+            }
+        })
+        .collect();
+    parts.join(", ")
+}
+
 fn class_of<'a>(cell: &'a CellResult, arc: &str) -> &'a str {
     cell.arcs.iter().find(|a| a.arc == arc).map(|a| a.class.as_str()).unwrap_or("unclassed arcs")
 }
@@ -199,11 +249,12 @@ pub fn render(summary: &Summary) -> Result<String> {
     for cell in &summary.cells {
         writeln!(
             out,
-            "| {} | {} | {} | {} | {FULL_SWEEP} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {} |",
             cell.cell,
             cell.written.len(),
             cell.anchor_runs,
             cell.side_runs,
+            full_sweep(cell),
             cell.proof_runs,
             cell.cap_runs
         )?;
@@ -225,17 +276,26 @@ pub fn render(summary: &Summary) -> Result<String> {
     let cpu = median(&stats.cpu_seconds).map(|m| format!("{m:.2} s")).unwrap_or_else(|| "none".into());
     writeln!(
         out,
-        "\nThis run simulated {} decks, took {} from the cache and had {} fail. Per deck, as each was simulated (cached ones included), the median CPU time is {cpu} and the total {:.0} s.\n",
+        "\nThis run simulated {} decks, took {} from the cache, had {} fail and refused the values of {}. Per deck, as each was simulated (cached ones included), the median CPU time is {cpu} and the total {:.0} s.\n",
         stats.fresh,
         stats.cached,
         stats.failed,
+        stats.refused,
         stats.cpu_seconds.iter().sum::<f64>().abs()
     )?;
 
     writeln!(out, "## Proof\n")?;
-    writeln!(out, "Bound: {}% or {} ps, whichever is larger. Every written grid point was checked, anchors against their own runs and all others against direct runs, and so were the 12 between points of each family, each inside a written interval in both axes.\n", prove::BOUND_PERCENT, prove::BOUND_SECONDS * 1e12)?;
-    writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
-    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
+    writeln!(
+        out,
+        "Bound: {}% or {} ps, whichever is larger. Every written grid point was checked, anchors against their own runs and all others against direct runs, and so were the between points of each family ({} per arc edge), each inside a written interval in both axes. A written table is refined where bilinear reading leaves the stage by more than {}%, with at most {} added points per arc edge and quantity, and the Coarse column counts the table cells still above that.\n",
+        prove::BOUND_PERCENT,
+        prove::BOUND_SECONDS * 1e12,
+        between_counts(summary),
+        REFINE_TOLERANCE * 100.0,
+        REFINE_MAX_ADDED
+    )?;
+    writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Coarse | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
     for cell in &summary.cells {
         for edge in &cell.edges {
             let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
@@ -266,13 +326,14 @@ pub fn render(summary: &Summary) -> Result<String> {
                 .unwrap_or_else(|_| "none".into());
             writeln!(
                 out,
-                "| {name} | {} | {} | {} | {} | {point} | {} | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
+                "| {name} | {} | {} | {} | {} | {point} | {} | {} | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
                 if written { "yes" } else { "no" },
                 edge.worst_ratio.map(|r| format!("{r:.2}")).unwrap_or_else(|| "none".into()),
                 quantity_worst(Quantity::Delay),
                 quantity_worst(Quantity::Transition),
                 edge.worst_percent.map(|p| format!("{p:.2}%")).unwrap_or_else(|| "none".into()),
-                mine.len()
+                mine.len(),
+                coarse_cells(edge)
             )?;
         }
     }
@@ -375,7 +436,7 @@ pub fn read(path: &Path) -> Result<Summary> {
 mod tests {
     use super::*;
     use std::collections::BTreeMap;
-    use crate::flow::{ArcResult, EdgeResult, RunStats};
+    use crate::flow::{ArcResult, CoarseTable, EdgeResult, RunStats};
     use crate::stage::Stage;
 
     fn stage(cp: f64) -> Stage {
@@ -395,6 +456,10 @@ mod tests {
             worst_ratio: Some(0.5),
             worst_percent: Some(2.5),
             cp_node: Some(2e-15),
+            coarse: vec![
+                CoarseTable { quantity: Quantity::Delay, cells: 0, total: 144, worst: 0.004 },
+                CoarseTable { quantity: Quantity::Transition, cells: 0, total: 144, worst: 0.009 },
+            ],
         };
         let arc = ArcResult {
             family: "clk".into(),
@@ -462,6 +527,45 @@ mod tests {
         let extra = std::f64::consts::LN_2 * 3.0e3 * 0.12e-12;
         far.checks[1].measured = 1e-9 + extra;
         assert!(misses(&far).is_empty());
+    }
+
+    // A written table that keeps a cell above the refinement's tolerance is a
+    // listed miss of its arc, and its row must go once the table is fine.
+    #[test]
+    fn a_coarse_table_is_a_refine_row() {
+        let mut coarse = summary(true, 2e-15);
+        coarse.cells[0].edges[0].coarse[1].cells = 3;
+        coarse.cells[0].edges[0].coarse[1].worst = 0.0183;
+        let found = misses(&coarse);
+        assert_eq!(found.len(), 1, "{found:?}");
+        assert_eq!(found[0].0, "refine:sg13g2_dfrbp_1/tt/CLK->Q");
+        assert!(found[0].1.contains("rise Transition keeps 3 of 144 cells above 1%, worst 1.83%"), "{}", found[0].1);
+        assert!(check_pending(&coarse, &[row("refine:sg13g2_dfrbp_1/tt/CLK->Q")]).is_ok());
+        assert!(check_pending(&coarse, &[]).is_err());
+        let text = render(&coarse).unwrap();
+        assert!(text.contains("delay 0 of 144, transition 3 of 144 (worst 1.83%)"), "{text}");
+
+        let fine = summary(true, 2e-15);
+        assert!(misses(&fine).is_empty());
+        let error = check_pending(&fine, &[row("refine:sg13g2_dfrbp_1/tt/CLK->Q")]).unwrap_err();
+        assert!(error.to_string().contains("no table cell above 1%"), "{error}");
+    }
+
+    // The full sweep is the kit grid of the cell, not a fixed 49.
+    #[test]
+    fn full_sweep_follows_the_kit_grid() {
+        let mut small = summary(true, 2e-15);
+        small.cells[0].index_1 = vec![1e-11, 2e-11, 4e-11];
+        small.cells[0].index_2 = vec![1e-15, 2e-15, 4e-15, 8e-15, 1.6e-14];
+        let text = render(&small).unwrap();
+        assert!(text.contains("| sg13g2_dfrbp_1 | 0 | 8 | 0 | 15 | 53 | 7 |"), "{text}");
+        assert!(text.contains("between points of each family (none per arc edge)"), "{text}");
+
+        // between points counted from the proof, per arc edge
+        let between = |arc: &str, slew: f64| PointCheck { kind: prove::PointKind::Between, arc: arc.into(), ..delay(2e-15, 1e-10, slew) };
+        small.checks = vec![between("a/CLK->Q/rise", 1e-11), between("a/CLK->Q/rise", 2e-11), between("a/CLK->Q/fall", 1e-11)];
+        let text = render(&small).unwrap();
+        assert!(text.contains("(1 or 2 per arc edge)"), "{text}");
     }
 
     #[test]

@@ -103,6 +103,47 @@ fn interval(index: &[f64], value: f64, name: &str) -> Result<usize> {
     Ok(nearest_interval(index, value))
 }
 
+// Relative miss of bilinear reading against the model at the middle of each
+// cell's edges and at its centre, counted only where it passes the tolerance.
+// A centre miss goes to the axis whose edges miss more, so that a model curved
+// in one axis alone does not refine the other.
+struct Misses {
+    along_1: Vec<f64>, // worst counted miss per index_1 interval
+    along_2: Vec<f64>,
+    cells: Vec<(f64, bool)>, // worst miss per cell, and whether one passed the tolerance
+}
+
+fn misses(xs: &[f64], ys: &[f64], model: &dyn Fn(f64, f64) -> f64, tolerance: f64) -> Misses {
+    let table = Table::from_fn(xs, ys, model);
+    let mut found = Misses { along_1: vec![0.0; xs.len() - 1], along_2: vec![0.0; ys.len() - 1], cells: Vec::new() };
+    for i in 0..xs.len() - 1 {
+        for j in 0..ys.len() - 1 {
+            let xm = (xs[i] + xs[i + 1]) / 2.0;
+            let ym = (ys[j] + ys[j + 1]) / 2.0;
+            let mut worst = 0.0_f64;
+            let mut miss = |x: f64, y: f64| {
+                let exact = model(x, y);
+                let error = (table.cell_value(i, j, x, y) - exact).abs();
+                let relative = error / exact.abs();
+                worst = if relative.is_nan() || worst.is_nan() { f64::NAN } else { worst.max(relative) };
+                if error > tolerance * exact.abs() {
+                    error / exact.abs()
+                } else {
+                    0.0
+                }
+            };
+            let along_x = miss(xm, ys[j]).max(miss(xm, ys[j + 1]));
+            let along_y = miss(xs[i], ym).max(miss(xs[i + 1], ym));
+            let centre = miss(xm, ym);
+            let (centre_x, centre_y) = if along_x >= along_y { (centre, 0.0) } else { (0.0, centre) };
+            found.along_1[i] = found.along_1[i].max(along_x).max(centre_x);
+            found.along_2[j] = found.along_2[j].max(along_y).max(centre_y);
+            found.cells.push((worst, along_x > 0.0 || along_y > 0.0 || centre > 0.0));
+        }
+    }
+    found
+}
+
 pub fn refine(
     index_1: &[f64],
     index_2: &[f64],
@@ -115,49 +156,16 @@ pub fn refine(
     let mut added = 0;
 
     while added < max_added && xs.len() >= 2 && ys.len() >= 2 {
-        let table = Table::from_fn(&xs, &ys, model);
-        let mut x_error = vec![0.0_f64; xs.len() - 1];
-        let mut y_error = vec![0.0_f64; ys.len() - 1];
-
-        // Worst miss per interval
-        for i in 0..xs.len() - 1 {
-            for j in 0..ys.len() - 1 {
-                let xm = (xs[i] + xs[i + 1]) / 2.0;
-                let ym = (ys[j] + ys[j + 1]) / 2.0;
-                let miss = |x: f64, y: f64| {
-                    let exact = model(x, y);
-                    let error = (table.cell_value(i, j, x, y) - exact).abs();
-                    if error > tolerance * exact.abs() {
-                        error / exact.abs()
-                    } else {
-                        0.0
-                    }
-                };
-
-                let along_x = miss(xm, ys[j]).max(miss(xm, ys[j + 1]));
-                let along_y = miss(xs[i], ym).max(miss(xs[i + 1], ym));
-                let centre = miss(xm, ym);
-
-                // A centre miss goes to the axis whose edges miss more, so that a
-                // model curved in one axis alone does not refine the other.
-                let (centre_x, centre_y) = if along_x >= along_y {
-                    (centre, 0.0)
-                } else {
-                    (0.0, centre)
-                };
-                x_error[i] = x_error[i].max(along_x).max(centre_x);
-                y_error[j] = y_error[j].max(along_y).max(centre_y);
-            }
-        }
+        let found = misses(&xs, &ys, model, tolerance);
 
         // Worst intervals first
         let mut candidates: Vec<(f64, bool, f64)> = Vec::new();
-        for (i, &error) in x_error.iter().enumerate() {
+        for (i, &error) in found.along_1.iter().enumerate() {
             if error > 0.0 {
                 candidates.push((error, true, (xs[i] + xs[i + 1]) / 2.0));
             }
         }
-        for (j, &error) in y_error.iter().enumerate() {
+        for (j, &error) in found.along_2.iter().enumerate() {
             if error > 0.0 {
                 candidates.push((error, false, (ys[j] + ys[j + 1]) / 2.0));
             }
@@ -181,6 +189,29 @@ pub fn refine(
     }
 
     (xs, ys)
+}
+
+// Cells of a written table whose bilinear reading still misses the model by
+// more than the tolerance, and the largest miss of any cell.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Coarse {
+    pub cells: usize,
+    pub worst: f64,
+}
+
+pub fn coarse(index_1: &[f64], index_2: &[f64], model: &dyn Fn(f64, f64) -> f64, tolerance: f64) -> Result<Coarse> {
+    if index_1.len() < 2 || index_2.len() < 2 {
+        bail!("a table of {} by {} points has no cell", index_1.len(), index_2.len());
+    }
+    let found = misses(index_1, index_2, model, tolerance);
+    if let Some(position) = found.cells.iter().position(|(miss, _)| miss.is_nan()) {
+        let (i, j) = (position / (index_2.len() - 1), position % (index_2.len() - 1));
+        bail!("the model gives no value in the cell at index_1 {:e}, index_2 {:e}", index_1[i], index_2[j]);
+    }
+    Ok(Coarse {
+        cells: found.cells.iter().filter(|(_, above)| *above).count(),
+        worst: found.cells.iter().map(|(miss, _)| *miss).fold(0.0, f64::max),
+    })
 }
 
 // Corners of every cell differ, and no plane fits them, so a swapped axis, a
@@ -305,6 +336,38 @@ mod tests {
     fn refine_counts_against_the_cap() {
         let (xs, ys) = refine(&[0.0, 1.0, 2.0], &[0.0, 1.0, 3.0], &bent_past_one, 1e-6, 3);
         assert_eq!(xs.len() + ys.len(), 6 + 3);
+    }
+
+    #[test]
+    fn coarse_cells_after_the_cap() {
+        let (xs, ys) = refine(&[0.0, 1.0, 2.0], &[0.0, 1.0, 3.0], &bent_past_one, 0.01, 1);
+        let left = coarse(&xs, &ys, &bent_past_one, 0.01).unwrap();
+
+        // both halves of (1, 2) still bend by more than 1%, on both load intervals
+        assert_eq!(left.cells, 4);
+        assert!((left.worst - 0.0625 / 1.0625).abs() < 1e-12, "{left:?}");
+        let (xs, ys) = refine(&[0.0, 1.0, 2.0], &[0.0, 1.0, 3.0], &bent_past_one, 0.01, 50);
+        let left = coarse(&xs, &ys, &bent_past_one, 0.01).unwrap();
+        assert_eq!(left.cells, 0);
+        assert!(left.worst > 0.0 && left.worst <= 0.01, "{left:?}");
+    }
+
+    #[test]
+    fn coarse_limit_just_inside_and_past() {
+        // one cell whose centre misses by exactly 2.4%
+        let model = |x: f64, _: f64| if x == 0.5 { 1.0 / 1.024 } else { 1.0 };
+        let left = coarse(&[0.0, 1.0], &[0.0, 1.0], &model, 0.024 * 1.001).unwrap();
+        assert_eq!(left.cells, 0);
+        let left = coarse(&[0.0, 1.0], &[0.0, 1.0], &model, 0.024 * 0.999).unwrap();
+        assert_eq!(left.cells, 1);
+        assert!((left.worst - 0.024).abs() < 1e-12);
+    }
+
+    #[test]
+    fn coarse_refuses_a_gap() {
+        assert!(coarse(&[0.0], &[0.0, 1.0], &bent_past_one, 0.01).is_err());
+        let error = coarse(&[0.0, 1.0, 2.0], &[0.0, 1.0], &|x: f64, _: f64| if x > 1.2 { f64::NAN } else { 1.0 + x }, 0.01).unwrap_err();
+        assert!(error.to_string().contains("index_1 1e0"), "{error}");
     }
 
     #[test]
