@@ -43,7 +43,7 @@ Input pin capacitance is charge over swing, the charge drawn from the pin's sour
 
 ## Proof
 
-The bound is the specification's: the worst error is at most 5% or 2 ps, whichever is larger. Every written point is checked. Anchors are compared with their own runs, and every other grid point and every index point added for interpolation are compared with direct runs. Points are added to an index where bilinear interpolation of the stage would differ from the stage by more than 1%, and each family keeps its own written index. One point out of bound leaves the arc out of that corner's library.
+The bound is the specification's: the worst error is at most 5% or 2 ps, whichever is larger. Every written point is checked. Anchors are compared with their own runs, and every other grid point and every index point added for interpolation are compared with direct runs. Points are added to an index where bilinear interpolation of the stage would differ from the stage by more than 1%, and each family keeps its own written index. The refinement adds at most eight points per arc edge and quantity. The report counts, for every written table, the cells whose bilinear reading still misses the stage by more than 1% at the middle of an edge or at the centre, with the largest miss, and an arc with such a cell stands on the pending list as `refine:CELL/CORNER/ARC`. One point out of bound leaves the arc out of that corner's library.
 
 Each family also has twelve between points, compared through bilinear interpolation of the written table as a timing tool reads it. The cell table names each by a kit interval in each axis. The point is chosen once the written index is known: the midpoint of the written interval that holds the kit interval's midpoint, or of the interval just below it where that midpoint became a written point itself. A between point therefore never lies on a written index in either axis. Before this rule the refinement had made most kit midpoints written points, and 47 between decks of run T3 repeated grid decks.
 
