@@ -3,6 +3,7 @@ use crate::files::write_atomic;
 use crate::lock::Lock;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
+use std::io::Read;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -91,9 +92,11 @@ pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) ->
     let deck_path = folder.join("deck.sp");
     let log_path = folder.join("deck.log");
     std::fs::write(&deck_path, deck).with_context(|| format!("writing {}", deck_path.display()))?;
-    let log = std::fs::File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
-    let output = log.try_clone().with_context(|| format!("opening {} for stdout", log_path.display()))?;
 
+    // Output comes back through a pipe rather than a file, so a full disk cannot
+    // cut the log short and pass for a run that printed too little.
+    let (mut reader, writer) = std::io::pipe().context("opening a pipe for ngspice")?;
+    let errors = writer.try_clone().context("opening a pipe for ngspice")?;
     let mut command = Command::new("ngspice");
     command
         .arg("-b")
@@ -102,25 +105,36 @@ pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) ->
         .env("PDK", crate::kit::KIT_NAME)
         .env("OMP_NUM_THREADS", "1")
         .stdin(std::process::Stdio::null())
-        .stdout(output)
-        .stderr(log);
+        .stdout(writer)
+        .stderr(errors);
     let child = children::spawn(&mut command, lock.map(Lock::fd)).with_context(|| format!("starting ngspice in {}", folder.display()))?;
-    let (status, cpu_seconds) = children::wait(child).with_context(|| format!("ngspice in {}", folder.display()))?;
 
-    let text = std::fs::read(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
-    let text = String::from_utf8_lossy(&text).into_owned();
+    // The command holds this side's copies of the write end, and the read below
+    // ends only once every copy is closed.
+    drop(command);
+    let mut output = Vec::new();
+    let read = reader.read_to_end(&mut output);
+    drop(reader);
+    let (status, cpu_seconds) = children::wait(child).with_context(|| format!("ngspice in {}", folder.display()))?;
+    read.with_context(|| format!("reading the output of ngspice in {}", folder.display()))?;
+    let text = String::from_utf8_lossy(&output).into_owned();
+
+    let logged = std::fs::write(&log_path, &text).with_context(|| format!("cannot write the deck log {}", log_path.display()));
     let parsed = if status.success() {
         parse_output(deck, &text)
     } else {
         Err(anyhow::anyhow!("ngspice ended with {status}"))
     };
-    match parsed {
-        Ok(measures) => Ok(Run { measures, cpu_seconds }),
-        Err(error) => Err(match keep_failed(folder, key, deck, &text) {
-            Ok((kept_deck, kept_log)) => error.context(format!("deck kept as {} and its log as {}", kept_deck.display(), kept_log.display())),
-            Err(keep_error) => error.context(format!("failed deck not kept: {keep_error:#}")),
-        }),
-    }
+    let error = match (parsed, logged) {
+        (Ok(measures), Ok(())) => return Ok(Run { measures, cpu_seconds }),
+        (Ok(_), Err(unlogged)) => return Err(unlogged),
+        (Err(error), Ok(())) => error,
+        (Err(error), Err(unlogged)) => error.context(format!("{unlogged:#}")),
+    };
+    Err(match keep_failed(folder, key, deck, &text) {
+        Ok((kept_deck, kept_log)) => error.context(format!("deck kept as {} and its log as {}", kept_deck.display(), kept_log.display())),
+        Err(keep_error) => error.context(format!("failed deck not kept: {keep_error:#}")),
+    })
 }
 
 fn keep_failed(folder: &Path, key: &str, deck: &str, log: &str) -> Result<(PathBuf, PathBuf)> {
@@ -230,6 +244,39 @@ mod tests {
         let deck = RC.replace("max v(b)", "when v(b)=5");
         let error = format!("{:#}", run(&folder, &deck, "k2").unwrap_err());
         assert!(error.contains("not kept") && error.contains(&folder.join("failed").display().to_string()), "{error}");
+    }
+
+    // A log that cannot be written fails the run as a write, not as measures
+    // that were not printed.
+    #[test]
+    fn log_that_cannot_be_written_is_named() {
+        let folder = scratch("log");
+        let log = folder.join("deck.log");
+        std::fs::create_dir_all(&log).unwrap();
+        let error = format!("{:#}", run(&folder, RC, "k6").unwrap_err());
+        assert!(error.contains("cannot write the deck log") && error.contains(&log.display().to_string()), "{error}");
+        assert!(!error.contains("not printed") && !folder.join("failed").exists(), "{error}");
+
+        // a failed deck too: its own reason, the log named, deck and output kept
+        let deck = RC.replace("max v(b)", "when v(b)=5");
+        let error = format!("{:#}", run(&folder, &deck, "k7").unwrap_err());
+        assert!(error.contains(&log.display().to_string()) && error.contains("failed") && error.contains("deck kept as"), "{error}");
+        assert!(std::fs::read_to_string(folder.join("failed/k7.log")).unwrap().contains("top"));
+
+        std::fs::remove_dir_all(&log).unwrap();
+        run(&folder, RC, "k6").unwrap();
+        assert!(std::fs::read_to_string(&log).unwrap().contains("top"));
+    }
+
+    // Far more output than a pipe holds: read while ngspice runs, or it blocks.
+    #[test]
+    fn long_output_is_read_whole() {
+        let folder = scratch("long");
+        let deck = RC.replace("tran 0.1n 20n", "tran 1p 20n\nprint v(a) v(b)");
+        let run = run(&folder, &deck, "long").unwrap();
+        assert!(run.measures["top"] > 0.9);
+        let log = std::fs::read_to_string(folder.join("deck.log")).unwrap();
+        assert!(log.len() > 10 * 65536 && log.contains("top"), "{} bytes", log.len());
     }
 
     #[test]
