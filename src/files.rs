@@ -8,7 +8,10 @@ pub fn write_atomic(path: &Path, contents: impl AsRef<[u8]>) -> Result<()> {
     if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
         std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
     }
-    std::fs::write(&partial, contents).with_context(|| format!("writing {}", partial.display()))?;
+    if let Err(error) = std::fs::write(&partial, contents) {
+        let _ = std::fs::remove_file(&partial);
+        return Err(error).with_context(|| format!("writing {}", partial.display()));
+    }
     std::fs::rename(&partial, path).with_context(|| {
         let _ = std::fs::remove_file(&partial);
         format!("renaming {} to {}", partial.display(), path.display())
