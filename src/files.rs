@@ -1,4 +1,4 @@
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use std::path::{Path, PathBuf};
 
 // Written beside the target and renamed over it, so a reader never sees half a file
@@ -25,63 +25,207 @@ pub fn partial_path(path: &Path) -> Result<PathBuf> {
     Ok(path.with_file_name(partial))
 }
 
-// A file or folder from an earlier run, gone before this run writes anything.
-pub fn remove_stale(path: &Path) -> Result<()> {
+pub fn remove_path(path: &Path) -> Result<()> {
     let removed = match std::fs::symlink_metadata(path) {
         Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(()),
         Err(error) => Err(error),
         Ok(meta) if meta.is_dir() => std::fs::remove_dir_all(path),
         Ok(_) => std::fs::remove_file(path),
     };
-    removed.with_context(|| format!("removing {} from an earlier run", path.display()))
+    removed.with_context(|| format!("removing {}", path.display()))
 }
 
-// All or none: each path is first renamed aside, and every one is put back if
-// any cannot be, so a clearing that fails leaves the earlier outputs whole.
-pub fn remove_all(paths: &[PathBuf]) -> Result<()> {
-    let mut aside: Vec<(PathBuf, PathBuf)> = Vec::new();
-    for path in paths {
-        let moved = aside_path(path).and_then(|stale| {
-            remove_stale(&stale)?;
-            match std::fs::symlink_metadata(path) {
-                Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(None),
-                Err(error) => Err(error).with_context(|| format!("removing {} from an earlier run", path.display())),
-                Ok(_) => std::fs::rename(path, &stale)
-                    .map(|_| Some(stale))
-                    .with_context(|| format!("removing {} from an earlier run", path.display())),
-            }
-        });
-        match moved {
-            Ok(Some(stale)) => aside.push((path.clone(), stale)),
-            Ok(None) => {}
-            Err(error) => {
-                let unrestored: Vec<String> = aside
-                    .iter()
-                    .filter(|(path, stale)| std::fs::rename(stale, path).is_err())
-                    .map(|(path, stale)| format!("{} (now {})", path.display(), stale.display()))
-                    .collect();
-                if unrestored.is_empty() {
-                    return Err(error.context("cannot clear the outputs of an earlier run, so none was removed"));
-                }
-                return Err(error.context(format!("cannot clear the outputs of an earlier run, and could not put back {}", unrestored.join(", "))));
-            }
+fn exists(path: &Path) -> Result<bool> {
+    match std::fs::symlink_metadata(path) {
+        Ok(_) => Ok(true),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(false),
+        Err(error) => Err(error).with_context(|| format!("reading {}", path.display())),
+    }
+}
+
+// Renames `from` to `to` if there is a `from`, and never over something at `to`.
+fn shift(from: &Path, to: &Path) -> Result<bool> {
+    if !exists(from)? {
+        return Ok(false);
+    }
+    if exists(to)? {
+        bail!("cannot move {} to {}, which is in the way", from.display(), to.display());
+    }
+    if let Some(parent) = to.parent().filter(|p| !p.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    std::fs::rename(from, to).with_context(|| format!("moving {} to {}", from.display(), to.display()))?;
+    Ok(true)
+}
+
+// STAGING
+// A run writes its outputs under one folder inside the build folder and swaps
+// them in at its end. The subfolders of the staging folder tell how far a swap
+// got: `new` holds the staged set, `earlier` the outputs moved aside, and `new`
+// becomes `going` once every earlier output is aside.
+const NEW: &str = "new";
+const EARLIER: &str = "earlier";
+const GOING: &str = "going";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Leftover {
+    Staged,   // killed before its swap
+    PutBack,  // killed while the earlier outputs went aside
+    Finished, // killed while the new ones went in
+}
+
+#[derive(Debug)]
+pub struct Staging {
+    folder: PathBuf,
+    base: PathBuf,
+    targets: Vec<PathBuf>, // every path that the swap replaces, under base
+}
+
+impl Staging {
+    // A staging folder left by a killed run is settled first, so the earlier
+    // outputs that it may hold go back into place.
+    pub fn open(base: &Path, folder: &Path, targets: Vec<PathBuf>) -> Result<(Staging, Option<Leftover>)> {
+        let staging = Staging { folder: folder.to_path_buf(), base: base.to_path_buf(), targets };
+        for target in &staging.targets {
+            staging.relative(target)?;
+        }
+        let leftover = staging.settle().with_context(|| format!("settling {}, left by a run that was killed", folder.display()))?;
+        Ok((staging, leftover))
+    }
+
+    fn relative<'a>(&self, path: &'a Path) -> Result<&'a Path> {
+        match path.strip_prefix(&self.base) {
+            Ok(relative) if !relative.as_os_str().is_empty() => Ok(relative),
+            _ => bail!("{} does not lie inside {}", path.display(), self.base.display()),
         }
     }
-    for (_, stale) in &aside {
-        remove_stale(stale)?;
-    }
-    Ok(())
-}
 
-pub fn aside_path(path: &Path) -> Result<PathBuf> {
-    let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
-    let mut aside = name.to_os_string();
-    aside.push(".stale");
-    Ok(path.with_file_name(aside))
+    fn inside(&self, part: &str, path: &Path) -> Result<PathBuf> {
+        Ok(self.folder.join(part).join(self.relative(path)?))
+    }
+
+    // Where a file meant for `path` is written until the swap. The path must be
+    // a target or lie inside one, since nothing else is swapped in.
+    pub fn path(&self, path: &Path) -> Result<PathBuf> {
+        if !self.targets.iter().any(|target| path.starts_with(target)) {
+            bail!("{} is not among the outputs that the swap puts in place", path.display());
+        }
+        self.inside(NEW, path)
+    }
+
+    fn settle(&self) -> Result<Option<Leftover>> {
+        if !exists(&self.folder)? {
+            return Ok(None);
+        }
+        let leftover = if exists(&self.folder.join(GOING))? {
+            Leftover::Finished
+        } else if exists(&self.folder.join(EARLIER))? {
+            Leftover::PutBack
+        } else {
+            Leftover::Staged
+        };
+        for target in &self.targets {
+            match leftover {
+                Leftover::Finished => shift(&self.inside(GOING, target)?, target)?,
+                Leftover::PutBack => shift(&self.inside(EARLIER, target)?, target)?,
+                Leftover::Staged => false,
+            };
+        }
+        self.clear()?;
+        Ok(Some(leftover))
+    }
+
+    // Earlier outputs aside, new ones in, earlier ones removed. A step that
+    // fails undoes the steps before it.
+    pub fn swap(self) -> Result<()> {
+        let new = self.folder.join(NEW);
+        if let Err(error) = std::fs::create_dir_all(&new) {
+            return Err(self.undo(anyhow::Error::new(error).context(format!("creating {}", new.display())), &[], &[]));
+        }
+
+        // EARLIER ASIDE
+        let mut aside = Vec::new();
+        for target in &self.targets {
+            match self.inside(EARLIER, target).and_then(|earlier| shift(target, &earlier)) {
+                Ok(true) => aside.push(target),
+                Ok(false) => {}
+                Err(error) => return Err(self.undo(error, &[], &aside)),
+            }
+        }
+
+        // NEW IN PLACE
+        let going = self.folder.join(GOING);
+        if let Err(error) = std::fs::rename(&new, &going) {
+            let error = anyhow::Error::new(error).context(format!("moving {} to {}", new.display(), going.display()));
+            return Err(self.undo(error, &[], &aside));
+        }
+        let mut placed = Vec::new();
+        for target in &self.targets {
+            match self.inside(GOING, target).and_then(|staged| shift(&staged, target)) {
+                Ok(true) => placed.push(target),
+                Ok(false) => {}
+                Err(error) => return Err(self.undo(error, &placed, &aside)),
+            }
+        }
+
+        self.clear().context("the new outputs are in place, but the earlier ones are not all removed")
+    }
+
+    fn undo(&self, error: anyhow::Error, placed: &[&PathBuf], aside: &[&PathBuf]) -> anyhow::Error {
+        let mut stuck = Vec::new();
+        for target in placed {
+            if let Err(undone) = self.inside(GOING, target).and_then(|staged| shift(target, &staged)) {
+                stuck.push(format!("{undone:#}"));
+            }
+        }
+        let going = self.folder.join(GOING);
+        if stuck.is_empty() && going.exists() {
+            if let Err(undone) = std::fs::rename(&going, self.folder.join(NEW)) {
+                stuck.push(format!("moving {} back: {undone}", going.display()));
+            }
+        }
+        for target in aside {
+            if let Err(undone) = self.inside(EARLIER, target).and_then(|earlier| shift(&earlier, target)) {
+                stuck.push(format!("{undone:#}"));
+            }
+        }
+        if !stuck.is_empty() {
+            return error.context(format!(
+                "cannot swap in the new outputs, and could not put every earlier one back ({}), so {} is kept as it stands",
+                stuck.join("; "),
+                self.folder.display()
+            ));
+        }
+        match self.clear() {
+            Ok(()) => error.context("cannot swap in the new outputs, so the earlier ones were put back and the new ones removed"),
+            Err(cleared) => error.context(format!("cannot swap in the new outputs, so the earlier ones were put back, but {cleared:#}")),
+        }
+    }
+
+    // For a staged write that failed: the earlier outputs were never touched.
+    pub fn discard(self, error: anyhow::Error) -> anyhow::Error {
+        match self.clear() {
+            Ok(()) => error.context(format!("cannot stage the new outputs, so the earlier ones are kept and {} is removed", self.folder.display())),
+            Err(cleared) => error.context(format!("cannot stage the new outputs, so the earlier ones are kept, but {cleared:#}")),
+        }
+    }
+
+    // Earlier outputs go before `going`, so a kill in between still reads as a
+    // finished swap.
+    fn clear(&self) -> Result<()> {
+        remove_path(&self.folder.join(EARLIER))?;
+        remove_path(&self.folder)?;
+
+        // the parent goes too once no other staging folder is left in it
+        if let Some(parent) = self.folder.parent().filter(|parent| *parent != self.base) {
+            let _ = std::fs::remove_dir(parent);
+        }
+        Ok(())
+    }
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn scratch(name: &str) -> PathBuf {
@@ -111,44 +255,199 @@ mod tests {
         assert!(write_atomic(Path::new("/"), "x").is_err());
     }
 
-    #[test]
-    fn stale_file_and_folder_go() {
-        let dir = scratch("stale");
-        std::fs::create_dir_all(dir.join("fit")).unwrap();
-        std::fs::write(dir.join("fit").join("a.json"), "{}").unwrap();
-        std::fs::write(dir.join("a.lib"), "x").unwrap();
-        remove_stale(&dir.join("fit")).unwrap();
-        remove_stale(&dir.join("a.lib")).unwrap();
-        remove_stale(&dir.join("never")).unwrap();
-        assert!(!dir.join("fit").exists() && !dir.join("a.lib").exists());
+    // Every file and link under `dir`, with its bytes or its link target.
+    pub(crate) fn snapshot(dir: &Path) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
+        let mut found = std::collections::BTreeMap::new();
+        let mut folders = vec![dir.to_path_buf()];
+        while let Some(folder) = folders.pop() {
+            for entry in std::fs::read_dir(&folder).unwrap() {
+                let path = entry.unwrap().path();
+                let meta = std::fs::symlink_metadata(&path).unwrap();
+                if meta.is_symlink() {
+                    found.insert(path.clone(), std::fs::read_link(&path).unwrap().into_os_string().into_encoded_bytes());
+                } else if meta.is_dir() {
+                    folders.push(path);
+                } else {
+                    found.insert(path.clone(), std::fs::read(&path).unwrap());
+                }
+            }
+        }
+        found
+    }
+
+    struct Bench {
+        base: PathBuf,
+        folder: PathBuf,
+        targets: Vec<PathBuf>,
+    }
+
+    impl Bench {
+        fn new(name: &str) -> Bench {
+            let base = scratch(name);
+            std::fs::create_dir_all(&base).unwrap();
+            let targets = ["lib/tt/a.lib.partial", "lib/tt/a.lib", "fit/tt", "report/tt.json", "report/tt.md"];
+            Bench { folder: base.join("staging/tt"), targets: targets.iter().map(|target| base.join(target)).collect(), base }
+        }
+
+        fn open(&self) -> Result<(Staging, Option<Leftover>)> {
+            Staging::open(&self.base, &self.folder, self.targets.clone())
+        }
+
+        fn staging(&self) -> Staging {
+            let (staging, leftover) = self.open().unwrap();
+            assert_eq!(leftover, None);
+            staging
+        }
+
+        fn earlier(&self) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
+            for (path, text) in [("lib/tt/a.lib", "earlier lib"), ("fit/tt/a.json", "earlier fit"), ("report/tt.md", "earlier md"), ("lib/ss/a.lib", "other corner")] {
+                write_atomic(&self.base.join(path), text).unwrap();
+            }
+            snapshot(&self.base)
+        }
+
+        fn new_set(&self, staging: &Staging) {
+            write_atomic(&staging.path(&self.base.join("lib/tt/a.lib")).unwrap(), "new lib").unwrap();
+            write_atomic(&staging.path(&self.base.join("fit/tt/b.json")).unwrap(), "new fit").unwrap();
+            write_atomic(&staging.path(&self.base.join("report/tt.json")).unwrap(), "new json").unwrap();
+        }
+
+        fn read(&self, path: &str) -> Option<String> {
+            std::fs::read_to_string(self.base.join(path)).ok()
+        }
     }
 
     #[test]
-    fn all_go_or_none() {
-        let dir = scratch("all");
-        let paths = [dir.join("lib/a.lib"), dir.join("fit"), dir.join("report/tt.md"), dir.join("never")];
-        write_atomic(&paths[0], "old").unwrap();
-        write_atomic(&paths[1].join("a.json"), "{}").unwrap();
-        write_atomic(&paths[2], "old").unwrap();
-        write_atomic(&aside_path(&paths[1]).unwrap().join("b.json"), "left by a killed clearing").unwrap();
-        remove_all(&paths).unwrap();
-        for path in &paths {
-            assert!(!path.exists() && !aside_path(path).unwrap().exists(), "{} left", path.display());
+    fn swap_puts_the_new_set_in_place() {
+        let bench = Bench::new("swap");
+        bench.earlier();
+        write_atomic(&bench.base.join("lib/tt/a.lib.partial"), "half a file").unwrap();
+        let staging = bench.staging();
+        bench.new_set(&staging);
+        staging.swap().unwrap();
+        assert_eq!(bench.read("lib/tt/a.lib").as_deref(), Some("new lib"));
+        assert_eq!(bench.read("fit/tt/b.json").as_deref(), Some("new fit"));
+        assert_eq!(bench.read("report/tt.json").as_deref(), Some("new json"));
+        assert_eq!(bench.read("lib/ss/a.lib").as_deref(), Some("other corner"));
+
+        // earlier outputs that the new set lacks go too
+        for gone in ["fit/tt/a.json", "report/tt.md", "lib/tt/a.lib.partial", "staging"] {
+            assert!(!bench.base.join(gone).exists(), "{gone} left");
         }
 
-        // third path blocked by a file where its folder goes: the first two come back
-        write_atomic(&paths[0], "old").unwrap();
-        write_atomic(&paths[1].join("a.json"), "{}").unwrap();
-        std::fs::remove_dir_all(dir.join("report")).unwrap();
-        write_atomic(&dir.join("report"), "a file").unwrap();
-        let error = format!("{:#}", remove_all(&paths).unwrap_err());
-        assert!(error.contains("report/tt.md") && error.contains("none was removed"), "{error}");
-        assert_eq!(std::fs::read_to_string(&paths[0]).unwrap(), "old");
-        assert!(paths[1].join("a.json").exists() && !aside_path(&paths[0]).unwrap().exists());
+        // an empty set clears the corner
+        bench.staging().swap().unwrap();
+        let left: Vec<PathBuf> = snapshot(&bench.base).into_keys().collect();
+        assert_eq!(left, [bench.base.join("lib/ss/a.lib")]);
+    }
 
-        // blocked first: nothing moved either
-        let error = format!("{:#}", remove_all(&[paths[2].clone(), paths[0].clone()]).unwrap_err());
-        assert!(error.contains("none was removed"), "{error}");
-        assert!(paths[0].exists());
+    #[test]
+    fn staged_path_must_be_a_target() {
+        let bench = Bench::new("targets");
+        let staging = bench.staging();
+        assert_eq!(staging.path(&bench.base.join("lib/tt/a.lib")).unwrap(), bench.folder.join("new/lib/tt/a.lib"));
+        assert_eq!(staging.path(&bench.base.join("fit/tt/c.json")).unwrap(), bench.folder.join("new/fit/tt/c.json"));
+        for outside in ["lib/tt/b.lib", "lib/ss/a.lib", "fit", "report", "report/ss.md"] {
+            let error = staging.path(&bench.base.join(outside)).unwrap_err().to_string();
+            assert!(error.contains(outside) && error.contains("not among the outputs"), "{error}");
+        }
+        assert!(staging.path(Path::new("elsewhere/a.lib")).is_err());
+        let error = Staging::open(&bench.base, &bench.folder, vec![PathBuf::from("elsewhere/a.lib")]).unwrap_err().to_string();
+        assert!(error.contains("elsewhere/a.lib") && error.contains("does not lie inside"), "{error}");
+    }
+
+    // The report folder is a file, so its earlier outputs cannot go aside after
+    // the library and fit already have.
+    #[test]
+    fn swap_that_cannot_move_an_output_aside_puts_back() {
+        let bench = Bench::new("aside");
+        bench.earlier();
+        std::fs::remove_dir_all(bench.base.join("report")).unwrap();
+        std::fs::write(bench.base.join("report"), "a file where the report folder goes").unwrap();
+        let before = snapshot(&bench.base);
+        let staging = bench.staging();
+        bench.new_set(&staging);
+        let error = format!("{:#}", staging.swap().unwrap_err());
+        assert!(error.contains(&bench.base.join("report/tt.json").display().to_string()) && error.contains("earlier ones were put back"), "{error}");
+        assert_eq!(snapshot(&bench.base), before);
+    }
+
+    // A dangling link where the report folder goes reads as no earlier report, and
+    // the new report cannot be moved in after the library and fit already are.
+    #[test]
+    fn swap_that_fails_midway_puts_back() {
+        let bench = Bench::new("midway");
+        bench.earlier();
+        std::fs::remove_dir_all(bench.base.join("report")).unwrap();
+        std::os::unix::fs::symlink(bench.base.join("nowhere"), bench.base.join("report")).unwrap();
+        let before = snapshot(&bench.base);
+        let staging = bench.staging();
+        bench.new_set(&staging);
+        let error = format!("{:#}", staging.swap().unwrap_err());
+        assert!(error.contains(&bench.base.join("report").display().to_string()) && error.contains("earlier ones were put back"), "{error}");
+        assert_eq!(snapshot(&bench.base), before);
+
+        // nearest valid case
+        std::fs::remove_file(bench.base.join("report")).unwrap();
+        let staging = bench.staging();
+        bench.new_set(&staging);
+        staging.swap().unwrap();
+        assert_eq!(bench.read("report/tt.json").as_deref(), Some("new json"));
+    }
+
+    #[test]
+    fn discarded_staging_leaves_the_earlier_outputs() {
+        let bench = Bench::new("discard");
+        let before = bench.earlier();
+        let staging = bench.staging();
+        bench.new_set(&staging);
+        let error = format!("{:#}", staging.discard(anyhow!("writing x: No space left on device")));
+        assert!(error.contains("earlier ones are kept") && error.contains("No space left"), "{error}");
+        assert_eq!(snapshot(&bench.base), before);
+    }
+
+    // Each state that a killed run can leave, as the swap's own steps make it.
+    #[test]
+    fn staging_left_by_a_killed_run_is_settled() {
+        // killed while staging
+        let bench = Bench::new("killed-staging");
+        let before = bench.earlier();
+        bench.new_set(&bench.staging());
+        let (_, leftover) = bench.open().unwrap();
+        assert_eq!(leftover, Some(Leftover::Staged));
+        assert_eq!(snapshot(&bench.base), before);
+
+        // killed with the library aside and the fit still in place
+        let bench = Bench::new("killed-aside");
+        let before = bench.earlier();
+        bench.new_set(&bench.staging());
+        shift(&bench.base.join("lib/tt/a.lib"), &bench.folder.join("earlier/lib/tt/a.lib")).unwrap();
+        let (_, leftover) = bench.open().unwrap();
+        assert_eq!(leftover, Some(Leftover::PutBack));
+        assert_eq!(snapshot(&bench.base), before);
+
+        // killed with every earlier output aside and the library in place
+        let bench = Bench::new("killed-placing");
+        bench.earlier();
+        bench.new_set(&bench.staging());
+        for target in ["lib/tt/a.lib", "fit/tt", "report/tt.md"] {
+            shift(&bench.base.join(target), &bench.folder.join("earlier").join(target)).unwrap();
+        }
+        std::fs::rename(bench.folder.join("new"), bench.folder.join("going")).unwrap();
+        shift(&bench.folder.join("going/lib/tt/a.lib"), &bench.base.join("lib/tt/a.lib")).unwrap();
+        let (_, leftover) = bench.open().unwrap();
+        assert_eq!(leftover, Some(Leftover::Finished));
+        let mut after: Vec<(PathBuf, Vec<u8>)> = snapshot(&bench.base).into_iter().collect();
+        after.sort();
+        let expected = [("fit/tt/b.json", "new fit"), ("lib/ss/a.lib", "other corner"), ("lib/tt/a.lib", "new lib"), ("report/tt.json", "new json")];
+        assert_eq!(after, expected.map(|(path, text)| (bench.base.join(path), text.as_bytes().to_vec())));
+
+        // an earlier output that cannot go back keeps the staging folder
+        let bench = Bench::new("killed-blocked");
+        bench.earlier();
+        write_atomic(&bench.folder.join("earlier/lib/tt/a.lib"), "earlier lib").unwrap();
+        let error = format!("{:#}", bench.open().unwrap_err());
+        assert!(error.contains("in the way") && error.contains(&bench.base.join("lib/tt/a.lib").display().to_string()), "{error}");
+        assert!(bench.folder.join("earlier/lib/tt/a.lib").exists());
     }
 }

@@ -1015,22 +1015,65 @@ pub fn library_path(build: &Path, corner: &str) -> PathBuf {
     build.join("lib").join(corner).join(format!("busarc_{corner}.lib"))
 }
 
-// Every file and folder that a run at this corner writes. All of them go before
-// the first deck runs, so build/ never holds two runs' outputs side by side.
+// Every file and folder that a run at this corner writes.
 pub fn outputs(build: &Path, corner: &str) -> Vec<PathBuf> {
     let mut paths = vec![library_path(build, corner), build.join("fit").join(corner), build.join("prove").join(corner)];
     paths.extend(crate::report::report_paths(&build.join("report"), corner));
     paths
 }
 
-// With each output goes the partial copy that a killed write may have left.
-pub fn clear_outputs(build: &Path, corner: &str) -> Result<()> {
-    let mut paths = Vec::new();
+pub fn staging_folder(build: &Path, corner: &str) -> PathBuf {
+    build.join("staging").join(corner)
+}
+
+// The partial copy that a killed write may have left goes with each output at
+// the swap. A staging folder left by a killed run is settled here, before the
+// first deck.
+pub fn open_staging(build: &Path, corner: &str) -> Result<crate::files::Staging> {
+    let mut targets = Vec::new();
     for path in outputs(build, corner) {
-        paths.push(crate::files::partial_path(&path)?);
-        paths.push(path);
+        targets.push(crate::files::partial_path(&path)?);
+        targets.push(path);
     }
-    crate::files::remove_all(&paths)
+    let folder = staging_folder(build, corner);
+    let (staging, leftover) = crate::files::Staging::open(build, &folder, targets)?;
+    match leftover {
+        Some(crate::files::Leftover::Staged) => eprintln!("removed {}, left by a run that was killed before its outputs were whole", folder.display()),
+        Some(crate::files::Leftover::PutBack) => eprintln!("put back the earlier outputs of {corner} from {}, where a killed run had moved them aside", folder.display()),
+        Some(crate::files::Leftover::Finished) => eprintln!("moved the outputs of {corner} in from {}, where a killed run had staged them whole", folder.display()),
+        None => {}
+    }
+    Ok(staging)
+}
+
+// Fits, errors, library and report go into the staging folder and are swapped
+// in together, so build/ never mixes two runs. The report names the library
+// where it will stand after the swap.
+pub fn publish(staging: crate::files::Staging, build: &Path, mut summary: Summary, library: Option<String>) -> Result<Summary> {
+    summary.library = library.as_ref().map(|_| library_path(build, &summary.corner).display().to_string());
+    match write_staging(&staging, build, &summary, library.as_deref()) {
+        Ok(()) => staging.swap()?,
+        Err(error) => return Err(staging.discard(error)),
+    }
+    Ok(summary)
+}
+
+fn write_staging(staging: &crate::files::Staging, build: &Path, summary: &Summary, library: Option<&str>) -> Result<()> {
+    let corner = &summary.corner;
+    for result in &summary.cells {
+        let path = staging.path(&build.join("fit").join(corner).join(format!("{}.json", result.cell)))?;
+        crate::files::write_atomic(&path, serde_json::to_string_pretty(result)?)?;
+    }
+    prove::write_csv(&staging.path(&build.join("prove").join(corner).join("errors.csv"))?, &summary.checks)?;
+    if let Some(text) = library {
+        let path = staging.path(&library_path(build, corner))?;
+        crate::files::write_atomic(&path, text).with_context(|| format!("cannot write Liberty {}", path.display()))?;
+    }
+
+    // report::write names its two files itself, in the folder of the staged json
+    let [json, _] = crate::report::report_paths(&build.join("report"), corner);
+    let staged = staging.path(&json)?;
+    crate::report::write(&staged.with_file_name(""), summary)
 }
 
 pub fn check_cell_list(cells: &[String]) -> Result<()> {
@@ -1053,7 +1096,7 @@ pub fn characterise(options: &Options) -> Result<Summary> {
     for name in &options.cells {
         checked.push(check_cell(&context, options, context.table.get(name)?)?);
     }
-    clear_outputs(&options.build, &options.corner.name)?;
+    let staging = open_staging(&options.build, &options.corner.name)?;
 
     let mut cells = Vec::new();
     let mut checks = Vec::new();
@@ -1071,16 +1114,8 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         checks.extend(mine);
     }
 
-    // FITS AND ERRORS
-    let fit_dir = options.build.join("fit").join(&options.corner.name);
-    for result in &cells {
-        crate::files::write_atomic(&fit_dir.join(format!("{}.json", result.cell)), serde_json::to_string_pretty(result)?)?;
-    }
-    let prove_dir = options.build.join("prove").join(&options.corner.name);
-    prove::write_csv(&prove_dir.join("errors.csv"), &checks)?;
-
+    // LIBRARY AND OUTPUTS
     // A run that could not measure writes no library, as its command fails.
-    let library_path = library_path(&options.build, &options.corner.name);
     let failed_runs = context.failed_runs.borrow().clone();
     let library = if written.is_empty() || !failed_runs.is_empty() {
         None
@@ -1099,18 +1134,18 @@ pub fn characterise(options: &Options) -> Result<Summary> {
             comments.push(format!("Temperature {} C lies outside -40 to 125 C: the device models are extrapolated.", options.corner.temp));
         }
         let library = liberty::Library { name: name.clone(), header, comments, cells: written };
-        liberty::write(&library_path, &library)?;
-        Some(library_path.display().to_string())
+        let text = liberty::render(&library).with_context(|| format!("cannot write Liberty {}", library_path(&options.build, &options.corner.name).display()))?;
+        Some(text)
     };
     let summary = Summary {
         corner: options.corner.name.clone(),
-        library,
+        library: None,
         cells,
         checks,
         stats: context.stats.borrow().clone(),
         failed_runs,
     };
-    Ok(summary)
+    publish(staging, &options.build, summary, library)
 }
 
 #[cfg(test)]
@@ -1481,32 +1516,157 @@ mod tests {
         }
     }
 
+    fn small_summary(failed: &[&str]) -> Summary {
+        let cell = CellResult {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: "tt".into(),
+            index_1: vec![],
+            index_2: vec![],
+            written: BTreeMap::new(),
+            edges: vec![],
+            arcs: vec![],
+            pin_caps: vec![],
+            output_caps: BTreeMap::new(),
+            anchor_runs: 0,
+            side_runs: 0,
+            proof_runs: 0,
+            cap_runs: 0,
+        };
+        Summary {
+            corner: "tt".into(),
+            library: None,
+            cells: vec![cell],
+            checks: vec![],
+            stats: RunStats::default(),
+            failed_runs: failed.iter().map(|run| run.to_string()).collect(),
+        }
+    }
+
+    fn publish_small(build: &Path, failed: &[&str], library: Option<&str>) -> Result<Summary> {
+        publish(open_staging(build, "tt")?, build, small_summary(failed), library.map(str::to_string))
+    }
+
+    // Every output of an earlier run in place, each with its own bytes.
+    fn earlier_run(build: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+        for (path, text) in [
+            ("lib/tt/busarc_tt.lib", "earlier library"),
+            ("fit/tt/sg13g2_dfrbp_1.json", "earlier fit"),
+            ("fit/tt/sg13g2_dlhq_1.json", "earlier fit of a cell not run now"),
+            ("prove/tt/errors.csv", "earlier errors"),
+            ("report/tt.json", "earlier report"),
+            ("report/tt.md", "earlier report text"),
+            ("lib/ss/busarc_ss.lib", "other corner"),
+        ] {
+            crate::files::write_atomic(&build.join(path), text).unwrap();
+        }
+        crate::files::tests::snapshot(build)
+    }
+
+    fn nothing_staged_or_partial(build: &Path) {
+        assert!(!build.join("staging").exists(), "staging folder left in {}", build.display());
+        for path in crate::files::tests::snapshot(build).keys() {
+            assert!(!path.to_string_lossy().ends_with(".partial"), "{} left", path.display());
+        }
+    }
+
     #[test]
-    fn earlier_outputs_go_before_a_run() {
+    fn earlier_outputs_go_at_the_swap() {
         let options = stale_options("gone");
-        for path in outputs(&options.build, "tt") {
+        let build = &options.build;
+        for path in outputs(build, "tt") {
             crate::files::write_atomic(&path.join("x"), "old").unwrap();
         }
-        crate::files::write_atomic(&options.build.join("lib/ss/busarc_ss.lib"), "other corner").unwrap();
+        crate::files::write_atomic(&build.join("lib/ss/busarc_ss.lib"), "other corner").unwrap();
 
         // refused input loses nothing
         assert!(format!("{:#}", characterise(&options).unwrap_err()).contains("nokit"));
-        assert!(outputs(&options.build, "tt").iter().all(|path| path.exists()));
+        assert!(outputs(build, "tt").iter().all(|path| path.join("x").exists()));
+        assert!(!build.join("staging").exists());
 
-        clear_outputs(&options.build, "tt").unwrap();
-        for path in outputs(&options.build, "tt") {
-            assert!(!path.exists(), "{} left", path.display());
+        let summary = publish_small(build, &[], Some("new library")).unwrap();
+        let library = library_path(build, "tt");
+        assert_eq!(summary.library, Some(library.display().to_string()));
+        assert_eq!(std::fs::read_to_string(&library).unwrap(), "new library");
+        let report = std::fs::read_to_string(build.join("report/tt.json")).unwrap();
+        assert!(report.contains(&format!("\"library\": \"{}\"", library.display())) && !report.contains("staging"), "{report}");
+        for path in outputs(build, "tt") {
+            assert!(!path.join("x").exists(), "{} left", path.join("x").display());
         }
-        assert!(options.build.join("lib/ss/busarc_ss.lib").exists());
-        clear_outputs(&options.build, "tt").unwrap();
+        assert!(build.join("fit/tt/sg13g2_dfrbp_1.json").is_file() && build.join("prove/tt/errors.csv").is_file());
+        assert!(build.join("lib/ss/busarc_ss.lib").exists());
+        nothing_staged_or_partial(build);
+
+        // a run without a library takes the earlier one away too
+        let summary = publish_small(build, &["sg13g2_dfrbp_1/tt/clk: ngspice ended with exit status: 1"], None).unwrap();
+        assert_eq!(summary.library, None);
+        assert!(!library.exists() && !library.parent().unwrap().join("x").exists());
+        assert!(std::fs::read_to_string(build.join("report/tt.md")).unwrap().contains("could not be measured"));
+        nothing_staged_or_partial(build);
     }
 
     #[test]
     fn an_output_that_cannot_go_is_named() {
         let options = stale_options("stuck");
-        crate::files::write_atomic(&options.build.join("lib"), "a file where the library folder goes").unwrap();
-        let error = format!("{:#}", clear_outputs(&options.build, "tt").unwrap_err());
-        assert!(error.contains("busarc_tt.lib") && error.contains("earlier run"), "{error}");
+        let build = &options.build;
+        earlier_run(build);
+        std::fs::remove_dir_all(build.join("lib")).unwrap();
+        crate::files::write_atomic(&build.join("lib"), "a file where the library folder goes").unwrap();
+        let before = crate::files::tests::snapshot(build);
+        let error = format!("{:#}", publish_small(build, &[], Some("new library")).unwrap_err());
+        assert!(error.contains(&library_path(build, "tt").display().to_string()) && error.contains("earlier ones were put back"), "{error}");
+        assert_eq!(crate::files::tests::snapshot(build), before);
+        nothing_staged_or_partial(build);
+    }
+
+    // A staged file that cannot be written (a file where the staged report
+    // folder goes, a folder where a staged fit goes) leaves every earlier output.
+    #[test]
+    fn staged_write_that_fails_loses_nothing() {
+        let options = stale_options("staged");
+        let build = &options.build;
+        let before = earlier_run(build);
+        let blockers = [("new/report", false), ("new/fit/tt/sg13g2_dfrbp_1.json", true), ("new/lib/tt", false)];
+        for (blocker, folder) in blockers {
+            let staging = open_staging(build, "tt").unwrap();
+            let path = staging_folder(build, "tt").join(blocker);
+            if folder {
+                std::fs::create_dir_all(path.join("x")).unwrap();
+            } else {
+                crate::files::write_atomic(&path, "in the way").unwrap();
+            }
+            let error = publish(staging, build, small_summary(&[]), Some("new library".into())).unwrap_err();
+            let error = format!("{error:#}");
+            assert!(error.contains(&path.display().to_string()) && error.contains("earlier ones are kept"), "{error}");
+            assert_eq!(crate::files::tests::snapshot(build), before, "{blocker}");
+            nothing_staged_or_partial(build);
+        }
+
+        // nearest valid case
+        publish_small(build, &[], Some("new library")).unwrap();
+        assert_eq!(std::fs::read_to_string(library_path(build, "tt")).unwrap(), "new library");
+        assert!(!build.join("fit/tt/sg13g2_dlhq_1.json").exists());
+    }
+
+    #[test]
+    fn staging_left_by_a_killed_run_goes_at_the_next_start() {
+        let options = stale_options("killed");
+        let build = &options.build;
+        let before = earlier_run(build);
+        let folder = staging_folder(build, "tt");
+        for path in ["new/lib/tt/busarc_tt.lib", "new/report/tt.json.partial"] {
+            crate::files::write_atomic(&folder.join(path), "left by a killed run").unwrap();
+        }
+        crate::files::write_atomic(&build.join("staging/ss/new/report/ss.md"), "another corner").unwrap();
+
+        // refused input leaves even the staging folder
+        assert!(characterise(&options).is_err());
+        assert!(folder.exists());
+
+        open_staging(build, "tt").unwrap();
+        assert!(!folder.exists() && build.join("staging/ss/new/report/ss.md").exists());
+        let mut after = crate::files::tests::snapshot(build);
+        after.remove(&build.join("staging/ss/new/report/ss.md"));
+        assert_eq!(after, before);
     }
 
     #[test]
@@ -1535,14 +1695,14 @@ mod tests {
     fn nothing_goes_unless_every_output_can() {
         let options = stale_options("half");
         let build = &options.build;
-        crate::files::write_atomic(&library_path(build, "tt"), "old library").unwrap();
-        crate::files::write_atomic(&build.join("fit/tt/sg13g2_dfrbp_1.json"), "{}").unwrap();
-        crate::files::write_atomic(&build.join("prove/tt/errors.csv"), "old errors").unwrap();
+        earlier_run(build);
+        std::fs::remove_dir_all(build.join("report")).unwrap();
         crate::files::write_atomic(&build.join("report"), "a file where the report folder goes").unwrap();
-        assert!(clear_outputs(build, "tt").is_err());
-        for path in [library_path(build, "tt"), build.join("fit/tt/sg13g2_dfrbp_1.json"), build.join("prove/tt/errors.csv")] {
-            assert!(path.exists(), "{} removed by a clearing that failed", path.display());
-        }
+        let before = crate::files::tests::snapshot(build);
+        let error = format!("{:#}", publish_small(build, &[], Some("new library")).unwrap_err());
+        assert!(error.contains(&build.join("report/tt.json").display().to_string()), "{error}");
+        assert_eq!(crate::files::tests::snapshot(build), before);
+        nothing_staged_or_partial(build);
     }
 
     #[test]
@@ -1553,12 +1713,15 @@ mod tests {
             crate::files::partial_path(&library_path(build, "tt")).unwrap(),
             crate::files::partial_path(&build.join("report/tt.json")).unwrap(),
         ];
-        for path in &partials {
-            crate::files::write_atomic(path, "half a file").unwrap();
-        }
-        clear_outputs(build, "tt").unwrap();
-        for path in &partials {
-            assert!(!path.exists(), "{} left", path.display());
+        for failed in [&[][..], &["sg13g2_dfrbp_1/tt/clk: ngspice ended with exit status: 1"]] {
+            for path in &partials {
+                crate::files::write_atomic(path, "half a file").unwrap();
+            }
+            publish_small(build, failed, None).unwrap();
+            for path in &partials {
+                assert!(!path.exists(), "{} left", path.display());
+            }
+            nothing_staged_or_partial(build);
         }
     }
 

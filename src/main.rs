@@ -147,9 +147,8 @@ fn options(common: &Common) -> Result<Options> {
 
 fn characterise(options: &Options) -> Result<()> {
     let summary = flow::characterise(options)?;
-    let dir = options.build.join("report");
-    report::write(&dir, &summary)?;
-    eprintln!("report: {}", dir.join(format!("{}.md", summary.corner)).display());
+    let [_, markdown] = report::report_paths(&options.build.join("report"), &summary.corner);
+    eprintln!("report: {}", markdown.display());
     for (key, reason) in report::misses(&summary) {
         eprintln!("miss {key}: {reason}");
     }
