@@ -138,6 +138,7 @@ fn sigint_ends_a_hung_ngspice() {
         assert!(!Path::new(&format!("/proc/{pid}")).exists(), "PID {pid} outlived busarc");
     }
     assert!(!dir.join("build/lib/tt/busarc_tt.lib").exists() && !dir.join("build/report/tt.json").exists());
+    assert!(!dir.join("build/staging").exists());
     let _ = std::fs::remove_dir_all(&dir);
 }
 
