@@ -55,9 +55,11 @@ A run refuses bad input before the first deck: an unknown cell or corner, a cell
 | A finished run gave values that were refused (an output did not start at its rail, a charge of the wrong sign) | names the run and its cache entry, and writes the report but no library | 1 |
 | A cache entry lacks a measure, or fails its own SHA-256 over the deck and its values | reruns the deck | as the rerun |
 | A cache entry cannot be written | keeps the simulated values and warns with the path | as the run |
+| A deck log cannot be written | names the log as a write failure and fails the deck, whose measures are read from ngspice's output in memory | 1 |
+| An output cannot be staged or swapped in (a full disk, a file where a folder goes) | keeps the earlier outputs of the corner as they were and names the path | 1 |
 | SIGINT or SIGTERM | ends every ngspice child and prints how many | 130 or 143 |
 
-Each run removes the previous library, report, fits and errors of its corner before its first deck, and writes every file beside its target and renames it into place, so `build/` never mixes two runs. A lock on `build/busarc.lock` refuses a second busarc on the same build folder, and each worker folder stays locked while an ngspice in it is alive. ngspice children also end with busarc when it is killed outright.
+Each run writes its library, fits, errors and report into `build/staging/CORNER/` and swaps the set in at its end. The earlier outputs of the corner are renamed aside, the new ones renamed into place, and the earlier ones removed, so `build/` never mixes two runs, and a run without a library takes the earlier library away too. A staged write that fails removes the staging folder and leaves the earlier outputs as they were. A swap step that fails puts every output back and names the path. The staging folder needs room for a second set of outputs beside the first (0.62 MB for sg13g2_dfrbp_1 at tt). A staging folder left by a killed run is settled by the next run before its first deck. Earlier outputs that it had moved aside go back, and a set that had begun to go into place is finished. A lock on `build/busarc.lock` refuses a second busarc on the same build folder, and each worker folder stays locked while an ngspice in it is alive. ngspice children also end with busarc when it is killed outright.
 
 ## CI and release
 
