@@ -1134,14 +1134,15 @@ pub fn check_cell_list(cells: &[String]) -> Result<()> {
 }
 
 // Input is checked before the earlier outputs go, so a refused command loses nothing.
+// A swap cut short by a kill is settled first, whatever the input.
 pub fn characterise(options: &Options) -> Result<Summary> {
+    let staging = open_staging(&options.build, &options.corner.name)?;
     check_cell_list(&options.cells)?;
     let context = Session::open(options)?;
     let mut checked = Vec::new();
     for name in &options.cells {
         checked.push(check_cell(&context, options, context.table.get(name)?)?);
     }
-    let staging = open_staging(&options.build, &options.corner.name)?;
 
     let mut cells = Vec::new();
     let mut checks = Vec::new();
@@ -1703,12 +1704,10 @@ mod tests {
         }
         crate::files::write_atomic(&build.join("staging/ss/new/report/ss.md"), "another corner").unwrap();
 
-        // refused input leaves even the staging folder
+        // settled even when the input is then refused
         assert!(characterise(&options).is_err());
-        assert!(folder.exists());
-
-        open_staging(build, "tt").unwrap();
         assert!(!folder.exists() && build.join("staging/ss/new/report/ss.md").exists());
+        open_staging(build, "tt").unwrap();
         let mut after = crate::files::tests::snapshot(build);
         after.remove(&build.join("staging/ss/new/report/ss.md"));
         assert_eq!(after, before);
