@@ -209,7 +209,10 @@ impl CellTable {
                 });
             }
         };
-        for cell in &table.cell {
+        for (position, cell) in table.cell.iter().enumerate() {
+            if table.cell[..position].iter().any(|earlier| earlier.name == cell.name) {
+                bail!("cell {} is given twice", cell.name);
+            }
             cell.validate()?;
         }
         Ok(table)
@@ -255,6 +258,12 @@ impl CellDef {
         let name = &self.name;
         if self.pin.is_empty() || self.family.is_empty() {
             bail!("{name}: needs at least one pin and one family");
+        }
+        if let Some(pin) = repeated(self.pin.iter().map(|pin| &pin.name)) {
+            bail!("{name}: pin {pin} is given twice");
+        }
+        if let Some(family) = repeated(self.family.iter().map(|family| &family.name)) {
+            bail!("{name}: family {family} is given twice");
         }
         match self.group {
             Group::Ff if self.clocked_on.is_none() || self.next_state.is_none() => {
@@ -306,6 +315,10 @@ impl CellDef {
         for family in &self.family {
             self.validate_family(family).with_context(|| format!("{name}: family {}", family.name))?;
         }
+        let arcs = self.family.iter().flat_map(|family| family.outputs.iter().map(|output| format!("{}->{output}", family.related_pin)));
+        if let Some(arc) = repeated(arcs) {
+            bail!("{name}: arc {arc} is measured by two families");
+        }
         let driven = self.output_cap_pins().context("output_cap")?;
         self.check_side(&self.output_cap.side, &driven).with_context(|| format!("{name}: output_cap"))?;
         Ok(())
@@ -317,6 +330,9 @@ impl CellDef {
         }
         if family.outputs.is_empty() {
             bail!("measures no output");
+        }
+        if let Some(output) = repeated(&family.outputs) {
+            bail!("measures {output} twice");
         }
         for output in &family.outputs {
             if self.pin(output).map(|p| p.direction) != Some(Direction::Output) {
@@ -369,6 +385,20 @@ impl CellDef {
             }
             self.check_side(side, &driven)?;
         }
+
+        // Written in another order, a side state is still the same deck.
+        let mut sides = Vec::new();
+        for side in &family.side {
+            sides.push((parse_state(&side.state)?, side.data.as_deref()));
+        }
+        if let Some(position) = (0..sides.len()).find(|&i| sides[..i].contains(&sides[i])) {
+            let side = &family.side[position];
+            let data = side.data.as_deref().map(|data| format!(" with data {data}")).unwrap_or_default();
+            bail!("side state '{}'{data} is given twice", side.state);
+        }
+        if let Some([slew, load]) = repeated(&family.between) {
+            bail!("between [{slew}, {load}] is given twice");
+        }
         Ok(())
     }
 
@@ -404,6 +434,17 @@ impl CellDef {
         }
         Ok(())
     }
+}
+
+fn repeated<T: PartialEq>(items: impl IntoIterator<Item = T>) -> Option<T> {
+    let mut seen = Vec::new();
+    for item in items {
+        if seen.contains(&item) {
+            return Some(item);
+        }
+        seen.push(item);
+    }
+    None
 }
 
 fn positive(value: f64) -> bool {
@@ -594,6 +635,111 @@ between = [[0, 0]]
         let _ = std::fs::remove_file(&path);
         let error = format!("{:#}", CellTable::load(&path).unwrap_err());
         assert!(error.contains(&path.display().to_string()), "{error}");
+    }
+
+    // REPEATS
+    fn case(name: &str) -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cells").join(name)
+    }
+
+    fn load_text(tag: &str, text: &str) -> Result<CellTable> {
+        let path = std::env::temp_dir().join(format!("busarc-cells-{}-{tag}.toml", std::process::id()));
+        std::fs::write(&path, text).unwrap();
+        let table = CellTable::load(&path);
+        let _ = std::fs::remove_file(&path);
+        table
+    }
+
+    #[test]
+    fn repeats_name_the_table_and_the_cell() {
+        for (file, words) in [
+            ("repeated_cell.toml", &["cell sg13g2_dfrbp_1 is given twice"][..]),
+            ("repeated_family.toml", &["sg13g2_dfrbp_1: family clk is given twice"]),
+            ("repeated_pin.toml", &["sg13g2_dfrbp_1: pin D is given twice"]),
+            ("repeated_output.toml", &["sg13g2_dfrbp_1: family clk", "measures Q twice"]),
+        ] {
+            let path = case(file);
+            let error = format!("{:#}", CellTable::load(&path).unwrap_err());
+            assert!(error.contains(&format!("cell table {}", path.display())), "{file}: {error}");
+            for word in words {
+                assert!(error.contains(word), "{file}: {word} not in {error}");
+            }
+            assert!(!error.contains("decks/"), "{file}: {error}");
+        }
+    }
+
+    #[test]
+    fn nearest_tables_without_a_repeat_load() {
+        let text = std::fs::read_to_string(case("repeated_cell.toml")).unwrap();
+        let second = text.rfind("name = \"sg13g2_dfrbp_1\"").unwrap();
+        let renamed = format!("{}name = \"sg13g2_dfrbp_2\"{}", &text[..second], &text[second + "name = \"sg13g2_dfrbp_1\"".len()..]);
+        assert_eq!(load_text("two-cells", &renamed).unwrap().cell.len(), 2);
+
+        // the family split in two, one output each
+        let text = std::fs::read_to_string(case("repeated_family.toml")).unwrap();
+        let second = text.rfind("[[cell.family]]").unwrap();
+        let (first, last) = text.split_at(second);
+        let split = format!(
+            "{}{}",
+            first.replace("outputs = [\"Q\", \"Q_N\"]", "outputs = [\"Q\"]"),
+            last.replace("name = \"clk\"", "name = \"clk_n\"").replace("outputs = [\"Q\", \"Q_N\"]", "outputs = [\"Q_N\"]")
+        );
+        assert_eq!(load_text("split-family", &split).unwrap().cell[0].family.len(), 2);
+
+        // renamed but measuring the same arcs
+        let renamed = format!("{first}{}", last.replace("name = \"clk\"", "name = \"clk_n\""));
+        let error = format!("{:#}", load_text("renamed-family", &renamed).unwrap_err());
+        assert!(error.contains("arc CLK->Q is measured by two families"), "{error}");
+
+        let text = std::fs::read_to_string(case("repeated_pin.toml")).unwrap();
+        let once = text.replacen("  { name = \"D\", direction = \"input\", states = [\"CLK=0 RESET_B=1\"] },\n", "", 1);
+        assert!(load_text("one-pin", &once).is_ok());
+        let text = std::fs::read_to_string(case("repeated_output.toml")).unwrap();
+        assert!(load_text("two-outputs", &text.replace("[\"Q\", \"Q_N\", \"Q\"]", "[\"Q\", \"Q_N\"]")).is_ok());
+    }
+
+    #[test]
+    fn repeated_side_state_or_between_point_is_refused() {
+        let sides = |list: &str| GOOD.replace("side = [{ data = \"D\" }]", list);
+        assert!(parse(&sides("side = [{ data = \"D\" }, { data = \"D\", state = \"RESET_B=1\" }]")).is_err());
+        named_error(&sides("side = [{ data = \"D\" }, { data = \"D\" }]"), &["sg13g2_dfrbp_1: family clk", "side state '' with data D is given twice"]);
+
+        // the same levels in either order are one state
+        let latch = r#"
+[[cell]]
+name = "sg13g2_dllrq_1"
+group = "latch"
+state = ["IQ", "IQN"]
+enable = "!GATE_N"
+data_in = "D"
+clear = "!RESET_B"
+expect = { intrinsic_ns = 0.6, drive_kohm = 5.0 }
+output_cap = { deck = "decks/latch_out_cap.sp", ramp_ps = 20, side = { state = "RESET_B=1", data = "D" } }
+pin = [
+  { name = "D", direction = "input", states = ["GATE_N=1 RESET_B=1"] },
+  { name = "GATE_N", direction = "input", clock = true, states = ["D=0 RESET_B=1"] },
+  { name = "RESET_B", direction = "input", states = ["D=0 GATE_N=1"] },
+  { name = "Q", direction = "output", function = "IQ" },
+]
+[[cell.family]]
+name = "data"
+deck = "decks/toggle.sp"
+timeline = "combinational"
+related_pin = "D"
+timing_type = "combinational"
+timing_sense = "positive_unate"
+outputs = ["Q"]
+side = [SIDES]
+between = [[0, 0]]
+"#;
+        assert!(parse(&latch.replace("SIDES", "{ state = \"GATE_N=0 RESET_B=1\" }")).is_ok());
+        for pair in ["{ state = \"GATE_N=0 RESET_B=1\" }, { state = \"RESET_B=1 GATE_N=0\" }", "{ state = \"RESET_B=1 GATE_N=0\" }, { state = \"GATE_N=0 RESET_B=1\" }"] {
+            named_error(&latch.replace("SIDES", pair), &["sg13g2_dllrq_1: family data", "is given twice"]);
+        }
+
+        let points = |list: &str| GOOD.replace("between = [[0, 0]]", list);
+        assert!(parse(&points("between = [[0, 1], [1, 0]]")).is_ok());
+        named_error(&points("between = [[0, 1], [1, 0], [0, 1]]"), &["sg13g2_dfrbp_1: family clk", "between [0, 1] is given twice"]);
     }
 
     #[test]
