@@ -4,6 +4,8 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::path::Path;
 
+pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellTable {
@@ -247,6 +249,27 @@ impl CellDef {
     pub fn latch_enable(&self) -> Result<Control> {
         let enable = self.enable.as_deref().ok_or_else(|| anyhow!("{}: a latch needs enable", self.name))?;
         control(enable).with_context(|| format!("{}: enable", self.name))
+    }
+
+    // A subcircuit in any port order, with exactly the table's pins and the supplies.
+    pub fn check_ports(&self, ports: &[String]) -> Result<()> {
+        let mut problems = Vec::new();
+        for (position, port) in ports.iter().enumerate() {
+            if ports[..position].contains(port) {
+                problems.push(format!("port {port} is given twice"));
+            } else if self.pin(port).is_none() && !SUPPLIES.contains(&port.as_str()) {
+                problems.push(format!("port {port} is not a pin of the cell"));
+            }
+        }
+        for name in self.pin.iter().map(|pin| pin.name.as_str()).chain(SUPPLIES) {
+            if !ports.iter().any(|port| port == name) {
+                problems.push(format!("port {name} is missing"));
+            }
+        }
+        if !problems.is_empty() {
+            bail!("{}", problems.join(", "));
+        }
+        Ok(())
     }
 
     // Output that carries the inverted state, such as Q_N on IQN.
@@ -740,6 +763,39 @@ between = [[0, 0]]
         let points = |list: &str| GOOD.replace("between = [[0, 0]]", list);
         assert!(parse(&points("between = [[0, 1], [1, 0]]")).is_ok());
         named_error(&points("between = [[0, 1], [1, 0], [0, 1]]"), &["sg13g2_dfrbp_1: family clk", "between [0, 1] is given twice"]);
+    }
+
+    // PORTS
+    fn ports(list: &str) -> Vec<String> {
+        list.split_whitespace().map(String::from).collect()
+    }
+
+    #[test]
+    fn ports_in_any_order_pass() {
+        let table = parse(GOOD).unwrap();
+        let cell = table.get("sg13g2_dfrbp_1").unwrap();
+        cell.check_ports(&ports("Q CLK D RESET_B VDD VSS")).unwrap();
+        cell.check_ports(&ports("VSS VDD RESET_B D CLK Q")).unwrap();
+    }
+
+    #[test]
+    fn extra_missing_or_repeated_port_is_named() {
+        let table = parse(GOOD).unwrap();
+        let cell = table.get("sg13g2_dfrbp_1").unwrap();
+        for (list, words) in [
+            ("Q CLK D RESET_B SCAN VDD VSS", &["port SCAN is not a pin of the cell"][..]),
+            ("Q CLK D VDD VSS", &["port RESET_B is missing"]),
+            ("Q CLK D RESET_B VDD", &["port VSS is missing"]),
+            ("Q CLK D RESET_B D VDD VSS", &["port D is given twice"]),
+            ("Q CLK D reset_b VDD VSS", &["port reset_b is not a pin", "port RESET_B is missing"]),
+            ("Q CLK D SCAN VDD VSS", &["port SCAN is not a pin", "port RESET_B is missing"]),
+            ("", &["port Q is missing", "port VSS is missing"]),
+        ] {
+            let error = cell.check_ports(&ports(list)).unwrap_err().to_string();
+            for word in words {
+                assert!(error.contains(word), "{list}: {word} not in {error}");
+            }
+        }
     }
 
     #[test]

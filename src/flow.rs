@@ -142,6 +142,20 @@ pub fn write_cell_netlists(build: &Path, kit: &str, cells: &[String]) -> Result<
     Ok(())
 }
 
+// The error names the netlist file, the kit file it was cut from and the cell table.
+pub fn check_ports(cell: &CellDef, netlist: &Netlist, file: &Path, cell_table: &Path) -> Result<()> {
+    cell.check_ports(&netlist.ports).with_context(|| {
+        let source = std::fs::read_to_string(file)
+            .ok()
+            .and_then(|text| match text.lines().next()?.split_whitespace().collect::<Vec<_>>().as_slice() {
+                ["*", source, "sha256", _] => Some(format!(" (cut from {source})")),
+                _ => None,
+            })
+            .unwrap_or_default();
+        format!("cell {}: the subcircuit in {}{source} does not match its pins in {}", cell.name, file.display(), cell_table.display())
+    })
+}
+
 pub fn read_netlist(build: &Path, cell: &str) -> Result<Netlist> {
     let path = netlist_path(build, cell);
     let text = std::fs::read_to_string(&path)
@@ -747,6 +761,7 @@ pub struct CheckedCell {
 // The cell's decks and cell-table indexes, refused before any of its runs.
 pub fn check_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<CheckedCell> {
     let netlist = read_netlist(&options.build, &cell.name)?;
+    check_ports(cell, &netlist, &netlist_path(&options.build, &cell.name), &options.cell_table)?;
     let grids = kit_grids(context, options, cell)?;
     let templates = Templates::load(&options.root, cell, &setting(context, options, &netlist), &grids)?;
     Ok(CheckedCell { netlist, grids, templates })
@@ -1038,8 +1053,34 @@ pub fn check_cell_list(cells: &[String]) -> Result<()> {
         bail!("no cell asked for");
     }
     for (position, name) in cells.iter().enumerate() {
+        if name.trim().is_empty() {
+            bail!("the cell list holds an empty name");
+        }
+        if name.trim() != name {
+            bail!("cell '{name}' has spaces around its name");
+        }
         if cells[..position].contains(name) {
             bail!("cell {name} is named twice in the cell list");
+        }
+    }
+    Ok(())
+}
+
+// Kit, corners, cell table and cell names, all checked before a command takes
+// its build folder, so a refused command leaves nothing behind. With `cut`, each
+// cell must also be in the kit's netlist file with the table's pins as ports.
+pub fn check_request(kit: &str, cell_table: &Path, cells: &[String], corners: &[Corner], cut: bool) -> Result<()> {
+    check_cell_list(cells)?;
+    let kit = Kit::from_env(kit)?;
+    for corner in corners {
+        kit.check_section(corner)?;
+    }
+    let table = CellTable::load(cell_table)?;
+    for name in cells {
+        let cell = table.get(name).with_context(|| format!("cell table {}", cell_table.display()))?;
+        if cut {
+            let netlist = kit.subckt(name)?;
+            check_ports(cell, &netlist, &kit.stdcell_spice(), cell_table)?;
         }
     }
     Ok(())
@@ -1585,5 +1626,9 @@ mod tests {
         let error = check_cell_list(&names(&["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"])).unwrap_err().to_string();
         assert!(error.contains("sg13g2_dfrbp_1") && error.contains("twice"), "{error}");
         assert!(check_cell_list(&[]).is_err());
+        for (list, word) in [(&["sg13g2_dfrbp_1", ""][..], "empty name"), (&[" "], "empty name"), (&["sg13g2_dfrbp_1 "], "spaces")] {
+            let error = check_cell_list(&names(list)).unwrap_err().to_string();
+            assert!(error.contains(word), "{list:?}: {error}");
+        }
     }
 }
