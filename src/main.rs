@@ -30,13 +30,13 @@ enum Command {
     },
     /// Compare the R0 ratio between two corners with that of the output stage's DC drive current
     Drive {
-        #[arg(long, default_value = "sg13g2_dfrbp_1")]
+        #[arg(long, default_value = "sg13g2_dfrbp_1", value_parser = parse_name)]
         cell: String,
         #[arg(long, default_value = "CLK->Q")]
         arc: String,
         #[arg(long, default_value = "fall")]
         edge: String,
-        #[arg(long, value_delimiter = ',', default_value = "tt,ss")]
+        #[arg(long, value_delimiter = ',', default_value = "tt,ss", value_parser = parse_name)]
         corners: Vec<String>,
         /// Folder that holds CORNER.json for each corner
         #[arg(long, default_value = "build/report")]
@@ -93,7 +93,7 @@ struct PathsArgs {
 
 #[derive(Args, Clone)]
 struct Common {
-    #[arg(long, value_delimiter = ',', default_value = "sg13g2_dfrbp_1")]
+    #[arg(long, value_delimiter = ',', default_value = "sg13g2_dfrbp_1", value_parser = parse_name)]
     cells: Vec<String>,
     #[arg(long, default_value = "tt")]
     corner: String,
@@ -110,10 +110,12 @@ struct Common {
 
 #[derive(Args, Clone)]
 struct NetlistArgs {
-    #[arg(long, value_delimiter = ',', default_value = "sg13g2_dfrbp_1")]
+    #[arg(long, value_delimiter = ',', default_value = "sg13g2_dfrbp_1", value_parser = parse_name)]
     cells: Vec<String>,
     #[arg(long, default_value = "build")]
     build: PathBuf,
+    #[arg(long, default_value = "cells/sg13g2.toml")]
+    cell_table: PathBuf,
     #[arg(long, default_value = kit::KIT_NAME)]
     kit: String,
 }
@@ -127,6 +129,14 @@ struct Defaults {
 fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
     let jobs: usize = text.parse().map_err(|_| format!("'{text}' is not a whole number of parallel ngspice runs"))?;
     busarc::pool::check_workers(jobs).map_err(|error| error.to_string())
+}
+
+// One name of a comma list, with the spaces around it trimmed.
+fn parse_name(text: &str) -> std::result::Result<String, String> {
+    match text.trim() {
+        "" => Err("empty name in the list".to_string()),
+        name => Ok(name.to_string()),
+    }
 }
 
 fn options(common: &Common) -> Result<Options> {
@@ -180,16 +190,19 @@ fn main() -> Result<()> {
     match command {
         Command::Run(common) => {
             let options = options(&common)?;
+            flow::check_request(&options.kit, &options.cell_table, &options.cells, &[options.corner.clone()], true)?;
             let _build = hold_build(&options.build)?;
             flow::write_netlists(&options)?;
             characterise(&options)
         }
         Command::Netlists(args) => {
+            flow::check_request(&args.kit, &args.cell_table, &args.cells, &[], true)?;
             let _build = hold_build(&args.build)?;
             flow::write_cell_netlists(&args.build, &args.kit, &args.cells)
         }
         Command::Characterise(common) => {
             let options = options(&common)?;
+            flow::check_request(&options.kit, &options.cell_table, &options.cells, &[options.corner.clone()], false)?;
             let _build = hold_build(&options.build)?;
             characterise(&options)
         }
@@ -200,7 +213,6 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Drive { cell, arc, edge, corners, reports, build, cell_table, kit: kit_name } => {
-            let _build = hold_build(&build)?;
             let request = drive::Request {
                 root: std::env::current_dir()?,
                 build,
@@ -210,6 +222,9 @@ fn main() -> Result<()> {
                 target: drive::target(&cell, &arc, &edge)?,
                 corners: corners.iter().map(|name| kit::kit_corner(name)).collect::<Result<_>>()?,
             };
+            drive::corners(&request.corners)?;
+            flow::check_request(&request.kit, &request.root.join(&request.cell_table), &[cell], &request.corners, false)?;
+            let _build = hold_build(&request.build)?;
             let (drives, comparison) = drive::run(&request)?;
             println!("{}", drive::table(&request.target, &drives, &comparison));
             Ok(())
@@ -315,20 +330,51 @@ mod tests {
         assert!(error.to_string().contains(env!("CARGO_PKG_VERSION")));
     }
 
+    // The cell table names the cells that netlists may cut.
     #[test]
     fn netlists_takes_only_its_own_options() {
-        assert!(parse(&["netlists", "--cells", "sg13g2_dfrbp_1,sg13g2_dlhq_1", "--build", "b", "--kit", "nokit"]).is_ok());
-        for other in [&["--corner", "tt"][..], &["-j", "2"], &["--cell-table", "cells/sg13g2.toml"]] {
+        assert!(parse(&["netlists", "--cells", "sg13g2_dfrbp_1,sg13g2_dlhq_1", "--build", "b", "--kit", "nokit", "--cell-table", "c.toml"]).is_ok());
+        for other in [&["--corner", "tt"][..], &["-j", "2"]] {
             let words: Vec<&str> = std::iter::once("netlists").chain(other.iter().copied()).collect();
             assert!(parse(&words).is_err(), "{other:?}");
         }
         let mut cli = Cli::command();
         let help = cli.find_subcommand_mut("netlists").unwrap().render_help().to_string();
-        for option in ["--cells", "--build", "--kit"] {
+        for option in ["--cells", "--build", "--kit", "--cell-table"] {
             assert!(help.contains(option), "{help}");
         }
-        for option in ["--corner", "--jobs", "--cell-table"] {
+        for option in ["--corner", "--jobs"] {
             assert!(!help.contains(option), "{help}");
+        }
+    }
+
+    fn cells(words: &[&str]) -> std::result::Result<Vec<String>, clap::Error> {
+        match parse(words)?.command {
+            Some(Command::Run(common) | Command::Characterise(common)) => Ok(common.cells),
+            Some(Command::Netlists(args)) => Ok(args.cells),
+            _ => panic!("no cell list"),
+        }
+    }
+
+    #[test]
+    fn cell_names_are_trimmed_and_never_empty() {
+        assert_eq!(cells(&["run"]).unwrap(), ["sg13g2_dfrbp_1"]);
+        assert_eq!(cells(&["run", "--cells", " sg13g2_dfrbp_1 ,sg13g2_dlhq_1\t"]).unwrap(), ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]);
+        assert_eq!(cells(&["netlists", "--cells=sg13g2_dlhq_1"]).unwrap(), ["sg13g2_dlhq_1"]);
+        for list in ["sg13g2_dfrbp_1,", ",sg13g2_dfrbp_1", "sg13g2_dfrbp_1,,sg13g2_dlhq_1", " ", ""] {
+            for command in ["run", "characterise", "netlists"] {
+                let error = cells(&[command, "--cells", list]).expect_err(list);
+                assert!(error.to_string().contains("empty name"), "{command} '{list}': {error}");
+            }
+        }
+        let error = parse(&["drive", "--corners", "tt,"]).err().expect("an empty corner");
+        assert!(error.to_string().contains("empty name"), "{error}");
+        match parse(&["drive", "--corners", "tt, ss ", "--cell", " sg13g2_dfrbp_1"]).unwrap().command {
+            Some(Command::Drive { corners, cell, .. }) => {
+                assert_eq!(corners, ["tt", "ss"]);
+                assert_eq!(cell, "sg13g2_dfrbp_1");
+            }
+            _ => panic!("not drive"),
         }
     }
 }
