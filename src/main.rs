@@ -1,4 +1,5 @@
 use anyhow::{Context, Result};
+use busarc::cell::CellTable;
 use busarc::flow::{self, Options};
 use busarc::lock::Lock;
 use busarc::pool::MAX_WORKERS;
@@ -27,6 +28,8 @@ enum Command {
         report: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        #[arg(long, default_value = "cells/sg13g2.toml")]
+        cell_table: PathBuf,
     },
     /// Compare the R0 ratio between two corners with that of the output stage's DC drive current
     Drive {
@@ -89,6 +92,9 @@ struct PathsArgs {
     pending: Option<PathBuf>,
     #[arg(long)]
     corner: Option<String>,
+    /// Cells and arcs that the rows of --pending may name
+    #[arg(long, default_value = "cells/sg13g2.toml")]
+    cell_table: PathBuf,
 }
 
 #[derive(Args, Clone)]
@@ -206,9 +212,10 @@ fn main() -> Result<()> {
             let _build = hold_build(&options.build)?;
             characterise(&options)
         }
-        Command::Pending { report: path, pending } => {
+        Command::Pending { report: path, pending, cell_table } => {
+            let rows = report::read_checked_pending(&pending, &CellTable::load(&cell_table)?)?;
             let summary = report::read(&path)?;
-            report::check_pending(&summary, &report::read_pending(&pending)?)?;
+            report::check_pending(&summary, &rows)?;
             eprintln!("pending list matches the misses of {}", path.display());
             Ok(())
         }
@@ -242,7 +249,10 @@ fn main() -> Result<()> {
 
 fn paths_command(args: PathsArgs) -> Result<()> {
     let listed = match (&args.pending, &args.corner) {
-        (Some(pending), Some(corner)) => report::left_out_cells(&report::read_pending(pending)?, corner),
+        (Some(pending), Some(corner)) => {
+            kit::kit_corner(corner)?;
+            report::left_out_cells(&report::read_checked_pending(pending, &CellTable::load(&args.cell_table)?)?, corner)
+        }
         (None, None) => Vec::new(),
         _ => anyhow::bail!("--pending and --corner go together"),
     };

@@ -1,5 +1,7 @@
+use crate::cell::CellTable;
 use crate::files;
 use crate::flow::{CellResult, Summary};
+use crate::kit::kit_corner;
 use crate::prove::{self, PointCheck, Quantity};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeSet;
@@ -83,6 +85,11 @@ pub fn misses(summary: &Summary) -> Vec<(String, String)> {
 }
 
 pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
+    Ok(pending_lines(path)?.into_iter().map(|(_, key, reason)| (key, reason)).collect())
+}
+
+// Rows with their line numbers.
+fn pending_lines(path: &Path) -> Result<Vec<(usize, String, String)>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     let mut rows = Vec::new();
     for (number, line) in text.lines().enumerate() {
@@ -96,9 +103,107 @@ pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
         if reason.is_empty() {
             bail!("{}:{}: row {key} has no reason", path.display(), number + 1);
         }
-        rows.push((key, reason));
+        rows.push((number + 1, key, reason));
     }
     Ok(rows)
+}
+
+// KEYS THAT CAN MATCH
+pub const SIGNOFF_NAME: &str = "busarc";
+pub const SIGNOFF_VARIANTS: [&str; 2] = ["ci", "release"];
+pub const SIGNOFF_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"];
+pub const UNBUILT: [&str; 3] = ["part", "fault", "next"];
+
+// The rows of a pending list, each checked against the cell table. A row that
+// could never match a miss, or a key that stands twice, fails with its line.
+pub fn read_checked_pending(path: &Path, cells: &CellTable) -> Result<Vec<(String, String)>> {
+    let rows = pending_lines(path)?;
+    let mut problems = Vec::new();
+    let mut seen: Vec<(String, usize)> = Vec::new();
+    for (line, key, _) in &rows {
+        let plain = plain_key(key);
+        match seen.iter().find(|(earlier, _)| *earlier == plain) {
+            Some((_, first)) => problems.push(format!("{}:{line}: {key} repeats the key of line {first}", path.display())),
+            None => seen.push((plain, *line)),
+        }
+        if let Err(error) = check_key(key, cells) {
+            problems.push(format!("{}:{line}: {key}: {error:#}", path.display()));
+        }
+    }
+    if !problems.is_empty() {
+        bail!("pending list {} has rows that can never match:\n  {}", path.display(), problems.join("\n  "));
+    }
+    Ok(rows.into_iter().map(|(_, key, reason)| (key, reason)).collect())
+}
+
+pub fn check_key(key: &str, cells: &CellTable) -> Result<()> {
+    if GATE_KEYS.iter().any(|gate| plain_key(key).starts_with(gate)) {
+        bail!("an accuracy gate may not stand on the pending list");
+    }
+    let Some((prefix, rest)) = key.split_once(':') else {
+        return check_arc_key(key, cells, false);
+    };
+    match prefix {
+        "cp" | "r0" => check_arc_key(rest, cells, true),
+        "refine" => check_arc_key(rest, cells, false),
+        _ if UNBUILT.contains(&prefix) => match rest {
+            "" => bail!("the row names no {prefix}"),
+            _ => Ok(()),
+        },
+        SIGNOFF_NAME => check_signoff_key(rest, cells),
+        _ => match prefix.strip_prefix(SIGNOFF_NAME).and_then(|rest| rest.strip_prefix('-')) {
+            Some(variant) if SIGNOFF_VARIANTS.contains(&variant) => check_signoff_key(rest, cells),
+            Some(variant) => bail!("{variant} is not a signoff variant ({})", SIGNOFF_VARIANTS.join(", ")),
+            None => bail!("unknown prefix {prefix}:"),
+        },
+    }
+}
+
+// CELL/CORNER/ARC, or CELL/CORNER/ARC/EDGE
+fn check_arc_key(text: &str, cells: &CellTable, with_edge: bool) -> Result<()> {
+    let parts: Vec<&str> = text.split('/').collect();
+    let (name, corner, arc) = match (parts.as_slice(), with_edge) {
+        ([name, corner, arc], false) | ([name, corner, arc, _], true) => (*name, *corner, *arc),
+        (_, false) => bail!("'{text}' is not CELL/CORNER/ARC"),
+        (_, true) => bail!("'{text}' is not CELL/CORNER/ARC/EDGE"),
+    };
+    let cell = cells.get(name)?;
+    kit_corner(corner)?;
+    let known = cell.family.iter().any(|family| family.outputs.iter().any(|output| format!("{}->{output}", family.related_pin) == arc));
+    if !known {
+        bail!("{name} has no arc {arc} in the cell table");
+    }
+    if with_edge && !matches!(parts[3], "rise" | "fall") {
+        bail!("edge {} is neither rise nor fall", parts[3]);
+    }
+    Ok(())
+}
+
+// CHECK or CHECK:ITEM, where liberty:CELL/CORNER/present and
+// liberty:CORNER/present must name a cell and a corner that exist.
+fn check_signoff_key(text: &str, cells: &CellTable) -> Result<()> {
+    let (check, item) = match text.split_once(':') {
+        Some((check, item)) => (check, Some(item)),
+        None => (text, None),
+    };
+    if !SIGNOFF_CHECKS.contains(&check) {
+        bail!("signoff has no check {check}");
+    }
+    let Some(item) = item else { return Ok(()) };
+    if item.is_empty() {
+        bail!("the row names an empty item of {check}");
+    }
+    if let (true, Some(place)) = (check == "liberty", item.strip_suffix("/present")) {
+        match place.split('/').collect::<Vec<_>>().as_slice() {
+            [corner] => kit_corner(corner).map(|_| ())?,
+            [name, corner] => {
+                cells.get(name)?;
+                kit_corner(corner)?;
+            }
+            _ => bail!("'{item}' is not CELL/CORNER/present or CORNER/present"),
+        }
+    }
+    Ok(())
 }
 
 // An accuracy gate never stands on the list: signoff's arcs and reference
@@ -551,6 +656,114 @@ mod tests {
         std::fs::write(&path, "part:wires\n").unwrap();
         assert!(read_pending(&path).is_err());
         assert!(read_pending(Path::new("/nonexistent/pending")).is_err());
+    }
+
+    // ROWS THAT CAN NEVER MATCH
+    fn table() -> CellTable {
+        CellTable::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap()
+    }
+
+    fn pending_case(name: &str) -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pending").join(name)
+    }
+
+    #[test]
+    fn committed_pending_list_passes_its_check() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+        assert_eq!(read_checked_pending(&path, &table()).unwrap(), read_pending(&path).unwrap());
+    }
+
+    #[test]
+    fn every_key_form_passes() {
+        let rows = read_checked_pending(&pending_case("every_form"), &table()).unwrap();
+        assert_eq!(rows.len(), 13);
+    }
+
+    #[test]
+    fn rows_that_never_match_name_file_and_line() {
+        for (name, words) in [
+            ("duplicate", &[":3: sg13g2_dfrbp_2/ss/CLK->Q repeats the key of line 1"][..]),
+            ("duplicate_variant", &[":3: busarc-release:liberty:sg13g2_slgcp_1/tt/present repeats the key of line 1"]),
+            ("prefix", &[":2: cq:sg13g2_dfrbp_1/tt/CLK->Q/rise: unknown prefix cq:"]),
+            ("arc", &[":2: sg13g2_dfrbp_1/tt/CLK->QN: sg13g2_dfrbp_1 has no arc CLK->QN in the cell table"]),
+        ] {
+            let path = pending_case(name);
+            let error = format!("{:#}", read_checked_pending(&path, &table()).unwrap_err());
+            for word in words {
+                assert!(error.contains(&format!("{}{word}", path.display())), "{name}: {word} not in {error}");
+            }
+        }
+    }
+
+    fn key_error(key: &str) -> String {
+        format!("{:#}", check_key(key, &table()).expect_err(key))
+    }
+
+    #[test]
+    fn own_keys_name_a_known_cell_corner_arc_and_edge() {
+        for key in ["sg13g2_dfrbp_1/tt/CLK->Q", "cp:sg13g2_dfrbp_1/ff/CLK->Q_N/rise", "r0:sg13g2_dllrq_1/ss/GATE_N->Q/fall", "refine:sg13g2_dlhq_1/tt/D->Q"] {
+            check_key(key, &table()).unwrap();
+        }
+        for (key, word) in [
+            ("nocell/tt/CLK->Q", "cell nocell is not in the cell table"),
+            ("sg13g2_dfrbp_1/nokit/CLK->Q", "unknown corner 'nokit'"),
+            ("sg13g2_dfrbp_1/tt/Q->CLK", "no arc Q->CLK"),
+            ("sg13g2_dlhq_1/tt/CLK->Q", "no arc CLK->Q"),
+            ("sg13g2_dfrbp_1/tt/CLK->Q/rise", "is not CELL/CORNER/ARC"),
+            ("sg13g2_dfrbp_1/tt", "is not CELL/CORNER/ARC"),
+            ("cp:sg13g2_dfrbp_1/tt/CLK->Q", "is not CELL/CORNER/ARC/EDGE"),
+            ("cp:sg13g2_dfrbp_1/tt/CLK->Q/up", "edge up is neither rise nor fall"),
+            ("r0:sg13g2_dfrbp_1/tt/CLK->Q/Rise", "edge Rise"),
+            ("refine:sg13g2_dfrbp_1/tt/CLK->Q/rise", "is not CELL/CORNER/ARC"),
+            ("cp:sg13g2_dfrbp_1/TT/CLK->Q/rise", "unknown corner 'TT'"),
+        ] {
+            let error = key_error(key);
+            assert!(error.contains(word), "{key}: {word} not in {error}");
+        }
+    }
+
+    #[test]
+    fn signoff_keys_name_a_check_and_a_known_cell() {
+        for key in ["busarc:goals", "busarc:liberty:ss/present", "busarc-ci:liberty:sg13g2_dfrbp_1/ff/present", "busarc:liberty:sg13g2_dfrbp_1/pins", "busarc-release:faults:drop_cp"] {
+            check_key(key, &table()).unwrap();
+        }
+        for (key, word) in [
+            ("busarc-relase:liberty:ss/present", "relase is not a signoff variant"),
+            ("busarcs:liberty:ss/present", "unknown prefix busarcs:"),
+            ("busarc:libery:ss/present", "signoff has no check libery"),
+            ("busarc:liberty:", "empty item"),
+            ("busarc:liberty:nocell/tt/present", "cell nocell is not in the cell table"),
+            ("busarc:liberty:sg13g2_dfrbp_1/nokit/present", "unknown corner 'nokit'"),
+            ("busarc:liberty:nokit/present", "unknown corner 'nokit'"),
+            ("busarc:liberty:sg13g2_dfrbp_1/tt/x/present", "is not CELL/CORNER/present"),
+            ("busarc-release:arcs:sg13g2_dfrbp_1", "accuracy gate"),
+            ("busarc:reference", "accuracy gate"),
+            ("median:tt", "accuracy gate"),
+            ("part:", "names no part"),
+            ("next:", "names no next"),
+            ("Part:wires", "unknown prefix Part:"),
+        ] {
+            let error = key_error(key);
+            assert!(error.contains(word), "{key}: {word} not in {error}");
+        }
+    }
+
+    #[test]
+    fn duplicates_in_either_order_and_every_problem_listed() {
+        let path = std::env::temp_dir().join(format!("busarc-pending-twice-{}", std::process::id()));
+        let rows = ["busarc:liberty:sg13g2_slgcp_1/tt/present  a", "part:wires  b", "busarc-release:liberty:sg13g2_slgcp_1/tt/present  c", "cq:x  d"];
+        for (order, repeated, first) in [([0, 1, 2, 3], ":3: busarc-release", "line 1"), ([2, 1, 0, 3], ":3: busarc:liberty", "line 1")] {
+            let text: String = order.iter().map(|&i| format!("{}\n", rows[i])).collect();
+            std::fs::write(&path, text).unwrap();
+            let error = format!("{:#}", read_checked_pending(&path, &table()).unwrap_err());
+            assert!(error.contains(repeated) && error.contains(first) && error.contains(":4: cq:x"), "{error}");
+        }
+        std::fs::write(&path, "part:wires  b\nbusarc-release:liberty:sg13g2_slgcp_1/tt/present  c\n").unwrap();
+        assert_eq!(read_checked_pending(&path, &table()).unwrap().len(), 2);
+        std::fs::write(&path, b"part:wires  b\n\xff\n").unwrap();
+        assert!(read_checked_pending(&path, &table()).is_err());
+        let _ = std::fs::remove_file(&path);
+        assert!(read_checked_pending(Path::new("/nonexistent/pending"), &table()).is_err());
     }
 
     // a run that could not measure: no fit, no worst, one failed run

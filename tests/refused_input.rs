@@ -539,3 +539,106 @@ fn drive_refuses_an_edited_netlist_before_its_runs() {
     assert!(!text.contains("gave no current"), "{text}");
     let _ = std::fs::remove_dir_all(&dir);
 }
+
+// PENDING ROWS
+#[test]
+fn pending_rows_are_checked_before_the_report_is_read() {
+    for (case, word) in [
+        (
+            "duplicate",
+            "duplicate:3: sg13g2_dfrbp_2/ss/CLK->Q repeats the key of line 1",
+        ),
+        (
+            "prefix",
+            "prefix:2: cq:sg13g2_dfrbp_1/tt/CLK->Q/rise: unknown prefix cq:",
+        ),
+        ("arc", "arc:2: sg13g2_dfrbp_1/tt/CLK->QN"),
+    ] {
+        let pending = format!("tests/cases/pending/{case}");
+        let output = busarc(
+            &[
+                "pending",
+                "--report",
+                "build/report/nokit.json",
+                "--pending",
+                &pending,
+            ],
+            &[],
+        );
+        assert!(said(&output).contains(word), "{case}: {}", said(&output));
+    }
+    let output = busarc(
+        &[
+            "pending",
+            "--report",
+            "build/report/nokit.json",
+            "--pending",
+            "signoff/pending",
+        ],
+        &[],
+    );
+    assert!(
+        said(&output).contains("reading build/report/nokit.json"),
+        "{}",
+        said(&output)
+    );
+
+    let output = busarc(
+        &[
+            "pending",
+            "--report",
+            "build/report/nokit.json",
+            "--pending",
+            "signoff/pending",
+            "--cell-table",
+            "tests/cases/cells/repeated_pin.toml",
+        ],
+        &[],
+    );
+    assert!(
+        said(&output).contains("pin D is given twice"),
+        "{}",
+        said(&output)
+    );
+}
+
+#[test]
+fn paths_checks_the_pending_rows_and_corner_before_mapping() {
+    let dir = scratch("paths-pending");
+    let out = dir.join("paths");
+    let words = |pending: &'static str, corner: &'static str| {
+        [
+            "paths",
+            "--lib",
+            "tests/cases/paths_small.lib",
+            "--design",
+            "full",
+            "--yosys",
+            "nokit-yosys",
+            "--pending",
+            pending,
+            "--corner",
+            corner,
+        ]
+    };
+    for (pending, corner, word) in [
+        (
+            "tests/cases/pending/arc",
+            "tt",
+            "arc:2: sg13g2_dfrbp_1/tt/CLK->QN",
+        ),
+        ("signoff/pending", "nokit", "unknown corner 'nokit'"),
+        ("signoff/pending", "tt", "holds no sg13g2_dlhq_1"),
+    ] {
+        let mut all = words(pending, corner).to_vec();
+        all.extend(["--out", out.to_str().unwrap()]);
+        let output = busarc(&all, &[]);
+        assert!(
+            !output.status.success() && said(&output).contains(word),
+            "{pending} {corner}: {}",
+            said(&output)
+        );
+    }
+    assert!(!out.exists());
+    let _ = std::fs::remove_dir_all(&dir);
+}
