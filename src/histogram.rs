@@ -130,8 +130,8 @@ fn entry(line: &str, cells: &CellTable) -> Result<Entry> {
     }
     let own = number(own, "own_ps")?;
     let kit = number(kit, "kit_ps")?;
-    if kit == 0.0 {
-        bail!("kit_ps is zero, so the relative error is undefined");
+    if kit <= 0.0 {
+        bail!("kit_ps {kit} is not above zero, so the relative error is undefined");
     }
     Ok(Entry {
         class: arc_class(cells, cell, arc, Some(timing_type))?,
@@ -595,6 +595,9 @@ mod tests {
             ("number", good.replacen(",0 2,56,50", ",0 2,5x6,50", 1), ":4"),
             ("infinite", good.replacen(",0 2,56,50", ",0 2,56,inf", 1), ":4"),
             ("zero", good.replacen(",0 2,56,50", ",0 2,56,0", 1), ":4"),
+            ("negative zero", good.replacen(",0 2,56,50", ",0 2,56,-0.0", 1), ":4"),
+            ("just below", good.replacen(",0 2,56,50", ",0 2,56,-0.001", 1), ":4"),
+            ("negative", good.replacen(",0 2,56,50", ",0 2,56,-50", 1), ":4"),
             ("table", good.replacen("cell_fall", "cell_fal", 1), ":9"),
             ("cell", good.replacen("sg13g2_slgcp_1", "nokit_slgcp_1", 1), ":11"),
             ("blank", good.replacen("\nsg13g2_dlhq_1", "\n\nsg13g2_dlhq_1", 1), ":9"),
@@ -610,6 +613,23 @@ mod tests {
         }
         let missing = dir.join("reference.ss.csv");
         assert!(format!("{:#}", read_reference(&missing, &cells()).unwrap_err()).contains("reference.ss.csv"));
+        fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn kit_value_just_above_zero_reads() {
+        let dir = scratch("small");
+        let good = fs::read_to_string(reference_path(&case(), "tt")).unwrap();
+        let path = dir.join("reference.tt.csv");
+        fs::write(&path, good.replacen(",0 2,56,50", ",0 2,56,0.001", 1)).unwrap();
+        let entries = read_reference(&path, &cells()).unwrap();
+        assert_eq!(entries.len(), case_entries().len());
+        assert!(entries.iter().any(|entry| entry.error == relative_error(56.0, 0.001)));
+        for (kit, word) in [("-0.001", "kit_ps -0.001 is not above zero"), ("0", "kit_ps 0 is not above zero")] {
+            fs::write(&path, good.replacen(",0 2,56,50", &format!(",0 2,56,{kit}"), 1)).unwrap();
+            let error = format!("{:#}", read_reference(&path, &cells()).unwrap_err());
+            assert!(error.contains(&format!("{}:4", path.display())) && error.contains(word), "{error}");
+        }
         fs::remove_dir_all(&dir).unwrap();
     }
 
