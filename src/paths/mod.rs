@@ -52,6 +52,8 @@ pub struct DesignCase {
     pub top: String,
     pub sdc: PathBuf,
     pub observed_net: String,
+    pub observed_cell: String, // the register that drives observed_net
+    pub observed_pin: String,
     pub clock_pin: String,
     pub cells: BTreeMap<String, usize>,
 }
@@ -94,6 +96,14 @@ pub fn run(options: &Options) -> Result<Outcome> {
         let known: Vec<&str> = cases.designs.keys().map(String::as_str).collect();
         anyhow!("no design {} in {}; it holds {}", options.design, options.cases.display(), known.join(", "))
     })?;
+    if !case.cells.contains_key(&case.observed_cell) {
+        bail!(
+            "design {} in {} compares {}, which is not among its cells",
+            options.design,
+            options.cases.display(),
+            case.observed_cell
+        );
+    }
 
     // LIBRARY AND CONSTRAINTS
     // A cell left out of the library and listed as such leaves the design unmapped, as a
@@ -112,6 +122,19 @@ pub fn run(options: &Options) -> Result<Outcome> {
     if !missing.is_empty() {
         return Ok(Outcome { dir: options.out.clone(), cells: BTreeMap::new(), comparisons: Vec::new(), left_out: missing });
     }
+
+    // Without the compared arc OpenSTA would only warn of an unconstrained endpoint.
+    let arc = (case.clock_pin.clone(), case.observed_pin.clone());
+    if !library_pins.cells.get(&case.observed_cell).is_some_and(|cell| cell.edge_arcs.contains(&arc)) {
+        bail!(
+            "library {} lacks the edge arc {} to {} of {}, which design {} compares",
+            options.liberty.display(),
+            case.clock_pin,
+            case.observed_pin,
+            case.observed_cell,
+            options.design
+        );
+    }
     let kit = liberty::read_kit(&options.liberty)?;
     let header = kit.header()?;
     if header.slew_derate_from_library != 1.0 {
@@ -122,6 +145,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         );
     }
     let units = Units { time: header.time_scale()?, cap: header.cap_scale()? };
+
     let constraints = sdc::read(&case.sdc)?;
     let clock_slew = constraints.clock_transition()? * units.time;
 
@@ -280,6 +304,16 @@ fn compare(
     let [driver] = drivers.as_slice() else {
         bail!("net {} has {} driver pins, the comparison needs one", output.net, drivers.len());
     };
+    if driver.cell != case.observed_cell || driver.library_pin != case.observed_pin {
+        bail!(
+            "net {} is driven by {} {}, the case compares {} {}",
+            output.net,
+            driver.cell,
+            driver.library_pin,
+            case.observed_cell,
+            case.observed_pin
+        );
+    }
     let register = driver
         .name
         .strip_suffix(&format!("/{}", driver.library_pin))
@@ -501,6 +535,8 @@ mod tests {
                 top: "shift_register".into(),
                 sdc: "sta/shift.sdc".into(),
                 observed_net: "q[0]".into(),
+                observed_cell: "sg13g2_dfrbp_1".into(),
+                observed_pin: "Q".into(),
                 clock_pin: "CLK".into(),
                 cells: counts(&[("sg13g2_dfrbp_1", 4)]),
             },
@@ -536,7 +572,12 @@ mod tests {
     }
 
     fn run_compare(output: &StaOutput) -> Result<Vec<Comparison>> {
-        let small = small();
+        compare_on(output, "Q")
+    }
+
+    fn compare_on(output: &StaOutput, observed_pin: &str) -> Result<Vec<Comparison>> {
+        let mut small = small();
+        small.case.observed_pin = observed_pin.into();
         let units = Units { time: 1e-9, cap: 1e-12 };
         let slew = small.constraints.clock_transition().unwrap() * units.time;
         compare(output, &small.kit, &small.pins, &small.constraints, &small.case, units, slew)
@@ -574,7 +615,81 @@ mod tests {
     #[test]
     fn other_output_table_fails() {
         let message = format!("{:#}", run_compare(&report("Q_N", RISE, FALL, 0.075)).unwrap_err());
+        assert!(message.contains("driven by sg13g2_dfrbp_1 Q_N, the case compares sg13g2_dfrbp_1 Q"), "{message}");
+        let message = format!("{:#}", compare_on(&report("Q_N", RISE, FALL, 0.075), "Q_N").unwrap_err());
         assert!(message.contains("_4_ CLK to Q_N rise"), "{message}");
+        let message = format!("{:#}", compare_on(&report("Q", RISE, FALL, 0.075), "Q_N").unwrap_err());
+        assert!(message.contains("driven by sg13g2_dfrbp_1 Q, the case compares sg13g2_dfrbp_1 Q_N"), "{message}");
+    }
+
+    // TIMED ARC BEFORE THE TOOLS
+    // A Yosys that is not on PATH shows whether the step got as far as mapping.
+    fn without_yosys(liberty: &Path, cases: &Path, name: &str) -> String {
+        let out = std::env::temp_dir().join(format!("busarc-paths-arc-{name}-{}", std::process::id()));
+        let options = Options {
+            liberty: liberty.to_path_buf(),
+            design: "shift".into(),
+            out: out.clone(),
+            cases: cases.to_path_buf(),
+            synth_script: manifest("synth/map.tcl"),
+            sta_script: manifest("sta/paths.tcl"),
+            yosys: "nokit-yosys".into(),
+            sta: "nokit-sta".into(),
+            listed: Vec::new(),
+        };
+        let message = format!("{:#}", run(&options).expect_err("the step must fail"));
+        let _ = fs::remove_dir_all(&out);
+        message
+    }
+
+    fn edited(name: &str, source: &str, edit: impl Fn(&str) -> String) -> PathBuf {
+        let text = fs::read_to_string(manifest(source)).unwrap();
+        let changed = edit(&text);
+        assert_ne!(changed, text, "{name}");
+        let path = std::env::temp_dir().join(format!("busarc-paths-{}-{name}", std::process::id()));
+        fs::write(&path, changed).unwrap();
+        path
+    }
+
+    #[test]
+    fn library_without_the_timed_arc_names_cell_and_arc() {
+        let cases = manifest("tests/cases/paths.toml");
+        let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &cases, "kept");
+        assert!(message.contains("yosys is missing"), "{message}");
+
+        // CLK to Q taken away, moved to D, or no longer an edge arc
+        let text = fs::read_to_string(manifest("tests/cases/paths_small.lib")).unwrap();
+        let start = text.find("function : \"IQ\";").unwrap();
+        let end = start + text[start..].find("    pin (Q_N)").unwrap();
+        let block = &text[start..end];
+        let timing = block.find("      timing ()").unwrap();
+        for (name, replacement) in [
+            ("no-q-arc", format!("{}    }}\n", &block[..timing])),
+            ("d-to-q", block.replacen("related_pin : \"CLK\"", "related_pin : \"D\"", 1)),
+            ("combinational", block.replacen("timing_type : rising_edge", "timing_type : combinational", 1)),
+        ] {
+            let liberty = edited(&format!("{name}.lib"), "tests/cases/paths_small.lib", |text| text.replacen(block, &replacement, 1));
+            let message = without_yosys(&liberty, &cases, name);
+            let _ = fs::remove_file(&liberty);
+            assert!(message.contains(&format!("{} lacks the edge arc CLK to Q of sg13g2_dfrbp_1, which design shift compares", liberty.display())), "{name}: {message}");
+        }
+
+        let unknown = edited("cases-pin.toml", "tests/cases/paths.toml", |text| text.replacen("observed_pin = \"Q\"", "observed_pin = \"QQ\"", 1));
+        let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &unknown, "pin");
+        let _ = fs::remove_file(&unknown);
+        assert!(message.contains("lacks the edge arc CLK to QQ of sg13g2_dfrbp_1"), "{message}");
+    }
+
+    #[test]
+    fn compared_cell_must_be_one_of_the_design() {
+        let cases = edited("cases-cell.toml", "tests/cases/paths.toml", |text| text.replacen("observed_cell = \"sg13g2_dfrbp_1\"", "observed_cell = \"sg13g2_dlhq_1\"", 1));
+        let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &cases, "cell");
+        let _ = fs::remove_file(&cases);
+        assert!(message.contains("design shift in") && message.contains("compares sg13g2_dlhq_1, which is not among its cells"), "{message}");
+        let cases = edited("cases-no-cell.toml", "tests/cases/paths.toml", |text| text.replacen("observed_cell = \"sg13g2_dfrbp_1\"\n", "", 1));
+        let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &cases, "no-cell");
+        let _ = fs::remove_file(&cases);
+        assert!(message.contains("does not parse") && message.contains("observed_cell"), "{message}");
     }
 
     #[test]

@@ -33,6 +33,7 @@ pub struct LibraryCell {
     pub sequential: bool,
     pub has_function: bool,
     pub pins: BTreeMap<String, PinCapacitance>,
+    pub edge_arcs: Vec<(String, String)>, // (related pin, pin) of each rising_edge or falling_edge arc
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -83,6 +84,20 @@ pub fn parse(text: &str) -> Result<LibraryPins> {
             for pin_name in &pin.args {
                 if found.pins.insert(pin_name.clone(), capacitance.clone()).is_some() {
                     bail!("cell {name} has pin {pin_name} twice");
+                }
+            }
+
+            // Only the arc's presence is read here, so that a broken table elsewhere is
+            // still left for OpenSTA to report.
+            for timing in pin.groups("timing") {
+                if !timing.attribute("timing_type").is_some_and(|kind| kind.text().ends_with("_edge")) {
+                    continue;
+                }
+                let related = timing.attribute("related_pin").map(|a| a.text()).unwrap_or_default();
+                for related_pin in related.split_whitespace() {
+                    for pin_name in &pin.args {
+                        found.edge_arcs.push((related_pin.to_string(), pin_name.clone()));
+                    }
                 }
             }
         }
@@ -200,6 +215,20 @@ mod tests {
         assert_eq!(clock.for_max_path(true), 0.003);
         assert_eq!(clock.for_max_path(false), 0.003);
         assert_eq!(library.pin("flop", "Q").unwrap().for_max_path(true), 0.0);
+    }
+
+    #[test]
+    fn edge_arcs_are_listed_without_their_tables() {
+        assert!(parse(SMALL).unwrap().cells["flop"].edge_arcs.is_empty());
+        let timed = SMALL.replace(
+            "      function : \"IQ\";\n",
+            "      function : \"IQ\";\n      timing () { related_pin : \"CLK\"; timing_type : rising_edge; cell_rise (nokit_9x9) { values (\"1\"); } }\n      timing () { related_pin : \"D\"; timing_type : combinational; }\n",
+        );
+        assert_eq!(parse(&timed).unwrap().cells["flop"].edge_arcs, [("CLK".to_string(), "Q".to_string())]);
+        let falling = timed.replace("rising_edge", "falling_edge");
+        assert_eq!(parse(&falling).unwrap().cells["flop"].edge_arcs.len(), 1);
+        let untyped = timed.replace("timing_type : rising_edge;", "");
+        assert!(parse(&untyped).unwrap().cells["flop"].edge_arcs.is_empty());
     }
 
     #[test]

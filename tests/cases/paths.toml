@@ -1,11 +1,14 @@
 design = "tests/cases/paths.v"
 
-# The register compared with the table drives observed_net.
+# The register compared with the table (observed_cell, arc clock_pin to
+# observed_pin) drives observed_net.
 
 [designs.shift]
 top = "shift_register"
 sdc = "sta/shift.sdc"
 observed_net = "q[0]"
+observed_cell = "sg13g2_dfrbp_1"
+observed_pin = "Q"
 clock_pin = "CLK"
 
 [designs.shift.cells]
@@ -15,6 +18,8 @@ sg13g2_dfrbp_1 = 4
 top = "paths_sample"
 sdc = "sta/full.sdc"
 observed_net = "q[0]"
+observed_cell = "sg13g2_dfrbp_1"
+observed_pin = "Q"
 clock_pin = "CLK"
 
 [designs.full.cells]
