@@ -13,7 +13,7 @@ BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few n
 | sg13g2_dllrq_1 | latch on !GATE_N, clear on RESET_B | GATE_N to Q, D to Q | falling_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
 | sg13g2_slgcp_1 | clock gate, latch_posedge_precontrol | CLK to GCLK | combinational | `decks/toggle.sp` |
 
-Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R2, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (the stage method note, Results at the kit corners).
+Pins, functions, side states and deck families are data in `cells/sg13g2.toml`, where no cell, family, pin, output, arc, side state or between point may stand twice. The kit's subcircuit of a cell must have exactly the table's pins plus VDD and VSS as ports, in any order. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R2, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (the stage method note, Results at the kit corners).
 
 ## Commands
 
@@ -34,7 +34,15 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 
 `doc/samples/busarc_tt.lib`, `busarc_ss.lib` and `busarc_ff.lib` are copies of the libraries that `make test` writes, sg13g2_dfrbp_1 alone at each kit corner. signoff's rebuilt check holds them to the libraries of each CI run, so a change that moves the tables must commit new copies.
 
-`busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for sg13g2_dfrbp_1 at tt). `busarc pending` compares the misses of a report with `signoff/pending`.
+`busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for sg13g2_dfrbp_1 at tt). `busarc pending` compares the misses of a report with `signoff/pending`. It first checks every row against the cell table (`--cell-table`), and `busarc paths --pending` reads the rows the same way. A row fails with its file and line when its key stands twice (also as `busarc:` and `busarc-release:`), when its prefix is not one of those below, or when it names a cell, corner, arc or edge that the table does not hold.
+
+| Key | Row |
+| --- | --- |
+| `CELL/CORNER/ARC` | an arc left out of a corner's library |
+| `cp:CELL/CORNER/ARC/EDGE`, `r0:CELL/CORNER/ARC/EDGE` | a fitted Cp or R0 outside its tolerance |
+| `refine:CELL/CORNER/ARC` | a miss in the refinement of an arc's written grid |
+| `busarc:CHECK[:ITEM]`, `busarc-ci:...`, `busarc-release:...` | a signoff check of kind models, such as `busarc:liberty:CELL/CORNER/present` |
+| `part:NAME`, `fault:NAME`, `next:NAME` | a part, planted fault or next-release item not built yet |
 
 `busarc drive` checks how the fitted R0 of one arc edge moves between two corners against a second simulation. It holds the cell in clear, forces the output to the opposite rail with a DC source (`decks/drive.sp`) and takes the stage's current I at each corner. The ratio of VDD/I between the corners must match the ratio of R0 within a factor of 1.1, and the command fails otherwise or when a report lacks the arc edge.
 
@@ -42,11 +50,11 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --corners tt,ss --reports build/report
 ```
 
-`busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
+`busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder, and a row whose `kit_ps` is at or below zero fails with its file and line. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
 
 ## Failures
 
-A run refuses bad input before the first deck: an unknown cell or corner, a cell-table index or deck setting out of range, a deck template that lacks a placeholder or a measure that its reader needs, and `-j` outside 1 to 256. Every error names the file, cell or measure concerned.
+A run refuses bad input before the first deck: an unknown cell or corner, a cell-table index or deck setting out of range, a repeat in the cell table, a subcircuit whose ports differ from the table's pins, a deck template that lacks a placeholder or a measure that its reader needs, and `-j` outside 1 to 256. Every error names the file, cell or measure concerned. `run`, `characterise`, `netlists` and `drive` check the kit, the corners, the cell table and the cell names before they take the build folder, so a refused command leaves nothing behind. Spaces around a name in a comma list are trimmed, and an empty name is refused.
 
 | Event | What the run does | Exit |
 | --- | --- | --- |
@@ -85,7 +93,7 @@ CI runs `.ci/run`, which installs `make` and `fonts-dejavu-core` from Debian, ch
 target/release/busarc paths --lib build/lib/tt/busarc_tt.lib --design shift --out build/paths
 ```
 
-Yosys runs `synth/map.tcl`, and the mapped cell counts must equal those in `tests/cases/paths.toml`. The dfflibmap pass of Yosys 0.69 maps both latches, but Yosys warns on every latch it infers, so the design instantiates its generic latch cells. ABC cannot load a library without a combinational cell and warns when asked to, so the script runs `abc -liberty` only on a library that holds one and otherwise asserts that no generic cell is left. A cell that the design needs and the library lacks stops the step before Yosys runs. OpenSTA runs `sta/paths.tcl` with `sta/shift.sdc` or `sta/full.sdc`, which set one clock with a propagated 75 ps input transition. Any line from either tool that holds the word warning or error fails the step.
+Yosys runs `synth/map.tcl`, and the mapped cell counts must equal those in `tests/cases/paths.toml`. The dfflibmap pass of Yosys 0.69 maps both latches, but Yosys warns on every latch it infers, so the design instantiates its generic latch cells. ABC cannot load a library without a combinational cell and warns when asked to, so the script runs `abc -liberty` only on a library that holds one and otherwise asserts that no generic cell is left. A cell that the design needs and the library lacks stops the step before Yosys runs, and so does a library without the edge arc that the case compares (`observed_cell` from `clock_pin` to `observed_pin`). OpenSTA runs `sta/paths.tcl` with `sta/shift.sdc` or `sta/full.sdc`, which set one clock with a propagated 75 ps input transition. Any line from either tool that holds the word warning or error fails the step.
 
 At the register that drives `q[0]`, the arrival of Q after CLK in OpenSTA's report must lie within 0.5 ps of a bilinear lookup in the library's cell_rise or cell_fall table. The lookup takes the clock transition from the SDC and the load from the library's pin capacitances on the net plus its set_load. Outside the table it extrapolates linearly from the edge intervals, as OpenSTA does.
 
