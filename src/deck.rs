@@ -4,8 +4,8 @@ use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-pub const SLEW_SHARE: f64 = 0.6; // 20-80% of a straight ramp
 pub const STEP_MAX: f64 = 20e-12;
+pub const STOP_READ: f64 = 1e-12; // outputs are read this long before the stop
 const MARGIN: f64 = 0.2e-9;
 const SETUP: f64 = 0.5e-9;
 const DATA_RAMP: f64 = 50e-12;
@@ -20,10 +20,10 @@ pub struct Window {
     pub transition: f64,
 }
 
-pub fn expected(expect: &Expect, slew: f64, load: f64) -> Window {
+pub fn expected(expect: &Expect, ramp: f64, load: f64) -> Window {
     let resistance = expect.drive_kohm * 1e3;
     Window {
-        delay: expect.intrinsic_ns * 1e-9 + 0.5 * slew / SLEW_SHARE + std::f64::consts::LN_2 * resistance * load,
+        delay: expect.intrinsic_ns * 1e-9 + 0.5 * ramp + std::f64::consts::LN_2 * resistance * load,
         transition: 50e-12 + 4f64.ln() * resistance * load,
     }
 }
@@ -37,31 +37,28 @@ pub struct FlopTimes {
     pub edge3: f64,
     pub ramp: f64,
     pub stop: f64,
-    pub last_crossing: f64,
 }
 
 // TIMELINES
 // Each stimulus waits until the previous output has settled.
 
 // Clear, clock in a one, return the clock, drop the data, clock in a zero.
-pub fn flop_times(slew: f64, window: &Window) -> FlopTimes {
+pub fn flop_times(ramp: f64, window: &Window) -> FlopTimes {
     let reset = MARGIN;
     let edge1 = reset + RESET_RAMP + 4.0 * MARGIN;
-    let (ramp, edge2, data, edge3, stop, last_crossing) = second_capture(slew, window, edge1);
-    FlopTimes { reset, edge1, edge2, data, edge3, ramp, stop, last_crossing }
+    let (edge2, data, edge3, stop) = second_capture(ramp, window, edge1);
+    FlopTimes { reset, edge1, edge2, data, edge3, ramp, stop }
 }
 
-// Ramp, then the times that follow a first capture at edge1: return the
-// clock or enable, drop the data, capture the zero, stop, last crossing.
-fn second_capture(slew: f64, window: &Window, edge1: f64) -> (f64, f64, f64, f64, f64, f64) {
-    let ramp = slew / SLEW_SHARE;
+// The times that follow a first capture at edge1: return the clock or
+// enable, drop the data, capture the zero, stop.
+fn second_capture(ramp: f64, window: &Window, edge1: f64) -> (f64, f64, f64, f64) {
     let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
     let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
     let data = edge2 + ramp + MARGIN;
     let edge3 = data + DATA_RAMP + SETUP;
-    let last_crossing = edge3 + 0.5 * ramp + window.delay + window.transition;
     let stop = edge3 + ramp.max(0.5 * ramp + settle) + MARGIN;
-    (ramp, edge2, data, edge3, stop, last_crossing)
+    (edge2, data, edge3, stop)
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -74,17 +71,16 @@ pub struct LatchTimes {
     pub edge3: f64,
     pub ramp: f64,
     pub stop: f64,
-    pub last_crossing: f64,
 }
 
 // Start transparent with the data low, close, raise the data, open (one
 // passes), close, drop the data, open (zero passes).
-pub fn latch_times(slew: f64, window: &Window) -> LatchTimes {
+pub fn latch_times(ramp: f64, window: &Window) -> LatchTimes {
     let close = 2.0 * MARGIN;
     let data_up = close + RESET_RAMP + MARGIN;
     let edge1 = data_up + DATA_RAMP + SETUP;
-    let (ramp, edge2, data, edge3, stop, last_crossing) = second_capture(slew, window, edge1);
-    LatchTimes { close, data_up, edge1, edge2, data, edge3, ramp, stop, last_crossing }
+    let (edge2, data, edge3, stop) = second_capture(ramp, window, edge1);
+    LatchTimes { close, data_up, edge1, edge2, data, edge3, ramp, stop }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -93,37 +89,54 @@ pub struct ToggleTimes {
     pub edge2: f64,
     pub ramp: f64,
     pub stop: f64,
-    pub last_crossing: f64,
 }
 
 // Related pin up, then down, the side state held throughout.
-pub fn toggle_times(slew: f64, window: &Window) -> ToggleTimes {
-    let ramp = slew / SLEW_SHARE;
+pub fn toggle_times(ramp: f64, window: &Window) -> ToggleTimes {
     let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
     let edge1 = 4.0 * MARGIN;
     let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
-    let last_crossing = edge2 + 0.5 * ramp + window.delay + window.transition;
     let stop = edge2 + ramp.max(0.5 * ramp + settle) + MARGIN;
-    ToggleTimes { edge1, edge2, ramp, stop, last_crossing }
+    ToggleTimes { edge1, edge2, ramp, stop }
 }
 
-pub fn check_stop(stop: f64, last_crossing: f64) -> Result<()> {
-    if !(stop > last_crossing) {
-        bail!(
-            "deck refused: stop time {:.4} ns falls before the last expected crossing at {:.4} ns",
-            stop * 1e9,
-            last_crossing * 1e9
-        );
-    }
-    Ok(())
-}
-
-#[derive(Clone, Debug)]
+// THRESHOLDS
+// Percent of VDD, as the Liberty header gives them.
+#[derive(Clone, Debug, PartialEq)]
 pub struct Thresholds {
-    pub input: f64,
-    pub output: f64,
-    pub low: f64,
-    pub high: f64,
+    pub input_pct: f64,
+    pub output_pct: f64,
+    pub lower_pct: f64,
+    pub upper_pct: f64,
+}
+
+impl Thresholds {
+    pub fn new(input_pct: f64, output_pct: f64, lower_pct: f64, upper_pct: f64) -> Result<Thresholds> {
+        for (name, value) in [
+            ("input_threshold_pct", input_pct),
+            ("output_threshold_pct", output_pct),
+            ("slew_lower_threshold_pct", lower_pct),
+            ("slew_upper_threshold_pct", upper_pct),
+        ] {
+            if !(value > 0.0 && value < 100.0) {
+                bail!("{name} {value} lies outside 0 to 100 percent");
+            }
+        }
+        if !(lower_pct < upper_pct) {
+            bail!("slew_lower_threshold_pct {lower_pct} is not below slew_upper_threshold_pct {upper_pct}");
+        }
+        Ok(Thresholds { input_pct, output_pct, lower_pct, upper_pct })
+    }
+
+    // Taken from whole percents, so that 20/80 gives exactly 0.6.
+    pub fn slew_share(&self) -> f64 {
+        (self.upper_pct - self.lower_pct) / 100.0
+    }
+
+    // Full swing time of a straight input ramp whose table slew is `slew`.
+    pub fn ramp(&self, slew: f64) -> f64 {
+        slew / self.slew_share()
+    }
 }
 
 pub struct Setting<'a> {
@@ -158,6 +171,7 @@ pub fn seconds(value: f64) -> String {
 fn common<'a>(setting: &Setting<'a>) -> BTreeMap<&'static str, String> {
     let vdd = setting.corner.vdd;
     let thresholds = setting.thresholds;
+    let volts = |percent: f64| format!("{:.6}", vdd * (percent / 100.0));
     BTreeMap::from([
         ("cell", setting.netlist.cell.clone()),
         ("models", setting.models.to_string()),
@@ -166,10 +180,10 @@ fn common<'a>(setting: &Setting<'a>) -> BTreeMap<&'static str, String> {
         ("temp", format!("{}", setting.corner.temp)),
         ("vdd", format!("{vdd}")),
         ("netlist", setting.netlist.text.clone()),
-        ("v_in", format!("{:.6}", vdd * thresholds.input)),
-        ("v_out", format!("{:.6}", vdd * thresholds.output)),
-        ("v_low", format!("{:.6}", vdd * thresholds.low)),
-        ("v_high", format!("{:.6}", vdd * thresholds.high)),
+        ("v_in", volts(thresholds.input_pct)),
+        ("v_out", volts(thresholds.output_pct)),
+        ("v_low", volts(thresholds.lower_pct)),
+        ("v_high", volts(thresholds.upper_pct)),
     ])
 }
 
@@ -243,23 +257,21 @@ pub fn output_rises(cell: &CellDef, family: &Family, output: &str, edge: &Measur
 }
 
 // One deck's timeline: the placeholder times with their ramp lengths, the
-// measured edges, the stop time and the last expected crossing.
+// measured edges and the stop time.
 pub struct Plan {
     pub times: Vec<(&'static str, &'static str, f64, f64)>, // name, end name, start, length
     pub edges: Vec<MeasuredEdge>,
     pub stop: f64,
-    pub last_crossing: f64,
 }
 
-pub fn plan(cell: &CellDef, family: &Family, slew: f64, load: f64) -> Plan {
-    let window = expected(&cell.expect, slew, load);
-    let ramp = slew / SLEW_SHARE;
+pub fn plan(cell: &CellDef, family: &Family, ramp: f64, load: f64) -> Plan {
+    let window = expected(&cell.expect, ramp, load);
     let active_rises = family.timing_type != TimingType::FallingEdge;
     let related = family.related_pin.clone();
     let edge = |number, time, input_rises, level| MeasuredEdge { number, time, input: related.clone(), input_rises, level };
     match family.timeline {
         Timeline::Flop => {
-            let t = flop_times(slew, &window);
+            let t = flop_times(ramp, &window);
             Plan {
                 times: vec![
                     ("t_reset", "t_reset_end", t.reset, RESET_RAMP),
@@ -270,11 +282,10 @@ pub fn plan(cell: &CellDef, family: &Family, slew: f64, load: f64) -> Plan {
                 ],
                 edges: vec![edge(1, t.edge1, active_rises, true), edge(3, t.edge3, active_rises, false)],
                 stop: t.stop,
-                last_crossing: t.last_crossing,
             }
         }
         Timeline::LatchGate => {
-            let t = latch_times(slew, &window);
+            let t = latch_times(ramp, &window);
             Plan {
                 times: vec![
                     ("t_close", "t_close_end", t.close, RESET_RAMP),
@@ -286,16 +297,14 @@ pub fn plan(cell: &CellDef, family: &Family, slew: f64, load: f64) -> Plan {
                 ],
                 edges: vec![edge(1, t.edge1, active_rises, true), edge(3, t.edge3, active_rises, false)],
                 stop: t.stop,
-                last_crossing: t.last_crossing,
             }
         }
         Timeline::Combinational => {
-            let t = toggle_times(slew, &window);
+            let t = toggle_times(ramp, &window);
             Plan {
                 times: vec![("t_edge1", "t_edge1_end", t.edge1, ramp), ("t_edge2", "t_edge2_end", t.edge2, ramp)],
                 edges: vec![edge(1, t.edge1, true, true), edge(2, t.edge2, false, false)],
                 stop: t.stop,
-                last_crossing: t.last_crossing,
             }
         }
     }
@@ -331,7 +340,40 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
     }
     rails.push(String::new());
     rails.extend(timing);
+
+    if let Some(last) = edges.last() {
+        rails.push(String::new());
+        rails.push("* outputs at the stop time".to_string());
+        for (output, name, _) in stop_levels(cell, family, last) {
+            rails.push(format!("meas tran {name} find v({output}) at={{t_stop_read}}"));
+        }
+    }
     rails.join("\n")
+}
+
+// Stop measures read each output at the stop time, where it must rest at the
+// rail that its last measured edge drives it to. They read STOP_READ early
+// because ngspice can end a hair short of the tran line's stop time (by 1e-23 s
+// at some loads) and refuses an at= past its last time point.
+pub fn stop_measure(output: &str, high: bool) -> String {
+    format!("{}_{}_stop", if high { "high" } else { "low" }, output_tag(output))
+}
+
+fn stop_levels<'a>(cell: &CellDef, family: &'a Family, last: &MeasuredEdge) -> Vec<(&'a String, String, bool)> {
+    let mut levels = Vec::new();
+    for output in &family.outputs {
+        let high = output_rises(cell, family, output, last);
+        levels.push((output, stop_measure(output, high), high));
+    }
+    levels
+}
+
+// Stop measures that a run of this family must print, each with the rail it
+// must rest at (true for VDD).
+pub fn stop_measures(cell: &CellDef, family: &Family) -> Vec<(String, bool)> {
+    let plan = plan(cell, family, 1e-10, 1e-15);
+    let Some(last) = plan.edges.last() else { return Vec::new() };
+    stop_levels(cell, family, last).into_iter().map(|(_, name, high)| (name, high)).collect()
 }
 
 pub fn delay_measure(output: &str, edge: &str) -> String {
@@ -353,8 +395,8 @@ pub fn rail_measures(cell: &CellDef, family: &Family) -> Vec<String> {
     rails
 }
 
-// Every measure that a timing run of this family must print: the rails, then
-// a delay and a slew per output and edge.
+// Every measure that a timing run of this family must print: the rails, a
+// delay and a slew per output and edge, and each output at the stop time.
 pub fn timing_measures(cell: &CellDef, family: &Family) -> Vec<String> {
     let mut names = rail_measures(cell, family);
     for output in &family.outputs {
@@ -363,6 +405,7 @@ pub fn timing_measures(cell: &CellDef, family: &Family) -> Vec<String> {
             names.push(slew_measure(output, edge_name(rises)));
         }
     }
+    names.extend(stop_measures(cell, family).into_iter().map(|(name, _)| name));
     names
 }
 
@@ -384,8 +427,7 @@ pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &S
     let family = &cell.family[family_index];
     let context = || format!("{} family {}", cell.name, family.name);
     let vdd = setting.corner.vdd;
-    let plan = plan(cell, family, slew, load);
-    check_stop(plan.stop, plan.last_crossing).with_context(context)?;
+    let plan = plan(cell, family, setting.thresholds.ramp(slew), load);
 
     let mut values = common(setting);
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
@@ -414,6 +456,7 @@ pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &S
     }
     values.insert("tstep", seconds(1e-12));
     values.insert("tstop", seconds(plan.stop));
+    values.insert("t_stop_read", seconds(plan.stop - STOP_READ));
     values.insert("tmax", seconds(STEP_MAX));
     let measures = render(&measure_lines(cell, family, &plan.edges), &values)?;
     values.insert("measures", measures);
@@ -641,29 +684,52 @@ mod tests {
         assert!(render("x {a", &values).is_err());
     }
 
+    fn kit_thresholds() -> Thresholds {
+        Thresholds::new(50.0, 50.0, 20.0, 80.0).unwrap()
+    }
+
     #[test]
     fn flop_timeline_at_largest_slew_and_load() {
-        let slew = 2.5074e-9;
-        let window = expected(&expect(), slew, 0.6e-12);
-        let times = flop_times(slew, &window);
-        let ramp = slew / SLEW_SHARE;
+        let ramp = kit_thresholds().ramp(2.5074e-9);
+        let window = expected(&expect(), ramp, 0.6e-12);
+        let times = flop_times(ramp, &window);
         assert!((times.ramp - 4.179e-9).abs() < 1e-12);
         assert!(times.edge2 >= times.edge1 + ramp);
         assert!(times.edge2 >= times.edge1 + 0.5 * ramp + window.delay + 3.0 * window.transition);
         assert!(times.data >= times.edge2 + ramp);
         assert!(times.edge3 > times.data);
-        assert!(times.stop > times.last_crossing);
+        assert!(times.stop >= times.edge3 + 0.5 * ramp + window.delay + 3.0 * window.transition);
         assert!(times.stop > 25e-9, "stop {}", times.stop);
-        check_stop(times.stop, times.last_crossing).unwrap();
+    }
+
+    // THRESHOLDS
+    #[test]
+    fn kit_slew_share_is_exactly_the_old_one() {
+        let thresholds = kit_thresholds();
+        assert_eq!(thresholds.slew_share().to_bits(), 0.6f64.to_bits());
+        assert_eq!(thresholds.ramp(75e-12).to_bits(), (75e-12f64 / 0.6).to_bits());
+        assert_eq!(Thresholds::new(50.0, 50.0, 30.0, 70.0).unwrap().slew_share(), 0.4);
+        assert_eq!(Thresholds::new(50.0, 50.0, 10.0, 90.0).unwrap().slew_share(), 0.8);
+        assert_eq!(Thresholds::new(50.0, 50.0, 30.0, 80.0).unwrap().ramp(1e-10), 2e-10);
     }
 
     #[test]
-    fn short_stop_is_refused() {
-        let slew = 2.5074e-9;
-        let times = flop_times(slew, &expected(&expect(), slew, 0.3e-12));
-        let error = check_stop(times.last_crossing - 1e-12, times.last_crossing).unwrap_err();
-        assert!(error.to_string().contains("refused"));
-        assert!(check_stop(f64::NAN, times.last_crossing).is_err());
+    fn thresholds_past_their_limits_are_refused() {
+        for (values, word) in [
+            ([0.0, 50.0, 20.0, 80.0], "input_threshold_pct 0"),
+            ([50.0, 100.0, 20.0, 80.0], "output_threshold_pct 100"),
+            ([50.0, 50.0, -1.0, 80.0], "slew_lower_threshold_pct -1"),
+            ([50.0, 50.0, 20.0, 100.0], "slew_upper_threshold_pct 100"),
+            ([50.0, 50.0, f64::NAN, 80.0], "slew_lower_threshold_pct NaN"),
+            ([50.0, 50.0, 60.0, 60.0], "not below"),
+            ([50.0, 50.0, 80.0, 20.0], "not below"),
+        ] {
+            let error = Thresholds::new(values[0], values[1], values[2], values[3]).unwrap_err().to_string();
+            assert!(error.contains(word), "{values:?}: {error}");
+        }
+        for values in [[0.1, 99.9, 59.9, 60.0], [50.0, 50.0, 0.1, 99.9]] {
+            assert!(Thresholds::new(values[0], values[1], values[2], values[3]).is_ok(), "{values:?}");
+        }
     }
 
     #[test]
@@ -686,7 +752,7 @@ mod tests {
         let text = format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" "));
         let netlist = crate::kit::extract_subckt(&text, &cell.name).unwrap();
         let corner = crate::kit::kit_corner("tt").unwrap();
-        let thresholds = Thresholds { input: 0.5, output: 0.5, low: 0.2, high: 0.8 };
+        let thresholds = kit_thresholds();
         let setting = Setting { corner: &corner, netlist: &netlist, models: "m", ngspice: "ngspice-45", thresholds: &thresholds };
         let family = &cell.family[family_index];
         let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &family.deck).unwrap().text;
@@ -706,30 +772,28 @@ mod tests {
 
     #[test]
     fn toggle_timeline_at_largest_slew_and_load() {
-        let slew = 2.5074e-9;
-        let window = expected(&expect(), slew, 0.3e-12);
-        let times = toggle_times(slew, &window);
-        let ramp = slew / SLEW_SHARE;
+        let ramp = kit_thresholds().ramp(2.5074e-9);
+        let window = expected(&expect(), ramp, 0.3e-12);
+        let times = toggle_times(ramp, &window);
         assert!(times.edge1 > 0.0);
         assert!(times.edge2 >= times.edge1 + ramp);
         assert!(times.edge2 >= times.edge1 + 0.5 * ramp + window.delay + 3.0 * window.transition);
         assert!(times.stop >= times.edge2 + ramp);
-        assert!(times.stop > times.last_crossing);
+        assert!(times.stop >= times.edge2 + 0.5 * ramp + window.delay + 3.0 * window.transition);
     }
 
     #[test]
     fn latch_timeline_at_largest_slew_and_load() {
-        let slew = 2.5074e-9;
-        let window = expected(&expect(), slew, 0.3e-12);
-        let times = latch_times(slew, &window);
-        let ramp = slew / SLEW_SHARE;
+        let ramp = kit_thresholds().ramp(2.5074e-9);
+        let window = expected(&expect(), ramp, 0.3e-12);
+        let times = latch_times(ramp, &window);
         assert!(times.data_up > times.close + RESET_RAMP);
         assert!(times.edge1 >= times.data_up + DATA_RAMP + SETUP);
         assert!(times.edge2 >= times.edge1 + ramp);
         assert!(times.edge2 >= times.edge1 + 0.5 * ramp + window.delay + 3.0 * window.transition);
         assert!(times.data >= times.edge2 + ramp);
         assert!(times.edge3 >= times.data + DATA_RAMP + SETUP);
-        assert!(times.stop > times.last_crossing);
+        assert!(times.stop >= times.edge3 + 0.5 * ramp + window.delay + 3.0 * window.transition);
     }
 
     #[test]
@@ -738,15 +802,17 @@ mod tests {
         let cell = cells.get("sg13g2_dlhq_1").unwrap();
         let (slew, load) = (2.5074e-9, 0.3e-12);
         let deck = render_family(cell, 1, 0, slew, load);
-        let times = toggle_times(slew, &expected(&cell.expect, slew, load));
+        let ramp = kit_thresholds().ramp(slew);
+        let times = toggle_times(ramp, &expected(&cell.expect, ramp, load));
         assert!(deck.contains("vgate GATE 0 1.2"), "{deck}");
-        assert!(deck.contains(&format!("vin D 0 pwl(0 0 {} 0 {} 1.2", seconds(times.edge1), seconds(times.edge1 + slew / SLEW_SHARE))), "{deck}");
+        assert!(deck.contains(&format!("vin D 0 pwl(0 0 {} 0 {} 1.2", seconds(times.edge1), seconds(times.edge1 + ramp))), "{deck}");
         assert!(deck.contains("meas tran delay_q_rise trig v(D) val=0.600000 rise=1"), "{deck}");
         assert!(deck.contains("meas tran delay_q_fall trig v(D) val=0.600000 fall=1"), "{deck}");
         assert!((time_of(&deck, "low_q_1") - times.edge1).abs() < 1e-15);
         assert!((time_of(&deck, "high_q_2") - times.edge2).abs() < 1e-15);
-        assert!(stop_of(&deck) > times.last_crossing);
-        assert!(stop_of(&deck) >= times.edge2 + slew / SLEW_SHARE);
+        assert!((stop_of(&deck) - times.stop).abs() < 1e-15);
+        assert!(stop_of(&deck) >= times.edge2 + ramp);
+        assert!(deck.contains(&format!("meas tran low_q_stop find v(Q) at={}\n", seconds(times.stop - STOP_READ))), "{deck}");
     }
 
     #[test]
@@ -754,14 +820,16 @@ mod tests {
         let cells = table();
         let cell = cells.get("sg13g2_slgcp_1").unwrap();
         let (slew, load) = (2.5074e-9, 0.3e-12);
+        let ramp = kit_thresholds().ramp(slew);
         for side in 0..cell.family[0].side.len() {
             let deck = render_family(cell, 0, side, slew, load);
-            let times = toggle_times(slew, &expected(&cell.expect, slew, load));
+            let times = toggle_times(ramp, &expected(&cell.expect, ramp, load));
             assert!(deck.contains("meas tran delay_gclk_rise trig v(CLK) val=0.600000 rise=1"), "{deck}");
             assert!(deck.contains("meas tran delay_gclk_fall trig v(CLK) val=0.600000 fall=1"), "{deck}");
             assert!((time_of(&deck, "low_gclk_1") - times.edge1).abs() < 1e-15);
             assert!((time_of(&deck, "high_gclk_2") - times.edge2).abs() < 1e-15);
-            assert!(stop_of(&deck) > times.last_crossing);
+            assert!((stop_of(&deck) - times.stop).abs() < 1e-15);
+            assert!((time_of(&deck, "low_gclk_stop") - (times.stop - STOP_READ)).abs() < 1e-15);
             for word in cell.family[0].side[side].state.split_whitespace() {
                 let (pin, level) = word.split_once('=').unwrap();
                 let volts = if level == "1" { "1.2" } else { "0" };
@@ -791,5 +859,61 @@ mod tests {
             assert!(deck.contains(&format!("meas tran {name} ")), "{name} in {deck}");
         }
         assert!(deck.contains("vrst RESET_B 0 pwl(0 0 "), "{deck}");
+
+        // the last edge clocks in a zero
+        let read = stop_of(&deck) - STOP_READ;
+        assert!((time_of(&deck, "low_q_stop") - read).abs() < 1e-15, "{deck}");
+        assert!((time_of(&deck, "high_qn_stop") - read).abs() < 1e-15, "{deck}");
+    }
+
+    // The expected rail at the stop follows the last edge, for inverted
+    // outputs, negative-unate data arcs and latches alike.
+    #[test]
+    fn stop_measures_follow_the_last_edge() {
+        let cells = table();
+        let names = |cell: &str, family: usize| {
+            let cell = cells.get(cell).unwrap();
+            stop_measures(cell, &cell.family[family])
+        };
+        assert_eq!(names("sg13g2_dfrbp_1", 0), [("low_q_stop".to_string(), false), ("high_qn_stop".to_string(), true)]);
+        assert_eq!(names("sg13g2_sdfrbpq_1", 0), [("low_q_stop".to_string(), false)]);
+        assert_eq!(names("sg13g2_dlhq_1", 0), [("low_q_stop".to_string(), false)]);
+        assert_eq!(names("sg13g2_dlhq_1", 1), [("low_q_stop".to_string(), false)]);
+        assert_eq!(names("sg13g2_dllrq_1", 0), [("low_q_stop".to_string(), false)]);
+        assert_eq!(names("sg13g2_slgcp_1", 0), [("low_gclk_stop".to_string(), false)]);
+        for cell in &cells.cell {
+            for family in &cell.family {
+                let stops = stop_measures(cell, family);
+                assert_eq!(stops.len(), family.outputs.len(), "{} {}", cell.name, family.name);
+                assert!(stops.iter().all(|(name, _)| timing_measures(cell, family).contains(name)));
+            }
+        }
+    }
+
+    // A table whose input ramps are labelled 30/70 or 10/90 gets ramps of
+    // slew / 0.4 or slew / 0.8 and measures at those shares of VDD.
+    #[test]
+    fn ramp_and_measures_follow_the_thresholds() {
+        let cells = table();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let ports: Vec<&str> = cell.pin.iter().map(|pin| pin.name.as_str()).collect();
+        let netlist = crate::kit::extract_subckt(&format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" ")), &cell.name).unwrap();
+        let corner = crate::kit::kit_corner("tt").unwrap();
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.family[0].deck).unwrap().text;
+        let slew = 0.1e-9;
+        for (lower, upper, share, v_low, v_high) in [(30.0, 70.0, 0.4, "0.360000", "0.840000"), (10.0, 90.0, 0.8, "0.120000", "1.080000")] {
+            let thresholds = Thresholds::new(50.0, 50.0, lower, upper).unwrap();
+            let setting = Setting { corner: &corner, netlist: &netlist, models: "m", ngspice: "ngspice-45", thresholds: &thresholds };
+            let deck = timing_deck(&template, cell, 0, &cell.family[0].side[0], &setting, slew, 1e-15).unwrap();
+            let clock = deck.lines().find(|line| line.starts_with("vclk ")).unwrap();
+            let points: Vec<f64> = clock.split_once("pwl(").unwrap().1.trim_end_matches(')').split_whitespace().map(|word| word.trim_end_matches('n').parse::<f64>().unwrap()).collect();
+            for edge in [2, 6, 10] {
+                let length = (points[edge + 2] - points[edge]) * 1e-9;
+                assert!((length - slew / share).abs() < 2e-15, "{lower}/{upper}: {clock}");
+            }
+            assert!(deck.contains(&format!("slew_q_rise trig v(Q) val={v_low} rise=1")), "{deck}");
+            assert!(deck.contains(&format!("targ v(Q) val={v_high} rise=1")), "{deck}");
+            assert!(deck.contains(&format!("slew_qn_fall trig v(Q_N) val={v_high} fall=1")), "{deck}");
+        }
     }
 }

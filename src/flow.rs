@@ -4,7 +4,7 @@ use crate::kit::{Corner, Kit, Netlist};
 use crate::liberty;
 use crate::pool::{Job, Outcome, Pool};
 use crate::prove::{self, PointCheck, PointKind, Quantity};
-use crate::stage::{self, Anchor, Stage};
+use crate::stage::{self, Anchor, Levels, Stage};
 use crate::table::{self, Table};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -224,12 +224,12 @@ pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
     if header.slew_derate_from_library != 1.0 {
         bail!("slew_derate_from_library {} is not 1; decks measure the table's transition directly", header.slew_derate_from_library);
     }
-    Ok(Thresholds {
-        input: header.input_threshold_pct_rise / 100.0,
-        output: header.output_threshold_pct_rise / 100.0,
-        low: header.slew_lower_threshold_pct_rise / 100.0,
-        high: header.slew_upper_threshold_pct_rise / 100.0,
-    })
+    Thresholds::new(
+        header.input_threshold_pct_rise,
+        header.output_threshold_pct_rise,
+        header.slew_lower_threshold_pct_rise,
+        header.slew_upper_threshold_pct_rise,
+    )
 }
 
 // (output, edge) to (delay, transition)
@@ -249,8 +249,9 @@ fn pair(values: &Values, key: &(String, String)) -> Result<(f64, f64)> {
     }
 }
 
-// Rails before each edge, then one (delay, transition) pair per output edge.
-// The measure names come from the cell table, so a deck that drops one fails.
+// Rails before each edge and at the stop time, then one (delay, transition)
+// pair per output edge. The measure names come from the cell table, so a deck
+// that drops one fails.
 pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Family, vdd: f64) -> Result<Values> {
     let rails = deck::rail_measures(cell, family);
     for name in &rails {
@@ -260,6 +261,13 @@ pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Fa
         }
         if name.starts_with("high_") && !(value >= (1.0 - RAIL_SHARE) * vdd) {
             bail!("{name} = {value:.4} V: output did not start at its high rail");
+        }
+    }
+    for (name, high) in deck::stop_measures(cell, family) {
+        let Some(&value) = measures.get(&name) else { bail!("run has no stop measure {name}") };
+        let (rail, volts) = if high { ("high", vdd) } else { ("low", 0.0) };
+        if !((value - volts).abs() <= RAIL_SHARE * vdd) {
+            bail!("{name} = {value:.4} V: output had not settled within {}% of VDD of its {rail} rail at the stop time", RAIL_SHARE * 100.0);
         }
     }
     let mut values = BTreeMap::new();
@@ -484,9 +492,10 @@ impl FamilyWork<'_> {
                 let (delay, transition) = pair(values, key)?;
                 anchors.push(Anchor { slew: *slew, load: *load, delay, transition });
             }
+            let levels = Levels::new(self.setting.thresholds, edge == "rise");
             let (stage, failure) = match &self.failure {
                 Some(reason) => (None, Some(reason.clone())),
-                None => match stage::fit(&anchors, (self.index_1[0], *self.index_1.last().unwrap())) {
+                None => match stage::fit(&anchors, (self.index_1[0], *self.index_1.last().unwrap()), levels) {
                     Ok(fit) => (Some(fit.stage), None),
                     Err(error) => (None, Some(format!("fit failed: {error:#}"))),
                 },
@@ -1125,6 +1134,7 @@ mod tests {
             ("slew_q_rise".to_string(), 2e-11),
             ("delay_q_fall".to_string(), 1.8e-10),
             ("slew_q_fall".to_string(), 1.5e-11),
+            ("low_q_stop".to_string(), 0.0),
         ])
     }
 
@@ -1158,6 +1168,56 @@ mod tests {
         let mut garbled = measures(0.0, 1.2);
         garbled.insert("high_q_3".into(), f64::NAN);
         assert!(edge_values(&garbled, cell, family, 1.2).is_err());
+    }
+
+    // The stop check takes the distance from the rail, so overshoot counts too.
+    #[test]
+    fn stop_level_just_inside_and_past() {
+        let cells = cells();
+        let (cell, family) = one_output(&cells);
+        let with_stop = |value: f64| {
+            let mut found = measures(0.0, 1.2);
+            found.insert("low_q_stop".into(), value);
+            edge_values(&found, cell, family, 1.2)
+        };
+        for value in [0.0119, -0.0119] {
+            assert!(with_stop(value).is_ok(), "{value}");
+        }
+        for value in [0.0121, -0.0121, f64::NAN] {
+            let error = with_stop(value).unwrap_err().to_string();
+            assert!(error.contains("low_q_stop") && error.contains("low rail"), "{error}");
+        }
+        let mut missing = measures(0.0, 1.2);
+        missing.remove("low_q_stop");
+        let error = edge_values(&missing, cell, family, 1.2).unwrap_err().to_string();
+        assert!(error.contains("low_q_stop"), "{error}");
+    }
+
+    // Q_N of sg13g2_dfrbp_1 must end high, Q low; each value is tried on both.
+    #[test]
+    fn stop_level_of_each_rail() {
+        let cells = cells();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let family = &cell.family[0];
+        let run = |q: f64, qn: f64| {
+            let mut found = BTreeMap::new();
+            for (name, value) in [("low_q_1", 0.0), ("high_qn_1", 1.2), ("high_q_3", 1.2), ("low_qn_3", 0.0), ("low_q_stop", q), ("high_qn_stop", qn)] {
+                found.insert(name.to_string(), value);
+            }
+            for output in ["q", "qn"] {
+                for edge in EDGES {
+                    found.insert(format!("delay_{output}_{edge}"), 2e-10);
+                    found.insert(format!("slew_{output}_{edge}"), 2e-11);
+                }
+            }
+            edge_values(&found, cell, family, 1.2)
+        };
+        assert!(run(0.0119, 1.1881).is_ok());
+        assert!(run(0.0, 1.2119).is_ok());
+        for (q, qn, name) in [(0.0, 1.1879, "high_qn_stop"), (0.0, 1.2121, "high_qn_stop"), (1.1881, 0.0119, "low_q_stop"), (0.0121, 1.2, "low_q_stop")] {
+            let error = run(q, qn).unwrap_err().to_string();
+            assert!(error.contains(name), "{q} {qn}: {error}");
+        }
     }
 
     #[test]
@@ -1271,7 +1331,7 @@ mod tests {
             }
             Bench {
                 corner: crate::kit::kit_corner("tt").unwrap(),
-                thresholds: Thresholds { input: 0.5, output: 0.5, low: 0.2, high: 0.8 },
+                thresholds: Thresholds::new(50.0, 50.0, 20.0, 80.0).unwrap(),
                 netlists,
             }
         }
@@ -1391,8 +1451,8 @@ mod tests {
         let template = &templates.families[0];
         let full = deck::timing_deck(&template.text, cell, 0, &family.side[0], &bench.setting(cell), 0.0186e-9, 1e-15).unwrap();
         let needed = deck::timing_measures(cell, family);
-        assert_eq!(needed.len(), 4 + 2 * 2 * 2, "{needed:?}");
-        for name in ["low_q_1", "high_qn_1", "high_q_3", "low_qn_3", "delay_qn_rise", "slew_q_fall"] {
+        assert_eq!(needed.len(), 4 + 2 * 2 * 2 + 2, "{needed:?}");
+        for name in ["low_q_1", "high_qn_1", "high_q_3", "low_qn_3", "delay_qn_rise", "slew_q_fall", "low_q_stop", "high_qn_stop"] {
             assert!(needed.contains(&name.to_string()), "{name} in {needed:?}");
         }
         template.check_measures(&full, &needed).unwrap();

@@ -379,7 +379,8 @@ mod tests {
     use crate::stage::Stage;
 
     fn stage(cp: f64) -> Stage {
-        Stage { a: 1e-10, b: 0.0, c: 0.0, r0: 3e3, cp, tau0: 5e-11, tau1: 0.0, tau2: 0.0, alpha: 0.5, k_tr: 0.7 }
+        let levels = crate::stage::Levels { delay: 2f64.ln(), start: 1.25f64.ln(), end: 5f64.ln() };
+        Stage { a: 1e-10, b: 0.0, c: 0.0, r0: 3e3, cp, tau0: 5e-11, tau1: 0.0, tau2: 0.0, alpha: 0.5, k_tr: 0.7, levels }
     }
 
     fn summary(passed: bool, cp: f64) -> Summary {

@@ -1,11 +1,48 @@
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::deck::Thresholds;
 use crate::prove::bound;
 
-const LEVEL_20: f64 = 0.223_143_551_314_209_76;
-const LEVEL_50: f64 = std::f64::consts::LN_2;
-const LEVEL_80: f64 = 1.609_437_912_434_100_3;
+// CROSSING LEVELS
+// L = ln(1 / (1 - p)) after a share p of the swing, at the delay threshold and
+// at the two slew thresholds in the order that the output edge passes them.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Levels {
+    pub delay: f64,
+    pub start: f64,
+    pub end: f64,
+}
+
+impl Levels {
+    // A falling output passes the upper threshold first, after a share 1 - upper.
+    pub fn new(thresholds: &Thresholds, rises: bool) -> Levels {
+        let (delay, start, end) = if rises {
+            (
+                thresholds.output_pct,
+                thresholds.lower_pct,
+                thresholds.upper_pct,
+            )
+        } else {
+            (
+                100.0 - thresholds.output_pct,
+                100.0 - thresholds.upper_pct,
+                100.0 - thresholds.lower_pct,
+            )
+        };
+        Levels {
+            delay: level(delay),
+            start: level(start),
+            end: level(end),
+        }
+    }
+}
+
+// The ratio is taken from whole percents because 100 / 80 and 100 / 20 are
+// exact, so 20/80 gives ln 1.25 and ln 5 to the bit, where 1 / (1 - 0.8) does not.
+fn level(percent: f64) -> f64 {
+    (100.0 / (100.0 - percent)).ln()
+}
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Stage {
@@ -19,6 +56,7 @@ pub struct Stage {
     pub tau2: f64,
     pub alpha: f64,
     pub k_tr: f64,
+    pub levels: Levels,
 }
 
 impl Stage {
@@ -41,11 +79,12 @@ impl Stage {
     }
 
     pub fn delay(&self, slew: f64, load: f64) -> f64 {
-        self.t_int(slew) + self.crossing(slew, load, LEVEL_50)
+        self.t_int(slew) + self.crossing(slew, load, self.levels.delay)
     }
 
     pub fn transition(&self, slew: f64, load: f64) -> f64 {
-        let swing = self.crossing(slew, load, LEVEL_80) - self.crossing(slew, load, LEVEL_20);
+        let swing = self.crossing(slew, load, self.levels.end)
+            - self.crossing(slew, load, self.levels.start);
 
         // Add the slew-driven part of the turn-on in quadrature: a slow input edge sets a
         // floor under the output edge, and the floor fades once the load sets the edge.
@@ -126,6 +165,7 @@ type Params = [f64; COUNT];
 struct Problem<'a> {
     anchors: &'a [Anchor],
     slews: (f64, f64),
+    levels: Levels,
     time: f64,
     load: f64,
 }
@@ -144,6 +184,7 @@ impl Problem<'_> {
             tau2: p[7] * root,
             alpha: p[8].exp(),
             k_tr: p[9].exp(),
+            levels: self.levels,
         }
     }
 
@@ -365,7 +406,7 @@ fn descend(problem: &Problem, start: Params) -> Descent {
 
 // STARTING POINTS
 
-fn first_guess(anchors: &[Anchor]) -> Result<Stage> {
+fn first_guess(anchors: &[Anchor], levels: Levels) -> Result<Stage> {
     // Load slopes at one slew
     let mut widest: Option<(&Anchor, &Anchor)> = None;
     for (n, low) in anchors.iter().enumerate() {
@@ -389,21 +430,21 @@ fn first_guess(anchors: &[Anchor]) -> Result<Stage> {
     };
     let span = high.load - low.load;
 
-    let r0 = (high.delay - low.delay) / span / LEVEL_50;
+    let r0 = (high.delay - low.delay) / span / levels.delay;
     if !positive(r0) {
         bail!(
             "delay does not grow with load between the anchors at slew {:e}",
             low.slew
         );
     }
-    let k_tr = (high.transition - low.transition) / span / ((LEVEL_80 - LEVEL_20) * r0);
+    let k_tr = (high.transition - low.transition) / span / ((levels.end - levels.start) * r0);
     if !positive(k_tr) {
         bail!(
             "transition does not grow with load between the anchors at slew {:e}",
             low.slew
         );
     }
-    let cp_seen = low.transition / (k_tr * (LEVEL_80 - LEVEL_20) * r0) - low.load;
+    let cp_seen = low.transition / (k_tr * (levels.end - levels.start) * r0) - low.load;
     let cp = cp_seen.max(0.1 * low.load);
 
     Ok(Stage {
@@ -417,6 +458,7 @@ fn first_guess(anchors: &[Anchor]) -> Result<Stage> {
         tau2: 0.0,
         alpha: 1.0,
         k_tr,
+        levels,
     })
 }
 
@@ -501,7 +543,7 @@ fn checked(anchors: &[Anchor], slews: (f64, f64)) -> Result<()> {
     Ok(())
 }
 
-pub fn fit(anchors: &[Anchor], slews: (f64, f64)) -> Result<Fit> {
+pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit> {
     checked(anchors, slews)?;
 
     // Anchor scales
@@ -517,12 +559,13 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64)) -> Result<Fit> {
     let problem = Problem {
         anchors,
         slews,
+        levels,
         time,
         load,
     };
 
     // Descents from fixed starts
-    let guess = first_guess(anchors)?;
+    let guess = first_guess(anchors, levels)?;
     let mut best: Option<Descent> = None;
     for (scale, alpha) in STARTS {
         let mut stage = guess;
@@ -593,6 +636,19 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64)) -> Result<Fit> {
 mod tests {
     use super::*;
 
+    // The constants that the stage used before it took them from the header
+    const LEVEL_20: f64 = 0.223_143_551_314_209_76;
+    const LEVEL_50: f64 = std::f64::consts::LN_2;
+    const LEVEL_80: f64 = 1.609_437_912_434_100_3;
+
+    fn thresholds(lower: f64, upper: f64) -> Thresholds {
+        Thresholds::new(50.0, 50.0, lower, upper).unwrap()
+    }
+
+    fn kit_levels() -> Levels {
+        Levels::new(&thresholds(20.0, 80.0), true)
+    }
+
     fn known() -> Stage {
         Stage {
             a: 140e-12,
@@ -605,6 +661,7 @@ mod tests {
             tau2: 1e-6,
             alpha: 1.5,
             k_tr: 0.75,
+            levels: kit_levels(),
         }
     }
 
@@ -713,7 +770,7 @@ mod tests {
         let truth = known();
         let (slews, loads) = grid();
         let range = (slews[0], slews[6]);
-        let fit = fit(&anchors_of(&truth), range).unwrap();
+        let fit = fit(&anchors_of(&truth), range, kit_levels()).unwrap();
         assert!(fit.worst_ratio < 1e-3, "{fit:?}");
 
         // Held-out points and centres
@@ -760,19 +817,19 @@ mod tests {
 
         let mut anchors = anchors_of(&known());
         anchors[4].delay = f64::NAN;
-        let error = fit(&anchors, range).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
         assert!(error.contains("delay"), "{error}");
 
         let mut anchors = anchors_of(&known());
         anchors[2].transition = -10e-12;
-        let error = fit(&anchors, range).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
         assert!(error.contains("transition"), "{error}");
 
         let mut anchors = anchors_of(&known());
         anchors[0].slew = 1e-6;
-        assert!(fit(&anchors, range).is_err());
+        assert!(fit(&anchors, range, kit_levels()).is_err());
 
-        assert!(fit(&anchors_of(&known())[..3], range).is_err());
+        assert!(fit(&anchors_of(&known())[..3], range, kit_levels()).is_err());
     }
 
     #[test]
@@ -784,14 +841,14 @@ mod tests {
         for anchor in &mut anchors {
             anchor.transition = 30e-12;
         }
-        let error = fit(&anchors, range).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
         assert!(error.contains("transition does not grow"), "{error}");
 
         let mut anchors = anchors_of(&known());
         for anchor in &mut anchors {
             anchor.delay = 200e-12 - 1e3 * anchor.load;
         }
-        let error = fit(&anchors, range).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
         assert!(error.contains("delay does not grow"), "{error}");
     }
 
@@ -808,6 +865,85 @@ mod tests {
         let swing = stage.crossing(slew, heavy, LEVEL_80) - stage.crossing(slew, heavy, LEVEL_20);
         assert!(
             (stage.transition(slew, heavy) - stage.k_tr * swing).abs() < 0.001 * stage.k_tr * swing
+        );
+    }
+
+    // LEVELS FROM THE HEADER
+    fn levels_of(output: f64, lower: f64, upper: f64, rises: bool) -> Levels {
+        Levels::new(&Thresholds::new(50.0, output, lower, upper).unwrap(), rises)
+    }
+
+    fn close(found: f64, wanted: f64) -> bool {
+        (found - wanted).abs() <= 1e-15 * wanted
+    }
+
+    #[test]
+    fn kit_levels_are_the_old_constants_to_the_bit() {
+        for rises in [true, false] {
+            let found = levels_of(50.0, 20.0, 80.0, rises);
+            assert_eq!(found.delay.to_bits(), LEVEL_50.to_bits());
+            assert_eq!(found.start.to_bits(), LEVEL_20.to_bits());
+            assert_eq!(found.end.to_bits(), LEVEL_80.to_bits());
+        }
+    }
+
+    #[test]
+    fn symmetric_thresholds_give_the_same_levels_both_ways() {
+        for rises in [true, false] {
+            let found = levels_of(50.0, 30.0, 70.0, rises);
+            assert!(close(found.start, (1.0f64 / 0.7).ln()), "{found:?}");
+            assert!(close(found.end, (1.0f64 / 0.3).ln()), "{found:?}");
+            let found = levels_of(50.0, 10.0, 90.0, rises);
+            assert!(close(found.start, (1.0f64 / 0.9).ln()), "{found:?}");
+            assert!(close(found.end, 10f64.ln()), "{found:?}");
+        }
+    }
+
+    // A rising output passes 30% after 0.3 of its swing and 80% after 0.8; a
+    // falling one passes 80% after 0.2 and 30% after 0.7.
+    #[test]
+    fn uneven_thresholds_differ_between_the_edges() {
+        let rise = levels_of(40.0, 30.0, 80.0, true);
+        assert!(close(rise.delay, (1.0f64 / 0.6).ln()), "{rise:?}");
+        assert!(close(rise.start, (1.0f64 / 0.7).ln()), "{rise:?}");
+        assert!(close(rise.end, 5f64.ln()), "{rise:?}");
+        let fall = levels_of(40.0, 30.0, 80.0, false);
+        assert!(close(fall.delay, (1.0f64 / 0.4).ln()), "{fall:?}");
+        assert!(close(fall.start, 1.25f64.ln()), "{fall:?}");
+        assert!(close(fall.end, (1.0f64 / 0.3).ln()), "{fall:?}");
+    }
+
+    // Once the load sets the edge, a 30/70 transition is the 20/80 one scaled
+    // by the ratio of the level spans.
+    #[test]
+    fn stage_uses_its_own_levels() {
+        let mut stage = known();
+        let (slew, load) = (20e-12, 2e-12);
+        let kit = stage.transition(slew, load);
+        stage.levels = levels_of(50.0, 30.0, 70.0, true);
+        let narrow = stage.transition(slew, load);
+        let ratio = (7.0f64 / 3.0).ln() / 4f64.ln();
+        assert!(
+            (narrow / kit - ratio).abs() < 1e-3,
+            "{narrow:e} against {kit:e}"
+        );
+
+        stage.levels = levels_of(40.0, 30.0, 70.0, true);
+        let at_half = stage.t_int(slew) + stage.crossing(slew, load, LEVEL_50);
+        assert!(stage.delay(slew, load) < at_half);
+    }
+
+    #[test]
+    fn fit_carries_the_levels_it_was_given() {
+        let levels = levels_of(50.0, 30.0, 70.0, false);
+        let truth = Stage { levels, ..known() };
+        let (slews, _) = grid();
+        let found = fit(&anchors_of(&truth), (slews[0], slews[6]), levels).unwrap();
+        assert_eq!(found.stage.levels, levels);
+        assert!(found.worst_ratio < 1e-3, "{found:?}");
+        assert!(
+            (found.stage.r0 - truth.r0).abs() < 0.01 * truth.r0,
+            "{found:?}"
         );
     }
 }
