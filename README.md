@@ -52,7 +52,7 @@ A run refuses bad input before the first deck: an unknown cell or corner, a cell
 | --- | --- | --- |
 | An arc misses the proof | leaves the arc out of the library and lists it in the report | 0 |
 | A deck could not be measured (ngspice failed, or a measure was missing or garbled) | names the deck and its log, kept under `build/run/wN/failed/`, and writes the report but no library | 1 |
-| A finished run gave values that were refused (an output did not start at its rail, a charge of the wrong sign) | names the run and its cache entry, and writes the report but no library | 1 |
+| A finished run gave values that were refused (an output did not start at its rail or had not settled at the stop time, a charge of the wrong sign) | names the run and its cache entry, and writes the report but no library | 1 |
 | A cache entry lacks a measure, or fails its own SHA-256 over the deck and its values | reruns the deck | as the rerun |
 | A cache entry cannot be written | keeps the simulated values and warns with the path | as the run |
 | SIGINT or SIGTERM | ends every ngspice child and prints how many | 130 or 143 |

@@ -8,12 +8,14 @@ Each output arc edge is the basic stage of the PRACTICS paper (section 3, Access
     t_int(s)  = a + b*s + c*sqrt(s + tau0)
     tau(s)    = tau0 + tau1*s + tau2*sqrt(s)
 
-The output has swung by a share when the integral of g reaches L*(Cp + C), with L = ln 2 at 50%, ln 1.25 at 20% and ln 5 at 80%. With Q = L*R0*(Cp + C), the crossing comes tau*(Q*(alpha+1)/tau)^(1/(alpha+1)) after t_int while Q <= tau/(alpha+1), and Q + tau*alpha/(alpha+1) after it. Then
+The output has swung by a share p of its swing when the integral of g reaches L*(Cp + C), with L = ln(1/(1 - p)). With Q = L*R0*(Cp + C), the crossing comes tau*(Q*(alpha+1)/tau)^(1/(alpha+1)) after t_int while Q <= tau/(alpha+1), and Q + tau*alpha/(alpha+1) after it. Then
 
-    delay(s, C)      = t_int(s) + x(ln 2)
-    transition(s, C) = k_tr * sqrt((x(ln 5) - x(ln 1.25))^2 + (tau1*s)^2)
+    delay(s, C)      = t_int(s) + x(L_delay)
+    transition(s, C) = k_tr * sqrt((x(L_end) - x(L_start))^2 + (tau1*s)^2)
 
-At large loads the delay grows by ln2 * R0 per farad, as in the paper. At small loads the output switches while the driver is still turning on, and that is where Cp is seen, because there it changes the shape of the crossing and cannot fold into t_int.
+The three levels come from the thresholds in the corner's Liberty header. L_delay lies at the output threshold, and L_start and L_end at the two slew thresholds in the order that the edge passes them. A rising output passes the lower threshold after a share lower/100 of its swing, while a falling output passes the upper threshold first, after a share 1 - upper/100, so the levels of the two edges differ when the thresholds are not symmetric about 50%. The kit's 50% and 20/80% give ln 2, ln 1.25 and ln 5 on both edges. Every fitted stage carries its levels (`levels` with `delay`, `start` and `end`) in the fit and report JSON.
+
+At large loads the delay grows by L_delay * R0 per farad, as in the paper. At small loads the output switches while the driver is still turning on, and that is where Cp is seen, because there it changes the shape of the crossing and cannot fold into t_int.
 
 The transition term differs from the first form (k_tr times the 20 to 80% time alone). On the kit's tables, used as a stand-in for our runs in a first screen, the first form missed the fall transition of Q_N by 1.44 times the bound at slow clock edges, where the kit's transition grows like the root sum of squares of its small-load value and about 1% of the clock slew. The slew-driven part of the turn-on is therefore added in quadrature. It sets a floor under the output edge at slow inputs and fades once the load sets the edge.
 
@@ -33,7 +35,9 @@ A deck measures every output arc of the family at one (slew, load) point. It hol
 | latch_gate | GATE of sg13g2_dlhq_1, GATE_N of sg13g2_dllrq_1 | transparent with data low, closed, data raised, opened, closed, data dropped, opened | enable edges 1 and 3 |
 | combinational | D of both latches (enable held open), CLK of sg13g2_slgcp_1 | related pin up, then down | edges 1 and 2 |
 
-Each stimulus waits until the previous output has settled to within 1% of its rail. The measure lines are written from the cell table (outputs, the inverted state, timing_sense and the enable's sense), and every run must print the output rail just before each measured edge. A run whose output does not start within 1% of the expected rail fails, and so does a run that lacks a rail measure. A deck whose stop time falls before its last expected crossing is refused before it runs.
+Every input edge of the related pin is a straight ramp whose full swing lasts slew / ((upper - lower)/100), taken from the header's slew thresholds, so the table's slew is the time between those thresholds (slew / 0.6 at the kit's 20/80%).
+
+Each stimulus waits until the previous output has settled to within 1% of its rail. The measure lines are written from the cell table (outputs, the inverted state, timing_sense and the enable's sense), and every run must print the output rail just before each measured edge and each output 1 ps before the stop time (ngspice can end a hair short of the stop that the deck asks for and refuses to read past its last point). A run whose output does not start within 1% of VDD of the expected rail fails, and so does a run that lacks a rail measure. At the stop time each output must lie within 1% of VDD of the rail that its last measured edge drives it to, and a run that stops before its outputs have settled fails with the stop measure and its value.
 
 Where an arc allows several side states, each runs once at the middle anchor and the arc keeps the state whose rise and fall delays add up to the most, so both of its tables come from one state. States within 0.05 ps of the one kept so far count as a tie, which keeps the first in the cell table's order. The report lists the delay of every state and how far the kept state falls short of each edge's own slowest.
 
