@@ -3,10 +3,23 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::header::{Header, OperatingConditions, Template, Units};
+use super::header::{
+    load_unit_scale, unit_scale, Axis, Header, OperatingConditions, Quantity, Template, Units,
+};
 use super::syntax::{parse, Attribute, Group};
 use super::validate::check_table;
+use super::writer::number;
+use crate::kit::Corner;
 use crate::table::Table;
+
+// An index point outside these ranges cannot be meant. They catch a unit line changed
+// without its numbers, which would otherwise scale every deck by a thousand.
+pub const SLEW_RANGE: (f64, f64) = (0.1e-12, 100e-9);
+pub const LOAD_RANGE: (f64, f64) = (0.01e-15, 100e-12);
+
+// kit header against the corner's own operating point
+pub const VOLTAGE_TOLERANCE: f64 = 1e-4; // V
+pub const TEMPERATURE_TOLERANCE: f64 = 0.01; // C
 
 const DELAY_TABLES: [&str; 4] = [
     "cell_rise",
@@ -108,16 +121,111 @@ impl KitLibrary {
         })
     }
 
-    fn units(&self) -> Result<Units> {
-        let root = &self.root;
-        Units::from_strings(
-            &self.text(root, "time_unit")?,
-            &self.capacitive_load_unit()?,
-            &self.text(root, "voltage_unit")?,
-        )
-        .with_context(|| format!("kit Liberty {}: bad units", self.path.display()))
+    // The kit's header of this process must state the operating point that the corner's
+    // decks run at. A corner that the kit does not ship has no header to hold it to.
+    pub fn check_corner(&self, corner: &Corner) -> Result<()> {
+        let units = self.units()?;
+        let conditions = self.conditions_group()?;
+        let in_conditions = format!("operating_conditions ({}) ", conditions.name());
+        for (group, label, prefix) in [
+            (&self.root, String::new(), "nom_"),
+            (conditions, in_conditions, ""),
+        ] {
+            for (quantity, wanted, scale, tolerance, unit) in [
+                ("voltage", corner.vdd, units.voltage, VOLTAGE_TOLERANCE, "V"),
+                ("temperature", corner.temp, 1.0, TEMPERATURE_TOLERANCE, "C"),
+            ] {
+                let name = format!("{prefix}{quantity}");
+                let attribute = self.attribute(group, &name)?;
+                let found = self.parse_number(attribute, attribute.text())? * scale;
+                if !((found - wanted).abs() <= tolerance) {
+                    bail!(
+                        "kit Liberty {} line {}: {label}{name} is {} {unit}, but the decks of corner {} run at {} {unit}",
+                        self.path.display(),
+                        attribute.line,
+                        number(found),
+                        corner.name,
+                        number(wanted)
+                    );
+                }
+            }
+        }
+        Ok(())
     }
 
+    fn units(&self) -> Result<Units> {
+        Ok(Units {
+            time: self.unit(Quantity::Time, "time_unit")?,
+            cap: self.load_unit()?,
+            voltage: self.unit(Quantity::Voltage, "voltage_unit")?,
+            resistance: self.unit(Quantity::Resistance, "pulling_resistance_unit")?,
+            current: self.unit(Quantity::Current, "current_unit")?,
+            power: self.unit(Quantity::Power, "leakage_power_unit")?,
+        })
+    }
+
+    fn unit(&self, quantity: Quantity, name: &str) -> Result<f64> {
+        let attribute = self.attribute(&self.root, name)?;
+        unit_scale(quantity, attribute.text()).map_err(|reason| {
+            anyhow!(
+                "kit Liberty {} line {}: {name} {reason}",
+                self.path.display(),
+                attribute.line
+            )
+        })
+    }
+
+    fn load_unit(&self) -> Result<f64> {
+        let attribute = self.attribute(&self.root, "capacitive_load_unit")?;
+        let (count, unit) = self.capacitive_load_unit()?;
+        load_unit_scale(count, &unit).map_err(|reason| {
+            anyhow!(
+                "kit Liberty {} line {}: capacitive_load_unit {reason}",
+                self.path.display(),
+                attribute.line
+            )
+        })
+    }
+
+    // Slews and loads must lie in SLEW_RANGE and LOAD_RANGE once converted, so the
+    // error names the unit line, whose text is the likelier fault than the numbers.
+    fn index(&self, group: &Group, name: &str, variable: &str, units: Units) -> Result<Vec<f64>> {
+        let axis = Units::axis(variable).with_context(|| {
+            format!(
+                "kit Liberty {} line {}: {} ({})",
+                self.path.display(),
+                group.line,
+                group.kind,
+                group.name()
+            )
+        })?;
+        let scale = units.of_axis(axis);
+        let values = self.numbers(group, name, scale)?;
+        let (unit_name, (low, high), shown, range) = match axis {
+            Axis::Slew => ("time_unit", SLEW_RANGE, 1e12, "ps"),
+            Axis::Load => ("capacitive_load_unit", LOAD_RANGE, 1e15, "fF"),
+        };
+        let Some(value) = values.iter().find(|value| !(low..=high).contains(*value)) else {
+            return Ok(values);
+        };
+        let unit = self.attribute(&self.root, unit_name)?;
+        let unit_text = match axis {
+            Axis::Slew => format!("{:?}", unit.text()),
+            Axis::Load => format!("({})", unit.values.join(", ")),
+        };
+        bail!(
+            "kit Liberty {} line {}: {unit_name} {unit_text} does not match the numbers: {name} of {} ({}) at line {} holds {}, which reads {} {range}, outside {} to {} {range}",
+            self.path.display(),
+            unit.line,
+            group.kind,
+            group.name(),
+            self.attribute(group, name)?.line,
+            number(value / scale),
+            number(value * shown),
+            number(low * shown),
+            number(high * shown)
+        )
+    }
     fn capacitive_load_unit(&self) -> Result<(f64, String)> {
         let attribute = self.attribute(&self.root, "capacitive_load_unit")?;
         match attribute.values.as_slice() {
@@ -131,6 +239,16 @@ impl KitLibrary {
     }
 
     fn operating_conditions(&self, units: Units) -> Result<OperatingConditions> {
+        let group = self.conditions_group()?;
+        Ok(OperatingConditions {
+            name: group.name().to_string(),
+            process: self.number(group, "process")?,
+            temperature: self.number(group, "temperature")?,
+            voltage: self.number(group, "voltage")? * units.voltage,
+        })
+    }
+
+    fn conditions_group(&self) -> Result<&Group> {
         let chosen = match self.root.attribute("default_operating_conditions") {
             Some(default) => {
                 let name = default.text();
@@ -140,18 +258,11 @@ impl KitLibrary {
             }
             None => self.root.groups("operating_conditions").next(),
         };
-        let group = chosen.ok_or_else(|| {
+        chosen.ok_or_else(|| {
             anyhow!(
                 "kit Liberty {}: no operating_conditions",
                 self.path.display()
             )
-        })?;
-
-        Ok(OperatingConditions {
-            name: group.name().to_string(),
-            process: self.number(group, "process")?,
-            temperature: self.number(group, "temperature")?,
-            voltage: self.number(group, "voltage")? * units.voltage,
         })
     }
 
@@ -174,8 +285,8 @@ impl KitLibrary {
 
         let variable_1 = self.text(group, "variable_1")?;
         let variable_2 = self.text(group, "variable_2")?;
-        let index_1 = self.numbers(group, "index_1", units.of_variable(&variable_1)?)?;
-        let index_2 = self.numbers(group, "index_2", units.of_variable(&variable_2)?)?;
+        let index_1 = self.index(group, "index_1", &variable_1, units)?;
+        let index_2 = self.index(group, "index_2", &variable_2, units)?;
         Ok(Template {
             name,
             variable_1,
@@ -265,8 +376,8 @@ impl KitLibrary {
         } else {
             template
         };
-        let index_1 = self.numbers(source_1, "index_1", units.of_variable(&variable_1)?)?;
-        let index_2 = self.numbers(source_2, "index_2", units.of_variable(&variable_2)?)?;
+        let index_1 = self.index(source_1, "index_1", &variable_1, units)?;
+        let index_2 = self.index(source_2, "index_2", &variable_2, units)?;
 
         let attribute = self.attribute(group, "values")?;
         let mut values = Vec::new();
@@ -368,6 +479,7 @@ pub(super) fn number_list(text: &str) -> impl Iterator<Item = Result<f64>> + '_ 
 mod tests {
     use super::*;
     use crate::liberty::test_support::*;
+    use crate::liberty::writer::{render, Cell, Direction, Library, Sequential, Timing};
 
     const HEADER_FIELDS: [&str; 19] = [
         "delay_model",
@@ -621,6 +733,624 @@ mod tests {
         );
         assert!(
             message.contains("nom_voltage \"high\" is not a number"),
+            "{message}"
+        );
+    }
+
+    // UNITS
+    const KIT_CELLS: [&str; 6] = [
+        "sg13g2_dfrbp_1",
+        "sg13g2_dfrbp_2",
+        "sg13g2_sdfrbpq_1",
+        "sg13g2_dlhq_1",
+        "sg13g2_dllrq_1",
+        "sg13g2_slgcp_1",
+    ];
+
+    fn typical_text() -> String {
+        fs::read_to_string(kit_path("typ_1p20V_25C")).unwrap()
+    }
+
+    fn edited(text: &str, from: &str, to: &str) -> String {
+        assert_eq!(text.matches(from).count(), 1, "{from}");
+        text.replace(from, to)
+    }
+
+    fn case_path(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases")
+            .join(name)
+    }
+
+    #[test]
+    fn kit_in_equal_units_reads_the_same() {
+        let real = read_kit(&kit_path("typ_1p20V_25C")).unwrap();
+        let mut text = typical_text();
+        for (from, to) in [
+            ("time_unit : \"1ns\";", "time_unit : \"1000ps\";"),
+            (
+                "capacitive_load_unit (1,pf);",
+                "capacitive_load_unit (1000,ff);",
+            ),
+            ("voltage_unit : \"1V\";", "voltage_unit : \"1000mV\";"),
+            (
+                "pulling_resistance_unit : \"1kohm\";",
+                "pulling_resistance_unit : \"1000ohm\";",
+            ),
+            ("current_unit : \"1uA\";", "current_unit : \"1000nA\";"),
+            (
+                "leakage_power_unit : \"1pW\";",
+                "leakage_power_unit : \"1000fW\";",
+            ),
+        ] {
+            text = edited(&text, from, to);
+        }
+        let scaled = read_kit(&scratch_file("equal-units", &text)).unwrap();
+        assert_eq!(scaled.units().unwrap(), real.units().unwrap());
+
+        let expected = real.header().unwrap();
+        let mut header = scaled.header().unwrap();
+        assert_eq!(header.time_unit, "1000ps");
+        assert_eq!(header.capacitive_load_unit, (1000.0, "ff".to_string()));
+        header.time_unit = expected.time_unit.clone();
+        header.capacitive_load_unit = expected.capacitive_load_unit.clone();
+        header.voltage_unit = expected.voltage_unit.clone();
+        header.pulling_resistance_unit = expected.pulling_resistance_unit.clone();
+        header.current_unit = expected.current_unit.clone();
+        header.leakage_power_unit = expected.leakage_power_unit.clone();
+        assert_eq!(header, expected);
+
+        for cell in KIT_CELLS {
+            assert_eq!(
+                scaled.cell(cell).unwrap(),
+                real.cell(cell).unwrap(),
+                "{cell}"
+            );
+        }
+    }
+
+    fn same_reading(first: f64, second: f64) -> bool {
+        near(first, second, 1e-12)
+    }
+
+    fn same_table(first: &Table, second: &Table) -> bool {
+        let pairs = first
+            .index_1
+            .iter()
+            .zip(&second.index_1)
+            .chain(first.index_2.iter().zip(&second.index_2))
+            .chain(
+                first
+                    .values
+                    .iter()
+                    .flatten()
+                    .zip(second.values.iter().flatten()),
+            );
+        first.index_1.len() == second.index_1.len()
+            && first.index_2.len() == second.index_2.len()
+            && first.values.len() == second.values.len()
+            && pairs.into_iter().all(|(a, b)| same_reading(*a, *b))
+    }
+
+    #[test]
+    fn small_kit_in_ns_and_ps_reads_the_same() {
+        let nanoseconds = read_kit(&case_path("kit_units_ns.lib")).unwrap();
+        let picoseconds = read_kit(&case_path("kit_units_ps.lib")).unwrap();
+
+        let (first, second) = (nanoseconds.header().unwrap(), picoseconds.header().unwrap());
+        assert_eq!(
+            (first.time_unit.as_str(), second.time_unit.as_str()),
+            ("1ns", "1ps")
+        );
+        assert!(same_reading(first.nom_voltage, 1.2) && same_reading(second.nom_voltage, 1.2));
+        assert!(same_reading(second.operating_conditions.voltage, 1.2));
+        for (a, b) in first
+            .delay_template
+            .index_1
+            .iter()
+            .zip(&second.delay_template.index_1)
+            .chain(
+                first
+                    .delay_template
+                    .index_2
+                    .iter()
+                    .zip(&second.delay_template.index_2),
+            )
+        {
+            assert!(same_reading(*a, *b), "{a} against {b}");
+        }
+
+        let (first, second) = (
+            nanoseconds.cell("units_dfrbp_1").unwrap(),
+            picoseconds.cell("units_dfrbp_1").unwrap(),
+        );
+        assert_eq!(first.pins.len(), second.pins.len());
+        for (a, b) in first.pins.iter().zip(&second.pins) {
+            assert_eq!(a.max_capacitance.is_some(), b.max_capacitance.is_some());
+            if let (Some(x), Some(y)) = (a.max_capacitance, b.max_capacitance) {
+                assert!(same_reading(x, y), "{}: {x} against {y}", a.name);
+            }
+            for (x, y) in a.timing.iter().zip(&b.timing) {
+                for ((kind, table), (_, other)) in x.tables.iter().zip(&y.tables) {
+                    assert!(same_table(table, other), "{} {kind}", a.name);
+                }
+            }
+        }
+        let q_n = first.pins.iter().find(|pin| pin.name == "Q_N").unwrap();
+        assert!(near(
+            *q_n.timing[0].tables[0].1.index_2.last().unwrap(),
+            0.6e-12,
+            1e-12
+        ));
+    }
+
+    fn scaled_line(line: &str) -> bool {
+        let line = line.trim_start();
+        [
+            "index_1",
+            "index_2",
+            "\"",
+            "capacitance",
+            "rise_capacitance",
+            "fall_capacitance",
+            "max_capacitance",
+            "nom_voltage",
+            "voltage :",
+            "voltage_map (VDD",
+        ]
+        .iter()
+        .any(|key| line.starts_with(key))
+    }
+
+    fn line_numbers(line: &str) -> Vec<f64> {
+        let line = line.trim().trim_end_matches(['\\', ' ', ',']);
+        let body = match (line.find('"'), line.find(':'), line.find(',')) {
+            (Some(start), _, _) => &line[start..],
+            (None, Some(colon), _) => &line[colon + 1..],
+            (None, None, Some(comma)) => &line[comma + 1..],
+            _ => "",
+        };
+        body.split(',')
+            .map(|item| item.trim_matches(|c: char| "\"(); ".contains(c)))
+            .filter(|item| !item.is_empty())
+            .map(|item| {
+                item.parse::<f64>()
+                    .unwrap_or_else(|_| panic!("{item:?} in {line:?}"))
+            })
+            .collect()
+    }
+
+    fn unit_library(kit: &KitLibrary) -> Library {
+        let corner = crate::kit::kit_corner("tt").unwrap();
+        let read = kit.cell("units_dfrbp_1").unwrap();
+        let mut pins = Vec::new();
+        for kit_pin in &read.pins {
+            let direction = if kit_pin.direction == "output" {
+                Direction::Output
+            } else {
+                Direction::Input
+            };
+            let mut entry = pin(&kit_pin.name, direction);
+            entry.max_capacitance = kit_pin.max_capacitance;
+            if direction == Direction::Input {
+                entry.capacitance = Some((1.9e-15, 2.0e-15, 1.8e-15));
+            } else {
+                entry.function = Some(if kit_pin.name == "Q" { "IQ" } else { "IQN" }.to_string());
+            }
+            for timing in &kit_pin.timing {
+                let table = |kind: &str| {
+                    timing
+                        .tables
+                        .iter()
+                        .find(|(name, _)| name == kind)
+                        .map(|(_, table)| table.clone())
+                };
+                entry.timing.push(Timing {
+                    related_pin: timing.related_pin.clone(),
+                    timing_type: timing.timing_type.clone(),
+                    timing_sense: timing.timing_sense.clone(),
+                    cell_rise: table("cell_rise"),
+                    rise_transition: table("rise_transition"),
+                    cell_fall: table("cell_fall"),
+                    fall_transition: table("fall_transition"),
+                });
+            }
+            pins.push(entry);
+        }
+        Library {
+            name: "busarc_tt".to_string(),
+            header: kit.header().unwrap().at_corner(&corner),
+            comments: Vec::new(),
+            cells: vec![Cell {
+                name: read.name.clone(),
+                area: read.area,
+                pins,
+                sequential: Some(Sequential::Ff {
+                    state: ("IQ".to_string(), "IQN".to_string()),
+                    clocked_on: "CLK".to_string(),
+                    next_state: "D".to_string(),
+                    clear: Some("!RESET_B".to_string()),
+                    preset: None,
+                }),
+            }],
+        }
+    }
+
+    // Written in the kit's own units: the ps and fF library holds every time and
+    // capacitance of the ns and pF one times 1000, and mV every voltage.
+    #[test]
+    fn library_is_written_in_the_kit_units() {
+        let nanoseconds = unit_library(&read_kit(&case_path("kit_units_ns.lib")).unwrap());
+        let mut picoseconds = nanoseconds.clone();
+        picoseconds.header = read_kit(&case_path("kit_units_ps.lib"))
+            .unwrap()
+            .header()
+            .unwrap()
+            .at_corner(&crate::kit::kit_corner("tt").unwrap());
+        let first = render(&nanoseconds).unwrap();
+        let second = render(&picoseconds).unwrap();
+        assert!(
+            second.contains("time_unit : \"1ps\";")
+                && second.contains("capacitive_load_unit (1, ff);")
+        );
+        assert!(second.contains("voltage_map (VDD, 1200);"));
+        assert_eq!(first.lines().count(), second.lines().count());
+
+        let mut scaled = 0;
+        for (a, b) in first.lines().zip(second.lines()) {
+            let key = a.trim_start();
+            if key.contains("_unit") {
+                continue;
+            }
+            if !scaled_line(a) {
+                assert_eq!(a, b);
+                continue;
+            }
+            let (x, y) = (line_numbers(a), line_numbers(b));
+            assert!(!x.is_empty() && x.len() == y.len(), "{a} against {b}");
+            for (x, y) in x.iter().zip(&y) {
+                assert!(near(*y, 1000.0 * x, 1e-9), "{a} against {b}");
+            }
+            scaled += 1;
+        }
+        assert!(scaled > 40, "only {scaled} lines scaled");
+    }
+
+    // The probe's cases: a unit line edited, its numbers kept.
+    #[test]
+    fn unit_line_edited_without_its_numbers_is_refused() {
+        for (from, to, line, expected) in [
+            ("time_unit : \"1ns\";", "time_unit : \"1ps\";", 28, "time_unit \"1ps\" does not match the numbers: index_1 of lu_table_template (TIMING_DELAY_7x7ds1)"),
+            ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", 24, "capacitive_load_unit (1, ff) does not match the numbers: index_2 of lu_table_template (TIMING_DELAY_7x7ds1)"),
+        ] {
+            let path = scratch_file("unit-edited", &edited(&typical_text(), from, to));
+            let message = error_text(read_kit(&path).unwrap().header());
+            assert!(message.contains(&format!("{} line {line}: ", path.display())), "{message}");
+            assert!(message.contains(expected), "{message}");
+        }
+
+        let path = scratch_file(
+            "time-edited",
+            &edited(
+                &typical_text(),
+                "time_unit : \"1ns\";",
+                "time_unit : \"1ps\";",
+            ),
+        );
+        let message = error_text(read_kit(&path).unwrap().header());
+        assert!(
+            message.contains("holds 0.0186, which reads 0.0186 ps, outside 0.1 to 100000 ps"),
+            "{message}"
+        );
+        let path = scratch_file(
+            "load-edited",
+            &edited(
+                &typical_text(),
+                "capacitive_load_unit (1,pf);",
+                "capacitive_load_unit (1,ff);",
+            ),
+        );
+        let message = error_text(read_kit(&path).unwrap().header());
+        assert!(
+            message.contains("holds 0.001, which reads 0.001 fF, outside 0.01 to 100000 fF"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn unknown_unit_is_refused_with_its_line() {
+        for (from, to, line, expected) in [
+            (
+                "time_unit : \"1ns\";",
+                "time_unit : \"1parsec\";",
+                28,
+                "time_unit \"1parsec\" is not a unit of time",
+            ),
+            (
+                "capacitive_load_unit (1,pf);",
+                "capacitive_load_unit (1,xf);",
+                24,
+                "capacitive_load_unit (1, xf) is not a unit of capacitance",
+            ),
+            (
+                "voltage_unit : \"1V\";",
+                "voltage_unit : \"1kV\";",
+                29,
+                "voltage_unit \"1kV\" is not a unit of voltage",
+            ),
+            (
+                "pulling_resistance_unit : \"1kohm\";",
+                "pulling_resistance_unit : \"1furlong\";",
+                27,
+                "pulling_resistance_unit \"1furlong\" is not a unit of resistance",
+            ),
+            (
+                "current_unit : \"1uA\";",
+                "current_unit : \"1kA\";",
+                25,
+                "current_unit \"1kA\" is not a unit of current",
+            ),
+            (
+                "leakage_power_unit : \"1pW\";",
+                "leakage_power_unit : \"1W\";",
+                26,
+                "leakage_power_unit \"1W\" is not a unit of power",
+            ),
+            (
+                "time_unit : \"1ns\";",
+                "time_unit : \"0ns\";",
+                28,
+                "time_unit \"0ns\" has a multiplier that is not a positive number",
+            ),
+        ] {
+            let path = scratch_file("unknown-unit", &edited(&typical_text(), from, to));
+            let kit = read_kit(&path).unwrap();
+            for message in [
+                error_text(kit.header()),
+                error_text(kit.cell("sg13g2_dfrbp_1")),
+            ] {
+                assert!(
+                    message.contains(&format!("{} line {line}: {expected}", path.display())),
+                    "{message}"
+                );
+            }
+        }
+    }
+
+    // Each bound of the guard, just inside and just past, on the template and on a table's own index.
+    #[test]
+    fn index_guard_just_inside_and_past() {
+        let template_1 = "index_1 (\"0.01, 0.1\");";
+        let template_2 = "index_2 (\"0.001, 0.01, 0.1\");";
+        for (from, inside, past, unit, line) in [
+            (
+                template_1,
+                "index_1 (\"0.000101, 0.1\");",
+                "index_1 (\"0.000099, 0.1\");",
+                "time_unit \"1ns\"",
+                4,
+            ),
+            (
+                template_1,
+                "index_1 (\"0.01, 99.9\");",
+                "index_1 (\"0.01, 100.1\");",
+                "time_unit \"1ns\"",
+                4,
+            ),
+            (
+                template_2,
+                "index_2 (\"0.0000101, 0.01, 0.1\");",
+                "index_2 (\"0.0000099, 0.01, 0.1\");",
+                "capacitive_load_unit (1, pf)",
+                9,
+            ),
+            (
+                template_2,
+                "index_2 (\"0.001, 0.01, 99.9\");",
+                "index_2 (\"0.001, 0.01, 100.1\");",
+                "capacitive_load_unit (1, pf)",
+                9,
+            ),
+        ] {
+            let kit = read_kit(&scratch_file(
+                "guard-inside",
+                &edited(SMALL_KIT, from, inside),
+            ))
+            .unwrap();
+            assert!(
+                kit.header().is_ok(),
+                "{inside}: {}",
+                error_text(kit.header())
+            );
+            assert!(kit.cell("test_buffer").is_ok(), "{inside}");
+
+            let path = scratch_file("guard-past", &edited(SMALL_KIT, from, past));
+            let kit = read_kit(&path).unwrap();
+            for message in [
+                error_text(kit.header()),
+                error_text(kit.cell("test_buffer")),
+            ] {
+                assert!(
+                    message.contains(&format!(
+                        "{} line {line}: {unit} does not match the numbers",
+                        path.display()
+                    )),
+                    "{past}: {message}"
+                );
+                assert!(
+                    message.contains("lu_table_template (delay_2x3) at line 31")
+                        || message.contains("lu_table_template (delay_2x3) at line 32"),
+                    "{message}"
+                );
+            }
+        }
+
+        // a table's own index, past the upper load bound
+        let own = SMALL_KIT.replace(
+            "cell_rise (delay_2x3) {\n",
+            "cell_rise (delay_2x3) {\n      index_2 (\"0.001, 0.01, 100.1\");\n",
+        );
+        let path = scratch_file("guard-own-index", &own);
+        let kit = read_kit(&path).unwrap();
+        assert!(kit.header().is_ok());
+        let message = error_text(kit.cell("test_buffer"));
+        assert!(message.contains("line 9: capacitive_load_unit (1, pf) does not match the numbers: index_2 of cell_rise (delay_2x3) at line 48 holds 100.1"), "{message}");
+        let own = own.replace("100.1", "99.9");
+        assert!(read_kit(&scratch_file("guard-own-inside", &own))
+            .unwrap()
+            .cell("test_buffer")
+            .is_ok());
+    }
+
+    // OPERATING POINT
+    #[test]
+    fn kit_headers_match_their_corners() {
+        for (corner, file) in [
+            ("tt", "typ_1p20V_25C"),
+            ("ss", "slow_1p08V_125C"),
+            ("ff", "fast_1p32V_m40C"),
+        ] {
+            let kit = read_kit(&kit_path(file)).unwrap();
+            kit.check_corner(&crate::kit::kit_corner(corner).unwrap())
+                .unwrap();
+        }
+        let path = kit_path("typ_1p20V_25C");
+        let message = error_text(
+            read_kit(&path)
+                .unwrap()
+                .check_corner(&crate::kit::kit_corner("ss").unwrap()),
+        );
+        assert!(
+            message.contains(&format!(
+                "{} line 48: nom_voltage is 1.2 V, but the decks of corner ss run at 1.08 V",
+                path.display()
+            )),
+            "{message}"
+        );
+    }
+
+    // The probe's case: the tt header edited to 1.08 V and 125 C.
+    #[test]
+    fn header_of_another_operating_point_is_refused() {
+        let tt = crate::kit::kit_corner("tt").unwrap();
+        let mut text = typical_text();
+        for (from, to) in [
+            ("nom_voltage : 1.2;", "nom_voltage : 1.08;"),
+            ("nom_temperature : 25;", "nom_temperature : 125;"),
+            (
+                "    temperature : 25;\n    voltage : 1.2;",
+                "    temperature : 125;\n    voltage : 1.08;",
+            ),
+        ] {
+            text = edited(&text, from, to);
+        }
+        let path = scratch_file("slow-typical", &text);
+        let message = error_text(read_kit(&path).unwrap().check_corner(&tt));
+        assert!(
+            message.contains(&format!(
+                "{} line 48: nom_voltage is 1.08 V, but the decks of corner tt run at 1.2 V",
+                path.display()
+            )),
+            "{message}"
+        );
+
+        let text = edited(&text, "nom_voltage : 1.08;", "nom_voltage : 1.2;");
+        let text = edited(&text, "nom_temperature : 125;", "nom_temperature : 25;");
+        let path = scratch_file("slow-conditions", &text);
+        let message = error_text(read_kit(&path).unwrap().check_corner(&tt));
+        assert!(message.contains(&format!("{} line 59: operating_conditions (sg13g2_stdcell_typ_1p20V_25C) voltage is 1.08 V, but the decks of corner tt run at 1.2 V", path.display())), "{message}");
+
+        let text = edited(&text, "    voltage : 1.08;", "    voltage : 1.2;");
+        let path = scratch_file("slow-temperature", &text);
+        let message = error_text(read_kit(&path).unwrap().check_corner(&tt));
+        assert!(message.contains(&format!("{} line 58: operating_conditions (sg13g2_stdcell_typ_1p20V_25C) temperature is 125 C, but the decks of corner tt run at 25 C", path.display())), "{message}");
+    }
+
+    #[test]
+    fn operating_point_tolerance_just_inside_and_past() {
+        let tt = crate::kit::kit_corner("tt").unwrap();
+        assert!(read_kit(&scratch_file("point", SMALL_KIT))
+            .unwrap()
+            .check_corner(&tt)
+            .is_ok());
+        for (from, inside, past, line, name) in [
+            (
+                "nom_voltage : 1.2;",
+                ["nom_voltage : 1.20009;", "nom_voltage : 1.19991;"],
+                ["nom_voltage : 1.20011;", "nom_voltage : 1.19989;"],
+                21,
+                "nom_voltage",
+            ),
+            (
+                "nom_temperature : 25;",
+                ["nom_temperature : 25.009;", "nom_temperature : 24.991;"],
+                ["nom_temperature : 25.011;", "nom_temperature : 24.989;"],
+                20,
+                "nom_temperature",
+            ),
+            (
+                "\nvoltage : 1.2;",
+                ["\nvoltage : 1.20009;", "\nvoltage : 1.19991;"],
+                ["\nvoltage : 1.20011;", "\nvoltage : 1.19989;"],
+                25,
+                "operating_conditions (busarc_test_typ) voltage",
+            ),
+            (
+                "\ntemperature : 25;",
+                ["\ntemperature : 25.009;", "\ntemperature : 24.991;"],
+                ["\ntemperature : 25.011;", "\ntemperature : 24.989;"],
+                24,
+                "operating_conditions (busarc_test_typ) temperature",
+            ),
+        ] {
+            for inside in inside {
+                let kit = read_kit(&scratch_file(
+                    "point-inside",
+                    &edited(SMALL_KIT, from, inside),
+                ))
+                .unwrap();
+                assert!(kit.check_corner(&tt).is_ok(), "{inside}");
+            }
+            for past in past {
+                let path = scratch_file("point-past", &edited(SMALL_KIT, from, past));
+                let message = error_text(read_kit(&path).unwrap().check_corner(&tt));
+                assert!(
+                    message.contains(&format!("{} line {line}: {name} is ", path.display())),
+                    "{past}: {message}"
+                );
+            }
+        }
+
+        // compared in SI: 1200 mV is 1.2 V
+        let millivolts = SMALL_KIT
+            .replace("voltage_unit : \"1V\";", "voltage_unit : \"1mV\";")
+            .replace("voltage : 1.2;", "voltage : 1200;");
+        assert!(read_kit(&scratch_file("point-mv", &millivolts))
+            .unwrap()
+            .check_corner(&tt)
+            .is_ok());
+        let message = error_text(
+            read_kit(&scratch_file("point-mv-ss", &millivolts))
+                .unwrap()
+                .check_corner(&crate::kit::kit_corner("ss").unwrap()),
+        );
+        assert!(
+            message.contains("nom_voltage is 1.2 V, but the decks of corner ss run at 1.08 V"),
+            "{message}"
+        );
+
+        let garbled = edited(
+            SMALL_KIT,
+            "nom_temperature : 25;",
+            "nom_temperature : warm;",
+        );
+        let message = error_text(
+            read_kit(&scratch_file("point-garbled", &garbled))
+                .unwrap()
+                .check_corner(&tt),
+        );
+        assert!(
+            message.contains("line 20: nom_temperature \"warm\" is not a number"),
             "{message}"
         );
     }

@@ -141,22 +141,19 @@ pub fn render(library: &Library) -> Result<String> {
     }
 
     // units and thresholds
+    let written = header.written_units()?;
     out.line(format!("delay_model : {};", header.delay_model));
-    out.line(format!("time_unit : \"{}\";", header.time_unit));
-    out.line(format!("voltage_unit : \"{}\";", header.voltage_unit));
-    out.line(format!("current_unit : \"{}\";", header.current_unit));
+    out.line(format!("time_unit : \"{}\";", written.time));
+    out.line(format!("voltage_unit : \"{}\";", written.voltage));
+    out.line(format!("current_unit : \"{}\";", written.current));
     out.line(format!(
         "pulling_resistance_unit : \"{}\";",
-        header.pulling_resistance_unit
+        written.resistance
     ));
-    out.line(format!(
-        "leakage_power_unit : \"{}\";",
-        header.leakage_power_unit
-    ));
+    out.line(format!("leakage_power_unit : \"{}\";", written.power));
     out.line(format!(
         "capacitive_load_unit ({}, {});",
-        number(header.capacitive_load_unit.0),
-        header.capacitive_load_unit.1
+        written.load.0, written.load.1
     ));
     for (name, value) in [
         ("input_threshold_pct_rise", header.input_threshold_pct_rise),
@@ -431,7 +428,7 @@ fn numbers(values: &[f64], scale: f64) -> String {
         .join(", ")
 }
 
-fn number(value: f64) -> String {
+pub(super) fn number(value: f64) -> String {
     if value == 0.0 {
         return "0".to_string();
     }
