@@ -1,9 +1,11 @@
 use anyhow::{anyhow, bail, Context, Result};
 use sha2::{Digest, Sha256};
+use std::collections::BTreeSet;
 use std::fs;
 use std::path::{Path, PathBuf};
 
 pub const KIT_NAME: &str = "ihp-sg13g2";
+pub const MODEL_FILE_LIMIT: usize = 64; // files followed from one corner section
 
 #[derive(Clone, Debug)]
 pub struct Kit {
@@ -36,6 +38,23 @@ impl Corner {
     pub fn extrapolated(&self) -> bool {
         self.temp < -40.0 || self.temp > 125.0
     }
+
+    // One of tt, ss and ff exactly as the kit ships it, with a kit Liberty header to match
+    pub fn shipped(&self) -> bool {
+        kit_corner(&self.name).is_ok_and(|kit| kit == *self)
+    }
+}
+
+// Worker folders and ngspice children see PDK_ROOT from their own folders, so a
+// relative root is made absolute once, before any thread starts.
+pub fn absolute_pdk_root() -> Result<()> {
+    let Some(root) = std::env::var_os("PDK_ROOT") else { return Ok(()) };
+    if root.is_empty() || Path::new(&root).is_absolute() {
+        return Ok(());
+    }
+    let absolute = std::path::absolute(&root).with_context(|| format!("resolving PDK_ROOT {}", Path::new(&root).display()))?;
+    std::env::set_var("PDK_ROOT", absolute);
+    Ok(())
 }
 
 pub fn kit_corner(name: &str) -> Result<Corner> {
@@ -53,7 +72,9 @@ impl Kit {
         if name != KIT_NAME {
             bail!("kit '{name}' is not supported: BUSARC characterises {KIT_NAME} only");
         }
-        let root = pdk_root.join(name);
+        let root = std::path::absolute(pdk_root)
+            .with_context(|| format!("resolving PDK_ROOT {}", pdk_root.display()))?
+            .join(name);
         if !root.is_dir() {
             bail!("kit '{name}' not found under {}", pdk_root.display());
         }
@@ -67,7 +88,10 @@ impl Kit {
     }
 
     pub fn from_env(name: &str) -> Result<Kit> {
-        let root = std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?;
+        let root = std::env::var_os("PDK_ROOT").ok_or_else(|| anyhow!("PDK_ROOT is not set"))?;
+        if root.is_empty() {
+            bail!("PDK_ROOT is set but empty");
+        }
         Kit::open(Path::new(&root), name)
     }
 
@@ -105,18 +129,83 @@ impl Kit {
         Ok(path)
     }
 
-    pub fn check_section(&self, corner: &Corner) -> Result<()> {
-        let text = read(&self.corner_lib())?;
-        let wanted = corner.section();
-        let found = text.lines().any(|line| {
-            let mut words = line.split_whitespace();
-            matches!(words.next(), Some(w) if w.eq_ignore_ascii_case(".lib"))
-                && words.next().is_some_and(|w| w.eq_ignore_ascii_case(&wanted))
-        });
-        if !found {
-            bail!("{} has no section {wanted}", self.corner_lib().display());
+    // MODEL FILES
+    // Every file that the corner's section pulls in must be there before the first deck,
+    // else each deck fails alike and names the file only in its log. Names resolve as
+    // ngspice resolves them for our decks: on the sourcepath that .spiceinit sets, then
+    // beside the file that names them.
+    pub fn check_models(&self, corner: &Corner) -> Result<()> {
+        let init = self.read_spiceinit()?;
+        for (path, line) in &init.osdi {
+            if !path.is_file() {
+                bail!("{} line {line}: OSDI file {} is missing", self.spiceinit().display(), path.display());
+            }
         }
-        Ok(())
+
+        let corner_lib = self.corner_lib();
+        let name = corner_lib.file_name().unwrap_or_default().to_string_lossy().into_owned();
+        let Some(found) = resolve(&name, None, &init.sourcepath) else {
+            bail!(
+                "{name} is on no folder of the sourcepath that {} sets ({})",
+                self.spiceinit().display(),
+                shown(&init.sourcepath)
+            );
+        };
+        let section = corner.section();
+        let lines = section_lines(&found, &section)?
+            .ok_or_else(|| anyhow!("{} has no section {section}", found.display()))?;
+        let source = (found.clone(), Some(section.to_ascii_lowercase()));
+        let mut walk = Walk { sourcepath: &init.sourcepath, visited: BTreeSet::from([source.clone()]), open: vec![source] };
+        walk.follow(&found, lines)
+    }
+
+    fn read_spiceinit(&self) -> Result<SpiceInit> {
+        let path = self.spiceinit();
+        let text = read(&path)?;
+        let pdk_root = self.root.parent().ok_or_else(|| anyhow!("kit root {} has no parent", self.root.display()))?;
+        let expand = |word: &str, line: usize| -> Result<PathBuf> {
+            let word = word.trim_matches(|c| c == '\'' || c == '"');
+            let expanded = word.replace("$PDK_ROOT", &pdk_root.to_string_lossy()).replace("$PDK", &self.name);
+            if expanded.contains('$') {
+                bail!("{} line {line}: {word} names a variable other than $PDK_ROOT, $PDK and $sourcepath", path.display());
+            }
+            Ok(PathBuf::from(expanded))
+        };
+
+        let mut init = SpiceInit { sourcepath: Vec::new(), osdi: Vec::new() };
+        for (index, line) in text.lines().enumerate() {
+            let number = index + 1;
+            let line = line.trim();
+            let mut words = line.split_whitespace();
+            let command = words.next().unwrap_or("").to_ascii_lowercase();
+            let rest = line[command.len()..].trim();
+            match command.as_str() {
+                "set" | "setcs" if rest.starts_with("sourcepath") => {
+                    let list = rest["sourcepath".len()..].trim_start().trim_start_matches('=').trim();
+                    let Some(list) = list.strip_prefix('(').and_then(|list| list.strip_suffix(')')) else {
+                        bail!("{} line {number}: sourcepath is not a list in parentheses", path.display());
+                    };
+                    let mut paths = Vec::new();
+                    for word in list.split_whitespace() {
+                        if word == "$sourcepath" {
+                            paths.extend(init.sourcepath.iter().cloned());
+                        } else {
+                            paths.push(expand(word, number)?);
+                        }
+                    }
+                    init.sourcepath = paths;
+                }
+                "osdi" => {
+                    let file = expand(rest, number)?;
+                    if !file.is_absolute() {
+                        bail!("{} line {number}: OSDI file {} is not an absolute path, so ngspice would look for it in each worker folder", path.display(), file.display());
+                    }
+                    init.osdi.push((file, number));
+                }
+                _ => {}
+            }
+        }
+        Ok(init)
     }
 
     pub fn subckt(&self, cell: &str) -> Result<Netlist> {
@@ -153,6 +242,123 @@ impl Kit {
             .map(|(width, height)| width * height)
             .with_context(|| format!("in {}", path.display()))
     }
+}
+
+struct SpiceInit {
+    sourcepath: Vec<PathBuf>,
+    osdi: Vec<(PathBuf, usize)>, // file, line
+}
+
+type Source = (PathBuf, Option<String>); // file, section
+
+struct Walk<'a> {
+    sourcepath: &'a [PathBuf],
+    visited: BTreeSet<Source>,
+    open: Vec<Source>, // the chain that leads to the file being read
+}
+
+impl Walk<'_> {
+    // .include FILE and .lib FILE SECTION in the given lines of one file
+    fn follow(&mut self, file: &Path, lines: Vec<(usize, String)>) -> Result<()> {
+        for (number, line) in lines {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let command = words[0].to_ascii_lowercase();
+            let (name, section) = match (command.as_str(), words.as_slice()) {
+                (command, [_, name, ..]) if command.starts_with(".inc") => (unquote(name), None),
+                (".lib", [_, name, section, ..]) => (unquote(name), Some(unquote(section))),
+                _ => continue,
+            };
+            let here = || format!("{} line {number}", file.display());
+            let Some(found) = resolve(name, file.parent(), self.sourcepath) else {
+                bail!(
+                    "{}: model file {name} is missing (looked beside the file that names it and on the sourcepath {})",
+                    here(),
+                    shown(self.sourcepath)
+                );
+            };
+            let source = (found.clone(), section.map(str::to_ascii_lowercase));
+            if self.open.contains(&source) {
+                bail!("{}: {name} includes itself", here());
+            }
+            if !self.visited.insert(source.clone()) {
+                continue;
+            }
+            if self.visited.len() > MODEL_FILE_LIMIT {
+                bail!("{}: more than {MODEL_FILE_LIMIT} model files follow from the corner section", here());
+            }
+            let inner = match section {
+                Some(section) => section_lines(&found, section)
+                    .with_context(here)?
+                    .ok_or_else(|| anyhow!("{}: {} has no section {section}", here(), found.display()))?,
+                None => whole_lines(&found).with_context(here)?,
+            };
+            self.open.push(source);
+            self.follow(&found, inner)?;
+            self.open.pop();
+        }
+        Ok(())
+    }
+}
+
+// Lines between .lib SECTION and its .endl, with their numbers
+fn section_lines(path: &Path, section: &str) -> Result<Option<Vec<(usize, String)>>> {
+    let text = read(path)?;
+    let mut inside = false;
+    let mut lines = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [command, name] if command.eq_ignore_ascii_case(".lib") && unquote(name).eq_ignore_ascii_case(section) => inside = true,
+            [command, ..] if inside && command.to_ascii_lowercase().starts_with(".endl") => return Ok(Some(lines)),
+            [command, ..] if inside && command.starts_with('.') => lines.push((index + 1, line.trim().to_string())),
+            _ => {}
+        }
+    }
+    if inside {
+        bail!("{}: section {section} has no .endl", path.display());
+    }
+    Ok(None)
+}
+
+// A whole included file, less the sections it defines, which count only where named.
+fn whole_lines(path: &Path) -> Result<Vec<(usize, String)>> {
+    let text = read(path)?;
+    let mut defining = false;
+    let mut lines = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [command, _] if command.eq_ignore_ascii_case(".lib") => defining = true,
+            [command, ..] if command.to_ascii_lowercase().starts_with(".endl") => defining = false,
+            [command, ..] if !defining && command.starts_with('.') => lines.push((index + 1, line.trim().to_string())),
+            _ => {}
+        }
+    }
+    Ok(lines)
+}
+
+// ngspice tries the worker folder first, which holds no model file, then each
+// sourcepath folder, then the folder of the file that names it.
+fn resolve(name: &str, beside: Option<&Path>, sourcepath: &[PathBuf]) -> Option<PathBuf> {
+    let name = Path::new(name);
+    if name.is_absolute() {
+        return name.is_file().then(|| name.to_path_buf());
+    }
+    sourcepath
+        .iter()
+        .map(PathBuf::as_path)
+        .chain(beside)
+        .map(|folder| folder.join(name))
+        .find(|path| path.is_file())
+}
+
+fn unquote(word: &str) -> &str {
+    word.trim_matches(|c| c == '"' || c == '\'')
+}
+
+fn shown(paths: &[PathBuf]) -> String {
+    let shown: Vec<String> = paths.iter().map(|path| path.display().to_string()).collect();
+    shown.join(", ")
 }
 
 pub fn extract_subckt(text: &str, cell: &str) -> Result<Netlist> {
@@ -267,5 +473,196 @@ mod tests {
         assert!(!corner.extrapolated());
         corner.temp = -40.5;
         assert!(corner.extrapolated());
+    }
+
+    #[test]
+    fn shipped_corners_are_the_kit_corners() {
+        for name in ["tt", "ss", "ff"] {
+            assert!(kit_corner(name).unwrap().shipped(), "{name}");
+        }
+        let mut corner = kit_corner("tt").unwrap();
+        corner.vdd = 1.1;
+        assert!(!corner.shipped());
+        let mut corner = kit_corner("ss").unwrap();
+        corner.name = "ss_cold".into();
+        assert!(!corner.shipped());
+    }
+
+    // MODEL FILES
+    // A small kit tree of our own, with every file that Kit::open asks for.
+    struct FakeKit {
+        pdk_root: PathBuf,
+    }
+
+    impl FakeKit {
+        fn new(name: &str, corner_lib: &str, spiceinit: &str) -> FakeKit {
+            static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+            let count = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+            let pdk_root = std::env::temp_dir().join(format!("busarc-kit-{}-{count}-{name}", std::process::id()));
+            let _ = fs::remove_dir_all(&pdk_root);
+            let fake = FakeKit { pdk_root };
+            for path in [
+                "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+                "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+                "libs.tech/ngspice/osdi/psp103.osdi",
+            ] {
+                fake.write(path, "");
+            }
+            fake.write("libs.tech/ngspice/models/cornerMOSlv.lib", corner_lib);
+            fake.write("libs.tech/ngspice/.spiceinit", spiceinit);
+            fake
+        }
+
+        fn write(&self, path: &str, text: &str) -> PathBuf {
+            let path = self.pdk_root.join(KIT_NAME).join(path);
+            fs::create_dir_all(path.parent().unwrap()).unwrap();
+            fs::write(&path, text).unwrap();
+            path
+        }
+
+        fn check(&self, process: &str) -> Result<()> {
+            let mut corner = kit_corner("tt").unwrap();
+            corner.process = process.into();
+            Kit::open(&self.pdk_root, KIT_NAME).unwrap().check_models(&corner)
+        }
+    }
+
+    impl Drop for FakeKit {
+        fn drop(&mut self) {
+            let _ = fs::remove_dir_all(&self.pdk_root);
+        }
+    }
+
+    const SPICEINIT: &str = "* sourcepath as the kit sets it\nsetcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models )\n\nosdi  '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n";
+    const CORNER_LIB: &str = "* corners\n.LIB mos_tt\n  .param a = 1\n  .include mos_mod.lib\n.ENDL mos_tt\n\n.LIB mos_ss\n  .include \"mos_missing.lib\"\n.ENDL mos_ss\n\n.LIB mos_ff\n  .lib 'extra.lib' fast\n.ENDL mos_ff\n";
+    const MOS_MOD: &str = ".subckt n d g s b\n.include mos_parm.lib\n.ends\n.subckt p d g s b\n.include mos_parm.lib\n.ends\n.lib unused\n.include never_there.lib\n.endl\n";
+
+    fn fake_kit(name: &str) -> FakeKit {
+        let fake = FakeKit::new(name, CORNER_LIB, SPICEINIT);
+        fake.write("libs.tech/ngspice/models/mos_mod.lib", MOS_MOD);
+        fake.write("libs.tech/ngspice/models/mos_parm.lib", "* parameters\n");
+        fake.write("libs.tech/ngspice/models/extra.lib", "* sections\n.lib fast\n.include mos_mod.lib\n.endl fast\n");
+        fake
+    }
+
+    #[test]
+    fn model_files_are_followed_through_the_section() {
+        let fake = fake_kit("followed");
+        fake.check("tt").unwrap();
+        fake.check("ff").unwrap();
+
+        let message = format!("{:#}", fake.check("ss").unwrap_err());
+        assert!(message.contains("cornerMOSlv.lib line 8: model file mos_missing.lib is missing"), "{message}");
+
+        let message = format!("{:#}", fake.check("xx").unwrap_err());
+        assert!(message.contains("cornerMOSlv.lib has no section mos_xx"), "{message}");
+    }
+
+    #[test]
+    fn missing_file_deeper_down_is_named_with_its_includer() {
+        let fake = fake_kit("deeper");
+        fs::remove_file(fake.pdk_root.join(KIT_NAME).join("libs.tech/ngspice/models/mos_parm.lib")).unwrap();
+        let message = format!("{:#}", fake.check("tt").unwrap_err());
+        assert!(message.contains("mos_mod.lib line 2: model file mos_parm.lib is missing"), "{message}");
+        assert!(message.contains("libs.tech/ngspice/models"), "{message}");
+    }
+
+    #[test]
+    fn missing_lib_section_is_named() {
+        let fake = fake_kit("section");
+        fake.write("libs.tech/ngspice/models/extra.lib", "* sections\n.lib slow\n.endl slow\n");
+        let message = format!("{:#}", fake.check("ff").unwrap_err());
+        assert!(message.contains("cornerMOSlv.lib line 12: ") && message.contains("extra.lib has no section fast"), "{message}");
+
+        fake.write("libs.tech/ngspice/models/extra.lib", "* sections\n.lib fast\n.include mos_mod.lib\n");
+        let message = format!("{:#}", fake.check("ff").unwrap_err());
+        assert!(message.contains("section fast has no .endl"), "{message}");
+    }
+
+    #[test]
+    fn file_beside_its_includer_is_found() {
+        let fake = FakeKit::new("beside", ".lib mos_tt\n.include sub/deeper.lib\n.endl\n", SPICEINIT);
+        fake.write("libs.tech/ngspice/models/sub/deeper.lib", ".include leaf.lib\n");
+        fake.write("libs.tech/ngspice/models/sub/leaf.lib", "* leaf\n");
+        fake.check("tt").unwrap();
+        fs::remove_file(fake.pdk_root.join(KIT_NAME).join("libs.tech/ngspice/models/sub/leaf.lib")).unwrap();
+        let message = format!("{:#}", fake.check("tt").unwrap_err());
+        assert!(message.contains("deeper.lib line 1: model file leaf.lib is missing"), "{message}");
+    }
+
+    #[test]
+    fn include_loop_is_refused() {
+        let fake = FakeKit::new("loop", ".lib mos_tt\n.include first.lib\n.endl\n", SPICEINIT);
+        fake.write("libs.tech/ngspice/models/first.lib", ".include second.lib\n");
+        fake.write("libs.tech/ngspice/models/second.lib", "* back\n.inc first.lib\n");
+        let message = format!("{:#}", fake.check("tt").unwrap_err());
+        assert!(message.contains("second.lib line 2: first.lib includes itself"), "{message}");
+    }
+
+    // A chain of distinct files: MODEL_FILE_LIMIT files with the corner section pass, one more fails.
+    #[test]
+    fn model_file_count_just_inside_and_past() {
+        for (files, passes) in [(MODEL_FILE_LIMIT - 1, true), (MODEL_FILE_LIMIT, false)] {
+            let fake = FakeKit::new("chain", ".lib mos_tt\n.include chain_1.lib\n.endl\n", SPICEINIT);
+            for number in 1..=files {
+                let next = if number < files { format!(".include chain_{}.lib\n", number + 1) } else { String::new() };
+                fake.write(&format!("libs.tech/ngspice/models/chain_{number}.lib"), &next);
+            }
+            let result = fake.check("tt");
+            assert_eq!(result.is_ok(), passes, "{files} files: {result:?}");
+            if let Err(error) = result {
+                assert!(error.to_string().contains(&format!("more than {MODEL_FILE_LIMIT} model files")), "{error}");
+            }
+        }
+    }
+
+    #[test]
+    fn spiceinit_paths_are_checked() {
+        let fake = fake_kit("osdi");
+        fs::remove_file(fake.pdk_root.join(KIT_NAME).join("libs.tech/ngspice/osdi/psp103.osdi")).unwrap();
+        let message = format!("{:#}", fake.check("tt").unwrap_err());
+        assert!(message.contains(".spiceinit line 4: OSDI file") && message.contains("psp103.osdi is missing"), "{message}");
+
+        for (text, expected) in [
+            ("setcs sourcepath = ( $HOME/models )\n", "line 1: $HOME/models names a variable other than"),
+            ("osdi 'psp103.osdi'\n", "line 1: OSDI file psp103.osdi is not an absolute path"),
+            ("setcs sourcepath = $PDK_ROOT/$PDK/libs.tech/ngspice/models\n", "line 1: sourcepath is not a list in parentheses"),
+            ("* no sourcepath\n", "cornerMOSlv.lib is on no folder of the sourcepath"),
+        ] {
+            let fake = FakeKit::new("spiceinit", CORNER_LIB, text);
+            let message = format!("{:#}", fake.check("tt").unwrap_err());
+            assert!(message.contains(expected), "{text}: {message}");
+        }
+
+        // a later sourcepath line without $sourcepath replaces the list
+        let replaced = format!("{SPICEINIT}setcs sourcepath = ( $PDK_ROOT/$PDK/libs.ref )\n");
+        let fake = FakeKit::new("replaced", CORNER_LIB, &replaced);
+        let message = format!("{:#}", fake.check("tt").unwrap_err());
+        assert!(message.contains("is on no folder of the sourcepath"), "{message}");
+    }
+
+    #[test]
+    fn real_kit_models_pass_at_every_corner() {
+        let kit = Kit::from_env(KIT_NAME).unwrap();
+        for name in ["tt", "ss", "ff"] {
+            kit.check_models(&kit_corner(name).unwrap()).unwrap();
+        }
+    }
+
+    #[test]
+    fn relative_pdk_root_gives_an_absolute_kit_root() {
+        let pdk_root = std::path::absolute(std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit root for this test")).unwrap();
+        let here = std::env::current_dir().unwrap();
+        let mut relative = PathBuf::new();
+        for _ in here.components().skip(1) {
+            relative.push("..");
+        }
+        relative.push(pdk_root.strip_prefix("/").unwrap());
+        assert!(relative.is_relative());
+
+        let kit = Kit::open(&relative, KIT_NAME).unwrap();
+        assert!(kit.root.is_absolute(), "{}", kit.root.display());
+        assert!(kit.corner_lib().is_file());
+        kit.check_models(&kit_corner("tt").unwrap()).unwrap();
     }
 }
