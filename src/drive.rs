@@ -359,7 +359,7 @@ pub fn run(request: &Request) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> 
     let ngspice = crate::ngspice::version()?;
     let mut decks = Vec::new();
     for corner in [first, second] {
-        kit.check_section(corner)?;
+        kit.check_models(corner)?;
         let inputs = DeckInputs { cell, netlist: &netlist, corner, target: &request.target, hold: &held, models: &models, ngspice: &ngspice };
         decks.push(checked_deck(&template, &inputs)?);
     }

@@ -160,10 +160,13 @@ pub fn read_netlist(build: &Path, cell: &str) -> Result<Netlist> {
 impl Session {
     pub fn open(options: &Options) -> Result<Session> {
         let kit = Kit::from_env(&options.kit)?;
-        kit.check_section(&options.corner)?;
+        kit.check_models(&options.corner)?;
         let table = CellTable::load(&options.cell_table)?;
         let kit_library = liberty::read_kit(&kit.liberty(&options.corner.process)?)?;
-        let header = kit_library.header()?;
+        if options.corner.shipped() {
+            kit_library.check_corner(&options.corner)?;
+        }
+        let header = kit_library.header()?.at_corner(&options.corner);
         let thresholds = thresholds(&header)?;
         let pool = Pool::new(&options.build, &kit.spiceinit(), options.workers)?;
         Ok(Session {

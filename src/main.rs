@@ -171,6 +171,7 @@ fn hold_build(build: &Path) -> Result<Lock> {
 }
 
 fn main() -> Result<()> {
+    kit::absolute_pdk_root()?;
     let cli = Cli::parse();
     children::end_on_signals()?;
     let command = match cli.command {

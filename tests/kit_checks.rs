@@ -1,0 +1,397 @@
+use std::os::unix::fs::PermissionsExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use busarc::cell::CellTable;
+use busarc::deck::{timing_deck, Setting, Template};
+use busarc::kit::{kit_corner, Kit, KIT_NAME};
+use busarc::liberty::{read_kit, KitLibrary};
+
+const TYPICAL_LIBERTY: &str = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+const MOS_MODELS: &str = "libs.tech/ngspice/models/sg13g2_moslv_mod.lib";
+
+fn pdk_root() -> PathBuf {
+    PathBuf::from(
+        std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root for these tests"),
+    )
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("busarc-kit-checks-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+// A copy of the kit made of symlinks, with the edited file as a real copy, or
+// left out where the edit gives no text.
+fn temporary_kit(dir: &Path, file: &str, edit: impl Fn(String) -> Option<String>) -> PathBuf {
+    let source = pdk_root().join(KIT_NAME);
+    let root = dir.join("pdk");
+    let mut into = root.join(KIT_NAME);
+    let mut from = source.clone();
+    std::fs::create_dir_all(&into).unwrap();
+    let parts: Vec<&str> = file.split('/').collect();
+    for (depth, part) in parts.iter().enumerate() {
+        for entry in std::fs::read_dir(&from).unwrap() {
+            let entry = entry.unwrap();
+            if entry.file_name() != *part {
+                std::os::unix::fs::symlink(entry.path(), into.join(entry.file_name())).unwrap();
+            }
+        }
+        from.push(part);
+        into.push(part);
+        if depth + 1 < parts.len() {
+            std::fs::create_dir_all(&into).unwrap();
+        }
+    }
+    if let Some(text) = edit(std::fs::read_to_string(&from).unwrap()) {
+        std::fs::write(&into, text).unwrap();
+    }
+    root
+}
+
+fn replaced(text: String, pairs: &[(&str, &str)]) -> String {
+    let mut text = text;
+    for (from, to) in pairs {
+        assert_eq!(text.matches(from).count(), 1, "{from}");
+        text = text.replace(from, to);
+    }
+    text
+}
+
+// A stand-in ngspice that answers --version and notes every deck it is given,
+// with the PDK_ROOT it sees, before it fails the deck.
+fn fake_ngspice(dir: &Path) -> (PathBuf, PathBuf) {
+    let bin = dir.join("bin");
+    std::fs::create_dir_all(&bin).unwrap();
+    let notes = dir.join("ngspice-runs");
+    let script = bin.join("ngspice");
+    let text = format!(
+        "#!/bin/sh\nif [ \"$1\" = --version ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\nif [ -d \"$PDK_ROOT/{KIT_NAME}\" ]; then found=yes; else found=no; fi\necho \"$PDK_ROOT $found\" >> '{}'\nexit 1\n",
+        notes.display()
+    );
+    std::fs::write(&script, text).unwrap();
+    std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
+    (bin, notes)
+}
+
+fn busarc(args: &[&str], pdk_root: &Path, bin: &Path) -> Output {
+    let path = format!(
+        "{}:{}",
+        bin.display(),
+        std::env::var("PATH").unwrap_or_default()
+    );
+    Command::new(env!("CARGO_BIN_EXE_busarc"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(args)
+        .env("PDK_ROOT", pdk_root)
+        .env("PATH", path)
+        .env_remove("RUST_BACKTRACE")
+        .output()
+        .unwrap()
+}
+
+fn earlier_outputs(build: &Path) -> [PathBuf; 2] {
+    let outputs = [
+        build.join("lib/tt/busarc_tt.lib"),
+        build.join("report/tt.md"),
+    ];
+    for path in &outputs {
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(path, "earlier run").unwrap();
+    }
+    outputs
+}
+
+// A kit that the run must refuse before its first deck, losing nothing.
+fn refused_before_any_run(
+    name: &str,
+    file: &str,
+    edit: impl Fn(String) -> Option<String>,
+    expected: &[String],
+) {
+    let dir = scratch(name);
+    let pdk = temporary_kit(&dir, file, edit);
+    let (bin, notes) = fake_ngspice(&dir);
+    let build = dir.join("build");
+    let earlier = earlier_outputs(&build);
+    let output = busarc(
+        &[
+            "run",
+            "--cells",
+            "sg13g2_dfrbp_1",
+            "--corner",
+            "tt",
+            "-j",
+            "2",
+            "--build",
+            build.to_str().unwrap(),
+        ],
+        &pdk,
+        &bin,
+    );
+    let said = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{said}");
+    for text in expected {
+        assert!(said.contains(text.as_str()), "{text} not in: {said}");
+    }
+    assert!(!notes.exists(), "a deck ran: {said}");
+    assert!(earlier.iter().all(|path| path.exists()), "{said}");
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+// MODEL FILES
+#[test]
+fn missing_model_file_is_named_before_any_run() {
+    refused_before_any_run(
+        "missing-models",
+        MOS_MODELS,
+        |_| None,
+        &["cornerMOSlv.lib line 114: model file sg13g2_moslv_mod.lib is missing".to_string()],
+    );
+}
+
+#[test]
+fn drive_names_a_missing_model_file() {
+    let dir = scratch("drive-models");
+    let pdk = temporary_kit(&dir, MOS_MODELS, |_| None);
+    let (bin, notes) = fake_ngspice(&dir);
+    let build = dir.join("build");
+    let output = busarc(
+        &["netlists", "--build", build.to_str().unwrap()],
+        &pdk,
+        &bin,
+    );
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+
+    let reports = dir.join("reports");
+    std::fs::create_dir_all(&reports).unwrap();
+    let tt = std::fs::read_to_string(
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/drive/tt.json"),
+    )
+    .unwrap();
+    std::fs::write(reports.join("tt.json"), &tt).unwrap();
+    std::fs::write(
+        reports.join("ss.json"),
+        tt.replace("\"corner\": \"tt\"", "\"corner\": \"ss\""),
+    )
+    .unwrap();
+
+    let output = busarc(
+        &[
+            "drive",
+            "--corners",
+            "tt,ss",
+            "--build",
+            build.to_str().unwrap(),
+            "--reports",
+            reports.to_str().unwrap(),
+        ],
+        &pdk,
+        &bin,
+    );
+    let said = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{said}");
+    assert!(
+        said.contains("cornerMOSlv.lib line 114: model file sg13g2_moslv_mod.lib is missing"),
+        "{said}"
+    );
+    assert!(!notes.exists(), "a deck ran: {said}");
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+// The ngspice children must see an absolute PDK_ROOT, since they run in the worker folders.
+#[test]
+fn relative_pdk_root_reaches_ngspice_absolute() {
+    let dir = scratch("relative");
+    let (bin, notes) = fake_ngspice(&dir);
+    let root = std::path::absolute(pdk_root()).unwrap();
+    let mut relative = PathBuf::new();
+    for _ in Path::new(env!("CARGO_MANIFEST_DIR")).components().skip(1) {
+        relative.push("..");
+    }
+    relative.push(root.strip_prefix("/").unwrap());
+    assert!(relative.is_relative());
+
+    let build = dir.join("build");
+    let output = busarc(
+        &[
+            "run",
+            "--cells",
+            "sg13g2_dfrbp_1",
+            "--corner",
+            "tt",
+            "-j",
+            "2",
+            "--build",
+            build.to_str().unwrap(),
+        ],
+        &relative,
+        &bin,
+    );
+    let said = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{said}");
+    assert!(said.contains("could not be measured"), "{said}");
+
+    let seen = std::fs::read_to_string(&notes).unwrap_or_else(|_| panic!("no deck ran: {said}"));
+    assert!(!seen.is_empty());
+    for line in seen.lines() {
+        let (value, found) = line.rsplit_once(' ').unwrap();
+        assert!(Path::new(value).is_absolute(), "{line}");
+        assert_eq!(found, "yes", "{line}");
+    }
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+// KIT LIBERTY
+#[test]
+fn header_of_another_operating_point_is_refused_before_any_run() {
+    let edit = |text: String| {
+        Some(replaced(
+            text,
+            &[
+                ("nom_voltage : 1.2;", "nom_voltage : 1.08;"),
+                ("nom_temperature : 25;", "nom_temperature : 125;"),
+                (
+                    "    temperature : 25;\n    voltage : 1.2;",
+                    "    temperature : 125;\n    voltage : 1.08;",
+                ),
+            ],
+        ))
+    };
+    refused_before_any_run(
+        "slow-header",
+        TYPICAL_LIBERTY,
+        edit,
+        &["sg13g2_stdcell_typ_1p20V_25C.lib line 48: nom_voltage is 1.08 V, but the decks of corner tt run at 1.2 V".to_string()],
+    );
+}
+
+#[test]
+fn unit_line_edited_is_refused_before_any_run() {
+    for (name, from, to, expected) in [
+        (
+            "time-unit",
+            "time_unit : \"1ns\";",
+            "time_unit : \"1ps\";",
+            "line 28: time_unit \"1ps\" does not match the numbers",
+        ),
+        (
+            "load-unit",
+            "capacitive_load_unit (1,pf);",
+            "capacitive_load_unit (1,ff);",
+            "line 24: capacitive_load_unit (1, ff) does not match the numbers",
+        ),
+        (
+            "unknown-unit",
+            "time_unit : \"1ns\";",
+            "time_unit : \"1parsec\";",
+            "line 28: time_unit \"1parsec\" is not a unit of time",
+        ),
+    ] {
+        refused_before_any_run(
+            name,
+            TYPICAL_LIBERTY,
+            |text| Some(replaced(text, &[(from, to)])),
+            &[format!("sg13g2_stdcell_typ_1p20V_25C.lib {expected}")],
+        );
+    }
+}
+
+// The tt file with every unit line in equal units renders the same decks, so every
+// simulated value is the same.
+#[test]
+fn kit_in_equal_units_renders_the_same_decks() {
+    let kit = Kit::from_env(KIT_NAME).unwrap();
+    let path = kit.liberty("tt").unwrap();
+    let text = replaced(
+        std::fs::read_to_string(&path).unwrap(),
+        &[
+            ("time_unit : \"1ns\";", "time_unit : \"1000ps\";"),
+            (
+                "capacitive_load_unit (1,pf);",
+                "capacitive_load_unit (1000,ff);",
+            ),
+            ("voltage_unit : \"1V\";", "voltage_unit : \"1000mV\";"),
+            (
+                "pulling_resistance_unit : \"1kohm\";",
+                "pulling_resistance_unit : \"1000ohm\";",
+            ),
+        ],
+    );
+    let dir = scratch("equal-units");
+    let scaled_path = dir.join("sg13g2_stdcell_typ_1p20V_25C.lib");
+    std::fs::write(&scaled_path, text).unwrap();
+    let real = read_kit(&path).unwrap();
+    let scaled = read_kit(&scaled_path).unwrap();
+
+    let decks = |library: &KitLibrary| -> Vec<String> {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let corner = kit_corner("tt").unwrap();
+        let header = library.header().unwrap().at_corner(&corner);
+        let thresholds = busarc::flow::thresholds(&header).unwrap();
+        let netlist = kit.subckt("sg13g2_dfrbp_1").unwrap();
+        let setting = Setting {
+            corner: &corner,
+            netlist: &netlist,
+            models: "models",
+            ngspice: "ngspice-45",
+            thresholds: &thresholds,
+        };
+        let table = CellTable::load(&root.join("cells/sg13g2.toml")).unwrap();
+        let cell = table.get("sg13g2_dfrbp_1").unwrap();
+        let kit_cell = library.cell(&cell.name).unwrap();
+        let mut decks = Vec::new();
+        for (family_index, family) in cell.family.iter().enumerate() {
+            let template = Template::load(root, &family.deck).unwrap();
+            for output in &family.outputs {
+                let pin = kit_cell
+                    .pins
+                    .iter()
+                    .find(|pin| &pin.name == output)
+                    .unwrap();
+                let timing = pin
+                    .timing
+                    .iter()
+                    .find(|timing| {
+                        timing.related_pin == family.related_pin
+                            && timing.timing_type == family.timing_type.as_str()
+                    })
+                    .unwrap();
+                for (_, grid) in &timing.tables {
+                    for &slew in &grid.index_1 {
+                        for &load in &grid.index_2 {
+                            for side in &family.side {
+                                decks.push(
+                                    timing_deck(
+                                        &template.text,
+                                        cell,
+                                        family_index,
+                                        side,
+                                        &setting,
+                                        slew,
+                                        load,
+                                    )
+                                    .unwrap(),
+                                );
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        decks
+    };
+    let (expected, found) = (decks(&real), decks(&scaled));
+    assert!(expected.len() >= 49, "{} decks", expected.len());
+    assert_eq!(expected.len(), found.len());
+    for (position, (a, b)) in expected.iter().zip(&found).enumerate() {
+        assert!(a == b, "deck {position} differs");
+    }
+    let _ = std::fs::remove_dir_all(&dir);
+}
