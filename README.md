@@ -13,7 +13,7 @@ BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few n
 | sg13g2_dllrq_1 | latch on !GATE_N, clear on RESET_B | GATE_N to Q, D to Q | falling_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
 | sg13g2_slgcp_1 | clock gate, latch_posedge_precontrol | CLK to GCLK | combinational | `decks/toggle.sp` |
 
-Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R2, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (the stage method note, Results at the kit corners).
+Pins, functions, side states and deck families are data in `cells/sg13g2.toml`. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner. Its operating point is the corner's own (operating_conditions `tt_1p20V_25C`, `ss_1p08V_125C` and `ff_1p32V_m40C`). An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R2, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (the stage method note, Results at the kit corners).
 
 ## Commands
 
@@ -46,11 +46,14 @@ target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --c
 
 ## Failures
 
-A run refuses bad input before the first deck: an unknown cell or corner, a cell-table index or deck setting out of range, a deck template that lacks a placeholder or a measure that its reader needs, and `-j` outside 1 to 256. Every error names the file, cell or measure concerned.
+A run refuses bad input before the first deck: an unknown cell or corner, a cell-table index or deck setting out of range, a deck template that lacks a placeholder or a measure that its reader needs, a kit file that the corner's models need and that is missing, a kit Liberty unit that is not converted or does not match its numbers, a kit header whose operating point differs from the corner, and `-j` outside 1 to 256. Every error names the file, cell or measure concerned.
 
 | Event | What the run does | Exit |
 | --- | --- | --- |
 | An arc misses the proof | leaves the arc out of the library and lists it in the report | 0 |
+| A model file, `.lib` section or OSDI file of the kit is missing | names it with the file and line that ask for it, before any deck, and keeps the earlier outputs | 1 |
+| A kit Liberty unit is not converted, or an index point lies outside its range once converted | names the kit file, the unit's line and the unit, before any deck | 1 |
+| The kit header's voltage or temperature differs from the corner | names the kit file, the line and both values, before any deck | 1 |
 | A deck could not be measured (ngspice failed, or a measure was missing or garbled) | names the deck and its log, kept under `build/run/wN/failed/`, and writes the report but no library | 1 |
 | A finished run gave values that were refused (an output did not start at its rail, a charge of the wrong sign) | names the run and its cache entry, and writes the report but no library | 1 |
 | A cache entry lacks a measure, or fails its own SHA-256 over the deck and its values | reruns the deck | as the rerun |
@@ -115,7 +118,9 @@ On the libraries of run R2 the comparison read as follows, on the six-cell libra
 | `signoff` | the project's sign-off, which the project needs; only a last line of SIGNOFF PASS is signed off |
 | OpenSTA and Yosys | read by `signoff`, and run by `busarc paths` on a sample design |
 
-Nothing from the kit is committed. A missing kit, cell, corner section or Liberty header field stops the run with an error that names it.
+Nothing from the kit is committed. A missing kit, cell, corner section or Liberty header field stops the run with an error that names it. Before the first deck, `run`, `characterise` and `drive` also follow the corner's section of `cornerMOSlv.lib` through its `.include` and `.lib` lines, resolved on the sourcepath of the kit's `.spiceinit` as ngspice resolves them, and check the OSDI files that `.spiceinit` loads. A relative `PDK_ROOT` is made absolute at start, because ngspice runs in the worker folders.
+
+The kit Liberty's units are read, not assumed. Time in ps or ns, load in ff or pf, voltage in mV or V and the resistance, current and power units are converted to SI, and the library is written back in the kit's units with a multiplier of 1, 10 or 100, the only ones OpenSTA reads without a warning (a kit's 1000ps is written as 1ns). Once converted, every slew of the kit's indexes must lie within 0.1 ps to 100 ns and every load within 0.01 fF to 100 pF, which catches a unit line edited without its numbers. Each library states the voltage, temperature and process corner of its own decks (operating_conditions `tt_1p20V_25C`), and at a kit corner the kit's header must agree within 0.1 mV and 0.01 C.
 
 Liberty is read and written by a small reader and writer of our own in `src/liberty/` (syntax, kit reader, header units, writer). The `liberty-db` crate (0.17.5) parses the three SG13G2 corner files and reads our libraries, and a test holds its reading of `doc/samples/busarc_tt.lib` and of the writer's golden file (`tests/cases/liberty_writer.lib`) to ours. What it writes does not read in OpenSTA or Yosys: every file begins with a bare `** Generated by liberty-db` line, and `driver_type` values are rewritten in a form that OpenSTA rejects. Building our own cells through it also needs a hand-built BDD variable set for every function string, so it serves as the second reader only.
 

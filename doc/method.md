@@ -49,7 +49,7 @@ Each family also has twelve between points, compared through bilinear interpolat
 
 ## Results at the kit corners
 
-These figures come from run R2, `make release` on a clean clone of commit f71aba3 with an empty cache, on all eight cores of this machine. It characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof, simulating 3,800 decks. Each corner takes its header, index grids and `max_capacitance` from the kit's Liberty file of that corner. Run R1, the same characterisation from the work tree of commit 37ffe21 with earlier runs in the cache, wrote byte-identical libraries and the same worst errors.
+These figures come from run R2, `make release` on a clean clone of commit f71aba3 with an empty cache, on all eight cores of this machine. It characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof, simulating 3,800 decks. Each corner takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner, whose operating point matches the corner's. Run R1, the same characterisation from the work tree of commit 37ffe21 with earlier runs in the cache, wrote byte-identical libraries and the same worst errors.
 
 Worst error over every checked point, as a share of the bound:
 
