@@ -356,8 +356,15 @@ fn unquote(word: &str) -> &str {
     word.trim_matches(|c| c == '"' || c == '\'')
 }
 
+// each folder once, in sourcepath order
 fn shown(paths: &[PathBuf]) -> String {
-    let shown: Vec<String> = paths.iter().map(|path| path.display().to_string()).collect();
+    let mut shown: Vec<String> = Vec::new();
+    for path in paths {
+        let path = path.display().to_string();
+        if !shown.contains(&path) {
+            shown.push(path);
+        }
+    }
     shown.join(", ")
 }
 
