@@ -21,12 +21,12 @@ library (busarc_ff) {
   nom_process : 1;
   nom_temperature : -40;
   nom_voltage : 1.32;
-  operating_conditions (sg13g2_stdcell_fast_1p32V_m40C) {
+  operating_conditions (ff_1p32V_m40C) {
     process : 1;
     temperature : -40;
     voltage : 1.32;
   }
-  default_operating_conditions : sg13g2_stdcell_fast_1p32V_m40C;
+  default_operating_conditions : ff_1p32V_m40C;
   voltage_map (VDD, 1.32);
   voltage_map (VSS, 0);
   lu_table_template (delay_template_18x10) {

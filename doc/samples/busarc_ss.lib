@@ -21,12 +21,12 @@ library (busarc_ss) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
-  operating_conditions (sg13g2_stdcell_slow_1p08V_125C) {
+  operating_conditions (ss_1p08V_125C) {
     process : 1;
     temperature : 125;
     voltage : 1.08;
   }
-  default_operating_conditions : sg13g2_stdcell_slow_1p08V_125C;
+  default_operating_conditions : ss_1p08V_125C;
   voltage_map (VDD, 1.08);
   voltage_map (VSS, 0);
   lu_table_template (delay_template_17x10) {

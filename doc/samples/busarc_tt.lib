@@ -21,12 +21,12 @@ library (busarc_tt) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
-  operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
+  operating_conditions (tt_1p20V_25C) {
     process : 1;
     temperature : 25;
     voltage : 1.2;
   }
-  default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
+  default_operating_conditions : tt_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   lu_table_template (delay_template_20x10) {
