@@ -30,7 +30,7 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 | `build/fit/CORNER/CELL.json` | anchors, side states, fitted stage per arc edge, proof result, capacitances |
 | `build/prove/CORNER/errors.csv` | every checked point: predicted, measured, bound and ratio |
 | `build/lib/CORNER/busarc_CORNER.lib` | the library, with only the arcs that passed the proof |
-| `build/report/CORNER.md` | runs per table, side states, worst errors, Cp and R0 comparisons, capacitances, misses |
+| `build/report/CORNER.md` | runs per table against the kit grid's full sweep, side states, worst ratio and worst percent, table cells still above the refinement's 1%, Cp and R0 comparisons, capacitances, misses |
 
 `doc/samples/busarc_tt.lib`, `busarc_ss.lib` and `busarc_ff.lib` are copies of the libraries that `make test` writes, sg13g2_dfrbp_1 alone at each kit corner. signoff's rebuilt check holds them to the libraries of each CI run, so a change that moves the tables must commit new copies.
 
@@ -40,7 +40,7 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 | --- | --- |
 | `CELL/CORNER/ARC` | an arc left out of a corner's library |
 | `cp:CELL/CORNER/ARC/EDGE`, `r0:CELL/CORNER/ARC/EDGE` | a fitted Cp or R0 outside its tolerance |
-| `refine:CELL/CORNER/ARC` | a miss in the refinement of an arc's written grid |
+| `refine:CELL/CORNER/ARC` | a written table of the arc that keeps a cell whose bilinear reading leaves the stage by more than 1% once the refinement has added its eight points |
 | `busarc:CHECK[:ITEM]`, `busarc-ci:...`, `busarc-release:...` | a signoff check of kind models, such as `busarc:liberty:CELL/CORNER/present` |
 | `part:NAME`, `fault:NAME`, `next:NAME` | a part, planted fault or next-release item not built yet |
 

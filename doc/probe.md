@@ -90,7 +90,7 @@ Each find was repaired after the probe, and its test is no longer marked as a li
 | F1 | The pool looks up every job in the cache before it starts a worker, and makes folders only for the decks that ngspice must run. A folder that cannot be made fails only those runs. | `pool::cached_jobs_need_no_worker_folder`, `warm_cache_past_the_worker_count_makes_no_folder`, `blocked_run_folder_fails_only_the_uncached_jobs` |
 | F2 | The cell list is checked for repeats before the session opens. | `flow::cell_named_twice_is_refused_before_outputs_go`, `cell_list_without_repeats` |
 | F3 | The kit reader refuses a `max_capacitance` that is not a positive number, with the file and line. | `liberty::kit::non_positive_max_capacitance_is_refused` |
-| F4 | The earlier outputs are renamed aside first and put back if any cannot be, so they go all or none. | `flow::nothing_goes_unless_every_output_can`, `files::all_go_or_none` |
+| F4 | The earlier outputs are renamed aside first and put back if any cannot be, so they go all or none. Since the third probe they stay until the new set is whole (below). | `flow::nothing_goes_unless_every_output_can`, `files::swap_that_cannot_move_an_output_aside_puts_back`, `files::swap_that_fails_midway_puts_back` |
 | F5 | The partial copy of each output goes with it. | `flow::partial_files_go_with_their_outputs` |
 | F6 | `report::read` refuses a null, the pending check fails a report with no cell, and a listed `cp:` or `r0:` row of an edge without a fit is called unchecked. | `report::null_in_a_report_is_refused`, `report_without_cells_fails_the_pending_check`, `cp_row_of_an_unfitted_edge_is_not_called_within_tolerance` |
 | F7 | A worker whose wait fails takes the child list first, which the signal watcher holds until exit, and the watcher keeps stderr locked from its interrupt line on. | `tests/interrupt.rs::sigint_ends_a_hung_ngspice` checks that the interrupt line is the last line. It failed 3 of 20 runs before the repair and passed 20 of 20 after it. |
@@ -105,8 +105,81 @@ Finds F1 to F6 first stood in the tree as tests marked `#[ignore = "listed miss:
 
 ## Not tried
 
-- A full disk, a network file system, and locks across hosts.
+- A network file system, and locks across hosts. A full disk was tried by the third probe (below).
 - Faults at ss and ff, and faults on cells other than sg13g2_dfrbp_1.
 - SIGHUP and SIGQUIT, and a signal while the library is being written.
 - A kit with changed model files (the cache key follows them) and a garbled LEF.
 - `make test`, `make release` and the sign-off, which this probe does not touch.
+
+# Third probe, issue 15
+
+A probe of `busarc` on commit aa80d65 ran about 50 cases that the note above does not hold. Its 20 weak cases and five faults found by reading the measurement code are the items of issue 15. We wrote each case afresh in `tests/cases/` or in a test, repaired it, and ran it again on the work tree of the branch that repaired it. The merged tree (commit a53d268) passed every test. `$B` is `busarc run --cells sg13g2_dfrbp_1 --corner tt -j 3` on a warm cache. A temporary kit is a folder of symlinks into `$PDK_ROOT/ihp-sg13g2` with the edited file as a real copy, passed as `PDK_ROOT`. A stand-in ngspice is a script first on PATH that answers `--version` as ngspice 45 does.
+
+## Kit and cell table (items 1 to 4, 6)
+
+| Item | Case | Command | Now does |
+| --- | --- | --- | --- |
+| 1 | `time_unit : "1ps"` with the numbers kept | `$B` on a temporary kit | "line 28: time_unit "1ps" does not match the numbers": the template's index_1 at line 200 reads 0.0186 ps, outside 0.1 to 100,000 ps. No deck runs, earlier outputs kept, exit 1 |
+| 1 | `capacitive_load_unit (1,ff)` with the numbers kept | `$B` on a temporary kit | the same refusal on line 24, the load index reading 0.001 fF |
+| 1 | `"1parsec"`, `(1,xf)`, `"1kV"`, `"1furlong"` | `$B`, unit tests | "is not a unit of time that busarc converts (ps, ns)" or its like, with file and line, exit 1 |
+| 1 | Every unit line in equal units (`1000ps`, `(1000,ff)`, `1000mV`, `1000ohm`) | `kit_in_equal_units_renders_the_same_decks` | the same SI header, grids and `max_capacitance`, byte-identical decks for sg13g2_dfrbp_1, and a library written as `1ns` and `(1, pf)` |
+| 1 | A small kit of our own in ns and pF and in ps and fF (`tests/cases/kit_units_*.lib`) | unit tests | equal SI readings, and every time and load of the ps library is 1000 times the ns one |
+| 2 | tt header saying 1.08 V and 125 C | `$B` on a temporary kit | "line 48: nom_voltage is 1.08 V, but the decks of corner tt run at 1.2 V", no deck, exit 1, so `pending` and `paths` never see such a library |
+| 2 | The real kit | `$B` at tt, ss and ff | operating conditions `tt_1p20V_25C`, `ss_1p08V_125C` and `ff_1p32V_m40C`, OpenSTA reads each with no warning, the shift register agrees within 0.0004 ps |
+| 3 | Port `SCAN` added to the kit's sg13g2_dfrbp_1 | `run` or `netlists` on a temporary kit | refused before the build folder is taken, naming the cell, SCAN, the kit netlist file and `cells/sg13g2.toml` |
+| 3 | `RESET_B` dropped, or `D` twice | as above | "port RESET_B is missing", "port D is given twice" |
+| 3 | Ports in another order | `netlists` on a temporary kit | passes |
+| 3 | `RESET_B` dropped from `build/netlists/sg13g2_dfrbp_1.sp` | `characterise`, `drive` | refused before any deck, naming both files and the port, earlier outputs kept |
+| 4 | A family, cell, pin or output given twice (`tests/cases/cells/repeated_*.toml`) | `run --cell-table ...`, `CellTable::load` | "family clk is given twice", "cell sg13g2_dfrbp_1 is given twice", "pin D is given twice", "family clk: measures Q twice", with the table path and the cell, and no deck template named |
+| 4 | A side state or between point twice, or one arc from two families | unit tests | refused with the table path and the cell |
+| 6 | `sg13g2_moslv_mod.lib` removed | `$B`, `drive` on a temporary kit | "cornerMOSlv.lib line 114: model file sg13g2_moslv_mod.lib is missing", before any deck, earlier outputs kept, exit 1 |
+| 6 | `osdi/psp103.osdi` removed | `$B` on a temporary kit | ".spiceinit line 27: OSDI file ... is missing", exit 1 |
+| 6 | Relative `PDK_ROOT` | `$B`, `drive` | the whole run and the drive check pass, with the same library and factor 0.9995 |
+
+## Commands and lists (items 7 to 9)
+
+| Item | Case | Command | Now does |
+| --- | --- | --- | --- |
+| 7 | Wrong kit, unknown cell, unknown corner | `run --kit nokit --build DIR`, `run --cells nocell --build DIR`, `drive --corners tt,nokit --build DIR` | named, and DIR is never made |
+| 7 | Trailing comma, spaces | `run --cells=sg13g2_dfrbp_1, --build DIR`, `netlists --cells " sg13g2_dfrbp_1 , sg13g2_dlhq_1"` | "empty name in the list", exit 2, no DIR; spaces trimmed, both netlists written |
+| 8 | A key twice, `busarc:X` beside `busarc-release:X`, prefix `cq:`, arc `CLK->QN` (`tests/cases/pending/`) | `pending --pending ...` | refused with the file and line, and the earlier line for a repeat; every key form in `tests/cases/pending/every_form` and the committed list pass |
+| 8 | A bad list or corner given to `paths` | `paths ... --pending tests/cases/pending/arc --corner tt`, `--corner nokit` | refused before Yosys |
+| 9 | `kit_ps` of -0.001, 0 or -0.0 | `histograms` on a reference csv | "kit_ps -0.001 is not above zero" with file and line; 0.001 reads |
+| 9 | Library whose Q arc was moved to D | `paths --design shift` | "library ... lacks the edge arc CLK to Q of sg13g2_dfrbp_1, which design shift compares", before Yosys |
+
+## Full disk (item 5)
+
+These ran on a 2 MB tmpfs that held a copy of the warm build and a filler file. `$C` is `busarc characterise` with the options of `$B`.
+
+| Case | Command | Now does |
+| --- | --- | --- |
+| Disk full, warm cache | `$C` | "cannot stage the new outputs, so the earlier ones are kept", naming the staged file. Earlier outputs byte for byte, no staging folder or partial file, exit 1 |
+| Disk full, one deck to run | `$C` | that deck fails with "cannot write the deck log build/run/w0/deck.log: No space left on device", then the staging error, exit 1 |
+| 488 kB free and no filler | `$C` | staging fails, because two sets of outputs do not fit, earlier outputs kept, exit 1. The same tmpfs grown to 4 MB passes with library e966ebb3 |
+| Log cut short by a file-size limit | `deck_log_cut_short_is_a_write_failure` | "cannot write the deck log ...: File too large", where aa80d65 said "measures not printed" |
+| A write cut short | `write_cut_short_leaves_no_partial_file` | path and "File too large" named, no partial file, where aa80d65 left one |
+| Staging left by a killed run (staged, half aside, half in) | unit tests and `$C` | settled before the input is checked: the earlier outputs go back, or a whole staged set goes in, and the run says which |
+
+## Faults found by reading (items 10 to 14)
+
+| Item | Case | Command | Now does |
+| --- | --- | --- | --- |
+| 10 | A deck of sg13g2_dfrbp_1 at tt (75 ps, 5 fF) stopped one transition after its last 50% point | `tests/stop_time.rs`, one real ngspice run each | "low_q_stop = 0.0636 V: output had not settled within 1% of VDD of its low rail at the stop time"; the same deck with its own stop passes |
+| 10 | Stop levels just inside and past 1% of VDD, and Q and Q_N swapped | unit tests | inside passes, past, NaN and missing fail with the measure named |
+| 11 | A tt header with 30/70 or 10/90 slew thresholds | `tests/header_thresholds.rs` | ramps of slew/0.4 or slew/0.8, slew measures at 30% and 70% (10% and 90%) of VDD, crossing constants ln(1/0.7) and ln(1/0.3) (ln(1/0.9) and ln 10) |
+| 11 | The kit's 20/80 headers | `$B` at tt, ss and ff, unit tests | constants equal to the former ln 1.25, ln 2 and ln 5 to the bit, and libraries byte-identical to those of aa80d65 |
+| 12 | One proof deck of sg13g2_dfrbp_1 refused on its Q rail, read by four arc edges | `tests/refused_runs.rs`, a stand-in ngspice that answers from an RC formula | listed once, "1 runs at tt could not be measured", the report counts one refused run; aa80d65 listed it four times and counted none |
+| 13 | 1,049 against 1,000 ps beside 20.8 against 19.0 ps, in both orders | `prove::tests::worst_percent_has_its_own_point_in_both_orders` | worst ratio 0.98 from the delay and worst percent 9.5% from the transition |
+| 14 | A model still bent after one added point | `table::tests::coarse_cells_after_the_cap`, `report::tests::a_coarse_table_is_a_refine_row` | the report counts the cells above 1% with the largest miss, and the arc stands as `refine:CELL/CORNER/ARC` |
+| 14 | sg13g2_dfrbp_1 at tt, ss and ff | `$B` at each corner | no written table cell above 1% (171, 144 and 153 cells per table) |
+
+## Left open
+
+- A swap needs room for two sets of outputs at once (0.62 MB for sg13g2_dfrbp_1 at tt), so a disk that would have held the old way's run can now refuse it. The earlier outputs are kept in that case.
+- When staging fails, the "could not measure" summary of a run whose decks also failed is not printed. Only the failed decks' own lines show.
+- A deck log that cannot be written is listed among the runs that "could not be measured", although its message names the write failure and the path.
+- The undo of a swap whose own undo step fails is not tested.
+- A kit unit without a form of multiplier 1, 10 or 100 (such as `1000ns`) is refused, because OpenSTA warns on any other multiplier. Kits in fs, us, kV or Mohm are refused, not converted.
+- `max_capacitance` is not held to the load range, so a wrong load unit is caught through the index alone.
+- Model files that a deck template names directly are not followed, and an OSDI path that is not absolute is refused.
+- A pending key with `*`, which signoff allows, is refused. The signoff variants and check names that the pending check knows are constants in `src/report.rs`.
