@@ -1,26 +1,12 @@
+mod common;
+
 use std::collections::BTreeMap;
-use std::os::unix::fs::PermissionsExt;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("busarc-bad-runs-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-// A stand-in ngspice that answers --version as ngspice 45 does and then fails
-// every deck its own way, so that no simulation runs.
-fn fake_ngspice(dir: &Path, fault: &str) -> PathBuf {
-    let bin = dir.join("bin");
-    std::fs::create_dir_all(&bin).unwrap();
-    let script = bin.join("ngspice");
-    let text = format!("#!/bin/sh\nif [ \"$1\" = --version ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\n{fault}\n");
-    std::fs::write(&script, text).unwrap();
-    std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
-    bin
+    common::scratch("bad-runs", name)
 }
 
 // An earlier run's library and report in the scratch build.
@@ -96,10 +82,6 @@ fn limited(command: &mut Command, bytes: u64) -> &mut Command {
     command
 }
 
-fn with_fake(bin: &Path) -> String {
-    format!("{}:{}", bin.display(), std::env::var("PATH").unwrap_or_default())
-}
-
 // INPUT REFUSED, NOTHING LOST
 #[test]
 fn ngspice_missing_from_path_loses_nothing() {
@@ -142,7 +124,7 @@ fn failed_run(name: &str, fault: &str, reason: &str) {
     std::fs::create_dir_all(left.parent().unwrap()).unwrap();
     std::fs::write(&left, "staged by a killed run").unwrap();
 
-    let output = run(&build, &with_fake(&fake_ngspice(&dir, fault)));
+    let output = run(&build, &common::path_with(&common::stand_in_ngspice(&dir, fault)));
     let said = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{said}");
     assert!(said.contains(reason), "{said}");
@@ -190,7 +172,7 @@ fn staged_write_that_fails_keeps_every_earlier_output() {
     let build = dir.join("build");
     let earlier = earlier_run(&build);
     let fault = "mkdir -p ../../staging/tt/new && echo 'in the way' > ../../staging/tt/new/report; exit 1";
-    let output = run(&build, &with_fake(&fake_ngspice(&dir, fault)));
+    let output = run(&build, &common::path_with(&common::stand_in_ngspice(&dir, fault)));
     let said = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{said}");
     let blocked = build.join("staging/tt/new/report").display().to_string();
@@ -211,7 +193,7 @@ fn deck_log_that_cannot_be_written_is_a_write_failure() {
     let build = dir.join("build");
     let earlier = earlier_run(&build);
     let fault = "awk '$1 == \"meas\" { print $3 \" = 1e-10\" }' deck.sp; mkdir -p deck.log; exit 0";
-    let output = run(&build, &with_fake(&fake_ngspice(&dir, fault)));
+    let output = run(&build, &common::path_with(&common::stand_in_ngspice(&dir, fault)));
     let said = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{said}");
     let log = build.join("run/w0/deck.log").display().to_string();
@@ -256,7 +238,7 @@ fn deck_log_cut_short_is_a_write_failure() {
     let build = dir.join("build");
     let earlier = earlier_outputs(&build);
     let fault = "yes 'stand-in output' | head -c 200000; awk '$1 == \"meas\" { print $3 \" = 1e-10\" }' deck.sp; exit 0";
-    let output = limited(&mut busarc_run(&build, &with_fake(&fake_ngspice(&dir, fault))), 100_000).output().unwrap();
+    let output = limited(&mut busarc_run(&build, &common::path_with(&common::stand_in_ngspice(&dir, fault))), 100_000).output().unwrap();
     let said = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{said}");
     let log = build.join("run/w0/deck.log").display().to_string();

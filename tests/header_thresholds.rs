@@ -1,3 +1,5 @@
+mod common;
+
 use busarc::cell::CellTable;
 use busarc::deck::{self, Setting, Template, Thresholds};
 use busarc::kit::{kit_corner, Kit, KIT_NAME};
@@ -7,54 +9,21 @@ use std::path::{Path, PathBuf};
 
 const TT_LIBERTY: &str = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is set"))
-}
-
-// Links every entry of `source` into `target` except the one on the way to
-// `edited`, which becomes a real folder, or at its end a real copy.
-fn mirror(source: &Path, target: &Path, edited: &[&str], edit: &dyn Fn(&str) -> String) {
-    std::fs::create_dir_all(target).unwrap();
-    for entry in std::fs::read_dir(source).unwrap() {
-        let entry = entry.unwrap();
-        let name = entry.file_name();
-        let to = target.join(&name);
-        if name.to_str() != Some(edited[0]) {
-            std::os::unix::fs::symlink(entry.path(), &to).unwrap();
-        } else if edited.len() > 1 {
-            mirror(&entry.path(), &to, &edited[1..], edit);
-        } else {
-            let text = std::fs::read_to_string(entry.path()).unwrap();
-            std::fs::write(&to, edit(&text)).unwrap();
-        }
-    }
-}
 
 // A kit under its own PDK root whose tt Liberty header gives other slew thresholds.
 fn temporary_kit(lower: u32, upper: u32) -> PathBuf {
-    let root =
-        std::env::temp_dir().join(format!("busarc-kit-{lower}-{upper}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&root);
-    let edit = |text: &str| {
-        let mut edited = text.to_string();
+    let dir = common::scratch("kit", &format!("{lower}-{upper}"));
+    common::temporary_kit(&dir, TT_LIBERTY, |text| {
+        let mut edited = text;
         for (kind, old, new) in [("lower", 20, lower), ("upper", 80, upper)] {
             for edge in ["rise", "fall"] {
                 let line = format!("slew_{kind}_threshold_pct_{edge} : {old};");
                 assert_eq!(edited.matches(&line).count(), 1, "{line}");
-                edited =
-                    edited.replace(&line, &format!("slew_{kind}_threshold_pct_{edge} : {new};"));
+                edited = edited.replace(&line, &format!("slew_{kind}_threshold_pct_{edge} : {new};"));
             }
         }
-        edited
-    };
-    let path: Vec<&str> = TT_LIBERTY.split('/').collect();
-    mirror(
-        &pdk_root().join(KIT_NAME),
-        &root.join(KIT_NAME),
-        &path,
-        &edit,
-    );
-    root
+        Some(edited)
+    })
 }
 
 fn header_thresholds(pdk_root: &Path) -> anyhow::Result<Thresholds> {
@@ -177,14 +146,14 @@ fn narrower_and_wider_slew_thresholds_are_followed() {
                 "{lower}/{upper}: {levels:?}"
             );
         }
-        let _ = std::fs::remove_dir_all(&root);
+        let _ = std::fs::remove_dir_all(root.parent().unwrap());
     }
 }
 
 // The kit's own header keeps the ramp and the levels of the fixed 20/80 code to the bit.
 #[test]
 fn kit_header_keeps_the_old_ramp_and_levels() {
-    let thresholds = header_thresholds(&pdk_root()).unwrap();
+    let thresholds = header_thresholds(&common::pdk_root()).unwrap();
     assert_eq!(
         thresholds.ramp(75e-12).to_bits(),
         (75e-12f64 / 0.6).to_bits()
@@ -198,7 +167,7 @@ fn kit_header_keeps_the_old_ramp_and_levels() {
         );
         assert_eq!(levels.end.to_bits(), 1.609_437_912_434_100_3f64.to_bits());
     }
-    let deck = render(&pdk_root(), &thresholds, 75e-12);
+    let deck = render(&common::pdk_root(), &thresholds, 75e-12);
     for (from, to) in clock_ramps(&deck) {
         assert!(
             ((to - from) - 125e-12).abs() < 2e-15,
@@ -213,7 +182,7 @@ fn header_with_crossed_slew_thresholds_is_refused() {
     for (lower, upper) in [(80, 20), (50, 50)] {
         let root = temporary_kit(lower, upper);
         let error = format!("{:#}", header_thresholds(&root).unwrap_err());
-        let _ = std::fs::remove_dir_all(&root);
+        let _ = std::fs::remove_dir_all(root.parent().unwrap());
         assert!(
             error.contains("slew_lower_threshold_pct") && error.contains("not below"),
             "{error}"
@@ -221,5 +190,5 @@ fn header_with_crossed_slew_thresholds_is_refused() {
     }
     let root = temporary_kit(49, 50);
     assert!(header_thresholds(&root).is_ok());
-    let _ = std::fs::remove_dir_all(&root);
+    let _ = std::fs::remove_dir_all(root.parent().unwrap());
 }

@@ -1,4 +1,5 @@
-use std::os::unix::fs::PermissionsExt;
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -10,45 +11,9 @@ use busarc::liberty::{read_kit, KitLibrary};
 const TYPICAL_LIBERTY: &str = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 const MOS_MODELS: &str = "libs.tech/ngspice/models/sg13g2_moslv_mod.lib";
 
-fn pdk_root() -> PathBuf {
-    PathBuf::from(
-        std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root for these tests"),
-    )
-}
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("busarc-kit-checks-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-// A copy of the kit made of symlinks, with the edited file as a real copy, or
-// left out where the edit gives no text.
-fn temporary_kit(dir: &Path, file: &str, edit: impl Fn(String) -> Option<String>) -> PathBuf {
-    let source = pdk_root().join(KIT_NAME);
-    let root = dir.join("pdk");
-    let mut into = root.join(KIT_NAME);
-    let mut from = source.clone();
-    std::fs::create_dir_all(&into).unwrap();
-    let parts: Vec<&str> = file.split('/').collect();
-    for (depth, part) in parts.iter().enumerate() {
-        for entry in std::fs::read_dir(&from).unwrap() {
-            let entry = entry.unwrap();
-            if entry.file_name() != *part {
-                std::os::unix::fs::symlink(entry.path(), into.join(entry.file_name())).unwrap();
-            }
-        }
-        from.push(part);
-        into.push(part);
-        if depth + 1 < parts.len() {
-            std::fs::create_dir_all(&into).unwrap();
-        }
-    }
-    if let Some(text) = edit(std::fs::read_to_string(&from).unwrap()) {
-        std::fs::write(&into, text).unwrap();
-    }
-    root
+    common::scratch("kit-checks", name)
 }
 
 fn replaced(text: String, pairs: &[(&str, &str)]) -> String {
@@ -63,25 +28,16 @@ fn replaced(text: String, pairs: &[(&str, &str)]) -> String {
 // A stand-in ngspice that answers --version and notes every deck it is given,
 // with the PDK_ROOT it sees, before it fails the deck.
 fn fake_ngspice(dir: &Path) -> (PathBuf, PathBuf) {
-    let bin = dir.join("bin");
-    std::fs::create_dir_all(&bin).unwrap();
     let notes = dir.join("ngspice-runs");
-    let script = bin.join("ngspice");
-    let text = format!(
-        "#!/bin/sh\nif [ \"$1\" = --version ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\nif [ -d \"$PDK_ROOT/{KIT_NAME}\" ]; then found=yes; else found=no; fi\necho \"$PDK_ROOT $found\" >> '{}'\nexit 1\n",
+    let body = format!(
+        "if [ -d \"$PDK_ROOT/{KIT_NAME}\" ]; then found=yes; else found=no; fi\necho \"$PDK_ROOT $found\" >> '{}'\nexit 1",
         notes.display()
     );
-    std::fs::write(&script, text).unwrap();
-    std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
-    (bin, notes)
+    (common::stand_in_ngspice(dir, &body), notes)
 }
 
 fn busarc(args: &[&str], pdk_root: &Path, bin: &Path) -> Output {
-    let path = format!(
-        "{}:{}",
-        bin.display(),
-        std::env::var("PATH").unwrap_or_default()
-    );
+    let path = common::path_with(bin);
     Command::new(env!("CARGO_BIN_EXE_busarc"))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .args(args)
@@ -112,7 +68,7 @@ fn refused_before_any_run(
     expected: &[String],
 ) {
     let dir = scratch(name);
-    let pdk = temporary_kit(&dir, file, edit);
+    let pdk = common::temporary_kit(&dir, file, edit);
     let (bin, notes) = fake_ngspice(&dir);
     let build = dir.join("build");
     let earlier = earlier_outputs(&build);
@@ -155,7 +111,7 @@ fn missing_model_file_is_named_before_any_run() {
 #[test]
 fn drive_names_a_missing_model_file() {
     let dir = scratch("drive-models");
-    let pdk = temporary_kit(&dir, MOS_MODELS, |_| None);
+    let pdk = common::temporary_kit(&dir, MOS_MODELS, |_| None);
     let (bin, notes) = fake_ngspice(&dir);
     let build = dir.join("build");
     let output = busarc(
@@ -210,7 +166,7 @@ fn drive_names_a_missing_model_file() {
 fn relative_pdk_root_reaches_ngspice_absolute() {
     let dir = scratch("relative");
     let (bin, notes) = fake_ngspice(&dir);
-    let root = std::path::absolute(pdk_root()).unwrap();
+    let root = std::path::absolute(common::pdk_root()).unwrap();
     let mut relative = PathBuf::new();
     for _ in Path::new(env!("CARGO_MANIFEST_DIR")).components().skip(1) {
         relative.push("..");

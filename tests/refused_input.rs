@@ -1,4 +1,5 @@
-use std::os::unix::fs::{symlink, PermissionsExt};
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -6,59 +7,23 @@ const KIT_SPICE: &str = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
 const DFRBP_PORTS: &str = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS";
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("busarc-refused-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::scratch("refused", name)
 }
 
-fn kit_root() -> PathBuf {
-    Path::new(&std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for these tests"))
-        .join("ihp-sg13g2")
-}
 
 // TEMPORARY KIT
-// Symlinks into the kit, with the one file on `rest` as an edited copy.
-fn mirror(from: &Path, to: &Path, rest: &[&str], edit: &dyn Fn(&str) -> String) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let name = entry.unwrap().file_name();
-        let (source, target) = (from.join(&name), to.join(&name));
-        match rest {
-            [first] if name == *first => {
-                let text = std::fs::read_to_string(&source).unwrap();
-                let edited = edit(&text);
-                assert_ne!(edited, text, "the edit must change {}", source.display());
-                std::fs::write(&target, edited).unwrap();
-            }
-            [first, more @ ..] if name == *first => mirror(&source, &target, more, edit),
-            _ => symlink(&source, &target).unwrap(),
-        }
-    }
-}
-
 // Returns the PDK_ROOT of a kit whose cell netlist file carries the edit.
 fn edited_kit(dir: &Path, edit: impl Fn(&str) -> String) -> PathBuf {
-    let pdk_root = dir.join("pdk");
-    let rest: Vec<&str> = KIT_SPICE.split('/').collect();
-    mirror(&kit_root(), &pdk_root.join("ihp-sg13g2"), &rest, &edit);
-    pdk_root
+    common::temporary_kit(dir, KIT_SPICE, |text| {
+        let edited = edit(&text);
+        assert_ne!(edited, text, "the edit must change {KIT_SPICE}");
+        Some(edited)
+    })
 }
 
-// A stand-in ngspice that answers --version and fails every deck, so that
-// nothing is simulated.
+// A stand-in ngspice that fails every deck, so that nothing is simulated.
 fn failing_ngspice(dir: &Path) -> String {
-    let bin = dir.join("bin");
-    std::fs::create_dir_all(&bin).unwrap();
-    let script = bin.join("ngspice");
-    let text = "#!/bin/sh\nif [ \"$1\" = --version ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi\nexit 1\n";
-    std::fs::write(&script, text).unwrap();
-    std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
-    format!(
-        "{}:{}",
-        bin.display(),
-        std::env::var("PATH").unwrap_or_default()
-    )
+    common::path_with(&common::stand_in_ngspice(dir, "exit 1"))
 }
 
 fn busarc(words: &[&str], environment: &[(&str, &Path)]) -> Output {

@@ -1,25 +1,15 @@
-use std::os::unix::fs::PermissionsExt;
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("busarc-refused-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 // A stand-in ngspice that answers every deck at once with values of a plain RC
 // stage read off the deck's title line, so that the whole flow runs without a
 // simulation. The deck whose title holds `refused` starts Q off its low rail.
 fn stage_ngspice(dir: &Path, refused: &str) -> PathBuf {
-    let bin = dir.join("bin");
-    std::fs::create_dir_all(&bin).unwrap();
-    let script = bin.join("ngspice");
-    let text = format!(
-        r#"#!/bin/sh
-if [ "$1" = --version ]; then echo '** ngspice-45 : Circuit level simulation program'; exit 0; fi
-exec awk -v refused='{refused}' '
+    let body = format!(
+        r#"exec awk -v refused='{refused}' '
 NR == 1 {{
   if (match($0, /slew [0-9.]+ ns/)) {{ split(substr($0, RSTART, RLENGTH), w, " "); slew = w[2] * 1e-9 }}
   if (match($0, /load [0-9.]+ pF/)) {{ split(substr($0, RSTART, RLENGTH), w, " "); load = w[2] * 1e-12 }}
@@ -44,12 +34,9 @@ END {{
     else continue
     printf "%s = %.9e\n", name, value
   }}
-}}' "$2"
-"#
+}}' "$2""#
     );
-    std::fs::write(&script, text).unwrap();
-    std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
-    bin
+    common::stand_in_ngspice(dir, &body)
 }
 
 fn run(build: &Path, bin: &Path) -> Output {
@@ -57,7 +44,7 @@ fn run(build: &Path, bin: &Path) -> Output {
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .args(["run", "--cells", "sg13g2_dfrbp_1", "--corner", "tt", "-j", "2", "--build"])
         .arg(build)
-        .env("PATH", format!("{}:{}", bin.display(), std::env::var("PATH").unwrap_or_default()))
+        .env("PATH", common::path_with(bin))
         .env_remove("RUST_BACKTRACE")
         .output()
         .unwrap()
@@ -71,7 +58,7 @@ fn report(build: &Path) -> serde_json::Value {
 // index 1 and load index 2, which no anchor takes.
 #[test]
 fn a_refused_proof_run_is_counted_once() {
-    let dir = scratch("once");
+    let dir = common::scratch("refused", "once");
     let build = dir.join("build");
     let output = run(&build, &stage_ngspice(&dir, "slew 0.096600 ns, load 0.039000 pF"));
     let said = String::from_utf8_lossy(&output.stderr);
@@ -91,7 +78,7 @@ fn a_refused_proof_run_is_counted_once() {
 
 #[test]
 fn no_refused_run_counts_none() {
-    let dir = scratch("none");
+    let dir = common::scratch("refused", "none");
     let build = dir.join("build");
     let output = run(&build, &stage_ngspice(&dir, ""));
     let said = String::from_utf8_lossy(&output.stderr);
