@@ -9,7 +9,6 @@ use std::path::{Path, PathBuf};
 
 const TT_LIBERTY: &str = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 
-
 // A kit under its own PDK root whose tt Liberty header gives other slew thresholds.
 fn temporary_kit(lower: u32, upper: u32) -> PathBuf {
     let dir = common::scratch("kit", &format!("{lower}-{upper}"));
@@ -19,7 +18,8 @@ fn temporary_kit(lower: u32, upper: u32) -> PathBuf {
             for edge in ["rise", "fall"] {
                 let line = format!("slew_{kind}_threshold_pct_{edge} : {old};");
                 assert_eq!(edited.matches(&line).count(), 1, "{line}");
-                edited = edited.replace(&line, &format!("slew_{kind}_threshold_pct_{edge} : {new};"));
+                edited =
+                    edited.replace(&line, &format!("slew_{kind}_threshold_pct_{edge} : {new};"));
             }
         }
         Some(edited)

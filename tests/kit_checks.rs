@@ -11,7 +11,6 @@ use busarc::liberty::{read_kit, KitLibrary};
 const TYPICAL_LIBERTY: &str = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 const MOS_MODELS: &str = "libs.tech/ngspice/models/sg13g2_moslv_mod.lib";
 
-
 fn scratch(name: &str) -> PathBuf {
     common::scratch("kit-checks", name)
 }

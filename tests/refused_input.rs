@@ -10,7 +10,6 @@ fn scratch(name: &str) -> PathBuf {
     common::scratch("refused", name)
 }
 
-
 // TEMPORARY KIT
 // Returns the PDK_ROOT of a kit whose cell netlist file carries the edit.
 fn edited_kit(dir: &Path, edit: impl Fn(&str) -> String) -> PathBuf {

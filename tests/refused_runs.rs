@@ -3,7 +3,6 @@ mod common;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-
 // A stand-in ngspice that answers every deck at once with values of a plain RC
 // stage read off the deck's title line, so that the whole flow runs without a
 // simulation. The deck whose title holds `refused` starts Q off its low rail.
@@ -42,7 +41,16 @@ END {{
 fn run(build: &Path, bin: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_busarc"))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args(["run", "--cells", "sg13g2_dfrbp_1", "--corner", "tt", "-j", "2", "--build"])
+        .args([
+            "run",
+            "--cells",
+            "sg13g2_dfrbp_1",
+            "--corner",
+            "tt",
+            "-j",
+            "2",
+            "--build",
+        ])
         .arg(build)
         .env("PATH", common::path_with(bin))
         .env_remove("RUST_BACKTRACE")
@@ -51,7 +59,10 @@ fn run(build: &Path, bin: &Path) -> Output {
 }
 
 fn report(build: &Path) -> serde_json::Value {
-    serde_json::from_str(&std::fs::read_to_string(build.join("report/tt.json")).expect("report written")).unwrap()
+    serde_json::from_str(
+        &std::fs::read_to_string(build.join("report/tt.json")).expect("report written"),
+    )
+    .unwrap()
 }
 
 // One proof deck of sg13g2_dfrbp_1 is read by all four arc edges, at kit slew
@@ -60,19 +71,36 @@ fn report(build: &Path) -> serde_json::Value {
 fn a_refused_proof_run_is_counted_once() {
     let dir = common::scratch("refused", "once");
     let build = dir.join("build");
-    let output = run(&build, &stage_ngspice(&dir, "slew 0.096600 ns, load 0.039000 pF"));
+    let output = run(
+        &build,
+        &stage_ngspice(&dir, "slew 0.096600 ns, load 0.039000 pF"),
+    );
     let said = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{said}");
     assert_eq!(said.matches("could not measure:").count(), 1, "{said}");
-    assert!(said.contains("1 runs at tt could not be measured"), "{said}");
-    assert!(said.contains("low_q_1") && said.contains("values refused"), "{said}");
+    assert!(
+        said.contains("1 runs at tt could not be measured"),
+        "{said}"
+    );
+    assert!(
+        said.contains("low_q_1") && said.contains("values refused"),
+        "{said}"
+    );
 
     let report = report(&build);
-    assert_eq!(report["failed_runs"].as_array().unwrap().len(), 1, "{report}");
+    assert_eq!(
+        report["failed_runs"].as_array().unwrap().len(),
+        1,
+        "{report}"
+    );
     assert_eq!(report["stats"]["refused"], 1, "{report}");
     assert_eq!(report["stats"]["failed"], 0, "{report}");
     let markdown = std::fs::read_to_string(build.join("report/tt.md")).unwrap();
-    assert!(markdown.contains("1 runs could not be measured") && markdown.contains("refused the values of 1"), "{markdown}");
+    assert!(
+        markdown.contains("1 runs could not be measured")
+            && markdown.contains("refused the values of 1"),
+        "{markdown}"
+    );
     let _ = std::fs::remove_dir_all(&dir);
 }
 
@@ -85,7 +113,10 @@ fn no_refused_run_counts_none() {
     assert_eq!(output.status.code(), Some(0), "{said}");
     assert!(!said.contains("could not measure"), "{said}");
     let report = report(&build);
-    assert!(report["failed_runs"].as_array().unwrap().is_empty(), "{report}");
+    assert!(
+        report["failed_runs"].as_array().unwrap().is_empty(),
+        "{report}"
+    );
     assert_eq!(report["stats"]["refused"], 0, "{report}");
     let _ = std::fs::remove_dir_all(&dir);
 }

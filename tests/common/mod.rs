@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 pub const KIT: &str = "ihp-sg13g2";
 
 pub fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root for these tests"))
+    PathBuf::from(
+        std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root for these tests"),
+    )
 }
 
 pub fn scratch(group: &str, name: &str) -> PathBuf {
@@ -58,5 +60,9 @@ pub fn stand_in_ngspice(dir: &Path, body: &str) -> PathBuf {
 }
 
 pub fn path_with(bin: &Path) -> String {
-    format!("{}:{}", bin.display(), std::env::var("PATH").unwrap_or_default())
+    format!(
+        "{}:{}",
+        bin.display(),
+        std::env::var("PATH").unwrap_or_default()
+    )
 }
