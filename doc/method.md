@@ -53,7 +53,7 @@ Each family also has twelve between points, compared through bilinear interpolat
 
 ## Results at the kit corners
 
-These figures come from run R2, `make release` on a clean clone of commit f71aba3 with an empty cache, on all eight cores of this machine. It characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof, simulating 3,800 decks. Each corner takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner, whose operating point matches the corner's. Run R1, the same characterisation from the work tree of commit 37ffe21 with earlier runs in the cache, wrote byte-identical libraries and the same worst errors.
+These figures come from run R2, `make release` on a clean clone of commit f71aba3 with an empty cache, on all eight cores of this machine. It characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof, simulating 3,800 decks. Each corner takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner, whose operating point matches the corner's. Run R1, the same characterisation from the work tree of commit 37ffe21 with earlier runs in the cache, wrote byte-identical libraries and the same worst errors. Release run R4, `make release` on a clean clone of commit a53d268 with an empty cache on six cores, simulated the same 3,800 decks after issue 15 had added a read of every output at the stop time and taken the ramp and the crossing levels from the header. Every worst error in the table below came out the same to two decimals, and so did the kit medians. R4 stopped at the pending check on the latches' `refine:` rows, and run R5 in the same clone, at commit 923177a with those rows listed, passed from the cache.
 
 Worst error over every checked point, as a share of the bound:
 
