@@ -157,4 +157,4 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 | R5 | 923177a | `make release`, in R4's clone with its cache | all six at tt, ss and ff | 6 (`taskset -c 2-7`) | 3 min 11 s | 10 min 31 s |
 | T8 | 923177a | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | 2 (`taskset -c 0,1`) | 15 min 5 s | 28 min 16 s |
 
-In run T4 the sample cost 607 simulated decks (219 at tt, 189 at ss, 199 at ff), compiling the crate and its tests took about 8 minutes, and signoff's faults check, which refits sg13g2_dfrbp_1 at tt in its own copy for each fault, took 422 s. Run R2 simulated 3,800 decks and ended SIGNOFF OPEN on the release variant with only the clock gate's three rows open, while CI's variant ends SIGNOFF PASS on its one cell. Runs T7 and G2 did the same 607 decks as T4 in less than half the CPU time, with about 3 minutes of compiling and 184 s of faults. Its commit adds tests and changes no deck, so the change does not explain the gap, and we take the slower T4 as the figure to budget against. The release run R3 likewise simulated the same 3,800 decks as R2, matched the pending list at every corner and gave the same kit medians (1.80%, 1.67% and 2.09% at tt, ss and ff) and drive factor (0.9995) in less than half R2's CPU time. Run R4, the first release after issue 15 changed every timing deck, simulated the same 3,800 decks again and stopped at the pending check on the latches' new `refine:` rows. With those rows listed, run R5 passed from R4's cache and ended SIGNOFF OPEN on the clock gate's three rows as before, with the same kit medians and drive factor. Run T8 simulated the same 607 decks as T4 and took 1 min 49 s longer than G2, about as much as its faults check (220 s against 184 s) and a compile of the larger test suite explain. CI must end within 60 minutes on two cores, and its budget aims at 45.
+In run T4 the sample cost 607 simulated decks (219 at tt, 189 at ss, 199 at ff), compiling the crate and its tests took about 8 minutes, and signoff's faults check, which refits sg13g2_dfrbp_1 at tt in its own copy for each fault, took 422 s. Run R2 simulated 3,800 decks and ended SIGNOFF OPEN on the release variant with only the clock gate's three rows open, while CI's variant ends SIGNOFF PASS on its one cell. Runs T7 and G2 did the same 607 decks as T4 in less than half the CPU time, with about 3 minutes of compiling and 184 s of faults. Its commit adds tests and changes no deck, so the change does not explain the gap, and we take the slower T4 as the figure to budget against. The release run R3 likewise simulated the same 3,800 decks as R2, matched the pending list at every corner and gave the same kit medians (1.80%, 1.67% and 2.09% at tt, ss and ff) and drive factor (0.9995) in less than half R2's CPU time. Run R4, the first release after issue 15 changed every timing deck, simulated the same 3,800 decks again and stopped at the pending check on the latches' new `refine:` rows. With those rows listed, run R5 passed from R4's cache and ended SIGNOFF OPEN on the clock gate's three rows as before, with the same kit medians and drive factor. Run T8 simulated the same 607 decks as T4 and took 1 min 49 s longer than G2. Its faults check took 220 s against G2's 184 s, and the rest of the difference was not split out. CI must end within 60 minutes on two cores, and its budget aims at 45.
