@@ -183,3 +183,5 @@ These ran on a 2 MB tmpfs that held a copy of the warm build and a filler file. 
 - `max_capacitance` is not held to the load range, so a wrong load unit is caught through the index alone.
 - Model files that a deck template names directly are not followed, and an OSDI path that is not absolute is refused.
 - A pending key with `*`, which signoff allows, is refused. The signoff variants and check names that the pending check knows are constants in `src/report.rs`.
+- `histograms` does not refuse an `own_ps` at or below zero, and does not trim spaces in `--corners`.
+- A 30/70 or 10/90 header was followed through the threshold reading, the decks and the stage's levels, but no whole characterisation ran on such a kit.
