@@ -124,18 +124,7 @@ fn drive_names_a_missing_model_file() {
         String::from_utf8_lossy(&output.stderr)
     );
 
-    let reports = dir.join("reports");
-    std::fs::create_dir_all(&reports).unwrap();
-    let tt = std::fs::read_to_string(
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/drive/tt.json"),
-    )
-    .unwrap();
-    std::fs::write(reports.join("tt.json"), &tt).unwrap();
-    std::fs::write(
-        reports.join("ss.json"),
-        tt.replace("\"corner\": \"tt\"", "\"corner\": \"ss\""),
-    )
-    .unwrap();
+    let reports = common::drive_reports(&dir);
 
     let output = busarc(
         &[

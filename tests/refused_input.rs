@@ -222,18 +222,7 @@ fn valid_run_and_drive_take_the_build_folder() {
     );
 
     // drive reads the reports, then misses the netlist of a fresh build folder
-    let reports = dir.join("reports");
-    std::fs::create_dir_all(&reports).unwrap();
-    let tt = std::fs::read_to_string(
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/drive/tt.json"),
-    )
-    .unwrap();
-    std::fs::write(reports.join("tt.json"), &tt).unwrap();
-    std::fs::write(
-        reports.join("ss.json"),
-        tt.replace("\"corner\": \"tt\"", "\"corner\": \"ss\""),
-    )
-    .unwrap();
+    let reports = common::drive_reports(&dir);
     let fresh = dir.join("fresh");
     let output = busarc(
         &[
@@ -396,14 +385,9 @@ fn drop_reset(build: &Path) -> PathBuf {
     netlist
 }
 
-#[test]
-fn edited_netlist_is_refused_before_any_deck() {
-    let dir = scratch("netlist-dropped");
-    let build = cut_netlist(&dir);
-    let netlist = drop_reset(&build);
-    let earlier = earlier_outputs(&build);
-    let path = failing_ngspice(&dir);
-    let output = busarc(
+// characterise on the netlist that cut_netlist wrote, with the stand-in on PATH
+fn characterise_cut(build: &Path, path: &str) -> Output {
+    busarc(
         &[
             "characterise",
             "--cells",
@@ -411,10 +395,20 @@ fn edited_netlist_is_refused_before_any_deck() {
             "-j",
             "2",
             "--build",
-            build_word(&build),
+            build_word(build),
         ],
-        &[("PATH", Path::new(&path))],
-    );
+        &[("PATH", Path::new(path))],
+    )
+}
+
+#[test]
+fn edited_netlist_is_refused_before_any_deck() {
+    let dir = scratch("netlist-dropped");
+    let build = cut_netlist(&dir);
+    let netlist = drop_reset(&build);
+    let earlier = earlier_outputs(&build);
+    let path = failing_ngspice(&dir);
+    let output = characterise_cut(&build, &path);
     let text = said(&output);
     assert_eq!(output.status.code(), Some(1), "{text}");
     for word in [
@@ -441,18 +435,7 @@ fn unedited_netlist_reaches_the_decks() {
     let dir = scratch("netlist-kept");
     let build = cut_netlist(&dir);
     let path = failing_ngspice(&dir);
-    let output = busarc(
-        &[
-            "characterise",
-            "--cells",
-            "sg13g2_dfrbp_1",
-            "-j",
-            "2",
-            "--build",
-            build_word(&build),
-        ],
-        &[("PATH", Path::new(&path))],
-    );
+    let output = characterise_cut(&build, &path);
     let text = said(&output);
     assert!(
         text.contains("could not be measured") && !text.contains("does not match its pins"),
@@ -465,18 +448,7 @@ fn unedited_netlist_reaches_the_decks() {
 fn drive_refuses_an_edited_netlist_before_its_runs() {
     let dir = scratch("drive-ports");
     let build = cut_netlist(&dir);
-    let reports = dir.join("reports");
-    std::fs::create_dir_all(&reports).unwrap();
-    let tt = std::fs::read_to_string(
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/drive/tt.json"),
-    )
-    .unwrap();
-    std::fs::write(reports.join("tt.json"), &tt).unwrap();
-    std::fs::write(
-        reports.join("ss.json"),
-        tt.replace("\"corner\": \"tt\"", "\"corner\": \"ss\""),
-    )
-    .unwrap();
+    let reports = common::drive_reports(&dir);
     let path = failing_ngspice(&dir);
     let words = [
         "drive",

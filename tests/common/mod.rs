@@ -66,3 +66,22 @@ pub fn path_with(bin: &Path) -> String {
         std::env::var("PATH").unwrap_or_default()
     )
 }
+
+// DRIVE REPORTS
+// The committed tt report under DIR/reports, and the same report as ss, so
+// that `busarc drive` gets past its reports to the netlist and the runs.
+pub fn drive_reports(dir: &Path) -> PathBuf {
+    let reports = dir.join("reports");
+    std::fs::create_dir_all(&reports).unwrap();
+    let tt = std::fs::read_to_string(
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/drive/tt.json"),
+    )
+    .unwrap();
+    std::fs::write(reports.join("tt.json"), &tt).unwrap();
+    std::fs::write(
+        reports.join("ss.json"),
+        tt.replace("\"corner\": \"tt\"", "\"corner\": \"ss\""),
+    )
+    .unwrap();
+    reports
+}
