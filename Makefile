@@ -16,6 +16,7 @@ release: build full pending drive paths paths-full signoff-release histograms-re
 	@cat signoff/pending
 
 build:
+	cargo fmt --check
 	cargo build --release --locked
 	cargo test --release --locked
 

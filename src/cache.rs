@@ -47,7 +47,9 @@ impl Entry {
 impl Cache {
     pub fn new(dir: &Path) -> Result<Cache> {
         std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-        Ok(Cache { dir: dir.to_path_buf() })
+        Ok(Cache {
+            dir: dir.to_path_buf(),
+        })
     }
 
     pub fn entry_path(&self, key: &str) -> PathBuf {
@@ -70,18 +72,31 @@ impl Cache {
 
     pub fn put(&self, deck: &str, run: &Run) -> Result<()> {
         let key = key(deck);
-        let mut entry = Entry { deck_sha256: key.clone(), measures: run.measures.clone(), cpu_seconds: run.cpu_seconds, sha256: None };
+        let mut entry = Entry {
+            deck_sha256: key.clone(),
+            measures: run.measures.clone(),
+            cpu_seconds: run.cpu_seconds,
+            sha256: None,
+        };
         entry.sha256 = Some(entry.digest());
-        write_atomic(&self.entry_path(&key), serde_json::to_string_pretty(&entry)?)
+        write_atomic(
+            &self.entry_path(&key),
+            serde_json::to_string_pretty(&entry)?,
+        )
     }
 }
 
 fn parse_entry(text: &str, key: &str, deck: &str) -> Result<Run> {
     let entry: Entry = serde_json::from_str(text)?;
     if entry.deck_sha256 != key {
-        bail!("stored deck digest {} differs from the deck's {key}", entry.deck_sha256);
+        bail!(
+            "stored deck digest {} differs from the deck's {key}",
+            entry.deck_sha256
+        );
     }
-    let stored = entry.sha256.as_deref().ok_or_else(|| anyhow!("entry has no sha256 of its own (written before entries carried one)"))?;
+    let stored = entry.sha256.as_deref().ok_or_else(|| {
+        anyhow!("entry has no sha256 of its own (written before entries carried one)")
+    })?;
     let digest = entry.digest();
     if stored != digest {
         bail!("entry sha256 {stored} differs from {digest} over its deck key and values");
@@ -92,16 +107,36 @@ fn parse_entry(text: &str, key: &str, deck: &str) -> Result<Run> {
 
     // every measure the deck asks for, and no other
     let wanted: BTreeSet<String> = ngspice::expected_measures(deck).into_iter().collect();
-    let missing: Vec<&str> = wanted.iter().filter(|name| !entry.measures.contains_key(*name)).map(String::as_str).collect();
-    let extra: Vec<&str> = entry.measures.keys().filter(|name| !wanted.contains(*name)).map(String::as_str).collect();
+    let missing: Vec<&str> = wanted
+        .iter()
+        .filter(|name| !entry.measures.contains_key(*name))
+        .map(String::as_str)
+        .collect();
+    let extra: Vec<&str> = entry
+        .measures
+        .keys()
+        .filter(|name| !wanted.contains(*name))
+        .map(String::as_str)
+        .collect();
     if wanted.is_empty() || !missing.is_empty() || !extra.is_empty() {
         bail!(
             "stored measures do not match the deck (missing: {}, not asked for: {})",
-            if missing.is_empty() { "none".to_string() } else { missing.join(", ") },
-            if extra.is_empty() { "none".to_string() } else { extra.join(", ") }
+            if missing.is_empty() {
+                "none".to_string()
+            } else {
+                missing.join(", ")
+            },
+            if extra.is_empty() {
+                "none".to_string()
+            } else {
+                extra.join(", ")
+            }
         );
     }
-    Ok(Run { measures: entry.measures, cpu_seconds: entry.cpu_seconds })
+    Ok(Run {
+        measures: entry.measures,
+        cpu_seconds: entry.cpu_seconds,
+    })
 }
 
 #[cfg(test)]
@@ -117,16 +152,27 @@ mod tests {
     }
 
     fn run() -> Run {
-        let measures = BTreeMap::from([("charge_rise".to_string(), -1.9554762570674258e-15), ("charge_fall".to_string(), 1.6095996695066921e-15)]);
-        Run { measures, cpu_seconds: 0.42 }
+        let measures = BTreeMap::from([
+            ("charge_rise".to_string(), -1.9554762570674258e-15),
+            ("charge_fall".to_string(), 1.6095996695066921e-15),
+        ]);
+        Run {
+            measures,
+            cpu_seconds: 0.42,
+        }
     }
 
     fn stored(cache: &Cache, deck: &str) -> serde_json::Value {
-        serde_json::from_str(&std::fs::read_to_string(cache.entry_path(&key(deck))).unwrap()).unwrap()
+        serde_json::from_str(&std::fs::read_to_string(cache.entry_path(&key(deck))).unwrap())
+            .unwrap()
     }
 
     fn store(cache: &Cache, deck: &str, entry: &serde_json::Value) {
-        std::fs::write(cache.entry_path(&key(deck)), serde_json::to_string_pretty(entry).unwrap()).unwrap();
+        std::fs::write(
+            cache.entry_path(&key(deck)),
+            serde_json::to_string_pretty(entry).unwrap(),
+        )
+        .unwrap();
     }
 
     fn reason(lookup: Lookup) -> String {
@@ -143,7 +189,9 @@ mod tests {
         cache.put(DECK, &run()).unwrap();
         match cache.get(DECK) {
             Lookup::Hit(found) => {
-                assert!((found.measures["charge_rise"] / -1.9554762570674258e-15 - 1.0).abs() < 1e-15);
+                assert!(
+                    (found.measures["charge_rise"] / -1.9554762570674258e-15 - 1.0).abs() < 1e-15
+                );
                 assert_eq!(found.measures.len(), 2);
             }
             other => panic!("{other:?}"),
@@ -164,7 +212,8 @@ mod tests {
         let cache = scratch("empty");
         for text in [&b""[..], b"\x00\x17garbage{{", b"null", b"[]"] {
             std::fs::write(cache.entry_path(&key(DECK)), text).unwrap();
-            assert!(reason(cache.get(DECK)).contains(&cache.entry_path(&key(DECK)).display().to_string()));
+            assert!(reason(cache.get(DECK))
+                .contains(&cache.entry_path(&key(DECK)).display().to_string()));
         }
         cache.put(DECK, &run()).unwrap();
         assert!(matches!(cache.get(DECK), Lookup::Hit(_)));
@@ -175,7 +224,11 @@ mod tests {
         let cache = scratch("digest");
         cache.put(DECK, &run()).unwrap();
         let text = std::fs::read_to_string(cache.entry_path(&key(DECK))).unwrap();
-        std::fs::write(cache.entry_path(&key(DECK)), text.replace(&key(DECK), &key("deck b"))).unwrap();
+        std::fs::write(
+            cache.entry_path(&key(DECK)),
+            text.replace(&key(DECK), &key("deck b")),
+        )
+        .unwrap();
         assert!(matches!(cache.get(DECK), Lookup::Bad(_)));
     }
 
@@ -185,12 +238,22 @@ mod tests {
         cache.put(DECK, &run()).unwrap();
         let path = cache.entry_path(&key(DECK));
         let original = std::fs::read_to_string(&path).unwrap();
-        let value = stored(&cache, DECK)["measures"]["charge_fall"].as_f64().unwrap();
+        let value = stored(&cache, DECK)["measures"]["charge_fall"]
+            .as_f64()
+            .unwrap();
         let edited: Vec<String> = original
             .lines()
-            .map(|line| if line.contains("\"charge_fall\"") {
-                    format!("    \"charge_fall\": {:e}{}", value * 1.01, if line.ends_with(',') { "," } else { "" })
-                } else { line.to_string() })
+            .map(|line| {
+                if line.contains("\"charge_fall\"") {
+                    format!(
+                        "    \"charge_fall\": {:e}{}",
+                        value * 1.01,
+                        if line.ends_with(',') { "," } else { "" }
+                    )
+                } else {
+                    line.to_string()
+                }
+            })
             .collect();
         assert_ne!(edited.join("\n"), original);
         std::fs::write(&path, edited.join("\n")).unwrap();
@@ -237,8 +300,19 @@ mod tests {
             state ^= state >> 7;
             state ^= state << 17;
             let value = f64::from_bits((state >> 12) | 0x3cd0_0000_0000_0000);
-            let measures = BTreeMap::from([("charge_rise".to_string(), -value), ("charge_fall".to_string(), value)]);
-            cache.put(DECK, &Run { measures, cpu_seconds: 1.0 }).unwrap();
+            let measures = BTreeMap::from([
+                ("charge_rise".to_string(), -value),
+                ("charge_fall".to_string(), value),
+            ]);
+            cache
+                .put(
+                    DECK,
+                    &Run {
+                        measures,
+                        cpu_seconds: 1.0,
+                    },
+                )
+                .unwrap();
             assert!(matches!(cache.get(DECK), Lookup::Hit(_)), "{value:e}");
         }
     }
@@ -248,19 +322,29 @@ mod tests {
         let cache = scratch("blocked");
         std::fs::create_dir_all(cache.entry_path(&key(DECK))).unwrap();
         let error = format!("{:#}", cache.put(DECK, &run()).unwrap_err());
-        assert!(error.contains(&cache.entry_path(&key(DECK)).display().to_string()), "{error}");
+        assert!(
+            error.contains(&cache.entry_path(&key(DECK)).display().to_string()),
+            "{error}"
+        );
         assert!(matches!(cache.get(DECK), Lookup::Bad(_)));
 
         let file = cache.dir.join("plain");
         std::fs::write(&file, "x").unwrap();
         let error = format!("{:#}", Cache::new(&file.join("cache")).unwrap_err());
-        assert!(error.contains(&file.join("cache").display().to_string()), "{error}");
+        assert!(
+            error.contains(&file.join("cache").display().to_string()),
+            "{error}"
+        );
     }
 
     #[test]
     fn key_follows_the_netlist() {
-        let netlist = ".subckt dff Q D VDD VSS\nXN16 Q n1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n.ends\n";
+        let netlist =
+            ".subckt dff Q D VDD VSS\nXN16 Q n1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n.ends\n";
         let longer = netlist.replace("l=130.00n", "l=260.00n");
-        assert_ne!(key(&format!("* deck\n{netlist}")), key(&format!("* deck\n{longer}")));
+        assert_ne!(
+            key(&format!("* deck\n{netlist}")),
+            key(&format!("* deck\n{longer}"))
+        );
     }
 }

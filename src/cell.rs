@@ -173,7 +173,10 @@ pub fn control(expression: &str) -> Result<Control> {
     if pin.is_empty() || !pin.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
         bail!("'{expression}' is not a single pin or its negation");
     }
-    Ok(Control { pin: pin.to_string(), active_high })
+    Ok(Control {
+        pin: pin.to_string(),
+        active_high,
+    })
 }
 
 // ANCHORS
@@ -196,7 +199,8 @@ pub fn anchor_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
 
 impl CellTable {
     pub fn load(path: &Path) -> Result<CellTable> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
         CellTable::parse(&text).with_context(|| format!("cell table {}", path.display()))
     }
 
@@ -212,7 +216,10 @@ impl CellTable {
             }
         };
         for (position, cell) in table.cell.iter().enumerate() {
-            if table.cell[..position].iter().any(|earlier| earlier.name == cell.name) {
+            if table.cell[..position]
+                .iter()
+                .any(|earlier| earlier.name == cell.name)
+            {
                 bail!("cell {} is given twice", cell.name);
             }
             cell.validate()?;
@@ -234,20 +241,30 @@ impl CellDef {
     }
 
     pub fn inputs(&self) -> impl Iterator<Item = &PinDef> {
-        self.pin.iter().filter(|pin| pin.direction == Direction::Input)
+        self.pin
+            .iter()
+            .filter(|pin| pin.direction == Direction::Input)
     }
 
     pub fn outputs(&self) -> impl Iterator<Item = &PinDef> {
-        self.pin.iter().filter(|pin| pin.direction == Direction::Output)
+        self.pin
+            .iter()
+            .filter(|pin| pin.direction == Direction::Output)
     }
 
     pub fn reset(&self) -> Result<Control> {
-        let clear = self.clear.as_deref().ok_or_else(|| anyhow!("{}: the flop timeline needs a clear pin", self.name))?;
+        let clear = self
+            .clear
+            .as_deref()
+            .ok_or_else(|| anyhow!("{}: the flop timeline needs a clear pin", self.name))?;
         control(clear).with_context(|| format!("{}: clear", self.name))
     }
 
     pub fn latch_enable(&self) -> Result<Control> {
-        let enable = self.enable.as_deref().ok_or_else(|| anyhow!("{}: a latch needs enable", self.name))?;
+        let enable = self
+            .enable
+            .as_deref()
+            .ok_or_else(|| anyhow!("{}: a latch needs enable", self.name))?;
         control(enable).with_context(|| format!("{}: enable", self.name))
     }
 
@@ -292,8 +309,14 @@ impl CellDef {
             Group::Ff if self.clocked_on.is_none() || self.next_state.is_none() => {
                 bail!("{name}: an ff needs clocked_on and next_state")
             }
-            Group::Latch if self.enable.is_none() || self.data_in.is_none() => bail!("{name}: a latch needs enable and data_in"),
-            Group::ClockGate if self.clock_gate.is_none() || self.clocked_on.is_none() || self.enable.is_none() => {
+            Group::Latch if self.enable.is_none() || self.data_in.is_none() => {
+                bail!("{name}: a latch needs enable and data_in")
+            }
+            Group::ClockGate
+                if self.clock_gate.is_none()
+                    || self.clocked_on.is_none()
+                    || self.enable.is_none() =>
+            {
                 bail!("{name}: a clock gate needs clock_gate, clocked_on and enable")
             }
             _ => {}
@@ -302,7 +325,10 @@ impl CellDef {
             bail!("{name}: expect values must be positive");
         }
         if !positive(self.output_cap.ramp_ps) {
-            bail!("{name}: output_cap ramp_ps must be positive, not {}", self.output_cap.ramp_ps);
+            bail!(
+                "{name}: output_cap ramp_ps must be positive, not {}",
+                self.output_cap.ramp_ps
+            );
         }
         if self.state.iter().any(String::is_empty) || self.state[0] == self.state[1] {
             bail!("{name}: state needs two different names");
@@ -316,34 +342,51 @@ impl CellDef {
             ("test_enable", &self.test_enable),
         ];
         for (field, expression) in controls {
-            let Some(expression) = expression else { continue };
-            let pin = control(expression).with_context(|| format!("{name}: {field}"))?.pin;
+            let Some(expression) = expression else {
+                continue;
+            };
+            let pin = control(expression)
+                .with_context(|| format!("{name}: {field}"))?
+                .pin;
             if self.pin(&pin).map(|p| p.direction) != Some(Direction::Input) {
                 bail!("{name}: {field} names {pin}, which is not an input");
             }
         }
         for pin in &self.pin {
             if pin.direction == Direction::Input && pin.states.is_empty() {
-                bail!("{name}: input {} has no side states for its capacitance", pin.name);
+                bail!(
+                    "{name}: input {} has no side states for its capacitance",
+                    pin.name
+                );
             }
             for state in &pin.states {
-                let levels = parse_state(state).with_context(|| format!("{name}: pin {}", pin.name))?;
+                let levels =
+                    parse_state(state).with_context(|| format!("{name}: pin {}", pin.name))?;
                 for pin_name in levels.keys() {
-                    if self.pin(pin_name).map(|p| p.direction) != Some(Direction::Input) || pin_name == &pin.name {
+                    if self.pin(pin_name).map(|p| p.direction) != Some(Direction::Input)
+                        || pin_name == &pin.name
+                    {
                         bail!("{name}: side state '{state}' of {} names {pin_name}, which is not another input", pin.name);
                     }
                 }
             }
         }
         for family in &self.family {
-            self.validate_family(family).with_context(|| format!("{name}: family {}", family.name))?;
+            self.validate_family(family)
+                .with_context(|| format!("{name}: family {}", family.name))?;
         }
-        let arcs = self.family.iter().flat_map(|family| family.outputs.iter().map(|output| format!("{}->{output}", family.related_pin)));
+        let arcs = self.family.iter().flat_map(|family| {
+            family
+                .outputs
+                .iter()
+                .map(|output| format!("{}->{output}", family.related_pin))
+        });
         if let Some(arc) = repeated(arcs) {
             bail!("{name}: arc {arc} is measured by two families");
         }
         let driven = self.output_cap_pins().context("output_cap")?;
-        self.check_side(&self.output_cap.side, &driven).with_context(|| format!("{name}: output_cap"))?;
+        self.check_side(&self.output_cap.side, &driven)
+            .with_context(|| format!("{name}: output_cap"))?;
         Ok(())
     }
 
@@ -368,33 +411,61 @@ impl CellDef {
         if family.side.is_empty() {
             bail!("no side state; write side = [{{ state = \"\" }}] for none");
         }
-        let edge = matches!(family.timing_type, TimingType::RisingEdge | TimingType::FallingEdge);
+        let edge = matches!(
+            family.timing_type,
+            TimingType::RisingEdge | TimingType::FallingEdge
+        );
         match family.timeline {
             Timeline::Flop | Timeline::LatchGate => {
                 if !edge {
-                    bail!("timeline {:?} needs timing_type rising_edge or falling_edge, not {}", family.timeline, family.timing_type);
+                    bail!(
+                        "timeline {:?} needs timing_type rising_edge or falling_edge, not {}",
+                        family.timeline,
+                        family.timing_type
+                    );
                 }
                 for output in &family.outputs {
                     let function = self.pin(output).and_then(|p| p.function.as_deref());
-                    if function != Some(self.state[0].as_str()) && function != Some(self.state[1].as_str()) {
-                        bail!("{output} must carry {} or {} on a {:?} timeline", self.state[0], self.state[1], family.timeline);
+                    if function != Some(self.state[0].as_str())
+                        && function != Some(self.state[1].as_str())
+                    {
+                        bail!(
+                            "{output} must carry {} or {} on a {:?} timeline",
+                            self.state[0],
+                            self.state[1],
+                            family.timeline
+                        );
                     }
                 }
             }
             Timeline::Combinational => {
                 if family.timing_type != TimingType::Combinational {
-                    bail!("timeline combinational needs timing_type combinational, not {}", family.timing_type);
+                    bail!(
+                        "timeline combinational needs timing_type combinational, not {}",
+                        family.timing_type
+                    );
                 }
-                if !matches!(family.timing_sense, TimingSense::PositiveUnate | TimingSense::NegativeUnate) {
-                    bail!("timeline combinational needs a unate timing_sense, not {}", family.timing_sense);
+                if !matches!(
+                    family.timing_sense,
+                    TimingSense::PositiveUnate | TimingSense::NegativeUnate
+                ) {
+                    bail!(
+                        "timeline combinational needs a unate timing_sense, not {}",
+                        family.timing_sense
+                    );
                 }
             }
         }
         if family.timeline == Timeline::Flop && self.group != Group::Ff {
             bail!("timeline flop on a cell that is not an ff");
         }
-        if family.timeline == Timeline::LatchGate && (self.group != Group::Latch || self.latch_enable()?.pin != family.related_pin) {
-            bail!("timeline latch_gate needs a latch whose enable is {}", family.related_pin);
+        if family.timeline == Timeline::LatchGate
+            && (self.group != Group::Latch || self.latch_enable()?.pin != family.related_pin)
+        {
+            bail!(
+                "timeline latch_gate needs a latch whose enable is {}",
+                family.related_pin
+            );
         }
         let mut driven = vec![family.related_pin.clone()];
         if family.timeline == Timeline::Flop {
@@ -402,8 +473,12 @@ impl CellDef {
         }
         for side in &family.side {
             match (family.timeline, &side.data) {
-                (Timeline::Combinational, Some(data)) => bail!("side data {data}: a combinational timeline has no data pin"),
-                (Timeline::Flop | Timeline::LatchGate, None) => bail!("side state '{}' names no data pin", side.state),
+                (Timeline::Combinational, Some(data)) => {
+                    bail!("side data {data}: a combinational timeline has no data pin")
+                }
+                (Timeline::Flop | Timeline::LatchGate, None) => {
+                    bail!("side state '{}' names no data pin", side.state)
+                }
                 _ => {}
             }
             self.check_side(side, &driven)?;
@@ -416,7 +491,11 @@ impl CellDef {
         }
         if let Some(position) = (0..sides.len()).find(|&i| sides[..i].contains(&sides[i])) {
             let side = &family.side[position];
-            let data = side.data.as_deref().map(|data| format!(" with data {data}")).unwrap_or_default();
+            let data = side
+                .data
+                .as_deref()
+                .map(|data| format!(" with data {data}"))
+                .unwrap_or_default();
             bail!("side state '{}'{data} is given twice", side.state);
         }
         if let Some([slew, load]) = repeated(&family.between) {
@@ -428,7 +507,10 @@ impl CellDef {
     // Pins that an output capacitance deck drives itself.
     fn output_cap_pins(&self) -> Result<Vec<String>> {
         Ok(match self.group {
-            Group::Ff => vec![control(self.clocked_on.as_deref().unwrap_or_default())?.pin, self.reset()?.pin],
+            Group::Ff => vec![
+                control(self.clocked_on.as_deref().unwrap_or_default())?.pin,
+                self.reset()?.pin,
+            ],
             Group::Latch => vec![self.latch_enable()?.pin],
             Group::ClockGate => vec![control(self.clocked_on.as_deref().unwrap_or_default())?.pin],
         })
@@ -439,20 +521,31 @@ impl CellDef {
         let levels = parse_state(&side.state)?;
         let mut covered: Vec<&str> = driven.iter().map(String::as_str).collect();
         if let Some(data) = &side.data {
-            if self.pin(data).map(|p| p.direction) != Some(Direction::Input) || covered.contains(&data.as_str()) {
+            if self.pin(data).map(|p| p.direction) != Some(Direction::Input)
+                || covered.contains(&data.as_str())
+            {
                 bail!("side data {data} is not a free input");
             }
             covered.push(data);
         }
         for pin in levels.keys() {
-            if self.pin(pin).map(|p| p.direction) != Some(Direction::Input) || covered.contains(&pin.as_str()) {
-                bail!("side state '{}' sets {pin}, which is not a free input", side.state);
+            if self.pin(pin).map(|p| p.direction) != Some(Direction::Input)
+                || covered.contains(&pin.as_str())
+            {
+                bail!(
+                    "side state '{}' sets {pin}, which is not a free input",
+                    side.state
+                );
             }
             covered.push(pin);
         }
         for input in self.inputs() {
             if !covered.contains(&input.name.as_str()) {
-                bail!("side state '{}' leaves input {} undriven", side.state, input.name);
+                bail!(
+                    "side state '{}' leaves input {} undriven",
+                    side.state,
+                    input.name
+                );
             }
         }
         Ok(())
@@ -478,8 +571,16 @@ fn positive(value: f64) -> bool {
 fn failing_cell(text: &str) -> Option<String> {
     let document: toml::Table = toml::from_str(text).ok()?;
     let cells = document.get("cell")?.as_array()?;
-    let failing = cells.iter().find(|cell| CellDef::deserialize((*cell).clone()).is_err())?;
-    Some(failing.get("name").and_then(toml::Value::as_str).unwrap_or("without a name").to_string())
+    let failing = cells
+        .iter()
+        .find(|cell| CellDef::deserialize((*cell).clone()).is_err())?;
+    Some(
+        failing
+            .get("name")
+            .and_then(toml::Value::as_str)
+            .unwrap_or("without a name")
+            .to_string(),
+    )
 }
 
 pub fn parse_state(state: &str) -> Result<BTreeMap<String, bool>> {
@@ -539,7 +640,10 @@ between = [[0, 0]]
     #[test]
     fn good_table_parses() {
         let table = parse(GOOD).unwrap();
-        assert_eq!(table.get("sg13g2_dfrbp_1").unwrap().family[0].outputs, ["Q"]);
+        assert_eq!(
+            table.get("sg13g2_dfrbp_1").unwrap().family[0].outputs,
+            ["Q"]
+        );
         assert!(table.get("nocell").is_err());
     }
 
@@ -557,7 +661,9 @@ between = [[0, 0]]
         assert!(parse(&GOOD.replace("D=0 RESET_B=1", "D=x RESET_B=1")).is_err());
         assert!(parse(&GOOD.replace("D=0 RESET_B=1", "Q=0")).is_err());
         assert!(parse(&GOOD.replace("between = [[0, 0]]", "between = []")).is_err());
-        assert!(parse(&GOOD.replace("name = \"CLK\"", "name = \"CLK\", colour = \"red\"")).is_err());
+        assert!(
+            parse(&GOOD.replace("name = \"CLK\"", "name = \"CLK\", colour = \"red\"")).is_err()
+        );
     }
 
     fn named_error(text: &str, words: &[&str]) {
@@ -570,90 +676,226 @@ between = [[0, 0]]
     #[test]
     fn side_states_are_checked() {
         named_error(&GOOD.replace("side = [{ data = \"D\" }]\n", ""), &["side"]);
-        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = []"), &["clk", "no side state"]);
-        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ state = \"RESET_B=1\" }]"), &["names no data pin"]);
-        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ data = \"CLK\" }]"), &["CLK", "not a free input"]);
-        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ data = \"D\", state = \"RESET_B=1\" }]"), &["RESET_B", "not a free input"]);
-        named_error(&GOOD.replace("side = { data = \"D\" }", "side = { }"), &["output_cap", "leaves input D undriven"]);
-        named_error(&GOOD.replace("side = [{ data = \"D\" }]", "side = [{ data = \"D\", state = \"D=x\" }]"), &["D=x"]);
+        named_error(
+            &GOOD.replace("side = [{ data = \"D\" }]", "side = []"),
+            &["clk", "no side state"],
+        );
+        named_error(
+            &GOOD.replace(
+                "side = [{ data = \"D\" }]",
+                "side = [{ state = \"RESET_B=1\" }]",
+            ),
+            &["names no data pin"],
+        );
+        named_error(
+            &GOOD.replace("side = [{ data = \"D\" }]", "side = [{ data = \"CLK\" }]"),
+            &["CLK", "not a free input"],
+        );
+        named_error(
+            &GOOD.replace(
+                "side = [{ data = \"D\" }]",
+                "side = [{ data = \"D\", state = \"RESET_B=1\" }]",
+            ),
+            &["RESET_B", "not a free input"],
+        );
+        named_error(
+            &GOOD.replace("side = { data = \"D\" }", "side = { }"),
+            &["output_cap", "leaves input D undriven"],
+        );
+        named_error(
+            &GOOD.replace(
+                "side = [{ data = \"D\" }]",
+                "side = [{ data = \"D\", state = \"D=x\" }]",
+            ),
+            &["D=x"],
+        );
     }
 
     #[test]
     fn timelines_must_fit_the_arc() {
-        named_error(&GOOD.replace("timeline = \"flop\"", "timeline = \"combinational\""), &["timing_type combinational"]);
-        named_error(&GOOD.replace("timeline = \"flop\"", "timeline = \"latch_gate\""), &["latch_gate"]);
-        named_error(&GOOD.replace("timing_type = \"rising_edge\"", "timing_type = \"combinational\""), &["rising_edge or falling_edge"]);
+        named_error(
+            &GOOD.replace("timeline = \"flop\"", "timeline = \"combinational\""),
+            &["timing_type combinational"],
+        );
+        named_error(
+            &GOOD.replace("timeline = \"flop\"", "timeline = \"latch_gate\""),
+            &["latch_gate"],
+        );
+        named_error(
+            &GOOD.replace(
+                "timing_type = \"rising_edge\"",
+                "timing_type = \"combinational\"",
+            ),
+            &["rising_edge or falling_edge"],
+        );
         named_error(&GOOD.replace("clear = \"!RESET_B\"\n", ""), &["clear"]);
-        named_error(&GOOD.replace("timeline = \"flop\"", "timeline = \"pulse\""), &["timeline", "pulse"]);
+        named_error(
+            &GOOD.replace("timeline = \"flop\"", "timeline = \"pulse\""),
+            &["timeline", "pulse"],
+        );
     }
 
     #[test]
     fn liberty_word_typos_name_the_cell() {
-        named_error(&GOOD.replace("timing_type = \"rising_edge\"", "timing_type = \"rising_egde\""), &["cell sg13g2_dfrbp_1", "rising_egde"]);
-        named_error(&GOOD.replace("timing_sense = \"non_unate\"", "timing_sense = \"non_unite\""), &["cell sg13g2_dfrbp_1", "non_unite"]);
-        named_error(&GOOD.replace("timing_type = \"rising_edge\"", "timing_type = \"setup_rising\""), &["cell sg13g2_dfrbp_1", "setup_rising"]);
-        named_error(&GOOD.replace("name = \"sg13g2_dfrbp_1\"\n", ""), &["cell without a name", "name"]);
+        named_error(
+            &GOOD.replace(
+                "timing_type = \"rising_edge\"",
+                "timing_type = \"rising_egde\"",
+            ),
+            &["cell sg13g2_dfrbp_1", "rising_egde"],
+        );
+        named_error(
+            &GOOD.replace(
+                "timing_sense = \"non_unate\"",
+                "timing_sense = \"non_unite\"",
+            ),
+            &["cell sg13g2_dfrbp_1", "non_unite"],
+        );
+        named_error(
+            &GOOD.replace(
+                "timing_type = \"rising_edge\"",
+                "timing_type = \"setup_rising\"",
+            ),
+            &["cell sg13g2_dfrbp_1", "setup_rising"],
+        );
+        named_error(
+            &GOOD.replace("name = \"sg13g2_dfrbp_1\"\n", ""),
+            &["cell without a name", "name"],
+        );
     }
 
     #[test]
     fn typo_in_committed_table_names_its_cell() {
-        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap();
+        let text = std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
+        )
+        .unwrap();
         for (field, word, typo, cell) in [
-            ("timing_type", "falling_edge", "falling_egde", "sg13g2_dllrq_1"),
-            ("timing_sense", "positive_unate", "positive_unite", "sg13g2_dlhq_1"),
+            (
+                "timing_type",
+                "falling_edge",
+                "falling_egde",
+                "sg13g2_dllrq_1",
+            ),
+            (
+                "timing_sense",
+                "positive_unate",
+                "positive_unite",
+                "sg13g2_dlhq_1",
+            ),
         ] {
-            let broken = text.replacen(&format!("{field} = \"{word}\""), &format!("{field} = \"{typo}\""), 1);
+            let broken = text.replacen(
+                &format!("{field} = \"{word}\""),
+                &format!("{field} = \"{typo}\""),
+                1,
+            );
             assert_ne!(broken, text, "{field} = {word} is not in the table");
-            let path = std::env::temp_dir().join(format!("busarc-cells-{}-{typo}.toml", std::process::id()));
+            let path = std::env::temp_dir()
+                .join(format!("busarc-cells-{}-{typo}.toml", std::process::id()));
             std::fs::write(&path, broken).unwrap();
             let error = format!("{:#}", CellTable::load(&path).unwrap_err());
             let _ = std::fs::remove_file(&path);
-            assert!(error.contains(&format!("cell {cell}:")) && error.contains(typo), "{error}");
+            assert!(
+                error.contains(&format!("cell {cell}:")) && error.contains(typo),
+                "{error}"
+            );
         }
     }
 
     #[test]
     fn deck_settings_must_be_positive() {
-        for (setting, value) in [("ramp_ps = 20", "ramp_ps"), ("intrinsic_ns = 0.5", "intrinsic_ns"), ("drive_kohm = 5.0", "drive_kohm")] {
-            assert!(parse(&GOOD.replace(setting, &format!("{value} = 5e-324"))).is_ok(), "{value} at the smallest positive value");
+        for (setting, value) in [
+            ("ramp_ps = 20", "ramp_ps"),
+            ("intrinsic_ns = 0.5", "intrinsic_ns"),
+            ("drive_kohm = 5.0", "drive_kohm"),
+        ] {
+            assert!(
+                parse(&GOOD.replace(setting, &format!("{value} = 5e-324"))).is_ok(),
+                "{value} at the smallest positive value"
+            );
             for refused in ["0", "-0.0", "-5e-324", "-20", "nan", "inf"] {
-                let error = parse(&GOOD.replace(setting, &format!("{value} = {refused}"))).unwrap_err();
-                assert!(format!("{error:#}").contains("sg13g2_dfrbp_1"), "{value} = {refused}: {error:#}");
+                let error =
+                    parse(&GOOD.replace(setting, &format!("{value} = {refused}"))).unwrap_err();
+                assert!(
+                    format!("{error:#}").contains("sg13g2_dfrbp_1"),
+                    "{value} = {refused}: {error:#}"
+                );
             }
         }
-        named_error(&GOOD.replace("ramp_ps = 20", "ramp_ps = 0"), &["sg13g2_dfrbp_1", "ramp_ps"]);
+        named_error(
+            &GOOD.replace("ramp_ps = 20", "ramp_ps = 0"),
+            &["sg13g2_dfrbp_1", "ramp_ps"],
+        );
     }
 
     #[test]
     fn pin_references_are_checked() {
-        named_error(&GOOD.replace("clocked_on = \"CLK\"", "clocked_on = \"CLKX\""), &["sg13g2_dfrbp_1", "clocked_on", "CLKX"]);
-        named_error(&GOOD.replace("clear = \"!RESET_B\"", "clear = \"!Q\""), &["clear", "Q", "not an input"]);
-        named_error(&GOOD.replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B*D)\""), &["clear", "single pin"]);
-        named_error(&GOOD.replace("clocked_on = \"CLK\"", "clocked_on = \"CLK\"\npreset = \"!SET_B\""), &["preset", "SET_B"]);
-        named_error(&GOOD.replace("state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"IQ\"]"), &["state"]);
-        named_error(&GOOD.replace("state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"\"]"), &["state"]);
+        named_error(
+            &GOOD.replace("clocked_on = \"CLK\"", "clocked_on = \"CLKX\""),
+            &["sg13g2_dfrbp_1", "clocked_on", "CLKX"],
+        );
+        named_error(
+            &GOOD.replace("clear = \"!RESET_B\"", "clear = \"!Q\""),
+            &["clear", "Q", "not an input"],
+        );
+        named_error(
+            &GOOD.replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B*D)\""),
+            &["clear", "single pin"],
+        );
+        named_error(
+            &GOOD.replace(
+                "clocked_on = \"CLK\"",
+                "clocked_on = \"CLK\"\npreset = \"!SET_B\"",
+            ),
+            &["preset", "SET_B"],
+        );
+        named_error(
+            &GOOD.replace("state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"IQ\"]"),
+            &["state"],
+        );
+        named_error(
+            &GOOD.replace("state = [\"IQ\", \"IQN\"]", "state = [\"IQ\", \"\"]"),
+            &["state"],
+        );
     }
 
     // Errors of the loader name the cell and the cell-table file.
     #[test]
     fn zero_ramp_in_committed_table_names_cell_and_file() {
-        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap();
+        let text = std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
+        )
+        .unwrap();
         let broken = text.replacen("ramp_ps = 20", "ramp_ps = 0", 1);
         assert_ne!(broken, text);
-        let path = std::env::temp_dir().join(format!("busarc-cells-{}-ramp.toml", std::process::id()));
+        let path =
+            std::env::temp_dir().join(format!("busarc-cells-{}-ramp.toml", std::process::id()));
         std::fs::write(&path, broken).unwrap();
         let error = format!("{:#}", CellTable::load(&path).unwrap_err());
         let _ = std::fs::remove_file(&path);
-        assert!(error.contains(&path.display().to_string()) && error.contains("sg13g2_dfrbp_1") && error.contains("ramp_ps"), "{error}");
+        assert!(
+            error.contains(&path.display().to_string())
+                && error.contains("sg13g2_dfrbp_1")
+                && error.contains("ramp_ps"),
+            "{error}"
+        );
     }
 
     #[test]
     fn unreadable_table_names_its_file() {
-        let path = std::env::temp_dir().join(format!("busarc-cells-{}-garbled.toml", std::process::id()));
-        for (text, word) in [(format!("{GOOD}[[cell]\n"), "TOML parse error"), (String::new(), "cell"), ("\u{0}\u{17}".to_string(), "TOML parse error")] {
+        let path =
+            std::env::temp_dir().join(format!("busarc-cells-{}-garbled.toml", std::process::id()));
+        for (text, word) in [
+            (format!("{GOOD}[[cell]\n"), "TOML parse error"),
+            (String::new(), "cell"),
+            ("\u{0}\u{17}".to_string(), "TOML parse error"),
+        ] {
             std::fs::write(&path, &text).unwrap();
             let error = format!("{:#}", CellTable::load(&path).unwrap_err());
-            assert!(error.contains(&path.display().to_string()) && error.contains(word), "{error}");
+            assert!(
+                error.contains(&path.display().to_string()) && error.contains(word),
+                "{error}"
+            );
         }
         let _ = std::fs::remove_file(&path);
         let error = format!("{:#}", CellTable::load(&path).unwrap_err());
@@ -662,11 +904,14 @@ between = [[0, 0]]
 
     // REPEATS
     fn case(name: &str) -> std::path::PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cells").join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/cells")
+            .join(name)
     }
 
     fn load_text(tag: &str, text: &str) -> Result<CellTable> {
-        let path = std::env::temp_dir().join(format!("busarc-cells-{}-{tag}.toml", std::process::id()));
+        let path =
+            std::env::temp_dir().join(format!("busarc-cells-{}-{tag}.toml", std::process::id()));
         std::fs::write(&path, text).unwrap();
         let table = CellTable::load(&path);
         let _ = std::fs::remove_file(&path);
@@ -676,14 +921,29 @@ between = [[0, 0]]
     #[test]
     fn repeats_name_the_table_and_the_cell() {
         for (file, words) in [
-            ("repeated_cell.toml", &["cell sg13g2_dfrbp_1 is given twice"][..]),
-            ("repeated_family.toml", &["sg13g2_dfrbp_1: family clk is given twice"]),
-            ("repeated_pin.toml", &["sg13g2_dfrbp_1: pin D is given twice"]),
-            ("repeated_output.toml", &["sg13g2_dfrbp_1: family clk", "measures Q twice"]),
+            (
+                "repeated_cell.toml",
+                &["cell sg13g2_dfrbp_1 is given twice"][..],
+            ),
+            (
+                "repeated_family.toml",
+                &["sg13g2_dfrbp_1: family clk is given twice"],
+            ),
+            (
+                "repeated_pin.toml",
+                &["sg13g2_dfrbp_1: pin D is given twice"],
+            ),
+            (
+                "repeated_output.toml",
+                &["sg13g2_dfrbp_1: family clk", "measures Q twice"],
+            ),
         ] {
             let path = case(file);
             let error = format!("{:#}", CellTable::load(&path).unwrap_err());
-            assert!(error.contains(&format!("cell table {}", path.display())), "{file}: {error}");
+            assert!(
+                error.contains(&format!("cell table {}", path.display())),
+                "{file}: {error}"
+            );
             for word in words {
                 assert!(error.contains(word), "{file}: {word} not in {error}");
             }
@@ -695,7 +955,11 @@ between = [[0, 0]]
     fn nearest_tables_without_a_repeat_load() {
         let text = std::fs::read_to_string(case("repeated_cell.toml")).unwrap();
         let second = text.rfind("name = \"sg13g2_dfrbp_1\"").unwrap();
-        let renamed = format!("{}name = \"sg13g2_dfrbp_2\"{}", &text[..second], &text[second + "name = \"sg13g2_dfrbp_1\"".len()..]);
+        let renamed = format!(
+            "{}name = \"sg13g2_dfrbp_2\"{}",
+            &text[..second],
+            &text[second + "name = \"sg13g2_dfrbp_1\"".len()..]
+        );
         assert_eq!(load_text("two-cells", &renamed).unwrap().cell.len(), 2);
 
         // the family split in two, one output each
@@ -705,27 +969,56 @@ between = [[0, 0]]
         let split = format!(
             "{}{}",
             first.replace("outputs = [\"Q\", \"Q_N\"]", "outputs = [\"Q\"]"),
-            last.replace("name = \"clk\"", "name = \"clk_n\"").replace("outputs = [\"Q\", \"Q_N\"]", "outputs = [\"Q_N\"]")
+            last.replace("name = \"clk\"", "name = \"clk_n\"")
+                .replace("outputs = [\"Q\", \"Q_N\"]", "outputs = [\"Q_N\"]")
         );
-        assert_eq!(load_text("split-family", &split).unwrap().cell[0].family.len(), 2);
+        assert_eq!(
+            load_text("split-family", &split).unwrap().cell[0]
+                .family
+                .len(),
+            2
+        );
 
         // renamed but measuring the same arcs
-        let renamed = format!("{first}{}", last.replace("name = \"clk\"", "name = \"clk_n\""));
+        let renamed = format!(
+            "{first}{}",
+            last.replace("name = \"clk\"", "name = \"clk_n\"")
+        );
         let error = format!("{:#}", load_text("renamed-family", &renamed).unwrap_err());
-        assert!(error.contains("arc CLK->Q is measured by two families"), "{error}");
+        assert!(
+            error.contains("arc CLK->Q is measured by two families"),
+            "{error}"
+        );
 
         let text = std::fs::read_to_string(case("repeated_pin.toml")).unwrap();
-        let once = text.replacen("  { name = \"D\", direction = \"input\", states = [\"CLK=0 RESET_B=1\"] },\n", "", 1);
+        let once = text.replacen(
+            "  { name = \"D\", direction = \"input\", states = [\"CLK=0 RESET_B=1\"] },\n",
+            "",
+            1,
+        );
         assert!(load_text("one-pin", &once).is_ok());
         let text = std::fs::read_to_string(case("repeated_output.toml")).unwrap();
-        assert!(load_text("two-outputs", &text.replace("[\"Q\", \"Q_N\", \"Q\"]", "[\"Q\", \"Q_N\"]")).is_ok());
+        assert!(load_text(
+            "two-outputs",
+            &text.replace("[\"Q\", \"Q_N\", \"Q\"]", "[\"Q\", \"Q_N\"]")
+        )
+        .is_ok());
     }
 
     #[test]
     fn repeated_side_state_or_between_point_is_refused() {
         let sides = |list: &str| GOOD.replace("side = [{ data = \"D\" }]", list);
-        assert!(parse(&sides("side = [{ data = \"D\" }, { data = \"D\", state = \"RESET_B=1\" }]")).is_err());
-        named_error(&sides("side = [{ data = \"D\" }, { data = \"D\" }]"), &["sg13g2_dfrbp_1: family clk", "side state '' with data D is given twice"]);
+        assert!(parse(&sides(
+            "side = [{ data = \"D\" }, { data = \"D\", state = \"RESET_B=1\" }]"
+        ))
+        .is_err());
+        named_error(
+            &sides("side = [{ data = \"D\" }, { data = \"D\" }]"),
+            &[
+                "sg13g2_dfrbp_1: family clk",
+                "side state '' with data D is given twice",
+            ],
+        );
 
         // the same levels in either order are one state
         let latch = r#"
@@ -756,13 +1049,25 @@ side = [SIDES]
 between = [[0, 0]]
 "#;
         assert!(parse(&latch.replace("SIDES", "{ state = \"GATE_N=0 RESET_B=1\" }")).is_ok());
-        for pair in ["{ state = \"GATE_N=0 RESET_B=1\" }, { state = \"RESET_B=1 GATE_N=0\" }", "{ state = \"RESET_B=1 GATE_N=0\" }, { state = \"GATE_N=0 RESET_B=1\" }"] {
-            named_error(&latch.replace("SIDES", pair), &["sg13g2_dllrq_1: family data", "is given twice"]);
+        for pair in [
+            "{ state = \"GATE_N=0 RESET_B=1\" }, { state = \"RESET_B=1 GATE_N=0\" }",
+            "{ state = \"RESET_B=1 GATE_N=0\" }, { state = \"GATE_N=0 RESET_B=1\" }",
+        ] {
+            named_error(
+                &latch.replace("SIDES", pair),
+                &["sg13g2_dllrq_1: family data", "is given twice"],
+            );
         }
 
         let points = |list: &str| GOOD.replace("between = [[0, 0]]", list);
         assert!(parse(&points("between = [[0, 1], [1, 0]]")).is_ok());
-        named_error(&points("between = [[0, 1], [1, 0], [0, 1]]"), &["sg13g2_dfrbp_1: family clk", "between [0, 1] is given twice"]);
+        named_error(
+            &points("between = [[0, 1], [1, 0], [0, 1]]"),
+            &[
+                "sg13g2_dfrbp_1: family clk",
+                "between [0, 1] is given twice",
+            ],
+        );
     }
 
     // PORTS
@@ -783,12 +1088,21 @@ between = [[0, 0]]
         let table = parse(GOOD).unwrap();
         let cell = table.get("sg13g2_dfrbp_1").unwrap();
         for (list, words) in [
-            ("Q CLK D RESET_B SCAN VDD VSS", &["port SCAN is not a pin of the cell"][..]),
+            (
+                "Q CLK D RESET_B SCAN VDD VSS",
+                &["port SCAN is not a pin of the cell"][..],
+            ),
             ("Q CLK D VDD VSS", &["port RESET_B is missing"]),
             ("Q CLK D RESET_B VDD", &["port VSS is missing"]),
             ("Q CLK D RESET_B D VDD VSS", &["port D is given twice"]),
-            ("Q CLK D reset_b VDD VSS", &["port reset_b is not a pin", "port RESET_B is missing"]),
-            ("Q CLK D SCAN VDD VSS", &["port SCAN is not a pin", "port RESET_B is missing"]),
+            (
+                "Q CLK D reset_b VDD VSS",
+                &["port reset_b is not a pin", "port RESET_B is missing"],
+            ),
+            (
+                "Q CLK D SCAN VDD VSS",
+                &["port SCAN is not a pin", "port RESET_B is missing"],
+            ),
             ("", &["port Q is missing", "port VSS is missing"]),
         ] {
             let error = cell.check_ports(&ports(list)).unwrap_err().to_string();
@@ -800,18 +1114,39 @@ between = [[0, 0]]
 
     #[test]
     fn control_pins() {
-        assert_eq!(control("!RESET_B").unwrap(), Control { pin: "RESET_B".into(), active_high: false });
-        assert_eq!(control("GATE").unwrap(), Control { pin: "GATE".into(), active_high: true });
+        assert_eq!(
+            control("!RESET_B").unwrap(),
+            Control {
+                pin: "RESET_B".into(),
+                active_high: false
+            }
+        );
+        assert_eq!(
+            control("GATE").unwrap(),
+            Control {
+                pin: "GATE".into(),
+                active_high: true
+            }
+        );
         assert!(control("!(A*B)").is_err());
         assert!(control("").is_err());
     }
 
     #[test]
     fn committed_table_loads() {
-        let table = CellTable::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap();
+        let table = CellTable::load(
+            &std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
+        )
+        .unwrap();
         assert_eq!(table.cell.len(), 6);
         let latch = table.get("sg13g2_dllrq_1").unwrap();
-        assert_eq!(latch.latch_enable().unwrap(), Control { pin: "GATE_N".into(), active_high: false });
+        assert_eq!(
+            latch.latch_enable().unwrap(),
+            Control {
+                pin: "GATE_N".into(),
+                active_high: false
+            }
+        );
         assert!(table.get("sg13g2_dfrbp_1").unwrap().inverted("Q_N"));
         assert!(!table.get("sg13g2_dfrbp_1").unwrap().inverted("Q"));
     }
@@ -819,6 +1154,18 @@ between = [[0, 0]]
     #[test]
     fn anchors_on_seven_by_seven() {
         let points = anchor_points(7, 7);
-        assert_eq!(points, [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3), (3, 0), (0, 1), (6, 1)]);
+        assert_eq!(
+            points,
+            [
+                (0, 0),
+                (0, 6),
+                (6, 0),
+                (6, 6),
+                (3, 3),
+                (3, 0),
+                (0, 1),
+                (6, 1)
+            ]
+        );
     }
 }

@@ -56,7 +56,15 @@ pub fn wait(child: Child) -> Result<(ExitStatus, f64)> {
     let pid = child.id() as libc::pid_t;
     loop {
         let mut info: libc::siginfo_t = unsafe { std::mem::zeroed() };
-        if unsafe { libc::waitid(libc::P_PID, pid as libc::id_t, &mut info, libc::WEXITED | libc::WNOWAIT) } == 0 {
+        if unsafe {
+            libc::waitid(
+                libc::P_PID,
+                pid as libc::id_t,
+                &mut info,
+                libc::WEXITED | libc::WNOWAIT,
+            )
+        } == 0
+        {
             break;
         }
         let error = std::io::Error::last_os_error();
@@ -77,7 +85,10 @@ pub fn wait(child: Child) -> Result<(ExitStatus, f64)> {
     }
     let usage = unsafe { usage.assume_init() };
     let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
-    Ok((ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
+    Ok((
+        ExitStatus::from_raw(status),
+        seconds(usage.ru_utime) + seconds(usage.ru_stime),
+    ))
 }
 
 // SIGNALS
@@ -94,7 +105,10 @@ pub fn end_on_signals() -> Result<()> {
     }
     let blocked = unsafe { libc::pthread_sigmask(libc::SIG_BLOCK, &set, std::ptr::null_mut()) };
     if blocked != 0 {
-        bail!("blocking SIGINT and SIGTERM: {}", std::io::Error::from_raw_os_error(blocked));
+        bail!(
+            "blocking SIGINT and SIGTERM: {}",
+            std::io::Error::from_raw_os_error(blocked)
+        );
     }
     std::thread::Builder::new()
         .name("signals".into())
@@ -117,13 +131,21 @@ fn end(signal: libc::c_int) -> ! {
     for &pid in live.iter() {
         unsafe { libc::waitpid(pid, std::ptr::null_mut(), 0) };
     }
-    let name = if signal == libc::SIGINT { "SIGINT" } else { "SIGTERM" };
+    let name = if signal == libc::SIGINT {
+        "SIGINT"
+    } else {
+        "SIGTERM"
+    };
     let runs = if live.len() == 1 { "run" } else { "runs" };
 
     // Keep stderr locked until exit, so that a run that ended just before the
     // interrupt cannot report after this line.
     let mut stderr = std::io::stderr().lock();
-    let _ = writeln!(stderr, "busarc interrupted by {name}, {} ngspice {runs} ended", live.len());
+    let _ = writeln!(
+        stderr,
+        "busarc interrupted by {name}, {} ngspice {runs} ended",
+        live.len()
+    );
     std::process::exit(128 + signal)
 }
 
@@ -140,15 +162,20 @@ mod tests {
 
     #[test]
     fn child_ends_with_the_thread_that_started_it() {
-        let child = std::thread::spawn(|| spawn(&mut sleeper(), None).unwrap()).join().unwrap();
+        let child = std::thread::spawn(|| spawn(&mut sleeper(), None).unwrap())
+            .join()
+            .unwrap();
         let (status, _) = wait(child).unwrap();
         assert_eq!(status.signal(), Some(libc::SIGKILL), "{status}");
     }
 
     #[test]
     fn child_keeps_its_folder_locked() {
-        let path = std::env::temp_dir().join(format!("busarc-children-lock-{}", std::process::id()));
-        let Held::Taken(lock) = Lock::try_take(&path).unwrap() else { panic!("{} is held", path.display()) };
+        let path =
+            std::env::temp_dir().join(format!("busarc-children-lock-{}", std::process::id()));
+        let Held::Taken(lock) = Lock::try_take(&path).unwrap() else {
+            panic!("{} is held", path.display())
+        };
         let child = spawn(&mut sleeper(), Some(lock.fd())).unwrap();
         let pid = child.id() as libc::pid_t;
         assert!(live().contains(&pid));

@@ -47,7 +47,15 @@ pub fn flop_times(ramp: f64, window: &Window) -> FlopTimes {
     let reset = MARGIN;
     let edge1 = reset + RESET_RAMP + 4.0 * MARGIN;
     let (edge2, data, edge3, stop) = second_capture(ramp, window, edge1);
-    FlopTimes { reset, edge1, edge2, data, edge3, ramp, stop }
+    FlopTimes {
+        reset,
+        edge1,
+        edge2,
+        data,
+        edge3,
+        ramp,
+        stop,
+    }
 }
 
 // The times that follow a first capture at edge1: return the clock or
@@ -80,7 +88,16 @@ pub fn latch_times(ramp: f64, window: &Window) -> LatchTimes {
     let data_up = close + RESET_RAMP + MARGIN;
     let edge1 = data_up + DATA_RAMP + SETUP;
     let (edge2, data, edge3, stop) = second_capture(ramp, window, edge1);
-    LatchTimes { close, data_up, edge1, edge2, data, edge3, ramp, stop }
+    LatchTimes {
+        close,
+        data_up,
+        edge1,
+        edge2,
+        data,
+        edge3,
+        ramp,
+        stop,
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -97,7 +114,12 @@ pub fn toggle_times(ramp: f64, window: &Window) -> ToggleTimes {
     let edge1 = 4.0 * MARGIN;
     let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
     let stop = edge2 + ramp.max(0.5 * ramp + settle) + MARGIN;
-    ToggleTimes { edge1, edge2, ramp, stop }
+    ToggleTimes {
+        edge1,
+        edge2,
+        ramp,
+        stop,
+    }
 }
 
 // THRESHOLDS
@@ -111,7 +133,12 @@ pub struct Thresholds {
 }
 
 impl Thresholds {
-    pub fn new(input_pct: f64, output_pct: f64, lower_pct: f64, upper_pct: f64) -> Result<Thresholds> {
+    pub fn new(
+        input_pct: f64,
+        output_pct: f64,
+        lower_pct: f64,
+        upper_pct: f64,
+    ) -> Result<Thresholds> {
         for (name, value) in [
             ("input_threshold_pct", input_pct),
             ("output_threshold_pct", output_pct),
@@ -125,7 +152,12 @@ impl Thresholds {
         if !(lower_pct < upper_pct) {
             bail!("slew_lower_threshold_pct {lower_pct} is not below slew_upper_threshold_pct {upper_pct}");
         }
-        Ok(Thresholds { input_pct, output_pct, lower_pct, upper_pct })
+        Ok(Thresholds {
+            input_pct,
+            output_pct,
+            lower_pct,
+            upper_pct,
+        })
     }
 
     // Taken from whole percents, so that 20/80 gives exactly 0.6.
@@ -152,7 +184,9 @@ pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String>
     let mut rest = template;
     while let Some(start) = rest.find('{') {
         out.push_str(&rest[..start]);
-        let Some(length) = rest[start..].find('}') else { bail!("unclosed placeholder in deck template") };
+        let Some(length) = rest[start..].find('}') else {
+            bail!("unclosed placeholder in deck template")
+        };
         let key = &rest[start + 1..start + length];
         match values.get(key) {
             Some(value) => out.push_str(value),
@@ -205,7 +239,12 @@ pub fn instance(netlist: &Netlist, connected: &[String], tag: &str) -> String {
 
 // One instance per measured output so that each output carries the table's
 // load while its sibling is left open, as in a single-output table.
-pub fn instances(netlist: &Netlist, outputs: &[String], inputs: &[String], load: f64) -> Result<String> {
+pub fn instances(
+    netlist: &Netlist,
+    outputs: &[String],
+    inputs: &[String],
+    load: f64,
+) -> Result<String> {
     let mut lines = Vec::new();
     for output in outputs {
         if !netlist.ports.contains(output) {
@@ -246,12 +285,19 @@ pub fn edge_name(rises: bool) -> &'static str {
 
 // Rail measures read each output just before its edge; a run whose output is not at the other rail fails.
 pub fn rail_measure(output: &str, edge: &MeasuredEdge, rises: bool) -> String {
-    format!("{}_{}_{}", if rises { "low" } else { "high" }, output_tag(output), edge.number)
+    format!(
+        "{}_{}_{}",
+        if rises { "low" } else { "high" },
+        output_tag(output),
+        edge.number
+    )
 }
 
 pub fn output_rises(cell: &CellDef, family: &Family, output: &str, edge: &MeasuredEdge) -> bool {
     match family.timeline {
-        Timeline::Combinational => edge.level != (family.timing_sense == TimingSense::NegativeUnate),
+        Timeline::Combinational => {
+            edge.level != (family.timing_sense == TimingSense::NegativeUnate)
+        }
         _ => edge.level != cell.inverted(output),
     }
 }
@@ -268,7 +314,13 @@ pub fn plan(cell: &CellDef, family: &Family, ramp: f64, load: f64) -> Plan {
     let window = expected(&cell.expect, ramp, load);
     let active_rises = family.timing_type != TimingType::FallingEdge;
     let related = family.related_pin.clone();
-    let edge = |number, time, input_rises, level| MeasuredEdge { number, time, input: related.clone(), input_rises, level };
+    let edge = |number, time, input_rises, level| MeasuredEdge {
+        number,
+        time,
+        input: related.clone(),
+        input_rises,
+        level,
+    };
     match family.timeline {
         Timeline::Flop => {
             let t = flop_times(ramp, &window);
@@ -280,7 +332,10 @@ pub fn plan(cell: &CellDef, family: &Family, ramp: f64, load: f64) -> Plan {
                     ("t_data", "t_data_end", t.data, DATA_RAMP),
                     ("t_edge3", "t_edge3_end", t.edge3, ramp),
                 ],
-                edges: vec![edge(1, t.edge1, active_rises, true), edge(3, t.edge3, active_rises, false)],
+                edges: vec![
+                    edge(1, t.edge1, active_rises, true),
+                    edge(3, t.edge3, active_rises, false),
+                ],
                 stop: t.stop,
             }
         }
@@ -295,14 +350,20 @@ pub fn plan(cell: &CellDef, family: &Family, ramp: f64, load: f64) -> Plan {
                     ("t_data", "t_data_end", t.data, DATA_RAMP),
                     ("t_edge3", "t_edge3_end", t.edge3, ramp),
                 ],
-                edges: vec![edge(1, t.edge1, active_rises, true), edge(3, t.edge3, active_rises, false)],
+                edges: vec![
+                    edge(1, t.edge1, active_rises, true),
+                    edge(3, t.edge3, active_rises, false),
+                ],
                 stop: t.stop,
             }
         }
         Timeline::Combinational => {
             let t = toggle_times(ramp, &window);
             Plan {
-                times: vec![("t_edge1", "t_edge1_end", t.edge1, ramp), ("t_edge2", "t_edge2_end", t.edge2, ramp)],
+                times: vec![
+                    ("t_edge1", "t_edge1_end", t.edge1, ramp),
+                    ("t_edge2", "t_edge2_end", t.edge2, ramp),
+                ],
                 edges: vec![edge(1, t.edge1, true, true), edge(2, t.edge2, false, false)],
                 stop: t.stop,
             }
@@ -325,13 +386,20 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
             let rises = output_rises(cell, family, output, edge);
             let name = edge_name(rises);
             let td = seconds(edge.time);
-            rails.push(format!("meas tran {} find v({output}) at={td}", rail_measure(output, edge, rises)));
+            rails.push(format!(
+                "meas tran {} find v({output}) at={td}",
+                rail_measure(output, edge, rises)
+            ));
             timing.push(format!(
                 "meas tran {} trig v({}) val={{v_in}} {trig_edge}=1 td={td} targ v({output}) val={{v_out}} {name}=1 td={td}",
                 delay_measure(output, name),
                 edge.input
             ));
-            let (from, to) = if rises { ("{v_low}", "{v_high}") } else { ("{v_high}", "{v_low}") };
+            let (from, to) = if rises {
+                ("{v_low}", "{v_high}")
+            } else {
+                ("{v_high}", "{v_low}")
+            };
             timing.push(format!(
                 "meas tran {} trig v({output}) val={from} {name}=1 td={td} targ v({output}) val={to} {name}=1 td={td}",
                 slew_measure(output, name)
@@ -345,7 +413,9 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
         rails.push(String::new());
         rails.push("* outputs at the stop time".to_string());
         for (output, name, _) in stop_levels(cell, family, last) {
-            rails.push(format!("meas tran {name} find v({output}) at={{t_stop_read}}"));
+            rails.push(format!(
+                "meas tran {name} find v({output}) at={{t_stop_read}}"
+            ));
         }
     }
     rails.join("\n")
@@ -356,10 +426,18 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
 // because ngspice can end a hair short of the tran line's stop time (by 1e-23 s
 // at some loads) and refuses an at= past its last time point.
 pub fn stop_measure(output: &str, high: bool) -> String {
-    format!("{}_{}_stop", if high { "high" } else { "low" }, output_tag(output))
+    format!(
+        "{}_{}_stop",
+        if high { "high" } else { "low" },
+        output_tag(output)
+    )
 }
 
-fn stop_levels<'a>(cell: &CellDef, family: &'a Family, last: &MeasuredEdge) -> Vec<(&'a String, String, bool)> {
+fn stop_levels<'a>(
+    cell: &CellDef,
+    family: &'a Family,
+    last: &MeasuredEdge,
+) -> Vec<(&'a String, String, bool)> {
     let mut levels = Vec::new();
     for output in &family.outputs {
         let high = output_rises(cell, family, output, last);
@@ -372,8 +450,13 @@ fn stop_levels<'a>(cell: &CellDef, family: &'a Family, last: &MeasuredEdge) -> V
 // must rest at (true for VDD).
 pub fn stop_measures(cell: &CellDef, family: &Family) -> Vec<(String, bool)> {
     let plan = plan(cell, family, 1e-10, 1e-15);
-    let Some(last) = plan.edges.last() else { return Vec::new() };
-    stop_levels(cell, family, last).into_iter().map(|(_, name, high)| (name, high)).collect()
+    let Some(last) = plan.edges.last() else {
+        return Vec::new();
+    };
+    stop_levels(cell, family, last)
+        .into_iter()
+        .map(|(_, name, high)| (name, high))
+        .collect()
 }
 
 pub fn delay_measure(output: &str, edge: &str) -> String {
@@ -389,7 +472,11 @@ pub fn rail_measures(cell: &CellDef, family: &Family) -> Vec<String> {
     let mut rails = Vec::new();
     for edge in &plan(cell, family, 1e-10, 1e-15).edges {
         for output in &family.outputs {
-            rails.push(rail_measure(output, edge, output_rises(cell, family, output, edge)));
+            rails.push(rail_measure(
+                output,
+                edge,
+                output_rises(cell, family, output, edge),
+            ));
         }
     }
     rails
@@ -405,7 +492,11 @@ pub fn timing_measures(cell: &CellDef, family: &Family) -> Vec<String> {
             names.push(slew_measure(output, edge_name(rises)));
         }
     }
-    names.extend(stop_measures(cell, family).into_iter().map(|(name, _)| name));
+    names.extend(
+        stop_measures(cell, family)
+            .into_iter()
+            .map(|(name, _)| name),
+    );
     names
 }
 
@@ -413,7 +504,13 @@ pub fn side_sources(state: &str, vdd: f64) -> Result<String> {
     let levels = crate::cell::parse_state(state)?;
     Ok(levels
         .iter()
-        .map(|(pin, level)| format!("v{} {pin} 0 {}", pin.to_ascii_lowercase(), if *level { vdd } else { 0.0 }))
+        .map(|(pin, level)| {
+            format!(
+                "v{} {pin} 0 {}",
+                pin.to_ascii_lowercase(),
+                if *level { vdd } else { 0.0 }
+            )
+        })
         .collect::<Vec<_>>()
         .join("\n"))
 }
@@ -423,7 +520,15 @@ fn levels(vdd: f64, active_high: bool) -> (String, String) {
     (format!("{on}"), format!("{off}"))
 }
 
-pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &Side, setting: &Setting, slew: f64, load: f64) -> Result<String> {
+pub fn timing_deck(
+    template: &str,
+    cell: &CellDef,
+    family_index: usize,
+    side: &Side,
+    setting: &Setting,
+    slew: f64,
+    load: f64,
+) -> Result<String> {
     let family = &cell.family[family_index];
     let context = || format!("{} family {}", cell.name, family.name);
     let vdd = setting.corner.vdd;
@@ -431,11 +536,21 @@ pub fn timing_deck(template: &str, cell: &CellDef, family_index: usize, side: &S
 
     let mut values = common(setting);
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
-    values.insert("instances", instances(setting.netlist, &family.outputs, &inputs, load)?);
+    values.insert(
+        "instances",
+        instances(setting.netlist, &family.outputs, &inputs, load)?,
+    );
     values.insert("slew_ns", format!("{:.6}", slew * 1e9));
     values.insert("load_pf", format!("{:.6}", load * 1e12));
     values.insert("related", family.related_pin.clone());
-    values.insert("state", if side.state.is_empty() { "none".into() } else { side.state.clone() });
+    values.insert(
+        "state",
+        if side.state.is_empty() {
+            "none".into()
+        } else {
+            side.state.clone()
+        },
+    );
     values.insert("side_sources", side_sources(&side.state, vdd)?);
     if let Some(data) = &side.data {
         values.insert("data", data.clone());
@@ -469,7 +584,13 @@ pub const PIN_CAP_TEMPLATE: &str = "decks/pin_cap.sp";
 pub const CHARGE_RISE: &str = "charge_rise";
 pub const CHARGE_FALL: &str = "charge_fall";
 
-pub fn pin_cap_deck(template: &str, cell: &CellDef, pin: &str, state: &str, setting: &Setting) -> Result<String> {
+pub fn pin_cap_deck(
+    template: &str,
+    cell: &CellDef,
+    pin: &str,
+    state: &str,
+    setting: &Setting,
+) -> Result<String> {
     let levels = crate::cell::parse_state(state)?;
     let vdd = setting.corner.vdd;
     let mut sources = Vec::new();
@@ -478,10 +599,18 @@ pub fn pin_cap_deck(template: &str, cell: &CellDef, pin: &str, state: &str, sett
             continue;
         }
         let Some(level) = levels.get(&input.name) else {
-            bail!("{}: side state '{state}' of {pin} leaves {} unset", cell.name, input.name);
+            bail!(
+                "{}: side state '{state}' of {pin} leaves {} unset",
+                cell.name,
+                input.name
+            );
         };
         let volts = if *level { vdd } else { 0.0 };
-        sources.push(format!("v{} {} 0 {volts}", input.name.to_ascii_lowercase(), input.name));
+        sources.push(format!(
+            "v{} {} 0 {volts}",
+            input.name.to_ascii_lowercase(),
+            input.name
+        ));
     }
     let start = 1e-9;
     let hold = 2e-9;
@@ -495,7 +624,10 @@ pub fn pin_cap_deck(template: &str, cell: &CellDef, pin: &str, state: &str, sett
     values.insert("t_rise_end", seconds(start + PIN_RAMP));
     values.insert("t_fall", seconds(start + PIN_RAMP + hold));
     values.insert("t_fall_end", seconds(start + 2.0 * PIN_RAMP + hold));
-    values.insert("t_fall_settled", seconds(start + 2.0 * PIN_RAMP + 2.0 * hold));
+    values.insert(
+        "t_fall_settled",
+        seconds(start + 2.0 * PIN_RAMP + 2.0 * hold),
+    );
     values.insert("tstop", seconds(start + 2.0 * PIN_RAMP + 2.0 * hold));
     values.insert("tmax", seconds(5e-12));
     render(template, &values)
@@ -543,7 +675,14 @@ pub fn force_schedule(outputs: &[(String, bool)], ramp: f64) -> (Vec<ForceRamp>,
             for (step, double) in [false, false, true, true].into_iter().enumerate() {
                 let up = (step % 2 == 0) != starts_high;
                 let length = if double { 2.0 * ramp } else { ramp };
-                ramps.push(ForceRamp { output: output.clone(), state, up, double, start: time, length });
+                ramps.push(ForceRamp {
+                    output: output.clone(),
+                    state,
+                    up,
+                    double,
+                    start: time,
+                    length,
+                });
                 time += 1e-9;
             }
         }
@@ -556,10 +695,18 @@ pub fn node_capacitance(up: bool, once: f64, twice: f64, swing: f64) -> f64 {
     sign * (twice - 2.0 * once) / swing
 }
 
-pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: f64) -> Result<(String, Vec<ForceRamp>)> {
+pub fn output_cap_deck(
+    template: &str,
+    cell: &CellDef,
+    setting: &Setting,
+    ramp: f64,
+) -> Result<(String, Vec<ForceRamp>)> {
     let mut values = common(setting);
     let vdd = setting.corner.vdd;
-    let outputs: Vec<(String, bool)> = cell.outputs().map(|p| (p.name.clone(), cell.inverted(&p.name))).collect();
+    let outputs: Vec<(String, bool)> = cell
+        .outputs()
+        .map(|p| (p.name.clone(), cell.inverted(&p.name)))
+        .collect();
     let (ramps, end) = force_schedule(&outputs, ramp);
     let mut forces = Vec::new();
     let mut measures = Vec::new();
@@ -569,7 +716,11 @@ pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: 
         let mut points = vec![format!("0 {first}")];
         for ramp in &mine {
             let (from, to) = if ramp.up { (0.0, vdd) } else { (vdd, 0.0) };
-            points.push(format!("{} {from} {} {to}", seconds(ramp.start), seconds(ramp.start + ramp.length)));
+            points.push(format!(
+                "{} {from} {} {to}",
+                seconds(ramp.start),
+                seconds(ramp.start + ramp.length)
+            ));
             measures.push(format!(
                 "meas tran {} integ i(vforce_{}) from={} to={}",
                 ramp.measure(),
@@ -578,7 +729,11 @@ pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: 
                 seconds(ramp.start + ramp.length)
             ));
         }
-        forces.push(format!("vforce_{} {output} 0 pwl({})", output.to_ascii_lowercase(), points.join(" ")));
+        forces.push(format!(
+            "vforce_{} {output} 0 pwl({})",
+            output.to_ascii_lowercase(),
+            points.join(" ")
+        ));
     }
 
     // STATE PINS
@@ -605,7 +760,12 @@ pub fn output_cap_deck(template: &str, cell: &CellDef, setting: &Setting, ramp: 
         values.insert("idle", idle);
     }
 
-    let set_edge = ramps.iter().find(|r| r.state == "set").map(|r| r.start).unwrap_or(end) - 2e-9;
+    let set_edge = ramps
+        .iter()
+        .find(|r| r.state == "set")
+        .map(|r| r.start)
+        .unwrap_or(end)
+        - 2e-9;
     let mut connected: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     connected.extend(outputs.iter().map(|(name, _)| name.clone()));
     values.insert("instances", instance(setting.netlist, &connected, "dut"));
@@ -633,7 +793,8 @@ pub struct Template {
 impl Template {
     pub fn load(root: &Path, relative: &str) -> Result<Template> {
         let path = root.join(relative);
-        let text = std::fs::read_to_string(&path).with_context(|| format!("reading deck template {}", path.display()))?;
+        let text = std::fs::read_to_string(&path)
+            .with_context(|| format!("reading deck template {}", path.display()))?;
         Ok(Template { path, text })
     }
 
@@ -660,9 +821,17 @@ impl Template {
                 bail!("{} asks for measure {name} twice", self.name());
             }
         }
-        let missing: Vec<&str> = needed.iter().filter(|name| !asked.contains(&name.to_ascii_lowercase())).map(String::as_str).collect();
+        let missing: Vec<&str> = needed
+            .iter()
+            .filter(|name| !asked.contains(&name.to_ascii_lowercase()))
+            .map(String::as_str)
+            .collect();
         if !missing.is_empty() {
-            bail!("{} does not ask for measure {}", self.name(), missing.join(", "));
+            bail!(
+                "{} does not ask for measure {}",
+                self.name(),
+                missing.join(", ")
+            );
         }
         Ok(())
     }
@@ -673,7 +842,10 @@ mod tests {
     use super::*;
 
     fn expect() -> Expect {
-        Expect { intrinsic_ns: 0.5, drive_kohm: 5.0 }
+        Expect {
+            intrinsic_ns: 0.5,
+            drive_kohm: 5.0,
+        }
     }
 
     #[test]
@@ -707,10 +879,26 @@ mod tests {
     fn kit_slew_share_is_exactly_the_old_one() {
         let thresholds = kit_thresholds();
         assert_eq!(thresholds.slew_share().to_bits(), 0.6f64.to_bits());
-        assert_eq!(thresholds.ramp(75e-12).to_bits(), (75e-12f64 / 0.6).to_bits());
-        assert_eq!(Thresholds::new(50.0, 50.0, 30.0, 70.0).unwrap().slew_share(), 0.4);
-        assert_eq!(Thresholds::new(50.0, 50.0, 10.0, 90.0).unwrap().slew_share(), 0.8);
-        assert_eq!(Thresholds::new(50.0, 50.0, 30.0, 80.0).unwrap().ramp(1e-10), 2e-10);
+        assert_eq!(
+            thresholds.ramp(75e-12).to_bits(),
+            (75e-12f64 / 0.6).to_bits()
+        );
+        assert_eq!(
+            Thresholds::new(50.0, 50.0, 30.0, 70.0)
+                .unwrap()
+                .slew_share(),
+            0.4
+        );
+        assert_eq!(
+            Thresholds::new(50.0, 50.0, 10.0, 90.0)
+                .unwrap()
+                .slew_share(),
+            0.8
+        );
+        assert_eq!(
+            Thresholds::new(50.0, 50.0, 30.0, 80.0).unwrap().ramp(1e-10),
+            2e-10
+        );
     }
 
     #[test]
@@ -724,50 +912,111 @@ mod tests {
             ([50.0, 50.0, 60.0, 60.0], "not below"),
             ([50.0, 50.0, 80.0, 20.0], "not below"),
         ] {
-            let error = Thresholds::new(values[0], values[1], values[2], values[3]).unwrap_err().to_string();
+            let error = Thresholds::new(values[0], values[1], values[2], values[3])
+                .unwrap_err()
+                .to_string();
             assert!(error.contains(word), "{values:?}: {error}");
         }
         for values in [[0.1, 99.9, 59.9, 60.0], [50.0, 50.0, 0.1, 99.9]] {
-            assert!(Thresholds::new(values[0], values[1], values[2], values[3]).is_ok(), "{values:?}");
+            assert!(
+                Thresholds::new(values[0], values[1], values[2], values[3]).is_ok(),
+                "{values:?}"
+            );
         }
     }
 
     #[test]
     fn instances_leave_sibling_open() {
-        let netlist = crate::kit::extract_subckt(".subckt dff Q Q_N CLK VDD VSS\n.ends\n", "dff").unwrap();
-        let text = instances(&netlist, &["Q".into(), "Q_N".into()], &["CLK".into()], 1e-15).unwrap();
+        let netlist =
+            crate::kit::extract_subckt(".subckt dff Q Q_N CLK VDD VSS\n.ends\n", "dff").unwrap();
+        let text = instances(
+            &netlist,
+            &["Q".into(), "Q_N".into()],
+            &["CLK".into()],
+            1e-15,
+        )
+        .unwrap();
         assert!(text.contains("xq Q open_q_q_n CLK VDD VSS dff"), "{text}");
-        assert!(text.contains("xq_n open_q_n_q Q_N CLK VDD VSS dff"), "{text}");
+        assert!(
+            text.contains("xq_n open_q_n_q Q_N CLK VDD VSS dff"),
+            "{text}"
+        );
         assert!(text.contains("cload_q Q 0 1.000000f"));
         assert!(instances(&netlist, &["Z".into()], &[], 1e-15).is_err());
     }
 
     // DECKS OF THE COMMITTED CELL TABLE
     fn table() -> crate::cell::CellTable {
-        crate::cell::CellTable::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap()
+        crate::cell::CellTable::load(
+            &Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
+        )
+        .unwrap()
     }
 
-    fn render_family(cell: &CellDef, family_index: usize, side: usize, slew: f64, load: f64) -> String {
+    fn render_family(
+        cell: &CellDef,
+        family_index: usize,
+        side: usize,
+        slew: f64,
+        load: f64,
+    ) -> String {
         let ports: Vec<&str> = cell.pin.iter().map(|pin| pin.name.as_str()).collect();
         let text = format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" "));
         let netlist = crate::kit::extract_subckt(&text, &cell.name).unwrap();
         let corner = crate::kit::kit_corner("tt").unwrap();
         let thresholds = kit_thresholds();
-        let setting = Setting { corner: &corner, netlist: &netlist, models: "m", ngspice: "ngspice-45", thresholds: &thresholds };
+        let setting = Setting {
+            corner: &corner,
+            netlist: &netlist,
+            models: "m",
+            ngspice: "ngspice-45",
+            thresholds: &thresholds,
+        };
         let family = &cell.family[family_index];
-        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &family.deck).unwrap().text;
-        timing_deck(&template, cell, family_index, &family.side[side], &setting, slew, load).unwrap()
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &family.deck)
+            .unwrap()
+            .text;
+        timing_deck(
+            &template,
+            cell,
+            family_index,
+            &family.side[side],
+            &setting,
+            slew,
+            load,
+        )
+        .unwrap()
     }
 
     fn time_of(deck: &str, name: &str) -> f64 {
-        let line = deck.lines().find(|line| line.starts_with(&format!("meas tran {name} "))).unwrap_or_else(|| panic!("no {name} in\n{deck}"));
-        let value = line.split("td=").nth(1).or_else(|| line.split("at=").nth(1)).unwrap();
-        value.split_whitespace().next().unwrap().trim_end_matches('n').parse::<f64>().unwrap() * 1e-9
+        let line = deck
+            .lines()
+            .find(|line| line.starts_with(&format!("meas tran {name} ")))
+            .unwrap_or_else(|| panic!("no {name} in\n{deck}"));
+        let value = line
+            .split("td=")
+            .nth(1)
+            .or_else(|| line.split("at=").nth(1))
+            .unwrap();
+        value
+            .split_whitespace()
+            .next()
+            .unwrap()
+            .trim_end_matches('n')
+            .parse::<f64>()
+            .unwrap()
+            * 1e-9
     }
 
     fn stop_of(deck: &str) -> f64 {
         let line = deck.lines().find(|line| line.starts_with("tran ")).unwrap();
-        line.split_whitespace().nth(2).unwrap().trim_end_matches('n').parse::<f64>().unwrap() * 1e-9
+        line.split_whitespace()
+            .nth(2)
+            .unwrap()
+            .trim_end_matches('n')
+            .parse::<f64>()
+            .unwrap()
+            * 1e-9
     }
 
     #[test]
@@ -805,14 +1054,33 @@ mod tests {
         let ramp = kit_thresholds().ramp(slew);
         let times = toggle_times(ramp, &expected(&cell.expect, ramp, load));
         assert!(deck.contains("vgate GATE 0 1.2"), "{deck}");
-        assert!(deck.contains(&format!("vin D 0 pwl(0 0 {} 0 {} 1.2", seconds(times.edge1), seconds(times.edge1 + ramp))), "{deck}");
-        assert!(deck.contains("meas tran delay_q_rise trig v(D) val=0.600000 rise=1"), "{deck}");
-        assert!(deck.contains("meas tran delay_q_fall trig v(D) val=0.600000 fall=1"), "{deck}");
+        assert!(
+            deck.contains(&format!(
+                "vin D 0 pwl(0 0 {} 0 {} 1.2",
+                seconds(times.edge1),
+                seconds(times.edge1 + ramp)
+            )),
+            "{deck}"
+        );
+        assert!(
+            deck.contains("meas tran delay_q_rise trig v(D) val=0.600000 rise=1"),
+            "{deck}"
+        );
+        assert!(
+            deck.contains("meas tran delay_q_fall trig v(D) val=0.600000 fall=1"),
+            "{deck}"
+        );
         assert!((time_of(&deck, "low_q_1") - times.edge1).abs() < 1e-15);
         assert!((time_of(&deck, "high_q_2") - times.edge2).abs() < 1e-15);
         assert!((stop_of(&deck) - times.stop).abs() < 1e-15);
         assert!(stop_of(&deck) >= times.edge2 + ramp);
-        assert!(deck.contains(&format!("meas tran low_q_stop find v(Q) at={}\n", seconds(times.stop - STOP_READ))), "{deck}");
+        assert!(
+            deck.contains(&format!(
+                "meas tran low_q_stop find v(Q) at={}\n",
+                seconds(times.stop - STOP_READ)
+            )),
+            "{deck}"
+        );
     }
 
     #[test]
@@ -824,8 +1092,14 @@ mod tests {
         for side in 0..cell.family[0].side.len() {
             let deck = render_family(cell, 0, side, slew, load);
             let times = toggle_times(ramp, &expected(&cell.expect, ramp, load));
-            assert!(deck.contains("meas tran delay_gclk_rise trig v(CLK) val=0.600000 rise=1"), "{deck}");
-            assert!(deck.contains("meas tran delay_gclk_fall trig v(CLK) val=0.600000 fall=1"), "{deck}");
+            assert!(
+                deck.contains("meas tran delay_gclk_rise trig v(CLK) val=0.600000 rise=1"),
+                "{deck}"
+            );
+            assert!(
+                deck.contains("meas tran delay_gclk_fall trig v(CLK) val=0.600000 fall=1"),
+                "{deck}"
+            );
             assert!((time_of(&deck, "low_gclk_1") - times.edge1).abs() < 1e-15);
             assert!((time_of(&deck, "high_gclk_2") - times.edge2).abs() < 1e-15);
             assert!((stop_of(&deck) - times.stop).abs() < 1e-15);
@@ -833,7 +1107,10 @@ mod tests {
             for word in cell.family[0].side[side].state.split_whitespace() {
                 let (pin, level) = word.split_once('=').unwrap();
                 let volts = if level == "1" { "1.2" } else { "0" };
-                assert!(deck.contains(&format!("v{} {pin} 0 {volts}\n", pin.to_ascii_lowercase())), "{word} in {deck}");
+                assert!(
+                    deck.contains(&format!("v{} {pin} 0 {volts}\n", pin.to_ascii_lowercase())),
+                    "{word} in {deck}"
+                );
             }
         }
     }
@@ -845,9 +1122,15 @@ mod tests {
         let high = render_family(cells.get("sg13g2_dlhq_1").unwrap(), 0, 0, slew, load);
         let low = render_family(cells.get("sg13g2_dllrq_1").unwrap(), 0, 0, slew, load);
         assert!(high.contains("venable GATE 0 pwl(0 1.2 "), "{high}");
-        assert!(high.contains("delay_q_rise trig v(GATE) val=0.600000 rise=1"), "{high}");
+        assert!(
+            high.contains("delay_q_rise trig v(GATE) val=0.600000 rise=1"),
+            "{high}"
+        );
         assert!(low.contains("venable GATE_N 0 pwl(0 0 "), "{low}");
-        assert!(low.contains("delay_q_rise trig v(GATE_N) val=0.600000 fall=1"), "{low}");
+        assert!(
+            low.contains("delay_q_rise trig v(GATE_N) val=0.600000 fall=1"),
+            "{low}"
+        );
         assert!(low.contains("vreset_b RESET_B 0 1.2"), "{low}");
     }
 
@@ -855,15 +1138,34 @@ mod tests {
     fn flop_deck_measures_both_outputs() {
         let cells = table();
         let deck = render_family(cells.get("sg13g2_dfrbp_1").unwrap(), 0, 0, 0.0186e-9, 1e-15);
-        for name in ["low_q_1", "high_qn_1", "high_q_3", "low_qn_3", "delay_q_rise", "delay_qn_fall", "delay_q_fall", "delay_qn_rise", "slew_qn_rise"] {
-            assert!(deck.contains(&format!("meas tran {name} ")), "{name} in {deck}");
+        for name in [
+            "low_q_1",
+            "high_qn_1",
+            "high_q_3",
+            "low_qn_3",
+            "delay_q_rise",
+            "delay_qn_fall",
+            "delay_q_fall",
+            "delay_qn_rise",
+            "slew_qn_rise",
+        ] {
+            assert!(
+                deck.contains(&format!("meas tran {name} ")),
+                "{name} in {deck}"
+            );
         }
         assert!(deck.contains("vrst RESET_B 0 pwl(0 0 "), "{deck}");
 
         // the last edge clocks in a zero
         let read = stop_of(&deck) - STOP_READ;
-        assert!((time_of(&deck, "low_q_stop") - read).abs() < 1e-15, "{deck}");
-        assert!((time_of(&deck, "high_qn_stop") - read).abs() < 1e-15, "{deck}");
+        assert!(
+            (time_of(&deck, "low_q_stop") - read).abs() < 1e-15,
+            "{deck}"
+        );
+        assert!(
+            (time_of(&deck, "high_qn_stop") - read).abs() < 1e-15,
+            "{deck}"
+        );
     }
 
     // The expected rail at the stop follows the last edge, for inverted
@@ -875,17 +1177,46 @@ mod tests {
             let cell = cells.get(cell).unwrap();
             stop_measures(cell, &cell.family[family])
         };
-        assert_eq!(names("sg13g2_dfrbp_1", 0), [("low_q_stop".to_string(), false), ("high_qn_stop".to_string(), true)]);
-        assert_eq!(names("sg13g2_sdfrbpq_1", 0), [("low_q_stop".to_string(), false)]);
-        assert_eq!(names("sg13g2_dlhq_1", 0), [("low_q_stop".to_string(), false)]);
-        assert_eq!(names("sg13g2_dlhq_1", 1), [("low_q_stop".to_string(), false)]);
-        assert_eq!(names("sg13g2_dllrq_1", 0), [("low_q_stop".to_string(), false)]);
-        assert_eq!(names("sg13g2_slgcp_1", 0), [("low_gclk_stop".to_string(), false)]);
+        assert_eq!(
+            names("sg13g2_dfrbp_1", 0),
+            [
+                ("low_q_stop".to_string(), false),
+                ("high_qn_stop".to_string(), true)
+            ]
+        );
+        assert_eq!(
+            names("sg13g2_sdfrbpq_1", 0),
+            [("low_q_stop".to_string(), false)]
+        );
+        assert_eq!(
+            names("sg13g2_dlhq_1", 0),
+            [("low_q_stop".to_string(), false)]
+        );
+        assert_eq!(
+            names("sg13g2_dlhq_1", 1),
+            [("low_q_stop".to_string(), false)]
+        );
+        assert_eq!(
+            names("sg13g2_dllrq_1", 0),
+            [("low_q_stop".to_string(), false)]
+        );
+        assert_eq!(
+            names("sg13g2_slgcp_1", 0),
+            [("low_gclk_stop".to_string(), false)]
+        );
         for cell in &cells.cell {
             for family in &cell.family {
                 let stops = stop_measures(cell, family);
-                assert_eq!(stops.len(), family.outputs.len(), "{} {}", cell.name, family.name);
-                assert!(stops.iter().all(|(name, _)| timing_measures(cell, family).contains(name)));
+                assert_eq!(
+                    stops.len(),
+                    family.outputs.len(),
+                    "{} {}",
+                    cell.name,
+                    family.name
+                );
+                assert!(stops
+                    .iter()
+                    .all(|(name, _)| timing_measures(cell, family).contains(name)));
             }
         }
     }
@@ -897,23 +1228,66 @@ mod tests {
         let cells = table();
         let cell = cells.get("sg13g2_dfrbp_1").unwrap();
         let ports: Vec<&str> = cell.pin.iter().map(|pin| pin.name.as_str()).collect();
-        let netlist = crate::kit::extract_subckt(&format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" ")), &cell.name).unwrap();
+        let netlist = crate::kit::extract_subckt(
+            &format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" ")),
+            &cell.name,
+        )
+        .unwrap();
         let corner = crate::kit::kit_corner("tt").unwrap();
-        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.family[0].deck).unwrap().text;
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.family[0].deck)
+            .unwrap()
+            .text;
         let slew = 0.1e-9;
-        for (lower, upper, share, v_low, v_high) in [(30.0, 70.0, 0.4, "0.360000", "0.840000"), (10.0, 90.0, 0.8, "0.120000", "1.080000")] {
+        for (lower, upper, share, v_low, v_high) in [
+            (30.0, 70.0, 0.4, "0.360000", "0.840000"),
+            (10.0, 90.0, 0.8, "0.120000", "1.080000"),
+        ] {
             let thresholds = Thresholds::new(50.0, 50.0, lower, upper).unwrap();
-            let setting = Setting { corner: &corner, netlist: &netlist, models: "m", ngspice: "ngspice-45", thresholds: &thresholds };
-            let deck = timing_deck(&template, cell, 0, &cell.family[0].side[0], &setting, slew, 1e-15).unwrap();
+            let setting = Setting {
+                corner: &corner,
+                netlist: &netlist,
+                models: "m",
+                ngspice: "ngspice-45",
+                thresholds: &thresholds,
+            };
+            let deck = timing_deck(
+                &template,
+                cell,
+                0,
+                &cell.family[0].side[0],
+                &setting,
+                slew,
+                1e-15,
+            )
+            .unwrap();
             let clock = deck.lines().find(|line| line.starts_with("vclk ")).unwrap();
-            let points: Vec<f64> = clock.split_once("pwl(").unwrap().1.trim_end_matches(')').split_whitespace().map(|word| word.trim_end_matches('n').parse::<f64>().unwrap()).collect();
+            let points: Vec<f64> = clock
+                .split_once("pwl(")
+                .unwrap()
+                .1
+                .trim_end_matches(')')
+                .split_whitespace()
+                .map(|word| word.trim_end_matches('n').parse::<f64>().unwrap())
+                .collect();
             for edge in [2, 6, 10] {
                 let length = (points[edge + 2] - points[edge]) * 1e-9;
-                assert!((length - slew / share).abs() < 2e-15, "{lower}/{upper}: {clock}");
+                assert!(
+                    (length - slew / share).abs() < 2e-15,
+                    "{lower}/{upper}: {clock}"
+                );
             }
-            assert!(deck.contains(&format!("slew_q_rise trig v(Q) val={v_low} rise=1")), "{deck}");
-            assert!(deck.contains(&format!("targ v(Q) val={v_high} rise=1")), "{deck}");
-            assert!(deck.contains(&format!("slew_qn_fall trig v(Q_N) val={v_high} fall=1")), "{deck}");
+            assert!(
+                deck.contains(&format!("slew_q_rise trig v(Q) val={v_low} rise=1")),
+                "{deck}"
+            );
+            assert!(
+                deck.contains(&format!("targ v(Q) val={v_high} rise=1")),
+                "{deck}"
+            );
+            assert!(
+                deck.contains(&format!("slew_qn_fall trig v(Q_N) val={v_high} fall=1")),
+                "{deck}"
+            );
         }
     }
 }

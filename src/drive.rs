@@ -1,7 +1,7 @@
 use crate::cell::CellDef;
 use crate::deck::{instance, render, Template};
-use anyhow::Context;
 use crate::kit::{Corner, Netlist};
+use anyhow::Context;
 use serde_json::Value;
 use std::collections::BTreeMap;
 use std::fmt;
@@ -23,17 +23,58 @@ pub enum DriveError {
     SameCorner(String),
     ArcName(String),
     EdgeName(String),
-    NoOutput { cell: String, output: String },
-    NoClear { cell: String, reason: String },
-    NotDriven { cell: String, output: String, edge: String, held: &'static str },
-    ReportMissing { path: String, reason: String },
-    ReportGarbled { path: String, reason: String },
-    ReportCorner { path: String, found: String, wanted: String },
-    EdgeMissing { path: String, cell: String, arc: String, edge: String },
-    NoStage { path: String, cell: String, arc: String, edge: String },
-    NoMeasure { corner: String, reason: String },
-    CurrentDirection { corner: String, current: f64 },
-    RatiosApart { r0_ratio: f64, dc_ratio: f64, bound: f64 },
+    NoOutput {
+        cell: String,
+        output: String,
+    },
+    NoClear {
+        cell: String,
+        reason: String,
+    },
+    NotDriven {
+        cell: String,
+        output: String,
+        edge: String,
+        held: &'static str,
+    },
+    ReportMissing {
+        path: String,
+        reason: String,
+    },
+    ReportGarbled {
+        path: String,
+        reason: String,
+    },
+    ReportCorner {
+        path: String,
+        found: String,
+        wanted: String,
+    },
+    EdgeMissing {
+        path: String,
+        cell: String,
+        arc: String,
+        edge: String,
+    },
+    NoStage {
+        path: String,
+        cell: String,
+        arc: String,
+        edge: String,
+    },
+    NoMeasure {
+        corner: String,
+        reason: String,
+    },
+    CurrentDirection {
+        corner: String,
+        current: f64,
+    },
+    RatiosApart {
+        r0_ratio: f64,
+        dc_ratio: f64,
+        bound: f64,
+    },
 }
 
 impl fmt::Display for DriveError {
@@ -79,13 +120,20 @@ pub struct Target {
 
 pub fn target(cell: &str, arc: &str, edge: &str) -> Result<Target, DriveError> {
     let output = match arc.split_once("->") {
-        Some((pin, output)) if !pin.trim().is_empty() && !output.trim().is_empty() => output.trim().to_string(),
+        Some((pin, output)) if !pin.trim().is_empty() && !output.trim().is_empty() => {
+            output.trim().to_string()
+        }
         _ => return Err(DriveError::ArcName(arc.to_string())),
     };
     if edge != "rise" && edge != "fall" {
         return Err(DriveError::EdgeName(edge.to_string()));
     }
-    Ok(Target { cell: cell.into(), arc: arc.into(), output, edge: edge.into() })
+    Ok(Target {
+        cell: cell.into(),
+        arc: arc.into(),
+        output,
+        edge: edge.into(),
+    })
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -98,9 +146,15 @@ pub struct Hold {
 // Clear holds the output at one rail. Only the stage that drives that rail
 // conducts, so the edge asked for must be the one that ends there.
 pub fn hold(cell: &CellDef, target: &Target) -> Result<Hold, DriveError> {
-    let control = cell.reset().map_err(|error| DriveError::NoClear { cell: cell.name.clone(), reason: format!("{error:#}") })?;
+    let control = cell.reset().map_err(|error| DriveError::NoClear {
+        cell: cell.name.clone(),
+        reason: format!("{error:#}"),
+    })?;
     if !cell.outputs().any(|pin| pin.name == target.output) {
-        return Err(DriveError::NoOutput { cell: cell.name.clone(), output: target.output.clone() });
+        return Err(DriveError::NoOutput {
+            cell: cell.name.clone(),
+            output: target.output.clone(),
+        });
     }
     let output_low = !cell.inverted(&target.output);
     let driven = if output_low { "fall" } else { "rise" };
@@ -112,7 +166,11 @@ pub fn hold(cell: &CellDef, target: &Target) -> Result<Hold, DriveError> {
             held: if output_low { "low" } else { "high" },
         });
     }
-    Ok(Hold { clear: control.pin, clear_on: control.active_high, output_low })
+    Ok(Hold {
+        clear: control.pin,
+        clear_on: control.active_high,
+        output_low,
+    })
 }
 
 // DECK
@@ -131,12 +189,23 @@ pub struct DeckInputs<'a> {
 // full drain voltage.
 pub fn deck(template: &str, inputs: &DeckInputs) -> anyhow::Result<String> {
     let vdd = inputs.corner.vdd;
-    let level = |on: bool| if on { format!("{vdd}") } else { "0".to_string() };
+    let level = |on: bool| {
+        if on {
+            format!("{vdd}")
+        } else {
+            "0".to_string()
+        }
+    };
     let mut sources = Vec::new();
     let mut connected = Vec::new();
     for pin in inputs.cell.inputs() {
         let high = pin.name == inputs.hold.clear && inputs.hold.clear_on;
-        sources.push(format!("v{} {} 0 {}", pin.name.to_ascii_lowercase(), pin.name, level(high)));
+        sources.push(format!(
+            "v{} {} 0 {}",
+            pin.name.to_ascii_lowercase(),
+            pin.name,
+            level(high)
+        ));
         connected.push(pin.name.clone());
     }
     connected.push(inputs.target.output.clone());
@@ -179,52 +248,98 @@ pub struct Currents {
 
 // The source current is negative while the cell sinks it, so a held-low
 // output reads the negated current.
-pub fn currents(corner: &str, deck: &str, output: &str, hold: &Hold) -> Result<Currents, DriveError> {
-    let measures = crate::ngspice::parse_output(deck, output)
-        .map_err(|error| DriveError::NoMeasure { corner: corner.into(), reason: format!("{error:#}") })?;
+pub fn currents(
+    corner: &str,
+    deck: &str,
+    output: &str,
+    hold: &Hold,
+) -> Result<Currents, DriveError> {
+    let measures =
+        crate::ngspice::parse_output(deck, output).map_err(|error| DriveError::NoMeasure {
+            corner: corner.into(),
+            reason: format!("{error:#}"),
+        })?;
     measured_currents(corner, measures, hold)
 }
 
-pub fn measured_currents(corner: &str, mut measures: BTreeMap<String, f64>, hold: &Hold) -> Result<Currents, DriveError> {
+pub fn measured_currents(
+    corner: &str,
+    mut measures: BTreeMap<String, f64>,
+    hold: &Hold,
+) -> Result<Currents, DriveError> {
     let sign = if hold.output_low { -1.0 } else { 1.0 };
     let mut read = |name: &str| -> Result<f64, DriveError> {
-        let value = measures
-            .remove(name)
-            .ok_or_else(|| DriveError::NoMeasure { corner: corner.into(), reason: format!("deck does not ask for {name}") })?;
+        let value = measures.remove(name).ok_or_else(|| DriveError::NoMeasure {
+            corner: corner.into(),
+            reason: format!("deck does not ask for {name}"),
+        })?;
         let current = sign * value;
         if current.is_nan() || current <= 0.0 {
-            return Err(DriveError::CurrentDirection { corner: corner.into(), current: value });
+            return Err(DriveError::CurrentDirection {
+                corner: corner.into(),
+                current: value,
+            });
         }
         Ok(current)
     };
-    Ok(Currents { rail: read(RAIL_MEASURE)?, half: read(HALF_MEASURE)? })
+    Ok(Currents {
+        rail: read(RAIL_MEASURE)?,
+        half: read(HALF_MEASURE)?,
+    })
 }
 
 // REPORTS
 pub fn report_r0(path: &Path, corner: &str, target: &Target) -> Result<f64, DriveError> {
     let label = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|error| DriveError::ReportMissing { path: label.clone(), reason: error.to_string() })?;
+    let text = std::fs::read_to_string(path).map_err(|error| DriveError::ReportMissing {
+        path: label.clone(),
+        reason: error.to_string(),
+    })?;
     parse_r0(&text, &label, corner, target)
 }
 
 pub fn parse_r0(text: &str, label: &str, corner: &str, target: &Target) -> Result<f64, DriveError> {
-    let garbled = |reason: String| DriveError::ReportGarbled { path: label.into(), reason };
+    let garbled = |reason: String| DriveError::ReportGarbled {
+        path: label.into(),
+        reason,
+    };
     let report: Value = serde_json::from_str(text).map_err(|error| garbled(error.to_string()))?;
-    let found = report.get("corner").and_then(Value::as_str).ok_or_else(|| garbled("no corner".into()))?;
+    let found = report
+        .get("corner")
+        .and_then(Value::as_str)
+        .ok_or_else(|| garbled("no corner".into()))?;
     if found != corner {
-        return Err(DriveError::ReportCorner { path: label.into(), found: found.into(), wanted: corner.into() });
+        return Err(DriveError::ReportCorner {
+            path: label.into(),
+            found: found.into(),
+            wanted: corner.into(),
+        });
     }
-    let cells = report.get("cells").and_then(Value::as_array).ok_or_else(|| garbled("no cells list".into()))?;
-    let missing = || DriveError::EdgeMissing { path: label.into(), cell: target.cell.clone(), arc: target.arc.clone(), edge: target.edge.clone() };
+    let cells = report
+        .get("cells")
+        .and_then(Value::as_array)
+        .ok_or_else(|| garbled("no cells list".into()))?;
+    let missing = || DriveError::EdgeMissing {
+        path: label.into(),
+        cell: target.cell.clone(),
+        arc: target.arc.clone(),
+        edge: target.edge.clone(),
+    };
     let mut matches = Vec::new();
     for cell in cells {
         if cell.get("cell").and_then(Value::as_str) != Some(target.cell.as_str()) {
             continue;
         }
-        let edges = cell.get("edges").and_then(Value::as_array).ok_or_else(|| garbled(format!("{} has no edges list", target.cell)))?;
+        let edges = cell
+            .get("edges")
+            .and_then(Value::as_array)
+            .ok_or_else(|| garbled(format!("{} has no edges list", target.cell)))?;
         for edge in edges {
             let field = |name: &str| edge.get(name).and_then(Value::as_str);
-            if field("arc") == Some(target.arc.as_str()) && field("output") == Some(target.output.as_str()) && field("edge") == Some(target.edge.as_str()) {
+            if field("arc") == Some(target.arc.as_str())
+                && field("output") == Some(target.output.as_str())
+                && field("edge") == Some(target.edge.as_str())
+            {
                 matches.push(edge);
             }
         }
@@ -232,17 +347,38 @@ pub fn parse_r0(text: &str, label: &str, corner: &str, target: &Target) -> Resul
     let edge = match matches.as_slice() {
         [] => return Err(missing()),
         [edge] => *edge,
-        _ => return Err(garbled(format!("{} {} {} stands {} times", target.cell, target.arc, target.edge, matches.len()))),
+        _ => {
+            return Err(garbled(format!(
+                "{} {} {} stands {} times",
+                target.cell,
+                target.arc,
+                target.edge,
+                matches.len()
+            )))
+        }
     };
     let stage = match edge.get("stage") {
         None | Some(Value::Null) => {
-            return Err(DriveError::NoStage { path: label.into(), cell: target.cell.clone(), arc: target.arc.clone(), edge: target.edge.clone() })
+            return Err(DriveError::NoStage {
+                path: label.into(),
+                cell: target.cell.clone(),
+                arc: target.arc.clone(),
+                edge: target.edge.clone(),
+            })
         }
         Some(stage) => stage,
     };
-    let r0 = stage.get("r0").and_then(Value::as_f64).ok_or_else(|| garbled(format!("stage of {} {} {} has no numeric r0", target.cell, target.arc, target.edge)))?;
+    let r0 = stage.get("r0").and_then(Value::as_f64).ok_or_else(|| {
+        garbled(format!(
+            "stage of {} {} {} has no numeric r0",
+            target.cell, target.arc, target.edge
+        ))
+    })?;
     if !(r0.is_finite() && r0 > 0.0) {
-        return Err(garbled(format!("r0 of {} {} {} is {r0}", target.cell, target.arc, target.edge)));
+        return Err(garbled(format!(
+            "r0 of {} {} {} is {r0}",
+            target.cell, target.arc, target.edge
+        )));
     }
     Ok(r0)
 }
@@ -282,14 +418,22 @@ pub fn within(r0_ratio: f64, dc_ratio: f64, bound: f64) -> bool {
 }
 
 // Ratios are second corner over first.
-pub fn compare(first: &CornerDrive, second: &CornerDrive, bound: f64) -> Result<Comparison, DriveError> {
+pub fn compare(
+    first: &CornerDrive,
+    second: &CornerDrive,
+    bound: f64,
+) -> Result<Comparison, DriveError> {
     let comparison = Comparison {
         r0_ratio: second.r0 / first.r0,
         dc_ratio: second.resistance() / first.resistance(),
         half_ratio: second.half_resistance() / first.half_resistance(),
     };
     if !within(comparison.r0_ratio, comparison.dc_ratio, bound) {
-        return Err(DriveError::RatiosApart { r0_ratio: comparison.r0_ratio, dc_ratio: comparison.dc_ratio, bound });
+        return Err(DriveError::RatiosApart {
+            r0_ratio: comparison.r0_ratio,
+            dc_ratio: comparison.dc_ratio,
+            bound,
+        });
     }
     Ok(comparison)
 }
@@ -335,7 +479,9 @@ pub struct Request {
 
 pub fn corners(corners: &[Corner]) -> Result<(&Corner, &Corner), DriveError> {
     match corners {
-        [first, second] if first.name == second.name => Err(DriveError::SameCorner(first.name.clone())),
+        [first, second] if first.name == second.name => {
+            Err(DriveError::SameCorner(first.name.clone()))
+        }
         [first, second] => Ok((first, second)),
         _ => Err(DriveError::CornerCount(corners.len())),
     }
@@ -349,40 +495,79 @@ pub fn run(request: &Request) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> 
     let held = hold(cell, &request.target)?;
     let mut r0 = Vec::new();
     for corner in [first, second] {
-        r0.push(report_r0(&request.reports.join(format!("{}.json", corner.name)), &corner.name, &request.target)?);
+        r0.push(report_r0(
+            &request.reports.join(format!("{}.json", corner.name)),
+            &corner.name,
+            &request.target,
+        )?);
     }
 
     let kit = crate::kit::Kit::from_env(&request.kit)?;
     let netlist = crate::flow::read_netlist(&request.build, &request.target.cell)?;
-    crate::flow::check_ports(cell, &netlist, &crate::flow::netlist_path(&request.build, &cell.name), &request.cell_table)?;
+    crate::flow::check_ports(
+        cell,
+        &netlist,
+        &crate::flow::netlist_path(&request.build, &cell.name),
+        &request.cell_table,
+    )?;
     let template = Template::load(&request.root, TEMPLATE)?;
     let models = kit.model_digest()?;
     let ngspice = crate::ngspice::version()?;
     let mut decks = Vec::new();
     for corner in [first, second] {
         kit.check_models(corner)?;
-        let inputs = DeckInputs { cell, netlist: &netlist, corner, target: &request.target, hold: &held, models: &models, ngspice: &ngspice };
+        let inputs = DeckInputs {
+            cell,
+            netlist: &netlist,
+            corner,
+            target: &request.target,
+            hold: &held,
+            models: &models,
+            ngspice: &ngspice,
+        };
         decks.push(checked_deck(&template, &inputs)?);
     }
 
     let mut drives = Vec::new();
     for ((corner, r0), text) in [first, second].into_iter().zip(r0).zip(decks) {
-        let folder = request.build.join("run").join(format!("drive_{}", corner.name));
-        std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
-        std::fs::copy(kit.spiceinit(), folder.join(".spiceinit"))
-            .with_context(|| format!("copying {} into {}", kit.spiceinit().display(), folder.display()))?;
+        let folder = request
+            .build
+            .join("run")
+            .join(format!("drive_{}", corner.name));
+        std::fs::create_dir_all(&folder)
+            .with_context(|| format!("creating {}", folder.display()))?;
+        std::fs::copy(kit.spiceinit(), folder.join(".spiceinit")).with_context(|| {
+            format!(
+                "copying {} into {}",
+                kit.spiceinit().display(),
+                folder.display()
+            )
+        })?;
         let key = format!("drive_{}_{}", request.target.cell, corner.name);
-        let measured = crate::ngspice::run(&folder, &text, &key)
-            .map_err(|error| DriveError::NoMeasure { corner: corner.name.clone(), reason: format!("{error:#}") })?;
+        let measured =
+            crate::ngspice::run(&folder, &text, &key).map_err(|error| DriveError::NoMeasure {
+                corner: corner.name.clone(),
+                reason: format!("{error:#}"),
+            })?;
         let currents = measured_currents(&corner.name, measured.measures, &held)?;
-        drives.push(CornerDrive { corner: corner.clone(), r0, currents });
+        drives.push(CornerDrive {
+            corner: corner.clone(),
+            r0,
+            currents,
+        });
     }
     let comparison = compare(&drives[0], &drives[1], RATIO_BOUND);
     match comparison {
         Ok(comparison) => Ok((drives, comparison)),
         Err(error) => {
             for drive in &drives {
-                eprintln!("{}: R0 {:.0} ohm, VDD/I {:.0} ohm, I {:e} A", drive.corner.name, drive.r0, drive.resistance(), drive.currents.rail);
+                eprintln!(
+                    "{}: R0 {:.0} ohm, VDD/I {:.0} ohm, I {:e} A",
+                    drive.corner.name,
+                    drive.r0,
+                    drive.resistance(),
+                    drive.currents.rail
+                );
             }
             Err(error.into())
         }
@@ -396,7 +581,9 @@ mod tests {
     use std::path::PathBuf;
 
     fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/drive").join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/drive")
+            .join(name)
     }
 
     fn q_fall() -> Target {
@@ -404,15 +591,29 @@ mod tests {
     }
 
     fn low() -> Hold {
-        Hold { clear: "RESET_B".into(), clear_on: false, output_low: true }
+        Hold {
+            clear: "RESET_B".into(),
+            clear_on: false,
+            output_low: true,
+        }
     }
 
     fn drive(corner: &str, r0: f64, rail: f64) -> CornerDrive {
-        CornerDrive { corner: kit_corner(corner).unwrap(), r0, currents: Currents { rail, half: 0.9 * rail } }
+        CornerDrive {
+            corner: kit_corner(corner).unwrap(),
+            r0,
+            currents: Currents {
+                rail,
+                half: 0.9 * rail,
+            },
+        }
     }
 
     fn table_cell(name: &str) -> CellDef {
-        let table = crate::cell::CellTable::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap();
+        let table = crate::cell::CellTable::load(
+            &Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
+        )
+        .unwrap();
         table.get(name).unwrap().clone()
     }
 
@@ -422,7 +623,12 @@ mod tests {
     fn bound_just_past_in_both_directions() {
         let tt = drive("tt", 3000.0, 300e-6);
         let ss_current = 1.08 / (2.0 * 1.2 / 300e-6);
-        for (factor, passes) in [(RATIO_BOUND * 0.999, true), (RATIO_BOUND * 1.001, false), (1.0 / (RATIO_BOUND * 0.999), true), (1.0 / (RATIO_BOUND * 1.001), false)] {
+        for (factor, passes) in [
+            (RATIO_BOUND * 0.999, true),
+            (RATIO_BOUND * 1.001, false),
+            (1.0 / (RATIO_BOUND * 0.999), true),
+            (1.0 / (RATIO_BOUND * 1.001), false),
+        ] {
             let ss = drive("ss", 3000.0 * 2.0 * factor, ss_current);
             let result = compare(&tt, &ss, RATIO_BOUND);
             assert_eq!(result.is_ok(), passes, "factor {factor}: {result:?}");
@@ -464,7 +670,10 @@ mod tests {
         let r0 = report_r0(&case("tt.json"), "tt", &q_fall()).unwrap();
         assert_eq!(r0, 3165.840036540025);
         let rise = target("sg13g2_dfrbp_1", "CLK->Q", "rise").unwrap();
-        assert_eq!(report_r0(&case("tt.json"), "tt", &rise).unwrap(), 3974.581910670198);
+        assert_eq!(
+            report_r0(&case("tt.json"), "tt", &rise).unwrap(),
+            3974.581910670198
+        );
     }
 
     #[test]
@@ -472,7 +681,10 @@ mod tests {
         let error = report_r0(&case("tt_no_q_fall.json"), "tt", &q_fall()).unwrap_err();
         assert!(matches!(error, DriveError::EdgeMissing { .. }), "{error}");
         let other = target("sg13g2_dfrbp_2", "CLK->Q", "fall").unwrap();
-        assert!(matches!(report_r0(&case("tt.json"), "tt", &other), Err(DriveError::EdgeMissing { .. })));
+        assert!(matches!(
+            report_r0(&case("tt.json"), "tt", &other),
+            Err(DriveError::EdgeMissing { .. })
+        ));
     }
 
     #[test]
@@ -489,8 +701,19 @@ mod tests {
         assert!(matches!(error, DriveError::ReportGarbled { .. }), "{error}");
         let error = report_r0(&case("nonexistent.json"), "tt", &q_fall()).unwrap_err();
         assert!(matches!(error, DriveError::ReportMissing { .. }), "{error}");
-        for text in ["", "[]", "{\"corner\": \"tt\"}", "{\"corner\": \"tt\", \"cells\": [{\"cell\": \"sg13g2_dfrbp_1\"}]}"] {
-            assert!(matches!(parse_r0(text, "inline", "tt", &q_fall()), Err(DriveError::ReportGarbled { .. })), "{text}");
+        for text in [
+            "",
+            "[]",
+            "{\"corner\": \"tt\"}",
+            "{\"corner\": \"tt\", \"cells\": [{\"cell\": \"sg13g2_dfrbp_1\"}]}",
+        ] {
+            assert!(
+                matches!(
+                    parse_r0(text, "inline", "tt", &q_fall()),
+                    Err(DriveError::ReportGarbled { .. })
+                ),
+                "{text}"
+            );
         }
     }
 
@@ -515,11 +738,18 @@ mod tests {
     fn output_without_the_measure_fails() {
         let output = std::fs::read_to_string(case("ngspice_no_measure.txt")).unwrap();
         let error = currents("tt", DECK, &output, &low()).unwrap_err();
-        assert!(matches!(&error, DriveError::NoMeasure { reason, .. } if reason.contains(RAIL_MEASURE)), "{error}");
+        assert!(
+            matches!(&error, DriveError::NoMeasure { reason, .. } if reason.contains(RAIL_MEASURE)),
+            "{error}"
+        );
         let output = std::fs::read_to_string(case("ngspice_out_of_interval.txt")).unwrap();
         let error = currents("tt", DECK, &output, &low()).unwrap_err();
-        assert!(matches!(&error, DriveError::NoMeasure { reason, .. } if reason.contains("out of interval")), "{error}");
-        let deck_without = ".control\ndc vforce 0 1.2 0.06\nmeas dc drive_half find i(vforce) at=0.6\n.endc\n";
+        assert!(
+            matches!(&error, DriveError::NoMeasure { reason, .. } if reason.contains("out of interval")),
+            "{error}"
+        );
+        let deck_without =
+            ".control\ndc vforce 0 1.2 0.06\nmeas dc drive_half find i(vforce) at=0.6\n.endc\n";
         let error = currents("tt", deck_without, "drive_half = -2.5e-04\n", &low()).unwrap_err();
         assert!(matches!(error, DriveError::NoMeasure { .. }), "{error}");
     }
@@ -528,10 +758,24 @@ mod tests {
     fn current_against_the_held_stage_fails() {
         let output = "drive_rail = 2.9e-04\ndrive_half = 2.5e-04\n";
         let error = currents("tt", DECK, output, &low()).unwrap_err();
-        assert!(matches!(error, DriveError::CurrentDirection { .. }), "{error}");
-        let high = Hold { output_low: false, ..low() };
+        assert!(
+            matches!(error, DriveError::CurrentDirection { .. }),
+            "{error}"
+        );
+        let high = Hold {
+            output_low: false,
+            ..low()
+        };
         assert!(currents("tt", DECK, output, &high).is_ok());
-        assert!(matches!(currents("tt", DECK, "drive_rail = 0\ndrive_half = -2.5e-04\n", &low()), Err(DriveError::CurrentDirection { .. })));
+        assert!(matches!(
+            currents(
+                "tt",
+                DECK,
+                "drive_rail = 0\ndrive_half = -2.5e-04\n",
+                &low()
+            ),
+            Err(DriveError::CurrentDirection { .. })
+        ));
     }
 
     // HELD STATE AND DECK
@@ -542,18 +786,30 @@ mod tests {
         let q_n = target("sg13g2_dfrbp_1", "CLK->Q_N", "rise").unwrap();
         assert!(!hold(&cell, &q_n).unwrap().output_low);
         let q_rise = target("sg13g2_dfrbp_1", "CLK->Q", "rise").unwrap();
-        assert!(matches!(hold(&cell, &q_rise), Err(DriveError::NotDriven { .. })));
+        assert!(matches!(
+            hold(&cell, &q_rise),
+            Err(DriveError::NotDriven { .. })
+        ));
         let q_n_fall = target("sg13g2_dfrbp_1", "CLK->Q_N", "fall").unwrap();
-        assert!(matches!(hold(&cell, &q_n_fall), Err(DriveError::NotDriven { .. })));
+        assert!(matches!(
+            hold(&cell, &q_n_fall),
+            Err(DriveError::NotDriven { .. })
+        ));
         let wrong = target("sg13g2_dfrbp_1", "CLK->Z", "fall").unwrap();
-        assert!(matches!(hold(&cell, &wrong), Err(DriveError::NoOutput { .. })));
+        assert!(matches!(
+            hold(&cell, &wrong),
+            Err(DriveError::NoOutput { .. })
+        ));
     }
 
     #[test]
     fn cell_without_clear_fails() {
         let cell = table_cell("sg13g2_dlhq_1");
         let edge = target("sg13g2_dlhq_1", "GATE->Q", "fall").unwrap();
-        assert!(matches!(hold(&cell, &edge), Err(DriveError::NoClear { .. })));
+        assert!(matches!(
+            hold(&cell, &edge),
+            Err(DriveError::NoClear { .. })
+        ));
     }
 
     #[test]
@@ -561,28 +817,57 @@ mod tests {
         let tt = kit_corner("tt").unwrap();
         let ss = kit_corner("ss").unwrap();
         assert!(corners(&[tt.clone(), ss.clone()]).is_ok());
-        assert_eq!(corners(&[tt.clone(), tt.clone()]), Err(DriveError::SameCorner("tt".into())));
+        assert_eq!(
+            corners(&[tt.clone(), tt.clone()]),
+            Err(DriveError::SameCorner("tt".into()))
+        );
         assert_eq!(corners(&[tt.clone()]), Err(DriveError::CornerCount(1)));
-        assert_eq!(corners(&[tt.clone(), ss, tt]), Err(DriveError::CornerCount(3)));
+        assert_eq!(
+            corners(&[tt.clone(), ss, tt]),
+            Err(DriveError::CornerCount(3))
+        );
     }
 
     #[test]
     fn arc_names_are_checked() {
-        assert!(matches!(target("c", "CLKQ", "fall"), Err(DriveError::ArcName(_))));
-        assert!(matches!(target("c", "CLK->", "fall"), Err(DriveError::ArcName(_))));
-        assert!(matches!(target("c", "CLK->Q", "up"), Err(DriveError::EdgeName(_))));
+        assert!(matches!(
+            target("c", "CLKQ", "fall"),
+            Err(DriveError::ArcName(_))
+        ));
+        assert!(matches!(
+            target("c", "CLK->", "fall"),
+            Err(DriveError::ArcName(_))
+        ));
+        assert!(matches!(
+            target("c", "CLK->Q", "up"),
+            Err(DriveError::EdgeName(_))
+        ));
         assert_eq!(q_fall().output, "Q");
     }
 
     #[test]
     fn deck_holds_clear_and_forces_the_output() {
         let cell = table_cell("sg13g2_dfrbp_1");
-        let netlist = crate::kit::extract_subckt(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n", "sg13g2_dfrbp_1").unwrap();
-        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), TEMPLATE).unwrap().text;
+        let netlist = crate::kit::extract_subckt(
+            ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
+            "sg13g2_dfrbp_1",
+        )
+        .unwrap();
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), TEMPLATE)
+            .unwrap()
+            .text;
         let corner = kit_corner("ss").unwrap();
         let edge = q_fall();
         let held = hold(&cell, &edge).unwrap();
-        let inputs = DeckInputs { cell: &cell, netlist: &netlist, corner: &corner, target: &edge, hold: &held, models: "m", ngspice: "ngspice-45" };
+        let inputs = DeckInputs {
+            cell: &cell,
+            netlist: &netlist,
+            corner: &corner,
+            target: &edge,
+            hold: &held,
+            models: "m",
+            ngspice: "ngspice-45",
+        };
         let text = deck(&template, &inputs).unwrap();
         for line in [
             ".lib cornerMOSlv.lib mos_ss",
@@ -601,30 +886,62 @@ mod tests {
         }
         let q_n = target("sg13g2_dfrbp_1", "CLK->Q_N", "rise").unwrap();
         let held = hold(&cell, &q_n).unwrap();
-        let inputs = DeckInputs { target: &q_n, hold: &held, ..inputs };
+        let inputs = DeckInputs {
+            target: &q_n,
+            hold: &held,
+            ..inputs
+        };
         let text = deck(&template, &inputs).unwrap();
-        assert!(text.contains("meas dc drive_rail find i(vforce) at=0\n"), "{text}");
+        assert!(
+            text.contains("meas dc drive_rail find i(vforce) at=0\n"),
+            "{text}"
+        );
         assert!(text.contains("xdut open_dut_q Q_N CLK"), "{text}");
     }
 
     #[test]
     fn template_without_a_current_is_refused() {
         let cell = table_cell("sg13g2_dfrbp_1");
-        let netlist = crate::kit::extract_subckt(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n", "sg13g2_dfrbp_1").unwrap();
+        let netlist = crate::kit::extract_subckt(
+            ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
+            "sg13g2_dfrbp_1",
+        )
+        .unwrap();
         let mut template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), TEMPLATE).unwrap();
         let corner = kit_corner("tt").unwrap();
         let edge = q_fall();
         let held = hold(&cell, &edge).unwrap();
-        let inputs = DeckInputs { cell: &cell, netlist: &netlist, corner: &corner, target: &edge, hold: &held, models: "m", ngspice: "ngspice-45" };
+        let inputs = DeckInputs {
+            cell: &cell,
+            netlist: &netlist,
+            corner: &corner,
+            target: &edge,
+            hold: &held,
+            models: "m",
+            ngspice: "ngspice-45",
+        };
         checked_deck(&template, &inputs).unwrap();
         let full = template.text.clone();
-        for (measure, placeholder) in [(HALF_MEASURE, "{half_measure}"), (RAIL_MEASURE, "{rail_measure}")] {
-            template.text = full.lines().filter(|line| !line.contains(placeholder)).map(|line| format!("{line}\n")).collect();
+        for (measure, placeholder) in [
+            (HALF_MEASURE, "{half_measure}"),
+            (RAIL_MEASURE, "{rail_measure}"),
+        ] {
+            template.text = full
+                .lines()
+                .filter(|line| !line.contains(placeholder))
+                .map(|line| format!("{line}\n"))
+                .collect();
             let error = format!("{:#}", checked_deck(&template, &inputs).unwrap_err());
-            assert!(error.contains(measure) && error.contains("drive.sp"), "{error}");
+            assert!(
+                error.contains(measure) && error.contains("drive.sp"),
+                "{error}"
+            );
         }
         template.text = full.replace("quit", "* {nosuch}\nquit");
         let error = format!("{:#}", checked_deck(&template, &inputs).unwrap_err());
-        assert!(error.contains("{nosuch}") && error.contains("drive.sp"), "{error}");
+        assert!(
+            error.contains("{nosuch}") && error.contains("drive.sp"),
+            "{error}"
+        );
     }
 }

@@ -6,7 +6,8 @@ use std::path::{Path, PathBuf};
 pub fn write_atomic(path: &Path, contents: impl AsRef<[u8]>) -> Result<()> {
     let partial = partial_path(path)?;
     if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+        std::fs::create_dir_all(parent)
+            .with_context(|| format!("creating {}", parent.display()))?;
     }
     if let Err(error) = std::fs::write(&partial, contents) {
         let _ = std::fs::remove_file(&partial);
@@ -19,7 +20,9 @@ pub fn write_atomic(path: &Path, contents: impl AsRef<[u8]>) -> Result<()> {
 }
 
 pub fn partial_path(path: &Path) -> Result<PathBuf> {
-    let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
+    let name = path
+        .file_name()
+        .ok_or_else(|| anyhow!("{} names no file", path.display()))?;
     let mut partial = name.to_os_string();
     partial.push(".partial");
     Ok(path.with_file_name(partial))
@@ -49,12 +52,18 @@ fn shift(from: &Path, to: &Path) -> Result<bool> {
         return Ok(false);
     }
     if exists(to)? {
-        bail!("cannot move {} to {}, which is in the way", from.display(), to.display());
+        bail!(
+            "cannot move {} to {}, which is in the way",
+            from.display(),
+            to.display()
+        );
     }
     if let Some(parent) = to.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+        std::fs::create_dir_all(parent)
+            .with_context(|| format!("creating {}", parent.display()))?;
     }
-    std::fs::rename(from, to).with_context(|| format!("moving {} to {}", from.display(), to.display()))?;
+    std::fs::rename(from, to)
+        .with_context(|| format!("moving {} to {}", from.display(), to.display()))?;
     Ok(true)
 }
 
@@ -84,19 +93,36 @@ pub struct Staging {
 impl Staging {
     // A staging folder left by a killed run is settled first, so the earlier
     // outputs that it may hold go back into place.
-    pub fn open(base: &Path, folder: &Path, targets: Vec<PathBuf>) -> Result<(Staging, Option<Leftover>)> {
-        let staging = Staging { folder: folder.to_path_buf(), base: base.to_path_buf(), targets };
+    pub fn open(
+        base: &Path,
+        folder: &Path,
+        targets: Vec<PathBuf>,
+    ) -> Result<(Staging, Option<Leftover>)> {
+        let staging = Staging {
+            folder: folder.to_path_buf(),
+            base: base.to_path_buf(),
+            targets,
+        };
         for target in &staging.targets {
             staging.relative(target)?;
         }
-        let leftover = staging.settle().with_context(|| format!("settling {}, left by a run that was killed", folder.display()))?;
+        let leftover = staging.settle().with_context(|| {
+            format!(
+                "settling {}, left by a run that was killed",
+                folder.display()
+            )
+        })?;
         Ok((staging, leftover))
     }
 
     fn relative<'a>(&self, path: &'a Path) -> Result<&'a Path> {
         match path.strip_prefix(&self.base) {
             Ok(relative) if !relative.as_os_str().is_empty() => Ok(relative),
-            _ => bail!("{} does not lie inside {}", path.display(), self.base.display()),
+            _ => bail!(
+                "{} does not lie inside {}",
+                path.display(),
+                self.base.display()
+            ),
         }
     }
 
@@ -108,7 +134,10 @@ impl Staging {
     // a target or lie inside one, since nothing else is swapped in.
     pub fn path(&self, path: &Path) -> Result<PathBuf> {
         if !self.targets.iter().any(|target| path.starts_with(target)) {
-            bail!("{} is not among the outputs that the swap puts in place", path.display());
+            bail!(
+                "{} is not among the outputs that the swap puts in place",
+                path.display()
+            );
         }
         self.inside(NEW, path)
     }
@@ -140,13 +169,20 @@ impl Staging {
     pub fn swap(self) -> Result<()> {
         let new = self.folder.join(NEW);
         if let Err(error) = std::fs::create_dir_all(&new) {
-            return Err(self.undo(anyhow::Error::new(error).context(format!("creating {}", new.display())), &[], &[]));
+            return Err(self.undo(
+                anyhow::Error::new(error).context(format!("creating {}", new.display())),
+                &[],
+                &[],
+            ));
         }
 
         // EARLIER ASIDE
         let mut aside = Vec::new();
         for target in &self.targets {
-            match self.inside(EARLIER, target).and_then(|earlier| shift(target, &earlier)) {
+            match self
+                .inside(EARLIER, target)
+                .and_then(|earlier| shift(target, &earlier))
+            {
                 Ok(true) => aside.push(target),
                 Ok(false) => {}
                 Err(error) => return Err(self.undo(error, &[], &aside)),
@@ -156,25 +192,36 @@ impl Staging {
         // NEW IN PLACE
         let going = self.folder.join(GOING);
         if let Err(error) = std::fs::rename(&new, &going) {
-            let error = anyhow::Error::new(error).context(format!("moving {} to {}", new.display(), going.display()));
+            let error = anyhow::Error::new(error).context(format!(
+                "moving {} to {}",
+                new.display(),
+                going.display()
+            ));
             return Err(self.undo(error, &[], &aside));
         }
         let mut placed = Vec::new();
         for target in &self.targets {
-            match self.inside(GOING, target).and_then(|staged| shift(&staged, target)) {
+            match self
+                .inside(GOING, target)
+                .and_then(|staged| shift(&staged, target))
+            {
                 Ok(true) => placed.push(target),
                 Ok(false) => {}
                 Err(error) => return Err(self.undo(error, &placed, &aside)),
             }
         }
 
-        self.clear().context("the new outputs are in place, but the earlier ones are not all removed")
+        self.clear()
+            .context("the new outputs are in place, but the earlier ones are not all removed")
     }
 
     fn undo(&self, error: anyhow::Error, placed: &[&PathBuf], aside: &[&PathBuf]) -> anyhow::Error {
         let mut stuck = Vec::new();
         for target in placed {
-            if let Err(undone) = self.inside(GOING, target).and_then(|staged| shift(target, &staged)) {
+            if let Err(undone) = self
+                .inside(GOING, target)
+                .and_then(|staged| shift(target, &staged))
+            {
                 stuck.push(format!("{undone:#}"));
             }
         }
@@ -185,7 +232,10 @@ impl Staging {
             }
         }
         for target in aside {
-            if let Err(undone) = self.inside(EARLIER, target).and_then(|earlier| shift(&earlier, target)) {
+            if let Err(undone) = self
+                .inside(EARLIER, target)
+                .and_then(|earlier| shift(&earlier, target))
+            {
                 stuck.push(format!("{undone:#}"));
             }
         }
@@ -205,8 +255,13 @@ impl Staging {
     // For a staged write that failed: the earlier outputs were never touched.
     pub fn discard(self, error: anyhow::Error) -> anyhow::Error {
         match self.clear() {
-            Ok(()) => error.context(format!("cannot stage the new outputs, so the earlier ones are kept and {} is removed", self.folder.display())),
-            Err(cleared) => error.context(format!("cannot stage the new outputs, so the earlier ones are kept, but {cleared:#}")),
+            Ok(()) => error.context(format!(
+                "cannot stage the new outputs, so the earlier ones are kept and {} is removed",
+                self.folder.display()
+            )),
+            Err(cleared) => error.context(format!(
+                "cannot stage the new outputs, so the earlier ones are kept, but {cleared:#}"
+            )),
         }
     }
 
@@ -251,7 +306,10 @@ pub(crate) mod tests {
         let blocker = dir.join("file");
         std::fs::write(&blocker, "x").unwrap();
         let error = write_atomic(&blocker.join("a.lib"), "x").unwrap_err();
-        assert!(format!("{error:#}").contains(&blocker.display().to_string()), "{error:#}");
+        assert!(
+            format!("{error:#}").contains(&blocker.display().to_string()),
+            "{error:#}"
+        );
         assert!(write_atomic(Path::new("/"), "x").is_err());
     }
 
@@ -264,7 +322,13 @@ pub(crate) mod tests {
                 let path = entry.unwrap().path();
                 let meta = std::fs::symlink_metadata(&path).unwrap();
                 if meta.is_symlink() {
-                    found.insert(path.clone(), std::fs::read_link(&path).unwrap().into_os_string().into_encoded_bytes());
+                    found.insert(
+                        path.clone(),
+                        std::fs::read_link(&path)
+                            .unwrap()
+                            .into_os_string()
+                            .into_encoded_bytes(),
+                    );
                 } else if meta.is_dir() {
                     folders.push(path);
                 } else {
@@ -285,8 +349,18 @@ pub(crate) mod tests {
         fn new(name: &str) -> Bench {
             let base = scratch(name);
             std::fs::create_dir_all(&base).unwrap();
-            let targets = ["lib/tt/a.lib.partial", "lib/tt/a.lib", "fit/tt", "report/tt.json", "report/tt.md"];
-            Bench { folder: base.join("staging/tt"), targets: targets.iter().map(|target| base.join(target)).collect(), base }
+            let targets = [
+                "lib/tt/a.lib.partial",
+                "lib/tt/a.lib",
+                "fit/tt",
+                "report/tt.json",
+                "report/tt.md",
+            ];
+            Bench {
+                folder: base.join("staging/tt"),
+                targets: targets.iter().map(|target| base.join(target)).collect(),
+                base,
+            }
         }
 
         fn open(&self) -> Result<(Staging, Option<Leftover>)> {
@@ -300,16 +374,33 @@ pub(crate) mod tests {
         }
 
         fn earlier(&self) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
-            for (path, text) in [("lib/tt/a.lib", "earlier lib"), ("fit/tt/a.json", "earlier fit"), ("report/tt.md", "earlier md"), ("lib/ss/a.lib", "other corner")] {
+            for (path, text) in [
+                ("lib/tt/a.lib", "earlier lib"),
+                ("fit/tt/a.json", "earlier fit"),
+                ("report/tt.md", "earlier md"),
+                ("lib/ss/a.lib", "other corner"),
+            ] {
                 write_atomic(&self.base.join(path), text).unwrap();
             }
             snapshot(&self.base)
         }
 
         fn new_set(&self, staging: &Staging) {
-            write_atomic(&staging.path(&self.base.join("lib/tt/a.lib")).unwrap(), "new lib").unwrap();
-            write_atomic(&staging.path(&self.base.join("fit/tt/b.json")).unwrap(), "new fit").unwrap();
-            write_atomic(&staging.path(&self.base.join("report/tt.json")).unwrap(), "new json").unwrap();
+            write_atomic(
+                &staging.path(&self.base.join("lib/tt/a.lib")).unwrap(),
+                "new lib",
+            )
+            .unwrap();
+            write_atomic(
+                &staging.path(&self.base.join("fit/tt/b.json")).unwrap(),
+                "new fit",
+            )
+            .unwrap();
+            write_atomic(
+                &staging.path(&self.base.join("report/tt.json")).unwrap(),
+                "new json",
+            )
+            .unwrap();
         }
 
         fn read(&self, path: &str) -> Option<String> {
@@ -331,7 +422,12 @@ pub(crate) mod tests {
         assert_eq!(bench.read("lib/ss/a.lib").as_deref(), Some("other corner"));
 
         // earlier outputs that the new set lacks go too
-        for gone in ["fit/tt/a.json", "report/tt.md", "lib/tt/a.lib.partial", "staging"] {
+        for gone in [
+            "fit/tt/a.json",
+            "report/tt.md",
+            "lib/tt/a.lib.partial",
+            "staging",
+        ] {
             assert!(!bench.base.join(gone).exists(), "{gone} left");
         }
 
@@ -345,15 +441,42 @@ pub(crate) mod tests {
     fn staged_path_must_be_a_target() {
         let bench = Bench::new("targets");
         let staging = bench.staging();
-        assert_eq!(staging.path(&bench.base.join("lib/tt/a.lib")).unwrap(), bench.folder.join("new/lib/tt/a.lib"));
-        assert_eq!(staging.path(&bench.base.join("fit/tt/c.json")).unwrap(), bench.folder.join("new/fit/tt/c.json"));
-        for outside in ["lib/tt/b.lib", "lib/ss/a.lib", "fit", "report", "report/ss.md"] {
-            let error = staging.path(&bench.base.join(outside)).unwrap_err().to_string();
-            assert!(error.contains(outside) && error.contains("not among the outputs"), "{error}");
+        assert_eq!(
+            staging.path(&bench.base.join("lib/tt/a.lib")).unwrap(),
+            bench.folder.join("new/lib/tt/a.lib")
+        );
+        assert_eq!(
+            staging.path(&bench.base.join("fit/tt/c.json")).unwrap(),
+            bench.folder.join("new/fit/tt/c.json")
+        );
+        for outside in [
+            "lib/tt/b.lib",
+            "lib/ss/a.lib",
+            "fit",
+            "report",
+            "report/ss.md",
+        ] {
+            let error = staging
+                .path(&bench.base.join(outside))
+                .unwrap_err()
+                .to_string();
+            assert!(
+                error.contains(outside) && error.contains("not among the outputs"),
+                "{error}"
+            );
         }
         assert!(staging.path(Path::new("elsewhere/a.lib")).is_err());
-        let error = Staging::open(&bench.base, &bench.folder, vec![PathBuf::from("elsewhere/a.lib")]).unwrap_err().to_string();
-        assert!(error.contains("elsewhere/a.lib") && error.contains("does not lie inside"), "{error}");
+        let error = Staging::open(
+            &bench.base,
+            &bench.folder,
+            vec![PathBuf::from("elsewhere/a.lib")],
+        )
+        .unwrap_err()
+        .to_string();
+        assert!(
+            error.contains("elsewhere/a.lib") && error.contains("does not lie inside"),
+            "{error}"
+        );
     }
 
     // The report folder is a file, so its earlier outputs cannot go aside after
@@ -363,12 +486,20 @@ pub(crate) mod tests {
         let bench = Bench::new("aside");
         bench.earlier();
         std::fs::remove_dir_all(bench.base.join("report")).unwrap();
-        std::fs::write(bench.base.join("report"), "a file where the report folder goes").unwrap();
+        std::fs::write(
+            bench.base.join("report"),
+            "a file where the report folder goes",
+        )
+        .unwrap();
         let before = snapshot(&bench.base);
         let staging = bench.staging();
         bench.new_set(&staging);
         let error = format!("{:#}", staging.swap().unwrap_err());
-        assert!(error.contains(&bench.base.join("report/tt.json").display().to_string()) && error.contains("earlier ones were put back"), "{error}");
+        assert!(
+            error.contains(&bench.base.join("report/tt.json").display().to_string())
+                && error.contains("earlier ones were put back"),
+            "{error}"
+        );
         assert_eq!(snapshot(&bench.base), before);
     }
 
@@ -384,7 +515,11 @@ pub(crate) mod tests {
         let staging = bench.staging();
         bench.new_set(&staging);
         let error = format!("{:#}", staging.swap().unwrap_err());
-        assert!(error.contains(&bench.base.join("report").display().to_string()) && error.contains("earlier ones were put back"), "{error}");
+        assert!(
+            error.contains(&bench.base.join("report").display().to_string())
+                && error.contains("earlier ones were put back"),
+            "{error}"
+        );
         assert_eq!(snapshot(&bench.base), before);
 
         // nearest valid case
@@ -401,8 +536,14 @@ pub(crate) mod tests {
         let before = bench.earlier();
         let staging = bench.staging();
         bench.new_set(&staging);
-        let error = format!("{:#}", staging.discard(anyhow!("writing x: No space left on device")));
-        assert!(error.contains("earlier ones are kept") && error.contains("No space left"), "{error}");
+        let error = format!(
+            "{:#}",
+            staging.discard(anyhow!("writing x: No space left on device"))
+        );
+        assert!(
+            error.contains("earlier ones are kept") && error.contains("No space left"),
+            "{error}"
+        );
         assert_eq!(snapshot(&bench.base), before);
     }
 
@@ -421,7 +562,11 @@ pub(crate) mod tests {
         let bench = Bench::new("killed-aside");
         let before = bench.earlier();
         bench.new_set(&bench.staging());
-        shift(&bench.base.join("lib/tt/a.lib"), &bench.folder.join("earlier/lib/tt/a.lib")).unwrap();
+        shift(
+            &bench.base.join("lib/tt/a.lib"),
+            &bench.folder.join("earlier/lib/tt/a.lib"),
+        )
+        .unwrap();
         let (_, leftover) = bench.open().unwrap();
         assert_eq!(leftover, Some(Leftover::PutBack));
         assert_eq!(snapshot(&bench.base), before);
@@ -431,23 +576,43 @@ pub(crate) mod tests {
         bench.earlier();
         bench.new_set(&bench.staging());
         for target in ["lib/tt/a.lib", "fit/tt", "report/tt.md"] {
-            shift(&bench.base.join(target), &bench.folder.join("earlier").join(target)).unwrap();
+            shift(
+                &bench.base.join(target),
+                &bench.folder.join("earlier").join(target),
+            )
+            .unwrap();
         }
         std::fs::rename(bench.folder.join("new"), bench.folder.join("going")).unwrap();
-        shift(&bench.folder.join("going/lib/tt/a.lib"), &bench.base.join("lib/tt/a.lib")).unwrap();
+        shift(
+            &bench.folder.join("going/lib/tt/a.lib"),
+            &bench.base.join("lib/tt/a.lib"),
+        )
+        .unwrap();
         let (_, leftover) = bench.open().unwrap();
         assert_eq!(leftover, Some(Leftover::Finished));
         let mut after: Vec<(PathBuf, Vec<u8>)> = snapshot(&bench.base).into_iter().collect();
         after.sort();
-        let expected = [("fit/tt/b.json", "new fit"), ("lib/ss/a.lib", "other corner"), ("lib/tt/a.lib", "new lib"), ("report/tt.json", "new json")];
-        assert_eq!(after, expected.map(|(path, text)| (bench.base.join(path), text.as_bytes().to_vec())));
+        let expected = [
+            ("fit/tt/b.json", "new fit"),
+            ("lib/ss/a.lib", "other corner"),
+            ("lib/tt/a.lib", "new lib"),
+            ("report/tt.json", "new json"),
+        ];
+        assert_eq!(
+            after,
+            expected.map(|(path, text)| (bench.base.join(path), text.as_bytes().to_vec()))
+        );
 
         // an earlier output that cannot go back keeps the staging folder
         let bench = Bench::new("killed-blocked");
         bench.earlier();
         write_atomic(&bench.folder.join("earlier/lib/tt/a.lib"), "earlier lib").unwrap();
         let error = format!("{:#}", bench.open().unwrap_err());
-        assert!(error.contains("in the way") && error.contains(&bench.base.join("lib/tt/a.lib").display().to_string()), "{error}");
+        assert!(
+            error.contains("in the way")
+                && error.contains(&bench.base.join("lib/tt/a.lib").display().to_string()),
+            "{error}"
+        );
         assert!(bench.folder.join("earlier/lib/tt/a.lib").exists());
     }
 }

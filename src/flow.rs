@@ -148,7 +148,10 @@ pub fn write_cell_netlists(build: &Path, kit: &str, cells: &[String]) -> Result<
     let kit = Kit::from_env(kit)?;
     for cell in cells {
         let netlist = kit.subckt(cell)?;
-        let text = format!("* {} sha256 {}\n{}", "sg13g2_stdcell.spice", netlist.source_sha256, netlist.text);
+        let text = format!(
+            "* {} sha256 {}\n{}",
+            "sg13g2_stdcell.spice", netlist.source_sha256, netlist.text
+        );
         let path = netlist_path(build, cell);
         crate::files::write_atomic(&path, text)?;
         eprintln!("netlist {cell}: {}", path.display());
@@ -157,16 +160,34 @@ pub fn write_cell_netlists(build: &Path, kit: &str, cells: &[String]) -> Result<
 }
 
 // The error names the netlist file, the kit file it was cut from and the cell table.
-pub fn check_ports(cell: &CellDef, netlist: &Netlist, file: &Path, cell_table: &Path) -> Result<()> {
+pub fn check_ports(
+    cell: &CellDef,
+    netlist: &Netlist,
+    file: &Path,
+    cell_table: &Path,
+) -> Result<()> {
     cell.check_ports(&netlist.ports).with_context(|| {
         let source = std::fs::read_to_string(file)
             .ok()
-            .and_then(|text| match text.lines().next()?.split_whitespace().collect::<Vec<_>>().as_slice() {
-                ["*", source, "sha256", _] => Some(format!(" (cut from {source})")),
-                _ => None,
+            .and_then(|text| {
+                match text
+                    .lines()
+                    .next()?
+                    .split_whitespace()
+                    .collect::<Vec<_>>()
+                    .as_slice()
+                {
+                    ["*", source, "sha256", _] => Some(format!(" (cut from {source})")),
+                    _ => None,
+                }
             })
             .unwrap_or_default();
-        format!("cell {}: the subcircuit in {}{source} does not match its pins in {}", cell.name, file.display(), cell_table.display())
+        format!(
+            "cell {}: the subcircuit in {}{source} does not match its pins in {}",
+            cell.name,
+            file.display(),
+            cell_table.display()
+        )
     })
 }
 
@@ -180,8 +201,12 @@ pub fn read_netlist(build: &Path, cell: &str) -> Result<Netlist> {
         .and_then(|line| line.split_whitespace().last())
         .filter(|word| word.len() == 64)
         .ok_or_else(|| anyhow!("{} has no kit digest line", path.display()))?;
-    let netlist = crate::kit::extract_subckt(&text, cell).with_context(|| format!("in {}", path.display()))?;
-    Ok(Netlist { source_sha256: source.to_string(), ..netlist })
+    let netlist = crate::kit::extract_subckt(&text, cell)
+        .with_context(|| format!("in {}", path.display()))?;
+    Ok(Netlist {
+        source_sha256: source.to_string(),
+        ..netlist
+    })
 }
 
 // SETUP
@@ -226,7 +251,9 @@ impl Session {
                 }
                 (Err(error), _) => {
                     stats.failed += 1;
-                    self.failed_runs.borrow_mut().push(format!("{}: {error}", outcome.label));
+                    self.failed_runs
+                        .borrow_mut()
+                        .push(format!("{}: {error}", outcome.label));
                 }
             }
         }
@@ -236,17 +263,37 @@ impl Session {
     fn refused(&self, outcome: &Outcome, error: &anyhow::Error) {
         if outcome.result.is_ok() {
             self.stats.borrow_mut().refused += 1;
-            self.failed_runs.borrow_mut().push(format!("{}: values refused (cache entry {}): {error:#}", outcome.label, self.pool.cache.entry_path(&outcome.key).display()));
+            self.failed_runs.borrow_mut().push(format!(
+                "{}: values refused (cache entry {}): {error:#}",
+                outcome.label,
+                self.pool.cache.entry_path(&outcome.key).display()
+            ));
         }
     }
 }
 
 pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
     let pairs = [
-        ("input_threshold_pct", header.input_threshold_pct_rise, header.input_threshold_pct_fall),
-        ("output_threshold_pct", header.output_threshold_pct_rise, header.output_threshold_pct_fall),
-        ("slew_lower_threshold_pct", header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall),
-        ("slew_upper_threshold_pct", header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall),
+        (
+            "input_threshold_pct",
+            header.input_threshold_pct_rise,
+            header.input_threshold_pct_fall,
+        ),
+        (
+            "output_threshold_pct",
+            header.output_threshold_pct_rise,
+            header.output_threshold_pct_fall,
+        ),
+        (
+            "slew_lower_threshold_pct",
+            header.slew_lower_threshold_pct_rise,
+            header.slew_lower_threshold_pct_fall,
+        ),
+        (
+            "slew_upper_threshold_pct",
+            header.slew_upper_threshold_pct_rise,
+            header.slew_upper_threshold_pct_fall,
+        ),
     ];
     for (name, rise, fall) in pairs {
         if rise != fall {
@@ -254,7 +301,10 @@ pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
         }
     }
     if header.slew_derate_from_library != 1.0 {
-        bail!("slew_derate_from_library {} is not 1; decks measure the table's transition directly", header.slew_derate_from_library);
+        bail!(
+            "slew_derate_from_library {} is not 1; decks measure the table's transition directly",
+            header.slew_derate_from_library
+        );
     }
     Thresholds::new(
         header.input_threshold_pct_rise,
@@ -284,10 +334,17 @@ fn pair(values: &Values, key: &(String, String)) -> Result<(f64, f64)> {
 // Rails before each edge and at the stop time, then one (delay, transition)
 // pair per output edge. The measure names come from the cell table, so a deck
 // that drops one fails.
-pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Family, vdd: f64) -> Result<Values> {
+pub fn edge_values(
+    measures: &BTreeMap<String, f64>,
+    cell: &CellDef,
+    family: &Family,
+    vdd: f64,
+) -> Result<Values> {
     let rails = deck::rail_measures(cell, family);
     for name in &rails {
-        let Some(&value) = measures.get(name) else { bail!("run has no rail measure {name}") };
+        let Some(&value) = measures.get(name) else {
+            bail!("run has no rail measure {name}")
+        };
         if name.starts_with("low_") && !(value <= RAIL_SHARE * vdd) {
             bail!("{name} = {value:.4} V: output did not start at its low rail");
         }
@@ -296,7 +353,9 @@ pub fn edge_values(measures: &BTreeMap<String, f64>, cell: &CellDef, family: &Fa
         }
     }
     for (name, high) in deck::stop_measures(cell, family) {
-        let Some(&value) = measures.get(&name) else { bail!("run has no stop measure {name}") };
+        let Some(&value) = measures.get(&name) else {
+            bail!("run has no stop measure {name}")
+        };
         let (rail, volts) = if high { ("high", vdd) } else { ("low", 0.0) };
         if !((value - volts).abs() <= RAIL_SHARE * vdd) {
             bail!("{name} = {value:.4} V: output had not settled within {}% of VDD of its {rail} rail at the stop time", RAIL_SHARE * 100.0);
@@ -332,7 +391,8 @@ pub fn slowest(delays: &[f64]) -> Result<usize> {
             best = Some((index, delay));
         }
     }
-    best.map(|(index, _)| index).ok_or_else(|| anyhow!("no side state to choose from"))
+    best.map(|(index, _)| index)
+        .ok_or_else(|| anyhow!("no side state to choose from"))
 }
 
 fn kit_grid(kit_cell: &liberty::KitCell, family: &Family) -> Result<(Vec<f64>, Vec<f64>)> {
@@ -346,16 +406,35 @@ fn kit_grid(kit_cell: &liberty::KitCell, family: &Family) -> Result<(Vec<f64>, V
         let timing = pin
             .timing
             .iter()
-            .find(|timing| timing.related_pin == family.related_pin && timing.timing_type == family.timing_type.as_str())
-            .ok_or_else(|| anyhow!("kit Liberty {}/{output} has no {} arc from {}", kit_cell.name, family.timing_type, family.related_pin))?;
+            .find(|timing| {
+                timing.related_pin == family.related_pin
+                    && timing.timing_type == family.timing_type.as_str()
+            })
+            .ok_or_else(|| {
+                anyhow!(
+                    "kit Liberty {}/{output} has no {} arc from {}",
+                    kit_cell.name,
+                    family.timing_type,
+                    family.related_pin
+                )
+            })?;
         let (_, table) = timing
             .tables
             .iter()
             .find(|(name, _)| name == "cell_rise" || name == "cell_fall")
-            .ok_or_else(|| anyhow!("kit Liberty {}/{output} arc has no delay table", kit_cell.name))?;
+            .ok_or_else(|| {
+                anyhow!(
+                    "kit Liberty {}/{output} arc has no delay table",
+                    kit_cell.name
+                )
+            })?;
         let this = (table.index_1.clone(), table.index_2.clone());
         match &grid {
-            Some(previous) if previous != &this => bail!("{} outputs of family {} have different kit grids", kit_cell.name, family.name),
+            Some(previous) if previous != &this => bail!(
+                "{} outputs of family {} have different kit grids",
+                kit_cell.name,
+                family.name
+            ),
             _ => grid = Some(this),
         }
     }
@@ -371,12 +450,18 @@ fn kit_grid(kit_cell: &liberty::KitCell, family: &Family) -> Result<(Vec<f64>, V
 // below where that midpoint became a written point itself.
 pub fn between(kit: &[f64], written: &[f64], interval: usize) -> Result<f64> {
     let (Some(a), Some(b)) = (kit.get(interval), kit.get(interval + 1)) else {
-        bail!("between point names interval {interval} of an index with {} points", kit.len())
+        bail!(
+            "between point names interval {interval} of an index with {} points",
+            kit.len()
+        )
     };
     let middle = 0.5 * (a + b);
     let upper = match on_index(written, middle) {
         Some(position) => position,
-        None => written.iter().position(|&x| x > middle).ok_or_else(|| anyhow!("kit midpoint {middle:e} lies past the written index"))?,
+        None => written
+            .iter()
+            .position(|&x| x > middle)
+            .ok_or_else(|| anyhow!("kit midpoint {middle:e} lies past the written index"))?,
     };
     if upper == 0 {
         bail!("kit midpoint {middle:e} lies below the written index");
@@ -392,7 +477,9 @@ fn merge(base: &[f64], added: &[f64]) -> Vec<f64> {
 }
 
 fn on_index(index: &[f64], value: f64) -> Option<usize> {
-    index.iter().position(|x| (x - value).abs() <= 1e-9 * value.abs().max(1e-30))
+    index
+        .iter()
+        .position(|x| (x - value).abs() <= 1e-9 * value.abs().max(1e-30))
 }
 
 // CHARACTERISE ONE CELL
@@ -429,13 +516,32 @@ impl Sides {
 
 impl FamilyWork<'_> {
     fn label(&self, s: f64, c: f64, side: usize) -> String {
-        let state = if self.family.side.len() > 1 { format!(" side {}", self.family.side[side].state) } else { String::new() };
-        format!("{}/{}/{} slew {:.4} ns load {:.4} pF{state}", self.cell.name, self.setting.corner.name, self.family.name, s * 1e9, c * 1e12)
+        let state = if self.family.side.len() > 1 {
+            format!(" side {}", self.family.side[side].state)
+        } else {
+            String::new()
+        };
+        format!(
+            "{}/{}/{} slew {:.4} ns load {:.4} pF{state}",
+            self.cell.name,
+            self.setting.corner.name,
+            self.family.name,
+            s * 1e9,
+            c * 1e12
+        )
     }
 
     fn deck(&self, side: usize, s: f64, c: f64) -> Result<String> {
-        deck::timing_deck(&self.template.text, self.cell, self.family_index, &self.family.side[side], self.setting, s, c)
-            .with_context(|| self.template.name())
+        deck::timing_deck(
+            &self.template.text,
+            self.cell,
+            self.family_index,
+            &self.family.side[side],
+            self.setting,
+            s,
+            c,
+        )
+        .with_context(|| self.template.name())
     }
 
     fn values(&self, outcome: &Outcome) -> Result<Values> {
@@ -443,7 +549,14 @@ impl FamilyWork<'_> {
             .result
             .as_ref()
             .map_err(|e| anyhow!(e.clone()))
-            .and_then(|run| edge_values(&run.measures, self.cell, self.family, self.setting.corner.vdd))
+            .and_then(|run| {
+                edge_values(
+                    &run.measures,
+                    self.cell,
+                    self.family,
+                    self.setting.corner.vdd,
+                )
+            })
     }
 
     // Session::run has listed a run that ngspice could not finish, so only a
@@ -456,14 +569,24 @@ impl FamilyWork<'_> {
     // Each allowed state runs once at the middle anchor. An arc keeps the state whose
     // rise and fall delays add up to the most, so its two tables come from one state.
     fn side_states(&mut self) -> Result<Sides> {
-        let mut sides = Sides { chosen: self.keys.iter().map(|key| (key.clone(), 0)).collect(), delays: BTreeMap::new(), runs: 0 };
+        let mut sides = Sides {
+            chosen: self.keys.iter().map(|key| (key.clone(), 0)).collect(),
+            delays: BTreeMap::new(),
+            runs: 0,
+        };
         if self.family.side.len() < 2 {
             return Ok(sides);
         }
-        let middle = (self.index_1[self.index_1.len() / 2], self.index_2[self.index_2.len() / 2]);
+        let middle = (
+            self.index_1[self.index_1.len() / 2],
+            self.index_2[self.index_2.len() / 2],
+        );
         let mut jobs = Vec::new();
         for side in 0..self.family.side.len() {
-            jobs.push(Job { label: format!("side {}", self.label(middle.0, middle.1, side)), deck: self.deck(side, middle.0, middle.1)? });
+            jobs.push(Job {
+                label: format!("side {}", self.label(middle.0, middle.1, side)),
+                deck: self.deck(side, middle.0, middle.1)?,
+            });
         }
         let outcomes = self.context.run(&jobs);
         sides.runs = jobs.len() - 1; // the chosen state's run is an anchor too
@@ -478,56 +601,104 @@ impl FamilyWork<'_> {
             return Ok(sides);
         }
         for output in &self.family.outputs {
-            let arc_keys: Vec<&(String, String)> = self.keys.iter().filter(|(o, _)| o == output).collect();
+            let arc_keys: Vec<&(String, String)> =
+                self.keys.iter().filter(|(o, _)| o == output).collect();
             let mut sums = Vec::new();
             for values in &found {
-                sums.push(arc_keys.iter().map(|key| pair(values, key).map(|found| found.0)).sum::<Result<f64>>()?);
+                sums.push(
+                    arc_keys
+                        .iter()
+                        .map(|key| pair(values, key).map(|found| found.0))
+                        .sum::<Result<f64>>()?,
+                );
             }
             let side = slowest(&sums)?;
             for key in arc_keys {
                 sides.chosen.insert(key.clone(), side);
-                let delays = found.iter().map(|values| pair(values, key).map(|found| found.0)).collect::<Result<Vec<f64>>>()?;
-                sides.delays.insert(key.clone(), self.family.side.iter().map(|side| side.state.clone()).zip(delays).collect());
+                let delays = found
+                    .iter()
+                    .map(|values| pair(values, key).map(|found| found.0))
+                    .collect::<Result<Vec<f64>>>()?;
+                sides.delays.insert(
+                    key.clone(),
+                    self.family
+                        .side
+                        .iter()
+                        .map(|side| side.state.clone())
+                        .zip(delays)
+                        .collect(),
+                );
             }
         }
         Ok(sides)
     }
 
-    fn anchors(&mut self, runs_on: &[usize], points: &[(usize, usize)]) -> Result<(BTreeMap<usize, Vec<((f64, f64), Values)>>, usize)> {
+    fn anchors(
+        &mut self,
+        runs_on: &[usize],
+        points: &[(usize, usize)],
+    ) -> Result<(BTreeMap<usize, Vec<((f64, f64), Values)>>, usize)> {
         let mut jobs = Vec::new();
         for &side in runs_on {
             for &(i, j) in points {
                 let (s, c) = (self.index_1[i], self.index_2[j]);
-                jobs.push(Job { label: format!("anchor {}", self.label(s, c, side)), deck: self.deck(side, s, c)? });
+                jobs.push(Job {
+                    label: format!("anchor {}", self.label(s, c, side)),
+                    deck: self.deck(side, s, c)?,
+                });
             }
         }
-        let outcomes = if self.failure.is_none() { self.context.run(&jobs) } else { Vec::new() };
+        let outcomes = if self.failure.is_none() {
+            self.context.run(&jobs)
+        } else {
+            Vec::new()
+        };
         let mut found: BTreeMap<usize, Vec<((f64, f64), Values)>> = BTreeMap::new();
         for (position, outcome) in outcomes.iter().enumerate() {
             let side = runs_on[position / points.len()];
             let (i, j) = points[position % points.len()];
             match self.values(outcome) {
-                Ok(values) => found.entry(side).or_default().push(((self.index_1[i], self.index_2[j]), values)),
+                Ok(values) => found
+                    .entry(side)
+                    .or_default()
+                    .push(((self.index_1[i], self.index_2[j]), values)),
                 Err(error) => self.fail("anchor", outcome, &error),
             }
         }
         Ok((found, outcomes.len()))
     }
 
-    fn fit(&self, sides: &Sides, anchor_values: &BTreeMap<usize, Vec<((f64, f64), Values)>>) -> Result<Vec<EdgeResult>> {
+    fn fit(
+        &self,
+        sides: &Sides,
+        anchor_values: &BTreeMap<usize, Vec<((f64, f64), Values)>>,
+    ) -> Result<Vec<EdgeResult>> {
         let mut edges = Vec::new();
         for key in &self.keys {
             let (output, edge) = key;
             let side = sides.side(key)?;
             let mut anchors = Vec::new();
-            for ((slew, load), values) in anchor_values.get(&side).map(Vec::as_slice).unwrap_or_default() {
+            for ((slew, load), values) in anchor_values
+                .get(&side)
+                .map(Vec::as_slice)
+                .unwrap_or_default()
+            {
                 let (delay, transition) = pair(values, key)?;
-                anchors.push(Anchor { slew: *slew, load: *load, delay, transition });
+                anchors.push(Anchor {
+                    slew: *slew,
+                    load: *load,
+                    delay,
+                    transition,
+                });
             }
             let levels = Levels::new(self.setting.thresholds, edge == "rise");
             let (stage, failure) = match &self.failure {
                 Some(reason) => (None, Some(reason.clone())),
-                None => match stage::fit(&anchors, (self.index_1[0], *self.index_1.last().unwrap()), levels) {
+                None => match stage::fit(
+                    &anchors,
+                    (self.index_1[0], *self.index_1.last().unwrap()),
+                    levels,
+                ) {
                     Ok(fit) => (Some(fit.stage), None),
                     Err(error) => (None, Some(format!("fit failed: {error:#}"))),
                 },
@@ -562,30 +733,63 @@ impl FamilyWork<'_> {
                     Quantity::Delay => stage.delay(s, c),
                     Quantity::Transition => stage.transition(s, c),
                 };
-                let (refined_1, refined_2) = table::refine(&self.index_1, &self.index_2, &model, REFINE_TOLERANCE, REFINE_MAX_ADDED);
-                added_1.extend(refined_1.into_iter().filter(|x| on_index(&self.index_1, *x).is_none()));
-                added_2.extend(refined_2.into_iter().filter(|x| on_index(&self.index_2, *x).is_none()));
+                let (refined_1, refined_2) = table::refine(
+                    &self.index_1,
+                    &self.index_2,
+                    &model,
+                    REFINE_TOLERANCE,
+                    REFINE_MAX_ADDED,
+                );
+                added_1.extend(
+                    refined_1
+                        .into_iter()
+                        .filter(|x| on_index(&self.index_1, *x).is_none()),
+                );
+                added_2.extend(
+                    refined_2
+                        .into_iter()
+                        .filter(|x| on_index(&self.index_2, *x).is_none()),
+                );
             }
         }
-        (merge(&self.index_1, &added_1), merge(&self.index_2, &added_2))
+        (
+            merge(&self.index_1, &added_1),
+            merge(&self.index_2, &added_2),
+        )
     }
 
     fn coarse(&self, result: &mut EdgeResult, written: &(Vec<f64>, Vec<f64>)) -> Result<()> {
-        let Some(stage) = result.stage else { return Ok(()) };
+        let Some(stage) = result.stage else {
+            return Ok(());
+        };
         for quantity in [Quantity::Delay, Quantity::Transition] {
             let model = move |s: f64, c: f64| match quantity {
                 Quantity::Delay => stage.delay(s, c),
                 Quantity::Transition => stage.transition(s, c),
             };
             let left = table::coarse(&written.0, &written.1, &model, REFINE_TOLERANCE)
-                .with_context(|| format!("{} {} {} {quantity:?} on its written grid", self.cell.name, result.arc, result.edge))?;
+                .with_context(|| {
+                    format!(
+                        "{} {} {} {quantity:?} on its written grid",
+                        self.cell.name, result.arc, result.edge
+                    )
+                })?;
             let total = (written.0.len() - 1) * (written.1.len() - 1);
-            result.coarse.push(CoarseTable { quantity, cells: left.cells, total, worst: left.worst });
+            result.coarse.push(CoarseTable {
+                quantity,
+                cells: left.cells,
+                total,
+                worst: left.worst,
+            });
         }
         Ok(())
     }
 
-    fn proof_points(&self, written: &(Vec<f64>, Vec<f64>), points: &[(usize, usize)]) -> Result<Vec<(f64, f64, PointKind)>> {
+    fn proof_points(
+        &self,
+        written: &(Vec<f64>, Vec<f64>),
+        points: &[(usize, usize)],
+    ) -> Result<Vec<(f64, f64, PointKind)>> {
         let mut proof = Vec::new();
         for &s in &written.0 {
             for &c in &written.1 {
@@ -595,7 +799,15 @@ impl FamilyWork<'_> {
                         continue;
                     }
                 }
-                proof.push((s, c, if on_kit.is_some() { PointKind::Grid } else { PointKind::Added }));
+                proof.push((
+                    s,
+                    c,
+                    if on_kit.is_some() {
+                        PointKind::Grid
+                    } else {
+                        PointKind::Added
+                    },
+                ));
             }
         }
         for &[i, j] in &self.family.between {
@@ -606,24 +818,65 @@ impl FamilyWork<'_> {
         Ok(proof)
     }
 
-    fn check(&self, result: &mut EdgeResult, written: &(Vec<f64>, Vec<f64>), proof: &[(f64, f64, PointKind)], runs: &[&ProofRun]) -> Result<Vec<PointCheck>> {
-        let Some(stage) = result.stage else { return Ok(Vec::new()) };
+    fn check(
+        &self,
+        result: &mut EdgeResult,
+        written: &(Vec<f64>, Vec<f64>),
+        proof: &[(f64, f64, PointKind)],
+        runs: &[&ProofRun],
+    ) -> Result<Vec<PointCheck>> {
+        let Some(stage) = result.stage else {
+            return Ok(Vec::new());
+        };
         let key = (result.output.clone(), result.edge.clone());
         let name = format!("{}/{}/{}", self.cell.name, result.arc, result.edge);
         let delay_table = Table::from_fn(&written.0, &written.1, |s, c| stage.delay(s, c));
-        let transition_table = Table::from_fn(&written.0, &written.1, |s, c| stage.transition(s, c));
+        let transition_table =
+            Table::from_fn(&written.0, &written.1, |s, c| stage.transition(s, c));
         let mut mine = Vec::new();
         for anchor in &result.anchors {
-            mine.push(check(&name, Quantity::Delay, PointKind::Anchor, anchor.slew, anchor.load, stage.delay(anchor.slew, anchor.load), anchor.delay));
-            mine.push(check(&name, Quantity::Transition, PointKind::Anchor, anchor.slew, anchor.load, stage.transition(anchor.slew, anchor.load), anchor.transition));
+            mine.push(check(
+                &name,
+                Quantity::Delay,
+                PointKind::Anchor,
+                anchor.slew,
+                anchor.load,
+                stage.delay(anchor.slew, anchor.load),
+                anchor.delay,
+            ));
+            mine.push(check(
+                &name,
+                Quantity::Transition,
+                PointKind::Anchor,
+                anchor.slew,
+                anchor.load,
+                stage.transition(anchor.slew, anchor.load),
+                anchor.transition,
+            ));
         }
         let mut run_failure = None;
         for (run, &(s, c, kind)) in runs.iter().zip(proof) {
             match run {
                 Ok(values) => {
                     let (delay, transition) = pair(values, &key)?;
-                    mine.push(check(&name, Quantity::Delay, kind, s, c, delay_table.bilinear(s, c)?, delay));
-                    mine.push(check(&name, Quantity::Transition, kind, s, c, transition_table.bilinear(s, c)?, transition));
+                    mine.push(check(
+                        &name,
+                        Quantity::Delay,
+                        kind,
+                        s,
+                        c,
+                        delay_table.bilinear(s, c)?,
+                        delay,
+                    ));
+                    mine.push(check(
+                        &name,
+                        Quantity::Transition,
+                        kind,
+                        s,
+                        c,
+                        transition_table.bilinear(s, c)?,
+                        transition,
+                    ));
                 }
                 Err(reason) => run_failure = Some(format!("proof run failed: {reason}")),
             }
@@ -652,7 +905,10 @@ impl FamilyWork<'_> {
         let mut arcs = Vec::new();
         for output in &self.family.outputs {
             let mine: Vec<&EdgeResult> = edges.iter().filter(|e| &e.output == output).collect();
-            let failures: Vec<String> = mine.iter().filter_map(|e| e.failure.as_ref().map(|f| format!("{} {f}", e.edge))).collect();
+            let failures: Vec<String> = mine
+                .iter()
+                .filter_map(|e| e.failure.as_ref().map(|f| format!("{} {f}", e.edge)))
+                .collect();
             arcs.push(ArcResult {
                 family: self.family.name.clone(),
                 class: arc_class(self.cell, self.family).to_string(),
@@ -698,10 +954,17 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
     let mut jobs = Vec::new();
     for &side in &runs_on {
         for &(s, c, kind) in &proof {
-            jobs.push(Job { label: format!("prove {kind:?} {}", work.label(s, c, side)), deck: work.deck(side, s, c)? });
+            jobs.push(Job {
+                label: format!("prove {kind:?} {}", work.label(s, c, side)),
+                deck: work.deck(side, s, c)?,
+            });
         }
     }
-    let outcomes = if work.failure.is_none() { work.context.run(&jobs) } else { Vec::new() };
+    let outcomes = if work.failure.is_none() {
+        work.context.run(&jobs)
+    } else {
+        Vec::new()
+    };
 
     // Every arc edge of the family reads the same proof runs, so a refused run is
     // listed once, here, and each edge that reads it fails.
@@ -720,7 +983,11 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
         let key = (result.output.clone(), result.edge.clone());
         let chosen = sides.side(&key)?;
         let position = runs_on.iter().position(|&side| side == chosen).unwrap_or(0);
-        let mine: Vec<&ProofRun> = runs.iter().skip(position * proof.len()).take(proof.len()).collect();
+        let mine: Vec<&ProofRun> = runs
+            .iter()
+            .skip(position * proof.len())
+            .take(proof.len())
+            .collect();
         checks.extend(work.check(result, &written, &proof, &mine)?);
     }
     Ok(FamilyResult {
@@ -738,11 +1005,23 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
 type Grid = (Vec<f64>, Vec<f64>);
 
 fn setting<'a>(context: &'a Session, options: &'a Options, netlist: &'a Netlist) -> Setting<'a> {
-    Setting { corner: &options.corner, netlist, models: &context.models, ngspice: &context.ngspice, thresholds: &context.thresholds }
+    Setting {
+        corner: &options.corner,
+        netlist,
+        models: &context.models,
+        ngspice: &context.ngspice,
+        thresholds: &context.thresholds,
+    }
 }
 
 // A between entry names a slew interval and a load interval of the kit grid.
-pub fn check_between(cell: &CellDef, family: &Family, slews: usize, loads: usize, cell_table: &Path) -> Result<()> {
+pub fn check_between(
+    cell: &CellDef,
+    family: &Family,
+    slews: usize,
+    loads: usize,
+    cell_table: &Path,
+) -> Result<()> {
     for &[slew, load] in &family.between {
         if slew + 1 >= slews || load + 1 >= loads {
             bail!(
@@ -762,9 +1041,19 @@ fn kit_grids(context: &Session, options: &Options, cell: &CellDef) -> Result<Vec
     for family in &cell.family {
         let grid = kit_grid(&kit_cell, family)?;
         if grids.first().is_some_and(|first| first != &grid) {
-            bail!("{}: family {} has another kit grid than the first family", cell.name, family.name);
+            bail!(
+                "{}: family {} has another kit grid than the first family",
+                cell.name,
+                family.name
+            );
         }
-        check_between(cell, family, grid.0.len(), grid.1.len(), &options.cell_table)?;
+        check_between(
+            cell,
+            family,
+            grid.0.len(),
+            grid.1.len(),
+            &options.cell_table,
+        )?;
         grids.push(grid);
     }
     if grids.is_empty() {
@@ -782,13 +1071,30 @@ pub struct Templates {
 impl Templates {
     // Each template renders its first deck here, so that one lacking a measure
     // or a placeholder value is refused before anything runs.
-    pub fn load(root: &Path, cell: &CellDef, setting: &Setting, grids: &[Grid]) -> Result<Templates> {
+    pub fn load(
+        root: &Path,
+        cell: &CellDef,
+        setting: &Setting,
+        grids: &[Grid],
+    ) -> Result<Templates> {
         let mut families = Vec::new();
         for (family_index, (family, (slews, loads))) in cell.family.iter().zip(grids).enumerate() {
             let template = Template::load(root, &family.deck)?;
             template.require_placeholder("measures")?;
-            let side = family.side.first().ok_or_else(|| anyhow!("{} family {} has no side state", cell.name, family.name))?;
-            let first = deck::timing_deck(&template.text, cell, family_index, side, setting, slews[0], loads[0]).with_context(|| template.name())?;
+            let side = family
+                .side
+                .first()
+                .ok_or_else(|| anyhow!("{} family {} has no side state", cell.name, family.name))?;
+            let first = deck::timing_deck(
+                &template.text,
+                cell,
+                family_index,
+                side,
+                setting,
+                slews[0],
+                loads[0],
+            )
+            .with_context(|| template.name())?;
             template.check_measures(&first, &deck::timing_measures(cell, family))?;
             families.push(template);
         }
@@ -798,14 +1104,34 @@ impl Templates {
             .inputs()
             .find_map(|pin| pin.states.first().map(|state| (pin, state)))
             .ok_or_else(|| anyhow!("{} has no input with a side state", cell.name))?;
-        let first = deck::pin_cap_deck(&pin_cap.text, cell, &pin.name, state, setting).with_context(|| pin_cap.name())?;
-        pin_cap.check_measures(&first, &[deck::CHARGE_RISE.to_string(), deck::CHARGE_FALL.to_string()])?;
+        let first = deck::pin_cap_deck(&pin_cap.text, cell, &pin.name, state, setting)
+            .with_context(|| pin_cap.name())?;
+        pin_cap.check_measures(
+            &first,
+            &[deck::CHARGE_RISE.to_string(), deck::CHARGE_FALL.to_string()],
+        )?;
 
         let output_cap = Template::load(root, &cell.output_cap.deck)?;
         output_cap.require_placeholder("measures")?;
-        let (first, ramps) = deck::output_cap_deck(&output_cap.text, cell, setting, cell.output_cap.ramp_ps * 1e-12).with_context(|| output_cap.name())?;
-        output_cap.check_measures(&first, &ramps.iter().map(deck::ForceRamp::measure).collect::<Vec<_>>())?;
-        Ok(Templates { families, pin_cap, output_cap })
+        let (first, ramps) = deck::output_cap_deck(
+            &output_cap.text,
+            cell,
+            setting,
+            cell.output_cap.ramp_ps * 1e-12,
+        )
+        .with_context(|| output_cap.name())?;
+        output_cap.check_measures(
+            &first,
+            &ramps
+                .iter()
+                .map(deck::ForceRamp::measure)
+                .collect::<Vec<_>>(),
+        )?;
+        Ok(Templates {
+            families,
+            pin_cap,
+            output_cap,
+        })
     }
 }
 
@@ -818,14 +1144,37 @@ pub struct CheckedCell {
 // The cell's decks and cell-table indexes, refused before any of its runs.
 pub fn check_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<CheckedCell> {
     let netlist = read_netlist(&options.build, &cell.name)?;
-    check_ports(cell, &netlist, &netlist_path(&options.build, &cell.name), &options.cell_table)?;
+    check_ports(
+        cell,
+        &netlist,
+        &netlist_path(&options.build, &cell.name),
+        &options.cell_table,
+    )?;
     let grids = kit_grids(context, options, cell)?;
-    let templates = Templates::load(&options.root, cell, &setting(context, options, &netlist), &grids)?;
-    Ok(CheckedCell { netlist, grids, templates })
+    let templates = Templates::load(
+        &options.root,
+        cell,
+        &setting(context, options, &netlist),
+        &grids,
+    )?;
+    Ok(CheckedCell {
+        netlist,
+        grids,
+        templates,
+    })
 }
 
-pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef, checked: CheckedCell) -> Result<(CellResult, Vec<PointCheck>)> {
-    let CheckedCell { netlist, grids, mut templates } = checked;
+pub fn characterise_cell(
+    context: &Session,
+    options: &Options,
+    cell: &CellDef,
+    checked: CheckedCell,
+) -> Result<(CellResult, Vec<PointCheck>)> {
+    let CheckedCell {
+        netlist,
+        grids,
+        mut templates,
+    } = checked;
     let setting = setting(context, options, &netlist);
     let mut result = CellResult {
         cell: cell.name.clone(),
@@ -845,7 +1194,13 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef, c
     let mut checks = Vec::new();
 
     let family_templates = std::mem::take(&mut templates.families);
-    for (family_index, ((family, (index_1, index_2)), template)) in cell.family.iter().zip(grids).zip(family_templates).enumerate() {
+    for (family_index, ((family, (index_1, index_2)), template)) in cell
+        .family
+        .iter()
+        .zip(grids)
+        .zip(family_templates)
+        .enumerate()
+    {
         let work = FamilyWork {
             context,
             cell,
@@ -855,7 +1210,15 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef, c
             template,
             index_1,
             index_2,
-            keys: family.outputs.iter().flat_map(|output| EDGES.iter().map(move |edge| (output.clone(), edge.to_string()))).collect(),
+            keys: family
+                .outputs
+                .iter()
+                .flat_map(|output| {
+                    EDGES
+                        .iter()
+                        .map(move |edge| (output.clone(), edge.to_string()))
+                })
+                .collect(),
             failure: None,
         };
         let done = characterise_family(work)?;
@@ -872,18 +1235,25 @@ pub fn characterise_cell(context: &Session, options: &Options, cell: &CellDef, c
     // A capacitance that could not be measured is a failed run like any other, so
     // the report still comes out and the command fails at its end.
     let listed = context.failed_runs.borrow().len();
-    let (pin_caps, output_caps, cap_runs) = match capacitances(context, options, cell, &setting, &templates) {
-        Ok(caps) => caps,
-        Err(error) => {
-            if context.failed_runs.borrow().len() == listed {
-                context.failed_runs.borrow_mut().push(format!("{}/{} capacitance: {error:#}", cell.name, options.corner.name));
+    let (pin_caps, output_caps, cap_runs) =
+        match capacitances(context, options, cell, &setting, &templates) {
+            Ok(caps) => caps,
+            Err(error) => {
+                if context.failed_runs.borrow().len() == listed {
+                    context.failed_runs.borrow_mut().push(format!(
+                        "{}/{} capacitance: {error:#}",
+                        cell.name, options.corner.name
+                    ));
+                }
+                (Vec::new(), BTreeMap::new(), 0)
             }
-            (Vec::new(), BTreeMap::new(), 0)
-        }
-    };
+        };
     for edge in &mut result.edges {
         let direction = if edge.edge == "rise" { "up" } else { "down" };
-        edge.cp_node = output_caps.get(&edge.output).and_then(|caps| caps.get(direction)).copied();
+        edge.cp_node = output_caps
+            .get(&edge.output)
+            .and_then(|caps| caps.get(direction))
+            .copied();
     }
     (result.pin_caps, result.output_caps, result.cap_runs) = (pin_caps, output_caps, cap_runs);
     Ok((result, checks))
@@ -898,44 +1268,90 @@ pub fn arc_class(cell: &CellDef, family: &Family) -> &'static str {
     }
 }
 
-fn check(arc: &str, quantity: Quantity, kind: PointKind, slew: f64, load: f64, predicted: f64, measured: f64) -> PointCheck {
-    PointCheck { arc: arc.to_string(), quantity, kind, slew, load, predicted, measured }
+fn check(
+    arc: &str,
+    quantity: Quantity,
+    kind: PointKind,
+    slew: f64,
+    load: f64,
+    predicted: f64,
+    measured: f64,
+) -> PointCheck {
+    PointCheck {
+        arc: arc.to_string(),
+        quantity,
+        kind,
+        slew,
+        load,
+        predicted,
+        measured,
+    }
 }
 
 type Caps = (Vec<PinCap>, BTreeMap<String, BTreeMap<String, f64>>, usize);
 
-fn capacitances(context: &Session, options: &Options, cell: &CellDef, setting: &Setting, templates: &Templates) -> Result<Caps> {
+fn capacitances(
+    context: &Session,
+    options: &Options,
+    cell: &CellDef,
+    setting: &Setting,
+    templates: &Templates,
+) -> Result<Caps> {
     let vdd = options.corner.vdd;
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
     for pin in cell.inputs() {
         for state in &pin.states {
             jobs.push(Job {
-                label: format!("{}/{} capacitance {} ({state})", cell.name, options.corner.name, pin.name),
-                deck: deck::pin_cap_deck(&templates.pin_cap.text, cell, &pin.name, state, setting).with_context(|| templates.pin_cap.name())?,
+                label: format!(
+                    "{}/{} capacitance {} ({state})",
+                    cell.name, options.corner.name, pin.name
+                ),
+                deck: deck::pin_cap_deck(&templates.pin_cap.text, cell, &pin.name, state, setting)
+                    .with_context(|| templates.pin_cap.name())?,
             });
             owners.push(pin.name.clone());
         }
     }
     let ramp = cell.output_cap.ramp_ps * 1e-12;
-    let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp).with_context(|| templates.output_cap.name())?;
-    jobs.push(Job { label: format!("{}/{} output node capacitance", cell.name, options.corner.name), deck: out_deck });
+    let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp)
+        .with_context(|| templates.output_cap.name())?;
+    jobs.push(Job {
+        label: format!(
+            "{}/{} output node capacitance",
+            cell.name, options.corner.name
+        ),
+        deck: out_deck,
+    });
     let outcomes = context.run(&jobs);
     let mut pin_caps: Vec<PinCap> = Vec::new();
     for (outcome, pin) in outcomes.iter().zip(&owners) {
-        let run = outcome.result.as_ref().map_err(|e| anyhow!("{}: {e}", outcome.label))?;
+        let run = outcome
+            .result
+            .as_ref()
+            .map_err(|e| anyhow!("{}: {e}", outcome.label))?;
         let (rise, fall) = pin_charge(&run.measures, vdd).with_context(|| outcome.label.clone())?;
         match pin_caps.iter_mut().find(|p| &p.pin == pin) {
             Some(entry) => {
                 entry.rise.push(rise);
                 entry.fall.push(fall);
             }
-            None => pin_caps.push(PinCap { pin: pin.clone(), rise: vec![rise], fall: vec![fall] }),
+            None => pin_caps.push(PinCap {
+                pin: pin.clone(),
+                rise: vec![rise],
+                fall: vec![fall],
+            }),
         }
     }
-    let last = outcomes.last().ok_or_else(|| anyhow!("no output capacitance run"))?;
-    let run = last.result.as_ref().map_err(|e| anyhow!("{}: {e}", last.label))?;
-    let output_caps = output_node_caps(&run.measures, &ramps, vdd).with_context(|| last.label.clone())?;
+    let last = outcomes
+        .last()
+        .ok_or_else(|| anyhow!("no output capacitance run"))?;
+    let run = last
+        .result
+        .as_ref()
+        .map_err(|e| anyhow!("{}: {e}", last.label))?;
+    let output_caps =
+        output_node_caps(&run.measures, &ramps, vdd).with_context(|| last.label.clone())?;
     Ok((pin_caps, output_caps, jobs.len()))
 }
 
@@ -950,12 +1366,21 @@ pub fn pin_charge(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<(f64, f6
 }
 
 // Per output: the mean up and down capacitance, and one value per forced state.
-pub fn output_node_caps(measures: &BTreeMap<String, f64>, ramps: &[deck::ForceRamp], vdd: f64) -> Result<BTreeMap<String, BTreeMap<String, f64>>> {
+pub fn output_node_caps(
+    measures: &BTreeMap<String, f64>,
+    ramps: &[deck::ForceRamp],
+    vdd: f64,
+) -> Result<BTreeMap<String, BTreeMap<String, f64>>> {
     let mut output_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     for ramp in ramps.iter().filter(|r| !r.double) {
         let mut twin = ramp.clone();
         twin.double = true;
-        let capacitance = deck::node_capacitance(ramp.up, measure(measures, &ramp.measure())?, measure(measures, &twin.measure())?, vdd);
+        let capacitance = deck::node_capacitance(
+            ramp.up,
+            measure(measures, &ramp.measure())?,
+            measure(measures, &twin.measure())?,
+            vdd,
+        );
         if !(capacitance > 0.0) {
             bail!("{} gave a capacitance of {capacitance:e} F", ramp.measure());
         }
@@ -979,7 +1404,11 @@ fn mean(values: &[f64]) -> f64 {
     values.iter().sum::<f64>() / values.len() as f64
 }
 
-pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> Result<Option<liberty::Cell>> {
+pub fn liberty_cell(
+    context: &Session,
+    cell: &CellDef,
+    result: &CellResult,
+) -> Result<Option<liberty::Cell>> {
     let kit_cell = context.kit_library.cell(&cell.name)?;
     if !result.arcs.iter().any(|arc| arc.passed) {
         return Ok(None);
@@ -1005,13 +1434,23 @@ pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> R
                     .pin_caps
                     .iter()
                     .find(|c| c.pin == pin.name)
-                    .ok_or_else(|| anyhow!("{}: no capacitance measured for {}", cell.name, pin.name))?;
+                    .ok_or_else(|| {
+                        anyhow!("{}: no capacitance measured for {}", cell.name, pin.name)
+                    })?;
                 let (rise, fall) = (mean(&caps.rise), mean(&caps.fall));
                 entry.capacitance = Some((0.5 * (rise + fall), rise, fall));
             }
             Direction::Output => {
-                entry.max_capacitance = kit_cell.pins.iter().find(|p| p.name == pin.name).and_then(|p| p.max_capacitance);
-                for arc in result.arcs.iter().filter(|a| a.output == pin.name && a.passed) {
+                entry.max_capacitance = kit_cell
+                    .pins
+                    .iter()
+                    .find(|p| p.name == pin.name)
+                    .and_then(|p| p.max_capacitance);
+                for arc in result
+                    .arcs
+                    .iter()
+                    .filter(|a| a.output == pin.name && a.passed)
+                {
                     let family = cell.family.iter().find(|f| f.name == arc.family).unwrap();
                     let table_for = |edge: &str, quantity: Quantity| -> Result<Table> {
                         let found = result
@@ -1019,13 +1458,21 @@ pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> R
                             .iter()
                             .find(|e| e.output == pin.name && e.arc == arc.arc && e.edge == edge)
                             .and_then(|e| e.stage)
-                            .ok_or_else(|| anyhow!("{} {} {edge} has no stage", cell.name, arc.arc))?;
+                            .ok_or_else(|| {
+                                anyhow!("{} {} {edge} has no stage", cell.name, arc.arc)
+                            })?;
                         let (written_1, written_2) =
-                            result.written.get(&arc.family).ok_or_else(|| anyhow!("{} family {} has no written grid", cell.name, arc.family))?;
-                        Ok(Table::from_fn(written_1, written_2, |s, c| match quantity {
-                            Quantity::Delay => found.delay(s, c),
-                            Quantity::Transition => found.transition(s, c),
-                        }))
+                            result.written.get(&arc.family).ok_or_else(|| {
+                                anyhow!("{} family {} has no written grid", cell.name, arc.family)
+                            })?;
+                        Ok(Table::from_fn(
+                            written_1,
+                            written_2,
+                            |s, c| match quantity {
+                                Quantity::Delay => found.delay(s, c),
+                                Quantity::Transition => found.transition(s, c),
+                            },
+                        ))
                     };
                     entry.timing.push(liberty::Timing {
                         related_pin: family.related_pin.clone(),
@@ -1079,17 +1526,29 @@ pub fn liberty_cell(context: &Session, cell: &CellDef, result: &CellResult) -> R
             pin.extra.push((role.to_string(), "true".to_string()));
         }
     }
-    Ok(Some(liberty::Cell { name: cell.name.clone(), area: context.kit.lef_area(&cell.name)?, pins, sequential }))
+    Ok(Some(liberty::Cell {
+        name: cell.name.clone(),
+        area: context.kit.lef_area(&cell.name)?,
+        pins,
+        sequential,
+    }))
 }
 
 // MAIN JOB
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
-    build.join("lib").join(corner).join(format!("busarc_{corner}.lib"))
+    build
+        .join("lib")
+        .join(corner)
+        .join(format!("busarc_{corner}.lib"))
 }
 
 // Every file and folder that a run at this corner writes.
 pub fn outputs(build: &Path, corner: &str) -> Vec<PathBuf> {
-    let mut paths = vec![library_path(build, corner), build.join("fit").join(corner), build.join("prove").join(corner)];
+    let mut paths = vec![
+        library_path(build, corner),
+        build.join("fit").join(corner),
+        build.join("prove").join(corner),
+    ];
     paths.extend(crate::report::report_paths(&build.join("report"), corner));
     paths
 }
@@ -1121,8 +1580,15 @@ pub fn open_staging(build: &Path, corner: &str) -> Result<crate::files::Staging>
 // Fits, errors, library and report go into the staging folder and are swapped
 // in together, so build/ never mixes two runs. The report names the library
 // where it will stand after the swap.
-pub fn publish(staging: crate::files::Staging, build: &Path, mut summary: Summary, library: Option<String>) -> Result<Summary> {
-    summary.library = library.as_ref().map(|_| library_path(build, &summary.corner).display().to_string());
+pub fn publish(
+    staging: crate::files::Staging,
+    build: &Path,
+    mut summary: Summary,
+    library: Option<String>,
+) -> Result<Summary> {
+    summary.library = library
+        .as_ref()
+        .map(|_| library_path(build, &summary.corner).display().to_string());
     match write_staging(&staging, build, &summary, library.as_deref()) {
         Ok(()) => staging.swap()?,
         Err(error) => return Err(staging.discard(error)),
@@ -1130,16 +1596,30 @@ pub fn publish(staging: crate::files::Staging, build: &Path, mut summary: Summar
     Ok(summary)
 }
 
-fn write_staging(staging: &crate::files::Staging, build: &Path, summary: &Summary, library: Option<&str>) -> Result<()> {
+fn write_staging(
+    staging: &crate::files::Staging,
+    build: &Path,
+    summary: &Summary,
+    library: Option<&str>,
+) -> Result<()> {
     let corner = &summary.corner;
     for result in &summary.cells {
-        let path = staging.path(&build.join("fit").join(corner).join(format!("{}.json", result.cell)))?;
+        let path = staging.path(
+            &build
+                .join("fit")
+                .join(corner)
+                .join(format!("{}.json", result.cell)),
+        )?;
         crate::files::write_atomic(&path, serde_json::to_string_pretty(result)?)?;
     }
-    prove::write_csv(&staging.path(&build.join("prove").join(corner).join("errors.csv"))?, &summary.checks)?;
+    prove::write_csv(
+        &staging.path(&build.join("prove").join(corner).join("errors.csv"))?,
+        &summary.checks,
+    )?;
     if let Some(text) = library {
         let path = staging.path(&library_path(build, corner))?;
-        crate::files::write_atomic(&path, text).with_context(|| format!("cannot write Liberty {}", path.display()))?;
+        crate::files::write_atomic(&path, text)
+            .with_context(|| format!("cannot write Liberty {}", path.display()))?;
     }
 
     // report::write names its two files itself, in the folder of the staged json
@@ -1169,7 +1649,13 @@ pub fn check_cell_list(cells: &[String]) -> Result<()> {
 // Kit, corners, cell table and cell names, all checked before a command takes
 // its build folder, so a refused command leaves nothing behind. With `cut`, each
 // cell must also be in the kit's netlist file with the table's pins as ports.
-pub fn check_request(kit: &str, cell_table: &Path, cells: &[String], corners: &[Corner], cut: bool) -> Result<()> {
+pub fn check_request(
+    kit: &str,
+    cell_table: &Path,
+    cells: &[String],
+    corners: &[Corner],
+    cut: bool,
+) -> Result<()> {
     check_cell_list(cells)?;
     let kit = Kit::from_env(kit)?;
     for corner in corners {
@@ -1177,7 +1663,9 @@ pub fn check_request(kit: &str, cell_table: &Path, cells: &[String], corners: &[
     }
     let table = CellTable::load(cell_table)?;
     for name in cells {
-        let cell = table.get(name).with_context(|| format!("cell table {}", cell_table.display()))?;
+        let cell = table
+            .get(name)
+            .with_context(|| format!("cell table {}", cell_table.display()))?;
         if cut {
             let netlist = kit.subckt(name)?;
             check_ports(cell, &netlist, &kit.stdcell_spice(), cell_table)?;
@@ -1230,10 +1718,23 @@ pub fn characterise(options: &Options) -> Result<Summary> {
             options.corner.temp
         )];
         if options.corner.extrapolated() {
-            comments.push(format!("Temperature {} C lies outside -40 to 125 C: the device models are extrapolated.", options.corner.temp));
+            comments.push(format!(
+                "Temperature {} C lies outside -40 to 125 C: the device models are extrapolated.",
+                options.corner.temp
+            ));
         }
-        let library = liberty::Library { name: name.clone(), header, comments, cells: written };
-        let text = liberty::render(&library).with_context(|| format!("cannot write Liberty {}", library_path(&options.build, &options.corner.name).display()))?;
+        let library = liberty::Library {
+            name: name.clone(),
+            header,
+            comments,
+            cells: written,
+        };
+        let text = liberty::render(&library).with_context(|| {
+            format!(
+                "cannot write Liberty {}",
+                library_path(&options.build, &options.corner.name).display()
+            )
+        })?;
         Some(text)
     };
     let summary = Summary {
@@ -1310,11 +1811,16 @@ mod tests {
         }
         for value in [0.0121, -0.0121, f64::NAN] {
             let error = with_stop(value).unwrap_err().to_string();
-            assert!(error.contains("low_q_stop") && error.contains("low rail"), "{error}");
+            assert!(
+                error.contains("low_q_stop") && error.contains("low rail"),
+                "{error}"
+            );
         }
         let mut missing = measures(0.0, 1.2);
         missing.remove("low_q_stop");
-        let error = edge_values(&missing, cell, family, 1.2).unwrap_err().to_string();
+        let error = edge_values(&missing, cell, family, 1.2)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("low_q_stop"), "{error}");
     }
 
@@ -1326,7 +1832,14 @@ mod tests {
         let family = &cell.family[0];
         let run = |q: f64, qn: f64| {
             let mut found = BTreeMap::new();
-            for (name, value) in [("low_q_1", 0.0), ("high_qn_1", 1.2), ("high_q_3", 1.2), ("low_qn_3", 0.0), ("low_q_stop", q), ("high_qn_stop", qn)] {
+            for (name, value) in [
+                ("low_q_1", 0.0),
+                ("high_qn_1", 1.2),
+                ("high_q_3", 1.2),
+                ("low_qn_3", 0.0),
+                ("low_q_stop", q),
+                ("high_qn_stop", qn),
+            ] {
                 found.insert(name.to_string(), value);
             }
             for output in ["q", "qn"] {
@@ -1339,7 +1852,12 @@ mod tests {
         };
         assert!(run(0.0119, 1.1881).is_ok());
         assert!(run(0.0, 1.2119).is_ok());
-        for (q, qn, name) in [(0.0, 1.1879, "high_qn_stop"), (0.0, 1.2121, "high_qn_stop"), (1.1881, 0.0119, "low_q_stop"), (0.0121, 1.2, "low_q_stop")] {
+        for (q, qn, name) in [
+            (0.0, 1.1879, "high_qn_stop"),
+            (0.0, 1.2121, "high_qn_stop"),
+            (1.1881, 0.0119, "low_q_stop"),
+            (0.0121, 1.2, "low_q_stop"),
+        ] {
             let error = run(q, qn).unwrap_err().to_string();
             assert!(error.contains(name), "{q} {qn}: {error}");
         }
@@ -1365,7 +1883,10 @@ mod tests {
         let cells = cells();
         let (cell, family) = one_output(&cells);
         let values = edge_values(&measures(0.0, 1.2), cell, family, 1.2).unwrap();
-        assert_eq!(values[&("Q".to_string(), "rise".to_string())], (2e-10, 2e-11));
+        assert_eq!(
+            values[&("Q".to_string(), "rise".to_string())],
+            (2e-10, 2e-11)
+        );
         let mut missing = measures(0.0, 1.2);
         missing.remove("slew_q_fall");
         assert!(edge_values(&missing, cell, family, 1.2).is_err());
@@ -1385,7 +1906,10 @@ mod tests {
             assert!(error.to_string().contains(name), "{error}");
         }
         let values = edge_values(&measures(0.0, 1.2), cell, family, 1.2).unwrap();
-        assert_eq!(pair(&values, &("Q".into(), "fall".into())).unwrap(), (1.8e-10, 1.5e-11));
+        assert_eq!(
+            pair(&values, &("Q".into(), "fall".into())).unwrap(),
+            (1.8e-10, 1.5e-11)
+        );
         let error = pair(&values, &("Q_N".into(), "fall".into())).unwrap_err();
         assert!(error.to_string().contains("Q_N fall"), "{error}");
     }
@@ -1393,7 +1917,10 @@ mod tests {
     // MEASURES OF THE CAPACITANCE RUNS
     #[test]
     fn pin_charge_needs_both_measures() {
-        let full = BTreeMap::from([("charge_rise".to_string(), -2.4e-15), ("charge_fall".to_string(), 2.2e-15)]);
+        let full = BTreeMap::from([
+            ("charge_rise".to_string(), -2.4e-15),
+            ("charge_fall".to_string(), 2.2e-15),
+        ]);
         let (rise, fall) = pin_charge(&full, 1.2).unwrap();
         assert!((rise - 2e-15).abs() < 1e-27 && (fall - 2.2e-15 / 1.2).abs() < 1e-27);
         for name in ["charge_rise", "charge_fall"] {
@@ -1409,7 +1936,10 @@ mod tests {
 
     // Forced ramps whose charges give 1 fF up and 2 fF down on every state.
     fn forced(vdd: f64) -> (Vec<deck::ForceRamp>, BTreeMap<String, f64>) {
-        let (ramps, _) = deck::force_schedule(&[("Q".to_string(), false), ("Q_N".to_string(), true)], 20e-12);
+        let (ramps, _) = deck::force_schedule(
+            &[("Q".to_string(), false), ("Q_N".to_string(), true)],
+            20e-12,
+        );
         let mut charges = BTreeMap::new();
         for ramp in &ramps {
             let once = 5e-15;
@@ -1452,7 +1982,10 @@ mod tests {
             for cell in &cells.cell {
                 let ports: Vec<&str> = cell.pin.iter().map(|pin| pin.name.as_str()).collect();
                 let text = format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" "));
-                netlists.insert(cell.name.clone(), crate::kit::extract_subckt(&text, &cell.name).unwrap());
+                netlists.insert(
+                    cell.name.clone(),
+                    crate::kit::extract_subckt(&text, &cell.name).unwrap(),
+                );
             }
             Bench {
                 corner: crate::kit::kit_corner("tt").unwrap(),
@@ -1462,12 +1995,28 @@ mod tests {
         }
 
         fn setting(&self, cell: &CellDef) -> Setting<'_> {
-            Setting { corner: &self.corner, netlist: &self.netlists[&cell.name], models: "m", ngspice: "ngspice-45", thresholds: &self.thresholds }
+            Setting {
+                corner: &self.corner,
+                netlist: &self.netlists[&cell.name],
+                models: "m",
+                ngspice: "ngspice-45",
+                thresholds: &self.thresholds,
+            }
         }
 
         fn templates(&self, root: &Path, cell: &CellDef) -> Result<Templates> {
-            let grid = (vec![0.0186e-9, 0.0372e-9, 0.0744e-9, 0.1488e-9, 0.2976e-9, 0.5952e-9, 1.1904e-9], vec![1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15]);
-            Templates::load(root, cell, &self.setting(cell), &vec![grid; cell.family.len()])
+            let grid = (
+                vec![
+                    0.0186e-9, 0.0372e-9, 0.0744e-9, 0.1488e-9, 0.2976e-9, 0.5952e-9, 1.1904e-9,
+                ],
+                vec![1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15],
+            );
+            Templates::load(
+                root,
+                cell,
+                &self.setting(cell),
+                &vec![grid; cell.family.len()],
+            )
         }
     }
 
@@ -1476,7 +2025,8 @@ mod tests {
         let root = std::env::temp_dir().join(format!("busarc-decks-{tag}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&root);
         std::fs::create_dir_all(root.join("decks")).unwrap();
-        for entry in std::fs::read_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks")).unwrap() {
+        for entry in std::fs::read_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks")).unwrap()
+        {
             let entry = entry.unwrap();
             std::fs::copy(entry.path(), root.join("decks").join(entry.file_name())).unwrap();
         }
@@ -1492,7 +2042,10 @@ mod tests {
         let cells = cells();
         let bench = Bench::new(&cells);
         let root = scratch_decks(tag, file, edit);
-        let error = bench.templates(&root, cells.get(cell).unwrap()).err().map(|error| format!("{error:#}"));
+        let error = bench
+            .templates(&root, cells.get(cell).unwrap())
+            .err()
+            .map(|error| format!("{error:#}"));
         let _ = std::fs::remove_dir_all(&root);
         let error = error.unwrap_or_else(|| panic!("{file} with {tag} accepted"));
         let path = root.join("decks").join(file);
@@ -1503,7 +2056,10 @@ mod tests {
     }
 
     fn without_line(text: &str, start: &str) -> String {
-        text.lines().filter(|line| !line.starts_with(start)).map(|line| format!("{line}\n")).collect()
+        text.lines()
+            .filter(|line| !line.starts_with(start))
+            .map(|line| format!("{line}\n"))
+            .collect()
     }
 
     #[test]
@@ -1511,7 +2067,9 @@ mod tests {
         let cells = cells();
         let bench = Bench::new(&cells);
         for cell in &cells.cell {
-            let templates = bench.templates(Path::new(env!("CARGO_MANIFEST_DIR")), cell).unwrap();
+            let templates = bench
+                .templates(Path::new(env!("CARGO_MANIFEST_DIR")), cell)
+                .unwrap();
             assert_eq!(templates.families.len(), cell.family.len());
         }
     }
@@ -1523,44 +2081,127 @@ mod tests {
         let root = scratch_decks("gone", "ff_clk.sp", |text| format!("{text}\n"));
         let path = root.join("decks/ff_clk.sp");
         std::fs::remove_file(&path).unwrap();
-        let error = format!("{:#}", bench.templates(&root, cells.get("sg13g2_dfrbp_1").unwrap()).err().unwrap());
+        let error = format!(
+            "{:#}",
+            bench
+                .templates(&root, cells.get("sg13g2_dfrbp_1").unwrap())
+                .err()
+                .unwrap()
+        );
         let _ = std::fs::remove_dir_all(&root);
         assert!(error.contains(&path.display().to_string()), "{error}");
     }
 
     #[test]
     fn pin_cap_template_without_a_charge_is_refused() {
-        refused("rise", "pin_cap.sp", "sg13g2_dfrbp_1", |text| without_line(text, "meas tran charge_rise"), &["charge_rise"]);
-        refused("fall", "pin_cap.sp", "sg13g2_dlhq_1", |text| without_line(text, "meas tran charge_fall"), &["charge_fall"]);
+        refused(
+            "rise",
+            "pin_cap.sp",
+            "sg13g2_dfrbp_1",
+            |text| without_line(text, "meas tran charge_rise"),
+            &["charge_rise"],
+        );
+        refused(
+            "fall",
+            "pin_cap.sp",
+            "sg13g2_dlhq_1",
+            |text| without_line(text, "meas tran charge_fall"),
+            &["charge_fall"],
+        );
     }
 
     #[test]
     fn template_without_any_measure_is_refused() {
-        refused("none", "pin_cap.sp", "sg13g2_dfrbp_1", |text| without_line(text, "meas "), &["asks for no measure"]);
+        refused(
+            "none",
+            "pin_cap.sp",
+            "sg13g2_dfrbp_1",
+            |text| without_line(text, "meas "),
+            &["asks for no measure"],
+        );
     }
 
     #[test]
     fn template_asking_twice_is_refused() {
-        let twice = |text: &str| text.replace("quit\n", "meas tran charge_rise integ i(vpin) from=0 to=1n\nquit\n");
-        refused("twice", "pin_cap.sp", "sg13g2_dfrbp_1", twice, &["charge_rise twice"]);
+        let twice = |text: &str| {
+            text.replace(
+                "quit\n",
+                "meas tran charge_rise integ i(vpin) from=0 to=1n\nquit\n",
+            )
+        };
+        refused(
+            "twice",
+            "pin_cap.sp",
+            "sg13g2_dfrbp_1",
+            twice,
+            &["charge_rise twice"],
+        );
     }
 
     #[test]
     fn measures_placeholder_is_required() {
-        refused("timing", "ff_clk.sp", "sg13g2_dfrbp_1", |text| text.replace("{measures}", ""), &["{measures}"]);
-        refused("toggle", "toggle.sp", "sg13g2_slgcp_1", |text| text.replace("{measures}", ""), &["{measures}"]);
-        refused("forces", "ff_out_cap.sp", "sg13g2_dfrbp_1", |text| text.replace("{measures}", ""), &["{measures}"]);
+        refused(
+            "timing",
+            "ff_clk.sp",
+            "sg13g2_dfrbp_1",
+            |text| text.replace("{measures}", ""),
+            &["{measures}"],
+        );
+        refused(
+            "toggle",
+            "toggle.sp",
+            "sg13g2_slgcp_1",
+            |text| text.replace("{measures}", ""),
+            &["{measures}"],
+        );
+        refused(
+            "forces",
+            "ff_out_cap.sp",
+            "sg13g2_dfrbp_1",
+            |text| text.replace("{measures}", ""),
+            &["{measures}"],
+        );
     }
 
     #[test]
     fn placeholder_errors_name_their_template() {
-        refused("unknown", "ff_clk.sp", "sg13g2_dfrbp_1", |text| text.replace("quit\n", "* {nosuch}\nquit\n"), &["{nosuch}"]);
-        refused("unknown", "pin_cap.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {nosuch}\nquit\n"), &["{nosuch}"]);
-        refused("unknown", "latch_out_cap.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {nosuch}\nquit\n"), &["{nosuch}"]);
-        refused("unclosed", "toggle.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {nosuch\nquit\n"), &["unclosed"]);
+        refused(
+            "unknown",
+            "ff_clk.sp",
+            "sg13g2_dfrbp_1",
+            |text| text.replace("quit\n", "* {nosuch}\nquit\n"),
+            &["{nosuch}"],
+        );
+        refused(
+            "unknown",
+            "pin_cap.sp",
+            "sg13g2_dlhq_1",
+            |text| text.replace("quit\n", "* {nosuch}\nquit\n"),
+            &["{nosuch}"],
+        );
+        refused(
+            "unknown",
+            "latch_out_cap.sp",
+            "sg13g2_dlhq_1",
+            |text| text.replace("quit\n", "* {nosuch}\nquit\n"),
+            &["{nosuch}"],
+        );
+        refused(
+            "unclosed",
+            "toggle.sp",
+            "sg13g2_dlhq_1",
+            |text| text.replace("quit\n", "* {nosuch\nquit\n"),
+            &["unclosed"],
+        );
 
         // a data pin that the latch data family's side state does not give
-        refused("unfilled", "toggle.sp", "sg13g2_dlhq_1", |text| text.replace("quit\n", "* {data}\nquit\n"), &["{data}"]);
+        refused(
+            "unfilled",
+            "toggle.sp",
+            "sg13g2_dlhq_1",
+            |text| text.replace("quit\n", "* {data}\nquit\n"),
+            &["{data}"],
+        );
     }
 
     // Decks that ask for every measure of the cell table pass; one rail, delay,
@@ -1574,25 +2215,62 @@ mod tests {
         let family = &cell.family[0];
         let templates = bench.templates(root, cell).unwrap();
         let template = &templates.families[0];
-        let full = deck::timing_deck(&template.text, cell, 0, &family.side[0], &bench.setting(cell), 0.0186e-9, 1e-15).unwrap();
+        let full = deck::timing_deck(
+            &template.text,
+            cell,
+            0,
+            &family.side[0],
+            &bench.setting(cell),
+            0.0186e-9,
+            1e-15,
+        )
+        .unwrap();
         let needed = deck::timing_measures(cell, family);
         assert_eq!(needed.len(), 4 + 2 * 2 * 2 + 2, "{needed:?}");
-        for name in ["low_q_1", "high_qn_1", "high_q_3", "low_qn_3", "delay_qn_rise", "slew_q_fall", "low_q_stop", "high_qn_stop"] {
+        for name in [
+            "low_q_1",
+            "high_qn_1",
+            "high_q_3",
+            "low_qn_3",
+            "delay_qn_rise",
+            "slew_q_fall",
+            "low_q_stop",
+            "high_qn_stop",
+        ] {
             assert!(needed.contains(&name.to_string()), "{name} in {needed:?}");
         }
         template.check_measures(&full, &needed).unwrap();
         for name in &needed {
             let dropped = without_line(&full, &format!("meas tran {name} "));
             let error = template.check_measures(&dropped, &needed).unwrap_err();
-            assert!(error.to_string().contains(name.as_str()) && error.to_string().contains("ff_clk.sp"), "{error}");
+            assert!(
+                error.to_string().contains(name.as_str())
+                    && error.to_string().contains("ff_clk.sp"),
+                "{error}"
+            );
         }
 
-        let (forces, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, &bench.setting(cell), 20e-12).unwrap();
+        let (forces, ramps) = deck::output_cap_deck(
+            &templates.output_cap.text,
+            cell,
+            &bench.setting(cell),
+            20e-12,
+        )
+        .unwrap();
         let needed: Vec<String> = ramps.iter().map(deck::ForceRamp::measure).collect();
         assert_eq!(needed.len(), 16);
-        templates.output_cap.check_measures(&forces, &needed).unwrap();
+        templates
+            .output_cap
+            .check_measures(&forces, &needed)
+            .unwrap();
         for name in [&needed[0], &needed[7], &needed[15]] {
-            let error = templates.output_cap.check_measures(&without_line(&forces, &format!("meas tran {name} ")), &needed).unwrap_err();
+            let error = templates
+                .output_cap
+                .check_measures(
+                    &without_line(&forces, &format!("meas tran {name} ")),
+                    &needed,
+                )
+                .unwrap_err();
             assert!(error.to_string().contains(name.as_str()), "{error}");
         }
     }
@@ -1604,14 +2282,25 @@ mod tests {
         let table = Path::new("cells/sg13g2.toml");
         let mut family = cell.family[0].clone();
         check_between(cell, &family, 7, 7, table).unwrap();
-        for (entry, slews, loads) in [([5, 5], 7, 7), ([5, 0], 6, 7), ([0, 5], 7, 6), ([6, 0], 7, 7), ([0, 6], 7, 7)] {
+        for (entry, slews, loads) in [
+            ([5, 5], 7, 7),
+            ([5, 0], 6, 7),
+            ([0, 5], 7, 6),
+            ([6, 0], 7, 7),
+            ([0, 6], 7, 7),
+        ] {
             family.between = vec![[0, 0], entry];
             let fits = entry[0] + 1 < slews && entry[1] + 1 < loads;
             let result = check_between(cell, &family, slews, loads, table);
             assert_eq!(result.is_ok(), fits, "{entry:?} on {slews}x{loads}");
             if let Err(error) = result {
                 let error = error.to_string();
-                assert!(error.contains("sg13g2_dfrbp_1") && error.contains("family clk") && error.contains("cells/sg13g2.toml"), "{error}");
+                assert!(
+                    error.contains("sg13g2_dfrbp_1")
+                        && error.contains("family clk")
+                        && error.contains("cells/sg13g2.toml"),
+                    "{error}"
+                );
             }
         }
     }
@@ -1653,7 +2342,8 @@ mod tests {
     }
 
     fn stale_options(name: &str) -> Options {
-        let build = std::env::temp_dir().join(format!("busarc-stale-{name}-{}", std::process::id()));
+        let build =
+            std::env::temp_dir().join(format!("busarc-stale-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&build);
         Options {
             root: PathBuf::from(env!("CARGO_MANIFEST_DIR")),
@@ -1693,7 +2383,12 @@ mod tests {
     }
 
     fn publish_small(build: &Path, failed: &[&str], library: Option<&str>) -> Result<Summary> {
-        publish(open_staging(build, "tt")?, build, small_summary(failed), library.map(str::to_string))
+        publish(
+            open_staging(build, "tt")?,
+            build,
+            small_summary(failed),
+            library.map(str::to_string),
+        )
     }
 
     // Every output of an earlier run in place, each with its own bytes.
@@ -1701,7 +2396,10 @@ mod tests {
         for (path, text) in [
             ("lib/tt/busarc_tt.lib", "earlier library"),
             ("fit/tt/sg13g2_dfrbp_1.json", "earlier fit"),
-            ("fit/tt/sg13g2_dlhq_1.json", "earlier fit of a cell not run now"),
+            (
+                "fit/tt/sg13g2_dlhq_1.json",
+                "earlier fit of a cell not run now",
+            ),
             ("prove/tt/errors.csv", "earlier errors"),
             ("report/tt.json", "earlier report"),
             ("report/tt.md", "earlier report text"),
@@ -1713,9 +2411,17 @@ mod tests {
     }
 
     fn nothing_staged_or_partial(build: &Path) {
-        assert!(!build.join("staging").exists(), "staging folder left in {}", build.display());
+        assert!(
+            !build.join("staging").exists(),
+            "staging folder left in {}",
+            build.display()
+        );
         for path in crate::files::tests::snapshot(build).keys() {
-            assert!(!path.to_string_lossy().ends_with(".partial"), "{} left", path.display());
+            assert!(
+                !path.to_string_lossy().ends_with(".partial"),
+                "{} left",
+                path.display()
+            );
         }
     }
 
@@ -1730,7 +2436,9 @@ mod tests {
 
         // refused input loses nothing
         assert!(format!("{:#}", characterise(&options).unwrap_err()).contains("nokit"));
-        assert!(outputs(build, "tt").iter().all(|path| path.join("x").exists()));
+        assert!(outputs(build, "tt")
+            .iter()
+            .all(|path| path.join("x").exists()));
         assert!(!build.join("staging").exists());
 
         let summary = publish_small(build, &[], Some("new library")).unwrap();
@@ -1738,19 +2446,37 @@ mod tests {
         assert_eq!(summary.library, Some(library.display().to_string()));
         assert_eq!(std::fs::read_to_string(&library).unwrap(), "new library");
         let report = std::fs::read_to_string(build.join("report/tt.json")).unwrap();
-        assert!(report.contains(&format!("\"library\": \"{}\"", library.display())) && !report.contains("staging"), "{report}");
+        assert!(
+            report.contains(&format!("\"library\": \"{}\"", library.display()))
+                && !report.contains("staging"),
+            "{report}"
+        );
         for path in outputs(build, "tt") {
-            assert!(!path.join("x").exists(), "{} left", path.join("x").display());
+            assert!(
+                !path.join("x").exists(),
+                "{} left",
+                path.join("x").display()
+            );
         }
-        assert!(build.join("fit/tt/sg13g2_dfrbp_1.json").is_file() && build.join("prove/tt/errors.csv").is_file());
+        assert!(
+            build.join("fit/tt/sg13g2_dfrbp_1.json").is_file()
+                && build.join("prove/tt/errors.csv").is_file()
+        );
         assert!(build.join("lib/ss/busarc_ss.lib").exists());
         nothing_staged_or_partial(build);
 
         // a run without a library takes the earlier one away too
-        let summary = publish_small(build, &["sg13g2_dfrbp_1/tt/clk: ngspice ended with exit status: 1"], None).unwrap();
+        let summary = publish_small(
+            build,
+            &["sg13g2_dfrbp_1/tt/clk: ngspice ended with exit status: 1"],
+            None,
+        )
+        .unwrap();
         assert_eq!(summary.library, None);
         assert!(!library.exists() && !library.parent().unwrap().join("x").exists());
-        assert!(std::fs::read_to_string(build.join("report/tt.md")).unwrap().contains("could not be measured"));
+        assert!(std::fs::read_to_string(build.join("report/tt.md"))
+            .unwrap()
+            .contains("could not be measured"));
         nothing_staged_or_partial(build);
     }
 
@@ -1760,10 +2486,18 @@ mod tests {
         let build = &options.build;
         earlier_run(build);
         std::fs::remove_dir_all(build.join("lib")).unwrap();
-        crate::files::write_atomic(&build.join("lib"), "a file where the library folder goes").unwrap();
+        crate::files::write_atomic(&build.join("lib"), "a file where the library folder goes")
+            .unwrap();
         let before = crate::files::tests::snapshot(build);
-        let error = format!("{:#}", publish_small(build, &[], Some("new library")).unwrap_err());
-        assert!(error.contains(&library_path(build, "tt").display().to_string()) && error.contains("earlier ones were put back"), "{error}");
+        let error = format!(
+            "{:#}",
+            publish_small(build, &[], Some("new library")).unwrap_err()
+        );
+        assert!(
+            error.contains(&library_path(build, "tt").display().to_string())
+                && error.contains("earlier ones were put back"),
+            "{error}"
+        );
         assert_eq!(crate::files::tests::snapshot(build), before);
         nothing_staged_or_partial(build);
     }
@@ -1775,7 +2509,11 @@ mod tests {
         let options = stale_options("staged");
         let build = &options.build;
         let before = earlier_run(build);
-        let blockers = [("new/report", false), ("new/fit/tt/sg13g2_dfrbp_1.json", true), ("new/lib/tt", false)];
+        let blockers = [
+            ("new/report", false),
+            ("new/fit/tt/sg13g2_dfrbp_1.json", true),
+            ("new/lib/tt", false),
+        ];
         for (blocker, folder) in blockers {
             let staging = open_staging(build, "tt").unwrap();
             let path = staging_folder(build, "tt").join(blocker);
@@ -1784,16 +2522,29 @@ mod tests {
             } else {
                 crate::files::write_atomic(&path, "in the way").unwrap();
             }
-            let error = publish(staging, build, small_summary(&[]), Some("new library".into())).unwrap_err();
+            let error = publish(
+                staging,
+                build,
+                small_summary(&[]),
+                Some("new library".into()),
+            )
+            .unwrap_err();
             let error = format!("{error:#}");
-            assert!(error.contains(&path.display().to_string()) && error.contains("earlier ones are kept"), "{error}");
+            assert!(
+                error.contains(&path.display().to_string())
+                    && error.contains("earlier ones are kept"),
+                "{error}"
+            );
             assert_eq!(crate::files::tests::snapshot(build), before, "{blocker}");
             nothing_staged_or_partial(build);
         }
 
         // nearest valid case
         publish_small(build, &[], Some("new library")).unwrap();
-        assert_eq!(std::fs::read_to_string(library_path(build, "tt")).unwrap(), "new library");
+        assert_eq!(
+            std::fs::read_to_string(library_path(build, "tt")).unwrap(),
+            "new library"
+        );
         assert!(!build.join("fit/tt/sg13g2_dlhq_1.json").exists());
     }
 
@@ -1806,7 +2557,8 @@ mod tests {
         for path in ["new/lib/tt/busarc_tt.lib", "new/report/tt.json.partial"] {
             crate::files::write_atomic(&folder.join(path), "left by a killed run").unwrap();
         }
-        crate::files::write_atomic(&build.join("staging/ss/new/report/ss.md"), "another corner").unwrap();
+        crate::files::write_atomic(&build.join("staging/ss/new/report/ss.md"), "another corner")
+            .unwrap();
 
         // settled even when the input is then refused
         assert!(characterise(&options).is_err());
@@ -1823,17 +2575,30 @@ mod tests {
         let _ = std::fs::remove_dir_all(&build);
         let path = netlist_path(&build, "sg13g2_dfrbp_1");
         let error = format!("{:#}", read_netlist(&build, "sg13g2_dfrbp_1").unwrap_err());
-        assert!(error.contains(&path.display().to_string()) && error.contains("busarc netlists"), "{error}");
+        assert!(
+            error.contains(&path.display().to_string()) && error.contains("busarc netlists"),
+            "{error}"
+        );
 
         let digest = format!("* sg13g2_stdcell.spice sha256 {}\n", "0".repeat(64));
         let subckt = ".subckt sg13g2_dfrbp_1 Q D CLK RESET_B VDD VSS\nXN Q D VSS VSS sg13_lv_nmos w=1u l=130n\n";
-        for (text, word) in [(format!("{subckt}.ends\n"), "no kit digest line"), (format!("{digest}{subckt}"), ".ends"), (String::new(), "no kit digest line")] {
+        for (text, word) in [
+            (format!("{subckt}.ends\n"), "no kit digest line"),
+            (format!("{digest}{subckt}"), ".ends"),
+            (String::new(), "no kit digest line"),
+        ] {
             crate::files::write_atomic(&path, &text).unwrap();
             let error = format!("{:#}", read_netlist(&build, "sg13g2_dfrbp_1").unwrap_err());
-            assert!(error.contains(&path.display().to_string()) && error.contains(word), "{error}");
+            assert!(
+                error.contains(&path.display().to_string()) && error.contains(word),
+                "{error}"
+            );
         }
         crate::files::write_atomic(&path, format!("{digest}{subckt}.ends\n")).unwrap();
-        assert_eq!(read_netlist(&build, "sg13g2_dfrbp_1").unwrap().ports, ["Q", "D", "CLK", "RESET_B", "VDD", "VSS"]);
+        assert_eq!(
+            read_netlist(&build, "sg13g2_dfrbp_1").unwrap().ports,
+            ["Q", "D", "CLK", "RESET_B", "VDD", "VSS"]
+        );
         let _ = std::fs::remove_dir_all(&build);
     }
 
@@ -1845,10 +2610,17 @@ mod tests {
         let build = &options.build;
         earlier_run(build);
         std::fs::remove_dir_all(build.join("report")).unwrap();
-        crate::files::write_atomic(&build.join("report"), "a file where the report folder goes").unwrap();
+        crate::files::write_atomic(&build.join("report"), "a file where the report folder goes")
+            .unwrap();
         let before = crate::files::tests::snapshot(build);
-        let error = format!("{:#}", publish_small(build, &[], Some("new library")).unwrap_err());
-        assert!(error.contains(&build.join("report/tt.json").display().to_string()), "{error}");
+        let error = format!(
+            "{:#}",
+            publish_small(build, &[], Some("new library")).unwrap_err()
+        );
+        assert!(
+            error.contains(&build.join("report/tt.json").display().to_string()),
+            "{error}"
+        );
         assert_eq!(crate::files::tests::snapshot(build), before);
         nothing_staged_or_partial(build);
     }
@@ -1861,7 +2633,10 @@ mod tests {
             crate::files::partial_path(&library_path(build, "tt")).unwrap(),
             crate::files::partial_path(&build.join("report/tt.json")).unwrap(),
         ];
-        for failed in [&[][..], &["sg13g2_dfrbp_1/tt/clk: ngspice ended with exit status: 1"]] {
+        for failed in [
+            &[][..],
+            &["sg13g2_dfrbp_1/tt/clk: ngspice ended with exit status: 1"],
+        ] {
             for path in &partials {
                 crate::files::write_atomic(path, "half a file").unwrap();
             }
@@ -1885,18 +2660,36 @@ mod tests {
         }
         crate::files::write_atomic(&options.build.join("run/w0"), "in the way").unwrap();
         let error = format!("{:#}", characterise(&options).unwrap_err());
-        assert!(error.contains("sg13g2_dfrbp_1") && error.contains("twice"), "{error}");
-        assert!(outputs(&options.build, "tt").iter().all(|path| path.exists()));
+        assert!(
+            error.contains("sg13g2_dfrbp_1") && error.contains("twice"),
+            "{error}"
+        );
+        assert!(outputs(&options.build, "tt")
+            .iter()
+            .all(|path| path.exists()));
     }
 
     #[test]
     fn cell_list_without_repeats() {
         let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
         assert!(check_cell_list(&names(&["sg13g2_dfrbp_1", "sg13g2_dlhq_1"])).is_ok());
-        let error = check_cell_list(&names(&["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"])).unwrap_err().to_string();
-        assert!(error.contains("sg13g2_dfrbp_1") && error.contains("twice"), "{error}");
+        let error = check_cell_list(&names(&[
+            "sg13g2_dfrbp_1",
+            "sg13g2_dlhq_1",
+            "sg13g2_dfrbp_1",
+        ]))
+        .unwrap_err()
+        .to_string();
+        assert!(
+            error.contains("sg13g2_dfrbp_1") && error.contains("twice"),
+            "{error}"
+        );
         assert!(check_cell_list(&[]).is_err());
-        for (list, word) in [(&["sg13g2_dfrbp_1", ""][..], "empty name"), (&[" "], "empty name"), (&["sg13g2_dfrbp_1 "], "spaces")] {
+        for (list, word) in [
+            (&["sg13g2_dfrbp_1", ""][..], "empty name"),
+            (&[" "], "empty name"),
+            (&["sg13g2_dfrbp_1 "], "spaces"),
+        ] {
             let error = check_cell_list(&names(list)).unwrap_err().to_string();
             assert!(error.contains(word), "{list:?}: {error}");
         }

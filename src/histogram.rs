@@ -25,7 +25,12 @@ pub enum Class {
     ClockGate,
 }
 
-pub const CLASSES: [Class; 4] = [Class::FlopClock, Class::LatchEnable, Class::LatchData, Class::ClockGate];
+pub const CLASSES: [Class; 4] = [
+    Class::FlopClock,
+    Class::LatchEnable,
+    Class::LatchData,
+    Class::ClockGate,
+];
 
 impl Class {
     pub fn label(self) -> &'static str {
@@ -64,17 +69,29 @@ pub fn table_quantity(table: &str) -> Result<Quantity> {
 }
 
 // Signoff names an arc RELATED-OUTPUT. The family that drives it gives the class.
-pub fn arc_class(cells: &CellTable, cell: &str, arc: &str, timing_type: Option<&str>) -> Result<Class> {
+pub fn arc_class(
+    cells: &CellTable,
+    cell: &str,
+    arc: &str,
+    timing_type: Option<&str>,
+) -> Result<Class> {
     let definition = cells.get(cell)?;
-    let (related, output) = arc.split_once('-').ok_or_else(|| anyhow!("arc {arc} of {cell} is not named RELATED-OUTPUT"))?;
+    let (related, output) = arc
+        .split_once('-')
+        .ok_or_else(|| anyhow!("arc {arc} of {cell} is not named RELATED-OUTPUT"))?;
     let family = definition
         .family
         .iter()
-        .find(|family| family.related_pin == related && family.outputs.iter().any(|name| name == output))
+        .find(|family| {
+            family.related_pin == related && family.outputs.iter().any(|name| name == output)
+        })
         .ok_or_else(|| anyhow!("arc {arc} of {cell} is not in the cell table"))?;
     if let Some(timing_type) = timing_type {
         if timing_type != family.timing_type.as_str() {
-            bail!("arc {arc} of {cell} has timing_type {timing_type}, the cell table {}", family.timing_type);
+            bail!(
+                "arc {arc} of {cell} has timing_type {timing_type}, the cell table {}",
+                family.timing_type
+            );
         }
     }
     Ok(match family.timeline {
@@ -99,7 +116,9 @@ pub struct Entry {
 }
 
 pub fn reference_path(signoff: &Path, corner: &str) -> PathBuf {
-    signoff.join("models").join(format!("reference.{corner}.csv"))
+    signoff
+        .join("models")
+        .join(format!("reference.{corner}.csv"))
 }
 
 pub fn read_reference(path: &Path, cells: &CellTable) -> Result<Vec<Entry>> {
@@ -112,7 +131,9 @@ pub fn read_reference(path: &Path, cells: &CellTable) -> Result<Vec<Entry>> {
     }
     let mut entries = Vec::new();
     for (number, line) in lines.enumerate() {
-        entries.push(entry(line, cells).with_context(|| format!("{}:{}", path.display(), number + 2))?);
+        entries.push(
+            entry(line, cells).with_context(|| format!("{}:{}", path.display(), number + 2))?,
+        );
     }
     if entries.is_empty() {
         bail!("{}: no rows under the header", path.display());
@@ -141,7 +162,10 @@ fn entry(line: &str, cells: &CellTable) -> Result<Entry> {
 }
 
 fn number(text: &str, column: &str) -> Result<f64> {
-    let value: f64 = text.trim().parse().map_err(|_| anyhow!("{column} '{text}' is not a number"))?;
+    let value: f64 = text
+        .trim()
+        .parse()
+        .map_err(|_| anyhow!("{column} '{text}' is not a number"))?;
     if !value.is_finite() {
         bail!("{column} '{text}' is not finite");
     }
@@ -187,7 +211,13 @@ pub struct Histogram {
 }
 
 pub fn histogram(errors: &[f64]) -> Histogram {
-    let mut found = Histogram { below: 0, counts: [0; BINS], above: 0, points: errors.len(), median: median(errors) };
+    let mut found = Histogram {
+        below: 0,
+        counts: [0; BINS],
+        above: 0,
+        points: errors.len(),
+        median: median(errors),
+    };
     for &error in errors {
         match bin(error) {
             Bin::Below => found.below += 1,
@@ -199,7 +229,11 @@ pub fn histogram(errors: &[f64]) -> Histogram {
 }
 
 pub fn errors_of(entries: &[Entry], class: Class, quantity: Quantity) -> Vec<f64> {
-    entries.iter().filter(|entry| entry.class == class && entry.quantity == quantity).map(|entry| entry.error).collect()
+    entries
+        .iter()
+        .filter(|entry| entry.class == class && entry.quantity == quantity)
+        .map(|entry| entry.error)
+        .collect()
 }
 
 // A bin with any point gets at least one character.
@@ -224,14 +258,17 @@ pub struct ArcItem {
 
 pub fn read_arc_items(path: &Path, cells: &CellTable, corners: &[String]) -> Result<Vec<ArcItem>> {
     let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let report: Value = serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    let report: Value =
+        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
     let items = report
         .pointer("/checks/arcs/items")
         .and_then(Value::as_array)
         .ok_or_else(|| anyhow!("{}: no list checks.arcs.items", path.display()))?;
     let mut found = Vec::new();
     for (number, item) in items.iter().enumerate() {
-        let Some(table) = item.get("table_ps") else { continue };
+        let Some(table) = item.get("table_ps") else {
+            continue;
+        };
         let name = item.get("name").and_then(Value::as_str).unwrap_or_default();
         let parsed = arc_item(name, table, item.get("ngspice_ps"), cells)
             .with_context(|| format!("{}: arcs item {} '{name}'", path.display(), number + 1))?;
@@ -241,17 +278,27 @@ pub fn read_arc_items(path: &Path, cells: &CellTable, corners: &[String]) -> Res
     }
     for corner in corners {
         if !found.iter().any(|item| &item.corner == corner) {
-            bail!("{}: the arcs check has no delay or slew item at {corner}", path.display());
+            bail!(
+                "{}: the arcs check has no delay or slew item at {corner}",
+                path.display()
+            );
         }
     }
     Ok(found)
 }
 
 // Names run CELL/CORNER/QUANTITY/ARC/EDGE, with /between for a point off the grid.
-fn arc_item(name: &str, table: &Value, ngspice: Option<&Value>, cells: &CellTable) -> Result<ArcItem> {
+fn arc_item(
+    name: &str,
+    table: &Value,
+    ngspice: Option<&Value>,
+    cells: &CellTable,
+) -> Result<ArcItem> {
     let parts: Vec<&str> = name.split('/').collect();
     let (cell, corner, quantity, arc, edge) = match parts.as_slice() {
-        [cell, corner, quantity, arc, edge] | [cell, corner, quantity, arc, edge, "between"] => (*cell, *corner, *quantity, *arc, *edge),
+        [cell, corner, quantity, arc, edge] | [cell, corner, quantity, arc, edge, "between"] => {
+            (*cell, *corner, *quantity, *arc, *edge)
+        }
         _ => bail!("name is not CELL/CORNER/QUANTITY/ARC/EDGE[/between]"),
     };
     let quantity = match quantity {
@@ -262,9 +309,16 @@ fn arc_item(name: &str, table: &Value, ngspice: Option<&Value>, cells: &CellTabl
     if !matches!(edge, "rise" | "fall") {
         bail!("edge {edge} is not rise or fall");
     }
-    let table = table.as_f64().filter(|value| value.is_finite() && *value != 0.0).ok_or_else(|| anyhow!("table_ps {table} is not a nonzero number"))?;
+    let table = table
+        .as_f64()
+        .filter(|value| value.is_finite() && *value != 0.0)
+        .ok_or_else(|| anyhow!("table_ps {table} is not a nonzero number"))?;
     let values: Vec<f64> = match ngspice.and_then(Value::as_array) {
-        Some(list) => list.iter().map(|value| value.as_f64().filter(|v| v.is_finite() && *v != 0.0)).collect::<Option<_>>().unwrap_or_default(),
+        Some(list) => list
+            .iter()
+            .map(|value| value.as_f64().filter(|v| v.is_finite() && *v != 0.0))
+            .collect::<Option<_>>()
+            .unwrap_or_default(),
         None => Vec::new(),
     };
     if values.is_empty() {
@@ -303,15 +357,29 @@ fn range(low: f64, high: f64, digits: usize) -> String {
 }
 
 fn text_histogram(out: &mut String, found: &Histogram) {
-    let fullest = found.counts.iter().copied().chain([found.below, found.above]).max().unwrap_or(0);
+    let fullest = found
+        .counts
+        .iter()
+        .copied()
+        .chain([found.below, found.above])
+        .max()
+        .unwrap_or(0);
     let mut rows = vec![(format!("< {LOWEST}"), found.below)];
     for (index, &count) in found.counts.iter().enumerate() {
-        rows.push((format!("[{}, {})", lower_edge(index), lower_edge(index + 1)), count));
+        rows.push((
+            format!("[{}, {})", lower_edge(index), lower_edge(index + 1)),
+            count,
+        ));
     }
     rows.push((format!(">= {}", highest()), found.above));
     writeln!(out, "```").unwrap();
     for (label, count) in rows {
-        writeln!(out, "{label:>10} | {:<BAR_WIDTH$} {count:>6}", bar(count, fullest)).unwrap();
+        writeln!(
+            out,
+            "{label:>10} | {:<BAR_WIDTH$} {count:>6}",
+            bar(count, fullest)
+        )
+        .unwrap();
     }
     writeln!(out, "```").unwrap();
 }
@@ -331,26 +399,58 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
     .unwrap();
     for corner in corners {
         writeln!(out, "## {}\n", corner.name).unwrap();
-        writeln!(out, "| Arcs | Delay points | Delay median (%) | Slew points | Slew median (%) |").unwrap();
+        writeln!(
+            out,
+            "| Arcs | Delay points | Delay median (%) | Slew points | Slew median (%) |"
+        )
+        .unwrap();
         writeln!(out, "| --- | ---: | ---: | ---: | ---: |").unwrap();
         for class in CLASSES {
             let delay = histogram(&errors_of(&corner.entries, class, Quantity::Delay));
             let slew = histogram(&errors_of(&corner.entries, class, Quantity::Slew));
-            writeln!(out, "| {} | {} | {} | {} | {} |", class.label(), delay.points, percent(delay.median), slew.points, percent(slew.median)).unwrap();
+            writeln!(
+                out,
+                "| {} | {} | {} | {} | {} |",
+                class.label(),
+                delay.points,
+                percent(delay.median),
+                slew.points,
+                percent(slew.median)
+            )
+            .unwrap();
         }
-        let magnitudes: Vec<f64> = corner.entries.iter().map(|entry| entry.error.abs()).collect();
-        writeln!(out, "\nOver all {} points, the median magnitude of the error is {} %.\n", magnitudes.len(), percent(median(&magnitudes))).unwrap();
+        let magnitudes: Vec<f64> = corner
+            .entries
+            .iter()
+            .map(|entry| entry.error.abs())
+            .collect();
+        writeln!(
+            out,
+            "\nOver all {} points, the median magnitude of the error is {} %.\n",
+            magnitudes.len(),
+            percent(median(&magnitudes))
+        )
+        .unwrap();
         for class in CLASSES {
             for quantity in QUANTITIES {
                 let found = histogram(&errors_of(&corner.entries, class, quantity));
-                writeln!(out, "### {}, {}, {}\n", corner.name, class.label(), quantity.label()).unwrap();
+                writeln!(
+                    out,
+                    "### {}, {}, {}\n",
+                    corner.name,
+                    class.label(),
+                    quantity.label()
+                )
+                .unwrap();
                 match found.median {
                     Some(middle) => {
                         writeln!(out, "{} points, median {middle:.2} %.\n", found.points).unwrap();
                         text_histogram(&mut out, &found);
                         writeln!(out).unwrap();
                     }
-                    None => writeln!(out, "The reference file has no point of this class.\n").unwrap(),
+                    None => {
+                        writeln!(out, "The reference file has no point of this class.\n").unwrap()
+                    }
                 }
             }
         }
@@ -362,12 +462,28 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
          Where the check gives two ngspice values, both are shown and the error is taken against each.\n"
     )
     .unwrap();
-    writeln!(out, "| Item | Arcs | Table (ps) | ngspice (ps) | Error (%) |").unwrap();
+    writeln!(
+        out,
+        "| Item | Arcs | Table (ps) | ngspice (ps) | Error (%) |"
+    )
+    .unwrap();
     writeln!(out, "| --- | --- | ---: | ---: | ---: |").unwrap();
     for item in items {
         let (low, high) = item.ngspice;
-        let errors = (relative_error(item.table, high), relative_error(item.table, low));
-        writeln!(out, "| {} | {} | {:.2} | {} | {} |", item.name, item.class.label(), item.table, range(low, high, 2), range(errors.0, errors.1, 2)).unwrap();
+        let errors = (
+            relative_error(item.table, high),
+            relative_error(item.table, low),
+        );
+        writeln!(
+            out,
+            "| {} | {} | {:.2} | {} | {} |",
+            item.name,
+            item.class.label(),
+            item.table,
+            range(low, high, 2),
+            range(errors.0, errors.1, 2)
+        )
+        .unwrap();
     }
     out
 }
@@ -376,9 +492,15 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
 
 // Plotters draws text only with a registered font, so the font is read once here and kept.
 pub fn register_font(path: &Path) -> Result<()> {
-    let bytes = fs::read(path).with_context(|| format!("reading font file {} (Debian package fonts-dejavu-core)", path.display()))?;
+    let bytes = fs::read(path).with_context(|| {
+        format!(
+            "reading font file {} (Debian package fonts-dejavu-core)",
+            path.display()
+        )
+    })?;
     let bytes: &'static [u8] = Box::leak(bytes.into_boxed_slice());
-    plotters::style::register_font("sans-serif", FontStyle::Normal, bytes).map_err(|_| anyhow!("font file {} is not a usable font", path.display()))
+    plotters::style::register_font("sans-serif", FontStyle::Normal, bytes)
+        .map_err(|_| anyhow!("font file {} is not a usable font", path.display()))
 }
 
 fn plot_error<E: std::fmt::Display>(error: E) -> anyhow::Error {
@@ -393,22 +515,39 @@ pub fn draw(path: &Path, corner: &str, quantity: Quantity, entries: &[Entry]) ->
     let root = BitMapBackend::new(path, (1600, 1000)).into_drawing_area();
     root.fill(&WHITE).map_err(plot_error)?;
     let root = root.margin(12, 0, 0, 0);
-    let title = format!("{corner}, {}: relative error against the kit (%)", quantity.label());
-    let body = root.titled(&title, ("sans-serif", 30)).map_err(plot_error)?;
+    let title = format!(
+        "{corner}, {}: relative error against the kit (%)",
+        quantity.label()
+    );
+    let body = root
+        .titled(&title, ("sans-serif", 30))
+        .map_err(plot_error)?;
     for (area, class) in body.split_evenly((2, 2)).iter().zip(CLASSES) {
         let found = histogram(&errors_of(entries, class, quantity));
         let Some(middle) = found.median else {
-            area.draw_text(&format!("{}: no points in the reference file", class.label()), &("sans-serif", 22).into_text_style(area), (60, 40)).map_err(plot_error)?;
+            area.draw_text(
+                &format!("{}: no points in the reference file", class.label()),
+                &("sans-serif", 22).into_text_style(area),
+                (60, 40),
+            )
+            .map_err(plot_error)?;
             continue;
         };
         let fullest = found.counts.iter().copied().max().unwrap_or(0).max(1);
-        let caption = format!("{}, {} points, median {middle:.2} %", class.label(), found.points);
+        let caption = format!(
+            "{}, {} points, median {middle:.2} %",
+            class.label(),
+            found.points
+        );
         let mut chart = ChartBuilder::on(area)
             .caption(caption, ("sans-serif", 22))
             .margin(16)
             .x_label_area_size(50)
             .y_label_area_size(70)
-            .build_cartesian_2d(LOWEST as f64..highest() as f64, 0..fullest + fullest / 10 + 1)
+            .build_cartesian_2d(
+                LOWEST as f64..highest() as f64,
+                0..fullest + fullest / 10 + 1,
+            )
             .map_err(plot_error)?;
         chart
             .configure_mesh()
@@ -422,17 +561,47 @@ pub fn draw(path: &Path, corner: &str, quantity: Quantity, entries: &[Entry]) ->
             .draw()
             .map_err(plot_error)?;
         chart
-            .draw_series(found.counts.iter().enumerate().filter(|(_, &count)| count > 0).map(|(index, &count)| {
-                Rectangle::new([(lower_edge(index) as f64 + 0.04, 0), (lower_edge(index + 1) as f64 - 0.04, count)], BLUE.mix(0.6).filled())
-            }))
+            .draw_series(
+                found
+                    .counts
+                    .iter()
+                    .enumerate()
+                    .filter(|(_, &count)| count > 0)
+                    .map(|(index, &count)| {
+                        Rectangle::new(
+                            [
+                                (lower_edge(index) as f64 + 0.04, 0),
+                                (lower_edge(index + 1) as f64 - 0.04, count),
+                            ],
+                            BLUE.mix(0.6).filled(),
+                        )
+                    }),
+            )
             .map_err(plot_error)?;
         if (LOWEST as f64..highest() as f64).contains(&middle) {
-            chart.draw_series([PathElement::new(vec![(middle, 0), (middle, fullest)], RED.stroke_width(2))]).map_err(plot_error)?;
+            chart
+                .draw_series([PathElement::new(
+                    vec![(middle, 0), (middle, fullest)],
+                    RED.stroke_width(2),
+                )])
+                .map_err(plot_error)?;
         }
-        let outside = format!("{} below {LOWEST} %, {} at or above {} %", found.below, found.above, highest());
-        area.draw_text(&outside, &("sans-serif", 16).into_text_style(area), (100, 50)).map_err(plot_error)?;
+        let outside = format!(
+            "{} below {LOWEST} %, {} at or above {} %",
+            found.below,
+            found.above,
+            highest()
+        );
+        area.draw_text(
+            &outside,
+            &("sans-serif", 16).into_text_style(area),
+            (100, 50),
+        )
+        .map_err(plot_error)?;
     }
-    root.present().map_err(plot_error).with_context(|| format!("writing {}", path.display()))
+    root.present()
+        .map_err(plot_error)
+        .with_context(|| format!("writing {}", path.display()))
 }
 
 // STEP
@@ -460,12 +629,20 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         if !path.is_file() {
             bail!("corner {name}: {} is missing", path.display());
         }
-        corners.push(Corner { name: name.clone(), entries: read_reference(&path, &cells)? });
+        corners.push(Corner {
+            name: name.clone(),
+            entries: read_reference(&path, &cells)?,
+        });
     }
-    let items = read_arc_items(&options.signoff.join("report.json"), &cells, &options.corners)?;
+    let items = read_arc_items(
+        &options.signoff.join("report.json"),
+        &cells,
+        &options.corners,
+    )?;
     register_font(&options.font)?;
 
-    fs::create_dir_all(&options.out).with_context(|| format!("creating {}", options.out.display()))?;
+    fs::create_dir_all(&options.out)
+        .with_context(|| format!("creating {}", options.out.display()))?;
     let report = options.out.join("histograms.md");
     crate::files::write_atomic(&report, text_report(&options.signoff, &corners, &items))?;
     let mut written = vec![report];
@@ -500,7 +677,8 @@ mod tests {
     }
 
     fn scratch(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("busarc-histogram-{name}-{}", std::process::id()));
+        let dir =
+            std::env::temp_dir().join(format!("busarc-histogram-{name}-{}", std::process::id()));
         let _ = fs::remove_dir_all(&dir);
         fs::create_dir_all(&dir).unwrap();
         dir
@@ -528,7 +706,9 @@ mod tests {
         assert_eq!(selected.len(), 1);
         assert!((selected[0] - middle).abs() < 1e-12);
 
-        let Bin::At(index) = bin(middle) else { panic!("median outside the bins") };
+        let Bin::At(index) = bin(middle) else {
+            panic!("median outside the bins")
+        };
         let before = found.below + found.counts[..index].iter().sum::<usize>();
         assert!(before < 3 && before + found.counts[index] >= 3, "{before}");
         assert_eq!(lower_edge(index), 4);
@@ -546,7 +726,10 @@ mod tests {
         assert_eq!(bin(0.0), Bin::At(15));
         assert_eq!(bin(-1e-12), Bin::At(14));
         let slews = errors_of(&case_entries(), Class::FlopClock, Quantity::Slew);
-        assert_eq!(slews.iter().map(|&error| bin(error)).collect::<Vec<_>>(), [Bin::At(17), Bin::At(16)]);
+        assert_eq!(
+            slews.iter().map(|&error| bin(error)).collect::<Vec<_>>(),
+            [Bin::At(17), Bin::At(16)]
+        );
     }
 
     #[test]
@@ -560,26 +743,67 @@ mod tests {
     #[test]
     fn class_of_each_family() {
         let cells = cells();
-        assert_eq!(arc_class(&cells, "sg13g2_dfrbp_1", "CLK-Q_N", Some("rising_edge")).unwrap(), Class::FlopClock);
-        assert_eq!(arc_class(&cells, "sg13g2_sdfrbpq_1", "CLK-Q", None).unwrap(), Class::FlopClock);
-        assert_eq!(arc_class(&cells, "sg13g2_dllrq_1", "GATE_N-Q", Some("falling_edge")).unwrap(), Class::LatchEnable);
-        assert_eq!(arc_class(&cells, "sg13g2_dlhq_1", "D-Q", Some("combinational")).unwrap(), Class::LatchData);
-        assert_eq!(arc_class(&cells, "sg13g2_slgcp_1", "CLK-GCLK", Some("combinational")).unwrap(), Class::ClockGate);
+        assert_eq!(
+            arc_class(&cells, "sg13g2_dfrbp_1", "CLK-Q_N", Some("rising_edge")).unwrap(),
+            Class::FlopClock
+        );
+        assert_eq!(
+            arc_class(&cells, "sg13g2_sdfrbpq_1", "CLK-Q", None).unwrap(),
+            Class::FlopClock
+        );
+        assert_eq!(
+            arc_class(&cells, "sg13g2_dllrq_1", "GATE_N-Q", Some("falling_edge")).unwrap(),
+            Class::LatchEnable
+        );
+        assert_eq!(
+            arc_class(&cells, "sg13g2_dlhq_1", "D-Q", Some("combinational")).unwrap(),
+            Class::LatchData
+        );
+        assert_eq!(
+            arc_class(&cells, "sg13g2_slgcp_1", "CLK-GCLK", Some("combinational")).unwrap(),
+            Class::ClockGate
+        );
         let classes: Vec<Class> = case_entries().iter().map(|entry| entry.class).collect();
-        assert_eq!(&classes[7..], [Class::LatchEnable, Class::LatchData, Class::ClockGate]);
+        assert_eq!(
+            &classes[7..],
+            [Class::LatchEnable, Class::LatchData, Class::ClockGate]
+        );
     }
 
     #[test]
     fn arcs_outside_the_table_are_named() {
         let cells = cells();
         for (cell, arc, timing_type, words) in [
-            ("nocell_1", "CLK-Q", None, ["nocell_1", "not in the cell table"]),
-            ("sg13g2_dfrbp_1", "D-Q", None, ["D-Q", "not in the cell table"]),
-            ("sg13g2_dfrbp_1", "CLK-GCLK", None, ["CLK-GCLK", "not in the cell table"]),
+            (
+                "nocell_1",
+                "CLK-Q",
+                None,
+                ["nocell_1", "not in the cell table"],
+            ),
+            (
+                "sg13g2_dfrbp_1",
+                "D-Q",
+                None,
+                ["D-Q", "not in the cell table"],
+            ),
+            (
+                "sg13g2_dfrbp_1",
+                "CLK-GCLK",
+                None,
+                ["CLK-GCLK", "not in the cell table"],
+            ),
             ("sg13g2_dfrbp_1", "CLKQ", None, ["CLKQ", "RELATED-OUTPUT"]),
-            ("sg13g2_dfrbp_1", "CLK-Q", Some("falling_edge"), ["falling_edge", "rising_edge"]),
+            (
+                "sg13g2_dfrbp_1",
+                "CLK-Q",
+                Some("falling_edge"),
+                ["falling_edge", "rising_edge"],
+            ),
         ] {
-            let error = format!("{:#}", arc_class(&cells, cell, arc, timing_type).unwrap_err());
+            let error = format!(
+                "{:#}",
+                arc_class(&cells, cell, arc, timing_type).unwrap_err()
+            );
             for word in words {
                 assert!(error.contains(word), "{word} not in: {error}");
             }
@@ -591,17 +815,53 @@ mod tests {
         let dir = scratch("garbled");
         let good = fs::read_to_string(reference_path(&case(), "tt")).unwrap();
         let cases = [
-            ("columns", good.replacen(",0 1,190,200", ",0 1,190,200,7", 1), ":3"),
-            ("number", good.replacen(",0 2,56,50", ",0 2,5x6,50", 1), ":4"),
-            ("infinite", good.replacen(",0 2,56,50", ",0 2,56,inf", 1), ":4"),
+            (
+                "columns",
+                good.replacen(",0 1,190,200", ",0 1,190,200,7", 1),
+                ":3",
+            ),
+            (
+                "number",
+                good.replacen(",0 2,56,50", ",0 2,5x6,50", 1),
+                ":4",
+            ),
+            (
+                "infinite",
+                good.replacen(",0 2,56,50", ",0 2,56,inf", 1),
+                ":4",
+            ),
             ("zero", good.replacen(",0 2,56,50", ",0 2,56,0", 1), ":4"),
-            ("negative zero", good.replacen(",0 2,56,50", ",0 2,56,-0.0", 1), ":4"),
-            ("just below", good.replacen(",0 2,56,50", ",0 2,56,-0.001", 1), ":4"),
-            ("negative", good.replacen(",0 2,56,50", ",0 2,56,-50", 1), ":4"),
+            (
+                "negative zero",
+                good.replacen(",0 2,56,50", ",0 2,56,-0.0", 1),
+                ":4",
+            ),
+            (
+                "just below",
+                good.replacen(",0 2,56,50", ",0 2,56,-0.001", 1),
+                ":4",
+            ),
+            (
+                "negative",
+                good.replacen(",0 2,56,50", ",0 2,56,-50", 1),
+                ":4",
+            ),
             ("table", good.replacen("cell_fall", "cell_fal", 1), ":9"),
-            ("cell", good.replacen("sg13g2_slgcp_1", "nokit_slgcp_1", 1), ":11"),
-            ("blank", good.replacen("\nsg13g2_dlhq_1", "\n\nsg13g2_dlhq_1", 1), ":9"),
-            ("header", good.lines().skip(1).collect::<Vec<_>>().join("\n"), ":1"),
+            (
+                "cell",
+                good.replacen("sg13g2_slgcp_1", "nokit_slgcp_1", 1),
+                ":11",
+            ),
+            (
+                "blank",
+                good.replacen("\nsg13g2_dlhq_1", "\n\nsg13g2_dlhq_1", 1),
+                ":9",
+            ),
+            (
+                "header",
+                good.lines().skip(1).collect::<Vec<_>>().join("\n"),
+                ":1",
+            ),
             ("empty", String::new(), "empty file"),
             ("bare", format!("{HEADER}\n"), "no rows"),
         ];
@@ -609,10 +869,16 @@ mod tests {
             let path = dir.join(format!("{name}.csv"));
             fs::write(&path, text).unwrap();
             let error = format!("{:#}", read_reference(&path, &cells()).unwrap_err());
-            assert!(error.contains(&path.display().to_string()) && error.contains(place), "{name}: {error}");
+            assert!(
+                error.contains(&path.display().to_string()) && error.contains(place),
+                "{name}: {error}"
+            );
         }
         let missing = dir.join("reference.ss.csv");
-        assert!(format!("{:#}", read_reference(&missing, &cells()).unwrap_err()).contains("reference.ss.csv"));
+        assert!(
+            format!("{:#}", read_reference(&missing, &cells()).unwrap_err())
+                .contains("reference.ss.csv")
+        );
         fs::remove_dir_all(&dir).unwrap();
     }
 
@@ -624,11 +890,23 @@ mod tests {
         fs::write(&path, good.replacen(",0 2,56,50", ",0 2,56,0.001", 1)).unwrap();
         let entries = read_reference(&path, &cells()).unwrap();
         assert_eq!(entries.len(), case_entries().len());
-        assert!(entries.iter().any(|entry| entry.error == relative_error(56.0, 0.001)));
-        for (kit, word) in [("-0.001", "kit_ps -0.001 is not above zero"), ("0", "kit_ps 0 is not above zero")] {
-            fs::write(&path, good.replacen(",0 2,56,50", &format!(",0 2,56,{kit}"), 1)).unwrap();
+        assert!(entries
+            .iter()
+            .any(|entry| entry.error == relative_error(56.0, 0.001)));
+        for (kit, word) in [
+            ("-0.001", "kit_ps -0.001 is not above zero"),
+            ("0", "kit_ps 0 is not above zero"),
+        ] {
+            fs::write(
+                &path,
+                good.replacen(",0 2,56,50", &format!(",0 2,56,{kit}"), 1),
+            )
+            .unwrap();
             let error = format!("{:#}", read_reference(&path, &cells()).unwrap_err());
-            assert!(error.contains(&format!("{}:4", path.display())) && error.contains(word), "{error}");
+            assert!(
+                error.contains(&format!("{}:4", path.display())) && error.contains(word),
+                "{error}"
+            );
         }
         fs::remove_dir_all(&dir).unwrap();
     }
@@ -648,10 +926,24 @@ mod tests {
         let path = case().join("report.json");
         let items = read_arc_items(&path, &cells(), &["tt".to_string()]).unwrap();
         assert_eq!(items.len(), 2);
-        assert_eq!((items[0].class, items[0].quantity), (Class::FlopClock, Quantity::Delay));
-        assert_eq!((items[1].class, items[1].quantity, items[1].ngspice), (Class::LatchData, Quantity::Slew, (50.0, 60.0)));
-        assert_eq!(read_arc_items(&path, &cells(), &["tt".to_string(), "ss".to_string()]).unwrap().len(), 3);
-        let error = format!("{:#}", read_arc_items(&path, &cells(), &["ff".to_string()]).unwrap_err());
+        assert_eq!(
+            (items[0].class, items[0].quantity),
+            (Class::FlopClock, Quantity::Delay)
+        );
+        assert_eq!(
+            (items[1].class, items[1].quantity, items[1].ngspice),
+            (Class::LatchData, Quantity::Slew, (50.0, 60.0))
+        );
+        assert_eq!(
+            read_arc_items(&path, &cells(), &["tt".to_string(), "ss".to_string()])
+                .unwrap()
+                .len(),
+            3
+        );
+        let error = format!(
+            "{:#}",
+            read_arc_items(&path, &cells(), &["ff".to_string()]).unwrap_err()
+        );
         assert!(error.contains("no delay or slew item at ff"), "{error}");
     }
 
@@ -660,19 +952,49 @@ mod tests {
         let dir = scratch("items");
         let good = fs::read_to_string(case().join("report.json")).unwrap();
         let cases = [
-            ("section", good.replacen("\"arcs\"", "\"arks\"", 1), "checks.arcs.items"),
-            ("ngspice", good.replacen("\"ngspice_ps\": [100.0, 100.0]", "\"ngspice\": [100.0]", 1), "ngspice_ps"),
-            ("value", good.replacen("[100.0, 100.0]", "[100.0, \"x\"]", 1), "ngspice_ps"),
-            ("name", good.replacen("tt/delay/CLK-Q/fall", "tt/delay/CLK-Q", 1), "CELL/CORNER"),
-            ("quantity", good.replacen("tt/delay/CLK-Q/fall", "tt/power/CLK-Q/fall", 1), "power"),
-            ("arc", good.replacen("tt/delay/CLK-Q/fall", "tt/delay/RESET_B-Q/fall", 1), "RESET_B-Q"),
+            (
+                "section",
+                good.replacen("\"arcs\"", "\"arks\"", 1),
+                "checks.arcs.items",
+            ),
+            (
+                "ngspice",
+                good.replacen("\"ngspice_ps\": [100.0, 100.0]", "\"ngspice\": [100.0]", 1),
+                "ngspice_ps",
+            ),
+            (
+                "value",
+                good.replacen("[100.0, 100.0]", "[100.0, \"x\"]", 1),
+                "ngspice_ps",
+            ),
+            (
+                "name",
+                good.replacen("tt/delay/CLK-Q/fall", "tt/delay/CLK-Q", 1),
+                "CELL/CORNER",
+            ),
+            (
+                "quantity",
+                good.replacen("tt/delay/CLK-Q/fall", "tt/power/CLK-Q/fall", 1),
+                "power",
+            ),
+            (
+                "arc",
+                good.replacen("tt/delay/CLK-Q/fall", "tt/delay/RESET_B-Q/fall", 1),
+                "RESET_B-Q",
+            ),
             ("json", good.replacen('{', "", 1), "parsing"),
         ];
         for (name, text, word) in cases {
             let path = dir.join(format!("{name}.json"));
             fs::write(&path, text).unwrap();
-            let error = format!("{:#}", read_arc_items(&path, &cells(), &["tt".to_string()]).unwrap_err());
-            assert!(error.contains(&path.display().to_string()) && error.contains(word), "{name}: {error}");
+            let error = format!(
+                "{:#}",
+                read_arc_items(&path, &cells(), &["tt".to_string()]).unwrap_err()
+            );
+            assert!(
+                error.contains(&path.display().to_string()) && error.contains(word),
+                "{name}: {error}"
+            );
         }
         fs::remove_dir_all(&dir).unwrap();
     }
@@ -693,8 +1015,14 @@ mod tests {
         let written = run(&options(&out, &["tt"], FONT)).unwrap();
         assert_eq!(written.len(), 3);
         let text = fs::read_to_string(out.join("histograms.md")).unwrap();
-        assert!(text.contains("### tt, flop clock arcs, delay\n\n5 points, median 4.00 %."), "{text}");
-        assert!(text.contains("| flop clock arcs | 5 | 4.00 | 2 | 2.00 |"), "{text}");
+        assert!(
+            text.contains("### tt, flop clock arcs, delay\n\n5 points, median 4.00 %."),
+            "{text}"
+        );
+        assert!(
+            text.contains("| flop clock arcs | 5 | 4.00 | 2 | 2.00 |"),
+            "{text}"
+        );
         assert!(text.contains("| sg13g2_dllrq_1/tt/slew/D-Q/rise/between | latch data arcs | 48.00 | 50.00 to 60.00 | -20.00 to -4.00 |"), "{text}");
         for path in &written[1..] {
             assert_eq!(&fs::read(path).unwrap()[1..4], b"PNG");
@@ -705,11 +1033,29 @@ mod tests {
     #[test]
     fn missing_corner_or_font_fails_before_writing() {
         let out = scratch("missing");
-        let error = format!("{:#}", run(&options(&out.join("a"), &["tt", "ss"], FONT)).unwrap_err());
+        let error = format!(
+            "{:#}",
+            run(&options(&out.join("a"), &["tt", "ss"], FONT)).unwrap_err()
+        );
         assert!(error.contains("reference.ss.csv"), "{error}");
-        let error = format!("{:#}", run(&options(&out.join("b"), &["tt"], "/nonexistent/DejaVuSans.ttf")).unwrap_err());
-        assert!(error.contains("font file /nonexistent/DejaVuSans.ttf"), "{error}");
-        assert!(format!("{:#}", run(&options(&out.join("c"), &["tt", "tt"], FONT)).unwrap_err()).contains("twice"));
+        let error = format!(
+            "{:#}",
+            run(&options(
+                &out.join("b"),
+                &["tt"],
+                "/nonexistent/DejaVuSans.ttf"
+            ))
+            .unwrap_err()
+        );
+        assert!(
+            error.contains("font file /nonexistent/DejaVuSans.ttf"),
+            "{error}"
+        );
+        assert!(format!(
+            "{:#}",
+            run(&options(&out.join("c"), &["tt", "tt"], FONT)).unwrap_err()
+        )
+        .contains("twice"));
         assert!(!out.join("a").exists() && !out.join("b").exists());
         fs::remove_dir_all(&out).unwrap();
     }

@@ -48,11 +48,14 @@ impl Corner {
 // Worker folders and ngspice children see PDK_ROOT from their own folders, so a
 // relative root is made absolute once, before any thread starts.
 pub fn absolute_pdk_root() -> Result<()> {
-    let Some(root) = std::env::var_os("PDK_ROOT") else { return Ok(()) };
+    let Some(root) = std::env::var_os("PDK_ROOT") else {
+        return Ok(());
+    };
     if root.is_empty() || Path::new(&root).is_absolute() {
         return Ok(());
     }
-    let absolute = std::path::absolute(&root).with_context(|| format!("resolving PDK_ROOT {}", Path::new(&root).display()))?;
+    let absolute = std::path::absolute(&root)
+        .with_context(|| format!("resolving PDK_ROOT {}", Path::new(&root).display()))?;
     std::env::set_var("PDK_ROOT", absolute);
     Ok(())
 }
@@ -64,7 +67,12 @@ pub fn kit_corner(name: &str) -> Result<Corner> {
         "ff" => ("ff", 1.32, -40.0),
         _ => bail!("unknown corner '{name}': the kit corners are tt, ss and ff"),
     };
-    Ok(Corner { name: name.into(), process: process.into(), vdd, temp })
+    Ok(Corner {
+        name: name.into(),
+        process: process.into(),
+        vdd,
+        temp,
+    })
 }
 
 impl Kit {
@@ -78,8 +86,16 @@ impl Kit {
         if !root.is_dir() {
             bail!("kit '{name}' not found under {}", pdk_root.display());
         }
-        let kit = Kit { name: name.into(), root };
-        for path in [kit.stdcell_spice(), kit.corner_lib(), kit.spiceinit(), kit.lef()] {
+        let kit = Kit {
+            name: name.into(),
+            root,
+        };
+        for path in [
+            kit.stdcell_spice(),
+            kit.corner_lib(),
+            kit.spiceinit(),
+            kit.lef(),
+        ] {
             if !path.is_file() {
                 bail!("kit '{name}' is missing {}", path.display());
             }
@@ -96,11 +112,13 @@ impl Kit {
     }
 
     pub fn stdcell_spice(&self) -> PathBuf {
-        self.root.join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        self.root
+            .join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     }
 
     pub fn lef(&self) -> PathBuf {
-        self.root.join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+        self.root
+            .join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
     }
 
     pub fn corner_lib(&self) -> PathBuf {
@@ -138,12 +156,20 @@ impl Kit {
         let init = self.read_spiceinit()?;
         for (path, line) in &init.osdi {
             if !path.is_file() {
-                bail!("{} line {line}: OSDI file {} is missing", self.spiceinit().display(), path.display());
+                bail!(
+                    "{} line {line}: OSDI file {} is missing",
+                    self.spiceinit().display(),
+                    path.display()
+                );
             }
         }
 
         let corner_lib = self.corner_lib();
-        let name = corner_lib.file_name().unwrap_or_default().to_string_lossy().into_owned();
+        let name = corner_lib
+            .file_name()
+            .unwrap_or_default()
+            .to_string_lossy()
+            .into_owned();
         let Some(found) = resolve(&name, None, &init.sourcepath) else {
             bail!(
                 "{name} is on no folder of the sourcepath that {} sets ({})",
@@ -155,24 +181,36 @@ impl Kit {
         let lines = section_lines(&found, &section)?
             .ok_or_else(|| anyhow!("{} has no section {section}", found.display()))?;
         let source = (found.clone(), Some(section.to_ascii_lowercase()));
-        let mut walk = Walk { sourcepath: &init.sourcepath, visited: BTreeSet::from([source.clone()]), open: vec![source] };
+        let mut walk = Walk {
+            sourcepath: &init.sourcepath,
+            visited: BTreeSet::from([source.clone()]),
+            open: vec![source],
+        };
         walk.follow(&found, lines)
     }
 
     fn read_spiceinit(&self) -> Result<SpiceInit> {
         let path = self.spiceinit();
         let text = read(&path)?;
-        let pdk_root = self.root.parent().ok_or_else(|| anyhow!("kit root {} has no parent", self.root.display()))?;
+        let pdk_root = self
+            .root
+            .parent()
+            .ok_or_else(|| anyhow!("kit root {} has no parent", self.root.display()))?;
         let expand = |word: &str, line: usize| -> Result<PathBuf> {
             let word = word.trim_matches(|c| c == '\'' || c == '"');
-            let expanded = word.replace("$PDK_ROOT", &pdk_root.to_string_lossy()).replace("$PDK", &self.name);
+            let expanded = word
+                .replace("$PDK_ROOT", &pdk_root.to_string_lossy())
+                .replace("$PDK", &self.name);
             if expanded.contains('$') {
                 bail!("{} line {line}: {word} names a variable other than $PDK_ROOT, $PDK and $sourcepath", path.display());
             }
             Ok(PathBuf::from(expanded))
         };
 
-        let mut init = SpiceInit { sourcepath: Vec::new(), osdi: Vec::new() };
+        let mut init = SpiceInit {
+            sourcepath: Vec::new(),
+            osdi: Vec::new(),
+        };
         for (index, line) in text.lines().enumerate() {
             let number = index + 1;
             let line = line.trim();
@@ -181,9 +219,18 @@ impl Kit {
             let rest = line[command.len()..].trim();
             match command.as_str() {
                 "set" | "setcs" if rest.starts_with("sourcepath") => {
-                    let list = rest["sourcepath".len()..].trim_start().trim_start_matches('=').trim();
-                    let Some(list) = list.strip_prefix('(').and_then(|list| list.strip_suffix(')')) else {
-                        bail!("{} line {number}: sourcepath is not a list in parentheses", path.display());
+                    let list = rest["sourcepath".len()..]
+                        .trim_start()
+                        .trim_start_matches('=')
+                        .trim();
+                    let Some(list) = list
+                        .strip_prefix('(')
+                        .and_then(|list| list.strip_suffix(')'))
+                    else {
+                        bail!(
+                            "{} line {number}: sourcepath is not a list in parentheses",
+                            path.display()
+                        );
                     };
                     let mut paths = Vec::new();
                     for word in list.split_whitespace() {
@@ -211,9 +258,12 @@ impl Kit {
     pub fn subckt(&self, cell: &str) -> Result<Netlist> {
         let path = self.stdcell_spice();
         let text = read(&path)?;
-        let netlist = extract_subckt(&text, cell)
-            .with_context(|| format!("in {}", path.display()))?;
-        Ok(Netlist { source_sha256: sha256_hex(text.as_bytes()), ..netlist })
+        let netlist =
+            extract_subckt(&text, cell).with_context(|| format!("in {}", path.display()))?;
+        Ok(Netlist {
+            source_sha256: sha256_hex(text.as_bytes()),
+            ..netlist
+        })
     }
 
     // Digest of everything that decides a simulation besides the deck text.
@@ -284,12 +334,17 @@ impl Walk<'_> {
                 continue;
             }
             if self.visited.len() > MODEL_FILE_LIMIT {
-                bail!("{}: more than {MODEL_FILE_LIMIT} model files follow from the corner section", here());
+                bail!(
+                    "{}: more than {MODEL_FILE_LIMIT} model files follow from the corner section",
+                    here()
+                );
             }
             let inner = match section {
                 Some(section) => section_lines(&found, section)
                     .with_context(here)?
-                    .ok_or_else(|| anyhow!("{}: {} has no section {section}", here(), found.display()))?,
+                    .ok_or_else(|| {
+                        anyhow!("{}: {} has no section {section}", here(), found.display())
+                    })?,
                 None => whole_lines(&found).with_context(here)?,
             };
             self.open.push(source);
@@ -308,9 +363,18 @@ fn section_lines(path: &Path, section: &str) -> Result<Option<Vec<(usize, String
     for (index, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
         match words.as_slice() {
-            [command, name] if command.eq_ignore_ascii_case(".lib") && unquote(name).eq_ignore_ascii_case(section) => inside = true,
-            [command, ..] if inside && command.to_ascii_lowercase().starts_with(".endl") => return Ok(Some(lines)),
-            [command, ..] if inside && command.starts_with('.') => lines.push((index + 1, line.trim().to_string())),
+            [command, name]
+                if command.eq_ignore_ascii_case(".lib")
+                    && unquote(name).eq_ignore_ascii_case(section) =>
+            {
+                inside = true
+            }
+            [command, ..] if inside && command.to_ascii_lowercase().starts_with(".endl") => {
+                return Ok(Some(lines))
+            }
+            [command, ..] if inside && command.starts_with('.') => {
+                lines.push((index + 1, line.trim().to_string()))
+            }
             _ => {}
         }
     }
@@ -330,7 +394,9 @@ fn whole_lines(path: &Path) -> Result<Vec<(usize, String)>> {
         match words.as_slice() {
             [command, _] if command.eq_ignore_ascii_case(".lib") => defining = true,
             [command, ..] if command.to_ascii_lowercase().starts_with(".endl") => defining = false,
-            [command, ..] if !defining && command.starts_with('.') => lines.push((index + 1, line.trim().to_string())),
+            [command, ..] if !defining && command.starts_with('.') => {
+                lines.push((index + 1, line.trim().to_string()))
+            }
             _ => {}
         }
     }
@@ -389,11 +455,20 @@ pub fn extract_subckt(text: &str, cell: &str) -> Result<Netlist> {
     if !inside {
         bail!("no subcircuit {cell}");
     }
-    if lines.last().map(|l| !l.to_ascii_lowercase().starts_with(".ends")).unwrap_or(true) {
+    if lines
+        .last()
+        .map(|l| !l.to_ascii_lowercase().starts_with(".ends"))
+        .unwrap_or(true)
+    {
         bail!("subcircuit {cell} has no .ends");
     }
     lines.push(String::new());
-    Ok(Netlist { cell: cell.into(), ports, text: lines.join("\n"), source_sha256: String::new() })
+    Ok(Netlist {
+        cell: cell.into(),
+        ports,
+        text: lines.join("\n"),
+        source_sha256: String::new(),
+    })
 }
 
 pub fn lef_size(text: &str, cell: &str) -> Result<(f64, f64)> {
@@ -403,8 +478,12 @@ pub fn lef_size(text: &str, cell: &str) -> Result<(f64, f64)> {
         match words.as_slice() {
             ["MACRO", name, ..] => inside = *name == cell,
             ["SIZE", width, "BY", height, ..] if inside => {
-                let width: f64 = width.parse().with_context(|| format!("LEF SIZE of {cell}"))?;
-                let height: f64 = height.parse().with_context(|| format!("LEF SIZE of {cell}"))?;
+                let width: f64 = width
+                    .parse()
+                    .with_context(|| format!("LEF SIZE of {cell}"))?;
+                let height: f64 = height
+                    .parse()
+                    .with_context(|| format!("LEF SIZE of {cell}"))?;
                 return Ok((width, height));
             }
             ["END", name, ..] if inside && *name == cell => break,
@@ -505,7 +584,8 @@ mod tests {
         fn new(name: &str, corner_lib: &str, spiceinit: &str) -> FakeKit {
             static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
             let count = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
-            let pdk_root = std::env::temp_dir().join(format!("busarc-kit-{}-{count}-{name}", std::process::id()));
+            let pdk_root = std::env::temp_dir()
+                .join(format!("busarc-kit-{}-{count}-{name}", std::process::id()));
             let _ = fs::remove_dir_all(&pdk_root);
             let fake = FakeKit { pdk_root };
             for path in [
@@ -530,7 +610,9 @@ mod tests {
         fn check(&self, process: &str) -> Result<()> {
             let mut corner = kit_corner("tt").unwrap();
             corner.process = process.into();
-            Kit::open(&self.pdk_root, KIT_NAME).unwrap().check_models(&corner)
+            Kit::open(&self.pdk_root, KIT_NAME)
+                .unwrap()
+                .check_models(&corner)
         }
     }
 
@@ -548,7 +630,10 @@ mod tests {
         let fake = FakeKit::new(name, CORNER_LIB, SPICEINIT);
         fake.write("libs.tech/ngspice/models/mos_mod.lib", MOS_MOD);
         fake.write("libs.tech/ngspice/models/mos_parm.lib", "* parameters\n");
-        fake.write("libs.tech/ngspice/models/extra.lib", "* sections\n.lib fast\n.include mos_mod.lib\n.endl fast\n");
+        fake.write(
+            "libs.tech/ngspice/models/extra.lib",
+            "* sections\n.lib fast\n.include mos_mod.lib\n.endl fast\n",
+        );
         fake
     }
 
@@ -559,66 +644,134 @@ mod tests {
         fake.check("ff").unwrap();
 
         let message = format!("{:#}", fake.check("ss").unwrap_err());
-        assert!(message.contains("cornerMOSlv.lib line 8: model file mos_missing.lib is missing"), "{message}");
+        assert!(
+            message.contains("cornerMOSlv.lib line 8: model file mos_missing.lib is missing"),
+            "{message}"
+        );
 
         let message = format!("{:#}", fake.check("xx").unwrap_err());
-        assert!(message.contains("cornerMOSlv.lib has no section mos_xx"), "{message}");
+        assert!(
+            message.contains("cornerMOSlv.lib has no section mos_xx"),
+            "{message}"
+        );
     }
 
     #[test]
     fn missing_file_deeper_down_is_named_with_its_includer() {
         let fake = fake_kit("deeper");
-        fs::remove_file(fake.pdk_root.join(KIT_NAME).join("libs.tech/ngspice/models/mos_parm.lib")).unwrap();
+        fs::remove_file(
+            fake.pdk_root
+                .join(KIT_NAME)
+                .join("libs.tech/ngspice/models/mos_parm.lib"),
+        )
+        .unwrap();
         let message = format!("{:#}", fake.check("tt").unwrap_err());
-        assert!(message.contains("mos_mod.lib line 2: model file mos_parm.lib is missing"), "{message}");
+        assert!(
+            message.contains("mos_mod.lib line 2: model file mos_parm.lib is missing"),
+            "{message}"
+        );
         assert!(message.contains("libs.tech/ngspice/models"), "{message}");
     }
 
     #[test]
     fn missing_lib_section_is_named() {
         let fake = fake_kit("section");
-        fake.write("libs.tech/ngspice/models/extra.lib", "* sections\n.lib slow\n.endl slow\n");
+        fake.write(
+            "libs.tech/ngspice/models/extra.lib",
+            "* sections\n.lib slow\n.endl slow\n",
+        );
         let message = format!("{:#}", fake.check("ff").unwrap_err());
-        assert!(message.contains("cornerMOSlv.lib line 12: ") && message.contains("extra.lib has no section fast"), "{message}");
+        assert!(
+            message.contains("cornerMOSlv.lib line 12: ")
+                && message.contains("extra.lib has no section fast"),
+            "{message}"
+        );
 
-        fake.write("libs.tech/ngspice/models/extra.lib", "* sections\n.lib fast\n.include mos_mod.lib\n");
+        fake.write(
+            "libs.tech/ngspice/models/extra.lib",
+            "* sections\n.lib fast\n.include mos_mod.lib\n",
+        );
         let message = format!("{:#}", fake.check("ff").unwrap_err());
         assert!(message.contains("section fast has no .endl"), "{message}");
     }
 
     #[test]
     fn file_beside_its_includer_is_found() {
-        let fake = FakeKit::new("beside", ".lib mos_tt\n.include sub/deeper.lib\n.endl\n", SPICEINIT);
-        fake.write("libs.tech/ngspice/models/sub/deeper.lib", ".include leaf.lib\n");
+        let fake = FakeKit::new(
+            "beside",
+            ".lib mos_tt\n.include sub/deeper.lib\n.endl\n",
+            SPICEINIT,
+        );
+        fake.write(
+            "libs.tech/ngspice/models/sub/deeper.lib",
+            ".include leaf.lib\n",
+        );
         fake.write("libs.tech/ngspice/models/sub/leaf.lib", "* leaf\n");
         fake.check("tt").unwrap();
-        fs::remove_file(fake.pdk_root.join(KIT_NAME).join("libs.tech/ngspice/models/sub/leaf.lib")).unwrap();
+        fs::remove_file(
+            fake.pdk_root
+                .join(KIT_NAME)
+                .join("libs.tech/ngspice/models/sub/leaf.lib"),
+        )
+        .unwrap();
         let message = format!("{:#}", fake.check("tt").unwrap_err());
-        assert!(message.contains("deeper.lib line 1: model file leaf.lib is missing"), "{message}");
+        assert!(
+            message.contains("deeper.lib line 1: model file leaf.lib is missing"),
+            "{message}"
+        );
     }
 
     #[test]
     fn include_loop_is_refused() {
-        let fake = FakeKit::new("loop", ".lib mos_tt\n.include first.lib\n.endl\n", SPICEINIT);
-        fake.write("libs.tech/ngspice/models/first.lib", ".include second.lib\n");
-        fake.write("libs.tech/ngspice/models/second.lib", "* back\n.inc first.lib\n");
+        let fake = FakeKit::new(
+            "loop",
+            ".lib mos_tt\n.include first.lib\n.endl\n",
+            SPICEINIT,
+        );
+        fake.write(
+            "libs.tech/ngspice/models/first.lib",
+            ".include second.lib\n",
+        );
+        fake.write(
+            "libs.tech/ngspice/models/second.lib",
+            "* back\n.inc first.lib\n",
+        );
         let message = format!("{:#}", fake.check("tt").unwrap_err());
-        assert!(message.contains("second.lib line 2: first.lib includes itself"), "{message}");
+        assert!(
+            message.contains("second.lib line 2: first.lib includes itself"),
+            "{message}"
+        );
     }
 
     // A chain of distinct files: MODEL_FILE_LIMIT files with the corner section pass, one more fails.
     #[test]
     fn model_file_count_just_inside_and_past() {
         for (files, passes) in [(MODEL_FILE_LIMIT - 1, true), (MODEL_FILE_LIMIT, false)] {
-            let fake = FakeKit::new("chain", ".lib mos_tt\n.include chain_1.lib\n.endl\n", SPICEINIT);
+            let fake = FakeKit::new(
+                "chain",
+                ".lib mos_tt\n.include chain_1.lib\n.endl\n",
+                SPICEINIT,
+            );
             for number in 1..=files {
-                let next = if number < files { format!(".include chain_{}.lib\n", number + 1) } else { String::new() };
-                fake.write(&format!("libs.tech/ngspice/models/chain_{number}.lib"), &next);
+                let next = if number < files {
+                    format!(".include chain_{}.lib\n", number + 1)
+                } else {
+                    String::new()
+                };
+                fake.write(
+                    &format!("libs.tech/ngspice/models/chain_{number}.lib"),
+                    &next,
+                );
             }
             let result = fake.check("tt");
             assert_eq!(result.is_ok(), passes, "{files} files: {result:?}");
             if let Err(error) = result {
-                assert!(error.to_string().contains(&format!("more than {MODEL_FILE_LIMIT} model files")), "{error}");
+                assert!(
+                    error
+                        .to_string()
+                        .contains(&format!("more than {MODEL_FILE_LIMIT} model files")),
+                    "{error}"
+                );
             }
         }
     }
@@ -626,15 +779,36 @@ mod tests {
     #[test]
     fn spiceinit_paths_are_checked() {
         let fake = fake_kit("osdi");
-        fs::remove_file(fake.pdk_root.join(KIT_NAME).join("libs.tech/ngspice/osdi/psp103.osdi")).unwrap();
+        fs::remove_file(
+            fake.pdk_root
+                .join(KIT_NAME)
+                .join("libs.tech/ngspice/osdi/psp103.osdi"),
+        )
+        .unwrap();
         let message = format!("{:#}", fake.check("tt").unwrap_err());
-        assert!(message.contains(".spiceinit line 4: OSDI file") && message.contains("psp103.osdi is missing"), "{message}");
+        assert!(
+            message.contains(".spiceinit line 4: OSDI file")
+                && message.contains("psp103.osdi is missing"),
+            "{message}"
+        );
 
         for (text, expected) in [
-            ("setcs sourcepath = ( $HOME/models )\n", "line 1: $HOME/models names a variable other than"),
-            ("osdi 'psp103.osdi'\n", "line 1: OSDI file psp103.osdi is not an absolute path"),
-            ("setcs sourcepath = $PDK_ROOT/$PDK/libs.tech/ngspice/models\n", "line 1: sourcepath is not a list in parentheses"),
-            ("* no sourcepath\n", "cornerMOSlv.lib is on no folder of the sourcepath"),
+            (
+                "setcs sourcepath = ( $HOME/models )\n",
+                "line 1: $HOME/models names a variable other than",
+            ),
+            (
+                "osdi 'psp103.osdi'\n",
+                "line 1: OSDI file psp103.osdi is not an absolute path",
+            ),
+            (
+                "setcs sourcepath = $PDK_ROOT/$PDK/libs.tech/ngspice/models\n",
+                "line 1: sourcepath is not a list in parentheses",
+            ),
+            (
+                "* no sourcepath\n",
+                "cornerMOSlv.lib is on no folder of the sourcepath",
+            ),
         ] {
             let fake = FakeKit::new("spiceinit", CORNER_LIB, text);
             let message = format!("{:#}", fake.check("tt").unwrap_err());
@@ -645,7 +819,10 @@ mod tests {
         let replaced = format!("{SPICEINIT}setcs sourcepath = ( $PDK_ROOT/$PDK/libs.ref )\n");
         let fake = FakeKit::new("replaced", CORNER_LIB, &replaced);
         let message = format!("{:#}", fake.check("tt").unwrap_err());
-        assert!(message.contains("is on no folder of the sourcepath"), "{message}");
+        assert!(
+            message.contains("is on no folder of the sourcepath"),
+            "{message}"
+        );
     }
 
     #[test]
@@ -658,7 +835,10 @@ mod tests {
 
     #[test]
     fn relative_pdk_root_gives_an_absolute_kit_root() {
-        let pdk_root = std::path::absolute(std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit root for this test")).unwrap();
+        let pdk_root = std::path::absolute(
+            std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit root for this test"),
+        )
+        .unwrap();
         let here = std::env::current_dir().unwrap();
         let mut relative = PathBuf::new();
         for _ in here.components().skip(1) {

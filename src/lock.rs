@@ -38,16 +38,26 @@ impl Lock {
         }
 
         // holder's PID, for the message of the next one to try
-        let written = file.set_len(0).and_then(|_| file.rewind()).and_then(|_| writeln!(file, "{}", std::process::id()));
+        let written = file
+            .set_len(0)
+            .and_then(|_| file.rewind())
+            .and_then(|_| writeln!(file, "{}", std::process::id()));
         written.with_context(|| format!("writing {}", path.display()))?;
-        Ok(Held::Taken(Lock { file, path: path.to_path_buf() }))
+        Ok(Held::Taken(Lock {
+            file,
+            path: path.to_path_buf(),
+        }))
     }
 
     pub fn take(path: &Path, what: &str) -> Result<Lock> {
         match Lock::try_take(path)? {
             Held::Taken(lock) => Ok(lock),
             Held::Busy(holder) => {
-                let holder = if holder.is_empty() { String::new() } else { format!(" (PID {holder})") };
+                let holder = if holder.is_empty() {
+                    String::new()
+                } else {
+                    format!(" (PID {holder})")
+                };
                 bail!("{what} is in use by another busarc{holder} or by an ngspice it started: {} is locked", path.display())
             }
         }
@@ -88,8 +98,14 @@ mod tests {
         let path = scratch("second");
         let first = Lock::take(&path, "folder w0").unwrap();
         let error = Lock::take(&path, "folder w0").unwrap_err().to_string();
-        assert!(error.contains("folder w0 is in use") && error.contains(&path.display().to_string()), "{error}");
-        assert!(error.contains(&format!("PID {}", std::process::id())), "{error}");
+        assert!(
+            error.contains("folder w0 is in use") && error.contains(&path.display().to_string()),
+            "{error}"
+        );
+        assert!(
+            error.contains(&format!("PID {}", std::process::id())),
+            "{error}"
+        );
         drop(first);
         assert!(matches!(retake(&path), Held::Taken(_)));
     }

@@ -8,7 +8,11 @@ use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
-#[command(name = "busarc", version, about = "Equivalent-RC stage models of SG13G2 sequential cells, proven against ngspice")]
+#[command(
+    name = "busarc",
+    version,
+    about = "Equivalent-RC stage models of SG13G2 sequential cells, proven against ngspice"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Option<Command>,
@@ -133,7 +137,9 @@ struct Defaults {
 }
 
 fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
-    let jobs: usize = text.parse().map_err(|_| format!("'{text}' is not a whole number of parallel ngspice runs"))?;
+    let jobs: usize = text
+        .parse()
+        .map_err(|_| format!("'{text}' is not a whole number of parallel ngspice runs"))?;
     busarc::pool::check_workers(jobs).map_err(|error| error.to_string())
 }
 
@@ -148,7 +154,10 @@ fn parse_name(text: &str) -> std::result::Result<String, String> {
 fn options(common: &Common) -> Result<Options> {
     let workers = match common.jobs {
         Some(jobs) => jobs,
-        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).min(MAX_WORKERS),
+        None => std::thread::available_parallelism()
+            .map(|n| n.get())
+            .unwrap_or(1)
+            .min(MAX_WORKERS),
     };
     Ok(Options {
         root: std::env::current_dir()?,
@@ -174,7 +183,11 @@ fn characterise(options: &Options) -> Result<()> {
         for failed in &summary.failed_runs {
             eprintln!("could not measure: {failed}");
         }
-        anyhow::bail!("{} runs at {} could not be measured, so no library was written", summary.failed_runs.len(), summary.corner);
+        anyhow::bail!(
+            "{} runs at {} could not be measured, so no library was written",
+            summary.failed_runs.len(),
+            summary.corner
+        );
     }
     Ok(())
 }
@@ -182,7 +195,10 @@ fn characterise(options: &Options) -> Result<()> {
 // One busarc at a time writes a build folder.
 fn hold_build(build: &Path) -> Result<Lock> {
     std::fs::create_dir_all(build).with_context(|| format!("creating {}", build.display()))?;
-    Lock::take(&build.join("busarc.lock"), &format!("build folder {}", build.display()))
+    Lock::take(
+        &build.join("busarc.lock"),
+        &format!("build folder {}", build.display()),
+    )
 }
 
 fn main() -> Result<()> {
@@ -196,7 +212,13 @@ fn main() -> Result<()> {
     match command {
         Command::Run(common) => {
             let options = options(&common)?;
-            flow::check_request(&options.kit, &options.cell_table, &options.cells, &[options.corner.clone()], true)?;
+            flow::check_request(
+                &options.kit,
+                &options.cell_table,
+                &options.cells,
+                &[options.corner.clone()],
+                true,
+            )?;
             let _build = hold_build(&options.build)?;
             flow::write_netlists(&options)?;
             characterise(&options)
@@ -208,18 +230,37 @@ fn main() -> Result<()> {
         }
         Command::Characterise(common) => {
             let options = options(&common)?;
-            flow::check_request(&options.kit, &options.cell_table, &options.cells, &[options.corner.clone()], false)?;
+            flow::check_request(
+                &options.kit,
+                &options.cell_table,
+                &options.cells,
+                &[options.corner.clone()],
+                false,
+            )?;
             let _build = hold_build(&options.build)?;
             characterise(&options)
         }
-        Command::Pending { report: path, pending, cell_table } => {
+        Command::Pending {
+            report: path,
+            pending,
+            cell_table,
+        } => {
             let rows = report::read_checked_pending(&pending, &CellTable::load(&cell_table)?)?;
             let summary = report::read(&path)?;
             report::check_pending(&summary, &rows)?;
             eprintln!("pending list matches the misses of {}", path.display());
             Ok(())
         }
-        Command::Drive { cell, arc, edge, corners, reports, build, cell_table, kit: kit_name } => {
+        Command::Drive {
+            cell,
+            arc,
+            edge,
+            corners,
+            reports,
+            build,
+            cell_table,
+            kit: kit_name,
+        } => {
             let request = drive::Request {
                 root: std::env::current_dir()?,
                 build,
@@ -227,17 +268,38 @@ fn main() -> Result<()> {
                 cell_table,
                 kit: kit_name,
                 target: drive::target(&cell, &arc, &edge)?,
-                corners: corners.iter().map(|name| kit::kit_corner(name)).collect::<Result<_>>()?,
+                corners: corners
+                    .iter()
+                    .map(|name| kit::kit_corner(name))
+                    .collect::<Result<_>>()?,
             };
             drive::corners(&request.corners)?;
-            flow::check_request(&request.kit, &request.root.join(&request.cell_table), &[cell], &request.corners, false)?;
+            flow::check_request(
+                &request.kit,
+                &request.root.join(&request.cell_table),
+                &[cell],
+                &request.corners,
+                false,
+            )?;
             let _build = hold_build(&request.build)?;
             let (drives, comparison) = drive::run(&request)?;
             println!("{}", drive::table(&request.target, &drives, &comparison));
             Ok(())
         }
-        Command::Histograms { signoff, out, corners, cell_table, font } => {
-            let options = histogram::Options { signoff, out, corners, cell_table, font };
+        Command::Histograms {
+            signoff,
+            out,
+            corners,
+            cell_table,
+            font,
+        } => {
+            let options = histogram::Options {
+                signoff,
+                out,
+                corners,
+                cell_table,
+                font,
+            };
             for path in histogram::run(&options)? {
                 eprintln!("histograms: {}", path.display());
             }
@@ -251,7 +313,10 @@ fn paths_command(args: PathsArgs) -> Result<()> {
     let listed = match (&args.pending, &args.corner) {
         (Some(pending), Some(corner)) => {
             kit::kit_corner(corner)?;
-            report::left_out_cells(&report::read_checked_pending(pending, &CellTable::load(&args.cell_table)?)?, corner)
+            report::left_out_cells(
+                &report::read_checked_pending(pending, &CellTable::load(&args.cell_table)?)?,
+                corner,
+            )
         }
         (None, None) => Vec::new(),
         _ => anyhow::bail!("--pending and --corner go together"),
@@ -271,10 +336,17 @@ fn paths_command(args: PathsArgs) -> Result<()> {
     let outcome = paths::run(&options).with_context(|| format!("paths {label}"))?;
 
     if !outcome.left_out.is_empty() {
-        println!("paths {label}: not mapped, {} left out of the library (listed in the pending list)", outcome.left_out.join(", "));
+        println!(
+            "paths {label}: not mapped, {} left out of the library (listed in the pending list)",
+            outcome.left_out.join(", ")
+        );
         return Ok(());
     }
-    let cells: Vec<String> = outcome.cells.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
+    let cells: Vec<String> = outcome
+        .cells
+        .iter()
+        .map(|(cell, count)| format!("{count} {cell}"))
+        .collect();
     println!("paths {label}: mapped {}, as expected", cells.join(", "));
     for comparison in &outcome.comparisons {
         println!(
@@ -318,9 +390,22 @@ mod tests {
         assert_eq!(jobs(&["characterise", "--jobs", "3"]), Some(3));
         assert_eq!(jobs(&["run"]), None);
         assert!(parse(&["run", "-j", "-1"]).is_err());
-        for bad in ["0", "257", "18446744073709551615", "18446744073709551616", "two", ""] {
-            let error = parse(&["run", "-j", bad]).err().unwrap_or_else(|| panic!("-j {bad} accepted"));
-            assert_eq!(error.kind(), clap::error::ErrorKind::ValueValidation, "{bad}");
+        for bad in [
+            "0",
+            "257",
+            "18446744073709551615",
+            "18446744073709551616",
+            "two",
+            "",
+        ] {
+            let error = parse(&["run", "-j", bad])
+                .err()
+                .unwrap_or_else(|| panic!("-j {bad} accepted"));
+            assert_eq!(
+                error.kind(),
+                clap::error::ErrorKind::ValueValidation,
+                "{bad}"
+            );
         }
         let error = parse(&["run", "-j", "0"]).err().unwrap().to_string();
         assert!(error.contains("between 1 and 256"), "{error}");
@@ -329,7 +414,11 @@ mod tests {
     #[test]
     fn help_states_the_limit() {
         let mut cli = Cli::command();
-        let help = cli.find_subcommand_mut("run").unwrap().render_help().to_string();
+        let help = cli
+            .find_subcommand_mut("run")
+            .unwrap()
+            .render_help()
+            .to_string();
         assert!(help.contains(&format!("1 to {MAX_WORKERS}")), "{help}");
     }
 
@@ -343,13 +432,30 @@ mod tests {
     // The cell table names the cells that netlists may cut.
     #[test]
     fn netlists_takes_only_its_own_options() {
-        assert!(parse(&["netlists", "--cells", "sg13g2_dfrbp_1,sg13g2_dlhq_1", "--build", "b", "--kit", "nokit", "--cell-table", "c.toml"]).is_ok());
+        assert!(parse(&[
+            "netlists",
+            "--cells",
+            "sg13g2_dfrbp_1,sg13g2_dlhq_1",
+            "--build",
+            "b",
+            "--kit",
+            "nokit",
+            "--cell-table",
+            "c.toml"
+        ])
+        .is_ok());
         for other in [&["--corner", "tt"][..], &["-j", "2"]] {
-            let words: Vec<&str> = std::iter::once("netlists").chain(other.iter().copied()).collect();
+            let words: Vec<&str> = std::iter::once("netlists")
+                .chain(other.iter().copied())
+                .collect();
             assert!(parse(&words).is_err(), "{other:?}");
         }
         let mut cli = Cli::command();
-        let help = cli.find_subcommand_mut("netlists").unwrap().render_help().to_string();
+        let help = cli
+            .find_subcommand_mut("netlists")
+            .unwrap()
+            .render_help()
+            .to_string();
         for option in ["--cells", "--build", "--kit", "--cell-table"] {
             assert!(help.contains(option), "{help}");
         }
@@ -369,17 +475,37 @@ mod tests {
     #[test]
     fn cell_names_are_trimmed_and_never_empty() {
         assert_eq!(cells(&["run"]).unwrap(), ["sg13g2_dfrbp_1"]);
-        assert_eq!(cells(&["run", "--cells", " sg13g2_dfrbp_1 ,sg13g2_dlhq_1\t"]).unwrap(), ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]);
-        assert_eq!(cells(&["netlists", "--cells=sg13g2_dlhq_1"]).unwrap(), ["sg13g2_dlhq_1"]);
-        for list in ["sg13g2_dfrbp_1,", ",sg13g2_dfrbp_1", "sg13g2_dfrbp_1,,sg13g2_dlhq_1", " ", ""] {
+        assert_eq!(
+            cells(&["run", "--cells", " sg13g2_dfrbp_1 ,sg13g2_dlhq_1\t"]).unwrap(),
+            ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
+        );
+        assert_eq!(
+            cells(&["netlists", "--cells=sg13g2_dlhq_1"]).unwrap(),
+            ["sg13g2_dlhq_1"]
+        );
+        for list in [
+            "sg13g2_dfrbp_1,",
+            ",sg13g2_dfrbp_1",
+            "sg13g2_dfrbp_1,,sg13g2_dlhq_1",
+            " ",
+            "",
+        ] {
             for command in ["run", "characterise", "netlists"] {
                 let error = cells(&[command, "--cells", list]).expect_err(list);
-                assert!(error.to_string().contains("empty name"), "{command} '{list}': {error}");
+                assert!(
+                    error.to_string().contains("empty name"),
+                    "{command} '{list}': {error}"
+                );
             }
         }
-        let error = parse(&["drive", "--corners", "tt,"]).err().expect("an empty corner");
+        let error = parse(&["drive", "--corners", "tt,"])
+            .err()
+            .expect("an empty corner");
         assert!(error.to_string().contains("empty name"), "{error}");
-        match parse(&["drive", "--corners", "tt, ss ", "--cell", " sg13g2_dfrbp_1"]).unwrap().command {
+        match parse(&["drive", "--corners", "tt, ss ", "--cell", " sg13g2_dfrbp_1"])
+            .unwrap()
+            .command
+        {
             Some(Command::Drive { corners, cell, .. }) => {
                 assert_eq!(corners, ["tt", "ss"]);
                 assert_eq!(cell, "sg13g2_dfrbp_1");

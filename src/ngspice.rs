@@ -33,7 +33,11 @@ pub fn expected_measures(deck: &str) -> Vec<String> {
         .filter_map(|line| {
             let mut words = line.split_whitespace();
             let command = words.next()?.to_ascii_lowercase();
-            if command == "meas" || command == "measure" || command == ".meas" || command == ".measure" {
+            if command == "meas"
+                || command == "measure"
+                || command == ".meas"
+                || command == ".measure"
+            {
                 words.nth(1).map(str::to_ascii_lowercase)
             } else {
                 None
@@ -47,7 +51,11 @@ pub fn expected_measures(deck: &str) -> Vec<String> {
 pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
     for line in output.lines() {
         let lower = line.to_ascii_lowercase();
-        if lower.contains("error") || lower.contains("aborted") || lower.contains("failed") || lower.contains("too small") {
+        if lower.contains("error")
+            || lower.contains("aborted")
+            || lower.contains("failed")
+            || lower.contains("too small")
+        {
             bail!("ngspice reported: {}", line.trim());
         }
     }
@@ -57,7 +65,9 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
     }
     let mut measures = BTreeMap::new();
     for line in output.lines() {
-        let Some((name, rest)) = line.split_once('=') else { continue };
+        let Some((name, rest)) = line.split_once('=') else {
+            continue;
+        };
         let name = name.trim().to_ascii_lowercase();
         if !wanted.contains(&name) {
             continue;
@@ -65,7 +75,9 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
         let Some(word) = rest.split_whitespace().next() else {
             bail!("measure {name} has no value: '{}'", line.trim());
         };
-        let value: f64 = word.parse().with_context(|| format!("measure {name} printed '{word}'"))?;
+        let value: f64 = word
+            .parse()
+            .with_context(|| format!("measure {name} printed '{word}'"))?;
         if !value.is_finite() {
             bail!("measure {name} is not finite: {word}");
         }
@@ -73,9 +85,19 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
             bail!("measure {name} printed twice");
         }
     }
-    let missing: Vec<&String> = wanted.iter().filter(|name| !measures.contains_key(*name)).collect();
+    let missing: Vec<&String> = wanted
+        .iter()
+        .filter(|name| !measures.contains_key(*name))
+        .collect();
     if !missing.is_empty() {
-        bail!("measures not printed: {}", missing.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", "));
+        bail!(
+            "measures not printed: {}",
+            missing
+                .iter()
+                .map(|s| s.as_str())
+                .collect::<Vec<_>>()
+                .join(", ")
+        );
     }
     Ok(measures)
 }
@@ -107,7 +129,8 @@ pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) ->
         .stdin(std::process::Stdio::null())
         .stdout(writer)
         .stderr(errors);
-    let child = children::spawn(&mut command, lock.map(Lock::fd)).with_context(|| format!("starting ngspice in {}", folder.display()))?;
+    let child = children::spawn(&mut command, lock.map(Lock::fd))
+        .with_context(|| format!("starting ngspice in {}", folder.display()))?;
 
     // The command holds this side's copies of the write end, and the read below
     // ends only once every copy is closed.
@@ -115,30 +138,42 @@ pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) ->
     let mut output = Vec::new();
     let read = reader.read_to_end(&mut output);
     drop(reader);
-    let (status, cpu_seconds) = children::wait(child).with_context(|| format!("ngspice in {}", folder.display()))?;
+    let (status, cpu_seconds) =
+        children::wait(child).with_context(|| format!("ngspice in {}", folder.display()))?;
     read.with_context(|| format!("reading the output of ngspice in {}", folder.display()))?;
     let text = String::from_utf8_lossy(&output).into_owned();
 
-    let logged = std::fs::write(&log_path, &text).with_context(|| format!("cannot write the deck log {}", log_path.display()));
+    let logged = std::fs::write(&log_path, &text)
+        .with_context(|| format!("cannot write the deck log {}", log_path.display()));
     let parsed = if status.success() {
         parse_output(deck, &text)
     } else {
         Err(anyhow::anyhow!("ngspice ended with {status}"))
     };
     let error = match (parsed, logged) {
-        (Ok(measures), Ok(())) => return Ok(Run { measures, cpu_seconds }),
+        (Ok(measures), Ok(())) => {
+            return Ok(Run {
+                measures,
+                cpu_seconds,
+            })
+        }
         (Ok(_), Err(unlogged)) => return Err(unlogged),
         (Err(error), Ok(())) => error,
         (Err(error), Err(unlogged)) => error.context(format!("{unlogged:#}")),
     };
     Err(match keep_failed(folder, key, deck, &text) {
-        Ok((kept_deck, kept_log)) => error.context(format!("deck kept as {} and its log as {}", kept_deck.display(), kept_log.display())),
+        Ok((kept_deck, kept_log)) => error.context(format!(
+            "deck kept as {} and its log as {}",
+            kept_deck.display(),
+            kept_log.display()
+        )),
         Err(keep_error) => error.context(format!("failed deck not kept: {keep_error:#}")),
     })
 }
 
 fn keep_failed(folder: &Path, key: &str, deck: &str, log: &str) -> Result<(PathBuf, PathBuf)> {
-    let failed = std::path::absolute(folder.join("failed")).with_context(|| format!("resolving {}", folder.display()))?;
+    let failed = std::path::absolute(folder.join("failed"))
+        .with_context(|| format!("resolving {}", folder.display()))?;
     let kept_deck = failed.join(format!("{key}.sp"));
     let kept_log = failed.join(format!("{key}.log"));
     write_atomic(&kept_deck, deck)?;
@@ -184,7 +219,10 @@ mod tests {
             "doAnalyses: TRAN:  Timestep too small; time = 2e-08",
             "tran simulation(s) aborted",
         ] {
-            assert!(parse_output(DECK, &format!("{ok}{bad}\n")).is_err(), "{bad}");
+            assert!(
+                parse_output(DECK, &format!("{ok}{bad}\n")).is_err(),
+                "{bad}"
+            );
         }
     }
 
@@ -194,7 +232,8 @@ mod tests {
     }
 
     fn scratch(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("busarc-ngspice-{name}-{}", std::process::id()));
+        let dir =
+            std::env::temp_dir().join(format!("busarc-ngspice-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&dir);
         std::fs::create_dir_all(&dir).unwrap();
         dir
@@ -206,18 +245,28 @@ mod tests {
     fn small_deck_runs() {
         let folder = scratch("small");
         let run = run(&folder, RC, "rc").unwrap();
-        assert!(run.measures["top"] > 0.9 && run.measures["top"] < 1.0, "{:?}", run.measures);
+        assert!(
+            run.measures["top"] > 0.9 && run.measures["top"] < 1.0,
+            "{:?}",
+            run.measures
+        );
         assert!(!folder.join("failed").exists());
     }
 
     #[test]
     fn failed_run_names_kept_deck_and_log() {
         let folder = scratch("failed");
-        let deck = RC.replace("meas tran top max v(b)", "meas tran top max v(b)\nmeas tran never when v(b)=5");
+        let deck = RC.replace(
+            "meas tran top max v(b)",
+            "meas tran top max v(b)\nmeas tran never when v(b)=5",
+        );
         let error = format!("{:#}", run(&folder, &deck, "k1").unwrap_err());
         let failed = std::path::absolute(folder.join("failed")).unwrap();
         for kept in ["k1.sp", "k1.log"] {
-            assert!(error.contains(&failed.join(kept).display().to_string()), "{error}");
+            assert!(
+                error.contains(&failed.join(kept).display().to_string()),
+                "{error}"
+            );
             assert!(failed.join(kept).is_file());
         }
     }
@@ -231,9 +280,14 @@ mod tests {
         assert!(error.contains("exit status: 3"), "{error}");
         let failed = std::path::absolute(folder.join("failed")).unwrap();
         for kept in ["k4.sp", "k4.log"] {
-            assert!(error.contains(&failed.join(kept).display().to_string()), "{error}");
+            assert!(
+                error.contains(&failed.join(kept).display().to_string()),
+                "{error}"
+            );
         }
-        assert!(std::fs::read_to_string(failed.join("k4.log")).unwrap().contains("top"));
+        assert!(std::fs::read_to_string(failed.join("k4.log"))
+            .unwrap()
+            .contains("top"));
         assert!(run(&folder, &RC.replace(".endc", "quit 0\n.endc"), "k5").is_ok());
     }
 
@@ -243,7 +297,11 @@ mod tests {
         std::fs::write(folder.join("failed"), "in the way").unwrap();
         let deck = RC.replace("max v(b)", "when v(b)=5");
         let error = format!("{:#}", run(&folder, &deck, "k2").unwrap_err());
-        assert!(error.contains("not kept") && error.contains(&folder.join("failed").display().to_string()), "{error}");
+        assert!(
+            error.contains("not kept")
+                && error.contains(&folder.join("failed").display().to_string()),
+            "{error}"
+        );
     }
 
     // A log that cannot be written fails the run as a write, not as measures
@@ -254,14 +312,28 @@ mod tests {
         let log = folder.join("deck.log");
         std::fs::create_dir_all(&log).unwrap();
         let error = format!("{:#}", run(&folder, RC, "k6").unwrap_err());
-        assert!(error.contains("cannot write the deck log") && error.contains(&log.display().to_string()), "{error}");
-        assert!(!error.contains("not printed") && !folder.join("failed").exists(), "{error}");
+        assert!(
+            error.contains("cannot write the deck log")
+                && error.contains(&log.display().to_string()),
+            "{error}"
+        );
+        assert!(
+            !error.contains("not printed") && !folder.join("failed").exists(),
+            "{error}"
+        );
 
         // a failed deck too: its own reason, the log named, deck and output kept
         let deck = RC.replace("max v(b)", "when v(b)=5");
         let error = format!("{:#}", run(&folder, &deck, "k7").unwrap_err());
-        assert!(error.contains(&log.display().to_string()) && error.contains("failed") && error.contains("deck kept as"), "{error}");
-        assert!(std::fs::read_to_string(folder.join("failed/k7.log")).unwrap().contains("top"));
+        assert!(
+            error.contains(&log.display().to_string())
+                && error.contains("failed")
+                && error.contains("deck kept as"),
+            "{error}"
+        );
+        assert!(std::fs::read_to_string(folder.join("failed/k7.log"))
+            .unwrap()
+            .contains("top"));
 
         std::fs::remove_dir_all(&log).unwrap();
         run(&folder, RC, "k6").unwrap();
@@ -276,13 +348,20 @@ mod tests {
         let run = run(&folder, &deck, "long").unwrap();
         assert!(run.measures["top"] > 0.9);
         let log = std::fs::read_to_string(folder.join("deck.log")).unwrap();
-        assert!(log.len() > 10 * 65536 && log.contains("top"), "{} bytes", log.len());
+        assert!(
+            log.len() > 10 * 65536 && log.contains("top"),
+            "{} bytes",
+            log.len()
+        );
     }
 
     #[test]
     fn missing_folder_is_named() {
         let folder = scratch("gone").join("w9");
         let error = format!("{:#}", run(&folder, RC, "k3").unwrap_err());
-        assert!(error.contains(&folder.join("deck.sp").display().to_string()), "{error}");
+        assert!(
+            error.contains(&folder.join("deck.sp").display().to_string()),
+            "{error}"
+        );
     }
 }

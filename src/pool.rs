@@ -47,7 +47,8 @@ impl Pool {
     pub fn new(build: &Path, spiceinit: &Path, workers: usize) -> Result<Pool> {
         let workers = check_workers(workers)?;
         let run_root = build.join("run");
-        std::fs::create_dir_all(&run_root).with_context(|| format!("creating {}", run_root.display()))?;
+        std::fs::create_dir_all(&run_root)
+            .with_context(|| format!("creating {}", run_root.display()))?;
         Ok(Pool {
             workers,
             run_root,
@@ -64,10 +65,19 @@ impl Pool {
         let mut ready = self.ready.lock().unwrap();
         while ready.len() < count {
             let folder = self.run_root.join(format!("w{}", ready.len()));
-            std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
-            let lock = Lock::take(&folder.join("lock"), &format!("worker folder {}", folder.display()))?;
-            std::fs::copy(&self.spiceinit, folder.join(".spiceinit"))
-                .with_context(|| format!("copying {} into {}", self.spiceinit.display(), folder.display()))?;
+            std::fs::create_dir_all(&folder)
+                .with_context(|| format!("creating {}", folder.display()))?;
+            let lock = Lock::take(
+                &folder.join("lock"),
+                &format!("worker folder {}", folder.display()),
+            )?;
+            std::fs::copy(&self.spiceinit, folder.join(".spiceinit")).with_context(|| {
+                format!(
+                    "copying {} into {}",
+                    self.spiceinit.display(),
+                    folder.display()
+                )
+            })?;
             ready.push(Worker { folder, lock });
         }
         Ok(())
@@ -95,7 +105,12 @@ impl Pool {
         for (position, job) in jobs.iter().enumerate() {
             match self.cache.get(&job.deck) {
                 Lookup::Hit(run) => {
-                    let outcome = Outcome { label: job.label.clone(), key: cache::key(&job.deck), cached: true, result: Ok(run) };
+                    let outcome = Outcome {
+                        label: job.label.clone(),
+                        key: cache::key(&job.deck),
+                        cached: true,
+                        result: Ok(run),
+                    };
                     report(&outcome);
                     *slots[position].lock().unwrap() = Some(outcome);
                 }
@@ -114,7 +129,12 @@ impl Pool {
             eprintln!("{} ngspice runs not started: {reason}", uncached.len());
             for &position in &uncached {
                 let job = &jobs[position];
-                *slots[position].lock().unwrap() = Some(Outcome { label: job.label.clone(), key: cache::key(&job.deck), cached: false, result: Err(reason.clone()) });
+                *slots[position].lock().unwrap() = Some(Outcome {
+                    label: job.label.clone(),
+                    key: cache::key(&job.deck),
+                    cached: false,
+                    result: Err(reason.clone()),
+                });
             }
         } else {
             let ready = self.ready.lock().unwrap();
@@ -123,7 +143,10 @@ impl Pool {
                 for worker in ready.iter().take(count) {
                     let (next, uncached, slots, report) = (&next, &uncached, &slots, &report);
                     scope.spawn(move || loop {
-                        let Some(&position) = uncached.get(next.fetch_add(1, Ordering::SeqCst)) else { break };
+                        let Some(&position) = uncached.get(next.fetch_add(1, Ordering::SeqCst))
+                        else {
+                            break;
+                        };
                         let outcome = self.one(worker, &jobs[position]);
                         report(&outcome);
                         *slots[position].lock().unwrap() = Some(outcome);
@@ -131,19 +154,28 @@ impl Pool {
                 }
             });
         }
-        slots.into_iter().map(|slot| slot.into_inner().unwrap().expect("every job ran")).collect()
+        slots
+            .into_iter()
+            .map(|slot| slot.into_inner().unwrap().expect("every job ran"))
+            .collect()
     }
 
     // A run whose only fault is the cache write keeps its values.
     fn one(&self, worker: &Worker, job: &Job) -> Outcome {
         let key = cache::key(&job.deck);
-        let result = ngspice::run_holding(&worker.folder, &job.deck, &key, Some(&worker.lock)).map(|run| {
-            if let Err(error) = self.cache.put(&job.deck, &run) {
-                eprintln!("warning: {} kept but not cached: {error:#}", job.label);
-            }
-            run
-        });
-        Outcome { label: job.label.clone(), key, cached: false, result: result.map_err(|e| format!("{e:#}")) }
+        let result =
+            ngspice::run_holding(&worker.folder, &job.deck, &key, Some(&worker.lock)).map(|run| {
+                if let Err(error) = self.cache.put(&job.deck, &run) {
+                    eprintln!("warning: {} kept but not cached: {error:#}", job.label);
+                }
+                run
+            });
+        Outcome {
+            label: job.label.clone(),
+            key,
+            cached: false,
+            result: result.map_err(|e| format!("{e:#}")),
+        }
     }
 }
 
@@ -167,23 +199,49 @@ mod tests {
     }
 
     fn jobs_from(first: usize, count: usize) -> Vec<Job> {
-        (first..first + count).map(|index| Job { label: format!("rc {index}"), deck: format!("* job {index}\n{RC}") }).collect()
+        (first..first + count)
+            .map(|index| Job {
+                label: format!("rc {index}"),
+                deck: format!("* job {index}\n{RC}"),
+            })
+            .collect()
     }
 
     fn warm(pool: &Pool, jobs: &[Job]) {
         for job in jobs {
             let measures = std::collections::BTreeMap::from([("top".to_string(), 0.99)]);
-            pool.cache.put(&job.deck, &Run { measures, cpu_seconds: 0.1 }).unwrap();
+            pool.cache
+                .put(
+                    &job.deck,
+                    &Run {
+                        measures,
+                        cpu_seconds: 0.1,
+                    },
+                )
+                .unwrap();
         }
     }
 
     fn worker_folders(build: &Path) -> usize {
-        std::fs::read_dir(build.join("run")).unwrap().filter(|entry| entry.as_ref().unwrap().file_name().to_string_lossy().starts_with('w')).count()
+        std::fs::read_dir(build.join("run"))
+            .unwrap()
+            .filter(|entry| {
+                entry
+                    .as_ref()
+                    .unwrap()
+                    .file_name()
+                    .to_string_lossy()
+                    .starts_with('w')
+            })
+            .count()
     }
 
     #[test]
     fn worker_count_limits() {
-        assert!(check_workers(0).unwrap_err().to_string().contains("between 1 and 256"));
+        assert!(check_workers(0)
+            .unwrap_err()
+            .to_string()
+            .contains("between 1 and 256"));
         assert_eq!(check_workers(1).unwrap(), 1);
         assert_eq!(check_workers(MAX_WORKERS).unwrap(), MAX_WORKERS);
         assert!(check_workers(MAX_WORKERS + 1).is_err());
@@ -201,14 +259,22 @@ mod tests {
         let pool = Pool::new(&build, &spiceinit, 8).unwrap();
         assert_eq!(worker_folders(&build), 0);
         let outcomes = pool.run(&jobs(2));
-        assert!(outcomes.iter().all(|outcome| outcome.result.is_ok() && !outcome.cached), "{outcomes:?}");
+        assert!(
+            outcomes
+                .iter()
+                .all(|outcome| outcome.result.is_ok() && !outcome.cached),
+            "{outcomes:?}"
+        );
         assert_eq!(worker_folders(&build), 2);
         assert!(pool.run(&jobs(2)).iter().all(|outcome| outcome.cached));
         assert!(pool.run(&[]).is_empty());
         assert_eq!(worker_folders(&build), 2);
         assert_eq!(pool.run(&jobs(3)).len(), 3);
         assert_eq!(worker_folders(&build), 2);
-        assert!(pool.run(&jobs_from(3, 3)).iter().all(|outcome| outcome.result.is_ok() && !outcome.cached));
+        assert!(pool
+            .run(&jobs_from(3, 3))
+            .iter()
+            .all(|outcome| outcome.result.is_ok() && !outcome.cached));
         assert_eq!(worker_folders(&build), 3);
     }
 
@@ -220,12 +286,22 @@ mod tests {
         let jobs = jobs(3);
         warm(&pool, &jobs);
         let outcomes = pool.run(&jobs);
-        assert!(outcomes.iter().all(|outcome| outcome.cached && outcome.result.is_ok()), "{outcomes:?}");
+        assert!(
+            outcomes
+                .iter()
+                .all(|outcome| outcome.cached && outcome.result.is_ok()),
+            "{outcomes:?}"
+        );
         assert_eq!(worker_folders(&build), 0);
 
         std::fs::write(build.join("run/w0"), "in the way").unwrap();
         let outcomes = pool.run(&jobs);
-        assert!(outcomes.iter().all(|outcome| outcome.cached && outcome.result.is_ok()), "{outcomes:?}");
+        assert!(
+            outcomes
+                .iter()
+                .all(|outcome| outcome.cached && outcome.result.is_ok()),
+            "{outcomes:?}"
+        );
     }
 
     #[test]
@@ -234,13 +310,19 @@ mod tests {
         let pool = Pool::new(&build, &spiceinit, 8).unwrap();
         let jobs = jobs(9);
         warm(&pool, &jobs);
-        assert!(pool.run(&jobs).iter().all(|outcome| outcome.cached && outcome.result.is_ok()));
+        assert!(pool
+            .run(&jobs)
+            .iter()
+            .all(|outcome| outcome.cached && outcome.result.is_ok()));
         assert_eq!(worker_folders(&build), 0);
 
         // one deck for ngspice, one folder
         std::fs::remove_file(pool.cache.entry_path(&cache::key(&jobs[4].deck))).unwrap();
         let outcomes = pool.run(&jobs);
-        assert!(!outcomes[4].cached && outcomes[4].result.is_ok(), "{outcomes:?}");
+        assert!(
+            !outcomes[4].cached && outcomes[4].result.is_ok(),
+            "{outcomes:?}"
+        );
         assert_eq!(outcomes.iter().filter(|outcome| outcome.cached).count(), 8);
         assert_eq!(worker_folders(&build), 1);
     }
@@ -255,9 +337,15 @@ mod tests {
         std::fs::write(build.join("run"), "in the way").unwrap();
 
         let outcomes = pool.run(&jobs);
-        assert!(outcomes[0].cached && outcomes[0].result.as_ref().unwrap().measures["top"] == 0.99, "{outcomes:?}");
+        assert!(
+            outcomes[0].cached && outcomes[0].result.as_ref().unwrap().measures["top"] == 0.99,
+            "{outcomes:?}"
+        );
         let error = outcomes[1].result.as_ref().unwrap_err();
-        assert!(!outcomes[1].cached && error.contains(&build.join("run/w0").display().to_string()), "{error}");
+        assert!(
+            !outcomes[1].cached && error.contains(&build.join("run/w0").display().to_string()),
+            "{error}"
+        );
         assert!(build.join("run").is_file());
     }
 
@@ -269,7 +357,11 @@ mod tests {
         let second = Pool::new(&build, &spiceinit, 1).unwrap();
         let refused = second.run(&jobs_from(1, 1));
         let error = refused[0].result.as_ref().unwrap_err();
-        assert!(error.contains("in use") && error.contains(&build.join("run/w0/lock").display().to_string()), "{error}");
+        assert!(
+            error.contains("in use")
+                && error.contains(&build.join("run/w0/lock").display().to_string()),
+            "{error}"
+        );
         assert!(second.run(&jobs(1))[0].cached);
 
         // retried for the reason given at lock::retake
@@ -289,7 +381,9 @@ mod tests {
         let (build, spiceinit) = scratch("cache");
         let pool = Pool::new(&build, &spiceinit, 1).unwrap();
         let job = &jobs(1)[0];
-        let entry = build.join("cache").join(format!("{}.json", cache::key(&job.deck)));
+        let entry = build
+            .join("cache")
+            .join(format!("{}.json", cache::key(&job.deck)));
         std::fs::create_dir_all(&entry).unwrap();
         let outcome = pool.run(std::slice::from_ref(job)).remove(0);
         let run = outcome.result.expect("values kept");
@@ -310,6 +404,9 @@ mod tests {
         let blocked = build.join("file");
         std::fs::write(&blocked, "x").unwrap();
         let error = format!("{:#}", Pool::new(&blocked, &spiceinit, 1).err().unwrap());
-        assert!(error.contains(&blocked.join("run").display().to_string()), "{error}");
+        assert!(
+            error.contains(&blocked.join("run").display().to_string()),
+            "{error}"
+        );
     }
 }

@@ -65,7 +65,11 @@ pub fn worst_percent(checks: &[PointCheck]) -> Result<&PointCheck> {
     greatest(checks, PointCheck::percent, "relative error")
 }
 
-fn greatest<'a>(checks: &'a [PointCheck], figure: fn(&PointCheck) -> f64, name: &str) -> Result<&'a PointCheck> {
+fn greatest<'a>(
+    checks: &'a [PointCheck],
+    figure: fn(&PointCheck) -> f64,
+    name: &str,
+) -> Result<&'a PointCheck> {
     let mut worst: Option<(&PointCheck, f64)> = None;
     for check in checks {
         let value = figure(check);
@@ -261,12 +265,26 @@ mod tests {
         let delay = check(1049e-12, 1000e-12);
         let mut transition = check(20.8e-12, 19.0e-12);
         transition.quantity = Quantity::Transition;
-        for checks in [[delay.clone(), transition.clone()], [transition.clone(), delay.clone()]] {
+        for checks in [
+            [delay.clone(), transition.clone()],
+            [transition.clone(), delay.clone()],
+        ] {
             assert_eq!(worst(&checks).unwrap().quantity, Quantity::Delay);
-            assert_eq!(worst_percent(&checks).unwrap().quantity, Quantity::Transition);
+            assert_eq!(
+                worst_percent(&checks).unwrap().quantity,
+                Quantity::Transition
+            );
             let summary = summarize(&checks).unwrap();
-            assert!((summary.worst_ratio - 0.98).abs() < 1e-9, "{}", summary.worst_ratio);
-            assert!((summary.worst_percent - 180.0 / 19.0).abs() < 1e-9, "{}", summary.worst_percent);
+            assert!(
+                (summary.worst_ratio - 0.98).abs() < 1e-9,
+                "{}",
+                summary.worst_ratio
+            );
+            assert!(
+                (summary.worst_percent - 180.0 / 19.0).abs() < 1e-9,
+                "{}",
+                summary.worst_percent
+            );
         }
         assert!(worst_percent(&[check(0.0, 0.0)]).is_err());
         assert!(worst_percent(&[check(f64::NAN, 1e-12)]).is_err());

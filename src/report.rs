@@ -15,7 +15,11 @@ pub fn median(values: &[f64]) -> Option<f64> {
     }
     sorted.sort_by(|a, b| a.partial_cmp(b).unwrap());
     let middle = sorted.len() / 2;
-    Some(if sorted.len() % 2 == 0 { 0.5 * (sorted[middle - 1] + sorted[middle]) } else { sorted[middle] })
+    Some(if sorted.len() % 2 == 0 {
+        0.5 * (sorted[middle - 1] + sorted[middle])
+    } else {
+        sorted[middle]
+    })
 }
 
 pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
@@ -33,7 +37,10 @@ pub const R0_TOLERANCE: f64 = 0.1;
 // A second reading of R0 from the direct runs: at the smallest slew the delay
 // grows by ln2 * R0 per farad between the two largest loads.
 pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
-    let delays: Vec<&PointCheck> = checks.iter().filter(|c| c.arc == arc && c.quantity == Quantity::Delay).collect();
+    let delays: Vec<&PointCheck> = checks
+        .iter()
+        .filter(|c| c.arc == arc && c.quantity == Quantity::Delay)
+        .collect();
     let slew = delays.iter().map(|c| c.slew).fold(f64::INFINITY, f64::min);
     let mut row: Vec<(f64, f64)> = delays
         .iter()
@@ -42,7 +49,9 @@ pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
         .collect();
     row.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
     row.dedup_by(|a, b| a.0 == b.0);
-    let [.., (load_1, delay_1), (load_2, delay_2)] = row.as_slice() else { return None };
+    let [.., (load_1, delay_1), (load_2, delay_2)] = row.as_slice() else {
+        return None;
+    };
     let resistance = (delay_2 - delay_1) / (load_2 - load_1) / std::f64::consts::LN_2;
     resistance.is_finite().then_some(resistance)
 }
@@ -54,18 +63,39 @@ pub fn misses(summary: &Summary) -> Vec<(String, String)> {
     let mut rows = Vec::new();
     for cell in &summary.cells {
         for arc in cell.arcs.iter().filter(|a| !a.passed) {
-            rows.push((format!("{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("left out: {}", arc.reason)));
+            rows.push((
+                format!("{}/{}/{}", cell.cell, cell.corner, arc.arc),
+                format!("left out: {}", arc.reason),
+            ));
         }
         if !cell.arcs.iter().any(|a| a.passed) {
-            rows.push((format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner), "no arc passed the proof".into()));
+            rows.push((
+                format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner),
+                "no arc passed the proof".into(),
+            ));
         }
         for arc in &cell.arcs {
             let coarse: Vec<String> = cell
                 .edges
                 .iter()
                 .filter(|edge| edge.arc == arc.arc)
-                .flat_map(|edge| edge.coarse.iter().filter(|table| table.cells > 0).map(move |table| (edge, table)))
-                .map(|(edge, table)| format!("{} {:?} keeps {} of {} cells above {}%, worst {:.2}%", edge.edge, table.quantity, table.cells, table.total, REFINE_TOLERANCE * 100.0, table.worst * 100.0))
+                .flat_map(|edge| {
+                    edge.coarse
+                        .iter()
+                        .filter(|table| table.cells > 0)
+                        .map(move |table| (edge, table))
+                })
+                .map(|(edge, table)| {
+                    format!(
+                        "{} {:?} keeps {} of {} cells above {}%, worst {:.2}%",
+                        edge.edge,
+                        table.quantity,
+                        table.cells,
+                        table.total,
+                        REFINE_TOLERANCE * 100.0,
+                        table.worst * 100.0
+                    )
+                })
                 .collect();
             if !coarse.is_empty() {
                 rows.push((format!("refine:{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("after refinement with at most {REFINE_MAX_ADDED} added points per edge and quantity, {}", coarse.join("; "))));
@@ -73,7 +103,9 @@ pub fn misses(summary: &Summary) -> Vec<(String, String)> {
         }
         for edge in &cell.edges {
             let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
-            if let (Some(stage), Some(slope)) = (edge.stage, slope_resistance(&summary.checks, &name)) {
+            if let (Some(stage), Some(slope)) =
+                (edge.stage, slope_resistance(&summary.checks, &name))
+            {
                 if (stage.r0 / slope - 1.0).abs() > R0_TOLERANCE {
                     rows.push((
                         format!("r0:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge),
@@ -84,8 +116,16 @@ pub fn misses(summary: &Summary) -> Vec<(String, String)> {
             if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
                 if !cp_within(stage.cp, node) {
                     rows.push((
-                        format!("cp:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge),
-                        format!("fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}", stage.cp * 1e15, node * 1e15, stage.cp / node),
+                        format!(
+                            "cp:{}/{}/{}/{}",
+                            cell.cell, cell.corner, edge.arc, edge.edge
+                        ),
+                        format!(
+                            "fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}",
+                            stage.cp * 1e15,
+                            node * 1e15,
+                            stage.cp / node
+                        ),
                     ));
                 }
             }
@@ -95,12 +135,16 @@ pub fn misses(summary: &Summary) -> Vec<(String, String)> {
 }
 
 pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
-    Ok(pending_lines(path)?.into_iter().map(|(_, key, reason)| (key, reason)).collect())
+    Ok(pending_lines(path)?
+        .into_iter()
+        .map(|(_, key, reason)| (key, reason))
+        .collect())
 }
 
 // Rows with their line numbers.
 fn pending_lines(path: &Path) -> Result<Vec<(usize, String, String)>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let text =
+        std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     let mut rows = Vec::new();
     for (number, line) in text.lines().enumerate() {
         let line = line.trim();
@@ -121,7 +165,17 @@ fn pending_lines(path: &Path) -> Result<Vec<(usize, String, String)>> {
 // KEYS THAT CAN MATCH
 pub const SIGNOFF_NAME: &str = "busarc";
 pub const SIGNOFF_VARIANTS: [&str; 2] = ["ci", "release"];
-pub const SIGNOFF_CHECKS: [&str; 9] = ["lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"];
+pub const SIGNOFF_CHECKS: [&str; 9] = [
+    "lock",
+    "logic",
+    "liberty",
+    "arcs",
+    "reference",
+    "spec",
+    "rebuilt",
+    "goals",
+    "faults",
+];
 pub const UNBUILT: [&str; 3] = ["part", "fault", "next"];
 
 // The rows of a pending list, each checked against the cell table. A row that
@@ -133,7 +187,10 @@ pub fn read_checked_pending(path: &Path, cells: &CellTable) -> Result<Vec<(Strin
     for (line, key, _) in &rows {
         let plain = plain_key(key);
         match seen.iter().find(|(earlier, _)| *earlier == plain) {
-            Some((_, first)) => problems.push(format!("{}:{line}: {key} repeats the key of line {first}", path.display())),
+            Some((_, first)) => problems.push(format!(
+                "{}:{line}: {key} repeats the key of line {first}",
+                path.display()
+            )),
             None => seen.push((plain, *line)),
         }
         if let Err(error) = check_key(key, cells) {
@@ -141,13 +198,23 @@ pub fn read_checked_pending(path: &Path, cells: &CellTable) -> Result<Vec<(Strin
         }
     }
     if !problems.is_empty() {
-        bail!("pending list {} has rows that can never match:\n  {}", path.display(), problems.join("\n  "));
+        bail!(
+            "pending list {} has rows that can never match:\n  {}",
+            path.display(),
+            problems.join("\n  ")
+        );
     }
-    Ok(rows.into_iter().map(|(_, key, reason)| (key, reason)).collect())
+    Ok(rows
+        .into_iter()
+        .map(|(_, key, reason)| (key, reason))
+        .collect())
 }
 
 pub fn check_key(key: &str, cells: &CellTable) -> Result<()> {
-    if GATE_KEYS.iter().any(|gate| plain_key(key).starts_with(gate)) {
+    if GATE_KEYS
+        .iter()
+        .any(|gate| plain_key(key).starts_with(gate))
+    {
         bail!("an accuracy gate may not stand on the pending list");
     }
     let Some((prefix, rest)) = key.split_once(':') else {
@@ -161,9 +228,15 @@ pub fn check_key(key: &str, cells: &CellTable) -> Result<()> {
             _ => Ok(()),
         },
         SIGNOFF_NAME => check_signoff_key(rest, cells),
-        _ => match prefix.strip_prefix(SIGNOFF_NAME).and_then(|rest| rest.strip_prefix('-')) {
+        _ => match prefix
+            .strip_prefix(SIGNOFF_NAME)
+            .and_then(|rest| rest.strip_prefix('-'))
+        {
             Some(variant) if SIGNOFF_VARIANTS.contains(&variant) => check_signoff_key(rest, cells),
-            Some(variant) => bail!("{variant} is not a signoff variant ({})", SIGNOFF_VARIANTS.join(", ")),
+            Some(variant) => bail!(
+                "{variant} is not a signoff variant ({})",
+                SIGNOFF_VARIANTS.join(", ")
+            ),
             None => bail!("unknown prefix {prefix}:"),
         },
     }
@@ -179,7 +252,12 @@ fn check_arc_key(text: &str, cells: &CellTable, with_edge: bool) -> Result<()> {
     };
     let cell = cells.get(name)?;
     kit_corner(corner)?;
-    let known = cell.family.iter().any(|family| family.outputs.iter().any(|output| format!("{}->{output}", family.related_pin) == arc));
+    let known = cell.family.iter().any(|family| {
+        family
+            .outputs
+            .iter()
+            .any(|output| format!("{}->{output}", family.related_pin) == arc)
+    });
     if !known {
         bail!("{name} has no arc {arc} in the cell table");
     }
@@ -218,12 +296,23 @@ fn check_signoff_key(text: &str, cells: &CellTable) -> Result<()> {
 
 // An accuracy gate never stands on the list: signoff's arcs and reference
 // checks, and our own proof, paths, ladder and median figures.
-pub const GATE_KEYS: [&str; 6] = ["busarc:arcs", "busarc:reference", "proof:", "paths:", "ladder:", "median:"];
+pub const GATE_KEYS: [&str; 6] = [
+    "busarc:arcs",
+    "busarc:reference",
+    "proof:",
+    "paths:",
+    "ladder:",
+    "median:",
+];
 
 pub fn gate_rows(pending: &[(String, String)]) -> Vec<String> {
     pending
         .iter()
-        .filter(|(key, _)| GATE_KEYS.iter().any(|gate| plain_key(key).starts_with(gate)))
+        .filter(|(key, _)| {
+            GATE_KEYS
+                .iter()
+                .any(|gate| plain_key(key).starts_with(gate))
+        })
         .map(|(key, _)| key.clone())
         .collect()
 }
@@ -233,7 +322,12 @@ pub fn left_out_cells(pending: &[(String, String)], corner: &str) -> Vec<String>
     let tail = format!("/{corner}/present");
     pending
         .iter()
-        .filter_map(|(key, _)| plain_key(key).strip_prefix("busarc:liberty:")?.strip_suffix(&tail).map(str::to_string))
+        .filter_map(|(key, _)| {
+            plain_key(key)
+                .strip_prefix("busarc:liberty:")?
+                .strip_suffix(&tail)
+                .map(str::to_string)
+        })
         .filter(|cell| !cell.is_empty() && !cell.contains('/'))
         .collect()
 }
@@ -258,14 +352,21 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
         .collect();
     for (key, reason) in &missed {
         if !listed.contains(key.as_str()) {
-            problems.push(format!("{key} missed ({reason}) but is not in signoff/pending"));
+            problems.push(format!(
+                "{key} missed ({reason}) but is not in signoff/pending"
+            ));
         }
     }
     for failed in &summary.failed_runs {
-        problems.push(format!("run could not be measured, so its check did not run: {failed}"));
+        problems.push(format!(
+            "run could not be measured, so its check did not run: {failed}"
+        ));
     }
     if summary.cells.is_empty() {
-        problems.push(format!("report for {} holds no cell, so nothing was checked", summary.corner));
+        problems.push(format!(
+            "report for {} holds no cell, so nothing was checked",
+            summary.corner
+        ));
     }
     let missed_keys: BTreeSet<&str> = missed.iter().map(|(key, _)| key.as_str()).collect();
     for cell in &summary.cells {
@@ -276,17 +377,25 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
             }
             let key = format!("refine:{key}");
             if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                problems.push(format!("{key} has no table cell above {}% but still stands in signoff/pending", REFINE_TOLERANCE * 100.0));
+                problems.push(format!(
+                    "{key} has no table cell above {}% but still stands in signoff/pending",
+                    REFINE_TOLERANCE * 100.0
+                ));
             }
         }
         for edge in &cell.edges {
             for check in ["cp", "r0"] {
-                let key = format!("{check}:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge);
+                let key = format!(
+                    "{check}:{}/{}/{}/{}",
+                    cell.cell, cell.corner, edge.arc, edge.edge
+                );
                 if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
                     if edge.stage.is_none() {
                         problems.push(format!("{key} stands in signoff/pending, but the edge has no fit, so its comparison did not run"));
                     } else {
-                        problems.push(format!("{key} is within tolerance but still stands in signoff/pending"));
+                        problems.push(format!(
+                            "{key} is within tolerance but still stands in signoff/pending"
+                        ));
                     }
                 }
             }
@@ -306,13 +415,21 @@ fn full_sweep(cell: &CellResult) -> usize {
 // Between points of each arc edge as the proof checked them, one count or several.
 fn between_counts(summary: &Summary) -> String {
     let mut per_edge: BTreeMap<&str, usize> = BTreeMap::new();
-    for check in summary.checks.iter().filter(|c| c.kind == prove::PointKind::Between && c.quantity == Quantity::Delay) {
+    for check in summary
+        .checks
+        .iter()
+        .filter(|c| c.kind == prove::PointKind::Between && c.quantity == Quantity::Delay)
+    {
         *per_edge.entry(check.arc.as_str()).or_default() += 1;
     }
     let counts: BTreeSet<usize> = per_edge.values().copied().collect();
     match counts.len() {
         0 => "none".to_string(),
-        _ => counts.iter().map(usize::to_string).collect::<Vec<_>>().join(" or "),
+        _ => counts
+            .iter()
+            .map(usize::to_string)
+            .collect::<Vec<_>>()
+            .join(" or "),
     }
 }
 
@@ -324,11 +441,20 @@ fn coarse_cells(edge: &EdgeResult) -> String {
         .coarse
         .iter()
         .map(|table| {
-            let name = if table.quantity == Quantity::Delay { "delay" } else { "transition" };
+            let name = if table.quantity == Quantity::Delay {
+                "delay"
+            } else {
+                "transition"
+            };
             if table.cells == 0 {
                 format!("{name} 0 of {}", table.total)
             } else {
-                format!("{name} {} of {} (worst {:.2}%)", table.cells, table.total, table.worst * 100.0)
+                format!(
+                    "{name} {} of {} (worst {:.2}%)",
+                    table.cells,
+                    table.total,
+                    table.worst * 100.0
+                )
             }
         })
         .collect();
@@ -336,7 +462,11 @@ fn coarse_cells(edge: &EdgeResult) -> String {
 }
 
 fn class_of<'a>(cell: &'a CellResult, arc: &str) -> &'a str {
-    cell.arcs.iter().find(|a| a.arc == arc).map(|a| a.class.as_str()).unwrap_or("unclassed arcs")
+    cell.arcs
+        .iter()
+        .find(|a| a.arc == arc)
+        .map(|a| a.class.as_str())
+        .unwrap_or("unclassed arcs")
 }
 
 pub fn render(summary: &Summary) -> Result<String> {
@@ -345,7 +475,10 @@ pub fn render(summary: &Summary) -> Result<String> {
     match (&summary.library, summary.failed_runs.len()) {
         (Some(path), _) => writeln!(out, "Library written: `{path}`.\n")?,
         (None, 0) => writeln!(out, "No library written: no arc passed the proof.\n")?,
-        (None, failed) => writeln!(out, "No library written: {failed} runs could not be measured (see Failed runs).\n")?,
+        (None, failed) => writeln!(
+            out,
+            "No library written: {failed} runs could not be measured (see Failed runs).\n"
+        )?,
     }
 
     writeln!(out, "## Runs\n")?;
@@ -365,20 +498,49 @@ pub fn render(summary: &Summary) -> Result<String> {
         )?;
     }
 
-    let searched: Vec<_> = summary.cells.iter().flat_map(|cell| cell.edges.iter().map(move |edge| (cell, edge))).filter(|(_, edge)| edge.side_delays.len() > 1).collect();
+    let searched: Vec<_> = summary
+        .cells
+        .iter()
+        .flat_map(|cell| cell.edges.iter().map(move |edge| (cell, edge)))
+        .filter(|(_, edge)| edge.side_delays.len() > 1)
+        .collect();
     if !searched.is_empty() {
         writeln!(out, "\nSide states were searched at the middle anchor. Each arc keeps the state whose rise and fall delays add up to the most. The last column is how much faster the kept state is than the slowest state of that edge alone.\n")?;
         writeln!(out, "| Arc edge | Kept side state | Delays over the allowed states | Short of the edge's slowest |")?;
         writeln!(out, "| --- | --- | --- | --- |")?;
         for (cell, edge) in searched {
-            let delays: Vec<String> = edge.side_delays.iter().map(|(state, delay)| format!("{state}: {:.2} ps", delay * 1e12)).collect();
-            let kept = edge.side_delays.iter().find(|(state, _)| *state == edge.side).map(|(_, delay)| *delay).unwrap_or(f64::NAN);
-            let slowest = edge.side_delays.iter().map(|(_, delay)| *delay).fold(f64::NEG_INFINITY, f64::max);
-            writeln!(out, "| {}/{}/{} | {} | {} | {:.2} ps |", cell.cell, edge.arc, edge.edge, edge.side, delays.join(", "), (slowest - kept) * 1e12)?;
+            let delays: Vec<String> = edge
+                .side_delays
+                .iter()
+                .map(|(state, delay)| format!("{state}: {:.2} ps", delay * 1e12))
+                .collect();
+            let kept = edge
+                .side_delays
+                .iter()
+                .find(|(state, _)| *state == edge.side)
+                .map(|(_, delay)| *delay)
+                .unwrap_or(f64::NAN);
+            let slowest = edge
+                .side_delays
+                .iter()
+                .map(|(_, delay)| *delay)
+                .fold(f64::NEG_INFINITY, f64::max);
+            writeln!(
+                out,
+                "| {}/{}/{} | {} | {} | {:.2} ps |",
+                cell.cell,
+                edge.arc,
+                edge.edge,
+                edge.side,
+                delays.join(", "),
+                (slowest - kept) * 1e12
+            )?;
         }
     }
     let stats = &summary.stats;
-    let cpu = median(&stats.cpu_seconds).map(|m| format!("{m:.2} s")).unwrap_or_else(|| "none".into());
+    let cpu = median(&stats.cpu_seconds)
+        .map(|m| format!("{m:.2} s"))
+        .unwrap_or_else(|| "none".into());
     writeln!(
         out,
         "\nThis run simulated {} decks, took {} from the cache, had {} fail and refused the values of {}. Per deck, as each was simulated (cached ones included), the median CPU time is {cpu} and the total {:.0} s.\n",
@@ -400,28 +562,59 @@ pub fn render(summary: &Summary) -> Result<String> {
         REFINE_MAX_ADDED
     )?;
     writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Coarse | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
-    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
+    writeln!(
+        out,
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    )?;
     for cell in &summary.cells {
         for edge in &cell.edges {
             let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
-            let mine: Vec<PointCheck> = summary.checks.iter().filter(|c| c.arc == name).cloned().collect();
+            let mine: Vec<PointCheck> = summary
+                .checks
+                .iter()
+                .filter(|c| c.arc == name)
+                .cloned()
+                .collect();
             let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
             let (cp, node, ratio) = match (edge.stage, edge.cp_node) {
-                (Some(stage), Some(node)) => (format!("{:.3} fF", stage.cp * 1e15), format!("{:.3} fF", node * 1e15), format!("{:.2}", stage.cp / node)),
-                (Some(stage), None) => (format!("{:.3} fF", stage.cp * 1e15), "not measured".into(), "none".into()),
+                (Some(stage), Some(node)) => (
+                    format!("{:.3} fF", stage.cp * 1e15),
+                    format!("{:.3} fF", node * 1e15),
+                    format!("{:.2}", stage.cp / node),
+                ),
+                (Some(stage), None) => (
+                    format!("{:.3} fF", stage.cp * 1e15),
+                    "not measured".into(),
+                    "none".into(),
+                ),
                 _ => ("no fit".into(), "".into(), "".into()),
             };
-            let fitted_r0 = edge.stage.map(|s| format!("{:.0} ohm", s.r0)).unwrap_or_default();
-            let slope_r0 = slope_resistance(&summary.checks, &name).map(|r| format!("{r:.0} ohm")).unwrap_or_else(|| "none".into());
+            let fitted_r0 = edge
+                .stage
+                .map(|s| format!("{:.0} ohm", s.r0))
+                .unwrap_or_default();
+            let slope_r0 = slope_resistance(&summary.checks, &name)
+                .map(|r| format!("{r:.0} ohm"))
+                .unwrap_or_else(|| "none".into());
             let quantity_worst = |quantity: Quantity| -> String {
-                let list: Vec<PointCheck> = mine.iter().filter(|c| c.quantity == quantity).cloned().collect();
-                prove::worst(&list).map(|w| format!("{:.2}", w.ratio())).unwrap_or_else(|_| "none".into())
+                let list: Vec<PointCheck> = mine
+                    .iter()
+                    .filter(|c| c.quantity == quantity)
+                    .cloned()
+                    .collect();
+                prove::worst(&list)
+                    .map(|w| format!("{:.2}", w.ratio()))
+                    .unwrap_or_else(|_| "none".into())
             };
             let point = prove::worst(&mine)
                 .map(|w| {
                     format!(
                         "{} at {:.1} ps, {:.1} fF: {:.2} ps against {:.2} ps",
-                        if w.quantity == Quantity::Delay { "delay" } else { "transition" },
+                        if w.quantity == Quantity::Delay {
+                            "delay"
+                        } else {
+                            "transition"
+                        },
                         w.slew * 1e12,
                         w.load * 1e15,
                         w.predicted * 1e12,
@@ -444,14 +637,24 @@ pub fn render(summary: &Summary) -> Result<String> {
     }
 
     writeln!(out, "\n## Arc classes\n")?;
-    writeln!(out, "| Class | Quantity | Points | Worst / bound | Median / bound |")?;
+    writeln!(
+        out,
+        "| Class | Quantity | Points | Worst / bound | Median / bound |"
+    )?;
     writeln!(out, "| --- | --- | --- | --- | --- |")?;
     let mut classes: Vec<(&str, Quantity, Vec<PointCheck>)> = Vec::new();
     for cell in &summary.cells {
-        for check in summary.checks.iter().filter(|c| c.arc.starts_with(&format!("{}/", cell.cell))) {
+        for check in summary
+            .checks
+            .iter()
+            .filter(|c| c.arc.starts_with(&format!("{}/", cell.cell)))
+        {
             let arc = check.arc.split('/').nth(1).unwrap_or("");
             let class = class_of(cell, arc);
-            match classes.iter_mut().find(|(c, q, _)| *c == class && *q == check.quantity) {
+            match classes
+                .iter_mut()
+                .find(|(c, q, _)| *c == class && *q == check.quantity)
+            {
                 Some((_, _, list)) => list.push(check.clone()),
                 None => classes.push((class, check.quantity, vec![check.clone()])),
             }
@@ -459,11 +662,18 @@ pub fn render(summary: &Summary) -> Result<String> {
     }
     for (class, quantity, list) in &classes {
         let summary = prove::summarize(list)?;
-        writeln!(out, "| {class} | {quantity:?} | {} | {:.2} | {:.2} |", summary.count, summary.worst_ratio, summary.median_ratio)?;
+        writeln!(
+            out,
+            "| {class} | {quantity:?} | {} | {:.2} | {:.2} |",
+            summary.count, summary.worst_ratio, summary.median_ratio
+        )?;
     }
 
     writeln!(out, "\n## Capacitance\n")?;
-    writeln!(out, "| Cell | Pin | Rise mean | Fall mean | Range over side states |")?;
+    writeln!(
+        out,
+        "| Cell | Pin | Rise mean | Fall mean | Range over side states |"
+    )?;
     writeln!(out, "| --- | --- | --- | --- | --- |")?;
     for cell in &summary.cells {
         for caps in &cell.pin_caps {
@@ -502,7 +712,10 @@ pub fn render(summary: &Summary) -> Result<String> {
 }
 
 pub fn report_paths(dir: &Path, corner: &str) -> [std::path::PathBuf; 2] {
-    [dir.join(format!("{corner}.json")), dir.join(format!("{corner}.md"))]
+    [
+        dir.join(format!("{corner}.json")),
+        dir.join(format!("{corner}.md")),
+    ]
 }
 
 // Every number stands as a number: a value that serde would write as null
@@ -521,18 +734,28 @@ pub fn write(dir: &Path, summary: &Summary) -> Result<()> {
 fn first_null(value: &serde_json::Value, place: &str) -> Option<String> {
     match value {
         serde_json::Value::Null => Some(place.to_string()),
-        serde_json::Value::Array(items) => items.iter().enumerate().find_map(|(i, item)| first_null(item, &format!("{place}[{i}]"))),
-        serde_json::Value::Object(map) => map.iter().find_map(|(key, item)| first_null(item, &format!("{place}.{key}"))),
+        serde_json::Value::Array(items) => items
+            .iter()
+            .enumerate()
+            .find_map(|(i, item)| first_null(item, &format!("{place}[{i}]"))),
+        serde_json::Value::Object(map) => map
+            .iter()
+            .find_map(|(key, item)| first_null(item, &format!("{place}.{key}"))),
         _ => None,
     }
 }
 
 // The writer never writes null, so a null comes from an edit or a fault.
 pub fn read(path: &Path) -> Result<Summary> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    let text =
+        std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let value: serde_json::Value =
+        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
     if let Some(place) = first_null(&value, "report") {
-        bail!("{} holds null at {place}, where the writer puts a number", path.display());
+        bail!(
+            "{} holds null at {place}, where the writer puts a number",
+            path.display()
+        );
     }
     serde_json::from_value(value).with_context(|| format!("parsing {}", path.display()))
 }
@@ -540,13 +763,29 @@ pub fn read(path: &Path) -> Result<Summary> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::collections::BTreeMap;
     use crate::flow::{ArcResult, CoarseTable, EdgeResult, RunStats};
     use crate::stage::Stage;
+    use std::collections::BTreeMap;
 
     fn stage(cp: f64) -> Stage {
-        let levels = crate::stage::Levels { delay: 2f64.ln(), start: 1.25f64.ln(), end: 5f64.ln() };
-        Stage { a: 1e-10, b: 0.0, c: 0.0, r0: 3e3, cp, tau0: 5e-11, tau1: 0.0, tau2: 0.0, alpha: 0.5, k_tr: 0.7, levels }
+        let levels = crate::stage::Levels {
+            delay: 2f64.ln(),
+            start: 1.25f64.ln(),
+            end: 5f64.ln(),
+        };
+        Stage {
+            a: 1e-10,
+            b: 0.0,
+            c: 0.0,
+            r0: 3e3,
+            cp,
+            tau0: 5e-11,
+            tau1: 0.0,
+            tau2: 0.0,
+            alpha: 0.5,
+            k_tr: 0.7,
+            levels,
+        }
     }
 
     fn summary(passed: bool, cp: f64) -> Summary {
@@ -563,8 +802,18 @@ mod tests {
             worst_percent: Some(2.5),
             cp_node: Some(2e-15),
             coarse: vec![
-                CoarseTable { quantity: Quantity::Delay, cells: 0, total: 144, worst: 0.004 },
-                CoarseTable { quantity: Quantity::Transition, cells: 0, total: 144, worst: 0.009 },
+                CoarseTable {
+                    quantity: Quantity::Delay,
+                    cells: 0,
+                    total: 144,
+                    worst: 0.004,
+                },
+                CoarseTable {
+                    quantity: Quantity::Transition,
+                    cells: 0,
+                    total: 144,
+                    worst: 0.009,
+                },
             ],
         };
         let arc = ArcResult {
@@ -575,7 +824,11 @@ mod tests {
             related_pin: "CLK".into(),
             passed,
             worst_ratio: Some(if passed { 0.5 } else { 1.5 }),
-            reason: if passed { String::new() } else { "rise delay 1.5 times the bound".into() },
+            reason: if passed {
+                String::new()
+            } else {
+                "rise delay 1.5 times the bound".into()
+            },
         };
         Summary {
             corner: "tt".into(),
@@ -606,14 +859,27 @@ mod tests {
     }
 
     fn delay(load: f64, measured: f64, slew: f64) -> PointCheck {
-        PointCheck { arc: "x/CLK->Q/rise".into(), quantity: Quantity::Delay, kind: prove::PointKind::Grid, slew, load, predicted: measured, measured }
+        PointCheck {
+            arc: "x/CLK->Q/rise".into(),
+            quantity: Quantity::Delay,
+            kind: prove::PointKind::Grid,
+            slew,
+            load,
+            predicted: measured,
+            measured,
+        }
     }
 
     #[test]
     fn slope_resistance_by_hand() {
         // 4 kohm: 0.12 pF more load adds ln2 * 4e3 * 0.12e-12 = 332.7 ps
         let extra = std::f64::consts::LN_2 * 4e3 * 0.12e-12;
-        let checks = [delay(0.3e-12, 1e-9 + extra, 18.6e-12), delay(0.18e-12, 1e-9, 18.6e-12), delay(0.1e-12, 0.5e-9, 18.6e-12), delay(0.3e-12, 9e-9, 2.5e-9)];
+        let checks = [
+            delay(0.3e-12, 1e-9 + extra, 18.6e-12),
+            delay(0.18e-12, 1e-9, 18.6e-12),
+            delay(0.1e-12, 0.5e-9, 18.6e-12),
+            delay(0.3e-12, 9e-9, 2.5e-9),
+        ];
         let found = slope_resistance(&checks, "x/CLK->Q/rise").unwrap();
         assert!((found - 4e3).abs() < 1e-6, "{found}");
         assert!(slope_resistance(&checks[..1], "x/CLK->Q/rise").is_none());
@@ -624,7 +890,10 @@ mod tests {
     fn r0_far_from_its_slope_is_a_miss() {
         let mut far = summary(true, 2e-15);
         let extra = std::f64::consts::LN_2 * 3.35e3 * 0.12e-12;
-        far.checks = vec![delay(0.18e-12, 1e-9, 18.6e-12), delay(0.3e-12, 1e-9 + extra, 18.6e-12)];
+        far.checks = vec![
+            delay(0.18e-12, 1e-9, 18.6e-12),
+            delay(0.3e-12, 1e-9 + extra, 18.6e-12),
+        ];
         for check in &mut far.checks {
             check.arc = "sg13g2_dfrbp_1/CLK->Q/rise".into();
         }
@@ -645,16 +914,28 @@ mod tests {
         let found = misses(&coarse);
         assert_eq!(found.len(), 1, "{found:?}");
         assert_eq!(found[0].0, "refine:sg13g2_dfrbp_1/tt/CLK->Q");
-        assert!(found[0].1.contains("rise Transition keeps 3 of 144 cells above 1%, worst 1.83%"), "{}", found[0].1);
+        assert!(
+            found[0]
+                .1
+                .contains("rise Transition keeps 3 of 144 cells above 1%, worst 1.83%"),
+            "{}",
+            found[0].1
+        );
         assert!(check_pending(&coarse, &[row("refine:sg13g2_dfrbp_1/tt/CLK->Q")]).is_ok());
         assert!(check_pending(&coarse, &[]).is_err());
         let text = render(&coarse).unwrap();
-        assert!(text.contains("delay 0 of 144, transition 3 of 144 (worst 1.83%)"), "{text}");
+        assert!(
+            text.contains("delay 0 of 144, transition 3 of 144 (worst 1.83%)"),
+            "{text}"
+        );
 
         let fine = summary(true, 2e-15);
         assert!(misses(&fine).is_empty());
         let error = check_pending(&fine, &[row("refine:sg13g2_dfrbp_1/tt/CLK->Q")]).unwrap_err();
-        assert!(error.to_string().contains("no table cell above 1%"), "{error}");
+        assert!(
+            error.to_string().contains("no table cell above 1%"),
+            "{error}"
+        );
     }
 
     // The full sweep is the kit grid of the cell, not a fixed 49.
@@ -664,12 +945,26 @@ mod tests {
         small.cells[0].index_1 = vec![1e-11, 2e-11, 4e-11];
         small.cells[0].index_2 = vec![1e-15, 2e-15, 4e-15, 8e-15, 1.6e-14];
         let text = render(&small).unwrap();
-        assert!(text.contains("| sg13g2_dfrbp_1 | 0 | 8 | 0 | 15 | 53 | 7 |"), "{text}");
-        assert!(text.contains("between points of each family (none per arc edge)"), "{text}");
+        assert!(
+            text.contains("| sg13g2_dfrbp_1 | 0 | 8 | 0 | 15 | 53 | 7 |"),
+            "{text}"
+        );
+        assert!(
+            text.contains("between points of each family (none per arc edge)"),
+            "{text}"
+        );
 
         // between points counted from the proof, per arc edge
-        let between = |arc: &str, slew: f64| PointCheck { kind: prove::PointKind::Between, arc: arc.into(), ..delay(2e-15, 1e-10, slew) };
-        small.checks = vec![between("a/CLK->Q/rise", 1e-11), between("a/CLK->Q/rise", 2e-11), between("a/CLK->Q/fall", 1e-11)];
+        let between = |arc: &str, slew: f64| PointCheck {
+            kind: prove::PointKind::Between,
+            arc: arc.into(),
+            ..delay(2e-15, 1e-10, slew)
+        };
+        small.checks = vec![
+            between("a/CLK->Q/rise", 1e-11),
+            between("a/CLK->Q/rise", 2e-11),
+            between("a/CLK->Q/fall", 1e-11),
+        ];
         let text = render(&small).unwrap();
         assert!(text.contains("(1 or 2 per arc edge)"), "{text}");
     }
@@ -695,11 +990,17 @@ mod tests {
     #[test]
     fn a_listed_miss_passes_and_an_unlisted_one_fails() {
         let missed = summary(false, 2e-15);
-        let rows = [row("sg13g2_dfrbp_1/tt/CLK->Q"), row("busarc:liberty:sg13g2_dfrbp_1/tt/present")];
+        let rows = [
+            row("sg13g2_dfrbp_1/tt/CLK->Q"),
+            row("busarc:liberty:sg13g2_dfrbp_1/tt/present"),
+        ];
         assert!(check_pending(&missed, &rows).is_ok());
         assert!(check_pending(&missed, &rows[..1]).is_err());
         let error = check_pending(&missed, &[]).unwrap_err();
-        assert!(error.to_string().contains("sg13g2_dfrbp_1/tt/CLK->Q"), "{error}");
+        assert!(
+            error.to_string().contains("sg13g2_dfrbp_1/tt/CLK->Q"),
+            "{error}"
+        );
     }
 
     #[test]
@@ -716,13 +1017,21 @@ mod tests {
         assert_eq!(keys, ["cp:sg13g2_dfrbp_1/tt/CLK->Q/rise"]);
         assert!(check_pending(&far, &[]).is_err());
         assert!(check_pending(&far, &[row("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise")]).is_ok());
-        assert!(check_pending(&summary(true, 2e-15), &[row("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise")]).is_err());
+        assert!(check_pending(
+            &summary(true, 2e-15),
+            &[row("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise")]
+        )
+        .is_err());
     }
 
     #[test]
     fn gate_rows_fail() {
         let passed = summary(true, 2e-15);
-        for key in ["busarc:arcs:sg13g2_dfrbp_1", "busarc:reference", "paths:shift"] {
+        for key in [
+            "busarc:arcs:sg13g2_dfrbp_1",
+            "busarc:reference",
+            "paths:shift",
+        ] {
             assert!(check_pending(&passed, &[row(key)]).is_err(), "{key}");
         }
         assert!(check_pending(&passed, &[row("busarc:liberty:ss/present")]).is_ok());
@@ -746,18 +1055,33 @@ mod tests {
     #[test]
     fn a_variant_row_stands_for_its_miss() {
         let missed = summary(false, 2e-15);
-        let narrowed = [row("sg13g2_dfrbp_1/tt/CLK->Q"), row("busarc-release:liberty:sg13g2_dfrbp_1/tt/present")];
+        let narrowed = [
+            row("sg13g2_dfrbp_1/tt/CLK->Q"),
+            row("busarc-release:liberty:sg13g2_dfrbp_1/tt/present"),
+        ];
         assert!(check_pending(&missed, &narrowed).is_ok());
-        assert_eq!(plain_key("busarc-ci:liberty:tt/present"), "busarc:liberty:tt/present");
-        assert_eq!(plain_key("busarcs:liberty:tt/present"), "busarcs:liberty:tt/present");
-        assert_eq!(plain_key("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise"), "cp:sg13g2_dfrbp_1/tt/CLK->Q/rise");
+        assert_eq!(
+            plain_key("busarc-ci:liberty:tt/present"),
+            "busarc:liberty:tt/present"
+        );
+        assert_eq!(
+            plain_key("busarcs:liberty:tt/present"),
+            "busarcs:liberty:tt/present"
+        );
+        assert_eq!(
+            plain_key("cp:sg13g2_dfrbp_1/tt/CLK->Q/rise"),
+            "cp:sg13g2_dfrbp_1/tt/CLK->Q/rise"
+        );
     }
 
     #[test]
     fn pending_rows_need_a_reason() {
         let path = std::env::temp_dir().join(format!("busarc-pending-{}", std::process::id()));
         std::fs::write(&path, "part:wires  not built yet\n").unwrap();
-        assert_eq!(read_pending(&path).unwrap(), [("part:wires".to_string(), "not built yet".to_string())]);
+        assert_eq!(
+            read_pending(&path).unwrap(),
+            [("part:wires".to_string(), "not built yet".to_string())]
+        );
         std::fs::write(&path, "part:wires\n").unwrap();
         assert!(read_pending(&path).is_err());
         assert!(read_pending(Path::new("/nonexistent/pending")).is_err());
@@ -769,13 +1093,18 @@ mod tests {
     }
 
     fn pending_case(name: &str) -> std::path::PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pending").join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/pending")
+            .join(name)
     }
 
     #[test]
     fn committed_pending_list_passes_its_check() {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
-        assert_eq!(read_checked_pending(&path, &table()).unwrap(), read_pending(&path).unwrap());
+        assert_eq!(
+            read_checked_pending(&path, &table()).unwrap(),
+            read_pending(&path).unwrap()
+        );
     }
 
     #[test]
@@ -806,7 +1135,12 @@ mod tests {
 
     #[test]
     fn own_keys_name_a_known_cell_corner_arc_and_edge() {
-        for key in ["sg13g2_dfrbp_1/tt/CLK->Q", "cp:sg13g2_dfrbp_1/ff/CLK->Q_N/rise", "r0:sg13g2_dllrq_1/ss/GATE_N->Q/fall", "refine:sg13g2_dlhq_1/tt/D->Q"] {
+        for key in [
+            "sg13g2_dfrbp_1/tt/CLK->Q",
+            "cp:sg13g2_dfrbp_1/ff/CLK->Q_N/rise",
+            "r0:sg13g2_dllrq_1/ss/GATE_N->Q/fall",
+            "refine:sg13g2_dlhq_1/tt/D->Q",
+        ] {
             check_key(key, &table()).unwrap();
         }
         for (key, word) in [
@@ -817,9 +1151,15 @@ mod tests {
             ("sg13g2_dfrbp_1/tt/CLK->Q/rise", "is not CELL/CORNER/ARC"),
             ("sg13g2_dfrbp_1/tt", "is not CELL/CORNER/ARC"),
             ("cp:sg13g2_dfrbp_1/tt/CLK->Q", "is not CELL/CORNER/ARC/EDGE"),
-            ("cp:sg13g2_dfrbp_1/tt/CLK->Q/up", "edge up is neither rise nor fall"),
+            (
+                "cp:sg13g2_dfrbp_1/tt/CLK->Q/up",
+                "edge up is neither rise nor fall",
+            ),
             ("r0:sg13g2_dfrbp_1/tt/CLK->Q/Rise", "edge Rise"),
-            ("refine:sg13g2_dfrbp_1/tt/CLK->Q/rise", "is not CELL/CORNER/ARC"),
+            (
+                "refine:sg13g2_dfrbp_1/tt/CLK->Q/rise",
+                "is not CELL/CORNER/ARC",
+            ),
             ("cp:sg13g2_dfrbp_1/TT/CLK->Q/rise", "unknown corner 'TT'"),
         ] {
             let error = key_error(key);
@@ -829,18 +1169,36 @@ mod tests {
 
     #[test]
     fn signoff_keys_name_a_check_and_a_known_cell() {
-        for key in ["busarc:goals", "busarc:liberty:ss/present", "busarc-ci:liberty:sg13g2_dfrbp_1/ff/present", "busarc:liberty:sg13g2_dfrbp_1/pins", "busarc-release:faults:drop_cp"] {
+        for key in [
+            "busarc:goals",
+            "busarc:liberty:ss/present",
+            "busarc-ci:liberty:sg13g2_dfrbp_1/ff/present",
+            "busarc:liberty:sg13g2_dfrbp_1/pins",
+            "busarc-release:faults:drop_cp",
+        ] {
             check_key(key, &table()).unwrap();
         }
         for (key, word) in [
-            ("busarc-relase:liberty:ss/present", "relase is not a signoff variant"),
+            (
+                "busarc-relase:liberty:ss/present",
+                "relase is not a signoff variant",
+            ),
             ("busarcs:liberty:ss/present", "unknown prefix busarcs:"),
             ("busarc:libery:ss/present", "signoff has no check libery"),
             ("busarc:liberty:", "empty item"),
-            ("busarc:liberty:nocell/tt/present", "cell nocell is not in the cell table"),
-            ("busarc:liberty:sg13g2_dfrbp_1/nokit/present", "unknown corner 'nokit'"),
+            (
+                "busarc:liberty:nocell/tt/present",
+                "cell nocell is not in the cell table",
+            ),
+            (
+                "busarc:liberty:sg13g2_dfrbp_1/nokit/present",
+                "unknown corner 'nokit'",
+            ),
             ("busarc:liberty:nokit/present", "unknown corner 'nokit'"),
-            ("busarc:liberty:sg13g2_dfrbp_1/tt/x/present", "is not CELL/CORNER/present"),
+            (
+                "busarc:liberty:sg13g2_dfrbp_1/tt/x/present",
+                "is not CELL/CORNER/present",
+            ),
             ("busarc-release:arcs:sg13g2_dfrbp_1", "accuracy gate"),
             ("busarc:reference", "accuracy gate"),
             ("median:tt", "accuracy gate"),
@@ -855,15 +1213,31 @@ mod tests {
 
     #[test]
     fn duplicates_in_either_order_and_every_problem_listed() {
-        let path = std::env::temp_dir().join(format!("busarc-pending-twice-{}", std::process::id()));
-        let rows = ["busarc:liberty:sg13g2_slgcp_1/tt/present  a", "part:wires  b", "busarc-release:liberty:sg13g2_slgcp_1/tt/present  c", "cq:x  d"];
-        for (order, repeated, first) in [([0, 1, 2, 3], ":3: busarc-release", "line 1"), ([2, 1, 0, 3], ":3: busarc:liberty", "line 1")] {
+        let path =
+            std::env::temp_dir().join(format!("busarc-pending-twice-{}", std::process::id()));
+        let rows = [
+            "busarc:liberty:sg13g2_slgcp_1/tt/present  a",
+            "part:wires  b",
+            "busarc-release:liberty:sg13g2_slgcp_1/tt/present  c",
+            "cq:x  d",
+        ];
+        for (order, repeated, first) in [
+            ([0, 1, 2, 3], ":3: busarc-release", "line 1"),
+            ([2, 1, 0, 3], ":3: busarc:liberty", "line 1"),
+        ] {
             let text: String = order.iter().map(|&i| format!("{}\n", rows[i])).collect();
             std::fs::write(&path, text).unwrap();
             let error = format!("{:#}", read_checked_pending(&path, &table()).unwrap_err());
-            assert!(error.contains(repeated) && error.contains(first) && error.contains(":4: cq:x"), "{error}");
+            assert!(
+                error.contains(repeated) && error.contains(first) && error.contains(":4: cq:x"),
+                "{error}"
+            );
         }
-        std::fs::write(&path, "part:wires  b\nbusarc-release:liberty:sg13g2_slgcp_1/tt/present  c\n").unwrap();
+        std::fs::write(
+            &path,
+            "part:wires  b\nbusarc-release:liberty:sg13g2_slgcp_1/tt/present  c\n",
+        )
+        .unwrap();
         assert_eq!(read_checked_pending(&path, &table()).unwrap().len(), 2);
         std::fs::write(&path, b"part:wires  b\n\xff\n").unwrap();
         assert!(read_checked_pending(&path, &table()).is_err());
@@ -875,11 +1249,17 @@ mod tests {
     fn unmeasured() -> Summary {
         let mut failed = summary(false, 2e-15);
         let edge = &mut failed.cells[0].edges[0];
-        (edge.stage, edge.worst_ratio, edge.worst_percent, edge.cp_node) = (None, None, None, None);
+        (
+            edge.stage,
+            edge.worst_ratio,
+            edge.worst_percent,
+            edge.cp_node,
+        ) = (None, None, None, None);
         edge.failure = Some("anchor run failed: ngspice exited with status 1".into());
         failed.cells[0].arcs[0].worst_ratio = None;
         failed.cells[0].arcs[0].reason = "rise anchor run failed".into();
-        failed.failed_runs = vec!["anchor sg13g2_dfrbp_1/tt/clk: ngspice exited with status 1".into()];
+        failed.failed_runs =
+            vec!["anchor sg13g2_dfrbp_1/tt/clk: ngspice exited with status 1".into()];
         failed
     }
 
@@ -899,12 +1279,21 @@ mod tests {
         assert_eq!(back.cells[0].edges[0].worst_ratio, None);
         assert_eq!(misses(&back)[0].0, "sg13g2_dfrbp_1/tt/CLK->Q");
         let markdown = std::fs::read_to_string(dir.join("tt.md")).unwrap();
-        assert!(markdown.contains("1 runs could not be measured"), "{markdown}");
+        assert!(
+            markdown.contains("1 runs could not be measured"),
+            "{markdown}"
+        );
 
         // listed or not, a run that could not measure fails the pending check
-        let listed = [row("sg13g2_dfrbp_1/tt/CLK->Q"), row("busarc:liberty:sg13g2_dfrbp_1/tt/present")];
+        let listed = [
+            row("sg13g2_dfrbp_1/tt/CLK->Q"),
+            row("busarc:liberty:sg13g2_dfrbp_1/tt/present"),
+        ];
         let error = check_pending(&back, &listed).unwrap_err().to_string();
-        assert!(error.contains("could not be measured") && error.contains("status 1"), "{error}");
+        assert!(
+            error.contains("could not be measured") && error.contains("status 1"),
+            "{error}"
+        );
         let mut measured = back.clone();
         measured.failed_runs.clear();
         assert!(check_pending(&measured, &listed).is_ok());
@@ -930,9 +1319,16 @@ mod tests {
         write(&dir, &summary(true, 2e-15)).unwrap();
         let path = dir.join("tt.json");
         let text = std::fs::read_to_string(&path).unwrap();
-        std::fs::write(&path, text.replacen("\"worst_ratio\": 0.5", "\"worst_ratio\": \"big\"", 1)).unwrap();
+        std::fs::write(
+            &path,
+            text.replacen("\"worst_ratio\": 0.5", "\"worst_ratio\": \"big\"", 1),
+        )
+        .unwrap();
         let error = format!("{:#}", read(&path).unwrap_err());
-        assert!(error.contains(&path.display().to_string()) && error.contains("big"), "{error}");
+        assert!(
+            error.contains(&path.display().to_string()) && error.contains("big"),
+            "{error}"
+        );
     }
 
     #[test]
@@ -945,7 +1341,10 @@ mod tests {
         assert_ne!(edited, text);
         std::fs::write(&path, edited).unwrap();
         let error = format!("{:#}", read(&path).unwrap_err());
-        assert!(error.contains(&path.display().to_string()) && error.contains("worst_ratio"), "{error}");
+        assert!(
+            error.contains(&path.display().to_string()) && error.contains("worst_ratio"),
+            "{error}"
+        );
     }
 
     #[test]
@@ -970,13 +1369,16 @@ mod tests {
         if let Err(error) = check_pending(&unfitted, &rows) {
             assert!(!error.to_string().contains("within tolerance"), "{error}");
         }
-        let error = check_pending(&summary(true, 2e-15), &rows[2..]).unwrap_err().to_string();
+        let error = check_pending(&summary(true, 2e-15), &rows[2..])
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("within tolerance"), "{error}");
     }
 
     #[test]
     fn garbled_pending_list_is_named() {
-        let path = std::env::temp_dir().join(format!("busarc-pending-garbled-{}", std::process::id()));
+        let path =
+            std::env::temp_dir().join(format!("busarc-pending-garbled-{}", std::process::id()));
         std::fs::write(&path, b"part:wires  not built yet\n\xff\xfe\n").unwrap();
         let error = format!("{:#}", read_pending(&path).unwrap_err());
         assert!(error.contains(&path.display().to_string()), "{error}");

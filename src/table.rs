@@ -37,8 +37,12 @@ impl Table {
         }
         let i = nearest_interval(&self.index_1, x);
         let j = nearest_interval(&self.index_2, y);
-        let inside = |index: &[f64], value: f64| value >= index[0] && value <= index[index.len() - 1];
-        Ok((self.cell_value(i, j, x, y), !(inside(&self.index_1, x) && inside(&self.index_2, y))))
+        let inside =
+            |index: &[f64], value: f64| value >= index[0] && value <= index[index.len() - 1];
+        Ok((
+            self.cell_value(i, j, x, y),
+            !(inside(&self.index_1, x) && inside(&self.index_2, y)),
+        ))
     }
 
     fn check_shape(&self) -> Result<()> {
@@ -91,7 +95,10 @@ fn check_index(index: &[f64], name: &str) -> Result<()> {
 }
 
 fn nearest_interval(index: &[f64], value: f64) -> usize {
-    index.partition_point(|&v| v <= value).saturating_sub(1).min(index.len() - 2)
+    index
+        .partition_point(|&v| v <= value)
+        .saturating_sub(1)
+        .min(index.len() - 2)
 }
 
 fn interval(index: &[f64], value: f64, name: &str) -> Result<usize> {
@@ -115,7 +122,11 @@ struct Misses {
 
 fn misses(xs: &[f64], ys: &[f64], model: &dyn Fn(f64, f64) -> f64, tolerance: f64) -> Misses {
     let table = Table::from_fn(xs, ys, model);
-    let mut found = Misses { along_1: vec![0.0; xs.len() - 1], along_2: vec![0.0; ys.len() - 1], cells: Vec::new() };
+    let mut found = Misses {
+        along_1: vec![0.0; xs.len() - 1],
+        along_2: vec![0.0; ys.len() - 1],
+        cells: Vec::new(),
+    };
     for i in 0..xs.len() - 1 {
         for j in 0..ys.len() - 1 {
             let xm = (xs[i] + xs[i + 1]) / 2.0;
@@ -125,7 +136,11 @@ fn misses(xs: &[f64], ys: &[f64], model: &dyn Fn(f64, f64) -> f64, tolerance: f6
                 let exact = model(x, y);
                 let error = (table.cell_value(i, j, x, y) - exact).abs();
                 let relative = error / exact.abs();
-                worst = if relative.is_nan() || worst.is_nan() { f64::NAN } else { worst.max(relative) };
+                worst = if relative.is_nan() || worst.is_nan() {
+                    f64::NAN
+                } else {
+                    worst.max(relative)
+                };
                 if error > tolerance * exact.abs() {
                     error / exact.abs()
                 } else {
@@ -135,10 +150,16 @@ fn misses(xs: &[f64], ys: &[f64], model: &dyn Fn(f64, f64) -> f64, tolerance: f6
             let along_x = miss(xm, ys[j]).max(miss(xm, ys[j + 1]));
             let along_y = miss(xs[i], ym).max(miss(xs[i + 1], ym));
             let centre = miss(xm, ym);
-            let (centre_x, centre_y) = if along_x >= along_y { (centre, 0.0) } else { (0.0, centre) };
+            let (centre_x, centre_y) = if along_x >= along_y {
+                (centre, 0.0)
+            } else {
+                (0.0, centre)
+            };
             found.along_1[i] = found.along_1[i].max(along_x).max(centre_x);
             found.along_2[j] = found.along_2[j].max(along_y).max(centre_y);
-            found.cells.push((worst, along_x > 0.0 || along_y > 0.0 || centre > 0.0));
+            found
+                .cells
+                .push((worst, along_x > 0.0 || along_y > 0.0 || centre > 0.0));
         }
     }
     found
@@ -199,18 +220,38 @@ pub struct Coarse {
     pub worst: f64,
 }
 
-pub fn coarse(index_1: &[f64], index_2: &[f64], model: &dyn Fn(f64, f64) -> f64, tolerance: f64) -> Result<Coarse> {
+pub fn coarse(
+    index_1: &[f64],
+    index_2: &[f64],
+    model: &dyn Fn(f64, f64) -> f64,
+    tolerance: f64,
+) -> Result<Coarse> {
     if index_1.len() < 2 || index_2.len() < 2 {
-        bail!("a table of {} by {} points has no cell", index_1.len(), index_2.len());
+        bail!(
+            "a table of {} by {} points has no cell",
+            index_1.len(),
+            index_2.len()
+        );
     }
     let found = misses(index_1, index_2, model, tolerance);
     if let Some(position) = found.cells.iter().position(|(miss, _)| miss.is_nan()) {
-        let (i, j) = (position / (index_2.len() - 1), position % (index_2.len() - 1));
-        bail!("the model gives no value in the cell at index_1 {:e}, index_2 {:e}", index_1[i], index_2[j]);
+        let (i, j) = (
+            position / (index_2.len() - 1),
+            position % (index_2.len() - 1),
+        );
+        bail!(
+            "the model gives no value in the cell at index_1 {:e}, index_2 {:e}",
+            index_1[i],
+            index_2[j]
+        );
     }
     Ok(Coarse {
         cells: found.cells.iter().filter(|(_, above)| *above).count(),
-        worst: found.cells.iter().map(|(miss, _)| *miss).fold(0.0, f64::max),
+        worst: found
+            .cells
+            .iter()
+            .map(|(miss, _)| *miss)
+            .fold(0.0, f64::max),
     })
 }
 
@@ -221,14 +262,17 @@ pub(crate) fn sample() -> Table {
     Table {
         index_1: vec![1.0, 2.0, 4.0],
         index_2: vec![10.0, 20.0, 50.0],
-        values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 7.0, 8.0], vec![5.0, 6.0, 13.0]],
+        values: vec![
+            vec![1.0, 2.0, 4.0],
+            vec![3.0, 7.0, 8.0],
+            vec![5.0, 6.0, 13.0],
+        ],
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
 
     #[test]
     fn bilinear_between_grid_points() {
@@ -242,7 +286,10 @@ mod tests {
     #[test]
     fn extended_reads_inside_and_past_the_ends() {
         let table = sample();
-        assert_eq!(table.extended(3.5, 26.0).unwrap(), (table.bilinear(3.5, 26.0).unwrap(), false));
+        assert_eq!(
+            table.extended(3.5, 26.0).unwrap(),
+            (table.bilinear(3.5, 26.0).unwrap(), false)
+        );
 
         // last interval of both axes, carried past 4.0 and 50.0
         let (value, outside) = table.extended(5.0, 60.0).unwrap();
@@ -366,7 +413,13 @@ mod tests {
     #[test]
     fn coarse_refuses_a_gap() {
         assert!(coarse(&[0.0], &[0.0, 1.0], &bent_past_one, 0.01).is_err());
-        let error = coarse(&[0.0, 1.0, 2.0], &[0.0, 1.0], &|x: f64, _: f64| if x > 1.2 { f64::NAN } else { 1.0 + x }, 0.01).unwrap_err();
+        let error = coarse(
+            &[0.0, 1.0, 2.0],
+            &[0.0, 1.0],
+            &|x: f64, _: f64| if x > 1.2 { f64::NAN } else { 1.0 + x },
+            0.01,
+        )
+        .unwrap_err();
         assert!(error.to_string().contains("index_1 1e0"), "{error}");
     }
 

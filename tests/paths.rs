@@ -37,7 +37,9 @@ fn small_library_matches_the_hand_lookup() {
     assert_eq!(outcome.cells.get("sg13g2_dfrbp_1"), Some(&4));
     assert_eq!(outcome.cells.len(), 1);
 
-    let [rise, fall] = outcome.comparisons.as_slice() else { panic!("two comparisons") };
+    let [rise, fall] = outcome.comparisons.as_slice() else {
+        panic!("two comparisons")
+    };
     assert!(rise.rising && !fall.rising);
     assert!((rise.lookup - 174.47578125e-12).abs() < 1e-18);
     assert!((fall.lookup - 153.333125e-12).abs() < 1e-18);
@@ -56,7 +58,10 @@ fn sample_library_maps_the_shift_register() {
 #[test]
 fn missing_cell_is_named_before_mapping() {
     let message = error_text(&options("tests/cases/paths_small.lib", "full", "full"));
-    assert!(message.contains("holds no sg13g2_dlhq_1, which design full needs"), "{message}");
+    assert!(
+        message.contains("holds no sg13g2_dlhq_1, which design full needs"),
+        "{message}"
+    );
 }
 
 #[test]
@@ -66,7 +71,14 @@ fn listed_cell_leaves_the_design_unmapped() {
     let message = error_text(&listed);
     assert!(message.contains("holds no sg13g2_"), "{message}");
 
-    listed.listed = ["sg13g2_slgcp_1", "sg13g2_sdfrbpq_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"].map(String::from).to_vec();
+    listed.listed = [
+        "sg13g2_slgcp_1",
+        "sg13g2_sdfrbpq_1",
+        "sg13g2_dlhq_1",
+        "sg13g2_dllrq_1",
+    ]
+    .map(String::from)
+    .to_vec();
     let outcome = run(&listed).unwrap();
     assert!(outcome.comparisons.is_empty());
     assert!(outcome.left_out.contains(&"sg13g2_slgcp_1".to_string()));
@@ -77,14 +89,21 @@ fn expected_count_mismatch_fails() {
     let mut options = options("tests/cases/paths_small.lib", "shift", "counts");
     options.cases = "tests/cases/paths_wrong_counts.toml".into();
     let message = error_text(&options);
-    assert!(message.contains("sg13g2_dfrbp_1 mapped 4, expected 3"), "{message}");
+    assert!(
+        message.contains("sg13g2_dfrbp_1 mapped 4, expected 3"),
+        "{message}"
+    );
 }
 
 #[test]
 fn sta_warning_fails() {
     let text = std::fs::read_to_string("tests/cases/paths_small.lib").unwrap();
     let last = text.rfind("cell_fall (delay_3x3)").unwrap();
-    let broken = format!("{}cell_fall (delay_9x9){}", &text[..last], &text[last + "cell_fall (delay_3x3)".len()..]);
+    let broken = format!(
+        "{}cell_fall (delay_9x9){}",
+        &text[..last],
+        &text[last + "cell_fall (delay_3x3)".len()..]
+    );
     let directory = scratch("broken-library");
     std::fs::create_dir_all(&directory).unwrap();
     let liberty = directory.join("paths_broken.lib");
@@ -101,21 +120,33 @@ fn missing_tools_fail() {
     let mut options = options("tests/cases/paths_small.lib", "shift", "tools");
     options.yosys = "nokit-yosys".into();
     let message = error_text(&options);
-    assert!(message.contains("yosys is missing: \"nokit-yosys\" is not on PATH"), "{message}");
+    assert!(
+        message.contains("yosys is missing: \"nokit-yosys\" is not on PATH"),
+        "{message}"
+    );
 
     options.yosys = "yosys".into();
     options.sta = "nokit-sta".into();
     let message = error_text(&options);
-    assert!(message.contains("sta is missing: \"nokit-sta\" is not on PATH"), "{message}");
+    assert!(
+        message.contains("sta is missing: \"nokit-sta\" is not on PATH"),
+        "{message}"
+    );
 }
 
 #[test]
 fn missing_inputs_fail() {
     let message = error_text(&options("build/lib/tt/nokit_tt.lib", "shift", "nolib"));
-    assert!(message.contains("cannot read library build/lib/tt/nokit_tt.lib"), "{message}");
+    assert!(
+        message.contains("cannot read library build/lib/tt/nokit_tt.lib"),
+        "{message}"
+    );
 
     let message = error_text(&options("tests/cases/paths_small.lib", "ring", "nodesign"));
-    assert!(message.contains("no design ring in tests/cases/paths.toml; it holds full, shift"), "{message}");
+    assert!(
+        message.contains("no design ring in tests/cases/paths.toml; it holds full, shift"),
+        "{message}"
+    );
 
     let mut no_script = options("tests/cases/paths_small.lib", "shift", "noscript");
     no_script.synth_script = "synth/nokit.tcl".into();

@@ -649,12 +649,18 @@ mod tests {
 
     #[test]
     fn garbled_table_is_named() {
-        let kit = read_kit(&scratch_file("garbled-index", &SMALL_KIT.replace("index_1 (\"0.01, 0.1\")", "index_1 (\"0.01, x\")")));
+        let kit = read_kit(&scratch_file(
+            "garbled-index",
+            &SMALL_KIT.replace("index_1 (\"0.01, 0.1\")", "index_1 (\"0.01, x\")"),
+        ));
         let message = match kit {
             Ok(kit) => error_text(kit.cell("test_buffer")),
             Err(error) => format!("{error:#}"),
         };
-        assert!(message.contains("index_1") && message.contains("\"x\" is not a number"), "{message}");
+        assert!(
+            message.contains("index_1") && message.contains("\"x\" is not a number"),
+            "{message}"
+        );
 
         let short = SMALL_KIT.replace("\"0.1, 0.2, 0.3\", \\\n", "");
         assert_ne!(short, SMALL_KIT);
@@ -671,15 +677,28 @@ mod tests {
     fn non_positive_max_capacitance_is_refused() {
         let kit = read_kit(&scratch_file("max-cap", SMALL_KIT)).unwrap();
         assert!(kit.cell("test_buffer").is_ok());
-        let tiny = scratch_file("max-cap-tiny", &SMALL_KIT.replace("max_capacitance : 0.1;", "max_capacitance : 1e-300;"));
+        let tiny = scratch_file(
+            "max-cap-tiny",
+            &SMALL_KIT.replace("max_capacitance : 0.1;", "max_capacitance : 1e-300;"),
+        );
         assert!(read_kit(&tiny).unwrap().cell("test_buffer").is_ok());
         for value in ["0", "-0.1"] {
-            let path = scratch_file("max-cap", &SMALL_KIT.replace("max_capacitance : 0.1;", &format!("max_capacitance : {value};")));
+            let path = scratch_file(
+                "max-cap",
+                &SMALL_KIT.replace(
+                    "max_capacitance : 0.1;",
+                    &format!("max_capacitance : {value};"),
+                ),
+            );
             let message = match read_kit(&path) {
                 Ok(kit) => error_text(kit.cell("test_buffer")),
                 Err(error) => format!("{error:#}"),
             };
-            assert!(message.contains("max_capacitance") && message.contains(&path.display().to_string()), "{value}: {message}");
+            assert!(
+                message.contains("max_capacitance")
+                    && message.contains(&path.display().to_string()),
+                "{value}: {message}"
+            );
         }
     }
 

@@ -103,7 +103,8 @@ impl Sequential {
 
 pub fn write(path: &Path, library: &Library) -> Result<()> {
     let text = render(library)?;
-    crate::files::write_atomic(path, text).with_context(|| format!("cannot write Liberty {}", path.display()))
+    crate::files::write_atomic(path, text)
+        .with_context(|| format!("cannot write Liberty {}", path.display()))
 }
 
 pub fn render(library: &Library) -> Result<String> {
@@ -457,9 +458,9 @@ fn trim_zeros(text: String) -> String {
 mod tests {
     use super::*;
     use crate::liberty::header::{OperatingConditions, Template};
-    use std::fs;
     use crate::liberty::kit::read_kit;
     use crate::liberty::test_support::*;
+    use std::fs;
 
     #[test]
     fn numbers_keep_six_significant_digits() {

@@ -19,7 +19,11 @@ pub fn check(tool: &str, log: &str, text: &str) -> Result<()> {
     if found.is_empty() {
         return Ok(());
     }
-    let shown: Vec<String> = found.iter().take(8).map(|(number, line)| format!("  {number}: {line}")).collect();
+    let shown: Vec<String> = found
+        .iter()
+        .take(8)
+        .map(|(number, line)| format!("  {number}: {line}"))
+        .collect();
     let more = match found.len() {
         0..=8 => String::new(),
         count => format!("\n  and {} more", count - 8),
@@ -36,7 +40,9 @@ mod tests {
     use super::*;
 
     fn case(name: &str) -> String {
-        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases")
+            .join(name);
         std::fs::read_to_string(&path).unwrap_or_else(|_| panic!("cannot read {}", path.display()))
     }
 
@@ -46,8 +52,14 @@ mod tests {
         let lines: Vec<usize> = alarms(&text).iter().map(|(number, _)| *number).collect();
         assert_eq!(lines, vec![7, 8, 16]);
         let message = format!("{:#}", check("yosys", "yosys.log", &text).unwrap_err());
-        assert!(message.starts_with("yosys printed 3 warning or error lines (log yosys.log)"), "{message}");
-        assert!(message.contains("Merged scl conversion failed"), "{message}");
+        assert!(
+            message.starts_with("yosys printed 3 warning or error lines (log yosys.log)"),
+            "{message}"
+        );
+        assert!(
+            message.contains("Merged scl conversion failed"),
+            "{message}"
+        );
     }
 
     #[test]

@@ -77,7 +77,8 @@ mod tests {
         // Past the last slew and load: t = 1.5 from 2 to 4, u = 4/3 from 20 to 50
         let t = 1.5;
         let u = 40.0 / 30.0;
-        let expected = (1.0 - t) * (1.0 - u) * 7.0 + (1.0 - t) * u * 8.0 + t * (1.0 - u) * 6.0 + t * u * 13.0;
+        let expected =
+            (1.0 - t) * (1.0 - u) * 7.0 + (1.0 - t) * u * 8.0 + t * (1.0 - u) * 6.0 + t * u * 13.0;
         let lookup = value(5.0, 60.0);
         assert!((lookup.value - expected).abs() < 1e-12);
         assert!(lookup.outside);
@@ -109,13 +110,20 @@ mod tests {
 
         let mut unsorted = sample();
         unsorted.index_2 = vec![10.0, 50.0, 20.0];
-        assert!(message(bilinear(&unsorted, 2.0, 20.0)).contains("index_2 is not strictly increasing"));
+        assert!(
+            message(bilinear(&unsorted, 2.0, 20.0)).contains("index_2 is not strictly increasing")
+        );
 
         let mut hole = sample();
         hole.values[2][0] = f64::NAN;
         assert!(message(bilinear(&hole, 2.0, 20.0)).contains("row 2 holds a value"));
 
-        let single = Table { index_1: vec![1.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 2.0]] };
-        assert!(message(bilinear(&single, 1.0, 1.5)).contains("index_1 needs at least two points, has 1"));
+        let single = Table {
+            index_1: vec![1.0],
+            index_2: vec![1.0, 2.0],
+            values: vec![vec![1.0, 2.0]],
+        };
+        assert!(message(bilinear(&single, 1.0, 1.5))
+            .contains("index_1 needs at least two points, has 1"));
     }
 }

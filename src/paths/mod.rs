@@ -86,7 +86,8 @@ pub struct Outcome {
 }
 
 pub fn read_cases(path: &Path) -> Result<Cases> {
-    let text = fs::read_to_string(path).with_context(|| format!("cannot read cases file {}", path.display()))?;
+    let text = fs::read_to_string(path)
+        .with_context(|| format!("cannot read cases file {}", path.display()))?;
     toml::from_str(&text).with_context(|| format!("cases file {} does not parse", path.display()))
 }
 
@@ -94,7 +95,12 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let cases = read_cases(&options.cases)?;
     let case = cases.designs.get(&options.design).ok_or_else(|| {
         let known: Vec<&str> = cases.designs.keys().map(String::as_str).collect();
-        anyhow!("no design {} in {}; it holds {}", options.design, options.cases.display(), known.join(", "))
+        anyhow!(
+            "no design {} in {}; it holds {}",
+            options.design,
+            options.cases.display(),
+            known.join(", ")
+        )
     })?;
     if !case.cells.contains_key(&case.observed_cell) {
         bail!(
@@ -109,7 +115,12 @@ pub fn run(options: &Options) -> Result<Outcome> {
     // A cell left out of the library and listed as such leaves the design unmapped, as a
     // listed miss; any other missing cell fails.
     let library_pins = pins::read(&options.liberty)?;
-    let missing: Vec<String> = case.cells.keys().filter(|cell| !library_pins.cells.contains_key(*cell)).cloned().collect();
+    let missing: Vec<String> = case
+        .cells
+        .keys()
+        .filter(|cell| !library_pins.cells.contains_key(*cell))
+        .cloned()
+        .collect();
     for cell in &missing {
         if !options.listed.contains(cell) {
             bail!(
@@ -120,12 +131,21 @@ pub fn run(options: &Options) -> Result<Outcome> {
         }
     }
     if !missing.is_empty() {
-        return Ok(Outcome { dir: options.out.clone(), cells: BTreeMap::new(), comparisons: Vec::new(), left_out: missing });
+        return Ok(Outcome {
+            dir: options.out.clone(),
+            cells: BTreeMap::new(),
+            comparisons: Vec::new(),
+            left_out: missing,
+        });
     }
 
     // Without the compared arc OpenSTA would only warn of an unconstrained endpoint.
     let arc = (case.clock_pin.clone(), case.observed_pin.clone());
-    if !library_pins.cells.get(&case.observed_cell).is_some_and(|cell| cell.edge_arcs.contains(&arc)) {
+    if !library_pins
+        .cells
+        .get(&case.observed_cell)
+        .is_some_and(|cell| cell.edge_arcs.contains(&arc))
+    {
         bail!(
             "library {} lacks the edge arc {} to {} of {}, which design {} compares",
             options.liberty.display(),
@@ -144,7 +164,10 @@ pub fn run(options: &Options) -> Result<Outcome> {
             header.slew_derate_from_library
         );
     }
-    let units = Units { time: header.time_scale()?, cap: header.cap_scale()? };
+    let units = Units {
+        time: header.time_scale()?,
+        cap: header.cap_scale()?,
+    };
 
     let constraints = sdc::read(&case.sdc)?;
     let clock_slew = constraints.clock_transition()? * units.time;
@@ -164,7 +187,11 @@ pub fn run(options: &Options) -> Result<Outcome> {
     }
 
     // MAPPING
-    let combinational = if library_pins.has_combinational_cell() { "1" } else { "0" };
+    let combinational = if library_pins.has_combinational_cell() {
+        "1"
+    } else {
+        "0"
+    };
     let yosys_log = dir.join("yosys.log");
     let mut yosys = Command::new(&options.yosys);
     yosys
@@ -181,9 +208,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
     logs::check("yosys", &yosys_log.display().to_string(), &text)?;
 
     let cells = read_cell_counts(&stat)?;
-    check_counts(&case.cells, &cells).with_context(|| {
-        format!("design {} on {}", options.design, options.liberty.display())
-    })?;
+    check_counts(&case.cells, &cells)
+        .with_context(|| format!("design {} on {}", options.design, options.liberty.display()))?;
 
     // TIMING
     let sta_log = dir.join("sta.log");
@@ -198,11 +224,25 @@ pub fn run(options: &Options) -> Result<Outcome> {
         .env("BUSARC_CLOCK_PIN", &case.clock_pin);
     let text = run_tool("sta", sta, &sta_log)?;
     logs::check("sta", &sta_log.display().to_string(), &text)?;
-    let output = sta_output::parse(&text).with_context(|| format!("OpenSTA output in {}", sta_log.display()))?;
+    let output = sta_output::parse(&text)
+        .with_context(|| format!("OpenSTA output in {}", sta_log.display()))?;
 
     // ONE REGISTER AGAINST THE TABLE
-    let comparisons = compare(&output, &kit, &library_pins, &constraints, case, units, clock_slew)?;
-    Ok(Outcome { dir, cells, comparisons, left_out: Vec::new() })
+    let comparisons = compare(
+        &output,
+        &kit,
+        &library_pins,
+        &constraints,
+        case,
+        units,
+        clock_slew,
+    )?;
+    Ok(Outcome {
+        dir,
+        cells,
+        comparisons,
+        left_out: Vec::new(),
+    })
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -215,7 +255,10 @@ fn run_tool(name: &str, mut command: Command, log: &Path) -> Result<String> {
     let output = match command.output() {
         Ok(output) => output,
         Err(error) if error.kind() == ErrorKind::NotFound => {
-            bail!("{name} is missing: {:?} is not on PATH", command.get_program())
+            bail!(
+                "{name} is missing: {:?} is not on PATH",
+                command.get_program()
+            )
         }
         Err(error) => return Err(error).with_context(|| format!("cannot start {name}")),
     };
@@ -226,34 +269,56 @@ fn run_tool(name: &str, mut command: Command, log: &Path) -> Result<String> {
     );
     fs::write(log, &text).with_context(|| format!("cannot write {}", log.display()))?;
     if !output.status.success() {
-        let first = logs::alarms(&text).first().map(|(_, line)| line.to_string()).unwrap_or_default();
-        bail!("{name} failed ({}), log {}: {first}", output.status, log.display());
+        let first = logs::alarms(&text)
+            .first()
+            .map(|(_, line)| line.to_string())
+            .unwrap_or_default();
+        bail!(
+            "{name} failed ({}), log {}: {first}",
+            output.status,
+            log.display()
+        );
     }
     Ok(text)
 }
 
 pub fn read_cell_counts(path: &Path) -> Result<BTreeMap<String, usize>> {
-    let text = fs::read_to_string(path).with_context(|| format!("cannot read Yosys statistics {}", path.display()))?;
-    let json: serde_json::Value =
-        serde_json::from_str(&text).with_context(|| format!("Yosys statistics {} do not parse", path.display()))?;
+    let text = fs::read_to_string(path)
+        .with_context(|| format!("cannot read Yosys statistics {}", path.display()))?;
+    let json: serde_json::Value = serde_json::from_str(&text)
+        .with_context(|| format!("Yosys statistics {} do not parse", path.display()))?;
     let counts = json
         .pointer("/design/num_cells_by_type")
         .and_then(|counts| counts.as_object())
-        .ok_or_else(|| anyhow!("Yosys statistics {} hold no design cell counts", path.display()))?;
+        .ok_or_else(|| {
+            anyhow!(
+                "Yosys statistics {} hold no design cell counts",
+                path.display()
+            )
+        })?;
     counts
         .iter()
         .map(|(cell, count)| {
-            let count = count
-                .as_u64()
-                .ok_or_else(|| anyhow!("Yosys statistics {}: count of {cell} is {count}", path.display()))?;
+            let count = count.as_u64().ok_or_else(|| {
+                anyhow!(
+                    "Yosys statistics {}: count of {cell} is {count}",
+                    path.display()
+                )
+            })?;
             Ok((cell.clone(), count as usize))
         })
         .collect()
 }
 
-pub fn check_counts(expected: &BTreeMap<String, usize>, mapped: &BTreeMap<String, usize>) -> Result<()> {
+pub fn check_counts(
+    expected: &BTreeMap<String, usize>,
+    mapped: &BTreeMap<String, usize>,
+) -> Result<()> {
     let mut misses = Vec::new();
-    for cell in expected.keys().chain(mapped.keys().filter(|cell| !expected.contains_key(*cell))) {
+    for cell in expected
+        .keys()
+        .chain(mapped.keys().filter(|cell| !expected.contains_key(*cell)))
+    {
         let want = expected.get(cell).copied().unwrap_or(0);
         let got = mapped.get(cell).copied().unwrap_or(0);
         if want != got {
@@ -278,14 +343,26 @@ pub fn observed_load(
     for pin in &output.pins {
         match pin.direction.as_str() {
             "output" => {}
-            "input" => load += library_pins.pin(&pin.cell, &pin.library_pin)?.for_max_path(rising),
-            other => bail!("pin {} on net {} is {other}, the load sum takes inputs only", pin.name, output.net),
+            "input" => {
+                load += library_pins
+                    .pin(&pin.cell, &pin.library_pin)?
+                    .for_max_path(rising)
+            }
+            other => bail!(
+                "pin {} on net {} is {other}, the load sum takes inputs only",
+                pin.name,
+                output.net
+            ),
         }
     }
     for port in &output.ports {
         match port.direction.as_str() {
             "output" => load += constraints.port_load(&port.name),
-            other => bail!("port {} on net {} is {other}, the load sum takes outputs only", port.name, output.net),
+            other => bail!(
+                "port {} on net {} is {other}, the load sum takes outputs only",
+                port.name,
+                output.net
+            ),
         }
     }
     Ok(load)
@@ -300,9 +377,17 @@ fn compare(
     units: Units,
     clock_slew: f64,
 ) -> Result<Vec<Comparison>> {
-    let drivers: Vec<_> = output.pins.iter().filter(|pin| pin.direction == "output").collect();
+    let drivers: Vec<_> = output
+        .pins
+        .iter()
+        .filter(|pin| pin.direction == "output")
+        .collect();
     let [driver] = drivers.as_slice() else {
-        bail!("net {} has {} driver pins, the comparison needs one", output.net, drivers.len());
+        bail!(
+            "net {} has {} driver pins, the comparison needs one",
+            output.net,
+            drivers.len()
+        );
     };
     if driver.cell != case.observed_cell || driver.library_pin != case.observed_pin {
         bail!(
@@ -317,14 +402,25 @@ fn compare(
     let register = driver
         .name
         .strip_suffix(&format!("/{}", driver.library_pin))
-        .ok_or_else(|| anyhow!("driver pin {} does not end in /{}", driver.name, driver.library_pin))?;
+        .ok_or_else(|| {
+            anyhow!(
+                "driver pin {} does not end in /{}",
+                driver.name,
+                driver.library_pin
+            )
+        })?;
     let clock_pin = format!("{register}/{}", case.clock_pin);
 
     let (timing_type, tables) = clock_arc(kit, &driver.cell, &driver.library_pin, &case.clock_pin)?;
     let clock_rising = match timing_type.as_str() {
         "rising_edge" => true,
         "falling_edge" => false,
-        other => bail!("{} {} to {} is {other}", driver.cell, case.clock_pin, driver.library_pin),
+        other => bail!(
+            "{} {} to {} is {other}",
+            driver.cell,
+            case.clock_pin,
+            driver.library_pin
+        ),
     };
 
     let mut comparisons = Vec::new();
@@ -338,10 +434,16 @@ fn compare(
         let clock = arc.point(&clock_pin)?;
         let out = arc.point(&driver.name)?;
         if clock.rising != clock_rising {
-            bail!("OpenSTA launches {} on the other clock edge than the {timing_type} table", driver.name);
+            bail!(
+                "OpenSTA launches {} on the other clock edge than the {timing_type} table",
+                driver.name
+            );
         }
         if out.rising != rising {
-            bail!("the {edge} path report of OpenSTA shows {} on the other edge", driver.name);
+            bail!(
+                "the {edge} path report of OpenSTA shows {} on the other edge",
+                driver.name
+            );
         }
 
         let sta_slew = clock.slew * units.time;
@@ -354,7 +456,10 @@ fn compare(
         }
 
         let load = observed_load(output, library_pins, constraints, rising)? * units.cap;
-        let sta_cap = out.cap.ok_or_else(|| anyhow!("OpenSTA printed no load on {}", driver.name))? * units.cap;
+        let sta_cap = out
+            .cap
+            .ok_or_else(|| anyhow!("OpenSTA printed no load on {}", driver.name))?
+            * units.cap;
         if (sta_cap - load).abs() > PRINTED_RESOLUTION * units.cap {
             bail!(
                 "OpenSTA sees load {:.6} on {}, the library pins and set_load sum to {:.6}",
@@ -369,7 +474,14 @@ fn compare(
             .iter()
             .find(|(name, _)| name == kind)
             .map(|(_, table)| table)
-            .ok_or_else(|| anyhow!("{} {} to {} has no {kind} table", driver.cell, case.clock_pin, driver.library_pin))?;
+            .ok_or_else(|| {
+                anyhow!(
+                    "{} {} to {} has no {kind} table",
+                    driver.cell,
+                    case.clock_pin,
+                    driver.library_pin
+                )
+            })?;
         let found = lookup::bilinear(table, clock_slew, load)?;
 
         comparisons.push(Comparison {
@@ -391,7 +503,12 @@ fn compare(
     Ok(comparisons)
 }
 
-fn clock_arc(kit: &KitLibrary, cell: &str, pin: &str, clock_pin: &str) -> Result<(String, Vec<(String, Table)>)> {
+fn clock_arc(
+    kit: &KitLibrary,
+    cell: &str,
+    pin: &str,
+    clock_pin: &str,
+) -> Result<(String, Vec<(String, Table)>)> {
     let found = kit.cell(cell)?;
     let output = found
         .pins
@@ -406,7 +523,10 @@ fn clock_arc(kit: &KitLibrary, cell: &str, pin: &str, clock_pin: &str) -> Result
     match arcs.as_slice() {
         [arc] => Ok((arc.timing_type.clone(), arc.tables.clone())),
         [] => bail!("library cell {cell} has no edge arc from {clock_pin} to {pin}"),
-        _ => bail!("library cell {cell} has {} edge arcs from {clock_pin} to {pin}", arcs.len()),
+        _ => bail!(
+            "library cell {cell} has {} edge arcs from {clock_pin} to {pin}",
+            arcs.len()
+        ),
     }
 }
 
@@ -437,7 +557,10 @@ mod tests {
     }
 
     fn counts(pairs: &[(&str, usize)]) -> BTreeMap<String, usize> {
-        pairs.iter().map(|(cell, count)| (cell.to_string(), *count)).collect()
+        pairs
+            .iter()
+            .map(|(cell, count)| (cell.to_string(), *count))
+            .collect()
     }
 
     #[test]
@@ -450,11 +573,23 @@ mod tests {
     fn count_mismatch_fails_both_ways() {
         let expected = counts(&[("sg13g2_dfrbp_1", 4)]);
         for (mapped, message) in [
-            (counts(&[("sg13g2_dfrbp_1", 3)]), "sg13g2_dfrbp_1 mapped 3, expected 4"),
-            (counts(&[("sg13g2_dfrbp_1", 5)]), "sg13g2_dfrbp_1 mapped 5, expected 4"),
+            (
+                counts(&[("sg13g2_dfrbp_1", 3)]),
+                "sg13g2_dfrbp_1 mapped 3, expected 4",
+            ),
+            (
+                counts(&[("sg13g2_dfrbp_1", 5)]),
+                "sg13g2_dfrbp_1 mapped 5, expected 4",
+            ),
             (counts(&[]), "sg13g2_dfrbp_1 mapped 0, expected 4"),
-            (counts(&[("sg13g2_dfrbp_1", 4), ("$_NOT_", 1)]), "$_NOT_ mapped 1, expected 0"),
-            (counts(&[("sg13g2_dfrbpq_1", 4)]), "sg13g2_dfrbp_1 mapped 0, expected 4; sg13g2_dfrbpq_1 mapped 4, expected 0"),
+            (
+                counts(&[("sg13g2_dfrbp_1", 4), ("$_NOT_", 1)]),
+                "$_NOT_ mapped 1, expected 0",
+            ),
+            (
+                counts(&[("sg13g2_dfrbpq_1", 4)]),
+                "sg13g2_dfrbp_1 mapped 0, expected 4; sg13g2_dfrbpq_1 mapped 4, expected 0",
+            ),
         ] {
             let text = format!("{:#}", check_counts(&expected, &mapped).unwrap_err());
             assert!(text.contains(message), "{text}");
@@ -463,7 +598,8 @@ mod tests {
 
     #[test]
     fn garbled_statistics_fail() {
-        let directory = std::env::temp_dir().join(format!("busarc-paths-stat-{}", std::process::id()));
+        let directory =
+            std::env::temp_dir().join(format!("busarc-paths-stat-{}", std::process::id()));
         fs::create_dir_all(&directory).unwrap();
         let write = |name: &str, text: &str| {
             let path = directory.join(name);
@@ -471,19 +607,43 @@ mod tests {
             path
         };
 
-        let good = write("good.json", r#"{"design": {"num_cells_by_type": {"sg13g2_dfrbp_1": 4}}}"#);
-        assert_eq!(read_cell_counts(&good).unwrap(), counts(&[("sg13g2_dfrbp_1", 4)]));
+        let good = write(
+            "good.json",
+            r#"{"design": {"num_cells_by_type": {"sg13g2_dfrbp_1": 4}}}"#,
+        );
+        assert_eq!(
+            read_cell_counts(&good).unwrap(),
+            counts(&[("sg13g2_dfrbp_1", 4)])
+        );
 
         for (name, text, expected) in [
-            ("cut.json", r#"{"design": {"num_cells_by_type": {"#, "do not parse"),
-            ("modules.json", r#"{"modules": {}}"#, "hold no design cell counts"),
-            ("negative.json", r#"{"design": {"num_cells_by_type": {"sg13g2_dfrbp_1": -4}}}"#, "count of sg13g2_dfrbp_1 is -4"),
+            (
+                "cut.json",
+                r#"{"design": {"num_cells_by_type": {"#,
+                "do not parse",
+            ),
+            (
+                "modules.json",
+                r#"{"modules": {}}"#,
+                "hold no design cell counts",
+            ),
+            (
+                "negative.json",
+                r#"{"design": {"num_cells_by_type": {"sg13g2_dfrbp_1": -4}}}"#,
+                "count of sg13g2_dfrbp_1 is -4",
+            ),
         ] {
             let message = format!("{:#}", read_cell_counts(&write(name, text)).unwrap_err());
             assert!(message.contains(expected), "{name}: {message}");
         }
-        let message = format!("{:#}", read_cell_counts(&directory.join("absent.json")).unwrap_err());
-        assert!(message.contains("cannot read Yosys statistics"), "{message}");
+        let message = format!(
+            "{:#}",
+            read_cell_counts(&directory.join("absent.json")).unwrap_err()
+        );
+        assert!(
+            message.contains("cannot read Yosys statistics"),
+            "{message}"
+        );
         fs::remove_dir_all(&directory).unwrap();
     }
 
@@ -504,7 +664,10 @@ mod tests {
     #[test]
     fn arrival_limit_both_signs() {
         for difference in [0.499e-12, -0.499e-12, 0.0] {
-            assert!(check_arrival(&comparison(difference)).is_ok(), "{difference}");
+            assert!(
+                check_arrival(&comparison(difference)).is_ok(),
+                "{difference}"
+            );
         }
         for difference in [0.501e-12, -0.501e-12, f64::NAN] {
             let message = format!("{:#}", check_arrival(&comparison(difference)).unwrap_err());
@@ -544,7 +707,15 @@ mod tests {
     }
 
     fn point(pin: &str, rising: bool, cap: Option<f64>, slew: f64, time: f64) -> PathPoint {
-        PathPoint { pin: pin.into(), cell: "sg13g2_dfrbp_1".into(), rising, cap, slew, delay: time, time }
+        PathPoint {
+            pin: pin.into(),
+            cell: "sg13g2_dfrbp_1".into(),
+            rising,
+            cap,
+            slew,
+            delay: time,
+            time,
+        }
     }
 
     fn report(output_pin: &str, rise: (f64, f64), fall: (f64, f64), clock_slew: f64) -> StaOutput {
@@ -558,7 +729,12 @@ mod tests {
         StaOutput {
             net: "shift.q[0]".into(),
             pins: vec![
-                NetPin { name: "_5_/D".into(), direction: "input".into(), cell: "sg13g2_dfrbp_1".into(), library_pin: "D".into() },
+                NetPin {
+                    name: "_5_/D".into(),
+                    direction: "input".into(),
+                    cell: "sg13g2_dfrbp_1".into(),
+                    library_pin: "D".into(),
+                },
                 NetPin {
                     name: format!("_4_/{output_pin}"),
                     direction: "output".into(),
@@ -566,7 +742,10 @@ mod tests {
                     library_pin: output_pin.into(),
                 },
             ],
-            ports: vec![NetPort { name: "q[0]".into(), direction: "output".into() }],
+            ports: vec![NetPort {
+                name: "q[0]".into(),
+                direction: "output".into(),
+            }],
             arcs: vec![arc(true, rise), arc(false, fall)],
         }
     }
@@ -578,9 +757,20 @@ mod tests {
     fn compare_on(output: &StaOutput, observed_pin: &str) -> Result<Vec<Comparison>> {
         let mut small = small();
         small.case.observed_pin = observed_pin.into();
-        let units = Units { time: 1e-9, cap: 1e-12 };
+        let units = Units {
+            time: 1e-9,
+            cap: 1e-12,
+        };
         let slew = small.constraints.clock_transition().unwrap() * units.time;
-        compare(output, &small.kit, &small.pins, &small.constraints, &small.case, units, slew)
+        compare(
+            output,
+            &small.kit,
+            &small.pins,
+            &small.constraints,
+            &small.case,
+            units,
+            slew,
+        )
     }
 
     const RISE: (f64, f64) = (0.0119, 0.174476);
@@ -599,7 +789,10 @@ mod tests {
 
     #[test]
     fn doubled_arrival_fails() {
-        let message = format!("{:#}", run_compare(&report("Q", (RISE.0, 2.0 * RISE.1), FALL, 0.075)).unwrap_err());
+        let message = format!(
+            "{:#}",
+            run_compare(&report("Q", (RISE.0, 2.0 * RISE.1), FALL, 0.075)).unwrap_err()
+        );
         assert!(message.contains("_4_ CLK to Q rise"), "{message}");
     }
 
@@ -614,18 +807,34 @@ mod tests {
 
     #[test]
     fn other_output_table_fails() {
-        let message = format!("{:#}", run_compare(&report("Q_N", RISE, FALL, 0.075)).unwrap_err());
-        assert!(message.contains("driven by sg13g2_dfrbp_1 Q_N, the case compares sg13g2_dfrbp_1 Q"), "{message}");
-        let message = format!("{:#}", compare_on(&report("Q_N", RISE, FALL, 0.075), "Q_N").unwrap_err());
+        let message = format!(
+            "{:#}",
+            run_compare(&report("Q_N", RISE, FALL, 0.075)).unwrap_err()
+        );
+        assert!(
+            message.contains("driven by sg13g2_dfrbp_1 Q_N, the case compares sg13g2_dfrbp_1 Q"),
+            "{message}"
+        );
+        let message = format!(
+            "{:#}",
+            compare_on(&report("Q_N", RISE, FALL, 0.075), "Q_N").unwrap_err()
+        );
         assert!(message.contains("_4_ CLK to Q_N rise"), "{message}");
-        let message = format!("{:#}", compare_on(&report("Q", RISE, FALL, 0.075), "Q_N").unwrap_err());
-        assert!(message.contains("driven by sg13g2_dfrbp_1 Q, the case compares sg13g2_dfrbp_1 Q_N"), "{message}");
+        let message = format!(
+            "{:#}",
+            compare_on(&report("Q", RISE, FALL, 0.075), "Q_N").unwrap_err()
+        );
+        assert!(
+            message.contains("driven by sg13g2_dfrbp_1 Q, the case compares sg13g2_dfrbp_1 Q_N"),
+            "{message}"
+        );
     }
 
     // TIMED ARC BEFORE THE TOOLS
     // A Yosys that is not on PATH shows whether the step got as far as mapping.
     fn without_yosys(liberty: &Path, cases: &Path, name: &str) -> String {
-        let out = std::env::temp_dir().join(format!("busarc-paths-arc-{name}-{}", std::process::id()));
+        let out =
+            std::env::temp_dir().join(format!("busarc-paths-arc-{name}-{}", std::process::id()));
         let options = Options {
             liberty: liberty.to_path_buf(),
             design: "shift".into(),
@@ -665,44 +874,93 @@ mod tests {
         let timing = block.find("      timing ()").unwrap();
         for (name, replacement) in [
             ("no-q-arc", format!("{}    }}\n", &block[..timing])),
-            ("d-to-q", block.replacen("related_pin : \"CLK\"", "related_pin : \"D\"", 1)),
-            ("combinational", block.replacen("timing_type : rising_edge", "timing_type : combinational", 1)),
+            (
+                "d-to-q",
+                block.replacen("related_pin : \"CLK\"", "related_pin : \"D\"", 1),
+            ),
+            (
+                "combinational",
+                block.replacen(
+                    "timing_type : rising_edge",
+                    "timing_type : combinational",
+                    1,
+                ),
+            ),
         ] {
-            let liberty = edited(&format!("{name}.lib"), "tests/cases/paths_small.lib", |text| text.replacen(block, &replacement, 1));
+            let liberty = edited(
+                &format!("{name}.lib"),
+                "tests/cases/paths_small.lib",
+                |text| text.replacen(block, &replacement, 1),
+            );
             let message = without_yosys(&liberty, &cases, name);
             let _ = fs::remove_file(&liberty);
-            assert!(message.contains(&format!("{} lacks the edge arc CLK to Q of sg13g2_dfrbp_1, which design shift compares", liberty.display())), "{name}: {message}");
+            assert!(
+                message.contains(&format!(
+                    "{} lacks the edge arc CLK to Q of sg13g2_dfrbp_1, which design shift compares",
+                    liberty.display()
+                )),
+                "{name}: {message}"
+            );
         }
 
-        let unknown = edited("cases-pin.toml", "tests/cases/paths.toml", |text| text.replacen("observed_pin = \"Q\"", "observed_pin = \"QQ\"", 1));
+        let unknown = edited("cases-pin.toml", "tests/cases/paths.toml", |text| {
+            text.replacen("observed_pin = \"Q\"", "observed_pin = \"QQ\"", 1)
+        });
         let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &unknown, "pin");
         let _ = fs::remove_file(&unknown);
-        assert!(message.contains("lacks the edge arc CLK to QQ of sg13g2_dfrbp_1"), "{message}");
+        assert!(
+            message.contains("lacks the edge arc CLK to QQ of sg13g2_dfrbp_1"),
+            "{message}"
+        );
     }
 
     #[test]
     fn compared_cell_must_be_one_of_the_design() {
-        let cases = edited("cases-cell.toml", "tests/cases/paths.toml", |text| text.replacen("observed_cell = \"sg13g2_dfrbp_1\"", "observed_cell = \"sg13g2_dlhq_1\"", 1));
+        let cases = edited("cases-cell.toml", "tests/cases/paths.toml", |text| {
+            text.replacen(
+                "observed_cell = \"sg13g2_dfrbp_1\"",
+                "observed_cell = \"sg13g2_dlhq_1\"",
+                1,
+            )
+        });
         let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &cases, "cell");
         let _ = fs::remove_file(&cases);
-        assert!(message.contains("design shift in") && message.contains("compares sg13g2_dlhq_1, which is not among its cells"), "{message}");
-        let cases = edited("cases-no-cell.toml", "tests/cases/paths.toml", |text| text.replacen("observed_cell = \"sg13g2_dfrbp_1\"\n", "", 1));
+        assert!(
+            message.contains("design shift in")
+                && message.contains("compares sg13g2_dlhq_1, which is not among its cells"),
+            "{message}"
+        );
+        let cases = edited("cases-no-cell.toml", "tests/cases/paths.toml", |text| {
+            text.replacen("observed_cell = \"sg13g2_dfrbp_1\"\n", "", 1)
+        });
         let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &cases, "no-cell");
         let _ = fs::remove_file(&cases);
-        assert!(message.contains("does not parse") && message.contains("observed_cell"), "{message}");
+        assert!(
+            message.contains("does not parse") && message.contains("observed_cell"),
+            "{message}"
+        );
     }
 
     #[test]
     fn slew_and_load_agree_to_the_printed_digit() {
         assert!(run_compare(&report("Q", RISE, FALL, 0.075 + 0.9e-6)).is_ok());
-        let message = format!("{:#}", run_compare(&report("Q", RISE, FALL, 0.075 + 1.1e-6)).unwrap_err());
+        let message = format!(
+            "{:#}",
+            run_compare(&report("Q", RISE, FALL, 0.075 + 1.1e-6)).unwrap_err()
+        );
         assert!(message.contains("is the clock propagated"), "{message}");
-        let message = format!("{:#}", run_compare(&report("Q", RISE, FALL, 0.0)).unwrap_err());
+        let message = format!(
+            "{:#}",
+            run_compare(&report("Q", RISE, FALL, 0.0)).unwrap_err()
+        );
         assert!(message.contains("slew 0.000000 at _4_/CLK"), "{message}");
 
         assert!(run_compare(&report("Q", (RISE.0 - 0.9e-6, RISE.1), FALL, 0.075)).is_ok());
         for cap in [RISE.0 - 1.1e-6, RISE.0 + 1.1e-6] {
-            let message = format!("{:#}", run_compare(&report("Q", (cap, RISE.1), FALL, 0.075)).unwrap_err());
+            let message = format!(
+                "{:#}",
+                run_compare(&report("Q", (cap, RISE.1), FALL, 0.075)).unwrap_err()
+            );
             assert!(message.contains("sum to 0.011900"), "{message}");
         }
     }
@@ -711,11 +969,14 @@ mod tests {
     fn unexpected_report_shapes_fail() {
         let mut falling_clock = report("Q", RISE, FALL, 0.075);
         falling_clock.arcs[0].points[0].rising = false;
-        assert!(format!("{:#}", run_compare(&falling_clock).unwrap_err()).contains("other clock edge"));
+        assert!(
+            format!("{:#}", run_compare(&falling_clock).unwrap_err()).contains("other clock edge")
+        );
 
         let mut wrong_edge = report("Q", RISE, FALL, 0.075);
         wrong_edge.arcs[1].points[1].rising = true;
-        assert!(format!("{:#}", run_compare(&wrong_edge).unwrap_err()).contains("fall path report of OpenSTA shows _4_/Q on the other edge"));
+        assert!(format!("{:#}", run_compare(&wrong_edge).unwrap_err())
+            .contains("fall path report of OpenSTA shows _4_/Q on the other edge"));
 
         let mut two_drivers = report("Q", RISE, FALL, 0.075);
         two_drivers.pins[0].direction = "output".into();
@@ -723,7 +984,8 @@ mod tests {
 
         let mut inout = report("Q", RISE, FALL, 0.075);
         inout.ports[0].direction = "inout".into();
-        assert!(format!("{:#}", run_compare(&inout).unwrap_err()).contains("port q[0] on net shift.q[0] is inout"));
+        assert!(format!("{:#}", run_compare(&inout).unwrap_err())
+            .contains("port q[0] on net shift.q[0] is inout"));
 
         let mut no_fall = report("Q", RISE, FALL, 0.075);
         no_fall.arcs.pop();
@@ -731,6 +993,7 @@ mod tests {
 
         let mut unknown_cell = report("Q", RISE, FALL, 0.075);
         unknown_cell.pins[0].cell = "nokit_dfrbp_1".into();
-        assert!(format!("{:#}", run_compare(&unknown_cell).unwrap_err()).contains("no cell nokit_dfrbp_1"));
+        assert!(format!("{:#}", run_compare(&unknown_cell).unwrap_err())
+            .contains("no cell nokit_dfrbp_1"));
     }
 }

@@ -23,8 +23,16 @@ impl PinCapacitance {
     // rising load pin, then rise_capacitance, then capacitance; a pin with
     // none of them adds nothing.
     pub fn for_max_path(&self, rising: bool) -> f64 {
-        let (range, edge) = if rising { (self.rise_range, self.rise) } else { (self.fall_range, self.fall) };
-        range.map(|(_, top)| top).or(edge).or(self.capacitance).unwrap_or(0.0)
+        let (range, edge) = if rising {
+            (self.rise_range, self.rise)
+        } else {
+            (self.fall_range, self.fall)
+        };
+        range
+            .map(|(_, top)| top)
+            .or(edge)
+            .or(self.capacitance)
+            .unwrap_or(0.0)
     }
 }
 
@@ -43,17 +51,26 @@ pub struct LibraryPins {
 
 impl LibraryPins {
     pub fn has_combinational_cell(&self) -> bool {
-        self.cells.values().any(|cell| !cell.sequential && cell.has_function)
+        self.cells
+            .values()
+            .any(|cell| !cell.sequential && cell.has_function)
     }
 
     pub fn pin(&self, cell: &str, pin: &str) -> Result<&PinCapacitance> {
-        let found = self.cells.get(cell).ok_or_else(|| anyhow!("library holds no cell {cell}"))?;
-        found.pins.get(pin).ok_or_else(|| anyhow!("library cell {cell} has no pin {pin}"))
+        let found = self
+            .cells
+            .get(cell)
+            .ok_or_else(|| anyhow!("library holds no cell {cell}"))?;
+        found
+            .pins
+            .get(pin)
+            .ok_or_else(|| anyhow!("library cell {cell} has no pin {pin}"))
     }
 }
 
 pub fn read(path: &Path) -> Result<LibraryPins> {
-    let text = fs::read_to_string(path).with_context(|| format!("cannot read library {}", path.display()))?;
+    let text = fs::read_to_string(path)
+        .with_context(|| format!("cannot read library {}", path.display()))?;
     parse(&text).with_context(|| format!("library {}", path.display()))
 }
 
@@ -67,14 +84,20 @@ pub fn parse(text: &str) -> Result<LibraryPins> {
     for cell in root.groups("cell") {
         let name = cell.name();
         let mut found = LibraryCell {
-            sequential: cell.groups.iter().any(|group| SEQUENTIAL_GROUPS.contains(&group.kind.as_str()))
+            sequential: cell
+                .groups
+                .iter()
+                .any(|group| SEQUENTIAL_GROUPS.contains(&group.kind.as_str()))
                 || cell.attribute("clock_gating_integrated_cell").is_some(),
             ..LibraryCell::default()
         };
         for pin in cell.groups("pin") {
             found.has_function |= pin.attribute("function").is_some();
             let capacitance = PinCapacitance {
-                direction: pin.attribute("direction").map(|a| a.text().to_string()).unwrap_or_default(),
+                direction: pin
+                    .attribute("direction")
+                    .map(|a| a.text().to_string())
+                    .unwrap_or_default(),
                 capacitance: number(pin, "capacitance")?,
                 rise: number(pin, "rise_capacitance")?,
                 fall: number(pin, "fall_capacitance")?,
@@ -82,7 +105,11 @@ pub fn parse(text: &str) -> Result<LibraryPins> {
                 fall_range: range(pin, "fall_capacitance_range")?,
             };
             for pin_name in &pin.args {
-                if found.pins.insert(pin_name.clone(), capacitance.clone()).is_some() {
+                if found
+                    .pins
+                    .insert(pin_name.clone(), capacitance.clone())
+                    .is_some()
+                {
                     bail!("cell {name} has pin {pin_name} twice");
                 }
             }
@@ -90,13 +117,21 @@ pub fn parse(text: &str) -> Result<LibraryPins> {
             // Only the arc's presence is read here, so that a broken table elsewhere is
             // still left for OpenSTA to report.
             for timing in pin.groups("timing") {
-                if !timing.attribute("timing_type").is_some_and(|kind| kind.text().ends_with("_edge")) {
+                if !timing
+                    .attribute("timing_type")
+                    .is_some_and(|kind| kind.text().ends_with("_edge"))
+                {
                     continue;
                 }
-                let related = timing.attribute("related_pin").map(|a| a.text()).unwrap_or_default();
+                let related = timing
+                    .attribute("related_pin")
+                    .map(|a| a.text())
+                    .unwrap_or_default();
                 for related_pin in related.split_whitespace() {
                     for pin_name in &pin.args {
-                        found.edge_arcs.push((related_pin.to_string(), pin_name.clone()));
+                        found
+                            .edge_arcs
+                            .push((related_pin.to_string(), pin_name.clone()));
                     }
                 }
             }
@@ -112,10 +147,17 @@ const SEQUENTIAL_GROUPS: [&str; 5] = ["ff", "latch", "ff_bank", "latch_bank", "s
 
 // The lookup reads index_1 as the input slew and index_2 as the load.
 fn check_template(template: &Group) -> Result<()> {
-    let variable = |name| template.attribute(name).map(|a| a.text()).unwrap_or_default();
+    let variable = |name| {
+        template
+            .attribute(name)
+            .map(|a| a.text())
+            .unwrap_or_default()
+    };
     let (variable_1, variable_2) = (variable("variable_1"), variable("variable_2"));
     let holds_load = [variable_1, variable_2].contains(&"total_output_net_capacitance");
-    if holds_load && (variable_1, variable_2) != ("input_net_transition", "total_output_net_capacitance") {
+    if holds_load
+        && (variable_1, variable_2) != ("input_net_transition", "total_output_net_capacitance")
+    {
         bail!(
             "line {}: template {} orders its axes {variable_1}, {variable_2}, the lookup needs input_net_transition, total_output_net_capacitance",
             template.line,
@@ -133,18 +175,34 @@ fn number(pin: &Group, name: &str) -> Result<Option<f64>> {
 }
 
 fn range(pin: &Group, name: &str) -> Result<Option<(f64, f64)>> {
-    let Some(attribute) = pin.attribute(name) else { return Ok(None) };
-    let values = attribute.values.iter().map(|text| capacitance(pin, attribute, text.trim())).collect::<Result<Vec<f64>>>()?;
+    let Some(attribute) = pin.attribute(name) else {
+        return Ok(None);
+    };
+    let values = attribute
+        .values
+        .iter()
+        .map(|text| capacitance(pin, attribute, text.trim()))
+        .collect::<Result<Vec<f64>>>()?;
     match values.as_slice() {
         [low, high] if low <= high => Ok(Some((*low, *high))),
-        _ => bail!("line {}: {name} ({}) in {} is not a range", attribute.line, attribute.values.join(", "), pin.args.join(", ")),
+        _ => bail!(
+            "line {}: {name} ({}) in {} is not a range",
+            attribute.line,
+            attribute.values.join(", "),
+            pin.args.join(", ")
+        ),
     }
 }
 
 fn capacitance(pin: &Group, attribute: &Attribute, text: &str) -> Result<f64> {
     match text.parse::<f64>() {
         Ok(value) if value.is_finite() && value >= 0.0 => Ok(value),
-        _ => bail!("line {}: {} {text:?} in {} is not a capacitance", attribute.line, attribute.name, pin.args.join(", ")),
+        _ => bail!(
+            "line {}: {} {text:?} in {} is not a capacitance",
+            attribute.line,
+            attribute.name,
+            pin.args.join(", ")
+        ),
     }
 }
 
@@ -224,7 +282,10 @@ mod tests {
             "      function : \"IQ\";\n",
             "      function : \"IQ\";\n      timing () { related_pin : \"CLK\"; timing_type : rising_edge; cell_rise (nokit_9x9) { values (\"1\"); } }\n      timing () { related_pin : \"D\"; timing_type : combinational; }\n",
         );
-        assert_eq!(parse(&timed).unwrap().cells["flop"].edge_arcs, [("CLK".to_string(), "Q".to_string())]);
+        assert_eq!(
+            parse(&timed).unwrap().cells["flop"].edge_arcs,
+            [("CLK".to_string(), "Q".to_string())]
+        );
         let falling = timed.replace("rising_edge", "falling_edge");
         assert_eq!(parse(&falling).unwrap().cells["flop"].edge_arcs.len(), 1);
         let untyped = timed.replace("timing_type : rising_edge;", "");
@@ -250,34 +311,78 @@ mod tests {
     #[test]
     fn missing_cell_and_pin_are_named() {
         let library = parse(SMALL).unwrap();
-        assert!(format!("{:#}", library.pin("nokit_flop", "D").unwrap_err()).contains("no cell nokit_flop"));
-        assert!(format!("{:#}", library.pin("flop", "SCE").unwrap_err()).contains("cell flop has no pin SCE"));
+        assert!(format!("{:#}", library.pin("nokit_flop", "D").unwrap_err())
+            .contains("no cell nokit_flop"));
+        assert!(format!("{:#}", library.pin("flop", "SCE").unwrap_err())
+            .contains("cell flop has no pin SCE"));
     }
 
     #[test]
     fn swapped_template_axes_are_refused() {
         let swapped = SMALL
-            .replace("variable_1 : input_net_transition", "variable_1 : total_output_net_capacitance")
-            .replace("variable_2 : total_output_net_capacitance", "variable_2 : input_net_transition");
+            .replace(
+                "variable_1 : input_net_transition",
+                "variable_1 : total_output_net_capacitance",
+            )
+            .replace(
+                "variable_2 : total_output_net_capacitance",
+                "variable_2 : input_net_transition",
+            );
         let message = format!("{:#}", parse(&swapped).unwrap_err());
-        assert!(message.contains("template delay_2x2 orders its axes"), "{message}");
+        assert!(
+            message.contains("template delay_2x2 orders its axes"),
+            "{message}"
+        );
     }
 
     #[test]
     fn garbled_libraries_fail() {
         let cases = [
-            (SMALL.replace("capacitance : 0.002;", "capacitance : much;"), "\"much\" in D is not a capacitance"),
-            (SMALL.replace("capacitance : 0.002;", "capacitance : -0.002;"), "is not a capacitance"),
-            (SMALL.replace("(0.0018, 0.0024)", "(0.0024, 0.0018)"), "(0.0024, 0.0018) in SCD is not a range"),
-            (SMALL.replace("(0.0018, 0.0024)", "(0.0018)"), "is not a range"),
-            (SMALL.trim_end().trim_end_matches('}').to_string(), "library (small) opened at line 1 is never closed"),
+            (
+                SMALL.replace("capacitance : 0.002;", "capacitance : much;"),
+                "\"much\" in D is not a capacitance",
+            ),
+            (
+                SMALL.replace("capacitance : 0.002;", "capacitance : -0.002;"),
+                "is not a capacitance",
+            ),
+            (
+                SMALL.replace("(0.0018, 0.0024)", "(0.0024, 0.0018)"),
+                "(0.0024, 0.0018) in SCD is not a range",
+            ),
+            (
+                SMALL.replace("(0.0018, 0.0024)", "(0.0018)"),
+                "is not a range",
+            ),
+            (
+                SMALL.trim_end().trim_end_matches('}').to_string(),
+                "library (small) opened at line 1 is never closed",
+            ),
             (format!("{SMALL}}}\n"), "unbalanced brace"),
-            (SMALL.replace("comment } */", "comment }"), "comment is never closed"),
-            (SMALL.replace("\"IQ\"", "\"IQ"), "quoted string is never closed"),
-            (SMALL.replace("library (small)", "cell (small)"), "does not open with a library group"),
-            (SMALL.replace("pin (CLK) {", "pin (D) {"), "cell flop has pin D twice"),
-            (SMALL.replace("cell (gate)", "cell (flop)"), "cell flop appears twice"),
-            (SMALL.replace("area : 10;", "area 10;"), "expected ':' or '(' after area"),
+            (
+                SMALL.replace("comment } */", "comment }"),
+                "comment is never closed",
+            ),
+            (
+                SMALL.replace("\"IQ\"", "\"IQ"),
+                "quoted string is never closed",
+            ),
+            (
+                SMALL.replace("library (small)", "cell (small)"),
+                "does not open with a library group",
+            ),
+            (
+                SMALL.replace("pin (CLK) {", "pin (D) {"),
+                "cell flop has pin D twice",
+            ),
+            (
+                SMALL.replace("cell (gate)", "cell (flop)"),
+                "cell flop appears twice",
+            ),
+            (
+                SMALL.replace("area : 10;", "area 10;"),
+                "expected ':' or '(' after area",
+            ),
             (String::new(), "holds no library group"),
         ];
         for (text, expected) in cases {

@@ -17,7 +17,12 @@ impl Constraints {
         self.input_transition
             .get(&self.clock_port)
             .copied()
-            .ok_or_else(|| anyhow!("SDC sets no set_input_transition on clock port {}", self.clock_port))
+            .ok_or_else(|| {
+                anyhow!(
+                    "SDC sets no set_input_transition on clock port {}",
+                    self.clock_port
+                )
+            })
     }
 
     pub fn port_load(&self, port: &str) -> f64 {
@@ -26,7 +31,8 @@ impl Constraints {
 }
 
 pub fn read(path: &Path) -> Result<Constraints> {
-    let text = fs::read_to_string(path).with_context(|| format!("cannot read SDC {}", path.display()))?;
+    let text =
+        fs::read_to_string(path).with_context(|| format!("cannot read SDC {}", path.display()))?;
     parse(&text).with_context(|| format!("SDC {}", path.display()))
 }
 
@@ -50,15 +56,29 @@ pub fn parse(text: &str) -> Result<Constraints> {
             }
             "set_input_transition" => {
                 let (value, ports) = value_and_ports(line, line_number)?;
-                insert_once(&mut input_transition, ports, value, "set_input_transition", line_number)?;
+                insert_once(
+                    &mut input_transition,
+                    ports,
+                    value,
+                    "set_input_transition",
+                    line_number,
+                )?;
             }
             "set_load" => {
                 let (value, ports) = value_and_ports(line, line_number)?;
                 insert_once(&mut load, ports, value, "set_load", line_number)?;
             }
-            "set_clock_transition" | "set_driving_cell" | "set_drive" | "set_wire_load_model"
-            | "set_wire_load_mode" | "set_annotated_transition" | "set_timing_derate" => {
-                bail!("line {line_number}: {} changes what the lookup assumes, and is not read", words[0]);
+            "set_clock_transition"
+            | "set_driving_cell"
+            | "set_drive"
+            | "set_wire_load_model"
+            | "set_wire_load_mode"
+            | "set_annotated_transition"
+            | "set_timing_derate" => {
+                bail!(
+                    "line {line_number}: {} changes what the lookup assumes, and is not read",
+                    words[0]
+                );
             }
             _ => {}
         }
@@ -67,9 +87,16 @@ pub fn parse(text: &str) -> Result<Constraints> {
     let clock_port = match clock_ports.as_slice() {
         [port] => port.clone(),
         [] => bail!("no create_clock on a port"),
-        ports => bail!("the lookup needs one clock port, create_clock names {}", ports.join(", ")),
+        ports => bail!(
+            "the lookup needs one clock port, create_clock names {}",
+            ports.join(", ")
+        ),
     };
-    Ok(Constraints { clock_port, input_transition, load })
+    Ok(Constraints {
+        clock_port,
+        input_transition,
+        load,
+    })
 }
 
 fn insert_once(
@@ -96,7 +123,10 @@ fn value_and_ports(line: &str, line_number: usize) -> Result<(f64, Vec<String>)>
             .ok()
             .filter(|value| value.is_finite() && *value >= 0.0)
             .ok_or_else(|| anyhow!("line {line_number}: {value:?} is not a value"))?,
-        _ => bail!("line {line_number}: only the form `{} VALUE [get_ports ...]` is read", words[0]),
+        _ => bail!(
+            "line {line_number}: only the form `{} VALUE [get_ports ...]` is read",
+            words[0]
+        ),
     };
     Ok((value, ports_of(line, line_number)?))
 }
@@ -109,10 +139,14 @@ fn ports_of(line: &str, line_number: usize) -> Result<Vec<String>> {
     let rest = rest.trim_start();
 
     let (list, after) = if let Some(braced) = rest.strip_prefix('{') {
-        let end = braced.find('}').ok_or_else(|| anyhow!("line {line_number}: unclosed brace"))?;
+        let end = braced
+            .find('}')
+            .ok_or_else(|| anyhow!("line {line_number}: unclosed brace"))?;
         (&braced[..end], &braced[end + 1..])
     } else {
-        let end = rest.find(']').ok_or_else(|| anyhow!("line {line_number}: unclosed bracket"))?;
+        let end = rest
+            .find(']')
+            .ok_or_else(|| anyhow!("line {line_number}: unclosed bracket"))?;
         (&rest[..end], &rest[end..])
     };
     if after.trim() != "]" {
@@ -123,7 +157,10 @@ fn ports_of(line: &str, line_number: usize) -> Result<Vec<String>> {
     if ports.is_empty() {
         bail!("line {line_number}: get_ports names no port");
     }
-    if let Some(pattern) = ports.iter().find(|port| port.contains('*') || port.contains('?')) {
+    if let Some(pattern) = ports
+        .iter()
+        .find(|port| port.contains('*') || port.contains('?'))
+    {
         bail!("line {line_number}: port pattern {pattern} is not read, name each port");
     }
     Ok(ports)
@@ -160,22 +197,36 @@ set_load 0.01 [get_ports {q[0] q[1]}]
         let text = SAMPLE.replace("set_input_transition 0.075 [get_ports clk]\n", "");
         let constraints = parse(&text).unwrap();
         let message = format!("{:#}", constraints.clock_transition().unwrap_err());
-        assert!(message.contains("no set_input_transition on clock port clk"), "{message}");
+        assert!(
+            message.contains("no set_input_transition on clock port clk"),
+            "{message}"
+        );
     }
 
     #[test]
     fn one_clock_port_only() {
-        assert!(message(&SAMPLE.replace("create_clock -name clk -period 4 [get_ports clk]\n", ""))
-            .contains("no create_clock"));
-        let two = SAMPLE.replace("[get_ports clk]\nset_propagated", "[get_ports {clk clk2}]\nset_propagated");
+        assert!(
+            message(&SAMPLE.replace("create_clock -name clk -period 4 [get_ports clk]\n", ""))
+                .contains("no create_clock")
+        );
+        let two = SAMPLE.replace(
+            "[get_ports clk]\nset_propagated",
+            "[get_ports {clk clk2}]\nset_propagated",
+        );
         assert!(message(&two).contains("one clock port, create_clock names clk, clk2"));
     }
 
     #[test]
     fn forms_not_read_are_refused() {
         let cases = [
-            ("set_input_transition -rise 0.075 [get_ports clk]", "only the form"),
-            ("set_input_transition 0.075 [all_inputs]", "without [get_ports"),
+            (
+                "set_input_transition -rise 0.075 [get_ports clk]",
+                "only the form",
+            ),
+            (
+                "set_input_transition 0.075 [all_inputs]",
+                "without [get_ports",
+            ),
             ("set_load 0.01 [get_ports q*]", "pattern q* is not read"),
             ("set_load fast [get_ports q]", "\"fast\" is not a value"),
             ("set_load -0.01 [get_ports q]", "\"-0.01\" is not a value"),
@@ -183,10 +234,22 @@ set_load 0.01 [get_ports {q[0] q[1]}]
             ("set_load 0.01 [get_ports {q[2]", "unclosed brace"),
             ("set_load 0.01 [get_ports {}]", "names no port"),
             ("set_load 0.02 [get_ports q[1]]", "text after"),
-            ("set_load 0.02 [get_ports {q[1]}]", "set_load on port q[1] a second time"),
-            ("set_input_transition 0.02 [get_ports clk]", "on port clk a second time"),
-            ("set_clock_transition 0.02 [all_clocks]", "set_clock_transition changes"),
-            ("set_driving_cell -lib_cell x [get_ports clk]", "set_driving_cell changes"),
+            (
+                "set_load 0.02 [get_ports {q[1]}]",
+                "set_load on port q[1] a second time",
+            ),
+            (
+                "set_input_transition 0.02 [get_ports clk]",
+                "on port clk a second time",
+            ),
+            (
+                "set_clock_transition 0.02 [all_clocks]",
+                "set_clock_transition changes",
+            ),
+            (
+                "set_driving_cell -lib_cell x [get_ports clk]",
+                "set_driving_cell changes",
+            ),
         ];
         for (line, expected) in cases {
             let message = message(&format!("{SAMPLE}{line}\n"));

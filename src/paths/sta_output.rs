@@ -85,7 +85,10 @@ pub fn parse(text: &str) -> Result<StaOutput> {
                     "fall" => false,
                     other => bail!("line {line_number}: arc tag names edge {other}"),
                 };
-                output.arcs.push(ArcReport { rising, points: Vec::new() });
+                output.arcs.push(ArcReport {
+                    rising,
+                    points: Vec::new(),
+                });
             }
             ["busarc", "end"] => finished = true,
             ["busarc", ..] => bail!("line {line_number}: tag not understood: {line}"),
@@ -112,8 +115,13 @@ fn path_point(words: &[&str], line_number: usize) -> Result<Option<PathPoint>> {
     let Some(edge_at) = words.iter().position(|word| *word == "^" || *word == "v") else {
         return Ok(None);
     };
-    let [pin, cell] = &words[edge_at + 1..] else { return Ok(None) };
-    let Some(cell) = cell.strip_prefix('(').and_then(|cell| cell.strip_suffix(')')) else {
+    let [pin, cell] = &words[edge_at + 1..] else {
+        return Ok(None);
+    };
+    let Some(cell) = cell
+        .strip_prefix('(')
+        .and_then(|cell| cell.strip_suffix(')'))
+    else {
         return Ok(None);
     };
     if cell == "in" || cell == "out" {
@@ -122,12 +130,18 @@ fn path_point(words: &[&str], line_number: usize) -> Result<Option<PathPoint>> {
 
     let numbers = words[..edge_at]
         .iter()
-        .map(|word| word.parse::<f64>().map_err(|_| anyhow!("line {line_number}: {word:?} in a path line is not a number")))
+        .map(|word| {
+            word.parse::<f64>()
+                .map_err(|_| anyhow!("line {line_number}: {word:?} in a path line is not a number"))
+        })
         .collect::<Result<Vec<f64>>>()?;
     let (cap, slew, delay, time) = match numbers.as_slice() {
         [slew, delay, time] => (None, *slew, *delay, *time),
         [cap, slew, delay, time] => (Some(*cap), *slew, *delay, *time),
-        _ => bail!("line {line_number}: path line for {pin} has {} numbers", numbers.len()),
+        _ => bail!(
+            "line {line_number}: path line for {pin} has {} numbers",
+            numbers.len()
+        ),
     };
     Ok(Some(PathPoint {
         pin: pin.to_string(),
@@ -175,7 +189,13 @@ busarc end
         assert_eq!(output.pins.len(), 2);
         assert_eq!(output.pins[1].direction, "output");
         assert_eq!(output.pins[1].library_pin, "Q");
-        assert_eq!(output.ports, vec![NetPort { name: "q[0]".into(), direction: "output".into() }]);
+        assert_eq!(
+            output.ports,
+            vec![NetPort {
+                name: "q[0]".into(),
+                direction: "output".into()
+            }]
+        );
 
         let rise = &output.arcs[0];
         assert!(rise.rising);
@@ -184,7 +204,10 @@ busarc end
         assert!(clock.rising);
         assert_eq!((clock.cap, clock.slew, clock.time), (None, 0.075, 0.0));
         let q = rise.point("_4_/Q").unwrap();
-        assert_eq!((q.cap, q.slew, q.delay, q.time), (Some(0.011604), 0.059484, 0.245140, 0.245140));
+        assert_eq!(
+            (q.cap, q.slew, q.delay, q.time),
+            (Some(0.011604), 0.059484, 0.245140, 0.245140)
+        );
         assert_eq!(q.cell, "sg13g2_dfrbp_1");
 
         let fall = &output.arcs[1];
@@ -199,10 +222,22 @@ busarc end
         assert!(message(&SAMPLE.replace("busarc end\n", "")).contains("stopped before the end"));
         assert!(message(&SAMPLE.replace("busarc net shift.q[0]\n", "")).contains("no observed net"));
         assert!(message(&format!("{SAMPLE}late line\n")).contains("after the end tag"));
-        assert!(message(&SAMPLE.replace("busarc arc fall", "busarc arc sideways")).contains("edge sideways"));
-        assert!(message(&SAMPLE.replace("busarc port q[0] output", "busarc port q[0]")).contains("tag not understood"));
-        assert!(message(&SAMPLE.replace("0.011604    0.059484", "0.011604    fast")).contains("\"fast\""));
-        assert!(message(&SAMPLE.replace("   0.011604    0.059484    0.245140", "0.245140")).contains("has 2 numbers"));
+        assert!(
+            message(&SAMPLE.replace("busarc arc fall", "busarc arc sideways"))
+                .contains("edge sideways")
+        );
+        assert!(
+            message(&SAMPLE.replace("busarc port q[0] output", "busarc port q[0]"))
+                .contains("tag not understood")
+        );
+        assert!(
+            message(&SAMPLE.replace("0.011604    0.059484", "0.011604    fast"))
+                .contains("\"fast\"")
+        );
+        assert!(
+            message(&SAMPLE.replace("   0.011604    0.059484    0.245140", "0.245140"))
+                .contains("has 2 numbers")
+        );
         assert!(message(&format!("busarc net a\n{SAMPLE}")).contains("second net tag"));
     }
 }
