@@ -1,0 +1,50 @@
+# Runs
+
+Every measured figure in the README, the stage method note and the probe note names the run that made it, and this table says where and how each run was made. The letter of a run's name gives its kind:
+
+- C runs timed `.ci/run` on commit 5a840a1, and the digit is the number of cores.
+- T runs are `.ci/run`, which calls `make test`, on a clean clone with an empty HOME and an empty cache, numbered in order.
+- G2 is one more two-core `.ci/run` of the same kind, written down together with R3.
+- R runs are release characterisations of the six cells at tt, ss and ff, by `make full` in R1 and by `make release` from R2 on.
+- O runs are one-off ngspice runs and offline refits whose decks or builds were not kept.
+- P runs are the bad-input probes of the probe note.
+
+Only the runs that a document quotes are listed, so some numbers are missing. The machine has 8 cores, and a run on fewer was pinned with `taskset`. A commit or machine that was never written down reads "not recorded". Wall and CPU times are those of the whole command, and CPU time is user time.
+
+| Run | Commit | Machine | What it made |
+| --- | --- | --- | --- |
+| C8 | 5a840a1 | 8 cores, clean clone, empty HOME and cache | sg13g2_dfrbp_1 at tt in 4 min 38 s wall and 16 min 45 s CPU |
+| C2 | 5a840a1 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | sg13g2_dfrbp_1 at tt in 9 min 26 s wall and 17 min 15 s CPU |
+| T1 | 986e19b | 2 cores (pinning not recorded), clean clone, empty cache | sg13g2_dfrbp_1 at tt with the plain root in t_int, 183 of 189 decks simulated (median 2.46 CPU s, 482 s in all), worst 0.95 of the bound, a written table of 170 points with 121 added |
+| T3 | c4c9b9c | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | six cells at tt, 1,239 decks simulated (median 1.26 CPU s, 2,211 s in all) and 49 from the cache, 47 of them between decks that repeated grid decks, 29 min 17 s wall and 54 min 19 s CPU, faults check 431 s, sg13g2_dfrbp_1 at 0.72 of the bound, both planted faults caught |
+| T4 | eff622d | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | sg13g2_dfrbp_1 at tt, ss and ff, 607 decks (219, 189 and 199), 28 min 54 s wall and 54 min 28 s CPU, about 8 min of compiling, faults check 422 s |
+| T5 | eff622d | 8 cores, clean clone, empty HOME and cache | the sample of T4 in 10 min 26 s wall and 48 min 32 s CPU |
+| T7 | c789f28 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 in 12 min 29 s wall and 23 min 25 s CPU, about 3 min of compiling, faults check 184 s |
+| G2 | f774832 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 in 13 min 16 s wall and 25 min 5 s CPU, about 3 min of compiling, faults check 184 s |
+| T8 | 923177a | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 on the decks of issue 15 in 15 min 5 s wall and 28 min 16 s CPU, faults check 220 s |
+| R1 | 37ffe21 | 8 cores, work tree with earlier runs in the cache | `make full`, 1,928 decks simulated and 1,878 from the cache, libraries byte-identical to those of R2 with the same worst errors, the anchors and points that O6 refit |
+| R2 | f71aba3 | 8 cores, clean clone, empty HOME and cache | `make release`, 3,800 decks, 23 min 52 s wall and 118 min 0 s CPU, SIGNOFF OPEN on the clock gate's three rows, the results of the stage method note, kit medians 1.80%, 1.67% and 2.09%, the paths comparison |
+| R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
+| R4 | a53d268 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks on the decks of issue 15, stopped at the pending check on the latches' `refine:` rows after 12 min 16 s wall and 60 min 39 s CPU, the worst errors and kit medians of R2 to two decimals |
+| R5 | 923177a | 6 cores (`taskset -c 2-7`), the clone of R4 with its cache | `make release` with the `refine:` rows listed, 3 min 11 s wall and 10 min 31 s CPU, SIGNOFF OPEN on the clock gate's three rows, the kit medians and drive factor of R2 |
+| O1 | not recorded | not recorded, deck not kept | one ngspice run of the flop stimulus at 18.6 ps and 1 fF, in which 0.3 pF on Q_N made CLK to Q rise 4.5% faster |
+| O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
+| O3 | not recorded | work tree, build not kept | the decks of T3 with the plain root, delays of sg13g2_slgcp_1 3 to 8 ps late, latch arcs at 0.38 to 0.86 and sg13g2_dfrbp_2 at 0.99 of the bound |
+| O4 | not recorded | refits of the cached decks of O3, builds not kept | two other transition floors, the clock gate no nearer than 2.2 times the bound, sg13g2_dfrbp_2 CLK to Q_N at 1.02 under the first |
+| O5 | not recorded | scratch build at tt, binaries not kept | four more floors on the clock gate alone, none within the bound |
+| O6 | not recorded | offline, no simulation | 15 stage forms refit from the anchors of R1 and compared with every measured point of R1, none within the bound on the clock gate at all three corners |
+| P1 | 772cf3c | scratch copies, `-j 3`, cores not recorded, cache warmed by its own first run | the first bad-input probe, a warm run of 219 decks in 78 s with library e966ebb3, finds F1 to F7 |
+| P2 | not recorded | repaired tree, warm cache from a run of sg13g2_dfrbp_1 at tt | F1, F2, F4 and F5 rerun as commands, library e966ebb3 |
+| P3 | not recorded, the work trees of the issue 15 branches | warm cache, temporary kits, a 2 MB tmpfs for the full disk | the third probe's cases, drive factor 0.9995 on a relative `PDK_ROOT`, the shift register within 0.0004 ps, staging that needs 0.62 MB |
+
+## CI time
+
+We budget CI against T4, the slowest of the two-core runs of the three-corner sample. Its signoff faults check refits sg13g2_dfrbp_1 at tt in its own copy for each fault.
+
+T7 and G2 simulated the same 607 decks as T4 in less than half the CPU time, with about 3 minutes of compiling against 8. The commit of T7 adds tests and changes no deck, so the change does not explain the gap.
+
+T8 took 1 min 49 s longer than G2. Its faults check took 220 s against 184 s, and the rest of the difference was not split out.
+
+## Release time
+
+R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 was the first release after issue 15 changed every timing deck. It stopped at the pending check because the latches' `refine:` rows were not yet listed, and R5 passed from its cache once they were. CI's variant ends SIGNOFF PASS on its one cell, while the release variant ends SIGNOFF OPEN on the clock gate's rows.
