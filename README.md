@@ -2,6 +2,15 @@
 
 BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few ngspice runs. Each arc edge is reduced to the basic stage of the PRACTICS paper (section 3, Access time models): an intrinsic delay, then a driver seen as an equivalent resistance R0 shunted by an intrinsic capacitance Cp. The stage is fitted to eight anchor runs per deck family, predicts the full clock-to-Q delay and transition tables, and is proven against direct transistor-level runs at every written point before the arc reaches a Liberty file. The method and its measured errors are in `doc/method.md`.
 
+## Quick start
+
+```
+cargo run --release --locked -- run
+make test
+```
+
+The first command builds `busarc` and characterises sg13g2_dfrbp_1 at tt on all cores, and the second is what CI runs. Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `make test` also needs the tools listed under Kit and tools.
+
 ## Cells
 
 | Cell | Group | Arcs | timing_type | Deck |
@@ -70,7 +79,7 @@ A run refuses bad input before the first deck: an unknown cell or corner, a cell
 | An output cannot be staged or swapped in (a full disk, a file where a folder goes) | keeps the earlier outputs of the corner as they were and names the path | 1 |
 | SIGINT or SIGTERM | ends every ngspice child and prints how many | 130 or 143 |
 
-Each run writes its library, fits, errors and report into `build/staging/CORNER/` and swaps the set in at its end. The earlier outputs of the corner are renamed aside, the new ones renamed into place, and the earlier ones removed, so `build/` never mixes two runs, and a run without a library takes the earlier library away too. A staged write that fails removes the staging folder and leaves the earlier outputs as they were. A swap step that fails puts every output back and names the path. The staging folder needs room for a second set of outputs beside the first (0.62 MB for sg13g2_dfrbp_1 at tt). A staging folder left by a killed run is settled by the next run before its first deck. Earlier outputs that it had moved aside go back, and a set that had begun to go into place is finished. A lock on `build/busarc.lock` refuses a second busarc on the same build folder, and each worker folder stays locked while an ngspice in it is alive. ngspice children also end with busarc when it is killed outright.
+Each run writes its library, fits, errors and report into `build/staging/CORNER/` and swaps the set in at its end. The earlier outputs of the corner are renamed aside, the new ones renamed into place, and the earlier ones removed, so `build/` never mixes two runs, and a run without a library takes the earlier library away too. A staged write that fails removes the staging folder and leaves the earlier outputs as they were. A swap step that fails puts every output back and names the path. The staging folder needs room for a second set of outputs beside the first (0.62 MB for sg13g2_dfrbp_1 at tt in run P3). A staging folder left by a killed run is settled by the next run before its first deck. Earlier outputs that it had moved aside go back, and a set that had begun to go into place is finished. A lock on `build/busarc.lock` refuses a second busarc on the same build folder, and each worker folder stays locked while an ngspice in it is alive. ngspice children also end with busarc when it is killed outright.
 
 ## CI and release
 
@@ -140,21 +149,4 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## CI time
 
-`.ci/run` and `make release` were timed on clean clones with an empty HOME and an empty cache, so every deck was simulated and every crate compiled afresh.
-
-| Run | Commit | Command | Cells and corners | Cores | Wall time | CPU time (user) |
-| --- | --- | --- | --- | --- | --- | --- |
-| C8 | 5a840a1 | `.ci/run` | sg13g2_dfrbp_1 at tt | all 8 of this machine | 4 min 38 s | 16 min 45 s |
-| C2 | 5a840a1 | `.ci/run` | sg13g2_dfrbp_1 at tt | 2 (`taskset -c 0,1`) | 9 min 26 s | 17 min 15 s |
-| T3 | c4c9b9c | `.ci/run` | all six at tt | 2 (`taskset -c 0,1`) | 29 min 17 s | 54 min 19 s |
-| T5 | eff622d | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | all 8 | 10 min 26 s | 48 min 32 s |
-| T4 | eff622d | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | 2 (`taskset -c 0,1`) | 28 min 54 s | 54 min 28 s |
-| R2 | f71aba3 | `make release` | all six at tt, ss and ff | all 8 | 23 min 52 s | 118 min 0 s |
-| T7 | c789f28 | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | 2 (`taskset -c 0,1`) | 12 min 29 s | 23 min 25 s |
-| G2 | f774832 | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | 2 (`taskset -c 0,1`) | 13 min 16 s | 25 min 5 s |
-| R3 | c789f28 | `make release` | all six at tt, ss and ff | 6 (`taskset -c 2-7`) | 11 min 55 s | 54 min 50 s |
-| R4 | a53d268 | `make release` | all six at tt, ss and ff | 6 (`taskset -c 2-7`) | 12 min 16 s, stopped at the pending check | 60 min 39 s |
-| R5 | 923177a | `make release`, in R4's clone with its cache | all six at tt, ss and ff | 6 (`taskset -c 2-7`) | 3 min 11 s | 10 min 31 s |
-| T8 | 923177a | `.ci/run` | sg13g2_dfrbp_1 at tt, ss and ff | 2 (`taskset -c 0,1`) | 15 min 5 s | 28 min 16 s |
-
-In run T4 the sample cost 607 simulated decks (219 at tt, 189 at ss, 199 at ff), compiling the crate and its tests took about 8 minutes, and signoff's faults check, which refits sg13g2_dfrbp_1 at tt in its own copy for each fault, took 422 s. Run R2 simulated 3,800 decks and ended SIGNOFF OPEN on the release variant with only the clock gate's three rows open, while CI's variant ends SIGNOFF PASS on its one cell. Runs T7 and G2 did the same 607 decks as T4 in less than half the CPU time, with about 3 minutes of compiling and 184 s of faults. Its commit adds tests and changes no deck, so the change does not explain the gap, and we take the slower T4 as the figure to budget against. The release run R3 likewise simulated the same 3,800 decks as R2, matched the pending list at every corner and gave the same kit medians (1.80%, 1.67% and 2.09% at tt, ss and ff) and drive factor (0.9995) in less than half R2's CPU time. Run R4, the first release after issue 15 changed every timing deck, simulated the same 3,800 decks again and stopped at the pending check on the latches' new `refine:` rows. With those rows listed, run R5 passed from R4's cache and ended SIGNOFF OPEN on the clock gate's three rows as before, with the same kit medians and drive factor. Run T8 simulated the same 607 decks as T4 and took 1 min 49 s longer than G2. Its faults check took 220 s against G2's 184 s, and the rest of the difference was not split out. CI must end within 60 minutes on two cores, and its budget aims at 45.
+`.ci/run` took 15 min 5 s on two cores in run T8, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` took 11 min 55 s on six cores in run R3. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.

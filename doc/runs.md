@@ -21,11 +21,11 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | T5 | eff622d | 8 cores, clean clone, empty HOME and cache | the sample of T4 in 10 min 26 s wall and 48 min 32 s CPU |
 | T7 | c789f28 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 in 12 min 29 s wall and 23 min 25 s CPU, about 3 min of compiling, faults check 184 s |
 | G2 | f774832 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 in 13 min 16 s wall and 25 min 5 s CPU, about 3 min of compiling, faults check 184 s |
-| T8 | 923177a | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 on the decks of issue 15 in 15 min 5 s wall and 28 min 16 s CPU, faults check 220 s |
+| T8 | 923177a | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | 607 decks after issue 15 changed the decks, 15 min 5 s wall and 28 min 16 s CPU, faults check 220 s |
 | R1 | 37ffe21 | 8 cores, work tree with earlier runs in the cache | `make full`, 1,928 decks simulated and 1,878 from the cache, libraries byte-identical to those of R2 with the same worst errors, the anchors and points that O6 refit |
 | R2 | f71aba3 | 8 cores, clean clone, empty HOME and cache | `make release`, 3,800 decks, 23 min 52 s wall and 118 min 0 s CPU, SIGNOFF OPEN on the clock gate's three rows, the results of the stage method note, kit medians 1.80%, 1.67% and 2.09%, the paths comparison |
 | R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
-| R4 | a53d268 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks on the decks of issue 15, stopped at the pending check on the latches' `refine:` rows after 12 min 16 s wall and 60 min 39 s CPU, the worst errors and kit medians of R2 to two decimals |
+| R4 | a53d268 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | 3,800 decks after issue 15 changed every timing deck, stopped at the pending check on the latches' `refine:` rows after 12 min 16 s wall and 60 min 39 s CPU, the worst errors and kit medians of R2 to two decimals |
 | R5 | 923177a | 6 cores (`taskset -c 2-7`), the clone of R4 with its cache | `make release` with the `refine:` rows listed, 3 min 11 s wall and 10 min 31 s CPU, SIGNOFF OPEN on the clock gate's three rows, the kit medians and drive factor of R2 |
 | O1 | not recorded | not recorded, deck not kept | one ngspice run of the flop stimulus at 18.6 ps and 1 fF, in which 0.3 pF on Q_N made CLK to Q rise 4.5% faster |
 | O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
@@ -47,4 +47,4 @@ T8 took 1 min 49 s longer than G2. Its faults check took 220 s against 184 s, an
 
 ## Release time
 
-R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 was the first release after issue 15 changed every timing deck. It stopped at the pending check because the latches' `refine:` rows were not yet listed, and R5 passed from its cache once they were. CI's variant ends SIGNOFF PASS on its one cell, while the release variant ends SIGNOFF OPEN on the clock gate's rows.
+R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 stopped at the pending check because the latches' `refine:` rows were new, and R5 passed from its cache once they were listed. The release variant ends SIGNOFF OPEN on the clock gate's rows, while CI's variant ends SIGNOFF PASS on its one cell.
