@@ -19,7 +19,7 @@ At large loads the delay grows by L_delay * R0 per farad, as in the paper. At sm
 
 The transition term differs from the first form (k_tr times the 20 to 80% time alone). On the kit's tables, used as a stand-in for our runs in a first screen, the first form missed the fall transition of Q_N by 1.44 times the bound at slow clock edges, where the kit's transition grows like the root sum of squares of its small-load value and about 1% of the clock slew. The slew-driven part of the turn-on is therefore added in quadrature. It sets a floor under the output edge at slow inputs and fades once the load sets the edge.
 
-The square root of t_int(s) was first taken at zero slew. The anchors hold only three slews (18.6, 329.4 and 2,507.4 ps), so t_int(s) between them follows its basis, and sqrt(s) has an infinite slope at zero. Our runs show a delay that rises about linearly up to some 100 ps of slew and bends after that. The plain root therefore predicted the delays of sg13g2_dfrbp_1 and sg13g2_slgcp_1 3 to 8 ps late between 29 and 174 ps. Horowitz's ramp-input delay bends where the input ramp reaches the stage's own time constant, so the root now starts at -tau0, the fitted turn-on time at zero slew. No parameter was added. With the same anchors and proof runs, this took the worst point of sg13g2_dfrbp_1 from 0.95 (run T1) to 0.72 of the bound (run T3), and the latch arcs from 0.38 to 0.86 down to 0.31 to 0.43. The worst of sg13g2_dfrbp_2 stayed at 0.99. The figures for the plain root of the five later cells come from run O3, a work-tree run of the same decks before the change, whose build was not kept.
+The square root of t_int(s) was first taken at zero slew. The anchors hold only three slews (18.6, 329.4 and 2,507.4 ps), so t_int(s) between them follows its basis, and sqrt(s) has an infinite slope at zero. Our runs show a delay that rises about linearly up to some 100 ps of slew and bends after that. The plain root therefore predicted the delays of sg13g2_dfrbp_1 and sg13g2_slgcp_1 3 to 8 ps late between 29 and 174 ps (runs T1 and O3). Horowitz's ramp-input delay bends where the input ramp reaches the stage's own time constant, so the root now starts at -tau0, the fitted turn-on time at zero slew. No parameter was added. With the same anchors and proof runs, this took the worst point of sg13g2_dfrbp_1 from 0.95 (run T1) to 0.72 of the bound (run T3), and the latch arcs from 0.38 to 0.86 (run O3) down to 0.31 to 0.43 (run T3). The worst of sg13g2_dfrbp_2 stayed at 0.99 in both O3 and T3.
 
 ## Anchors and fit
 
@@ -27,7 +27,7 @@ Each deck family has eight fixed anchors on the cell's own kit grid, by (slew in
 
 ## Decks
 
-A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, because the other output's load moves the measured delay. In run O1, a one-off ngspice run of the flop stimulus at 18.6 ps and 1 fF whose deck was not kept, loading Q_N with 0.3 pF made CLK to Q rise 4.5% faster.
+A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, because the other output's load moves the measured delay. In run O1 (the flop stimulus at 18.6 ps and 1 fF), loading Q_N with 0.3 pF made CLK to Q rise 4.5% faster.
 
 | Timeline | Families | Stimulus | Measured edges |
 | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ Each stimulus waits until the previous output has settled to within 1% of its ra
 
 Where an arc allows several side states, each runs once at the middle anchor and the arc keeps the state whose rise and fall delays add up to the most, so both of its tables come from one state. States within 0.05 ps of the one kept so far count as a tie, which keeps the first in the cell table's order. The report lists the delay of every state and how far the kept state falls short of each edge's own slowest.
 
-The transient step is capped at 20 ps with `trtol=0.1` and `reltol=1e-4`. In run O2, one-off ngspice runs of the flop stimulus at 18.6 ps and 1 fF whose decks were not kept, ngspice's defaults with a 20 ps cap read the Q rise transition as 29 ps against 19.2 ps with a 0.2 ps step, and these settings read 19.4 ps.
+The transient step is capped at 20 ps with `trtol=0.1` and `reltol=1e-4`. In run O2 (the same stimulus and point), ngspice's defaults with a 20 ps cap read the Q rise transition as 29 ps against 19.2 ps with a 0.2 ps step, and these settings read 19.4 ps.
 
 Input pin capacitance is charge over swing, the charge drawn from the pin's source during a 100 ps ramp and the settling after it, divided by the supply, in every side state of the cell table. Liberty gets the mean and the report shows the range. The output node capacitance is measured with the output forced through ramps of 20 ps and 40 ps while the cell holds it at one rail, in both stored states (for the clock gate, with the clock low and high). The driver's own current adds charge in proportion to the ramp length and the capacitive charge does not, so C = (q(2T) - 2 q(T)) / swing on a rising ramp and its negative on a falling one. A test recovers a known 2 fF capacitor behind 3 kohm to better than 1% with the same schedule.
 
@@ -53,7 +53,7 @@ Each family also has twelve between points, compared through bilinear interpolat
 
 ## Results at the kit corners
 
-These figures come from run R2, `make release` on a clean clone of commit f71aba3 with an empty cache, on all eight cores of this machine. It characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof, simulating 3,800 decks. Each corner takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner, whose operating point matches the corner's. Run R1, the same characterisation from the work tree of commit 37ffe21 with earlier runs in the cache, wrote byte-identical libraries and the same worst errors. Release run R4, `make release` on a clean clone of commit a53d268 with an empty cache on six cores, simulated the same 3,800 decks after issue 15 had added a read of every output at the stop time and taken the ramp and the crossing levels from the header. Every worst error in the table below came out the same to two decimals, and so did the kit medians. R4 stopped at the pending check on the latches' `refine:` rows, and run R5 in the same clone, at commit 923177a with those rows listed, passed from the cache.
+These figures come from release run R2. It characterised the six cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the full proof, simulating 3,800 decks. Each corner takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner, whose operating point matches the corner's. Run R1 wrote byte-identical libraries and the same worst errors. Release run R4 simulated the same 3,800 decks after issue 15 had added a read of every output at the stop time and taken the ramp and the crossing levels from the header. Every worst error in the table below came out the same to two decimals, and so did the kit medians. R4 stopped at the pending check on the latches' `refine:` rows, and run R5 passed from its cache with those rows listed. The commit and machine of every run are in the run table.
 
 Worst error over every checked point, as a share of the bound:
 
@@ -82,7 +82,7 @@ Worst error over every checked point, as a share of the bound:
 
 17 of 20 arc edges pass at every corner. sg13g2_dfrbp_2 CLK to Q misses at ss by 1.04 times the bound on the fall transition at 57.6 ps and 6.7 fF (41.37 ps against 39.28 ps), so that arc is left out of the ss library, while its CLK to Q_N stays. CLK to GCLK of sg13g2_slgcp_1 misses at every corner, so the clock gate is left out of all three libraries. Both stand on the pending list.
 
-The clock gate's output edge follows slow clock edges at small loads. At tt and 1 fF the measured transition stays at 18.7 ps up to about 100 ps of slew and then grows to 67.4 ps at 2,507.4 ps, roughly as s^0.63 above the knee. The quadrature floor tau1*s grows linearly, and through the three anchor slews it cannot follow that bend. In run O4, refits of the cached decks of run O3 whose builds were not kept, two other forms were tried: tau(s) - tau0 in place of tau1*s as the floor, and the shifted root in tau(s) as well as in t_int(s). Neither brought the clock gate within 2.2 times the bound, and the first put sg13g2_dfrbp_2 CLK to Q_N at 1.02. In run O5, refits at tt of the clock gate alone from a scratch build whose binaries were not kept, four more floors were tried. tau2*sqrt(s) in quadrature came to 1.45 and 1.59 times the bound on the two transitions but moved the fall delay to 1.06. A floor with its own coefficient on sqrt(s) came to 1.41 on the rise and 1.84 on the fall delay. A fourth-power sum in place of the quadrature gave 3.06 with the root and 3.92 with tau1*s. None passes, so the form is unchanged and no other cell was refit with them.
+The clock gate's output edge follows slow clock edges at small loads. In run T3 at tt and 1 fF the measured transition stays at 18.7 ps up to about 100 ps of slew and then grows to 67.4 ps at 2,507.4 ps, roughly as s^0.63 above the knee. The quadrature floor tau1*s grows linearly, and through the three anchor slews it cannot follow that bend. In run O4, refits of the decks of run O3, two other forms were tried: tau(s) - tau0 in place of tau1*s as the floor, and the shifted root in tau(s) as well as in t_int(s). Neither brought the clock gate within 2.2 times the bound, and the first put sg13g2_dfrbp_2 CLK to Q_N at 1.02. In run O5, refits of the clock gate alone at tt, four more floors were tried. tau2*sqrt(s) in quadrature came to 1.45 and 1.59 times the bound on the two transitions but moved the fall delay to 1.06. A floor with its own coefficient on sqrt(s) came to 1.41 on the rise and 1.84 on the fall delay. A fourth-power sum in place of the quadrature gave 3.06 with the root and 3.92 with tau1*s. None passes, so the form is unchanged and no other cell was refit with them.
 
 Run O6 screened 15 more forms offline. It refit every arc edge of run R1 from its eight anchors and compared the stage directly with every measured point of that edge, with no new simulation and no interpolated table. No form brought the clock gate within the bound at all three corners. The best, a floor that grows like s below a knee at four times tau0 and like the square root of s above it, came to 0.88 to 1.38 times the bound on the clock gate, but its knee factor was picked on the same data and it still left five edges out of bound. Fitted to every measured point instead of the anchors, the present form still misses the clock gate by 1.13 to 1.80 times the bound, so the miss lies in the form. A floor with a fitted knee came to 0.60 to 1.20 fitted to every point, but from the eight anchors the fit drove its knee to the edge of its range. The miss of sg13g2_dfrbp_2 CLK to Q at ss stayed at 1.04 to 1.05 under every floor, since it lies at a fast edge and a light load.
 
