@@ -1,6 +1,6 @@
 # Bad-input probe after issue 7
 
-We tried `busarc` with bad input and faults, as a new user would, on commit 772cf3c (main with the repairs for issue 7). The issue quotes a probe of 54 cases on 7bc760b. Only the rows it quotes are known, so we reran those and added the faults a library engineer is likely to meet. Each case ran in a scratch copy of `decks/`, `cells/`, `tests/`, `sta/`, `synth/` and `signoff/` with the release binary. The warm cache came from one run of sg13g2_dfrbp_1 at tt with `-j 3` (219 decks, 78 s). In the table, `$B` stands for `busarc run --cells sg13g2_dfrbp_1 --corner tt -j 3` on that cache, and its library has SHA-256 e966ebb3.
+We tried `busarc` with bad input and faults, as a new user would, on commit 772cf3c (main with the repairs for issue 7). This probe is run P1. The issue quotes a probe of 54 cases on 7bc760b. Only the rows it quotes are known, so we reran those and added the faults a library engineer is likely to meet. Each case ran in a scratch copy of `decks/`, `cells/`, `tests/`, `sta/`, `synth/` and `signoff/` with the release binary. The warm cache came from one run of sg13g2_dfrbp_1 at tt with `-j 3` (219 decks, 78 s). In the table, `$B` stands for `busarc run --cells sg13g2_dfrbp_1 --corner tt -j 3` on that cache, and its library has SHA-256 e966ebb3.
 
 We ran as root, which ignores file modes, so every read-only case ran as user nobody (`setpriv --reuid=65534`) on a scratch copy owned by nobody. Faults of ngspice itself came from a stand-in `ngspice` first on PATH. It answers `--version` from the real ngspice and then runs the deck and damages its output, or fails outright. Only decks whose cache entry had been deleted reached it: one anchor (0.0186 ns, 1 fF), one proof point (0.2517 ns, 0.3 pF) or one pin capacitance (D with CLK=0 RESET_B=1).
 
@@ -83,7 +83,7 @@ Issue rows are given as "row N". The issue does not say which of rows 35 to 40 i
 
 ### Repairs
 
-Each find was repaired after the probe, and its test is no longer marked as a listed miss. F1, F2, F4 and F5 were also rerun as commands on the repaired tree (commands as in the table, with a cache from a run of sg13g2_dfrbp_1 at tt): `-j 200` on a warm cache made no worker folder and gave library e966ebb3, a cell named twice was refused with the earlier outputs in place, a stale `busarc_tt.lib.partial` went with the next run, and with `build/fit` read-only (as nobody) the run stopped with the earlier library, fit, errors and report all in place.
+Each find was repaired after the probe, and its test is no longer marked as a listed miss. F1, F2, F4 and F5 were also rerun as commands on the repaired tree in run P2 (commands as in the table, with a cache from a run of sg13g2_dfrbp_1 at tt): `-j 200` on a warm cache made no worker folder and gave library e966ebb3, a cell named twice was refused with the earlier outputs in place, a stale `busarc_tt.lib.partial` went with the next run, and with `build/fit` read-only (as nobody) the run stopped with the earlier library, fit, errors and report all in place.
 
 | Find | Repair | Tests |
 | --- | --- | --- |
@@ -113,7 +113,7 @@ Finds F1 to F6 first stood in the tree as tests marked `#[ignore = "listed miss:
 
 # Third probe, issue 15
 
-A probe of `busarc` on commit aa80d65 ran about 50 cases that the note above does not hold. Its 20 weak cases and five faults found by reading the measurement code are the items of issue 15. We wrote each case afresh in `tests/cases/` or in a test, repaired it, and ran it again on the work tree of the branch that repaired it. The merged tree (commit a53d268) passed every test. `$B` is `busarc run --cells sg13g2_dfrbp_1 --corner tt -j 3` on a warm cache. A temporary kit is a folder of symlinks into `$PDK_ROOT/ihp-sg13g2` with the edited file as a real copy, passed as `PDK_ROOT`. A stand-in ngspice is a script first on PATH that answers `--version` as ngspice 45 does.
+A probe of `busarc` on commit aa80d65 ran about 50 cases that the note above does not hold. Its 20 weak cases and five faults found by reading the measurement code are the items of issue 15. We wrote each case afresh in `tests/cases/` or in a test, repaired it, and ran it again on the work tree of the branch that repaired it. These reruns are run P3, and the figures below come from it. The merged tree (commit a53d268) passed every test. `$B` is `busarc run --cells sg13g2_dfrbp_1 --corner tt -j 3` on a warm cache. A temporary kit is a folder of symlinks into `$PDK_ROOT/ihp-sg13g2` with the edited file as a real copy, passed as `PDK_ROOT`. A stand-in ngspice is a script first on PATH that answers `--version` as ngspice 45 does.
 
 ## Kit and cell table (items 1 to 4, 6)
 
