@@ -47,7 +47,7 @@ Findings
        ``busarc run`` at tt proves 18 arc edges of five cells within 0.31 to
        0.99 of the bound. The CLK to Q_N fall transition of sg13g2_dfrbp_1,
        which the screen on the kit's tables put at 1.1 to 1.4 times the bound,
-       comes out at 0.56. sg13g2_slgcp_1 CLK to GCLK still misses, now on its
+       comes out at 0.56 in run T3. sg13g2_slgcp_1 CLK to GCLK still misses, now on its
        transition at small loads and mid to slow clock edges (2.51 times the
        bound at 951.9 ps and 1 fF), so the clock gate is left out and listed.
        At ss and ff the same holds (1.53 to 2.61 times the bound), and
@@ -63,8 +63,8 @@ Findings
        against 0.1 to 0.7 for the full fit. The fitted Cp is also compared with
        the output node's charge-over-swing capacitance, within 40%.
      - ``busarc run`` prints the fitted Cp, the node capacitance and their
-       ratio for every arc edge (report column "Cp ratio"). At tt the ratios
-       are 1.09 to 2.27, and eight edges lie outside 40% and are reported as
+       ratio for every arc edge (report column "Cp ratio"). In run T3 at tt
+       the ratios are 1.09 to 2.27, and eight edges lie outside 40% and are reported as
        misses. The planted patch ``tests/faults/drop_cp.patch`` holds Cp at
        zero. In signoff's faults check of run T3 the refit misses on all four
        arc edges of sg13g2_dfrbp_1, at 2.39 to 3.68 times the bound, and the
@@ -79,8 +79,8 @@ Findings
        (smallest, middle and largest slew). The cost report counts eight.
      - ``anchor_points`` in ``src/cell.rs``, with the test
        ``anchors_on_seven_by_seven``. In ``busarc run`` at tt the point
-       (0.3294 ns, 1 fF) is an anchor, and the fit gives 15.02 ps there
-       against 15.01 ps from its own run.
+       (0.3294 ns, 1 fF) is an anchor, and in run T1 the fit gave 15.02 ps
+       there against 15.01 ps from its own run.
    * - 4
      - Adding anchors when the proof fails moves misses out of the proof, and
        anchor residuals were never checked. For sg13g2_slgcp_1 GCLK rise four
@@ -198,7 +198,7 @@ Findings
        playback, the extra sweep corner and the faults.
      - ``src/flow.rs`` has no adaptive anchor. The between points are the
        fixed list of the cell table in ``cells/sg13g2.toml``. The CPU budget
-       is measured in the README.
+       is measured in the run table.
    * - 12
      - The proof cannot see the doubled output inverter, because fit and proof
        both use the changed netlist. With l of XN16 and XP16 doubled in
@@ -334,6 +334,6 @@ first cell and from its measured CI runs.
      - medium
      - The budget converts at measured rates and counts the faults' fresh
        decks.
-     - The README records the wall time of ``.ci/run`` on two cores and on
-       all cores for each issue that adds to CI, and the time of
-       ``make release`` on all cores.
+     - The run table records the wall time of ``.ci/run`` on two cores and
+       on all cores for each issue that adds to CI, and the time of
+       ``make release``.

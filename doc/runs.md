@@ -1,13 +1,13 @@
 # Runs
 
-Every measured figure in the README, the stage method note and the probe note names the run that made it, and this table says where and how each run was made. The letter of a run's name gives its kind:
+Measured figures in the README, the stage method note and the probe note name the run that made them, and this table says where and how each run was made. The letter of a run's name gives its kind:
 
 - C runs timed `.ci/run` on commit 5a840a1, and the digit is the number of cores.
 - T runs are `.ci/run`, which calls `make test`, on a clean clone with an empty HOME and an empty cache, numbered in order.
 - G2 is one more two-core `.ci/run` of the same kind, written down together with R3.
 - R runs are release characterisations of the six cells at tt, ss and ff, by `make full` in R1 and by `make release` from R2 on.
 - O runs are one-off ngspice runs and offline refits whose decks or builds were not kept.
-- P runs are the bad-input probes of the probe note.
+- P runs are the bad-input probes of the probe note and the reruns of their cases after the repairs.
 
 Only the runs that a document quotes are listed, so some numbers are missing. The machine has 8 cores, and a run on fewer was pinned with `taskset`. A commit or machine that was never written down reads "not recorded". Wall and CPU times are those of the whole command, and CPU time is user time.
 
