@@ -9,7 +9,7 @@ Measured figures in the README, the stage method note and the probe note name th
 - O runs are one-off ngspice runs and offline refits whose decks or builds were not kept.
 - P runs are the bad-input probes of the probe note and the reruns of their cases after the repairs.
 
-Only the runs that a document quotes are listed, so some numbers are missing. The machine has 8 cores, and a run on fewer was pinned with `taskset`. A commit or machine that was never written down reads "not recorded". Wall and CPU times are those of the whole command, and CPU time is user time.
+Only the runs that a document quotes are listed, so some numbers are missing. The machine has 8 cores. A commit or machine that was never written down reads "not recorded". Wall and CPU times are those of the whole command, and CPU time is user time.
 
 | Run | Commit | Machine | What it made |
 | --- | --- | --- | --- |
