@@ -40,7 +40,7 @@ pub enum Group {
     ClockGate,
 }
 
-// Coarse guesses that size a deck's timeline; a measured crossing outside the window fails the run.
+// Coarse guesses that size a deck's timeline. A crossing measured outside the window fails the run.
 #[derive(Clone, Copy, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Expect {
@@ -81,7 +81,7 @@ pub struct Family {
     pub between: Vec<[usize; 2]>, // (slew interval, load interval) midpoints
 }
 
-// Liberty words of the arcs that the timelines measure
+// Liberty arc words
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "snake_case")]
 pub enum TimingType {
@@ -130,8 +130,7 @@ impl fmt::Display for TimingSense {
     }
 }
 
-// Levels held on the other inputs, and the pin clocked or latched in where the
-// timeline has one.
+// Held levels and data pin
 #[derive(Clone, Debug, Default, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Side {
@@ -157,7 +156,7 @@ pub struct OutputCap {
     pub side: Side,
 }
 
-// A pin named by a Liberty expression such as "!RESET_B", with the level that asserts it.
+// Control pin and asserted level
 #[derive(Clone, Debug, PartialEq)]
 pub struct Control {
     pub pin: String,
@@ -197,6 +196,7 @@ pub fn anchor_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
     ]
 }
 
+// CELL TABLE
 impl CellTable {
     pub fn load(path: &Path) -> Result<CellTable> {
         let text =
@@ -268,7 +268,7 @@ impl CellDef {
         control(enable).with_context(|| format!("{}: enable", self.name))
     }
 
-    // A subcircuit in any port order, with exactly the table's pins and the supplies.
+    // Ports in any order
     pub fn check_ports(&self, ports: &[String]) -> Result<()> {
         let mut problems = Vec::new();
         for (position, port) in ports.iter().enumerate() {
@@ -289,88 +289,19 @@ impl CellDef {
         Ok(())
     }
 
-    // Output that carries the inverted state, such as Q_N on IQN.
+    // Output on the inverted state
     pub fn inverted(&self, output: &str) -> bool {
         self.pin(output).and_then(|pin| pin.function.as_deref()) == Some(self.state[1].as_str())
     }
 
+    // CHECKS
     pub fn validate(&self) -> Result<()> {
         let name = &self.name;
-        if self.pin.is_empty() || self.family.is_empty() {
-            bail!("{name}: needs at least one pin and one family");
-        }
-        if let Some(pin) = repeated(self.pin.iter().map(|pin| &pin.name)) {
-            bail!("{name}: pin {pin} is given twice");
-        }
-        if let Some(family) = repeated(self.family.iter().map(|family| &family.name)) {
-            bail!("{name}: family {family} is given twice");
-        }
-        match self.group {
-            Group::Ff if self.clocked_on.is_none() || self.next_state.is_none() => {
-                bail!("{name}: an ff needs clocked_on and next_state")
-            }
-            Group::Latch if self.enable.is_none() || self.data_in.is_none() => {
-                bail!("{name}: a latch needs enable and data_in")
-            }
-            Group::ClockGate
-                if self.clock_gate.is_none()
-                    || self.clocked_on.is_none()
-                    || self.enable.is_none() =>
-            {
-                bail!("{name}: a clock gate needs clock_gate, clocked_on and enable")
-            }
-            _ => {}
-        }
-        if !(positive(self.expect.intrinsic_ns) && positive(self.expect.drive_kohm)) {
-            bail!("{name}: expect values must be positive");
-        }
-        if !positive(self.output_cap.ramp_ps) {
-            bail!(
-                "{name}: output_cap ramp_ps must be positive, not {}",
-                self.output_cap.ramp_ps
-            );
-        }
-        if self.state.iter().any(String::is_empty) || self.state[0] == self.state[1] {
-            bail!("{name}: state needs two different names");
-        }
-        let controls = [
-            ("clocked_on", &self.clocked_on),
-            ("clear", &self.clear),
-            ("preset", &self.preset),
-            ("enable", &self.enable),
-            ("data_in", &self.data_in),
-            ("test_enable", &self.test_enable),
-        ];
-        for (field, expression) in controls {
-            let Some(expression) = expression else {
-                continue;
-            };
-            let pin = control(expression)
-                .with_context(|| format!("{name}: {field}"))?
-                .pin;
-            if self.pin(&pin).map(|p| p.direction) != Some(Direction::Input) {
-                bail!("{name}: {field} names {pin}, which is not an input");
-            }
-        }
-        for pin in &self.pin {
-            if pin.direction == Direction::Input && pin.states.is_empty() {
-                bail!(
-                    "{name}: input {} has no side states for its capacitance",
-                    pin.name
-                );
-            }
-            for state in &pin.states {
-                let levels =
-                    parse_state(state).with_context(|| format!("{name}: pin {}", pin.name))?;
-                for pin_name in levels.keys() {
-                    if self.pin(pin_name).map(|p| p.direction) != Some(Direction::Input)
-                        || pin_name == &pin.name
-                    {
-                        bail!("{name}: side state '{state}' of {} names {pin_name}, which is not another input", pin.name);
-                    }
-                }
-            }
-        }
+        self.check_lists()?;
+        self.check_group()?;
+        self.check_settings()?;
+        self.check_controls()?;
+        self.check_pin_states()?;
         for family in &self.family {
             self.validate_family(family)
                 .with_context(|| format!("{name}: family {}", family.name))?;
@@ -390,7 +321,117 @@ impl CellDef {
         Ok(())
     }
 
+    fn check_lists(&self) -> Result<()> {
+        let name = &self.name;
+        if self.pin.is_empty() || self.family.is_empty() {
+            bail!("{name}: needs at least one pin and one family");
+        }
+        if let Some(pin) = repeated(self.pin.iter().map(|pin| &pin.name)) {
+            bail!("{name}: pin {pin} is given twice");
+        }
+        if let Some(family) = repeated(self.family.iter().map(|family| &family.name)) {
+            bail!("{name}: family {family} is given twice");
+        }
+        Ok(())
+    }
+
+    fn check_group(&self) -> Result<()> {
+        let name = &self.name;
+        match self.group {
+            Group::Ff if self.clocked_on.is_none() || self.next_state.is_none() => {
+                bail!("{name}: an ff needs clocked_on and next_state")
+            }
+            Group::Latch if self.enable.is_none() || self.data_in.is_none() => {
+                bail!("{name}: a latch needs enable and data_in")
+            }
+            Group::ClockGate
+                if self.clock_gate.is_none()
+                    || self.clocked_on.is_none()
+                    || self.enable.is_none() =>
+            {
+                bail!("{name}: a clock gate needs clock_gate, clocked_on and enable")
+            }
+            _ => Ok(()),
+        }
+    }
+
+    fn check_settings(&self) -> Result<()> {
+        let name = &self.name;
+        if !(positive(self.expect.intrinsic_ns) && positive(self.expect.drive_kohm)) {
+            bail!("{name}: expect values must be positive");
+        }
+        if !positive(self.output_cap.ramp_ps) {
+            bail!(
+                "{name}: output_cap ramp_ps must be positive, not {}",
+                self.output_cap.ramp_ps
+            );
+        }
+        if self.state.iter().any(String::is_empty) || self.state[0] == self.state[1] {
+            bail!("{name}: state needs two different names");
+        }
+        Ok(())
+    }
+
+    fn check_controls(&self) -> Result<()> {
+        let name = &self.name;
+        let controls = [
+            ("clocked_on", &self.clocked_on),
+            ("clear", &self.clear),
+            ("preset", &self.preset),
+            ("enable", &self.enable),
+            ("data_in", &self.data_in),
+            ("test_enable", &self.test_enable),
+        ];
+        for (field, expression) in controls {
+            let Some(expression) = expression else {
+                continue;
+            };
+            let pin = control(expression)
+                .with_context(|| format!("{name}: {field}"))?
+                .pin;
+            if self.pin(&pin).map(|p| p.direction) != Some(Direction::Input) {
+                bail!("{name}: {field} names {pin}, which is not an input");
+            }
+        }
+        Ok(())
+    }
+
+    // Side states of the input capacitance decks
+    fn check_pin_states(&self) -> Result<()> {
+        let name = &self.name;
+        for pin in &self.pin {
+            if pin.direction == Direction::Input && pin.states.is_empty() {
+                bail!(
+                    "{name}: input {} has no side states for its capacitance",
+                    pin.name
+                );
+            }
+            for state in &pin.states {
+                let levels =
+                    parse_state(state).with_context(|| format!("{name}: pin {}", pin.name))?;
+                for pin_name in levels.keys() {
+                    if self.pin(pin_name).map(|p| p.direction) != Some(Direction::Input)
+                        || pin_name == &pin.name
+                    {
+                        bail!("{name}: side state '{state}' of {} names {pin_name}, which is not another input", pin.name);
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
     fn validate_family(&self, family: &Family) -> Result<()> {
+        self.check_family_lists(family)?;
+        self.check_timeline(family)?;
+        self.check_family_sides(family)?;
+        if let Some([slew, load]) = repeated(&family.between) {
+            bail!("between [{slew}, {load}] is given twice");
+        }
+        Ok(())
+    }
+
+    fn check_family_lists(&self, family: &Family) -> Result<()> {
         if self.pin(&family.related_pin).map(|p| p.direction) != Some(Direction::Input) {
             bail!("related_pin {} is not an input", family.related_pin);
         }
@@ -411,6 +452,11 @@ impl CellDef {
         if family.side.is_empty() {
             bail!("no side state; write side = [{{ state = \"\" }}] for none");
         }
+        Ok(())
+    }
+
+    // Timeline against the arc words and the cell group
+    fn check_timeline(&self, family: &Family) -> Result<()> {
         let edge = matches!(
             family.timing_type,
             TimingType::RisingEdge | TimingType::FallingEdge
@@ -467,6 +513,10 @@ impl CellDef {
                 family.related_pin
             );
         }
+        Ok(())
+    }
+
+    fn check_family_sides(&self, family: &Family) -> Result<()> {
         let mut driven = vec![family.related_pin.clone()];
         if family.timeline == Timeline::Flop {
             driven.push(self.reset()?.pin);
@@ -484,7 +534,7 @@ impl CellDef {
             self.check_side(side, &driven)?;
         }
 
-        // Written in another order, a side state is still the same deck.
+        // Compare side states as level sets, because the same levels in another order give the same deck.
         let mut sides = Vec::new();
         for side in &family.side {
             sides.push((parse_state(&side.state)?, side.data.as_deref()));
@@ -498,13 +548,10 @@ impl CellDef {
                 .unwrap_or_default();
             bail!("side state '{}'{data} is given twice", side.state);
         }
-        if let Some([slew, load]) = repeated(&family.between) {
-            bail!("between [{slew}, {load}] is given twice");
-        }
         Ok(())
     }
 
-    // Pins that an output capacitance deck drives itself.
+    // Pins the output capacitance deck drives
     fn output_cap_pins(&self) -> Result<Vec<String>> {
         Ok(match self.group {
             Group::Ff => vec![
@@ -516,7 +563,7 @@ impl CellDef {
         })
     }
 
-    // Every input is driven by the timeline, is the data pin, or is held by the state.
+    // Every input driven, data or held
     fn check_side(&self, side: &Side, driven: &[String]) -> Result<()> {
         let levels = parse_state(&side.state)?;
         let mut covered: Vec<&str> = driven.iter().map(String::as_str).collect();
@@ -567,7 +614,7 @@ fn positive(value: f64) -> bool {
     value.is_finite() && value > 0.0
 }
 
-// A TOML error gives the line but not the cell, so read each cell alone to find the one that fails.
+// Read each cell alone to find the failing one, because a TOML error gives the line but not the cell.
 fn failing_cell(text: &str) -> Option<String> {
     let document: toml::Table = toml::from_str(text).ok()?;
     let cells = document.get("cell")?.as_array()?;
@@ -859,7 +906,6 @@ between = [[0, 0]]
         );
     }
 
-    // Errors of the loader name the cell and the cell-table file.
     #[test]
     fn zero_ramp_in_committed_table_names_cell_and_file() {
         let text = std::fs::read_to_string(
