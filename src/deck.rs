@@ -42,7 +42,7 @@ pub struct FlopTimes {
 // TIMELINES
 // Each stimulus waits until the previous output has settled.
 
-// Clear, clock in a one, return the clock, drop the data, clock in a zero.
+// Clear, then capture a one and a zero
 pub fn flop_times(ramp: f64, window: &Window) -> FlopTimes {
     let reset = MARGIN;
     let edge1 = reset + RESET_RAMP + 4.0 * MARGIN;
@@ -58,8 +58,7 @@ pub fn flop_times(ramp: f64, window: &Window) -> FlopTimes {
     }
 }
 
-// The times that follow a first capture at edge1: return the clock or
-// enable, drop the data, capture the zero, stop.
+// Times after the first capture
 fn second_capture(ramp: f64, window: &Window, edge1: f64) -> (f64, f64, f64, f64) {
     let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
     let edge2 = (edge1 + ramp).max(edge1 + 0.5 * ramp + settle) + MARGIN;
@@ -81,8 +80,7 @@ pub struct LatchTimes {
     pub stop: f64,
 }
 
-// Start transparent with the data low, close, raise the data, open (one
-// passes), close, drop the data, open (zero passes).
+// Close, raise the data, then open on a one and a zero
 pub fn latch_times(ramp: f64, window: &Window) -> LatchTimes {
     let close = 2.0 * MARGIN;
     let data_up = close + RESET_RAMP + MARGIN;
@@ -108,7 +106,7 @@ pub struct ToggleTimes {
     pub stop: f64,
 }
 
-// Related pin up, then down, the side state held throughout.
+// Related pin up, then down
 pub fn toggle_times(ramp: f64, window: &Window) -> ToggleTimes {
     let settle = window.delay + SETTLE_TRANSITIONS * window.transition;
     let edge1 = 4.0 * MARGIN;
@@ -123,7 +121,7 @@ pub fn toggle_times(ramp: f64, window: &Window) -> ToggleTimes {
 }
 
 // THRESHOLDS
-// Percent of VDD, as the Liberty header gives them.
+// Percent of VDD
 #[derive(Clone, Debug, PartialEq)]
 pub struct Thresholds {
     pub input_pct: f64,
@@ -160,12 +158,12 @@ impl Thresholds {
         })
     }
 
-    // Taken from whole percents, so that 20/80 gives exactly 0.6.
+    // Whole percents give exactly 0.6 for 20/80
     pub fn slew_share(&self) -> f64 {
         (self.upper_pct - self.lower_pct) / 100.0
     }
 
-    // Full swing time of a straight input ramp whose table slew is `slew`.
+    // Full swing of a linear ramp
     pub fn ramp(&self, slew: f64) -> f64 {
         slew / self.slew_share()
     }
@@ -221,7 +219,7 @@ fn common<'a>(setting: &Setting<'a>) -> BTreeMap<&'static str, String> {
     ])
 }
 
-// Ports outside `connected` are left open on nodes of their own.
+// Ports outside `connected` float on nodes of their own.
 pub fn instance(netlist: &Netlist, connected: &[String], tag: &str) -> String {
     let nodes: Vec<String> = netlist
         .ports
@@ -237,8 +235,8 @@ pub fn instance(netlist: &Netlist, connected: &[String], tag: &str) -> String {
     format!("x{tag} {} {}", nodes.join(" "), netlist.cell)
 }
 
-// One instance per measured output so that each output carries the table's
-// load while its sibling is left open, as in a single-output table.
+// Place one instance per measured output, so that each output carries the load
+// while its sibling stays open as in a single-output table.
 pub fn instances(
     netlist: &Netlist,
     outputs: &[String],
@@ -260,15 +258,13 @@ pub fn instances(
 }
 
 // MEASURES
-// One measured input edge: the input ramps from `time`, and an output that
-// follows the state (or the input, when combinational) ends at `level`.
 #[derive(Clone, Debug, PartialEq)]
 pub struct MeasuredEdge {
     pub number: usize,
-    pub time: f64,
+    pub time: f64, // input ramp start
     pub input: String,
     pub input_rises: bool,
-    pub level: bool,
+    pub level: bool, // final state, or the input when combinational
 }
 
 pub fn output_tag(output: &str) -> String {
@@ -283,7 +279,7 @@ pub fn edge_name(rises: bool) -> &'static str {
     }
 }
 
-// Rail measures read each output just before its edge; a run whose output is not at the other rail fails.
+// Read each output just before its edge. A run whose output is not at the other rail fails.
 pub fn rail_measure(output: &str, edge: &MeasuredEdge, rises: bool) -> String {
     format!(
         "{}_{}_{}",
@@ -302,8 +298,7 @@ pub fn output_rises(cell: &CellDef, family: &Family, output: &str, edge: &Measur
     }
 }
 
-// One deck's timeline: the placeholder times with their ramp lengths, the
-// measured edges and the stop time.
+// Deck timeline
 pub struct Plan {
     pub times: Vec<(&'static str, &'static str, f64, f64)>, // name, end name, start, length
     pub edges: Vec<MeasuredEdge>,
@@ -421,10 +416,8 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
     rails.join("\n")
 }
 
-// Stop measures read each output at the stop time, where it must rest at the
-// rail that its last measured edge drives it to. They read STOP_READ early
-// because ngspice can end a hair short of the tran line's stop time (by 1e-23 s
-// at some loads) and refuses an at= past its last time point.
+// Read the stop measures STOP_READ early, because ngspice can end a hair short of
+// the tran stop time (by 1e-23 s at some loads) and refuses an at= past its last point.
 pub fn stop_measure(output: &str, high: bool) -> String {
     format!(
         "{}_{}_stop",
@@ -446,8 +439,7 @@ fn stop_levels<'a>(
     levels
 }
 
-// Stop measures that a run of this family must print, each with the rail it
-// must rest at (true for VDD).
+// Stop measures and rails (true for VDD)
 pub fn stop_measures(cell: &CellDef, family: &Family) -> Vec<(String, bool)> {
     let plan = plan(cell, family, 1e-10, 1e-15);
     let Some(last) = plan.edges.last() else {
@@ -467,7 +459,7 @@ pub fn slew_measure(output: &str, edge: &str) -> String {
     format!("slew_{}_{edge}", output_tag(output))
 }
 
-// Rail measures that a run of this family must print.
+// Rail measures of a family
 pub fn rail_measures(cell: &CellDef, family: &Family) -> Vec<String> {
     let mut rails = Vec::new();
     for edge in &plan(cell, family, 1e-10, 1e-15).edges {
@@ -482,8 +474,7 @@ pub fn rail_measures(cell: &CellDef, family: &Family) -> Vec<String> {
     rails
 }
 
-// Every measure that a timing run of this family must print: the rails, a
-// delay and a slew per output and edge, and each output at the stop time.
+// Every timing measure of a family
 pub fn timing_measures(cell: &CellDef, family: &Family) -> Vec<String> {
     let mut names = rail_measures(cell, family);
     for output in &family.outputs {
@@ -708,9 +699,42 @@ pub fn output_cap_deck(
         .map(|p| (p.name.clone(), cell.inverted(&p.name)))
         .collect();
     let (ramps, end) = force_schedule(&outputs, ramp);
+    let (forces, measures) = force_sources(&outputs, &ramps, vdd);
+    state_pins(cell, vdd, &mut values)?;
+
+    let set_edge = ramps
+        .iter()
+        .find(|r| r.state == "set")
+        .map(|r| r.start)
+        .unwrap_or(end)
+        - 2e-9;
+    let mut connected: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
+    connected.extend(outputs.iter().map(|(name, _)| name.clone()));
+    values.insert("instances", instance(setting.netlist, &connected, "dut"));
+    values.insert("forces", forces.join("\n"));
+    values.insert("measures", measures.join("\n"));
+    values.insert("t_open_end", seconds(0.5e-9));
+    values.insert("t_open_end_ramp", seconds(0.55e-9));
+    values.insert("t_set", seconds(set_edge));
+    values.insert("t_set_end", seconds(set_edge + 50e-12));
+    values.insert("t_clock", seconds(set_edge + 0.5e-9));
+    values.insert("t_clock_end", seconds(set_edge + 0.55e-9));
+    values.insert("t_clock_off", seconds(set_edge + 1.0e-9));
+    values.insert("t_clock_off_end", seconds(set_edge + 1.05e-9));
+    values.insert("tstop", seconds(end));
+    values.insert("tmax", seconds(ramp / 10.0));
+    Ok((render(template, &values)?, ramps))
+}
+
+// Force sources and charge measures
+fn force_sources(
+    outputs: &[(String, bool)],
+    ramps: &[ForceRamp],
+    vdd: f64,
+) -> (Vec<String>, Vec<String>) {
     let mut forces = Vec::new();
     let mut measures = Vec::new();
-    for (output, _) in &outputs {
+    for (output, _) in outputs {
         let mine: Vec<&ForceRamp> = ramps.iter().filter(|r| &r.output == output).collect();
         let first = if mine[0].up { 0.0 } else { vdd };
         let mut points = vec![format!("0 {first}")];
@@ -735,8 +759,11 @@ pub fn output_cap_deck(
             points.join(" ")
         ));
     }
+    (forces, measures)
+}
 
-    // STATE PINS
+// Pins that set the held state
+fn state_pins(cell: &CellDef, vdd: f64, values: &mut BTreeMap<&'static str, String>) -> Result<()> {
     let side = &cell.output_cap.side;
     values.insert("side_sources", side_sources(&side.state, vdd)?);
     if let Some(data) = &side.data {
@@ -759,29 +786,7 @@ pub fn output_cap_deck(
         values.insert("active", active);
         values.insert("idle", idle);
     }
-
-    let set_edge = ramps
-        .iter()
-        .find(|r| r.state == "set")
-        .map(|r| r.start)
-        .unwrap_or(end)
-        - 2e-9;
-    let mut connected: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
-    connected.extend(outputs.iter().map(|(name, _)| name.clone()));
-    values.insert("instances", instance(setting.netlist, &connected, "dut"));
-    values.insert("forces", forces.join("\n"));
-    values.insert("measures", measures.join("\n"));
-    values.insert("t_open_end", seconds(0.5e-9));
-    values.insert("t_open_end_ramp", seconds(0.55e-9));
-    values.insert("t_set", seconds(set_edge));
-    values.insert("t_set_end", seconds(set_edge + 50e-12));
-    values.insert("t_clock", seconds(set_edge + 0.5e-9));
-    values.insert("t_clock_end", seconds(set_edge + 0.55e-9));
-    values.insert("t_clock_off", seconds(set_edge + 1.0e-9));
-    values.insert("t_clock_off_end", seconds(set_edge + 1.05e-9));
-    values.insert("tstop", seconds(end));
-    values.insert("tmax", seconds(ramp / 10.0));
-    Ok((render(template, &values)?, ramps))
+    Ok(())
 }
 
 // TEMPLATES
@@ -809,8 +814,7 @@ impl Template {
         Ok(())
     }
 
-    // A deck rendered from this template must ask for every measure that its
-    // reader takes, and for each only once.
+    // Every read measure asked once
     pub fn check_measures(&self, deck: &str, needed: &[String]) -> Result<()> {
         let asked = crate::ngspice::expected_measures(deck);
         if asked.is_empty() {
@@ -1168,8 +1172,7 @@ mod tests {
         );
     }
 
-    // The expected rail at the stop follows the last edge, for inverted
-    // outputs, negative-unate data arcs and latches alike.
+    // Inverted, negative-unate and latch outputs
     #[test]
     fn stop_measures_follow_the_last_edge() {
         let cells = table();
