@@ -38,8 +38,8 @@ impl Levels {
     }
 }
 
-// The ratio is taken from whole percents because 100 / 80 and 100 / 20 are
-// exact, so 20/80 gives ln 1.25 and ln 5 to the bit, where 1 / (1 - 0.8) does not.
+// Take the ratio from whole percents, because 100 / 80 and 100 / 20 are exact
+// and give ln 1.25 and ln 5 to the bit, where 1 / (1 - 0.8) does not.
 fn level(percent: f64) -> f64 {
     (100.0 / (100.0 - percent)).ln()
 }
@@ -132,10 +132,9 @@ const NAMES: [&str; COUNT] = [
 
 const MAX_ITERATIONS: usize = 1000;
 
-// Box for the positive parameters, as multiples of the anchors' scales (r0 in time per
-// load, cp in load, tau0 in time); the fit moves their logarithms. Cp and tau0 may rest on
-// their floors, which stand for zero, and alpha on either edge, which stands for a driver
-// that switches at once; any other parameter on an edge is out of range.
+// Box of the positive parameters in multiples of the anchor scales (r0 in time per load,
+// cp in load, tau0 in time), moved as logarithms. Only cp and tau0 may end on their floors
+// (zero), and alpha on either edge (a driver that switches at once).
 const LIMITS: [Option<(f64, f64)>; COUNT] = [
     None,
     None,
@@ -305,68 +304,72 @@ struct Descent {
 }
 
 fn descend(problem: &Problem, start: Params) -> Descent {
-    let mut p = start;
-    let mut r = problem.residuals(&p);
-    let mut cost = sum_of_squares(&r);
-    let mut lambda = 1e-3;
-    let mut iterations = 0;
-
-    let finish = |params, cost, iterations, converged| Descent {
-        params,
-        cost,
-        iterations,
-        converged,
+    let residuals = problem.residuals(&start);
+    let mut walk = Walk {
+        cost: sum_of_squares(&residuals),
+        params: start,
+        residuals,
+        lambda: 1e-3,
+        iterations: 0,
     };
 
-    while iterations < MAX_ITERATIONS {
-        if cost < 1e-24 {
-            return finish(p, cost, iterations, true);
+    while walk.iterations < MAX_ITERATIONS {
+        if walk.cost < 1e-24 {
+            return walk.finish(true);
         }
 
-        // Normal equations
-        let jacobian = problem.jacobian(&p);
-        let mut normal = [[0.0; COUNT]; COUNT];
-        let mut gradient = [0.0; COUNT];
-        for (row, residual) in jacobian.iter().zip(&r) {
-            for i in 0..COUNT {
-                gradient[i] += row[i] * residual;
-                for j in 0..COUNT {
-                    normal[i][j] += row[i] * row[j];
-                }
-            }
-        }
-
-        // Freeze parameters at the box
-        for k in 0..COUNT {
-            let (floor, ceiling) = edges(k);
-            let pushed_down = p[k] <= floor && gradient[k] > 0.0;
-            let pushed_up = p[k] >= ceiling && gradient[k] < 0.0;
-            if pushed_down || pushed_up {
-                for i in 0..COUNT {
-                    normal[k][i] = 0.0;
-                    normal[i][k] = 0.0;
-                }
-                normal[k][k] = 1.0;
-                gradient[k] = 0.0;
-            }
-        }
+        let (mut normal, mut gradient) =
+            normal_equations(&problem.jacobian(&walk.params), &walk.residuals);
+        freeze_at_box(&walk.params, &mut normal, &mut gradient);
         if gradient.iter().all(|g| g.abs() < 1e-15) {
-            return finish(p, cost, iterations, true);
+            return walk.finish(true);
         }
 
+        if walk.damped_steps(problem, &normal, &gradient) {
+            return walk.finish(true);
+        }
+    }
+
+    walk.finish(false)
+}
+
+struct Walk {
+    params: Params,
+    residuals: Vec<f64>,
+    cost: f64,
+    lambda: f64,
+    iterations: usize,
+}
+
+impl Walk {
+    fn finish(self, converged: bool) -> Descent {
+        Descent {
+            params: self.params,
+            cost: self.cost,
+            iterations: self.iterations,
+            converged,
+        }
+    }
+
+    // Damped trial steps, true once the descent has settled
+    fn damped_steps(
+        &mut self,
+        problem: &Problem,
+        normal: &[[f64; COUNT]; COUNT],
+        gradient: &[f64; COUNT],
+    ) -> bool {
         let largest = (0..COUNT).map(|k| normal[k][k]).fold(0.0, f64::max);
         let damping: [f64; COUNT] = std::array::from_fn(|k| normal[k][k].max(1e-9 * largest));
 
-        // Damped trial steps
         loop {
-            iterations += 1;
-            let mut damped = normal;
+            self.iterations += 1;
+            let mut damped = *normal;
             for k in 0..COUNT {
-                damped[k][k] += lambda * damping[k];
+                damped[k][k] += self.lambda * damping[k];
             }
 
             if let Some(step) = solve(damped, gradient.map(|g| -g)) {
-                let mut trial = p;
+                let mut trial = self.params;
                 for k in 0..COUNT {
                     trial[k] += step[k];
                 }
@@ -374,34 +377,63 @@ fn descend(problem: &Problem, start: Params) -> Descent {
                 let trial_r = problem.residuals(&trial);
                 let trial_cost = sum_of_squares(&trial_r);
 
-                if trial_cost < cost && problem.feasible(&trial) {
+                if trial_cost < self.cost && problem.feasible(&trial) {
                     let moved = (0..COUNT)
-                        .map(|k| (trial[k] - p[k]).abs())
+                        .map(|k| (trial[k] - self.params[k]).abs())
                         .fold(0.0, f64::max);
-                    let settled = cost - trial_cost <= 1e-12 * cost || moved < 1e-12;
-                    p = trial;
-                    r = trial_r;
-                    cost = trial_cost;
-                    lambda = (lambda / 10.0).max(1e-12);
-                    if settled {
-                        return finish(p, cost, iterations, true);
-                    }
-                    break;
+                    let settled = self.cost - trial_cost <= 1e-12 * self.cost || moved < 1e-12;
+                    self.params = trial;
+                    self.residuals = trial_r;
+                    self.cost = trial_cost;
+                    self.lambda = (self.lambda / 10.0).max(1e-12);
+                    return settled;
                 }
             }
 
             // No damped step lowers the cost any more, so this is a minimum to working precision.
-            lambda *= 10.0;
-            if lambda > 1e14 {
-                return finish(p, cost, iterations, true);
+            self.lambda *= 10.0;
+            if self.lambda > 1e14 {
+                return true;
             }
-            if iterations >= MAX_ITERATIONS {
-                break;
+            if self.iterations >= MAX_ITERATIONS {
+                return false;
             }
         }
     }
+}
 
-    finish(p, cost, iterations, false)
+fn normal_equations(
+    jacobian: &[[f64; COUNT]],
+    residuals: &[f64],
+) -> ([[f64; COUNT]; COUNT], [f64; COUNT]) {
+    let mut normal = [[0.0; COUNT]; COUNT];
+    let mut gradient = [0.0; COUNT];
+    for (row, residual) in jacobian.iter().zip(residuals) {
+        for i in 0..COUNT {
+            gradient[i] += row[i] * residual;
+            for j in 0..COUNT {
+                normal[i][j] += row[i] * row[j];
+            }
+        }
+    }
+    (normal, gradient)
+}
+
+// Parameters pushed against the box are frozen
+fn freeze_at_box(p: &Params, normal: &mut [[f64; COUNT]; COUNT], gradient: &mut [f64; COUNT]) {
+    for k in 0..COUNT {
+        let (floor, ceiling) = edges(k);
+        let pushed_down = p[k] <= floor && gradient[k] > 0.0;
+        let pushed_up = p[k] >= ceiling && gradient[k] < 0.0;
+        if pushed_down || pushed_up {
+            for i in 0..COUNT {
+                normal[k][i] = 0.0;
+                normal[i][k] = 0.0;
+            }
+            normal[k][k] = 1.0;
+            gradient[k] = 0.0;
+        }
+    }
 }
 
 // STARTING POINTS
@@ -564,16 +596,35 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit>
         load,
     };
 
-    // Descents from fixed starts
-    let guess = first_guess(anchors, levels)?;
+    let best = best_descent(&problem, smallest_load)?;
+    let stage = problem.stage(&best.params);
+    in_range(&best, &stage, slews)?;
+
+    let worst_ratio = problem
+        .residuals(&best.params)
+        .iter()
+        .map(|r| r.abs())
+        .fold(0.0, f64::max);
+
+    Ok(Fit {
+        stage,
+        cost: best.cost,
+        iterations: best.iterations,
+        worst_ratio,
+    })
+}
+
+// Descents from fixed starts
+fn best_descent(problem: &Problem, smallest_load: f64) -> Result<Descent> {
+    let guess = first_guess(problem.anchors, problem.levels)?;
     let mut best: Option<Descent> = None;
     for (scale, alpha) in STARTS {
         let mut stage = guess;
         stage.tau0 = scale * stage.r0 * (stage.cp + smallest_load);
         stage.alpha = alpha;
-        let stage = with_intrinsic_delay(anchors, stage, time);
+        let stage = with_intrinsic_delay(problem.anchors, stage, problem.time);
 
-        let descent = descend(&problem, problem.params(&stage));
+        let descent = descend(problem, problem.params(&stage));
         if descent.converged && best.as_ref().is_none_or(|b| descent.cost < b.cost) {
             best = Some(descent);
         }
@@ -584,9 +635,11 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit>
             STARTS.len()
         );
     };
+    Ok(best)
+}
 
-    // Range checks
-    let stage = problem.stage(&best.params);
+// Range checks
+fn in_range(best: &Descent, stage: &Stage, slews: (f64, f64)) -> Result<()> {
     if !best.cost.is_finite() {
         bail!("stage fit ended on a cost that is not finite");
     }
@@ -614,29 +667,17 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit>
             );
         }
     }
-    if !positive(lowest_tau(&stage, slews)) {
+    if !positive(lowest_tau(stage, slews)) {
         bail!("stage fit gave a turn-on time tau that is not positive over the slew range");
     }
-
-    let worst_ratio = problem
-        .residuals(&best.params)
-        .iter()
-        .map(|r| r.abs())
-        .fold(0.0, f64::max);
-
-    Ok(Fit {
-        stage,
-        cost: best.cost,
-        iterations: best.iterations,
-        worst_ratio,
-    })
+    Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    // The constants that the stage used before it took them from the header
+    // Levels of the 20/50/80 header
     const LEVEL_20: f64 = 0.223_143_551_314_209_76;
     const LEVEL_50: f64 = std::f64::consts::LN_2;
     const LEVEL_80: f64 = 1.609_437_912_434_100_3;
