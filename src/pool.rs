@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
-// Each worker runs one single-threaded ngspice and owns a folder under build/run.
+// One single-threaded ngspice per worker, each in its own folder under build/run
 pub const MAX_WORKERS: usize = 256;
 
 #[derive(Clone, Debug)]
@@ -59,8 +59,7 @@ impl Pool {
     }
 
     // WORKER FOLDERS
-    // Made on first use, up to the decks that ngspice must run, and locked for
-    // the pool's lifetime.
+    // Made on first use and locked for the lifetime of the pool
     fn prepare(&self, count: usize) -> Result<()> {
         let mut ready = self.ready.lock().unwrap();
         while ready.len() < count {
@@ -87,20 +86,26 @@ impl Pool {
     // Results come back in job order. A failed run is never cached and never
     // turned into a number.
     pub fn run(&self, jobs: &[Job]) -> Vec<Outcome> {
-        let total = jobs.len();
-        let done = AtomicUsize::new(0);
-        let report = |outcome: &Outcome| {
-            let count = done.fetch_add(1, Ordering::SeqCst) + 1;
-            let state = match (&outcome.result, outcome.cached) {
-                (Ok(_), true) => "cached".to_string(),
-                (Ok(run), false) => format!("ok {:.1} s", run.cpu_seconds),
-                (Err(error), _) => format!("FAILED: {error}"),
-            };
-            eprintln!("[{count}/{total}] {} {state}", outcome.label);
+        let progress = Progress {
+            done: AtomicUsize::new(0),
+            total: jobs.len(),
         };
-
-        // cache first
         let slots: Vec<Mutex<Option<Outcome>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+        let uncached = self.from_cache(jobs, &slots, &progress);
+        self.simulate(jobs, &uncached, &slots, &progress);
+        slots
+            .into_iter()
+            .map(|slot| slot.into_inner().unwrap().expect("every job ran"))
+            .collect()
+    }
+
+    // Cache hits, returning the positions left to run
+    fn from_cache(
+        &self,
+        jobs: &[Job],
+        slots: &[Mutex<Option<Outcome>>],
+        progress: &Progress,
+    ) -> Vec<usize> {
         let mut uncached = Vec::new();
         for (position, job) in jobs.iter().enumerate() {
             match self.cache.get(&job.deck) {
@@ -111,7 +116,7 @@ impl Pool {
                         cached: true,
                         result: Ok(run),
                     };
-                    report(&outcome);
+                    progress.report(&outcome);
                     *slots[position].lock().unwrap() = Some(outcome);
                 }
                 Lookup::Bad(reason) => {
@@ -121,13 +126,21 @@ impl Pool {
                 Lookup::Miss => uncached.push(position),
             }
         }
+        uncached
+    }
 
-        // ngspice
+    fn simulate(
+        &self,
+        jobs: &[Job],
+        uncached: &[usize],
+        slots: &[Mutex<Option<Outcome>>],
+        progress: &Progress,
+    ) {
         let count = self.workers.min(uncached.len());
         if let Err(error) = self.prepare(count) {
             let reason = format!("{error:#}");
             eprintln!("{} ngspice runs not started: {reason}", uncached.len());
-            for &position in &uncached {
+            for &position in uncached {
                 let job = &jobs[position];
                 *slots[position].lock().unwrap() = Some(Outcome {
                     label: job.label.clone(),
@@ -136,31 +149,27 @@ impl Pool {
                     result: Err(reason.clone()),
                 });
             }
-        } else {
-            let ready = self.ready.lock().unwrap();
-            let next = AtomicUsize::new(0);
-            std::thread::scope(|scope| {
-                for worker in ready.iter().take(count) {
-                    let (next, uncached, slots, report) = (&next, &uncached, &slots, &report);
-                    scope.spawn(move || loop {
-                        let Some(&position) = uncached.get(next.fetch_add(1, Ordering::SeqCst))
-                        else {
-                            break;
-                        };
-                        let outcome = self.one(worker, &jobs[position]);
-                        report(&outcome);
-                        *slots[position].lock().unwrap() = Some(outcome);
-                    });
-                }
-            });
+            return;
         }
-        slots
-            .into_iter()
-            .map(|slot| slot.into_inner().unwrap().expect("every job ran"))
-            .collect()
+
+        let ready = self.ready.lock().unwrap();
+        let next = AtomicUsize::new(0);
+        std::thread::scope(|scope| {
+            for worker in ready.iter().take(count) {
+                let next = &next;
+                scope.spawn(move || loop {
+                    let Some(&position) = uncached.get(next.fetch_add(1, Ordering::SeqCst)) else {
+                        break;
+                    };
+                    let outcome = self.one(worker, &jobs[position]);
+                    progress.report(&outcome);
+                    *slots[position].lock().unwrap() = Some(outcome);
+                });
+            }
+        });
     }
 
-    // A run whose only fault is the cache write keeps its values.
+    // Keep a run whose only fault is the cache write, because its values are sound.
     fn one(&self, worker: &Worker, job: &Job) -> Outcome {
         let key = cache::key(&job.deck);
         let result =
@@ -176,6 +185,23 @@ impl Pool {
             cached: false,
             result: result.map_err(|e| format!("{e:#}")),
         }
+    }
+}
+
+struct Progress {
+    done: AtomicUsize,
+    total: usize,
+}
+
+impl Progress {
+    fn report(&self, outcome: &Outcome) {
+        let count = self.done.fetch_add(1, Ordering::SeqCst) + 1;
+        let state = match (&outcome.result, outcome.cached) {
+            (Ok(_), true) => "cached".to_string(),
+            (Ok(run), false) => format!("ok {:.1} s", run.cpu_seconds),
+            (Err(error), _) => format!("FAILED: {error}"),
+        };
+        eprintln!("[{count}/{}] {} {state}", self.total, outcome.label);
     }
 }
 
@@ -278,7 +304,7 @@ mod tests {
         assert_eq!(worker_folders(&build), 3);
     }
 
-    // A warm cache needs no ngspice, so it needs no worker folder either.
+    // Warm cache, no worker folder
     #[test]
     fn cached_jobs_need_no_worker_folder() {
         let (build, spiceinit) = scratch("cached");
