@@ -1,8 +1,8 @@
 use anyhow::{bail, Result};
 
-// Yosys prints "Warning:" and "ERROR:" lines, passes ABC's own lines on, and
-// ends with a "Warnings: N unique messages" count; OpenSTA prints "Warning N:"
-// and "Error N:". Any line holding either word fails, whoever printed it.
+// Yosys prints "Warning:" and "ERROR:" lines, passes the lines of ABC on and ends with
+// a "Warnings: N unique messages" count. OpenSTA prints "Warning N:" and "Error N:".
+// Any line holding either word fails, whoever printed it.
 pub fn alarms(text: &str) -> Vec<(usize, &str)> {
     text.lines()
         .enumerate()

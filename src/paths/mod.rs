@@ -18,7 +18,7 @@ use crate::table::Table;
 
 use self::pins::LibraryPins;
 use self::sdc::Constraints;
-use self::sta_output::{ArcReport, StaOutput};
+use self::sta_output::{ArcReport, NetPin, PathPoint, StaOutput};
 
 pub const ARRIVAL_TOLERANCE: f64 = 0.5e-12;
 
@@ -36,7 +36,7 @@ pub struct Options {
     pub sta_script: PathBuf,
     pub yosys: String,
     pub sta: String,
-    pub listed: Vec<String>, // cells that stand on the pending list as left out of this library
+    pub listed: Vec<String>, // cells listed as left out of this library
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -93,43 +93,13 @@ pub fn read_cases(path: &Path) -> Result<Cases> {
 
 pub fn run(options: &Options) -> Result<Outcome> {
     let cases = read_cases(&options.cases)?;
-    let case = cases.designs.get(&options.design).ok_or_else(|| {
-        let known: Vec<&str> = cases.designs.keys().map(String::as_str).collect();
-        anyhow!(
-            "no design {} in {}; it holds {}",
-            options.design,
-            options.cases.display(),
-            known.join(", ")
-        )
-    })?;
-    if !case.cells.contains_key(&case.observed_cell) {
-        bail!(
-            "design {} in {} compares {}, which is not among its cells",
-            options.design,
-            options.cases.display(),
-            case.observed_cell
-        );
-    }
+    let case = design_case(&cases, options)?;
 
     // LIBRARY AND CONSTRAINTS
-    // A cell left out of the library and listed as such leaves the design unmapped, as a
-    // listed miss; any other missing cell fails.
+    // A cell left out of the library and listed as such leaves the design unmapped as a
+    // listed miss. Any other missing cell fails.
     let library_pins = pins::read(&options.liberty)?;
-    let missing: Vec<String> = case
-        .cells
-        .keys()
-        .filter(|cell| !library_pins.cells.contains_key(*cell))
-        .cloned()
-        .collect();
-    for cell in &missing {
-        if !options.listed.contains(cell) {
-            bail!(
-                "library {} holds no {cell}, which design {} needs",
-                options.liberty.display(),
-                options.design
-            );
-        }
-    }
+    let missing = missing_cells(case, &library_pins, options)?;
     if !missing.is_empty() {
         return Ok(Outcome {
             dir: options.out.clone(),
@@ -138,36 +108,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
             left_out: missing,
         });
     }
-
-    // Without the compared arc OpenSTA would only warn of an unconstrained endpoint.
-    let arc = (case.clock_pin.clone(), case.observed_pin.clone());
-    if !library_pins
-        .cells
-        .get(&case.observed_cell)
-        .is_some_and(|cell| cell.edge_arcs.contains(&arc))
-    {
-        bail!(
-            "library {} lacks the edge arc {} to {} of {}, which design {} compares",
-            options.liberty.display(),
-            case.clock_pin,
-            case.observed_pin,
-            case.observed_cell,
-            options.design
-        );
-    }
+    check_compared_arc(case, &library_pins, options)?;
     let kit = liberty::read_kit(&options.liberty)?;
-    let header = kit.header()?;
-    if header.slew_derate_from_library != 1.0 {
-        bail!(
-            "library {} sets slew_derate_from_library {}, the lookup assumes 1",
-            options.liberty.display(),
-            header.slew_derate_from_library
-        );
-    }
-    let units = Units {
-        time: header.time_scale()?,
-        cap: header.cap_scale()?,
-    };
+    let units = library_units(&kit, options)?;
 
     let constraints = sdc::read(&case.sdc)?;
     let clock_slew = constraints.clock_transition()? * units.time;
@@ -186,46 +129,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
         }
     }
 
-    // MAPPING
-    let combinational = if library_pins.has_combinational_cell() {
-        "1"
-    } else {
-        "0"
-    };
-    let yosys_log = dir.join("yosys.log");
-    let mut yosys = Command::new(&options.yosys);
-    yosys
-        .arg("-c")
-        .arg(&options.synth_script)
-        .env("TMPDIR", "/tmp")
-        .env("BUSARC_LIBERTY", &options.liberty)
-        .env("BUSARC_DESIGN", &cases.design)
-        .env("BUSARC_TOP", &case.top)
-        .env("BUSARC_COMBINATIONAL", combinational)
-        .env("BUSARC_STAT", &stat)
-        .env("BUSARC_NETLIST", &netlist);
-    let text = run_tool("yosys", yosys, &yosys_log)?;
-    logs::check("yosys", &yosys_log.display().to_string(), &text)?;
-
-    let cells = read_cell_counts(&stat)?;
-    check_counts(&case.cells, &cells)
-        .with_context(|| format!("design {} on {}", options.design, options.liberty.display()))?;
-
-    // TIMING
-    let sta_log = dir.join("sta.log");
-    let mut sta = Command::new(&options.sta);
-    sta.args(["-no_init", "-no_splash", "-exit"])
-        .arg(&options.sta_script)
-        .env("BUSARC_LIBERTY", &options.liberty)
-        .env("BUSARC_NETLIST", &netlist)
-        .env("BUSARC_TOP", &case.top)
-        .env("BUSARC_SDC", &case.sdc)
-        .env("BUSARC_OBSERVED_NET", &case.observed_net)
-        .env("BUSARC_CLOCK_PIN", &case.clock_pin);
-    let text = run_tool("sta", sta, &sta_log)?;
-    logs::check("sta", &sta_log.display().to_string(), &text)?;
-    let output = sta_output::parse(&text)
-        .with_context(|| format!("OpenSTA output in {}", sta_log.display()))?;
+    let cells = map_design(options, &cases, case, &library_pins, &dir)?;
+    let output = time_design(options, case, &dir)?;
 
     // ONE REGISTER AGAINST THE TABLE
     let comparisons = compare(
@@ -243,6 +148,142 @@ pub fn run(options: &Options) -> Result<Outcome> {
         comparisons,
         left_out: Vec::new(),
     })
+}
+
+fn design_case<'a>(cases: &'a Cases, options: &Options) -> Result<&'a DesignCase> {
+    let case = cases.designs.get(&options.design).ok_or_else(|| {
+        let known: Vec<&str> = cases.designs.keys().map(String::as_str).collect();
+        anyhow!(
+            "no design {} in {}; it holds {}",
+            options.design,
+            options.cases.display(),
+            known.join(", ")
+        )
+    })?;
+    if !case.cells.contains_key(&case.observed_cell) {
+        bail!(
+            "design {} in {} compares {}, which is not among its cells",
+            options.design,
+            options.cases.display(),
+            case.observed_cell
+        );
+    }
+    Ok(case)
+}
+
+fn missing_cells(
+    case: &DesignCase,
+    library_pins: &LibraryPins,
+    options: &Options,
+) -> Result<Vec<String>> {
+    let missing: Vec<String> = case
+        .cells
+        .keys()
+        .filter(|cell| !library_pins.cells.contains_key(*cell))
+        .cloned()
+        .collect();
+    for cell in &missing {
+        if !options.listed.contains(cell) {
+            bail!(
+                "library {} holds no {cell}, which design {} needs",
+                options.liberty.display(),
+                options.design
+            );
+        }
+    }
+    Ok(missing)
+}
+
+// Refuse a library without the compared arc, because OpenSTA would only warn of an
+// unconstrained endpoint.
+fn check_compared_arc(
+    case: &DesignCase,
+    library_pins: &LibraryPins,
+    options: &Options,
+) -> Result<()> {
+    let arc = (case.clock_pin.clone(), case.observed_pin.clone());
+    if !library_pins
+        .cells
+        .get(&case.observed_cell)
+        .is_some_and(|cell| cell.edge_arcs.contains(&arc))
+    {
+        bail!(
+            "library {} lacks the edge arc {} to {} of {}, which design {} compares",
+            options.liberty.display(),
+            case.clock_pin,
+            case.observed_pin,
+            case.observed_cell,
+            options.design
+        );
+    }
+    Ok(())
+}
+
+fn library_units(kit: &KitLibrary, options: &Options) -> Result<Units> {
+    let header = kit.header()?;
+    if header.slew_derate_from_library != 1.0 {
+        bail!(
+            "library {} sets slew_derate_from_library {}, the lookup assumes 1",
+            options.liberty.display(),
+            header.slew_derate_from_library
+        );
+    }
+    Ok(Units {
+        time: header.time_scale()?,
+        cap: header.cap_scale()?,
+    })
+}
+
+// MAPPING
+fn map_design(
+    options: &Options,
+    cases: &Cases,
+    case: &DesignCase,
+    library_pins: &LibraryPins,
+    dir: &Path,
+) -> Result<BTreeMap<String, usize>> {
+    let combinational = if library_pins.has_combinational_cell() {
+        "1"
+    } else {
+        "0"
+    };
+    let stat = dir.join("stat.json");
+    let yosys_log = dir.join("yosys.log");
+    let mut yosys = Command::new(&options.yosys);
+    yosys
+        .arg("-c")
+        .arg(&options.synth_script)
+        .env("TMPDIR", "/tmp")
+        .env("BUSARC_LIBERTY", &options.liberty)
+        .env("BUSARC_DESIGN", &cases.design)
+        .env("BUSARC_TOP", &case.top)
+        .env("BUSARC_COMBINATIONAL", combinational)
+        .env("BUSARC_STAT", &stat)
+        .env("BUSARC_NETLIST", dir.join("mapped.v"));
+    let text = run_tool("yosys", yosys, &yosys_log)?;
+    logs::check("yosys", &yosys_log.display().to_string(), &text)?;
+
+    let cells = read_cell_counts(&stat)?;
+    check_counts(&case.cells, &cells)
+        .with_context(|| format!("design {} on {}", options.design, options.liberty.display()))?;
+    Ok(cells)
+}
+
+// TIMING
+fn time_design(options: &Options, case: &DesignCase, dir: &Path) -> Result<StaOutput> {
+    let sta_log = dir.join("sta.log");
+    let mut sta = Command::new(&options.sta);
+    sta.args(["-no_init", "-no_splash", "-exit"])
+        .arg(&options.sta_script)
+        .env("BUSARC_LIBERTY", &options.liberty)
+        .env("BUSARC_NETLIST", dir.join("mapped.v"))
+        .env("BUSARC_TOP", &case.top)
+        .env("BUSARC_SDC", &case.sdc)
+        .env("BUSARC_OBSERVED_NET", &case.observed_net)
+        .env("BUSARC_CLOCK_PIN", &case.clock_pin);
+    let text = run_tool("sta", sta, &sta_log)?;
+    logs::check("sta", &sta_log.display().to_string(), &text)?;
+    sta_output::parse(&text).with_context(|| format!("OpenSTA output in {}", sta_log.display()))
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -377,40 +418,8 @@ fn compare(
     units: Units,
     clock_slew: f64,
 ) -> Result<Vec<Comparison>> {
-    let drivers: Vec<_> = output
-        .pins
-        .iter()
-        .filter(|pin| pin.direction == "output")
-        .collect();
-    let [driver] = drivers.as_slice() else {
-        bail!(
-            "net {} has {} driver pins, the comparison needs one",
-            output.net,
-            drivers.len()
-        );
-    };
-    if driver.cell != case.observed_cell || driver.library_pin != case.observed_pin {
-        bail!(
-            "net {} is driven by {} {}, the case compares {} {}",
-            output.net,
-            driver.cell,
-            driver.library_pin,
-            case.observed_cell,
-            case.observed_pin
-        );
-    }
-    let register = driver
-        .name
-        .strip_suffix(&format!("/{}", driver.library_pin))
-        .ok_or_else(|| {
-            anyhow!(
-                "driver pin {} does not end in /{}",
-                driver.name,
-                driver.library_pin
-            )
-        })?;
+    let (driver, register) = observed_driver(output, case)?;
     let clock_pin = format!("{register}/{}", case.clock_pin);
-
     let (timing_type, tables) = clock_arc(kit, &driver.cell, &driver.library_pin, &case.clock_pin)?;
     let clock_rising = match timing_type.as_str() {
         "rising_edge" => true,
@@ -446,44 +455,12 @@ fn compare(
             );
         }
 
-        let sta_slew = clock.slew * units.time;
-        if (sta_slew - clock_slew).abs() > PRINTED_RESOLUTION * units.time {
-            bail!(
-                "OpenSTA sees slew {:.6} at {clock_pin}, the SDC sets {:.6}; is the clock propagated?",
-                clock.slew,
-                clock_slew / units.time
-            );
-        }
-
+        check_clock_slew(clock, clock_slew, units, &clock_pin)?;
         let load = observed_load(output, library_pins, constraints, rising)? * units.cap;
-        let sta_cap = out
-            .cap
-            .ok_or_else(|| anyhow!("OpenSTA printed no load on {}", driver.name))?
-            * units.cap;
-        if (sta_cap - load).abs() > PRINTED_RESOLUTION * units.cap {
-            bail!(
-                "OpenSTA sees load {:.6} on {}, the library pins and set_load sum to {:.6}",
-                sta_cap / units.cap,
-                driver.name,
-                load / units.cap
-            );
-        }
+        check_printed_load(out, load, units, &driver.name)?;
 
-        let kind = if rising { "cell_rise" } else { "cell_fall" };
-        let table = tables
-            .iter()
-            .find(|(name, _)| name == kind)
-            .map(|(_, table)| table)
-            .ok_or_else(|| {
-                anyhow!(
-                    "{} {} to {} has no {kind} table",
-                    driver.cell,
-                    case.clock_pin,
-                    driver.library_pin
-                )
-            })?;
+        let table = edge_table(&tables, rising, driver, case)?;
         let found = lookup::bilinear(table, clock_slew, load)?;
-
         comparisons.push(Comparison {
             register: register.to_string(),
             cell: driver.cell.clone(),
@@ -501,6 +478,96 @@ fn compare(
         check_arrival(comparison)?;
     }
     Ok(comparisons)
+}
+
+// The single driver of the observed net, and its register instance
+fn observed_driver<'a>(output: &'a StaOutput, case: &DesignCase) -> Result<(&'a NetPin, &'a str)> {
+    let drivers: Vec<_> = output
+        .pins
+        .iter()
+        .filter(|pin| pin.direction == "output")
+        .collect();
+    let [driver] = drivers.as_slice() else {
+        bail!(
+            "net {} has {} driver pins, the comparison needs one",
+            output.net,
+            drivers.len()
+        );
+    };
+    if driver.cell != case.observed_cell || driver.library_pin != case.observed_pin {
+        bail!(
+            "net {} is driven by {} {}, the case compares {} {}",
+            output.net,
+            driver.cell,
+            driver.library_pin,
+            case.observed_cell,
+            case.observed_pin
+        );
+    }
+    let register = driver
+        .name
+        .strip_suffix(&format!("/{}", driver.library_pin))
+        .ok_or_else(|| {
+            anyhow!(
+                "driver pin {} does not end in /{}",
+                driver.name,
+                driver.library_pin
+            )
+        })?;
+    Ok((driver, register))
+}
+
+fn check_clock_slew(
+    clock: &PathPoint,
+    clock_slew: f64,
+    units: Units,
+    clock_pin: &str,
+) -> Result<()> {
+    let sta_slew = clock.slew * units.time;
+    if (sta_slew - clock_slew).abs() > PRINTED_RESOLUTION * units.time {
+        bail!(
+            "OpenSTA sees slew {:.6} at {clock_pin}, the SDC sets {:.6}; is the clock propagated?",
+            clock.slew,
+            clock_slew / units.time
+        );
+    }
+    Ok(())
+}
+
+fn check_printed_load(out: &PathPoint, load: f64, units: Units, driver: &str) -> Result<()> {
+    let sta_cap = out
+        .cap
+        .ok_or_else(|| anyhow!("OpenSTA printed no load on {driver}"))?
+        * units.cap;
+    if (sta_cap - load).abs() > PRINTED_RESOLUTION * units.cap {
+        bail!(
+            "OpenSTA sees load {:.6} on {driver}, the library pins and set_load sum to {:.6}",
+            sta_cap / units.cap,
+            load / units.cap
+        );
+    }
+    Ok(())
+}
+
+fn edge_table<'a>(
+    tables: &'a [(String, Table)],
+    rising: bool,
+    driver: &NetPin,
+    case: &DesignCase,
+) -> Result<&'a Table> {
+    let kind = if rising { "cell_rise" } else { "cell_fall" };
+    tables
+        .iter()
+        .find(|(name, _)| name == kind)
+        .map(|(_, table)| table)
+        .ok_or_else(|| {
+            anyhow!(
+                "{} {} to {} has no {kind} table",
+                driver.cell,
+                case.clock_pin,
+                driver.library_pin
+            )
+        })
 }
 
 fn clock_arc(
@@ -549,7 +616,7 @@ pub fn check_arrival(comparison: &Comparison) -> Result<()> {
 
 #[cfg(test)]
 mod tests {
-    use super::sta_output::{NetPin, NetPort, PathPoint};
+    use super::sta_output::NetPort;
     use super::*;
 
     fn manifest(path: &str) -> PathBuf {
@@ -676,9 +743,9 @@ mod tests {
     }
 
     // SMALL LIBRARY AGAINST A REPORT
-    // OpenSTA's report on tests/cases/paths_small.lib reads 0.174476 ns rising
-    // and 0.153333 ns falling; the bilinear values from the four table corners are 0.17447578 ns and
-    // 0.15333313 ns at 75 ps, 11.9 fF and 12.3 fF.
+    // OpenSTA reports 0.174476 ns rising and 0.153333 ns falling on tests/cases/paths_small.lib.
+    // The bilinear values from the four table corners are 0.17447578 ns and 0.15333313 ns
+    // at 75 ps, 11.9 fF and 12.3 fF.
 
     struct Small {
         kit: KitLibrary,

@@ -6,7 +6,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::liberty::syntax::{self, Attribute, Group};
 
-// Pins, their capacitances and the table templates, in the library's unit.
+// Pin capacitances in library units
 
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct PinCapacitance {
@@ -19,9 +19,8 @@ pub struct PinCapacitance {
 }
 
 impl PinCapacitance {
-    // For a max path OpenSTA takes the top of rise_capacitance_range on a
-    // rising load pin, then rise_capacitance, then capacitance; a pin with
-    // none of them adds nothing.
+    // On a max path OpenSTA takes the top of rise_capacitance_range of a rising load
+    // pin, then rise_capacitance, then capacitance. A pin with none of them adds nothing.
     pub fn for_max_path(&self, rising: bool) -> f64 {
         let (range, edge) = if rising {
             (self.rise_range, self.rise)
@@ -83,64 +82,79 @@ pub fn parse(text: &str) -> Result<LibraryPins> {
     let mut cells = BTreeMap::new();
     for cell in root.groups("cell") {
         let name = cell.name();
-        let mut found = LibraryCell {
-            sequential: cell
-                .groups
-                .iter()
-                .any(|group| SEQUENTIAL_GROUPS.contains(&group.kind.as_str()))
-                || cell.attribute("clock_gating_integrated_cell").is_some(),
-            ..LibraryCell::default()
-        };
-        for pin in cell.groups("pin") {
-            found.has_function |= pin.attribute("function").is_some();
-            let capacitance = PinCapacitance {
-                direction: pin
-                    .attribute("direction")
-                    .map(|a| a.text().to_string())
-                    .unwrap_or_default(),
-                capacitance: number(pin, "capacitance")?,
-                rise: number(pin, "rise_capacitance")?,
-                fall: number(pin, "fall_capacitance")?,
-                rise_range: range(pin, "rise_capacitance_range")?,
-                fall_range: range(pin, "fall_capacitance_range")?,
-            };
-            for pin_name in &pin.args {
-                if found
-                    .pins
-                    .insert(pin_name.clone(), capacitance.clone())
-                    .is_some()
-                {
-                    bail!("cell {name} has pin {pin_name} twice");
-                }
-            }
-
-            // Only the arc's presence is read here, so that a broken table elsewhere is
-            // still left for OpenSTA to report.
-            for timing in pin.groups("timing") {
-                if !timing
-                    .attribute("timing_type")
-                    .is_some_and(|kind| kind.text().ends_with("_edge"))
-                {
-                    continue;
-                }
-                let related = timing
-                    .attribute("related_pin")
-                    .map(|a| a.text())
-                    .unwrap_or_default();
-                for related_pin in related.split_whitespace() {
-                    for pin_name in &pin.args {
-                        found
-                            .edge_arcs
-                            .push((related_pin.to_string(), pin_name.clone()));
-                    }
-                }
-            }
-        }
-        if cells.insert(name.to_string(), found).is_some() {
+        if cells
+            .insert(name.to_string(), library_cell(cell)?)
+            .is_some()
+        {
             bail!("cell {name} appears twice");
         }
     }
     Ok(LibraryPins { cells })
+}
+
+fn library_cell(cell: &Group) -> Result<LibraryCell> {
+    let name = cell.name();
+    let mut found = LibraryCell {
+        sequential: cell
+            .groups
+            .iter()
+            .any(|group| SEQUENTIAL_GROUPS.contains(&group.kind.as_str()))
+            || cell.attribute("clock_gating_integrated_cell").is_some(),
+        ..LibraryCell::default()
+    };
+    for pin in cell.groups("pin") {
+        found.has_function |= pin.attribute("function").is_some();
+        let capacitance = pin_capacitance(pin)?;
+        for pin_name in &pin.args {
+            if found
+                .pins
+                .insert(pin_name.clone(), capacitance.clone())
+                .is_some()
+            {
+                bail!("cell {name} has pin {pin_name} twice");
+            }
+        }
+        found.edge_arcs.extend(edge_arcs(pin));
+    }
+    Ok(found)
+}
+
+fn pin_capacitance(pin: &Group) -> Result<PinCapacitance> {
+    Ok(PinCapacitance {
+        direction: pin
+            .attribute("direction")
+            .map(|a| a.text().to_string())
+            .unwrap_or_default(),
+        capacitance: number(pin, "capacitance")?,
+        rise: number(pin, "rise_capacitance")?,
+        fall: number(pin, "fall_capacitance")?,
+        rise_range: range(pin, "rise_capacitance_range")?,
+        fall_range: range(pin, "fall_capacitance_range")?,
+    })
+}
+
+// Read only the presence of each edge arc, so that a broken table elsewhere is still
+// left for OpenSTA to report.
+fn edge_arcs(pin: &Group) -> Vec<(String, String)> {
+    let mut arcs = Vec::new();
+    for timing in pin.groups("timing") {
+        if !timing
+            .attribute("timing_type")
+            .is_some_and(|kind| kind.text().ends_with("_edge"))
+        {
+            continue;
+        }
+        let related = timing
+            .attribute("related_pin")
+            .map(|a| a.text())
+            .unwrap_or_default();
+        for related_pin in related.split_whitespace() {
+            for pin_name in &pin.args {
+                arcs.push((related_pin.to_string(), pin_name.clone()));
+            }
+        }
+    }
+    arcs
 }
 
 const SEQUENTIAL_GROUPS: [&str; 5] = ["ff", "latch", "ff_bank", "latch_bank", "statetable"];

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-// Values are in the units of the library that OpenSTA reads first.
+// Units of the library that OpenSTA reads first
 #[derive(Clone, Debug, PartialEq)]
 pub struct Constraints {
     pub clock_port: String,
