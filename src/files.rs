@@ -46,7 +46,7 @@ fn exists(path: &Path) -> Result<bool> {
     }
 }
 
-// Renames `from` to `to` if there is a `from`, and never over something at `to`.
+// Rename, never over an existing `to`
 fn shift(from: &Path, to: &Path) -> Result<bool> {
     if !exists(from)? {
         return Ok(false);
@@ -91,8 +91,8 @@ pub struct Staging {
 }
 
 impl Staging {
-    // A staging folder left by a killed run is settled first, so the earlier
-    // outputs that it may hold go back into place.
+    // Settle a staging folder left by a killed run first, so that the earlier
+    // outputs it may hold go back into place.
     pub fn open(
         base: &Path,
         folder: &Path,
@@ -252,7 +252,7 @@ impl Staging {
         }
     }
 
-    // For a staged write that failed: the earlier outputs were never touched.
+    // Failed staged write, earlier outputs untouched
     pub fn discard(self, error: anyhow::Error) -> anyhow::Error {
         match self.clear() {
             Ok(()) => error.context(format!(
@@ -313,7 +313,7 @@ pub(crate) mod tests {
         assert!(write_atomic(Path::new("/"), "x").is_err());
     }
 
-    // Every file and link under `dir`, with its bytes or its link target.
+    // Files and links under `dir`
     pub(crate) fn snapshot(dir: &Path) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
         let mut found = std::collections::BTreeMap::new();
         let mut folders = vec![dir.to_path_buf()];

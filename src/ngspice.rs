@@ -27,7 +27,7 @@ pub fn version() -> Result<String> {
     bail!("cannot read the ngspice version from: {}", text.trim())
 }
 
-// Names of every measure that the deck asks for, as ngspice prints them.
+// Measures the deck asks for
 pub fn expected_measures(deck: &str) -> Vec<String> {
     deck.lines()
         .filter_map(|line| {
@@ -103,13 +103,13 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
 }
 
 // RUN
-// One ngspice at a time in `folder`, which holds the kit's .spiceinit. A failed
+// One ngspice at a time in `folder`, which holds the .spiceinit of the kit. A failed
 // deck and its log are kept under failed/ for the report.
 pub fn run(folder: &Path, deck: &str, key: &str) -> Result<Run> {
     run_holding(folder, deck, key, None)
 }
 
-// As run, with the folder's lock passed on to ngspice for as long as it runs.
+// Folder lock passed on to ngspice
 pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) -> Result<Run> {
     let deck_path = folder.join("deck.sp");
     let log_path = folder.join("deck.log");

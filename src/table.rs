@@ -28,8 +28,8 @@ impl Table {
         Ok(self.cell_value(i, j, x, y))
     }
 
-    // Past either end of an index the edge interval is extended, as OpenSTA reads a
-    // table; the flag says that the point lay outside.
+    // Extend the edge interval past either end of an index, as OpenSTA reads a table.
+    // The flag marks a point that lay outside.
     pub fn extended(&self, x: f64, y: f64) -> Result<(f64, bool)> {
         self.check_shape()?;
         if !x.is_finite() || !y.is_finite() {
@@ -212,8 +212,7 @@ pub fn refine(
     (xs, ys)
 }
 
-// Cells of a written table whose bilinear reading still misses the model by
-// more than the tolerance, and the largest miss of any cell.
+// Cells still missing the model, and the largest miss
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Coarse {
     pub cells: usize,
