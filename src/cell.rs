@@ -396,7 +396,7 @@ impl CellDef {
         Ok(())
     }
 
-    // Side states of the input capacitance decks
+    // Input capacitance side states
     fn check_pin_states(&self) -> Result<()> {
         let name = &self.name;
         for pin in &self.pin {
@@ -455,7 +455,7 @@ impl CellDef {
         Ok(())
     }
 
-    // Timeline against the arc words and the cell group
+    // Timeline against arc and group
     fn check_timeline(&self, family: &Family) -> Result<()> {
         let edge = matches!(
             family.timing_type,
@@ -1008,7 +1008,7 @@ between = [[0, 0]]
         );
         assert_eq!(load_text("two-cells", &renamed).unwrap().cell.len(), 2);
 
-        // the family split in two, one output each
+        // family split, one output each
         let text = std::fs::read_to_string(case("repeated_family.toml")).unwrap();
         let second = text.rfind("[[cell.family]]").unwrap();
         let (first, last) = text.split_at(second);
@@ -1066,7 +1066,7 @@ between = [[0, 0]]
             ],
         );
 
-        // the same levels in either order are one state
+        // same levels, either order
         let latch = r#"
 [[cell]]
 name = "sg13g2_dllrq_1"

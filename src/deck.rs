@@ -42,7 +42,7 @@ pub struct FlopTimes {
 // TIMELINES
 // Each stimulus waits until the previous output has settled.
 
-// Clear, then capture a one and a zero
+// Clear, capture one, capture zero
 pub fn flop_times(ramp: f64, window: &Window) -> FlopTimes {
     let reset = MARGIN;
     let edge1 = reset + RESET_RAMP + 4.0 * MARGIN;
@@ -80,7 +80,7 @@ pub struct LatchTimes {
     pub stop: f64,
 }
 
-// Close, raise the data, then open on a one and a zero
+// Close, raise data, open twice
 pub fn latch_times(ramp: f64, window: &Window) -> LatchTimes {
     let close = 2.0 * MARGIN;
     let data_up = close + RESET_RAMP + MARGIN;
@@ -158,7 +158,7 @@ impl Thresholds {
         })
     }
 
-    // Whole percents give exactly 0.6 for 20/80
+    // Exactly 0.6 for 20/80
     pub fn slew_share(&self) -> f64 {
         (self.upper_pct - self.lower_pct) / 100.0
     }
@@ -219,7 +219,7 @@ fn common<'a>(setting: &Setting<'a>) -> BTreeMap<&'static str, String> {
     ])
 }
 
-// Ports outside `connected` float on nodes of their own.
+// Ports outside `connected` float
 pub fn instance(netlist: &Netlist, connected: &[String], tag: &str) -> String {
     let nodes: Vec<String> = netlist
         .ports
@@ -439,7 +439,7 @@ fn stop_levels<'a>(
     levels
 }
 
-// Stop measures and rails (true for VDD)
+// Stop measures, true for VDD
 pub fn stop_measures(cell: &CellDef, family: &Family) -> Vec<(String, bool)> {
     let plan = plan(cell, family, 1e-10, 1e-15);
     let Some(last) = plan.edges.last() else {
@@ -1160,7 +1160,7 @@ mod tests {
         }
         assert!(deck.contains("vrst RESET_B 0 pwl(0 0 "), "{deck}");
 
-        // the last edge clocks in a zero
+        // last edge clocks a zero
         let read = stop_of(&deck) - STOP_READ;
         assert!(
             (time_of(&deck, "low_q_stop") - read).abs() < 1e-15,

@@ -1,8 +1,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::{Path, PathBuf};
 
-// Written beside the target and renamed over it, so a reader never sees half a file
-// and an interrupted run leaves the old file or none.
+// Write beside, rename over
 pub fn write_atomic(path: &Path, contents: impl AsRef<[u8]>) -> Result<()> {
     let partial = partial_path(path)?;
     if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
@@ -547,7 +546,7 @@ pub(crate) mod tests {
         assert_eq!(snapshot(&bench.base), before);
     }
 
-    // Each state that a killed run can leave, as the swap's own steps make it.
+    // Every state a killed run leaves
     #[test]
     fn staging_left_by_a_killed_run_is_settled() {
         // killed while staging

@@ -271,7 +271,7 @@ mod tests {
         }
     }
 
-    // Every measure printed, and still a failed run.
+    // Every measure printed, still failed
     #[test]
     fn nonzero_exit_fails_and_keeps_the_deck() {
         let folder = scratch("exit");

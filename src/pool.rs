@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
-// One single-threaded ngspice per worker, each in its own folder under build/run
+// One ngspice per worker folder
 pub const MAX_WORKERS: usize = 256;
 
 #[derive(Clone, Debug)]
@@ -99,7 +99,7 @@ impl Pool {
             .collect()
     }
 
-    // Cache hits, returning the positions left to run
+    // Cache hits first
     fn from_cache(
         &self,
         jobs: &[Job],

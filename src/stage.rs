@@ -351,7 +351,7 @@ impl Walk {
         }
     }
 
-    // Damped trial steps, true once the descent has settled
+    // Damped steps, true once settled
     fn damped_steps(
         &mut self,
         problem: &Problem,
@@ -419,7 +419,7 @@ fn normal_equations(
     (normal, gradient)
 }
 
-// Parameters pushed against the box are frozen
+// Freeze parameters at the box
 fn freeze_at_box(p: &Params, normal: &mut [[f64; COUNT]; COUNT], gradient: &mut [f64; COUNT]) {
     for k in 0..COUNT {
         let (floor, ceiling) = edges(k);

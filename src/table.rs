@@ -212,7 +212,7 @@ pub fn refine(
     (xs, ys)
 }
 
-// Cells still missing the model, and the largest miss
+// Cells still missing the model
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Coarse {
     pub cells: usize,

@@ -480,7 +480,7 @@ fn compare(
     Ok(comparisons)
 }
 
-// The single driver of the observed net, and its register instance
+// Single driver and its register
 fn observed_driver<'a>(output: &'a StaOutput, case: &DesignCase) -> Result<(&'a NetPin, &'a str)> {
     let drivers: Vec<_> = output
         .pins

@@ -159,7 +159,7 @@ fn edge_arcs(pin: &Group) -> Vec<(String, String)> {
 
 const SEQUENTIAL_GROUPS: [&str; 5] = ["ff", "latch", "ff_bank", "latch_bank", "statetable"];
 
-// The lookup reads index_1 as the input slew and index_2 as the load.
+// index_1 slew, index_2 load
 fn check_template(template: &Group) -> Result<()> {
     let variable = |name| {
         template
