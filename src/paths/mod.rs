@@ -434,14 +434,7 @@ fn compare(
 
     let mut comparisons = Vec::new();
     for rising in [true, false] {
-        let edge = if rising { "rise" } else { "fall" };
-        let arc: &ArcReport = output
-            .arcs
-            .iter()
-            .find(|arc| arc.rising == rising)
-            .ok_or_else(|| anyhow!("OpenSTA printed no {edge} path report"))?;
-        let clock = arc.point(&clock_pin)?;
-        let out = arc.point(&driver.name)?;
+        let (clock, out) = edge_points(output, rising, &clock_pin, driver)?;
         if clock.rising != clock_rising {
             bail!(
                 "OpenSTA launches {} on the other clock edge than the {timing_type} table",
@@ -450,7 +443,8 @@ fn compare(
         }
         if out.rising != rising {
             bail!(
-                "the {edge} path report of OpenSTA shows {} on the other edge",
+                "the {} path report of OpenSTA shows {} on the other edge",
+                if rising { "rise" } else { "fall" },
                 driver.name
             );
         }
@@ -515,6 +509,24 @@ fn observed_driver<'a>(output: &'a StaOutput, case: &DesignCase) -> Result<(&'a 
             )
         })?;
     Ok((driver, register))
+}
+
+// Clock and output points of one path report
+fn edge_points<'a>(
+    output: &'a StaOutput,
+    rising: bool,
+    clock_pin: &str,
+    driver: &NetPin,
+) -> Result<(&'a PathPoint, &'a PathPoint)> {
+    let edge = if rising { "rise" } else { "fall" };
+    let arc: &ArcReport = output
+        .arcs
+        .iter()
+        .find(|arc| arc.rising == rising)
+        .ok_or_else(|| anyhow!("OpenSTA printed no {edge} path report"))?;
+    let clock = arc.point(clock_pin)?;
+    let out = arc.point(&driver.name)?;
+    Ok((clock, out))
 }
 
 fn check_clock_slew(
