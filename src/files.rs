@@ -1,8 +1,7 @@
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::{Path, PathBuf};
 
-// Written beside the target and renamed over it, so a reader never sees half a file
-// and an interrupted run leaves the old file or none.
+// Write beside, rename over
 pub fn write_atomic(path: &Path, contents: impl AsRef<[u8]>) -> Result<()> {
     let partial = partial_path(path)?;
     if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
@@ -46,7 +45,7 @@ fn exists(path: &Path) -> Result<bool> {
     }
 }
 
-// Renames `from` to `to` if there is a `from`, and never over something at `to`.
+// Rename, never over an existing `to`
 fn shift(from: &Path, to: &Path) -> Result<bool> {
     if !exists(from)? {
         return Ok(false);
@@ -91,8 +90,8 @@ pub struct Staging {
 }
 
 impl Staging {
-    // A staging folder left by a killed run is settled first, so the earlier
-    // outputs that it may hold go back into place.
+    // Settle a staging folder left by a killed run first, so that the earlier
+    // outputs it may hold go back into place.
     pub fn open(
         base: &Path,
         folder: &Path,
@@ -252,7 +251,7 @@ impl Staging {
         }
     }
 
-    // For a staged write that failed: the earlier outputs were never touched.
+    // Failed staged write, earlier outputs untouched
     pub fn discard(self, error: anyhow::Error) -> anyhow::Error {
         match self.clear() {
             Ok(()) => error.context(format!(
@@ -313,7 +312,7 @@ pub(crate) mod tests {
         assert!(write_atomic(Path::new("/"), "x").is_err());
     }
 
-    // Every file and link under `dir`, with its bytes or its link target.
+    // Files and links under `dir`
     pub(crate) fn snapshot(dir: &Path) -> std::collections::BTreeMap<PathBuf, Vec<u8>> {
         let mut found = std::collections::BTreeMap::new();
         let mut folders = vec![dir.to_path_buf()];
@@ -547,7 +546,7 @@ pub(crate) mod tests {
         assert_eq!(snapshot(&bench.base), before);
     }
 
-    // Each state that a killed run can leave, as the swap's own steps make it.
+    // Every state a killed run leaves
     #[test]
     fn staging_left_by_a_killed_run_is_settled() {
         // killed while staging
