@@ -1,7 +1,9 @@
 use anyhow::{anyhow, bail, Result};
 
-use crate::kit::Corner;
 use serde::{Deserialize, Serialize};
+
+use super::format::number;
+use crate::kit::Corner;
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Header {
@@ -83,7 +85,7 @@ impl Header {
                     quantity.name()
                 )
             })?;
-            Ok(format!("{}{unit}", super::writer::number(multiplier)))
+            Ok(format!("{}{unit}", number(multiplier)))
         };
         let (multiplier, load_unit) = written_unit(Quantity::Capacitance, units.cap)
             .ok_or_else(|| anyhow!("no written form for a load unit of {:e}", units.cap))?;
@@ -93,7 +95,7 @@ impl Header {
             current: text(Quantity::Current, units.current)?,
             resistance: text(Quantity::Resistance, units.resistance)?,
             power: text(Quantity::Power, units.power)?,
-            load: (super::writer::number(multiplier), load_unit),
+            load: (number(multiplier), load_unit),
         })
     }
 
@@ -115,7 +117,7 @@ pub fn conditions_name(corner: &Corner) -> String {
     let (whole, fraction) = volts.split_once('.').unwrap_or((&volts, ""));
     let fraction = fraction.trim_end_matches('0');
     let fraction = format!("{fraction:0<2}");
-    let degrees = super::writer::number(corner.temp);
+    let degrees = number(corner.temp);
     format!(
         "{}_{}p{fraction}V_{}C",
         corner.process,
@@ -246,13 +248,8 @@ pub(super) fn unit_scale(quantity: Quantity, text: &str) -> Result<f64> {
 
 // capacitive_load_unit (1, pf)
 pub(super) fn load_unit_scale(count: f64, unit: &str) -> Result<f64> {
-    scale(Quantity::Capacitance, count, unit).map_err(|reason| {
-        anyhow!(
-            "({}, {}) {reason}",
-            super::writer::number(count),
-            unit.trim()
-        )
-    })
+    scale(Quantity::Capacitance, count, unit)
+        .map_err(|reason| anyhow!("({}, {}) {reason}", number(count), unit.trim()))
 }
 
 fn scale(quantity: Quantity, count: f64, unit: &str) -> std::result::Result<f64, String> {

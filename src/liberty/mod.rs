@@ -1,5 +1,7 @@
+mod format;
 mod header;
 mod kit;
+mod model;
 pub(crate) mod syntax;
 mod validate;
 mod writer;
@@ -11,6 +13,5 @@ mod test_support;
 
 pub use header::{Header, OperatingConditions, Template};
 pub use kit::{read_kit, KitCell, KitLibrary, KitPin, KitTiming};
-pub use writer::{
-    render, write, Cell, Direction, Library, Pin, Sequential, Timing, CLOCK_GATE_STATE,
-};
+pub use model::{Cell, Direction, Library, Pin, Sequential, Timing, CLOCK_GATE_STATE};
+pub use writer::{render, write};

@@ -5,7 +5,7 @@ use anyhow::Result;
 
 use super::header::Header;
 use super::kit::read_kit;
-use super::writer::{Cell, Direction, Library, Pin, Sequential, Timing};
+use super::model::{Cell, Direction, Library, Pin, Sequential, Timing};
 use crate::table::Table;
 
 pub(super) const SMALL_KIT: &str = r#"/* hand-written library for the reader tests */

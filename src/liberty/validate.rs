@@ -2,7 +2,7 @@ use std::collections::BTreeSet;
 
 use anyhow::{bail, ensure, Context, Result};
 
-use super::writer::{Cell, Direction, Library, Pin, Sequential};
+use super::model::{Cell, Direction, Library, Pin, Sequential};
 use crate::table::Table;
 
 const CLOCK_GATE_KINDS: [&str; 4] = [
@@ -324,8 +324,8 @@ fn expression_names(expression: &str) -> Result<Vec<&str>> {
 
 #[cfg(test)]
 mod tests {
+    use super::*;
     use crate::liberty::test_support::*;
-    use crate::liberty::writer::*;
 
     #[test]
     fn invalid_libraries_are_refused() {
@@ -445,7 +445,7 @@ mod tests {
         for (name, breakage, expected) in cases {
             let mut library = flop_library();
             breakage(&mut library);
-            let message = error_text(render(&library));
+            let message = error_text(validate(&library));
             assert!(message.contains(expected), "{name}: {message}");
         }
 
@@ -456,6 +456,6 @@ mod tests {
             enable: "D".to_string(),
             test_enable: None,
         });
-        assert!(error_text(render(&library)).contains("latch_sideways"));
+        assert!(error_text(validate(&library)).contains("latch_sideways"));
     }
 }

@@ -2,104 +2,14 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{Context, Result};
-use serde::{Deserialize, Serialize};
 
-use super::header::{Header, Units};
+use super::header::Units;
 use super::validate::validate;
 use crate::table::Table;
 
-pub const CLOCK_GATE_STATE: (&str, &str) = ("IQ", "IQN");
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Library {
-    pub name: String,
-    pub header: Header,
-    pub comments: Vec<String>,
-    pub cells: Vec<Cell>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Cell {
-    pub name: String,
-    pub area: f64,
-    pub pins: Vec<Pin>,
-    pub sequential: Option<Sequential>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub enum Sequential {
-    Ff {
-        state: (String, String),
-        clocked_on: String,
-        next_state: String,
-        clear: Option<String>,
-        preset: Option<String>,
-    },
-    Latch {
-        state: (String, String),
-        enable: String,
-        data_in: String,
-        clear: Option<String>,
-        preset: Option<String>,
-    },
-    ClockGate {
-        kind: String,
-        clock: String,
-        enable: String,
-        test_enable: Option<String>,
-    },
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
-pub enum Direction {
-    Input,
-    Output,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Pin {
-    pub name: String,
-    pub direction: Direction,
-    pub clock: bool,
-    pub capacitance: Option<(f64, f64, f64)>,
-    pub function: Option<String>,
-    pub max_capacitance: Option<f64>,
-    pub timing: Vec<Timing>,
-    pub extra: Vec<(String, String)>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Timing {
-    pub related_pin: String,
-    pub timing_type: String,
-    pub timing_sense: String,
-    pub cell_rise: Option<Table>,
-    pub rise_transition: Option<Table>,
-    pub cell_fall: Option<Table>,
-    pub fall_transition: Option<Table>,
-}
-
-impl Timing {
-    pub(super) fn tables(&self) -> impl Iterator<Item = (&'static str, &Table)> + '_ {
-        [
-            ("cell_rise", &self.cell_rise),
-            ("rise_transition", &self.rise_transition),
-            ("cell_fall", &self.cell_fall),
-            ("fall_transition", &self.fall_transition),
-        ]
-        .into_iter()
-        .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
-    }
-}
-
-impl Sequential {
-    pub(super) fn state(&self) -> (&str, &str) {
-        match self {
-            Sequential::Ff { state, .. } | Sequential::Latch { state, .. } => (&state.0, &state.1),
-            Sequential::ClockGate { .. } => CLOCK_GATE_STATE,
-        }
-    }
-}
+// The kit reader and its tests still take number and the model types from this module.
+pub(super) use super::format::number;
+pub(super) use super::model::*;
 
 pub fn write(path: &Path, library: &Library) -> Result<()> {
     let text = render(library)?;
@@ -429,51 +339,21 @@ fn numbers(values: &[f64], scale: f64) -> String {
         .join(", ")
 }
 
-pub(super) fn number(value: f64) -> String {
-    if value == 0.0 {
-        return "0".to_string();
-    }
-
-    // Round to six significant digits first, so that 999999.7 picks its exponent after rounding.
-    let scientific = format!("{value:.5e}");
-    let (mantissa, exponent) = scientific.split_once('e').unwrap_or((&scientific, "0"));
-    let exponent: i32 = exponent.parse().unwrap_or(0);
-    if (-5..6).contains(&exponent) {
-        let decimals = (5 - exponent).max(0) as usize;
-        trim_zeros(format!("{value:.decimals$}"))
-    } else {
-        format!("{}e{exponent}", trim_zeros(mantissa.to_string()))
-    }
-}
-
-fn trim_zeros(text: String) -> String {
-    if text.contains('.') {
-        text.trim_end_matches('0').trim_end_matches('.').to_string()
-    } else {
-        text
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::header::{OperatingConditions, Template};
+    use crate::liberty::header::{Header, OperatingConditions, Template};
     use crate::liberty::kit::read_kit;
     use crate::liberty::test_support::*;
     use std::fs;
 
     #[test]
-    fn numbers_keep_six_significant_digits() {
-        assert_eq!(number(0.0), "0");
-        assert_eq!(number(0.0186), "0.0186");
-        assert_eq!(number(52.6176), "52.6176");
-        assert_eq!(number(0.1 + 0.2), "0.3");
-        assert_eq!(number(-40.0), "-40");
-        assert_eq!(number(0.123456789), "0.123457");
-        assert_eq!(number(999999.7), "1e6");
-        assert_eq!(number(1.27008e6), "1.27008e6");
-        assert_eq!(number(2.5e-7), "2.5e-7");
+    fn render_refuses_an_invalid_library() {
+        let mut library = flop_library();
+        library.comments.push("ends */ early".to_string());
+        assert!(error_text(render(&library)).contains("close the comment"));
     }
+
     #[test]
     fn rendered_flop_reads_back() {
         let library = flop_library();
