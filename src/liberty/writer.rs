@@ -3,13 +3,20 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 
-use super::header::Units;
+use super::header::{Header, Units};
 use super::validate::validate;
 use crate::table::Table;
 
 // The kit reader and its tests still take number and the model types from this module.
 pub(super) use super::format::number;
 pub(super) use super::model::*;
+
+#[derive(Clone, Copy)]
+struct Scale {
+    units: Units,
+    index_1: f64,
+    index_2: f64,
+}
 
 pub fn write(path: &Path, library: &Library) -> Result<()> {
     let text = render(library)?;
@@ -21,37 +28,40 @@ pub fn render(library: &Library) -> Result<String> {
     validate(library)?;
     let header = &library.header;
     let units = header.units()?;
-    let template = &header.delay_template;
-    let scale_1 = units.of_variable(&template.variable_1)?;
-    let scale_2 = units.of_variable(&template.variable_2)?;
-
-    let mut shapes: BTreeMap<(usize, usize), &Table> = BTreeMap::new();
-    for timing in library
-        .cells
-        .iter()
-        .flat_map(|cell| &cell.pins)
-        .flat_map(|pin| &pin.timing)
-    {
-        for (_, table) in timing.tables() {
-            shapes
-                .entry((table.index_1.len(), table.index_2.len()))
-                .or_insert(table);
-        }
-    }
+    let scale = Scale {
+        units,
+        index_1: units.of_variable(&header.delay_template.variable_1)?,
+        index_2: units.of_variable(&header.delay_template.variable_2)?,
+    };
 
     let mut out = Writer::default();
     out.open(format!("library ({})", library.name));
-
-    // comments
-    if !library.comments.is_empty() {
-        out.line("/*");
-        for comment in &library.comments {
-            out.line(format!("  {comment}"));
-        }
-        out.line("*/");
+    render_comments(&mut out, &library.comments);
+    render_units(&mut out, header)?;
+    render_thresholds(&mut out, header, units);
+    render_operating_point(&mut out, header, units);
+    render_templates(&mut out, library, scale);
+    for cell in &library.cells {
+        render_cell(&mut out, cell, scale);
     }
+    out.close();
+    Ok(out.text)
+}
 
-    // units and thresholds
+// LIBRARY HEADER
+
+fn render_comments(out: &mut Writer, comments: &[String]) {
+    if comments.is_empty() {
+        return;
+    }
+    out.line("/*");
+    for comment in comments {
+        out.line(format!("  {comment}"));
+    }
+    out.line("*/");
+}
+
+fn render_units(out: &mut Writer, header: &Header) -> Result<()> {
     let written = header.written_units()?;
     out.line(format!("delay_model : {};", header.delay_model));
     out.line(format!("time_unit : \"{}\";", written.time));
@@ -66,6 +76,10 @@ pub fn render(library: &Library) -> Result<String> {
         "capacitive_load_unit ({}, {});",
         written.load.0, written.load.1
     ));
+    Ok(())
+}
+
+fn render_thresholds(out: &mut Writer, header: &Header, units: Units) {
     for (name, value) in [
         ("input_threshold_pct_rise", header.input_threshold_pct_rise),
         ("input_threshold_pct_fall", header.input_threshold_pct_fall),
@@ -100,8 +114,9 @@ pub fn render(library: &Library) -> Result<String> {
     ] {
         out.line(format!("{name} : {};", number(value)));
     }
+}
 
-    // operating point and supplies
+fn render_operating_point(out: &mut Writer, header: &Header, units: Units) {
     let conditions = &header.operating_conditions;
     out.open(format!("operating_conditions ({})", conditions.name));
     out.line(format!("process : {};", number(conditions.process)));
@@ -115,13 +130,32 @@ pub fn render(library: &Library) -> Result<String> {
         "default_operating_conditions : {};",
         conditions.name
     ));
+
+    // supplies
     out.line(format!(
         "voltage_map (VDD, {});",
         number(header.nom_voltage / units.voltage)
     ));
     out.line("voltage_map (VSS, 0);");
+}
 
-    // table templates
+// One template per table shape, indexed by the first table of that shape.
+fn render_templates(out: &mut Writer, library: &Library, scale: Scale) {
+    let mut shapes: BTreeMap<(usize, usize), &Table> = BTreeMap::new();
+    for timing in library
+        .cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.timing)
+    {
+        for (_, table) in timing.tables() {
+            shapes
+                .entry((table.index_1.len(), table.index_2.len()))
+                .or_insert(table);
+        }
+    }
+
+    let template = &library.header.delay_template;
     for ((length_1, length_2), table) in &shapes {
         out.open(format!(
             "lu_table_template ({})",
@@ -129,26 +163,14 @@ pub fn render(library: &Library) -> Result<String> {
         ));
         out.line(format!("variable_1 : {};", template.variable_1));
         out.line(format!("variable_2 : {};", template.variable_2));
-        out.line(format!(
-            "index_1 (\"{}\");",
-            numbers(&table.index_1, scale_1)
-        ));
-        out.line(format!(
-            "index_2 (\"{}\");",
-            numbers(&table.index_2, scale_2)
-        ));
+        render_indices(out, table, scale);
         out.close();
     }
-
-    for cell in &library.cells {
-        render_cell(&mut out, cell, units, scale_1, scale_2);
-    }
-
-    out.close();
-    Ok(out.text)
 }
 
-fn render_cell(out: &mut Writer, cell: &Cell, units: Units, scale_1: f64, scale_2: f64) {
+// CELLS
+
+fn render_cell(out: &mut Writer, cell: &Cell, scale: Scale) {
     out.open(format!("cell ({})", cell.name));
     out.line(format!("area : {};", number(cell.area)));
 
@@ -165,130 +187,162 @@ fn render_cell(out: &mut Writer, cell: &Cell, units: Units, scale_1: f64, scale_
     }
 
     for pin in &cell.pins {
-        out.open(format!("pin ({})", pin.name));
-        let direction = match pin.direction {
-            Direction::Input => "input",
-            Direction::Output => "output",
-        };
-        out.line(format!("direction : {direction};"));
-        out.line("related_power_pin : VDD;");
-        out.line("related_ground_pin : VSS;");
-        if pin.clock {
-            out.line("clock : true;");
-        }
-        if let Some((mean, rise, fall)) = pin.capacitance {
-            out.line(format!("capacitance : {};", number(mean / units.cap)));
-            out.line(format!("rise_capacitance : {};", number(rise / units.cap)));
-            out.line(format!("fall_capacitance : {};", number(fall / units.cap)));
-        }
-        if let Some(function) = &pin.function {
-            out.line(format!("function : \"{function}\";"));
-        }
-        if let Some(max_capacitance) = pin.max_capacitance {
-            out.line(format!(
-                "max_capacitance : {};",
-                number(max_capacitance / units.cap)
-            ));
-        }
-        for (name, value) in &pin.extra {
-            out.line(format!("{name} : {value};"));
-        }
-
-        for timing in &pin.timing {
-            out.open("timing ()");
-            out.line(format!("related_pin : \"{}\";", timing.related_pin));
-            out.line(format!("timing_type : {};", timing.timing_type));
-            if !timing.timing_sense.is_empty() {
-                out.line(format!("timing_sense : {};", timing.timing_sense));
-            }
-            for (name, table) in timing.tables() {
-                out.open(format!(
-                    "{name} ({})",
-                    template_name(table.index_1.len(), table.index_2.len())
-                ));
-                out.line(format!(
-                    "index_1 (\"{}\");",
-                    numbers(&table.index_1, scale_1)
-                ));
-                out.line(format!(
-                    "index_2 (\"{}\");",
-                    numbers(&table.index_2, scale_2)
-                ));
-                out.line("values ( \\");
-                for (i, row) in table.values.iter().enumerate() {
-                    let separator = if i + 1 < table.values.len() {
-                        ", \\"
-                    } else {
-                        " \\"
-                    };
-                    out.line(format!("  \"{}\"{separator}", numbers(row, units.time)));
-                }
-                out.line(");");
-                out.close();
-            }
-            out.close();
-        }
-        out.close();
+        render_pin(out, pin, scale);
     }
 
-    // state
-    match &cell.sequential {
-        Some(Sequential::Ff {
+    if let Some(sequential) = &cell.sequential {
+        render_state(out, sequential);
+    }
+    out.close();
+}
+
+fn render_pin(out: &mut Writer, pin: &Pin, scale: Scale) {
+    let cap = scale.units.cap;
+    out.open(format!("pin ({})", pin.name));
+    let direction = match pin.direction {
+        Direction::Input => "input",
+        Direction::Output => "output",
+    };
+    out.line(format!("direction : {direction};"));
+    out.line("related_power_pin : VDD;");
+    out.line("related_ground_pin : VSS;");
+    if pin.clock {
+        out.line("clock : true;");
+    }
+    if let Some((mean, rise, fall)) = pin.capacitance {
+        out.line(format!("capacitance : {};", number(mean / cap)));
+        out.line(format!("rise_capacitance : {};", number(rise / cap)));
+        out.line(format!("fall_capacitance : {};", number(fall / cap)));
+    }
+    if let Some(function) = &pin.function {
+        out.line(format!("function : \"{function}\";"));
+    }
+    if let Some(max_capacitance) = pin.max_capacitance {
+        out.line(format!(
+            "max_capacitance : {};",
+            number(max_capacitance / cap)
+        ));
+    }
+    for (name, value) in &pin.extra {
+        out.line(format!("{name} : {value};"));
+    }
+
+    for timing in &pin.timing {
+        render_timing(out, timing, scale);
+    }
+    out.close();
+}
+
+fn render_timing(out: &mut Writer, timing: &Timing, scale: Scale) {
+    out.open("timing ()");
+    out.line(format!("related_pin : \"{}\";", timing.related_pin));
+    out.line(format!("timing_type : {};", timing.timing_type));
+    if !timing.timing_sense.is_empty() {
+        out.line(format!("timing_sense : {};", timing.timing_sense));
+    }
+    for (name, table) in timing.tables() {
+        out.open(format!(
+            "{name} ({})",
+            template_name(table.index_1.len(), table.index_2.len())
+        ));
+        render_indices(out, table, scale);
+        out.line("values ( \\");
+        for (i, row) in table.values.iter().enumerate() {
+            let separator = if i + 1 < table.values.len() {
+                ", \\"
+            } else {
+                " \\"
+            };
+            out.line(format!(
+                "  \"{}\"{separator}",
+                numbers(row, scale.units.time)
+            ));
+        }
+        out.line(");");
+        out.close();
+    }
+    out.close();
+}
+
+fn render_indices(out: &mut Writer, table: &Table, scale: Scale) {
+    out.line(format!(
+        "index_1 (\"{}\");",
+        numbers(&table.index_1, scale.index_1)
+    ));
+    out.line(format!(
+        "index_2 (\"{}\");",
+        numbers(&table.index_2, scale.index_2)
+    ));
+}
+
+// STATE
+
+fn render_state(out: &mut Writer, sequential: &Sequential) {
+    match sequential {
+        Sequential::Ff {
             state,
             clocked_on,
             next_state,
             clear,
             preset,
-        }) => {
+        } => {
             out.open(format!("ff ({}, {})", state.0, state.1));
             out.line(format!("clocked_on : \"{clocked_on}\";"));
             out.line(format!("next_state : \"{next_state}\";"));
             render_clear_preset(out, clear, preset);
             out.close();
         }
-        Some(Sequential::Latch {
+        Sequential::Latch {
             state,
             enable,
             data_in,
             clear,
             preset,
-        }) => {
+        } => {
             out.open(format!("latch ({}, {})", state.0, state.1));
             out.line(format!("enable : \"{enable}\";"));
             out.line(format!("data_in : \"{data_in}\";"));
             render_clear_preset(out, clear, preset);
             out.close();
         }
-        Some(Sequential::ClockGate {
+        Sequential::ClockGate {
             kind,
             clock,
             enable,
             test_enable,
-        }) if kind.starts_with("latch_") => {
-            // Write the gate's state as a latch group rather than a statetable with an
-            // internal pin, so the output function can name IQ and both tools see a latch.
-            let transparent = if kind.starts_with("latch_posedge") {
-                format!("!{clock}")
-            } else {
-                clock.clone()
-            };
-            let data_in = match test_enable {
-                Some(test_enable) if kind.contains("precontrol") => {
-                    format!("({enable} + {test_enable})")
-                }
-                _ => enable.clone(),
-            };
-            out.open(format!(
-                "latch ({}, {})",
-                CLOCK_GATE_STATE.0, CLOCK_GATE_STATE.1
-            ));
-            out.line(format!("enable : \"{transparent}\";"));
-            out.line(format!("data_in : \"{data_in}\";"));
-            out.close();
+        } if kind.starts_with("latch_") => {
+            render_gate_latch(out, kind, clock, enable, test_enable.as_deref());
         }
-        _ => {}
+        Sequential::ClockGate { .. } => {}
     }
+}
 
+// Write the gate's state as a latch group rather than a statetable with an internal
+// pin, so that the output function can name IQ and both tools see a latch.
+fn render_gate_latch(
+    out: &mut Writer,
+    kind: &str,
+    clock: &str,
+    enable: &str,
+    test_enable: Option<&str>,
+) {
+    let transparent = if kind.starts_with("latch_posedge") {
+        format!("!{clock}")
+    } else {
+        clock.to_string()
+    };
+    let data_in = match test_enable {
+        Some(test_enable) if kind.contains("precontrol") => {
+            format!("({enable} + {test_enable})")
+        }
+        _ => enable.to_string(),
+    };
+    out.open(format!(
+        "latch ({}, {})",
+        CLOCK_GATE_STATE.0, CLOCK_GATE_STATE.1
+    ));
+    out.line(format!("enable : \"{transparent}\";"));
+    out.line(format!("data_in : \"{data_in}\";"));
     out.close();
 }
 
@@ -301,8 +355,18 @@ fn render_clear_preset(out: &mut Writer, clear: &Option<String>, preset: &Option
     }
 }
 
+// TEXT
+
 fn template_name(length_1: usize, length_2: usize) -> String {
     format!("delay_template_{length_1}x{length_2}")
+}
+
+fn numbers(values: &[f64], scale: f64) -> String {
+    values
+        .iter()
+        .map(|value| number(value / scale))
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 #[derive(Default)]
@@ -329,14 +393,6 @@ impl Writer {
         self.depth -= 1;
         self.line("}");
     }
-}
-
-fn numbers(values: &[f64], scale: f64) -> String {
-    values
-        .iter()
-        .map(|value| number(value / scale))
-        .collect::<Vec<_>>()
-        .join(", ")
 }
 
 #[cfg(test)]
