@@ -2,7 +2,7 @@ use std::collections::BTreeSet;
 
 use anyhow::{bail, ensure, Context, Result};
 
-use super::model::{Cell, Direction, Library, Pin, Sequential};
+use super::model::{Cell, Direction, Library, Pin, Sequential, Timing};
 use crate::table::Table;
 
 const CLOCK_GATE_KINDS: [&str; 4] = [
@@ -107,66 +107,38 @@ fn validate_cell(cell: &Cell) -> Result<()> {
 }
 
 fn validate_sequential(sequential: &Sequential, pins: &BTreeSet<&str>) -> Result<()> {
-    let expressions: Vec<(&str, &str)> = match sequential {
+    let expressions = match sequential {
         Sequential::Ff {
             clocked_on,
             next_state,
             clear,
             preset,
             ..
-        } => {
-            let mut list = vec![
+        } => with_clear_preset(
+            vec![
                 ("clocked_on", clocked_on.as_str()),
                 ("next_state", next_state.as_str()),
-            ];
-            list.extend(clear.as_deref().map(|clear| ("clear", clear)));
-            list.extend(preset.as_deref().map(|preset| ("preset", preset)));
-            list
-        }
+            ],
+            clear,
+            preset,
+        ),
         Sequential::Latch {
             enable,
             data_in,
             clear,
             preset,
             ..
-        } => {
-            let mut list = vec![("enable", enable.as_str()), ("data_in", data_in.as_str())];
-            list.extend(clear.as_deref().map(|clear| ("clear", clear)));
-            list.extend(preset.as_deref().map(|preset| ("preset", preset)));
-            list
-        }
+        } => with_clear_preset(
+            vec![("enable", enable.as_str()), ("data_in", data_in.as_str())],
+            clear,
+            preset,
+        ),
         Sequential::ClockGate {
             kind,
             clock,
             enable,
             test_enable,
-        } => {
-            let known_kind = CLOCK_GATE_KINDS.iter().any(|base| {
-                kind.strip_prefix(base)
-                    .is_some_and(|control| CLOCK_GATE_CONTROLS.contains(&control))
-            });
-            ensure!(
-                known_kind,
-                "clock gate kind {kind:?} is not a Liberty clock_gating_integrated_cell value"
-            );
-            ensure!(
-                test_enable.is_none() || kind.contains("control"),
-                "clock gate kind {kind} has no place for a test enable"
-            );
-            let mut list = vec![("clock", clock.as_str()), ("enable", enable.as_str())];
-            list.extend(
-                test_enable
-                    .as_deref()
-                    .map(|test_enable| ("test_enable", test_enable)),
-            );
-            for (field, name) in &list {
-                ensure!(
-                    pins.contains(name),
-                    "clock gate {field} {name} is not a pin"
-                );
-            }
-            list
-        }
+        } => clock_gate_pins(kind, clock, enable, test_enable.as_deref(), pins)?,
     };
 
     for (field, expression) in expressions {
@@ -180,6 +152,47 @@ fn validate_sequential(sequential: &Sequential, pins: &BTreeSet<&str>) -> Result
         }
     }
     Ok(())
+}
+
+fn with_clear_preset<'a>(
+    mut list: Vec<(&'static str, &'a str)>,
+    clear: &'a Option<String>,
+    preset: &'a Option<String>,
+) -> Vec<(&'static str, &'a str)> {
+    list.extend(clear.as_deref().map(|clear| ("clear", clear)));
+    list.extend(preset.as_deref().map(|preset| ("preset", preset)));
+    list
+}
+
+fn clock_gate_pins<'a>(
+    kind: &str,
+    clock: &'a str,
+    enable: &'a str,
+    test_enable: Option<&'a str>,
+    pins: &BTreeSet<&str>,
+) -> Result<Vec<(&'static str, &'a str)>> {
+    let known_kind = CLOCK_GATE_KINDS.iter().any(|base| {
+        kind.strip_prefix(base)
+            .is_some_and(|control| CLOCK_GATE_CONTROLS.contains(&control))
+    });
+    ensure!(
+        known_kind,
+        "clock gate kind {kind:?} is not a Liberty clock_gating_integrated_cell value"
+    );
+    ensure!(
+        test_enable.is_none() || kind.contains("control"),
+        "clock gate kind {kind} has no place for a test enable"
+    );
+
+    let mut list = vec![("clock", clock), ("enable", enable)];
+    list.extend(test_enable.map(|test_enable| ("test_enable", test_enable)));
+    for (field, name) in &list {
+        ensure!(
+            pins.contains(name),
+            "clock gate {field} {name} is not a pin"
+        );
+    }
+    Ok(list)
 }
 
 fn validate_pin(pin: &Pin, pins: &BTreeSet<&str>, known: &BTreeSet<&str>) -> Result<()> {
@@ -217,38 +230,44 @@ fn validate_pin(pin: &Pin, pins: &BTreeSet<&str>, known: &BTreeSet<&str>) -> Res
     }
 
     for timing in &pin.timing {
-        let context = || format!("timing from {}", timing.related_pin);
+        validate_timing(timing, pin, pins)?;
+    }
+    Ok(())
+}
+
+fn validate_timing(timing: &Timing, pin: &Pin, pins: &BTreeSet<&str>) -> Result<()> {
+    let context = || format!("timing from {}", timing.related_pin);
+    ensure!(
+        pin.direction == Direction::Output,
+        "timing from {} sits on input pin {}; delay tables belong on an output",
+        timing.related_pin,
+        pin.name
+    );
+    let related: Vec<&str> = timing.related_pin.split_whitespace().collect();
+    ensure!(!related.is_empty(), "a timing group has no related_pin");
+    for name in related {
         ensure!(
-            pin.direction == Direction::Output,
-            "timing from {} sits on input pin {}; delay tables belong on an output",
-            timing.related_pin,
-            pin.name
+            pins.contains(name),
+            "related_pin {name} is not a pin of the cell"
         );
-        let related: Vec<&str> = timing.related_pin.split_whitespace().collect();
-        ensure!(!related.is_empty(), "a timing group has no related_pin");
-        for name in related {
-            ensure!(
-                pins.contains(name),
-                "related_pin {name} is not a pin of the cell"
-            );
-            ensure!(name != pin.name, "related_pin {name} is the pin itself");
-        }
-        ensure!(
-            is_identifier(&timing.timing_type),
-            "{}: timing_type {:?} is not a plain name",
-            context(),
-            timing.timing_type
-        );
-        ensure!(
-            timing.timing_sense.is_empty() || is_identifier(&timing.timing_sense),
-            "{}: timing_sense {:?} is not a plain name",
-            context(),
-            timing.timing_sense
-        );
-        ensure!(timing.tables().next().is_some(), "{}: no table", context());
-        for (name, table) in timing.tables() {
-            check_table(table).with_context(|| format!("{}: {name}", context()))?;
-        }
+        ensure!(name != pin.name, "related_pin {name} is the pin itself");
+    }
+
+    ensure!(
+        is_identifier(&timing.timing_type),
+        "{}: timing_type {:?} is not a plain name",
+        context(),
+        timing.timing_type
+    );
+    ensure!(
+        timing.timing_sense.is_empty() || is_identifier(&timing.timing_sense),
+        "{}: timing_sense {:?} is not a plain name",
+        context(),
+        timing.timing_sense
+    );
+    ensure!(timing.tables().next().is_some(), "{}: no table", context());
+    for (name, table) in timing.tables() {
+        check_table(table).with_context(|| format!("{}: {name}", context()))?;
     }
     Ok(())
 }
@@ -457,5 +476,44 @@ mod tests {
             test_enable: None,
         });
         assert!(error_text(validate(&library)).contains("latch_sideways"));
+    }
+
+    #[test]
+    fn clock_gate_names_real_pins() {
+        let gate = |kind: &str, enable: &str, test_enable: Option<&str>| {
+            let mut library = flop_library();
+            library.cells[0].sequential = Some(Sequential::ClockGate {
+                kind: kind.to_string(),
+                clock: "CLK".to_string(),
+                enable: enable.to_string(),
+                test_enable: test_enable.map(str::to_string),
+            });
+            validate(&library)
+        };
+
+        gate("latch_posedge_precontrol", "D", Some("RESET_B")).unwrap();
+        for (kind, enable, test_enable, expected) in [
+            (
+                "latch_posedge",
+                "D",
+                Some("RESET_B"),
+                "no place for a test enable",
+            ),
+            (
+                "latch_posedge",
+                "EN",
+                None,
+                "clock gate enable EN is not a pin",
+            ),
+            (
+                "latch_posedge_precontrol",
+                "D",
+                Some("SE"),
+                "clock gate test_enable SE is not a pin",
+            ),
+        ] {
+            let message = error_text(gate(kind, enable, test_enable));
+            assert!(message.contains(expected), "{kind} {enable}: {message}");
+        }
     }
 }
