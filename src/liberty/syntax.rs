@@ -80,103 +80,135 @@ pub(crate) fn parse(text: &str) -> Result<Group> {
 }
 
 fn lex(text: &str) -> Result<Vec<Lexeme>> {
-    let chars: Vec<char> = text.chars().collect();
+    let mut lexer = Lexer {
+        chars: text.chars().collect(),
+        position: 0,
+        line: 1,
+        starts_line: true,
+    };
     let mut lexemes = Vec::new();
-    let mut line = 1;
-    let mut starts_line = true;
-    let mut i = 0;
-
-    while i < chars.len() {
-        let c = chars[i];
-        let token_line = line;
-        let punctuation = match c {
-            '(' => Some(Token::Open),
-            ')' => Some(Token::Close),
-            '{' => Some(Token::BraceOpen),
-            '}' => Some(Token::BraceClose),
-            ':' => Some(Token::Colon),
-            ';' => Some(Token::Semicolon),
-            ',' => Some(Token::Comma),
-            _ => None,
-        };
-
-        let token = if let Some(token) = punctuation {
-            i += 1;
-            token
-        } else if c == '\n' {
-            line += 1;
-            starts_line = true;
-            i += 1;
-            continue;
-        } else if c.is_whitespace() {
-            i += 1;
-            continue;
-        } else if let Some(next) = continuation_end(&chars, i) {
-            line += 1;
-            i = next;
-            continue;
-        } else if c == '/' && chars.get(i + 1) == Some(&'*') {
-            let mut j = i + 2;
-            loop {
-                match chars.get(j) {
-                    None => bail!("line {token_line}: comment is never closed"),
-                    Some('*') if chars.get(j + 1) == Some(&'/') => break,
-                    Some('\n') => {
-                        line += 1;
-                        starts_line = true;
-                    }
-                    Some(_) => {}
-                }
-                j += 1;
-            }
-            i = j + 2;
-            continue;
-        } else if c == '"' {
-            let mut quoted = String::new();
-            let mut j = i + 1;
-            loop {
-                match chars.get(j) {
-                    None => bail!("line {token_line}: quoted string is never closed"),
-                    Some('"') => break,
-                    Some('\\') => {
-                        if let Some(next) = continuation_end(&chars, j) {
-                            line += 1;
-                            j = next;
-                            continue;
-                        }
-                        if chars.get(j + 1) == Some(&'"') {
-                            quoted.push('"');
-                            j += 1;
-                        } else {
-                            quoted.push('\\');
-                        }
-                    }
-                    Some('\n') => {
-                        line += 1;
-                        quoted.push('\n');
-                    }
-                    Some(&other) => quoted.push(other),
-                }
-                j += 1;
-            }
-            i = j + 1;
-            Token::Quoted(quoted)
-        } else {
-            let start = i;
-            while i < chars.len() && !ends_word(&chars, i) {
-                i += 1;
-            }
-            Token::Word(chars[start..i].iter().collect())
-        };
-
-        lexemes.push(Lexeme {
-            token,
-            line: token_line,
-            starts_line,
-        });
-        starts_line = false;
+    while lexer.position < lexer.chars.len() {
+        let line = lexer.line;
+        if let Some(token) = lexer.token()? {
+            lexemes.push(Lexeme {
+                token,
+                line,
+                starts_line: lexer.starts_line,
+            });
+            lexer.starts_line = false;
+        }
     }
     Ok(lexemes)
+}
+
+struct Lexer {
+    chars: Vec<char>,
+    position: usize,
+    line: usize,
+    starts_line: bool,
+}
+
+impl Lexer {
+    // None for a space, a line break, a continuation or a comment
+    fn token(&mut self) -> Result<Option<Token>> {
+        let c = self.chars[self.position];
+        if let Some(token) = punctuation(c) {
+            self.position += 1;
+            return Ok(Some(token));
+        }
+
+        if c == '\n' {
+            self.line += 1;
+            self.starts_line = true;
+            self.position += 1;
+        } else if c.is_whitespace() {
+            self.position += 1;
+        } else if let Some(next) = continuation_end(&self.chars, self.position) {
+            self.line += 1;
+            self.position = next;
+        } else if c == '/' && self.chars.get(self.position + 1) == Some(&'*') {
+            self.comment()?;
+        } else if c == '"' {
+            return self.quoted().map(Some);
+        } else {
+            return Ok(Some(self.word()));
+        }
+        Ok(None)
+    }
+
+    fn comment(&mut self) -> Result<()> {
+        let opened = self.line;
+        let mut j = self.position + 2;
+        loop {
+            match self.chars.get(j) {
+                None => bail!("line {opened}: comment is never closed"),
+                Some('*') if self.chars.get(j + 1) == Some(&'/') => break,
+                Some('\n') => {
+                    self.line += 1;
+                    self.starts_line = true;
+                }
+                Some(_) => {}
+            }
+            j += 1;
+        }
+        self.position = j + 2;
+        Ok(())
+    }
+
+    // A line break inside quotes does not start a new statement, unlike one in a comment.
+    fn quoted(&mut self) -> Result<Token> {
+        let opened = self.line;
+        let mut quoted = String::new();
+        let mut j = self.position + 1;
+        loop {
+            match self.chars.get(j) {
+                None => bail!("line {opened}: quoted string is never closed"),
+                Some('"') => break,
+                Some('\\') => {
+                    if let Some(next) = continuation_end(&self.chars, j) {
+                        self.line += 1;
+                        j = next;
+                        continue;
+                    }
+                    if self.chars.get(j + 1) == Some(&'"') {
+                        quoted.push('"');
+                        j += 1;
+                    } else {
+                        quoted.push('\\');
+                    }
+                }
+                Some('\n') => {
+                    self.line += 1;
+                    quoted.push('\n');
+                }
+                Some(&other) => quoted.push(other),
+            }
+            j += 1;
+        }
+        self.position = j + 1;
+        Ok(Token::Quoted(quoted))
+    }
+
+    fn word(&mut self) -> Token {
+        let start = self.position;
+        while self.position < self.chars.len() && !ends_word(&self.chars, self.position) {
+            self.position += 1;
+        }
+        Token::Word(self.chars[start..self.position].iter().collect())
+    }
+}
+
+fn punctuation(c: char) -> Option<Token> {
+    match c {
+        '(' => Some(Token::Open),
+        ')' => Some(Token::Close),
+        '{' => Some(Token::BraceOpen),
+        '}' => Some(Token::BraceClose),
+        ':' => Some(Token::Colon),
+        ';' => Some(Token::Semicolon),
+        ',' => Some(Token::Comma),
+        _ => None,
+    }
 }
 
 fn continuation_end(chars: &[char], i: usize) -> Option<usize> {
@@ -355,5 +387,38 @@ mod tests {
         assert_eq!(group.name(), "a b");
         assert_eq!(group.attribute("value").unwrap().text(), "1");
         assert_eq!(group.line, 9);
+    }
+
+    #[test]
+    fn line_breaks_end_values_outside_quotes() {
+        let text =
+            "library (x) {\n  a : one\n  b : two;\n  c : \"x\ny\" z;\n  d : one /*\n*/ e : 2;\n}\n";
+        let root = parse(text).unwrap();
+        for (name, value) in [
+            ("a", "one"),
+            ("b", "two"),
+            ("c", "x\ny z"),
+            ("d", "one"),
+            ("e", "2"),
+        ] {
+            assert_eq!(root.attribute(name).unwrap().text(), value, "{name}");
+        }
+    }
+
+    #[test]
+    fn open_comment_and_quote_name_their_line() {
+        for (text, expected) in [
+            (
+                "library (x) {\n  a : 1;\n  /* open\n}\n",
+                "line 3: comment is never closed",
+            ),
+            (
+                "library (x) {\n  a : \"open;\n}\n",
+                "line 2: quoted string is never closed",
+            ),
+        ] {
+            let message = format!("{:#}", parse(text).unwrap_err());
+            assert!(message.contains(expected), "{message}");
+        }
     }
 }
