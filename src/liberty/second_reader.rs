@@ -11,6 +11,9 @@ use super::syntax::{parse, Group};
 use super::test_support::golden_path;
 
 type Library = liberty_db::Library<DefaultCtx>;
+type TheirCell = liberty_db::Cell<DefaultCtx>;
+type TheirPin = liberty_db::Pin<DefaultCtx>;
+type TheirTiming = liberty_db::Timing<DefaultCtx>;
 
 const TABLES: [&str; 4] = [
     "cell_rise",
@@ -92,117 +95,131 @@ fn compare(ours: &Group, theirs: &Library) -> Comparison {
         differences: Vec::new(),
         tables: 0,
     };
-    let found = &mut comparison.differences;
 
     let mut our_cells: Vec<&str> = ours.groups("cell").map(Group::name).collect();
     let mut their_cells: Vec<&str> = theirs.cell.iter().map(|cell| cell.name.as_str()).collect();
     our_cells.sort_unstable();
     their_cells.sort_unstable();
     if our_cells != their_cells {
-        found.push(format!("cells {our_cells:?} against {their_cells:?}"));
+        comparison
+            .differences
+            .push(format!("cells {our_cells:?} against {their_cells:?}"));
     }
 
     for cell in ours.groups("cell") {
-        let Some(their_cell) = theirs.cell.get(cell.name()) else {
-            continue;
-        };
+        if let Some(their_cell) = theirs.cell.get(cell.name()) {
+            comparison.cell(cell, their_cell);
+        }
+    }
+    comparison
+}
 
+impl Comparison {
+    fn cell(&mut self, cell: &Group, theirs: &TheirCell) {
         let pins: Vec<&Group> = cell.groups("pin").collect();
-        if pins.len() != their_cell.pin.len() {
-            found.push(format!(
+        if pins.len() != theirs.pin.len() {
+            self.differences.push(format!(
                 "{}: {} pins against {}",
                 cell.name(),
                 pins.len(),
-                their_cell.pin.len()
+                theirs.pin.len()
             ));
         }
         for pin in pins {
             let place = format!("{}/{}", cell.name(), pin.name());
-            let Some(their_pin) = their_cell.pin.get(&PinId::from(pin.name())) else {
-                found.push(format!("{place}: liberty-db has no such pin"));
-                continue;
-            };
-
-            // direction and capacitance
-            let direction = their_pin.direction.map(|direction| direction.to_string());
-            if direction.as_deref() != text(pin, "direction") {
-                found.push(format!(
-                    "{place}: direction {:?} against {direction:?}",
-                    text(pin, "direction")
-                ));
-            }
-            for (name, their_value) in [
-                ("capacitance", their_pin.capacitance),
-                ("rise_capacitance", their_pin.rise_capacitance),
-                ("fall_capacitance", their_pin.fall_capacitance),
-            ] {
-                match number(pin, name) {
-                    Ok(value) if value == their_value => {}
-                    Ok(value) => {
-                        found.push(format!("{place}: {name} {value:?} against {their_value:?}"))
-                    }
-                    Err(error) => found.push(format!("{place}: {error}")),
-                }
-            }
-
-            // timing groups
-            let timings: Vec<&Group> = pin.groups("timing").collect();
-            if timings.len() != their_pin.timing.len() {
-                found.push(format!(
-                    "{place}: {} timing groups against {}",
-                    timings.len(),
-                    their_pin.timing.len()
-                ));
-            }
-            for timing in timings {
-                let related_pin = text(timing, "related_pin").unwrap_or_default();
-                let timing_type = text(timing, "timing_type").unwrap_or_default();
-                let arc = format!("{place} from {related_pin} {timing_type}");
-                let Some(their_timing) = their_pin.timing.iter().find(|their_timing| {
-                    their_timing.related_pin.to_string() == related_pin
-                        && their_timing
-                            .timing_type
-                            .map(|kind| kind.to_string())
-                            .as_deref()
-                            == Some(timing_type)
-                }) else {
-                    found.push(format!("{arc}: liberty-db has no such timing group"));
-                    continue;
-                };
-
-                let sense = their_timing.timing_sense.map(|sense| sense.to_string());
-                if sense.as_deref() != text(timing, "timing_sense") {
-                    found.push(format!(
-                        "{arc}: timing_sense {:?} against {sense:?}",
-                        text(timing, "timing_sense")
-                    ));
-                }
-                for (kind, their_table) in TABLES.into_iter().zip([
-                    &their_timing.cell_rise,
-                    &their_timing.rise_transition,
-                    &their_timing.cell_fall,
-                    &their_timing.fall_transition,
-                ]) {
-                    let table = timing.groups(kind).next();
-                    match (table, their_table) {
-                        (None, None) => {}
-                        (Some(table), Some(their_table)) => {
-                            comparison.tables += 1;
-                            if let Err(error) = compare_table(table, their_table) {
-                                found.push(format!("{arc} {kind}: {error}"));
-                            }
-                        }
-                        (table, _) => found.push(format!(
-                            "{arc} {kind}: present to us {}, to liberty-db {}",
-                            table.is_some(),
-                            their_table.is_some()
-                        )),
-                    }
-                }
+            match theirs.pin.get(&PinId::from(pin.name())) {
+                Some(their_pin) => self.pin(&place, pin, their_pin),
+                None => self
+                    .differences
+                    .push(format!("{place}: liberty-db has no such pin")),
             }
         }
     }
-    comparison
+
+    fn pin(&mut self, place: &str, pin: &Group, theirs: &TheirPin) {
+        // direction and capacitance
+        let direction = theirs.direction.map(|direction| direction.to_string());
+        if direction.as_deref() != text(pin, "direction") {
+            self.differences.push(format!(
+                "{place}: direction {:?} against {direction:?}",
+                text(pin, "direction")
+            ));
+        }
+        for (name, their_value) in [
+            ("capacitance", theirs.capacitance),
+            ("rise_capacitance", theirs.rise_capacitance),
+            ("fall_capacitance", theirs.fall_capacitance),
+        ] {
+            match number(pin, name) {
+                Ok(value) if value == their_value => {}
+                Ok(value) => self
+                    .differences
+                    .push(format!("{place}: {name} {value:?} against {their_value:?}")),
+                Err(error) => self.differences.push(format!("{place}: {error}")),
+            }
+        }
+
+        // timing groups
+        let timings: Vec<&Group> = pin.groups("timing").collect();
+        if timings.len() != theirs.timing.len() {
+            self.differences.push(format!(
+                "{place}: {} timing groups against {}",
+                timings.len(),
+                theirs.timing.len()
+            ));
+        }
+        for timing in timings {
+            let related_pin = text(timing, "related_pin").unwrap_or_default();
+            let timing_type = text(timing, "timing_type").unwrap_or_default();
+            let arc = format!("{place} from {related_pin} {timing_type}");
+            let their_timing = theirs.timing.iter().find(|their_timing| {
+                their_timing.related_pin.to_string() == related_pin
+                    && their_timing
+                        .timing_type
+                        .map(|kind| kind.to_string())
+                        .as_deref()
+                        == Some(timing_type)
+            });
+            match their_timing {
+                Some(their_timing) => self.timing(&arc, timing, their_timing),
+                None => self
+                    .differences
+                    .push(format!("{arc}: liberty-db has no such timing group")),
+            }
+        }
+    }
+
+    fn timing(&mut self, arc: &str, timing: &Group, theirs: &TheirTiming) {
+        let sense = theirs.timing_sense.map(|sense| sense.to_string());
+        if sense.as_deref() != text(timing, "timing_sense") {
+            self.differences.push(format!(
+                "{arc}: timing_sense {:?} against {sense:?}",
+                text(timing, "timing_sense")
+            ));
+        }
+
+        for (kind, their_table) in TABLES.into_iter().zip([
+            &theirs.cell_rise,
+            &theirs.rise_transition,
+            &theirs.cell_fall,
+            &theirs.fall_transition,
+        ]) {
+            match (timing.groups(kind).next(), their_table) {
+                (None, None) => {}
+                (Some(table), Some(their_table)) => {
+                    self.tables += 1;
+                    if let Err(error) = compare_table(table, their_table) {
+                        self.differences.push(format!("{arc} {kind}: {error}"));
+                    }
+                }
+                (table, _) => self.differences.push(format!(
+                    "{arc} {kind}: present to us {}, to liberty-db {}",
+                    table.is_some(),
+                    their_table.is_some()
+                )),
+            }
+        }
+    }
 }
 
 fn text<'a>(group: &'a Group, name: &str) -> Option<&'a str> {
