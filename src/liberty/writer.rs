@@ -411,9 +411,8 @@ mod tests {
     }
 
     #[test]
-    fn rendered_flop_reads_back() {
-        let library = flop_library();
-        let text = render(&library).unwrap();
+    fn rendered_flop_has_its_groups() {
+        let text = render(&flop_library()).unwrap();
         assert!(text.starts_with("library (busarc_flop) {\n  /*\n"));
         assert!(text.contains("lu_table_template (delay_template_8x9)"));
         assert!(text.contains("voltage_map (VDD, 1.2);"));
@@ -428,7 +427,11 @@ mod tests {
         assert!(text.contains("ff (IQ, IQN)") && text.contains("clear : \"!RESET_B\";"));
         assert!(text.contains("function : \"IQ\";"));
         assert!(text.contains("clock : true;"));
+    }
 
+    #[test]
+    fn rendered_flop_reads_back() {
+        let library = flop_library();
         let path = scratch_file("flop", "");
         write(&path, &library).unwrap();
         let kit = read_kit(&path).unwrap();
@@ -477,26 +480,19 @@ mod tests {
         }
     }
 
-    #[test]
-    fn latch_and_clock_gate_render() {
-        let (slews, loads) = grid_8x9();
-        let table = synthetic_table(&slews, &loads[..7], 90e-12);
-        let mut library = flop_library();
-
-        let mut latch_q = pin("Q", Direction::Output);
-        latch_q.function = Some("IQ".to_string());
-        latch_q
-            .timing
-            .push(delay_timing("GATE", "rising_edge", "non_unate", &table));
-        latch_q
-            .timing
-            .push(delay_timing("D", "combinational", "positive_unate", &table));
+    fn test_latch(table: &Table) -> Cell {
+        let mut q = pin("Q", Direction::Output);
+        q.function = Some("IQ".to_string());
+        q.timing
+            .push(delay_timing("GATE", "rising_edge", "non_unate", table));
+        q.timing
+            .push(delay_timing("D", "combinational", "positive_unate", table));
         let mut gate = pin("GATE", Direction::Input);
         gate.clock = true;
-        library.cells.push(Cell {
+        Cell {
             name: "test_dlhq".to_string(),
             area: 30.0,
-            pins: vec![latch_q, pin("D", Direction::Input), gate],
+            pins: vec![q, pin("D", Direction::Input), gate],
             sequential: Some(Sequential::Latch {
                 state: ("IQ".to_string(), "IQN".to_string()),
                 enable: "GATE".to_string(),
@@ -504,8 +500,10 @@ mod tests {
                 clear: None,
                 preset: None,
             }),
-        });
+        }
+    }
 
+    fn test_clock_gate(table: &Table) -> Cell {
         let mut gclk = pin("GCLK", Direction::Output);
         gclk.function = Some(format!("CLK * {}", CLOCK_GATE_STATE.0));
         gclk.extra
@@ -514,7 +512,7 @@ mod tests {
             "CLK",
             "combinational",
             "positive_unate",
-            &table,
+            table,
         ));
         let mut clk = pin("CLK", Direction::Input);
         clk.clock = true;
@@ -524,7 +522,7 @@ mod tests {
         enable
             .extra
             .push(("clock_gate_enable_pin".to_string(), "true".to_string()));
-        library.cells.push(Cell {
+        Cell {
             name: "test_lgcp".to_string(),
             area: 27.0,
             pins: vec![gclk, clk, enable],
@@ -534,7 +532,16 @@ mod tests {
                 enable: "GATE".to_string(),
                 test_enable: None,
             }),
-        });
+        }
+    }
+
+    #[test]
+    fn latch_and_clock_gate_render() {
+        let (slews, loads) = grid_8x9();
+        let table = synthetic_table(&slews, &loads[..7], 90e-12);
+        let mut library = flop_library();
+        library.cells.push(test_latch(&table));
+        library.cells.push(test_clock_gate(&table));
 
         let text = render(&library).unwrap();
         assert!(text.contains("lu_table_template (delay_template_8x7)"));
