@@ -3,7 +3,7 @@ pub(super) fn number(value: f64) -> String {
         return "0".to_string();
     }
 
-    // Round to six significant digits first, so that 999999.7 picks its exponent after rounding.
+    // Round to six significant digits before the exponent is chosen, because 999999.7 becomes 1e6.
     let scientific = format!("{value:.5e}");
     let (mantissa, exponent) = scientific.split_once('e').unwrap_or((&scientific, "0"));
     let exponent: i32 = exponent.parse().unwrap_or(0);

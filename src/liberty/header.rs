@@ -58,8 +58,6 @@ impl Header {
         load_unit_scale(*count, unit)
     }
 
-    // The operating point written is the one the decks ran at. The kit's header of the
-    // same process supplies the process number, units, thresholds and template.
     pub fn at_corner(&self, corner: &Corner) -> Header {
         let name = conditions_name(corner);
         Header {
@@ -207,8 +205,7 @@ impl Quantity {
         }
     }
 
-    // Prefixes with their powers of ten. Anything else is refused, so a kit in
-    // units we never met stops the run rather than scaling it silently.
+    // Any other prefix is refused to avoid scaling a kit in an unknown unit silently.
     fn prefixes(self) -> &'static [(&'static str, i32)] {
         match self {
             Quantity::Time => &[("p", -12), ("n", -9)],
@@ -230,7 +227,7 @@ impl Quantity {
     }
 }
 
-// "10ps" or "1kohm": a positive multiplier, a prefix and the base unit.
+// "10ps" or "1kohm"
 pub(super) fn unit_scale(quantity: Quantity, text: &str) -> Result<f64> {
     let trimmed = text.trim();
     let split = trimmed
@@ -300,8 +297,8 @@ fn with_exponent(count: f64, exponent: i32) -> f64 {
     }
 }
 
-// The unit as a library states it. OpenSTA warns on any multiplier but 1, 10 and 100,
-// so a kit's 1000ps is written as 1ns, the same unit.
+// Only multipliers of 1, 10 and 100 are written, because OpenSTA warns on any other
+// (a kit's 1000ps is written as 1ns).
 pub(super) fn written_unit(quantity: Quantity, scale: f64) -> Option<(f64, String)> {
     quantity.prefixes().iter().find_map(|(prefix, exponent)| {
         [1.0, 10.0, 100.0]
@@ -334,8 +331,6 @@ mod tests {
         assert!(header.time_scale().is_err());
     }
 
-    // Equal units with whole multipliers give the same scale bit for bit, so a kit
-    // written in either reads the same.
     #[test]
     fn equal_units_give_equal_scales() {
         for (quantity, first, second) in [
@@ -419,7 +414,6 @@ mod tests {
         }
     }
 
-    // A kit in 1000ps writes the same library as one in 1ns, since OpenSTA reads no 1000.
     #[test]
     fn units_are_written_with_multipliers_of_1_10_or_100() {
         let standard = flop_library();
@@ -486,7 +480,7 @@ mod tests {
         assert_eq!(conditions_name(&corner), "ss_1p20V_m12p5C");
     }
 
-    // The kit's header says 1.08 V and 125 C, the decks ran at tt: the written point is tt.
+    // kit header at 1.08 V and 125 C, decks at tt
     #[test]
     fn written_operating_point_is_the_corner() {
         let slow = small_header();
@@ -538,7 +532,6 @@ mod tests {
         );
     }
 
-    // A corner that the kit does not ship takes the header of its process letter.
     #[test]
     fn corner_off_the_kit_takes_its_own_point() {
         let mut corner = kit_corner("ss").unwrap();

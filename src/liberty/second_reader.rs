@@ -50,8 +50,8 @@ fn read_text(text: &str, path: &Path) -> Result<(Group, Library), String> {
 
 // LIBERTY-DB REPORTS
 
-// liberty-db logs what it cannot build, such as a function it cannot parse, and reads on.
-// Collect those records per thread, since tests run in parallel, so that a test fails on them.
+// liberty-db logs what it cannot build (a function it cannot parse, for example) and reads on.
+// The records are collected per thread, because the tests run in parallel, and fail the test.
 thread_local! {
     static REPORTS: RefCell<Vec<String>> = const { RefCell::new(Vec::new()) };
 }

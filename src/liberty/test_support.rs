@@ -93,7 +93,7 @@ impl Drop for ScratchFile {
     }
 }
 
-// Tests run in parallel, so every file gets a number of its own.
+// Each file is numbered, because the tests run in parallel in one process.
 pub(super) fn scratch_file(name: &str, text: &str) -> ScratchFile {
     static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
     let count = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);

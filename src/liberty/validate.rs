@@ -22,6 +22,7 @@ const CLOCK_GATE_CONTROLS: [&str; 7] = [
 ];
 
 pub(super) fn validate(library: &Library) -> Result<()> {
+    // header
     let header = &library.header;
     let units = header.units().context("library header units")?;
     units.of_variable(&header.delay_template.variable_1)?;
@@ -43,6 +44,7 @@ pub(super) fn validate(library: &Library) -> Result<()> {
         );
     }
 
+    // cells
     let mut cell_names = BTreeSet::new();
     for cell in &library.cells {
         ensure!(
@@ -67,6 +69,7 @@ fn validate_cell(cell: &Cell) -> Result<()> {
         cell.area
     );
 
+    // pin names
     let mut pins = BTreeSet::new();
     for pin in &cell.pins {
         ensure!(
@@ -86,6 +89,7 @@ fn validate_cell(cell: &Cell) -> Result<()> {
         );
     }
 
+    // state names
     let mut known = pins.clone();
     if let Some(sequential) = &cell.sequential {
         let (state, inverted_state) = sequential.state();

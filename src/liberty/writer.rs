@@ -139,8 +139,8 @@ fn render_operating_point(out: &mut Writer, header: &Header, units: Units) {
     out.line("voltage_map (VSS, 0);");
 }
 
-// One template per table shape, indexed by the first table of that shape.
 fn render_templates(out: &mut Writer, library: &Library, scale: Scale) {
+    // first table of each shape
     let mut shapes: BTreeMap<(usize, usize), &Table> = BTreeMap::new();
     for timing in library
         .cells
@@ -155,6 +155,7 @@ fn render_templates(out: &mut Writer, library: &Library, scale: Scale) {
         }
     }
 
+    // one template per shape
     let template = &library.header.delay_template;
     for ((length_1, length_2), table) in &shapes {
         out.open(format!(
@@ -227,6 +228,7 @@ fn render_pin(out: &mut Writer, pin: &Pin, scale: Scale) {
         out.line(format!("{name} : {value};"));
     }
 
+    // timing groups
     for timing in &pin.timing {
         render_timing(out, timing, scale);
     }
@@ -317,8 +319,8 @@ fn render_state(out: &mut Writer, sequential: &Sequential) {
     }
 }
 
-// Write the gate's state as a latch group rather than a statetable with an internal
-// pin, so that the output function can name IQ and both tools see a latch.
+// The gate state is written as a latch group, not as a statetable with an internal pin.
+// The output function can then name IQ, and both timing tools see a latch.
 fn render_gate_latch(
     out: &mut Writer,
     kind: &str,
