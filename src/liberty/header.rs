@@ -1,7 +1,9 @@
 use anyhow::{anyhow, bail, Result};
 
-use crate::kit::Corner;
 use serde::{Deserialize, Serialize};
+
+use super::format::number;
+use crate::kit::Corner;
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Header {
@@ -56,8 +58,6 @@ impl Header {
         load_unit_scale(*count, unit)
     }
 
-    // The operating point written is the one the decks ran at. The kit's header of the
-    // same process supplies the process number, units, thresholds and template.
     pub fn at_corner(&self, corner: &Corner) -> Header {
         let name = conditions_name(corner);
         Header {
@@ -83,7 +83,7 @@ impl Header {
                     quantity.name()
                 )
             })?;
-            Ok(format!("{}{unit}", super::writer::number(multiplier)))
+            Ok(format!("{}{unit}", number(multiplier)))
         };
         let (multiplier, load_unit) = written_unit(Quantity::Capacitance, units.cap)
             .ok_or_else(|| anyhow!("no written form for a load unit of {:e}", units.cap))?;
@@ -93,7 +93,7 @@ impl Header {
             current: text(Quantity::Current, units.current)?,
             resistance: text(Quantity::Resistance, units.resistance)?,
             power: text(Quantity::Power, units.power)?,
-            load: (super::writer::number(multiplier), load_unit),
+            load: (number(multiplier), load_unit),
         })
     }
 
@@ -115,7 +115,7 @@ pub fn conditions_name(corner: &Corner) -> String {
     let (whole, fraction) = volts.split_once('.').unwrap_or((&volts, ""));
     let fraction = fraction.trim_end_matches('0');
     let fraction = format!("{fraction:0<2}");
-    let degrees = super::writer::number(corner.temp);
+    let degrees = number(corner.temp);
     format!(
         "{}_{}p{fraction}V_{}C",
         corner.process,
@@ -205,8 +205,7 @@ impl Quantity {
         }
     }
 
-    // Prefixes with their powers of ten. Anything else is refused, so a kit in
-    // units we never met stops the run rather than scaling it silently.
+    // Any other prefix is refused to avoid scaling a kit in an unknown unit silently.
     fn prefixes(self) -> &'static [(&'static str, i32)] {
         match self {
             Quantity::Time => &[("p", -12), ("n", -9)],
@@ -228,7 +227,7 @@ impl Quantity {
     }
 }
 
-// "10ps" or "1kohm": a positive multiplier, a prefix and the base unit.
+// "10ps" or "1kohm"
 pub(super) fn unit_scale(quantity: Quantity, text: &str) -> Result<f64> {
     let trimmed = text.trim();
     let split = trimmed
@@ -246,13 +245,8 @@ pub(super) fn unit_scale(quantity: Quantity, text: &str) -> Result<f64> {
 
 // capacitive_load_unit (1, pf)
 pub(super) fn load_unit_scale(count: f64, unit: &str) -> Result<f64> {
-    scale(Quantity::Capacitance, count, unit).map_err(|reason| {
-        anyhow!(
-            "({}, {}) {reason}",
-            super::writer::number(count),
-            unit.trim()
-        )
-    })
+    scale(Quantity::Capacitance, count, unit)
+        .map_err(|reason| anyhow!("({}, {}) {reason}", number(count), unit.trim()))
 }
 
 fn scale(quantity: Quantity, count: f64, unit: &str) -> std::result::Result<f64, String> {
@@ -303,8 +297,8 @@ fn with_exponent(count: f64, exponent: i32) -> f64 {
     }
 }
 
-// The unit as a library states it. OpenSTA warns on any multiplier but 1, 10 and 100,
-// so a kit's 1000ps is written as 1ns, the same unit.
+// Only multipliers of 1, 10 and 100 are written, because OpenSTA warns on any other
+// (a kit's 1000ps is written as 1ns).
 pub(super) fn written_unit(quantity: Quantity, scale: f64) -> Option<(f64, String)> {
     quantity.prefixes().iter().find_map(|(prefix, exponent)| {
         [1.0, 10.0, 100.0]
@@ -337,8 +331,6 @@ mod tests {
         assert!(header.time_scale().is_err());
     }
 
-    // Equal units with whole multipliers give the same scale bit for bit, so a kit
-    // written in either reads the same.
     #[test]
     fn equal_units_give_equal_scales() {
         for (quantity, first, second) in [
@@ -422,7 +414,6 @@ mod tests {
         }
     }
 
-    // A kit in 1000ps writes the same library as one in 1ns, since OpenSTA reads no 1000.
     #[test]
     fn units_are_written_with_multipliers_of_1_10_or_100() {
         let standard = flop_library();
@@ -489,7 +480,7 @@ mod tests {
         assert_eq!(conditions_name(&corner), "ss_1p20V_m12p5C");
     }
 
-    // The kit's header says 1.08 V and 125 C, the decks ran at tt: the written point is tt.
+    // kit header at 1.08 V and 125 C, decks at tt
     #[test]
     fn written_operating_point_is_the_corner() {
         let slow = small_header();
@@ -541,7 +532,6 @@ mod tests {
         );
     }
 
-    // A corner that the kit does not ship takes the header of its process letter.
     #[test]
     fn corner_off_the_kit_takes_its_own_point() {
         let mut corner = kit_corner("ss").unwrap();

@@ -5,7 +5,7 @@ use anyhow::Result;
 
 use super::header::Header;
 use super::kit::read_kit;
-use super::writer::{Cell, Direction, Library, Pin, Sequential, Timing};
+use super::model::{Cell, Direction, Library, Pin, Sequential, Timing};
 use crate::table::Table;
 
 pub(super) const SMALL_KIT: &str = r#"/* hand-written library for the reader tests */
@@ -93,7 +93,7 @@ impl Drop for ScratchFile {
     }
 }
 
-// Tests run in parallel, so every file gets a number of its own.
+// Each file is numbered, because the tests run in parallel in one process.
 pub(super) fn scratch_file(name: &str, text: &str) -> ScratchFile {
     static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
     let count = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);

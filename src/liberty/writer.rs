@@ -2,103 +2,20 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{Context, Result};
-use serde::{Deserialize, Serialize};
 
 use super::header::{Header, Units};
 use super::validate::validate;
 use crate::table::Table;
 
-pub const CLOCK_GATE_STATE: (&str, &str) = ("IQ", "IQN");
+// The kit reader and its tests still take number and the model types from this module.
+pub(super) use super::format::number;
+pub(super) use super::model::*;
 
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Library {
-    pub name: String,
-    pub header: Header,
-    pub comments: Vec<String>,
-    pub cells: Vec<Cell>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Cell {
-    pub name: String,
-    pub area: f64,
-    pub pins: Vec<Pin>,
-    pub sequential: Option<Sequential>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub enum Sequential {
-    Ff {
-        state: (String, String),
-        clocked_on: String,
-        next_state: String,
-        clear: Option<String>,
-        preset: Option<String>,
-    },
-    Latch {
-        state: (String, String),
-        enable: String,
-        data_in: String,
-        clear: Option<String>,
-        preset: Option<String>,
-    },
-    ClockGate {
-        kind: String,
-        clock: String,
-        enable: String,
-        test_enable: Option<String>,
-    },
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
-pub enum Direction {
-    Input,
-    Output,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Pin {
-    pub name: String,
-    pub direction: Direction,
-    pub clock: bool,
-    pub capacitance: Option<(f64, f64, f64)>,
-    pub function: Option<String>,
-    pub max_capacitance: Option<f64>,
-    pub timing: Vec<Timing>,
-    pub extra: Vec<(String, String)>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Timing {
-    pub related_pin: String,
-    pub timing_type: String,
-    pub timing_sense: String,
-    pub cell_rise: Option<Table>,
-    pub rise_transition: Option<Table>,
-    pub cell_fall: Option<Table>,
-    pub fall_transition: Option<Table>,
-}
-
-impl Timing {
-    pub(super) fn tables(&self) -> impl Iterator<Item = (&'static str, &Table)> + '_ {
-        [
-            ("cell_rise", &self.cell_rise),
-            ("rise_transition", &self.rise_transition),
-            ("cell_fall", &self.cell_fall),
-            ("fall_transition", &self.fall_transition),
-        ]
-        .into_iter()
-        .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
-    }
-}
-
-impl Sequential {
-    pub(super) fn state(&self) -> (&str, &str) {
-        match self {
-            Sequential::Ff { state, .. } | Sequential::Latch { state, .. } => (&state.0, &state.1),
-            Sequential::ClockGate { .. } => CLOCK_GATE_STATE,
-        }
-    }
+#[derive(Clone, Copy)]
+struct Scale {
+    units: Units,
+    index_1: f64,
+    index_2: f64,
 }
 
 pub fn write(path: &Path, library: &Library) -> Result<()> {
@@ -111,37 +28,40 @@ pub fn render(library: &Library) -> Result<String> {
     validate(library)?;
     let header = &library.header;
     let units = header.units()?;
-    let template = &header.delay_template;
-    let scale_1 = units.of_variable(&template.variable_1)?;
-    let scale_2 = units.of_variable(&template.variable_2)?;
-
-    let mut shapes: BTreeMap<(usize, usize), &Table> = BTreeMap::new();
-    for timing in library
-        .cells
-        .iter()
-        .flat_map(|cell| &cell.pins)
-        .flat_map(|pin| &pin.timing)
-    {
-        for (_, table) in timing.tables() {
-            shapes
-                .entry((table.index_1.len(), table.index_2.len()))
-                .or_insert(table);
-        }
-    }
+    let scale = Scale {
+        units,
+        index_1: units.of_variable(&header.delay_template.variable_1)?,
+        index_2: units.of_variable(&header.delay_template.variable_2)?,
+    };
 
     let mut out = Writer::default();
     out.open(format!("library ({})", library.name));
-
-    // comments
-    if !library.comments.is_empty() {
-        out.line("/*");
-        for comment in &library.comments {
-            out.line(format!("  {comment}"));
-        }
-        out.line("*/");
+    render_comments(&mut out, &library.comments);
+    render_units(&mut out, header)?;
+    render_thresholds(&mut out, header, units);
+    render_operating_point(&mut out, header, units);
+    render_templates(&mut out, library, scale);
+    for cell in &library.cells {
+        render_cell(&mut out, cell, scale);
     }
+    out.close();
+    Ok(out.text)
+}
 
-    // units and thresholds
+// LIBRARY HEADER
+
+fn render_comments(out: &mut Writer, comments: &[String]) {
+    if comments.is_empty() {
+        return;
+    }
+    out.line("/*");
+    for comment in comments {
+        out.line(format!("  {comment}"));
+    }
+    out.line("*/");
+}
+
+fn render_units(out: &mut Writer, header: &Header) -> Result<()> {
     let written = header.written_units()?;
     out.line(format!("delay_model : {};", header.delay_model));
     out.line(format!("time_unit : \"{}\";", written.time));
@@ -156,6 +76,10 @@ pub fn render(library: &Library) -> Result<String> {
         "capacitive_load_unit ({}, {});",
         written.load.0, written.load.1
     ));
+    Ok(())
+}
+
+fn render_thresholds(out: &mut Writer, header: &Header, units: Units) {
     for (name, value) in [
         ("input_threshold_pct_rise", header.input_threshold_pct_rise),
         ("input_threshold_pct_fall", header.input_threshold_pct_fall),
@@ -190,8 +114,9 @@ pub fn render(library: &Library) -> Result<String> {
     ] {
         out.line(format!("{name} : {};", number(value)));
     }
+}
 
-    // operating point and supplies
+fn render_operating_point(out: &mut Writer, header: &Header, units: Units) {
     let conditions = &header.operating_conditions;
     out.open(format!("operating_conditions ({})", conditions.name));
     out.line(format!("process : {};", number(conditions.process)));
@@ -205,13 +130,33 @@ pub fn render(library: &Library) -> Result<String> {
         "default_operating_conditions : {};",
         conditions.name
     ));
+
+    // supplies
     out.line(format!(
         "voltage_map (VDD, {});",
         number(header.nom_voltage / units.voltage)
     ));
     out.line("voltage_map (VSS, 0);");
+}
 
-    // table templates
+fn render_templates(out: &mut Writer, library: &Library, scale: Scale) {
+    // first table of each shape
+    let mut shapes: BTreeMap<(usize, usize), &Table> = BTreeMap::new();
+    for timing in library
+        .cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.timing)
+    {
+        for (_, table) in timing.tables() {
+            shapes
+                .entry((table.index_1.len(), table.index_2.len()))
+                .or_insert(table);
+        }
+    }
+
+    // one template per shape
+    let template = &library.header.delay_template;
     for ((length_1, length_2), table) in &shapes {
         out.open(format!(
             "lu_table_template ({})",
@@ -219,26 +164,14 @@ pub fn render(library: &Library) -> Result<String> {
         ));
         out.line(format!("variable_1 : {};", template.variable_1));
         out.line(format!("variable_2 : {};", template.variable_2));
-        out.line(format!(
-            "index_1 (\"{}\");",
-            numbers(&table.index_1, scale_1)
-        ));
-        out.line(format!(
-            "index_2 (\"{}\");",
-            numbers(&table.index_2, scale_2)
-        ));
+        render_indices(out, table, scale);
         out.close();
     }
-
-    for cell in &library.cells {
-        render_cell(&mut out, cell, units, scale_1, scale_2);
-    }
-
-    out.close();
-    Ok(out.text)
 }
 
-fn render_cell(out: &mut Writer, cell: &Cell, units: Units, scale_1: f64, scale_2: f64) {
+// CELLS
+
+fn render_cell(out: &mut Writer, cell: &Cell, scale: Scale) {
     out.open(format!("cell ({})", cell.name));
     out.line(format!("area : {};", number(cell.area)));
 
@@ -255,130 +188,163 @@ fn render_cell(out: &mut Writer, cell: &Cell, units: Units, scale_1: f64, scale_
     }
 
     for pin in &cell.pins {
-        out.open(format!("pin ({})", pin.name));
-        let direction = match pin.direction {
-            Direction::Input => "input",
-            Direction::Output => "output",
-        };
-        out.line(format!("direction : {direction};"));
-        out.line("related_power_pin : VDD;");
-        out.line("related_ground_pin : VSS;");
-        if pin.clock {
-            out.line("clock : true;");
-        }
-        if let Some((mean, rise, fall)) = pin.capacitance {
-            out.line(format!("capacitance : {};", number(mean / units.cap)));
-            out.line(format!("rise_capacitance : {};", number(rise / units.cap)));
-            out.line(format!("fall_capacitance : {};", number(fall / units.cap)));
-        }
-        if let Some(function) = &pin.function {
-            out.line(format!("function : \"{function}\";"));
-        }
-        if let Some(max_capacitance) = pin.max_capacitance {
-            out.line(format!(
-                "max_capacitance : {};",
-                number(max_capacitance / units.cap)
-            ));
-        }
-        for (name, value) in &pin.extra {
-            out.line(format!("{name} : {value};"));
-        }
-
-        for timing in &pin.timing {
-            out.open("timing ()");
-            out.line(format!("related_pin : \"{}\";", timing.related_pin));
-            out.line(format!("timing_type : {};", timing.timing_type));
-            if !timing.timing_sense.is_empty() {
-                out.line(format!("timing_sense : {};", timing.timing_sense));
-            }
-            for (name, table) in timing.tables() {
-                out.open(format!(
-                    "{name} ({})",
-                    template_name(table.index_1.len(), table.index_2.len())
-                ));
-                out.line(format!(
-                    "index_1 (\"{}\");",
-                    numbers(&table.index_1, scale_1)
-                ));
-                out.line(format!(
-                    "index_2 (\"{}\");",
-                    numbers(&table.index_2, scale_2)
-                ));
-                out.line("values ( \\");
-                for (i, row) in table.values.iter().enumerate() {
-                    let separator = if i + 1 < table.values.len() {
-                        ", \\"
-                    } else {
-                        " \\"
-                    };
-                    out.line(format!("  \"{}\"{separator}", numbers(row, units.time)));
-                }
-                out.line(");");
-                out.close();
-            }
-            out.close();
-        }
-        out.close();
+        render_pin(out, pin, scale);
     }
 
-    // state
-    match &cell.sequential {
-        Some(Sequential::Ff {
+    if let Some(sequential) = &cell.sequential {
+        render_state(out, sequential);
+    }
+    out.close();
+}
+
+fn render_pin(out: &mut Writer, pin: &Pin, scale: Scale) {
+    let cap = scale.units.cap;
+    out.open(format!("pin ({})", pin.name));
+    let direction = match pin.direction {
+        Direction::Input => "input",
+        Direction::Output => "output",
+    };
+    out.line(format!("direction : {direction};"));
+    out.line("related_power_pin : VDD;");
+    out.line("related_ground_pin : VSS;");
+    if pin.clock {
+        out.line("clock : true;");
+    }
+    if let Some((mean, rise, fall)) = pin.capacitance {
+        out.line(format!("capacitance : {};", number(mean / cap)));
+        out.line(format!("rise_capacitance : {};", number(rise / cap)));
+        out.line(format!("fall_capacitance : {};", number(fall / cap)));
+    }
+    if let Some(function) = &pin.function {
+        out.line(format!("function : \"{function}\";"));
+    }
+    if let Some(max_capacitance) = pin.max_capacitance {
+        out.line(format!(
+            "max_capacitance : {};",
+            number(max_capacitance / cap)
+        ));
+    }
+    for (name, value) in &pin.extra {
+        out.line(format!("{name} : {value};"));
+    }
+
+    // timing groups
+    for timing in &pin.timing {
+        render_timing(out, timing, scale);
+    }
+    out.close();
+}
+
+fn render_timing(out: &mut Writer, timing: &Timing, scale: Scale) {
+    out.open("timing ()");
+    out.line(format!("related_pin : \"{}\";", timing.related_pin));
+    out.line(format!("timing_type : {};", timing.timing_type));
+    if !timing.timing_sense.is_empty() {
+        out.line(format!("timing_sense : {};", timing.timing_sense));
+    }
+    for (name, table) in timing.tables() {
+        out.open(format!(
+            "{name} ({})",
+            template_name(table.index_1.len(), table.index_2.len())
+        ));
+        render_indices(out, table, scale);
+        out.line("values ( \\");
+        for (i, row) in table.values.iter().enumerate() {
+            let separator = if i + 1 < table.values.len() {
+                ", \\"
+            } else {
+                " \\"
+            };
+            out.line(format!(
+                "  \"{}\"{separator}",
+                numbers(row, scale.units.time)
+            ));
+        }
+        out.line(");");
+        out.close();
+    }
+    out.close();
+}
+
+fn render_indices(out: &mut Writer, table: &Table, scale: Scale) {
+    out.line(format!(
+        "index_1 (\"{}\");",
+        numbers(&table.index_1, scale.index_1)
+    ));
+    out.line(format!(
+        "index_2 (\"{}\");",
+        numbers(&table.index_2, scale.index_2)
+    ));
+}
+
+// STATE
+
+fn render_state(out: &mut Writer, sequential: &Sequential) {
+    match sequential {
+        Sequential::Ff {
             state,
             clocked_on,
             next_state,
             clear,
             preset,
-        }) => {
+        } => {
             out.open(format!("ff ({}, {})", state.0, state.1));
             out.line(format!("clocked_on : \"{clocked_on}\";"));
             out.line(format!("next_state : \"{next_state}\";"));
             render_clear_preset(out, clear, preset);
             out.close();
         }
-        Some(Sequential::Latch {
+        Sequential::Latch {
             state,
             enable,
             data_in,
             clear,
             preset,
-        }) => {
+        } => {
             out.open(format!("latch ({}, {})", state.0, state.1));
             out.line(format!("enable : \"{enable}\";"));
             out.line(format!("data_in : \"{data_in}\";"));
             render_clear_preset(out, clear, preset);
             out.close();
         }
-        Some(Sequential::ClockGate {
+        Sequential::ClockGate {
             kind,
             clock,
             enable,
             test_enable,
-        }) if kind.starts_with("latch_") => {
-            // Write the gate's state as a latch group rather than a statetable with an
-            // internal pin, so the output function can name IQ and both tools see a latch.
-            let transparent = if kind.starts_with("latch_posedge") {
-                format!("!{clock}")
-            } else {
-                clock.clone()
-            };
-            let data_in = match test_enable {
-                Some(test_enable) if kind.contains("precontrol") => {
-                    format!("({enable} + {test_enable})")
-                }
-                _ => enable.clone(),
-            };
-            out.open(format!(
-                "latch ({}, {})",
-                CLOCK_GATE_STATE.0, CLOCK_GATE_STATE.1
-            ));
-            out.line(format!("enable : \"{transparent}\";"));
-            out.line(format!("data_in : \"{data_in}\";"));
-            out.close();
+        } if kind.starts_with("latch_") => {
+            render_gate_latch(out, kind, clock, enable, test_enable.as_deref());
         }
-        _ => {}
+        Sequential::ClockGate { .. } => {}
     }
+}
 
+// The gate state is written as a latch group, not as a statetable with an internal pin.
+// The output function can then name IQ, and both timing tools see a latch.
+fn render_gate_latch(
+    out: &mut Writer,
+    kind: &str,
+    clock: &str,
+    enable: &str,
+    test_enable: Option<&str>,
+) {
+    let transparent = if kind.starts_with("latch_posedge") {
+        format!("!{clock}")
+    } else {
+        clock.to_string()
+    };
+    let data_in = match test_enable {
+        Some(test_enable) if kind.contains("precontrol") => {
+            format!("({enable} + {test_enable})")
+        }
+        _ => enable.to_string(),
+    };
+    out.open(format!(
+        "latch ({}, {})",
+        CLOCK_GATE_STATE.0, CLOCK_GATE_STATE.1
+    ));
+    out.line(format!("enable : \"{transparent}\";"));
+    out.line(format!("data_in : \"{data_in}\";"));
     out.close();
 }
 
@@ -391,8 +357,18 @@ fn render_clear_preset(out: &mut Writer, clear: &Option<String>, preset: &Option
     }
 }
 
+// TEXT
+
 fn template_name(length_1: usize, length_2: usize) -> String {
     format!("delay_template_{length_1}x{length_2}")
+}
+
+fn numbers(values: &[f64], scale: f64) -> String {
+    values
+        .iter()
+        .map(|value| number(value / scale))
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 #[derive(Default)]
@@ -421,63 +397,24 @@ impl Writer {
     }
 }
 
-fn numbers(values: &[f64], scale: f64) -> String {
-    values
-        .iter()
-        .map(|value| number(value / scale))
-        .collect::<Vec<_>>()
-        .join(", ")
-}
-
-pub(super) fn number(value: f64) -> String {
-    if value == 0.0 {
-        return "0".to_string();
-    }
-
-    // Round to six significant digits first, so that 999999.7 picks its exponent after rounding.
-    let scientific = format!("{value:.5e}");
-    let (mantissa, exponent) = scientific.split_once('e').unwrap_or((&scientific, "0"));
-    let exponent: i32 = exponent.parse().unwrap_or(0);
-    if (-5..6).contains(&exponent) {
-        let decimals = (5 - exponent).max(0) as usize;
-        trim_zeros(format!("{value:.decimals$}"))
-    } else {
-        format!("{}e{exponent}", trim_zeros(mantissa.to_string()))
-    }
-}
-
-fn trim_zeros(text: String) -> String {
-    if text.contains('.') {
-        text.trim_end_matches('0').trim_end_matches('.').to_string()
-    } else {
-        text
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::header::{OperatingConditions, Template};
+    use crate::liberty::header::{Header, OperatingConditions, Template};
     use crate::liberty::kit::read_kit;
     use crate::liberty::test_support::*;
     use std::fs;
 
     #[test]
-    fn numbers_keep_six_significant_digits() {
-        assert_eq!(number(0.0), "0");
-        assert_eq!(number(0.0186), "0.0186");
-        assert_eq!(number(52.6176), "52.6176");
-        assert_eq!(number(0.1 + 0.2), "0.3");
-        assert_eq!(number(-40.0), "-40");
-        assert_eq!(number(0.123456789), "0.123457");
-        assert_eq!(number(999999.7), "1e6");
-        assert_eq!(number(1.27008e6), "1.27008e6");
-        assert_eq!(number(2.5e-7), "2.5e-7");
+    fn render_refuses_an_invalid_library() {
+        let mut library = flop_library();
+        library.comments.push("ends */ early".to_string());
+        assert!(error_text(render(&library)).contains("close the comment"));
     }
+
     #[test]
-    fn rendered_flop_reads_back() {
-        let library = flop_library();
-        let text = render(&library).unwrap();
+    fn rendered_flop_has_its_groups() {
+        let text = render(&flop_library()).unwrap();
         assert!(text.starts_with("library (busarc_flop) {\n  /*\n"));
         assert!(text.contains("lu_table_template (delay_template_8x9)"));
         assert!(text.contains("voltage_map (VDD, 1.2);"));
@@ -492,7 +429,11 @@ mod tests {
         assert!(text.contains("ff (IQ, IQN)") && text.contains("clear : \"!RESET_B\";"));
         assert!(text.contains("function : \"IQ\";"));
         assert!(text.contains("clock : true;"));
+    }
 
+    #[test]
+    fn rendered_flop_reads_back() {
+        let library = flop_library();
         let path = scratch_file("flop", "");
         write(&path, &library).unwrap();
         let kit = read_kit(&path).unwrap();
@@ -541,26 +482,19 @@ mod tests {
         }
     }
 
-    #[test]
-    fn latch_and_clock_gate_render() {
-        let (slews, loads) = grid_8x9();
-        let table = synthetic_table(&slews, &loads[..7], 90e-12);
-        let mut library = flop_library();
-
-        let mut latch_q = pin("Q", Direction::Output);
-        latch_q.function = Some("IQ".to_string());
-        latch_q
-            .timing
-            .push(delay_timing("GATE", "rising_edge", "non_unate", &table));
-        latch_q
-            .timing
-            .push(delay_timing("D", "combinational", "positive_unate", &table));
+    fn test_latch(table: &Table) -> Cell {
+        let mut q = pin("Q", Direction::Output);
+        q.function = Some("IQ".to_string());
+        q.timing
+            .push(delay_timing("GATE", "rising_edge", "non_unate", table));
+        q.timing
+            .push(delay_timing("D", "combinational", "positive_unate", table));
         let mut gate = pin("GATE", Direction::Input);
         gate.clock = true;
-        library.cells.push(Cell {
+        Cell {
             name: "test_dlhq".to_string(),
             area: 30.0,
-            pins: vec![latch_q, pin("D", Direction::Input), gate],
+            pins: vec![q, pin("D", Direction::Input), gate],
             sequential: Some(Sequential::Latch {
                 state: ("IQ".to_string(), "IQN".to_string()),
                 enable: "GATE".to_string(),
@@ -568,8 +502,10 @@ mod tests {
                 clear: None,
                 preset: None,
             }),
-        });
+        }
+    }
 
+    fn test_clock_gate(table: &Table) -> Cell {
         let mut gclk = pin("GCLK", Direction::Output);
         gclk.function = Some(format!("CLK * {}", CLOCK_GATE_STATE.0));
         gclk.extra
@@ -578,7 +514,7 @@ mod tests {
             "CLK",
             "combinational",
             "positive_unate",
-            &table,
+            table,
         ));
         let mut clk = pin("CLK", Direction::Input);
         clk.clock = true;
@@ -588,7 +524,7 @@ mod tests {
         enable
             .extra
             .push(("clock_gate_enable_pin".to_string(), "true".to_string()));
-        library.cells.push(Cell {
+        Cell {
             name: "test_lgcp".to_string(),
             area: 27.0,
             pins: vec![gclk, clk, enable],
@@ -598,7 +534,16 @@ mod tests {
                 enable: "GATE".to_string(),
                 test_enable: None,
             }),
-        });
+        }
+    }
+
+    #[test]
+    fn latch_and_clock_gate_render() {
+        let (slews, loads) = grid_8x9();
+        let table = synthetic_table(&slews, &loads[..7], 90e-12);
+        let mut library = flop_library();
+        library.cells.push(test_latch(&table));
+        library.cells.push(test_clock_gate(&table));
 
         let text = render(&library).unwrap();
         assert!(text.contains("lu_table_template (delay_template_8x7)"));
