@@ -1,19 +1,19 @@
-use crate::cell::{anchor_points, CellDef, CellTable, Direction, Family, Group, Timeline};
+use crate::cell::{anchor_points, CellDef, CellTable, Direction, Family, Group};
 use crate::deck::{self, Setting, Template, Thresholds};
 use crate::kit::{Corner, Kit, Netlist};
 use crate::liberty;
 use crate::pool::{Job, Outcome, Pool};
-use crate::prove::{self, PointCheck, PointKind, Quantity};
-use crate::stage::{self, Anchor, Levels, Stage};
+use crate::result::{
+    mean, worst, worst_percent, ArcClass, ArcResult, CellResult, CoarseTable, Edge, EdgeResult,
+    FailedRun, OutputCaps, PinCap, PointCheck, PointKind, Quantity, RunLog, Summary, EDGES,
+    REFINE_MAX_ADDED, REFINE_TOLERANCE,
+};
+use crate::stage::{self, Anchor, Levels};
 use crate::table::{self, Table};
 use anyhow::{anyhow, bail, Context, Result};
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-pub const EDGES: [&str; 2] = ["rise", "fall"];
-pub const REFINE_TOLERANCE: f64 = 0.01;
-pub const REFINE_MAX_ADDED: usize = 8;
 pub const RAIL_SHARE: f64 = 0.01;
 
 #[derive(Clone, Debug)]
@@ -27,101 +27,6 @@ pub struct Options {
     pub workers: usize,
 }
 
-// RESULTS
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct EdgeResult {
-    pub arc: String, // CLK->Q
-    pub output: String,
-    pub edge: String,
-    #[serde(default)]
-    pub side: String, // side state of the runs
-    #[serde(default)]
-    pub side_delays: Vec<(String, f64)>, // middle anchor, per allowed side state
-    pub anchors: Vec<Anchor>,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub stage: Option<Stage>,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub failure: Option<String>,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub worst_ratio: Option<f64>, // none when no point was checked
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub worst_percent: Option<f64>,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub cp_node: Option<f64>,
-    #[serde(default)]
-    pub coarse: Vec<CoarseTable>, // per quantity, on the written grid
-}
-
-// Cells of a written table whose bilinear reading still leaves the stage by more
-// than REFINE_TOLERANCE once the refinement has spent its added points.
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct CoarseTable {
-    pub quantity: Quantity,
-    pub cells: usize,
-    pub total: usize,
-    pub worst: f64,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct ArcResult {
-    pub family: String,
-    #[serde(default)]
-    pub class: String,
-    pub arc: String,
-    pub output: String,
-    pub related_pin: String,
-    pub passed: bool,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub worst_ratio: Option<f64>,
-    pub reason: String,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct PinCap {
-    pub pin: String,
-    pub rise: Vec<f64>,
-    pub fall: Vec<f64>,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct CellResult {
-    pub cell: String,
-    pub corner: String,
-    pub index_1: Vec<f64>,
-    pub index_2: Vec<f64>,
-    pub written: BTreeMap<String, (Vec<f64>, Vec<f64>)>, // per family: written index_1, index_2
-    pub edges: Vec<EdgeResult>,
-    pub arcs: Vec<ArcResult>,
-    pub pin_caps: Vec<PinCap>,
-    pub output_caps: BTreeMap<String, BTreeMap<String, f64>>,
-    pub anchor_runs: usize,
-    #[serde(default)]
-    pub side_runs: usize,
-    pub proof_runs: usize,
-    pub cap_runs: usize,
-}
-
-#[derive(Clone, Debug, Default, Serialize, Deserialize)]
-pub struct RunStats {
-    pub fresh: usize,
-    pub cached: usize,
-    pub failed: usize,
-    #[serde(default)]
-    pub refused: usize, // finished runs whose values were refused
-    pub cpu_seconds: Vec<f64>,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Summary {
-    pub corner: String,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub library: Option<String>,
-    pub cells: Vec<CellResult>,
-    pub checks: Vec<PointCheck>,
-    pub stats: RunStats,
-    pub failed_runs: Vec<String>,
-}
-
 pub struct Session {
     pub kit: Kit,
     pub table: CellTable,
@@ -131,8 +36,7 @@ pub struct Session {
     pub models: String,
     pub ngspice: String,
     pub pool: Pool,
-    pub stats: std::cell::RefCell<RunStats>,
-    pub failed_runs: std::cell::RefCell<Vec<String>>,
+    pub log: std::cell::RefCell<RunLog>,
 }
 
 // NETLISTS
@@ -231,30 +135,20 @@ impl Session {
             kit_library,
             thresholds,
             pool,
-            stats: Default::default(),
-            failed_runs: Default::default(),
+            log: Default::default(),
         })
     }
 
     fn run(&self, jobs: &[Job]) -> Vec<Outcome> {
         let outcomes = self.pool.run(jobs);
-        let mut stats = self.stats.borrow_mut();
+        let mut log = self.log.borrow_mut();
         for outcome in &outcomes {
-            match (&outcome.result, outcome.cached) {
-                (Ok(run), true) => {
-                    stats.cached += 1;
-                    stats.cpu_seconds.push(run.cpu_seconds);
-                }
-                (Ok(run), false) => {
-                    stats.fresh += 1;
-                    stats.cpu_seconds.push(run.cpu_seconds);
-                }
-                (Err(error), _) => {
-                    stats.failed += 1;
-                    self.failed_runs
-                        .borrow_mut()
-                        .push(format!("{}: {error}", outcome.label));
-                }
+            match &outcome.result {
+                Ok(run) => log.finished(outcome.cached, run.cpu_seconds),
+                Err(error) => log.list(FailedRun::Unfinished {
+                    label: outcome.label.clone(),
+                    error: error.clone(),
+                }),
             }
         }
         outcomes
@@ -262,12 +156,11 @@ impl Session {
 
     fn refused(&self, outcome: &Outcome, error: &anyhow::Error) {
         if outcome.result.is_ok() {
-            self.stats.borrow_mut().refused += 1;
-            self.failed_runs.borrow_mut().push(format!(
-                "{}: values refused (cache entry {}): {error:#}",
-                outcome.label,
-                self.pool.cache.entry_path(&outcome.key).display()
-            ));
+            self.log.borrow_mut().list(FailedRun::Refused {
+                label: outcome.label.clone(),
+                entry: self.pool.cache.entry_path(&outcome.key),
+                error: format!("{error:#}"),
+            });
         }
     }
 }
@@ -315,7 +208,7 @@ pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
 }
 
 // (output, edge) to (delay, transition)
-pub type Values = BTreeMap<(String, String), (f64, f64)>;
+pub type Values = BTreeMap<(String, Edge), (f64, f64)>;
 
 pub fn measure(measures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
     match measures.get(&name.to_ascii_lowercase()) {
@@ -324,7 +217,7 @@ pub fn measure(measures: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
     }
 }
 
-fn pair(values: &Values, key: &(String, String)) -> Result<(f64, f64)> {
+fn pair(values: &Values, key: &(String, Edge)) -> Result<(f64, f64)> {
     match values.get(key) {
         Some(&found) => Ok(found),
         None => bail!("no measured delay and transition for {} {}", key.0, key.1),
@@ -364,12 +257,12 @@ pub fn edge_values(
     let mut values = BTreeMap::new();
     for output in &family.outputs {
         for edge in EDGES {
-            let delay = measure(measures, &deck::delay_measure(output, edge))?;
-            let slew = measure(measures, &deck::slew_measure(output, edge))?;
+            let delay = measure(measures, &deck::delay_measure(output, edge.name()))?;
+            let slew = measure(measures, &deck::slew_measure(output, edge.name()))?;
             if !(delay > 0.0 && slew > 0.0) {
                 bail!("run gives no positive delay and slew for {output} {edge}: {delay:e} s, {slew:e} s");
             }
-            values.insert((output.clone(), edge.to_string()), (delay, slew));
+            values.insert((output.clone(), edge), (delay, slew));
         }
     }
     Ok(values)
@@ -495,18 +388,18 @@ struct FamilyWork<'a> {
     template: Template,
     index_1: Vec<f64>,
     index_2: Vec<f64>,
-    keys: Vec<(String, String)>, // (output, edge)
+    keys: Vec<(String, Edge)>, // (output, edge)
     failure: Option<String>,
 }
 
 struct Sides {
-    chosen: BTreeMap<(String, String), usize>,
-    delays: BTreeMap<(String, String), Vec<(String, f64)>>,
+    chosen: BTreeMap<(String, Edge), usize>,
+    delays: BTreeMap<(String, Edge), Vec<(String, f64)>>,
     runs: usize,
 }
 
 impl Sides {
-    fn side(&self, key: &(String, String)) -> Result<usize> {
+    fn side(&self, key: &(String, Edge)) -> Result<usize> {
         match self.chosen.get(key) {
             Some(&side) => Ok(side),
             None => bail!("no side state chosen for {} {}", key.0, key.1),
@@ -601,7 +494,7 @@ impl FamilyWork<'_> {
             return Ok(sides);
         }
         for output in &self.family.outputs {
-            let arc_keys: Vec<&(String, String)> =
+            let arc_keys: Vec<&(String, Edge)> =
                 self.keys.iter().filter(|(o, _)| o == output).collect();
             let mut sums = Vec::new();
             for values in &found {
@@ -691,7 +584,7 @@ impl FamilyWork<'_> {
                     transition,
                 });
             }
-            let levels = Levels::new(self.setting.thresholds, edge == "rise");
+            let levels = Levels::new(self.setting.thresholds, *edge == Edge::Rise);
             let (stage, failure) = match &self.failure {
                 Some(reason) => (None, Some(reason.clone())),
                 None => match stage::fit(
@@ -706,7 +599,7 @@ impl FamilyWork<'_> {
             edges.push(EdgeResult {
                 arc: format!("{}->{}", self.family.related_pin, output),
                 output: output.clone(),
-                edge: edge.clone(),
+                edge: *edge,
                 side: self.family.side[side].state.clone(),
                 side_delays: sides.delays.get(key).cloned().unwrap_or_default(),
                 anchors,
@@ -828,7 +721,7 @@ impl FamilyWork<'_> {
         let Some(stage) = result.stage else {
             return Ok(Vec::new());
         };
-        let key = (result.output.clone(), result.edge.clone());
+        let key = result.key();
         let name = format!("{}/{}/{}", self.cell.name, result.arc, result.edge);
         let delay_table = Table::from_fn(&written.0, &written.1, |s, c| stage.delay(s, c));
         let transition_table =
@@ -881,9 +774,9 @@ impl FamilyWork<'_> {
                 Err(reason) => run_failure = Some(format!("proof run failed: {reason}")),
             }
         }
-        let worst = prove::worst(&mine)?;
+        let worst = worst(&mine)?;
         result.worst_ratio = Some(worst.ratio());
-        result.worst_percent = Some(prove::worst_percent(&mine)?.percent());
+        result.worst_percent = Some(worst_percent(&mine)?.percent());
         if run_failure.is_some() {
             result.failure = run_failure;
         } else if !worst.passes() {
@@ -911,7 +804,7 @@ impl FamilyWork<'_> {
                 .collect();
             arcs.push(ArcResult {
                 family: self.family.name.clone(),
-                class: arc_class(self.cell, self.family).to_string(),
+                class: ArcClass::of(self.cell, self.family).group(),
                 arc: format!("{}->{}", self.family.related_pin, output),
                 output: output.clone(),
                 related_pin: self.family.related_pin.clone(),
@@ -980,8 +873,7 @@ fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
 
     let mut checks = Vec::new();
     for result in &mut edges {
-        let key = (result.output.clone(), result.edge.clone());
-        let chosen = sides.side(&key)?;
+        let chosen = sides.side(&result.key())?;
         let position = runs_on.iter().position(|&side| side == chosen).unwrap_or(0);
         let mine: Vec<&ProofRun> = runs
             .iter()
@@ -1213,11 +1105,7 @@ pub fn characterise_cell(
             keys: family
                 .outputs
                 .iter()
-                .flat_map(|output| {
-                    EDGES
-                        .iter()
-                        .map(move |edge| (output.clone(), edge.to_string()))
-                })
+                .flat_map(|output| EDGES.map(|edge| (output.clone(), edge)))
                 .collect(),
             failure: None,
         };
@@ -1234,38 +1122,30 @@ pub fn characterise_cell(
     // CAPACITANCES
     // A capacitance that could not be measured is a failed run like any other, so
     // the report still comes out and the command fails at its end.
-    let listed = context.failed_runs.borrow().len();
+    let listed = context.log.borrow().failed_runs().len();
     let (pin_caps, output_caps, cap_runs) =
         match capacitances(context, options, cell, &setting, &templates) {
             Ok(caps) => caps,
             Err(error) => {
-                if context.failed_runs.borrow().len() == listed {
-                    context.failed_runs.borrow_mut().push(format!(
-                        "{}/{} capacitance: {error:#}",
-                        cell.name, options.corner.name
-                    ));
+                let mut log = context.log.borrow_mut();
+                if log.failed_runs().len() == listed {
+                    log.list(FailedRun::Capacitance {
+                        cell: cell.name.clone(),
+                        corner: options.corner.name.clone(),
+                        error: format!("{error:#}"),
+                    });
                 }
                 (Vec::new(), BTreeMap::new(), 0)
             }
         };
     for edge in &mut result.edges {
-        let direction = if edge.edge == "rise" { "up" } else { "down" };
         edge.cp_node = output_caps
             .get(&edge.output)
-            .and_then(|caps| caps.get(direction))
+            .and_then(|caps| caps.get(edge.edge.direction()))
             .copied();
     }
     (result.pin_caps, result.output_caps, result.cap_runs) = (pin_caps, output_caps, cap_runs);
     Ok((result, checks))
-}
-
-// Arc classes of the report: clocked arcs, latch data arcs and clock-gate arcs.
-pub fn arc_class(cell: &CellDef, family: &Family) -> &'static str {
-    match (cell.group, family.timeline) {
-        (Group::ClockGate, _) => "clock-gate arcs",
-        (_, Timeline::Combinational) => "latch data arcs",
-        _ => "edge arcs",
-    }
 }
 
 fn check(
@@ -1288,7 +1168,7 @@ fn check(
     }
 }
 
-type Caps = (Vec<PinCap>, BTreeMap<String, BTreeMap<String, f64>>, usize);
+type Caps = (Vec<PinCap>, OutputCaps, usize);
 
 fn capacitances(
     context: &Session,
@@ -1370,8 +1250,8 @@ pub fn output_node_caps(
     measures: &BTreeMap<String, f64>,
     ramps: &[deck::ForceRamp],
     vdd: f64,
-) -> Result<BTreeMap<String, BTreeMap<String, f64>>> {
-    let mut output_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+) -> Result<OutputCaps> {
+    let mut output_caps = OutputCaps::new();
     for ramp in ramps.iter().filter(|r| !r.double) {
         let mut twin = ramp.clone();
         twin.double = true;
@@ -1384,7 +1264,7 @@ pub fn output_node_caps(
         if !(capacitance > 0.0) {
             bail!("{} gave a capacitance of {capacitance:e} F", ramp.measure());
         }
-        let direction = if ramp.up { "up" } else { "down" };
+        let direction = Edge::from_rising(ramp.up).direction();
         let entry = output_caps.entry(ramp.output.clone()).or_default();
         let count = entry.entry(format!("{direction}_count")).or_insert(0.0);
         *count += 1.0;
@@ -1400,9 +1280,6 @@ pub fn output_node_caps(
 }
 
 // LIBERTY
-fn mean(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
-}
 
 pub fn liberty_cell(
     context: &Session,
@@ -1452,7 +1329,7 @@ pub fn liberty_cell(
                     .filter(|a| a.output == pin.name && a.passed)
                 {
                     let family = cell.family.iter().find(|f| f.name == arc.family).unwrap();
-                    let table_for = |edge: &str, quantity: Quantity| -> Result<Table> {
+                    let table_for = |edge: Edge, quantity: Quantity| -> Result<Table> {
                         let found = result
                             .edges
                             .iter()
@@ -1478,10 +1355,10 @@ pub fn liberty_cell(
                         related_pin: family.related_pin.clone(),
                         timing_type: family.timing_type.to_string(),
                         timing_sense: family.timing_sense.to_string(),
-                        cell_rise: Some(table_for("rise", Quantity::Delay)?),
-                        rise_transition: Some(table_for("rise", Quantity::Transition)?),
-                        cell_fall: Some(table_for("fall", Quantity::Delay)?),
-                        fall_transition: Some(table_for("fall", Quantity::Transition)?),
+                        cell_rise: Some(table_for(Edge::Rise, Quantity::Delay)?),
+                        rise_transition: Some(table_for(Edge::Rise, Quantity::Transition)?),
+                        cell_fall: Some(table_for(Edge::Fall, Quantity::Delay)?),
+                        fall_transition: Some(table_for(Edge::Fall, Quantity::Transition)?),
                     });
                 }
             }
@@ -1612,7 +1489,7 @@ fn write_staging(
         )?;
         crate::files::write_atomic(&path, serde_json::to_string_pretty(result)?)?;
     }
-    prove::write_csv(
+    crate::report::write_errors(
         &staging.path(&build.join("prove").join(corner).join("errors.csv"))?,
         &summary.checks,
     )?;
@@ -1692,7 +1569,7 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         let cell = context.table.get(name)?;
         eprintln!("characterising {name} at {}", options.corner.name);
         let (result, mine) = characterise_cell(&context, options, cell, checked)?;
-        if context.failed_runs.borrow().is_empty() {
+        if context.log.borrow().failed_runs().is_empty() {
             if let Some(lib_cell) = liberty_cell(&context, cell, &result)? {
                 written.push(lib_cell);
             }
@@ -1703,7 +1580,7 @@ pub fn characterise(options: &Options) -> Result<Summary> {
 
     // LIBRARY AND OUTPUTS
     // A run that could not measure writes no library, as its command fails.
-    let failed_runs = context.failed_runs.borrow().clone();
+    let failed_runs = context.log.borrow().failed_runs().to_vec();
     let library = if written.is_empty() || !failed_runs.is_empty() {
         None
     } else {
@@ -1742,7 +1619,7 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         library: None,
         cells,
         checks,
-        stats: context.stats.borrow().clone(),
+        stats: context.log.borrow().stats().clone(),
         failed_runs,
     };
     publish(staging, &options.build, summary, library)
@@ -1751,6 +1628,7 @@ pub fn characterise(options: &Options) -> Result<Summary> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::result::RunStats;
 
     fn measures(low: f64, high: f64) -> BTreeMap<String, f64> {
         BTreeMap::from([
@@ -1883,10 +1761,7 @@ mod tests {
         let cells = cells();
         let (cell, family) = one_output(&cells);
         let values = edge_values(&measures(0.0, 1.2), cell, family, 1.2).unwrap();
-        assert_eq!(
-            values[&("Q".to_string(), "rise".to_string())],
-            (2e-10, 2e-11)
-        );
+        assert_eq!(values[&("Q".to_string(), Edge::Rise)], (2e-10, 2e-11));
         let mut missing = measures(0.0, 1.2);
         missing.remove("slew_q_fall");
         assert!(edge_values(&missing, cell, family, 1.2).is_err());
@@ -1907,10 +1782,10 @@ mod tests {
         }
         let values = edge_values(&measures(0.0, 1.2), cell, family, 1.2).unwrap();
         assert_eq!(
-            pair(&values, &("Q".into(), "fall".into())).unwrap(),
+            pair(&values, &("Q".into(), Edge::Fall)).unwrap(),
             (1.8e-10, 1.5e-11)
         );
-        let error = pair(&values, &("Q_N".into(), "fall".into())).unwrap_err();
+        let error = pair(&values, &("Q_N".into(), Edge::Fall)).unwrap_err();
         assert!(error.to_string().contains("Q_N fall"), "{error}");
     }
 

@@ -1,5 +1,5 @@
-use crate::cell::{CellTable, Timeline};
-use crate::report::median;
+use crate::cell::CellTable;
+use crate::result::{median, ArcClass, Quantity, ARC_CLASSES, QUANTITIES};
 use anyhow::{anyhow, bail, Context, Result};
 use plotters::prelude::*;
 use serde_json::Value;
@@ -15,55 +15,20 @@ pub const LOWEST: i64 = -15;
 pub const BINS: usize = 30;
 pub const BAR_WIDTH: usize = 50;
 
-// CLASSES
+// ARC_CLASSES
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Class {
-    FlopClock,
-    LatchEnable,
-    LatchData,
-    ClockGate,
-}
-
-pub const CLASSES: [Class; 4] = [
-    Class::FlopClock,
-    Class::LatchEnable,
-    Class::LatchData,
-    Class::ClockGate,
-];
-
-impl Class {
-    pub fn label(self) -> &'static str {
-        match self {
-            Class::FlopClock => "flop clock arcs",
-            Class::LatchEnable => "latch enable arcs",
-            Class::LatchData => "latch data arcs",
-            Class::ClockGate => "clock-gate arcs",
-        }
-    }
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Quantity {
-    Delay,
-    Slew,
-}
-
-pub const QUANTITIES: [Quantity; 2] = [Quantity::Delay, Quantity::Slew];
-
-impl Quantity {
-    pub fn label(self) -> &'static str {
-        match self {
-            Quantity::Delay => "delay",
-            Quantity::Slew => "slew",
-        }
+// Signoff and the plots call the transition a slew.
+pub fn quantity_label(quantity: Quantity) -> &'static str {
+    match quantity {
+        Quantity::Delay => "delay",
+        Quantity::Transition => "slew",
     }
 }
 
 pub fn table_quantity(table: &str) -> Result<Quantity> {
     match table {
         "cell_rise" | "cell_fall" => Ok(Quantity::Delay),
-        "rise_transition" | "fall_transition" => Ok(Quantity::Slew),
+        "rise_transition" | "fall_transition" => Ok(Quantity::Transition),
         _ => bail!("table {table} is not cell_rise, cell_fall, rise_transition or fall_transition"),
     }
 }
@@ -74,7 +39,7 @@ pub fn arc_class(
     cell: &str,
     arc: &str,
     timing_type: Option<&str>,
-) -> Result<Class> {
+) -> Result<ArcClass> {
     let definition = cells.get(cell)?;
     let (related, output) = arc
         .split_once('-')
@@ -94,12 +59,7 @@ pub fn arc_class(
             );
         }
     }
-    Ok(match family.timeline {
-        Timeline::Flop => Class::FlopClock,
-        Timeline::LatchGate => Class::LatchEnable,
-        Timeline::Combinational if definition.clock_gate.is_some() => Class::ClockGate,
-        Timeline::Combinational => Class::LatchData,
-    })
+    Ok(ArcClass::of(definition, family))
 }
 
 // REFERENCE ROWS
@@ -110,7 +70,7 @@ pub fn relative_error(own: f64, kit: f64) -> f64 {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Entry {
-    pub class: Class,
+    pub class: ArcClass,
     pub quantity: Quantity,
     pub error: f64,
 }
@@ -228,7 +188,7 @@ pub fn histogram(errors: &[f64]) -> Histogram {
     found
 }
 
-pub fn errors_of(entries: &[Entry], class: Class, quantity: Quantity) -> Vec<f64> {
+pub fn errors_of(entries: &[Entry], class: ArcClass, quantity: Quantity) -> Vec<f64> {
     entries
         .iter()
         .filter(|entry| entry.class == class && entry.quantity == quantity)
@@ -250,7 +210,7 @@ pub fn bar(count: usize, fullest: usize) -> String {
 pub struct ArcItem {
     pub name: String,
     pub corner: String,
-    pub class: Class,
+    pub class: ArcClass,
     pub quantity: Quantity,
     pub table: f64,
     pub ngspice: (f64, f64),
@@ -303,7 +263,7 @@ fn arc_item(
     };
     let quantity = match quantity {
         "delay" => Quantity::Delay,
-        "slew" => Quantity::Slew,
+        "slew" => Quantity::Transition,
         _ => bail!("quantity {quantity} is not delay or slew"),
     };
     if !matches!(edge, "rise" | "fall") {
@@ -405,9 +365,9 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
         )
         .unwrap();
         writeln!(out, "| --- | ---: | ---: | ---: | ---: |").unwrap();
-        for class in CLASSES {
+        for class in ARC_CLASSES {
             let delay = histogram(&errors_of(&corner.entries, class, Quantity::Delay));
-            let slew = histogram(&errors_of(&corner.entries, class, Quantity::Slew));
+            let slew = histogram(&errors_of(&corner.entries, class, Quantity::Transition));
             writeln!(
                 out,
                 "| {} | {} | {} | {} | {} |",
@@ -431,7 +391,7 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
             percent(median(&magnitudes))
         )
         .unwrap();
-        for class in CLASSES {
+        for class in ARC_CLASSES {
             for quantity in QUANTITIES {
                 let found = histogram(&errors_of(&corner.entries, class, quantity));
                 writeln!(
@@ -439,7 +399,7 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
                     "### {}, {}, {}\n",
                     corner.name,
                     class.label(),
-                    quantity.label()
+                    quantity_label(quantity)
                 )
                 .unwrap();
                 match found.median {
@@ -508,7 +468,10 @@ fn plot_error<E: std::fmt::Display>(error: E) -> anyhow::Error {
 }
 
 pub fn plot_path(out: &Path, corner: &str, quantity: Quantity) -> PathBuf {
-    out.join(format!("histogram_{corner}_{}.png", quantity.label()))
+    out.join(format!(
+        "histogram_{corner}_{}.png",
+        quantity_label(quantity)
+    ))
 }
 
 pub fn draw(path: &Path, corner: &str, quantity: Quantity, entries: &[Entry]) -> Result<()> {
@@ -517,12 +480,12 @@ pub fn draw(path: &Path, corner: &str, quantity: Quantity, entries: &[Entry]) ->
     let root = root.margin(12, 0, 0, 0);
     let title = format!(
         "{corner}, {}: relative error against the kit (%)",
-        quantity.label()
+        quantity_label(quantity)
     );
     let body = root
         .titled(&title, ("sans-serif", 30))
         .map_err(plot_error)?;
-    for (area, class) in body.split_evenly((2, 2)).iter().zip(CLASSES) {
+    for (area, class) in body.split_evenly((2, 2)).iter().zip(ARC_CLASSES) {
         let found = histogram(&errors_of(entries, class, quantity));
         let Some(middle) = found.median else {
             area.draw_text(
@@ -688,7 +651,7 @@ mod tests {
     // -4, a ratio 0.04, and dividing by our own value 3.85.
     #[test]
     fn median_by_a_second_route() {
-        let errors = errors_of(&case_entries(), Class::FlopClock, Quantity::Delay);
+        let errors = errors_of(&case_entries(), ArcClass::FlopClock, Quantity::Delay);
         assert_eq!(errors.len(), 5);
         let found = histogram(&errors);
         let middle = found.median.unwrap();
@@ -725,7 +688,7 @@ mod tests {
         assert_eq!(bin(1.9999999), Bin::At(16));
         assert_eq!(bin(0.0), Bin::At(15));
         assert_eq!(bin(-1e-12), Bin::At(14));
-        let slews = errors_of(&case_entries(), Class::FlopClock, Quantity::Slew);
+        let slews = errors_of(&case_entries(), ArcClass::FlopClock, Quantity::Transition);
         assert_eq!(
             slews.iter().map(|&error| bin(error)).collect::<Vec<_>>(),
             [Bin::At(17), Bin::At(16)]
@@ -745,28 +708,32 @@ mod tests {
         let cells = cells();
         assert_eq!(
             arc_class(&cells, "sg13g2_dfrbp_1", "CLK-Q_N", Some("rising_edge")).unwrap(),
-            Class::FlopClock
+            ArcClass::FlopClock
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_sdfrbpq_1", "CLK-Q", None).unwrap(),
-            Class::FlopClock
+            ArcClass::FlopClock
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_dllrq_1", "GATE_N-Q", Some("falling_edge")).unwrap(),
-            Class::LatchEnable
+            ArcClass::LatchEnable
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_dlhq_1", "D-Q", Some("combinational")).unwrap(),
-            Class::LatchData
+            ArcClass::LatchData
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_slgcp_1", "CLK-GCLK", Some("combinational")).unwrap(),
-            Class::ClockGate
+            ArcClass::ClockGate
         );
-        let classes: Vec<Class> = case_entries().iter().map(|entry| entry.class).collect();
+        let classes: Vec<ArcClass> = case_entries().iter().map(|entry| entry.class).collect();
         assert_eq!(
             &classes[7..],
-            [Class::LatchEnable, Class::LatchData, Class::ClockGate]
+            [
+                ArcClass::LatchEnable,
+                ArcClass::LatchData,
+                ArcClass::ClockGate
+            ]
         );
     }
 
@@ -928,11 +895,11 @@ mod tests {
         assert_eq!(items.len(), 2);
         assert_eq!(
             (items[0].class, items[0].quantity),
-            (Class::FlopClock, Quantity::Delay)
+            (ArcClass::FlopClock, Quantity::Delay)
         );
         assert_eq!(
             (items[1].class, items[1].quantity, items[1].ngspice),
-            (Class::LatchData, Quantity::Slew, (50.0, 60.0))
+            (ArcClass::LatchData, Quantity::Transition, (50.0, 60.0))
         );
         assert_eq!(
             read_arc_items(&path, &cells(), &["tt".to_string(), "ss".to_string()])

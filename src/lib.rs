@@ -14,5 +14,6 @@ pub mod paths;
 pub mod pool;
 pub mod prove;
 pub mod report;
+pub mod result;
 pub mod stage;
 pub mod table;

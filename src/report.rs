@@ -1,26 +1,15 @@
 use crate::cell::CellTable;
 use crate::files;
-use crate::flow::{CellResult, EdgeResult, Summary, REFINE_MAX_ADDED, REFINE_TOLERANCE};
 use crate::kit::kit_corner;
-use crate::prove::{self, PointCheck, Quantity};
+use crate::prove::{self, bound};
+use crate::result::{
+    mean, median, summarize, worst, CellResult, EdgeResult, PointCheck, PointKind, Quantity,
+    Summary, REFINE_MAX_ADDED, REFINE_TOLERANCE,
+};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
-
-pub fn median(values: &[f64]) -> Option<f64> {
-    let mut sorted: Vec<f64> = values.iter().copied().filter(|v| v.is_finite()).collect();
-    if sorted.is_empty() || sorted.len() != values.len() {
-        return None;
-    }
-    sorted.sort_by(|a, b| a.partial_cmp(b).unwrap());
-    let middle = sorted.len() / 2;
-    Some(if sorted.len() % 2 == 0 {
-        0.5 * (sorted[middle - 1] + sorted[middle])
-    } else {
-        sorted[middle]
-    })
-}
 
 pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
     fitted / node
@@ -44,7 +33,7 @@ pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
     let slew = delays.iter().map(|c| c.slew).fold(f64::INFINITY, f64::min);
     let mut row: Vec<(f64, f64)> = delays
         .iter()
-        .filter(|c| c.slew == slew && c.kind != prove::PointKind::Between)
+        .filter(|c| c.slew == slew && c.kind != PointKind::Between)
         .map(|c| (c.load, c.measured))
         .collect();
     row.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
@@ -418,7 +407,7 @@ fn between_counts(summary: &Summary) -> String {
     for check in summary
         .checks
         .iter()
-        .filter(|c| c.kind == prove::PointKind::Between && c.quantity == Quantity::Delay)
+        .filter(|c| c.kind == PointKind::Between && c.quantity == Quantity::Delay)
     {
         *per_edge.entry(check.arc.as_str()).or_default() += 1;
     }
@@ -441,11 +430,7 @@ fn coarse_cells(edge: &EdgeResult) -> String {
         .coarse
         .iter()
         .map(|table| {
-            let name = if table.quantity == Quantity::Delay {
-                "delay"
-            } else {
-                "transition"
-            };
+            let name = table.quantity.name();
             if table.cells == 0 {
                 format!("{name} 0 of {}", table.total)
             } else {
@@ -461,11 +446,11 @@ fn coarse_cells(edge: &EdgeResult) -> String {
     parts.join(", ")
 }
 
-fn class_of<'a>(cell: &'a CellResult, arc: &str) -> &'a str {
+fn class_of(cell: &CellResult, arc: &str) -> &'static str {
     cell.arcs
         .iter()
         .find(|a| a.arc == arc)
-        .map(|a| a.class.as_str())
+        .map(|a| a.class.label())
         .unwrap_or("unclassed arcs")
 }
 
@@ -602,19 +587,15 @@ pub fn render(summary: &Summary) -> Result<String> {
                     .filter(|c| c.quantity == quantity)
                     .cloned()
                     .collect();
-                prove::worst(&list)
+                worst(&list)
                     .map(|w| format!("{:.2}", w.ratio()))
                     .unwrap_or_else(|_| "none".into())
             };
-            let point = prove::worst(&mine)
+            let point = worst(&mine)
                 .map(|w| {
                     format!(
                         "{} at {:.1} ps, {:.1} fF: {:.2} ps against {:.2} ps",
-                        if w.quantity == Quantity::Delay {
-                            "delay"
-                        } else {
-                            "transition"
-                        },
+                        w.quantity.name(),
                         w.slew * 1e12,
                         w.load * 1e15,
                         w.predicted * 1e12,
@@ -661,7 +642,7 @@ pub fn render(summary: &Summary) -> Result<String> {
         }
     }
     for (class, quantity, list) in &classes {
-        let summary = prove::summarize(list)?;
+        let summary = summarize(list)?;
         writeln!(
             out,
             "| {class} | {quantity:?} | {} | {:.2} | {:.2} |",
@@ -680,7 +661,6 @@ pub fn render(summary: &Summary) -> Result<String> {
             let all: Vec<f64> = caps.rise.iter().chain(&caps.fall).copied().collect();
             let low = all.iter().copied().fold(f64::INFINITY, f64::min);
             let high = all.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-            let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
             writeln!(
                 out,
                 "| {} | {} | {:.3} fF | {:.3} fF | {:.3} to {:.3} fF |",
@@ -716,6 +696,38 @@ pub fn report_paths(dir: &Path, corner: &str) -> [std::path::PathBuf; 2] {
         dir.join(format!("{corner}.json")),
         dir.join(format!("{corner}.md")),
     ]
+}
+
+fn csv_field(text: &str) -> String {
+    if text.contains([',', '"', '\n']) {
+        format!("\"{}\"", text.replace('"', "\"\""))
+    } else {
+        text.to_string()
+    }
+}
+
+// Every checked point of a corner, in picoseconds and against its bound.
+pub fn write_errors(path: &Path, checks: &[PointCheck]) -> Result<()> {
+    let mut text = String::from(
+        "arc,quantity,kind,slew_ns,load_pf,predicted_ps,measured_ps,error_ps,bound_ps,ratio\n",
+    );
+    for check in checks {
+        writeln!(
+            text,
+            "{},{},{},{:.6},{:.6},{:.4},{:.4},{:.4},{:.4},{:.5}",
+            csv_field(&check.arc),
+            check.quantity.name(),
+            check.kind.name(),
+            check.slew * 1e9,
+            check.load * 1e12,
+            check.predicted * 1e12,
+            check.measured * 1e12,
+            (check.predicted - check.measured) * 1e12,
+            bound(check.measured) * 1e12,
+            check.ratio()
+        )?;
+    }
+    files::write_atomic(path, text)
 }
 
 // Every number stands as a number: a value that serde would write as null
@@ -763,7 +775,7 @@ pub fn read(path: &Path) -> Result<Summary> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::flow::{ArcResult, CoarseTable, EdgeResult, RunStats};
+    use crate::result::{ArcGroup, ArcResult, CoarseTable, Edge, EdgeResult, RunStats};
     use crate::stage::Stage;
     use std::collections::BTreeMap;
 
@@ -792,7 +804,7 @@ mod tests {
         let edge = EdgeResult {
             arc: "CLK->Q".into(),
             output: "Q".into(),
-            edge: "rise".into(),
+            edge: Edge::Rise,
             side: String::new(),
             side_delays: vec![],
             anchors: Vec::new(),
@@ -818,7 +830,7 @@ mod tests {
         };
         let arc = ArcResult {
             family: "clk".into(),
-            class: "edge arcs".into(),
+            class: ArcGroup::Edge,
             arc: "CLK->Q".into(),
             output: "Q".into(),
             related_pin: "CLK".into(),
@@ -862,7 +874,7 @@ mod tests {
         PointCheck {
             arc: "x/CLK->Q/rise".into(),
             quantity: Quantity::Delay,
-            kind: prove::PointKind::Grid,
+            kind: PointKind::Grid,
             slew,
             load,
             predicted: measured,
@@ -956,7 +968,7 @@ mod tests {
 
         // between points counted from the proof, per arc edge
         let between = |arc: &str, slew: f64| PointCheck {
-            kind: prove::PointKind::Between,
+            kind: PointKind::Between,
             arc: arc.into(),
             ..delay(2e-15, 1e-10, slew)
         };
@@ -967,16 +979,6 @@ mod tests {
         ];
         let text = render(&small).unwrap();
         assert!(text.contains("(1 or 2 per arc edge)"), "{text}");
-    }
-
-    #[test]
-    fn median_in_both_orders() {
-        assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
-        assert_eq!(median(&[1.0, 2.0, 3.0]), Some(2.0));
-        assert_eq!(median(&[4.0, 1.0]), Some(2.5));
-        assert_eq!(median(&[1.0, 4.0]), Some(2.5));
-        assert_eq!(median(&[]), None);
-        assert_eq!(median(&[1.0, f64::NAN]), None);
     }
 
     #[test]
@@ -1393,5 +1395,32 @@ mod tests {
         std::fs::write(dir.join("tt.json"), &text[..text.len() / 2]).unwrap();
         assert!(read(&dir.join("tt.json")).is_err());
         assert!(read(&dir.join("none.json")).is_err());
+    }
+
+    #[test]
+    fn csv_has_header_and_units() {
+        let path = std::env::temp_dir().join(format!("prove-{}.csv", std::process::id()));
+        let check = PointCheck {
+            arc: "sg13g2_dfrbp_1/CLK->Q/rise".to_string(),
+            quantity: Quantity::Delay,
+            kind: PointKind::Grid,
+            slew: 0.1e-9,
+            load: 10e-15,
+            predicted: 104e-12,
+            measured: 100e-12,
+        };
+        write_errors(&path, &[check]).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(
+            lines[0],
+            "arc,quantity,kind,slew_ns,load_pf,predicted_ps,measured_ps,error_ps,bound_ps,ratio"
+        );
+        assert_eq!(
+            lines[1],
+            "sg13g2_dfrbp_1/CLK->Q/rise,delay,grid,0.100000,0.010000,104.0000,100.0000,4.0000,5.0000,0.80000"
+        );
     }
 }

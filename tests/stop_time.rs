@@ -3,6 +3,7 @@ use busarc::deck::{self, Setting, Template};
 use busarc::flow;
 use busarc::kit::{kit_corner, Kit, KIT_NAME};
 use busarc::liberty;
+use busarc::result::Edge;
 use std::path::Path;
 
 // A deck of sg13g2_dfrbp_1 at tt whose stop is cut just after the last edge's
@@ -60,7 +61,7 @@ fn deck_cut_short_is_refused() {
     let trigger = last.time + ramp * thresholds.input_pct / 100.0;
     let mut cut: f64 = 0.0;
     for (output, (_, high)) in family.outputs.iter().zip(deck::stop_measures(cell, family)) {
-        let (delay, transition) = values[&(output.clone(), deck::edge_name(high).to_string())];
+        let (delay, transition) = values[&(output.clone(), Edge::from_rising(high))];
         cut = cut.max(trigger + delay + transition);
     }
     assert!(cut < plan.stop, "cut {cut:e} s, stop {:e} s", plan.stop);
