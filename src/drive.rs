@@ -503,11 +503,11 @@ pub fn run(request: &Request) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> 
     }
 
     let kit = crate::kit::Kit::from_env(&request.kit)?;
-    let netlist = crate::flow::read_netlist(&request.build, &request.target.cell)?;
-    crate::flow::check_ports(
+    let netlist = crate::kit::read_netlist(&request.build, &request.target.cell)?;
+    crate::kit::check_ports(
         cell,
         &netlist,
-        &crate::flow::netlist_path(&request.build, &cell.name),
+        &crate::kit::netlist_path(&request.build, &cell.name),
         &request.cell_table,
     )?;
     let template = Template::load(&request.root, TEMPLATE)?;

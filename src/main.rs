@@ -226,7 +226,7 @@ fn main() -> Result<()> {
         Command::Netlists(args) => {
             flow::check_request(&args.kit, &args.cell_table, &args.cells, &[], true)?;
             let _build = hold_build(&args.build)?;
-            flow::write_cell_netlists(&args.build, &args.kit, &args.cells)
+            kit::write_cell_netlists(&args.build, &args.kit, &args.cells)
         }
         Command::Characterise(common) => {
             let options = options(&common)?;

@@ -306,7 +306,7 @@ fn jobs_out_of_range_create_nothing() {
 fn netlist_write_names_its_path() {
     let dir = scratch("netlists");
     std::fs::write(dir.join("netlists"), "in the way").unwrap();
-    let error = busarc::flow::write_cell_netlists(
+    let error = busarc::kit::write_cell_netlists(
         &dir,
         busarc::kit::KIT_NAME,
         &["sg13g2_dfrbp_1".to_string()],
@@ -318,8 +318,8 @@ fn netlist_write_names_its_path() {
     );
 
     std::fs::remove_file(dir.join("netlists")).unwrap();
-    busarc::flow::write_cell_netlists(&dir, busarc::kit::KIT_NAME, &["sg13g2_dfrbp_1".to_string()])
+    busarc::kit::write_cell_netlists(&dir, busarc::kit::KIT_NAME, &["sg13g2_dfrbp_1".to_string()])
         .unwrap();
-    assert!(busarc::flow::read_netlist(&dir, "sg13g2_dfrbp_1").is_ok());
+    assert!(busarc::kit::read_netlist(&dir, "sg13g2_dfrbp_1").is_ok());
     let _ = std::fs::remove_dir_all(&dir);
 }

@@ -4,6 +4,10 @@ use std::collections::BTreeSet;
 use std::fs;
 use std::path::{Path, PathBuf};
 
+mod netlist;
+
+pub use netlist::{check_ports, netlist_path, read_netlist, write_cell_netlists};
+
 pub const KIT_NAME: &str = "ihp-sg13g2";
 pub const MODEL_FILE_LIMIT: usize = 64; // files followed from one corner section
 

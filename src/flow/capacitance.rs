@@ -1,0 +1,180 @@
+use super::measures::measure;
+use super::session::Session;
+use super::templates::Templates;
+use super::Options;
+use crate::cell::CellDef;
+use crate::deck::{self, Setting};
+use crate::pool::Job;
+use crate::result::{Edge, OutputCaps, PinCap};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+
+pub(crate) type Caps = (Vec<PinCap>, OutputCaps, usize);
+
+pub(crate) fn capacitances(
+    context: &Session,
+    options: &Options,
+    cell: &CellDef,
+    setting: &Setting,
+    templates: &Templates,
+) -> Result<Caps> {
+    let vdd = options.corner.vdd;
+    let mut jobs = Vec::new();
+    let mut owners = Vec::new();
+    for pin in cell.inputs() {
+        for state in &pin.states {
+            jobs.push(Job {
+                label: format!(
+                    "{}/{} capacitance {} ({state})",
+                    cell.name, options.corner.name, pin.name
+                ),
+                deck: deck::pin_cap_deck(&templates.pin_cap.text, cell, &pin.name, state, setting)
+                    .with_context(|| templates.pin_cap.name())?,
+            });
+            owners.push(pin.name.clone());
+        }
+    }
+    let ramp = cell.output_cap.ramp_ps * 1e-12;
+    let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp)
+        .with_context(|| templates.output_cap.name())?;
+    jobs.push(Job {
+        label: format!(
+            "{}/{} output node capacitance",
+            cell.name, options.corner.name
+        ),
+        deck: out_deck,
+    });
+    let outcomes = context.run(&jobs);
+    let mut pin_caps: Vec<PinCap> = Vec::new();
+    for (outcome, pin) in outcomes.iter().zip(&owners) {
+        let run = outcome
+            .result
+            .as_ref()
+            .map_err(|e| anyhow!("{}: {e}", outcome.label))?;
+        let (rise, fall) = pin_charge(&run.measures, vdd).with_context(|| outcome.label.clone())?;
+        match pin_caps.iter_mut().find(|p| &p.pin == pin) {
+            Some(entry) => {
+                entry.rise.push(rise);
+                entry.fall.push(fall);
+            }
+            None => pin_caps.push(PinCap {
+                pin: pin.clone(),
+                rise: vec![rise],
+                fall: vec![fall],
+            }),
+        }
+    }
+    let last = outcomes
+        .last()
+        .ok_or_else(|| anyhow!("no output capacitance run"))?;
+    let run = last
+        .result
+        .as_ref()
+        .map_err(|e| anyhow!("{}: {e}", last.label))?;
+    let output_caps =
+        output_node_caps(&run.measures, &ramps, vdd).with_context(|| last.label.clone())?;
+    Ok((pin_caps, output_caps, jobs.len()))
+}
+
+// Charge over swing of one input, on its rising ramp and on its falling one.
+pub fn pin_charge(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<(f64, f64)> {
+    let rise = -measure(measures, deck::CHARGE_RISE)? / vdd;
+    let fall = measure(measures, deck::CHARGE_FALL)? / vdd;
+    if !(rise > 0.0 && fall > 0.0) {
+        bail!("charge over swing gave {rise:e} F rise, {fall:e} F fall");
+    }
+    Ok((rise, fall))
+}
+
+// Per output: the mean up and down capacitance, and one value per forced state.
+pub fn output_node_caps(
+    measures: &BTreeMap<String, f64>,
+    ramps: &[deck::ForceRamp],
+    vdd: f64,
+) -> Result<OutputCaps> {
+    let mut output_caps = OutputCaps::new();
+    for ramp in ramps.iter().filter(|r| !r.double) {
+        let mut twin = ramp.clone();
+        twin.double = true;
+        let capacitance = deck::node_capacitance(
+            ramp.up,
+            measure(measures, &ramp.measure())?,
+            measure(measures, &twin.measure())?,
+            vdd,
+        );
+        if !(capacitance > 0.0) {
+            bail!("{} gave a capacitance of {capacitance:e} F", ramp.measure());
+        }
+        let direction = Edge::from_rising(ramp.up).direction();
+        let entry = output_caps.entry(ramp.output.clone()).or_default();
+        let count = entry.entry(format!("{direction}_count")).or_insert(0.0);
+        *count += 1.0;
+        let count = *count;
+        let mean = entry.entry(direction.to_string()).or_insert(0.0);
+        *mean += (capacitance - *mean) / count;
+        entry.insert(format!("{direction}_{}", ramp.state), capacitance);
+    }
+    for caps in output_caps.values_mut() {
+        caps.retain(|key, _| !key.ends_with("_count"));
+    }
+    Ok(output_caps)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pin_charge_needs_both_measures() {
+        let full = BTreeMap::from([
+            ("charge_rise".to_string(), -2.4e-15),
+            ("charge_fall".to_string(), 2.2e-15),
+        ]);
+        let (rise, fall) = pin_charge(&full, 1.2).unwrap();
+        assert!((rise - 2e-15).abs() < 1e-27 && (fall - 2.2e-15 / 1.2).abs() < 1e-27);
+        for name in ["charge_rise", "charge_fall"] {
+            let mut missing = full.clone();
+            missing.remove(name);
+            let error = pin_charge(&missing, 1.2).unwrap_err();
+            assert!(error.to_string().contains(name), "{error}");
+        }
+        let mut wrong_sign = full.clone();
+        wrong_sign.insert("charge_rise".into(), 2.4e-15);
+        assert!(pin_charge(&wrong_sign, 1.2).is_err());
+    }
+
+    // Forced ramps whose charges give 1 fF up and 2 fF down on every state.
+    fn forced(vdd: f64) -> (Vec<deck::ForceRamp>, BTreeMap<String, f64>) {
+        let (ramps, _) = deck::force_schedule(
+            &[("Q".to_string(), false), ("Q_N".to_string(), true)],
+            20e-12,
+        );
+        let mut charges = BTreeMap::new();
+        for ramp in &ramps {
+            let once = 5e-15;
+            let charge = match (ramp.double, ramp.up) {
+                (false, _) => once,
+                (true, true) => 2.0 * once + 1e-15 * vdd,
+                (true, false) => 2.0 * once - 2e-15 * vdd,
+            };
+            charges.insert(ramp.measure(), charge);
+        }
+        (ramps, charges)
+    }
+
+    #[test]
+    fn output_node_caps_need_every_ramp() {
+        let (ramps, charges) = forced(1.2);
+        let caps = output_node_caps(&charges, &ramps, 1.2).unwrap();
+        for output in ["Q", "Q_N"] {
+            assert!((caps[output]["up"] - 1e-15).abs() < 1e-24, "{caps:?}");
+            assert!((caps[output]["down"] - 2e-15).abs() < 1e-24, "{caps:?}");
+        }
+        for ramp in [&ramps[0], &ramps[3], &ramps[ramps.len() - 1]] {
+            let mut missing = charges.clone();
+            missing.remove(&ramp.measure());
+            let error = output_node_caps(&missing, &ramps, 1.2).unwrap_err();
+            assert!(error.to_string().contains(&ramp.measure()), "{error}");
+        }
+    }
+}

@@ -1,0 +1,359 @@
+use super::measures::{edge_values, pair, Values};
+use super::proof::ProofRun;
+use super::session::Session;
+use crate::cell::{anchor_points, CellDef, Family};
+use crate::deck::{self, Setting, Template};
+use crate::pool::{Job, Outcome};
+use crate::result::{ArcResult, Edge, EdgeResult, PointCheck};
+use crate::stage::{self, Anchor, Levels};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+
+// The slowest delay wins. Delays within SIDE_TIE of the state kept so far are a
+// tie, which keeps the first in the cell table's order: states that do not
+// touch the arc's path differ only by the solver's noise, some 0.02 ps.
+pub const SIDE_TIE: f64 = 0.05e-12;
+
+pub fn slowest(delays: &[f64]) -> Result<usize> {
+    let mut best: Option<(usize, f64)> = None;
+    for (index, &delay) in delays.iter().enumerate() {
+        if !delay.is_finite() {
+            bail!("side state {index} has no finite delay ({delay})");
+        }
+        if best.is_none_or(|(_, kept)| delay > kept + SIDE_TIE) {
+            best = Some((index, delay));
+        }
+    }
+    best.map(|(index, _)| index)
+        .ok_or_else(|| anyhow!("no side state to choose from"))
+}
+
+pub(crate) struct FamilyWork<'a> {
+    pub(crate) context: &'a Session,
+    pub(crate) cell: &'a CellDef,
+    pub(crate) family_index: usize,
+    pub(crate) family: &'a Family,
+    pub(crate) setting: &'a Setting<'a>,
+    pub(crate) template: Template,
+    pub(crate) index_1: Vec<f64>,
+    pub(crate) index_2: Vec<f64>,
+    pub(crate) keys: Vec<(String, Edge)>, // (output, edge)
+    pub(crate) failure: Option<String>,
+}
+
+pub(crate) struct Sides {
+    pub(crate) chosen: BTreeMap<(String, Edge), usize>,
+    pub(crate) delays: BTreeMap<(String, Edge), Vec<(String, f64)>>,
+    pub(crate) runs: usize,
+}
+
+impl Sides {
+    fn side(&self, key: &(String, Edge)) -> Result<usize> {
+        match self.chosen.get(key) {
+            Some(&side) => Ok(side),
+            None => bail!("no side state chosen for {} {}", key.0, key.1),
+        }
+    }
+}
+
+impl FamilyWork<'_> {
+    pub(crate) fn label(&self, s: f64, c: f64, side: usize) -> String {
+        let state = if self.family.side.len() > 1 {
+            format!(" side {}", self.family.side[side].state)
+        } else {
+            String::new()
+        };
+        format!(
+            "{}/{}/{} slew {:.4} ns load {:.4} pF{state}",
+            self.cell.name,
+            self.setting.corner.name,
+            self.family.name,
+            s * 1e9,
+            c * 1e12
+        )
+    }
+
+    pub(crate) fn deck(&self, side: usize, s: f64, c: f64) -> Result<String> {
+        deck::timing_deck(
+            &self.template.text,
+            self.cell,
+            self.family_index,
+            &self.family.side[side],
+            self.setting,
+            s,
+            c,
+        )
+        .with_context(|| self.template.name())
+    }
+
+    pub(crate) fn values(&self, outcome: &Outcome) -> Result<Values> {
+        outcome
+            .result
+            .as_ref()
+            .map_err(|e| anyhow!(e.clone()))
+            .and_then(|run| {
+                edge_values(
+                    &run.measures,
+                    self.cell,
+                    self.family,
+                    self.setting.corner.vdd,
+                )
+            })
+    }
+
+    // Session::run has listed a run that ngspice could not finish, so only a
+    // finished run whose values were refused is added here.
+    pub(crate) fn fail(&mut self, what: &str, outcome: &Outcome, error: &anyhow::Error) {
+        self.context.refused(outcome, error);
+        self.failure = Some(format!("{what} run failed: {}: {error:#}", outcome.label));
+    }
+
+    // Each allowed state runs once at the middle anchor. An arc keeps the state whose
+    // rise and fall delays add up to the most, so its two tables come from one state.
+    pub(crate) fn side_states(&mut self) -> Result<Sides> {
+        let mut sides = Sides {
+            chosen: self.keys.iter().map(|key| (key.clone(), 0)).collect(),
+            delays: BTreeMap::new(),
+            runs: 0,
+        };
+        if self.family.side.len() < 2 {
+            return Ok(sides);
+        }
+        let middle = (
+            self.index_1[self.index_1.len() / 2],
+            self.index_2[self.index_2.len() / 2],
+        );
+        let mut jobs = Vec::new();
+        for side in 0..self.family.side.len() {
+            jobs.push(Job {
+                label: format!("side {}", self.label(middle.0, middle.1, side)),
+                deck: self.deck(side, middle.0, middle.1)?,
+            });
+        }
+        let outcomes = self.context.run(&jobs);
+        sides.runs = jobs.len() - 1; // the chosen state's run is an anchor too
+        let mut found = Vec::new();
+        for outcome in &outcomes {
+            match self.values(outcome) {
+                Ok(values) => found.push(values),
+                Err(error) => self.fail("side-state", outcome, &error),
+            }
+        }
+        if self.failure.is_some() {
+            return Ok(sides);
+        }
+        for output in &self.family.outputs {
+            let arc_keys: Vec<&(String, Edge)> =
+                self.keys.iter().filter(|(o, _)| o == output).collect();
+            let mut sums = Vec::new();
+            for values in &found {
+                sums.push(
+                    arc_keys
+                        .iter()
+                        .map(|key| pair(values, key).map(|found| found.0))
+                        .sum::<Result<f64>>()?,
+                );
+            }
+            let side = slowest(&sums)?;
+            for key in arc_keys {
+                sides.chosen.insert(key.clone(), side);
+                let delays = found
+                    .iter()
+                    .map(|values| pair(values, key).map(|found| found.0))
+                    .collect::<Result<Vec<f64>>>()?;
+                sides.delays.insert(
+                    key.clone(),
+                    self.family
+                        .side
+                        .iter()
+                        .map(|side| side.state.clone())
+                        .zip(delays)
+                        .collect(),
+                );
+            }
+        }
+        Ok(sides)
+    }
+
+    pub(crate) fn anchors(
+        &mut self,
+        runs_on: &[usize],
+        points: &[(usize, usize)],
+    ) -> Result<(BTreeMap<usize, Vec<((f64, f64), Values)>>, usize)> {
+        let mut jobs = Vec::new();
+        for &side in runs_on {
+            for &(i, j) in points {
+                let (s, c) = (self.index_1[i], self.index_2[j]);
+                jobs.push(Job {
+                    label: format!("anchor {}", self.label(s, c, side)),
+                    deck: self.deck(side, s, c)?,
+                });
+            }
+        }
+        let outcomes = if self.failure.is_none() {
+            self.context.run(&jobs)
+        } else {
+            Vec::new()
+        };
+        let mut found: BTreeMap<usize, Vec<((f64, f64), Values)>> = BTreeMap::new();
+        for (position, outcome) in outcomes.iter().enumerate() {
+            let side = runs_on[position / points.len()];
+            let (i, j) = points[position % points.len()];
+            match self.values(outcome) {
+                Ok(values) => found
+                    .entry(side)
+                    .or_default()
+                    .push(((self.index_1[i], self.index_2[j]), values)),
+                Err(error) => self.fail("anchor", outcome, &error),
+            }
+        }
+        Ok((found, outcomes.len()))
+    }
+
+    pub(crate) fn fit(
+        &self,
+        sides: &Sides,
+        anchor_values: &BTreeMap<usize, Vec<((f64, f64), Values)>>,
+    ) -> Result<Vec<EdgeResult>> {
+        let mut edges = Vec::new();
+        for key in &self.keys {
+            let (output, edge) = key;
+            let side = sides.side(key)?;
+            let mut anchors = Vec::new();
+            for ((slew, load), values) in anchor_values
+                .get(&side)
+                .map(Vec::as_slice)
+                .unwrap_or_default()
+            {
+                let (delay, transition) = pair(values, key)?;
+                anchors.push(Anchor {
+                    slew: *slew,
+                    load: *load,
+                    delay,
+                    transition,
+                });
+            }
+            let levels = Levels::new(self.setting.thresholds, *edge == Edge::Rise);
+            let (stage, failure) = match &self.failure {
+                Some(reason) => (None, Some(reason.clone())),
+                None => match stage::fit(
+                    &anchors,
+                    (self.index_1[0], *self.index_1.last().unwrap()),
+                    levels,
+                ) {
+                    Ok(fit) => (Some(fit.stage), None),
+                    Err(error) => (None, Some(format!("fit failed: {error:#}"))),
+                },
+            };
+            edges.push(EdgeResult {
+                arc: format!("{}->{}", self.family.related_pin, output),
+                output: output.clone(),
+                edge: *edge,
+                side: self.family.side[side].state.clone(),
+                side_delays: sides.delays.get(key).cloned().unwrap_or_default(),
+                anchors,
+                stage,
+                failure,
+                worst_ratio: None,
+                worst_percent: None,
+                cp_node: None,
+                coarse: Vec::new(),
+            });
+        }
+        Ok(edges)
+    }
+}
+
+pub(crate) struct FamilyResult {
+    pub(crate) edges: Vec<EdgeResult>,
+    pub(crate) arcs: Vec<ArcResult>,
+    pub(crate) checks: Vec<PointCheck>,
+    pub(crate) written: (Vec<f64>, Vec<f64>),
+    pub(crate) anchor_runs: usize,
+    pub(crate) side_runs: usize,
+    pub(crate) proof_runs: usize,
+}
+
+pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
+    let sides = work.side_states()?;
+    let mut runs_on: Vec<usize> = sides.chosen.values().copied().collect();
+    runs_on.sort_unstable();
+    runs_on.dedup();
+
+    let points = anchor_points(work.index_1.len(), work.index_2.len());
+    let (anchor_values, anchor_runs) = work.anchors(&runs_on, &points)?;
+    let mut edges = work.fit(&sides, &anchor_values)?;
+
+    let written = work.written_grid(&edges);
+    for result in &mut edges {
+        work.coarse(result, &written)?;
+    }
+    let proof = work.proof_points(&written, &points)?;
+    let mut jobs = Vec::new();
+    for &side in &runs_on {
+        for &(s, c, kind) in &proof {
+            jobs.push(Job {
+                label: format!("prove {kind:?} {}", work.label(s, c, side)),
+                deck: work.deck(side, s, c)?,
+            });
+        }
+    }
+    let outcomes = if work.failure.is_none() {
+        work.context.run(&jobs)
+    } else {
+        Vec::new()
+    };
+
+    // Every arc edge of the family reads the same proof runs, so a refused run is
+    // listed once, here, and each edge that reads it fails.
+    let runs: Vec<ProofRun> = outcomes
+        .iter()
+        .map(|outcome| {
+            work.values(outcome).map_err(|error| {
+                work.context.refused(outcome, &error);
+                format!("{}: {error:#}", outcome.label)
+            })
+        })
+        .collect();
+
+    let mut checks = Vec::new();
+    for result in &mut edges {
+        let chosen = sides.side(&result.key())?;
+        let position = runs_on.iter().position(|&side| side == chosen).unwrap_or(0);
+        let mine: Vec<&ProofRun> = runs
+            .iter()
+            .skip(position * proof.len())
+            .take(proof.len())
+            .collect();
+        checks.extend(work.check(result, &written, &proof, &mine)?);
+    }
+    Ok(FamilyResult {
+        arcs: work.arcs(&edges),
+        edges,
+        checks,
+        written,
+        anchor_runs,
+        side_runs: sides.runs,
+        proof_runs: outcomes.len(),
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn slowest_side_state_in_both_orders_and_ties() {
+        assert_eq!(slowest(&[2.0e-10, 2.1e-10]).unwrap(), 1);
+        assert_eq!(slowest(&[2.1e-10, 2.0e-10]).unwrap(), 0);
+        assert_eq!(slowest(&[2.0e-10, 2.0e-10, 1.9e-10]).unwrap(), 0);
+        assert_eq!(slowest(&[1.9e-10, 2.0e-10, 2.0e-10]).unwrap(), 1);
+
+        // tie just inside and just past SIDE_TIE
+        assert_eq!(slowest(&[2.0e-10, 2.0e-10 + 0.04e-12]).unwrap(), 0);
+        assert_eq!(slowest(&[2.0e-10, 2.0e-10 + 0.06e-12]).unwrap(), 1);
+        assert_eq!(slowest(&[2.0e-10 + 0.06e-12, 2.0e-10]).unwrap(), 0);
+        assert!(slowest(&[]).is_err());
+        assert!(slowest(&[2.0e-10, f64::NAN]).is_err());
+    }
+}

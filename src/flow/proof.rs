@@ -1,0 +1,170 @@
+use super::family::FamilyWork;
+use super::grid::{between, on_index};
+use super::measures::{pair, Values};
+use crate::result::{
+    worst, worst_percent, ArcClass, ArcResult, EdgeResult, PointCheck, PointKind, Quantity,
+};
+use crate::table::Table;
+use anyhow::Result;
+
+pub(crate) type ProofRun = std::result::Result<Values, String>;
+
+impl FamilyWork<'_> {
+    pub(crate) fn proof_points(
+        &self,
+        written: &(Vec<f64>, Vec<f64>),
+        points: &[(usize, usize)],
+    ) -> Result<Vec<(f64, f64, PointKind)>> {
+        let mut proof = Vec::new();
+        for &s in &written.0 {
+            for &c in &written.1 {
+                let on_kit = on_index(&self.index_1, s).zip(on_index(&self.index_2, c));
+                if let Some((i, j)) = on_kit {
+                    if points.contains(&(i, j)) {
+                        continue;
+                    }
+                }
+                proof.push((
+                    s,
+                    c,
+                    if on_kit.is_some() {
+                        PointKind::Grid
+                    } else {
+                        PointKind::Added
+                    },
+                ));
+            }
+        }
+        for &[i, j] in &self.family.between {
+            let s = between(&self.index_1, &written.0, i)?;
+            let c = between(&self.index_2, &written.1, j)?;
+            proof.push((s, c, PointKind::Between));
+        }
+        Ok(proof)
+    }
+
+    pub(crate) fn check(
+        &self,
+        result: &mut EdgeResult,
+        written: &(Vec<f64>, Vec<f64>),
+        proof: &[(f64, f64, PointKind)],
+        runs: &[&ProofRun],
+    ) -> Result<Vec<PointCheck>> {
+        let Some(stage) = result.stage else {
+            return Ok(Vec::new());
+        };
+        let key = result.key();
+        let name = format!("{}/{}/{}", self.cell.name, result.arc, result.edge);
+        let delay_table = Table::from_fn(&written.0, &written.1, |s, c| stage.delay(s, c));
+        let transition_table =
+            Table::from_fn(&written.0, &written.1, |s, c| stage.transition(s, c));
+        let mut mine = Vec::new();
+        for anchor in &result.anchors {
+            mine.push(check(
+                &name,
+                Quantity::Delay,
+                PointKind::Anchor,
+                anchor.slew,
+                anchor.load,
+                stage.delay(anchor.slew, anchor.load),
+                anchor.delay,
+            ));
+            mine.push(check(
+                &name,
+                Quantity::Transition,
+                PointKind::Anchor,
+                anchor.slew,
+                anchor.load,
+                stage.transition(anchor.slew, anchor.load),
+                anchor.transition,
+            ));
+        }
+        let mut run_failure = None;
+        for (run, &(s, c, kind)) in runs.iter().zip(proof) {
+            match run {
+                Ok(values) => {
+                    let (delay, transition) = pair(values, &key)?;
+                    mine.push(check(
+                        &name,
+                        Quantity::Delay,
+                        kind,
+                        s,
+                        c,
+                        delay_table.bilinear(s, c)?,
+                        delay,
+                    ));
+                    mine.push(check(
+                        &name,
+                        Quantity::Transition,
+                        kind,
+                        s,
+                        c,
+                        transition_table.bilinear(s, c)?,
+                        transition,
+                    ));
+                }
+                Err(reason) => run_failure = Some(format!("proof run failed: {reason}")),
+            }
+        }
+        let worst = worst(&mine)?;
+        result.worst_ratio = Some(worst.ratio());
+        result.worst_percent = Some(worst_percent(&mine)?.percent());
+        if run_failure.is_some() {
+            result.failure = run_failure;
+        } else if !worst.passes() {
+            result.failure = Some(format!(
+                "{:?} {:?} at slew {:.4} ns load {:.4} pF: {:.2} ps against {:.2} ps, {:.2} times the bound",
+                worst.quantity,
+                worst.kind,
+                worst.slew * 1e9,
+                worst.load * 1e12,
+                worst.predicted * 1e12,
+                worst.measured * 1e12,
+                worst.ratio()
+            ));
+        }
+        Ok(mine)
+    }
+
+    pub(crate) fn arcs(&self, edges: &[EdgeResult]) -> Vec<ArcResult> {
+        let mut arcs = Vec::new();
+        for output in &self.family.outputs {
+            let mine: Vec<&EdgeResult> = edges.iter().filter(|e| &e.output == output).collect();
+            let failures: Vec<String> = mine
+                .iter()
+                .filter_map(|e| e.failure.as_ref().map(|f| format!("{} {f}", e.edge)))
+                .collect();
+            arcs.push(ArcResult {
+                family: self.family.name.clone(),
+                class: ArcClass::of(self.cell, self.family).group(),
+                arc: format!("{}->{}", self.family.related_pin, output),
+                output: output.clone(),
+                related_pin: self.family.related_pin.clone(),
+                passed: failures.is_empty(),
+                worst_ratio: mine.iter().filter_map(|e| e.worst_ratio).reduce(f64::max),
+                reason: failures.join("; "),
+            });
+        }
+        arcs
+    }
+}
+
+pub(crate) fn check(
+    arc: &str,
+    quantity: Quantity,
+    kind: PointKind,
+    slew: f64,
+    load: f64,
+    predicted: f64,
+    measured: f64,
+) -> PointCheck {
+    PointCheck {
+        arc: arc.to_string(),
+        quantity,
+        kind,
+        slew,
+        load,
+        predicted,
+        measured,
+    }
+}
