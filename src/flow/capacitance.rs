@@ -1,17 +1,51 @@
 use super::measures::measure;
-use super::session::Session;
+use super::session::{Options, Session};
 use super::templates::Templates;
-use super::Options;
 use crate::cell::CellDef;
 use crate::deck::{self, Setting};
-use crate::pool::Job;
-use crate::result::{Edge, OutputCaps, PinCap};
+use crate::pool::{Job, Outcome};
+use crate::result::{CellResult, Edge, FailedRun, OutputCaps, PinCap};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 
 pub(crate) type Caps = (Vec<PinCap>, OutputCaps, usize);
 
-pub(crate) fn capacitances(
+// A capacitance that could not be measured is a failed run like any other, so
+// the report still comes out and the command fails at its end.
+pub(crate) fn cell_capacitances(
+    context: &Session,
+    options: &Options,
+    cell: &CellDef,
+    setting: &Setting,
+    templates: &Templates,
+    result: &mut CellResult,
+) {
+    let listed = context.log.borrow().failed_runs().len();
+    let (pin_caps, output_caps, cap_runs) =
+        match capacitances(context, options, cell, setting, templates) {
+            Ok(caps) => caps,
+            Err(error) => {
+                let mut log = context.log.borrow_mut();
+                if log.failed_runs().len() == listed {
+                    log.list(FailedRun::Capacitance {
+                        cell: cell.name.clone(),
+                        corner: options.corner.name.clone(),
+                        error: format!("{error:#}"),
+                    });
+                }
+                (Vec::new(), BTreeMap::new(), 0)
+            }
+        };
+    for edge in &mut result.edges {
+        edge.cp_node = output_caps
+            .get(&edge.output)
+            .and_then(|caps| caps.get(edge.edge.direction()))
+            .copied();
+    }
+    (result.pin_caps, result.output_caps, result.cap_runs) = (pin_caps, output_caps, cap_runs);
+}
+
+fn capacitances(
     context: &Session,
     options: &Options,
     cell: &CellDef,
@@ -19,6 +53,39 @@ pub(crate) fn capacitances(
     templates: &Templates,
 ) -> Result<Caps> {
     let vdd = options.corner.vdd;
+    let (mut jobs, owners) = pin_cap_jobs(options, cell, setting, templates)?;
+    let ramp = cell.output_cap.ramp_ps * 1e-12;
+    let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp)
+        .with_context(|| templates.output_cap.name())?;
+    jobs.push(Job {
+        label: format!(
+            "{}/{} output node capacitance",
+            cell.name, options.corner.name
+        ),
+        deck: out_deck,
+    });
+    let outcomes = context.run(&jobs);
+    let pin_caps = read_pin_caps(&outcomes, &owners, vdd)?;
+
+    let last = outcomes
+        .last()
+        .ok_or_else(|| anyhow!("no output capacitance run"))?;
+    let run = last
+        .result
+        .as_ref()
+        .map_err(|e| anyhow!("{}: {e}", last.label))?;
+    let output_caps =
+        output_node_caps(&run.measures, &ramps, vdd).with_context(|| last.label.clone())?;
+    Ok((pin_caps, output_caps, jobs.len()))
+}
+
+// One deck per input and side state, with the pin that owns it
+fn pin_cap_jobs(
+    options: &Options,
+    cell: &CellDef,
+    setting: &Setting,
+    templates: &Templates,
+) -> Result<(Vec<Job>, Vec<String>)> {
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
     for pin in cell.inputs() {
@@ -34,19 +101,12 @@ pub(crate) fn capacitances(
             owners.push(pin.name.clone());
         }
     }
-    let ramp = cell.output_cap.ramp_ps * 1e-12;
-    let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp)
-        .with_context(|| templates.output_cap.name())?;
-    jobs.push(Job {
-        label: format!(
-            "{}/{} output node capacitance",
-            cell.name, options.corner.name
-        ),
-        deck: out_deck,
-    });
-    let outcomes = context.run(&jobs);
+    Ok((jobs, owners))
+}
+
+fn read_pin_caps(outcomes: &[Outcome], owners: &[String], vdd: f64) -> Result<Vec<PinCap>> {
     let mut pin_caps: Vec<PinCap> = Vec::new();
-    for (outcome, pin) in outcomes.iter().zip(&owners) {
+    for (outcome, pin) in outcomes.iter().zip(owners) {
         let run = outcome
             .result
             .as_ref()
@@ -64,16 +124,7 @@ pub(crate) fn capacitances(
             }),
         }
     }
-    let last = outcomes
-        .last()
-        .ok_or_else(|| anyhow!("no output capacitance run"))?;
-    let run = last
-        .result
-        .as_ref()
-        .map_err(|e| anyhow!("{}: {e}", last.label))?;
-    let output_caps =
-        output_node_caps(&run.measures, &ramps, vdd).with_context(|| last.label.clone())?;
-    Ok((pin_caps, output_caps, jobs.len()))
+    Ok(pin_caps)
 }
 
 // Charge over swing of one input, on its rising ramp and on its falling one.

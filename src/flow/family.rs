@@ -1,10 +1,9 @@
 use super::measures::{edge_values, pair, Values};
-use super::proof::ProofRun;
 use super::session::Session;
 use crate::cell::{anchor_points, CellDef, Family};
 use crate::deck::{self, Setting, Template};
 use crate::pool::{Job, Outcome};
-use crate::result::{ArcResult, Edge, EdgeResult, PointCheck};
+use crate::result::{ArcResult, Edge, EdgeResult, PointCheck, PointKind, EDGES};
 use crate::stage::{self, Anchor, Levels};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
@@ -52,6 +51,37 @@ impl Sides {
         match self.chosen.get(key) {
             Some(&side) => Ok(side),
             None => bail!("no side state chosen for {} {}", key.0, key.1),
+        }
+    }
+}
+
+pub(crate) type ProofRun = std::result::Result<Values, String>;
+
+impl<'a> FamilyWork<'a> {
+    pub(crate) fn new(
+        context: &'a Session,
+        cell: &'a CellDef,
+        family_index: usize,
+        setting: &'a Setting<'a>,
+        template: Template,
+        (index_1, index_2): (Vec<f64>, Vec<f64>),
+    ) -> FamilyWork<'a> {
+        let family = &cell.family[family_index];
+        FamilyWork {
+            context,
+            cell,
+            family_index,
+            family,
+            setting,
+            template,
+            index_1,
+            index_2,
+            keys: family
+                .outputs
+                .iter()
+                .flat_map(|output| EDGES.map(|edge| (output.clone(), edge)))
+                .collect(),
+            failure: None,
         }
     }
 }
@@ -139,14 +169,18 @@ impl FamilyWork<'_> {
                 Err(error) => self.fail("side-state", outcome, &error),
             }
         }
-        if self.failure.is_some() {
-            return Ok(sides);
+        if self.failure.is_none() {
+            self.choose_sides(&found, &mut sides)?;
         }
+        Ok(sides)
+    }
+
+    fn choose_sides(&self, found: &[Values], sides: &mut Sides) -> Result<()> {
         for output in &self.family.outputs {
             let arc_keys: Vec<&(String, Edge)> =
                 self.keys.iter().filter(|(o, _)| o == output).collect();
             let mut sums = Vec::new();
-            for values in &found {
+            for values in found {
                 sums.push(
                     arc_keys
                         .iter()
@@ -172,7 +206,39 @@ impl FamilyWork<'_> {
                 );
             }
         }
-        Ok(sides)
+        Ok(())
+    }
+
+    // Every arc edge of the family reads the same proof runs, so a refused run is
+    // listed once, here, and each edge that reads it fails.
+    fn proof_runs(
+        &self,
+        runs_on: &[usize],
+        proof: &[(f64, f64, PointKind)],
+    ) -> Result<Vec<ProofRun>> {
+        let mut jobs = Vec::new();
+        for &side in runs_on {
+            for &(s, c, kind) in proof {
+                jobs.push(Job {
+                    label: format!("prove {kind:?} {}", self.label(s, c, side)),
+                    deck: self.deck(side, s, c)?,
+                });
+            }
+        }
+        let outcomes = if self.failure.is_none() {
+            self.context.run(&jobs)
+        } else {
+            Vec::new()
+        };
+        Ok(outcomes
+            .iter()
+            .map(|outcome| {
+                self.values(outcome).map_err(|error| {
+                    self.context.refused(outcome, &error);
+                    format!("{}: {error:#}", outcome.label)
+                })
+            })
+            .collect())
     }
 
     pub(crate) fn anchors(
@@ -289,32 +355,7 @@ pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> 
         work.coarse(result, &written)?;
     }
     let proof = work.proof_points(&written, &points)?;
-    let mut jobs = Vec::new();
-    for &side in &runs_on {
-        for &(s, c, kind) in &proof {
-            jobs.push(Job {
-                label: format!("prove {kind:?} {}", work.label(s, c, side)),
-                deck: work.deck(side, s, c)?,
-            });
-        }
-    }
-    let outcomes = if work.failure.is_none() {
-        work.context.run(&jobs)
-    } else {
-        Vec::new()
-    };
-
-    // Every arc edge of the family reads the same proof runs, so a refused run is
-    // listed once, here, and each edge that reads it fails.
-    let runs: Vec<ProofRun> = outcomes
-        .iter()
-        .map(|outcome| {
-            work.values(outcome).map_err(|error| {
-                work.context.refused(outcome, &error);
-                format!("{}: {error:#}", outcome.label)
-            })
-        })
-        .collect();
+    let runs = work.proof_runs(&runs_on, &proof)?;
 
     let mut checks = Vec::new();
     for result in &mut edges {
@@ -334,7 +375,7 @@ pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> 
         written,
         anchor_runs,
         side_runs: sides.runs,
-        proof_runs: outcomes.len(),
+        proof_runs: runs.len(),
     })
 }
 

@@ -1,11 +1,12 @@
-use super::session::Session;
-use crate::cell::{CellDef, Direction, Group};
+use super::session::{Options, Session};
+use crate::cell::{CellDef, Direction, Group, PinDef};
 use crate::liberty;
-use crate::result::{mean, CellResult, Edge, Quantity, Summary};
+use crate::result::{mean, ArcResult, CellResult, Edge, Quantity, Summary};
 use crate::table::Table;
 use anyhow::{anyhow, Context, Result};
 use std::path::{Path, PathBuf};
 
+// LIBERTY CELL
 pub fn liberty_cell(
     context: &Session,
     cell: &CellDef,
@@ -31,17 +32,7 @@ pub fn liberty_cell(
             extra: Vec::new(),
         };
         match pin.direction {
-            Direction::Input => {
-                let caps = result
-                    .pin_caps
-                    .iter()
-                    .find(|c| c.pin == pin.name)
-                    .ok_or_else(|| {
-                        anyhow!("{}: no capacitance measured for {}", cell.name, pin.name)
-                    })?;
-                let (rise, fall) = (mean(&caps.rise), mean(&caps.fall));
-                entry.capacitance = Some((0.5 * (rise + fall), rise, fall));
-            }
+            Direction::Input => entry.capacitance = Some(input_capacitance(cell, result, pin)?),
             Direction::Output => {
                 entry.max_capacitance = kit_cell
                     .pins
@@ -53,82 +44,139 @@ pub fn liberty_cell(
                     .iter()
                     .filter(|a| a.output == pin.name && a.passed)
                 {
-                    let family = cell.family.iter().find(|f| f.name == arc.family).unwrap();
-                    let table_for = |edge: Edge, quantity: Quantity| -> Result<Table> {
-                        let found = result
-                            .edges
-                            .iter()
-                            .find(|e| e.output == pin.name && e.arc == arc.arc && e.edge == edge)
-                            .and_then(|e| e.stage)
-                            .ok_or_else(|| {
-                                anyhow!("{} {} {edge} has no stage", cell.name, arc.arc)
-                            })?;
-                        let (written_1, written_2) =
-                            result.written.get(&arc.family).ok_or_else(|| {
-                                anyhow!("{} family {} has no written grid", cell.name, arc.family)
-                            })?;
-                        Ok(Table::from_fn(written_1, written_2, |s, c| {
-                            quantity.of(&found, s, c)
-                        }))
-                    };
-                    entry.timing.push(liberty::Timing {
-                        related_pin: family.related_pin.clone(),
-                        timing_type: family.timing_type.to_string(),
-                        timing_sense: family.timing_sense.to_string(),
-                        cell_rise: Some(table_for(Edge::Rise, Quantity::Delay)?),
-                        rise_transition: Some(table_for(Edge::Rise, Quantity::Transition)?),
-                        cell_fall: Some(table_for(Edge::Fall, Quantity::Delay)?),
-                        fall_transition: Some(table_for(Edge::Fall, Quantity::Transition)?),
-                    });
+                    entry.timing.push(arc_timing(cell, result, arc)?);
                 }
             }
         }
         pins.push(entry);
     }
-    let sequential = match cell.group {
-        Group::Ff => Some(liberty::Sequential::Ff {
-            state: (cell.state[0].clone(), cell.state[1].clone()),
-            clocked_on: cell.clocked_on.clone().unwrap_or_default(),
-            next_state: cell.next_state.clone().unwrap_or_default(),
-            clear: cell.clear.clone(),
-            preset: cell.preset.clone(),
-        }),
-        Group::Latch => Some(liberty::Sequential::Latch {
-            state: (cell.state[0].clone(), cell.state[1].clone()),
-            enable: cell.enable.clone().unwrap_or_default(),
-            data_in: cell.data_in.clone().unwrap_or_default(),
-            clear: cell.clear.clone(),
-            preset: cell.preset.clone(),
-        }),
-        Group::ClockGate => Some(liberty::Sequential::ClockGate {
-            kind: cell.clock_gate.clone().unwrap_or_default(),
-            clock: cell.clocked_on.clone().unwrap_or_default(),
-            enable: cell.enable.clone().unwrap_or_default(),
-            test_enable: cell.test_enable.clone(),
-        }),
-    };
     if cell.group == Group::ClockGate {
-        for pin in &mut pins {
-            let role = if Some(&pin.name) == cell.clocked_on.as_ref() {
-                "clock_gate_clock_pin"
-            } else if Some(&pin.name) == cell.enable.as_ref() {
-                "clock_gate_enable_pin"
-            } else if Some(&pin.name) == cell.test_enable.as_ref() {
-                "clock_gate_test_pin"
-            } else if pin.direction == liberty::Direction::Output {
-                "clock_gate_out_pin"
-            } else {
-                continue;
-            };
-            pin.extra.push((role.to_string(), "true".to_string()));
-        }
+        mark_clock_gate_pins(cell, &mut pins);
     }
     Ok(Some(liberty::Cell {
         name: cell.name.clone(),
         area: context.kit.lef_area(&cell.name)?,
         pins,
-        sequential,
+        sequential: Some(sequential(cell)),
     }))
+}
+
+// Mean over side states, per edge, and the mean of the two
+fn input_capacitance(cell: &CellDef, result: &CellResult, pin: &PinDef) -> Result<(f64, f64, f64)> {
+    let caps = result
+        .pin_caps
+        .iter()
+        .find(|c| c.pin == pin.name)
+        .ok_or_else(|| anyhow!("{}: no capacitance measured for {}", cell.name, pin.name))?;
+    let (rise, fall) = (mean(&caps.rise), mean(&caps.fall));
+    Ok((0.5 * (rise + fall), rise, fall))
+}
+
+fn arc_timing(cell: &CellDef, result: &CellResult, arc: &ArcResult) -> Result<liberty::Timing> {
+    let family = cell.family.iter().find(|f| f.name == arc.family).unwrap();
+    let (written_1, written_2) = result
+        .written
+        .get(&arc.family)
+        .ok_or_else(|| anyhow!("{} family {} has no written grid", cell.name, arc.family))?;
+    let table_for = |edge: Edge, quantity: Quantity| -> Result<Table> {
+        let stage = result
+            .edges
+            .iter()
+            .find(|e| e.output == arc.output && e.arc == arc.arc && e.edge == edge)
+            .and_then(|e| e.stage)
+            .ok_or_else(|| anyhow!("{} {} {edge} has no stage", cell.name, arc.arc))?;
+        Ok(Table::from_fn(written_1, written_2, |s, c| {
+            quantity.of(&stage, s, c)
+        }))
+    };
+    Ok(liberty::Timing {
+        related_pin: family.related_pin.clone(),
+        timing_type: family.timing_type.to_string(),
+        timing_sense: family.timing_sense.to_string(),
+        cell_rise: Some(table_for(Edge::Rise, Quantity::Delay)?),
+        rise_transition: Some(table_for(Edge::Rise, Quantity::Transition)?),
+        cell_fall: Some(table_for(Edge::Fall, Quantity::Delay)?),
+        fall_transition: Some(table_for(Edge::Fall, Quantity::Transition)?),
+    })
+}
+
+fn sequential(cell: &CellDef) -> liberty::Sequential {
+    match cell.group {
+        Group::Ff => liberty::Sequential::Ff {
+            state: (cell.state[0].clone(), cell.state[1].clone()),
+            clocked_on: cell.clocked_on.clone().unwrap_or_default(),
+            next_state: cell.next_state.clone().unwrap_or_default(),
+            clear: cell.clear.clone(),
+            preset: cell.preset.clone(),
+        },
+        Group::Latch => liberty::Sequential::Latch {
+            state: (cell.state[0].clone(), cell.state[1].clone()),
+            enable: cell.enable.clone().unwrap_or_default(),
+            data_in: cell.data_in.clone().unwrap_or_default(),
+            clear: cell.clear.clone(),
+            preset: cell.preset.clone(),
+        },
+        Group::ClockGate => liberty::Sequential::ClockGate {
+            kind: cell.clock_gate.clone().unwrap_or_default(),
+            clock: cell.clocked_on.clone().unwrap_or_default(),
+            enable: cell.enable.clone().unwrap_or_default(),
+            test_enable: cell.test_enable.clone(),
+        },
+    }
+}
+
+fn mark_clock_gate_pins(cell: &CellDef, pins: &mut [liberty::Pin]) {
+    for pin in pins {
+        let role = if Some(&pin.name) == cell.clocked_on.as_ref() {
+            "clock_gate_clock_pin"
+        } else if Some(&pin.name) == cell.enable.as_ref() {
+            "clock_gate_enable_pin"
+        } else if Some(&pin.name) == cell.test_enable.as_ref() {
+            "clock_gate_test_pin"
+        } else if pin.direction == liberty::Direction::Output {
+            "clock_gate_out_pin"
+        } else {
+            continue;
+        };
+        pin.extra.push((role.to_string(), "true".to_string()));
+    }
+}
+
+// LIBRARY AND OUTPUTS
+pub(crate) fn library_text(
+    context: &Session,
+    options: &Options,
+    cells: Vec<liberty::Cell>,
+) -> Result<String> {
+    let corner = &options.corner;
+    let name = format!("busarc_{}", corner.name);
+    let mut header = context.header.clone();
+    header.library_name = name.clone();
+    let mut comments = vec![format!(
+        "Written by busarc from ngspice runs at {} ({}, {} V, {} C); tables predicted by the fitted stage and proven against direct runs.",
+        corner.name,
+        corner.section(),
+        corner.vdd,
+        corner.temp
+    )];
+    if corner.extrapolated() {
+        comments.push(format!(
+            "Temperature {} C lies outside -40 to 125 C: the device models are extrapolated.",
+            corner.temp
+        ));
+    }
+    let library = liberty::Library {
+        name,
+        header,
+        comments,
+        cells,
+    };
+    liberty::render(&library).with_context(|| {
+        format!(
+            "cannot write Liberty {}",
+            library_path(&options.build, &corner.name).display()
+        )
+    })
 }
 
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {

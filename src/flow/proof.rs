@@ -1,13 +1,12 @@
-use super::family::FamilyWork;
+use super::family::{FamilyWork, ProofRun};
 use super::grid::{between, on_index};
-use super::measures::{pair, Values};
+use super::measures::pair;
 use crate::result::{
     worst, worst_percent, ArcClass, ArcResult, EdgeResult, PointCheck, PointKind, Quantity,
 };
+use crate::stage::{Anchor, Stage};
 use crate::table::Table;
 use anyhow::Result;
-
-pub(crate) type ProofRun = std::result::Result<Values, String>;
 
 impl FamilyWork<'_> {
     pub(crate) fn proof_points(
@@ -43,6 +42,7 @@ impl FamilyWork<'_> {
         Ok(proof)
     }
 
+    // Anchors first, then every proof run in order, delay before transition.
     pub(crate) fn check(
         &self,
         result: &mut EdgeResult,
@@ -53,76 +53,10 @@ impl FamilyWork<'_> {
         let Some(stage) = result.stage else {
             return Ok(Vec::new());
         };
-        let key = result.key();
         let name = format!("{}/{}/{}", self.cell.name, result.arc, result.edge);
-        let delay_table = Table::from_fn(&written.0, &written.1, |s, c| stage.delay(s, c));
-        let transition_table =
-            Table::from_fn(&written.0, &written.1, |s, c| stage.transition(s, c));
-        let mut mine = Vec::new();
-        for anchor in &result.anchors {
-            mine.push(check(
-                &name,
-                Quantity::Delay,
-                PointKind::Anchor,
-                anchor.slew,
-                anchor.load,
-                stage.delay(anchor.slew, anchor.load),
-                anchor.delay,
-            ));
-            mine.push(check(
-                &name,
-                Quantity::Transition,
-                PointKind::Anchor,
-                anchor.slew,
-                anchor.load,
-                stage.transition(anchor.slew, anchor.load),
-                anchor.transition,
-            ));
-        }
-        let mut run_failure = None;
-        for (run, &(s, c, kind)) in runs.iter().zip(proof) {
-            match run {
-                Ok(values) => {
-                    let (delay, transition) = pair(values, &key)?;
-                    mine.push(check(
-                        &name,
-                        Quantity::Delay,
-                        kind,
-                        s,
-                        c,
-                        delay_table.bilinear(s, c)?,
-                        delay,
-                    ));
-                    mine.push(check(
-                        &name,
-                        Quantity::Transition,
-                        kind,
-                        s,
-                        c,
-                        transition_table.bilinear(s, c)?,
-                        transition,
-                    ));
-                }
-                Err(reason) => run_failure = Some(format!("proof run failed: {reason}")),
-            }
-        }
-        let worst = worst(&mine)?;
-        result.worst_ratio = Some(worst.ratio());
-        result.worst_percent = Some(worst_percent(&mine)?.percent());
-        if run_failure.is_some() {
-            result.failure = run_failure;
-        } else if !worst.passes() {
-            result.failure = Some(format!(
-                "{:?} {:?} at slew {:.4} ns load {:.4} pF: {:.2} ps against {:.2} ps, {:.2} times the bound",
-                worst.quantity,
-                worst.kind,
-                worst.slew * 1e9,
-                worst.load * 1e12,
-                worst.predicted * 1e12,
-                worst.measured * 1e12,
-                worst.ratio()
-            ));
-        }
+        let mut mine = anchor_checks(&name, &stage, &result.anchors);
+        let run_failure = proof_checks(&name, &stage, result, written, proof, runs, &mut mine)?;
+        judge(result, &mine, run_failure)?;
         Ok(mine)
     }
 
@@ -167,4 +101,94 @@ pub(crate) fn check(
         predicted,
         measured,
     }
+}
+
+fn anchor_checks(name: &str, stage: &Stage, anchors: &[Anchor]) -> Vec<PointCheck> {
+    let mut mine = Vec::new();
+    for anchor in anchors {
+        mine.push(check(
+            name,
+            Quantity::Delay,
+            PointKind::Anchor,
+            anchor.slew,
+            anchor.load,
+            stage.delay(anchor.slew, anchor.load),
+            anchor.delay,
+        ));
+        mine.push(check(
+            name,
+            Quantity::Transition,
+            PointKind::Anchor,
+            anchor.slew,
+            anchor.load,
+            stage.transition(anchor.slew, anchor.load),
+            anchor.transition,
+        ));
+    }
+    mine
+}
+
+// Written tables read bilinearly against each direct run. A run that gave no
+// values leaves its reason, which fails the edge.
+fn proof_checks(
+    name: &str,
+    stage: &Stage,
+    result: &EdgeResult,
+    written: &(Vec<f64>, Vec<f64>),
+    proof: &[(f64, f64, PointKind)],
+    runs: &[&ProofRun],
+    mine: &mut Vec<PointCheck>,
+) -> Result<Option<String>> {
+    let key = result.key();
+    let delay_table = Table::from_fn(&written.0, &written.1, |s, c| stage.delay(s, c));
+    let transition_table = Table::from_fn(&written.0, &written.1, |s, c| stage.transition(s, c));
+    let mut run_failure = None;
+    for (run, &(s, c, kind)) in runs.iter().zip(proof) {
+        match run {
+            Ok(values) => {
+                let (delay, transition) = pair(values, &key)?;
+                mine.push(check(
+                    name,
+                    Quantity::Delay,
+                    kind,
+                    s,
+                    c,
+                    delay_table.bilinear(s, c)?,
+                    delay,
+                ));
+                mine.push(check(
+                    name,
+                    Quantity::Transition,
+                    kind,
+                    s,
+                    c,
+                    transition_table.bilinear(s, c)?,
+                    transition,
+                ));
+            }
+            Err(reason) => run_failure = Some(format!("proof run failed: {reason}")),
+        }
+    }
+    Ok(run_failure)
+}
+
+fn judge(result: &mut EdgeResult, mine: &[PointCheck], run_failure: Option<String>) -> Result<()> {
+    let worst = worst(mine)?;
+    result.worst_ratio = Some(worst.ratio());
+    result.worst_percent = Some(worst_percent(mine)?.percent());
+    if run_failure.is_some() {
+        result.failure = run_failure;
+    } else if !worst.passes() {
+        result.failure = Some(format!(
+        "{:?} {:?} at slew {:.4} ns load {:.4} pF: {:.2} ps against {:.2} ps, {:.2} times the bound",
+        worst.quantity,
+        worst.kind,
+        worst.slew * 1e9,
+        worst.load * 1e12,
+        worst.predicted * 1e12,
+        worst.measured * 1e12,
+        worst.ratio()
+    ));
+    }
+    Ok(())
 }

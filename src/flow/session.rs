@@ -1,4 +1,3 @@
-use super::Options;
 use crate::cell::CellTable;
 use crate::deck::{Setting, Thresholds};
 use crate::kit::{check_ports, Corner, Kit, Netlist};
@@ -6,7 +5,18 @@ use crate::liberty;
 use crate::pool::{Job, Outcome, Pool};
 use crate::result::{FailedRun, RunLog};
 use anyhow::{bail, Context, Result};
-use std::path::Path;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug)]
+pub struct Options {
+    pub root: PathBuf,
+    pub build: PathBuf,
+    pub cell_table: PathBuf,
+    pub kit: String,
+    pub cells: Vec<String>,
+    pub corner: Corner,
+    pub workers: usize,
+}
 
 pub struct Session {
     pub kit: Kit,

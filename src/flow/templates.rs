@@ -1,5 +1,4 @@
-use super::session::{setting, Session};
-use super::Options;
+use super::session::{setting, Options, Session};
 use crate::cell::{CellDef, Family};
 use crate::deck::{self, Setting, Template};
 use crate::kit::{check_ports, netlist_path, read_netlist, Netlist};
@@ -147,40 +146,47 @@ impl Templates {
             families.push(template);
         }
 
-        let pin_cap = Template::load(root, deck::PIN_CAP_TEMPLATE)?;
-        let (pin, state) = cell
-            .inputs()
-            .find_map(|pin| pin.states.first().map(|state| (pin, state)))
-            .ok_or_else(|| anyhow!("{} has no input with a side state", cell.name))?;
-        let first = deck::pin_cap_deck(&pin_cap.text, cell, &pin.name, state, setting)
-            .with_context(|| pin_cap.name())?;
-        pin_cap.check_measures(
-            &first,
-            &[deck::CHARGE_RISE.to_string(), deck::CHARGE_FALL.to_string()],
-        )?;
-
-        let output_cap = Template::load(root, &cell.output_cap.deck)?;
-        output_cap.require_placeholder("measures")?;
-        let (first, ramps) = deck::output_cap_deck(
-            &output_cap.text,
-            cell,
-            setting,
-            cell.output_cap.ramp_ps * 1e-12,
-        )
-        .with_context(|| output_cap.name())?;
-        output_cap.check_measures(
-            &first,
-            &ramps
-                .iter()
-                .map(deck::ForceRamp::measure)
-                .collect::<Vec<_>>(),
-        )?;
         Ok(Templates {
             families,
-            pin_cap,
-            output_cap,
+            pin_cap: pin_cap_template(root, cell, setting)?,
+            output_cap: output_cap_template(root, cell, setting)?,
         })
     }
+}
+
+fn pin_cap_template(root: &Path, cell: &CellDef, setting: &Setting) -> Result<Template> {
+    let pin_cap = Template::load(root, deck::PIN_CAP_TEMPLATE)?;
+    let (pin, state) = cell
+        .inputs()
+        .find_map(|pin| pin.states.first().map(|state| (pin, state)))
+        .ok_or_else(|| anyhow!("{} has no input with a side state", cell.name))?;
+    let first = deck::pin_cap_deck(&pin_cap.text, cell, &pin.name, state, setting)
+        .with_context(|| pin_cap.name())?;
+    pin_cap.check_measures(
+        &first,
+        &[deck::CHARGE_RISE.to_string(), deck::CHARGE_FALL.to_string()],
+    )?;
+    Ok(pin_cap)
+}
+
+fn output_cap_template(root: &Path, cell: &CellDef, setting: &Setting) -> Result<Template> {
+    let output_cap = Template::load(root, &cell.output_cap.deck)?;
+    output_cap.require_placeholder("measures")?;
+    let (first, ramps) = deck::output_cap_deck(
+        &output_cap.text,
+        cell,
+        setting,
+        cell.output_cap.ramp_ps * 1e-12,
+    )
+    .with_context(|| output_cap.name())?;
+    output_cap.check_measures(
+        &first,
+        &ramps
+            .iter()
+            .map(deck::ForceRamp::measure)
+            .collect::<Vec<_>>(),
+    )?;
+    Ok(output_cap)
 }
 
 pub struct CheckedCell {
