@@ -51,76 +51,97 @@ pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
 pub fn misses(summary: &Summary) -> Vec<(String, String)> {
     let mut rows = Vec::new();
     for cell in &summary.cells {
-        for arc in cell.arcs.iter().filter(|a| !a.passed) {
-            rows.push((
-                format!("{}/{}/{}", cell.cell, cell.corner, arc.arc),
-                format!("left out: {}", arc.reason),
-            ));
-        }
-        if !cell.arcs.iter().any(|a| a.passed) {
-            rows.push((
-                format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner),
-                "no arc passed the proof".into(),
-            ));
-        }
-        for arc in &cell.arcs {
-            let coarse: Vec<String> = cell
-                .edges
-                .iter()
-                .filter(|edge| edge.arc == arc.arc)
-                .flat_map(|edge| {
-                    edge.coarse
-                        .iter()
-                        .filter(|table| table.cells > 0)
-                        .map(move |table| (edge, table))
-                })
-                .map(|(edge, table)| {
-                    format!(
-                        "{} {:?} keeps {} of {} cells above {}%, worst {:.2}%",
-                        edge.edge,
-                        table.quantity,
-                        table.cells,
-                        table.total,
-                        REFINE_TOLERANCE * 100.0,
-                        table.worst * 100.0
-                    )
-                })
-                .collect();
-            if !coarse.is_empty() {
-                rows.push((format!("refine:{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("after refinement with at most {REFINE_MAX_ADDED} added points per edge and quantity, {}", coarse.join("; "))));
-            }
-        }
+        arc_misses(cell, &mut rows);
+        refine_misses(cell, &mut rows);
         for edge in &cell.edges {
-            let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
-            if let (Some(stage), Some(slope)) =
-                (edge.stage, slope_resistance(&summary.checks, &name))
-            {
-                if (stage.r0 / slope - 1.0).abs() > R0_TOLERANCE {
-                    rows.push((
-                        format!("r0:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge),
-                        format!("fitted R0 {:.0} ohm against {slope:.0} ohm from the slope of the direct runs", stage.r0),
-                    ));
-                }
-            }
-            if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
-                if !cp_within(stage.cp, node) {
-                    rows.push((
-                        format!(
-                            "cp:{}/{}/{}/{}",
-                            cell.cell, cell.corner, edge.arc, edge.edge
-                        ),
-                        format!(
-                            "fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}",
-                            stage.cp * 1e15,
-                            node * 1e15,
-                            stage.cp / node
-                        ),
-                    ));
-                }
-            }
+            edge_misses(&summary.checks, cell, edge, &mut rows);
         }
     }
     rows
+}
+
+fn arc_misses(cell: &CellResult, rows: &mut Vec<(String, String)>) {
+    for arc in cell.arcs.iter().filter(|a| !a.passed) {
+        rows.push((
+            format!("{}/{}/{}", cell.cell, cell.corner, arc.arc),
+            format!("left out: {}", arc.reason),
+        ));
+    }
+    if !cell.arcs.iter().any(|a| a.passed) {
+        rows.push((
+            format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner),
+            "no arc passed the proof".into(),
+        ));
+    }
+}
+
+fn refine_misses(cell: &CellResult, rows: &mut Vec<(String, String)>) {
+    for arc in &cell.arcs {
+        let coarse: Vec<String> = cell
+            .edges
+            .iter()
+            .filter(|edge| edge.arc == arc.arc)
+            .flat_map(|edge| {
+                edge.coarse
+                    .iter()
+                    .filter(|table| table.cells > 0)
+                    .map(move |table| (edge, table))
+            })
+            .map(|(edge, table)| {
+                format!(
+                    "{} {:?} keeps {} of {} cells above {}%, worst {:.2}%",
+                    edge.edge,
+                    table.quantity,
+                    table.cells,
+                    table.total,
+                    REFINE_TOLERANCE * 100.0,
+                    table.worst * 100.0
+                )
+            })
+            .collect();
+        if !coarse.is_empty() {
+            rows.push((format!("refine:{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("after refinement with at most {REFINE_MAX_ADDED} added points per edge and quantity, {}", coarse.join("; "))));
+        }
+    }
+}
+
+fn edge_misses(
+    checks: &[PointCheck],
+    cell: &CellResult,
+    edge: &EdgeResult,
+    rows: &mut Vec<(String, String)>,
+) {
+    let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
+    if let (Some(stage), Some(slope)) = (edge.stage, slope_resistance(checks, &name)) {
+        if (stage.r0 / slope - 1.0).abs() > R0_TOLERANCE {
+            rows.push((
+                format!(
+                    "r0:{}/{}/{}/{}",
+                    cell.cell, cell.corner, edge.arc, edge.edge
+                ),
+                format!(
+                    "fitted R0 {:.0} ohm against {slope:.0} ohm from the slope of the direct runs",
+                    stage.r0
+                ),
+            ));
+        }
+    }
+    if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
+        if !cp_within(stage.cp, node) {
+            rows.push((
+                format!(
+                    "cp:{}/{}/{}/{}",
+                    cell.cell, cell.corner, edge.arc, edge.edge
+                ),
+                format!(
+                    "fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}",
+                    stage.cp * 1e15,
+                    node * 1e15,
+                    stage.cp / node
+                ),
+            ));
+        }
+    }
 }
 
 pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
@@ -358,42 +379,48 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
         ));
     }
     let missed_keys: BTreeSet<&str> = missed.iter().map(|(key, _)| key.as_str()).collect();
+    let stale = |key: &str| listed.contains(key) && !missed_keys.contains(key);
     for cell in &summary.cells {
-        for arc in &cell.arcs {
-            let key = format!("{}/{}/{}", cell.cell, cell.corner, arc.arc);
-            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                problems.push(format!("{key} passed but still stands in signoff/pending"));
-            }
-            let key = format!("refine:{key}");
-            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                problems.push(format!(
-                    "{key} has no table cell above {}% but still stands in signoff/pending",
-                    REFINE_TOLERANCE * 100.0
-                ));
-            }
-        }
-        for edge in &cell.edges {
-            for check in ["cp", "r0"] {
-                let key = format!(
-                    "{check}:{}/{}/{}/{}",
-                    cell.cell, cell.corner, edge.arc, edge.edge
-                );
-                if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                    if edge.stage.is_none() {
-                        problems.push(format!("{key} stands in signoff/pending, but the edge has no fit, so its comparison did not run"));
-                    } else {
-                        problems.push(format!(
-                            "{key} is within tolerance but still stands in signoff/pending"
-                        ));
-                    }
-                }
-            }
-        }
+        stale_rows(cell, &stale, &mut problems);
     }
     if !problems.is_empty() {
         bail!("pending list out of step:\n  {}", problems.join("\n  "));
     }
     Ok(())
+}
+
+// Own rows of this corner whose check now passes
+fn stale_rows(cell: &CellResult, stale: &dyn Fn(&str) -> bool, problems: &mut Vec<String>) {
+    for arc in &cell.arcs {
+        let key = format!("{}/{}/{}", cell.cell, cell.corner, arc.arc);
+        if stale(&key) {
+            problems.push(format!("{key} passed but still stands in signoff/pending"));
+        }
+        let key = format!("refine:{key}");
+        if stale(&key) {
+            problems.push(format!(
+                "{key} has no table cell above {}% but still stands in signoff/pending",
+                REFINE_TOLERANCE * 100.0
+            ));
+        }
+    }
+    for edge in &cell.edges {
+        for check in ["cp", "r0"] {
+            let key = format!(
+                "{check}:{}/{}/{}/{}",
+                cell.cell, cell.corner, edge.arc, edge.edge
+            );
+            if stale(&key) {
+                if edge.stage.is_none() {
+                    problems.push(format!("{key} stands in signoff/pending, but the edge has no fit, so its comparison did not run"));
+                } else {
+                    problems.push(format!(
+                        "{key} is within tolerance but still stands in signoff/pending"
+                    ));
+                }
+            }
+        }
+    }
 }
 
 // REPORT
@@ -466,6 +493,17 @@ pub fn render(summary: &Summary) -> Result<String> {
         )?,
     }
 
+    render_runs(&mut out, summary)?;
+    render_side_states(&mut out, summary)?;
+    render_stats(&mut out, summary)?;
+    render_proof(&mut out, summary)?;
+    render_classes(&mut out, summary)?;
+    render_capacitance(&mut out, summary)?;
+    render_misses(&mut out, summary)?;
+    Ok(out)
+}
+
+fn render_runs(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "## Runs\n")?;
     writeln!(out, "| Cell | Families | Anchor decks (shared by the family's tables) | Side-state decks | Full sweep per table | Proof decks | Capacitance decks |")?;
     writeln!(out, "| --- | --- | --- | --- | --- | --- | --- |")?;
@@ -482,7 +520,10 @@ pub fn render(summary: &Summary) -> Result<String> {
             cell.cap_runs
         )?;
     }
+    Ok(())
+}
 
+fn render_side_states(out: &mut String, summary: &Summary) -> Result<()> {
     let searched: Vec<_> = summary
         .cells
         .iter()
@@ -522,6 +563,10 @@ pub fn render(summary: &Summary) -> Result<String> {
             )?;
         }
     }
+    Ok(())
+}
+
+fn render_stats(out: &mut String, summary: &Summary) -> Result<()> {
     let stats = &summary.stats;
     let cpu = median(&stats.cpu_seconds)
         .map(|m| format!("{m:.2} s"))
@@ -535,7 +580,10 @@ pub fn render(summary: &Summary) -> Result<String> {
         stats.refused,
         stats.cpu_seconds.iter().sum::<f64>().abs()
     )?;
+    Ok(())
+}
 
+fn render_proof(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "## Proof\n")?;
     writeln!(
         out,
@@ -553,57 +601,57 @@ pub fn render(summary: &Summary) -> Result<String> {
     )?;
     for cell in &summary.cells {
         for edge in &cell.edges {
-            let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
-            let mine: Vec<PointCheck> = summary
-                .checks
-                .iter()
-                .filter(|c| c.arc == name)
-                .cloned()
-                .collect();
-            let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
-            let (cp, node, ratio) = match (edge.stage, edge.cp_node) {
-                (Some(stage), Some(node)) => (
-                    format!("{:.3} fF", stage.cp * 1e15),
-                    format!("{:.3} fF", node * 1e15),
-                    format!("{:.2}", stage.cp / node),
-                ),
-                (Some(stage), None) => (
-                    format!("{:.3} fF", stage.cp * 1e15),
-                    "not measured".into(),
-                    "none".into(),
-                ),
-                _ => ("no fit".into(), "".into(), "".into()),
-            };
-            let fitted_r0 = edge
-                .stage
-                .map(|s| format!("{:.0} ohm", s.r0))
-                .unwrap_or_default();
-            let slope_r0 = slope_resistance(&summary.checks, &name)
-                .map(|r| format!("{r:.0} ohm"))
-                .unwrap_or_else(|| "none".into());
-            let quantity_worst = |quantity: Quantity| -> String {
-                let list: Vec<PointCheck> = mine
-                    .iter()
-                    .filter(|c| c.quantity == quantity)
-                    .cloned()
-                    .collect();
-                worst(&list)
-                    .map(|w| format!("{:.2}", w.ratio()))
-                    .unwrap_or_else(|_| "none".into())
-            };
-            let point = worst(&mine)
-                .map(|w| {
-                    format!(
-                        "{} at {:.1} ps, {:.1} fF: {:.2} ps against {:.2} ps",
-                        w.quantity.name(),
-                        w.slew * 1e12,
-                        w.load * 1e15,
-                        w.predicted * 1e12,
-                        w.measured * 1e12
-                    )
-                })
-                .unwrap_or_else(|_| "none".into());
-            writeln!(
+            proof_row(out, summary, cell, edge)?;
+        }
+    }
+    Ok(())
+}
+
+fn proof_row(
+    out: &mut String,
+    summary: &Summary,
+    cell: &CellResult,
+    edge: &EdgeResult,
+) -> Result<()> {
+    let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
+    let mine: Vec<PointCheck> = summary
+        .checks
+        .iter()
+        .filter(|c| c.arc == name)
+        .cloned()
+        .collect();
+    let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
+    let (cp, node, ratio) = cp_columns(edge);
+    let fitted_r0 = edge
+        .stage
+        .map(|s| format!("{:.0} ohm", s.r0))
+        .unwrap_or_default();
+    let slope_r0 = slope_resistance(&summary.checks, &name)
+        .map(|r| format!("{r:.0} ohm"))
+        .unwrap_or_else(|| "none".into());
+    let quantity_worst = |quantity: Quantity| -> String {
+        let list: Vec<PointCheck> = mine
+            .iter()
+            .filter(|c| c.quantity == quantity)
+            .cloned()
+            .collect();
+        worst(&list)
+            .map(|w| format!("{:.2}", w.ratio()))
+            .unwrap_or_else(|_| "none".into())
+    };
+    let point = worst(&mine)
+        .map(|w| {
+            format!(
+                "{} at {:.1} ps, {:.1} fF: {:.2} ps against {:.2} ps",
+                w.quantity.name(),
+                w.slew * 1e12,
+                w.load * 1e15,
+                w.predicted * 1e12,
+                w.measured * 1e12
+            )
+        })
+        .unwrap_or_else(|_| "none".into());
+    writeln!(
                 out,
                 "| {name} | {} | {} | {} | {} | {point} | {} | {} | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
                 if written { "yes" } else { "no" },
@@ -614,9 +662,26 @@ pub fn render(summary: &Summary) -> Result<String> {
                 mine.len(),
                 coarse_cells(edge)
             )?;
-        }
-    }
+    Ok(())
+}
 
+fn cp_columns(edge: &EdgeResult) -> (String, String, String) {
+    match (edge.stage, edge.cp_node) {
+        (Some(stage), Some(node)) => (
+            format!("{:.3} fF", stage.cp * 1e15),
+            format!("{:.3} fF", node * 1e15),
+            format!("{:.2}", stage.cp / node),
+        ),
+        (Some(stage), None) => (
+            format!("{:.3} fF", stage.cp * 1e15),
+            "not measured".into(),
+            "none".into(),
+        ),
+        _ => ("no fit".into(), "".into(), "".into()),
+    }
+}
+
+fn render_classes(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "\n## Arc classes\n")?;
     writeln!(
         out,
@@ -649,7 +714,10 @@ pub fn render(summary: &Summary) -> Result<String> {
             summary.count, summary.worst_ratio, summary.median_ratio
         )?;
     }
+    Ok(())
+}
 
+fn render_capacitance(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "\n## Capacitance\n")?;
     writeln!(
         out,
@@ -673,7 +741,10 @@ pub fn render(summary: &Summary) -> Result<String> {
             )?;
         }
     }
+    Ok(())
+}
 
+fn render_misses(out: &mut String, summary: &Summary) -> Result<()> {
     let misses = misses(summary);
     writeln!(out, "\n## Misses\n")?;
     if misses.is_empty() {
@@ -688,7 +759,7 @@ pub fn render(summary: &Summary) -> Result<String> {
             writeln!(out, "- {failed}")?;
         }
     }
-    Ok(out)
+    Ok(())
 }
 
 pub fn report_paths(dir: &Path, corner: &str) -> [std::path::PathBuf; 2] {
