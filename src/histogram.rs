@@ -1,6 +1,7 @@
 use crate::cell::CellTable;
 use crate::result::{median, ArcClass, Quantity, ARC_CLASSES, QUANTITIES};
 use anyhow::{anyhow, bail, Context, Result};
+use plotters::coord::Shift;
 use plotters::prelude::*;
 use serde_json::Value;
 use std::fmt::Write;
@@ -358,63 +359,70 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
     )
     .unwrap();
     for corner in corners {
-        writeln!(out, "## {}\n", corner.name).unwrap();
+        corner_section(&mut out, corner);
+    }
+    signoff_items(&mut out, items);
+    out
+}
+
+fn corner_section(out: &mut String, corner: &Corner) {
+    writeln!(out, "## {}\n", corner.name).unwrap();
+    writeln!(
+        out,
+        "| Arcs | Delay points | Delay median (%) | Slew points | Slew median (%) |"
+    )
+    .unwrap();
+    writeln!(out, "| --- | ---: | ---: | ---: | ---: |").unwrap();
+    for class in ARC_CLASSES {
+        let delay = histogram(&errors_of(&corner.entries, class, Quantity::Delay));
+        let slew = histogram(&errors_of(&corner.entries, class, Quantity::Transition));
         writeln!(
             out,
-            "| Arcs | Delay points | Delay median (%) | Slew points | Slew median (%) |"
+            "| {} | {} | {} | {} | {} |",
+            class.label(),
+            delay.points,
+            percent(delay.median),
+            slew.points,
+            percent(slew.median)
         )
         .unwrap();
-        writeln!(out, "| --- | ---: | ---: | ---: | ---: |").unwrap();
-        for class in ARC_CLASSES {
-            let delay = histogram(&errors_of(&corner.entries, class, Quantity::Delay));
-            let slew = histogram(&errors_of(&corner.entries, class, Quantity::Transition));
+    }
+    let magnitudes: Vec<f64> = corner
+        .entries
+        .iter()
+        .map(|entry| entry.error.abs())
+        .collect();
+    writeln!(
+        out,
+        "\nOver all {} points, the median magnitude of the error is {} %.\n",
+        magnitudes.len(),
+        percent(median(&magnitudes))
+    )
+    .unwrap();
+    for class in ARC_CLASSES {
+        for quantity in QUANTITIES {
+            let found = histogram(&errors_of(&corner.entries, class, quantity));
             writeln!(
                 out,
-                "| {} | {} | {} | {} | {} |",
+                "### {}, {}, {}\n",
+                corner.name,
                 class.label(),
-                delay.points,
-                percent(delay.median),
-                slew.points,
-                percent(slew.median)
+                quantity_label(quantity)
             )
             .unwrap();
-        }
-        let magnitudes: Vec<f64> = corner
-            .entries
-            .iter()
-            .map(|entry| entry.error.abs())
-            .collect();
-        writeln!(
-            out,
-            "\nOver all {} points, the median magnitude of the error is {} %.\n",
-            magnitudes.len(),
-            percent(median(&magnitudes))
-        )
-        .unwrap();
-        for class in ARC_CLASSES {
-            for quantity in QUANTITIES {
-                let found = histogram(&errors_of(&corner.entries, class, quantity));
-                writeln!(
-                    out,
-                    "### {}, {}, {}\n",
-                    corner.name,
-                    class.label(),
-                    quantity_label(quantity)
-                )
-                .unwrap();
-                match found.median {
-                    Some(middle) => {
-                        writeln!(out, "{} points, median {middle:.2} %.\n", found.points).unwrap();
-                        text_histogram(&mut out, &found);
-                        writeln!(out).unwrap();
-                    }
-                    None => {
-                        writeln!(out, "The reference file has no point of this class.\n").unwrap()
-                    }
+            match found.median {
+                Some(middle) => {
+                    writeln!(out, "{} points, median {middle:.2} %.\n", found.points).unwrap();
+                    text_histogram(out, &found);
+                    writeln!(out).unwrap();
                 }
+                None => writeln!(out, "The reference file has no point of this class.\n").unwrap(),
             }
         }
     }
+}
+
+fn signoff_items(out: &mut String, items: &[ArcItem]) {
     writeln!(out, "## Tables against signoff's ngspice\n").unwrap();
     writeln!(
         out,
@@ -445,7 +453,6 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
         )
         .unwrap();
     }
-    out
 }
 
 // PLOTS
@@ -486,85 +493,105 @@ pub fn draw(path: &Path, corner: &str, quantity: Quantity, entries: &[Entry]) ->
         .titled(&title, ("sans-serif", 30))
         .map_err(plot_error)?;
     for (area, class) in body.split_evenly((2, 2)).iter().zip(ARC_CLASSES) {
-        let found = histogram(&errors_of(entries, class, quantity));
-        let Some(middle) = found.median else {
-            area.draw_text(
-                &format!("{}: no points in the reference file", class.label()),
-                &("sans-serif", 22).into_text_style(area),
-                (60, 40),
-            )
-            .map_err(plot_error)?;
-            continue;
-        };
-        let fullest = found.counts.iter().copied().max().unwrap_or(0).max(1);
-        let caption = format!(
-            "{}, {} points, median {middle:.2} %",
-            class.label(),
-            found.points
-        );
-        let mut chart = ChartBuilder::on(area)
-            .caption(caption, ("sans-serif", 22))
-            .margin(16)
-            .x_label_area_size(50)
-            .y_label_area_size(70)
-            .build_cartesian_2d(
-                LOWEST as f64..highest() as f64,
-                0..fullest + fullest / 10 + 1,
-            )
-            .map_err(plot_error)?;
-        chart
-            .configure_mesh()
-            .disable_x_mesh()
-            .light_line_style(WHITE)
-            .x_labels(7)
-            .x_label_formatter(&|value| format!("{value:.0}"))
-            .x_desc("relative error (%)")
-            .y_desc("table points")
-            .label_style(("sans-serif", 16))
-            .draw()
-            .map_err(plot_error)?;
-        chart
-            .draw_series(
-                found
-                    .counts
-                    .iter()
-                    .enumerate()
-                    .filter(|(_, &count)| count > 0)
-                    .map(|(index, &count)| {
-                        Rectangle::new(
-                            [
-                                (lower_edge(index) as f64 + 0.04, 0),
-                                (lower_edge(index + 1) as f64 - 0.04, count),
-                            ],
-                            BLUE.mix(0.6).filled(),
-                        )
-                    }),
-            )
-            .map_err(plot_error)?;
-        if (LOWEST as f64..highest() as f64).contains(&middle) {
-            chart
-                .draw_series([PathElement::new(
-                    vec![(middle, 0), (middle, fullest)],
-                    RED.stroke_width(2),
-                )])
-                .map_err(plot_error)?;
-        }
-        let outside = format!(
-            "{} below {LOWEST} %, {} at or above {} %",
-            found.below,
-            found.above,
-            highest()
-        );
-        area.draw_text(
-            &outside,
-            &("sans-serif", 16).into_text_style(area),
-            (100, 50),
-        )
-        .map_err(plot_error)?;
+        draw_class(area, class, quantity, entries)?;
     }
     root.present()
         .map_err(plot_error)
         .with_context(|| format!("writing {}", path.display()))
+}
+
+fn draw_class(
+    area: &DrawingArea<BitMapBackend, Shift>,
+    class: ArcClass,
+    quantity: Quantity,
+    entries: &[Entry],
+) -> Result<()> {
+    let found = histogram(&errors_of(entries, class, quantity));
+    let Some(middle) = found.median else {
+        area.draw_text(
+            &format!("{}: no points in the reference file", class.label()),
+            &("sans-serif", 22).into_text_style(area),
+            (60, 40),
+        )
+        .map_err(plot_error)?;
+        return Ok(());
+    };
+    let caption = format!(
+        "{}, {} points, median {middle:.2} %",
+        class.label(),
+        found.points
+    );
+    draw_bars(area, &found, middle, caption)?;
+    let outside = format!(
+        "{} below {LOWEST} %, {} at or above {} %",
+        found.below,
+        found.above,
+        highest()
+    );
+    area.draw_text(
+        &outside,
+        &("sans-serif", 16).into_text_style(area),
+        (100, 50),
+    )
+    .map_err(plot_error)?;
+    Ok(())
+}
+
+fn draw_bars(
+    area: &DrawingArea<BitMapBackend, Shift>,
+    found: &Histogram,
+    middle: f64,
+    caption: String,
+) -> Result<()> {
+    let fullest = found.counts.iter().copied().max().unwrap_or(0).max(1);
+    let mut chart = ChartBuilder::on(area)
+        .caption(caption, ("sans-serif", 22))
+        .margin(16)
+        .x_label_area_size(50)
+        .y_label_area_size(70)
+        .build_cartesian_2d(
+            LOWEST as f64..highest() as f64,
+            0..fullest + fullest / 10 + 1,
+        )
+        .map_err(plot_error)?;
+    chart
+        .configure_mesh()
+        .disable_x_mesh()
+        .light_line_style(WHITE)
+        .x_labels(7)
+        .x_label_formatter(&|value| format!("{value:.0}"))
+        .x_desc("relative error (%)")
+        .y_desc("table points")
+        .label_style(("sans-serif", 16))
+        .draw()
+        .map_err(plot_error)?;
+    chart
+        .draw_series(
+            found
+                .counts
+                .iter()
+                .enumerate()
+                .filter(|(_, &count)| count > 0)
+                .map(|(index, &count)| {
+                    Rectangle::new(
+                        [
+                            (lower_edge(index) as f64 + 0.04, 0),
+                            (lower_edge(index + 1) as f64 - 0.04, count),
+                        ],
+                        BLUE.mix(0.6).filled(),
+                    )
+                }),
+        )
+        .map_err(plot_error)?;
+    if (LOWEST as f64..highest() as f64).contains(&middle) {
+        chart
+            .draw_series([PathElement::new(
+                vec![(middle, 0), (middle, fullest)],
+                RED.stroke_width(2),
+            )])
+            .map_err(plot_error)?;
+    }
+    Ok(())
 }
 
 // STEP
