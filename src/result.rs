@@ -38,7 +38,7 @@ impl Edge {
         }
     }
 
-    // The forced-ramp decks name an output edge up or down.
+    // forced-ramp direction
     pub fn direction(self) -> &'static str {
         match self {
             Edge::Rise => "up",
@@ -187,7 +187,7 @@ impl PointCheck {
     }
 }
 
-// Greatest share of the bound, first point on a tie.
+// greatest ratio, first on a tie
 pub fn worst(checks: &[PointCheck]) -> Result<&PointCheck> {
     greatest(checks, PointCheck::ratio, "error ratio")
 }
@@ -300,7 +300,7 @@ impl EdgeResult {
     }
 }
 
-// Table cells still above REFINE_TOLERANCE once the refinement has spent its added points
+// cells left above REFINE_TOLERANCE after refinement
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct CoarseTable {
     pub quantity: Quantity,
@@ -419,8 +419,7 @@ impl fmt::Display for FailedRun {
     }
 }
 
-// Counts and the failed-run list of one run of the flow. Every failed or
-// refused run is listed through `list`.
+// Every failed or refused run is listed through `list` and nowhere else.
 #[derive(Clone, Debug, Default)]
 pub struct RunLog {
     stats: RunStats,

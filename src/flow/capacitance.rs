@@ -65,6 +65,8 @@ fn capacitances(
         deck: out_deck,
     });
     let outcomes = context.run(&jobs);
+
+    // read every run
     let pin_caps = read_pin_caps(&outcomes, &owners, vdd)?;
 
     let last = outcomes
@@ -79,7 +81,7 @@ fn capacitances(
     Ok((pin_caps, output_caps, jobs.len()))
 }
 
-// One deck per input and side state, with the pin that owns it
+// one deck per input and side state
 fn pin_cap_jobs(
     options: &Options,
     cell: &CellDef,
@@ -127,7 +129,7 @@ fn read_pin_caps(outcomes: &[Outcome], owners: &[String], vdd: f64) -> Result<Ve
     Ok(pin_caps)
 }
 
-// Charge over swing of one input, on its rising ramp and on its falling one.
+// charge over swing, per input ramp
 pub fn pin_charge(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<(f64, f64)> {
     let rise = -measure(measures, deck::CHARGE_RISE)? / vdd;
     let fall = measure(measures, deck::CHARGE_FALL)? / vdd;
@@ -137,7 +139,7 @@ pub fn pin_charge(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<(f64, f6
     Ok((rise, fall))
 }
 
-// Per output: the mean up and down capacitance, and one value per forced state.
+// per output: mean up, mean down, each forced state
 pub fn output_node_caps(
     measures: &BTreeMap<String, f64>,
     ramps: &[deck::ForceRamp],

@@ -340,16 +340,19 @@ pub(crate) struct FamilyResult {
     pub(crate) proof_runs: usize,
 }
 
+// FAMILY STEPS
 pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
     let sides = work.side_states()?;
     let mut runs_on: Vec<usize> = sides.chosen.values().copied().collect();
     runs_on.sort_unstable();
     runs_on.dedup();
 
+    // anchors and fit
     let points = anchor_points(work.index_1.len(), work.index_2.len());
     let (anchor_values, anchor_runs) = work.anchors(&runs_on, &points)?;
     let mut edges = work.fit(&sides, &anchor_values)?;
 
+    // written grid and proof
     let written = work.written_grid(&edges);
     for result in &mut edges {
         work.coarse(result, &written)?;

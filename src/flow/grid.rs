@@ -40,9 +40,9 @@ pub(crate) fn on_index(index: &[f64], value: f64) -> Option<usize> {
         .position(|x| (x - value).abs() <= 1e-9 * value.abs().max(1e-30))
 }
 
+// WRITTEN GRID
 impl FamilyWork<'_> {
-    // The kit grid plus every point where bilinear reading would leave the model by
-    // more than REFINE_TOLERANCE, over every fitted edge of the family.
+    // kit grid plus refined points of every fitted edge
     pub(crate) fn written_grid(&self, edges: &[EdgeResult]) -> (Vec<f64>, Vec<f64>) {
         let mut added_1 = Vec::new();
         let mut added_2 = Vec::new();

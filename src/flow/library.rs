@@ -61,7 +61,7 @@ pub fn liberty_cell(
     }))
 }
 
-// Mean over side states, per edge, and the mean of the two
+// mean over side states, per edge
 fn input_capacitance(cell: &CellDef, result: &CellResult, pin: &PinDef) -> Result<(f64, f64, f64)> {
     let caps = result
         .pin_caps
@@ -186,7 +186,7 @@ pub fn library_path(build: &Path, corner: &str) -> PathBuf {
         .join(format!("busarc_{corner}.lib"))
 }
 
-// Every file and folder that a run at this corner writes.
+// outputs of one corner
 pub fn outputs(build: &Path, corner: &str) -> Vec<PathBuf> {
     let mut paths = vec![
         library_path(build, corner),

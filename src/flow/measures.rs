@@ -23,9 +23,7 @@ pub(crate) fn pair(values: &Values, key: &(String, Edge)) -> Result<(f64, f64)> 
     }
 }
 
-// Rails before each edge and at the stop time, then one (delay, transition)
-// pair per output edge. The measure names come from the cell table, so a deck
-// that drops one fails.
+// The measure names come from the cell table, so a deck that drops one fails.
 pub fn edge_values(
     measures: &BTreeMap<String, f64>,
     cell: &CellDef,
@@ -53,6 +51,8 @@ pub fn edge_values(
             bail!("{name} = {value:.4} V: output had not settled within {}% of VDD of its {rail} rail at the stop time", RAIL_SHARE * 100.0);
         }
     }
+
+    // delay and transition per output edge
     let mut values = BTreeMap::new();
     for output in &family.outputs {
         for edge in EDGES {

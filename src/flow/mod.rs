@@ -34,11 +34,14 @@ pub fn characterise(options: &Options) -> Result<Summary> {
     let staging = open_staging(&options.build, &options.corner.name)?;
     check_cell_list(&options.cells)?;
     let context = Session::open(options)?;
+
+    // every cell checked before the first run
     let mut checked = Vec::new();
     for name in &options.cells {
         checked.push(check_cell(&context, options, context.table.get(name)?)?);
     }
 
+    // cells in the order asked
     let mut cells = Vec::new();
     let mut checks = Vec::new();
     let mut written = Vec::new();
@@ -89,6 +92,7 @@ pub fn characterise_cell(
     let mut result = CellResult::new(&cell.name, &options.corner.name, index_1, index_2);
     let mut checks = Vec::new();
 
+    // families, then the cell's capacitances
     let family_templates = std::mem::take(&mut templates.families);
     for (family_index, (grid, template)) in grids.into_iter().zip(family_templates).enumerate() {
         let work = FamilyWork::new(context, cell, family_index, &setting, template, grid);

@@ -7,6 +7,7 @@ use crate::result::{FailedRun, RunLog};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
+// SESSION
 #[derive(Clone, Debug)]
 pub struct Options {
     pub root: PathBuf,
@@ -137,6 +138,7 @@ pub(crate) fn setting<'a>(
     }
 }
 
+// REQUEST CHECKS
 pub fn check_cell_list(cells: &[String]) -> Result<()> {
     if cells.is_empty() {
         bail!("no cell asked for");

@@ -6,6 +6,7 @@ use crate::liberty;
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::Path;
 
+// KIT GRID
 pub(crate) type Grid = (Vec<f64>, Vec<f64>);
 
 pub(crate) fn kit_grid(
@@ -109,6 +110,7 @@ pub(crate) fn kit_grids(context: &Session, options: &Options, cell: &CellDef) ->
     Ok(grids)
 }
 
+// TEMPLATES
 pub struct Templates {
     pub families: Vec<Template>,
     pub pin_cap: Template,
@@ -195,7 +197,7 @@ pub struct CheckedCell {
     pub(crate) templates: Templates,
 }
 
-// The cell's decks and cell-table indexes, refused before any of its runs.
+// decks and indexes before any run
 pub fn check_cell(context: &Session, options: &Options, cell: &CellDef) -> Result<CheckedCell> {
     let netlist = read_netlist(&options.build, &cell.name)?;
     check_ports(
