@@ -1,6 +1,7 @@
-use crate::cell::{CellTable, Timeline};
-use crate::report::median;
+use crate::cell::CellTable;
+use crate::result::{median, ArcClass, Quantity, ARC_CLASSES, QUANTITIES};
 use anyhow::{anyhow, bail, Context, Result};
+use plotters::coord::Shift;
 use plotters::prelude::*;
 use serde_json::Value;
 use std::fmt::Write;
@@ -15,55 +16,20 @@ pub const LOWEST: i64 = -15;
 pub const BINS: usize = 30;
 pub const BAR_WIDTH: usize = 50;
 
-// CLASSES
+// ARC_CLASSES
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Class {
-    FlopClock,
-    LatchEnable,
-    LatchData,
-    ClockGate,
-}
-
-pub const CLASSES: [Class; 4] = [
-    Class::FlopClock,
-    Class::LatchEnable,
-    Class::LatchData,
-    Class::ClockGate,
-];
-
-impl Class {
-    pub fn label(self) -> &'static str {
-        match self {
-            Class::FlopClock => "flop clock arcs",
-            Class::LatchEnable => "latch enable arcs",
-            Class::LatchData => "latch data arcs",
-            Class::ClockGate => "clock-gate arcs",
-        }
-    }
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Quantity {
-    Delay,
-    Slew,
-}
-
-pub const QUANTITIES: [Quantity; 2] = [Quantity::Delay, Quantity::Slew];
-
-impl Quantity {
-    pub fn label(self) -> &'static str {
-        match self {
-            Quantity::Delay => "delay",
-            Quantity::Slew => "slew",
-        }
+// Signoff and the plots call the transition a slew.
+pub fn quantity_label(quantity: Quantity) -> &'static str {
+    match quantity {
+        Quantity::Delay => "delay",
+        Quantity::Transition => "slew",
     }
 }
 
 pub fn table_quantity(table: &str) -> Result<Quantity> {
     match table {
         "cell_rise" | "cell_fall" => Ok(Quantity::Delay),
-        "rise_transition" | "fall_transition" => Ok(Quantity::Slew),
+        "rise_transition" | "fall_transition" => Ok(Quantity::Transition),
         _ => bail!("table {table} is not cell_rise, cell_fall, rise_transition or fall_transition"),
     }
 }
@@ -74,7 +40,7 @@ pub fn arc_class(
     cell: &str,
     arc: &str,
     timing_type: Option<&str>,
-) -> Result<Class> {
+) -> Result<ArcClass> {
     let definition = cells.get(cell)?;
     let (related, output) = arc
         .split_once('-')
@@ -94,12 +60,7 @@ pub fn arc_class(
             );
         }
     }
-    Ok(match family.timeline {
-        Timeline::Flop => Class::FlopClock,
-        Timeline::LatchGate => Class::LatchEnable,
-        Timeline::Combinational if definition.clock_gate.is_some() => Class::ClockGate,
-        Timeline::Combinational => Class::LatchData,
-    })
+    Ok(ArcClass::of(definition, family))
 }
 
 // REFERENCE ROWS
@@ -110,7 +71,7 @@ pub fn relative_error(own: f64, kit: f64) -> f64 {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Entry {
-    pub class: Class,
+    pub class: ArcClass,
     pub quantity: Quantity,
     pub error: f64,
 }
@@ -228,7 +189,7 @@ pub fn histogram(errors: &[f64]) -> Histogram {
     found
 }
 
-pub fn errors_of(entries: &[Entry], class: Class, quantity: Quantity) -> Vec<f64> {
+pub fn errors_of(entries: &[Entry], class: ArcClass, quantity: Quantity) -> Vec<f64> {
     entries
         .iter()
         .filter(|entry| entry.class == class && entry.quantity == quantity)
@@ -250,7 +211,7 @@ pub fn bar(count: usize, fullest: usize) -> String {
 pub struct ArcItem {
     pub name: String,
     pub corner: String,
-    pub class: Class,
+    pub class: ArcClass,
     pub quantity: Quantity,
     pub table: f64,
     pub ngspice: (f64, f64),
@@ -303,7 +264,7 @@ fn arc_item(
     };
     let quantity = match quantity {
         "delay" => Quantity::Delay,
-        "slew" => Quantity::Slew,
+        "slew" => Quantity::Transition,
         _ => bail!("quantity {quantity} is not delay or slew"),
     };
     if !matches!(edge, "rise" | "fall") {
@@ -398,63 +359,70 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
     )
     .unwrap();
     for corner in corners {
-        writeln!(out, "## {}\n", corner.name).unwrap();
+        corner_section(&mut out, corner);
+    }
+    signoff_items(&mut out, items);
+    out
+}
+
+fn corner_section(out: &mut String, corner: &Corner) {
+    writeln!(out, "## {}\n", corner.name).unwrap();
+    writeln!(
+        out,
+        "| Arcs | Delay points | Delay median (%) | Slew points | Slew median (%) |"
+    )
+    .unwrap();
+    writeln!(out, "| --- | ---: | ---: | ---: | ---: |").unwrap();
+    for class in ARC_CLASSES {
+        let delay = histogram(&errors_of(&corner.entries, class, Quantity::Delay));
+        let slew = histogram(&errors_of(&corner.entries, class, Quantity::Transition));
         writeln!(
             out,
-            "| Arcs | Delay points | Delay median (%) | Slew points | Slew median (%) |"
+            "| {} | {} | {} | {} | {} |",
+            class.label(),
+            delay.points,
+            percent(delay.median),
+            slew.points,
+            percent(slew.median)
         )
         .unwrap();
-        writeln!(out, "| --- | ---: | ---: | ---: | ---: |").unwrap();
-        for class in CLASSES {
-            let delay = histogram(&errors_of(&corner.entries, class, Quantity::Delay));
-            let slew = histogram(&errors_of(&corner.entries, class, Quantity::Slew));
+    }
+    let magnitudes: Vec<f64> = corner
+        .entries
+        .iter()
+        .map(|entry| entry.error.abs())
+        .collect();
+    writeln!(
+        out,
+        "\nOver all {} points, the median magnitude of the error is {} %.\n",
+        magnitudes.len(),
+        percent(median(&magnitudes))
+    )
+    .unwrap();
+    for class in ARC_CLASSES {
+        for quantity in QUANTITIES {
+            let found = histogram(&errors_of(&corner.entries, class, quantity));
             writeln!(
                 out,
-                "| {} | {} | {} | {} | {} |",
+                "### {}, {}, {}\n",
+                corner.name,
                 class.label(),
-                delay.points,
-                percent(delay.median),
-                slew.points,
-                percent(slew.median)
+                quantity_label(quantity)
             )
             .unwrap();
-        }
-        let magnitudes: Vec<f64> = corner
-            .entries
-            .iter()
-            .map(|entry| entry.error.abs())
-            .collect();
-        writeln!(
-            out,
-            "\nOver all {} points, the median magnitude of the error is {} %.\n",
-            magnitudes.len(),
-            percent(median(&magnitudes))
-        )
-        .unwrap();
-        for class in CLASSES {
-            for quantity in QUANTITIES {
-                let found = histogram(&errors_of(&corner.entries, class, quantity));
-                writeln!(
-                    out,
-                    "### {}, {}, {}\n",
-                    corner.name,
-                    class.label(),
-                    quantity.label()
-                )
-                .unwrap();
-                match found.median {
-                    Some(middle) => {
-                        writeln!(out, "{} points, median {middle:.2} %.\n", found.points).unwrap();
-                        text_histogram(&mut out, &found);
-                        writeln!(out).unwrap();
-                    }
-                    None => {
-                        writeln!(out, "The reference file has no point of this class.\n").unwrap()
-                    }
+            match found.median {
+                Some(middle) => {
+                    writeln!(out, "{} points, median {middle:.2} %.\n", found.points).unwrap();
+                    text_histogram(out, &found);
+                    writeln!(out).unwrap();
                 }
+                None => writeln!(out, "The reference file has no point of this class.\n").unwrap(),
             }
         }
     }
+}
+
+fn signoff_items(out: &mut String, items: &[ArcItem]) {
     writeln!(out, "## Tables against signoff's ngspice\n").unwrap();
     writeln!(
         out,
@@ -485,7 +453,6 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
         )
         .unwrap();
     }
-    out
 }
 
 // PLOTS
@@ -508,7 +475,10 @@ fn plot_error<E: std::fmt::Display>(error: E) -> anyhow::Error {
 }
 
 pub fn plot_path(out: &Path, corner: &str, quantity: Quantity) -> PathBuf {
-    out.join(format!("histogram_{corner}_{}.png", quantity.label()))
+    out.join(format!(
+        "histogram_{corner}_{}.png",
+        quantity_label(quantity)
+    ))
 }
 
 pub fn draw(path: &Path, corner: &str, quantity: Quantity, entries: &[Entry]) -> Result<()> {
@@ -517,91 +487,111 @@ pub fn draw(path: &Path, corner: &str, quantity: Quantity, entries: &[Entry]) ->
     let root = root.margin(12, 0, 0, 0);
     let title = format!(
         "{corner}, {}: relative error against the kit (%)",
-        quantity.label()
+        quantity_label(quantity)
     );
     let body = root
         .titled(&title, ("sans-serif", 30))
         .map_err(plot_error)?;
-    for (area, class) in body.split_evenly((2, 2)).iter().zip(CLASSES) {
-        let found = histogram(&errors_of(entries, class, quantity));
-        let Some(middle) = found.median else {
-            area.draw_text(
-                &format!("{}: no points in the reference file", class.label()),
-                &("sans-serif", 22).into_text_style(area),
-                (60, 40),
-            )
-            .map_err(plot_error)?;
-            continue;
-        };
-        let fullest = found.counts.iter().copied().max().unwrap_or(0).max(1);
-        let caption = format!(
-            "{}, {} points, median {middle:.2} %",
-            class.label(),
-            found.points
-        );
-        let mut chart = ChartBuilder::on(area)
-            .caption(caption, ("sans-serif", 22))
-            .margin(16)
-            .x_label_area_size(50)
-            .y_label_area_size(70)
-            .build_cartesian_2d(
-                LOWEST as f64..highest() as f64,
-                0..fullest + fullest / 10 + 1,
-            )
-            .map_err(plot_error)?;
-        chart
-            .configure_mesh()
-            .disable_x_mesh()
-            .light_line_style(WHITE)
-            .x_labels(7)
-            .x_label_formatter(&|value| format!("{value:.0}"))
-            .x_desc("relative error (%)")
-            .y_desc("table points")
-            .label_style(("sans-serif", 16))
-            .draw()
-            .map_err(plot_error)?;
-        chart
-            .draw_series(
-                found
-                    .counts
-                    .iter()
-                    .enumerate()
-                    .filter(|(_, &count)| count > 0)
-                    .map(|(index, &count)| {
-                        Rectangle::new(
-                            [
-                                (lower_edge(index) as f64 + 0.04, 0),
-                                (lower_edge(index + 1) as f64 - 0.04, count),
-                            ],
-                            BLUE.mix(0.6).filled(),
-                        )
-                    }),
-            )
-            .map_err(plot_error)?;
-        if (LOWEST as f64..highest() as f64).contains(&middle) {
-            chart
-                .draw_series([PathElement::new(
-                    vec![(middle, 0), (middle, fullest)],
-                    RED.stroke_width(2),
-                )])
-                .map_err(plot_error)?;
-        }
-        let outside = format!(
-            "{} below {LOWEST} %, {} at or above {} %",
-            found.below,
-            found.above,
-            highest()
-        );
-        area.draw_text(
-            &outside,
-            &("sans-serif", 16).into_text_style(area),
-            (100, 50),
-        )
-        .map_err(plot_error)?;
+    for (area, class) in body.split_evenly((2, 2)).iter().zip(ARC_CLASSES) {
+        draw_class(area, class, quantity, entries)?;
     }
     root.present()
         .map_err(plot_error)
         .with_context(|| format!("writing {}", path.display()))
+}
+
+fn draw_class(
+    area: &DrawingArea<BitMapBackend, Shift>,
+    class: ArcClass,
+    quantity: Quantity,
+    entries: &[Entry],
+) -> Result<()> {
+    let found = histogram(&errors_of(entries, class, quantity));
+    let Some(middle) = found.median else {
+        area.draw_text(
+            &format!("{}: no points in the reference file", class.label()),
+            &("sans-serif", 22).into_text_style(area),
+            (60, 40),
+        )
+        .map_err(plot_error)?;
+        return Ok(());
+    };
+    let caption = format!(
+        "{}, {} points, median {middle:.2} %",
+        class.label(),
+        found.points
+    );
+    draw_bars(area, &found, middle, caption)?;
+    let outside = format!(
+        "{} below {LOWEST} %, {} at or above {} %",
+        found.below,
+        found.above,
+        highest()
+    );
+    area.draw_text(
+        &outside,
+        &("sans-serif", 16).into_text_style(area),
+        (100, 50),
+    )
+    .map_err(plot_error)?;
+    Ok(())
+}
+
+fn draw_bars(
+    area: &DrawingArea<BitMapBackend, Shift>,
+    found: &Histogram,
+    middle: f64,
+    caption: String,
+) -> Result<()> {
+    let fullest = found.counts.iter().copied().max().unwrap_or(0).max(1);
+    let mut chart = ChartBuilder::on(area)
+        .caption(caption, ("sans-serif", 22))
+        .margin(16)
+        .x_label_area_size(50)
+        .y_label_area_size(70)
+        .build_cartesian_2d(
+            LOWEST as f64..highest() as f64,
+            0..fullest + fullest / 10 + 1,
+        )
+        .map_err(plot_error)?;
+    chart
+        .configure_mesh()
+        .disable_x_mesh()
+        .light_line_style(WHITE)
+        .x_labels(7)
+        .x_label_formatter(&|value| format!("{value:.0}"))
+        .x_desc("relative error (%)")
+        .y_desc("table points")
+        .label_style(("sans-serif", 16))
+        .draw()
+        .map_err(plot_error)?;
+    chart
+        .draw_series(
+            found
+                .counts
+                .iter()
+                .enumerate()
+                .filter(|(_, &count)| count > 0)
+                .map(|(index, &count)| {
+                    Rectangle::new(
+                        [
+                            (lower_edge(index) as f64 + 0.04, 0),
+                            (lower_edge(index + 1) as f64 - 0.04, count),
+                        ],
+                        BLUE.mix(0.6).filled(),
+                    )
+                }),
+        )
+        .map_err(plot_error)?;
+    if (LOWEST as f64..highest() as f64).contains(&middle) {
+        chart
+            .draw_series([PathElement::new(
+                vec![(middle, 0), (middle, fullest)],
+                RED.stroke_width(2),
+            )])
+            .map_err(plot_error)?;
+    }
+    Ok(())
 }
 
 // STEP
@@ -688,7 +678,7 @@ mod tests {
     // -4, a ratio 0.04, and dividing by our own value 3.85.
     #[test]
     fn median_by_a_second_route() {
-        let errors = errors_of(&case_entries(), Class::FlopClock, Quantity::Delay);
+        let errors = errors_of(&case_entries(), ArcClass::FlopClock, Quantity::Delay);
         assert_eq!(errors.len(), 5);
         let found = histogram(&errors);
         let middle = found.median.unwrap();
@@ -725,7 +715,7 @@ mod tests {
         assert_eq!(bin(1.9999999), Bin::At(16));
         assert_eq!(bin(0.0), Bin::At(15));
         assert_eq!(bin(-1e-12), Bin::At(14));
-        let slews = errors_of(&case_entries(), Class::FlopClock, Quantity::Slew);
+        let slews = errors_of(&case_entries(), ArcClass::FlopClock, Quantity::Transition);
         assert_eq!(
             slews.iter().map(|&error| bin(error)).collect::<Vec<_>>(),
             [Bin::At(17), Bin::At(16)]
@@ -745,28 +735,32 @@ mod tests {
         let cells = cells();
         assert_eq!(
             arc_class(&cells, "sg13g2_dfrbp_1", "CLK-Q_N", Some("rising_edge")).unwrap(),
-            Class::FlopClock
+            ArcClass::FlopClock
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_sdfrbpq_1", "CLK-Q", None).unwrap(),
-            Class::FlopClock
+            ArcClass::FlopClock
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_dllrq_1", "GATE_N-Q", Some("falling_edge")).unwrap(),
-            Class::LatchEnable
+            ArcClass::LatchEnable
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_dlhq_1", "D-Q", Some("combinational")).unwrap(),
-            Class::LatchData
+            ArcClass::LatchData
         );
         assert_eq!(
             arc_class(&cells, "sg13g2_slgcp_1", "CLK-GCLK", Some("combinational")).unwrap(),
-            Class::ClockGate
+            ArcClass::ClockGate
         );
-        let classes: Vec<Class> = case_entries().iter().map(|entry| entry.class).collect();
+        let classes: Vec<ArcClass> = case_entries().iter().map(|entry| entry.class).collect();
         assert_eq!(
             &classes[7..],
-            [Class::LatchEnable, Class::LatchData, Class::ClockGate]
+            [
+                ArcClass::LatchEnable,
+                ArcClass::LatchData,
+                ArcClass::ClockGate
+            ]
         );
     }
 
@@ -928,11 +922,11 @@ mod tests {
         assert_eq!(items.len(), 2);
         assert_eq!(
             (items[0].class, items[0].quantity),
-            (Class::FlopClock, Quantity::Delay)
+            (ArcClass::FlopClock, Quantity::Delay)
         );
         assert_eq!(
             (items[1].class, items[1].quantity, items[1].ngspice),
-            (Class::LatchData, Quantity::Slew, (50.0, 60.0))
+            (ArcClass::LatchData, Quantity::Transition, (50.0, 60.0))
         );
         assert_eq!(
             read_arc_items(&path, &cells(), &["tt".to_string(), "ss".to_string()])

@@ -1,26 +1,15 @@
 use crate::cell::CellTable;
 use crate::files;
-use crate::flow::{CellResult, EdgeResult, Summary, REFINE_MAX_ADDED, REFINE_TOLERANCE};
 use crate::kit::kit_corner;
-use crate::prove::{self, PointCheck, Quantity};
+use crate::prove::{self, bound};
+use crate::result::{
+    mean, median, summarize, worst, CellResult, EdgeResult, PointCheck, PointKind, Quantity,
+    Summary, REFINE_MAX_ADDED, REFINE_TOLERANCE,
+};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
-
-pub fn median(values: &[f64]) -> Option<f64> {
-    let mut sorted: Vec<f64> = values.iter().copied().filter(|v| v.is_finite()).collect();
-    if sorted.is_empty() || sorted.len() != values.len() {
-        return None;
-    }
-    sorted.sort_by(|a, b| a.partial_cmp(b).unwrap());
-    let middle = sorted.len() / 2;
-    Some(if sorted.len() % 2 == 0 {
-        0.5 * (sorted[middle - 1] + sorted[middle])
-    } else {
-        sorted[middle]
-    })
-}
 
 pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
     fitted / node
@@ -44,7 +33,7 @@ pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
     let slew = delays.iter().map(|c| c.slew).fold(f64::INFINITY, f64::min);
     let mut row: Vec<(f64, f64)> = delays
         .iter()
-        .filter(|c| c.slew == slew && c.kind != prove::PointKind::Between)
+        .filter(|c| c.slew == slew && c.kind != PointKind::Between)
         .map(|c| (c.load, c.measured))
         .collect();
     row.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
@@ -62,76 +51,97 @@ pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
 pub fn misses(summary: &Summary) -> Vec<(String, String)> {
     let mut rows = Vec::new();
     for cell in &summary.cells {
-        for arc in cell.arcs.iter().filter(|a| !a.passed) {
-            rows.push((
-                format!("{}/{}/{}", cell.cell, cell.corner, arc.arc),
-                format!("left out: {}", arc.reason),
-            ));
-        }
-        if !cell.arcs.iter().any(|a| a.passed) {
-            rows.push((
-                format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner),
-                "no arc passed the proof".into(),
-            ));
-        }
-        for arc in &cell.arcs {
-            let coarse: Vec<String> = cell
-                .edges
-                .iter()
-                .filter(|edge| edge.arc == arc.arc)
-                .flat_map(|edge| {
-                    edge.coarse
-                        .iter()
-                        .filter(|table| table.cells > 0)
-                        .map(move |table| (edge, table))
-                })
-                .map(|(edge, table)| {
-                    format!(
-                        "{} {:?} keeps {} of {} cells above {}%, worst {:.2}%",
-                        edge.edge,
-                        table.quantity,
-                        table.cells,
-                        table.total,
-                        REFINE_TOLERANCE * 100.0,
-                        table.worst * 100.0
-                    )
-                })
-                .collect();
-            if !coarse.is_empty() {
-                rows.push((format!("refine:{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("after refinement with at most {REFINE_MAX_ADDED} added points per edge and quantity, {}", coarse.join("; "))));
-            }
-        }
+        arc_misses(cell, &mut rows);
+        refine_misses(cell, &mut rows);
         for edge in &cell.edges {
-            let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
-            if let (Some(stage), Some(slope)) =
-                (edge.stage, slope_resistance(&summary.checks, &name))
-            {
-                if (stage.r0 / slope - 1.0).abs() > R0_TOLERANCE {
-                    rows.push((
-                        format!("r0:{}/{}/{}/{}", cell.cell, cell.corner, edge.arc, edge.edge),
-                        format!("fitted R0 {:.0} ohm against {slope:.0} ohm from the slope of the direct runs", stage.r0),
-                    ));
-                }
-            }
-            if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
-                if !cp_within(stage.cp, node) {
-                    rows.push((
-                        format!(
-                            "cp:{}/{}/{}/{}",
-                            cell.cell, cell.corner, edge.arc, edge.edge
-                        ),
-                        format!(
-                            "fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}",
-                            stage.cp * 1e15,
-                            node * 1e15,
-                            stage.cp / node
-                        ),
-                    ));
-                }
-            }
+            edge_misses(&summary.checks, cell, edge, &mut rows);
         }
     }
     rows
+}
+
+fn arc_misses(cell: &CellResult, rows: &mut Vec<(String, String)>) {
+    for arc in cell.arcs.iter().filter(|a| !a.passed) {
+        rows.push((
+            format!("{}/{}/{}", cell.cell, cell.corner, arc.arc),
+            format!("left out: {}", arc.reason),
+        ));
+    }
+    if !cell.arcs.iter().any(|a| a.passed) {
+        rows.push((
+            format!("busarc:liberty:{}/{}/present", cell.cell, cell.corner),
+            "no arc passed the proof".into(),
+        ));
+    }
+}
+
+fn refine_misses(cell: &CellResult, rows: &mut Vec<(String, String)>) {
+    for arc in &cell.arcs {
+        let coarse: Vec<String> = cell
+            .edges
+            .iter()
+            .filter(|edge| edge.arc == arc.arc)
+            .flat_map(|edge| {
+                edge.coarse
+                    .iter()
+                    .filter(|table| table.cells > 0)
+                    .map(move |table| (edge, table))
+            })
+            .map(|(edge, table)| {
+                format!(
+                    "{} {:?} keeps {} of {} cells above {}%, worst {:.2}%",
+                    edge.edge,
+                    table.quantity,
+                    table.cells,
+                    table.total,
+                    REFINE_TOLERANCE * 100.0,
+                    table.worst * 100.0
+                )
+            })
+            .collect();
+        if !coarse.is_empty() {
+            rows.push((format!("refine:{}/{}/{}", cell.cell, cell.corner, arc.arc), format!("after refinement with at most {REFINE_MAX_ADDED} added points per edge and quantity, {}", coarse.join("; "))));
+        }
+    }
+}
+
+fn edge_misses(
+    checks: &[PointCheck],
+    cell: &CellResult,
+    edge: &EdgeResult,
+    rows: &mut Vec<(String, String)>,
+) {
+    let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
+    if let (Some(stage), Some(slope)) = (edge.stage, slope_resistance(checks, &name)) {
+        if (stage.r0 / slope - 1.0).abs() > R0_TOLERANCE {
+            rows.push((
+                format!(
+                    "r0:{}/{}/{}/{}",
+                    cell.cell, cell.corner, edge.arc, edge.edge
+                ),
+                format!(
+                    "fitted R0 {:.0} ohm against {slope:.0} ohm from the slope of the direct runs",
+                    stage.r0
+                ),
+            ));
+        }
+    }
+    if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
+        if !cp_within(stage.cp, node) {
+            rows.push((
+                format!(
+                    "cp:{}/{}/{}/{}",
+                    cell.cell, cell.corner, edge.arc, edge.edge
+                ),
+                format!(
+                    "fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}",
+                    stage.cp * 1e15,
+                    node * 1e15,
+                    stage.cp / node
+                ),
+            ));
+        }
+    }
 }
 
 pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
@@ -369,42 +379,48 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
         ));
     }
     let missed_keys: BTreeSet<&str> = missed.iter().map(|(key, _)| key.as_str()).collect();
+    let stale = |key: &str| listed.contains(key) && !missed_keys.contains(key);
     for cell in &summary.cells {
-        for arc in &cell.arcs {
-            let key = format!("{}/{}/{}", cell.cell, cell.corner, arc.arc);
-            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                problems.push(format!("{key} passed but still stands in signoff/pending"));
-            }
-            let key = format!("refine:{key}");
-            if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                problems.push(format!(
-                    "{key} has no table cell above {}% but still stands in signoff/pending",
-                    REFINE_TOLERANCE * 100.0
-                ));
-            }
-        }
-        for edge in &cell.edges {
-            for check in ["cp", "r0"] {
-                let key = format!(
-                    "{check}:{}/{}/{}/{}",
-                    cell.cell, cell.corner, edge.arc, edge.edge
-                );
-                if listed.contains(key.as_str()) && !missed_keys.contains(key.as_str()) {
-                    if edge.stage.is_none() {
-                        problems.push(format!("{key} stands in signoff/pending, but the edge has no fit, so its comparison did not run"));
-                    } else {
-                        problems.push(format!(
-                            "{key} is within tolerance but still stands in signoff/pending"
-                        ));
-                    }
-                }
-            }
-        }
+        stale_rows(cell, &stale, &mut problems);
     }
     if !problems.is_empty() {
         bail!("pending list out of step:\n  {}", problems.join("\n  "));
     }
     Ok(())
+}
+
+// Own rows of this corner whose check now passes
+fn stale_rows(cell: &CellResult, stale: &dyn Fn(&str) -> bool, problems: &mut Vec<String>) {
+    for arc in &cell.arcs {
+        let key = format!("{}/{}/{}", cell.cell, cell.corner, arc.arc);
+        if stale(&key) {
+            problems.push(format!("{key} passed but still stands in signoff/pending"));
+        }
+        let key = format!("refine:{key}");
+        if stale(&key) {
+            problems.push(format!(
+                "{key} has no table cell above {}% but still stands in signoff/pending",
+                REFINE_TOLERANCE * 100.0
+            ));
+        }
+    }
+    for edge in &cell.edges {
+        for check in ["cp", "r0"] {
+            let key = format!(
+                "{check}:{}/{}/{}/{}",
+                cell.cell, cell.corner, edge.arc, edge.edge
+            );
+            if stale(&key) {
+                if edge.stage.is_none() {
+                    problems.push(format!("{key} stands in signoff/pending, but the edge has no fit, so its comparison did not run"));
+                } else {
+                    problems.push(format!(
+                        "{key} is within tolerance but still stands in signoff/pending"
+                    ));
+                }
+            }
+        }
+    }
 }
 
 // REPORT
@@ -418,7 +434,7 @@ fn between_counts(summary: &Summary) -> String {
     for check in summary
         .checks
         .iter()
-        .filter(|c| c.kind == prove::PointKind::Between && c.quantity == Quantity::Delay)
+        .filter(|c| c.kind == PointKind::Between && c.quantity == Quantity::Delay)
     {
         *per_edge.entry(check.arc.as_str()).or_default() += 1;
     }
@@ -441,11 +457,7 @@ fn coarse_cells(edge: &EdgeResult) -> String {
         .coarse
         .iter()
         .map(|table| {
-            let name = if table.quantity == Quantity::Delay {
-                "delay"
-            } else {
-                "transition"
-            };
+            let name = table.quantity.name();
             if table.cells == 0 {
                 format!("{name} 0 of {}", table.total)
             } else {
@@ -461,11 +473,11 @@ fn coarse_cells(edge: &EdgeResult) -> String {
     parts.join(", ")
 }
 
-fn class_of<'a>(cell: &'a CellResult, arc: &str) -> &'a str {
+fn class_of(cell: &CellResult, arc: &str) -> &'static str {
     cell.arcs
         .iter()
         .find(|a| a.arc == arc)
-        .map(|a| a.class.as_str())
+        .map(|a| a.class.label())
         .unwrap_or("unclassed arcs")
 }
 
@@ -481,6 +493,17 @@ pub fn render(summary: &Summary) -> Result<String> {
         )?,
     }
 
+    render_runs(&mut out, summary)?;
+    render_side_states(&mut out, summary)?;
+    render_stats(&mut out, summary)?;
+    render_proof(&mut out, summary)?;
+    render_classes(&mut out, summary)?;
+    render_capacitance(&mut out, summary)?;
+    render_misses(&mut out, summary)?;
+    Ok(out)
+}
+
+fn render_runs(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "## Runs\n")?;
     writeln!(out, "| Cell | Families | Anchor decks (shared by the family's tables) | Side-state decks | Full sweep per table | Proof decks | Capacitance decks |")?;
     writeln!(out, "| --- | --- | --- | --- | --- | --- | --- |")?;
@@ -497,7 +520,10 @@ pub fn render(summary: &Summary) -> Result<String> {
             cell.cap_runs
         )?;
     }
+    Ok(())
+}
 
+fn render_side_states(out: &mut String, summary: &Summary) -> Result<()> {
     let searched: Vec<_> = summary
         .cells
         .iter()
@@ -537,6 +563,10 @@ pub fn render(summary: &Summary) -> Result<String> {
             )?;
         }
     }
+    Ok(())
+}
+
+fn render_stats(out: &mut String, summary: &Summary) -> Result<()> {
     let stats = &summary.stats;
     let cpu = median(&stats.cpu_seconds)
         .map(|m| format!("{m:.2} s"))
@@ -550,7 +580,10 @@ pub fn render(summary: &Summary) -> Result<String> {
         stats.refused,
         stats.cpu_seconds.iter().sum::<f64>().abs()
     )?;
+    Ok(())
+}
 
+fn render_proof(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "## Proof\n")?;
     writeln!(
         out,
@@ -568,61 +601,57 @@ pub fn render(summary: &Summary) -> Result<String> {
     )?;
     for cell in &summary.cells {
         for edge in &cell.edges {
-            let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
-            let mine: Vec<PointCheck> = summary
-                .checks
-                .iter()
-                .filter(|c| c.arc == name)
-                .cloned()
-                .collect();
-            let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
-            let (cp, node, ratio) = match (edge.stage, edge.cp_node) {
-                (Some(stage), Some(node)) => (
-                    format!("{:.3} fF", stage.cp * 1e15),
-                    format!("{:.3} fF", node * 1e15),
-                    format!("{:.2}", stage.cp / node),
-                ),
-                (Some(stage), None) => (
-                    format!("{:.3} fF", stage.cp * 1e15),
-                    "not measured".into(),
-                    "none".into(),
-                ),
-                _ => ("no fit".into(), "".into(), "".into()),
-            };
-            let fitted_r0 = edge
-                .stage
-                .map(|s| format!("{:.0} ohm", s.r0))
-                .unwrap_or_default();
-            let slope_r0 = slope_resistance(&summary.checks, &name)
-                .map(|r| format!("{r:.0} ohm"))
-                .unwrap_or_else(|| "none".into());
-            let quantity_worst = |quantity: Quantity| -> String {
-                let list: Vec<PointCheck> = mine
-                    .iter()
-                    .filter(|c| c.quantity == quantity)
-                    .cloned()
-                    .collect();
-                prove::worst(&list)
-                    .map(|w| format!("{:.2}", w.ratio()))
-                    .unwrap_or_else(|_| "none".into())
-            };
-            let point = prove::worst(&mine)
-                .map(|w| {
-                    format!(
-                        "{} at {:.1} ps, {:.1} fF: {:.2} ps against {:.2} ps",
-                        if w.quantity == Quantity::Delay {
-                            "delay"
-                        } else {
-                            "transition"
-                        },
-                        w.slew * 1e12,
-                        w.load * 1e15,
-                        w.predicted * 1e12,
-                        w.measured * 1e12
-                    )
-                })
-                .unwrap_or_else(|_| "none".into());
-            writeln!(
+            proof_row(out, summary, cell, edge)?;
+        }
+    }
+    Ok(())
+}
+
+fn proof_row(
+    out: &mut String,
+    summary: &Summary,
+    cell: &CellResult,
+    edge: &EdgeResult,
+) -> Result<()> {
+    let name = format!("{}/{}/{}", cell.cell, edge.arc, edge.edge);
+    let mine: Vec<PointCheck> = summary
+        .checks
+        .iter()
+        .filter(|c| c.arc == name)
+        .cloned()
+        .collect();
+    let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
+    let (cp, node, ratio) = cp_columns(edge);
+    let fitted_r0 = edge
+        .stage
+        .map(|s| format!("{:.0} ohm", s.r0))
+        .unwrap_or_default();
+    let slope_r0 = slope_resistance(&summary.checks, &name)
+        .map(|r| format!("{r:.0} ohm"))
+        .unwrap_or_else(|| "none".into());
+    let quantity_worst = |quantity: Quantity| -> String {
+        let list: Vec<PointCheck> = mine
+            .iter()
+            .filter(|c| c.quantity == quantity)
+            .cloned()
+            .collect();
+        worst(&list)
+            .map(|w| format!("{:.2}", w.ratio()))
+            .unwrap_or_else(|_| "none".into())
+    };
+    let point = worst(&mine)
+        .map(|w| {
+            format!(
+                "{} at {:.1} ps, {:.1} fF: {:.2} ps against {:.2} ps",
+                w.quantity.name(),
+                w.slew * 1e12,
+                w.load * 1e15,
+                w.predicted * 1e12,
+                w.measured * 1e12
+            )
+        })
+        .unwrap_or_else(|_| "none".into());
+    writeln!(
                 out,
                 "| {name} | {} | {} | {} | {} | {point} | {} | {} | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
                 if written { "yes" } else { "no" },
@@ -633,9 +662,26 @@ pub fn render(summary: &Summary) -> Result<String> {
                 mine.len(),
                 coarse_cells(edge)
             )?;
-        }
-    }
+    Ok(())
+}
 
+fn cp_columns(edge: &EdgeResult) -> (String, String, String) {
+    match (edge.stage, edge.cp_node) {
+        (Some(stage), Some(node)) => (
+            format!("{:.3} fF", stage.cp * 1e15),
+            format!("{:.3} fF", node * 1e15),
+            format!("{:.2}", stage.cp / node),
+        ),
+        (Some(stage), None) => (
+            format!("{:.3} fF", stage.cp * 1e15),
+            "not measured".into(),
+            "none".into(),
+        ),
+        _ => ("no fit".into(), "".into(), "".into()),
+    }
+}
+
+fn render_classes(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "\n## Arc classes\n")?;
     writeln!(
         out,
@@ -661,14 +707,17 @@ pub fn render(summary: &Summary) -> Result<String> {
         }
     }
     for (class, quantity, list) in &classes {
-        let summary = prove::summarize(list)?;
+        let summary = summarize(list)?;
         writeln!(
             out,
             "| {class} | {quantity:?} | {} | {:.2} | {:.2} |",
             summary.count, summary.worst_ratio, summary.median_ratio
         )?;
     }
+    Ok(())
+}
 
+fn render_capacitance(out: &mut String, summary: &Summary) -> Result<()> {
     writeln!(out, "\n## Capacitance\n")?;
     writeln!(
         out,
@@ -680,7 +729,6 @@ pub fn render(summary: &Summary) -> Result<String> {
             let all: Vec<f64> = caps.rise.iter().chain(&caps.fall).copied().collect();
             let low = all.iter().copied().fold(f64::INFINITY, f64::min);
             let high = all.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-            let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
             writeln!(
                 out,
                 "| {} | {} | {:.3} fF | {:.3} fF | {:.3} to {:.3} fF |",
@@ -693,7 +741,10 @@ pub fn render(summary: &Summary) -> Result<String> {
             )?;
         }
     }
+    Ok(())
+}
 
+fn render_misses(out: &mut String, summary: &Summary) -> Result<()> {
     let misses = misses(summary);
     writeln!(out, "\n## Misses\n")?;
     if misses.is_empty() {
@@ -708,7 +759,7 @@ pub fn render(summary: &Summary) -> Result<String> {
             writeln!(out, "- {failed}")?;
         }
     }
-    Ok(out)
+    Ok(())
 }
 
 pub fn report_paths(dir: &Path, corner: &str) -> [std::path::PathBuf; 2] {
@@ -716,6 +767,38 @@ pub fn report_paths(dir: &Path, corner: &str) -> [std::path::PathBuf; 2] {
         dir.join(format!("{corner}.json")),
         dir.join(format!("{corner}.md")),
     ]
+}
+
+fn csv_field(text: &str) -> String {
+    if text.contains([',', '"', '\n']) {
+        format!("\"{}\"", text.replace('"', "\"\""))
+    } else {
+        text.to_string()
+    }
+}
+
+// Every checked point of a corner, in picoseconds and against its bound.
+pub fn write_errors(path: &Path, checks: &[PointCheck]) -> Result<()> {
+    let mut text = String::from(
+        "arc,quantity,kind,slew_ns,load_pf,predicted_ps,measured_ps,error_ps,bound_ps,ratio\n",
+    );
+    for check in checks {
+        writeln!(
+            text,
+            "{},{},{},{:.6},{:.6},{:.4},{:.4},{:.4},{:.4},{:.5}",
+            csv_field(&check.arc),
+            check.quantity.name(),
+            check.kind.name(),
+            check.slew * 1e9,
+            check.load * 1e12,
+            check.predicted * 1e12,
+            check.measured * 1e12,
+            (check.predicted - check.measured) * 1e12,
+            bound(check.measured) * 1e12,
+            check.ratio()
+        )?;
+    }
+    files::write_atomic(path, text)
 }
 
 // Every number stands as a number: a value that serde would write as null
@@ -763,7 +846,7 @@ pub fn read(path: &Path) -> Result<Summary> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::flow::{ArcResult, CoarseTable, EdgeResult, RunStats};
+    use crate::result::{ArcGroup, ArcResult, CoarseTable, Edge, EdgeResult, RunStats};
     use crate::stage::Stage;
     use std::collections::BTreeMap;
 
@@ -792,7 +875,7 @@ mod tests {
         let edge = EdgeResult {
             arc: "CLK->Q".into(),
             output: "Q".into(),
-            edge: "rise".into(),
+            edge: Edge::Rise,
             side: String::new(),
             side_delays: vec![],
             anchors: Vec::new(),
@@ -818,7 +901,7 @@ mod tests {
         };
         let arc = ArcResult {
             family: "clk".into(),
-            class: "edge arcs".into(),
+            class: ArcGroup::Edge,
             arc: "CLK->Q".into(),
             output: "Q".into(),
             related_pin: "CLK".into(),
@@ -862,7 +945,7 @@ mod tests {
         PointCheck {
             arc: "x/CLK->Q/rise".into(),
             quantity: Quantity::Delay,
-            kind: prove::PointKind::Grid,
+            kind: PointKind::Grid,
             slew,
             load,
             predicted: measured,
@@ -956,7 +1039,7 @@ mod tests {
 
         // between points counted from the proof, per arc edge
         let between = |arc: &str, slew: f64| PointCheck {
-            kind: prove::PointKind::Between,
+            kind: PointKind::Between,
             arc: arc.into(),
             ..delay(2e-15, 1e-10, slew)
         };
@@ -967,16 +1050,6 @@ mod tests {
         ];
         let text = render(&small).unwrap();
         assert!(text.contains("(1 or 2 per arc edge)"), "{text}");
-    }
-
-    #[test]
-    fn median_in_both_orders() {
-        assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
-        assert_eq!(median(&[1.0, 2.0, 3.0]), Some(2.0));
-        assert_eq!(median(&[4.0, 1.0]), Some(2.5));
-        assert_eq!(median(&[1.0, 4.0]), Some(2.5));
-        assert_eq!(median(&[]), None);
-        assert_eq!(median(&[1.0, f64::NAN]), None);
     }
 
     #[test]
@@ -1393,5 +1466,32 @@ mod tests {
         std::fs::write(dir.join("tt.json"), &text[..text.len() / 2]).unwrap();
         assert!(read(&dir.join("tt.json")).is_err());
         assert!(read(&dir.join("none.json")).is_err());
+    }
+
+    #[test]
+    fn csv_has_header_and_units() {
+        let path = std::env::temp_dir().join(format!("prove-{}.csv", std::process::id()));
+        let check = PointCheck {
+            arc: "sg13g2_dfrbp_1/CLK->Q/rise".to_string(),
+            quantity: Quantity::Delay,
+            kind: PointKind::Grid,
+            slew: 0.1e-9,
+            load: 10e-15,
+            predicted: 104e-12,
+            measured: 100e-12,
+        };
+        write_errors(&path, &[check]).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(
+            lines[0],
+            "arc,quantity,kind,slew_ns,load_pf,predicted_ps,measured_ps,error_ps,bound_ps,ratio"
+        );
+        assert_eq!(
+            lines[1],
+            "sg13g2_dfrbp_1/CLK->Q/rise,delay,grid,0.100000,0.010000,104.0000,100.0000,4.0000,5.0000,0.80000"
+        );
     }
 }

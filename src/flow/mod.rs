@@ -1,0 +1,113 @@
+mod capacitance;
+mod family;
+mod grid;
+mod library;
+mod measures;
+mod proof;
+mod session;
+mod templates;
+
+pub use capacitance::{output_node_caps, pin_charge};
+pub use family::{slowest, SIDE_TIE};
+pub use grid::between;
+pub use library::{liberty_cell, library_path, open_staging, outputs, publish, staging_folder};
+pub use measures::{edge_values, measure, Values, RAIL_SHARE};
+pub use session::{check_cell_list, check_request, thresholds, Options, Session};
+pub use templates::{check_between, check_cell, CheckedCell, Templates};
+
+use crate::cell::CellDef;
+use crate::kit::write_cell_netlists;
+use crate::result::{CellResult, PointCheck, Summary};
+use anyhow::Result;
+use capacitance::cell_capacitances;
+use family::{characterise_family, FamilyWork};
+use library::library_text;
+use session::setting;
+
+pub fn write_netlists(options: &Options) -> Result<()> {
+    write_cell_netlists(&options.build, &options.kit, &options.cells)
+}
+
+// Input is checked before the earlier outputs go, so a refused command loses nothing.
+// A swap cut short by a kill is settled first, whatever the input.
+pub fn characterise(options: &Options) -> Result<Summary> {
+    let staging = open_staging(&options.build, &options.corner.name)?;
+    check_cell_list(&options.cells)?;
+    let context = Session::open(options)?;
+
+    // every cell checked before the first run
+    let mut checked = Vec::new();
+    for name in &options.cells {
+        checked.push(check_cell(&context, options, context.table.get(name)?)?);
+    }
+
+    // cells in the order asked
+    let mut cells = Vec::new();
+    let mut checks = Vec::new();
+    let mut written = Vec::new();
+    for (name, checked) in options.cells.iter().zip(checked) {
+        let cell = context.table.get(name)?;
+        eprintln!("characterising {name} at {}", options.corner.name);
+        let (result, mine) = characterise_cell(&context, options, cell, checked)?;
+        if context.log.borrow().failed_runs().is_empty() {
+            if let Some(lib_cell) = liberty_cell(&context, cell, &result)? {
+                written.push(lib_cell);
+            }
+        }
+        cells.push(result);
+        checks.extend(mine);
+    }
+
+    // A run that could not measure writes no library, as its command fails.
+    let failed_runs = context.log.borrow().failed_runs().to_vec();
+    let library = if written.is_empty() || !failed_runs.is_empty() {
+        None
+    } else {
+        Some(library_text(&context, options, written)?)
+    };
+    let summary = Summary {
+        corner: options.corner.name.clone(),
+        library: None,
+        cells,
+        checks,
+        stats: context.log.borrow().stats().clone(),
+        failed_runs,
+    };
+    publish(staging, &options.build, summary, library)
+}
+
+pub fn characterise_cell(
+    context: &Session,
+    options: &Options,
+    cell: &CellDef,
+    checked: CheckedCell,
+) -> Result<(CellResult, Vec<PointCheck>)> {
+    let CheckedCell {
+        netlist,
+        grids,
+        mut templates,
+    } = checked;
+    let setting = setting(context, options, &netlist);
+    let (index_1, index_2) = grids[0].clone();
+    let mut result = CellResult::new(&cell.name, &options.corner.name, index_1, index_2);
+    let mut checks = Vec::new();
+
+    // families, then the cell's capacitances
+    let family_templates = std::mem::take(&mut templates.families);
+    for (family_index, (grid, template)) in grids.into_iter().zip(family_templates).enumerate() {
+        let work = FamilyWork::new(context, cell, family_index, &setting, template, grid);
+        let done = characterise_family(work)?;
+        result.anchor_runs += done.anchor_runs;
+        result.side_runs += done.side_runs;
+        result.proof_runs += done.proof_runs;
+        result.edges.extend(done.edges);
+        result.arcs.extend(done.arcs);
+        result
+            .written
+            .insert(cell.family[family_index].name.clone(), done.written);
+        checks.extend(done.checks);
+    }
+
+    cell_capacitances(context, options, cell, &setting, &templates, &mut result);
+    Ok((result, checks))
+}
