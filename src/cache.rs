@@ -105,7 +105,7 @@ fn parse_entry(text: &str, key: &str, deck: &str) -> Result<Run> {
         bail!("stored values are not finite");
     }
 
-    // every measure the deck asks for, and no other
+    // asked measures, no others
     let wanted: BTreeSet<String> = ngspice::expected_measures(deck).into_iter().collect();
     let missing: Vec<&str> = wanted
         .iter()

@@ -179,8 +179,8 @@ pub fn control(expression: &str) -> Result<Control> {
 }
 
 // ANCHORS
-// Eight fixed (slew index, load index) points: the four corners, the middle,
-// the middle slew at the smallest load, and the second load at both slew ends.
+
+// Eight fixed (slew, load) index points
 pub fn anchor_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
     let (last_slew, last_load) = (slews - 1, loads - 1);
     let (mid_slew, mid_load) = (slews / 2, loads / 2);
@@ -306,6 +306,8 @@ impl CellDef {
             self.validate_family(family)
                 .with_context(|| format!("{name}: family {}", family.name))?;
         }
+
+        // one family per arc
         let arcs = self.family.iter().flat_map(|family| {
             family
                 .outputs
@@ -315,6 +317,8 @@ impl CellDef {
         if let Some(arc) = repeated(arcs) {
             bail!("{name}: arc {arc} is measured by two families");
         }
+
+        // output capacitance side
         let driven = self.output_cap_pins().context("output_cap")?;
         self.check_side(&self.output_cap.side, &driven)
             .with_context(|| format!("{name}: output_cap"))?;

@@ -15,10 +15,9 @@ fn live() -> MutexGuard<'static, BTreeSet<libc::pid_t>> {
 }
 
 // START
-// The child gets SIGKILL when the thread that started it ends, which covers a
-// busarc ended by SIGKILL. The signal follows the thread and not the process,
-// so the starting thread must wait for its own child. `keep` stays open across
-// exec, so a folder lock held on it lasts as long as the child does.
+
+// The child gets SIGKILL when its starting thread ends (not the process), so that
+// thread must wait for it. `keep` stays open across exec to hold the folder lock.
 pub fn spawn(command: &mut Command, keep: Option<RawFd>) -> std::io::Result<Child> {
     let parent = std::process::id() as libc::pid_t;
     unsafe {
@@ -42,7 +41,7 @@ pub fn spawn(command: &mut Command, keep: Option<RawFd>) -> std::io::Result<Chil
         });
     }
 
-    // listed under the lock, so no child starts after an interrupt's sweep
+    // Spawn under the list lock to avoid a child that starts after the interrupt sweep.
     let mut live = live();
     let child = command.spawn()?;
     live.insert(child.id() as libc::pid_t);
@@ -50,8 +49,8 @@ pub fn spawn(command: &mut Command, keep: Option<RawFd>) -> std::io::Result<Chil
 }
 
 // WAIT
-// wait4 gives the CPU time of this one child, which RUSAGE_CHILDREN cannot
-// when several workers run at once.
+
+// Use wait4 for the CPU time, because RUSAGE_CHILDREN mixes in the other workers.
 pub fn wait(child: Child) -> Result<(ExitStatus, f64)> {
     let pid = child.id() as libc::pid_t;
     loop {
@@ -92,10 +91,9 @@ pub fn wait(child: Child) -> Result<(ExitStatus, f64)> {
 }
 
 // SIGNALS
-// SIGINT and SIGTERM are blocked in every thread and taken by one watcher,
-// which ends the listed children and exits with 128 plus the signal number.
-// Call it before any other thread starts, because threads inherit the mask.
-// std clears the mask again in every child it starts.
+
+// Call this before any other thread starts, because threads inherit the signal
+// mask. std clears the mask again in each child.
 pub fn end_on_signals() -> Result<()> {
     let mut set: libc::sigset_t = unsafe { std::mem::zeroed() };
     unsafe {
@@ -199,7 +197,7 @@ mod tests {
         assert!(spawn(&mut Command::new("/nonexistent/ngspice"), None).is_err());
     }
 
-    // Without an interrupt a failed wait still comes back to the caller.
+    // error returned without an interrupt
     #[test]
     fn child_reaped_elsewhere_is_an_error() {
         let child = spawn(&mut Command::new("true"), None).unwrap();

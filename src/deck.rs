@@ -40,7 +40,6 @@ pub struct FlopTimes {
 }
 
 // TIMELINES
-// Each stimulus waits until the previous output has settled.
 
 // Clear, capture one, capture zero
 pub fn flop_times(ramp: f64, window: &Window) -> FlopTimes {
@@ -121,6 +120,7 @@ pub fn toggle_times(ramp: f64, window: &Window) -> ToggleTimes {
 }
 
 // THRESHOLDS
+
 // Percent of VDD
 #[derive(Clone, Debug, PartialEq)]
 pub struct Thresholds {
@@ -279,7 +279,7 @@ pub fn edge_name(rises: bool) -> &'static str {
     }
 }
 
-// Read each output just before its edge. A run whose output is not at the other rail fails.
+// other rail before each edge
 pub fn rail_measure(output: &str, edge: &MeasuredEdge, rises: bool) -> String {
     format!(
         "{}_{}_{}",
@@ -367,6 +367,7 @@ pub fn plan(cell: &CellDef, family: &Family, ramp: f64, load: f64) -> Plan {
 }
 
 pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) -> String {
+    // rail and timing measures per edge
     let mut rails = vec!["* rails before each measured edge".to_string()];
     let mut timing = Vec::new();
     for edge in edges {
@@ -404,6 +405,7 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
     rails.push(String::new());
     rails.extend(timing);
 
+    // outputs at the stop
     if let Some(last) = edges.last() {
         rails.push(String::new());
         rails.push("* outputs at the stop time".to_string());
@@ -525,6 +527,7 @@ pub fn timing_deck(
     let vdd = setting.corner.vdd;
     let plan = plan(cell, family, setting.thresholds.ramp(slew), load);
 
+    // instances and table point
     let mut values = common(setting);
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     values.insert(
@@ -542,6 +545,8 @@ pub fn timing_deck(
             side.state.clone()
         },
     );
+
+    // side and control levels
     values.insert("side_sources", side_sources(&side.state, vdd)?);
     if let Some(data) = &side.data {
         values.insert("data", data.clone());
@@ -556,6 +561,8 @@ pub fn timing_deck(
         values.insert("reset_on", on);
         values.insert("reset_off", off);
     }
+
+    // timeline and measures
     for &(name, end, start, length) in &plan.times {
         values.insert(name, seconds(start));
         values.insert(end, seconds(start + length));
@@ -584,6 +591,8 @@ pub fn pin_cap_deck(
 ) -> Result<String> {
     let levels = crate::cell::parse_state(state)?;
     let vdd = setting.corner.vdd;
+
+    // side sources
     let mut sources = Vec::new();
     for input in cell.inputs() {
         if input.name == pin {
@@ -603,6 +612,8 @@ pub fn pin_cap_deck(
             input.name
         ));
     }
+
+    // rise, hold, fall, hold
     let start = 1e-9;
     let hold = 2e-9;
     let mut values = common(setting);
@@ -625,11 +636,11 @@ pub fn pin_cap_deck(
 }
 
 // OUTPUT NODE CAPACITANCE
-// Each output is forced by a source through ramps of length T and 2T while the
-// cell holds it at one rail. The driver's own current scales with the ramp
-// length and the capacitive charge does not. With q the integral of the source
-// current, C = (q(2T) - 2 q(T)) / swing on a rising ramp and the negative of
-// that on a falling one.
+
+// Each output is forced through ramps of length T and 2T while the cell holds it
+// at one rail. The driver current scales with the ramp length and the capacitive
+// charge does not, so with q the integral of the source current,
+// C = (q(2T) - 2 q(T)) / swing on a rising ramp and the negative on a falling one.
 pub const FORCE_STATES: [&str; 2] = ["reset", "set"];
 
 #[derive(Clone, Debug, PartialEq)]
@@ -702,12 +713,15 @@ pub fn output_cap_deck(
     let (forces, measures) = force_sources(&outputs, &ramps, vdd);
     state_pins(cell, vdd, &mut values)?;
 
+    // set edge ahead of its ramps
     let set_edge = ramps
         .iter()
         .find(|r| r.state == "set")
         .map(|r| r.start)
         .unwrap_or(end)
         - 2e-9;
+
+    // instance and timeline
     let mut connected: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     connected.extend(outputs.iter().map(|(name, _)| name.clone()));
     values.insert("instances", instance(setting.netlist, &connected, "dut"));

@@ -67,10 +67,10 @@ fn shift(from: &Path, to: &Path) -> Result<bool> {
 }
 
 // STAGING
-// A run writes its outputs under one folder inside the build folder and swaps
-// them in at its end. The subfolders of the staging folder tell how far a swap
-// got: `new` holds the staged set, `earlier` the outputs moved aside, and `new`
-// becomes `going` once every earlier output is aside.
+
+// The subfolders record how far a swap got, so that a killed run can be settled.
+// `new` holds the staged set, `earlier` the outputs moved aside, and `new` becomes
+// `going` once every earlier output is aside.
 const NEW: &str = "new";
 const EARLIER: &str = "earlier";
 const GOING: &str = "going";
@@ -129,8 +129,7 @@ impl Staging {
         Ok(self.folder.join(part).join(self.relative(path)?))
     }
 
-    // Where a file meant for `path` is written until the swap. The path must be
-    // a target or lie inside one, since nothing else is swapped in.
+    // staged location of a target
     pub fn path(&self, path: &Path) -> Result<PathBuf> {
         if !self.targets.iter().any(|target| path.starts_with(target)) {
             bail!(
@@ -163,8 +162,6 @@ impl Staging {
         Ok(Some(leftover))
     }
 
-    // Earlier outputs aside, new ones in, earlier ones removed. A step that
-    // fails undoes the steps before it.
     pub fn swap(self) -> Result<()> {
         let new = self.folder.join(NEW);
         if let Err(error) = std::fs::create_dir_all(&new) {
@@ -175,7 +172,7 @@ impl Staging {
             ));
         }
 
-        // EARLIER ASIDE
+        // earlier outputs aside
         let mut aside = Vec::new();
         for target in &self.targets {
             match self
@@ -188,7 +185,7 @@ impl Staging {
             }
         }
 
-        // NEW IN PLACE
+        // new outputs in place
         let going = self.folder.join(GOING);
         if let Err(error) = std::fs::rename(&new, &going) {
             let error = anyhow::Error::new(error).context(format!(
@@ -210,11 +207,13 @@ impl Staging {
             }
         }
 
+        // earlier outputs removed
         self.clear()
             .context("the new outputs are in place, but the earlier ones are not all removed")
     }
 
     fn undo(&self, error: anyhow::Error, placed: &[&PathBuf], aside: &[&PathBuf]) -> anyhow::Error {
+        // placed outputs back to staging
         let mut stuck = Vec::new();
         for target in placed {
             if let Err(undone) = self
@@ -230,6 +229,8 @@ impl Staging {
                 stuck.push(format!("moving {} back: {undone}", going.display()));
             }
         }
+
+        // earlier outputs back
         for target in aside {
             if let Err(undone) = self
                 .inside(EARLIER, target)
@@ -238,6 +239,7 @@ impl Staging {
                 stuck.push(format!("{undone:#}"));
             }
         }
+
         if !stuck.is_empty() {
             return error.context(format!(
                 "cannot swap in the new outputs, and could not put every earlier one back ({}), so {} is kept as it stands",
@@ -270,7 +272,7 @@ impl Staging {
         remove_path(&self.folder.join(EARLIER))?;
         remove_path(&self.folder)?;
 
-        // the parent goes too once no other staging folder is left in it
+        // parent too, once empty
         if let Some(parent) = self.folder.parent().filter(|parent| *parent != self.base) {
             let _ = std::fs::remove_dir(parent);
         }
@@ -420,7 +422,7 @@ pub(crate) mod tests {
         assert_eq!(bench.read("report/tt.json").as_deref(), Some("new json"));
         assert_eq!(bench.read("lib/ss/a.lib").as_deref(), Some("other corner"));
 
-        // earlier outputs that the new set lacks go too
+        // outputs missing from the new set
         for gone in [
             "fit/tt/a.json",
             "report/tt.md",
@@ -478,8 +480,7 @@ pub(crate) mod tests {
         );
     }
 
-    // The report folder is a file, so its earlier outputs cannot go aside after
-    // the library and fit already have.
+    // A file in place of the report folder blocks the move aside after library and fit.
     #[test]
     fn swap_that_cannot_move_an_output_aside_puts_back() {
         let bench = Bench::new("aside");
@@ -502,8 +503,8 @@ pub(crate) mod tests {
         assert_eq!(snapshot(&bench.base), before);
     }
 
-    // A dangling link where the report folder goes reads as no earlier report, and
-    // the new report cannot be moved in after the library and fit already are.
+    // A dangling link in place of the report folder blocks the new report after
+    // library and fit are in.
     #[test]
     fn swap_that_fails_midway_puts_back() {
         let bench = Bench::new("midway");
@@ -557,7 +558,7 @@ pub(crate) mod tests {
         assert_eq!(leftover, Some(Leftover::Staged));
         assert_eq!(snapshot(&bench.base), before);
 
-        // killed with the library aside and the fit still in place
+        // killed with only the library aside
         let bench = Bench::new("killed-aside");
         let before = bench.earlier();
         bench.new_set(&bench.staging());
@@ -570,7 +571,7 @@ pub(crate) mod tests {
         assert_eq!(leftover, Some(Leftover::PutBack));
         assert_eq!(snapshot(&bench.base), before);
 
-        // killed with every earlier output aside and the library in place
+        // killed while placing the library
         let bench = Bench::new("killed-placing");
         bench.earlier();
         bench.new_set(&bench.staging());
@@ -602,7 +603,7 @@ pub(crate) mod tests {
             expected.map(|(path, text)| (bench.base.join(path), text.as_bytes().to_vec()))
         );
 
-        // an earlier output that cannot go back keeps the staging folder
+        // blocked put-back keeps the staging
         let bench = Bench::new("killed-blocked");
         bench.earlier();
         write_atomic(&bench.folder.join("earlier/lib/tt/a.lib"), "earlier lib").unwrap();

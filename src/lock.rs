@@ -37,7 +37,7 @@ impl Lock {
             return Ok(Held::Busy(holder.trim().to_string()));
         }
 
-        // holder's PID, for the message of the next one to try
+        // holder's PID for the next caller
         let written = file
             .set_len(0)
             .and_then(|_| file.rewind())

@@ -46,9 +46,8 @@ pub fn expected_measures(deck: &str) -> Vec<String> {
         .collect()
 }
 
-// A run fails on any error line, an aborted analysis, a failed measure, or a
-// measure that was asked for and not printed as a number.
 pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
+    // error lines
     for line in output.lines() {
         let lower = line.to_ascii_lowercase();
         if lower.contains("error")
@@ -59,6 +58,8 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
             bail!("ngspice reported: {}", line.trim());
         }
     }
+
+    // printed measures
     let wanted = expected_measures(deck);
     if wanted.is_empty() {
         bail!("deck asks for no measure");
@@ -85,6 +86,8 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
             bail!("measure {name} printed twice");
         }
     }
+
+    // measures never printed
     let missing: Vec<&String> = wanted
         .iter()
         .filter(|name| !measures.contains_key(*name))
@@ -103,8 +106,8 @@ pub fn parse_output(deck: &str, output: &str) -> Result<BTreeMap<String, f64>> {
 }
 
 // RUN
-// One ngspice at a time in `folder`, which holds the .spiceinit of the kit. A failed
-// deck and its log are kept under failed/ for the report.
+
+// One ngspice at a time per folder
 pub fn run(folder: &Path, deck: &str, key: &str) -> Result<Run> {
     run_holding(folder, deck, key, None)
 }
@@ -143,6 +146,7 @@ pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) ->
     read.with_context(|| format!("reading the output of ngspice in {}", folder.display()))?;
     let text = String::from_utf8_lossy(&output).into_owned();
 
+    // log and verdict
     let logged = std::fs::write(&log_path, &text)
         .with_context(|| format!("cannot write the deck log {}", log_path.display()));
     let parsed = if status.success() {
@@ -161,6 +165,8 @@ pub fn run_holding(folder: &Path, deck: &str, key: &str, lock: Option<&Lock>) ->
         (Err(error), Ok(())) => error,
         (Err(error), Err(unlogged)) => error.context(format!("{unlogged:#}")),
     };
+
+    // failed deck kept for the report
     Err(match keep_failed(folder, key, deck, &text) {
         Ok((kept_deck, kept_log)) => error.context(format!(
             "deck kept as {} and its log as {}",
@@ -304,8 +310,7 @@ mod tests {
         );
     }
 
-    // A log that cannot be written fails the run as a write, not as measures
-    // that were not printed.
+    // named as a write failure
     #[test]
     fn log_that_cannot_be_written_is_named() {
         let folder = scratch("log");
@@ -322,7 +327,7 @@ mod tests {
             "{error}"
         );
 
-        // a failed deck too: its own reason, the log named, deck and output kept
+        // failed deck, log named
         let deck = RC.replace("max v(b)", "when v(b)=5");
         let error = format!("{:#}", run(&folder, &deck, "k7").unwrap_err());
         assert!(
@@ -340,7 +345,7 @@ mod tests {
         assert!(std::fs::read_to_string(&log).unwrap().contains("top"));
     }
 
-    // Far more output than a pipe holds: read while ngspice runs, or it blocks.
+    // Read the output while ngspice runs, because it blocks once the pipe is full.
     #[test]
     fn long_output_is_read_whole() {
         let folder = scratch("long");

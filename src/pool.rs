@@ -59,7 +59,8 @@ impl Pool {
     }
 
     // WORKER FOLDERS
-    // Made on first use and locked for the lifetime of the pool
+
+    // made on first use, held locked
     fn prepare(&self, count: usize) -> Result<()> {
         let mut ready = self.ready.lock().unwrap();
         while ready.len() < count {
@@ -83,8 +84,8 @@ impl Pool {
     }
 
     // RUN
-    // Results come back in job order. A failed run is never cached and never
-    // turned into a number.
+
+    // outcomes in job order
     pub fn run(&self, jobs: &[Job]) -> Vec<Outcome> {
         let progress = Progress {
             done: AtomicUsize::new(0),
@@ -390,7 +391,7 @@ mod tests {
         );
         assert!(second.run(&jobs(1))[0].cached);
 
-        // retried for the reason given at lock::retake
+        // retried, see lock::retake
         drop(first);
         let freed = (0..200).any(|_| {
             let started = second.run(&jobs_from(1, 1))[0].result.is_ok();

@@ -5,6 +5,7 @@ use crate::deck::Thresholds;
 use crate::prove::bound;
 
 // CROSSING LEVELS
+
 // L = ln(1 / (1 - p)) after a share p of the swing, at the delay threshold and
 // at the two slew thresholds in the order that the output edge passes them.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -93,7 +94,7 @@ impl Stage {
 }
 
 pub fn crossing_time(q: f64, tau: f64, alpha: f64) -> f64 {
-    // A turn-on time at or below zero is a driver that is fully on at t_int.
+    // driver fully on at t_int
     if tau <= 0.0 {
         return q;
     }
@@ -368,6 +369,7 @@ impl Walk {
                 damped[k][k] += self.lambda * damping[k];
             }
 
+            // keep a lower, feasible step
             if let Some(step) = solve(damped, gradient.map(|g| -g)) {
                 let mut trial = self.params;
                 for k in 0..COUNT {
@@ -462,6 +464,7 @@ fn first_guess(anchors: &[Anchor], levels: Levels) -> Result<Stage> {
     };
     let span = high.load - low.load;
 
+    // drive and parasitic from that pair
     let r0 = (high.delay - low.delay) / span / levels.delay;
     if !positive(r0) {
         bail!(
@@ -596,10 +599,12 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit>
         load,
     };
 
+    // best of the descents
     let best = best_descent(&problem, smallest_load)?;
     let stage = problem.stage(&best.params);
     in_range(&best, &stage, slews)?;
 
+    // worst anchor miss
     let worst_ratio = problem
         .residuals(&best.params)
         .iter()

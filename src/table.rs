@@ -28,8 +28,7 @@ impl Table {
         Ok(self.cell_value(i, j, x, y))
     }
 
-    // Extend the edge interval past either end of an index, as OpenSTA reads a table.
-    // The flag marks a point that lay outside.
+    // Extrapolate from the edge interval as OpenSTA does, and flag a point outside.
     pub fn extended(&self, x: f64, y: f64) -> Result<(f64, bool)> {
         self.check_shape()?;
         if !x.is_finite() || !y.is_finite() {
@@ -110,10 +109,8 @@ fn interval(index: &[f64], value: f64, name: &str) -> Result<usize> {
     Ok(nearest_interval(index, value))
 }
 
-// Relative miss of bilinear reading against the model at the middle of each
-// cell's edges and at its centre, counted only where it passes the tolerance.
-// A centre miss goes to the axis whose edges miss more, so that a model curved
-// in one axis alone does not refine the other.
+// A centre miss is charged to the axis whose edges miss more, so that a model
+// curved in one axis alone does not refine the other.
 struct Misses {
     along_1: Vec<f64>, // worst counted miss per index_1 interval
     along_2: Vec<f64>,
@@ -147,6 +144,8 @@ fn misses(xs: &[f64], ys: &[f64], model: &dyn Fn(f64, f64) -> f64, tolerance: f6
                     0.0
                 }
             };
+
+            // edge midpoints, then centre
             let along_x = miss(xm, ys[j]).max(miss(xm, ys[j + 1]));
             let along_y = miss(xs[i], ym).max(miss(xs[i + 1], ym));
             let centre = miss(xm, ym);
@@ -197,6 +196,7 @@ pub fn refine(
         candidates.sort_by(|p, q| q.0.total_cmp(&p.0));
         candidates.truncate(max_added - added);
 
+        // midpoints into the indices
         added += candidates.len();
         for (_, is_x, midpoint) in candidates {
             if is_x {
