@@ -143,7 +143,7 @@ fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
     busarc::pool::check_workers(jobs).map_err(|error| error.to_string())
 }
 
-// One name of a comma list, with the spaces around it trimmed.
+// one name of a comma list
 fn parse_name(text: &str) -> std::result::Result<String, String> {
     match text.trim() {
         "" => Err("empty name in the list".to_string()),
@@ -192,7 +192,7 @@ fn characterise(options: &Options) -> Result<()> {
     Ok(())
 }
 
-// One busarc at a time writes a build folder.
+// one busarc per build folder
 fn hold_build(build: &Path) -> Result<Lock> {
     std::fs::create_dir_all(build).with_context(|| format!("creating {}", build.display()))?;
     Lock::take(
@@ -429,7 +429,7 @@ mod tests {
         assert!(error.to_string().contains(env!("CARGO_PKG_VERSION")));
     }
 
-    // The cell table names the cells that netlists may cut.
+    // cells from the cell table
     #[test]
     fn netlists_takes_only_its_own_options() {
         assert!(parse(&[

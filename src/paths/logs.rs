@@ -1,8 +1,7 @@
 use anyhow::{bail, Result};
 
-// Yosys prints "Warning:" and "ERROR:" lines, passes the lines of ABC on and ends with
-// a "Warnings: N unique messages" count. OpenSTA prints "Warning N:" and "Error N:".
-// Any line holding either word fails, whoever printed it.
+// Match the bare words, because Yosys, ABC and OpenSTA each format their
+// warnings and errors differently. Any line that holds either word fails.
 pub fn alarms(text: &str) -> Vec<(usize, &str)> {
     text.lines()
         .enumerate()

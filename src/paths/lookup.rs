@@ -8,8 +8,7 @@ pub struct Lookup {
     pub outside: bool,
 }
 
-// A point outside the grid is extrapolated from the nearest interval of each
-// axis, as OpenSTA does, and marked so that the caller can say so.
+// OpenSTA extrapolation, flagged outside
 pub fn bilinear(table: &Table, slew: f64, load: f64) -> Result<Lookup> {
     let (value, outside) = table.extended(slew, load)?;
     Ok(Lookup { value, outside })

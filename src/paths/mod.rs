@@ -95,9 +95,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let cases = read_cases(&options.cases)?;
     let case = design_case(&cases, options)?;
 
-    // LIBRARY AND CONSTRAINTS
-    // A cell left out of the library and listed as such leaves the design unmapped as a
-    // listed miss. Any other missing cell fails.
+    // A listed cell that the library lacks leaves the design unmapped as a listed miss.
     let library_pins = pins::read(&options.liberty)?;
     let missing = missing_cells(case, &library_pins, options)?;
     if !missing.is_empty() {
@@ -108,13 +106,17 @@ pub fn run(options: &Options) -> Result<Outcome> {
             left_out: missing,
         });
     }
+
+    // compared arc and units
     check_compared_arc(case, &library_pins, options)?;
     let kit = liberty::read_kit(&options.liberty)?;
     let units = library_units(&kit, options)?;
 
+    // constraints
     let constraints = sdc::read(&case.sdc)?;
     let clock_slew = constraints.clock_transition()? * units.time;
 
+    // output folder, stale results removed
     let stem = options
         .liberty
         .file_stem()
@@ -129,10 +131,11 @@ pub fn run(options: &Options) -> Result<Outcome> {
         }
     }
 
+    // map and time
     let cells = map_design(options, &cases, case, &library_pins, &dir)?;
     let output = time_design(options, case, &dir)?;
 
-    // ONE REGISTER AGAINST THE TABLE
+    // one register against the table
     let comparisons = compare(
         &output,
         &kit,
@@ -263,6 +266,7 @@ fn map_design(
     let text = run_tool("yosys", yosys, &yosys_log)?;
     logs::check("yosys", &yosys_log.display().to_string(), &text)?;
 
+    // mapped cell counts
     let cells = read_cell_counts(&stat)?;
     check_counts(&case.cells, &cells)
         .with_context(|| format!("design {} on {}", options.design, options.liberty.display()))?;
@@ -380,6 +384,7 @@ pub fn observed_load(
     constraints: &Constraints,
     rising: bool,
 ) -> Result<f64> {
+    // input pins
     let mut load = 0.0;
     for pin in &output.pins {
         match pin.direction.as_str() {
@@ -396,6 +401,8 @@ pub fn observed_load(
             ),
         }
     }
+
+    // output ports
     for port in &output.ports {
         match port.direction.as_str() {
             "output" => load += constraints.port_load(&port.name),
@@ -418,6 +425,7 @@ fn compare(
     units: Units,
     clock_slew: f64,
 ) -> Result<Vec<Comparison>> {
+    // driver and its clock arc
     let (driver, register) = observed_driver(output, case)?;
     let clock_pin = format!("{register}/{}", case.clock_pin);
     let (timing_type, tables) = clock_arc(kit, &driver.cell, &driver.library_pin, &case.clock_pin)?;
@@ -432,6 +440,7 @@ fn compare(
         ),
     };
 
+    // both output edges
     let mut comparisons = Vec::new();
     for rising in [true, false] {
         let (clock, out) = edge_points(output, rising, &clock_pin, driver)?;
@@ -449,10 +458,12 @@ fn compare(
             );
         }
 
+        // slew and load as printed
         check_clock_slew(clock, clock_slew, units, &clock_pin)?;
         let load = observed_load(output, library_pins, constraints, rising)? * units.cap;
         check_printed_load(out, load, units, &driver.name)?;
 
+        // table lookup
         let table = edge_table(&tables, rising, driver, case)?;
         let found = lookup::bilinear(table, clock_slew, load)?;
         comparisons.push(Comparison {
@@ -468,6 +479,7 @@ fn compare(
         });
     }
 
+    // arrival within the limit
     for comparison in &comparisons {
         check_arrival(comparison)?;
     }
@@ -755,6 +767,7 @@ mod tests {
     }
 
     // SMALL LIBRARY AGAINST A REPORT
+
     // OpenSTA reports 0.174476 ns rising and 0.153333 ns falling on tests/cases/paths_small.lib.
     // The bilinear values from the four table corners are 0.17447578 ns and 0.15333313 ns
     // at 75 ps, 11.9 fF and 12.3 fF.
@@ -910,6 +923,7 @@ mod tests {
     }
 
     // TIMED ARC BEFORE THE TOOLS
+
     // A Yosys that is not on PATH shows whether the step got as far as mapping.
     fn without_yosys(liberty: &Path, cases: &Path, name: &str) -> String {
         let out =
@@ -945,7 +959,7 @@ mod tests {
         let message = without_yosys(&manifest("tests/cases/paths_small.lib"), &cases, "kept");
         assert!(message.contains("yosys is missing"), "{message}");
 
-        // CLK to Q taken away, moved to D, or no longer an edge arc
+        // broken CLK to Q arcs
         let text = fs::read_to_string(manifest("tests/cases/paths_small.lib")).unwrap();
         let start = text.find("function : \"IQ\";").unwrap();
         let end = start + text[start..].find("    pin (Q_N)").unwrap();

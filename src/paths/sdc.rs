@@ -36,8 +36,7 @@ pub fn read(path: &Path) -> Result<Constraints> {
     parse(&text).with_context(|| format!("SDC {}", path.display()))
 }
 
-// Only the commands that the lookup depends on are read. Each must take the
-// plain form below, so that what OpenSTA applies is what is read here.
+// commands the lookup depends on
 pub fn parse(text: &str) -> Result<Constraints> {
     let mut clock_ports = Vec::new();
     let mut input_transition = BTreeMap::new();
@@ -84,6 +83,7 @@ pub fn parse(text: &str) -> Result<Constraints> {
         }
     }
 
+    // one clock port
     let clock_port = match clock_ports.as_slice() {
         [port] => port.clone(),
         [] => bail!("no create_clock on a port"),

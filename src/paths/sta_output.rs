@@ -49,8 +49,7 @@ pub struct StaOutput {
     pub arcs: Vec<ArcReport>,
 }
 
-// Lines that sta/paths.tcl tags with "busarc", and the path lines of the
-// reports after each "busarc arc" tag.
+// busarc tags and their path reports
 pub fn parse(text: &str) -> Result<StaOutput> {
     let mut output = StaOutput::default();
     let mut finished = false;
