@@ -8,9 +8,8 @@ use crate::stage::{self, Anchor, Levels};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 
-// The slowest delay wins. Delays within SIDE_TIE of the state kept so far are a
-// tie, which keeps the first in the cell table's order: states that do not
-// touch the arc's path differ only by the solver's noise, some 0.02 ps.
+// A delay within SIDE_TIE of the slowest so far keeps the earlier state, because
+// states off the arc's path differ only by solver noise (some 0.02 ps).
 pub const SIDE_TIE: f64 = 0.05e-12;
 
 pub fn slowest(delays: &[f64]) -> Result<usize> {
@@ -131,15 +130,15 @@ impl FamilyWork<'_> {
             })
     }
 
-    // Session::run has listed a run that ngspice could not finish, so only a
-    // finished run whose values were refused is added here.
+    // Only a finished run with refused values is listed here, because Session::run
+    // has already listed the runs that ngspice could not finish.
     pub(crate) fn fail(&mut self, what: &str, outcome: &Outcome, error: &anyhow::Error) {
         self.context.refused(outcome, error);
         self.failure = Some(format!("{what} run failed: {}: {error:#}", outcome.label));
     }
 
-    // Each allowed state runs once at the middle anchor. An arc keeps the state whose
-    // rise and fall delays add up to the most, so its two tables come from one state.
+    // An arc keeps the state with the largest sum of rise and fall delay, so that
+    // both of its tables come from one state.
     pub(crate) fn side_states(&mut self) -> Result<Sides> {
         let mut sides = Sides {
             chosen: self.keys.iter().map(|key| (key.clone(), 0)).collect(),
@@ -149,6 +148,8 @@ impl FamilyWork<'_> {
         if self.family.side.len() < 2 {
             return Ok(sides);
         }
+
+        // one run per state, middle point
         let middle = (
             self.index_1[self.index_1.len() / 2],
             self.index_2[self.index_2.len() / 2],
@@ -162,6 +163,8 @@ impl FamilyWork<'_> {
         }
         let outcomes = self.context.run(&jobs);
         sides.runs = jobs.len() - 1; // the chosen state's run is an anchor too
+
+        // values per state
         let mut found = Vec::new();
         for outcome in &outcomes {
             match self.values(outcome) {
@@ -246,6 +249,7 @@ impl FamilyWork<'_> {
         runs_on: &[usize],
         points: &[(usize, usize)],
     ) -> Result<(BTreeMap<usize, Vec<((f64, f64), Values)>>, usize)> {
+        // anchor runs per side state
         let mut jobs = Vec::new();
         for &side in runs_on {
             for &(i, j) in points {
@@ -261,6 +265,8 @@ impl FamilyWork<'_> {
         } else {
             Vec::new()
         };
+
+        // values by side state
         let mut found: BTreeMap<usize, Vec<((f64, f64), Values)>> = BTreeMap::new();
         for (position, outcome) in outcomes.iter().enumerate() {
             let side = runs_on[position / points.len()];
@@ -285,6 +291,8 @@ impl FamilyWork<'_> {
         for key in &self.keys {
             let (output, edge) = key;
             let side = sides.side(key)?;
+
+            // anchors of the chosen state
             let mut anchors = Vec::new();
             for ((slew, load), values) in anchor_values
                 .get(&side)
@@ -299,6 +307,7 @@ impl FamilyWork<'_> {
                     transition,
                 });
             }
+            // fit unless a run failed
             let levels = Levels::new(self.setting.thresholds, *edge == Edge::Rise);
             let (stage, failure) = match &self.failure {
                 Some(reason) => (None, Some(reason.clone())),
@@ -360,6 +369,7 @@ pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> 
     let proof = work.proof_points(&written, &points)?;
     let runs = work.proof_runs(&runs_on, &proof)?;
 
+    // checks of each edge
     let mut checks = Vec::new();
     for result in &mut edges {
         let chosen = sides.side(&result.key())?;

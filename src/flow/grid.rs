@@ -42,7 +42,7 @@ pub(crate) fn on_index(index: &[f64], value: f64) -> Option<usize> {
 
 // WRITTEN GRID
 impl FamilyWork<'_> {
-    // kit grid plus refined points of every fitted edge
+    // kit grid plus refined points
     pub(crate) fn written_grid(&self, edges: &[EdgeResult]) -> (Vec<f64>, Vec<f64>) {
         let mut added_1 = Vec::new();
         let mut added_2 = Vec::new();
@@ -122,7 +122,7 @@ mod tests {
         // unrefined index: the kit midpoint
         assert_eq!(between(&kit, &kit, 1).unwrap(), 5.0);
 
-        // kit midpoint written: the interval just below it
+        // kit midpoint written, interval below
         let refined = [1.0, 2.0, 3.0, 5.0, 7.0, 11.0, 15.0];
         assert_eq!(between(&kit, &refined, 0).unwrap(), 1.5);
         assert_eq!(between(&kit, &refined, 1).unwrap(), 4.0);

@@ -16,6 +16,8 @@ pub fn liberty_cell(
     if !result.arcs.iter().any(|arc| arc.passed) {
         return Ok(None);
     }
+
+    // pins, capacitances and passed arcs
     let mut pins = Vec::new();
     for pin in &cell.pin {
         let mut entry = liberty::Pin {
@@ -201,9 +203,8 @@ pub fn staging_folder(build: &Path, corner: &str) -> PathBuf {
     build.join("staging").join(corner)
 }
 
-// The partial copy that a killed write may have left goes with each output at
-// the swap. A staging folder left by a killed run is settled here, before the
-// first deck.
+// Each output takes its .partial copy along, so that the swap also clears what a
+// killed write left.
 pub fn open_staging(build: &Path, corner: &str) -> Result<crate::files::Staging> {
     let mut targets = Vec::new();
     for path in outputs(build, corner) {
@@ -221,9 +222,7 @@ pub fn open_staging(build: &Path, corner: &str) -> Result<crate::files::Staging>
     Ok(staging)
 }
 
-// Fits, errors, library and report go into the staging folder and are swapped
-// in together, so build/ never mixes two runs. The report names the library
-// where it will stand after the swap.
+// The report names the library where it will stand after the swap.
 pub fn publish(
     staging: crate::files::Staging,
     build: &Path,
@@ -246,6 +245,7 @@ pub(crate) fn write_staging(
     summary: &Summary,
     library: Option<&str>,
 ) -> Result<()> {
+    // fits and errors
     let corner = &summary.corner;
     for result in &summary.cells {
         let path = staging.path(
@@ -260,13 +260,15 @@ pub(crate) fn write_staging(
         &staging.path(&build.join("prove").join(corner).join("errors.csv"))?,
         &summary.checks,
     )?;
+
+    // library
     if let Some(text) = library {
         let path = staging.path(&library_path(build, corner))?;
         crate::files::write_atomic(&path, text)
             .with_context(|| format!("cannot write Liberty {}", path.display()))?;
     }
 
-    // report::write names its two files itself, in the folder of the staged json
+    // report::write names its own two files, so it gets the folder of the staged json
     let [json, _] = crate::report::report_paths(&build.join("report"), corner);
     let staged = staging.path(&json)?;
     crate::report::write(&staged.with_file_name(""), summary)
@@ -330,7 +332,7 @@ mod tests {
         )
     }
 
-    // Every output of an earlier run in place, each with its own bytes.
+    // earlier run, distinct bytes per output
     fn earlier_run(build: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
         for (path, text) in [
             ("lib/tt/busarc_tt.lib", "earlier library"),
@@ -404,7 +406,7 @@ mod tests {
         assert!(build.join("lib/ss/busarc_ss.lib").exists());
         nothing_staged_or_partial(build);
 
-        // a run without a library takes the earlier one away too
+        // no new library, earlier one removed
         let summary = publish_small(
             build,
             &["sg13g2_dfrbp_1/tt/clk: ngspice ended with exit status: 1"],
@@ -441,8 +443,7 @@ mod tests {
         nothing_staged_or_partial(build);
     }
 
-    // A staged file that cannot be written (a file where the staged report
-    // folder goes, a folder where a staged fit goes) leaves every earlier output.
+    // A file or folder in the way of a staged write must leave every earlier output.
     #[test]
     fn staged_write_that_fails_loses_nothing() {
         let options = stale_options("staged");
@@ -499,7 +500,7 @@ mod tests {
         crate::files::write_atomic(&build.join("staging/ss/new/report/ss.md"), "another corner")
             .unwrap();
 
-        // settled even when the input is then refused
+        // settled even if input refused
         assert!(characterise(&options).is_err());
         assert!(!folder.exists() && build.join("staging/ss/new/report/ss.md").exists());
         open_staging(build, "tt").unwrap();
@@ -508,8 +509,7 @@ mod tests {
         assert_eq!(after, before);
     }
 
-    // A report folder that cannot go must not leave the library, fits and errors
-    // of the earlier run half removed beside its report.
+    // no partial removal of earlier outputs
     #[test]
     fn nothing_goes_unless_every_output_can() {
         let options = stale_options("half");

@@ -23,7 +23,7 @@ pub(crate) fn pair(values: &Values, key: &(String, Edge)) -> Result<(f64, f64)> 
     }
 }
 
-// The measure names come from the cell table, so a deck that drops one fails.
+// measure names from the cell table
 pub fn edge_values(
     measures: &BTreeMap<String, f64>,
     cell: &CellDef,
@@ -89,7 +89,7 @@ mod tests {
         CellTable::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml")).unwrap()
     }
 
-    // sg13g2_sdfrbpq_1 has one output, Q, on the flop timeline.
+    // single output Q, flop timeline
     fn one_output(cells: &CellTable) -> (&CellDef, &Family) {
         let cell = cells.get("sg13g2_sdfrbpq_1").unwrap();
         (cell, &cell.family[0])
@@ -145,7 +145,7 @@ mod tests {
         assert!(error.contains("low_q_stop"), "{error}");
     }
 
-    // Q_N of sg13g2_dfrbp_1 must end high, Q low; each value is tried on both.
+    // Q_N ends high, Q low
     #[test]
     fn stop_level_of_each_rail() {
         let cells = cells();

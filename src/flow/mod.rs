@@ -28,8 +28,8 @@ pub fn write_netlists(options: &Options) -> Result<()> {
     write_cell_netlists(&options.build, &options.kit, &options.cells)
 }
 
-// Input is checked before the earlier outputs go, so a refused command loses nothing.
-// A swap cut short by a kill is settled first, whatever the input.
+// Settle a killed swap first, whatever the input. The input is then checked before
+// any earlier output goes, so that a refused command loses nothing.
 pub fn characterise(options: &Options) -> Result<Summary> {
     let staging = open_staging(&options.build, &options.corner.name)?;
     check_cell_list(&options.cells)?;
@@ -58,13 +58,15 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         checks.extend(mine);
     }
 
-    // A run that could not measure writes no library, as its command fails.
+    // A run that could not measure writes no library, because its command fails.
     let failed_runs = context.log.borrow().failed_runs().to_vec();
     let library = if written.is_empty() || !failed_runs.is_empty() {
         None
     } else {
         Some(library_text(&context, options, written)?)
     };
+
+    // summary and swap
     let summary = Summary {
         corner: options.corner.name.clone(),
         library: None,

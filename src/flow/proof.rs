@@ -42,7 +42,7 @@ impl FamilyWork<'_> {
         Ok(proof)
     }
 
-    // Anchors first, then every proof run in order, delay before transition.
+    // anchors, then proof runs in order
     pub(crate) fn check(
         &self,
         result: &mut EdgeResult,
@@ -128,8 +128,7 @@ fn anchor_checks(name: &str, stage: &Stage, anchors: &[Anchor]) -> Vec<PointChec
     mine
 }
 
-// Written tables read bilinearly against each direct run. A run that gave no
-// values leaves its reason, which fails the edge.
+// written tables against direct runs
 fn proof_checks(
     name: &str,
     stage: &Stage,

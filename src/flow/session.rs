@@ -157,9 +157,8 @@ pub fn check_cell_list(cells: &[String]) -> Result<()> {
     Ok(())
 }
 
-// Kit, corners, cell table and cell names, all checked before a command takes
-// its build folder, so a refused command leaves nothing behind. With `cut`, each
-// cell must also be in the kit's netlist file with the table's pins as ports.
+// Check the whole request before the build folder is taken, so that a refused
+// command leaves nothing behind.
 pub fn check_request(
     kit: &str,
     cell_table: &Path,
