@@ -1238,8 +1238,7 @@ mod tests {
         }
     }
 
-    // A table whose input ramps are labelled 30/70 or 10/90 gets ramps of
-    // slew / 0.4 or slew / 0.8 and measures at those shares of VDD.
+    // ramps and measures at 30/70, 10/90
     #[test]
     fn ramp_and_measures_follow_the_thresholds() {
         let cells = table();

@@ -480,7 +480,7 @@ pub(crate) mod tests {
         );
     }
 
-    // A file in place of the report folder blocks the move aside after library and fit.
+    // report folder blocked by a file
     #[test]
     fn swap_that_cannot_move_an_output_aside_puts_back() {
         let bench = Bench::new("aside");
@@ -503,8 +503,7 @@ pub(crate) mod tests {
         assert_eq!(snapshot(&bench.base), before);
     }
 
-    // A dangling link in place of the report folder blocks the new report after
-    // library and fit are in.
+    // dangling link at the report folder
     #[test]
     fn swap_that_fails_midway_puts_back() {
         let bench = Bench::new("midway");

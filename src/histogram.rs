@@ -11,14 +11,14 @@ use std::path::{Path, PathBuf};
 pub const FONT: &str = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
 pub const HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 
-// Bins one percent wide from LOWEST up, with an open bin on each side.
+// 1% bins, open at both ends
 pub const LOWEST: i64 = -15;
 pub const BINS: usize = 30;
 pub const BAR_WIDTH: usize = 50;
 
 // ARC_CLASSES
 
-// Signoff and the plots call the transition a slew.
+// transition shown as slew
 pub fn quantity_label(quantity: Quantity) -> &'static str {
     match quantity {
         Quantity::Delay => "delay",
@@ -34,7 +34,7 @@ pub fn table_quantity(table: &str) -> Result<Quantity> {
     }
 }
 
-// Signoff names an arc RELATED-OUTPUT. The family that drives it gives the class.
+// RELATED-OUTPUT arc to its class
 pub fn arc_class(
     cells: &CellTable,
     cell: &str,
@@ -142,7 +142,7 @@ pub enum Bin {
     Above,
 }
 
-// A bin holds its lower edge and stops short of its upper edge.
+// half-open bins
 pub fn bin(error: f64) -> Bin {
     let step = error.floor() - LOWEST as f64;
     if step < 0.0 {
@@ -197,7 +197,7 @@ pub fn errors_of(entries: &[Entry], class: ArcClass, quantity: Quantity) -> Vec<
         .collect()
 }
 
-// A bin with any point gets at least one character.
+// at least one character if nonempty
 pub fn bar(count: usize, fullest: usize) -> String {
     if count == 0 {
         return String::new();
@@ -248,7 +248,7 @@ pub fn read_arc_items(path: &Path, cells: &CellTable, corners: &[String]) -> Res
     Ok(found)
 }
 
-// Names run CELL/CORNER/QUANTITY/ARC/EDGE, with /between for a point off the grid.
+// CELL/CORNER/QUANTITY/ARC/EDGE, then /between off the grid
 fn arc_item(
     name: &str,
     table: &Value,
@@ -325,6 +325,8 @@ fn text_histogram(out: &mut String, found: &Histogram) {
         .chain([found.below, found.above])
         .max()
         .unwrap_or(0);
+
+    // rows with the open bins
     let mut rows = vec![(format!("< {LOWEST}"), found.below)];
     for (index, &count) in found.counts.iter().enumerate() {
         rows.push((
@@ -367,6 +369,8 @@ pub fn text_report(signoff: &Path, corners: &[Corner], items: &[ArcItem]) -> Str
 
 fn corner_section(out: &mut String, corner: &Corner) {
     writeln!(out, "## {}\n", corner.name).unwrap();
+
+    // medians per class
     writeln!(
         out,
         "| Arcs | Delay points | Delay median (%) | Slew points | Slew median (%) |"
@@ -387,6 +391,8 @@ fn corner_section(out: &mut String, corner: &Corner) {
         )
         .unwrap();
     }
+
+    // median magnitude
     let magnitudes: Vec<f64> = corner
         .entries
         .iter()
@@ -399,6 +405,8 @@ fn corner_section(out: &mut String, corner: &Corner) {
         percent(median(&magnitudes))
     )
     .unwrap();
+
+    // histogram per class and quantity
     for class in ARC_CLASSES {
         for quantity in QUANTITIES {
             let found = histogram(&errors_of(&corner.entries, class, quantity));
@@ -522,6 +530,8 @@ fn draw_class(
         found.points
     );
     draw_bars(area, &found, middle, caption)?;
+
+    // counts past the axis
     let outside = format!(
         "{} below {LOWEST} %, {} at or above {} %",
         found.below,
@@ -565,6 +575,8 @@ fn draw_bars(
         .label_style(("sans-serif", 16))
         .draw()
         .map_err(plot_error)?;
+
+    // bars of the bins inside
     chart
         .draw_series(
             found
@@ -583,6 +595,8 @@ fn draw_bars(
                 }),
         )
         .map_err(plot_error)?;
+
+    // median line, if on the axis
     if (LOWEST as f64..highest() as f64).contains(&middle) {
         chart
             .draw_series([PathElement::new(
@@ -604,12 +618,14 @@ pub struct Options {
     pub font: PathBuf,
 }
 
-// Every input is read and the font registered before anything is written.
+// all inputs before any output
 pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let cells = CellTable::load(&options.cell_table)?;
     if options.corners.is_empty() {
         bail!("no corner named");
     }
+
+    // reference rows per corner
     let mut corners: Vec<Corner> = Vec::new();
     for name in &options.corners {
         if corners.iter().any(|corner| &corner.name == name) {
@@ -624,6 +640,8 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
             entries: read_reference(&path, &cells)?,
         });
     }
+
+    // signoff items and font
     let items = read_arc_items(
         &options.signoff.join("report.json"),
         &cells,
@@ -631,6 +649,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     )?;
     register_font(&options.font)?;
 
+    // report, then plots
     fs::create_dir_all(&options.out)
         .with_context(|| format!("creating {}", options.out.display()))?;
     let report = options.out.join("histograms.md");

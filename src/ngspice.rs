@@ -345,7 +345,7 @@ mod tests {
         assert!(std::fs::read_to_string(&log).unwrap().contains("top"));
     }
 
-    // Read the output while ngspice runs, because it blocks once the pipe is full.
+    // more output than a pipe holds
     #[test]
     fn long_output_is_read_whole() {
         let folder = scratch("long");

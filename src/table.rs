@@ -389,7 +389,7 @@ mod tests {
         let (xs, ys) = refine(&[0.0, 1.0, 2.0], &[0.0, 1.0, 3.0], &bent_past_one, 0.01, 1);
         let left = coarse(&xs, &ys, &bent_past_one, 0.01).unwrap();
 
-        // both halves of (1, 2) still bend by more than 1%, on both load intervals
+        // (1, 2) halves still past 1%
         assert_eq!(left.cells, 4);
         assert!((left.worst - 0.0625 / 1.0625).abs() < 1e-12, "{left:?}");
         let (xs, ys) = refine(&[0.0, 1.0, 2.0], &[0.0, 1.0, 3.0], &bent_past_one, 0.01, 50);
@@ -400,7 +400,7 @@ mod tests {
 
     #[test]
     fn coarse_limit_just_inside_and_past() {
-        // one cell whose centre misses by exactly 2.4%
+        // one cell, centre off by 2.4%
         let model = |x: f64, _: f64| if x == 0.5 { 1.0 / 1.024 } else { 1.0 };
         let left = coarse(&[0.0, 1.0], &[0.0, 1.0], &model, 0.024 * 1.001).unwrap();
         assert_eq!(left.cells, 0);

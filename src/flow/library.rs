@@ -443,7 +443,7 @@ mod tests {
         nothing_staged_or_partial(build);
     }
 
-    // A file or folder in the way of a staged write must leave every earlier output.
+    // staged write blocked
     #[test]
     fn staged_write_that_fails_loses_nothing() {
         let options = stale_options("staged");

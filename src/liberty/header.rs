@@ -73,7 +73,7 @@ impl Header {
         }
     }
 
-    // "1ns", or ("1", "pf") for the load unit
+    // "1ns", or ("1", "pf") for load
     pub(super) fn written_units(&self) -> Result<WrittenUnits> {
         let units = self.units()?;
         let text = |quantity: Quantity, scale: f64| -> Result<String> {
@@ -480,7 +480,7 @@ mod tests {
         assert_eq!(conditions_name(&corner), "ss_1p20V_m12p5C");
     }
 
-    // kit header at 1.08 V and 125 C, decks at tt
+    // kit header off the tt corner
     #[test]
     fn written_operating_point_is_the_corner() {
         let slow = small_header();

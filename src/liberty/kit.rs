@@ -17,7 +17,7 @@ use crate::table::Table;
 pub const SLEW_RANGE: (f64, f64) = (0.1e-12, 100e-9);
 pub const LOAD_RANGE: (f64, f64) = (0.01e-15, 100e-12);
 
-// kit header against the corner's own operating point
+// header against the corner
 pub const VOLTAGE_TOLERANCE: f64 = 1e-4; // V
 pub const TEMPERATURE_TOLERANCE: f64 = 0.01; // C
 
@@ -121,8 +121,7 @@ impl KitLibrary {
         })
     }
 
-    // The kit's header of this process must state the operating point that the corner's
-    // decks run at. A corner that the kit does not ship has no header to hold it to.
+    // A corner that the kit does not ship has no header to check against.
     pub fn check_corner(&self, corner: &Corner) -> Result<()> {
         let units = self.units()?;
         let conditions = self.conditions_group()?;
@@ -365,7 +364,7 @@ impl KitLibrary {
         let variable_1 = self.text(template, "variable_1")?;
         let variable_2 = self.text(template, "variable_2")?;
 
-        // a table's own index overrides its template's
+        // own index over the template's
         let source_1 = if group.attribute("index_1").is_some() {
             group
         } else {
@@ -995,8 +994,7 @@ mod tests {
         }
     }
 
-    // Written in the kit's own units: the ps and fF library holds every time and
-    // capacitance of the ns and pF one times 1000, and mV every voltage.
+    // every value times 1000
     #[test]
     fn library_is_written_in_the_kit_units() {
         let nanoseconds = unit_library(&read_kit(&case_path("kit_units_ns.lib")).unwrap());
@@ -1035,7 +1033,7 @@ mod tests {
         assert!(scaled > 40, "only {scaled} lines scaled");
     }
 
-    // The probe's cases: a unit line edited, its numbers kept.
+    // unit lines edited, numbers kept
     #[test]
     fn unit_line_edited_without_its_numbers_is_refused() {
         for (from, to, line, expected) in [
@@ -1136,7 +1134,7 @@ mod tests {
         }
     }
 
-    // Each bound of the guard, just inside and just past, on the template and on a table's own index.
+    // both bounds, template and own index
     #[test]
     fn index_guard_just_inside_and_past() {
         let template_1 = "index_1 (\"0.01, 0.1\");";
@@ -1204,7 +1202,7 @@ mod tests {
             }
         }
 
-        // a table's own index, past the upper load bound
+        // own index past the load bound
         let own = SMALL_KIT.replace(
             "cell_rise (delay_2x3) {\n",
             "cell_rise (delay_2x3) {\n      index_2 (\"0.001, 0.01, 100.1\");\n",
@@ -1248,7 +1246,7 @@ mod tests {
         );
     }
 
-    // The probe's case: the tt header edited to 1.08 V and 125 C.
+    // tt header edited to 1.08 V, 125 C
     #[test]
     fn header_of_another_operating_point_is_refused() {
         let tt = crate::kit::kit_corner("tt").unwrap();

@@ -109,7 +109,7 @@ struct Lexer {
 }
 
 impl Lexer {
-    // None for a space, a line break, a continuation or a comment
+    // None for blanks and comments
     fn token(&mut self) -> Result<Option<Token>> {
         let c = self.chars[self.position];
         if let Some(token) = punctuation(c) {

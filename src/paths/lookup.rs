@@ -38,19 +38,19 @@ mod tests {
 
     #[test]
     fn off_the_grid_in_both_axes() {
-        // (1 - 0.5)(1 - 0.5) 1 + 0.5 * 0.5 * 2 + 0.5 * 0.5 * 3 + 0.5 * 0.5 * 7
+        // centre of the first cell
         let lookup = value(1.5, 15.0);
         assert!((lookup.value - 3.25).abs() < 1e-12);
         assert!(!lookup.outside);
 
-        // t = 0.25, u = 0.7 in the first slew and second load interval
+        // t = 0.25, u = 0.7
         let expected = 0.75 * 0.3 * 2.0 + 0.75 * 0.7 * 4.0 + 0.25 * 0.3 * 7.0 + 0.25 * 0.7 * 8.0;
         assert!((value(1.25, 41.0).value - expected).abs() < 1e-12);
     }
 
     #[test]
     fn last_interval_of_both_axes() {
-        // t = 0.75 between 2 and 4, u = 0.2 between 20 and 50
+        // t = 0.75, u = 0.2
         let expected = 0.25 * 0.8 * 7.0 + 0.25 * 0.2 * 8.0 + 0.75 * 0.8 * 6.0 + 0.75 * 0.2 * 13.0;
         let lookup = value(3.5, 26.0);
         assert!((lookup.value - expected).abs() < 1e-12);
@@ -73,7 +73,7 @@ mod tests {
 
     #[test]
     fn outside_points_extrapolate_from_the_edge_intervals() {
-        // Past the last slew and load: t = 1.5 from 2 to 4, u = 4/3 from 20 to 50
+        // past the last slew and load
         let t = 1.5;
         let u = 40.0 / 30.0;
         let expected =
@@ -82,7 +82,7 @@ mod tests {
         assert!((lookup.value - expected).abs() < 1e-12);
         assert!(lookup.outside);
 
-        // Below the first slew alone: t = -0.5 from 1 to 2, u = 0.5 from 10 to 20
+        // t = -0.5 below the first slew
         let expected = 1.5 * 0.5 * 1.0 + 1.5 * 0.5 * 2.0 - 0.5 * 0.5 * 3.0 - 0.5 * 0.5 * 7.0;
         let lookup = value(0.5, 15.0);
         assert!((lookup.value - expected).abs() < 1e-12);
