@@ -207,6 +207,8 @@ impl KitLibrary {
         let Some(value) = values.iter().find(|value| !(low..=high).contains(*value)) else {
             return Ok(values);
         };
+
+        // blame the unit line
         let unit = self.attribute(&self.root, unit_name)?;
         let unit_text = match axis {
             Axis::Slew => format!("{:?}", unit.text()),
@@ -225,6 +227,7 @@ impl KitLibrary {
             number(high * shown)
         )
     }
+
     fn capacitive_load_unit(&self) -> Result<(f64, String)> {
         let attribute = self.attribute(&self.root, "capacitive_load_unit")?;
         match attribute.values.as_slice() {
@@ -324,6 +327,7 @@ impl KitLibrary {
             None => None,
         };
 
+        // delay tables per arc
         let mut timing = Vec::new();
         for group in pin.groups("timing") {
             let mut tables = Vec::new();
@@ -378,6 +382,7 @@ impl KitLibrary {
         let index_1 = self.index(source_1, "index_1", &variable_1, units)?;
         let index_2 = self.index(source_2, "index_2", &variable_2, units)?;
 
+        // values in seconds
         let attribute = self.attribute(group, "values")?;
         let mut values = Vec::new();
         for row in &attribute.values {
