@@ -273,7 +273,7 @@ mod tests {
         assert!(reason(cache.get(DECK)).contains("no sha256"));
     }
 
-    // The digest is made over the shorter entry, so only the measure check can catch it.
+    // digest made over the short entry
     #[test]
     fn entry_missing_a_measure_is_bad() {
         let cache = scratch("short");

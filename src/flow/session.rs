@@ -167,10 +167,12 @@ pub fn check_request(
     cut: bool,
 ) -> Result<()> {
     check_cell_list(cells)?;
+    // kit and corners
     let kit = Kit::from_env(kit)?;
     for corner in corners {
         kit.check_models(corner)?;
     }
+    // cells in the table, ports in the kit
     let table = CellTable::load(cell_table)?;
     for name in cells {
         let cell = table
