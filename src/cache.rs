@@ -105,7 +105,7 @@ fn parse_entry(text: &str, key: &str, deck: &str) -> Result<Run> {
         bail!("stored values are not finite");
     }
 
-    // every measure the deck asks for, and no other
+    // asked measures, no others
     let wanted: BTreeSet<String> = ngspice::expected_measures(deck).into_iter().collect();
     let missing: Vec<&str> = wanted
         .iter()
@@ -273,7 +273,7 @@ mod tests {
         assert!(reason(cache.get(DECK)).contains("no sha256"));
     }
 
-    // The digest is made over the shorter entry, so only the measure check can catch it.
+    // digest made over the short entry
     #[test]
     fn entry_missing_a_measure_is_bad() {
         let cache = scratch("short");

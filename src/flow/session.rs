@@ -157,9 +157,8 @@ pub fn check_cell_list(cells: &[String]) -> Result<()> {
     Ok(())
 }
 
-// Kit, corners, cell table and cell names, all checked before a command takes
-// its build folder, so a refused command leaves nothing behind. With `cut`, each
-// cell must also be in the kit's netlist file with the table's pins as ports.
+// Check the whole request before the build folder is taken, so that a refused
+// command leaves nothing behind.
 pub fn check_request(
     kit: &str,
     cell_table: &Path,
@@ -168,10 +167,12 @@ pub fn check_request(
     cut: bool,
 ) -> Result<()> {
     check_cell_list(cells)?;
+    // kit and corners
     let kit = Kit::from_env(kit)?;
     for corner in corners {
         kit.check_models(corner)?;
     }
+    // cells in the table, ports in the kit
     let table = CellTable::load(cell_table)?;
     for name in cells {
         let cell = table
