@@ -232,7 +232,7 @@ pub fn deck(template: &str, inputs: &DeckInputs) -> anyhow::Result<String> {
     render(template, &values)
 }
 
-// A deck that does not ask for both currents is refused before it runs.
+// both currents or no run
 pub fn checked_deck(template: &Template, inputs: &DeckInputs) -> anyhow::Result<String> {
     let text = deck(&template.text, inputs).with_context(|| template.name())?;
     template.check_measures(&text, &[RAIL_MEASURE.to_string(), HALF_MEASURE.to_string()])?;
@@ -299,15 +299,25 @@ pub fn report_r0(path: &Path, corner: &str, target: &Target) -> Result<f64, Driv
 }
 
 pub fn parse_r0(text: &str, label: &str, corner: &str, target: &Target) -> Result<f64, DriveError> {
-    let garbled = |reason: String| DriveError::ReportGarbled {
+    let report: Value =
+        serde_json::from_str(text).map_err(|error| garbled(label, error.to_string()))?;
+    check_report_corner(&report, label, corner)?;
+    let edge = find_edge(&report, label, target)?;
+    stage_r0(edge, label, target)
+}
+
+fn garbled(label: &str, reason: String) -> DriveError {
+    DriveError::ReportGarbled {
         path: label.into(),
         reason,
-    };
-    let report: Value = serde_json::from_str(text).map_err(|error| garbled(error.to_string()))?;
+    }
+}
+
+fn check_report_corner(report: &Value, label: &str, corner: &str) -> Result<(), DriveError> {
     let found = report
         .get("corner")
         .and_then(Value::as_str)
-        .ok_or_else(|| garbled("no corner".into()))?;
+        .ok_or_else(|| garbled(label, "no corner".into()))?;
     if found != corner {
         return Err(DriveError::ReportCorner {
             path: label.into(),
@@ -315,16 +325,42 @@ pub fn parse_r0(text: &str, label: &str, corner: &str, target: &Target) -> Resul
             wanted: corner.into(),
         });
     }
+    Ok(())
+}
+
+// exactly one entry per arc edge
+fn find_edge<'a>(report: &'a Value, label: &str, target: &Target) -> Result<&'a Value, DriveError> {
     let cells = report
         .get("cells")
         .and_then(Value::as_array)
-        .ok_or_else(|| garbled("no cells list".into()))?;
-    let missing = || DriveError::EdgeMissing {
-        path: label.into(),
-        cell: target.cell.clone(),
-        arc: target.arc.clone(),
-        edge: target.edge.clone(),
-    };
+        .ok_or_else(|| garbled(label, "no cells list".into()))?;
+    let matches = matching_edges(cells, label, target)?;
+    match matches.as_slice() {
+        [] => Err(DriveError::EdgeMissing {
+            path: label.into(),
+            cell: target.cell.clone(),
+            arc: target.arc.clone(),
+            edge: target.edge.clone(),
+        }),
+        [edge] => Ok(*edge),
+        _ => Err(garbled(
+            label,
+            format!(
+                "{} {} {} stands {} times",
+                target.cell,
+                target.arc,
+                target.edge,
+                matches.len()
+            ),
+        )),
+    }
+}
+
+fn matching_edges<'a>(
+    cells: &'a [Value],
+    label: &str,
+    target: &Target,
+) -> Result<Vec<&'a Value>, DriveError> {
     let mut matches = Vec::new();
     for cell in cells {
         if cell.get("cell").and_then(Value::as_str) != Some(target.cell.as_str()) {
@@ -333,7 +369,7 @@ pub fn parse_r0(text: &str, label: &str, corner: &str, target: &Target) -> Resul
         let edges = cell
             .get("edges")
             .and_then(Value::as_array)
-            .ok_or_else(|| garbled(format!("{} has no edges list", target.cell)))?;
+            .ok_or_else(|| garbled(label, format!("{} has no edges list", target.cell)))?;
         for edge in edges {
             let field = |name: &str| edge.get(name).and_then(Value::as_str);
             if field("arc") == Some(target.arc.as_str())
@@ -344,19 +380,10 @@ pub fn parse_r0(text: &str, label: &str, corner: &str, target: &Target) -> Resul
             }
         }
     }
-    let edge = match matches.as_slice() {
-        [] => return Err(missing()),
-        [edge] => *edge,
-        _ => {
-            return Err(garbled(format!(
-                "{} {} {} stands {} times",
-                target.cell,
-                target.arc,
-                target.edge,
-                matches.len()
-            )))
-        }
-    };
+    Ok(matches)
+}
+
+fn stage_r0(edge: &Value, label: &str, target: &Target) -> Result<f64, DriveError> {
     let stage = match edge.get("stage") {
         None | Some(Value::Null) => {
             return Err(DriveError::NoStage {
@@ -369,16 +396,22 @@ pub fn parse_r0(text: &str, label: &str, corner: &str, target: &Target) -> Resul
         Some(stage) => stage,
     };
     let r0 = stage.get("r0").and_then(Value::as_f64).ok_or_else(|| {
-        garbled(format!(
-            "stage of {} {} {} has no numeric r0",
-            target.cell, target.arc, target.edge
-        ))
+        garbled(
+            label,
+            format!(
+                "stage of {} {} {} has no numeric r0",
+                target.cell, target.arc, target.edge
+            ),
+        )
     })?;
     if !(r0.is_finite() && r0 > 0.0) {
-        return Err(garbled(format!(
-            "r0 of {} {} {} is {r0}",
-            target.cell, target.arc, target.edge
-        )));
+        return Err(garbled(
+            label,
+            format!(
+                "r0 of {} {} {} is {r0}",
+                target.cell, target.arc, target.edge
+            ),
+        ));
     }
     Ok(r0)
 }
@@ -417,7 +450,7 @@ pub fn within(r0_ratio: f64, dc_ratio: f64, bound: f64) -> bool {
     factor.is_finite() && factor <= bound && factor >= 1.0 / bound
 }
 
-// Ratios are second corner over first.
+// second corner over first
 pub fn compare(
     first: &CornerDrive,
     second: &CornerDrive,
@@ -493,16 +526,44 @@ pub fn run(request: &Request) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> 
     let table = crate::cell::CellTable::load(&request.root.join(&request.cell_table))?;
     let cell = table.get(&request.target.cell)?;
     let held = hold(cell, &request.target)?;
+    let r0 = report_r0s(request, [first, second])?;
+
+    // decks for both corners
+    let kit = crate::kit::Kit::from_env(&request.kit)?;
+    let decks = corner_decks(request, &kit, cell, &held, [first, second])?;
+
+    // one ngspice run per corner
+    let mut drives = Vec::new();
+    for ((corner, r0), text) in [first, second].into_iter().zip(r0).zip(decks) {
+        let currents = run_corner(request, &kit, corner, &text, &held)?;
+        drives.push(CornerDrive {
+            corner: corner.clone(),
+            r0,
+            currents,
+        });
+    }
+    compare_drives(drives)
+}
+
+fn report_r0s(request: &Request, corners: [&Corner; 2]) -> Result<Vec<f64>, DriveError> {
     let mut r0 = Vec::new();
-    for corner in [first, second] {
+    for corner in corners {
         r0.push(report_r0(
             &request.reports.join(format!("{}.json", corner.name)),
             &corner.name,
             &request.target,
         )?);
     }
+    Ok(r0)
+}
 
-    let kit = crate::kit::Kit::from_env(&request.kit)?;
+fn corner_decks(
+    request: &Request,
+    kit: &crate::kit::Kit,
+    cell: &CellDef,
+    held: &Hold,
+    corners: [&Corner; 2],
+) -> anyhow::Result<Vec<String>> {
     let netlist = crate::kit::read_netlist(&request.build, &request.target.cell)?;
     crate::kit::check_ports(
         cell,
@@ -513,51 +574,56 @@ pub fn run(request: &Request) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> 
     let template = Template::load(&request.root, TEMPLATE)?;
     let models = kit.model_digest()?;
     let ngspice = crate::ngspice::version()?;
+
     let mut decks = Vec::new();
-    for corner in [first, second] {
+    for corner in corners {
         kit.check_models(corner)?;
         let inputs = DeckInputs {
             cell,
             netlist: &netlist,
             corner,
             target: &request.target,
-            hold: &held,
+            hold: held,
             models: &models,
             ngspice: &ngspice,
         };
         decks.push(checked_deck(&template, &inputs)?);
     }
+    Ok(decks)
+}
 
-    let mut drives = Vec::new();
-    for ((corner, r0), text) in [first, second].into_iter().zip(r0).zip(decks) {
-        let folder = request
-            .build
-            .join("run")
-            .join(format!("drive_{}", corner.name));
-        std::fs::create_dir_all(&folder)
-            .with_context(|| format!("creating {}", folder.display()))?;
-        std::fs::copy(kit.spiceinit(), folder.join(".spiceinit")).with_context(|| {
-            format!(
-                "copying {} into {}",
-                kit.spiceinit().display(),
-                folder.display()
-            )
+fn run_corner(
+    request: &Request,
+    kit: &crate::kit::Kit,
+    corner: &Corner,
+    text: &str,
+    held: &Hold,
+) -> anyhow::Result<Currents> {
+    let folder = request
+        .build
+        .join("run")
+        .join(format!("drive_{}", corner.name));
+    std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    std::fs::copy(kit.spiceinit(), folder.join(".spiceinit")).with_context(|| {
+        format!(
+            "copying {} into {}",
+            kit.spiceinit().display(),
+            folder.display()
+        )
+    })?;
+
+    let key = format!("drive_{}_{}", request.target.cell, corner.name);
+    let measured =
+        crate::ngspice::run(&folder, text, &key).map_err(|error| DriveError::NoMeasure {
+            corner: corner.name.clone(),
+            reason: format!("{error:#}"),
         })?;
-        let key = format!("drive_{}_{}", request.target.cell, corner.name);
-        let measured =
-            crate::ngspice::run(&folder, &text, &key).map_err(|error| DriveError::NoMeasure {
-                corner: corner.name.clone(),
-                reason: format!("{error:#}"),
-            })?;
-        let currents = measured_currents(&corner.name, measured.measures, &held)?;
-        drives.push(CornerDrive {
-            corner: corner.clone(),
-            r0,
-            currents,
-        });
-    }
-    let comparison = compare(&drives[0], &drives[1], RATIO_BOUND);
-    match comparison {
+    Ok(measured_currents(&corner.name, measured.measures, held)?)
+}
+
+// both corners shown on a miss
+fn compare_drives(drives: Vec<CornerDrive>) -> anyhow::Result<(Vec<CornerDrive>, Comparison)> {
+    match compare(&drives[0], &drives[1], RATIO_BOUND) {
         Ok(comparison) => Ok((drives, comparison)),
         Err(error) => {
             for drive in &drives {
@@ -715,6 +781,23 @@ mod tests {
                 "{text}"
             );
         }
+    }
+
+    #[test]
+    fn arc_edge_listed_twice_fails() {
+        let edge = r#"{"arc": "CLK->Q", "output": "Q", "edge": "fall", "stage": {"r0": 3000.0}}"#;
+        let once = format!(
+            r#"{{"corner": "tt", "cells": [{{"cell": "sg13g2_dfrbp_1", "edges": [{edge}]}}]}}"#
+        );
+        assert_eq!(parse_r0(&once, "inline", "tt", &q_fall()).unwrap(), 3000.0);
+        let twice = format!(
+            r#"{{"corner": "tt", "cells": [{{"cell": "sg13g2_dfrbp_1", "edges": [{edge}, {edge}]}}]}}"#
+        );
+        let error = parse_r0(&twice, "inline", "tt", &q_fall()).unwrap_err();
+        assert!(
+            matches!(&error, DriveError::ReportGarbled { reason, .. } if reason.contains("stands 2 times")),
+            "{error}"
+        );
     }
 
     #[test]
