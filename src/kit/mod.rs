@@ -43,14 +43,15 @@ impl Corner {
         self.temp < -40.0 || self.temp > 125.0
     }
 
-    // One of tt, ss and ff exactly as the kit ships it, with a kit Liberty header to match
+    // Only a kit corner equal in every field counts, because only those have a kit
+    // Liberty header to match.
     pub fn shipped(&self) -> bool {
         kit_corner(&self.name).is_ok_and(|kit| kit == *self)
     }
 }
 
-// Worker folders and ngspice children see PDK_ROOT from their own folders, so a
-// relative root is made absolute once, before any thread starts.
+// A relative PDK_ROOT is made absolute once, before any thread starts, because
+// worker folders and ngspice children would resolve it from their own folders.
 pub fn absolute_pdk_root() -> Result<()> {
     let Some(root) = std::env::var_os("PDK_ROOT") else {
         return Ok(());
@@ -152,10 +153,8 @@ impl Kit {
     }
 
     // MODEL FILES
-    // Every file that the corner's section pulls in must be there before the first deck,
-    // else each deck fails alike and names the file only in its log. Names resolve as
-    // ngspice resolves them for our decks: on the sourcepath that .spiceinit sets, then
-    // beside the file that names them.
+    // Every file that the corner section pulls in is checked before the first deck.
+    // A missing one would fail every deck alike and be named only in the ngspice logs.
     pub fn check_models(&self, corner: &Corner) -> Result<()> {
         let init = self.read_spiceinit()?;
         for (path, line) in &init.osdi {
@@ -200,15 +199,10 @@ impl Kit {
             .root
             .parent()
             .ok_or_else(|| anyhow!("kit root {} has no parent", self.root.display()))?;
-        let expand = |word: &str, line: usize| -> Result<PathBuf> {
-            let word = word.trim_matches(|c| c == '\'' || c == '"');
-            let expanded = word
-                .replace("$PDK_ROOT", &pdk_root.to_string_lossy())
-                .replace("$PDK", &self.name);
-            if expanded.contains('$') {
-                bail!("{} line {line}: {word} names a variable other than $PDK_ROOT, $PDK and $sourcepath", path.display());
-            }
-            Ok(PathBuf::from(expanded))
+        let file = InitFile {
+            path: &path,
+            pdk_root,
+            kit: &self.name,
         };
 
         let mut init = SpiceInit {
@@ -223,36 +217,9 @@ impl Kit {
             let rest = line[command.len()..].trim();
             match command.as_str() {
                 "set" | "setcs" if rest.starts_with("sourcepath") => {
-                    let list = rest["sourcepath".len()..]
-                        .trim_start()
-                        .trim_start_matches('=')
-                        .trim();
-                    let Some(list) = list
-                        .strip_prefix('(')
-                        .and_then(|list| list.strip_suffix(')'))
-                    else {
-                        bail!(
-                            "{} line {number}: sourcepath is not a list in parentheses",
-                            path.display()
-                        );
-                    };
-                    let mut paths = Vec::new();
-                    for word in list.split_whitespace() {
-                        if word == "$sourcepath" {
-                            paths.extend(init.sourcepath.iter().cloned());
-                        } else {
-                            paths.push(expand(word, number)?);
-                        }
-                    }
-                    init.sourcepath = paths;
+                    init.sourcepath = file.sourcepath(rest, number, &init.sourcepath)?;
                 }
-                "osdi" => {
-                    let file = expand(rest, number)?;
-                    if !file.is_absolute() {
-                        bail!("{} line {number}: OSDI file {} is not an absolute path, so ngspice would look for it in each worker folder", path.display(), file.display());
-                    }
-                    init.osdi.push((file, number));
-                }
+                "osdi" => init.osdi.push((file.osdi(rest, number)?, number)),
                 _ => {}
             }
         }
@@ -270,7 +237,7 @@ impl Kit {
         })
     }
 
-    // Digest of everything that decides a simulation besides the deck text.
+    // everything a run reads besides the deck
     pub fn model_digest(&self) -> Result<String> {
         let mut files = Vec::new();
         for dir in ["libs.tech/ngspice/models", "libs.tech/ngspice/osdi"] {
@@ -303,16 +270,69 @@ struct SpiceInit {
     osdi: Vec<(PathBuf, usize)>, // file, line
 }
 
+struct InitFile<'a> {
+    path: &'a Path,
+    pdk_root: &'a Path,
+    kit: &'a str,
+}
+
+impl InitFile<'_> {
+    fn expand(&self, word: &str, line: usize) -> Result<PathBuf> {
+        let word = word.trim_matches(|c| c == '\'' || c == '"');
+        let expanded = word
+            .replace("$PDK_ROOT", &self.pdk_root.to_string_lossy())
+            .replace("$PDK", self.kit);
+        if expanded.contains('$') {
+            bail!("{} line {line}: {word} names a variable other than $PDK_ROOT, $PDK and $sourcepath", self.path.display());
+        }
+        Ok(PathBuf::from(expanded))
+    }
+
+    // $sourcepath stands for the list so far, and a list without it replaces that list.
+    fn sourcepath(&self, rest: &str, line: usize, previous: &[PathBuf]) -> Result<Vec<PathBuf>> {
+        let list = rest["sourcepath".len()..]
+            .trim_start()
+            .trim_start_matches('=')
+            .trim();
+        let Some(list) = list
+            .strip_prefix('(')
+            .and_then(|list| list.strip_suffix(')'))
+        else {
+            bail!(
+                "{} line {line}: sourcepath is not a list in parentheses",
+                self.path.display()
+            );
+        };
+        let mut paths = Vec::new();
+        for word in list.split_whitespace() {
+            if word == "$sourcepath" {
+                paths.extend(previous.iter().cloned());
+            } else {
+                paths.push(self.expand(word, line)?);
+            }
+        }
+        Ok(paths)
+    }
+
+    fn osdi(&self, rest: &str, line: usize) -> Result<PathBuf> {
+        let file = self.expand(rest, line)?;
+        if !file.is_absolute() {
+            bail!("{} line {line}: OSDI file {} is not an absolute path, so ngspice would look for it in each worker folder", self.path.display(), file.display());
+        }
+        Ok(file)
+    }
+}
+
 type Source = (PathBuf, Option<String>); // file, section
 
 struct Walk<'a> {
     sourcepath: &'a [PathBuf],
     visited: BTreeSet<Source>,
-    open: Vec<Source>, // the chain that leads to the file being read
+    open: Vec<Source>, // chain down to the file being read
 }
 
 impl Walk<'_> {
-    // .include FILE and .lib FILE SECTION in the given lines of one file
+    // .include and .lib lines of one file
     fn follow(&mut self, file: &Path, lines: Vec<(usize, String)>) -> Result<()> {
         for (number, line) in lines {
             let words: Vec<&str> = line.split_whitespace().collect();
@@ -359,7 +379,7 @@ impl Walk<'_> {
     }
 }
 
-// Lines between .lib SECTION and its .endl, with their numbers
+// numbered lines of one .lib section
 fn section_lines(path: &Path, section: &str) -> Result<Option<Vec<(usize, String)>>> {
     let text = read(path)?;
     let mut inside = false;
@@ -388,7 +408,8 @@ fn section_lines(path: &Path, section: &str) -> Result<Option<Vec<(usize, String
     Ok(None)
 }
 
-// A whole included file, less the sections it defines, which count only where named.
+// The sections that an included file defines are left out, because they count only
+// where a .lib line names them.
 fn whole_lines(path: &Path) -> Result<Vec<(usize, String)>> {
     let text = read(path)?;
     let mut defining = false;
@@ -407,7 +428,7 @@ fn whole_lines(path: &Path) -> Result<Vec<(usize, String)>> {
     Ok(lines)
 }
 
-// ngspice tries the worker folder first, which holds no model file, then each
+// Same order as ngspice: worker folder (never holds a model file), each
 // sourcepath folder, then the folder of the file that names it.
 fn resolve(name: &str, beside: Option<&Path>, sourcepath: &[PathBuf]) -> Option<PathBuf> {
     let name = Path::new(name);
@@ -426,7 +447,7 @@ fn unquote(word: &str) -> &str {
     word.trim_matches(|c| c == '"' || c == '\'')
 }
 
-// each folder once, in sourcepath order
+// each folder once, in order
 fn shown(paths: &[PathBuf]) -> String {
     let mut shown: Vec<String> = Vec::new();
     for path in paths {
@@ -579,7 +600,7 @@ mod tests {
     }
 
     // MODEL FILES
-    // A small kit tree of our own, with every file that Kit::open asks for.
+    // temporary kit tree for Kit::open
     struct FakeKit {
         pdk_root: PathBuf,
     }
@@ -747,7 +768,7 @@ mod tests {
         );
     }
 
-    // A chain of distinct files: MODEL_FILE_LIMIT files with the corner section pass, one more fails.
+    // chain just inside and past MODEL_FILE_LIMIT
     #[test]
     fn model_file_count_just_inside_and_past() {
         for (files, passes) in [(MODEL_FILE_LIMIT - 1, true), (MODEL_FILE_LIMIT, false)] {
@@ -819,7 +840,7 @@ mod tests {
             assert!(message.contains(expected), "{text}: {message}");
         }
 
-        // a later sourcepath line without $sourcepath replaces the list
+        // later sourcepath line without $sourcepath
         let replaced = format!("{SPICEINIT}setcs sourcepath = ( $PDK_ROOT/$PDK/libs.ref )\n");
         let fake = FakeKit::new("replaced", CORNER_LIB, &replaced);
         let message = format!("{:#}", fake.check("tt").unwrap_err());
