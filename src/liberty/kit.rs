@@ -45,6 +45,11 @@ pub struct KitCell {
 pub struct KitPin {
     pub name: String,
     pub direction: String,
+    pub capacitance: Option<f64>,
+    pub rise_capacitance: Option<f64>,
+    pub fall_capacitance: Option<f64>,
+    pub rise_capacitance_range: Option<(f64, f64)>,
+    pub fall_capacitance_range: Option<(f64, f64)>,
     pub max_capacitance: Option<f64>,
     pub timing: Vec<KitTiming>,
 }
@@ -309,21 +314,8 @@ impl KitLibrary {
     }
 
     fn pin(&self, pin: &Group, name: &str, units: Units) -> Result<KitPin> {
-        let max_capacitance = match pin.attribute("max_capacitance") {
-            Some(attribute) => {
-                let value = self.parse_number(attribute, attribute.text())?;
-                if !(value.is_finite() && value > 0.0) {
-                    bail!(
-                        "kit Liberty {} line {}: pin {name} max_capacitance {} is not a capacitance",
-                        self.path.display(),
-                        attribute.line,
-                        attribute.text().trim()
-                    );
-                }
-                Some(value * units.cap)
-            }
-            None => None,
-        };
+        let capacitance = |attribute| self.pin_capacitance(pin, name, attribute, units);
+        let range = |attribute| self.pin_capacitance_range(pin, name, attribute, units);
 
         let mut timing = Vec::new();
         for group in pin.groups("timing") {
@@ -355,9 +347,74 @@ impl KitLibrary {
         Ok(KitPin {
             name: name.to_string(),
             direction: self.text(pin, "direction")?,
-            max_capacitance,
+            capacitance: capacitance("capacitance")?,
+            rise_capacitance: capacitance("rise_capacitance")?,
+            fall_capacitance: capacitance("fall_capacitance")?,
+            rise_capacitance_range: range("rise_capacitance_range")?,
+            fall_capacitance_range: range("fall_capacitance_range")?,
+            max_capacitance: capacitance("max_capacitance")?,
             timing,
         })
+    }
+
+    fn pin_capacitance(
+        &self,
+        pin: &Group,
+        name: &str,
+        attribute: &str,
+        units: Units,
+    ) -> Result<Option<f64>> {
+        let Some(found) = pin.attribute(attribute) else {
+            return Ok(None);
+        };
+        let value = self.parse_number(found, found.text())?;
+        if !(value.is_finite() && value > 0.0) {
+            bail!(
+                "kit Liberty {} line {}: pin {name} {attribute} {} is not a capacitance",
+                self.path.display(),
+                found.line,
+                found.text().trim()
+            );
+        }
+        Ok(Some(value * units.cap))
+    }
+
+    // A range is written as two numbers, least first.
+    fn pin_capacitance_range(
+        &self,
+        pin: &Group,
+        name: &str,
+        attribute: &str,
+        units: Units,
+    ) -> Result<Option<(f64, f64)>> {
+        let Some(found) = pin.attribute(attribute) else {
+            return Ok(None);
+        };
+        let refused = || {
+            anyhow!(
+                "kit Liberty {} line {}: pin {name} {attribute} ({}) is not two capacitances, least first",
+                self.path.display(),
+                found.line,
+                found.values.join(", ")
+            )
+        };
+        let values = found
+            .values
+            .iter()
+            .flat_map(|value| number_list(value))
+            .collect::<Result<Vec<f64>>>()
+            .map_err(|_| refused())?;
+        match values.as_slice() {
+            [least, greatest]
+                if least.is_finite()
+                    && *least > 0.0
+                    && greatest.is_finite()
+                    && least <= greatest =>
+            {
+                Ok(Some((least * units.cap, greatest * units.cap)))
+            }
+            _ => Err(refused()),
+        }
     }
 
     fn table(&self, group: &Group, units: Units) -> Result<Table> {
@@ -698,6 +755,88 @@ mod tests {
                 message.contains("max_capacitance")
                     && message.contains(&path.display().to_string()),
                 "{value}: {message}"
+            );
+        }
+    }
+
+    #[test]
+    fn kit_dfrbp_1_reads_pin_capacitances() {
+        let cell = read_kit(&kit_path("typ_1p20V_25C"))
+            .unwrap()
+            .cell("sg13g2_dfrbp_1")
+            .unwrap();
+        let clock = cell.pins.iter().find(|pin| pin.name == "CLK").unwrap();
+        assert!(near(clock.capacitance.unwrap(), 2.79631e-15, 1e-9));
+        assert!(near(clock.rise_capacitance.unwrap(), 2.96996e-15, 1e-9));
+        assert!(near(clock.fall_capacitance.unwrap(), 2.53584e-15, 1e-9));
+        let (least, greatest) = clock.rise_capacitance_range.unwrap();
+        assert!(near(least, 2.71744e-15, 1e-9) && near(greatest, 3.16917e-15, 1e-9));
+        let (least, greatest) = clock.fall_capacitance_range.unwrap();
+        assert!(near(least, 2.53584e-15, 1e-9) && near(greatest, 3.07487e-15, 1e-9));
+        for pin in &cell.pins {
+            assert_eq!(
+                pin.capacitance.is_some(),
+                pin.direction == "input",
+                "{}",
+                pin.name
+            );
+        }
+    }
+
+    #[test]
+    fn garbled_pin_capacitance_is_refused_with_its_line() {
+        let with_ranges = SMALL_KIT.replace(
+            "capacitance : 0.002;",
+            "capacitance : 0.002;\n  rise_capacitance : 0.0021;\n  fall_capacitance : 0.0019;\n  rise_capacitance_range (0.002, 0.0022);\n  fall_capacitance_range (0.0018, 0.0019);",
+        );
+        let pin = read_kit(&scratch_file("pin-cap", &with_ranges))
+            .unwrap()
+            .cell("test_buffer")
+            .unwrap()
+            .pins
+            .remove(0);
+        assert!(near(pin.capacitance.unwrap(), 2.0e-15, 1e-9));
+        assert!(near(pin.fall_capacitance.unwrap(), 1.9e-15, 1e-9));
+        let (least, greatest) = pin.rise_capacitance_range.unwrap();
+        assert!(near(least, 2.0e-15, 1e-9) && near(greatest, 2.2e-15, 1e-9));
+
+        let equal_ends = with_ranges.replace("(0.0018, 0.0019)", "(0.0019, 0.0019)");
+        let kit = read_kit(&scratch_file("pin-cap-equal", &equal_ends)).unwrap();
+        assert!(kit.cell("test_buffer").is_ok());
+
+        for (attribute, from, to, line) in [
+            (
+                "capacitance",
+                "capacitance : 0.002;",
+                "capacitance : 2fF;",
+                38,
+            ),
+            ("rise_capacitance", "0.0021;", "-0.0021;", 39),
+            ("fall_capacitance", "0.0019;", "0;", 40),
+            (
+                "rise_capacitance_range",
+                "(0.002, 0.0022)",
+                "(0.002, x)",
+                41,
+            ),
+            ("rise_capacitance_range", "(0.002, 0.0022)", "(0.002)", 41),
+            (
+                "fall_capacitance_range",
+                "(0.0018, 0.0019)",
+                "(0.0019, 0.0018)",
+                42,
+            ),
+        ] {
+            let path = scratch_file("pin-cap-garbled", &with_ranges.replacen(from, to, 1));
+            let message = match read_kit(&path) {
+                Ok(kit) => error_text(kit.cell("test_buffer")),
+                Err(error) => format!("{error:#}"),
+            };
+            assert!(
+                message.contains(&format!("line {line}: "))
+                    && message.contains(attribute)
+                    && message.contains(&path.display().to_string()),
+                "{to}: {message}"
             );
         }
     }
