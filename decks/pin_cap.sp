@@ -17,8 +17,14 @@ vpin {pin} 0 pwl(0 0 {t_rise} 0 {t_rise_end} {vdd} {t_fall} {vdd} {t_fall_end} 0
 .control
 set num_threads=1
 tran 1p {tstop} 0 {tmax}
-meas tran charge_rise integ i(vpin) from={t_rise} to={t_fall}
-meas tran charge_fall integ i(vpin) from={t_fall} to={t_fall_settled}
+
+* OWN TRANSITION
+meas tran charge_rise integ i(vpin) from={t_rise} to={t_rise_end}
+meas tran charge_fall integ i(vpin) from={t_fall} to={t_fall_end}
+
+* WITH SETTLING
+meas tran charge_rise_settled integ i(vpin) from={t_rise} to={t_fall}
+meas tran charge_fall_settled integ i(vpin) from={t_fall} to={t_fall_settled}
 quit
 .endc
 .end

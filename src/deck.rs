@@ -583,6 +583,8 @@ pub const PIN_RAMP: f64 = 100e-12;
 pub const PIN_CAP_TEMPLATE: &str = "decks/pin_cap.sp";
 pub const CHARGE_RISE: &str = "charge_rise";
 pub const CHARGE_FALL: &str = "charge_fall";
+pub const CHARGE_RISE_SETTLED: &str = "charge_rise_settled";
+pub const CHARGE_FALL_SETTLED: &str = "charge_fall_settled";
 
 pub fn pin_cap_deck(
     template: &str,
@@ -591,6 +593,56 @@ pub fn pin_cap_deck(
     state: &str,
     setting: &Setting,
 ) -> Result<String> {
+    let start = 1e-9;
+    let hold = 2e-9;
+    let mut values = held_pin_values(cell, pin, state, setting)?;
+    values.insert("t_rise", seconds(start));
+    values.insert("t_rise_end", seconds(start + PIN_RAMP));
+    values.insert("t_fall", seconds(start + PIN_RAMP + hold));
+    values.insert("t_fall_end", seconds(start + 2.0 * PIN_RAMP + hold));
+    values.insert(
+        "t_fall_settled",
+        seconds(start + 2.0 * PIN_RAMP + 2.0 * hold),
+    );
+    values.insert("tstop", seconds(start + 2.0 * PIN_RAMP + 2.0 * hold));
+
+    // 20 points on each ramp. A 1 ps cap moved no window charge of
+    // sg13g2_dfrbp_1 by more than 0.1%.
+    values.insert("tmax", seconds(5e-12));
+    render(template, &values)
+}
+
+// SMALL-SIGNAL PIN CAPACITANCE
+// C = -Im(i(vpin)) / omega, because ngspice counts a source current positive
+// from its plus node into the source. At 1 MHz every internal node follows the
+// pin in phase. The slowest ones begin to lag near 100 MHz, where D of
+// sg13g2_dfrbp_1 with CLK low already reads 28% low.
+pub const PIN_CAP_AC_TEMPLATE: &str = "decks/pin_cap_ac.sp";
+pub const CURRENT_IMAG: &str = "current_imag";
+pub const AC_FREQUENCY: f64 = 1e6;
+
+pub fn pin_cap_ac_deck(
+    template: &str,
+    cell: &CellDef,
+    pin: &str,
+    state: &str,
+    setting: &Setting,
+) -> Result<String> {
+    let mut values = held_pin_values(cell, pin, state, setting)?;
+    values.insert("v_mid", format!("{:.6}", 0.5 * setting.corner.vdd));
+    values.insert("frequency", format!("{AC_FREQUENCY:e}"));
+    values.insert("f_start", format!("{:e}", 0.5 * AC_FREQUENCY));
+    values.insert("f_stop", format!("{:e}", 1.5 * AC_FREQUENCY));
+    render(template, &values)
+}
+
+// Every input other than `pin` is held at its level in `state`.
+fn held_pin_values(
+    cell: &CellDef,
+    pin: &str,
+    state: &str,
+    setting: &Setting,
+) -> Result<BTreeMap<&'static str, String>> {
     let levels = crate::cell::parse_state(state)?;
     let vdd = setting.corner.vdd;
     let mut sources = Vec::new();
@@ -612,25 +664,13 @@ pub fn pin_cap_deck(
             input.name
         ));
     }
-    let start = 1e-9;
-    let hold = 2e-9;
     let mut values = common(setting);
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     values.insert("instances", instance(setting.netlist, &inputs, "dut"));
     values.insert("pin", pin.to_string());
     values.insert("state", state.to_string());
     values.insert("sources", sources.join("\n"));
-    values.insert("t_rise", seconds(start));
-    values.insert("t_rise_end", seconds(start + PIN_RAMP));
-    values.insert("t_fall", seconds(start + PIN_RAMP + hold));
-    values.insert("t_fall_end", seconds(start + 2.0 * PIN_RAMP + hold));
-    values.insert(
-        "t_fall_settled",
-        seconds(start + 2.0 * PIN_RAMP + 2.0 * hold),
-    );
-    values.insert("tstop", seconds(start + 2.0 * PIN_RAMP + 2.0 * hold));
-    values.insert("tmax", seconds(5e-12));
-    render(template, &values)
+    Ok(values)
 }
 
 // OUTPUT NODE CAPACITANCE
