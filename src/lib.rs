@@ -11,6 +11,7 @@ pub mod liberty;
 pub mod lock;
 pub mod ngspice;
 pub mod paths;
+pub mod pin_cap;
 pub mod pool;
 pub mod prove;
 pub mod report;
