@@ -119,8 +119,7 @@ fn window_on_a_known_resistor_and_capacitor() {
     }
 }
 
-// D of sg13g2_dfrbp_1 with the clock high at tt. The band of 25% keeps out a
-// window value that is doubled or halved.
+// D of sg13g2_dfrbp_1 with the clock high at tt
 struct Flop {
     corner: Corner,
     netlist: Netlist,
@@ -165,7 +164,7 @@ impl Flop {
 }
 
 const STATE: &str = "CLK=1 RESET_B=1";
-const AC_BAND: f64 = 0.25;
+const AC_BAND: f64 = 0.25; // keeps out a doubled or halved window
 
 #[test]
 #[ignore = "listed miss: at mid-rail the first stage's Miller gain gives 8.84 fF against a window of 1.50 fF (rise) and 1.54 fF (fall)"]
