@@ -24,8 +24,8 @@ END {{
     else if (name ~ /^high_/) value = vdd
     else if (name ~ /^delay_/) value = 100e-12 + 0.5 * slew + 0.6931 * 5000 * load
     else if (name ~ /^slew_/) value = 20e-12 + 0.1 * slew + 1.3863 * 5000 * load
-    else if (name == "charge_rise") value = -2e-15 * vdd
-    else if (name == "charge_fall") value = 2e-15 * vdd
+    else if (name ~ /^charge_rise/) value = -2e-15 * vdd
+    else if (name ~ /^charge_fall/) value = 2e-15 * vdd
     else if (name ~ /_up_1t$/) value = 1e-15
     else if (name ~ /_up_2t$/) value = 2e-15 + 1e-15 * vdd
     else if (name ~ /_down_1t$/) value = -1e-15
