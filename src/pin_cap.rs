@@ -1,7 +1,7 @@
 use crate::cell::{control, CellDef, Direction};
 use crate::deck;
 use crate::liberty::KitPin;
-use crate::report::median;
+use crate::result::median;
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 use std::fmt;
