@@ -3,12 +3,12 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use super::format::number;
 use super::header::{
     load_unit_scale, unit_scale, Axis, Header, OperatingConditions, Quantity, Template, Units,
 };
 use super::syntax::{parse, Attribute, Group};
 use super::validate::check_table;
-use super::writer::number;
 use crate::kit::Corner;
 use crate::table::Table;
 
@@ -535,8 +535,9 @@ pub(super) fn number_list(text: &str) -> impl Iterator<Item = Result<f64>> + '_ 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::model::{Cell, Direction, Library, Sequential, Timing};
     use crate::liberty::test_support::*;
-    use crate::liberty::writer::{render, Cell, Direction, Library, Sequential, Timing};
+    use crate::liberty::writer::render;
 
     const HEADER_FIELDS: [&str; 19] = [
         "delay_model",
@@ -864,7 +865,7 @@ mod tests {
             (
                 "open-comment",
                 SMALL_KIT
-                    .replace("/* hand-written", "/* never closed")
+                    .replace("/* small library", "/* never closed")
                     .replace("reader tests */", "reader tests"),
             ),
             ("open-quote", SMALL_KIT.replace("\"1ns\"", "\"1ns")),

@@ -8,7 +8,7 @@ use super::kit::read_kit;
 use super::model::{Cell, Direction, Library, Pin, Sequential, Timing};
 use crate::table::Table;
 
-pub(super) const SMALL_KIT: &str = r#"/* hand-written library for the reader tests */
+pub(super) const SMALL_KIT: &str = r#"/* small library for the reader tests */
 library (busarc_test) {
   delay_model : table_lookup;
   time_unit : "1ns";

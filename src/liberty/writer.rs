@@ -7,9 +7,8 @@ use super::header::{Header, Units};
 use super::validate::validate;
 use crate::table::Table;
 
-// The kit reader and its tests still take number and the model types from this module.
-pub(super) use super::format::number;
-pub(super) use super::model::*;
+use super::format::number;
+use super::model::*;
 
 #[derive(Clone, Copy)]
 struct Scale {
