@@ -192,6 +192,28 @@ fn window_against_small_signal_at_mid_rail() {
     }
 }
 
+// Small-signal capacitance of D at every 24th of the swing, rails included.
+fn small_signal_over_the_swing(flop: &Flop, folder: &Path) -> Vec<f64> {
+    let mid_rail = flop.deck(deck::PIN_CAP_AC_TEMPLATE, true);
+    let held = format!("dc {:.6} ac 1", 0.5 * flop.corner.vdd);
+    assert_eq!(mid_rail.matches(&held).count(), 1, "{mid_rail}");
+    (0..=SWING_STEPS)
+        .map(|step| {
+            let level = flop.corner.vdd * step as f64 / SWING_STEPS as f64;
+            let deck = mid_rail.replace(&held, &format!("dc {level:.6} ac 1"));
+            let run = busarc::ngspice::run(folder, &deck, "swing").unwrap();
+            pin_cap::ac_capacitance("D", &run.measures).unwrap()
+        })
+        .collect()
+}
+
+const SWING_STEPS: usize = 24;
+
+fn swing_mean(capacitances: &[f64]) -> f64 {
+    let inner: f64 = capacitances[1..SWING_STEPS].iter().sum();
+    (inner + 0.5 * (capacitances[0] + capacitances[SWING_STEPS])) / SWING_STEPS as f64
+}
+
 // The settled charge over the swing is the small-signal capacitance averaged
 // over the pin's DC level, because every internal node has come to rest. The
 // band of 3% holds the trapezoid error of 24 steps and keeps out a factor of
@@ -206,20 +228,7 @@ fn settled_window_against_small_signal_over_the_swing() {
         "D",
         flop.corner.vdd,
     );
-    let mid_rail = flop.deck(deck::PIN_CAP_AC_TEMPLATE, true);
-    let held = format!("dc {:.6} ac 1", 0.5 * flop.corner.vdd);
-    assert_eq!(mid_rail.matches(&held).count(), 1, "{mid_rail}");
-
-    let steps = 24;
-    let mut capacitances = Vec::new();
-    for step in 0..=steps {
-        let level = flop.corner.vdd * step as f64 / steps as f64;
-        let deck = mid_rail.replace(&held, &format!("dc {level:.6} ac 1"));
-        let run = busarc::ngspice::run(&folder, &deck, "swing").unwrap();
-        capacitances.push(pin_cap::ac_capacitance("D", &run.measures).unwrap());
-    }
-    let inner: f64 = capacitances[1..steps].iter().sum();
-    let mean = (inner + 0.5 * (capacitances[0] + capacitances[steps])) / steps as f64;
+    let mean = swing_mean(&small_signal_over_the_swing(&flop, &folder));
 
     for (edge, found) in [("rise", window.rise_settled), ("fall", window.fall_settled)] {
         for (scale, inside) in [(1.0, true), (2.0, false), (0.5, false)] {
@@ -227,6 +236,37 @@ fn settled_window_against_small_signal_over_the_swing() {
                 (scale * found / mean - 1.0).abs() <= 0.03,
                 inside,
                 "{edge} settled x{scale}: {found:e} F against {mean:e} F over the swing"
+            );
+        }
+    }
+}
+
+// The window must lie between the small-signal capacitance at a rail, where
+// the input stage has no gain and so no Miller charge, and its mean over the
+// swing, which is the whole quasi-static charge. The lower bound takes the
+// smaller of the two rails.
+#[test]
+fn window_between_the_rail_and_the_swing_mean() {
+    let flop = Flop::new();
+    let folder = folder("bracket");
+    let window = transient(
+        &folder,
+        &flop.deck(deck::PIN_CAP_TEMPLATE, false),
+        "D",
+        flop.corner.vdd,
+    );
+    let capacitances = small_signal_over_the_swing(&flop, &folder);
+    let rail = capacitances[0].min(capacitances[SWING_STEPS]);
+    let mean = swing_mean(&capacitances);
+    assert!(rail < mean, "rail {rail:e} F, swing mean {mean:e} F");
+
+    for (edge, found) in [("rise", window.rise), ("fall", window.fall)] {
+        for (scale, inside) in [(1.0, true), (2.0, false), (0.5, false)] {
+            let value = scale * found;
+            assert_eq!(
+                rail <= value && value <= mean,
+                inside,
+                "{edge} x{scale}: window {value:e} F against rail {rail:e} F and swing mean {mean:e} F"
             );
         }
     }
