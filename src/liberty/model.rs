@@ -56,7 +56,9 @@ pub struct Pin {
     pub name: String,
     pub direction: Direction,
     pub clock: bool,
-    pub capacitance: Option<(f64, f64, f64)>,
+    pub capacitance: Option<(f64, f64, f64)>, // mean, rise, fall
+    pub rise_capacitance_range: Option<(f64, f64)>,
+    pub fall_capacitance_range: Option<(f64, f64)>,
     pub function: Option<String>,
     pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,

@@ -159,6 +159,26 @@ impl Comparison {
             }
         }
 
+        for (name, their_range) in [
+            ("rise_capacitance_range", theirs.rise_capacitance_range),
+            ("fall_capacitance_range", theirs.fall_capacitance_range),
+        ] {
+            let range = match pin.attribute(name) {
+                None => Ok(None),
+                Some(_) => numbers(pin, name).and_then(|values| match values[..] {
+                    [low, high] => Ok(Some((low, high))),
+                    _ => Err(format!("{name} has {} values", values.len())),
+                }),
+            };
+            match range {
+                Ok(range) if range == their_range => {}
+                Ok(range) => self
+                    .differences
+                    .push(format!("{place}: {name} {range:?} against {their_range:?}")),
+                Err(error) => self.differences.push(format!("{place}: {error}")),
+            }
+        }
+
         // timing groups
         let timings: Vec<&Group> = pin.groups("timing").collect();
         if timings.len() != theirs.timing.len() {
@@ -316,6 +336,41 @@ fn comparison_names_what_differs() {
         differences[0].contains("golden_dfrbp_1/CLK: capacitance"),
         "{differences:?}"
     );
+}
+
+#[test]
+fn comparison_names_a_range_that_differs() {
+    for (values, expected) in [
+        (
+            vec!["0.002, 0.0024"],
+            "rise_capacitance_range Some((0.002, 0.0024))",
+        ),
+        (vec!["0.002"], "rise_capacitance_range has 1 values"),
+    ] {
+        let (mut ours, theirs) = read_both(&golden_path()).unwrap();
+        let cell = ours
+            .groups
+            .iter_mut()
+            .find(|group| group.kind == "cell")
+            .unwrap();
+        let pin = cell
+            .groups
+            .iter_mut()
+            .find(|group| group.name() == "CLK")
+            .unwrap();
+        let range = pin
+            .attributes
+            .iter_mut()
+            .find(|attribute| attribute.name == "rise_capacitance_range")
+            .unwrap();
+        range.values = values.iter().map(|value| value.to_string()).collect();
+        let differences = compare(&ours, &theirs).differences;
+        assert_eq!(differences.len(), 1, "{differences:?}");
+        assert!(
+            differences[0].contains("golden_dfrbp_1/CLK: ") && differences[0].contains(expected),
+            "{differences:?}"
+        );
+    }
 }
 
 #[test]

@@ -151,6 +151,8 @@ pub(super) fn pin(name: &str, direction: Direction) -> Pin {
         direction,
         clock: false,
         capacitance: None,
+        rise_capacitance_range: None,
+        fall_capacitance_range: None,
         function: None,
         max_capacitance: None,
         timing: Vec::new(),

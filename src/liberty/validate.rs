@@ -208,6 +208,8 @@ fn validate_pin(pin: &Pin, pins: &BTreeSet<&str>, known: &BTreeSet<&str>) -> Res
             );
         }
     }
+    validate_range(pin, "rise", pin.rise_capacitance_range, |(_, rise, _)| rise)?;
+    validate_range(pin, "fall", pin.fall_capacitance_range, |(_, _, fall)| fall)?;
     if let Some(max_capacitance) = pin.max_capacitance {
         ensure!(
             max_capacitance.is_finite() && max_capacitance > 0.0,
@@ -236,6 +238,34 @@ fn validate_pin(pin: &Pin, pins: &BTreeSet<&str>, known: &BTreeSet<&str>) -> Res
     for timing in &pin.timing {
         validate_timing(timing, pin, pins)?;
     }
+    Ok(())
+}
+
+fn validate_range(
+    pin: &Pin,
+    edge: &str,
+    range: Option<(f64, f64)>,
+    written: fn((f64, f64, f64)) -> f64,
+) -> Result<()> {
+    let Some((low, high)) = range else {
+        return Ok(());
+    };
+    let name = format!("{edge}_capacitance_range");
+    let Some(value) = pin.capacitance.map(written) else {
+        bail!("{name} ({low}, {high}) without {edge}_capacitance");
+    };
+    ensure!(
+        low.is_finite() && high.is_finite() && low >= 0.0,
+        "{name} ({low}, {high}) is not a range of capacitances"
+    );
+    ensure!(
+        low <= high,
+        "{name} ({low}, {high}) has its low end above its high end"
+    );
+    ensure!(
+        low <= value && value <= high,
+        "{name} ({low}, {high}) does not hold {edge}_capacitance {value}"
+    );
     Ok(())
 }
 
@@ -480,6 +510,68 @@ mod tests {
             test_enable: None,
         });
         assert!(error_text(validate(&library)).contains("latch_sideways"));
+    }
+
+    // D is written with rise 1.4 fF and fall 1.6 fF.
+    #[test]
+    fn capacitance_range_must_hold_its_value() {
+        for (rise, fall, expected) in [
+            (Some((1.3e-15, 1.5e-15)), Some((1.5e-15, 1.7e-15)), None),
+            (Some((1.4e-15, 1.4e-15)), Some((1.6e-15, 1.6e-15)), None),
+            (
+                Some((1.41e-15, 1.5e-15)),
+                None,
+                Some("does not hold rise_capacitance"),
+            ),
+            (
+                Some((1.3e-15, 1.39e-15)),
+                None,
+                Some("does not hold rise_capacitance"),
+            ),
+            (
+                None,
+                Some((1.61e-15, 1.7e-15)),
+                Some("does not hold fall_capacitance"),
+            ),
+            (
+                None,
+                Some((1.5e-15, 1.59e-15)),
+                Some("does not hold fall_capacitance"),
+            ),
+            (
+                Some((1.5e-15, 1.3e-15)),
+                None,
+                Some("low end above its high end"),
+            ),
+            (
+                None,
+                Some((1.7e-15, 1.5e-15)),
+                Some("low end above its high end"),
+            ),
+            (Some((f64::NAN, 1.5e-15)), None, Some("not a range")),
+        ] {
+            let mut library = flop_library();
+            let d = &mut library.cells[0].pins[2];
+            assert_eq!(d.name, "D");
+            (d.rise_capacitance_range, d.fall_capacitance_range) = (rise, fall);
+            match expected {
+                None => validate(&library).unwrap(),
+                Some(expected) => {
+                    let message = error_text(validate(&library));
+                    assert!(
+                        message.contains(expected) && message.contains("pin D"),
+                        "{rise:?} {fall:?}: {message}"
+                    );
+                }
+            }
+        }
+
+        let mut library = flop_library();
+        let d = &mut library.cells[0].pins[2];
+        d.capacitance = None;
+        d.fall_capacitance_range = Some((1.5e-15, 1.7e-15));
+        let message = error_text(validate(&library));
+        assert!(message.contains("without fall_capacitance"), "{message}");
     }
 
     #[test]

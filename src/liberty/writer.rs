@@ -210,9 +210,20 @@ fn render_pin(out: &mut Writer, pin: &Pin, scale: Scale) {
         out.line("clock : true;");
     }
     if let Some((mean, rise, fall)) = pin.capacitance {
+        let range = |range: Option<(f64, f64)>, name: &str, out: &mut Writer| {
+            if let Some((low, high)) = range {
+                out.line(format!(
+                    "{name}_capacitance_range ({}, {});",
+                    number(low / cap),
+                    number(high / cap)
+                ));
+            }
+        };
         out.line(format!("capacitance : {};", number(mean / cap)));
         out.line(format!("rise_capacitance : {};", number(rise / cap)));
+        range(pin.rise_capacitance_range, "rise", out);
         out.line(format!("fall_capacitance : {};", number(fall / cap)));
+        range(pin.fall_capacitance_range, "fall", out);
     }
     if let Some(function) = &pin.function {
         out.line(format!("function : \"{function}\";"));
@@ -631,8 +642,11 @@ mod tests {
     }
 
     fn input(name: &str, capacitance: (f64, f64, f64)) -> Pin {
+        let (_, rise, fall) = capacitance;
         let mut pin = pin(name, Direction::Input);
         pin.capacitance = Some(capacitance);
+        pin.rise_capacitance_range = Some((rise - 0.1e-15, rise + 0.2e-15));
+        pin.fall_capacitance_range = Some((fall - 0.2e-15, fall + 0.1e-15));
         pin
     }
 

@@ -108,7 +108,9 @@ library (busarc_golden) {
       clock : true;
       capacitance : 0.002;
       rise_capacitance : 0.0021;
+      rise_capacitance_range (0.002, 0.0023);
       fall_capacitance : 0.0019;
+      fall_capacitance_range (0.0017, 0.002);
     }
     pin (D) {
       direction : input;
@@ -116,7 +118,9 @@ library (busarc_golden) {
       related_ground_pin : VSS;
       capacitance : 0.0015;
       rise_capacitance : 0.0014;
+      rise_capacitance_range (0.0013, 0.0016);
       fall_capacitance : 0.0016;
+      fall_capacitance_range (0.0014, 0.0017);
     }
     pin (RESET_B) {
       direction : input;
@@ -124,7 +128,9 @@ library (busarc_golden) {
       related_ground_pin : VSS;
       capacitance : 0.003;
       rise_capacitance : 0.003;
+      rise_capacitance_range (0.0029, 0.0032);
       fall_capacitance : 0.003;
+      fall_capacitance_range (0.0028, 0.0031);
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -192,7 +198,9 @@ library (busarc_golden) {
       related_ground_pin : VSS;
       capacitance : 0.0016;
       rise_capacitance : 0.0016;
+      rise_capacitance_range (0.0015, 0.0018);
       fall_capacitance : 0.0016;
+      fall_capacitance_range (0.0014, 0.0017);
     }
     pin (GATE) {
       direction : input;
@@ -201,7 +209,9 @@ library (busarc_golden) {
       clock : true;
       capacitance : 0.0018;
       rise_capacitance : 0.0019;
+      rise_capacitance_range (0.0018, 0.0021);
       fall_capacitance : 0.0017;
+      fall_capacitance_range (0.0015, 0.0018);
     }
     latch (IQ, IQN) {
       enable : "GATE";
@@ -226,7 +236,9 @@ library (busarc_golden) {
       clock : true;
       capacitance : 0.0024;
       rise_capacitance : 0.0025;
+      rise_capacitance_range (0.0024, 0.0027);
       fall_capacitance : 0.0023;
+      fall_capacitance_range (0.0021, 0.0024);
       clock_gate_clock_pin : true;
     }
     pin (GATE) {
@@ -235,7 +247,9 @@ library (busarc_golden) {
       related_ground_pin : VSS;
       capacitance : 0.0012;
       rise_capacitance : 0.0012;
+      rise_capacitance_range (0.0011, 0.0014);
       fall_capacitance : 0.0012;
+      fall_capacitance_range (0.001, 0.0013);
       clock_gate_enable_pin : true;
     }
     pin (SCE) {
@@ -244,7 +258,9 @@ library (busarc_golden) {
       related_ground_pin : VSS;
       capacitance : 0.0013;
       rise_capacitance : 0.0013;
+      rise_capacitance_range (0.0012, 0.0015);
       fall_capacitance : 0.0013;
+      fall_capacitance_range (0.0011, 0.0014);
       clock_gate_test_pin : true;
     }
     pin (GCLK) {
