@@ -1,22 +1,13 @@
 use crate::cell::{control, CellDef, Direction};
 use crate::deck;
 use crate::liberty::KitPin;
-use crate::result::median;
+use crate::result::{mean, median, KitCapacitance, PinCapacitance, PinClass, PinRun, SideRun};
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
-use std::fmt;
 
 const SCAN_PINS: [&str; 2] = ["SCD", "SCE"];
 
 // ONE RUN
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct PinRun {
-    pub rise: f64, // farads, over the rising ramp alone
-    pub fall: f64,
-    pub rise_settled: f64, // farads, ramp and the settling after it
-    pub fall_settled: f64,
-}
-
 // A rising pin draws charge from its source, which ngspice reads as a negative
 // source current, so the rising charges change sign.
 pub fn pin_run(pin: &str, measures: &BTreeMap<String, f64>, vdd: f64) -> Result<PinRun> {
@@ -57,41 +48,33 @@ pub fn ac_capacitance(pin: &str, measures: &BTreeMap<String, f64>) -> Result<f64
 }
 
 // WRITTEN FIGURES
-#[derive(Clone, Debug, PartialEq)]
-pub struct PinCapacitance {
-    pub pin: String,
-    pub capacitance: f64,
-    pub rise_capacitance: f64,
-    pub fall_capacitance: f64,
-    pub rise_capacitance_range: (f64, f64),
-    pub fall_capacitance_range: (f64, f64),
-    pub rise_settled: f64,
-    pub fall_settled: f64,
-    pub runs: Vec<PinRun>, // in the order of the pin's side states
-}
-
-pub fn written(pin: &str, runs: &[PinRun]) -> Result<PinCapacitance> {
+pub fn written(
+    pin: &str,
+    class: PinClass,
+    runs: Vec<SideRun>,
+    kit: KitCapacitance,
+) -> Result<PinCapacitance> {
     if runs.is_empty() {
         bail!("pin {pin}: no capacitance run");
     }
-    let rises: Vec<f64> = runs.iter().map(|run| run.rise).collect();
-    let falls: Vec<f64> = runs.iter().map(|run| run.fall).collect();
+    let figure = |read: fn(&PinRun) -> f64| -> Vec<f64> {
+        runs.iter().map(|side| read(&side.run)).collect()
+    };
+    let (rises, falls) = (figure(|run| run.rise), figure(|run| run.fall));
     let (rise, fall) = (mean(&rises), mean(&falls));
     Ok(PinCapacitance {
         pin: pin.to_string(),
+        class,
         capacitance: 0.5 * (rise + fall),
         rise_capacitance: rise,
         fall_capacitance: fall,
         rise_capacitance_range: range(&rises),
         fall_capacitance_range: range(&falls),
-        rise_settled: mean(&runs.iter().map(|run| run.rise_settled).collect::<Vec<_>>()),
-        fall_settled: mean(&runs.iter().map(|run| run.fall_settled).collect::<Vec<_>>()),
-        runs: runs.to_vec(),
+        rise_settled: mean(&figure(|run| run.rise_settled)),
+        fall_settled: mean(&figure(|run| run.fall_settled)),
+        runs,
+        kit,
     })
-}
-
-fn mean(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
 }
 
 fn range(values: &[f64]) -> (f64, f64) {
@@ -102,31 +85,6 @@ fn range(values: &[f64]) -> (f64, f64) {
 }
 
 // PIN CLASS
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum PinClass {
-    ClockOrEnable,
-    Data,
-    Reset,
-    Scan,
-}
-
-impl PinClass {
-    pub fn as_str(self) -> &'static str {
-        match self {
-            PinClass::ClockOrEnable => "clock or enable",
-            PinClass::Data => "data",
-            PinClass::Reset => "reset",
-            PinClass::Scan => "scan",
-        }
-    }
-}
-
-impl fmt::Display for PinClass {
-    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
-        formatter.write_str(self.as_str())
-    }
-}
-
 // The enable of a latch and of a clock gate counts with the clocks.
 pub fn pin_class(cell: &CellDef, pin: &str) -> Result<PinClass> {
     let Some(definition) = cell
@@ -201,24 +159,26 @@ impl PinComparison {
     }
 }
 
-pub fn compare_pin(cell: &CellDef, ours: &PinCapacitance, kit: &KitPin) -> Result<PinComparison> {
-    let kit_value = |attribute: &str, value: Option<f64>| {
-        value.ok_or_else(|| anyhow!("kit cell {} pin {}: no {attribute}", cell.name, kit.name))
+pub fn kit_capacitance(cell: &str, kit: &KitPin) -> Result<KitCapacitance> {
+    let value = |attribute: &str, value: Option<f64>| {
+        value.ok_or_else(|| anyhow!("kit cell {cell} pin {}: no {attribute}", kit.name))
     };
-    Ok(PinComparison {
-        cell: cell.name.clone(),
-        pin: ours.pin.clone(),
-        class: pin_class(cell, &ours.pin)?,
-        capacitance: Compared::new(ours.capacitance, kit_value("capacitance", kit.capacitance)?),
-        rise: Compared::new(
-            ours.rise_capacitance,
-            kit_value("rise_capacitance", kit.rise_capacitance)?,
-        ),
-        fall: Compared::new(
-            ours.fall_capacitance,
-            kit_value("fall_capacitance", kit.fall_capacitance)?,
-        ),
+    Ok(KitCapacitance {
+        capacitance: value("capacitance", kit.capacitance)?,
+        rise: value("rise_capacitance", kit.rise_capacitance)?,
+        fall: value("fall_capacitance", kit.fall_capacitance)?,
     })
+}
+
+pub fn compare_pin(cell: &str, ours: &PinCapacitance) -> PinComparison {
+    PinComparison {
+        cell: cell.to_string(),
+        pin: ours.pin.clone(),
+        class: ours.class,
+        capacitance: Compared::new(ours.capacitance, ours.kit.capacitance),
+        rise: Compared::new(ours.rise_capacitance, ours.kit.rise),
+        fall: Compared::new(ours.fall_capacitance, ours.kit.fall),
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -287,13 +247,26 @@ mod tests {
         (actual - expected).abs() <= 1e-9 * expected.abs()
     }
 
-    fn run(rise: f64, fall: f64) -> PinRun {
-        PinRun {
-            rise,
-            fall,
-            rise_settled: 1.2 * rise,
-            fall_settled: 1.2 * fall,
+    fn run(rise: f64, fall: f64) -> SideRun {
+        SideRun {
+            state: format!("rise {rise:e}"),
+            run: PinRun {
+                rise,
+                fall,
+                rise_settled: 1.2 * rise,
+                fall_settled: 1.2 * fall,
+            },
         }
+    }
+
+    const KIT: KitCapacitance = KitCapacitance {
+        capacitance: 2.6e-15,
+        rise: 3.0e-15,
+        fall: 2.5e-15,
+    };
+
+    fn written_data(pin: &str, runs: &[SideRun]) -> Result<PinCapacitance> {
+        written(pin, PinClass::Data, runs.to_vec(), KIT)
     }
 
     fn table() -> CellTable {
@@ -371,8 +344,11 @@ mod tests {
     #[test]
     fn written_figures_in_either_order() {
         let (first, second) = (run(3.0e-15, 2.0e-15), run(3.4e-15, 2.6e-15));
-        for runs in [[first, second], [second, first]] {
-            let found = written("CLK", &runs).unwrap();
+        for runs in [
+            [first.clone(), second.clone()],
+            [second.clone(), first.clone()],
+        ] {
+            let found = written_data("CLK", &runs).unwrap();
             assert!(near(found.rise_capacitance, 3.2e-15));
             assert!(near(found.fall_capacitance, 2.3e-15));
             assert!(near(found.capacitance, 2.75e-15));
@@ -381,14 +357,15 @@ mod tests {
             assert!(near(found.fall_capacitance_range.0, 2.0e-15));
             assert!(near(found.fall_capacitance_range.1, 2.6e-15));
             assert!(near(found.rise_settled, 1.2 * 3.2e-15));
+            assert_eq!((found.runs, found.kit), (runs.to_vec(), KIT));
         }
 
         // one pin whose least rise and least fall come from different states
-        let found = written("D", &[run(1.0e-15, 2.0e-15), run(1.5e-15, 1.8e-15)]).unwrap();
+        let found = written_data("D", &[run(1.0e-15, 2.0e-15), run(1.5e-15, 1.8e-15)]).unwrap();
         assert_eq!(found.rise_capacitance_range, (1.0e-15, 1.5e-15));
         assert_eq!(found.fall_capacitance_range, (1.8e-15, 2.0e-15));
 
-        let message = format!("{:#}", written("D", &[]).unwrap_err());
+        let message = format!("{:#}", written_data("D", &[]).unwrap_err());
         assert!(message.contains("pin D"), "{message}");
     }
 
@@ -457,11 +434,17 @@ mod tests {
 
     #[test]
     fn pin_beside_the_kit() {
-        let table = table();
-        let flop = table.get("sg13g2_dfrbp_1").unwrap();
-        let ours = written("CLK", &[run(3.3e-15, 2.5e-15)]).unwrap();
         let kit = kit_pin("CLK", Some(2.6e-15), Some(3.0e-15), Some(2.5e-15));
-        let found = compare_pin(flop, &ours, &kit).unwrap();
+        let read = kit_capacitance("sg13g2_dfrbp_1", &kit).unwrap();
+        assert_eq!(read, KIT);
+        let ours = written(
+            "CLK",
+            PinClass::ClockOrEnable,
+            vec![run(3.3e-15, 2.5e-15)],
+            read,
+        )
+        .unwrap();
+        let found = compare_pin("sg13g2_dfrbp_1", &ours);
         assert_eq!(found.class, PinClass::ClockOrEnable);
         assert!(near(found.capacitance.ours, 2.9e-15));
         assert!(near(found.capacitance.difference, 0.3 / 2.6));
@@ -469,11 +452,9 @@ mod tests {
         assert!(found.fall.difference.abs() < 1e-12);
 
         let below = compare_pin(
-            flop,
-            &written("CLK", &[run(2.7e-15, 2.0e-15)]).unwrap(),
-            &kit,
-        )
-        .unwrap();
+            "sg13g2_dfrbp_1",
+            &written_data("CLK", &[run(2.7e-15, 2.0e-15)]).unwrap(),
+        );
         assert!(near(below.rise.difference, -0.1));
 
         for (attribute, kit) in [
@@ -490,7 +471,7 @@ mod tests {
                 kit_pin("CLK", Some(2.6e-15), Some(3.0e-15), None),
             ),
         ] {
-            let message = format!("{:#}", compare_pin(flop, &ours, &kit).unwrap_err());
+            let message = format!("{:#}", kit_capacitance("sg13g2_dfrbp_1", &kit).unwrap_err());
             assert!(
                 message.contains(&format!("pin CLK: no {attribute}"))
                     && message.contains("sg13g2_dfrbp_1"),

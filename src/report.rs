@@ -1,10 +1,11 @@
 use crate::cell::CellTable;
 use crate::files;
 use crate::kit::kit_corner;
+use crate::pin_cap::{self, Figure, PinComparison};
 use crate::prove::{self, bound};
 use crate::result::{
-    mean, median, summarize, worst, CellResult, EdgeResult, PointCheck, PointKind, Quantity,
-    Summary, REFINE_MAX_ADDED, REFINE_TOLERANCE,
+    median, summarize, worst, CellResult, EdgeResult, PointCheck, PointKind, Quantity, Summary,
+    REFINE_MAX_ADDED, REFINE_TOLERANCE,
 };
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -717,31 +718,117 @@ fn render_classes(out: &mut String, summary: &Summary) -> Result<()> {
     Ok(())
 }
 
+// INPUT PIN CAPACITANCE
 fn render_capacitance(out: &mut String, summary: &Summary) -> Result<()> {
-    writeln!(out, "\n## Capacitance\n")?;
+    let comparisons: Vec<PinComparison> = summary
+        .cells
+        .iter()
+        .flat_map(|cell| {
+            cell.pin_caps
+                .iter()
+                .map(|caps| pin_cap::compare_pin(&cell.cell, caps))
+        })
+        .collect();
+    writeln!(out, "\n## Input pin capacitance\n")?;
     writeln!(
         out,
-        "| Cell | Pin | Rise mean | Fall mean | Range over side states |"
+        "Each figure is the mean over the pin's side states of the charge drawn during the pin's own 100 ps ramp, divided by the supply. The difference is relative to the kit."
     )?;
-    writeln!(out, "| --- | --- | --- | --- | --- |")?;
+    writeln!(out, "\n| Cell | Pin | Class | Capacitance | Kit | Difference | Rise | Kit | Difference | Fall | Kit | Difference |")?;
+    writeln!(
+        out,
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    )?;
+    for comparison in &comparisons {
+        write!(
+            out,
+            "| {} | {} | {} |",
+            comparison.cell, comparison.pin, comparison.class
+        )?;
+        for figure in FIGURES {
+            let compared = comparison.figure(figure);
+            write!(
+                out,
+                " {} | {} | {} |",
+                femtofarads(compared.ours),
+                femtofarads(compared.kit),
+                signed_percent(compared.difference)
+            )?;
+        }
+        writeln!(out)?;
+    }
+    render_pin_classes(out, &comparisons)?;
+    render_settling(out, summary)
+}
+
+const FIGURES: [Figure; 3] = [Figure::Capacitance, Figure::Rise, Figure::Fall];
+
+fn render_pin_classes(out: &mut String, comparisons: &[PinComparison]) -> Result<()> {
+    if comparisons.is_empty() {
+        return Ok(());
+    }
+    writeln!(
+        out,
+        "\nThe differences per pin class are reported, not gated.\n"
+    )?;
+    writeln!(out, "| Class | Pins | Capacitance median | Capacitance worst | Rise median | Rise worst | Fall median | Fall worst |")?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- |")?;
+    let by_figure = FIGURES
+        .iter()
+        .map(|&figure| pin_cap::class_summaries(comparisons, figure))
+        .collect::<Result<Vec<_>>>()?;
+    for (row, class) in by_figure[0].iter().enumerate() {
+        write!(out, "| {} | {} |", class.class, class.pins)?;
+        for summaries in &by_figure {
+            let summary = &summaries[row];
+            write!(
+                out,
+                " {} | {} |",
+                signed_percent(summary.median),
+                signed_percent(summary.worst)
+            )?;
+        }
+        writeln!(out)?;
+    }
+    Ok(())
+}
+
+// Sign-off tools may integrate the pin current past the ramp, so the settled
+// charge is shown beside the written one.
+fn render_settling(out: &mut String, summary: &Summary) -> Result<()> {
+    writeln!(out, "\n### Window and settling\n")?;
+    writeln!(
+        out,
+        "| Cell | Pin | Side state | Rise window | Rise settled | Fall window | Fall settled |"
+    )?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- | --- |")?;
     for cell in &summary.cells {
         for caps in &cell.pin_caps {
-            let all: Vec<f64> = caps.rise.iter().chain(&caps.fall).copied().collect();
-            let low = all.iter().copied().fold(f64::INFINITY, f64::min);
-            let high = all.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-            writeln!(
-                out,
-                "| {} | {} | {:.3} fF | {:.3} fF | {:.3} to {:.3} fF |",
-                cell.cell,
-                caps.pin,
-                mean(&caps.rise) * 1e15,
-                mean(&caps.fall) * 1e15,
-                low * 1e15,
-                high * 1e15
-            )?;
+            for side in &caps.runs {
+                let run = &side.run;
+                writeln!(
+                    out,
+                    "| {} | {} | {} | {} | {} | {} | {} |",
+                    cell.cell,
+                    caps.pin,
+                    side.state,
+                    femtofarads(run.rise),
+                    femtofarads(run.rise_settled),
+                    femtofarads(run.fall),
+                    femtofarads(run.fall_settled)
+                )?;
+            }
         }
     }
     Ok(())
+}
+
+fn femtofarads(value: f64) -> String {
+    format!("{:.3} fF", value * 1e15)
+}
+
+fn signed_percent(value: f64) -> String {
+    format!("{:+.1}%", 100.0 * value)
 }
 
 fn render_misses(out: &mut String, summary: &Summary) -> Result<()> {
@@ -1430,6 +1517,54 @@ mod tests {
     }
 
     // An edge with no fitted stage had no Cp comparison, so its listed row was never checked.
+    fn data_pin(rise: f64, fall: f64) -> crate::result::PinCapacitance {
+        let run = crate::result::PinRun {
+            rise: rise * 1e-15,
+            fall: fall * 1e-15,
+            rise_settled: 1.2 * rise * 1e-15,
+            fall_settled: 1.2 * fall * 1e-15,
+        };
+        let kit = crate::result::KitCapacitance {
+            capacitance: 1e-15,
+            rise: 1e-15,
+            fall: 1e-15,
+        };
+        let side = crate::result::SideRun {
+            state: "CLK=1 RESET_B=1".into(),
+            run,
+        };
+        pin_cap::written("D", crate::result::PinClass::Data, vec![side], kit).unwrap()
+    }
+
+    // D reads +20% against the kit on one flop and -10% on the other.
+    #[test]
+    fn pin_capacitance_rows_and_class_line() {
+        let mut small = summary(true, 2e-15);
+        let mut other = small.cells[0].clone();
+        other.cell = "sg13g2_dfrbp_2".into();
+        small.cells[0].pin_caps = vec![data_pin(1.1, 1.3)];
+        other.pin_caps = vec![data_pin(0.95, 0.85)];
+        small.cells.push(other);
+
+        for _ in 0..2 {
+            let text = render(&small).unwrap();
+            for line in [
+                "| sg13g2_dfrbp_1 | D | data | 1.200 fF | 1.000 fF | +20.0% | 1.100 fF | 1.000 fF | +10.0% | 1.300 fF | 1.000 fF | +30.0% |",
+                "| sg13g2_dfrbp_2 | D | data | 0.900 fF | 1.000 fF | -10.0% | 0.950 fF | 1.000 fF | -5.0% | 0.850 fF | 1.000 fF | -15.0% |",
+                "| data | 2 | +5.0% | +20.0% | +2.5% | +10.0% | +7.5% | +30.0% |",
+                "| sg13g2_dfrbp_1 | D | CLK=1 RESET_B=1 | 1.100 fF | 1.320 fF | 1.300 fF | 1.560 fF |",
+                "reported, not gated",
+            ] {
+                assert!(text.contains(line), "{line} not in:\n{text}");
+            }
+            small.cells.reverse();
+        }
+
+        small.cells[0].pin_caps[0].kit.rise = f64::NAN;
+        let message = format!("{:#}", render(&small).unwrap_err());
+        assert!(message.contains("data pins"), "{message}");
+    }
+
     #[test]
     fn cp_row_of_an_unfitted_edge_is_not_called_within_tolerance() {
         let mut unfitted = unmeasured();

@@ -322,11 +322,67 @@ pub struct ArcResult {
     pub reason: String,
 }
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct PinCap {
+// INPUT PIN CAPACITANCE
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum PinClass {
+    ClockOrEnable,
+    Data,
+    Reset,
+    Scan,
+}
+
+impl PinClass {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            PinClass::ClockOrEnable => "clock or enable",
+            PinClass::Data => "data",
+            PinClass::Reset => "reset",
+            PinClass::Scan => "scan",
+        }
+    }
+}
+
+impl fmt::Display for PinClass {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        formatter.write_str(self.as_str())
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinRun {
+    pub rise: f64, // farads, over the rising ramp alone
+    pub fall: f64,
+    pub rise_settled: f64, // farads, ramp and the settling after it
+    pub fall_settled: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct SideRun {
+    pub state: String,
+    pub run: PinRun,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct KitCapacitance {
+    pub capacitance: f64,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinCapacitance {
     pub pin: String,
-    pub rise: Vec<f64>,
-    pub fall: Vec<f64>,
+    pub class: PinClass,
+    pub capacitance: f64,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    pub rise_capacitance_range: (f64, f64),
+    pub fall_capacitance_range: (f64, f64),
+    pub rise_settled: f64,
+    pub fall_settled: f64,
+    pub runs: Vec<SideRun>, // in the order of the pin's side states
+    pub kit: KitCapacitance,
 }
 
 pub type OutputCaps = BTreeMap<String, BTreeMap<String, f64>>; // per output: up, down, and per forced state
@@ -340,7 +396,7 @@ pub struct CellResult {
     pub written: BTreeMap<String, (Vec<f64>, Vec<f64>)>, // per family: written index_1, index_2
     pub edges: Vec<EdgeResult>,
     pub arcs: Vec<ArcResult>,
-    pub pin_caps: Vec<PinCap>,
+    pub pin_caps: Vec<PinCapacitance>,
     pub output_caps: OutputCaps,
     pub anchor_runs: usize,
     #[serde(default)]

@@ -1,7 +1,8 @@
 use busarc::cell::{CellDef, CellTable, Direction, Expect, Group, OutputCap, PinDef};
 use busarc::deck::{self, Setting, Template, Thresholds};
 use busarc::kit::{extract_subckt, kit_corner, Corner, Kit, Netlist, KIT_NAME};
-use busarc::pin_cap::{self, PinRun};
+use busarc::pin_cap;
+use busarc::result::PinRun;
 use std::path::{Path, PathBuf};
 
 mod common;

@@ -3,12 +3,14 @@ use super::session::{Options, Session};
 use super::templates::Templates;
 use crate::cell::CellDef;
 use crate::deck::{self, Setting};
+use crate::liberty::KitCell;
+use crate::pin_cap;
 use crate::pool::{Job, Outcome};
-use crate::result::{CellResult, Edge, FailedRun, OutputCaps, PinCap};
+use crate::result::{CellResult, Edge, FailedRun, OutputCaps, PinCapacitance, SideRun};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 
-pub(crate) type Caps = (Vec<PinCap>, OutputCaps, usize);
+pub(crate) type Caps = (Vec<PinCapacitance>, OutputCaps, usize);
 
 // A capacitance that could not be measured is a failed run like any other, so
 // the report still comes out and the command fails at its end.
@@ -53,6 +55,7 @@ fn capacitances(
     templates: &Templates,
 ) -> Result<Caps> {
     let vdd = options.corner.vdd;
+    let kit_cell = context.kit_library.cell(&cell.name)?;
     let (mut jobs, owners) = pin_cap_jobs(options, cell, setting, templates)?;
     let ramp = cell.output_cap.ramp_ps * 1e-12;
     let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp)
@@ -67,7 +70,7 @@ fn capacitances(
     let outcomes = context.run(&jobs);
 
     // read every run
-    let pin_caps = read_pin_caps(&outcomes, &owners, vdd)?;
+    let pin_caps = read_pin_caps(cell, &kit_cell, &outcomes, &owners, vdd)?;
 
     let last = outcomes
         .last()
@@ -87,7 +90,7 @@ fn pin_cap_jobs(
     cell: &CellDef,
     setting: &Setting,
     templates: &Templates,
-) -> Result<(Vec<Job>, Vec<String>)> {
+) -> Result<(Vec<Job>, Vec<(String, String)>)> {
     let mut jobs = Vec::new();
     let mut owners = Vec::new();
     for pin in cell.inputs() {
@@ -100,43 +103,50 @@ fn pin_cap_jobs(
                 deck: deck::pin_cap_deck(&templates.pin_cap.text, cell, &pin.name, state, setting)
                     .with_context(|| templates.pin_cap.name())?,
             });
-            owners.push(pin.name.clone());
+            owners.push((pin.name.clone(), state.clone()));
         }
     }
     Ok((jobs, owners))
 }
 
-fn read_pin_caps(outcomes: &[Outcome], owners: &[String], vdd: f64) -> Result<Vec<PinCap>> {
-    let mut pin_caps: Vec<PinCap> = Vec::new();
-    for (outcome, pin) in outcomes.iter().zip(owners) {
+// Runs come back in job order, so each pin's side states stay in table order.
+fn read_pin_caps(
+    cell: &CellDef,
+    kit_cell: &KitCell,
+    outcomes: &[Outcome],
+    owners: &[(String, String)],
+    vdd: f64,
+) -> Result<Vec<PinCapacitance>> {
+    let mut runs: BTreeMap<&str, Vec<SideRun>> = BTreeMap::new();
+    for (outcome, (pin, state)) in outcomes.iter().zip(owners) {
         let run = outcome
             .result
             .as_ref()
             .map_err(|e| anyhow!("{}: {e}", outcome.label))?;
-        let (rise, fall) = pin_charge(&run.measures, vdd).with_context(|| outcome.label.clone())?;
-        match pin_caps.iter_mut().find(|p| &p.pin == pin) {
-            Some(entry) => {
-                entry.rise.push(rise);
-                entry.fall.push(fall);
-            }
-            None => pin_caps.push(PinCap {
-                pin: pin.clone(),
-                rise: vec![rise],
-                fall: vec![fall],
-            }),
-        }
+        let run =
+            pin_cap::pin_run(pin, &run.measures, vdd).with_context(|| outcome.label.clone())?;
+        runs.entry(pin).or_default().push(SideRun {
+            state: state.clone(),
+            run,
+        });
+    }
+
+    // written figures beside the kit's
+    let mut pin_caps = Vec::new();
+    for pin in cell.inputs() {
+        let kit_pin = kit_cell
+            .pins
+            .iter()
+            .find(|kit_pin| kit_pin.name == pin.name)
+            .ok_or_else(|| anyhow!("kit Liberty {} has no pin {}", cell.name, pin.name))?;
+        pin_caps.push(pin_cap::written(
+            &pin.name,
+            pin_cap::pin_class(cell, &pin.name)?,
+            runs.remove(pin.name.as_str()).unwrap_or_default(),
+            pin_cap::kit_capacitance(&cell.name, kit_pin)?,
+        )?);
     }
     Ok(pin_caps)
-}
-
-// charge over swing, per input ramp
-pub fn pin_charge(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<(f64, f64)> {
-    let rise = -measure(measures, deck::CHARGE_RISE)? / vdd;
-    let fall = measure(measures, deck::CHARGE_FALL)? / vdd;
-    if !(rise > 0.0 && fall > 0.0) {
-        bail!("charge over swing gave {rise:e} F rise, {fall:e} F fall");
-    }
-    Ok((rise, fall))
 }
 
 // per output: mean up, mean down, each forced state
@@ -176,25 +186,6 @@ pub fn output_node_caps(
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn pin_charge_needs_both_measures() {
-        let full = BTreeMap::from([
-            ("charge_rise".to_string(), -2.4e-15),
-            ("charge_fall".to_string(), 2.2e-15),
-        ]);
-        let (rise, fall) = pin_charge(&full, 1.2).unwrap();
-        assert!((rise - 2e-15).abs() < 1e-27 && (fall - 2.2e-15 / 1.2).abs() < 1e-27);
-        for name in ["charge_rise", "charge_fall"] {
-            let mut missing = full.clone();
-            missing.remove(name);
-            let error = pin_charge(&missing, 1.2).unwrap_err();
-            assert!(error.to_string().contains(name), "{error}");
-        }
-        let mut wrong_sign = full.clone();
-        wrong_sign.insert("charge_rise".into(), 2.4e-15);
-        assert!(pin_charge(&wrong_sign, 1.2).is_err());
-    }
 
     // Forced ramps whose charges give 1 fF up and 2 fF down on every state.
     fn forced(vdd: f64) -> (Vec<deck::ForceRamp>, BTreeMap<String, f64>) {

@@ -1,7 +1,7 @@
 use super::session::{Options, Session};
 use crate::cell::{CellDef, Direction, Group, PinDef};
 use crate::liberty;
-use crate::result::{mean, ArcResult, CellResult, Edge, Quantity, Summary};
+use crate::result::{ArcResult, CellResult, Edge, Quantity, Summary};
 use crate::table::Table;
 use anyhow::{anyhow, Context, Result};
 use std::path::{Path, PathBuf};
@@ -26,13 +26,15 @@ pub fn liberty_cell(
             },
             clock: pin.clock,
             capacitance: None,
+            rise_capacitance_range: None,
+            fall_capacitance_range: None,
             function: pin.function.clone(),
             max_capacitance: None,
             timing: Vec::new(),
             extra: Vec::new(),
         };
         match pin.direction {
-            Direction::Input => entry.capacitance = Some(input_capacitance(cell, result, pin)?),
+            Direction::Input => input_capacitance(cell, result, pin, &mut entry)?,
             Direction::Output => {
                 entry.max_capacitance = kit_cell
                     .pins
@@ -61,15 +63,25 @@ pub fn liberty_cell(
     }))
 }
 
-// mean over side states, per edge
-fn input_capacitance(cell: &CellDef, result: &CellResult, pin: &PinDef) -> Result<(f64, f64, f64)> {
-    let caps = result
+fn input_capacitance(
+    cell: &CellDef,
+    result: &CellResult,
+    pin: &PinDef,
+    entry: &mut liberty::Pin,
+) -> Result<()> {
+    let written = result
         .pin_caps
         .iter()
-        .find(|c| c.pin == pin.name)
+        .find(|caps| caps.pin == pin.name)
         .ok_or_else(|| anyhow!("{}: no capacitance measured for {}", cell.name, pin.name))?;
-    let (rise, fall) = (mean(&caps.rise), mean(&caps.fall));
-    Ok((0.5 * (rise + fall), rise, fall))
+    entry.capacitance = Some((
+        written.capacitance,
+        written.rise_capacitance,
+        written.fall_capacitance,
+    ));
+    entry.rise_capacitance_range = Some(written.rise_capacitance_range);
+    entry.fall_capacitance_range = Some(written.fall_capacitance_range);
+    Ok(())
 }
 
 fn arc_timing(cell: &CellDef, result: &CellResult, arc: &ArcResult) -> Result<liberty::Timing> {

@@ -7,7 +7,7 @@ mod proof;
 mod session;
 mod templates;
 
-pub use capacitance::{output_node_caps, pin_charge};
+pub use capacitance::output_node_caps;
 pub use family::{slowest, SIDE_TIE};
 pub use grid::between;
 pub use library::{liberty_cell, library_path, open_staging, outputs, publish, staging_folder};

@@ -164,10 +164,13 @@ fn pin_cap_template(root: &Path, cell: &CellDef, setting: &Setting) -> Result<Te
         .ok_or_else(|| anyhow!("{} has no input with a side state", cell.name))?;
     let first = deck::pin_cap_deck(&pin_cap.text, cell, &pin.name, state, setting)
         .with_context(|| pin_cap.name())?;
-    pin_cap.check_measures(
-        &first,
-        &[deck::CHARGE_RISE.to_string(), deck::CHARGE_FALL.to_string()],
-    )?;
+    let needed = [
+        deck::CHARGE_RISE,
+        deck::CHARGE_FALL,
+        deck::CHARGE_RISE_SETTLED,
+        deck::CHARGE_FALL_SETTLED,
+    ];
+    pin_cap.check_measures(&first, &needed.map(String::from))?;
     Ok(pin_cap)
 }
 
@@ -370,6 +373,13 @@ mod tests {
             "sg13g2_dlhq_1",
             |text| without_line(text, "meas tran charge_fall"),
             &["charge_fall"],
+        );
+        refused(
+            "settled",
+            "pin_cap.sp",
+            "sg13g2_dfrbp_1",
+            |text| without_line(text, "meas tran charge_fall_settled"),
+            &["charge_fall_settled"],
         );
     }
 
