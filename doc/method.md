@@ -43,7 +43,25 @@ Where an arc allows several side states, each runs once at the middle anchor and
 
 The transient step is capped at 20 ps with `trtol=0.1` and `reltol=1e-4`. In run O2 (the same stimulus and point), ngspice's defaults with a 20 ps cap read the Q rise transition as 29 ps against 19.2 ps with a 0.2 ps step, and these settings read 19.4 ps.
 
-Input pin capacitance is charge over swing, the charge drawn from the pin's source during a 100 ps ramp and the settling after it, divided by the supply, in every side state of the cell table. Liberty gets the mean and the report shows the range. The output node capacitance is measured with the output forced through ramps of 20 ps and 40 ps while the cell holds it at one rail, in both stored states (for the clock gate, with the clock low and high). The driver's own current adds charge in proportion to the ramp length and the capacitive charge does not, so C = (q(2T) - 2 q(T)) / swing on a rising ramp and its negative on a falling one. A test recovers a known 2 fF capacitor behind 3 kohm to better than 1% with the same schedule.
+Input pin capacitance is the charge drawn from the pin's source during the pin's own ramp (0 to 100% in 100 ps), divided by the supply. The rising and the falling ramp are integrated separately in every side state of the cell table. The window ends with the ramp because the settling after it holds the charge that internal nodes pull through their gate-drain overlap as they switch after the clock edge, and the net that drives the pin never sees that charge during its own transition. We write the figures as follows:
+
+- `rise_capacitance` and `fall_capacitance` are the means over the side states of their own edge.
+- `capacitance` is the mean of the two.
+- `rise_capacitance_range` and `fall_capacitance_range` run from the least to the greatest side state, in the kit's order of attributes.
+
+The deck also integrates each edge over its ramp and the 2 ns that follow. The report lists this settled figure beside the window for every pin and side state, because a sign-off tool's own charge over swing may include the settling.
+
+The report puts every input pin beside the kit's figures, with the median and worst relative difference per pin class (clock or enable, data, reset, scan). These differences are reported, not gated. Run O7 gave for sg13g2_dfrbp_1 at tt:
+
+| Pin | Ours (rise, fall) | Kit (rise, fall) |
+| --- | --- | --- |
+| CLK | 3.242 fF (3.314, 3.171) | 2.796 fF (2.970, 2.536) |
+| D | 1.427 fF (1.407, 1.448) | 1.550 fF (1.417, 1.682) |
+| RESET_B | 3.932 fF | 5.133 fF |
+
+A second simulation checks the window at D of sg13g2_dfrbp_1 with CLK and RESET_B high at tt against small-signal runs of the same held state (`.ac` at 1 MHz, C = Im(Y)/omega). At mid-rail the input stage has its full gain, and its Miller charge reads 8.84 fF against 1.50 fF (rise) and 1.54 fF (fall) in the window in run O7, so the mid-rail comparison stays a listed miss. The check that applies brackets the window from physics. At a rail the input stage has no gain and so adds no Miller charge, which makes the smaller of the small-signal capacitances at 0 V and VDD a lower bound. The mean over the swing is the whole quasi-static charge and an upper bound. In run O8 the bracket runs from 1.20 fF (0 V, against 1.26 fF at VDD) to 1.71 fF, the window lies inside it, and a doubled or halved window does not. The settled figures come within 1% of the mean over the swing, as they should once every internal node is at rest.
+
+The output node capacitance is measured with the output forced through ramps of 20 ps and 40 ps while the cell holds it at one rail, in both stored states (for the clock gate, with the clock low and high). The driver's own current adds charge in proportion to the ramp length and the capacitive charge does not, so C = (q(2T) - 2 q(T)) / swing on a rising ramp and its negative on a falling one. A test recovers a known 2 fF capacitor behind 3 kohm to better than 1% with the same schedule.
 
 ## Proof
 
