@@ -50,25 +50,31 @@ library (busarc_ff) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00395245;
-      rise_capacitance : 0.00395203;
-      fall_capacitance : 0.00395288;
+      capacitance : 0.00368701;
+      rise_capacitance : 0.00374723;
+      rise_capacitance_range (0.00373569, 0.00375877);
+      fall_capacitance : 0.00362678;
+      fall_capacitance_range (0.00361752, 0.00363605);
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00181628;
-      rise_capacitance : 0.00181605;
-      fall_capacitance : 0.00181651;
+      capacitance : 0.00164339;
+      rise_capacitance : 0.00162231;
+      rise_capacitance_range (0.00149474, 0.00174988);
+      fall_capacitance : 0.00166447;
+      fall_capacitance_range (0.00155301, 0.00177592);
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00441419;
-      rise_capacitance : 0.00448058;
-      fall_capacitance : 0.00434779;
+      capacitance : 0.00426214;
+      rise_capacitance : 0.00431467;
+      rise_capacitance_range (0.00417333, 0.004456);
+      fall_capacitance : 0.00420961;
+      fall_capacitance_range (0.0040502, 0.00436903);
     }
     pin (Q) {
       direction : output;

@@ -50,25 +50,31 @@ library (busarc_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00355596;
-      rise_capacitance : 0.00355558;
-      fall_capacitance : 0.00355635;
+      capacitance : 0.00282856;
+      rise_capacitance : 0.00287329;
+      rise_capacitance_range (0.00286831, 0.00287828);
+      fall_capacitance : 0.00278384;
+      fall_capacitance_range (0.00277942, 0.00278826);
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00163065;
-      rise_capacitance : 0.0016301;
-      fall_capacitance : 0.00163119;
+      capacitance : 0.00123427;
+      rise_capacitance : 0.00120415;
+      rise_capacitance_range (0.00117113, 0.00123718);
+      fall_capacitance : 0.00126438;
+      fall_capacitance_range (0.00122261, 0.00130616);
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00388926;
-      rise_capacitance : 0.00396186;
-      fall_capacitance : 0.00381667;
+      capacitance : 0.00364363;
+      rise_capacitance : 0.00372924;
+      rise_capacitance_range (0.00365762, 0.00380085);
+      fall_capacitance : 0.00355803;
+      fall_capacitance_range (0.00352487, 0.00359119);
     }
     pin (Q) {
       direction : output;

@@ -50,25 +50,31 @@ library (busarc_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00374927;
-      rise_capacitance : 0.00374966;
-      fall_capacitance : 0.00374887;
+      capacitance : 0.00324235;
+      rise_capacitance : 0.00331399;
+      rise_capacitance_range (0.00329763, 0.00333035);
+      fall_capacitance : 0.00317072;
+      fall_capacitance_range (0.00316428, 0.00317716);
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00172015;
-      rise_capacitance : 0.00171971;
-      fall_capacitance : 0.00172058;
+      capacitance : 0.00142733;
+      rise_capacitance : 0.00140657;
+      rise_capacitance_range (0.00131817, 0.00149497);
+      fall_capacitance : 0.00144809;
+      fall_capacitance_range (0.00135598, 0.00154019);
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00413618;
-      rise_capacitance : 0.00420981;
-      fall_capacitance : 0.00406255;
+      capacitance : 0.00393231;
+      rise_capacitance : 0.00400933;
+      rise_capacitance_range (0.00390826, 0.00411039);
+      fall_capacitance : 0.0038553;
+      fall_capacitance_range (0.00377033, 0.00394028);
     }
     pin (Q) {
       direction : output;
