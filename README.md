@@ -39,7 +39,7 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 | `build/fit/CORNER/CELL.json` | anchors, side states, fitted stage per arc edge, proof result, capacitances |
 | `build/prove/CORNER/errors.csv` | every checked point: predicted, measured, bound and ratio |
 | `build/lib/CORNER/busarc_CORNER.lib` | the library, with only the arcs that passed the proof |
-| `build/report/CORNER.md` | runs per table against the kit grid's full sweep, side states, worst ratio and worst percent, table cells still above the refinement's 1%, Cp and R0 comparisons, capacitances, misses |
+| `build/report/CORNER.md` | runs per table against the kit grid's full sweep, side states, worst ratio and worst percent, table cells still above the refinement's 1%, Cp and R0 comparisons, input pin capacitances beside the kit's with the median and worst difference per pin class, each side state's window beside its settled figure, output node capacitances, misses |
 
 `doc/samples/busarc_tt.lib`, `busarc_ss.lib` and `busarc_ff.lib` are copies of the libraries that `make test` writes, sg13g2_dfrbp_1 alone at each kit corner. signoff's rebuilt check holds them to the libraries of each CI run, so a change that moves the tables must commit new copies.
 

@@ -61,6 +61,8 @@ The report puts every input pin beside the kit's figures, with the median and wo
 
 A second simulation checks the window at D of sg13g2_dfrbp_1 with CLK and RESET_B high at tt against small-signal runs of the same held state (`.ac` at 1 MHz, C = Im(Y)/omega). At mid-rail the input stage has its full gain, and its Miller charge reads 8.84 fF against 1.50 fF (rise) and 1.54 fF (fall) in the window in run O7, so the mid-rail comparison stays a listed miss. The check that applies brackets the window from physics. At a rail the input stage has no gain and so adds no Miller charge, which makes the smaller of the small-signal capacitances at 0 V and VDD a lower bound. The mean over the swing is the whole quasi-static charge and an upper bound. In run O8 the bracket runs from 1.20 fF (0 V, against 1.26 fF at VDD) to 1.71 fF, the window lies inside it, and a doubled or halved window does not. The settled figures come within 1% of the mean over the swing, as they should once every internal node is at rest.
 
+Release run R6 wrote these windows for all six cells at the three kit corners. Against the kit at tt, the median difference per pin class was +16.0% for clock and enable pins (worst +32.8%, GATE_N of sg13g2_dllrq_1), -7.9% for data pins (worst +25.8%), -23.1% for reset pins (worst -24.1%) and +0.8% for scan pins (worst -19.4%). Our clock and enable pins read high on the fall edge, where the kit writes the least value of its range rather than a mean. signoff compares each pin with its own charge over swing within a factor of 1.35. In R6 all 48 pin and corner items passed, and the widest factor was 1.30 (D of sg13g2_sdfrbpq_1 at ff, 2.71 fF against 1.98 to 2.08 fF), so no `tool:` row was needed.
+
 The output node capacitance is measured with the output forced through ramps of 20 ps and 40 ps while the cell holds it at one rail, in both stored states (for the clock gate, with the clock low and high). The driver's own current adds charge in proportion to the ramp length and the capacitive charge does not, so C = (q(2T) - 2 q(T)) / swing on a rising ramp and its negative on a falling one. A test recovers a known 2 fF capacitor behind 3 kohm to better than 1% with the same schedule.
 
 ## Proof

@@ -7,6 +7,7 @@ Measured figures in the README, the stage method note and the probe note name th
 - G2 is one more two-core `.ci/run` of the same kind, written down together with R3.
 - R runs are release characterisations of the six cells at tt, ss and ff, by `make full` in R1 and by `make release` from R2 on.
 - O runs are one-off ngspice runs and offline refits whose decks or builds were not kept.
+- W runs repeat the release set and the CI sample on a copy of R5's cache, to show that a change of structure moves no deck and no number.
 - P runs are the bad-input probes of the probe note and the reruns of their cases after the repairs.
 
 Only the runs that a document quotes are listed, so some numbers are missing. The machine has 8 cores. A commit or machine that was never written down reads "not recorded". Wall and CPU times are those of the whole command, and CPU time is user time.
@@ -27,6 +28,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
 | R4 | a53d268 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | 3,800 decks after issue 15 changed every timing deck, stopped at the pending check on the latches' `refine:` rows after 12 min 16 s wall and 60 min 39 s CPU, the worst errors and kit medians of R2 to two decimals |
 | R5 | 923177a | 6 cores (`taskset -c 2-7`), the clone of R4 with its cache | `make release` with the `refine:` rows listed, 3 min 11 s wall and 10 min 31 s CPU, SIGNOFF OPEN on the clock gate's three rows, the kit medians and drive factor of R2 |
+| R6 | 9167e3d | 8 cores, clean clone, empty HOME, R5's cache copied in | `make release` after issue 16 moved input pin capacitance to the pin's own ramp, 120 pin capacitance decks simulated (40 per corner) and every other deck from the cache, 4 min 5 s wall and 15 min 36 s CPU, SIGNOFF OPEN on the clock gate's three rows, arcs 256 of 256, faults 2 of 2, kit medians 1.80%, 1.67% and 2.09%, drive factor 0.9995, the pin capacitance tables of the report |
 | O1 | not recorded | not recorded, deck not kept | one ngspice run of the flop stimulus at 18.6 ps and 1 fF, in which 0.3 pF on Q_N made CLK to Q rise 4.5% faster |
 | O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
 | O3 | not recorded | work tree, build not kept | the decks of T3 with the plain root, delays of sg13g2_slgcp_1 3 to 8 ps late, latch arcs at 0.38 to 0.86 and sg13g2_dfrbp_2 at 0.99 of the bound |
@@ -38,6 +40,9 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | P1 | 772cf3c | scratch copies, `-j 3`, cores not recorded, cache warmed by its own first run | the first bad-input probe, a warm run of 219 decks in 78 s with library e966ebb3, finds F1 to F7 |
 | P2 | not recorded | repaired tree, warm cache from a run of sg13g2_dfrbp_1 at tt | F1, F2, F4 and F5 rerun as commands, library e966ebb3 |
 | P3 | not recorded, the work trees of the issue 15 branches | warm cache, temporary kits, a 2 MB tmpfs for the full disk | the third probe's cases, drive factor 0.9995 on a relative `PDK_ROOT`, the shift register within 0.0004 ps, staging that needs 0.62 MB |
+| W0 | 9ec5fb9 | 6 cores (`taskset -c 2-7`), clean clone, R5's cache copied in | the six cells at tt, ss and ff, then sg13g2_dfrbp_1 alone at each corner, 0 decks simulated, the libraries, reports, fits and errors that W1 and W2 are compared with |
+| W1 | 4979ad6 | as W0 | the runs of W0 after the flow split, the result model and the Liberty model split, 0 decks simulated, libraries, reports, fits and errors byte-identical to W0 |
+| W2 | ab6ff23 | 4 cores (`taskset -c 2-5`), as W0 otherwise | the runs of W0 after the comment pass and the drive and kit splits, 0 decks simulated, byte-identical to W0 |
 
 ## CI time
 
@@ -49,4 +54,4 @@ T8 took 1 min 49 s longer than G2. Its faults check took 220 s against 184 s, an
 
 ## Release time
 
-R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 stopped at the pending check because the latches' `refine:` rows were new, and R5 passed from its cache once they were listed. The release variant ends SIGNOFF OPEN on the clock gate's rows, while CI's variant ends SIGNOFF PASS on its one cell.
+R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 stopped at the pending check because the latches' `refine:` rows were new, and R5 passed from its cache once they were listed. R6 changed only the pin capacitance decks and took the rest from R5's cache, so its time is no figure for a release from an empty cache. The release variant ends SIGNOFF OPEN on the clock gate's rows, while CI's variant ends SIGNOFF PASS on its one cell.
