@@ -7,7 +7,7 @@ use liberty_db::timing::TimingTableLookUp;
 use liberty_db::{DefaultCtx, PinId};
 
 use super::kit::number_list;
-use super::syntax::{parse, Group};
+use super::syntax::{parse, Attribute, Group};
 use super::test_support::golden_path;
 
 type Library = liberty_db::Library<DefaultCtx>;
@@ -311,10 +311,9 @@ fn second_reader_agrees_on_the_golden_file() {
     assert_agree(&golden_path(), 3 * TABLES.len());
 }
 
-#[test]
-fn comparison_names_what_differs() {
-    let (mut ours, theirs) = read_both(&golden_path()).unwrap();
-    let cell = ours
+// attribute of CLK in the golden file's first cell
+fn clock_attribute<'a>(library: &'a mut Group, name: &str) -> &'a mut Attribute {
+    let cell = library
         .groups
         .iter_mut()
         .find(|group| group.kind == "cell")
@@ -324,12 +323,16 @@ fn comparison_names_what_differs() {
         .iter_mut()
         .find(|group| group.name() == "CLK")
         .unwrap();
-    let capacitance = pin
-        .attributes
+    pin.attributes
         .iter_mut()
-        .find(|attribute| attribute.name == "capacitance")
-        .unwrap();
-    capacitance.values = vec!["0.0021".to_string()];
+        .find(|attribute| attribute.name == name)
+        .unwrap()
+}
+
+#[test]
+fn comparison_names_what_differs() {
+    let (mut ours, theirs) = read_both(&golden_path()).unwrap();
+    clock_attribute(&mut ours, "capacitance").values = vec!["0.0021".to_string()];
     let differences = compare(&ours, &theirs).differences;
     assert_eq!(differences.len(), 1, "{differences:?}");
     assert!(
@@ -348,22 +351,8 @@ fn comparison_names_a_range_that_differs() {
         (vec!["0.002"], "rise_capacitance_range has 1 values"),
     ] {
         let (mut ours, theirs) = read_both(&golden_path()).unwrap();
-        let cell = ours
-            .groups
-            .iter_mut()
-            .find(|group| group.kind == "cell")
-            .unwrap();
-        let pin = cell
-            .groups
-            .iter_mut()
-            .find(|group| group.name() == "CLK")
-            .unwrap();
-        let range = pin
-            .attributes
-            .iter_mut()
-            .find(|attribute| attribute.name == "rise_capacitance_range")
-            .unwrap();
-        range.values = values.iter().map(|value| value.to_string()).collect();
+        clock_attribute(&mut ours, "rise_capacitance_range").values =
+            values.iter().map(|value| value.to_string()).collect();
         let differences = compare(&ours, &theirs).differences;
         assert_eq!(differences.len(), 1, "{differences:?}");
         assert!(
