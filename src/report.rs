@@ -47,8 +47,7 @@ pub fn slope_resistance(checks: &[PointCheck], arc: &str) -> Option<f64> {
 }
 
 // MISSES
-// Every arc left out and every Cp comparison outside its tolerance, as the
-// keys that signoff/pending must carry.
+// misses as pending keys
 pub fn misses(summary: &Summary) -> Vec<(String, String)> {
     let mut rows = Vec::new();
     for cell in &summary.cells {
@@ -152,7 +151,7 @@ pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
         .collect())
 }
 
-// Rows with their line numbers.
+// rows with line numbers
 fn pending_lines(path: &Path) -> Result<Vec<(usize, String, String)>> {
     let text =
         std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
@@ -328,7 +327,7 @@ pub fn gate_rows(pending: &[(String, String)]) -> Vec<String> {
         .collect()
 }
 
-// Cells that stand on the list as left out at a corner (busarc:liberty:CELL/CORNER/present).
+// cells left out at a corner
 pub fn left_out_cells(pending: &[(String, String)], corner: &str) -> Vec<String> {
     let tail = format!("/{corner}/present");
     pending
@@ -343,7 +342,7 @@ pub fn left_out_cells(pending: &[(String, String)], corner: &str) -> Vec<String>
         .collect()
 }
 
-// A row narrowed to one signoff variant (busarc-release:...) counts as busarc:...
+// busarc-release:... counts as busarc:...
 pub fn plain_key(key: &str) -> String {
     match key.split_once(':') {
         Some((name, rest)) if name.starts_with("busarc-") => format!("busarc:{rest}"),
@@ -390,7 +389,7 @@ pub fn check_pending(summary: &Summary, pending: &[(String, String)]) -> Result<
     Ok(())
 }
 
-// Own rows of this corner whose check now passes
+// stale own rows
 fn stale_rows(cell: &CellResult, stale: &dyn Fn(&str) -> bool, problems: &mut Vec<String>) {
     for arc in &cell.arcs {
         let key = format!("{}/{}/{}", cell.cell, cell.corner, arc.arc);
@@ -429,7 +428,7 @@ fn full_sweep(cell: &CellResult) -> usize {
     cell.index_1.len() * cell.index_2.len()
 }
 
-// Between points of each arc edge as the proof checked them, one count or several.
+// between points per arc edge
 fn between_counts(summary: &Summary) -> String {
     let mut per_edge: BTreeMap<&str, usize> = BTreeMap::new();
     for check in summary
@@ -864,7 +863,7 @@ fn csv_field(text: &str) -> String {
     }
 }
 
-// Every checked point of a corner, in picoseconds and against its bound.
+// errors csv
 pub fn write_errors(path: &Path, checks: &[PointCheck]) -> Result<()> {
     let mut text = String::from(
         "arc,quantity,kind,slew_ns,load_pf,predicted_ps,measured_ps,error_ps,bound_ps,ratio\n",

@@ -475,7 +475,7 @@ impl fmt::Display for FailedRun {
     }
 }
 
-// Every failed or refused run is listed through `list` and nowhere else.
+// failed and refused runs
 #[derive(Clone, Debug, Default)]
 pub struct RunLog {
     stats: RunStats,

@@ -149,7 +149,7 @@ fn read_pin_caps(
     Ok(pin_caps)
 }
 
-// per output: mean up, mean down, each forced state
+// output node capacitance
 pub fn output_node_caps(
     measures: &BTreeMap<String, f64>,
     ramps: &[deck::ForceRamp],

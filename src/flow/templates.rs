@@ -62,7 +62,7 @@ pub(crate) fn kit_grid(
     Ok(grid)
 }
 
-// A between entry names a slew interval and a load interval of the kit grid.
+// between entries on the kit grid
 pub fn check_between(
     cell: &CellDef,
     family: &Family,
