@@ -149,4 +149,4 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## CI time
 
-`.ci/run` took 15 min 5 s on two cores in run T8, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` took 11 min 55 s on six cores in run R3. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.
+`.ci/run` took 13 min 35 s on two cores in run T9, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` took 11 min 55 s on six cores in run R3. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.

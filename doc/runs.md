@@ -23,6 +23,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | T7 | c789f28 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 in 12 min 29 s wall and 23 min 25 s CPU, about 3 min of compiling, faults check 184 s |
 | G2 | f774832 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 in 13 min 16 s wall and 25 min 5 s CPU, about 3 min of compiling, faults check 184 s |
 | T8 | 923177a | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | 607 decks after issue 15 changed the decks, 15 min 5 s wall and 28 min 16 s CPU, faults check 220 s |
+| T9 | 8d73973 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 after issue 16 split the flow and moved pin capacitance to the pin's own ramp, 13 min 35 s wall and 25 min 26 s CPU, faults check 198 s, SIGNOFF PASS |
 | R1 | 37ffe21 | 8 cores, work tree with earlier runs in the cache | `make full`, 1,928 decks simulated and 1,878 from the cache, libraries byte-identical to those of R2 with the same worst errors, the anchors and points that O6 refit |
 | R2 | f71aba3 | 8 cores, clean clone, empty HOME and cache | `make release`, 3,800 decks, 23 min 52 s wall and 118 min 0 s CPU, SIGNOFF OPEN on the clock gate's three rows, the results of the stage method note, kit medians 1.80%, 1.67% and 2.09%, the paths comparison |
 | R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
@@ -51,6 +52,8 @@ We budget CI against T4, the slowest of the two-core runs of the three-corner sa
 T7 and G2 simulated the same 607 decks as T4 in less than half the CPU time, with about 3 minutes of compiling against 8. The commit of T7 adds tests and changes no deck, so the change does not explain the gap.
 
 T8 took 1 min 49 s longer than G2. Its faults check took 220 s against 184 s, and the rest of the difference was not split out.
+
+T9, after issue 16, simulated the same 607 decks in 13 min 35 s, within the range of T7, G2 and T8.
 
 ## Release time
 
