@@ -68,16 +68,7 @@ fn busarc_run(build: &Path, path_variable: &str) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_busarc"));
     command
         .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args([
-            "run",
-            "--cells",
-            "sg13g2_dfrbp_1",
-            "--corner",
-            "tt",
-            "-j",
-            "2",
-            "--build",
-        ])
+        .args(common::SAMPLE_RUN)
         .arg(build)
         .env("PATH", path_variable)
         .env_remove("RUST_BACKTRACE");

@@ -1,3 +1,5 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Stdio};
 use std::time::Duration;
@@ -168,16 +170,7 @@ fn sigint_ends_a_hung_ngspice() {
     .unwrap();
     let log = std::fs::File::create(dir.join("busarc.log")).unwrap();
     let mut run = busarc()
-        .args([
-            "run",
-            "--cells",
-            "sg13g2_dfrbp_1",
-            "--corner",
-            "tt",
-            "-j",
-            "2",
-            "--build",
-        ])
+        .args(common::SAMPLE_RUN)
         .arg(dir.join("build"))
         .env(
             "PATH",

@@ -72,17 +72,7 @@ fn refused_before_any_run(
     let build = dir.join("build");
     let earlier = earlier_outputs(&build);
     let output = busarc(
-        &[
-            "run",
-            "--cells",
-            "sg13g2_dfrbp_1",
-            "--corner",
-            "tt",
-            "-j",
-            "2",
-            "--build",
-            build.to_str().unwrap(),
-        ],
+        &[&common::SAMPLE_RUN[..], &[build.to_str().unwrap()]].concat(),
         &pdk,
         &bin,
     );
@@ -164,17 +154,7 @@ fn relative_pdk_root_reaches_ngspice_absolute() {
 
     let build = dir.join("build");
     let output = busarc(
-        &[
-            "run",
-            "--cells",
-            "sg13g2_dfrbp_1",
-            "--corner",
-            "tt",
-            "-j",
-            "2",
-            "--build",
-            build.to_str().unwrap(),
-        ],
+        &[&common::SAMPLE_RUN[..], &[build.to_str().unwrap()]].concat(),
         &relative,
         &bin,
     );

@@ -41,16 +41,7 @@ END {{
 fn run(build: &Path, bin: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_busarc"))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args([
-            "run",
-            "--cells",
-            "sg13g2_dfrbp_1",
-            "--corner",
-            "tt",
-            "-j",
-            "2",
-            "--build",
-        ])
+        .args(common::SAMPLE_RUN)
         .arg(build)
         .env("PATH", common::path_with(bin))
         .env_remove("RUST_BACKTRACE")

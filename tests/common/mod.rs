@@ -5,6 +5,18 @@ use std::path::{Path, PathBuf};
 
 pub const KIT: &str = "ihp-sg13g2";
 
+// sample cell at tt, followed by the build folder
+pub const SAMPLE_RUN: [&str; 8] = [
+    "run",
+    "--cells",
+    "sg13g2_dfrbp_1",
+    "--corner",
+    "tt",
+    "-j",
+    "2",
+    "--build",
+];
+
 pub fn pdk_root() -> PathBuf {
     PathBuf::from(
         std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit root for these tests"),
