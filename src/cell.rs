@@ -180,20 +180,61 @@ pub fn control(expression: &str) -> Result<Control> {
 
 // ANCHORS
 
-// Eight fixed (slew, load) index points
-pub fn anchor_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
-    let (last_slew, last_load) = (slews - 1, loads - 1);
-    let (mid_slew, mid_load) = (slews / 2, loads / 2);
+// A slew index and a load position, where a fraction lies between two
+// entries of the load index.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct AnchorPoint {
+    pub slew: usize,
+    pub load: f64,
+}
+
+const fn point(slew: usize, load: f64) -> AnchorPoint {
+    AnchorPoint { slew, load }
+}
+
+// a quarter into the first load interval
+pub const QUARTER: f64 = 0.25;
+
+impl AnchorPoint {
+    pub fn at(&self, index_1: &[f64], index_2: &[f64]) -> (f64, f64) {
+        let below = self.load.floor() as usize;
+        let part = self.load - below as f64;
+        let load = if part == 0.0 {
+            index_2[below]
+        } else {
+            index_2[below] + part * (index_2[below + 1] - index_2[below])
+        };
+        (index_1[self.slew], load)
+    }
+}
+
+// Nine anchors of every family
+pub fn anchor_points(slews: usize, loads: usize) -> Vec<AnchorPoint> {
+    let (last_slew, last_load) = ((slews - 1), (loads - 1) as f64);
+    let (mid_slew, mid_load) = (slews / 2, (loads / 2) as f64);
     vec![
-        (0, 0),
-        (0, last_load),
-        (last_slew, 0),
-        (last_slew, last_load),
-        (mid_slew, mid_load),
-        (mid_slew, 0),
-        (0, 1),
-        (last_slew, 1),
+        point(0, 0.0),
+        point(0, last_load),
+        point(last_slew, 0.0),
+        point(last_slew, last_load),
+        point(mid_slew, mid_load),
+        point(mid_slew, 0.0),
+        point(0, 1.0),
+        point(last_slew, 1.0),
+        point(mid_slew, QUARTER),
     ]
+}
+
+// The floor of a slew-dominated family bends between the first two anchor
+// slews, so it takes every other slew at the smallest load and at the quarter.
+pub fn slew_dominated_points(slews: usize) -> Vec<AnchorPoint> {
+    let mid_slew = slews / 2;
+    let at_smallest = (1..slews - 1).filter(|&i| i != mid_slew);
+    let at_quarter = (2..slews).filter(|&i| i != mid_slew);
+    at_smallest
+        .map(|i| point(i, 0.0))
+        .chain(at_quarter.map(|i| point(i, QUARTER)))
+        .collect()
 }
 
 // CELL TABLE
@@ -1203,19 +1244,51 @@ between = [[0, 0]]
 
     #[test]
     fn anchors_on_seven_by_seven() {
-        let points = anchor_points(7, 7);
+        let found: Vec<(usize, f64)> = anchor_points(7, 7)
+            .iter()
+            .map(|p| (p.slew, p.load))
+            .collect();
         assert_eq!(
-            points,
+            found,
             [
-                (0, 0),
-                (0, 6),
-                (6, 0),
-                (6, 6),
-                (3, 3),
-                (3, 0),
-                (0, 1),
-                (6, 1)
+                (0, 0.0),
+                (0, 6.0),
+                (6, 0.0),
+                (6, 6.0),
+                (3, 3.0),
+                (3, 0.0),
+                (0, 1.0),
+                (6, 1.0),
+                (3, 0.25)
             ]
         );
+        let extra: Vec<(usize, f64)> = slew_dominated_points(7)
+            .iter()
+            .map(|p| (p.slew, p.load))
+            .collect();
+        assert_eq!(
+            extra,
+            [
+                (1, 0.0),
+                (2, 0.0),
+                (4, 0.0),
+                (5, 0.0),
+                (2, 0.25),
+                (4, 0.25),
+                (5, 0.25),
+                (6, 0.25)
+            ]
+        );
+    }
+
+    #[test]
+    fn quarter_load_lies_in_the_first_interval() {
+        let (slews, loads) = ([18.6e-12, 2507.4e-12], [1e-15, 23.4e-15, 300e-15]);
+        let (s, c) = point(1, QUARTER).at(&slews, &loads);
+        assert_eq!(s, 2507.4e-12);
+        assert!((c - 6.6e-15).abs() < 1e-27, "{c:e}");
+        assert_eq!(point(0, 2.0).at(&slews, &loads), (18.6e-12, 300e-15));
+        let wide = [1e-15, 46.8e-15];
+        assert!((point(0, QUARTER).at(&slews, &wide).1 - 12.45e-15).abs() < 1e-27);
     }
 }

@@ -7,6 +7,7 @@ use crate::result::{
     median, summarize, worst, CellResult, EdgeResult, PointCheck, PointKind, Quantity, Summary,
     REFINE_MAX_ADDED, REFINE_TOLERANCE,
 };
+use crate::stage::{Form, SLEW_DOMINATED};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
@@ -494,6 +495,7 @@ pub fn render(summary: &Summary) -> Result<String> {
     }
 
     render_runs(&mut out, summary)?;
+    render_forms(&mut out, summary)?;
     render_side_states(&mut out, summary)?;
     render_stats(&mut out, summary)?;
     render_proof(&mut out, summary)?;
@@ -519,6 +521,30 @@ fn render_runs(out: &mut String, summary: &Summary) -> Result<()> {
             cell.proof_runs,
             cell.cap_runs
         )?;
+    }
+    Ok(())
+}
+
+fn render_forms(out: &mut String, summary: &Summary) -> Result<()> {
+    writeln!(out, "\n## Stage form\n")?;
+    writeln!(out, "A family is slew-dominated when, on any arc edge, its transition at the smallest load and the slowest anchor slew exceeds {SLEW_DOMINATED} times the one at the fastest. Such a family takes the root floor and eight more anchors. The ratio is read from the nine anchors before any proof run.\n")?;
+    writeln!(
+        out,
+        "| Cell | Family | Steepest arc edge | Slew ratio | Verdict | Anchors per side state |"
+    )?;
+    writeln!(out, "| --- | --- | --- | --- | --- | --- |")?;
+    for cell in &summary.cells {
+        for rule in &cell.rules {
+            let verdict = match rule.form {
+                Form::Root => "slew-dominated, root floor",
+                Form::Linear => "linear floor",
+            };
+            writeln!(
+                out,
+                "| {} | {} | {} | {:.2} | {verdict} | {} |",
+                cell.cell, rule.family, rule.arc, rule.ratio, rule.anchors
+            )?;
+        }
     }
     Ok(())
 }
@@ -953,6 +979,7 @@ mod tests {
             tau2: 0.0,
             alpha: 0.5,
             k_tr: 0.7,
+            floor: crate::stage::Floor::Linear,
             levels,
         }
     }
@@ -1008,6 +1035,7 @@ mod tests {
                 index_1: vec![],
                 index_2: vec![],
                 written: BTreeMap::new(),
+                rules: vec![],
                 edges: vec![edge],
                 arcs: vec![arc],
                 pin_caps: vec![],

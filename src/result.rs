@@ -1,6 +1,6 @@
 use crate::cell::{CellDef, Family, Group, Timeline};
 use crate::prove;
-use crate::stage::{Anchor, Stage};
+use crate::stage::{Anchor, Form, Stage};
 use anyhow::{anyhow, bail, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -387,6 +387,16 @@ pub struct PinCapacitance {
 
 pub type OutputCaps = BTreeMap<String, BTreeMap<String, f64>>; // per output: up, down, and per forced state
 
+// Stage form of one family, from its nine anchors
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct FamilyRule {
+    pub family: String,
+    pub arc: String, // steepest arc edge
+    pub ratio: f64,
+    pub form: Form,
+    pub anchors: usize, // per side state
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct CellResult {
     pub cell: String,
@@ -394,6 +404,8 @@ pub struct CellResult {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub written: BTreeMap<String, (Vec<f64>, Vec<f64>)>, // per family: written index_1, index_2
+    #[serde(default)]
+    pub rules: Vec<FamilyRule>,
     pub edges: Vec<EdgeResult>,
     pub arcs: Vec<ArcResult>,
     pub pin_caps: Vec<PinCapacitance>,
@@ -413,6 +425,7 @@ impl CellResult {
             index_1,
             index_2,
             written: BTreeMap::new(),
+            rules: Vec::new(),
             edges: Vec::new(),
             arcs: Vec::new(),
             pin_caps: Vec::new(),

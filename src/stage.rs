@@ -1,4 +1,4 @@
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::deck::Thresholds;
@@ -57,7 +57,30 @@ pub struct Stage {
     pub tau2: f64,
     pub alpha: f64,
     pub k_tr: f64,
+    #[serde(default)]
+    pub floor: Floor,
     pub levels: Levels,
+}
+
+// Transition floor that a slow input edge sets. The root form is linear for
+// short ramps and grows as the square root of long ones, as in Horowitz's
+// ramp-input result, for arcs whose output follows a gate that tracks the ramp.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "form", rename_all = "snake_case")]
+pub enum Floor {
+    #[default]
+    Linear, // tau1 * s
+    Root {
+        k_f: f64,
+        s_k: f64,
+    }, // k_f * s / sqrt(1 + s / s_k)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Form {
+    Linear,
+    Root,
 }
 
 impl Stage {
@@ -83,13 +106,25 @@ impl Stage {
         self.t_int(slew) + self.crossing(slew, load, self.levels.delay)
     }
 
+    // The floor adds in quadrature, so it fades once the load sets the edge.
     pub fn transition(&self, slew: f64, load: f64) -> f64 {
         let swing = self.crossing(slew, load, self.levels.end)
             - self.crossing(slew, load, self.levels.start);
+        self.k_tr * swing.hypot(self.floor(slew))
+    }
 
-        // Add the slew-driven part of the turn-on in quadrature: a slow input edge sets a
-        // floor under the output edge, and the floor fades once the load sets the edge.
-        self.k_tr * swing.hypot(self.tau1 * slew)
+    pub fn floor(&self, slew: f64) -> f64 {
+        match self.floor {
+            Floor::Linear => self.tau1 * slew,
+            Floor::Root { k_f, s_k } => k_f * slew / (1.0 + slew / s_k).sqrt(),
+        }
+    }
+
+    pub fn form(&self) -> Form {
+        match self.floor {
+            Floor::Linear => Form::Linear,
+            Floor::Root { .. } => Form::Root,
+        }
     }
 }
 
@@ -123,18 +158,61 @@ pub struct Fit {
     pub worst_ratio: f64,
 }
 
+// SLEW-DOMINATED RULE
+
+// A family whose output edge at the smallest load grows by more than this from
+// the fastest to the slowest anchor slew takes the root floor.
+pub const SLEW_DOMINATED: f64 = 2.0;
+
+pub fn form_of(ratio: f64) -> Form {
+    if ratio > SLEW_DOMINATED {
+        Form::Root
+    } else {
+        Form::Linear
+    }
+}
+
+// Transition at the slowest slew over the fastest, both at the smallest load
+pub fn slew_ratio(anchors: &[Anchor], slews: (f64, f64), load: f64) -> Result<f64> {
+    let at = |slew: f64| {
+        anchors
+            .iter()
+            .find(|a| same(a.slew, slew) && same(a.load, load))
+            .map(|a| a.transition)
+            .ok_or_else(|| {
+                anyhow!(
+                    "no anchor at slew {:.1} ps and load {:.2} fF for the slew ratio",
+                    slew * 1e12,
+                    load * 1e15
+                )
+            })
+    };
+    let (fastest, slowest) = (at(slews.0)?, at(slews.1)?);
+    if !(positive(fastest) && slowest.is_finite()) {
+        bail!("slew ratio of {slowest:e} over {fastest:e} is not a ratio of transitions");
+    }
+    Ok(slowest / fastest)
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs()
+}
+
 // FIT PARAMETERS
 
-const COUNT: usize = 10;
+const COUNT: usize = 12;
 
 const NAMES: [&str; COUNT] = [
-    "a", "b", "c", "r0", "cp", "tau0", "tau1", "tau2", "alpha", "k_tr",
+    "a", "b", "c", "r0", "cp", "tau0", "tau1", "tau2", "alpha", "k_tr", "k_f", "s_k",
 ];
+
+// the root floor's own two
+const ROOT_ONLY: [usize; 2] = [10, 11];
 
 const MAX_ITERATIONS: usize = 1000;
 
 // Box of the positive parameters in multiples of the anchor scales (r0 in time per load,
-// cp in load, tau0 in time), moved as logarithms. Only cp and tau0 may end on their floors
+// cp in load, tau0 and s_k in time), moved as logarithms. Only cp and tau0 may end on their floors
 // (zero), and alpha on either edge (a driver that switches at once).
 const LIMITS: [Option<(f64, f64)>; COUNT] = [
     None,
@@ -147,6 +225,8 @@ const LIMITS: [Option<(f64, f64)>; COUNT] = [
     None,
     Some((0.05, 20.0)),
     Some((0.05, 20.0)),
+    Some((1e-4, 1e2)),
+    Some((1e-3, 1e3)),
 ];
 
 fn edges(k: usize) -> (f64, f64) {
@@ -166,13 +246,25 @@ struct Problem<'a> {
     anchors: &'a [Anchor],
     slews: (f64, f64),
     levels: Levels,
+    form: Form,
     time: f64,
     load: f64,
 }
 
 impl Problem<'_> {
+    fn free(&self, k: usize) -> bool {
+        self.form == Form::Root || !ROOT_ONLY.contains(&k)
+    }
+
     fn stage(&self, p: &Params) -> Stage {
         let root = self.time.sqrt();
+        let floor = match self.form {
+            Form::Linear => Floor::Linear,
+            Form::Root => Floor::Root {
+                k_f: p[10].exp(),
+                s_k: p[11].exp() * self.time,
+            },
+        };
         Stage {
             a: p[0] * self.time,
             b: p[1],
@@ -184,12 +276,17 @@ impl Problem<'_> {
             tau2: p[7] * root,
             alpha: p[8].exp(),
             k_tr: p[9].exp(),
+            floor,
             levels: self.levels,
         }
     }
 
     fn params(&self, stage: &Stage) -> Params {
         let root = self.time.sqrt();
+        let (k_f, s_k) = match stage.floor {
+            Floor::Linear => (1.0, self.time),
+            Floor::Root { k_f, s_k } => (k_f, s_k),
+        };
         let mut p = [
             stage.a / self.time,
             stage.b,
@@ -201,6 +298,8 @@ impl Problem<'_> {
             stage.tau2 / root,
             stage.alpha.ln(),
             stage.k_tr.ln(),
+            k_f.ln(),
+            (s_k / self.time).ln(),
         ];
         clamp(&mut p);
         p
@@ -226,7 +325,7 @@ impl Problem<'_> {
     fn jacobian(&self, p: &Params) -> Vec<[f64; COUNT]> {
         let h = 1e-6;
         let mut rows = vec![[0.0; COUNT]; 2 * self.anchors.len()];
-        for k in 0..COUNT {
+        for k in (0..COUNT).filter(|&k| self.free(k)) {
             let mut up = *p;
             up[k] += h;
             let mut down = *p;
@@ -321,7 +420,7 @@ fn descend(problem: &Problem, start: Params) -> Descent {
 
         let (mut normal, mut gradient) =
             normal_equations(&problem.jacobian(&walk.params), &walk.residuals);
-        freeze_at_box(&walk.params, &mut normal, &mut gradient);
+        freeze(problem, &walk.params, &mut normal, &mut gradient);
         if gradient.iter().all(|g| g.abs() < 1e-15) {
             return walk.finish(true);
         }
@@ -421,13 +520,18 @@ fn normal_equations(
     (normal, gradient)
 }
 
-// Freeze parameters at the box
-fn freeze_at_box(p: &Params, normal: &mut [[f64; COUNT]; COUNT], gradient: &mut [f64; COUNT]) {
+// Freeze parameters at the box or out of the form
+fn freeze(
+    problem: &Problem,
+    p: &Params,
+    normal: &mut [[f64; COUNT]; COUNT],
+    gradient: &mut [f64; COUNT],
+) {
     for k in 0..COUNT {
         let (floor, ceiling) = edges(k);
         let pushed_down = p[k] <= floor && gradient[k] > 0.0;
         let pushed_up = p[k] >= ceiling && gradient[k] < 0.0;
-        if pushed_down || pushed_up {
+        if pushed_down || pushed_up || !problem.free(k) {
             for i in 0..COUNT {
                 normal[k][i] = 0.0;
                 normal[i][k] = 0.0;
@@ -493,8 +597,30 @@ fn first_guess(anchors: &[Anchor], levels: Levels) -> Result<Stage> {
         tau2: 0.0,
         alpha: 1.0,
         k_tr,
+        floor: Floor::Linear,
         levels,
     })
+}
+
+// Root floor through the slowest anchor at the smallest load, less the edge
+// that the fastest anchor there shows.
+fn root_guess(anchors: &[Anchor], stage: &Stage, s_k: f64) -> Floor {
+    let smallest = anchors.iter().map(|a| a.load).fold(f64::INFINITY, f64::min);
+    let row = anchors.iter().filter(|a| a.load == smallest);
+    let fastest = row.clone().min_by(|x, y| x.slew.total_cmp(&y.slew));
+    let slowest = row.max_by(|x, y| x.slew.total_cmp(&y.slew));
+    let (Some(fastest), Some(slowest)) = (fastest, slowest) else {
+        return Floor::Root { k_f: 0.01, s_k };
+    };
+    let edge = (slowest.transition.powi(2) - fastest.transition.powi(2))
+        .max(0.25 * slowest.transition.powi(2))
+        .sqrt()
+        / stage.k_tr;
+    let slew = slowest.slew.max(f64::MIN_POSITIVE);
+    Floor::Root {
+        k_f: edge * (1.0 + slew / s_k).sqrt() / slew,
+        s_k,
+    }
 }
 
 fn with_intrinsic_delay(anchors: &[Anchor], mut stage: Stage, time: f64) -> Stage {
@@ -531,6 +657,9 @@ fn with_intrinsic_delay(anchors: &[Anchor], mut stage: Stage, time: f64) -> Stag
     }
     stage
 }
+
+// Root floor's bend in parts of the largest slew
+const BENDS: [f64; 2] = [1.0 / 30.0, 1.0 / 3.0];
 
 // Turn-on time in RCs, exponent
 const STARTS: [(f64, f64); 6] = [
@@ -578,7 +707,7 @@ fn checked(anchors: &[Anchor], slews: (f64, f64)) -> Result<()> {
     Ok(())
 }
 
-pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit> {
+pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels, form: Form) -> Result<Fit> {
     checked(anchors, slews)?;
 
     // Anchor scales
@@ -595,6 +724,7 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit>
         anchors,
         slews,
         levels,
+        form,
         time,
         load,
     };
@@ -602,7 +732,7 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit>
     // best of the descents
     let best = best_descent(&problem, smallest_load)?;
     let stage = problem.stage(&best.params);
-    in_range(&best, &stage, slews)?;
+    in_range(&problem, &best, &stage)?;
 
     // worst anchor miss
     let worst_ratio = problem
@@ -622,29 +752,39 @@ pub fn fit(anchors: &[Anchor], slews: (f64, f64), levels: Levels) -> Result<Fit>
 // Descents from fixed starts
 fn best_descent(problem: &Problem, smallest_load: f64) -> Result<Descent> {
     let guess = first_guess(problem.anchors, problem.levels)?;
+    let floors: Vec<Floor> = match problem.form {
+        Form::Linear => vec![Floor::Linear],
+        Form::Root => BENDS
+            .iter()
+            .map(|part| root_guess(problem.anchors, &guess, part * problem.slews.1))
+            .collect(),
+    };
     let mut best: Option<Descent> = None;
-    for (scale, alpha) in STARTS {
-        let mut stage = guess;
-        stage.tau0 = scale * stage.r0 * (stage.cp + smallest_load);
-        stage.alpha = alpha;
-        let stage = with_intrinsic_delay(problem.anchors, stage, problem.time);
+    for floor in &floors {
+        for (scale, alpha) in STARTS {
+            let mut stage = guess;
+            stage.tau0 = scale * stage.r0 * (stage.cp + smallest_load);
+            stage.alpha = alpha;
+            stage.floor = *floor;
+            let stage = with_intrinsic_delay(problem.anchors, stage, problem.time);
 
-        let descent = descend(problem, problem.params(&stage));
-        if descent.converged && best.as_ref().is_none_or(|b| descent.cost < b.cost) {
-            best = Some(descent);
+            let descent = descend(problem, problem.params(&stage));
+            if descent.converged && best.as_ref().is_none_or(|b| descent.cost < b.cost) {
+                best = Some(descent);
+            }
         }
     }
     let Some(best) = best else {
         bail!(
             "stage fit did not converge within {MAX_ITERATIONS} iterations from any of {} starts",
-            STARTS.len()
+            STARTS.len() * floors.len()
         );
     };
     Ok(best)
 }
 
 // Range checks
-fn in_range(best: &Descent, stage: &Stage, slews: (f64, f64)) -> Result<()> {
+fn in_range(problem: &Problem, best: &Descent, stage: &Stage) -> Result<()> {
     if !best.cost.is_finite() {
         bail!("stage fit ended on a cost that is not finite");
     }
@@ -659,8 +799,10 @@ fn in_range(best: &Descent, stage: &Stage, slews: (f64, f64)) -> Result<()> {
         stage.tau2,
         stage.alpha,
         stage.k_tr,
+        best.params[10].exp(),
+        best.params[11].exp() * problem.time,
     ];
-    for k in 0..COUNT {
+    for k in (0..COUNT).filter(|&k| problem.free(k)) {
         let (floor, ceiling) = edges(k);
         let on_floor = best.params[k] <= floor && !edge_allowed(k, false);
         let on_ceiling = best.params[k] >= ceiling && !edge_allowed(k, true);
@@ -672,7 +814,7 @@ fn in_range(best: &Descent, stage: &Stage, slews: (f64, f64)) -> Result<()> {
             );
         }
     }
-    if !positive(lowest_tau(stage, slews)) {
+    if !positive(lowest_tau(stage, problem.slews)) {
         bail!("stage fit gave a turn-on time tau that is not positive over the slew range");
     }
     Ok(())
@@ -707,6 +849,7 @@ mod tests {
             tau2: 1e-6,
             alpha: 1.5,
             k_tr: 0.75,
+            floor: Floor::Linear,
             levels: kit_levels(),
         }
     }
@@ -728,9 +871,21 @@ mod tests {
         (6, 1),
     ];
 
-    fn anchors_of(stage: &Stage) -> Vec<Anchor> {
+    // the eight more of a slew-dominated family, with the quarter load as index 1
+    const ROOT_LAYOUT: [(usize, usize); 8] = [
+        (1, 0),
+        (2, 0),
+        (4, 0),
+        (5, 0),
+        (2, 1),
+        (4, 1),
+        (5, 1),
+        (6, 1),
+    ];
+
+    fn anchors_at(stage: &Stage, layout: &[(usize, usize)]) -> Vec<Anchor> {
         let (slews, loads) = grid();
-        LAYOUT
+        layout
             .iter()
             .map(|&(i, j)| Anchor {
                 slew: slews[i],
@@ -739,6 +894,10 @@ mod tests {
                 transition: stage.transition(slews[i], loads[j]),
             })
             .collect()
+    }
+
+    fn anchors_of(stage: &Stage) -> Vec<Anchor> {
+        anchors_at(stage, &LAYOUT)
     }
 
     fn integrated_crossing(stage: &Stage, slew: f64, load: f64, level: f64) -> f64 {
@@ -816,7 +975,7 @@ mod tests {
         let truth = known();
         let (slews, loads) = grid();
         let range = (slews[0], slews[6]);
-        let fit = fit(&anchors_of(&truth), range, kit_levels()).unwrap();
+        let fit = fit(&anchors_of(&truth), range, kit_levels(), Form::Linear).unwrap();
         assert!(fit.worst_ratio < 1e-3, "{fit:?}");
 
         // Held-out points and centres
@@ -863,19 +1022,29 @@ mod tests {
 
         let mut anchors = anchors_of(&known());
         anchors[4].delay = f64::NAN;
-        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels(), Form::Linear)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("delay"), "{error}");
 
         let mut anchors = anchors_of(&known());
         anchors[2].transition = -10e-12;
-        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels(), Form::Linear)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("transition"), "{error}");
 
         let mut anchors = anchors_of(&known());
         anchors[0].slew = 1e-6;
-        assert!(fit(&anchors, range, kit_levels()).is_err());
+        assert!(fit(&anchors, range, kit_levels(), Form::Linear).is_err());
 
-        assert!(fit(&anchors_of(&known())[..3], range, kit_levels()).is_err());
+        assert!(fit(
+            &anchors_of(&known())[..3],
+            range,
+            kit_levels(),
+            Form::Linear
+        )
+        .is_err());
     }
 
     #[test]
@@ -887,14 +1056,18 @@ mod tests {
         for anchor in &mut anchors {
             anchor.transition = 30e-12;
         }
-        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels(), Form::Linear)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("transition does not grow"), "{error}");
 
         let mut anchors = anchors_of(&known());
         for anchor in &mut anchors {
             anchor.delay = 200e-12 - 1e3 * anchor.load;
         }
-        let error = fit(&anchors, range, kit_levels()).unwrap_err().to_string();
+        let error = fit(&anchors, range, kit_levels(), Form::Linear)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("delay does not grow"), "{error}");
     }
 
@@ -912,6 +1085,96 @@ mod tests {
         assert!(
             (stage.transition(slew, heavy) - stage.k_tr * swing).abs() < 0.001 * stage.k_tr * swing
         );
+    }
+
+    #[test]
+    fn root_floor_is_linear_then_a_square_root() {
+        let stage = Stage {
+            floor: Floor::Root {
+                k_f: 0.2,
+                s_k: 100e-12,
+            },
+            ..known()
+        };
+        assert_eq!(stage.form(), Form::Root);
+        let short: f64 = 1e-18;
+        assert!((stage.floor(short) / (0.2 * short) - 1.0).abs() < 1e-6);
+        let long: f64 = 1e-6;
+        let root = 0.2 * (long * 100e-12).sqrt();
+        assert!((stage.floor(long) / root - 1.0).abs() < 1e-3);
+        assert_eq!(stage.floor(0.0), 0.0);
+
+        // tau1 no longer sets the floor
+        let other = Stage { tau1: 0.5, ..stage };
+        assert_eq!(other.floor(300e-12), stage.floor(300e-12));
+        assert_eq!(known().floor(300e-12), known().tau1 * 300e-12);
+    }
+
+    #[test]
+    fn fit_recovers_a_known_root_floor() {
+        let truth = Stage {
+            tau1: 0.005,
+            floor: Floor::Root {
+                k_f: 0.3,
+                s_k: 120e-12,
+            },
+            ..known()
+        };
+        let (slews, loads) = grid();
+        let mut anchors = anchors_of(&truth);
+        anchors.extend(anchors_at(&truth, &ROOT_LAYOUT));
+        let found = fit(&anchors, (slews[0], slews[6]), kit_levels(), Form::Root).unwrap();
+        assert!(found.worst_ratio < 1e-3, "{found:?}");
+        for i in 0..7 {
+            let (slew, load) = (slews[i], loads[0]);
+            let transition = crate::prove::ratio(
+                found.stage.transition(slew, load),
+                truth.transition(slew, load),
+            );
+            assert!(transition <= 0.005, "transition at {slew:e}: {transition}");
+        }
+
+        // the linear form cannot follow it
+        let linear = fit(&anchors, (slews[0], slews[6]), kit_levels(), Form::Linear).unwrap();
+        assert_eq!(linear.stage.floor, Floor::Linear);
+        assert!(linear.worst_ratio > 10.0 * found.worst_ratio, "{linear:?}");
+    }
+
+    #[test]
+    fn linear_form_leaves_the_root_parameters_alone() {
+        let (slews, _) = grid();
+        let found = fit(
+            &anchors_of(&known()),
+            (slews[0], slews[6]),
+            kit_levels(),
+            Form::Linear,
+        )
+        .unwrap();
+        assert_eq!(found.stage.floor, Floor::Linear);
+    }
+
+    #[test]
+    fn rule_just_under_at_and_over_two() {
+        assert_eq!(form_of(1.999_999), Form::Linear);
+        assert_eq!(form_of(2.0), Form::Linear);
+        assert_eq!(form_of(2.000_001), Form::Root);
+        assert_eq!(form_of(f64::NAN), Form::Linear);
+    }
+
+    #[test]
+    fn slew_ratio_reads_its_two_anchors() {
+        let (slews, loads) = grid();
+        let anchors = anchors_of(&known());
+        let ratio = slew_ratio(&anchors, (slews[0], slews[6]), loads[0]).unwrap();
+        let wanted =
+            known().transition(slews[6], loads[0]) / known().transition(slews[0], loads[0]);
+        assert!((ratio - wanted).abs() < 1e-12 * wanted);
+
+        let error = slew_ratio(&anchors, (slews[0], slews[5]), loads[0]).unwrap_err();
+        assert!(error.to_string().contains("no anchor at slew"), "{error}");
+        let mut zero = anchors.clone();
+        zero[0].transition = 0.0;
+        assert!(slew_ratio(&zero, (slews[0], slews[6]), loads[0]).is_err());
     }
 
     // LEVELS FROM THE HEADER
@@ -984,7 +1247,13 @@ mod tests {
         let levels = levels_of(50.0, 30.0, 70.0, false);
         let truth = Stage { levels, ..known() };
         let (slews, _) = grid();
-        let found = fit(&anchors_of(&truth), (slews[0], slews[6]), levels).unwrap();
+        let found = fit(
+            &anchors_of(&truth),
+            (slews[0], slews[6]),
+            levels,
+            Form::Linear,
+        )
+        .unwrap();
         assert_eq!(found.stage.levels, levels);
         assert!(found.worst_ratio < 1e-3, "{found:?}");
         assert!(

@@ -1,10 +1,10 @@
 use super::measures::{edge_values, pair, Values};
 use super::session::Session;
-use crate::cell::{anchor_points, CellDef, Family};
+use crate::cell::{anchor_points, slew_dominated_points, AnchorPoint, CellDef, Family};
 use crate::deck::{self, Setting, Template};
 use crate::pool::{Job, Outcome};
-use crate::result::{ArcResult, Edge, EdgeResult, PointCheck, PointKind, EDGES};
-use crate::stage::{self, Anchor, Levels};
+use crate::result::{ArcResult, Edge, EdgeResult, FamilyRule, PointCheck, PointKind, EDGES};
+use crate::stage::{self, Anchor, Form, Levels};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 
@@ -55,6 +55,24 @@ impl Sides {
 }
 
 pub(crate) type ProofRun = std::result::Result<Values, String>;
+
+// (slew, load) and values of each anchor run, per side state
+pub(crate) type AnchorValues = BTreeMap<usize, Vec<((f64, f64), Values)>>;
+
+// largest ratio, the first of equals
+pub fn steepest(ratios: &[(String, f64)]) -> Result<(String, f64)> {
+    let mut best: Option<&(String, f64)> = None;
+    for entry in ratios {
+        if !entry.1.is_finite() {
+            bail!("{} has no finite slew ratio ({})", entry.0, entry.1);
+        }
+        if best.is_none_or(|kept| entry.1 > kept.1) {
+            best = Some(entry);
+        }
+    }
+    best.cloned()
+        .ok_or_else(|| anyhow!("no arc edge to take the slew ratio of"))
+}
 
 impl<'a> FamilyWork<'a> {
     pub(crate) fn new(
@@ -247,13 +265,13 @@ impl FamilyWork<'_> {
     pub(crate) fn anchors(
         &mut self,
         runs_on: &[usize],
-        points: &[(usize, usize)],
-    ) -> Result<(BTreeMap<usize, Vec<((f64, f64), Values)>>, usize)> {
+        points: &[AnchorPoint],
+    ) -> Result<(AnchorValues, usize)> {
         // anchor runs per side state
         let mut jobs = Vec::new();
         for &side in runs_on {
-            for &(i, j) in points {
-                let (s, c) = (self.index_1[i], self.index_2[j]);
+            for point in points {
+                let (s, c) = point.at(&self.index_1, &self.index_2);
                 jobs.push(Job {
                     label: format!("anchor {}", self.label(s, c, side)),
                     deck: self.deck(side, s, c)?,
@@ -267,46 +285,80 @@ impl FamilyWork<'_> {
         };
 
         // values by side state
-        let mut found: BTreeMap<usize, Vec<((f64, f64), Values)>> = BTreeMap::new();
+        let mut found = AnchorValues::new();
         for (position, outcome) in outcomes.iter().enumerate() {
             let side = runs_on[position / points.len()];
-            let (i, j) = points[position % points.len()];
+            let point = points[position % points.len()];
             match self.values(outcome) {
                 Ok(values) => found
                     .entry(side)
                     .or_default()
-                    .push(((self.index_1[i], self.index_2[j]), values)),
+                    .push((point.at(&self.index_1, &self.index_2), values)),
                 Err(error) => self.fail("anchor", outcome, &error),
             }
         }
         Ok((found, outcomes.len()))
     }
 
+    fn edge_anchors(
+        &self,
+        sides: &Sides,
+        anchor_values: &AnchorValues,
+        key: &(String, Edge),
+    ) -> Result<Vec<Anchor>> {
+        let side = sides.side(key)?;
+        let mut anchors = Vec::new();
+        for ((slew, load), values) in anchor_values
+            .get(&side)
+            .map(Vec::as_slice)
+            .unwrap_or_default()
+        {
+            let (delay, transition) = pair(values, key)?;
+            anchors.push(Anchor {
+                slew: *slew,
+                load: *load,
+                delay,
+                transition,
+            });
+        }
+        Ok(anchors)
+    }
+
+    // The family follows its steepest arc edge, so all its tables share one form.
+    pub(crate) fn rule(&self, sides: &Sides, anchor_values: &AnchorValues) -> Result<FamilyRule> {
+        let slews = (self.index_1[0], *self.index_1.last().unwrap());
+        let mut ratios = Vec::new();
+        for key in &self.keys {
+            let anchors = self.edge_anchors(sides, anchor_values, key)?;
+            let ratio = stage::slew_ratio(&anchors, slews, self.index_2[0])
+                .with_context(|| format!("{} {}", key.0, key.1))?;
+            ratios.push((
+                format!("{}->{} {}", self.family.related_pin, key.0, key.1),
+                ratio,
+            ));
+        }
+        let (arc, ratio) = steepest(&ratios)?;
+        Ok(FamilyRule {
+            family: self.family.name.clone(),
+            arc,
+            ratio,
+            form: stage::form_of(ratio),
+            anchors: 0,
+        })
+    }
+
     pub(crate) fn fit(
         &self,
         sides: &Sides,
-        anchor_values: &BTreeMap<usize, Vec<((f64, f64), Values)>>,
+        anchor_values: &AnchorValues,
+        form: Form,
     ) -> Result<Vec<EdgeResult>> {
         let mut edges = Vec::new();
         for key in &self.keys {
             let (output, edge) = key;
             let side = sides.side(key)?;
+            let anchors = self.edge_anchors(sides, anchor_values, key)?;
 
-            // anchors of the chosen state
-            let mut anchors = Vec::new();
-            for ((slew, load), values) in anchor_values
-                .get(&side)
-                .map(Vec::as_slice)
-                .unwrap_or_default()
-            {
-                let (delay, transition) = pair(values, key)?;
-                anchors.push(Anchor {
-                    slew: *slew,
-                    load: *load,
-                    delay,
-                    transition,
-                });
-            }
             // fit unless a run failed
             let levels = Levels::new(self.setting.thresholds, *edge == Edge::Rise);
             let (stage, failure) = match &self.failure {
@@ -315,6 +367,7 @@ impl FamilyWork<'_> {
                     &anchors,
                     (self.index_1[0], *self.index_1.last().unwrap()),
                     levels,
+                    form,
                 ) {
                     Ok(fit) => (Some(fit.stage), None),
                     Err(error) => (None, Some(format!("fit failed: {error:#}"))),
@@ -340,6 +393,7 @@ impl FamilyWork<'_> {
 }
 
 pub(crate) struct FamilyResult {
+    pub(crate) rule: Option<FamilyRule>,
     pub(crate) edges: Vec<EdgeResult>,
     pub(crate) arcs: Vec<ArcResult>,
     pub(crate) checks: Vec<PointCheck>,
@@ -356,10 +410,29 @@ pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> 
     runs_on.sort_unstable();
     runs_on.dedup();
 
-    // anchors and fit
-    let points = anchor_points(work.index_1.len(), work.index_2.len());
-    let (anchor_values, anchor_runs) = work.anchors(&runs_on, &points)?;
-    let mut edges = work.fit(&sides, &anchor_values)?;
+    // nine anchors and the rule
+    let mut points = anchor_points(work.index_1.len(), work.index_2.len());
+    let (mut anchor_values, mut anchor_runs) = work.anchors(&runs_on, &points)?;
+    let mut rule = match work.failure {
+        Some(_) => None,
+        None => Some(work.rule(&sides, &anchor_values)?),
+    };
+
+    // more anchors for a slew-dominated family
+    let form = rule.as_ref().map_or(Form::Linear, |rule| rule.form);
+    if form == Form::Root {
+        let extra = slew_dominated_points(work.index_1.len());
+        let (more, runs) = work.anchors(&runs_on, &extra)?;
+        for (side, values) in more {
+            anchor_values.entry(side).or_default().extend(values);
+        }
+        anchor_runs += runs;
+        points.extend(extra);
+    }
+    if let Some(rule) = &mut rule {
+        rule.anchors = points.len();
+    }
+    let mut edges = work.fit(&sides, &anchor_values, form)?;
 
     // written grid and proof
     let written = work.written_grid(&edges);
@@ -382,6 +455,7 @@ pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> 
         checks.extend(work.check(result, &written, &proof, &mine)?);
     }
     Ok(FamilyResult {
+        rule,
         arcs: work.arcs(&edges),
         edges,
         checks,
@@ -395,6 +469,18 @@ pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn family_follows_its_steepest_edge() {
+        let entry = |name: &str, ratio: f64| (name.to_string(), ratio);
+        let (rise, fall) = (entry("rise", 1.4), entry("fall", 2.6));
+        assert_eq!(steepest(&[rise.clone(), fall.clone()]).unwrap(), fall);
+        assert_eq!(steepest(&[fall.clone(), rise.clone()]).unwrap(), fall);
+        let equal = entry("other", 2.6);
+        assert_eq!(steepest(&[fall.clone(), equal.clone()]).unwrap(), fall);
+        assert!(steepest(&[]).is_err());
+        assert!(steepest(&[rise, entry("bad", f64::NAN)]).is_err());
+    }
 
     #[test]
     fn slowest_side_state_in_both_orders_and_ties() {

@@ -316,6 +316,7 @@ mod tests {
             index_1: vec![],
             index_2: vec![],
             written: BTreeMap::new(),
+            rules: vec![],
             edges: vec![],
             arcs: vec![],
             pin_caps: vec![],

@@ -102,6 +102,7 @@ pub fn characterise_cell(
         result.anchor_runs += done.anchor_runs;
         result.side_runs += done.side_runs;
         result.proof_runs += done.proof_runs;
+        result.rules.extend(done.rule);
         result.edges.extend(done.edges);
         result.arcs.extend(done.arcs);
         result

@@ -1,6 +1,7 @@
 use super::family::{FamilyWork, ProofRun};
 use super::grid::{between, on_index};
 use super::measures::pair;
+use crate::cell::AnchorPoint;
 use crate::result::{
     worst, worst_percent, ArcClass, ArcResult, EdgeResult, PointCheck, PointKind, Quantity,
 };
@@ -9,20 +10,26 @@ use crate::table::Table;
 use anyhow::Result;
 
 impl FamilyWork<'_> {
+    // A written point that is an anchor is checked against its own anchor run.
     pub(crate) fn proof_points(
         &self,
         written: &(Vec<f64>, Vec<f64>),
-        points: &[(usize, usize)],
+        points: &[AnchorPoint],
     ) -> Result<Vec<(f64, f64, PointKind)>> {
+        let anchored: Vec<(f64, f64)> = points
+            .iter()
+            .map(|point| point.at(&self.index_1, &self.index_2))
+            .collect();
         let mut proof = Vec::new();
         for &s in &written.0 {
             for &c in &written.1 {
-                let on_kit = on_index(&self.index_1, s).zip(on_index(&self.index_2, c));
-                if let Some((i, j)) = on_kit {
-                    if points.contains(&(i, j)) {
-                        continue;
-                    }
+                let is_anchor = anchored.iter().any(|&(slew, load)| {
+                    on_index(&[slew], s).is_some() && on_index(&[load], c).is_some()
+                });
+                if is_anchor {
+                    continue;
                 }
+                let on_kit = on_index(&self.index_1, s).zip(on_index(&self.index_2, c));
                 proof.push((
                     s,
                     c,
