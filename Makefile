@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 BUSARC = target/release/busarc
 SAMPLE = sg13g2_dfrbp_1
-CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
+CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_lgcp_1
 CORNERS = tt ss ff
 
 .PHONY: test release build sample full refit pending drive paths paths-full signoff signoff-release histograms histograms-release

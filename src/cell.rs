@@ -1188,7 +1188,7 @@ between = [[0, 0]]
             &std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
         )
         .unwrap();
-        assert_eq!(table.cell.len(), 6);
+        assert_eq!(table.cell.len(), 7);
         let latch = table.get("sg13g2_dllrq_1").unwrap();
         assert_eq!(
             latch.latch_enable().unwrap(),

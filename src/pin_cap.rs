@@ -392,6 +392,8 @@ mod tests {
             ("sg13g2_slgcp_1", "CLK", PinClass::ClockOrEnable),
             ("sg13g2_slgcp_1", "GATE", PinClass::ClockOrEnable),
             ("sg13g2_slgcp_1", "SCE", PinClass::Scan),
+            ("sg13g2_lgcp_1", "CLK", PinClass::ClockOrEnable),
+            ("sg13g2_lgcp_1", "GATE", PinClass::ClockOrEnable),
         ];
         for (cell, pin, class) in expected {
             assert_eq!(

@@ -901,13 +901,14 @@ mod tests {
     }
 
     // UNITS
-    const KIT_CELLS: [&str; 6] = [
+    const KIT_CELLS: [&str; 7] = [
         "sg13g2_dfrbp_1",
         "sg13g2_dfrbp_2",
         "sg13g2_sdfrbpq_1",
         "sg13g2_dlhq_1",
         "sg13g2_dllrq_1",
         "sg13g2_slgcp_1",
+        "sg13g2_lgcp_1",
     ];
 
     fn typical_text() -> String {

@@ -21,6 +21,7 @@ The first command builds `busarc` and characterises sg13g2_dfrbp_1 at tt on all 
 | sg13g2_dlhq_1 | latch on GATE | GATE to Q, D to Q | rising_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
 | sg13g2_dllrq_1 | latch on !GATE_N, clear on RESET_B | GATE_N to Q, D to Q | falling_edge, combinational | `decks/latch_gate.sp`, `decks/toggle.sp` |
 | sg13g2_slgcp_1 | clock gate, latch_posedge_precontrol | CLK to GCLK | combinational | `decks/toggle.sp` |
+| sg13g2_lgcp_1 | clock gate, latch_posedge | CLK to GCLK | combinational | `decks/toggle.sp` |
 
 Pins, functions, side states and deck families are data in `cells/sg13g2.toml`, where no cell, family, pin, output, arc, side state or between point may stand twice. The kit's subcircuit of a cell must have exactly the table's pins plus VDD and VSS as ports, in any order. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner. Its operating point is the corner's own (operating_conditions `tt_1p20V_25C`, `ss_1p08V_125C` and `ff_1p32V_m40C`). An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R2, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (the stage method note, Results at the kit corners).
 
