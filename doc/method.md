@@ -33,7 +33,7 @@ A deck measures every output arc of the family at one (slew, load) point. It hol
 | --- | --- | --- | --- |
 | flop | CLK of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfrbpq_1 | clear held, released, a one clocked in, clock returned, data dropped, a zero clocked in | clock edges 1 and 3 |
 | latch_gate | GATE of sg13g2_dlhq_1, GATE_N of sg13g2_dllrq_1 | transparent with data low, closed, data raised, opened, closed, data dropped, opened | enable edges 1 and 3 |
-| combinational | D of both latches (enable held open), CLK of sg13g2_slgcp_1 | related pin up, then down | edges 1 and 2 |
+| combinational | D of both latches (enable held open), CLK of sg13g2_slgcp_1 and sg13g2_lgcp_1 | related pin up, then down | edges 1 and 2 |
 
 Every input edge of the related pin is a straight ramp whose full swing lasts slew / ((upper - lower)/100), taken from the header's slew thresholds, so the table's slew is the time between those thresholds (slew / 0.6 at the kit's 20/80%).
 
