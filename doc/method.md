@@ -11,7 +11,9 @@ Each output arc edge is the basic stage of the PRACTICS paper (section 3, Access
 The output has swung by a share p of its swing when the integral of g reaches L*(Cp + C), with L = ln(1/(1 - p)). With Q = L*R0*(Cp + C), the crossing comes tau*(Q*(alpha+1)/tau)^(1/(alpha+1)) after t_int while Q <= tau/(alpha+1), and Q + tau*alpha/(alpha+1) after it. Then
 
     delay(s, C)      = t_int(s) + x(L_delay)
-    transition(s, C) = k_tr * sqrt((x(L_end) - x(L_start))^2 + (tau1*s)^2)
+    transition(s, C) = k_tr * sqrt((x(L_end) - x(L_start))^2 + floor(s)^2)
+    floor(s)         = tau1*s                       (flops and latches)
+    floor(s)         = k_f*s / sqrt(1 + s/s_k)      (slew-dominated families)
 
 The three levels come from the thresholds in the corner's Liberty header. L_delay lies at the output threshold, and L_start and L_end at the two slew thresholds in the order that the edge passes them. A rising output passes the lower threshold after a share lower/100 of its swing, while a falling output passes the upper threshold first, after a share 1 - upper/100, so the levels of the two edges differ when the thresholds are not symmetric about 50%. The kit's 50% and 20/80% give ln 2, ln 1.25 and ln 5 on both edges. Every fitted stage carries its levels (`levels` with `delay`, `start` and `end`) in the fit and report JSON.
 
@@ -19,11 +21,23 @@ At large loads the delay grows by L_delay * R0 per farad, as in the paper. At sm
 
 The transition term differs from the first form (k_tr times the 20 to 80% time alone). On the kit's tables, used as a stand-in for our runs in a first screen, the first form missed the fall transition of Q_N by 1.44 times the bound at slow clock edges, where the kit's transition grows like the root sum of squares of its small-load value and about 1% of the clock slew. The slew-driven part of the turn-on is therefore added in quadrature. It sets a floor under the output edge at slow inputs and fades once the load sets the edge.
 
+A clock gate needs the second floor. In sg13g2_slgcp_1 the clock reaches GCLK through a NAND2 and the output inverter. The NAND's output keeps its own edge (37 ps at tt) until the clock ramp outlasts it and then follows the ramp, so GCLK's transition at 1 fF stays flat up to about 100 ps of clock slew and then grows close to the square root of the slew (18.6 ps at 18.6 ps of slew, 67.1 ps at 2,507 ps). The linear floor rises too early below the bend and sags under the curve above it, and it missed the clock gate by 1.82 to 2.61 times the bound (run R2). The root floor is linear for short ramps and follows Horowitz's ramp-input result, where a long ramp enters under a square root, for long ones. It adds two parameters (twelve in all). Flops and latches pass the clock through two inverters first, and their transition at the smallest load grows only 1.03 to 1.45 times from the fastest to the slowest anchor slew, against 3.6 to 5.1 times on the clock gate (run R7).
+
 The square root of t_int(s) was first taken at zero slew. The anchors hold only three slews (18.6, 329.4 and 2,507.4 ps), so t_int(s) between them follows its basis, and sqrt(s) has an infinite slope at zero. Our runs show a delay that rises about linearly up to some 100 ps of slew and bends after that. The plain root therefore predicted the delays of sg13g2_dfrbp_1 and sg13g2_slgcp_1 3 to 8 ps late between 29 and 174 ps (runs T1 and O3). Horowitz's ramp-input delay bends where the input ramp reaches the stage's own time constant, so the root now starts at -tau0, the fitted turn-on time at zero slew. No parameter was added. With the same anchors and proof runs, this took the worst point of sg13g2_dfrbp_1 from 0.95 (run T1) to 0.72 of the bound (run T3), and the latch arcs from 0.38 to 0.86 (run O3) down to 0.31 to 0.43 (run T3). The worst of sg13g2_dfrbp_2 stayed at 0.99 in both O3 and T3.
 
 ## Anchors and fit
 
-Each deck family has eight fixed anchors on the cell's own kit grid, by (slew index, load index) on the 7 by 7 grid: the four corners, the middle point (3, 3), the middle slew at the smallest load (3, 0), and the second load at both slew ends (0, 1) and (6, 1). One anchor deck gives a delay and a transition for every arc edge of the family, so the eight decks are shared by all of the family's tables. The ten parameters of each arc edge come from a Levenberg-Marquardt fit of our own, every residual divided by its bound, from six fixed starting points with at most 1,000 iterations each. R0 and k_tr must come out positive, tau(s) positive over the slew range, and a fit that fails names its parameter. Anchors never change with the proof.
+Every deck family has nine fixed anchors on the cell's own kit grid, by (slew index, load index) on the 7 by 7 grid: the four corners, the middle point (3, 3), the middle slew at the smallest load (3, 0), the second load at both slew ends (0, 1) and (6, 1), and (3, q). The load q lies a quarter into the first load interval (6.6 fF on the 1 to 23.4 fF grids, 12.45 fF on the 1 to 46.8 fF grids of the `_2` cells). The `_2` cells' first interval is twice as wide as the others, and their light-load transition bends inside it. Without (3, q), sg13g2_dfrbp_2 CLK to Q missed at ss by 1.04 times the bound (run R2).
+
+A family is slew-dominated when, on any arc edge, its transition at the smallest load and the slowest anchor slew exceeds twice the one at the fastest. The rule reads only the nine anchors and is decided before any proof run, and the family follows its steepest arc edge. A slew-dominated family takes the root floor and eight more anchors, (1, 0), (2, 0), (4, 0), (5, 0), (2, q), (4, q), (5, q) and (6, q), because the floor bends between the first two anchor slews, where nine anchors cannot place it. Every other family keeps the linear floor. The report gives each family's ratio, its steepest arc edge and its verdict at every corner.
+
+| Cell | tt | ss | ff | Form |
+| --- | --- | --- | --- | --- |
+RULE_TABLE
+
+One anchor deck gives a delay and a transition for every arc edge of the family, so the anchor decks are shared by all of the family's tables. The ten or twelve parameters of each arc edge come from a Levenberg-Marquardt fit of our own, every residual divided by its bound, from six fixed starting points (twelve for the root floor, from two bends at 1/30 and 1/3 of the largest slew) with at most 1,000 iterations each. R0, k_tr, k_f and s_k must come out positive, tau(s) positive over the slew range, and a fit that fails names its parameter. Anchors never change with the proof. An arc that misses is left out and listed, and the remedy is a better stage, not more anchors chosen from the proof.
+
+The ninth anchor, the rule, its threshold of 2, the seventeen-anchor set and the root floor were chosen after refitting every measured point of the six cells at tt, ss and ff offline. Their proof figures below are therefore in-sample. sg13g2_lgcp_1, the kit's other clock gate, was added to the cell table afterwards with the method unchanged, and it is the unseen test of these choices (see Unseen test).
 
 ## Decks
 
