@@ -7,6 +7,7 @@ use serde_json::Value;
 use std::fmt::Write;
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::time::SystemTime;
 
 pub const FONT: &str = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
 pub const HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
@@ -608,10 +609,73 @@ fn draw_bars(
     Ok(())
 }
 
+// SIGNOFF'S FILES AGAINST THE LIBRARIES
+
+// the libraries that a corner's reference csv covers
+pub fn corner_libraries(libraries: &Path, corner: &str) -> Result<Vec<PathBuf>> {
+    let folder = libraries.join(corner);
+    let entries = fs::read_dir(&folder).with_context(|| {
+        format!(
+            "corner {corner}: reading library folder {}",
+            folder.display()
+        )
+    })?;
+    let mut found = Vec::new();
+    for entry in entries {
+        let path = entry
+            .with_context(|| format!("reading library folder {}", folder.display()))?
+            .path();
+        if path.extension().is_some_and(|extension| extension == "lib") && path.is_file() {
+            found.push(path);
+        }
+    }
+    if found.is_empty() {
+        bail!(
+            "corner {corner}: no Liberty file in {}, so the sign-off cannot be matched to a library",
+            folder.display()
+        );
+    }
+    found.sort();
+    Ok(found)
+}
+
+fn modified(path: &Path) -> Result<SystemTime> {
+    fs::metadata(path)
+        .and_then(|metadata| metadata.modified())
+        .with_context(|| format!("reading the modification time of {}", path.display()))
+}
+
+// Refuse a signoff file older than any library that it covers, because it then
+// holds the verdict on an earlier build.
+pub fn check_newer(file: &Path, libraries: &[PathBuf]) -> Result<()> {
+    if !file.is_file() {
+        bail!(
+            "{} is missing; run signoff on the libraries before the histograms",
+            file.display()
+        );
+    }
+    let written = modified(file)?;
+    for library in libraries {
+        let built = modified(library)?;
+        if let Ok(gap) = built.duration_since(written) {
+            if !gap.is_zero() {
+                bail!(
+                    "{} is older than {} by {:.3} s, so it judged an earlier library; run signoff again",
+                    file.display(),
+                    library.display(),
+                    gap.as_secs_f64()
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
 // STEP
 
 pub struct Options {
     pub signoff: PathBuf,
+    pub libraries: PathBuf, // CORNER/*.lib below it
     pub out: PathBuf,
     pub corners: Vec<String>,
     pub cell_table: PathBuf,
@@ -627,6 +691,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
 
     // reference rows per corner
     let mut corners: Vec<Corner> = Vec::new();
+    let mut covered = Vec::new();
     for name in &options.corners {
         if corners.iter().any(|corner| &corner.name == name) {
             bail!("corner {name} is named twice");
@@ -635,18 +700,19 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         if !path.is_file() {
             bail!("corner {name}: {} is missing", path.display());
         }
+        let libraries = corner_libraries(&options.libraries, name)?;
+        check_newer(&path, &libraries).with_context(|| format!("corner {name}"))?;
         corners.push(Corner {
             name: name.clone(),
             entries: read_reference(&path, &cells)?,
         });
+        covered.extend(libraries);
     }
 
     // signoff items and font
-    let items = read_arc_items(
-        &options.signoff.join("report.json"),
-        &cells,
-        &options.corners,
-    )?;
+    let report = options.signoff.join("report.json");
+    check_newer(&report, &covered)?;
+    let items = read_arc_items(&report, &cells, &options.corners)?;
     register_font(&options.font)?;
 
     // report, then plots
@@ -668,6 +734,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::time::Duration;
 
     fn root() -> &'static Path {
         Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -1012,22 +1079,96 @@ mod tests {
         fs::remove_dir_all(&dir).unwrap();
     }
 
-    fn options(out: &Path, corners: &[&str], font: &str) -> Options {
-        Options {
-            signoff: case(),
-            out: out.to_path_buf(),
-            corners: corners.iter().map(|corner| corner.to_string()).collect(),
-            cell_table: root().join("cells/sg13g2.toml"),
-            font: PathBuf::from(font),
+    // SIGNED-OFF CASES
+
+    const BUILT: u64 = 1_700_000_000;
+
+    fn at(seconds: u64, millis: i64) -> SystemTime {
+        let base = SystemTime::UNIX_EPOCH + Duration::from_secs(seconds);
+        if millis >= 0 {
+            base + Duration::from_millis(millis as u64)
+        } else {
+            base - Duration::from_millis(millis.unsigned_abs())
         }
+    }
+
+    fn touch(path: &Path, time: SystemTime) {
+        fs::File::options()
+            .write(true)
+            .open(path)
+            .unwrap()
+            .set_modified(time)
+            .unwrap();
+        assert_eq!(modified(path).unwrap(), time);
+    }
+
+    struct SignedOff {
+        dir: PathBuf,
+        signoff: PathBuf,
+        libraries: PathBuf,
+    }
+
+    impl SignedOff {
+        fn csv(&self, corner: &str) -> PathBuf {
+            reference_path(&self.signoff, corner)
+        }
+
+        fn report(&self) -> PathBuf {
+            self.signoff.join("report.json")
+        }
+
+        fn library(&self, corner: &str, name: &str) -> PathBuf {
+            self.libraries.join(corner).join(name)
+        }
+
+        fn options(&self, out: &str, corners: &[&str], font: &str) -> Options {
+            Options {
+                signoff: self.signoff.clone(),
+                libraries: self.libraries.clone(),
+                out: self.dir.join(out),
+                corners: corners.iter().map(|corner| corner.to_string()).collect(),
+                cell_table: root().join("cells/sg13g2.toml"),
+                font: PathBuf::from(font),
+            }
+        }
+
+        fn error(&self, corners: &[&str]) -> String {
+            format!(
+                "{:#}",
+                run(&self.options("out", corners, FONT)).unwrap_err()
+            )
+        }
+    }
+
+    // The case's report and tt rows for each corner, one library per corner, and
+    // signoff's files a minute after the libraries.
+    fn signed_off(name: &str, corners: &[&str]) -> SignedOff {
+        let dir = scratch(name);
+        let found = SignedOff {
+            signoff: dir.join("signoff"),
+            libraries: dir.join("lib"),
+            dir,
+        };
+        fs::create_dir_all(found.signoff.join("models")).unwrap();
+        fs::copy(case().join("report.json"), found.report()).unwrap();
+        for corner in corners {
+            fs::copy(reference_path(&case(), "tt"), found.csv(corner)).unwrap();
+            fs::create_dir_all(found.libraries.join(corner)).unwrap();
+            let library = found.library(corner, &format!("busarc_{corner}.lib"));
+            fs::write(&library, "library (busarc) {\n}\n").unwrap();
+            touch(&library, at(BUILT, 0));
+            touch(&found.csv(corner), at(BUILT + 60, 0));
+        }
+        touch(&found.report(), at(BUILT + 60, 0));
+        found
     }
 
     #[test]
     fn step_writes_report_and_plots() {
-        let out = scratch("step");
-        let written = run(&options(&out, &["tt"], FONT)).unwrap();
+        let case = signed_off("step", &["tt"]);
+        let written = run(&case.options("out", &["tt"], FONT)).unwrap();
         assert_eq!(written.len(), 3);
-        let text = fs::read_to_string(out.join("histograms.md")).unwrap();
+        let text = fs::read_to_string(case.dir.join("out/histograms.md")).unwrap();
         assert!(
             text.contains("### tt, flop clock arcs, delay\n\n5 points, median 4.00 %."),
             "{text}"
@@ -1040,25 +1181,20 @@ mod tests {
         for path in &written[1..] {
             assert_eq!(&fs::read(path).unwrap()[1..4], b"PNG");
         }
-        fs::remove_dir_all(&out).unwrap();
+        fs::remove_dir_all(&case.dir).unwrap();
     }
 
     #[test]
     fn missing_corner_or_font_fails_before_writing() {
-        let out = scratch("missing");
+        let case = signed_off("missing", &["tt"]);
         let error = format!(
             "{:#}",
-            run(&options(&out.join("a"), &["tt", "ss"], FONT)).unwrap_err()
+            run(&case.options("a", &["tt", "ss"], FONT)).unwrap_err()
         );
         assert!(error.contains("reference.ss.csv"), "{error}");
         let error = format!(
             "{:#}",
-            run(&options(
-                &out.join("b"),
-                &["tt"],
-                "/nonexistent/DejaVuSans.ttf"
-            ))
-            .unwrap_err()
+            run(&case.options("b", &["tt"], "/nonexistent/DejaVuSans.ttf")).unwrap_err()
         );
         assert!(
             error.contains("font file /nonexistent/DejaVuSans.ttf"),
@@ -1066,10 +1202,127 @@ mod tests {
         );
         assert!(format!(
             "{:#}",
-            run(&options(&out.join("c"), &["tt", "tt"], FONT)).unwrap_err()
+            run(&case.options("c", &["tt", "tt"], FONT)).unwrap_err()
         )
         .contains("twice"));
-        assert!(!out.join("a").exists() && !out.join("b").exists());
-        fs::remove_dir_all(&out).unwrap();
+        assert!(!case.dir.join("a").exists() && !case.dir.join("b").exists());
+        fs::remove_dir_all(&case.dir).unwrap();
+    }
+
+    // FILES OLDER THAN THE LIBRARIES
+
+    #[test]
+    fn missing_report_fails() {
+        let case = signed_off("no-report", &["tt"]);
+        fs::remove_file(case.report()).unwrap();
+        let error = case.error(&["tt"]);
+        assert!(
+            error.contains(&format!("{} is missing", case.report().display())),
+            "{error}"
+        );
+        assert!(!case.dir.join("out").exists());
+        fs::remove_dir_all(&case.dir).unwrap();
+    }
+
+    #[test]
+    fn missing_csv_fails() {
+        let case = signed_off("no-csv", &["tt", "ss"]);
+        fs::remove_file(case.csv("ss")).unwrap();
+        let error = case.error(&["tt", "ss"]);
+        assert!(
+            error.contains(&format!(
+                "corner ss: {} is missing",
+                case.csv("ss").display()
+            )),
+            "{error}"
+        );
+        assert!(!case.dir.join("out").exists());
+        fs::remove_dir_all(&case.dir).unwrap();
+    }
+
+    #[test]
+    fn files_just_newer_than_every_library_pass() {
+        let case = signed_off("newer", &["tt", "ss"]);
+        let second = case.library("tt", "busarc_extra.lib");
+        fs::write(&second, "library (busarc) {\n}\n").unwrap();
+        touch(&second, at(BUILT + 60, -1));
+        touch(&case.library("ss", "busarc_ss.lib"), at(BUILT + 60, -1));
+        assert_eq!(
+            run(&case.options("out", &["tt", "ss"], FONT))
+                .unwrap()
+                .len(),
+            5
+        );
+        fs::remove_dir_all(&case.dir).unwrap();
+    }
+
+    #[test]
+    fn report_older_than_any_library_fails() {
+        for (corner, name) in [("tt", "busarc_extra.lib"), ("ss", "busarc_ss.lib")] {
+            let case = signed_off("old-report", &["tt", "ss"]);
+            let library = case.library(corner, name);
+            fs::write(&library, "library (busarc) {\n}\n").unwrap();
+            touch(&library, at(BUILT + 60, 1));
+            touch(&case.csv(corner), at(BUILT + 60, 2));
+            let error = case.error(&["tt", "ss"]);
+            assert!(
+                error.contains(&format!(
+                    "{} is older than {} by 0.001 s",
+                    case.report().display(),
+                    library.display()
+                )),
+                "{corner}: {error}"
+            );
+            assert!(!case.dir.join("out").exists());
+            fs::remove_dir_all(&case.dir).unwrap();
+        }
+    }
+
+    #[test]
+    fn csv_older_than_its_own_library_fails() {
+        let case = signed_off("old-csv", &["tt", "ss"]);
+        let library = case.library("ss", "busarc_ss.lib");
+        touch(&library, at(BUILT + 30, 0));
+        touch(&case.csv("ss"), at(BUILT + 30, -1));
+        let error = case.error(&["tt", "ss"]);
+        assert!(
+            error.contains(&format!(
+                "corner ss: {} is older than {} by 0.001 s",
+                case.csv("ss").display(),
+                library.display()
+            )),
+            "{error}"
+        );
+        fs::remove_dir_all(&case.dir).unwrap();
+    }
+
+    // tt's rows are not held to the ss library
+    #[test]
+    fn csv_is_held_to_its_own_corner_only() {
+        let case = signed_off("own-corner", &["tt", "ss"]);
+        touch(&case.csv("tt"), at(BUILT + 10, 0));
+        touch(&case.library("ss", "busarc_ss.lib"), at(BUILT + 20, 0));
+        assert!(run(&case.options("out", &["tt", "ss"], FONT)).is_ok());
+        fs::remove_dir_all(&case.dir).unwrap();
+    }
+
+    #[test]
+    fn corner_without_a_library_fails() {
+        let case = signed_off("no-library", &["tt"]);
+        let folder = case.libraries.join("tt");
+        fs::remove_file(case.library("tt", "busarc_tt.lib")).unwrap();
+        fs::write(folder.join("busarc_tt.lib.old"), "").unwrap();
+        let error = case.error(&["tt"]);
+        assert!(
+            error.contains(&format!("no Liberty file in {}", folder.display())),
+            "{error}"
+        );
+        fs::remove_dir_all(&folder).unwrap();
+        let error = case.error(&["tt"]);
+        assert!(
+            error.contains(&format!("reading library folder {}", folder.display())),
+            "{error}"
+        );
+        fs::remove_dir_all(&case.dir).unwrap();
     }
 }

@@ -59,6 +59,9 @@ enum Command {
     Histograms {
         #[arg(long)]
         signoff: PathBuf,
+        /// Folder with CORNER/*.lib, the libraries that the sign-off judged
+        #[arg(long, default_value = "build/lib")]
+        libraries: PathBuf,
         #[arg(long, default_value = "build/report")]
         out: PathBuf,
         #[arg(long, value_delimiter = ',', default_value = "tt,ss,ff")]
@@ -288,6 +291,7 @@ fn main() -> Result<()> {
         }
         Command::Histograms {
             signoff,
+            libraries,
             out,
             corners,
             cell_table,
@@ -295,6 +299,7 @@ fn main() -> Result<()> {
         } => {
             let options = histogram::Options {
                 signoff,
+                libraries,
                 out,
                 corners,
                 cell_table,

@@ -59,7 +59,7 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --corners tt,ss --reports build/report
 ```
 
-`busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder, and a row whose `kit_ps` is at or below zero fails with its file and line. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
+`busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder, and a row whose `kit_ps` is at or below zero fails with its file and line. The step runs after `signoff run` and fails, naming the file, when `report.json` or a corner's reference file is missing or older than a library that it covers. Those are the `*.lib` files under `--libraries` (`build/lib` unless told), in the folder of that corner for a reference file and of every corner named for `report.json`. A corner with no library fails too. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
 
 ## Failures
 
