@@ -1,13 +1,15 @@
 JOBS ?= $(shell nproc)
 BUSARC = target/release/busarc
 SAMPLE = sg13g2_dfrbp_1
+GATE = sg13g2_slgcp_1
+GATE_BUILD = build/gate
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
 CORNERS = tt ss ff
 
-.PHONY: test release build sample full refit pending drive paths paths-full signoff signoff-release histograms histograms-release
+.PHONY: test release build sample full refit pending pending-gate drive paths paths-full signoff signoff-release histograms histograms-release
 
-# CI proves the sample cell in full at every kit corner; the release proves every cell.
-test: build sample pending drive paths signoff histograms
+# CI proves the sample cell in full at every kit corner and the clock gate at tt; the release proves every cell.
+test: build sample pending pending-gate drive paths signoff histograms
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -20,8 +22,11 @@ build:
 	cargo build --release --locked
 	cargo test --release --locked
 
+# signoff judges every cell of a configuration at every corner, so the clock gate
+# at tt alone has its own build folder and only the rebuilt check reads its library.
 sample:
 	for corner in $(CORNERS); do $(BUSARC) run --cells $(SAMPLE) --corner $$corner -j $(JOBS) || exit 1; done
+	$(BUSARC) run --cells $(GATE) --corner tt --build $(GATE_BUILD) -j $(JOBS)
 
 full:
 	for corner in $(CORNERS); do $(BUSARC) run --cells $(CELLS) --corner $$corner -j $(JOBS) || exit 1; done
@@ -32,6 +37,9 @@ refit:
 
 pending:
 	for corner in $(CORNERS); do $(BUSARC) pending --report build/report/$$corner.json --pending signoff/pending || exit 1; done
+
+pending-gate:
+	$(BUSARC) pending --report $(GATE_BUILD)/report/tt.json --pending signoff/pending
 
 # R0 of the Q fall at ss over tt against the ratio of the output stage's DC drive
 drive:

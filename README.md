@@ -41,7 +41,7 @@ target/release/busarc run --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner tt -j 8
 | `build/lib/CORNER/busarc_CORNER.lib` | the library, with only the arcs that passed the proof |
 | `build/report/CORNER.md` | runs per table against the kit grid's full sweep, side states, worst ratio and worst percent, table cells still above the refinement's 1%, Cp and R0 comparisons, input pin capacitances beside the kit's with the median and worst difference per pin class, each side state's window beside its settled figure, output node capacitances, misses |
 
-`doc/samples/busarc_tt.lib`, `busarc_ss.lib` and `busarc_ff.lib` are copies of the libraries that `make test` writes, sg13g2_dfrbp_1 alone at each kit corner. signoff's rebuilt check holds them to the libraries of each CI run, so a change that moves the tables must commit new copies.
+`doc/samples/busarc_tt.lib`, `busarc_ss.lib` and `busarc_ff.lib` are copies of the libraries that `make test` writes, sg13g2_dfrbp_1 alone at each kit corner, and `doc/samples/gate/busarc_tt.lib` is the copy of sg13g2_slgcp_1 at tt. signoff's rebuilt check holds them to the libraries of each CI run, so a change that moves the tables must commit new copies.
 
 `busarc netlists` and `busarc characterise` run the two halves of `run` apart, so a netlist in `build/netlists` can be changed before the fit (`make refit` does this for sg13g2_dfrbp_1 at tt). `busarc pending` compares the misses of a report with `signoff/pending`. It first checks every row against the cell table (`--cell-table`), and `busarc paths --pending` reads the rows the same way. A row fails with its file and line when its key stands twice (also as `busarc:` and `busarc-release:`), when its prefix is not one of those below, or when it names a cell, corner, arc or edge that the table does not hold.
 
@@ -83,11 +83,12 @@ Each run writes its library, fits, errors and report into `build/staging/CORNER/
 
 ## CI and release
 
-CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. In run R2 a written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps one cell whole. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone.
+CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. In run R2 a written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps sg13g2_dfrbp_1 whole at every corner. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone. CI also proves sg13g2_slgcp_1 whole at tt, so that a landing takes the slew-dominated branch of the stage fit. Because signoff judges every cell of its configuration at every corner, the clock gate is built in its own folder (`build/gate`), where only the pending check and signoff's rebuilt check read it.
 
 | Command | Cells | Corners | Proof | Sign-off |
 | --- | --- | --- | --- | --- |
 | `make test` (CI) | sg13g2_dfrbp_1 | tt, ss, ff | every written point | `signoff run signoff/busarc.toml`, variant `ci` |
+| `make test` (CI) | sg13g2_slgcp_1 | tt | every written point | the rebuilt check of the same run |
 | `make release` | all six | tt, ss, ff | every written point | `signoff run signoff/busarc.toml -D variant=release` |
 
 Both run the unit tests, the pending check at each corner, the drive check, the register design through Yosys and OpenSTA (the shift register in CI, the shift register and the whole design in the release), the sign-off and the error histograms, and print the pending list. The variant picks the cell list from `signoff/busarc.ci.toml` or `signoff/busarc.release.toml`, and a pending row that only the release can fail is narrowed to `busarc-release:`. Each cell and corner thus has one proof depth, and its pending rows read the same in CI and in the release. The release run must pass on all cores before any change to the stage, the decks or the cell table lands.
