@@ -337,3 +337,125 @@ first cell and from its measured CI runs.
      - The run table records the wall time of ``.ci/run`` on two cores and
        on all cores for each issue that adds to CI, and the time of
        ``make release``.
+
+Review of the stage's reach and the structure change
+----------------------------------------------------
+
+After five cells had landed at three corners, the plan's Stage fit, Decks and
+runs, Layout, CI and Order of work changed. Every family gets a ninth anchor,
+a rule marks a family slew-dominated from its anchors, and such a family takes
+seventeen anchors and a root floor. The Cp cross-check moves to the switching
+node, thresholds come from the header, pin capacitance is taken over the
+input's own transition, and each step has its own module. The change came from
+an offline refit of every measured point of the six cells at tt, ss and ff and
+a trial run of the changed method. One reviewer who saw only the request and
+the changed plan worked cases through it. Each row names the run of its
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The Cp cross-check against the switching node could not catch a factor
+       of two. At tt the fitted Cp reads 0.69 to 1.22 times the node
+       capacitance with the gate ramped. Within 40% of one, a doubled Cp on
+       the 0.69 edge reads 1.38 and passes, and a halved Cp on the 1.22 edge
+       reads 0.61 and passes.
+     - high
+     - The band is set once from the clean ratios at tt, ss and ff. It holds
+       all of them, while a doubled Cp on the edge with the lowest ratio and a
+       halved Cp on the edge with the highest fall outside (0.65 to 1.30 on
+       the tt ratios). Where no single band serves, each edge is judged
+       against its own clean ratio at tt within a factor of 1.4 either way.
+       The held-gate value and its ratio stay in the report.
+     - The Cp comparison of ``busarc run``, which prints the held and the
+       ramped node capacitance and both ratios for every arc edge. Two test
+       patches on a copy, one doubling and one halving Cp, must each be
+       caught. The clean ratios and the band come from the release run of
+       issue 18.
+   * - D2
+     - The new anchors and the rule were chosen from the proofs of these six
+       cells, so every pass quoted for the change is in-sample. (3, q) was
+       added after sg13g2_dfrbp_2 CLK to Q missed at ss, and the threshold of
+       2 lies between the flops' 1.45 and the clock gate's 3.0.
+       sg13g2_lgcp_1 was named as the unseen test, but no cell table or run
+       held it.
+     - medium
+     - The six-cell figures are labelled in-sample. sg13g2_lgcp_1, the kit's
+       other clock gate, joins the cell table and the release at tt, ss and
+       ff with the method unchanged. Its rule ratio and worst error per arc
+       edge are recorded before the method changes again, and a miss stays a
+       listed miss with its figure.
+     - sg13g2_lgcp_1 in ``cells/sg13g2.toml`` and in the release run of issue
+       18, whose reports give its rule ratio, verdict and worst error per edge
+       at each corner. The stage method note says that the six cells were
+       looked at in choosing the rule, its threshold, the anchor sets and the
+       floor.
+   * - D3
+     - CI never takes the slew-dominated branch. It samples only
+       sg13g2_dfrbp_1, whose ratio is at most 1.45. A change that counted the
+       clock gate's extra anchors as unseen points, or broke the
+       twelve-parameter fit, would land green, because the release runs only
+       for changes to the stage, the decks or the cell table.
+     - high
+     - sg13g2_slgcp_1 at tt joins the CI sample, whole (about 450 CPU
+       seconds). Unit tests on committed anchor measurements of the clock
+       gate cover the rule just under, at and just over its threshold, and
+       the twelve-parameter fit. The CI budget rises to some 45 minutes on
+       two cores.
+     - ``make sample`` builds sg13g2_slgcp_1 at tt in ``build/gate`` and
+       proves every written point, ``make pending-gate`` holds its report to
+       ``signoff/pending``, and the ``[[rebuilt]]`` entry in
+       ``signoff/busarc.ci.toml`` holds its library to
+       ``doc/samples/gate/busarc_tt.lib``. The rule's unit tests read our own
+       anchor runs of the clock gate in ``tests/cases/``. The README gives
+       the CI time on two cores.
+   * - D4
+     - Pin capacitance over the ramp alone can fall outside signoff's own
+       capacitance check, which holds each pin within a factor of 1.35 of a
+       charge over swing whose window may hold the settling. CLK of
+       sg13g2_dfrbp_1 reads 3.75 fF with the settling against 2.80 fF in the
+       kit, a ratio of 1.34, and at ss more of the internal charge falls
+       after a fast ramp.
+     - medium
+     - The report prints the written value beside the settling-window value
+       for every pin, corner and side state. Where signoff's check fails
+       because the windows differ, the written value stays the ramp
+       window's, and the item is a pending row whose reason starts with
+       ``tool:`` and gives both values. The kit comparison and the
+       small-signal check stand in.
+     - The table "Window and settling" of each corner's report, with the test
+       ``pin_capacitance_rows_and_class_line`` in ``src/report.rs`` and the
+       window tests ``settled_window_against_small_signal_over_the_swing``
+       and ``window_between_the_rail_and_the_swing_mean`` in
+       ``tests/pin_capacitance.rs``. In release run R6 all 48 pin and corner
+       items of signoff's capacitance check passed, with a widest factor of
+       1.30 (D of sg13g2_sdfrbpq_1 at ff), so no ``tool:`` row was needed.
+   * - D5
+     - The plan's flow had the report read signoff's ``report.json`` before
+       signoff ran. CI runs ``signoff run`` after every corner is built, and
+       signoff empties its folder first. In a fresh tree the file is missing,
+       and in a reused one it holds the previous landing's verdict.
+     - high
+     - The per-corner report reads only the run's own result model. The
+       histograms are their own step after ``signoff run`` and fail when
+       ``report.json`` or a reference csv is missing or older than a library
+       that it covers.
+     - ``make test`` and ``make release`` run the histograms after the
+       sign-off, and no other step reads ``report.json``. ``busarc
+       histograms`` compares modification times with the ``*.lib`` files
+       under ``--libraries`` (``build/lib`` unless told), a reference csv
+       with its own corner's and ``report.json`` with those of every corner
+       named. The tests ``missing_report_fails``, ``missing_csv_fails``,
+       ``report_older_than_any_library_fails``,
+       ``csv_older_than_its_own_library_fails``,
+       ``csv_is_held_to_its_own_corner_only``,
+       ``corner_without_a_library_fails`` and
+       ``files_just_newer_than_every_library_pass`` in
+       ``src/histogram.rs`` put the files 1 ms either side of a library.
