@@ -1,5 +1,6 @@
 use crate::cell::{CellDef, Expect, Family, Group, Side, Timeline, TimingSense, TimingType};
 use crate::kit::{Corner, Netlist};
+use crate::output_stage::StageGate;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -743,6 +744,37 @@ pub fn output_cap_deck(
     setting: &Setting,
     ramp: f64,
 ) -> Result<(String, Vec<ForceRamp>)> {
+    forced_output_deck(template, cell, setting, &[], ramp)
+}
+
+// The same schedule with the gate of every output stage cut loose and driven
+// from the opposite rail through each forced ramp, as it moves while the stage
+// switches. The gate-drain overlap then takes charge for twice the swing.
+pub fn switching_cap_deck(
+    template: &str,
+    cell: &CellDef,
+    setting: &Setting,
+    ramp: f64,
+) -> Result<(String, Vec<ForceRamp>)> {
+    let outputs: Vec<String> = cell.outputs().map(|pin| pin.name.clone()).collect();
+    let (netlist, gates) = crate::output_stage::split_output_stages(setting.netlist, &outputs)?;
+    let setting = Setting {
+        corner: setting.corner,
+        netlist: &netlist,
+        models: setting.models,
+        ngspice: setting.ngspice,
+        thresholds: setting.thresholds,
+    };
+    forced_output_deck(template, cell, &setting, &gates, ramp)
+}
+
+fn forced_output_deck(
+    template: &str,
+    cell: &CellDef,
+    setting: &Setting,
+    gates: &[StageGate],
+    ramp: f64,
+) -> Result<(String, Vec<ForceRamp>)> {
     let mut values = common(setting);
     let vdd = setting.corner.vdd;
     let outputs: Vec<(String, bool)> = cell
@@ -750,7 +782,11 @@ pub fn output_cap_deck(
         .map(|p| (p.name.clone(), cell.inverted(&p.name)))
         .collect();
     let (ramps, end) = force_schedule(&outputs, ramp);
-    let (forces, measures) = force_sources(&outputs, &ramps, vdd);
+    let (mut forces, measures) = force_sources(&outputs, &ramps, vdd);
+    if !gates.is_empty() {
+        forces.push("* output stage gates against the outputs".into());
+        forces.extend(gate_sources(gates, &ramps, vdd));
+    }
     state_pins(cell, vdd, &mut values)?;
 
     // set edge ahead of its ramps
@@ -764,6 +800,7 @@ pub fn output_cap_deck(
     // instance and timeline
     let mut connected: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     connected.extend(outputs.iter().map(|(name, _)| name.clone()));
+    connected.extend(gates.iter().map(|gate| gate.port.clone()));
     values.insert("instances", instance(setting.netlist, &connected, "dut"));
     values.insert("forces", forces.join("\n"));
     values.insert("measures", measures.join("\n"));
@@ -780,6 +817,22 @@ pub fn output_cap_deck(
     Ok((render(template, &values)?, ramps))
 }
 
+// Breakpoints of one output's ramps, mirrored for its stage gate
+fn ramp_points(ramps: &[&ForceRamp], vdd: f64, mirrored: bool) -> String {
+    let level = |high: bool| if high != mirrored { vdd } else { 0.0 };
+    let mut points = vec![format!("0 {}", level(!ramps[0].up))];
+    for ramp in ramps {
+        points.push(format!(
+            "{} {} {} {}",
+            seconds(ramp.start),
+            level(!ramp.up),
+            seconds(ramp.start + ramp.length),
+            level(ramp.up)
+        ));
+    }
+    points.join(" ")
+}
+
 // Force sources and charge measures
 fn force_sources(
     outputs: &[(String, bool)],
@@ -790,15 +843,7 @@ fn force_sources(
     let mut measures = Vec::new();
     for (output, _) in outputs {
         let mine: Vec<&ForceRamp> = ramps.iter().filter(|r| &r.output == output).collect();
-        let first = if mine[0].up { 0.0 } else { vdd };
-        let mut points = vec![format!("0 {first}")];
         for ramp in &mine {
-            let (from, to) = if ramp.up { (0.0, vdd) } else { (vdd, 0.0) };
-            points.push(format!(
-                "{} {from} {} {to}",
-                seconds(ramp.start),
-                seconds(ramp.start + ramp.length)
-            ));
             measures.push(format!(
                 "meas tran {} integ i(vforce_{}) from={} to={}",
                 ramp.measure(),
@@ -810,10 +855,25 @@ fn force_sources(
         forces.push(format!(
             "vforce_{} {output} 0 pwl({})",
             output.to_ascii_lowercase(),
-            points.join(" ")
+            ramp_points(&mine, vdd, false)
         ));
     }
     (forces, measures)
+}
+
+pub fn gate_sources(gates: &[StageGate], ramps: &[ForceRamp], vdd: f64) -> Vec<String> {
+    gates
+        .iter()
+        .map(|gate| {
+            let mine: Vec<&ForceRamp> = ramps.iter().filter(|r| r.output == gate.output).collect();
+            format!(
+                "v{} {} 0 pwl({})",
+                gate.port,
+                gate.port,
+                ramp_points(&mine, vdd, true)
+            )
+        })
+        .collect()
 }
 
 // Pins that set the held state
@@ -1223,6 +1283,111 @@ mod tests {
         assert!(
             (time_of(&deck, "high_qn_stop") - read).abs() < 1e-15,
             "{deck}"
+        );
+    }
+
+    // OUTPUT NODE CAPACITANCE
+    fn pwl_points(deck: &str, source: &str) -> Vec<(String, f64)> {
+        let line = deck
+            .lines()
+            .find(|line| line.starts_with(&format!("{source} ")))
+            .unwrap_or_else(|| panic!("no {source} in\n{deck}"));
+        let words: Vec<&str> = line
+            .split_once("pwl(")
+            .unwrap()
+            .1
+            .trim_end_matches(')')
+            .split_whitespace()
+            .collect();
+        words
+            .chunks(2)
+            .map(|pair| (pair[0].to_string(), pair[1].parse().unwrap()))
+            .collect()
+    }
+
+    #[test]
+    fn stage_gates_ramp_against_their_outputs() {
+        let cells = table();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let text = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n\
+XP16 Q net1 VDD VDD sg13_lv_pmos w=1.12u l=130n\n\
+XN16 Q net1 VSS VSS sg13_lv_nmos w=740n l=130n\n\
+XP14 Q_N net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n\
+XN14 Q_N net5 VSS VSS sg13_lv_nmos w=740n l=130n\n\
+XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
+        let netlist = crate::kit::extract_subckt(text, &cell.name).unwrap();
+        let corner = crate::kit::kit_corner("tt").unwrap();
+        let thresholds = kit_thresholds();
+        let setting = Setting {
+            corner: &corner,
+            netlist: &netlist,
+            models: "m",
+            ngspice: "ngspice-45",
+            thresholds: &thresholds,
+        };
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.output_cap.deck)
+            .unwrap()
+            .text;
+        let (held, held_ramps) = output_cap_deck(&template, cell, &setting, 20e-12).unwrap();
+        let (ramped, ramps) = switching_cap_deck(&template, cell, &setting, 20e-12).unwrap();
+        assert_eq!(held_ramps, ramps);
+        assert!(!held.contains("stage_"), "{held}");
+
+        // stage devices alone take the new ports
+        assert!(
+            ramped
+                .contains(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS stage_q stage_q_n\n"),
+            "{ramped}"
+        );
+        assert!(ramped.contains("XN16 Q stage_q VSS VSS"), "{ramped}");
+        assert!(ramped.contains("XP14 Q_N stage_q_n VDD VDD"), "{ramped}");
+        assert!(ramped.contains("XP15 net1 net5 VDD VDD"), "{ramped}");
+        assert!(
+            ramped.contains("xdut Q Q_N CLK D RESET_B VDD VSS stage_q stage_q_n sg13g2_dfrbp_1"),
+            "{ramped}"
+        );
+
+        // mirrored breakpoints, single and double ramps alike
+        for output in ["q", "q_n"] {
+            let force = pwl_points(&ramped, &format!("vforce_{output}"));
+            let gate = pwl_points(&ramped, &format!("vstage_{output}"));
+            assert_eq!(force, pwl_points(&held, &format!("vforce_{output}")));
+            assert_eq!(force.len(), gate.len());
+            assert_eq!(force.len(), 1 + 2 * 8);
+            for ((force_time, force_volts), (gate_time, gate_volts)) in force.iter().zip(&gate) {
+                assert_eq!(force_time, gate_time);
+                assert!(
+                    (force_volts + gate_volts - 1.2).abs() < 1e-12,
+                    "{force:?} {gate:?}"
+                );
+            }
+        }
+        let mine: Vec<&ForceRamp> = ramps.iter().filter(|r| r.output == "Q").collect();
+        let gate = pwl_points(&ramped, "vstage_q");
+        for (index, ramp) in mine.iter().enumerate() {
+            let (start, end) = (&gate[1 + 2 * index], &gate[2 + 2 * index]);
+            assert_eq!(start.0, seconds(ramp.start));
+            assert_eq!(end.0, seconds(ramp.start + ramp.length));
+            assert_eq!(start.1 > end.1, ramp.up, "{ramp:?}");
+        }
+        assert!(mine.iter().any(|r| r.double) && mine.iter().any(|r| !r.double));
+
+        // a cell without a stage is refused
+        let bare = crate::kit::extract_subckt(
+            ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
+            &cell.name,
+        )
+        .unwrap();
+        let setting = Setting {
+            netlist: &bare,
+            ..setting
+        };
+        let error = switching_cap_deck(&template, cell, &setting, 20e-12)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("sg13g2_dfrbp_1: output Q has no output stage"),
+            "{error}"
         );
     }
 

@@ -16,11 +16,89 @@ pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
     fitted / node
 }
 
-pub fn cp_within(fitted: f64, node: f64) -> bool {
-    (cp_ratio(fitted, node) - 1.0).abs() <= CP_TOLERANCE
+// Fitted Cp over the ramped node, set from the clean ratios at tt, ss and ff
+pub const CP_BAND_LOW: f64 = 0.65;
+pub const CP_BAND_HIGH: f64 = 1.30;
+
+pub fn cp_within(fitted: f64, ramped: f64) -> bool {
+    in_band(cp_ratio(fitted, ramped), CP_BAND_LOW, CP_BAND_HIGH)
 }
 
-pub const CP_TOLERANCE: f64 = 0.4;
+fn in_band(ratio: f64, low: f64, high: f64) -> bool {
+    ratio >= low && ratio <= high
+}
+
+// A band serves when it holds every clean ratio, while a doubled Cp on the
+// edge with the lowest ratio and a halved Cp on the edge with the highest
+// both fall outside it.
+pub fn band_serves(low: f64, high: f64, ratios: &[f64]) -> Result<()> {
+    if ratios.is_empty() {
+        bail!("no clean Cp ratio to judge the band {low:.2} to {high:.2} by");
+    }
+    if let Some(bad) = ratios
+        .iter()
+        .find(|ratio| !(ratio.is_finite() && **ratio > 0.0))
+    {
+        bail!("clean Cp ratio {bad} is not a positive number");
+    }
+    let lowest = ratios.iter().copied().fold(f64::INFINITY, f64::min);
+    let highest = ratios.iter().copied().fold(0.0, f64::max);
+    let mut problems = Vec::new();
+    for ratio in [lowest, highest] {
+        if !in_band(ratio, low, high) {
+            problems.push(format!("the clean ratio {ratio:.3} lies outside it"));
+        }
+    }
+    if in_band(2.0 * lowest, low, high) {
+        problems.push(format!(
+            "a doubled Cp on the lowest clean ratio {lowest:.3} reads {:.3}, inside it",
+            2.0 * lowest
+        ));
+    }
+    if in_band(0.5 * highest, low, high) {
+        problems.push(format!(
+            "a halved Cp on the highest clean ratio {highest:.3} reads {:.3}, inside it",
+            0.5 * highest
+        ));
+    }
+    if !problems.is_empty() {
+        problems.dedup();
+        bail!("Cp band {low:.2} to {high:.2}: {}", problems.join("; "));
+    }
+    Ok(())
+}
+
+// The cross-check's reading of one arc edge
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CpCheck {
+    pub fitted: f64,
+    pub ramped: f64,
+    pub held: f64,
+}
+
+impl CpCheck {
+    pub fn ramped_ratio(&self) -> f64 {
+        cp_ratio(self.fitted, self.ramped)
+    }
+
+    pub fn held_ratio(&self) -> f64 {
+        cp_ratio(self.fitted, self.held)
+    }
+
+    pub fn within(&self) -> bool {
+        cp_within(self.fitted, self.ramped)
+    }
+}
+
+pub fn cp_check(edge: &EdgeResult) -> Option<CpCheck> {
+    let (stage, node) = (edge.stage?, edge.cp_node?);
+    Some(CpCheck {
+        fitted: stage.cp,
+        ramped: node.ramped,
+        held: node.held,
+    })
+}
+
 pub const R0_TOLERANCE: f64 = 0.1;
 
 // R0 FROM THE SLOPE
@@ -126,21 +204,23 @@ fn edge_misses(
             ));
         }
     }
-    if let (Some(stage), Some(node)) = (edge.stage, edge.cp_node) {
-        if !cp_within(stage.cp, node) {
-            rows.push((
-                format!(
-                    "cp:{}/{}/{}/{}",
-                    cell.cell, cell.corner, edge.arc, edge.edge
-                ),
-                format!(
-                    "fitted Cp {:.3} fF against {:.3} fF at the node, ratio {:.2}",
-                    stage.cp * 1e15,
-                    node * 1e15,
-                    stage.cp / node
-                ),
-            ));
-        }
+    if let Some(check) = cp_check(edge).filter(|check| !check.within()) {
+        rows.push((
+            format!(
+                "cp:{}/{}/{}/{}",
+                cell.cell, cell.corner, edge.arc, edge.edge
+            ),
+            format!(
+                "outside {CP_BAND_LOW:.2} to {CP_BAND_HIGH:.2}: the fitted Cp of {} {} is {:.3} fF against {:.3} fF at the switching node, a ratio of {:.2}, and {:.3} fF held, a ratio of {:.2}",
+                edge.arc,
+                edge.edge,
+                check.fitted * 1e15,
+                check.ramped * 1e15,
+                check.ramped_ratio(),
+                check.held * 1e15,
+                check.held_ratio()
+            ),
+        ));
     }
 }
 
@@ -594,10 +674,14 @@ fn render_proof(out: &mut String, summary: &Summary) -> Result<()> {
         REFINE_TOLERANCE * 100.0,
         REFINE_MAX_ADDED
     )?;
-    writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Coarse | Fitted Cp | Node C | Cp ratio | Fitted R0 | R0 from slope |")?;
     writeln!(
         out,
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+        "The fitted Cp must lie within {CP_BAND_LOW:.2} to {CP_BAND_HIGH:.2} times the output node's charge over swing with the stage gate ramped against the output. The node with the gate held by the cell is listed beside it.\n"
+    )?;
+    writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Coarse | Fitted Cp | Ramped node | Cp / ramped | Held node | Cp / held | Fitted R0 | R0 from slope |")?;
+    writeln!(
+        out,
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     )?;
     for cell in &summary.cells {
         for edge in &cell.edges {
@@ -621,7 +705,7 @@ fn proof_row(
         .cloned()
         .collect();
     let written = cell.arcs.iter().any(|a| a.arc == edge.arc && a.passed);
-    let (cp, node, ratio) = cp_columns(edge);
+    let [cp, ramped, ramped_ratio, held, held_ratio] = cp_columns(edge);
     let fitted_r0 = edge
         .stage
         .map(|s| format!("{:.0} ohm", s.r0))
@@ -653,7 +737,7 @@ fn proof_row(
         .unwrap_or_else(|_| "none".into());
     writeln!(
                 out,
-                "| {name} | {} | {} | {} | {} | {point} | {} | {} | {} | {cp} | {node} | {ratio} | {fitted_r0} | {slope_r0} |",
+                "| {name} | {} | {} | {} | {} | {point} | {} | {} | {} | {cp} | {ramped} | {ramped_ratio} | {held} | {held_ratio} | {fitted_r0} | {slope_r0} |",
                 if written { "yes" } else { "no" },
                 edge.worst_ratio.map(|r| format!("{r:.2}")).unwrap_or_else(|| "none".into()),
                 quantity_worst(Quantity::Delay),
@@ -665,19 +749,25 @@ fn proof_row(
     Ok(())
 }
 
-fn cp_columns(edge: &EdgeResult) -> (String, String, String) {
-    match (edge.stage, edge.cp_node) {
-        (Some(stage), Some(node)) => (
-            format!("{:.3} fF", stage.cp * 1e15),
-            format!("{:.3} fF", node * 1e15),
-            format!("{:.2}", stage.cp / node),
-        ),
-        (Some(stage), None) => (
-            format!("{:.3} fF", stage.cp * 1e15),
+// fitted, ramped, ratio, held, ratio
+fn cp_columns(edge: &EdgeResult) -> [String; 5] {
+    let farads = |value: f64| format!("{:.3} fF", value * 1e15);
+    match (cp_check(edge), edge.stage) {
+        (Some(check), _) => [
+            farads(check.fitted),
+            farads(check.ramped),
+            format!("{:.2}", check.ramped_ratio()),
+            farads(check.held),
+            format!("{:.2}", check.held_ratio()),
+        ],
+        (None, Some(stage)) => [
+            farads(stage.cp),
             "not measured".into(),
             "none".into(),
-        ),
-        _ => ("no fit".into(), "".into(), "".into()),
+            "not measured".into(),
+            "none".into(),
+        ],
+        (None, None) => ["no fit".into(), "".into(), "".into(), "".into(), "".into()],
     }
 }
 
@@ -932,7 +1022,7 @@ pub fn read(path: &Path) -> Result<Summary> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::result::{ArcGroup, ArcResult, CoarseTable, Edge, EdgeResult, RunStats};
+    use crate::result::{ArcGroup, ArcResult, CoarseTable, Edge, EdgeResult, NodeCp, RunStats};
     use crate::stage::Stage;
     use std::collections::BTreeMap;
 
@@ -969,7 +1059,10 @@ mod tests {
             failure: None,
             worst_ratio: Some(0.5),
             worst_percent: Some(2.5),
-            cp_node: Some(2e-15),
+            cp_node: Some(NodeCp {
+                held: 1.1e-15,
+                ramped: 2e-15,
+            }),
             coarse: vec![
                 CoarseTable {
                     quantity: Quantity::Delay,
@@ -1139,11 +1232,58 @@ mod tests {
     }
 
     #[test]
-    fn cp_tolerance_edges() {
-        assert!(cp_within(1.399e-15, 1e-15));
-        assert!(!cp_within(1.401e-15, 1e-15));
-        assert!(cp_within(0.601e-15, 1e-15));
-        assert!(!cp_within(0.599e-15, 1e-15));
+    fn cp_band_edges() {
+        assert!(cp_within(1.299e-15, 1e-15));
+        assert!(!cp_within(1.301e-15, 1e-15));
+        assert!(cp_within(0.651e-15, 1e-15));
+        assert!(!cp_within(0.649e-15, 1e-15));
+        assert!(!cp_within(1e-15, 0.0));
+        assert!(!cp_within(f64::NAN, 1e-15));
+    }
+
+    #[test]
+    fn band_must_hold_the_clean_ratios_and_catch_a_factor_of_two() {
+        band_serves(0.65, 1.30, &[0.69, 1.22]).unwrap();
+        band_serves(0.65, 1.30, &[1.22, 0.69]).unwrap();
+        band_serves(0.65, 1.30, &[1.0]).unwrap();
+
+        // a clean ratio just past each end
+        for (ratios, word) in [
+            (vec![0.649, 1.0], "clean ratio 0.649 lies outside"),
+            (vec![1.0, 1.301], "clean ratio 1.301 lies outside"),
+        ] {
+            let error = band_serves(0.65, 1.30, &ratios).unwrap_err().to_string();
+            assert!(error.contains(word), "{ratios:?}: {error}");
+        }
+
+        // 40% around one passes a doubled 0.69 and a halved 1.22
+        for ratios in [[0.69, 1.22], [1.22, 0.69]] {
+            let error = band_serves(0.60, 1.40, &ratios).unwrap_err().to_string();
+            assert!(
+                error.contains("doubled Cp on the lowest clean ratio 0.690 reads 1.380")
+                    && error.contains("halved Cp on the highest clean ratio 1.220 reads 0.610"),
+                "{ratios:?}: {error}"
+            );
+        }
+
+        // a doubled lowest just inside and just outside the top
+        assert!(band_serves(0.60, 1.30, &[0.649, 1.0]).is_err());
+        assert!(band_serves(0.60, 1.30, &[0.651, 1.0]).is_ok());
+        assert!(band_serves(0.60, 1.30, &[1.0, 0.651]).is_ok());
+
+        // a halved highest just inside and just outside the bottom
+        assert!(band_serves(0.65, 1.40, &[1.0, 1.31]).is_err());
+        assert!(band_serves(0.65, 1.40, &[1.0, 1.29]).is_ok());
+        assert!(band_serves(0.65, 1.40, &[1.29, 1.0]).is_ok());
+
+        // missing or garbled ratios
+        assert!(band_serves(0.65, 1.30, &[])
+            .unwrap_err()
+            .to_string()
+            .contains("no clean Cp ratio"));
+        for bad in [f64::NAN, 0.0, -1.0, f64::INFINITY] {
+            assert!(band_serves(0.65, 1.30, &[1.0, bad]).is_err(), "{bad}");
+        }
     }
 
     #[test]

@@ -289,7 +289,7 @@ pub struct EdgeResult {
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub worst_percent: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub cp_node: Option<f64>,
+    pub cp_node: Option<NodeCp>,
     #[serde(default)]
     pub coarse: Vec<CoarseTable>, // per quantity, on the written grid
 }
@@ -385,7 +385,23 @@ pub struct PinCapacitance {
     pub kit: KitCapacitance,
 }
 
-pub type OutputCaps = BTreeMap<String, BTreeMap<String, f64>>; // per output: up, down, and per forced state
+// OUTPUT NODE CAPACITANCE
+pub type NodeCaps = BTreeMap<String, f64>; // up, down, and per forced state
+
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct OutputNode {
+    pub held: NodeCaps,   // stage gate held by the cell
+    pub ramped: NodeCaps, // stage gate ramped against the output
+}
+
+pub type OutputCaps = BTreeMap<String, OutputNode>; // per output
+
+// farads, in the direction of the arc edge
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct NodeCp {
+    pub held: f64,
+    pub ramped: f64,
+}
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct CellResult {

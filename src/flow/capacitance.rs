@@ -6,7 +6,9 @@ use crate::deck::{self, Setting};
 use crate::liberty::KitCell;
 use crate::pin_cap;
 use crate::pool::{Job, Outcome};
-use crate::result::{CellResult, Edge, FailedRun, OutputCaps, PinCapacitance, SideRun};
+use crate::result::{
+    CellResult, Edge, FailedRun, NodeCaps, NodeCp, OutputCaps, OutputNode, PinCapacitance, SideRun,
+};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 
@@ -39,10 +41,13 @@ pub(crate) fn cell_capacitances(
             }
         };
     for edge in &mut result.edges {
-        edge.cp_node = output_caps
-            .get(&edge.output)
-            .and_then(|caps| caps.get(edge.edge.direction()))
-            .copied();
+        let direction = edge.edge.direction();
+        edge.cp_node = output_caps.get(&edge.output).and_then(|node| {
+            Some(NodeCp {
+                held: *node.held.get(direction)?,
+                ramped: *node.ramped.get(direction)?,
+            })
+        });
     }
     (result.pin_caps, result.output_caps, result.cap_runs) = (pin_caps, output_caps, cap_runs);
 }
@@ -58,30 +63,72 @@ fn capacitances(
     let kit_cell = context.kit_library.cell(&cell.name)?;
     let (mut jobs, owners) = pin_cap_jobs(options, cell, setting, templates)?;
     let ramp = cell.output_cap.ramp_ps * 1e-12;
-    let (out_deck, ramps) = deck::output_cap_deck(&templates.output_cap.text, cell, setting, ramp)
-        .with_context(|| templates.output_cap.name())?;
+    let template = &templates.output_cap;
+    let (held_deck, ramps) = deck::output_cap_deck(&template.text, cell, setting, ramp)
+        .with_context(|| template.name())?;
+    let (ramped_deck, _) = deck::switching_cap_deck(&template.text, cell, setting, ramp)
+        .with_context(|| template.name())?;
+    let label = format!(
+        "{}/{} output node capacitance",
+        cell.name, options.corner.name
+    );
     jobs.push(Job {
-        label: format!(
-            "{}/{} output node capacitance",
-            cell.name, options.corner.name
-        ),
-        deck: out_deck,
+        label: label.clone(),
+        deck: held_deck,
+    });
+    jobs.push(Job {
+        label: format!("{label}, stage gate ramped"),
+        deck: ramped_deck,
     });
     let outcomes = context.run(&jobs);
 
     // read every run
-    let pin_caps = read_pin_caps(cell, &kit_cell, &outcomes, &owners, vdd)?;
+    let (pin_runs, output_runs) = outcomes.split_at(outcomes.len().saturating_sub(2));
+    let pin_caps = read_pin_caps(cell, &kit_cell, pin_runs, &owners, vdd)?;
+    let output_caps = output_nodes(output_runs, &ramps, vdd)?;
+    Ok((pin_caps, output_caps, jobs.len()))
+}
 
-    let last = outcomes
-        .last()
-        .ok_or_else(|| anyhow!("no output capacitance run"))?;
-    let run = last
+// Held run, then ramped run; a value missing from either fails the pair.
+pub(crate) fn output_nodes(
+    runs: &[Outcome],
+    ramps: &[deck::ForceRamp],
+    vdd: f64,
+) -> Result<OutputCaps> {
+    let [held, ramped] = runs else {
+        bail!(
+            "{} of the 2 output node capacitance runs came back",
+            runs.len()
+        );
+    };
+    let held_caps = node_caps(held, ramps, vdd)?;
+    let mut ramped_caps = node_caps(ramped, ramps, vdd)?;
+    let mut output_caps = OutputCaps::new();
+    for (output, held_node) in held_caps {
+        let ramped_node = ramped_caps
+            .remove(&output)
+            .ok_or_else(|| anyhow!("{}: no value for {output}", ramped.label))?;
+        output_caps.insert(
+            output,
+            OutputNode {
+                held: held_node,
+                ramped: ramped_node,
+            },
+        );
+    }
+    Ok(output_caps)
+}
+
+fn node_caps(
+    outcome: &Outcome,
+    ramps: &[deck::ForceRamp],
+    vdd: f64,
+) -> Result<BTreeMap<String, NodeCaps>> {
+    let run = outcome
         .result
         .as_ref()
-        .map_err(|e| anyhow!("{}: {e}", last.label))?;
-    let output_caps =
-        output_node_caps(&run.measures, &ramps, vdd).with_context(|| last.label.clone())?;
-    Ok((pin_caps, output_caps, jobs.len()))
+        .map_err(|e| anyhow!("{}: {e}", outcome.label))?;
+    output_node_caps(&run.measures, ramps, vdd).with_context(|| outcome.label.clone())
 }
 
 // one deck per input and side state
@@ -154,8 +201,8 @@ pub fn output_node_caps(
     measures: &BTreeMap<String, f64>,
     ramps: &[deck::ForceRamp],
     vdd: f64,
-) -> Result<OutputCaps> {
-    let mut output_caps = OutputCaps::new();
+) -> Result<BTreeMap<String, NodeCaps>> {
+    let mut output_caps: BTreeMap<String, NodeCaps> = BTreeMap::new();
     for ramp in ramps.iter().filter(|r| !r.double) {
         let mut twin = ramp.clone();
         twin.double = true;
@@ -204,6 +251,72 @@ mod tests {
             charges.insert(ramp.measure(), charge);
         }
         (ramps, charges)
+    }
+
+    fn outcome(label: &str, measures: &BTreeMap<String, f64>) -> Outcome {
+        Outcome {
+            label: label.into(),
+            key: String::new(),
+            cached: false,
+            result: Ok(crate::ngspice::Run {
+                measures: measures.clone(),
+                cpu_seconds: 1.0,
+            }),
+        }
+    }
+
+    #[test]
+    fn held_and_ramped_values_stay_apart() {
+        let (ramps, held) = forced(1.2);
+        let ramped: BTreeMap<String, f64> = held
+            .iter()
+            .map(|(name, charge)| {
+                let extra = if name.ends_with("_2t") {
+                    0.5e-15 * 1.2
+                } else {
+                    0.0
+                };
+                let sign = if name.contains("_up_") { 1.0 } else { -1.0 };
+                (name.clone(), charge + sign * extra)
+            })
+            .collect();
+        let runs = [outcome("held", &held), outcome("ramped", &ramped)];
+        let caps = output_nodes(&runs, &ramps, 1.2).unwrap();
+        for output in ["Q", "Q_N"] {
+            let node = &caps[output];
+            assert!((node.held["up"] - 1e-15).abs() < 1e-24, "{caps:?}");
+            assert!((node.ramped["up"] - 1.5e-15).abs() < 1e-24, "{caps:?}");
+            assert!((node.held["down"] - 2e-15).abs() < 1e-24, "{caps:?}");
+            assert!((node.ramped["down"] - 2.5e-15).abs() < 1e-24, "{caps:?}");
+        }
+    }
+
+    #[test]
+    fn missing_ramped_measure_fails() {
+        let (ramps, held) = forced(1.2);
+        let mut ramped = held.clone();
+        ramped.remove(&ramps[5].measure());
+        let runs = [
+            outcome("held", &held),
+            outcome("stage gate ramped", &ramped),
+        ];
+        let error = format!("{:#}", output_nodes(&runs, &ramps, 1.2).unwrap_err());
+        assert!(
+            error.contains("stage gate ramped") && error.contains(&ramps[5].measure()),
+            "{error}"
+        );
+
+        // a failed ramped run, or none at all
+        let mut failed = outcome("stage gate ramped", &held);
+        failed.result = Err("ngspice exited with status 1".into());
+        let error = output_nodes(&[outcome("held", &held), failed], &ramps, 1.2)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("stage gate ramped: ngspice exited"),
+            "{error}"
+        );
+        assert!(output_nodes(&[outcome("held", &held)], &ramps, 1.2).is_err());
     }
 
     #[test]

@@ -184,13 +184,16 @@ fn output_cap_template(root: &Path, cell: &CellDef, setting: &Setting) -> Result
         cell.output_cap.ramp_ps * 1e-12,
     )
     .with_context(|| output_cap.name())?;
-    output_cap.check_measures(
-        &first,
-        &ramps
-            .iter()
-            .map(deck::ForceRamp::measure)
-            .collect::<Vec<_>>(),
-    )?;
+    let needed: Vec<String> = ramps.iter().map(deck::ForceRamp::measure).collect();
+    output_cap.check_measures(&first, &needed)?;
+    let (ramped, _) = deck::switching_cap_deck(
+        &output_cap.text,
+        cell,
+        setting,
+        cell.output_cap.ramp_ps * 1e-12,
+    )
+    .with_context(|| output_cap.name())?;
+    output_cap.check_measures(&ramped, &needed)?;
     Ok(output_cap)
 }
 
@@ -247,7 +250,18 @@ mod tests {
             let mut netlists = BTreeMap::new();
             for cell in &cells.cell {
                 let ports: Vec<&str> = cell.pin.iter().map(|pin| pin.name.as_str()).collect();
-                let text = format!(".subckt {} {} VDD VSS\n.ends\n", cell.name, ports.join(" "));
+                let stages: String = cell
+                    .outputs()
+                    .map(|pin| {
+                        let name = &pin.name;
+                        format!("XP{name} {name} g{name} VDD VDD sg13_lv_pmos\nXN{name} {name} g{name} VSS VSS sg13_lv_nmos\n")
+                    })
+                    .collect();
+                let text = format!(
+                    ".subckt {} {} VDD VSS\n{stages}.ends\n",
+                    cell.name,
+                    ports.join(" ")
+                );
                 netlists.insert(
                     cell.name.clone(),
                     crate::kit::extract_subckt(&text, &cell.name).unwrap(),
