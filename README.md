@@ -145,7 +145,7 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## Sign-off
 
-`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Two faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet. signoff reads only the rows keyed by its configuration's name, so the release variant ends in SIGNOFF OPEN on the clock gate's rows while CI's variant passes on its one cell. The project's own rows (arcs left out, Cp, parts not built) are checked by `busarc pending`, and nothing is released while the list holds any row.
+`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Four faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `tests/faults/double_cp.patch` and `tests/faults/halve_cp.patch` give the Cp cross-check twice and half the fitted Cp, and the pending check names the `cp:` rows that they raise on sg13g2_dfrbp_1 at tt. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet. signoff reads only the rows keyed by its configuration's name, so the release variant ends in SIGNOFF OPEN on the clock gate's rows while CI's variant passes on its one cell. The project's own rows (arcs left out, Cp, parts not built) are checked by `busarc pending`, and nothing is released while the list holds any row.
 
 ## CI time
 
