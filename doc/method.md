@@ -65,6 +65,10 @@ Release run R6 wrote these windows for all six cells at the three kit corners. A
 
 The output node capacitance is measured with the output forced through ramps of 20 ps and 40 ps while the cell holds it at one rail, in both stored states (for the clock gate, with the clock low and high). The driver's own current adds charge in proportion to the ramp length and the capacitive charge does not, so C = (q(2T) - 2 q(T)) / swing on a rising ramp and its negative on a falling one. A test recovers a known 2 fF capacitor behind 3 kohm to better than 1% with the same schedule.
 
+A second deck takes the same value with the output stage's gate ramped against the output. In a copy of the cell's subcircuit, written for this deck only, the devices that run from an output to VDD or VSS form its stage, and their gate net becomes a new port in those devices alone. The rest of the cell is kept as it is, and a stage that is missing or has two gate nets stops the run with the cell and the output. The port starts at the rail opposite the output and ramps the other way through every forced ramp, starting and ending with it, in the 20 ps and the 40 ps ramp alike. Both channel currents then follow the same course in either ramp length, so their charge still grows with the ramp length and the same subtraction removes it. The held deck is kept, and each cell and corner runs one deck of each kind.
+
+The fitted Cp is compared with the ramped value. While the stage switches, its gate swings against the drain, so the gate-drain overlap of both output devices takes charge for twice the swing, and the fitted Cp sees it that way. With the gate held, the overlap counts once. A test on an inverter of level 1 devices whose only capacitance is a linear gate-drain overlap of 1 fF in all, beside 2 fF of load, reads 3 fF with the gate held and 4 fF with it ramped, both to within 1%.
+
 ## Proof
 
 The bound is the specification's: the worst error is at most 5% or 2 ps, whichever is larger. Every written point is checked. Anchors are compared with their own runs, and every other grid point and every index point added for interpolation are compared with direct runs. Points are added to an index where bilinear interpolation of the stage would differ from the stage by more than 1%, and each family keeps its own written index. The refinement adds at most eight points per arc edge and quantity. The report counts, for every written table, the cells whose bilinear reading still misses the stage by more than 1% at the middle of an edge or at the centre, with the largest miss, and an arc with such a cell stands on the pending list as `refine:CELL/CORNER/ARC`. One point out of bound leaves the arc out of that corner's library.
@@ -196,7 +200,22 @@ R0 is in ohms and Cp in fF. The _1 cells share an output inverter and their R0 a
 
 `busarc drive` holds sg13g2_dfrbp_1 in clear and forces Q to VDD with a DC source (`decks/drive.sp`), so the Q inverter's pull-down sinks its saturation current I. On the reports of run R2 the R0 of the CLK to Q fall grows from 3,166 ohm at tt to 5,293 ohm at ss, a ratio of 1.672, and VDD/I grows from 4,138 ohm (290.0 uA) to 6,923 ohm (156.0 uA), a ratio of 1.673. The two agree to 0.05%, and the check fails outside a factor of 1.1, which catches a factor of two in either direction or the R0 of the wrong corner.
 
-The fitted Cp is 2.0 to 3.3 fF on the _1 cells and 4.3 to 5.8 fF on sg13g2_dfrbp_2, and it moves little between corners. The output nodes measure 1.65 to 1.94 fF and 2.36 to 3.36 fF. Every ratio lies above one (1.06 to 2.41), and the edges outside 40% stand on the pending list at each corner. Note that the node measurement holds the output stage's gate still, while in a real edge the gate moves against the drain, so the gate-drain overlap counts about twice in the fitted Cp. That would make every fitted Cp read high, and most on sg13g2_dfrbp_2, whose output devices are twice as wide, as seen. It has not been measured apart.
+The fitted Cp is 2.0 to 3.3 fF on the _1 cells and 4.3 to 5.8 fF on sg13g2_dfrbp_2, and it moves little between corners. Run O9 measured the output nodes beside the fits of R2, with the stage gate held and ramped. The table gives the rising edge in fF, and the falling edge lies within 3% of it.
+
+| Cell | Output | Held tt | Ramped tt | Held ss | Ramped ss | Held ff | Ramped ff |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | Q | 1.89 | 2.93 | 1.81 | 2.89 | 1.94 | 2.99 |
+| sg13g2_dfrbp_1 | Q_N | 1.66 | 2.93 | 1.65 | 2.89 | 1.71 | 2.99 |
+| sg13g2_dfrbp_2 | Q | 3.04 | 4.77 | 2.66 | 4.63 | 3.36 | 4.96 |
+| sg13g2_dfrbp_2 | Q_N | 2.50 | 4.77 | 2.36 | 4.63 | 2.70 | 4.96 |
+| sg13g2_sdfrbpq_1 | Q | 1.78 | 2.93 | 1.70 | 2.89 | 1.87 | 3.00 |
+| sg13g2_dlhq_1 | Q | 1.85 | 2.93 | 1.77 | 2.88 | 1.91 | 2.99 |
+| sg13g2_dllrq_1 | Q | 1.78 | 2.93 | 1.72 | 2.88 | 1.86 | 2.99 |
+| sg13g2_slgcp_1 | GCLK | 1.82 | 2.93 | 1.73 | 2.88 | 1.92 | 3.00 |
+
+The ramped node is the same to within 0.5% on every output of the _1 cells, which share one output inverter. It is 1.48 to 1.96 times the held value. The fitted Cp reads 0.67 to 1.25 times the ramped value (0.69 to 1.22 at tt), against 1.06 to 2.41 times the held one. Every ratio of each arc edge and corner is kept in `tests/cases/cp_ratios.csv`.
+
+The fitted Cp must lie within 0.65 to 1.30 times the ramped value. The band is set once from the clean ratios at tt, ss and ff. It must hold every one of them, while a doubled Cp on the edge with the lowest ratio and a halved Cp on the edge with the highest fall outside it, so that a factor of two is caught on every edge. In O9 a doubled 0.67 reads 1.35 and a halved 1.25 reads 0.63. A band of 40% around one would have passed a doubled 0.69 (1.38) and a halved 1.22 (0.61) at tt. Every arc edge of R2's fits lies inside the band at every corner.
 
 ## Planted faults
 
@@ -212,6 +231,19 @@ The fitted Cp is 2.0 to 3.3 fF on the _1 cells and 4.3 to 5.8 fF on sg13g2_dfrbp
 | CLK->Q_N fall | 0.65 | 2.39 | transition at 951.9 ps, 3.8 fF: 51.14 ps against 45.68 ps |
 
 Every worst point lies at 6.6 fF or less, where Cp is a large share of the load. The pending check then names both arcs of sg13g2_dfrbp_1, which is how the fault is caught.
+
+### Cp doubled and halved at the cross-check
+
+`tests/faults/double_cp.patch` and `tests/faults/halve_cp.patch` give the Cp cross-check twice and half the fitted Cp. The fit, the proof and the tables stay as they are, so only the `cp:` rows can catch them. In run O9 each was planted in a copy of the work tree and sg13g2_dfrbp_1 was characterised at tt from the warm cache. The pending check named every arc edge under both patches.
+
+| Arc edge | Clean ratio | Cp doubled | Cp halved |
+| --- | --- | --- | --- |
+| CLK->Q rise | 0.74 | 1.48 | 0.37 |
+| CLK->Q fall | 0.83 | 1.65 | 0.41 |
+| CLK->Q_N rise | 0.77 | 1.54 | 0.38 |
+| CLK->Q_N fall | 0.93 | 1.87 | 0.47 |
+
+The nearest catches are CLK->Q rise doubled, at 1.14 times the top of the band (1.48 against 1.30), and CLK->Q_N fall halved, at 0.72 times its bottom (0.47 against 0.65). signoff's faults check looks for the rows of these two edges.
 
 ### Longer output inverter
 

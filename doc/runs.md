@@ -38,6 +38,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | O6 | not recorded | offline, no simulation | 15 stage forms refit from the anchors of R1 and compared with every measured point of R1, none within the bound on the clock gate at all three corners |
 | O7 | e200c70 | 2 cores, decks not kept | one-off ngspice runs of the pin capacitance decks of sg13g2_dfrbp_1 at tt, ss and ff, at tt CLK 3.242 fF (rise 3.314, fall 3.171), D 1.427 fF (1.407, 1.448), RESET_B 3.932 fF, and D with the clock high 8.84 fF small-signal at mid-rail |
 | O8 | fad3561 | 2 cores, work tree, decks not kept | the small-signal runs of the pin capacitance test at D of sg13g2_dfrbp_1 at tt, 25 levels over the swing, 1.20 fF at 0 V, 1.26 fF at VDD, mean 1.71 fF against a window of 1.50 fF (rise) and 1.54 fF (fall) and settled figures of 1.72 fF |
+| O9 | 6277a85 | 2 jobs on 8 cores, work tree, the cache of R6 copied in, scratch copy for the faults | the six cells at tt, ss and ff after the ramped output node deck was added, 18 decks simulated (one per cell and corner) and every other deck from the cache, 1 min 15 s wall and 1 min 12 s CPU, the held and ramped output nodes and Cp ratios of the stage method note, then `double_cp` and `halve_cp` planted in turn and sg13g2_dfrbp_1 characterised at tt with no deck simulated, each caught by the pending check on all four arc edges |
 | P1 | 772cf3c | scratch copies, `-j 3`, cores not recorded, cache warmed by its own first run | the first bad-input probe, a warm run of 219 decks in 78 s with library e966ebb3, finds F1 to F7 |
 | P2 | not recorded | repaired tree, warm cache from a run of sg13g2_dfrbp_1 at tt | F1, F2, F4 and F5 rerun as commands, library e966ebb3 |
 | P3 | not recorded, the work trees of the issue 15 branches | warm cache, temporary kits, a 2 MB tmpfs for the full disk | the third probe's cases, drive factor 0.9995 on a relative `PDK_ROOT`, the shift register within 0.0004 ps, staging that needs 0.62 MB |
