@@ -2,7 +2,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fmt;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
 
@@ -176,6 +176,77 @@ pub fn control(expression: &str) -> Result<Control> {
         pin: pin.to_string(),
         active_high,
     })
+}
+
+// CLEAN CP RATIOS AT TT
+
+// Fitted Cp over the switching node per (cell, arc, edge) from a clean release
+// run at tt, kept beside the cell table as CELLTABLE_cp_tt.csv.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CpReference {
+    pub ratios: BTreeMap<(String, String, String), f64>,
+}
+
+pub const CP_REFERENCE_HEADER: &str = "cell,arc,edge,ratio";
+
+impl CpReference {
+    pub fn path_for(cell_table: &Path) -> PathBuf {
+        let stem = cell_table
+            .file_stem()
+            .map(|stem| stem.to_string_lossy().into_owned())
+            .unwrap_or_default();
+        cell_table.with_file_name(format!("{stem}_cp_tt.csv"))
+    }
+
+    // A missing table leaves every edge without a clean ratio, which the
+    // cross-check then lists; a garbled one stops the run.
+    pub fn load(path: &Path) -> Result<CpReference> {
+        if !path.exists() {
+            return Ok(CpReference::default());
+        }
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        CpReference::parse(&text, &path.display().to_string())
+    }
+
+    pub fn parse(text: &str, source: &str) -> Result<CpReference> {
+        let mut lines = text
+            .lines()
+            .enumerate()
+            .filter(|(_, line)| !line.starts_with('#'));
+        match lines.next() {
+            Some((_, line)) if line == CP_REFERENCE_HEADER => {}
+            Some((index, _)) => bail!(
+                "{source}:{}: not the header {CP_REFERENCE_HEADER}",
+                index + 1
+            ),
+            None => bail!("{source}: no header {CP_REFERENCE_HEADER}"),
+        }
+        let mut ratios = BTreeMap::new();
+        for (index, line) in lines {
+            let fields: Vec<&str> = line.split(',').collect();
+            let ratio = fields.get(3).and_then(|field| field.parse::<f64>().ok());
+            let (4, Some(ratio)) = (fields.len(), ratio.filter(|r| r.is_finite() && *r > 0.0))
+            else {
+                bail!("{source}:{}: garbled row '{line}'", index + 1);
+            };
+            let key = (
+                fields[0].to_string(),
+                fields[1].to_string(),
+                fields[2].to_string(),
+            );
+            if ratios.insert(key, ratio).is_some() {
+                bail!("{source}:{}: '{line}' repeats its arc edge", index + 1);
+            }
+        }
+        Ok(CpReference { ratios })
+    }
+
+    pub fn get(&self, cell: &str, arc: &str, edge: &str) -> Option<f64> {
+        self.ratios
+            .get(&(cell.to_string(), arc.to_string(), edge.to_string()))
+            .copied()
+    }
 }
 
 // ANCHORS
@@ -1278,6 +1349,45 @@ between = [[0, 0]]
                 (5, 0.25),
                 (6, 0.25)
             ]
+        );
+    }
+
+    #[test]
+    fn clean_cp_ratios_read_and_refuse() {
+        let good = "# generated\ncell,arc,edge,ratio\na,CLK->Q,rise,0.75\na,CLK->Q,fall,0.88\n";
+        let reference = CpReference::parse(good, "cp.csv").unwrap();
+        assert_eq!(reference.get("a", "CLK->Q", "rise"), Some(0.75));
+        assert_eq!(reference.get("a", "CLK->Q", "fall"), Some(0.88));
+        assert_eq!(reference.get("a", "CLK->Q_N", "rise"), None);
+        for (text, word) in [
+            ("", "cp.csv: no header"),
+            ("cell,arc,ratio\n", "cp.csv:1: not the header"),
+            ("# x\ncell,arc,ratio\n", "cp.csv:2: not the header"),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise\n",
+                "cp.csv:2: garbled row",
+            ),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise,x\n",
+                "cp.csv:2: garbled row",
+            ),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise,-1\n",
+                "cp.csv:2: garbled row",
+            ),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise,1\na,CLK->Q,rise,1\n",
+                "cp.csv:3: 'a,CLK->Q,rise,1' repeats",
+            ),
+        ] {
+            let error = CpReference::parse(text, "cp.csv").unwrap_err().to_string();
+            assert!(error.contains(word), "{text:?}: {error}");
+        }
+        let missing = CpReference::load(Path::new("/nonexistent/table_cp_tt.csv")).unwrap();
+        assert!(missing.ratios.is_empty());
+        assert_eq!(
+            CpReference::path_for(Path::new("cells/sg13g2.toml")),
+            Path::new("cells/sg13g2_cp_tt.csv")
         );
     }
 

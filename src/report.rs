@@ -17,12 +17,18 @@ pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
     fitted / node
 }
 
-// Fitted Cp over the ramped node, set from the clean ratios at tt, ss and ff
+// No single band holds every clean ratio while catching a doubled or halved Cp
+// (the clock gates read 0.51 at tt, the flops up to 1.25), so each arc edge is
+// held to its own clean ratio at tt within this factor either way.
+pub const CP_FACTOR: f64 = 1.4;
+
+// the band that served the tt ratios of the first fit
 pub const CP_BAND_LOW: f64 = 0.65;
 pub const CP_BAND_HIGH: f64 = 1.30;
 
-pub fn cp_within(fitted: f64, ramped: f64) -> bool {
-    in_band(cp_ratio(fitted, ramped), CP_BAND_LOW, CP_BAND_HIGH)
+pub fn cp_within(fitted: f64, ramped: f64, reference: f64) -> bool {
+    let off = cp_ratio(fitted, ramped) / reference;
+    reference > 0.0 && in_band(off, 1.0 / CP_FACTOR, CP_FACTOR)
 }
 
 fn in_band(ratio: f64, low: f64, high: f64) -> bool {
@@ -75,6 +81,7 @@ pub struct CpCheck {
     pub fitted: f64,
     pub ramped: f64,
     pub held: f64,
+    pub reference: Option<f64>,
 }
 
 impl CpCheck {
@@ -86,8 +93,15 @@ impl CpCheck {
         cp_ratio(self.fitted, self.held)
     }
 
+    // ratio over the clean one at tt
+    pub fn off(&self) -> Option<f64> {
+        self.reference
+            .map(|reference| self.ramped_ratio() / reference)
+    }
+
     pub fn within(&self) -> bool {
-        cp_within(self.fitted, self.ramped)
+        self.reference
+            .is_some_and(|reference| cp_within(self.fitted, self.ramped, reference))
     }
 }
 
@@ -97,6 +111,7 @@ pub fn cp_check(edge: &EdgeResult) -> Option<CpCheck> {
         fitted: stage.cp,
         ramped: node.ramped,
         held: node.held,
+        reference: edge.cp_reference,
     })
 }
 
@@ -206,13 +221,19 @@ fn edge_misses(
         }
     }
     if let Some(check) = cp_check(edge).filter(|check| !check.within()) {
+        let against = match (check.reference, check.off()) {
+            (Some(reference), Some(off)) => format!(
+                "off its clean ratio at tt ({reference:.3}) by a factor of {off:.2}, beyond {CP_FACTOR}"
+            ),
+            _ => "no clean ratio at tt to hold it to".to_string(),
+        };
         rows.push((
             format!(
                 "cp:{}/{}/{}/{}",
                 cell.cell, cell.corner, edge.arc, edge.edge
             ),
             format!(
-                "outside {CP_BAND_LOW:.2} to {CP_BAND_HIGH:.2}: the fitted Cp of {} {} is {:.3} fF against {:.3} fF at the switching node, a ratio of {:.2}, and {:.3} fF held, a ratio of {:.2}",
+                "{against}: the fitted Cp of {} {} is {:.3} fF against {:.3} fF at the switching node, a ratio of {:.3}, and {:.3} fF held, a ratio of {:.2}",
                 edge.arc,
                 edge.edge,
                 check.fitted * 1e15,
@@ -702,7 +723,7 @@ fn render_proof(out: &mut String, summary: &Summary) -> Result<()> {
     )?;
     writeln!(
         out,
-        "The fitted Cp must lie within {CP_BAND_LOW:.2} to {CP_BAND_HIGH:.2} times the output node's charge over swing with the stage gate ramped against the output. The node with the gate held by the cell is listed beside it.\n"
+        "The fitted Cp is divided by the output node's charge over swing with the stage gate ramped against the output, and that ratio must lie within a factor of {CP_FACTOR} of the arc edge's clean ratio at tt (in brackets, from the table beside the cell table). The node with the gate held by the cell is listed beside it.\n"
     )?;
     writeln!(out, "| Arc edge | Written | Worst / bound | Delay worst / bound | Transition worst / bound | Worst point | Worst error | Points | Coarse | Fitted Cp | Ramped node | Cp / ramped | Held node | Cp / held | Fitted R0 | R0 from slope |")?;
     writeln!(
@@ -782,7 +803,10 @@ fn cp_columns(edge: &EdgeResult) -> [String; 5] {
         (Some(check), _) => [
             farads(check.fitted),
             farads(check.ramped),
-            format!("{:.2}", check.ramped_ratio()),
+            match check.reference {
+                Some(reference) => format!("{:.3} ({reference:.3})", check.ramped_ratio()),
+                None => format!("{:.3} (no clean ratio)", check.ramped_ratio()),
+            },
             farads(check.held),
             format!("{:.2}", check.held_ratio()),
         ],
@@ -1090,6 +1114,7 @@ mod tests {
                 held: 1.1e-15,
                 ramped: 2e-15,
             }),
+            cp_reference: Some(0.8),
             coarse: vec![
                 CoarseTable {
                     quantity: Quantity::Delay,
@@ -1260,13 +1285,33 @@ mod tests {
     }
 
     #[test]
-    fn cp_band_edges() {
-        assert!(cp_within(1.299e-15, 1e-15));
-        assert!(!cp_within(1.301e-15, 1e-15));
-        assert!(cp_within(0.651e-15, 1e-15));
-        assert!(!cp_within(0.649e-15, 1e-15));
-        assert!(!cp_within(1e-15, 0.0));
-        assert!(!cp_within(f64::NAN, 1e-15));
+    fn cp_factor_edges_around_the_clean_ratio() {
+        let clean = 0.8;
+        assert!(cp_within(clean * 1.399e-15, 1e-15, clean));
+        assert!(!cp_within(clean * 1.401e-15, 1e-15, clean));
+        assert!(cp_within(clean / 1.399 * 1e-15, 1e-15, clean));
+        assert!(!cp_within(clean / 1.401 * 1e-15, 1e-15, clean));
+        assert!(!cp_within(1e-15, 0.0, clean));
+        assert!(!cp_within(f64::NAN, 1e-15, clean));
+        assert!(!cp_within(1e-15, 1e-15, 0.0));
+    }
+
+    #[test]
+    fn cp_without_a_clean_ratio_is_a_miss() {
+        let check = CpCheck {
+            fitted: 2e-15,
+            ramped: 2.5e-15,
+            held: 1.8e-15,
+            reference: None,
+        };
+        assert!(!check.within());
+        assert_eq!(check.off(), None);
+        let held = CpCheck {
+            reference: Some(0.8),
+            ..check
+        };
+        assert!(held.within());
+        assert!((held.off().unwrap() - 1.0).abs() < 1e-12);
     }
 
     #[test]

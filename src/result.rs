@@ -291,6 +291,8 @@ pub struct EdgeResult {
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub cp_node: Option<NodeCp>,
     #[serde(default)]
+    pub cp_reference: Option<f64>, // clean ratio at tt
+    #[serde(default)]
     pub coarse: Vec<CoarseTable>, // per quantity, on the written grid
 }
 

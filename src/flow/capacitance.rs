@@ -41,6 +41,9 @@ pub(crate) fn cell_capacitances(
             }
         };
     for edge in &mut result.edges {
+        edge.cp_reference = context
+            .cp_reference
+            .get(&cell.name, &edge.arc, edge.edge.name());
         let direction = edge.edge.direction();
         edge.cp_node = output_caps.get(&edge.output).and_then(|node| {
             Some(NodeCp {

@@ -385,6 +385,7 @@ impl FamilyWork<'_> {
                 worst_ratio: None,
                 worst_percent: None,
                 cp_node: None,
+                cp_reference: None,
                 coarse: Vec::new(),
             });
         }

@@ -1,4 +1,4 @@
-use crate::cell::CellTable;
+use crate::cell::{CellTable, CpReference};
 use crate::deck::{Setting, Thresholds};
 use crate::kit::{check_ports, Corner, Kit, Netlist};
 use crate::liberty;
@@ -22,6 +22,7 @@ pub struct Options {
 pub struct Session {
     pub kit: Kit,
     pub table: CellTable,
+    pub cp_reference: CpReference,
     pub header: liberty::Header,
     pub kit_library: liberty::KitLibrary,
     pub thresholds: Thresholds,
@@ -36,6 +37,7 @@ impl Session {
         let kit = Kit::from_env(&options.kit)?;
         kit.check_models(&options.corner)?;
         let table = CellTable::load(&options.cell_table)?;
+        let cp_reference = CpReference::load(&CpReference::path_for(&options.cell_table))?;
         let kit_library = liberty::read_kit(&kit.liberty(&options.corner.process)?)?;
         if options.corner.shipped() {
             kit_library.check_corner(&options.corner)?;
@@ -48,6 +50,7 @@ impl Session {
             ngspice: crate::ngspice::version()?,
             kit,
             table,
+            cp_reference,
             header,
             kit_library,
             thresholds,
