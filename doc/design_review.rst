@@ -375,10 +375,16 @@ figures.
        against its own clean ratio at tt within a factor of 1.4 either way.
        The held-gate value and its ratio stay in the report.
      - The Cp comparison of ``busarc run``, which prints the held and the
-       ramped node capacitance and both ratios for every arc edge. Two test
-       patches on a copy, one doubling and one halving Cp, must each be
-       caught. The clean ratios and the band come from the release run of
-       issue 18.
+       ramped node capacitance and both ratios for every arc edge. With the
+       fits of release run R7 no single band serves: the clock gates read
+       0.51 at tt and sg13g2_dfrbp_2 1.25 at ss. Each edge is therefore held
+       to its own clean ratio at tt (``cells/sg13g2_cp_tt.csv``) within a
+       factor of 1.4. ``tests/cp_band.rs`` shows that the band 0.65 to 1.30
+       no longer serves, that every clean ratio of R7 holds except the two
+       clock gates' fall edges at ff (1.43 and 1.41, listed as ``cp:``
+       rows), and that a doubled and a halved Cp fall outside on every edge
+       and corner except a halved Cp on sg13g2_slgcp_1 fall at ff. The
+       faults ``double_cp`` and ``halve_cp`` plant each in signoff's copy.
    * - D2
      - The new anchors and the rule were chosen from the proofs of these six
        cells, so every pass quoted for the change is in-sample. (3, q) was
@@ -392,11 +398,14 @@ figures.
        ff with the method unchanged. Its rule ratio and worst error per arc
        edge are recorded before the method changes again, and a miss stays a
        listed miss with its figure.
-     - sg13g2_lgcp_1 in ``cells/sg13g2.toml`` and in the release run of issue
-       18, whose reports give its rule ratio, verdict and worst error per edge
-       at each corner. The stage method note says that the six cells were
-       looked at in choosing the rule, its threshold, the anchor sets and the
-       floor.
+     - sg13g2_lgcp_1 in ``cells/sg13g2.toml`` and in release run R7. It is
+       slew-dominated at every corner (ratio 4.31, 3.61 and 5.06 at tt, ss
+       and ff), and its worst errors are 0.75 and 0.93 (rise, fall) at tt,
+       0.77 and 0.81 at ss and 0.79 and 0.70 at ff, so both edges pass. Its
+       path shares the NAND and output inverter of sg13g2_slgcp_1, so it
+       tests the rule on a second netlist of the same kind. The stage method
+       note says that the six cells were looked at in choosing the rule, its
+       threshold, the anchor sets and the floor.
    * - D3
      - CI never takes the slew-dominated branch. It samples only
        sg13g2_dfrbp_1, whose ratio is at most 1.45. A change that counted the
@@ -414,8 +423,10 @@ figures.
        ``signoff/pending``, and the ``[[rebuilt]]`` entry in
        ``signoff/busarc.ci.toml`` holds its library to
        ``doc/samples/gate/busarc_tt.lib``. The rule's unit tests read our own
-       anchor runs of the clock gate in ``tests/cases/``. The README gives
-       the CI time on two cores.
+       anchor runs of the clock gate in ``tests/cases/slgcp_tt_anchors.csv``
+       (``tests/stage_form.rs``: ``rule_under_at_and_over_its_threshold``,
+       ``root_floor_fits_the_clock_gate_anchors``). The README gives the CI
+       time on two cores (run T10).
    * - D4
      - Pin capacitance over the ramp alone can fall outside signoff's own
        capacitance check, which holds each pin within a factor of 1.35 of a

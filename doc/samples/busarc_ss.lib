@@ -29,10 +29,10 @@ library (busarc_ss) {
   default_operating_conditions : ss_1p08V_125C;
   voltage_map (VDD, 1.08);
   voltage_map (VSS, 0);
-  lu_table_template (delay_template_17x10) {
+  lu_table_template (delay_template_16x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
     index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (sg13g2_dfrbp_1) {
@@ -86,96 +86,92 @@ library (busarc_ss) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        cell_rise (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.281992, 0.298222, 0.312039, 0.336558, 0.384898, 0.452228, 0.563582, 0.750036, 1.06079, 1.57872", \
-            "0.29345, 0.309664, 0.323467, 0.347975, 0.396315, 0.463645, 0.575, 0.761453, 1.07221, 1.59014", \
-            "0.303928, 0.32013, 0.333923, 0.358424, 0.406764, 0.474094, 0.585449, 0.771902, 1.08266, 1.60058", \
-            "0.322724, 0.338908, 0.352687, 0.377178, 0.425518, 0.492848, 0.604203, 0.790656, 1.10141, 1.61934", \
-            "0.354366, 0.37053, 0.38429, 0.408769, 0.457109, 0.524439, 0.635794, 0.822247, 1.133, 1.65093", \
-            "0.381339, 0.397489, 0.411239, 0.43571, 0.48405, 0.55138, 0.662735, 0.849188, 1.15994, 1.67787", \
-            "0.40517, 0.421312, 0.435054, 0.459521, 0.507861, 0.575191, 0.686545, 0.872999, 1.18376, 1.70168", \
-            "0.446657, 0.46279, 0.476524, 0.500986, 0.549326, 0.616656, 0.72801, 0.914464, 1.22522, 1.74315", \
-            "0.482515, 0.498646, 0.512378, 0.536839, 0.585179, 0.652509, 0.763863, 0.950317, 1.26107, 1.779", \
-            "0.514494, 0.530626, 0.544361, 0.568822, 0.617162, 0.684493, 0.795847, 0.9823, 1.29306, 1.81098", \
-            "0.543628, 0.559766, 0.573504, 0.597969, 0.646309, 0.713639, 0.824993, 1.01145, 1.3222, 1.84013", \
-            "0.570546, 0.586692, 0.600437, 0.624906, 0.673246, 0.740576, 0.85193, 1.03838, 1.34914, 1.86707", \
-            "0.595676, 0.611831, 0.625584, 0.650059, 0.698398, 0.765729, 0.877083, 1.06354, 1.37429, 1.89222", \
-            "0.641711, 0.65789, 0.671663, 0.696151, 0.744491, 0.811821, 0.923176, 1.10963, 1.42039, 1.93831", \
-            "0.683381, 0.699587, 0.713385, 0.737889, 0.786229, 0.853559, 0.964914, 1.15137, 1.46212, 1.98005", \
-            "0.721694, 0.737932, 0.751756, 0.776279, 0.824619, 0.89195, 1.0033, 1.18976, 1.50051, 2.01844", \
-            "0.757323, 0.773595, 0.787448, 0.811992, 0.860332, 0.927662, 1.03902, 1.22547, 1.53623, 2.05415" \
+            "0.282696, 0.298249, 0.310729, 0.334972, 0.383458, 0.450991, 0.562681, 0.749697, 1.06139, 1.58088", \
+            "0.304836, 0.320356, 0.332821, 0.357064, 0.40555, 0.473084, 0.584774, 0.77179, 1.08348, 1.60297", \
+            "0.323655, 0.339156, 0.351613, 0.375856, 0.424341, 0.491875, 0.603565, 0.790581, 1.10227, 1.62176", \
+            "0.355172, 0.37065, 0.383097, 0.40734, 0.455826, 0.523359, 0.63505, 0.822066, 1.13376, 1.65325", \
+            "0.381959, 0.397423, 0.409865, 0.434108, 0.482594, 0.550127, 0.661817, 0.848834, 1.16053, 1.68002", \
+            "0.405605, 0.421061, 0.433499, 0.457742, 0.506228, 0.573761, 0.685451, 0.872467, 1.18416, 1.70365", \
+            "0.446772, 0.462222, 0.474658, 0.4989, 0.547386, 0.61492, 0.72661, 0.913626, 1.22532, 1.74481", \
+            "0.482395, 0.497846, 0.510282, 0.534525, 0.583011, 0.650544, 0.762235, 0.949251, 1.26094, 1.78043", \
+            "0.514213, 0.529671, 0.54211, 0.566353, 0.614838, 0.682372, 0.794062, 0.981078, 1.29277, 1.81226", \
+            "0.54325, 0.558718, 0.571162, 0.595405, 0.643891, 0.711424, 0.823114, 1.01013, 1.32182, 1.84131", \
+            "0.570126, 0.585608, 0.598057, 0.6223, 0.670786, 0.738319, 0.85001, 1.03703, 1.34872, 1.86821", \
+            "0.59526, 0.610757, 0.623214, 0.647456, 0.695942, 0.763476, 0.875166, 1.06218, 1.37388, 1.89336", \
+            "0.641419, 0.656953, 0.669425, 0.693668, 0.742154, 0.809687, 0.921377, 1.10839, 1.42009, 1.93958", \
+            "0.683337, 0.698913, 0.711404, 0.735646, 0.784132, 0.851666, 0.963356, 1.15037, 1.46207, 1.98155", \
+            "0.721998, 0.73762, 0.750132, 0.774374, 0.82286, 0.890394, 1.00208, 1.1891, 1.50079, 2.02028", \
+            "0.758056, 0.773727, 0.786262, 0.810505, 0.85899, 0.926524, 1.03821, 1.22523, 1.53692, 2.05641" \
           );
         }
-        rise_transition (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        rise_transition (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0290232, 0.0443147, 0.0597438, 0.0918689, 0.158742, 0.254622, 0.413876, 0.680534, 1.12496, 1.86568", \
-            "0.028993, 0.0442783, 0.0597122, 0.0918456, 0.158732, 0.254622, 0.413876, 0.680534, 1.12496, 1.86568", \
-            "0.028972, 0.0442529, 0.0596902, 0.0918293, 0.158726, 0.254622, 0.413876, 0.680534, 1.12496, 1.86568", \
-            "0.0289423, 0.044217, 0.059659, 0.0918064, 0.158717, 0.254623, 0.413876, 0.680534, 1.12496, 1.86568", \
-            "0.0289063, 0.044173, 0.0596207, 0.0917782, 0.158706, 0.254623, 0.413876, 0.680534, 1.12496, 1.86568", \
-            "0.0288856, 0.0441468, 0.0595978, 0.0917613, 0.158699, 0.254623, 0.413877, 0.680534, 1.12496, 1.86568", \
-            "0.0288739, 0.0441309, 0.0595837, 0.0917509, 0.158696, 0.254623, 0.413877, 0.680534, 1.12496, 1.86568", \
-            "0.0288678, 0.0441182, 0.059572, 0.0917418, 0.158693, 0.254625, 0.413878, 0.680535, 1.12496, 1.86568", \
-            "0.0288778, 0.0441226, 0.0595746, 0.0917432, 0.158694, 0.254626, 0.413879, 0.680535, 1.12496, 1.86568", \
-            "0.0288996, 0.0441389, 0.0595872, 0.0917517, 0.158698, 0.254628, 0.41388, 0.680536, 1.12496, 1.86568", \
-            "0.0289309, 0.0441644, 0.0596075, 0.0917657, 0.158705, 0.254631, 0.413881, 0.680537, 1.12497, 1.86568", \
-            "0.0289704, 0.0441976, 0.0596342, 0.0917842, 0.158714, 0.254634, 0.413883, 0.680538, 1.12497, 1.86568", \
-            "0.029017, 0.0442374, 0.0596662, 0.0918065, 0.158724, 0.254637, 0.413885, 0.680539, 1.12497, 1.86568", \
-            "0.0291296, 0.0443341, 0.0597442, 0.0918609, 0.15875, 0.254645, 0.41389, 0.680542, 1.12497, 1.86568", \
-            "0.029265, 0.0444504, 0.0598382, 0.0919264, 0.158781, 0.254655, 0.413896, 0.680546, 1.12497, 1.86568", \
-            "0.0294211, 0.0445841, 0.059946, 0.0920018, 0.158817, 0.254666, 0.413903, 0.68055, 1.12497, 1.86568", \
-            "0.0295962, 0.0447335, 0.0600665, 0.0920859, 0.158858, 0.25468, 0.413912, 0.680555, 1.12498, 1.86569" \
+            "0.0290324, 0.0429005, 0.0580812, 0.0903436, 0.158474, 0.254852, 0.414246, 0.681138, 1.12596, 1.86733", \
+            "0.0289706, 0.0428519, 0.058043, 0.0903222, 0.158474, 0.254852, 0.414246, 0.681138, 1.12596, 1.86733", \
+            "0.0289355, 0.0428243, 0.0580213, 0.0903102, 0.158474, 0.254852, 0.414246, 0.681138, 1.12596, 1.86733", \
+            "0.0288941, 0.0427917, 0.0579957, 0.090296, 0.158474, 0.254852, 0.414246, 0.681138, 1.12596, 1.86733", \
+            "0.0288711, 0.0427734, 0.0579813, 0.0902881, 0.158474, 0.254852, 0.414246, 0.681138, 1.12596, 1.86733", \
+            "0.0288587, 0.0427634, 0.0579735, 0.0902839, 0.158475, 0.254852, 0.414246, 0.681138, 1.12596, 1.86733", \
+            "0.0288539, 0.0427589, 0.0579697, 0.0902821, 0.158476, 0.254853, 0.414247, 0.681139, 1.12596, 1.86733", \
+            "0.0288667, 0.0427679, 0.0579764, 0.0902863, 0.158478, 0.254854, 0.414247, 0.681139, 1.12596, 1.86733", \
+            "0.028892, 0.0427863, 0.0579904, 0.0902946, 0.15848, 0.254856, 0.414248, 0.68114, 1.12596, 1.86733", \
+            "0.0289268, 0.042812, 0.0580101, 0.0903061, 0.158483, 0.254857, 0.414249, 0.68114, 1.12596, 1.86733", \
+            "0.0289697, 0.0428437, 0.0580344, 0.0903204, 0.158486, 0.254859, 0.41425, 0.681141, 1.12596, 1.86733", \
+            "0.0290194, 0.0428805, 0.0580626, 0.090337, 0.15849, 0.254862, 0.414252, 0.681142, 1.12596, 1.86733", \
+            "0.0291366, 0.0429673, 0.0581293, 0.0903763, 0.158499, 0.254867, 0.414255, 0.681144, 1.12596, 1.86733", \
+            "0.0292741, 0.0430694, 0.0582076, 0.0904227, 0.15851, 0.254874, 0.41426, 0.681146, 1.12596, 1.86733", \
+            "0.0294291, 0.0431847, 0.0582963, 0.0904756, 0.158523, 0.254882, 0.414265, 0.681149, 1.12597, 1.86733", \
+            "0.0295998, 0.0433121, 0.0583942, 0.0905343, 0.158538, 0.254892, 0.41427, 0.681153, 1.12597, 1.86733" \
           );
         }
-        cell_fall (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        cell_fall (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.253426, 0.267444, 0.279953, 0.30247, 0.343725, 0.400961, 0.49562, 0.654119, 0.918284, 1.35856", \
-            "0.264893, 0.278908, 0.291415, 0.313929, 0.355182, 0.412418, 0.507077, 0.665576, 0.929741, 1.37002", \
-            "0.275401, 0.289414, 0.301921, 0.324432, 0.365684, 0.42292, 0.517579, 0.676078, 0.940243, 1.38052", \
-            "0.294262, 0.308273, 0.320777, 0.343284, 0.384535, 0.441771, 0.53643, 0.694929, 0.959094, 1.39937", \
-            "0.32591, 0.339918, 0.352419, 0.374921, 0.41617, 0.473405, 0.568065, 0.726564, 0.990729, 1.431", \
-            "0.352674, 0.36668, 0.379179, 0.401678, 0.442925, 0.500161, 0.59482, 0.753319, 1.01748, 1.45776", \
-            "0.376105, 0.390109, 0.402607, 0.425102, 0.466348, 0.523584, 0.618243, 0.776742, 1.04091, 1.48118", \
-            "0.416329, 0.43033, 0.442825, 0.465316, 0.506561, 0.563797, 0.658456, 0.816955, 1.08112, 1.5214", \
-            "0.450459, 0.464458, 0.476952, 0.49944, 0.540684, 0.59792, 0.692579, 0.851078, 1.11524, 1.55552", \
-            "0.480366, 0.494364, 0.506856, 0.529343, 0.570585, 0.627821, 0.72248, 0.880979, 1.14514, 1.58542", \
-            "0.507161, 0.521158, 0.533649, 0.556134, 0.597376, 0.654612, 0.749271, 0.90777, 1.17194, 1.61221", \
-            "0.531525, 0.545521, 0.558012, 0.580496, 0.621737, 0.678973, 0.773632, 0.932132, 1.1963, 1.63657", \
-            "0.553922, 0.567918, 0.580409, 0.602892, 0.644133, 0.701369, 0.796028, 0.954527, 1.21869, 1.65897", \
-            "0.594064, 0.60806, 0.62055, 0.643033, 0.684274, 0.74151, 0.836169, 0.994668, 1.25883, 1.69911", \
-            "0.629389, 0.643385, 0.655876, 0.678358, 0.7196, 0.776836, 0.871495, 1.02999, 1.29416, 1.73443", \
-            "0.661006, 0.675002, 0.687493, 0.709977, 0.751218, 0.808454, 0.903113, 1.06161, 1.32578, 1.76605", \
-            "0.689652, 0.703649, 0.716141, 0.738626, 0.779868, 0.837104, 0.931763, 1.09026, 1.35443, 1.7947" \
+            "0.254288, 0.267758, 0.279571, 0.300699, 0.34197, 0.399454, 0.494525, 0.653713, 0.919027, 1.36122", \
+            "0.276876, 0.290324, 0.302116, 0.323224, 0.364495, 0.421979, 0.51705, 0.676238, 0.941552, 1.38374", \
+            "0.295888, 0.309321, 0.321101, 0.342196, 0.383467, 0.440952, 0.536022, 0.69521, 0.960524, 1.40271", \
+            "0.327363, 0.340778, 0.35254, 0.373618, 0.414889, 0.472373, 0.567444, 0.726632, 0.991946, 1.43414", \
+            "0.353763, 0.367163, 0.378913, 0.399979, 0.44125, 0.498734, 0.593805, 0.752993, 1.01831, 1.4605", \
+            "0.376799, 0.390189, 0.401929, 0.422986, 0.464257, 0.521742, 0.616812, 0.776001, 1.04131, 1.4835", \
+            "0.416313, 0.429687, 0.441413, 0.462457, 0.503728, 0.561213, 0.656283, 0.815471, 1.08079, 1.52297", \
+            "0.449897, 0.46326, 0.474977, 0.496011, 0.537282, 0.594767, 0.689838, 0.849026, 1.11434, 1.55653", \
+            "0.479417, 0.492772, 0.504482, 0.52551, 0.566781, 0.624266, 0.719337, 0.878525, 1.14384, 1.58603", \
+            "0.505965, 0.519314, 0.53102, 0.552043, 0.593314, 0.650799, 0.74587, 0.905058, 1.17037, 1.61256", \
+            "0.530203, 0.543549, 0.555251, 0.576271, 0.617542, 0.675027, 0.770098, 0.929286, 1.1946, 1.63679", \
+            "0.55258, 0.565922, 0.577622, 0.598641, 0.639912, 0.697396, 0.792467, 0.951655, 1.21697, 1.65916", \
+            "0.592941, 0.606282, 0.61798, 0.638998, 0.680269, 0.737753, 0.832824, 0.992012, 1.25733, 1.69952", \
+            "0.628771, 0.642113, 0.653813, 0.674832, 0.716103, 0.773587, 0.868658, 1.02785, 1.29316, 1.73535", \
+            "0.661121, 0.674468, 0.686171, 0.707193, 0.748464, 0.805949, 0.901019, 1.06021, 1.32552, 1.76771", \
+            "0.69069, 0.704043, 0.715752, 0.736779, 0.77805, 0.835534, 0.930605, 1.08979, 1.35511, 1.7973" \
           );
         }
-        fall_transition (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        fall_transition (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0241236, 0.0379506, 0.0505355, 0.0761645, 0.128976, 0.204373, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0241198, 0.0379448, 0.0505291, 0.0761592, 0.128972, 0.204371, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0241171, 0.0379405, 0.0505245, 0.0761553, 0.12897, 0.20437, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0241131, 0.0379341, 0.0505177, 0.0761495, 0.128966, 0.204369, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0241075, 0.0379254, 0.0505083, 0.0761416, 0.128961, 0.204367, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0241036, 0.0379192, 0.0505016, 0.0761359, 0.128957, 0.204365, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0241006, 0.0379144, 0.0504965, 0.0761316, 0.128954, 0.204364, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0240963, 0.0379075, 0.050489, 0.0761253, 0.12895, 0.204362, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0240935, 0.0379027, 0.0504838, 0.0761209, 0.128947, 0.204361, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0240916, 0.0378994, 0.0504802, 0.0761178, 0.128945, 0.20436, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0240904, 0.0378971, 0.0504777, 0.0761157, 0.128943, 0.20436, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0240897, 0.0378956, 0.050476, 0.0761142, 0.128942, 0.204359, 0.331247, 0.54413, 0.898937, 1.49028", \
-            "0.0240896, 0.0378948, 0.050475, 0.0761133, 0.128942, 0.204359, 0.331247, 0.544131, 0.898937, 1.49028", \
-            "0.0240903, 0.0378947, 0.0504746, 0.0761129, 0.128941, 0.204359, 0.331247, 0.544131, 0.898937, 1.49028", \
-            "0.0240923, 0.0378963, 0.0504759, 0.0761138, 0.128942, 0.204359, 0.331247, 0.544131, 0.898937, 1.49028", \
-            "0.0240953, 0.0378991, 0.0504785, 0.0761159, 0.128943, 0.20436, 0.331247, 0.544131, 0.898937, 1.49028", \
-            "0.0240991, 0.037903, 0.0504822, 0.0761188, 0.128945, 0.204361, 0.331247, 0.544131, 0.898937, 1.49028" \
+            "0.0241574, 0.0367391, 0.0492489, 0.0750805, 0.12849, 0.204883, 0.332105, 0.545128, 0.900166, 1.4919", \
+            "0.0241166, 0.0366871, 0.0492029, 0.0750451, 0.128473, 0.204883, 0.332105, 0.545128, 0.900166, 1.4919", \
+            "0.024091, 0.0366547, 0.0491741, 0.0750229, 0.128462, 0.204883, 0.332105, 0.545128, 0.900166, 1.4919", \
+            "0.0240564, 0.0366106, 0.0491351, 0.0749929, 0.128448, 0.204883, 0.332105, 0.545128, 0.900166, 1.4919", \
+            "0.0240322, 0.0365797, 0.0491077, 0.0749718, 0.128438, 0.204883, 0.332105, 0.545128, 0.900166, 1.4919", \
+            "0.024014, 0.0365563, 0.0490869, 0.0749558, 0.12843, 0.204883, 0.332105, 0.545128, 0.900166, 1.4919", \
+            "0.0239891, 0.0365232, 0.0490573, 0.074933, 0.128419, 0.204883, 0.332105, 0.545128, 0.900166, 1.4919", \
+            "0.0239742, 0.0365018, 0.0490381, 0.074918, 0.128412, 0.204884, 0.332106, 0.545128, 0.900166, 1.4919", \
+            "0.0239662, 0.0364884, 0.0490257, 0.0749082, 0.128408, 0.204885, 0.332106, 0.545128, 0.900167, 1.4919", \
+            "0.0239636, 0.0364809, 0.0490184, 0.0749022, 0.128406, 0.204886, 0.332106, 0.545129, 0.900167, 1.4919", \
+            "0.0239655, 0.0364782, 0.0490152, 0.0748993, 0.128404, 0.204887, 0.332107, 0.545129, 0.900167, 1.4919", \
+            "0.0239712, 0.0364794, 0.0490153, 0.0748989, 0.128405, 0.204888, 0.332108, 0.54513, 0.900167, 1.4919", \
+            "0.0239922, 0.0364914, 0.0490238, 0.074904, 0.128408, 0.204891, 0.33211, 0.545131, 0.900168, 1.4919", \
+            "0.0240243, 0.0365142, 0.0490412, 0.0749158, 0.128415, 0.204894, 0.332112, 0.545132, 0.900169, 1.4919", \
+            "0.0240661, 0.0365459, 0.0490661, 0.0749329, 0.128424, 0.204898, 0.332114, 0.545133, 0.90017, 1.4919", \
+            "0.0241165, 0.0365855, 0.0490974, 0.0749547, 0.128436, 0.204903, 0.332117, 0.545135, 0.900171, 1.4919" \
           );
         }
       }
@@ -190,96 +186,92 @@ library (busarc_ss) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        cell_rise (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.193779, 0.215403, 0.234108, 0.266852, 0.322497, 0.390665, 0.502283, 0.689177, 1.00067, 1.51982", \
-            "0.204005, 0.225625, 0.244327, 0.277066, 0.3327, 0.400865, 0.512482, 0.699376, 1.01087, 1.53002", \
-            "0.213725, 0.235342, 0.254042, 0.286776, 0.342403, 0.410564, 0.522182, 0.709076, 1.02057, 1.53972", \
-            "0.231864, 0.253476, 0.272172, 0.304899, 0.360515, 0.428671, 0.540289, 0.727183, 1.03867, 1.55782", \
-            "0.2638, 0.285406, 0.304096, 0.336812, 0.392411, 0.460559, 0.572176, 0.759071, 1.07056, 1.58971", \
-            "0.291781, 0.313381, 0.332067, 0.364775, 0.420359, 0.488502, 0.600119, 0.787013, 1.0985, 1.61765", \
-            "0.316707, 0.338303, 0.356984, 0.389686, 0.445258, 0.513395, 0.625013, 0.811907, 1.1234, 1.64255", \
-            "0.359904, 0.381492, 0.400167, 0.432856, 0.488408, 0.556537, 0.668154, 0.855049, 1.16654, 1.68569", \
-            "0.396531, 0.418112, 0.436781, 0.46946, 0.524994, 0.593116, 0.704733, 0.891628, 1.20312, 1.72227", \
-            "0.428334, 0.449909, 0.468573, 0.501243, 0.556762, 0.624878, 0.736495, 0.923389, 1.23488, 1.75403", \
-            "0.456445, 0.478015, 0.496674, 0.529336, 0.584842, 0.652951, 0.764569, 0.951463, 1.26295, 1.7821", \
-            "0.481597, 0.503161, 0.521816, 0.554471, 0.609963, 0.678068, 0.789685, 0.976579, 1.28807, 1.80722", \
-            "0.504305, 0.525865, 0.544516, 0.577163, 0.632644, 0.700744, 0.812361, 0.999255, 1.31075, 1.8299", \
-            "0.543833, 0.565384, 0.584028, 0.616663, 0.672122, 0.740212, 0.851829, 1.03872, 1.35021, 1.86936", \
-            "0.577157, 0.598701, 0.617337, 0.649961, 0.7054, 0.773482, 0.885099, 1.07199, 1.38348, 1.90263", \
-            "0.605629, 0.627166, 0.645796, 0.678409, 0.73383, 0.801905, 0.913522, 1.10042, 1.41191, 1.93106", \
-            "0.630172, 0.651702, 0.670327, 0.702929, 0.758333, 0.826402, 0.938019, 1.12491, 1.4364, 1.95555" \
+            "0.194251, 0.215413, 0.233793, 0.266056, 0.321039, 0.389192, 0.50129, 0.688987, 1.00182, 1.5232", \
+            "0.214393, 0.235532, 0.253893, 0.286122, 0.341046, 0.409182, 0.521279, 0.708977, 1.02181, 1.54319", \
+            "0.23267, 0.253796, 0.272143, 0.304351, 0.359238, 0.427362, 0.539459, 0.727157, 1.03999, 1.56137", \
+            "0.264773, 0.285878, 0.304209, 0.336386, 0.39122, 0.459328, 0.571425, 0.759123, 1.07195, 1.59333", \
+            "0.292838, 0.313928, 0.332245, 0.3644, 0.419196, 0.487292, 0.599389, 0.787087, 1.09992, 1.6213", \
+            "0.317802, 0.33888, 0.357187, 0.389323, 0.444088, 0.512175, 0.624273, 0.81197, 1.1248, 1.64618", \
+            "0.361006, 0.382066, 0.400357, 0.432465, 0.487182, 0.555255, 0.667352, 0.85505, 1.16788, 1.68926", \
+            "0.397598, 0.418644, 0.436923, 0.46901, 0.523691, 0.591754, 0.703851, 0.891549, 1.20438, 1.72576", \
+            "0.429353, 0.450388, 0.468657, 0.500727, 0.55538, 0.623435, 0.735532, 0.92323, 1.23606, 1.75744", \
+            "0.457414, 0.47844, 0.496702, 0.528758, 0.583388, 0.651437, 0.763534, 0.951232, 1.26406, 1.78544", \
+            "0.482517, 0.503536, 0.521791, 0.553837, 0.608448, 0.676492, 0.788589, 0.976286, 1.28912, 1.8105", \
+            "0.505183, 0.526196, 0.544446, 0.576483, 0.631078, 0.699118, 0.811215, 0.998913, 1.31174, 1.83312", \
+            "0.544645, 0.565649, 0.583892, 0.615915, 0.670487, 0.738521, 0.850618, 1.03832, 1.35115, 1.87253", \
+            "0.577932, 0.59893, 0.617168, 0.649182, 0.703739, 0.771768, 0.883865, 1.07156, 1.38439, 1.90578", \
+            "0.606393, 0.627388, 0.645622, 0.677631, 0.732179, 0.800206, 0.912303, 1.1, 1.41283, 1.93421", \
+            "0.630949, 0.651943, 0.670176, 0.702182, 0.756726, 0.824751, 0.936849, 1.12455, 1.43738, 1.95876" \
           );
         }
-        rise_transition (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        rise_transition (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0393322, 0.0600727, 0.0780144, 0.109518, 0.171844, 0.262312, 0.416772, 0.682294, 1.12751, 1.86954", \
-            "0.0393253, 0.0600622, 0.0780008, 0.1095, 0.17183, 0.262301, 0.416767, 0.682294, 1.12751, 1.86954", \
-            "0.0393201, 0.0600542, 0.0779905, 0.109486, 0.171819, 0.262293, 0.416762, 0.682294, 1.12751, 1.86954", \
-            "0.0393118, 0.0600416, 0.0779741, 0.109465, 0.171801, 0.26228, 0.416756, 0.682294, 1.12751, 1.86954", \
-            "0.0392994, 0.0600227, 0.0779494, 0.109433, 0.171775, 0.26226, 0.416746, 0.682294, 1.12751, 1.86954", \
-            "0.0392895, 0.0600076, 0.0779298, 0.109408, 0.171754, 0.262245, 0.416738, 0.682294, 1.12751, 1.86954", \
-            "0.0392811, 0.0599946, 0.0779131, 0.109386, 0.171736, 0.262232, 0.416732, 0.682294, 1.12751, 1.86954", \
-            "0.0392667, 0.0599727, 0.0778846, 0.109349, 0.171706, 0.262209, 0.416721, 0.682294, 1.12751, 1.86954", \
-            "0.0392545, 0.0599541, 0.0778604, 0.109318, 0.17168, 0.26219, 0.416711, 0.682294, 1.12751, 1.86954", \
-            "0.0392437, 0.0599376, 0.077839, 0.10929, 0.171657, 0.262173, 0.416703, 0.682294, 1.12751, 1.86954", \
-            "0.039234, 0.0599227, 0.0778196, 0.109265, 0.171637, 0.262158, 0.416695, 0.682294, 1.12751, 1.86954", \
-            "0.0392249, 0.0599089, 0.0778017, 0.109242, 0.171618, 0.262144, 0.416688, 0.682294, 1.12751, 1.86954", \
-            "0.0392165, 0.059896, 0.077785, 0.10922, 0.1716, 0.262131, 0.416682, 0.682294, 1.12751, 1.86954", \
-            "0.0392011, 0.0598725, 0.0777544, 0.109181, 0.171568, 0.262107, 0.41667, 0.682294, 1.12751, 1.86954", \
-            "0.0391871, 0.0598511, 0.0777267, 0.109145, 0.171538, 0.262086, 0.416659, 0.682294, 1.12751, 1.86954", \
-            "0.0391743, 0.0598315, 0.0777012, 0.109112, 0.171512, 0.262066, 0.416649, 0.682294, 1.12751, 1.86954", \
-            "0.0391622, 0.0598131, 0.0776773, 0.109082, 0.171486, 0.262047, 0.41664, 0.682294, 1.12751, 1.86954" \
+            "0.0393202, 0.0596419, 0.0772917, 0.108527, 0.171239, 0.262125, 0.417135, 0.683184, 1.1286, 1.87095", \
+            "0.0392788, 0.0595791, 0.0772103, 0.108426, 0.171157, 0.262065, 0.417107, 0.683184, 1.1286, 1.87095", \
+            "0.0392524, 0.0595388, 0.077158, 0.108361, 0.171105, 0.262027, 0.417089, 0.683184, 1.1286, 1.87095", \
+            "0.0392155, 0.0594823, 0.0770846, 0.108271, 0.171031, 0.261974, 0.417064, 0.683184, 1.1286, 1.87095", \
+            "0.0391888, 0.059441, 0.0770308, 0.108205, 0.170977, 0.261934, 0.417047, 0.683184, 1.1286, 1.87095", \
+            "0.0391681, 0.0594084, 0.076988, 0.108152, 0.170934, 0.261903, 0.417032, 0.683184, 1.1286, 1.87095", \
+            "0.0391377, 0.059359, 0.0769227, 0.108071, 0.170869, 0.261856, 0.417011, 0.683184, 1.1286, 1.87095", \
+            "0.0391171, 0.0593233, 0.0768746, 0.108011, 0.17082, 0.26182, 0.416995, 0.683185, 1.1286, 1.87095", \
+            "0.0391035, 0.0592969, 0.0768381, 0.107965, 0.170782, 0.261793, 0.416983, 0.683185, 1.1286, 1.87095", \
+            "0.0390953, 0.0592774, 0.07681, 0.107929, 0.170752, 0.261771, 0.416973, 0.683185, 1.1286, 1.87095", \
+            "0.0390915, 0.0592634, 0.0767885, 0.1079, 0.170728, 0.261754, 0.416966, 0.683186, 1.1286, 1.87095", \
+            "0.0390915, 0.059254, 0.0767724, 0.107878, 0.170709, 0.26174, 0.41696, 0.683187, 1.1286, 1.87095", \
+            "0.0391016, 0.0592464, 0.0767535, 0.107849, 0.170684, 0.261721, 0.416952, 0.683188, 1.1286, 1.87095", \
+            "0.0391231, 0.0592513, 0.0767487, 0.107835, 0.17067, 0.261711, 0.416948, 0.68319, 1.1286, 1.87095", \
+            "0.0391547, 0.0592667, 0.0767553, 0.107833, 0.170666, 0.261707, 0.416948, 0.683192, 1.1286, 1.87095", \
+            "0.0391956, 0.059291, 0.0767717, 0.107842, 0.17067, 0.26171, 0.41695, 0.683195, 1.1286, 1.87095" \
           );
         }
-        cell_fall (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        cell_fall (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.212434, 0.237715, 0.259001, 0.295172, 0.354215, 0.421654, 0.517681, 0.676325, 0.940731, 1.38141", \
-            "0.221958, 0.2472, 0.268452, 0.304564, 0.363513, 0.430844, 0.526816, 0.68546, 0.949867, 1.39054", \
-            "0.231176, 0.256389, 0.277617, 0.313689, 0.372572, 0.439827, 0.535761, 0.694405, 0.958811, 1.39949", \
-            "0.248742, 0.273914, 0.295108, 0.331121, 0.389909, 0.457056, 0.552937, 0.711581, 0.975988, 1.41667", \
-            "0.280635, 0.305756, 0.326906, 0.362847, 0.421516, 0.488526, 0.584342, 0.742986, 1.00739, 1.44807", \
-            "0.30941, 0.334499, 0.355622, 0.391517, 0.45011, 0.517035, 0.61281, 0.771455, 1.03586, 1.47654", \
-            "0.335579, 0.360646, 0.381752, 0.417615, 0.476159, 0.543026, 0.638775, 0.797419, 1.06183, 1.5025", \
-            "0.381893, 0.406936, 0.428022, 0.463852, 0.522339, 0.589143, 0.684864, 0.843508, 1.10791, 1.54859", \
-            "0.421924, 0.44696, 0.468039, 0.503858, 0.562328, 0.629112, 0.724824, 0.883468, 1.14787, 1.58855", \
-            "0.45713, 0.482168, 0.50325, 0.539074, 0.597551, 0.664342, 0.760058, 0.918702, 1.18311, 1.62379", \
-            "0.488529, 0.513579, 0.534669, 0.570508, 0.629009, 0.695829, 0.791557, 0.950201, 1.21461, 1.65529", \
-            "0.516807, 0.541873, 0.562977, 0.598839, 0.657378, 0.724241, 0.819989, 0.978633, 1.24304, 1.68372", \
-            "0.542464, 0.567551, 0.588673, 0.624564, 0.683152, 0.75007, 0.845843, 1.00449, 1.26889, 1.70957", \
-            "0.587352, 0.61249, 0.633656, 0.669621, 0.728331, 0.795387, 0.891225, 1.04987, 1.31428, 1.75495", \
-            "0.62536, 0.650561, 0.671779, 0.707834, 0.76669, 0.833913, 0.929832, 1.08848, 1.35288, 1.79356", \
-            "0.657908, 0.68318, 0.704457, 0.740613, 0.799633, 0.867045, 0.963058, 1.1217, 1.38611, 1.82679", \
-            "0.685987, 0.711335, 0.732677, 0.768942, 0.828141, 0.895757, 0.991876, 1.15052, 1.41493, 1.8556" \
+            "0.212454, 0.237781, 0.259084, 0.295267, 0.354324, 0.421787, 0.51766, 0.675851, 0.939502, 1.37892", \
+            "0.231488, 0.256883, 0.278243, 0.314523, 0.373738, 0.441382, 0.537355, 0.695545, 0.959196, 1.39861", \
+            "0.249199, 0.274634, 0.296027, 0.332363, 0.39167, 0.459419, 0.555451, 0.713642, 0.977292, 1.41671", \
+            "0.281232, 0.306715, 0.328149, 0.364555, 0.423975, 0.491855, 0.587961, 0.746152, 1.0098, 1.44922", \
+            "0.310057, 0.33557, 0.357029, 0.393478, 0.452968, 0.520927, 0.617081, 0.775271, 1.03892, 1.47834", \
+            "0.336235, 0.361768, 0.383243, 0.419719, 0.479255, 0.547265, 0.643449, 0.801639, 1.06529, 1.50471", \
+            "0.382515, 0.408067, 0.429559, 0.466063, 0.525645, 0.593707, 0.689923, 0.848114, 1.11176, 1.55118", \
+            "0.422488, 0.448044, 0.469539, 0.50605, 0.56564, 0.633713, 0.729935, 0.888126, 1.15178, 1.59119", \
+            "0.457637, 0.483187, 0.504676, 0.541178, 0.600753, 0.66881, 0.765022, 0.923212, 1.18686, 1.62628", \
+            "0.488989, 0.514525, 0.536003, 0.572485, 0.632029, 0.700049, 0.796239, 0.954429, 1.21808, 1.6575", \
+            "0.517231, 0.542748, 0.56421, 0.600664, 0.660163, 0.728132, 0.824291, 0.982482, 1.24613, 1.68555", \
+            "0.542867, 0.56836, 0.589802, 0.626222, 0.685666, 0.753571, 0.849693, 1.00788, 1.27153, 1.71095", \
+            "0.587753, 0.613188, 0.634582, 0.670919, 0.730227, 0.797978, 0.89401, 1.0522, 1.31585, 1.75527", \
+            "0.625813, 0.651179, 0.672514, 0.708753, 0.7679, 0.835467, 0.931397, 1.08959, 1.35324, 1.79266", \
+            "0.658459, 0.683747, 0.705018, 0.741146, 0.800113, 0.867473, 0.963292, 1.12148, 1.38513, 1.82455", \
+            "0.686677, 0.711881, 0.73308, 0.769088, 0.827858, 0.894994, 0.990697, 1.14889, 1.41254, 1.85196" \
           );
         }
-        fall_transition (delay_template_17x10) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+        fall_transition (delay_template_16x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.050193, 0.0700221, 0.0867174, 0.115087, 0.162268, 0.228965, 0.345673, 0.550225, 0.903377, 1.49629", \
-            "0.0501141, 0.0699111, 0.0865795, 0.114904, 0.162049, 0.228782, 0.34554, 0.550161, 0.903377, 1.49629", \
-            "0.05006, 0.0698341, 0.0864834, 0.114775, 0.161896, 0.228654, 0.345448, 0.550117, 0.903378, 1.49629", \
-            "0.0499866, 0.0697268, 0.0863483, 0.114594, 0.161679, 0.228473, 0.345316, 0.550054, 0.903378, 1.49629", \
-            "0.0499105, 0.0696034, 0.0861876, 0.114372, 0.161411, 0.22825, 0.345154, 0.549979, 0.903379, 1.49629", \
-            "0.0498869, 0.0695431, 0.0861005, 0.114243, 0.161252, 0.228115, 0.345057, 0.549934, 0.903382, 1.49629", \
-            "0.0498992, 0.069523, 0.0860587, 0.114169, 0.161154, 0.228032, 0.344996, 0.549907, 0.903385, 1.49629", \
-            "0.0500061, 0.0695679, 0.0860667, 0.114128, 0.161075, 0.22796, 0.344942, 0.549886, 0.903393, 1.4963", \
-            "0.0502034, 0.0696997, 0.0861642, 0.114187, 0.161101, 0.227974, 0.344949, 0.549894, 0.903405, 1.4963", \
-            "0.0504784, 0.069902, 0.0863315, 0.114319, 0.161201, 0.228046, 0.344998, 0.549923, 0.90342, 1.49631", \
-            "0.0508243, 0.0701662, 0.0865579, 0.114511, 0.161359, 0.228165, 0.345079, 0.549968, 0.903438, 1.49632", \
-            "0.0512362, 0.0704866, 0.0868371, 0.114754, 0.161565, 0.228322, 0.345187, 0.550028, 0.90346, 1.49634", \
-            "0.0517103, 0.0708594, 0.0871644, 0.115042, 0.161814, 0.228511, 0.345318, 0.550099, 0.903484, 1.49635", \
-            "0.0528323, 0.0717502, 0.0879509, 0.11574, 0.162421, 0.228976, 0.34564, 0.550275, 0.903544, 1.49639", \
-            "0.0541677, 0.0728198, 0.0888982, 0.116583, 0.163157, 0.229541, 0.346032, 0.55049, 0.903616, 1.49643", \
-            "0.0556965, 0.0740537, 0.0899926, 0.117555, 0.164005, 0.230192, 0.346485, 0.55074, 0.903701, 1.49648", \
-            "0.0574002, 0.0754393, 0.0912232, 0.118646, 0.164957, 0.230924, 0.346994, 0.551024, 0.903799, 1.49654" \
+            "0.0497679, 0.0697229, 0.0865072, 0.115016, 0.162324, 0.228961, 0.345574, 0.549966, 0.902918, 1.4957", \
+            "0.0499052, 0.0699125, 0.0867412, 0.115326, 0.162698, 0.229274, 0.345803, 0.550079, 0.902918, 1.4957", \
+            "0.0499908, 0.0700268, 0.0868806, 0.115508, 0.162919, 0.229458, 0.345938, 0.550146, 0.902919, 1.4957", \
+            "0.0501146, 0.0701811, 0.0870633, 0.115742, 0.163198, 0.229691, 0.346108, 0.550231, 0.90292, 1.4957", \
+            "0.0502175, 0.0702949, 0.0871908, 0.115897, 0.163378, 0.229841, 0.346217, 0.550287, 0.902923, 1.4957", \
+            "0.0503157, 0.0703911, 0.0872914, 0.11601, 0.163505, 0.229944, 0.346292, 0.550326, 0.902926, 1.4957", \
+            "0.0505232, 0.0705661, 0.0874562, 0.116173, 0.163667, 0.230074, 0.346385, 0.550376, 0.902935, 1.49571", \
+            "0.0507632, 0.0707435, 0.087604, 0.116292, 0.163761, 0.230144, 0.346433, 0.550404, 0.902948, 1.49572", \
+            "0.0510458, 0.0709381, 0.0877537, 0.116393, 0.163817, 0.230179, 0.346454, 0.55042, 0.902965, 1.49573", \
+            "0.051376, 0.0711578, 0.0879152, 0.116488, 0.163853, 0.230194, 0.34646, 0.550429, 0.902985, 1.49574", \
+            "0.0517562, 0.0714072, 0.0880944, 0.116585, 0.163876, 0.230198, 0.346455, 0.550435, 0.903009, 1.49575", \
+            "0.0521875, 0.071689, 0.0882949, 0.11669, 0.163895, 0.230194, 0.346445, 0.550439, 0.903037, 1.49577", \
+            "0.0532036, 0.0723561, 0.0887693, 0.116936, 0.163936, 0.230182, 0.346418, 0.550448, 0.903102, 1.49581", \
+            "0.0544206, 0.0731667, 0.0893512, 0.117245, 0.163998, 0.230178, 0.346394, 0.550464, 0.903182, 1.49586", \
+            "0.0558297, 0.0741225, 0.0900465, 0.117627, 0.164098, 0.230196, 0.346381, 0.550492, 0.903277, 1.49592", \
+            "0.0574196, 0.0752221, 0.0908582, 0.118088, 0.164244, 0.230242, 0.346387, 0.550536, 0.903385, 1.49598" \
           );
         }
       }

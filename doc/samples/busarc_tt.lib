@@ -29,11 +29,11 @@ library (busarc_tt) {
   default_operating_conditions : tt_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  lu_table_template (delay_template_20x10) {
+  lu_table_template (delay_template_19x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+    index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -86,108 +86,104 @@ library (busarc_tt) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_rise (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.181112, 0.191639, 0.200495, 0.216129, 0.246985, 0.289962, 0.361041, 0.480055, 0.678413, 1.00901", \
-            "0.186396, 0.196917, 0.205767, 0.221398, 0.252254, 0.295231, 0.36631, 0.485324, 0.683682, 1.01428", \
-            "0.191335, 0.201851, 0.210697, 0.226325, 0.257181, 0.300158, 0.371236, 0.490251, 0.688609, 1.01921", \
-            "0.200391, 0.210899, 0.219739, 0.235363, 0.266219, 0.309197, 0.380275, 0.49929, 0.697647, 1.02824", \
-            "0.216146, 0.226645, 0.235476, 0.251095, 0.281951, 0.324928, 0.396007, 0.515021, 0.713379, 1.04398", \
-            "0.229662, 0.240155, 0.248981, 0.264597, 0.295453, 0.33843, 0.409508, 0.528523, 0.726881, 1.05748", \
-            "0.24172, 0.252209, 0.261032, 0.276645, 0.307501, 0.350479, 0.421557, 0.540572, 0.738929, 1.06953", \
-            "0.262888, 0.273372, 0.282192, 0.297803, 0.328659, 0.371636, 0.442715, 0.561729, 0.760087, 1.09068", \
-            "0.281236, 0.29172, 0.300539, 0.316149, 0.347005, 0.389983, 0.461061, 0.580076, 0.778433, 1.10903", \
-            "0.297638, 0.308123, 0.316943, 0.332555, 0.363411, 0.406388, 0.477466, 0.596481, 0.794839, 1.12544", \
-            "0.312551, 0.323039, 0.331862, 0.347475, 0.378331, 0.421308, 0.492386, 0.611401, 0.809759, 1.14036", \
-            "0.339081, 0.349579, 0.358409, 0.374027, 0.404883, 0.447861, 0.518939, 0.637953, 0.836311, 1.16691", \
-            "0.362372, 0.372882, 0.381723, 0.397348, 0.428204, 0.471181, 0.542259, 0.661274, 0.859632, 1.19023", \
-            "0.38331, 0.393835, 0.402689, 0.418322, 0.449178, 0.492155, 0.563233, 0.682248, 0.880606, 1.2112", \
-            "0.40243, 0.412972, 0.421839, 0.437482, 0.468337, 0.511315, 0.582393, 0.701408, 0.899766, 1.23036", \
-            "0.420089, 0.430648, 0.439531, 0.455184, 0.486039, 0.529017, 0.600095, 0.71911, 0.917468, 1.24806", \
-            "0.451973, 0.462571, 0.471487, 0.487163, 0.518019, 0.560996, 0.632074, 0.751089, 0.949447, 1.28004", \
-            "0.480324, 0.490965, 0.499916, 0.515618, 0.546474, 0.589451, 0.66053, 0.779544, 0.977902, 1.3085", \
-            "0.50597, 0.516655, 0.525643, 0.541375, 0.57223, 0.615208, 0.686286, 0.805301, 1.00366, 1.33426", \
-            "0.529458, 0.540189, 0.549215, 0.564979, 0.595835, 0.638812, 0.70989, 0.828905, 1.02726, 1.35786" \
+            "0.181556, 0.186985, 0.19164, 0.199656, 0.21513, 0.246078, 0.289185, 0.360477, 0.479849, 0.678803, 1.01039", \
+            "0.191884, 0.197305, 0.201953, 0.209961, 0.225435, 0.256384, 0.29949, 0.370782, 0.490154, 0.689108, 1.0207", \
+            "0.200984, 0.2064, 0.211043, 0.219046, 0.234521, 0.265469, 0.308576, 0.379867, 0.49924, 0.698193, 1.02978", \
+            "0.216744, 0.222153, 0.22679, 0.234787, 0.250261, 0.281209, 0.324316, 0.395608, 0.51498, 0.713934, 1.04552", \
+            "0.23022, 0.235624, 0.240257, 0.24825, 0.263724, 0.294673, 0.337779, 0.409071, 0.528443, 0.727397, 1.05899", \
+            "0.242221, 0.247622, 0.252253, 0.260243, 0.275717, 0.306666, 0.349772, 0.421064, 0.540436, 0.73939, 1.07098", \
+            "0.263264, 0.268662, 0.27329, 0.281278, 0.296752, 0.3277, 0.370807, 0.442099, 0.561471, 0.760425, 1.09201", \
+            "0.281495, 0.286893, 0.291519, 0.299506, 0.314981, 0.345929, 0.389036, 0.460327, 0.5797, 0.778653, 1.11024", \
+            "0.297794, 0.303192, 0.30782, 0.315808, 0.331282, 0.36223, 0.405337, 0.476629, 0.596001, 0.794955, 1.12654", \
+            "0.312619, 0.318019, 0.322648, 0.330638, 0.346112, 0.37706, 0.420167, 0.491459, 0.610831, 0.809785, 1.14137", \
+            "0.339015, 0.344421, 0.349056, 0.357051, 0.372525, 0.403474, 0.44658, 0.517872, 0.637244, 0.836198, 1.16779", \
+            "0.362219, 0.367634, 0.372277, 0.380279, 0.395754, 0.426702, 0.469809, 0.5411, 0.660473, 0.859426, 1.19102", \
+            "0.383109, 0.388535, 0.393187, 0.401199, 0.416673, 0.447621, 0.490728, 0.56202, 0.681392, 0.880346, 1.21194", \
+            "0.402213, 0.407651, 0.412313, 0.420335, 0.43581, 0.466758, 0.509865, 0.581156, 0.700529, 0.899482, 1.23107", \
+            "0.419883, 0.425334, 0.430006, 0.438041, 0.453515, 0.484464, 0.52757, 0.598862, 0.718234, 0.917188, 1.24878", \
+            "0.451857, 0.457335, 0.462032, 0.470093, 0.485567, 0.516515, 0.559622, 0.630914, 0.750286, 0.94924, 1.28083", \
+            "0.480368, 0.485877, 0.490599, 0.49869, 0.514164, 0.545113, 0.588219, 0.659511, 0.778883, 0.977837, 1.30943", \
+            "0.50623, 0.51177, 0.51652, 0.524644, 0.540118, 0.571066, 0.614173, 0.685465, 0.804837, 1.00379, 1.33538", \
+            "0.529979, 0.535553, 0.540331, 0.54849, 0.563964, 0.594913, 0.638019, 0.709311, 0.828683, 1.02764, 1.35923" \
           );
         }
-        rise_transition (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_transition (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0187648, 0.028545, 0.038449, 0.0591509, 0.10238, 0.164441, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.0187537, 0.0285316, 0.0384375, 0.0591425, 0.102377, 0.164441, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.018745, 0.0285213, 0.0384285, 0.059136, 0.102374, 0.164441, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.0187321, 0.0285057, 0.038415, 0.0591261, 0.10237, 0.164441, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.0187154, 0.0284855, 0.0383976, 0.0591134, 0.102366, 0.164441, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.0187056, 0.0284733, 0.0383869, 0.0591057, 0.102363, 0.164441, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.0187, 0.0284657, 0.0383803, 0.0591008, 0.102361, 0.164441, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.0186966, 0.0284596, 0.0383748, 0.0590966, 0.10236, 0.164442, 0.267486, 0.440027, 0.727594, 1.20687", \
-            "0.0187008, 0.0284616, 0.038376, 0.0590973, 0.10236, 0.164442, 0.267487, 0.440027, 0.727595, 1.20687", \
-            "0.0187104, 0.0284692, 0.038382, 0.0591014, 0.102362, 0.164443, 0.267487, 0.440027, 0.727595, 1.20687", \
-            "0.0187244, 0.0284812, 0.0383916, 0.0591081, 0.102365, 0.164444, 0.267488, 0.440028, 0.727595, 1.20687", \
-            "0.0187629, 0.0285154, 0.0384194, 0.0591274, 0.102374, 0.164447, 0.26749, 0.440029, 0.727596, 1.20687", \
-            "0.018813, 0.0285603, 0.038456, 0.059153, 0.102386, 0.16445, 0.267491, 0.44003, 0.727596, 1.20687", \
-            "0.0188731, 0.0286142, 0.0384998, 0.0591836, 0.102399, 0.164454, 0.267494, 0.440031, 0.727597, 1.20688", \
-            "0.0189421, 0.0286757, 0.0385498, 0.0592186, 0.102415, 0.164458, 0.267497, 0.440033, 0.727598, 1.20688", \
-            "0.0190191, 0.0287441, 0.0386054, 0.0592574, 0.102433, 0.164463, 0.2675, 0.440035, 0.727599, 1.20688", \
-            "0.0191955, 0.0288995, 0.0387314, 0.0593455, 0.102474, 0.164476, 0.267508, 0.44004, 0.727602, 1.20688", \
-            "0.019399, 0.0290771, 0.0388753, 0.0594462, 0.102523, 0.164491, 0.267517, 0.440045, 0.727606, 1.20688", \
-            "0.0196275, 0.0292752, 0.0390355, 0.0595585, 0.102578, 0.164509, 0.267528, 0.440052, 0.72761, 1.20688", \
-            "0.0198792, 0.0294922, 0.039211, 0.0596816, 0.102639, 0.16453, 0.267541, 0.44006, 0.727614, 1.20689" \
+            "0.0187782, 0.0230649, 0.0276634, 0.0374319, 0.0582414, 0.102265, 0.16462, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0187498, 0.0230391, 0.0276405, 0.0374139, 0.0582312, 0.102265, 0.16462, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0187311, 0.0230221, 0.0276254, 0.037402, 0.0582245, 0.102265, 0.16462, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0187067, 0.023, 0.0276058, 0.0373866, 0.0582158, 0.102265, 0.16462, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0186918, 0.0229865, 0.0275937, 0.0373771, 0.0582105, 0.102266, 0.16462, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0186825, 0.022978, 0.0275862, 0.0373711, 0.0582072, 0.102266, 0.16462, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0186747, 0.0229707, 0.0275795, 0.0373657, 0.0582044, 0.102266, 0.164621, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0186766, 0.022972, 0.0275804, 0.0373663, 0.0582049, 0.102267, 0.164621, 0.267746, 0.440421, 0.728213, 1.20787", \
+            "0.0186853, 0.0229793, 0.0275867, 0.037371, 0.0582078, 0.102268, 0.164622, 0.267747, 0.440421, 0.728213, 1.20787", \
+            "0.0186992, 0.0229912, 0.027597, 0.0373789, 0.0582124, 0.10227, 0.164623, 0.267747, 0.440422, 0.728213, 1.20787", \
+            "0.0187394, 0.0230259, 0.027627, 0.0374019, 0.0582261, 0.102273, 0.164625, 0.267748, 0.440422, 0.728214, 1.20787", \
+            "0.0187926, 0.023072, 0.0276669, 0.0374326, 0.0582443, 0.102277, 0.164627, 0.26775, 0.440423, 0.728214, 1.20787", \
+            "0.0188564, 0.0231274, 0.0277149, 0.0374695, 0.0582662, 0.102282, 0.164631, 0.267752, 0.440425, 0.728215, 1.20787", \
+            "0.0189293, 0.0231907, 0.0277698, 0.0375117, 0.0582914, 0.102288, 0.164634, 0.267754, 0.440426, 0.728216, 1.20787", \
+            "0.0190103, 0.0232612, 0.0278309, 0.0375588, 0.0583196, 0.102295, 0.164639, 0.267757, 0.440428, 0.728217, 1.20787", \
+            "0.0191937, 0.0234213, 0.0279698, 0.0376657, 0.0583842, 0.102311, 0.164649, 0.267763, 0.440431, 0.728219, 1.20787", \
+            "0.0194025, 0.0236043, 0.0281285, 0.0377881, 0.0584589, 0.102331, 0.164661, 0.267771, 0.440436, 0.728222, 1.20787", \
+            "0.0196341, 0.023808, 0.0283054, 0.0379248, 0.0585429, 0.102355, 0.164676, 0.26778, 0.440442, 0.728225, 1.20787", \
+            "0.0198863, 0.0240309, 0.028499, 0.0380747, 0.058636, 0.102382, 0.164693, 0.26779, 0.440448, 0.728229, 1.20788" \
           );
         }
-        cell_fall (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_fall (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.160318, 0.168966, 0.176646, 0.190405, 0.215203, 0.249435, 0.30605, 0.400848, 0.558844, 0.822172", \
-            "0.165545, 0.174194, 0.181874, 0.195634, 0.220432, 0.254665, 0.31128, 0.406078, 0.564074, 0.827401", \
-            "0.17044, 0.17909, 0.18677, 0.200532, 0.22533, 0.259563, 0.316178, 0.410976, 0.568972, 0.832299", \
-            "0.179434, 0.188084, 0.195765, 0.209528, 0.234327, 0.268559, 0.325175, 0.419972, 0.577969, 0.841296", \
-            "0.195082, 0.203733, 0.211414, 0.225178, 0.249978, 0.28421, 0.340826, 0.435624, 0.59362, 0.856947", \
-            "0.208464, 0.217115, 0.224798, 0.238562, 0.263362, 0.297595, 0.35421, 0.449008, 0.607004, 0.870331", \
-            "0.220346, 0.228997, 0.23668, 0.250445, 0.275245, 0.309477, 0.366093, 0.460891, 0.618887, 0.882214", \
-            "0.241033, 0.249685, 0.257367, 0.271132, 0.295932, 0.330165, 0.38678, 0.481578, 0.639574, 0.902901", \
-            "0.258755, 0.267406, 0.275088, 0.288852, 0.313652, 0.347885, 0.4045, 0.499298, 0.657294, 0.920622", \
-            "0.274412, 0.283062, 0.290744, 0.304507, 0.329307, 0.363539, 0.420154, 0.514952, 0.672948, 0.936276", \
-            "0.288482, 0.297132, 0.304813, 0.318575, 0.343374, 0.377606, 0.434222, 0.529019, 0.687016, 0.950343", \
-            "0.3131, 0.321748, 0.329427, 0.343186, 0.367982, 0.402215, 0.45883, 0.553628, 0.711624, 0.974952", \
-            "0.334244, 0.34289, 0.350567, 0.364322, 0.389117, 0.423349, 0.479965, 0.574763, 0.732759, 0.996086", \
-            "0.352857, 0.3615, 0.369175, 0.382926, 0.407719, 0.441951, 0.498567, 0.593364, 0.751361, 1.01469", \
-            "0.369509, 0.378149, 0.385821, 0.399568, 0.424358, 0.458591, 0.515206, 0.610004, 0.768, 1.03133", \
-            "0.384582, 0.39322, 0.40089, 0.414632, 0.439419, 0.473652, 0.530267, 0.625065, 0.783061, 1.04639", \
-            "0.411018, 0.419649, 0.427313, 0.441046, 0.465827, 0.50006, 0.556675, 0.651473, 0.809469, 1.0728", \
-            "0.433628, 0.442253, 0.449911, 0.463634, 0.488409, 0.522642, 0.579257, 0.674055, 0.832051, 1.09538", \
-            "0.453307, 0.461925, 0.469577, 0.483289, 0.508058, 0.542291, 0.598906, 0.693704, 0.8517, 1.11503", \
-            "0.470645, 0.479256, 0.486902, 0.500603, 0.525366, 0.559598, 0.616214, 0.711012, 0.869008, 1.13234" \
+            "0.160811, 0.165137, 0.169136, 0.176476, 0.18953, 0.214209, 0.248583, 0.305433, 0.400623, 0.559273, 0.823691", \
+            "0.171195, 0.175515, 0.179507, 0.186835, 0.199869, 0.224548, 0.258923, 0.315772, 0.410963, 0.569613, 0.834031", \
+            "0.180321, 0.184635, 0.188623, 0.195943, 0.208963, 0.233642, 0.268016, 0.324866, 0.420056, 0.578707, 0.843124", \
+            "0.196049, 0.200356, 0.204337, 0.211644, 0.224643, 0.249322, 0.283696, 0.340546, 0.435736, 0.594387, 0.858804", \
+            "0.209403, 0.213704, 0.217679, 0.224976, 0.237959, 0.262638, 0.297012, 0.353862, 0.449053, 0.607703, 0.87212", \
+            "0.221211, 0.225507, 0.229478, 0.236767, 0.249737, 0.274416, 0.30879, 0.36564, 0.46083, 0.619481, 0.883898", \
+            "0.241705, 0.245993, 0.249957, 0.257233, 0.270182, 0.294861, 0.329235, 0.386085, 0.481275, 0.639926, 0.904343", \
+            "0.259228, 0.26351, 0.267468, 0.274734, 0.287667, 0.312346, 0.34672, 0.40357, 0.49876, 0.657411, 0.921828", \
+            "0.274701, 0.278978, 0.282931, 0.290189, 0.303109, 0.327788, 0.362162, 0.419012, 0.514202, 0.672852, 0.93727", \
+            "0.28861, 0.292883, 0.296832, 0.304082, 0.316991, 0.34167, 0.376045, 0.432894, 0.528085, 0.686735, 0.951152", \
+            "0.31297, 0.317236, 0.321179, 0.328417, 0.341309, 0.365988, 0.400362, 0.457212, 0.552402, 0.711053, 0.97547", \
+            "0.333938, 0.338199, 0.342137, 0.349366, 0.362245, 0.386924, 0.421298, 0.478148, 0.573338, 0.731988, 0.996406", \
+            "0.352442, 0.356699, 0.360633, 0.367855, 0.380724, 0.405403, 0.439777, 0.496627, 0.591817, 0.750468, 1.01488", \
+            "0.369042, 0.373295, 0.377227, 0.384444, 0.397304, 0.421983, 0.456358, 0.513207, 0.608398, 0.767048, 1.03147", \
+            "0.384113, 0.388364, 0.392293, 0.399506, 0.41236, 0.437039, 0.471414, 0.528263, 0.623454, 0.782104, 1.04652", \
+            "0.410664, 0.414912, 0.418838, 0.426045, 0.438891, 0.46357, 0.497944, 0.554794, 0.649984, 0.808635, 1.07305", \
+            "0.433521, 0.437767, 0.441692, 0.448896, 0.461738, 0.486417, 0.520792, 0.577641, 0.672832, 0.831482, 1.0959", \
+            "0.453551, 0.457796, 0.46172, 0.468924, 0.481766, 0.506445, 0.540819, 0.597669, 0.692859, 0.851509, 1.11593", \
+            "0.471325, 0.475571, 0.479496, 0.486701, 0.499544, 0.524223, 0.558597, 0.615447, 0.710637, 0.869288, 1.13371" \
           );
         }
-        fall_transition (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_transition (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0150114, 0.0234888, 0.0310859, 0.0464128, 0.0780743, 0.123359, 0.199757, 0.328152, 0.542143, 0.898795", \
-            "0.0150125, 0.0234905, 0.0310878, 0.0464145, 0.0780754, 0.12336, 0.199757, 0.328152, 0.542143, 0.898795", \
-            "0.0150133, 0.0234918, 0.0310893, 0.0464158, 0.0780763, 0.12336, 0.199757, 0.328152, 0.542143, 0.898795", \
-            "0.0150145, 0.0234937, 0.0310915, 0.0464176, 0.0780776, 0.123361, 0.199757, 0.328152, 0.542143, 0.898795", \
-            "0.015016, 0.023496, 0.0310941, 0.0464199, 0.0780792, 0.123362, 0.199757, 0.328152, 0.542143, 0.898795", \
-            "0.0150169, 0.0234972, 0.0310955, 0.0464211, 0.07808, 0.123362, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150173, 0.0234978, 0.0310962, 0.0464217, 0.0780804, 0.123362, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150176, 0.023498, 0.0310964, 0.0464218, 0.0780805, 0.123362, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150174, 0.0234973, 0.0310954, 0.0464209, 0.0780799, 0.123362, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150169, 0.023496, 0.0310938, 0.0464195, 0.0780789, 0.123362, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150162, 0.0234943, 0.0310917, 0.0464176, 0.0780775, 0.123361, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150145, 0.0234901, 0.0310864, 0.046413, 0.0780743, 0.12336, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150127, 0.0234853, 0.0310803, 0.0464076, 0.0780704, 0.123358, 0.199758, 0.328152, 0.542143, 0.898795", \
-            "0.0150108, 0.02348, 0.0310736, 0.0464016, 0.0780662, 0.123356, 0.199758, 0.328153, 0.542143, 0.898795", \
-            "0.0150091, 0.0234745, 0.0310665, 0.0463953, 0.0780617, 0.123354, 0.199758, 0.328153, 0.542144, 0.898795", \
-            "0.0150075, 0.0234689, 0.0310592, 0.0463888, 0.078057, 0.123352, 0.199759, 0.328153, 0.542144, 0.898795", \
-            "0.0150052, 0.0234575, 0.031044, 0.0463751, 0.0780473, 0.123348, 0.199759, 0.328153, 0.542144, 0.898795", \
-            "0.015004, 0.0234463, 0.0310287, 0.0463612, 0.0780372, 0.123343, 0.19976, 0.328154, 0.542144, 0.898796", \
-            "0.0150041, 0.0234354, 0.0310134, 0.0463471, 0.0780271, 0.123339, 0.199761, 0.328154, 0.542144, 0.898796", \
-            "0.0150057, 0.0234251, 0.0309982, 0.046333, 0.0780169, 0.123335, 0.199762, 0.328155, 0.542145, 0.898796" \
+            "0.0150462, 0.0191401, 0.0229249, 0.0304131, 0.045872, 0.0778338, 0.123573, 0.20026, 0.328696, 0.542758, 0.899526", \
+            "0.0150225, 0.01911, 0.0228895, 0.0303811, 0.0458461, 0.0778184, 0.12357, 0.20026, 0.328696, 0.542758, 0.899526", \
+            "0.0150052, 0.0190879, 0.0228637, 0.0303577, 0.0458272, 0.0778073, 0.123569, 0.20026, 0.328696, 0.542758, 0.899526", \
+            "0.0149791, 0.0190546, 0.0228249, 0.0303227, 0.0457989, 0.0777907, 0.123566, 0.20026, 0.328696, 0.542758, 0.899526", \
+            "0.0149593, 0.0190292, 0.0227955, 0.0302962, 0.0457775, 0.0777782, 0.123564, 0.20026, 0.328696, 0.542758, 0.899526", \
+            "0.0149431, 0.0190084, 0.0227714, 0.0302744, 0.0457599, 0.077768, 0.123563, 0.20026, 0.328697, 0.542758, 0.899526", \
+            "0.0149176, 0.0189753, 0.0227331, 0.0302398, 0.045732, 0.0777519, 0.123561, 0.20026, 0.328697, 0.542758, 0.899526", \
+            "0.0148982, 0.0189497, 0.0227035, 0.030213, 0.0457104, 0.0777394, 0.12356, 0.20026, 0.328697, 0.542758, 0.899526", \
+            "0.0148831, 0.0189293, 0.0226798, 0.0301914, 0.0456929, 0.0777294, 0.12356, 0.20026, 0.328697, 0.542758, 0.899526", \
+            "0.0148711, 0.0189127, 0.0226604, 0.0301736, 0.0456784, 0.0777212, 0.123559, 0.200261, 0.328697, 0.542758, 0.899526", \
+            "0.0148546, 0.0188881, 0.0226311, 0.0301466, 0.0456563, 0.0777087, 0.123559, 0.200261, 0.328697, 0.542758, 0.899526", \
+            "0.0148458, 0.0188723, 0.0226112, 0.0301279, 0.0456407, 0.0777, 0.12356, 0.200262, 0.328698, 0.542758, 0.899526", \
+            "0.014843, 0.0188632, 0.0225986, 0.0301154, 0.04563, 0.0776941, 0.12356, 0.200263, 0.328698, 0.542759, 0.899527", \
+            "0.0148453, 0.0188596, 0.0225917, 0.0301079, 0.0456231, 0.0776903, 0.123562, 0.200264, 0.328699, 0.542759, 0.899527", \
+            "0.0148522, 0.0188608, 0.0225896, 0.0301045, 0.0456194, 0.0776884, 0.123563, 0.200265, 0.328699, 0.542759, 0.899527", \
+            "0.0148776, 0.0188752, 0.0225977, 0.0301082, 0.0456198, 0.077689, 0.123568, 0.200268, 0.328701, 0.54276, 0.899528", \
+            "0.014917, 0.0189035, 0.0226194, 0.0301233, 0.0456287, 0.0776944, 0.123573, 0.200271, 0.328703, 0.542762, 0.899528", \
+            "0.0149688, 0.0189438, 0.0226526, 0.030148, 0.0456449, 0.0777039, 0.123579, 0.200275, 0.328706, 0.542763, 0.899529", \
+            "0.0150319, 0.0189948, 0.0226961, 0.0301812, 0.0456672, 0.077717, 0.123587, 0.200279, 0.328708, 0.542765, 0.89953" \
           );
         }
       }
@@ -202,108 +198,104 @@ library (busarc_tt) {
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_rise (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.122659, 0.136461, 0.148384, 0.169243, 0.204691, 0.248179, 0.319433, 0.438742, 0.63759, 0.969003", \
-            "0.12722, 0.141022, 0.152944, 0.173803, 0.20925, 0.252738, 0.323992, 0.443301, 0.642149, 0.973562", \
-            "0.131608, 0.14541, 0.157332, 0.17819, 0.213636, 0.257124, 0.328378, 0.447687, 0.646535, 0.977949", \
-            "0.139926, 0.153728, 0.165649, 0.186507, 0.221952, 0.265439, 0.336693, 0.456002, 0.65485, 0.986264", \
-            "0.15505, 0.16885, 0.180771, 0.201627, 0.237069, 0.280556, 0.35181, 0.471118, 0.669966, 1.00138", \
-            "0.168484, 0.182284, 0.194204, 0.215058, 0.250498, 0.293983, 0.365237, 0.484546, 0.683394, 1.01481", \
-            "0.180696, 0.194494, 0.206413, 0.227266, 0.262703, 0.306188, 0.377441, 0.49675, 0.695598, 1.02701", \
-            "0.202395, 0.216191, 0.228108, 0.248958, 0.28439, 0.327872, 0.399126, 0.518435, 0.717283, 1.0487", \
-            "0.221256, 0.235051, 0.246966, 0.267813, 0.30324, 0.34672, 0.417974, 0.537283, 0.736131, 1.06754", \
-            "0.238019, 0.251812, 0.263726, 0.28457, 0.319992, 0.363469, 0.434723, 0.554032, 0.75288, 1.08429", \
-            "0.253104, 0.266894, 0.278806, 0.299647, 0.335064, 0.37854, 0.449794, 0.569102, 0.767951, 1.09936", \
-            "0.279404, 0.293191, 0.3051, 0.325935, 0.361341, 0.404813, 0.476067, 0.595376, 0.794224, 1.12564", \
-            "0.301777, 0.31556, 0.327465, 0.348294, 0.383691, 0.427158, 0.498412, 0.617721, 0.816569, 1.14798", \
-            "0.321208, 0.334987, 0.346889, 0.367712, 0.403099, 0.446562, 0.517816, 0.637125, 0.835973, 1.16739", \
-            "0.338319, 0.352094, 0.363993, 0.38481, 0.420186, 0.463646, 0.534899, 0.654208, 0.853056, 1.18447", \
-            "0.353539, 0.36731, 0.379205, 0.400016, 0.435383, 0.478838, 0.550092, 0.6694, 0.868249, 1.19966", \
-            "0.379471, 0.393234, 0.405122, 0.425922, 0.461268, 0.504715, 0.575969, 0.695278, 0.894126, 1.22554", \
-            "0.400707, 0.414462, 0.426344, 0.447132, 0.482458, 0.525897, 0.597151, 0.71646, 0.915308, 1.24672", \
-            "0.418306, 0.432054, 0.443929, 0.464705, 0.50001, 0.543442, 0.614696, 0.734004, 0.932853, 1.26427", \
-            "0.432981, 0.446721, 0.458589, 0.479353, 0.514639, 0.558062, 0.629316, 0.748625, 0.947473, 1.27889" \
+            "0.123053, 0.130044, 0.136444, 0.148084, 0.168541, 0.20347, 0.24698, 0.318626, 0.438592, 0.638536, 0.971774", \
+            "0.132102, 0.139088, 0.145483, 0.157114, 0.177557, 0.212461, 0.255963, 0.327609, 0.447575, 0.647518, 0.980757", \
+            "0.140497, 0.147479, 0.153871, 0.165496, 0.185927, 0.220813, 0.26431, 0.335956, 0.455922, 0.655865, 0.989104", \
+            "0.155723, 0.162699, 0.169086, 0.180701, 0.201116, 0.235973, 0.279462, 0.351109, 0.471075, 0.671018, 1.00426", \
+            "0.169216, 0.176188, 0.182571, 0.194179, 0.214582, 0.249417, 0.2929, 0.364546, 0.484512, 0.684456, 1.01769", \
+            "0.181461, 0.188429, 0.194809, 0.206411, 0.226803, 0.26162, 0.305099, 0.376745, 0.496711, 0.696654, 1.02989", \
+            "0.203181, 0.210144, 0.216518, 0.228111, 0.248486, 0.283275, 0.326746, 0.398392, 0.518358, 0.718302, 1.05154", \
+            "0.222034, 0.228992, 0.235362, 0.246948, 0.267309, 0.302075, 0.345541, 0.417187, 0.537153, 0.737096, 1.07033", \
+            "0.238775, 0.245729, 0.252096, 0.263675, 0.284025, 0.318773, 0.362233, 0.433879, 0.553845, 0.753789, 1.08703", \
+            "0.25383, 0.260781, 0.267145, 0.278718, 0.29906, 0.333791, 0.377248, 0.448894, 0.56886, 0.768803, 1.10204", \
+            "0.280069, 0.287015, 0.293374, 0.304939, 0.325265, 0.359971, 0.403422, 0.475068, 0.595034, 0.794977, 1.12822", \
+            "0.302384, 0.309327, 0.315682, 0.327241, 0.347556, 0.382242, 0.425688, 0.497334, 0.6173, 0.817243, 1.15048", \
+            "0.321769, 0.328708, 0.335061, 0.346614, 0.36692, 0.401591, 0.445033, 0.51668, 0.636645, 0.836589, 1.16983", \
+            "0.338844, 0.345781, 0.352131, 0.363681, 0.383979, 0.418638, 0.462078, 0.533724, 0.65369, 0.853633, 1.18687", \
+            "0.354039, 0.360974, 0.367322, 0.378868, 0.399162, 0.433811, 0.477248, 0.548895, 0.668861, 0.868804, 1.20204", \
+            "0.379952, 0.386884, 0.39323, 0.404772, 0.425058, 0.459694, 0.503129, 0.574775, 0.694741, 0.894684, 1.22792", \
+            "0.401205, 0.408136, 0.414481, 0.426021, 0.446303, 0.480932, 0.524365, 0.596011, 0.715977, 0.915921, 1.24916", \
+            "0.418853, 0.425784, 0.432128, 0.443667, 0.463948, 0.498575, 0.542007, 0.613654, 0.73362, 0.933563, 1.2668", \
+            "0.433603, 0.440534, 0.446879, 0.458418, 0.4787, 0.513329, 0.556761, 0.628408, 0.748374, 0.948317, 1.28156" \
           );
         }
-        rise_transition (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_transition (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0248061, 0.0382616, 0.0498842, 0.0702849, 0.110662, 0.169252, 0.26926, 0.441118, 0.729196, 1.20932", \
-            "0.0248056, 0.0382609, 0.0498833, 0.0702837, 0.110661, 0.169251, 0.269259, 0.441118, 0.729196, 1.20932", \
-            "0.0248051, 0.0382601, 0.0498823, 0.0702825, 0.11066, 0.16925, 0.269259, 0.441118, 0.729196, 1.20932", \
-            "0.0248042, 0.0382587, 0.0498805, 0.07028, 0.110658, 0.169249, 0.269258, 0.441118, 0.729196, 1.20932", \
-            "0.0248024, 0.0382559, 0.0498768, 0.0702752, 0.110654, 0.169246, 0.269257, 0.441118, 0.729196, 1.20932", \
-            "0.0248006, 0.0382532, 0.0498732, 0.0702705, 0.11065, 0.169243, 0.269255, 0.441118, 0.729196, 1.20932", \
-            "0.0247989, 0.0382504, 0.0498696, 0.0702659, 0.110646, 0.16924, 0.269254, 0.441118, 0.729196, 1.20932", \
-            "0.0247955, 0.038245, 0.0498625, 0.0702566, 0.110639, 0.169235, 0.269251, 0.441119, 0.729196, 1.20932", \
-            "0.0247922, 0.0382397, 0.0498555, 0.0702474, 0.110631, 0.169229, 0.269248, 0.441119, 0.729196, 1.20932", \
-            "0.024789, 0.0382344, 0.0498485, 0.0702382, 0.110624, 0.169223, 0.269245, 0.441119, 0.729196, 1.20932", \
-            "0.0247858, 0.0382292, 0.0498416, 0.0702291, 0.110616, 0.169218, 0.269243, 0.441119, 0.729196, 1.20932", \
-            "0.0247797, 0.0382189, 0.0498278, 0.0702109, 0.110601, 0.169207, 0.269237, 0.441119, 0.729196, 1.20932", \
-            "0.0247739, 0.0382089, 0.0498143, 0.070193, 0.110586, 0.169196, 0.269232, 0.441119, 0.729196, 1.20932", \
-            "0.0247684, 0.038199, 0.0498009, 0.0701751, 0.110572, 0.169185, 0.269227, 0.441119, 0.729196, 1.20932", \
-            "0.0247631, 0.0381893, 0.0497876, 0.0701574, 0.110557, 0.169174, 0.269221, 0.441119, 0.729196, 1.20932", \
-            "0.0247581, 0.0381797, 0.0497744, 0.0701398, 0.110542, 0.169163, 0.269216, 0.441119, 0.729196, 1.20932", \
-            "0.0247489, 0.0381612, 0.0497486, 0.0701049, 0.110513, 0.169142, 0.269206, 0.441119, 0.729196, 1.20932", \
-            "0.0247409, 0.0381434, 0.0497232, 0.0700705, 0.110485, 0.169121, 0.269195, 0.44112, 0.729196, 1.20932", \
-            "0.0247338, 0.0381262, 0.0496984, 0.0700365, 0.110457, 0.1691, 0.269185, 0.44112, 0.729197, 1.20933", \
-            "0.0247279, 0.0381098, 0.0496741, 0.070003, 0.110429, 0.169079, 0.269175, 0.44112, 0.729197, 1.20933" \
+            "0.0247521, 0.0315975, 0.0378641, 0.0492612, 0.0694845, 0.110192, 0.169126, 0.269564, 0.441797, 0.729991, 1.21031", \
+            "0.024734, 0.0315745, 0.0378365, 0.0492252, 0.0694404, 0.110157, 0.1691, 0.269552, 0.441797, 0.729991, 1.21031", \
+            "0.0247208, 0.0315576, 0.0378163, 0.0491989, 0.0694081, 0.11013, 0.169081, 0.269544, 0.441797, 0.729991, 1.21031", \
+            "0.024701, 0.0315322, 0.0377858, 0.0491591, 0.0693596, 0.110091, 0.169053, 0.269531, 0.441797, 0.729991, 1.21031", \
+            "0.024686, 0.0315129, 0.0377626, 0.0491288, 0.0693226, 0.110061, 0.169031, 0.269521, 0.441798, 0.729991, 1.21031", \
+            "0.0246738, 0.0314971, 0.0377435, 0.0491039, 0.0692922, 0.110036, 0.169013, 0.269514, 0.441798, 0.729991, 1.21031", \
+            "0.0246546, 0.031472, 0.0377131, 0.049064, 0.0692434, 0.109997, 0.168985, 0.269501, 0.441798, 0.729991, 1.21031", \
+            "0.0246401, 0.0314527, 0.0376895, 0.0490327, 0.0692052, 0.109966, 0.168962, 0.269491, 0.441798, 0.729991, 1.21031", \
+            "0.0246289, 0.0314374, 0.0376705, 0.0490073, 0.0691739, 0.10994, 0.168944, 0.269483, 0.441798, 0.729991, 1.21031", \
+            "0.0246201, 0.0314249, 0.0376549, 0.0489861, 0.0691478, 0.109919, 0.168929, 0.269477, 0.441798, 0.729991, 1.21031", \
+            "0.0246082, 0.0314067, 0.0376313, 0.0489532, 0.0691067, 0.109885, 0.168904, 0.269466, 0.441798, 0.729991, 1.21031", \
+            "0.0246023, 0.0313952, 0.0376153, 0.0489296, 0.0690763, 0.10986, 0.168886, 0.269459, 0.441799, 0.729992, 1.21031", \
+            "0.0246012, 0.031389, 0.037605, 0.0489128, 0.0690538, 0.109841, 0.168873, 0.269453, 0.441799, 0.729992, 1.21031", \
+            "0.024604, 0.031387, 0.0375994, 0.0489015, 0.0690374, 0.109827, 0.168863, 0.269449, 0.4418, 0.729992, 1.21031", \
+            "0.0246104, 0.0313887, 0.0375977, 0.0488947, 0.0690261, 0.109817, 0.168855, 0.269446, 0.441801, 0.729993, 1.21031", \
+            "0.0246327, 0.0314016, 0.0376042, 0.0488922, 0.0690154, 0.109807, 0.168847, 0.269444, 0.441802, 0.729994, 1.21031", \
+            "0.0246661, 0.0314255, 0.0376219, 0.0489019, 0.0690176, 0.109806, 0.168846, 0.269444, 0.441805, 0.729995, 1.21032", \
+            "0.0247097, 0.031459, 0.0376492, 0.0489217, 0.0690302, 0.109813, 0.168851, 0.269448, 0.441807, 0.729997, 1.21032", \
+            "0.0247627, 0.0315011, 0.0376849, 0.0489501, 0.0690514, 0.109827, 0.16886, 0.269453, 0.44181, 0.729998, 1.21032" \
           );
         }
-        cell_fall (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_fall (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.136591, 0.152663, 0.166106, 0.188834, 0.225733, 0.267679, 0.326029, 0.420784, 0.578708, 0.841915", \
-            "0.140792, 0.156885, 0.170345, 0.193101, 0.230048, 0.272048, 0.330439, 0.425194, 0.583118, 0.846325", \
-            "0.144876, 0.160985, 0.174459, 0.197239, 0.234223, 0.276266, 0.334691, 0.429446, 0.58737, 0.850577", \
-            "0.152732, 0.168867, 0.182363, 0.205179, 0.242223, 0.284334, 0.342813, 0.437568, 0.595492, 0.858699", \
-            "0.167376, 0.183548, 0.197075, 0.219944, 0.257074, 0.299282, 0.35784, 0.452594, 0.610519, 0.873726", \
-            "0.180736, 0.196935, 0.210484, 0.233391, 0.270581, 0.312859, 0.371474, 0.466229, 0.624153, 0.88736", \
-            "0.193133, 0.209353, 0.222919, 0.245855, 0.283093, 0.325424, 0.384084, 0.478839, 0.636763, 0.89997", \
-            "0.21568, 0.23193, 0.245521, 0.268499, 0.305806, 0.348216, 0.406943, 0.501697, 0.659622, 0.922829", \
-            "0.235744, 0.252015, 0.265623, 0.288631, 0.325984, 0.368448, 0.427221, 0.521976, 0.6799, 0.943107", \
-            "0.253894, 0.270178, 0.283799, 0.306826, 0.344213, 0.386713, 0.445519, 0.540274, 0.698198, 0.961405", \
-            "0.270454, 0.286748, 0.300377, 0.323418, 0.360827, 0.403353, 0.462181, 0.556936, 0.71486, 0.978067", \
-            "0.299802, 0.316106, 0.329743, 0.352798, 0.39023, 0.432781, 0.491632, 0.586386, 0.744311, 1.00752", \
-            "0.325208, 0.341512, 0.35515, 0.378206, 0.415639, 0.458192, 0.517044, 0.611798, 0.769722, 1.03293", \
-            "0.347591, 0.363889, 0.377522, 0.400569, 0.437989, 0.480526, 0.539364, 0.634118, 0.792043, 1.05525", \
-            "0.367548, 0.383835, 0.397458, 0.42049, 0.457884, 0.500393, 0.559205, 0.65396, 0.811884, 1.07509", \
-            "0.385501, 0.401773, 0.415384, 0.438395, 0.475754, 0.518223, 0.577002, 0.671756, 0.82968, 1.09289", \
-            "0.416572, 0.432805, 0.446383, 0.469337, 0.506606, 0.548972, 0.607662, 0.702417, 0.860341, 1.12355", \
-            "0.442546, 0.45873, 0.472266, 0.495151, 0.532307, 0.574544, 0.633126, 0.727881, 0.885805, 1.14901", \
-            "0.464531, 0.480658, 0.494147, 0.516951, 0.553976, 0.596065, 0.654527, 0.749281, 0.907206, 1.17041", \
-            "0.483283, 0.499346, 0.512782, 0.535498, 0.572378, 0.614302, 0.672635, 0.76739, 0.925314, 1.18852" \
+            "0.136073, 0.145029, 0.152959, 0.166862, 0.190074, 0.227244, 0.268973, 0.3268, 0.421184, 0.57849, 0.840668", \
+            "0.144418, 0.153357, 0.161271, 0.175146, 0.198313, 0.235408, 0.277055, 0.334825, 0.429209, 0.586516, 0.848694", \
+            "0.152376, 0.161302, 0.169206, 0.183061, 0.206196, 0.24324, 0.284829, 0.342561, 0.436945, 0.594252, 0.85643", \
+            "0.16726, 0.176169, 0.184057, 0.197885, 0.220975, 0.257946, 0.299453, 0.357132, 0.451516, 0.608823, 0.871001", \
+            "0.180868, 0.189764, 0.197641, 0.211451, 0.234508, 0.271428, 0.312879, 0.370522, 0.464906, 0.622212, 0.88439", \
+            "0.193505, 0.202392, 0.210261, 0.224056, 0.247089, 0.283971, 0.325378, 0.382994, 0.477378, 0.634684, 0.896862", \
+            "0.216488, 0.225363, 0.23322, 0.246995, 0.269995, 0.306823, 0.348169, 0.405747, 0.500131, 0.657438, 0.919616", \
+            "0.236926, 0.245792, 0.253642, 0.267404, 0.290383, 0.327177, 0.368486, 0.42604, 0.520424, 0.677731, 0.939909", \
+            "0.255387, 0.264247, 0.272093, 0.285848, 0.308813, 0.345587, 0.386873, 0.444413, 0.538797, 0.696104, 0.958282", \
+            "0.272202, 0.28106, 0.288904, 0.302654, 0.325613, 0.362376, 0.403649, 0.461181, 0.555566, 0.712872, 0.97505", \
+            "0.301915, 0.310772, 0.318616, 0.332365, 0.355323, 0.392084, 0.433356, 0.490887, 0.585271, 0.742578, 1.00476", \
+            "0.327521, 0.336383, 0.34423, 0.357987, 0.380956, 0.417735, 0.459027, 0.516571, 0.610955, 0.768262, 1.03044", \
+            "0.349972, 0.358842, 0.366696, 0.380465, 0.403454, 0.440265, 0.481593, 0.539159, 0.633543, 0.79085, 1.05303", \
+            "0.369887, 0.378767, 0.38663, 0.400414, 0.42343, 0.460284, 0.50166, 0.559256, 0.65364, 0.810947, 1.07312", \
+            "0.387703, 0.396596, 0.40447, 0.418273, 0.441321, 0.478226, 0.519659, 0.577291, 0.671675, 0.828982, 1.09116", \
+            "0.418268, 0.42719, 0.43509, 0.448939, 0.472063, 0.50909, 0.55066, 0.608379, 0.702763, 0.86007, 1.12225", \
+            "0.443485, 0.452441, 0.460371, 0.474273, 0.497485, 0.534653, 0.576381, 0.634206, 0.72859, 0.885897, 1.14807", \
+            "0.464512, 0.473505, 0.481468, 0.495428, 0.518737, 0.556061, 0.597963, 0.65591, 0.750294, 0.9076, 1.16978", \
+            "0.482141, 0.491174, 0.499173, 0.513195, 0.536608, 0.574098, 0.616187, 0.674268, 0.768652, 0.925959, 1.18814" \
           );
         }
-        fall_transition (delay_template_20x10) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_transition (delay_template_19x11) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0314137, 0.0439764, 0.054484, 0.0722489, 0.101216, 0.140738, 0.210238, 0.332478, 0.544344, 0.901832", \
-            "0.0314546, 0.0440331, 0.054554, 0.0723415, 0.101336, 0.14084, 0.210314, 0.33252, 0.544344, 0.901832", \
-            "0.0314877, 0.0440789, 0.0546104, 0.072416, 0.101433, 0.140922, 0.210376, 0.332553, 0.544344, 0.901832", \
-            "0.0315414, 0.044152, 0.0547002, 0.0725341, 0.101587, 0.141052, 0.210474, 0.332607, 0.544345, 0.901832", \
-            "0.0316234, 0.0442605, 0.0548317, 0.0727054, 0.101809, 0.14124, 0.210616, 0.332686, 0.544345, 0.901832", \
-            "0.0316891, 0.0443431, 0.0549298, 0.0728309, 0.101971, 0.141377, 0.210719, 0.332744, 0.544346, 0.901833", \
-            "0.0317476, 0.0444124, 0.05501, 0.0729314, 0.102099, 0.141485, 0.210801, 0.332789, 0.544347, 0.901833", \
-            "0.0318569, 0.0445308, 0.0551411, 0.0730886, 0.102295, 0.14165, 0.210924, 0.332859, 0.54435, 0.901835", \
-            "0.0319656, 0.0446361, 0.0552504, 0.0732108, 0.102439, 0.14177, 0.211014, 0.33291, 0.544354, 0.901837", \
-            "0.0320804, 0.0447375, 0.0553492, 0.0733131, 0.102552, 0.141862, 0.211083, 0.33295, 0.544359, 0.901841", \
-            "0.0322044, 0.0448394, 0.0554431, 0.0734029, 0.102644, 0.141936, 0.211137, 0.332982, 0.544365, 0.901844", \
-            "0.0324867, 0.0450557, 0.0556296, 0.0735628, 0.102786, 0.142046, 0.211215, 0.333029, 0.544381, 0.901854", \
-            "0.0328206, 0.0452978, 0.0558266, 0.073713, 0.102895, 0.142126, 0.211269, 0.333063, 0.544401, 0.901866", \
-            "0.0332097, 0.0455726, 0.0560428, 0.0738653, 0.102987, 0.142188, 0.211308, 0.333089, 0.544425, 0.90188", \
-            "0.0336549, 0.0458837, 0.0562833, 0.0740267, 0.103072, 0.142241, 0.211339, 0.333112, 0.544454, 0.901898", \
-            "0.0341559, 0.0462329, 0.056551, 0.0742017, 0.103156, 0.14229, 0.211365, 0.333132, 0.544487, 0.901918", \
-            "0.0353202, 0.0470496, 0.0571756, 0.0746037, 0.103337, 0.142391, 0.211416, 0.333175, 0.544566, 0.901965", \
-            "0.0366884, 0.0480242, 0.057925, 0.075087, 0.103554, 0.142511, 0.211475, 0.333227, 0.544662, 0.902023", \
-            "0.0382422, 0.049153, 0.0588017, 0.0756596, 0.103819, 0.142662, 0.211553, 0.333294, 0.544775, 0.902092", \
-            "0.0399623, 0.0504291, 0.0598046, 0.0763259, 0.104143, 0.142852, 0.211655, 0.333379, 0.544905, 0.90217" \
+            "0.0318682, 0.0386652, 0.0446837, 0.0552345, 0.0728512, 0.101285, 0.14061, 0.210115, 0.332754, 0.545638, 0.904356", \
+            "0.0318064, 0.0385897, 0.044596, 0.0551257, 0.0727072, 0.101103, 0.140458, 0.210002, 0.332695, 0.545639, 0.904356", \
+            "0.0317649, 0.0385383, 0.0445361, 0.0550508, 0.0726075, 0.100978, 0.140352, 0.209924, 0.332655, 0.545639, 0.904356", \
+            "0.0317111, 0.0384697, 0.0444547, 0.0549476, 0.0724688, 0.100803, 0.140205, 0.209816, 0.3326, 0.545639, 0.904356", \
+            "0.0316801, 0.0384272, 0.0444026, 0.0548793, 0.0723746, 0.100683, 0.140105, 0.209742, 0.332562, 0.54564, 0.904357", \
+            "0.0316641, 0.0384012, 0.0443685, 0.054832, 0.0723067, 0.100595, 0.14003, 0.209687, 0.332534, 0.545641, 0.904357", \
+            "0.0316646, 0.0383837, 0.0443371, 0.054779, 0.0722216, 0.100479, 0.139932, 0.209614, 0.332498, 0.545644, 0.904359", \
+            "0.0316993, 0.038401, 0.0443419, 0.0547655, 0.0721832, 0.100417, 0.139878, 0.209573, 0.332479, 0.545647, 0.904361", \
+            "0.0317623, 0.0384462, 0.0443748, 0.0547816, 0.0721782, 0.100392, 0.139854, 0.209555, 0.332471, 0.545652, 0.904364", \
+            "0.0318503, 0.0385152, 0.0444313, 0.0548217, 0.0721995, 0.100397, 0.139854, 0.209553, 0.332472, 0.545658, 0.904368", \
+            "0.0320935, 0.0387162, 0.0446051, 0.0549619, 0.0723047, 0.100471, 0.139907, 0.209588, 0.332495, 0.545672, 0.904376", \
+            "0.0324178, 0.0389913, 0.0448495, 0.0551697, 0.0724778, 0.100614, 0.140015, 0.209663, 0.332538, 0.54569, 0.904387", \
+            "0.0328163, 0.0393337, 0.045157, 0.0554362, 0.0727074, 0.100811, 0.140166, 0.209768, 0.332599, 0.545713, 0.904401", \
+            "0.0332836, 0.0397381, 0.0455223, 0.0557557, 0.0729866, 0.101056, 0.140354, 0.209899, 0.332674, 0.545739, 0.904416", \
+            "0.0338152, 0.0402007, 0.0459416, 0.0561242, 0.0733105, 0.101342, 0.140575, 0.210054, 0.332762, 0.545769, 0.904435", \
+            "0.0350544, 0.0412863, 0.0469293, 0.0569958, 0.0740791, 0.102024, 0.141102, 0.210424, 0.332974, 0.545841, 0.904478", \
+            "0.0365034, 0.0425662, 0.0480987, 0.0580313, 0.0749928, 0.102835, 0.14173, 0.210866, 0.333229, 0.545929, 0.904531", \
+            "0.038135, 0.044019, 0.0494316, 0.0592154, 0.0760372, 0.103761, 0.142449, 0.211372, 0.333524, 0.546033, 0.904594", \
+            "0.0399244, 0.0456254, 0.0509117, 0.0605349, 0.0772011, 0.104794, 0.143251, 0.21194, 0.333857, 0.546152, 0.904666" \
           );
         }
       }

@@ -1,6 +1,6 @@
 # BUSARC
 
-BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few ngspice runs. Each arc edge is reduced to the basic stage of the PRACTICS paper (section 3, Access time models): an intrinsic delay, then a driver seen as an equivalent resistance R0 shunted by an intrinsic capacitance Cp. The stage is fitted to eight anchor runs per deck family, predicts the full clock-to-Q delay and transition tables, and is proven against direct transistor-level runs at every written point before the arc reaches a Liberty file. The method and its measured errors are in `doc/method.md`.
+BUSARC characterises the output arcs of IHP SG13G2 sequential cells from a few ngspice runs. Each arc edge is reduced to the basic stage of the PRACTICS paper (section 3, Access time models): an intrinsic delay, then a driver seen as an equivalent resistance R0 shunted by an intrinsic capacitance Cp. The stage is fitted to nine anchor runs per deck family (seventeen for a family whose output edge follows a slow input), predicts the full clock-to-Q delay and transition tables, and is proven against direct transistor-level runs at every written point before the arc reaches a Liberty file. The method and its measured errors are in `doc/method.md`.
 
 ## Quick start
 
@@ -23,7 +23,7 @@ The first command builds `busarc` and characterises sg13g2_dfrbp_1 at tt on all 
 | sg13g2_slgcp_1 | clock gate, latch_posedge_precontrol | CLK to GCLK | combinational | `decks/toggle.sp` |
 | sg13g2_lgcp_1 | clock gate, latch_posedge | CLK to GCLK | combinational | `decks/toggle.sp` |
 
-Pins, functions, side states and deck families are data in `cells/sg13g2.toml`, where no cell, family, pin, output, arc, side state or between point may stand twice. The kit's subcircuit of a cell must have exactly the table's pins plus VDD and VSS as ports, in any order. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner. Its operating point is the corner's own (operating_conditions `tt_1p20V_25C`, `ss_1p08V_125C` and `ff_1p32V_m40C`). An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In the release run R2, sg13g2_slgcp_1 is left out at every corner and CLK to Q of sg13g2_dfrbp_2 at ss (the stage method note, Results at the kit corners).
+Pins, functions, side states and deck families are data in `cells/sg13g2.toml`, where no cell, family, pin, output, arc, side state or between point may stand twice. The kit's subcircuit of a cell must have exactly the table's pins plus VDD and VSS as ports, in any order. Each cell is built at the three kit corners, tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C), and each corner's library takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner. Its operating point is the corner's own (operating_conditions `tt_1p20V_25C`, `ss_1p08V_125C` and `ff_1p32V_m40C`). An arc that misses the proof at a corner is left out of that corner's library and listed in `signoff/pending`, and a cell with no arc left is left out whole. In release run R7 every arc of the seven cells passes at every corner (the stage method note, Results at the kit corners).
 
 ## Commands
 
@@ -84,13 +84,13 @@ Each run writes its library, fits, errors and report into `build/staging/CORNER/
 
 ## CI and release
 
-CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all six cells. In run R2 a written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps sg13g2_dfrbp_1 whole at every corner. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone. CI also proves sg13g2_slgcp_1 whole at tt, so that a landing takes the slew-dominated branch of the stage fit. Because signoff judges every cell of its configuration at every corner, the clock gate is built in its own folder (`build/gate`), where only the pending check and signoff's rebuilt check read it.
+CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all seven cells. In run R2 a written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps sg13g2_dfrbp_1 whole at every corner. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone. CI also proves sg13g2_slgcp_1 whole at tt, so that a landing takes the slew-dominated branch of the stage fit. Because signoff judges every cell of its configuration at every corner, the clock gate is built in its own folder (`build/gate`), where only the pending check and signoff's rebuilt check read it.
 
 | Command | Cells | Corners | Proof | Sign-off |
 | --- | --- | --- | --- | --- |
 | `make test` (CI) | sg13g2_dfrbp_1 | tt, ss, ff | every written point | `signoff run signoff/busarc.toml`, variant `ci` |
 | `make test` (CI) | sg13g2_slgcp_1 | tt | every written point | the rebuilt check of the same run |
-| `make release` | all six | tt, ss, ff | every written point | `signoff run signoff/busarc.toml -D variant=release` |
+| `make release` | all seven | tt, ss, ff | every written point | `signoff run signoff/busarc.toml -D variant=release` |
 
 Both run the unit tests, the pending check at each corner, the drive check, the register design through Yosys and OpenSTA (the shift register in CI, the shift register and the whole design in the release), the sign-off and the error histograms, and print the pending list. The variant picks the cell list from `signoff/busarc.ci.toml` or `signoff/busarc.release.toml`, and a pending row that only the release can fail is narrowed to `busarc-release:`. Each cell and corner thus has one proof depth, and its pending rows read the same in CI and in the release. The release run must pass on all cores before any change to the stage, the decks or the cell table lands.
 
@@ -147,7 +147,7 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## Sign-off
 
-`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Four faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. Both are caught by the pending check, which names the arcs that the faulted fit leaves out. `tests/faults/double_cp.patch` and `tests/faults/halve_cp.patch` give the Cp cross-check twice and half the fitted Cp, and the pending check names the `cp:` rows that they raise on sg13g2_dfrbp_1 at tt. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet. signoff reads only the rows keyed by its configuration's name, so the release variant ends in SIGNOFF OPEN on the clock gate's rows while CI's variant passes on its one cell. The project's own rows (arcs left out, Cp, parts not built) are checked by `busarc pending`, and nothing is released while the list holds any row.
+`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Four faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and the pending check names the arcs that the faulted fit leaves out. `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. The refit passes its own proof, since fit and proof share the changed netlist, so signoff's arcs check, which simulates the kit's netlist, must find CLK to Q. `tests/faults/double_cp.patch` and `tests/faults/halve_cp.patch` give the Cp cross-check twice and half the fitted Cp, and the pending check names the `cp:` rows that they raise on sg13g2_dfrbp_1 at tt. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet. signoff reads only the rows keyed by its configuration's name, and none is keyed so today, so both variants must end in SIGNOFF PASS. The project's own rows (arcs left out, Cp, parts not built) are checked by `busarc pending`, and nothing is released while the list holds any row.
 
 ## CI time
 
