@@ -2,7 +2,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fmt;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
 
@@ -178,22 +178,134 @@ pub fn control(expression: &str) -> Result<Control> {
     })
 }
 
+// CLEAN CP RATIOS AT TT
+
+// Fitted Cp over the switching node per (cell, arc, edge) from a clean release
+// run at tt, kept beside the cell table as CELLTABLE_cp_tt.csv.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CpReference {
+    pub ratios: BTreeMap<(String, String, String), f64>,
+}
+
+pub const CP_REFERENCE_HEADER: &str = "cell,arc,edge,ratio";
+
+impl CpReference {
+    pub fn path_for(cell_table: &Path) -> PathBuf {
+        let stem = cell_table
+            .file_stem()
+            .map(|stem| stem.to_string_lossy().into_owned())
+            .unwrap_or_default();
+        cell_table.with_file_name(format!("{stem}_cp_tt.csv"))
+    }
+
+    // A missing table leaves every edge without a clean ratio, which the
+    // cross-check then lists; a garbled one stops the run.
+    pub fn load(path: &Path) -> Result<CpReference> {
+        if !path.exists() {
+            return Ok(CpReference::default());
+        }
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        CpReference::parse(&text, &path.display().to_string())
+    }
+
+    pub fn parse(text: &str, source: &str) -> Result<CpReference> {
+        let mut lines = text
+            .lines()
+            .enumerate()
+            .filter(|(_, line)| !line.starts_with('#'));
+        match lines.next() {
+            Some((_, line)) if line == CP_REFERENCE_HEADER => {}
+            Some((index, _)) => bail!(
+                "{source}:{}: not the header {CP_REFERENCE_HEADER}",
+                index + 1
+            ),
+            None => bail!("{source}: no header {CP_REFERENCE_HEADER}"),
+        }
+        let mut ratios = BTreeMap::new();
+        for (index, line) in lines {
+            let fields: Vec<&str> = line.split(',').collect();
+            let ratio = fields.get(3).and_then(|field| field.parse::<f64>().ok());
+            let (4, Some(ratio)) = (fields.len(), ratio.filter(|r| r.is_finite() && *r > 0.0))
+            else {
+                bail!("{source}:{}: garbled row '{line}'", index + 1);
+            };
+            let key = (
+                fields[0].to_string(),
+                fields[1].to_string(),
+                fields[2].to_string(),
+            );
+            if ratios.insert(key, ratio).is_some() {
+                bail!("{source}:{}: '{line}' repeats its arc edge", index + 1);
+            }
+        }
+        Ok(CpReference { ratios })
+    }
+
+    pub fn get(&self, cell: &str, arc: &str, edge: &str) -> Option<f64> {
+        self.ratios
+            .get(&(cell.to_string(), arc.to_string(), edge.to_string()))
+            .copied()
+    }
+}
+
 // ANCHORS
 
-// Eight fixed (slew, load) index points
-pub fn anchor_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
-    let (last_slew, last_load) = (slews - 1, loads - 1);
-    let (mid_slew, mid_load) = (slews / 2, loads / 2);
+// A slew index and a load position, where a fraction lies between two
+// entries of the load index.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct AnchorPoint {
+    pub slew: usize,
+    pub load: f64,
+}
+
+const fn point(slew: usize, load: f64) -> AnchorPoint {
+    AnchorPoint { slew, load }
+}
+
+// a quarter into the first load interval
+pub const QUARTER: f64 = 0.25;
+
+impl AnchorPoint {
+    pub fn at(&self, index_1: &[f64], index_2: &[f64]) -> (f64, f64) {
+        let below = self.load.floor() as usize;
+        let part = self.load - below as f64;
+        let load = if part == 0.0 {
+            index_2[below]
+        } else {
+            index_2[below] + part * (index_2[below + 1] - index_2[below])
+        };
+        (index_1[self.slew], load)
+    }
+}
+
+// Nine anchors of every family
+pub fn anchor_points(slews: usize, loads: usize) -> Vec<AnchorPoint> {
+    let (last_slew, last_load) = ((slews - 1), (loads - 1) as f64);
+    let (mid_slew, mid_load) = (slews / 2, (loads / 2) as f64);
     vec![
-        (0, 0),
-        (0, last_load),
-        (last_slew, 0),
-        (last_slew, last_load),
-        (mid_slew, mid_load),
-        (mid_slew, 0),
-        (0, 1),
-        (last_slew, 1),
+        point(0, 0.0),
+        point(0, last_load),
+        point(last_slew, 0.0),
+        point(last_slew, last_load),
+        point(mid_slew, mid_load),
+        point(mid_slew, 0.0),
+        point(0, 1.0),
+        point(last_slew, 1.0),
+        point(mid_slew, QUARTER),
     ]
+}
+
+// The floor of a slew-dominated family bends between the first two anchor
+// slews, so it takes every other slew at the smallest load and at the quarter.
+pub fn slew_dominated_points(slews: usize) -> Vec<AnchorPoint> {
+    let mid_slew = slews / 2;
+    let at_smallest = (1..slews - 1).filter(|&i| i != mid_slew);
+    let at_quarter = (2..slews).filter(|&i| i != mid_slew);
+    at_smallest
+        .map(|i| point(i, 0.0))
+        .chain(at_quarter.map(|i| point(i, QUARTER)))
+        .collect()
 }
 
 // CELL TABLE
@@ -1188,7 +1300,7 @@ between = [[0, 0]]
             &std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
         )
         .unwrap();
-        assert_eq!(table.cell.len(), 6);
+        assert_eq!(table.cell.len(), 7);
         let latch = table.get("sg13g2_dllrq_1").unwrap();
         assert_eq!(
             latch.latch_enable().unwrap(),
@@ -1203,19 +1315,90 @@ between = [[0, 0]]
 
     #[test]
     fn anchors_on_seven_by_seven() {
-        let points = anchor_points(7, 7);
+        let found: Vec<(usize, f64)> = anchor_points(7, 7)
+            .iter()
+            .map(|p| (p.slew, p.load))
+            .collect();
         assert_eq!(
-            points,
+            found,
             [
-                (0, 0),
-                (0, 6),
-                (6, 0),
-                (6, 6),
-                (3, 3),
-                (3, 0),
-                (0, 1),
-                (6, 1)
+                (0, 0.0),
+                (0, 6.0),
+                (6, 0.0),
+                (6, 6.0),
+                (3, 3.0),
+                (3, 0.0),
+                (0, 1.0),
+                (6, 1.0),
+                (3, 0.25)
             ]
         );
+        let extra: Vec<(usize, f64)> = slew_dominated_points(7)
+            .iter()
+            .map(|p| (p.slew, p.load))
+            .collect();
+        assert_eq!(
+            extra,
+            [
+                (1, 0.0),
+                (2, 0.0),
+                (4, 0.0),
+                (5, 0.0),
+                (2, 0.25),
+                (4, 0.25),
+                (5, 0.25),
+                (6, 0.25)
+            ]
+        );
+    }
+
+    #[test]
+    fn clean_cp_ratios_read_and_refuse() {
+        let good = "# generated\ncell,arc,edge,ratio\na,CLK->Q,rise,0.75\na,CLK->Q,fall,0.88\n";
+        let reference = CpReference::parse(good, "cp.csv").unwrap();
+        assert_eq!(reference.get("a", "CLK->Q", "rise"), Some(0.75));
+        assert_eq!(reference.get("a", "CLK->Q", "fall"), Some(0.88));
+        assert_eq!(reference.get("a", "CLK->Q_N", "rise"), None);
+        for (text, word) in [
+            ("", "cp.csv: no header"),
+            ("cell,arc,ratio\n", "cp.csv:1: not the header"),
+            ("# x\ncell,arc,ratio\n", "cp.csv:2: not the header"),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise\n",
+                "cp.csv:2: garbled row",
+            ),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise,x\n",
+                "cp.csv:2: garbled row",
+            ),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise,-1\n",
+                "cp.csv:2: garbled row",
+            ),
+            (
+                "cell,arc,edge,ratio\na,CLK->Q,rise,1\na,CLK->Q,rise,1\n",
+                "cp.csv:3: 'a,CLK->Q,rise,1' repeats",
+            ),
+        ] {
+            let error = CpReference::parse(text, "cp.csv").unwrap_err().to_string();
+            assert!(error.contains(word), "{text:?}: {error}");
+        }
+        let missing = CpReference::load(Path::new("/nonexistent/table_cp_tt.csv")).unwrap();
+        assert!(missing.ratios.is_empty());
+        assert_eq!(
+            CpReference::path_for(Path::new("cells/sg13g2.toml")),
+            Path::new("cells/sg13g2_cp_tt.csv")
+        );
+    }
+
+    #[test]
+    fn quarter_load_lies_in_the_first_interval() {
+        let (slews, loads) = ([18.6e-12, 2507.4e-12], [1e-15, 23.4e-15, 300e-15]);
+        let (s, c) = point(1, QUARTER).at(&slews, &loads);
+        assert_eq!(s, 2507.4e-12);
+        assert!((c - 6.6e-15).abs() < 1e-27, "{c:e}");
+        assert_eq!(point(0, 2.0).at(&slews, &loads), (18.6e-12, 300e-15));
+        let wide = [1e-15, 46.8e-15];
+        assert!((point(0, QUARTER).at(&slews, &wide).1 - 12.45e-15).abs() < 1e-27);
     }
 }

@@ -1,6 +1,6 @@
 use crate::cell::{CellDef, Family, Group, Timeline};
 use crate::prove;
-use crate::stage::{Anchor, Stage};
+use crate::stage::{Anchor, Form, Stage};
 use anyhow::{anyhow, bail, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -289,7 +289,9 @@ pub struct EdgeResult {
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub worst_percent: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub cp_node: Option<f64>,
+    pub cp_node: Option<NodeCp>,
+    #[serde(default)]
+    pub cp_reference: Option<f64>, // clean ratio at tt
     #[serde(default)]
     pub coarse: Vec<CoarseTable>, // per quantity, on the written grid
 }
@@ -385,7 +387,33 @@ pub struct PinCapacitance {
     pub kit: KitCapacitance,
 }
 
-pub type OutputCaps = BTreeMap<String, BTreeMap<String, f64>>; // per output: up, down, and per forced state
+// OUTPUT NODE CAPACITANCE
+pub type NodeCaps = BTreeMap<String, f64>; // up, down, and per forced state
+
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct OutputNode {
+    pub held: NodeCaps,   // stage gate held by the cell
+    pub ramped: NodeCaps, // stage gate ramped against the output
+}
+
+pub type OutputCaps = BTreeMap<String, OutputNode>; // per output
+
+// farads, in the direction of the arc edge
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct NodeCp {
+    pub held: f64,
+    pub ramped: f64,
+}
+
+// Stage form of one family, from its nine anchors
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct FamilyRule {
+    pub family: String,
+    pub arc: String, // steepest arc edge
+    pub ratio: f64,
+    pub form: Form,
+    pub anchors: usize, // per side state
+}
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct CellResult {
@@ -394,6 +422,8 @@ pub struct CellResult {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub written: BTreeMap<String, (Vec<f64>, Vec<f64>)>, // per family: written index_1, index_2
+    #[serde(default)]
+    pub rules: Vec<FamilyRule>,
     pub edges: Vec<EdgeResult>,
     pub arcs: Vec<ArcResult>,
     pub pin_caps: Vec<PinCapacitance>,
@@ -413,6 +443,7 @@ impl CellResult {
             index_1,
             index_2,
             written: BTreeMap::new(),
+            rules: Vec::new(),
             edges: Vec::new(),
             arcs: Vec::new(),
             pin_caps: Vec::new(),
