@@ -959,6 +959,20 @@ impl Template {
 mod tests {
     use super::*;
 
+    fn test_setting<'a>(
+        corner: &'a Corner,
+        netlist: &'a Netlist,
+        thresholds: &'a Thresholds,
+    ) -> Setting<'a> {
+        Setting {
+            corner,
+            netlist,
+            models: "m",
+            ngspice: "ngspice-45",
+            thresholds,
+        }
+    }
+
     fn expect() -> Expect {
         Expect {
             intrinsic_ns: 0.5,
@@ -1083,13 +1097,7 @@ mod tests {
         let netlist = crate::kit::extract_subckt(&text, &cell.name).unwrap();
         let corner = crate::kit::kit_corner("tt").unwrap();
         let thresholds = kit_thresholds();
-        let setting = Setting {
-            corner: &corner,
-            netlist: &netlist,
-            models: "m",
-            ngspice: "ngspice-45",
-            thresholds: &thresholds,
-        };
+        let setting = test_setting(&corner, &netlist, &thresholds);
         let family = &cell.family[family_index];
         let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &family.deck)
             .unwrap()
@@ -1318,13 +1326,7 @@ XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
         let netlist = crate::kit::extract_subckt(text, &cell.name).unwrap();
         let corner = crate::kit::kit_corner("tt").unwrap();
         let thresholds = kit_thresholds();
-        let setting = Setting {
-            corner: &corner,
-            netlist: &netlist,
-            models: "m",
-            ngspice: "ngspice-45",
-            thresholds: &thresholds,
-        };
+        let setting = test_setting(&corner, &netlist, &thresholds);
         let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.output_cap.deck)
             .unwrap()
             .text;
@@ -1464,13 +1466,7 @@ XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
             (10.0, 90.0, 0.8, "0.120000", "1.080000"),
         ] {
             let thresholds = Thresholds::new(50.0, 50.0, lower, upper).unwrap();
-            let setting = Setting {
-                corner: &corner,
-                netlist: &netlist,
-                models: "m",
-                ngspice: "ngspice-45",
-                thresholds: &thresholds,
-            };
+            let setting = test_setting(&corner, &netlist, &thresholds);
             let deck = timing_deck(
                 &template,
                 cell,

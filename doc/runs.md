@@ -5,7 +5,7 @@ Measured figures in the README, the stage method note and the probe note name th
 - C runs timed `.ci/run` on commit 5a840a1, and the digit is the number of cores.
 - T runs are `.ci/run`, which calls `make test`, on a clean clone with an empty HOME and an empty cache, numbered in order.
 - G2 is one more two-core `.ci/run` of the same kind, written down together with R3.
-- R runs are release characterisations of the six cells at tt, ss and ff, by `make full` in R1 and by `make release` from R2 on.
+- R runs are release characterisations of the six cells at tt, ss and ff (seven from R7 on), by `make full` in R1 and by `make release` from R2 on.
 - O runs are one-off ngspice runs and offline refits whose decks or builds were not kept.
 - W runs repeat the release set and the CI sample on a copy of R5's cache, to show that a change of structure moves no deck and no number.
 - P runs are the bad-input probes of the probe note and the reruns of their cases after the repairs.
@@ -39,6 +39,8 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | O7 | e200c70 | 2 cores, decks not kept | one-off ngspice runs of the pin capacitance decks of sg13g2_dfrbp_1 at tt, ss and ff, at tt CLK 3.242 fF (rise 3.314, fall 3.171), D 1.427 fF (1.407, 1.448), RESET_B 3.932 fF, and D with the clock high 8.84 fF small-signal at mid-rail |
 | O8 | fad3561 | 2 cores, work tree, decks not kept | the small-signal runs of the pin capacitance test at D of sg13g2_dfrbp_1 at tt, 25 levels over the swing, 1.20 fF at 0 V, 1.26 fF at VDD, mean 1.71 fF against a window of 1.50 fF (rise) and 1.54 fF (fall) and settled figures of 1.72 fF |
 | O9 | 6277a85 | 2 jobs on 8 cores, work tree, the cache of R6 copied in, scratch copy for the faults | the six cells at tt, ss and ff after the ramped output node deck was added, 18 decks simulated (one per cell and corner) and every other deck from the cache, 1 min 15 s wall and 1 min 12 s CPU, the held and ramped output nodes and Cp ratios of the stage method note, then `double_cp` and `halve_cp` planted in turn and sg13g2_dfrbp_1 characterised at tt with no deck simulated, each caught by the pending check on all four arc edges |
+| O10 | 015f4be | 2 jobs on 8 cores, scratch copy with the `tests/faults/drop_cp.patch` of 549b19d applied, the cache of the work tree copied in | sg13g2_dfrbp_1 at tt with Cp held at zero under the nine-anchor stage, both arcs left out, CLK to Q at 1.79 and CLK to Q_N at 2.03 times the bound |
+| O11 | 670e9f3 | 2 jobs on 8 cores, scratch copy after `tests/faults/long_inverter.sh`, the cache of the work tree copied in | the refit of sg13g2_dfrbp_1 at tt with the longer Q inverter under the nine-anchor stage, every arc edge within its own proof (CLK to Q at 0.37 and 0.31 of the bound), the rise transition of CLK to Q 40% to 95% slower than the clean cell at every written point |
 | P1 | 772cf3c | scratch copies, `-j 3`, cores not recorded, cache warmed by its own first run | the first bad-input probe, a warm run of 219 decks in 78 s with library e966ebb3, finds F1 to F7 |
 | P2 | not recorded | repaired tree, warm cache from a run of sg13g2_dfrbp_1 at tt | F1, F2, F4 and F5 rerun as commands, library e966ebb3 |
 | P3 | not recorded, the work trees of the issue 15 branches | warm cache, temporary kits, a 2 MB tmpfs for the full disk | the third probe's cases, drive factor 0.9995 on a relative `PDK_ROOT`, the shift register within 0.0004 ps, staging that needs 0.62 MB |
