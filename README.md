@@ -84,7 +84,7 @@ Each run writes its library, fits, errors and report into `build/staging/CORNER/
 
 ## CI and release
 
-CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all seven cells. In run R2 a written table of sg13g2_dfrbp_1 holds 170 to 200 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all six cells at three corners costs some 5,300 CPU seconds of ngspice alone (run R2), which does not fit CI on two cores, so CI keeps sg13g2_dfrbp_1 whole at every corner. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone. CI also proves sg13g2_slgcp_1 whole at tt, so that a landing takes the slew-dominated branch of the stage fit. Because signoff judges every cell of its configuration at every corner, the clock gate is built in its own folder (`build/gate`), where only the pending check and signoff's rebuilt check read it.
+CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at every written point, and the release run does the same for all seven cells. In release run R7 a written table of sg13g2_dfrbp_1 holds 160 to 209 points, most of them added by the interpolation rule, and the worst point of an arc edge is usually an added one, so a fixed list of kit grid points would miss exactly the points that matter. Proving every point of all seven cells at three corners took 4,548 decks and 3,647 CPU seconds of ngspice in R7, which does not fit CI on two cores, so CI keeps sg13g2_dfrbp_1 whole at every corner. sg13g2_dfrbp_1 is the sample because the planted faults act on it and the shift register of the register design maps onto it alone. CI also proves sg13g2_slgcp_1 whole at tt, so that a landing takes the slew-dominated branch of the stage fit. Because signoff judges every cell of its configuration at every corner, the clock gate is built in its own folder (`build/gate`), where only the pending check and signoff's rebuilt check read it.
 
 | Command | Cells | Corners | Proof | Sign-off |
 | --- | --- | --- | --- | --- |
@@ -118,16 +118,16 @@ At the register that drives `q[0]`, the arrival of Q after CLK in OpenSTA's repo
 | `make paths` | shift | `build/lib/CORNER/busarc_CORNER.lib` at tt, ss and ff, and a corner without one fails |
 | `make paths-full` | full | the same libraries; a cell that `signoff/pending` leaves out of a corner leaves the whole design unmapped there, as a listed miss |
 
-On the libraries of run R2 the comparison read as follows, on the six-cell libraries and on CI's sample alike, since sg13g2_dfrbp_1 is written the same in both. The whole design was not mapped at any corner, because sg13g2_slgcp_1 is left out of every library, and it stands on the pending list.
+On the libraries of release run R7 the whole design maps and times at every corner, with the clock gate and both latches. The comparison at the register that drives `q[0]` read:
 
 | Corner | Q edge | Clock slew | Load | OpenSTA | Table | Apart |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | rise | 75 ps | 11.720 fF | 241.042 ps | 241.042 ps | -0.0001 ps |
-| tt | fall | 75 ps | 11.721 fF | 215.332 ps | 215.332 ps | 0.0000 ps |
-| ss | rise | 75 ps | 11.630 fF | 364.298 ps | 364.298 ps | -0.0002 ps |
-| ss | fall | 75 ps | 11.631 fF | 330.557 ps | 330.557 ps | +0.0004 ps |
-| ff | rise | 75 ps | 11.816 fF | 163.003 ps | 163.003 ps | -0.0003 ps |
-| ff | fall | 75 ps | 11.817 fF | 149.825 ps | 149.825 ps | +0.0003 ps |
+| tt | rise | 75 ps | 11.495 fF | 239.595 ps | 239.595 ps | -0.0002 ps |
+| tt | fall | 75 ps | 11.540 fF | 214.426 ps | 214.426 ps | +0.0003 ps |
+| ss | rise | 75 ps | 11.237 fF | 361.280 ps | 361.280 ps | +0.0000 ps |
+| ss | fall | 75 ps | 11.306 fF | 328.320 ps | 328.320 ps | -0.0002 ps |
+| ff | rise | 75 ps | 11.750 fF | 162.383 ps | 162.383 ps | +0.0002 ps |
+| ff | fall | 75 ps | 11.776 fF | 149.404 ps | 149.404 ps | -0.0004 ps |
 
 ## Kit and tools
 
@@ -151,4 +151,4 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## CI time
 
-`.ci/run` took 13 min 35 s on two cores in run T9, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` took 11 min 55 s on six cores in run R3. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.
+`.ci/run` took 13 min 35 s on two cores in run T9, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` of the seven cells took 14 min 54 s on all eight cores in run R7. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.

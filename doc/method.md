@@ -101,7 +101,7 @@ Each family also has twelve between points, compared through bilinear interpolat
 
 ## Results at the kit corners
 
-These figures come from release run R7. It characterised the seven cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the nine anchors, the slew-dominated rule and the full proof, simulating DECKS decks from an empty cache. Each corner takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner. The six cells that were looked at in choosing the anchors, the rule and the root floor are in-sample, and sg13g2_lgcp_1 has its own section below. The figures of run R2, before this method, are kept in the run table.
+These figures come from release run R7. It characterised the seven cells at tt (mos_tt, 1.20 V, 25 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V, -40 C) with the nine anchors, the slew-dominated rule and the full proof, simulating 4,548 decks from an empty cache (six more repeated a deck already run and came from the cache). Each corner takes its units, thresholds, index grids and `max_capacitance` from the kit's Liberty file of that corner. The six cells that were looked at in choosing the anchors, the rule and the root floor are in-sample, and sg13g2_lgcp_1 has its own section below. The figures of run R2, before this method, are kept in the run table.
 
 Worst error over every checked point, as a share of the bound:
 

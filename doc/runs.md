@@ -30,6 +30,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | R4 | a53d268 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | 3,800 decks after issue 15 changed every timing deck, stopped at the pending check on the latches' `refine:` rows after 12 min 16 s wall and 60 min 39 s CPU, the worst errors and kit medians of R2 to two decimals |
 | R5 | 923177a | 6 cores (`taskset -c 2-7`), the clone of R4 with its cache | `make release` with the `refine:` rows listed, 3 min 11 s wall and 10 min 31 s CPU, SIGNOFF OPEN on the clock gate's three rows, the kit medians and drive factor of R2 |
 | R6 | 9167e3d | 8 cores, clean clone, empty HOME, R5's cache copied in | `make release` after issue 16 moved input pin capacitance to the pin's own ramp, 120 pin capacitance decks simulated (40 per corner) and every other deck from the cache, 4 min 5 s wall and 15 min 36 s CPU, SIGNOFF OPEN on the clock gate's three rows, arcs 256 of 256, faults 2 of 2, kit medians 1.80%, 1.67% and 2.09%, drive factor 0.9995, the pin capacitance tables of the report |
+| R7 | 8b30fd6 | 8 cores, clean clone, empty HOME and cache | `make release` of the seven cells with the nine anchors, the slew-dominated rule and the switching-node Cp check, 4,548 decks simulated (median 0.54 CPU s, 3,647 s of ngspice in all), 14 min 54 s wall and 81 min 48 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, capacitance 63 of 63, faults 4 of 4, lock 2 of 2), every arc edge within its proof at every corner, kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, the whole register design mapped and timed at tt, ss and ff |
 | O1 | not recorded | not recorded, deck not kept | one ngspice run of the flop stimulus at 18.6 ps and 1 fF, in which 0.3 pF on Q_N made CLK to Q rise 4.5% faster |
 | O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
 | O3 | not recorded | work tree, build not kept | the decks of T3 with the plain root, delays of sg13g2_slgcp_1 3 to 8 ps late, latch arcs at 0.38 to 0.86 and sg13g2_dfrbp_2 at 0.99 of the bound |
@@ -60,4 +61,6 @@ T9, after issue 16, simulated the same 607 decks in 13 min 35 s, within the rang
 
 ## Release time
 
-R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 stopped at the pending check because the latches' `refine:` rows were new, and R5 passed from its cache once they were listed. R6 changed only the pin capacitance decks and took the rest from R5's cache, so its time is no figure for a release from an empty cache. The release variant ends SIGNOFF OPEN on the clock gate's rows, while CI's variant ends SIGNOFF PASS on its one cell.
+R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 stopped at the pending check because the latches' `refine:` rows were new, and R5 passed from its cache once they were listed. R6 changed only the pin capacitance decks and took the rest from R5's cache, so its time is no figure for a release from an empty cache. Up to R6 the release variant ended SIGNOFF OPEN on the clock gate's rows.
+
+R7 simulated 4,548 decks from an empty cache on all eight cores in 14 min 54 s wall and 81 min 48 s CPU, against 23 min 52 s and 118 min 0 s for the 3,800 decks of R2. R3 had already simulated R2's decks in less than half of R2's CPU time, so the gap says more about the machine than about the method. R7 is the first release variant to end in SIGNOFF PASS.
