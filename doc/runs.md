@@ -5,7 +5,7 @@ Measured figures in the README, the stage method note and the probe note name th
 - C runs timed `.ci/run` on commit 5a840a1, and the digit is the number of cores.
 - T runs are `.ci/run`, which calls `make test`, on a clean clone with an empty HOME and an empty cache, numbered in order.
 - G2 is one more two-core `.ci/run` of the same kind, written down together with R3.
-- R runs are release characterisations of the six cells at tt, ss and ff, by `make full` in R1 and by `make release` from R2 on.
+- R runs are release characterisations of the six cells at tt, ss and ff (seven from R7 on), by `make full` in R1 and by `make release` from R2 on.
 - O runs are one-off ngspice runs and offline refits whose decks or builds were not kept.
 - W runs repeat the release set and the CI sample on a copy of R5's cache, to show that a change of structure moves no deck and no number.
 - P runs are the bad-input probes of the probe note and the reruns of their cases after the repairs.
@@ -30,6 +30,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | R4 | a53d268 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | 3,800 decks after issue 15 changed every timing deck, stopped at the pending check on the latches' `refine:` rows after 12 min 16 s wall and 60 min 39 s CPU, the worst errors and kit medians of R2 to two decimals |
 | R5 | 923177a | 6 cores (`taskset -c 2-7`), the clone of R4 with its cache | `make release` with the `refine:` rows listed, 3 min 11 s wall and 10 min 31 s CPU, SIGNOFF OPEN on the clock gate's three rows, the kit medians and drive factor of R2 |
 | R6 | 9167e3d | 8 cores, clean clone, empty HOME, R5's cache copied in | `make release` after issue 16 moved input pin capacitance to the pin's own ramp, 120 pin capacitance decks simulated (40 per corner) and every other deck from the cache, 4 min 5 s wall and 15 min 36 s CPU, SIGNOFF OPEN on the clock gate's three rows, arcs 256 of 256, faults 2 of 2, kit medians 1.80%, 1.67% and 2.09%, drive factor 0.9995, the pin capacitance tables of the report |
+| R7 | 8b30fd6 | 8 cores, clean clone, empty HOME and cache | `make release` of the seven cells with the nine anchors, the slew-dominated rule and the switching-node Cp check, 4,548 decks simulated (median 0.54 CPU s, 3,647 s of ngspice in all), 14 min 54 s wall and 81 min 48 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, capacitance 63 of 63, faults 4 of 4, lock 2 of 2), every arc edge within its proof at every corner, kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, the whole register design mapped and timed at tt, ss and ff |
 | O1 | not recorded | not recorded, deck not kept | one ngspice run of the flop stimulus at 18.6 ps and 1 fF, in which 0.3 pF on Q_N made CLK to Q rise 4.5% faster |
 | O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
 | O3 | not recorded | work tree, build not kept | the decks of T3 with the plain root, delays of sg13g2_slgcp_1 3 to 8 ps late, latch arcs at 0.38 to 0.86 and sg13g2_dfrbp_2 at 0.99 of the bound |
@@ -39,6 +40,8 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | O7 | e200c70 | 2 cores, decks not kept | one-off ngspice runs of the pin capacitance decks of sg13g2_dfrbp_1 at tt, ss and ff, at tt CLK 3.242 fF (rise 3.314, fall 3.171), D 1.427 fF (1.407, 1.448), RESET_B 3.932 fF, and D with the clock high 8.84 fF small-signal at mid-rail |
 | O8 | fad3561 | 2 cores, work tree, decks not kept | the small-signal runs of the pin capacitance test at D of sg13g2_dfrbp_1 at tt, 25 levels over the swing, 1.20 fF at 0 V, 1.26 fF at VDD, mean 1.71 fF against a window of 1.50 fF (rise) and 1.54 fF (fall) and settled figures of 1.72 fF |
 | O9 | 6277a85 | 2 jobs on 8 cores, work tree, the cache of R6 copied in, scratch copy for the faults | the six cells at tt, ss and ff after the ramped output node deck was added, 18 decks simulated (one per cell and corner) and every other deck from the cache, 1 min 15 s wall and 1 min 12 s CPU, the held and ramped output nodes and Cp ratios of the stage method note, then `double_cp` and `halve_cp` planted in turn and sg13g2_dfrbp_1 characterised at tt with no deck simulated, each caught by the pending check on all four arc edges |
+| O10 | 015f4be | 2 jobs on 8 cores, scratch copy with the `tests/faults/drop_cp.patch` of 549b19d applied, the cache of the work tree copied in | sg13g2_dfrbp_1 at tt with Cp held at zero under the nine-anchor stage, both arcs left out, CLK to Q at 1.79 and CLK to Q_N at 2.03 times the bound |
+| O11 | 670e9f3 | 2 jobs on 8 cores, scratch copy after `tests/faults/long_inverter.sh`, the cache of the work tree copied in | the refit of sg13g2_dfrbp_1 at tt with the longer Q inverter under the nine-anchor stage, every arc edge within its own proof (CLK to Q at 0.37 and 0.31 of the bound), the rise transition of CLK to Q 40% to 95% slower than the clean cell at every written point |
 | P1 | 772cf3c | scratch copies, `-j 3`, cores not recorded, cache warmed by its own first run | the first bad-input probe, a warm run of 219 decks in 78 s with library e966ebb3, finds F1 to F7 |
 | P2 | not recorded | repaired tree, warm cache from a run of sg13g2_dfrbp_1 at tt | F1, F2, F4 and F5 rerun as commands, library e966ebb3 |
 | P3 | not recorded, the work trees of the issue 15 branches | warm cache, temporary kits, a 2 MB tmpfs for the full disk | the third probe's cases, drive factor 0.9995 on a relative `PDK_ROOT`, the shift register within 0.0004 ps, staging that needs 0.62 MB |
@@ -58,4 +61,6 @@ T9, after issue 16, simulated the same 607 decks in 13 min 35 s, within the rang
 
 ## Release time
 
-R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 stopped at the pending check because the latches' `refine:` rows were new, and R5 passed from its cache once they were listed. R6 changed only the pin capacitance decks and took the rest from R5's cache, so its time is no figure for a release from an empty cache. The release variant ends SIGNOFF OPEN on the clock gate's rows, while CI's variant ends SIGNOFF PASS on its one cell.
+R3 simulated the same 3,800 decks as R2 in less than half of its CPU time. R4 stopped at the pending check because the latches' `refine:` rows were new, and R5 passed from its cache once they were listed. R6 changed only the pin capacitance decks and took the rest from R5's cache, so its time is no figure for a release from an empty cache. Up to R6 the release variant ended SIGNOFF OPEN on the clock gate's rows.
+
+R7 simulated 4,548 decks from an empty cache on all eight cores in 14 min 54 s wall and 81 min 48 s CPU, against 23 min 52 s and 118 min 0 s for the 3,800 decks of R2. R3 had already simulated R2's decks in less than half of R2's CPU time, so the gap says more about the machine than about the method. R7 is the first release variant to end in SIGNOFF PASS.
