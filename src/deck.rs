@@ -1,6 +1,6 @@
 use crate::cell::{CellDef, Expect, Family, Group, Side, Timeline, TimingSense, TimingType};
+use crate::kit::output_stage::StageGate;
 use crate::kit::{Corner, Netlist};
-use crate::output_stage::StageGate;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -757,7 +757,8 @@ pub fn switching_cap_deck(
     ramp: f64,
 ) -> Result<(String, Vec<ForceRamp>)> {
     let outputs: Vec<String> = cell.outputs().map(|pin| pin.name.clone()).collect();
-    let (netlist, gates) = crate::output_stage::split_output_stages(setting.netlist, &outputs)?;
+    let (netlist, gates) =
+        crate::kit::output_stage::split_output_stages(setting.netlist, &outputs)?;
     let setting = Setting {
         corner: setting.corner,
         netlist: &netlist,

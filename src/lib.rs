@@ -10,7 +10,6 @@ pub mod kit;
 pub mod liberty;
 pub mod lock;
 pub mod ngspice;
-pub mod output_stage;
 pub mod paths;
 pub mod pin_cap;
 pub mod pool;

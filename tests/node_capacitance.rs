@@ -1,6 +1,6 @@
 use busarc::deck::{force_schedule, gate_sources, node_capacitance, ForceRamp};
 use busarc::kit::extract_subckt;
-use busarc::output_stage::split_output_stages;
+use busarc::kit::output_stage::split_output_stages;
 use std::collections::BTreeMap;
 use std::process::Command;
 

@@ -5,6 +5,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 mod netlist;
+pub mod output_stage;
 
 pub use netlist::{check_ports, netlist_path, read_netlist, write_cell_netlists};
 

@@ -1,4 +1,4 @@
-use crate::kit::Netlist;
+use super::Netlist;
 use anyhow::{bail, Result};
 
 const RAILS: [&str; 2] = ["VDD", "VSS"];
