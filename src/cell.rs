@@ -180,8 +180,7 @@ pub fn control(expression: &str) -> Result<Control> {
 
 // CLEAN CP RATIOS AT TT
 
-// Fitted Cp over the switching node per (cell, arc, edge) from a clean release
-// run at tt, kept beside the cell table as CELLTABLE_cp_tt.csv.
+// per (cell, arc, edge), beside the cell table
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct CpReference {
     pub ratios: BTreeMap<(String, String, String), f64>,
@@ -251,8 +250,7 @@ impl CpReference {
 
 // ANCHORS
 
-// A slew index and a load position, where a fraction lies between two
-// entries of the load index.
+// slew index, fractional load position
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct AnchorPoint {
     pub slew: usize,
@@ -263,8 +261,7 @@ const fn point(slew: usize, load: f64) -> AnchorPoint {
     AnchorPoint { slew, load }
 }
 
-// a quarter into the first load interval
-pub const QUARTER: f64 = 0.25;
+pub const QUARTER: f64 = 0.25; // into the first load interval
 
 impl AnchorPoint {
     pub fn at(&self, index_1: &[f64], index_2: &[f64]) -> (f64, f64) {

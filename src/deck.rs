@@ -818,7 +818,7 @@ fn forced_output_deck(
     Ok((render(template, &values)?, ramps))
 }
 
-// Breakpoints of one output's ramps, mirrored for its stage gate
+// mirrored gate breakpoints
 fn ramp_points(ramps: &[&ForceRamp], vdd: f64, mirrored: bool) -> String {
     let level = |high: bool| if high != mirrored { vdd } else { 0.0 };
     let mut points = vec![format!("0 {}", level(!ramps[0].up))];

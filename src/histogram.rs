@@ -611,7 +611,7 @@ fn draw_bars(
 
 // SIGNOFF'S FILES AGAINST THE LIBRARIES
 
-// the libraries that a corner's reference csv covers
+// libraries per corner
 pub fn corner_libraries(libraries: &Path, corner: &str) -> Result<Vec<PathBuf>> {
     let folder = libraries.join(corner);
     let entries = fs::read_dir(&folder).with_context(|| {

@@ -22,7 +22,7 @@ pub fn cp_ratio(fitted: f64, node: f64) -> f64 {
 // held to its own clean ratio at tt within this factor either way.
 pub const CP_FACTOR: f64 = 1.4;
 
-// the band that served the tt ratios of the first fit
+// band of the first fit
 pub const CP_BAND_LOW: f64 = 0.65;
 pub const CP_BAND_HIGH: f64 = 1.30;
 
@@ -75,7 +75,7 @@ pub fn band_serves(low: f64, high: f64, ratios: &[f64]) -> Result<()> {
     Ok(())
 }
 
-// The cross-check's reading of one arc edge
+// one arc edge's reading
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct CpCheck {
     pub fitted: f64,
@@ -93,7 +93,7 @@ impl CpCheck {
         cp_ratio(self.fitted, self.held)
     }
 
-    // ratio over the clean one at tt
+    // over the clean tt ratio
     pub fn off(&self) -> Option<f64> {
         self.reference
             .map(|reference| self.ramped_ratio() / reference)

@@ -398,14 +398,14 @@ pub struct OutputNode {
 
 pub type OutputCaps = BTreeMap<String, OutputNode>; // per output
 
-// farads, in the direction of the arc edge
+// farads per edge direction
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct NodeCp {
     pub held: f64,
     pub ramped: f64,
 }
 
-// Stage form of one family, from its nine anchors
+// stage form per family
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct FamilyRule {
     pub family: String,

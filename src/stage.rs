@@ -172,7 +172,7 @@ pub fn form_of(ratio: f64) -> Form {
     }
 }
 
-// Transition at the slowest slew over the fastest, both at the smallest load
+// slowest over fastest, smallest load
 pub fn slew_ratio(anchors: &[Anchor], slews: (f64, f64), load: f64) -> Result<f64> {
     let at = |slew: f64| {
         anchors
@@ -520,7 +520,7 @@ fn normal_equations(
     (normal, gradient)
 }
 
-// Freeze parameters at the box or out of the form
+// frozen parameters
 fn freeze(
     problem: &Problem,
     p: &Params,
@@ -658,7 +658,7 @@ fn with_intrinsic_delay(anchors: &[Anchor], mut stage: Stage, time: f64) -> Stag
     stage
 }
 
-// Root floor's bend in parts of the largest slew
+// bends, as parts of the largest slew
 const BENDS: [f64; 2] = [1.0 / 30.0, 1.0 / 3.0];
 
 // Turn-on time in RCs, exponent

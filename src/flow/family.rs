@@ -56,7 +56,7 @@ impl Sides {
 
 pub(crate) type ProofRun = std::result::Result<Values, String>;
 
-// (slew, load) and values of each anchor run, per side state
+// anchor runs per side state
 pub(crate) type AnchorValues = BTreeMap<usize, Vec<((f64, f64), Values)>>;
 
 // largest ratio, the first of equals
@@ -324,7 +324,7 @@ impl FamilyWork<'_> {
         Ok(anchors)
     }
 
-    // The family follows its steepest arc edge, so all its tables share one form.
+    // steepest arc edge decides
     pub(crate) fn rule(&self, sides: &Sides, anchor_values: &AnchorValues) -> Result<FamilyRule> {
         let slews = (self.index_1[0], *self.index_1.last().unwrap());
         let mut ratios = Vec::new();

@@ -3,7 +3,7 @@ use anyhow::{bail, Result};
 
 const RAILS: [&str; 2] = ["VDD", "VSS"];
 
-// Gate of one output stage, cut loose from the cell
+// cut-loose stage gate
 #[derive(Clone, Debug, PartialEq)]
 pub struct StageGate {
     pub output: String,
@@ -52,7 +52,7 @@ fn is_rail(net: &str) -> bool {
     RAILS.iter().any(|rail| same(rail, net))
 }
 
-// Logical lines, with continuation lines folded into the line they continue
+// continuation lines folded
 fn logical_lines(text: &str) -> Vec<Vec<&str>> {
     let mut lines: Vec<Vec<&str>> = Vec::new();
     for line in text.lines() {
