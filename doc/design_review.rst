@@ -12,9 +12,9 @@ first plan.
 
 We rate a case high when it would write a wrong number into a library or a
 report, leave a check unable to catch its fault, or leave most arcs out of the
-library. Today the six cells are built at tt, ss and ff. Figures in the last
-column come from release run R2 (the stage method note, Results at the kit
-corners) unless a row names another run. A row whose part is not built yet names the part that will cover it, and
+library. Today seven cells are built at tt, ss and ff. Figures in the last
+column of the first two tables come from release run R2 unless a row names
+another run, and those of the third from release run R7. A row whose part is not built yet names the part that will cover it, and
 that part stands on ``signoff/pending``.
 
 Findings
@@ -447,7 +447,8 @@ figures.
        and ``window_between_the_rail_and_the_swing_mean`` in
        ``tests/pin_capacitance.rs``. In release run R6 all 48 pin and corner
        items of signoff's capacitance check passed, with a widest factor of
-       1.30 (D of sg13g2_sdfrbpq_1 at ff), so no ``tool:`` row was needed.
+       1.30 (D of sg13g2_sdfrbpq_1 at ff), and in release run R7, with both
+       clock gates written, all 63 passed, so no ``tool:`` row was needed.
    * - D5
      - The plan's flow had the report read signoff's ``report.json`` before
        signoff ran. CI runs ``signoff run`` after every corner is built, and
