@@ -13,8 +13,8 @@ first plan.
 We rate a case high when it would write a wrong number into a library or a
 report, leave a check unable to catch its fault, or leave most arcs out of the
 library. Today seven cells are built at tt, ss and ff. Figures in the last
-column of the first two tables come from release run R2 unless a row names
-another run, and those of the third from release run R7. A row whose part is not built yet names the part that will cover it, and
+column come from release run R2 unless a row names another run, and the
+review of the stage's reach names its own runs. A row whose part is not built yet names the part that will cover it, and
 that part stands on ``signoff/pending``.
 
 Findings
