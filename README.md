@@ -151,4 +151,4 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## CI time
 
-`.ci/run` took 13 min 35 s on two cores in run T9, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` of the seven cells took 14 min 54 s on all eight cores in run R7. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.
+`.ci/run` took 17 min 49 s on two cores in run T10, with the clock gate at tt added to the sample, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` of the seven cells took 14 min 54 s on all eight cores in run R7. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.

@@ -24,6 +24,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | G2 | f774832 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 in 13 min 16 s wall and 25 min 5 s CPU, about 3 min of compiling, faults check 184 s |
 | T8 | 923177a | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | 607 decks after issue 15 changed the decks, 15 min 5 s wall and 28 min 16 s CPU, faults check 220 s |
 | T9 | 8d73973 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 after issue 16 split the flow and moved pin capacitance to the pin's own ramp, 13 min 35 s wall and 25 min 26 s CPU, faults check 198 s, SIGNOFF PASS |
+| T10 | ecd4aa8 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the sample of issue 18, 609 decks of sg13g2_dfrbp_1 at tt, ss and ff and 165 of sg13g2_slgcp_1 at tt (one more from the cache), 17 min 49 s wall and 33 min 18 s CPU, faults check 296 s for four faults, SIGNOFF PASS |
 | R1 | 37ffe21 | 8 cores, work tree with earlier runs in the cache | `make full`, 1,928 decks simulated and 1,878 from the cache, libraries byte-identical to those of R2 with the same worst errors, the anchors and points that O6 refit |
 | R2 | f71aba3 | 8 cores, clean clone, empty HOME and cache | `make release`, 3,800 decks, 23 min 52 s wall and 118 min 0 s CPU, SIGNOFF OPEN on the clock gate's three rows, the results of the stage method note, kit medians 1.80%, 1.67% and 2.09%, the paths comparison |
 | R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
@@ -58,6 +59,8 @@ T7 and G2 simulated the same 607 decks as T4 in less than half the CPU time, wit
 T8 took 1 min 49 s longer than G2. Its faults check took 220 s against 184 s, and the rest of the difference was not split out.
 
 T9, after issue 16, simulated the same 607 decks in 13 min 35 s, within the range of T7, G2 and T8.
+
+T10, after issue 18, took 4 min 14 s longer than T9. It adds the clock gate at tt (165 decks), the ninth anchor and the ramped output node deck of each corner, and two more planted faults, and its faults check took 296 s against 198 s.
 
 ## Release time
 
