@@ -1,6 +1,6 @@
 use crate::cell::{CellDef, Expect, Family, Group, Side, Timeline, TimingSense, TimingType};
+use crate::kit::output_stage::StageGate;
 use crate::kit::{Corner, Netlist};
-use crate::output_stage::StageGate;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -757,7 +757,8 @@ pub fn switching_cap_deck(
     ramp: f64,
 ) -> Result<(String, Vec<ForceRamp>)> {
     let outputs: Vec<String> = cell.outputs().map(|pin| pin.name.clone()).collect();
-    let (netlist, gates) = crate::output_stage::split_output_stages(setting.netlist, &outputs)?;
+    let (netlist, gates) =
+        crate::kit::output_stage::split_output_stages(setting.netlist, &outputs)?;
     let setting = Setting {
         corner: setting.corner,
         netlist: &netlist,
@@ -817,7 +818,7 @@ fn forced_output_deck(
     Ok((render(template, &values)?, ramps))
 }
 
-// Breakpoints of one output's ramps, mirrored for its stage gate
+// mirrored gate breakpoints
 fn ramp_points(ramps: &[&ForceRamp], vdd: f64, mirrored: bool) -> String {
     let level = |high: bool| if high != mirrored { vdd } else { 0.0 };
     let mut points = vec![format!("0 {}", level(!ramps[0].up))];
