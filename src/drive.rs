@@ -643,6 +643,24 @@ fn compare_drives(drives: Vec<CornerDrive>) -> anyhow::Result<(Vec<CornerDrive>,
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn test_inputs<'a>(
+        cell: &'a CellDef,
+        netlist: &'a Netlist,
+        corner: &'a Corner,
+        target: &'a Target,
+        hold: &'a Hold,
+    ) -> DeckInputs<'a> {
+        DeckInputs {
+            cell,
+            netlist,
+            corner,
+            target,
+            hold,
+            models: "m",
+            ngspice: "ngspice-45",
+        }
+    }
     use crate::kit::kit_corner;
     use std::path::PathBuf;
 
@@ -942,15 +960,7 @@ mod tests {
         let corner = kit_corner("ss").unwrap();
         let edge = q_fall();
         let held = hold(&cell, &edge).unwrap();
-        let inputs = DeckInputs {
-            cell: &cell,
-            netlist: &netlist,
-            corner: &corner,
-            target: &edge,
-            hold: &held,
-            models: "m",
-            ngspice: "ngspice-45",
-        };
+        let inputs = test_inputs(&cell, &netlist, &corner, &edge, &held);
         let text = deck(&template, &inputs).unwrap();
         for line in [
             ".lib cornerMOSlv.lib mos_ss",
@@ -994,15 +1004,7 @@ mod tests {
         let corner = kit_corner("tt").unwrap();
         let edge = q_fall();
         let held = hold(&cell, &edge).unwrap();
-        let inputs = DeckInputs {
-            cell: &cell,
-            netlist: &netlist,
-            corner: &corner,
-            target: &edge,
-            hold: &held,
-            models: "m",
-            ngspice: "ngspice-45",
-        };
+        let inputs = test_inputs(&cell, &netlist, &corner, &edge, &held);
         checked_deck(&template, &inputs).unwrap();
         let full = template.text.clone();
         for (measure, placeholder) in [

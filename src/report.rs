@@ -1074,7 +1074,6 @@ mod tests {
     use super::*;
     use crate::result::{ArcGroup, ArcResult, CoarseTable, Edge, EdgeResult, NodeCp, RunStats};
     use crate::stage::Stage;
-    use std::collections::BTreeMap;
 
     fn stage(cp: f64) -> Stage {
         let levels = crate::stage::Levels {
@@ -1148,20 +1147,12 @@ mod tests {
             corner: "tt".into(),
             library: None,
             cells: vec![CellResult {
-                cell: "sg13g2_dfrbp_1".into(),
-                corner: "tt".into(),
-                index_1: vec![],
-                index_2: vec![],
-                written: BTreeMap::new(),
-                rules: vec![],
                 edges: vec![edge],
                 arcs: vec![arc],
-                pin_caps: vec![],
-                output_caps: Default::default(),
                 anchor_runs: 8,
-                side_runs: 0,
                 proof_runs: 53,
                 cap_runs: 7,
+                ..CellResult::new("sg13g2_dfrbp_1", "tt", vec![], vec![])
             }],
             checks: vec![],
             stats: RunStats::default(),

@@ -3,6 +3,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::deck::Thresholds;
 use crate::prove::bound;
+use crate::table::same_point;
 
 // CROSSING LEVELS
 
@@ -177,7 +178,7 @@ pub fn slew_ratio(anchors: &[Anchor], slews: (f64, f64), load: f64) -> Result<f6
     let at = |slew: f64| {
         anchors
             .iter()
-            .find(|a| same(a.slew, slew) && same(a.load, load))
+            .find(|a| same_point(a.slew, slew) && same_point(a.load, load))
             .map(|a| a.transition)
             .ok_or_else(|| {
                 anyhow!(
@@ -192,10 +193,6 @@ pub fn slew_ratio(anchors: &[Anchor], slews: (f64, f64), load: f64) -> Result<f6
         bail!("slew ratio of {slowest:e} over {fastest:e} is not a ratio of transitions");
     }
     Ok(slowest / fastest)
-}
-
-fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * b.abs()
 }
 
 // FIT PARAMETERS

@@ -1,6 +1,11 @@
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
+// one index point, to a relative 1e-9
+pub fn same_point(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs().max(1e-30)
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Table {
     pub index_1: Vec<f64>,

@@ -30,14 +30,12 @@ pub fn between(kit: &[f64], written: &[f64], interval: usize) -> Result<f64> {
 pub(crate) fn merge(base: &[f64], added: &[f64]) -> Vec<f64> {
     let mut all: Vec<f64> = base.iter().chain(added).copied().collect();
     all.sort_by(|a, b| a.partial_cmp(b).unwrap());
-    all.dedup_by(|a, b| (*a - *b).abs() <= 1e-9 * b.abs().max(1e-30));
+    all.dedup_by(|a, b| table::same_point(*a, *b));
     all
 }
 
 pub(crate) fn on_index(index: &[f64], value: f64) -> Option<usize> {
-    index
-        .iter()
-        .position(|x| (x - value).abs() <= 1e-9 * value.abs().max(1e-30))
+    index.iter().position(|&x| table::same_point(x, value))
 }
 
 // WRITTEN GRID

@@ -310,22 +310,7 @@ mod tests {
     }
 
     fn small_summary(failed: &[&str]) -> Summary {
-        let cell = CellResult {
-            cell: "sg13g2_dfrbp_1".into(),
-            corner: "tt".into(),
-            index_1: vec![],
-            index_2: vec![],
-            written: BTreeMap::new(),
-            rules: vec![],
-            edges: vec![],
-            arcs: vec![],
-            pin_caps: vec![],
-            output_caps: BTreeMap::new(),
-            anchor_runs: 0,
-            side_runs: 0,
-            proof_runs: 0,
-            cap_runs: 0,
-        };
+        let cell = CellResult::new("sg13g2_dfrbp_1", "tt", vec![], vec![]);
         Summary {
             corner: "tt".into(),
             library: None,
@@ -434,19 +419,25 @@ mod tests {
         nothing_staged_or_partial(build);
     }
 
-    #[test]
-    fn an_output_that_cannot_go_is_named() {
-        let options = stale_options("stuck");
-        let build = &options.build;
+    // an earlier run, then a file where one output folder goes
+    fn publish_over_a_file(build: &Path, folder: &str) -> (BTreeMap<PathBuf, Vec<u8>>, String) {
         earlier_run(build);
-        std::fs::remove_dir_all(build.join("lib")).unwrap();
-        crate::files::write_atomic(&build.join("lib"), "a file where the library folder goes")
+        std::fs::remove_dir_all(build.join(folder)).unwrap();
+        crate::files::write_atomic(&build.join(folder), "a file where an output folder goes")
             .unwrap();
         let before = crate::files::tests::snapshot(build);
         let error = format!(
             "{:#}",
             publish_small(build, &[], Some("new library")).unwrap_err()
         );
+        (before, error)
+    }
+
+    #[test]
+    fn an_output_that_cannot_go_is_named() {
+        let options = stale_options("stuck");
+        let build = &options.build;
+        let (before, error) = publish_over_a_file(build, "lib");
         assert!(
             error.contains(&library_path(build, "tt").display().to_string())
                 && error.contains("earlier ones were put back"),
@@ -527,15 +518,7 @@ mod tests {
     fn nothing_goes_unless_every_output_can() {
         let options = stale_options("half");
         let build = &options.build;
-        earlier_run(build);
-        std::fs::remove_dir_all(build.join("report")).unwrap();
-        crate::files::write_atomic(&build.join("report"), "a file where the report folder goes")
-            .unwrap();
-        let before = crate::files::tests::snapshot(build);
-        let error = format!(
-            "{:#}",
-            publish_small(build, &[], Some("new library")).unwrap_err()
-        );
+        let (before, error) = publish_over_a_file(build, "report");
         assert!(
             error.contains(&build.join("report/tt.json").display().to_string()),
             "{error}"

@@ -6,7 +6,7 @@ use crate::result::{
     worst, worst_percent, ArcClass, ArcResult, EdgeResult, PointCheck, PointKind, Quantity,
 };
 use crate::stage::{Anchor, Stage};
-use crate::table::Table;
+use crate::table::{same_point, Table};
 use anyhow::Result;
 
 impl FamilyWork<'_> {
@@ -23,9 +23,9 @@ impl FamilyWork<'_> {
         let mut proof = Vec::new();
         for &s in &written.0 {
             for &c in &written.1 {
-                let is_anchor = anchored.iter().any(|&(slew, load)| {
-                    on_index(&[slew], s).is_some() && on_index(&[load], c).is_some()
-                });
+                let is_anchor = anchored
+                    .iter()
+                    .any(|&(slew, load)| same_point(s, slew) && same_point(c, load));
                 if is_anchor {
                     continue;
                 }
