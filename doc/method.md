@@ -228,7 +228,7 @@ R0 is in ohms and Cp in fF. The _1 cells share an output inverter and their R0 a
 
 `busarc drive` holds sg13g2_dfrbp_1 in clear and forces Q to VDD with a DC source (`decks/drive.sp`), so the Q inverter's pull-down sinks its saturation current I. The ratio of the fitted R0 of the CLK to Q fall between ss and tt must match the ratio of VDD/I within a factor of 1.1, which catches a factor of two in either direction or the R0 of the wrong corner. On the reports of run R7 the R0 ratio is 1.6723 and the VDD/I ratio 1.6728, a factor of 0.9997.
 
-The fitted Cp is compared with the output node's charge over swing, measured in one deck per cell and corner with the stage gate ramped against the output. The output stage is found in the cell's subcircuit (the devices that run from the output to VDD or VSS), and its gate is cut loose to a port of its own in a copy of the subcircuit used for this deck only. While the stage switches, its gate falls as the output rises, so the gate-drain overlap of both output devices sees twice the swing, and the fitted Cp holds it twice. With the gate held by the cell, as in the first form of this check, the overlap counts once. Each edge is driven with a ramp and with a ramp of twice the length, and the channel current is removed by subtracting the two charges, because it flows for twice as long in the second run while the charge on the capacitances is the same. On a stand-in inverter with a linear 1 fF overlap and a 2 fF load the held value reads 2.98 to 2.99 fF and the ramped one 3.97 to 3.99 fF (`tests/node_capacitance.rs`). Run O9 gave the node values below (rising edge, fF, the falling edge within 3%).
+The fitted Cp is compared with the output node's charge over swing, measured in one deck per cell and corner with the stage gate ramped against the output. The output stage is found in the cell's subcircuit (the devices that run from the output to VDD or VSS), and its gate is cut loose to a port of its own in a copy of the subcircuit used for this deck only. While the stage switches, its gate falls as the output rises, so the gate-drain overlap of both output devices sees twice the swing, and the fitted Cp holds it twice. With the gate held by the cell, as in the first form of this check, the overlap counts once. Each edge is driven with a ramp and with a ramp of twice the length, and the channel current is removed by subtracting the two charges, because it flows for twice as long in the second run while the charge on the capacitances is the same. On a stand-in inverter with a linear 1 fF overlap and a 2 fF load the held value reads 2.98 to 2.99 fF and the ramped one 3.97 to 3.99 fF (`tests/node_capacitance.rs`, as read in run O9). Run O9 gave the node values below (rising edge, fF, the falling edge within 3%).
 
 | Cell | Output | Held tt | Ramped tt | Held ss | Ramped ss | Held ff | Ramped ff |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -270,7 +270,7 @@ Fitted Cp over the ramped node per arc edge (run R7), and its ratio to the clean
 | sg13g2_lgcp_1 CLK->GCLK rise | 0.51 | 0.57 | 0.64 | 1.11 | 1.26 |
 | sg13g2_lgcp_1 CLK->GCLK fall | 0.53 | 0.55 | 0.75 | 1.04 | 1.41 |
 
-At ss every edge lies within 1.12 of its tt ratio and at ff within 0.90 to 1.01 for the flops and latches. The clock gates' fall edges at ff lie 1.43 (sg13g2_slgcp_1) and 1.41 (sg13g2_lgcp_1) times their tt ratio, just past the factor, and stand on the pending list as `cp:` rows. On the fall edge of sg13g2_slgcp_1 at ff a halved Cp would read 0.72 of the clean ratio and pass, so that one edge does not catch a halving. Every other edge catches both a doubled and a halved Cp at every corner (`tests/cp_band.rs`). The report prints the fitted Cp, the ramped and held values and both ratios for every arc edge.
+In run R7 every edge at ss lies within 1.12 of its tt ratio, and at ff the flops and latches lie within 0.90 to 1.01 of theirs. The clock gates' fall edges at ff lie 1.43 (sg13g2_slgcp_1) and 1.41 (sg13g2_lgcp_1) times their tt ratio, just past the factor, and stand on the pending list as `cp:` rows. On the fall edge of sg13g2_slgcp_1 at ff a halved Cp would read 0.72 of the clean ratio and pass, so that one edge does not catch a halving. Every other edge catches both a doubled and a halved Cp at every corner (`tests/cp_band.rs`). The report prints the fitted Cp, the ramped and held values and both ratios for every arc edge.
 
 ## Unseen test
 
