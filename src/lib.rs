@@ -18,3 +18,4 @@ pub mod report;
 pub mod result;
 pub mod stage;
 pub mod table;
+pub mod wire;

@@ -1,0 +1,3 @@
+pub mod itf;
+pub mod ladder;
+pub mod rule;
