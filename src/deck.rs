@@ -244,6 +244,51 @@ pub fn instances(
     inputs: &[String],
     load: f64,
 ) -> Result<String> {
+    output_instances(netlist, outputs, inputs, &Load::Lumped(load))
+}
+
+// A distributed line of pi sections from the cell's output to a far node
+#[derive(Clone, Debug, PartialEq)]
+pub struct Line {
+    pub resistance: f64,
+    pub capacitance: f64,
+    pub sections: usize,
+    pub far: f64, // load at the far end
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Load {
+    Lumped(f64),
+    Line(Line),
+}
+
+impl Load {
+    // Lumped load whose expected delay and transition cover the line's own
+    pub fn total(&self) -> f64 {
+        match self {
+            Load::Lumped(load) => *load,
+            Load::Line(line) => line.capacitance + line.far,
+        }
+    }
+
+    pub fn planned(&self, drive_ohm: f64) -> f64 {
+        match self {
+            Load::Lumped(load) => *load,
+            Load::Line(line) => (line.capacitance + line.far) * (1.0 + line.resistance / drive_ohm),
+        }
+    }
+}
+
+pub fn near_node(output: &str) -> String {
+    format!("{}_near", output.to_ascii_lowercase())
+}
+
+pub fn output_instances(
+    netlist: &Netlist,
+    outputs: &[String],
+    inputs: &[String],
+    load: &Load,
+) -> Result<String> {
     let mut lines = Vec::new();
     for output in outputs {
         if !netlist.ports.contains(output) {
@@ -252,9 +297,67 @@ pub fn instances(
         let tag = output.to_ascii_lowercase();
         let mut connected = inputs.to_vec();
         connected.push(output.clone());
-        lines.push(instance(netlist, &connected, &tag));
-        lines.push(format!("cload_{tag} {output} 0 {:.6}f", load * 1e15));
+        let placed = instance(netlist, &connected, &tag);
+        match load {
+            Load::Lumped(load) => {
+                lines.push(placed);
+                lines.push(format!("cload_{tag} {output} 0 {:.6}f", load * 1e15));
+            }
+            Load::Line(line) => {
+                // the measured node is the far end
+                let near = near_node(output);
+                let renamed: Vec<&str> = placed
+                    .split(' ')
+                    .map(|node| if node == output { near.as_str() } else { node })
+                    .collect();
+                lines.push(renamed.join(" "));
+                lines.push(ladder(&tag, &near, output, line)?);
+            }
+        }
     }
+    Ok(lines.join("\n"))
+}
+
+// Pi sections: half a section's capacitance at each end, a whole one inside
+pub fn ladder(tag: &str, near: &str, far: &str, line: &Line) -> Result<String> {
+    let Line {
+        resistance,
+        capacitance,
+        sections,
+        far: load,
+    } = *line;
+    if sections == 0 {
+        bail!("a line on {far} needs at least one section");
+    }
+    if !(resistance > 0.0 && capacitance > 0.0 && load >= 0.0) || !load.is_finite() {
+        bail!("line on {far} has resistance {resistance}, capacitance {capacitance} and far load {load}; the first two must be above zero and the load finite and not negative");
+    }
+    let node = |k: usize| match k {
+        0 => near.to_string(),
+        k if k == sections => far.to_string(),
+        k => format!("line_{tag}_{k}"),
+    };
+    let segment_r = resistance / sections as f64;
+    let segment_c = capacitance / sections as f64;
+    let mut lines = vec![format!(
+        "* line on {far}: {sections} sections, {resistance:.6e} ohm, {capacitance:.6e} F, far load {load:.6e} F"
+    )];
+    for k in 1..=sections {
+        lines.push(format!(
+            "rline_{tag}_{k} {} {} {segment_r:.6e}",
+            node(k - 1),
+            node(k)
+        ));
+    }
+    for k in 0..=sections {
+        let share = if k == 0 || k == sections { 0.5 } else { 1.0 };
+        lines.push(format!(
+            "cline_{tag}_{k} {} 0 {:.6e}",
+            node(k),
+            share * segment_c
+        ));
+    }
+    lines.push(format!("cload_{tag} {far} 0 {:.6}f", load * 1e15));
     Ok(lines.join("\n"))
 }
 
@@ -372,7 +475,6 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
     let mut rails = vec!["* rails before each measured edge".to_string()];
     let mut timing = Vec::new();
     for edge in edges {
-        let trig_edge = edge_name(edge.input_rises);
         timing.push(format!(
             "* {} {} at {}",
             edge.input,
@@ -387,19 +489,12 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
                 "meas tran {} find v({output}) at={td}",
                 rail_measure(output, edge, rises)
             ));
-            timing.push(format!(
-                "meas tran {} trig v({}) val={{v_in}} {trig_edge}=1 td={td} targ v({output}) val={{v_out}} {name}=1 td={td}",
-                delay_measure(output, name),
-                edge.input
-            ));
-            let (from, to) = if rises {
-                ("{v_low}", "{v_high}")
-            } else {
-                ("{v_high}", "{v_low}")
-            };
-            timing.push(format!(
-                "meas tran {} trig v({output}) val={from} {name}=1 td={td} targ v({output}) val={to} {name}=1 td={td}",
-                slew_measure(output, name)
+            timing.extend(timing_pair(
+                edge,
+                output,
+                rises,
+                &delay_measure(output, name),
+                &slew_measure(output, name),
             ));
         }
     }
@@ -417,6 +512,55 @@ pub fn measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) ->
         }
     }
     rails.join("\n")
+}
+
+fn timing_pair(
+    edge: &MeasuredEdge,
+    node: &str,
+    rises: bool,
+    delay: &str,
+    slew: &str,
+) -> [String; 2] {
+    let trig_edge = edge_name(edge.input_rises);
+    let name = edge_name(rises);
+    let td = seconds(edge.time);
+    let (from, to) = if rises {
+        ("{v_low}", "{v_high}")
+    } else {
+        ("{v_high}", "{v_low}")
+    };
+    [
+        format!(
+            "meas tran {delay} trig v({}) val={{v_in}} {trig_edge}=1 td={td} targ v({node}) val={{v_out}} {name}=1 td={td}",
+            edge.input
+        ),
+        format!(
+            "meas tran {slew} trig v({node}) val={from} {name}=1 td={td} targ v({node}) val={to} {name}=1 td={td}"
+        ),
+    ]
+}
+
+// Delay and transition at the driving end of each line
+pub fn near_measure_lines(cell: &CellDef, family: &Family, edges: &[MeasuredEdge]) -> String {
+    let mut lines = vec!["* driving ends of the lines".to_string()];
+    for edge in edges {
+        for output in &family.outputs {
+            let rises = output_rises(cell, family, output, edge);
+            let name = edge_name(rises);
+            lines.extend(timing_pair(
+                edge,
+                &near_node(output),
+                rises,
+                &near_measure(&delay_measure(output, name)),
+                &near_measure(&slew_measure(output, name)),
+            ));
+        }
+    }
+    lines.join("\n")
+}
+
+pub fn near_measure(measure: &str) -> String {
+    format!("near_{measure}")
 }
 
 // Read the stop measures STOP_READ early, because ngspice can end a hair short of
@@ -523,20 +667,41 @@ pub fn timing_deck(
     slew: f64,
     load: f64,
 ) -> Result<String> {
+    output_deck(
+        template,
+        cell,
+        family_index,
+        side,
+        setting,
+        slew,
+        &Load::Lumped(load),
+    )
+}
+
+pub fn output_deck(
+    template: &str,
+    cell: &CellDef,
+    family_index: usize,
+    side: &Side,
+    setting: &Setting,
+    slew: f64,
+    load: &Load,
+) -> Result<String> {
     let family = &cell.family[family_index];
     let context = || format!("{} family {}", cell.name, family.name);
     let vdd = setting.corner.vdd;
-    let plan = plan(cell, family, setting.thresholds.ramp(slew), load);
+    let planned = load.planned(cell.expect.drive_kohm * 1e3);
+    let plan = plan(cell, family, setting.thresholds.ramp(slew), planned);
 
     // instances and table point
     let mut values = common(setting);
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     values.insert(
         "instances",
-        instances(setting.netlist, &family.outputs, &inputs, load)?,
+        output_instances(setting.netlist, &family.outputs, &inputs, load)?,
     );
     values.insert("slew_ns", format!("{:.6}", slew * 1e9));
-    values.insert("load_pf", format!("{:.6}", load * 1e12));
+    values.insert("load_pf", format!("{:.6}", load.total() * 1e12));
     values.insert("related", family.related_pin.clone());
     values.insert(
         "state",
@@ -572,7 +737,12 @@ pub fn timing_deck(
     values.insert("tstop", seconds(plan.stop));
     values.insert("t_stop_read", seconds(plan.stop - STOP_READ));
     values.insert("tmax", seconds(STEP_MAX));
-    let measures = render(&measure_lines(cell, family, &plan.edges), &values)?;
+    let mut measures = measure_lines(cell, family, &plan.edges);
+    if let Load::Line(_) = load {
+        measures.push_str("\n\n");
+        measures.push_str(&near_measure_lines(cell, family, &plan.edges));
+    }
+    let measures = render(&measures, &values)?;
     values.insert("measures", measures);
     render(template, &values).with_context(context)
 }
@@ -816,6 +986,81 @@ fn forced_output_deck(
     values.insert("tstop", seconds(end));
     values.insert("tmax", seconds(ramp / 10.0));
     Ok((render(template, &values)?, ramps))
+}
+
+// OUTPUT STAGE CURRENT
+pub const STAGE_IV_TEMPLATE: &str = "decks/stage_iv.sp";
+pub const STAGE_IV_POINTS: usize = 24;
+
+pub fn stage_iv_measure(point: usize) -> String {
+    format!("i_stage_{point}")
+}
+
+// Output voltage of each current point, from the rail the output leaves to the
+// rail it reaches, so point 0 is the stage's full drive.
+pub fn stage_iv_volts(vdd: f64, rises: bool, point: usize) -> f64 {
+    let share = point as f64 / STAGE_IV_POINTS as f64;
+    if rises {
+        share * vdd
+    } else {
+        (1.0 - share) * vdd
+    }
+}
+
+// The stage's gate is cut loose and held fully on for the edge, and the output
+// is swept by a DC source, so the current is the stage's own at every level.
+pub fn stage_iv_deck(
+    template: &str,
+    cell: &CellDef,
+    setting: &Setting,
+    output: &str,
+    rises: bool,
+) -> Result<String> {
+    let (netlist, gates) =
+        crate::kit::output_stage::split_output_stages(setting.netlist, &[output.to_string()])?;
+    let gate = gates
+        .first()
+        .ok_or_else(|| anyhow::anyhow!("{}: no output stage for {output}", cell.name))?;
+    let setting = Setting {
+        corner: setting.corner,
+        netlist: &netlist,
+        models: setting.models,
+        ngspice: setting.ngspice,
+        thresholds: setting.thresholds,
+    };
+    let vdd = setting.corner.vdd;
+    let mut values = common(&setting);
+    let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
+    let held: Vec<String> = inputs
+        .iter()
+        .map(|pin| format!("v{} {pin} 0 0", pin.to_ascii_lowercase()))
+        .collect();
+    let mut connected = inputs.clone();
+    connected.push(output.to_string());
+    connected.push(gate.port.clone());
+
+    // pull-up on for a rising output
+    values.insert("output", output.to_string());
+    values.insert("port", gate.port.clone());
+    values.insert("gate_level", format!("{}", if rises { 0.0 } else { vdd }));
+    values.insert("held", held.join("\n"));
+    values.insert("instance", instance(setting.netlist, &connected, "dut"));
+    // one step past each rail, so that both rails lie inside the sweep
+    let step = vdd / (4 * STAGE_IV_POINTS) as f64;
+    values.insert("v_step", format!("{step:.6}"));
+    values.insert("v_start", format!("{:.6}", -step));
+    values.insert("v_stop", format!("{:.6}", vdd + step));
+    let measures: Vec<String> = (0..STAGE_IV_POINTS)
+        .map(|point| {
+            format!(
+                "meas dc {} find i(vforce) at={:.6}",
+                stage_iv_measure(point),
+                stage_iv_volts(vdd, rises, point)
+            )
+        })
+        .collect();
+    values.insert("measures", measures.join("\n"));
+    render(template, &values)
 }
 
 // mirrored gate breakpoints

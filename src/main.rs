@@ -73,6 +73,37 @@ enum Command {
     },
     /// Map a sample design with Yosys, time it with OpenSTA, and hold one register's clock-to-Q arrival to its table
     Paths(PathsArgs),
+    /// Wire loads: per-unit values, the ladder rule, and lines against ngspice
+    Wires {
+        #[command(subcommand)]
+        command: WiresCommand,
+    },
+}
+
+#[derive(Subcommand)]
+enum WiresCommand {
+    /// Every approximation of the listed lines against a segmented ngspice line behind the real cell
+    Check(WiresCheckArgs),
+}
+
+#[derive(Args, Clone)]
+struct WiresCheckArgs {
+    #[arg(long, default_value = "wires/nets.toml")]
+    nets: PathBuf,
+    /// ci runs the nets marked for CI, release every net
+    #[arg(long, default_value = "ci")]
+    scope: String,
+    /// The kit's typical ITF [default: under PDK_ROOT]
+    #[arg(long)]
+    itf: Option<PathBuf>,
+    #[arg(short = 'j', long, value_parser = parse_jobs)]
+    jobs: Option<usize>,
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    #[arg(long, default_value = "cells/sg13g2.toml")]
+    cell_table: PathBuf,
+    #[arg(long, default_value = kit::KIT_NAME)]
+    kit: String,
 }
 
 #[derive(Args, Clone)]
@@ -311,7 +342,51 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Paths(args) => paths_command(args),
+        Command::Wires { command } => match command {
+            WiresCommand::Check(args) => wires_check(args),
+        },
     }
+}
+
+fn wires_check(args: WiresCheckArgs) -> Result<()> {
+    let nets = busarc::wire::nets::Nets::load(&args.nets)?;
+    let scope = match args.scope.as_str() {
+        "ci" => busarc::wire::check::Scope::Ci,
+        "release" => busarc::wire::check::Scope::Release,
+        other => anyhow::bail!("unknown scope '{other}': ci or release"),
+    };
+    let common = Common {
+        cells: nets.cells(),
+        corner: nets.corner.clone(),
+        jobs: args.jobs,
+        build: args.build.clone(),
+        cell_table: args.cell_table.clone(),
+        kit: args.kit.clone(),
+    };
+    let flow_options = options(&common)?;
+    flow::check_request(
+        &flow_options.kit,
+        &flow_options.cell_table,
+        &flow_options.cells,
+        &[flow_options.corner.clone()],
+        true,
+    )?;
+    let itf = match args.itf {
+        Some(path) => path,
+        None => kit::Kit::from_env(&args.kit)?
+            .root
+            .join("libs.tech/parasitics/itf/sg13g2_typ.itf"),
+    };
+    let request = busarc::wire::check::Request {
+        flow: flow_options,
+        nets,
+        net_file: args.nets,
+        itf,
+        scope,
+    };
+    let _build = hold_build(&request.flow.build)?;
+    flow::write_netlists(&request.flow)?;
+    busarc::wire::check::run(&request)
 }
 
 fn paths_command(args: PathsArgs) -> Result<()> {

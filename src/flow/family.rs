@@ -46,7 +46,7 @@ pub(crate) struct Sides {
 }
 
 impl Sides {
-    fn side(&self, key: &(String, Edge)) -> Result<usize> {
+    pub(crate) fn side(&self, key: &(String, Edge)) -> Result<usize> {
         match self.chosen.get(key) {
             Some(&side) => Ok(side),
             None => bail!("no side state chosen for {} {}", key.0, key.1),
@@ -404,8 +404,17 @@ pub(crate) struct FamilyResult {
     pub(crate) proof_runs: usize,
 }
 
+pub(crate) struct FittedFamily {
+    pub(crate) sides: Sides,
+    pub(crate) runs_on: Vec<usize>,
+    pub(crate) points: Vec<AnchorPoint>,
+    pub(crate) rule: Option<FamilyRule>,
+    pub(crate) edges: Vec<EdgeResult>,
+    pub(crate) anchor_runs: usize,
+}
+
 // FAMILY STEPS
-pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
+pub(crate) fn fit_family(work: &mut FamilyWork) -> Result<FittedFamily> {
     let sides = work.side_states()?;
     let mut runs_on: Vec<usize> = sides.chosen.values().copied().collect();
     runs_on.sort_unstable();
@@ -433,7 +442,26 @@ pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> 
     if let Some(rule) = &mut rule {
         rule.anchors = points.len();
     }
-    let mut edges = work.fit(&sides, &anchor_values, form)?;
+    let edges = work.fit(&sides, &anchor_values, form)?;
+    Ok(FittedFamily {
+        sides,
+        runs_on,
+        points,
+        rule,
+        edges,
+        anchor_runs,
+    })
+}
+
+pub(crate) fn characterise_family(mut work: FamilyWork) -> Result<FamilyResult> {
+    let FittedFamily {
+        sides,
+        runs_on,
+        points,
+        rule,
+        mut edges,
+        anchor_runs,
+    } = fit_family(&mut work)?;
 
     // written grid and proof
     let written = work.written_grid(&edges);

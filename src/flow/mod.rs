@@ -12,17 +12,20 @@ pub use family::{slowest, SIDE_TIE};
 pub use grid::between;
 pub use library::{liberty_cell, library_path, open_staging, outputs, publish, staging_folder};
 pub use measures::{edge_values, measure, Values, RAIL_SHARE};
-pub use session::{check_cell_list, check_request, thresholds, Options, Session};
+pub use session::{check_cell_list, check_request, setting, thresholds, Options, Session};
 pub use templates::{check_between, check_cell, CheckedCell, Templates};
 
 use crate::cell::CellDef;
+use crate::deck::Template;
 use crate::kit::write_cell_netlists;
+use crate::kit::Netlist;
 use crate::result::{CellResult, PointCheck, Summary};
+use crate::result::{Edge, EdgeResult};
 use anyhow::Result;
 use capacitance::cell_capacitances;
-use family::{characterise_family, FamilyWork};
+use family::{characterise_family, fit_family, FamilyWork};
 use library::library_text;
-use session::setting;
+use std::collections::BTreeMap;
 
 pub fn write_netlists(options: &Options) -> Result<()> {
     write_cell_netlists(&options.build, &options.kit, &options.cells)
@@ -113,4 +116,47 @@ pub fn characterise_cell(
 
     cell_capacitances(context, options, cell, &setting, &templates, &mut result);
     Ok((result, checks))
+}
+
+// ANCHOR FITS ALONE
+
+// A family fitted from its anchors, with the template and side states that
+// further decks of its outputs use
+pub struct FittedFamily {
+    pub family_index: usize,
+    pub template: Template,
+    pub edges: Vec<EdgeResult>,
+    pub sides: BTreeMap<(String, Edge), usize>,
+    pub anchor_runs: usize,
+    pub side_runs: usize,
+    pub failure: Option<String>,
+}
+
+pub fn fit_cell(
+    context: &Session,
+    options: &Options,
+    cell: &CellDef,
+    checked: CheckedCell,
+) -> Result<(Netlist, Vec<FittedFamily>)> {
+    let CheckedCell {
+        netlist,
+        grids,
+        templates,
+    } = checked;
+    let setting = setting(context, options, &netlist);
+    let mut families = Vec::new();
+    for (family_index, (grid, template)) in grids.into_iter().zip(templates.families).enumerate() {
+        let mut work = FamilyWork::new(context, cell, family_index, &setting, template, grid);
+        let fitted = fit_family(&mut work)?;
+        families.push(FittedFamily {
+            family_index,
+            template: work.template,
+            edges: fitted.edges,
+            sides: fitted.sides.chosen,
+            anchor_runs: fitted.anchor_runs,
+            side_runs: fitted.sides.runs,
+            failure: work.failure,
+        });
+    }
+    Ok((netlist, families))
 }

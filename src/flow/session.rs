@@ -127,7 +127,7 @@ pub fn thresholds(header: &liberty::Header) -> Result<Thresholds> {
     )
 }
 
-pub(crate) fn setting<'a>(
+pub fn setting<'a>(
     context: &'a Session,
     options: &'a Options,
     netlist: &'a Netlist,
