@@ -6,7 +6,7 @@ GATE_BUILD = build/gate
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_lgcp_1
 CORNERS = tt ss ff
 
-.PHONY: test release build sample full refit pending pending-gate drive paths paths-full signoff signoff-release histograms histograms-release
+.PHONY: test release build sample full refit pending pending-gate drive paths paths-full signoff signoff-release histograms histograms-release wire-units
 
 # CI proves the sample cell in full at every kit corner and the clock gate at tt; the release proves every cell.
 test: build sample pending pending-gate drive paths signoff histograms
@@ -64,3 +64,7 @@ histograms:
 
 histograms-release:
 	$(BUSARC) histograms --signoff build/signoff/busarc-release --out build/report
+
+# per-unit wire R and C against sympy, after the release build
+wire-units:
+	python3 tests/wire_units.py

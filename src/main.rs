@@ -3,6 +3,7 @@ use busarc::cell::CellTable;
 use busarc::flow::{self, Options};
 use busarc::lock::Lock;
 use busarc::pool::MAX_WORKERS;
+use busarc::wire::itf;
 use busarc::{children, drive, histogram, kit, paths, report};
 use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
@@ -73,6 +74,27 @@ enum Command {
     },
     /// Map a sample design with Yosys, time it with OpenSTA, and hold one register's clock-to-Q arrival to its table
     Paths(PathsArgs),
+    /// Wire models from the kit's interconnect stack
+    #[command(subcommand)]
+    Wires(WiresCommand),
+}
+
+#[derive(Subcommand)]
+enum WiresCommand {
+    /// Resistance and capacitance per metre of minimum-width wires, from the ITF
+    Units(UnitsArgs),
+}
+
+#[derive(Args, Clone)]
+struct UnitsArgs {
+    /// ITF file [default: $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf]
+    #[arg(long, conflicts_with = "geometry")]
+    itf: Option<PathBuf>,
+    #[arg(long, value_delimiter = ',', default_value = "Metal1,Metal2,TopMetal1", value_parser = parse_name, conflicts_with = "geometry")]
+    layers: Vec<String>,
+    /// One point instead of the ITF: W,H,S,T,K,RPSQ in um, um, um, um, -, ohm/sq
+    #[arg(long, value_parser = parse_geometry)]
+    geometry: Option<itf::Geometry>,
 }
 
 #[derive(Args, Clone)]
@@ -152,6 +174,33 @@ fn parse_name(text: &str) -> std::result::Result<String, String> {
         "" => Err("empty name in the list".to_string()),
         name => Ok(name.to_string()),
     }
+}
+
+fn parse_geometry(text: &str) -> std::result::Result<itf::Geometry, String> {
+    let values = text
+        .split(',')
+        .map(|word| {
+            let word = word.trim();
+            word.parse::<f64>()
+                .map_err(|_| format!("'{word}' is not a number"))
+        })
+        .collect::<std::result::Result<Vec<f64>, String>>()?;
+    let [width, thickness, spacing, gap, permittivity, rpsq] = values[..] else {
+        return Err(format!(
+            "takes six values W,H,S,T,K,RPSQ, not {}",
+            values.len()
+        ));
+    };
+    let micrometre = 1e-6;
+    itf::Geometry::new(
+        width * micrometre,
+        thickness * micrometre,
+        spacing * micrometre,
+        gap * micrometre,
+        permittivity,
+        rpsq,
+    )
+    .map_err(|error| error.to_string())
 }
 
 fn options(common: &Common) -> Result<Options> {
@@ -311,7 +360,28 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Paths(args) => paths_command(args),
+        Command::Wires(WiresCommand::Units(args)) => units_command(args),
     }
+}
+
+fn units_command(args: UnitsArgs) -> Result<()> {
+    if let Some(geometry) = args.geometry {
+        let (r_per_m, c_per_m) = geometry.units();
+        let mut point = serde_json::to_value(&geometry)?;
+        point["r_per_m"] = r_per_m.into();
+        point["c_per_m"] = c_per_m.into();
+        println!("{point}");
+        return Ok(());
+    }
+    let path = match args.itf {
+        Some(path) => path,
+        None => itf::kit_itf()?,
+    };
+    let stack = itf::read(&path)?;
+    for name in &args.layers {
+        println!("{}", serde_json::to_string(&itf::layer(&stack, name)?)?);
+    }
+    Ok(())
 }
 
 fn paths_command(args: PathsArgs) -> Result<()> {
@@ -425,6 +495,56 @@ mod tests {
             .render_help()
             .to_string();
         assert!(help.contains(&format!("1 to {MAX_WORKERS}")), "{help}");
+    }
+
+    fn units(words: &[&str]) -> std::result::Result<UnitsArgs, clap::Error> {
+        let words: Vec<&str> = ["wires", "units"]
+            .into_iter()
+            .chain(words.iter().copied())
+            .collect();
+        match parse(&words)?.command {
+            Some(Command::Wires(WiresCommand::Units(args))) => Ok(args),
+            _ => panic!("not wires units"),
+        }
+    }
+
+    #[test]
+    fn wire_units_options() {
+        let args = units(&[]).unwrap();
+        assert_eq!(args.layers, ["Metal1", "Metal2", "TopMetal1"]);
+        assert!(args.itf.is_none() && args.geometry.is_none());
+        let args = units(&["--itf", "a.itf", "--layers", "Metal3, Metal4"]).unwrap();
+        assert_eq!(args.layers, ["Metal3", "Metal4"]);
+        assert_eq!(args.itf.unwrap(), Path::new("a.itf"));
+
+        let geometry = units(&["--geometry", "0.2,0.49,0.21,0.5,4.1,0.088"])
+            .unwrap()
+            .geometry
+            .unwrap();
+        assert_eq!(geometry.width, 0.2e-6);
+        assert_eq!(geometry.gap, 0.5e-6);
+        assert_eq!(geometry.permittivity, 4.1);
+        assert_eq!(geometry.rpsq, 0.088);
+        for (bad, expected) in [
+            ("0.2,0.49,0.21,0.5,4.1", "six values"),
+            ("0.2,0.49,0.21,0.5,4.1,0.088,1", "six values"),
+            ("0.2,0.49,x,0.5,4.1,0.088", "'x' is not a number"),
+            ("0,0.49,0.21,0.5,4.1,0.088", "W = 0 is not above zero"),
+            ("0.2,0.49,0.21,-0.5,4.1,0.088", "not above zero"),
+            ("0.2,0.49,0.21,0.5,0.99,0.088", "below 1"),
+        ] {
+            let error = units(&["--geometry", bad]).err().expect(bad).to_string();
+            assert!(error.contains(expected), "{bad}: {error}");
+        }
+        units(&["--geometry", "1e-9,0.49,0.21,0.5,1,0.088"]).unwrap();
+        for other in [&["--itf", "a.itf"][..], &["--layers", "Metal1"]] {
+            let words: Vec<&str> = ["--geometry", "0.2,0.49,0.21,0.5,4.1,0.088"]
+                .into_iter()
+                .chain(other.iter().copied())
+                .collect();
+            assert!(units(&words).is_err(), "{other:?}");
+        }
+        assert!(parse(&["wires"]).is_err());
     }
 
     #[test]
