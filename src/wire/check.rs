@@ -1,5 +1,5 @@
+use super::itf;
 use super::nets::{Net, Nets, Set};
-use super::units;
 use crate::cell::CellDef;
 use crate::deck::{self, Line, Load};
 use crate::flow::{self, edge_values, measure, FittedFamily, Options, Session, Values};
@@ -275,9 +275,10 @@ fn near_pair(measures: &BTreeMap<String, f64>, output: &str, edge: Edge) -> Resu
 }
 
 pub fn per_unit_values(request: &Request) -> Result<BTreeMap<String, (f64, f64)>> {
+    let stack = itf::read(&request.itf)?;
     let mut values = BTreeMap::new();
     for layer in request.nets.layers() {
-        values.insert(layer.clone(), units(&request.itf, &layer)?);
+        values.insert(layer.clone(), itf::layer_units(&stack, &layer)?);
     }
     Ok(values)
 }
