@@ -6,14 +6,14 @@ GATE_BUILD = build/gate
 CELLS = sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_sdfrbpq_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1,sg13g2_lgcp_1
 CORNERS = tt ss ff
 
-.PHONY: test release build sample full refit pending pending-gate drive paths paths-full signoff signoff-release histograms histograms-release wire-units
+.PHONY: test release build sample full refit pending pending-gate drive wires wires-release wire-units paths paths-full signoff signoff-release histograms histograms-release
 
 # CI proves the sample cell in full at every kit corner and the clock gate at tt; the release proves every cell.
-test: build sample pending pending-gate drive paths signoff histograms
+test: build sample pending pending-gate drive wire-units wires paths signoff histograms
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-release: build full pending drive paths paths-full signoff-release histograms-release
+release: build full pending drive wire-units wires-release paths paths-full signoff-release histograms-release
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -68,3 +68,11 @@ histograms-release:
 # per-unit wire R and C against sympy, after the release build
 wire-units:
 	python3 tests/wire_units.py
+
+# Lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt against 200-section ngspice
+# lines: the CI sample of wires/nets.toml, or every net in the release.
+wires:
+	$(BUSARC) wires check --scope ci -j $(JOBS)
+
+wires-release:
+	$(BUSARC) wires check --scope release -j $(JOBS)

@@ -4,7 +4,7 @@ use busarc::flow::{self, Options};
 use busarc::lock::Lock;
 use busarc::pool::MAX_WORKERS;
 use busarc::wire::itf;
-use busarc::{children, drive, histogram, kit, paths, report};
+use busarc::{children, drive, histogram, kit, paths, report, wire};
 use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
 
@@ -109,6 +109,10 @@ struct WiresCheckArgs {
     /// The kit's typical ITF [default: under PDK_ROOT]
     #[arg(long)]
     itf: Option<PathBuf>,
+    #[arg(long, default_value = "wires/rule.csv")]
+    rule: PathBuf,
+    #[arg(long, default_value = histogram::FONT)]
+    font: PathBuf,
     #[arg(short = 'j', long, value_parser = parse_jobs)]
     jobs: Option<usize>,
     #[arg(long, default_value = "build")]
@@ -388,12 +392,8 @@ fn main() -> Result<()> {
 }
 
 fn wires_check(args: WiresCheckArgs) -> Result<()> {
-    let nets = busarc::wire::nets::Nets::load(&args.nets)?;
-    let scope = match args.scope.as_str() {
-        "ci" => busarc::wire::check::Scope::Ci,
-        "release" => busarc::wire::check::Scope::Release,
-        other => anyhow::bail!("unknown scope '{other}': ci or release"),
-    };
+    let scope = wire::check::Scope::parse(&args.scope)?;
+    let nets = wire::nets::Nets::load(&args.nets)?;
     let common = Common {
         cells: nets.cells(),
         corner: nets.corner.clone(),
@@ -414,16 +414,42 @@ fn wires_check(args: WiresCheckArgs) -> Result<()> {
         Some(path) => path,
         None => itf::kit_itf()?,
     };
-    let request = busarc::wire::check::Request {
+    let request = wire::check::Request {
         flow: flow_options,
         nets,
         net_file: args.nets,
         itf,
+        rule: args.rule,
         scope,
+        font: args.font,
     };
     let _build = hold_build(&request.flow.build)?;
     flow::write_netlists(&request.flow)?;
-    busarc::wire::check::run(&request)
+    let summary = wire::check::run(&request)?;
+    let [markdown, _, _] = wire::report::paths(&request.flow.build.join("report"));
+    eprintln!("report: {}", markdown.display());
+    let verdict = &summary.verdict;
+    if !verdict.missed.is_empty() || verdict.checked == 0 || !summary.failed_runs.is_empty() {
+        for miss in &verdict.missed {
+            println!("wire gate missed on {miss}");
+        }
+        for run in &summary.failed_runs {
+            println!("wire run failed: {run}");
+        }
+        anyhow::bail!(
+            "wire gate: {} of {} checked arc edges missed, {} runs failed",
+            verdict.missed.len(),
+            verdict.checked,
+            summary.failed_runs.len()
+        );
+    }
+    println!(
+        "wire gate: {} checked arc edges within the bound, worst {:.2} ({})",
+        verdict.checked,
+        verdict.worst.as_ref().map_or(f64::NAN, |worst| worst.1),
+        verdict.worst.as_ref().map_or("", |worst| worst.0.as_str())
+    );
+    Ok(())
 }
 
 fn units_command(args: UnitsArgs) -> Result<()> {

@@ -3,4 +3,7 @@ pub mod itf;
 pub mod ladder;
 pub mod law;
 pub mod nets;
+pub mod report;
 pub mod rule;
+pub mod runs;
+pub mod predict;

@@ -131,6 +131,14 @@ impl Nets {
         nets
     }
 
+    // CI runs its own lengths, the release every length
+    pub fn in_scope(&self, release: bool) -> Vec<Net> {
+        self.nets()
+            .into_iter()
+            .filter(|net| release || net.ci)
+            .collect()
+    }
+
     pub fn cells(&self) -> Vec<String> {
         let mut cells: Vec<String> = Vec::new();
         for lines in &self.line {
