@@ -3,6 +3,7 @@ use busarc::cell::CellTable;
 use busarc::flow::{self, Options};
 use busarc::lock::Lock;
 use busarc::pool::MAX_WORKERS;
+use busarc::wire::rule::{self, Shares};
 use busarc::{children, drive, histogram, kit, paths, report};
 use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
@@ -73,6 +74,29 @@ enum Command {
     },
     /// Map a sample design with Yosys, time it with OpenSTA, and hold one register's clock-to-Q arrival to its table
     Paths(PathsArgs),
+    /// Wire models of a net behind an arc's driver
+    #[command(subcommand)]
+    Wires(Wires),
+}
+
+#[derive(Subcommand)]
+enum Wires {
+    /// Tabulate the simplest ladder within 1% of a distributed line over the (RT, CT) plane
+    Rule(RuleArgs),
+}
+
+#[derive(Args, Clone)]
+struct RuleArgs {
+    #[arg(long, default_value = "wires/rule.csv")]
+    out: PathBuf,
+    #[arg(long, default_value = "doc/wires_rule.png")]
+    png: PathBuf,
+    /// Delay, lower and upper slew thresholds in percent of the swing
+    #[arg(long, default_value = "50,20,80", value_parser = parse_shares)]
+    thresholds: Shares,
+    /// Threads, 1 to 256
+    #[arg(short = 'j', long, default_value_t = 2, value_parser = parse_threads)]
+    jobs: usize,
 }
 
 #[derive(Args, Clone)]
@@ -144,6 +168,19 @@ fn parse_jobs(text: &str) -> std::result::Result<usize, String> {
         .parse()
         .map_err(|_| format!("'{text}' is not a whole number of parallel ngspice runs"))?;
     busarc::pool::check_workers(jobs).map_err(|error| error.to_string())
+}
+
+fn parse_threads(text: &str) -> std::result::Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(threads) if (1..=MAX_WORKERS).contains(&threads) => Ok(threads),
+        _ => Err(format!(
+            "'{text}' is not a whole number of threads from 1 to {MAX_WORKERS}"
+        )),
+    }
+}
+
+fn parse_shares(text: &str) -> std::result::Result<Shares, String> {
+    Shares::parse(text).map_err(|error| error.to_string())
 }
 
 // one name of a comma list
@@ -311,7 +348,29 @@ fn main() -> Result<()> {
             Ok(())
         }
         Command::Paths(args) => paths_command(args),
+        Command::Wires(Wires::Rule(args)) => wires_rule(args),
     }
+}
+
+fn wires_rule(args: RuleArgs) -> Result<()> {
+    let options = rule::Options {
+        out: args.out,
+        png: args.png,
+        shares: args.thresholds,
+        threads: args.jobs,
+        font: PathBuf::from(histogram::FONT),
+    };
+    let outcome = rule::run(&options)?;
+    eprintln!(
+        "wires rule: {} points on {} threads in {:.1} s, worst error of a named model at a cell centre {:.2}%, {} and {}",
+        outcome.points,
+        options.threads,
+        outcome.seconds,
+        outcome.worst_centre * 100.0,
+        options.out.display(),
+        options.png.display()
+    );
+    Ok(())
 }
 
 fn paths_command(args: PathsArgs) -> Result<()> {
@@ -467,6 +526,41 @@ mod tests {
         for option in ["--corner", "--jobs"] {
             assert!(!help.contains(option), "{help}");
         }
+    }
+
+    fn rule_args(words: &[&str]) -> std::result::Result<RuleArgs, clap::Error> {
+        match parse(words)?.command {
+            Some(Command::Wires(Wires::Rule(args))) => Ok(args),
+            _ => panic!("not wires rule"),
+        }
+    }
+
+    #[test]
+    fn wires_rule_defaults_and_limits() {
+        let args = rule_args(&["wires", "rule"]).unwrap();
+        assert_eq!(args.out, PathBuf::from("wires/rule.csv"));
+        assert_eq!(args.png, PathBuf::from("doc/wires_rule.png"));
+        assert_eq!(args.thresholds, Shares::KIT);
+        assert_eq!(args.jobs, 2);
+
+        let args = rule_args(&["wires", "rule", "--thresholds", "40,30,70", "-j", "1"]).unwrap();
+        assert_eq!(args.thresholds, Shares::new(40.0, 30.0, 70.0).unwrap());
+        assert_eq!(args.jobs, 1);
+        assert_eq!(
+            rule_args(&["wires", "rule", "-j", "256"]).unwrap().jobs,
+            256
+        );
+        for bad in ["0", "257", "two", ""] {
+            assert!(rule_args(&["wires", "rule", "-j", bad]).is_err(), "{bad}");
+        }
+        for bad in ["50,80,20", "50,20", "50,20,100", "50,20,x"] {
+            assert!(
+                rule_args(&["wires", "rule", "--thresholds", bad]).is_err(),
+                "{bad}"
+            );
+        }
+        assert!(parse(&["wires"]).is_err());
+        assert!(parse(&["wires", "units"]).is_err());
     }
 
     fn cells(words: &[&str]) -> std::result::Result<Vec<String>, clap::Error> {
