@@ -176,8 +176,6 @@ pub fn verdict(edges: &[EdgeCheck]) -> Verdict {
 // RUN
 
 struct Planning<'a> {
-    request: &'a Request,
-    context: &'a Session,
     drivers: &'a [Driver],
     rule: &'a Rule,
 }
@@ -247,8 +245,6 @@ pub fn run(request: &Request) -> Result<WireSummary> {
     let drivers = runs::fit_drivers(&request.flow, &context)?;
     let laws = runs::driver_laws(&request.flow, &context, &drivers)?;
     let planning = Planning {
-        request,
-        context: &context,
         drivers: &drivers,
         rule: &rule,
     };
@@ -318,8 +314,17 @@ pub fn run(request: &Request) -> Result<WireSummary> {
         for (edge, (_, _, choice)) in driver.edges().zip(&choices[index]) {
             let law = laws
                 .get(&(net.cell.clone(), edge.output.clone(), edge.edge))
-                .ok_or_else(|| anyhow!("no driver law for {} {} {}", net.cell, edge.output, edge.edge))?;
-            edges.push(edge_check(net, wire, edge, choice, law, slew, index, &ends)?);
+                .ok_or_else(|| {
+                    anyhow!(
+                        "no driver law for {} {} {}",
+                        net.cell,
+                        edge.output,
+                        edge.edge
+                    )
+                })?;
+            edges.push(edge_check(
+                net, wire, edge, choice, law, slew, index, &ends,
+            )?);
         }
     }
 
@@ -329,10 +334,14 @@ pub fn run(request: &Request) -> Result<WireSummary> {
     let mut law_rows = Vec::new();
     for driver in &drivers {
         for edge in driver.edges() {
-            let stage = edge
-                .stage
-                .as_ref()
-                .ok_or_else(|| anyhow!("{} {} {} has no fitted stage", driver.cell.name, edge.arc, edge.edge))?;
+            let stage = edge.stage.as_ref().ok_or_else(|| {
+                anyhow!(
+                    "{} {} {} has no fitted stage",
+                    driver.cell.name,
+                    edge.arc,
+                    edge.edge
+                )
+            })?;
             law_rows.push(DriverLaw {
                 cell: driver.cell.name.clone(),
                 arc: edge.arc.clone(),
@@ -358,7 +367,12 @@ pub fn run(request: &Request) -> Result<WireSummary> {
         stats: context.log.borrow().stats().clone(),
         failed_runs,
     };
-    report::write(&request.flow.build.join("report"), &summary, &rule, &request.font)?;
+    report::write(
+        &request.flow.build.join("report"),
+        &summary,
+        &rule,
+        &request.font,
+    )?;
     Ok(summary)
 }
 
@@ -373,12 +387,20 @@ fn edge_check(
     index: usize,
     ends: &BTreeMap<(usize, Kind), Ends>,
 ) -> Result<EdgeCheck> {
-    let stage = edge
-        .stage
-        .as_ref()
-        .ok_or_else(|| anyhow!("{} {} {} has no fitted stage", net.cell, edge.arc, edge.edge))?;
+    let stage = edge.stage.as_ref().ok_or_else(|| {
+        anyhow!(
+            "{} {} {} has no fitted stage",
+            net.cell,
+            edge.arc,
+            edge.edge
+        )
+    })?;
     let key = (edge.output.clone(), edge.edge);
-    let end = |kind: Kind| ends.get(&(index, kind)).and_then(|ends| ends.far.get(&key)).copied();
+    let end = |kind: Kind| {
+        ends.get(&(index, kind))
+            .and_then(|ends| ends.far.get(&key))
+            .copied()
+    };
     let (rt, ct) = wire.ratios(stage.r0);
     let mut failure = None;
     let (mut fitted, mut ladder, mut playback) = (None, None, None);
@@ -473,10 +495,15 @@ fn convergence(
         worst_share: 0.0,
     };
     for (key, reference) in &fine.far {
-        let found = coarse
-            .far
-            .get(key)
-            .ok_or_else(|| anyhow!("{}: no {} {} at {} sections", net.name(), key.0, key.1, request.nets.sections))?;
+        let found = coarse.far.get(key).ok_or_else(|| {
+            anyhow!(
+                "{}: no {} {} at {} sections",
+                net.name(),
+                key.0,
+                key.1,
+                request.nets.sections
+            )
+        })?;
         worst.worst_delay = worst.worst_delay.max((found.delay - reference.delay).abs());
         worst.worst_transition = worst
             .worst_transition

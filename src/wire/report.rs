@@ -147,7 +147,10 @@ fn law_section(out: &mut String, summary: &WireSummary) {
         out,
         "| Cell | Arc | Edge | R0 (ohm) | k_tr | Scale | 25% | 50% | 75% | 90% |"
     );
-    let _ = writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(
+        out,
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    );
     for row in &summary.laws {
         let at = |v: f64| format!("{:.3}", row.law.current(v) / row.law.scale);
         let _ = writeln!(
@@ -225,7 +228,10 @@ fn approximation_section(out: &mut String, summary: &WireSummary) {
         out,
         "| Set | Layer | Cell | Length (um) | Arc | Edge | Lumped C | Elmore | Stage as fitted | Driver law |"
     );
-    let _ = writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(
+        out,
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    );
     let mut rows: Vec<&EdgeCheck> = summary.edges.iter().collect();
     rows.sort_by(|a, b| {
         (&a.layer, &a.cell, &a.set)
@@ -277,7 +283,10 @@ fn convergence_section(out: &mut String, summary: &WireSummary) {
             );
         }
         None => {
-            let _ = writeln!(out, "No checked line was in scope, so none was run twice.\n");
+            let _ = writeln!(
+                out,
+                "No checked line was in scope, so none was run twice.\n"
+            );
         }
     }
 }
