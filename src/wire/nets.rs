@@ -109,6 +109,18 @@ impl Nets {
             }
             lines.check().with_context(|| name.clone())?;
         }
+
+        // one playback length per layer
+        for layer in self.layers() {
+            let count = self
+                .line
+                .iter()
+                .filter(|lines| lines.layer == layer && lines.playback.is_some())
+                .count();
+            if count != 1 {
+                bail!("layer {layer} has {count} playback lengths, not one");
+            }
+        }
         Ok(())
     }
 
@@ -193,8 +205,8 @@ impl Lines {
             }
         }
         if let Some(length) = self.playback {
-            if !self.checked.iter().any(|&other| same(other, length)) {
-                bail!("playback length {length} um is not a checked length");
+            if !self.ci.iter().any(|&other| same(other, length)) {
+                bail!("playback length {length} um is not a CI length");
             }
         }
         Ok(())
@@ -217,7 +229,7 @@ cell = "sg13g2_dfrbp_2"
 layer = "Metal1"
 rule = [1000, 3000]
 checked = [1500, 2900]
-ci = [2900]
+ci = [1500, 2900]
 playback = 1500
 "#;
 
@@ -238,7 +250,8 @@ playback = 1500
         assert_eq!(nets[0].set, Set::Rule);
         assert_eq!(nets[3].name(), "sg13g2_dfrbp_2/Metal1/2900um");
         assert!(nets[3].ci && !nets[3].playback);
-        assert!(nets[2].playback && !nets[2].ci);
+        assert!(nets[2].playback && nets[2].ci);
+        assert!(!nets[0].ci);
     }
 
     #[test]
@@ -265,14 +278,19 @@ playback = 1500
     #[test]
     fn ci_and_playback_are_checked_lengths() {
         refused(
-            "ci = [2900]",
-            "ci = [3000]",
+            "ci = [1500, 2900]",
+            "ci = [1500, 3000]",
             "ci length 3000 um is not a checked length",
         );
         refused(
             "playback = 1500",
             "playback = 1000",
-            "playback length 1000 um",
+            "playback length 1000 um is not a CI length",
+        );
+        refused(
+            "playback = 1500",
+            "",
+            "layer Metal1 has 0 playback lengths",
         );
     }
 
