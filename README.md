@@ -62,6 +62,12 @@ target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --c
 
 `busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder, and a row whose `kit_ps` is at or below zero fails with its file and line. The step runs after `signoff run` and fails, naming the file, when `report.json` or a corner's reference file is missing or older than a library that it covers. Those are the `*.lib` files under `--libraries` (`build/lib` unless told), in the folder of that corner for a reference file and of every corner named for `report.json`. A corner with no library fails too. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
 
+`busarc wires rule` tabulates which ladder stands for a distributed RC line behind a driver, by the ratios RT = R0/Rw and CT = Cl/Cw, and writes `wires/rule.csv` and the picture `doc/wires_rule.png`. Each cell of the table names the simplest of lumped C and 1 to 16 pi sections whose far-end delay and transition stay within 1% of a 1,000-section line. The table is generated and committed, and its reader refuses a garbled file or thresholds other than the library's. The rule and its figures are in `doc/wires_rule.md`.
+
+```
+target/release/busarc wires rule -j 2
+```
+
 ## Failures
 
 A run refuses bad input before the first deck: an unknown cell or corner, a cell-table index or deck setting out of range, a repeat in the cell table, a subcircuit whose ports differ from the table's pins, a deck template that lacks a placeholder or a measure that its reader needs, a kit file that the corner's models need and that is missing, a kit Liberty unit that is not converted or does not match its numbers, a kit header whose operating point differs from the corner, and `-j` outside 1 to 256. Every error names the file, cell or measure concerned. `run`, `characterise`, `netlists` and `drive` check the kit, the corners, the cell table and the cell names before they take the build folder, so a refused command leaves nothing behind. Spaces around a name in a comma list are trimmed, and an empty name is refused.

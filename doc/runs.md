@@ -9,6 +9,7 @@ Measured figures in the README, the stage method note and the probe note name th
 - O runs are one-off ngspice runs and offline refits whose decks or builds were not kept.
 - W runs repeat the release set and the CI sample on a copy of R5's cache, to show that a change of structure moves no deck and no number.
 - P runs are the bad-input probes of the probe note and the reruns of their cases after the repairs.
+- L runs generate the ladder rule with `busarc wires rule`.
 
 Only the runs that a document quotes are listed, so some numbers are missing. The machine has 8 cores. A commit or machine that was never written down reads "not recorded". Wall and CPU times are those of the whole command, and CPU time is user time.
 
@@ -49,6 +50,9 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | W0 | 9ec5fb9 | 6 cores (`taskset -c 2-7`), clean clone, R5's cache copied in | the six cells at tt, ss and ff, then sg13g2_dfrbp_1 alone at each corner, 0 decks simulated, the libraries, reports, fits and errors that W1 and W2 are compared with |
 | W1 | 4979ad6 | as W0 | the runs of W0 after the flow split, the result model and the Liberty model split, 0 decks simulated, libraries, reports, fits and errors byte-identical to W0 |
 | W2 | ab6ff23 | 4 cores (`taskset -c 2-5`), as W0 otherwise | the runs of W0 after the comment pass and the drive and kit splits, 0 decks simulated, byte-identical to W0 |
+| L1 | b149765 | `-j 2` on 8 cores shared with ngspice runs, release build of the work tree | `wires/rule.csv` and `doc/wires_rule.png` for thresholds 50,20,80, 725 corners and 672 centres in 31.7 s wall and 63 s CPU, worst centre error of a named model 0.80% |
+| L2 | b149765 | as L1 | `--thresholds 50,10,90` into a scratch folder, not committed, 80 s CPU, pi6 the largest model named |
+| L3 | b149765 | as L1 | `--thresholds 50,2,98` into a scratch folder, not committed, 59.6 s wall, pi6 the largest model named, worst centre error 0.82% |
 
 ## CI time
 
