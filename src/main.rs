@@ -731,7 +731,7 @@ mod tests {
 
     fn rule_args(words: &[&str]) -> std::result::Result<RuleArgs, clap::Error> {
         match parse(words)?.command {
-            Some(Command::Wires(Wires::Rule(args))) => Ok(args),
+            Some(Command::Wires(WiresCommand::Rule(args))) => Ok(args),
             _ => panic!("not wires rule"),
         }
     }
@@ -761,7 +761,8 @@ mod tests {
             );
         }
         assert!(parse(&["wires"]).is_err());
-        assert!(parse(&["wires", "units"]).is_err());
+        assert!(parse(&["wires", "sizes"]).is_err());
+        assert!(parse(&["wires", "units", "--geometry", "1,2,3"]).is_err());
     }
 
     fn cells(words: &[&str]) -> std::result::Result<Vec<String>, clap::Error> {

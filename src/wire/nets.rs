@@ -287,11 +287,7 @@ playback = 1500
             "playback = 1000",
             "playback length 1000 um is not a CI length",
         );
-        refused(
-            "playback = 1500",
-            "",
-            "layer Metal1 has 0 playback lengths",
-        );
+        refused("playback = 1500", "", "layer Metal1 has 0 playback lengths");
     }
 
     #[test]
