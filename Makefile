@@ -1,4 +1,5 @@
 JOBS ?= $(shell nproc)
+PYTHON ?= python3
 BUSARC = target/release/busarc
 SAMPLE = sg13g2_dfrbp_1
 GATE = sg13g2_slgcp_1
@@ -67,7 +68,7 @@ histograms-release:
 
 # per-unit wire R and C against sympy, after the release build
 wire-units:
-	python3 tests/wire_units.py
+	$(PYTHON) tests/wire_units.py
 
 # Lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt against 200-section ngspice
 # lines: the CI sample of wires/nets.toml, or every net in the release.
