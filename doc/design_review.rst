@@ -172,9 +172,19 @@ Findings
        error. The checked long lines come from sg13g2_dfrbp_2 on Metal1 and
        Metal2, where lumped C misses by at least twice the bound. TopMetal1
        checks the lumped region only.
-     - Not built yet. The wires part will cover it with the wire check against
-       a 200-section ngspice ladder and the planted lumped-C fault, both on
-       ``signoff/pending``.
+     - ``busarc wires check`` against 200-section ngspice lines (``make
+       wires`` in CI, ``make wires-release``). The screen of run O12 put the
+       stage as fitted 12.1 to 16.6% late on 3,000 um of Metal1 behind
+       sg13g2_dfrbp_2, close to the square-law estimate. An
+       effective-capacitance step missed in both directions (run O12), so
+       the stage drives the ladder with its output stage's measured DC
+       current law in place of the resistor R0, normalised to keep the
+       lumped 50% crossing. In run R8 every checked arc edge passes, the
+       worst at RESULT_WORST of the bound. The checked long lines of
+       sg13g2_dfrbp_2 on Metal1 and Metal2 have lumped C RESULT_LUMPED off,
+       and TopMetal1 lines stay in the rule's lumped region.
+       ``tests/faults/lumped_c.patch`` sends lines with RT below 10 to
+       lumped C and missed at 2.50 to 5.95 times the bound in run O13.
    * - 10
      - The OpenROAD setRC cross-check can neither pass nor catch a factor of
        two. Metal1 R differs by 12.4 times and Metal2 R by 5.8 times, Metal1 C
@@ -184,8 +194,12 @@ Findings
        calculation from the ITF, to 0.1%. setRC is quoted only for Metal2 C
        (0.169 against 0.198 fF/um), and the reason for the others is written
        down.
-     - Not built yet. The wires part will carry the sympy check and the
-       one-point calculations from the ITF.
+     - ``tests/wire_units.py`` (``make wire-units``) checks the formulas
+       with sympy, their units, the values of ``busarc wires units`` at
+       three layers and one other point, and Metal2 against a calculation
+       from the ITF numbers to 0.1%. The wire note quotes setRC for Metal2
+       C only (0.169 against our 0.1985 fF/um) and gives the reason for the
+       others.
    * - 11
      - The add-anchor loop had no unused grid points left at tt, because 49
        points minus six anchors leaves 43, all in the proof. The CPU table also
@@ -252,8 +266,11 @@ cases. Both held for the plan as written.
      - high
      - Elmore becomes ``delay(s, Cw+Cl) + ln2*Rw*(Cw/2+Cl)``, and the playback
        subcircuit carries the fitted time-varying conductance g(t).
-     - Not built yet. Wires and playback come later, and the rule stands in
-       the playback row of ``signoff/pending``.
+     - Partly built. The Elmore row of the wire check is
+       ``delay(s, Cw+Cl) + ln2*Rw*(Cw/2+Cl)`` (``predict::elmore``, with a
+       test on a hand calculation), and the pi ladder drives the stage's
+       g(t) in time. The SPICE playback of the stage stands in the playback
+       row of ``signoff/pending``.
 
 Review of the CI sample and sweep depths
 ----------------------------------------

@@ -62,11 +62,23 @@ target/release/busarc drive --cell sg13g2_dfrbp_1 --arc 'CLK->Q' --edge fall --c
 
 `busarc histograms --signoff build/signoff/busarc-ci` reads a sign-off folder and writes `build/report/histograms.md` and one plot per corner and quantity, `build/report/histogram_CORNER_QUANTITY.png`. They show the relative error of our delays and slews against the kit's tables for flop clock, latch enable, latch data and clock-gate arcs, and list our tables against signoff's own ngspice runs. Each corner named with `--corners` (tt, ss and ff unless told) must have its reference file in the folder, and a row whose `kit_ps` is at or below zero fails with its file and line. The step runs after `signoff run` and fails, naming the file, when `report.json` or a corner's reference file is missing or older than a library that it covers. Those are the `*.lib` files under `--libraries` (`build/lib` unless told), in the folder of that corner for a reference file and of every corner named for `report.json`. A corner with no library fails too. `make histograms` runs it on the folder of `signoff/busarc.toml`. The plots draw their text with DejaVu Sans from the Debian package `fonts-dejavu-core`, which `.ci/run` installs.
 
-`busarc wires rule` tabulates which ladder stands for a distributed RC line behind a driver, by the ratios RT = R0/Rw and CT = Cl/Cw, and writes `wires/rule.csv` and the picture `doc/wires_rule.png`. Each cell of the table names the simplest of lumped C and 1 to 16 pi sections whose far-end delay and transition stay within 1% of a 1,000-section line. The table is generated and committed, and its reader refuses a garbled file or thresholds other than the library's. The rule and its figures are in `doc/wires_rule.md`.
+## Wires
+
+`busarc wires check` predicts the far-end delay and transition of lines behind the clock arcs of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt and holds them against the real cell driving a 200-section ngspice line. It fits both drivers from their anchors, measures each output stage's current over the swing (`decks/stage_iv.sp`), and runs the nets of `wires/nets.toml`, the CI sample with `--scope ci` or every net with `--scope release`. The pi ladder that the ladder rule chooses, driven by the switched stage with that current law, must give every checked arc edge its far-end delay and transition within 5% or 2 ps. That is an accuracy gate, so a miss fails the command after the report is written, as does a failed run. Lumped C and Elmore are reported beside it. The method, the per-unit values and the results are in `doc/wires.md`.
 
 ```
+target/release/busarc wires check --scope release -j 8
+target/release/busarc wires units
 target/release/busarc wires rule -j 2
 ```
+
+| Output | Contents |
+| --- | --- |
+| `build/report/wires.md` | gate verdict, per-unit values, driver laws, every checked arc edge with RT, CT and the chosen ladder, every approximation's error per layer and length, the 400-section convergence and the ladder playback |
+| `build/report/wires.json` | the same figures |
+| `build/report/wires_rule.png` | the ladder rule's regions with every checked arc edge marked |
+
+`busarc wires units` prints the per-unit R and C of Metal1, Metal2 and TopMetal1 from the kit's typical ITF, and `make wire-units` checks them with sympy. `busarc wires rule` regenerates the committed ladder rule, `wires/rule.csv`, and its picture `doc/wires_rule.png`. A net list that repeats a length, shares one between its rule and checked lists, gives a layer other than one playback length, or names a line whose capacitance exceeds its driver's `max_capacitance` is refused before the first deck.
 
 ## Failures
 
@@ -97,15 +109,17 @@ CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at 
 | `make test` (CI) | sg13g2_dfrbp_1 | tt, ss, ff | every written point | `signoff run signoff/busarc.toml`, variant `ci` |
 | `make test` (CI) | sg13g2_slgcp_1 | tt | every written point | the rebuilt check of the same run |
 | `make release` | all seven | tt, ss, ff | every written point | `signoff run signoff/busarc.toml -D variant=release` |
+| `make test` (CI) | lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the seven CI nets | tt | every arc edge of each net | the lumped-C fault |
+| `make release` | lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2, all 28 nets | tt | every arc edge of each net | the lumped-C fault |
 
-Both run the unit tests, the pending check at each corner, the drive check, the register design through Yosys and OpenSTA (the shift register in CI, the shift register and the whole design in the release), the sign-off and the error histograms, and print the pending list. The variant picks the cell list from `signoff/busarc.ci.toml` or `signoff/busarc.release.toml`, and a pending row that only the release can fail is narrowed to `busarc-release:`. Each cell and corner thus has one proof depth, and its pending rows read the same in CI and in the release. The release run must pass on all cores before any change to the stage, the decks or the cell table lands.
+Both run the unit tests, the pending check at each corner, the drive check, the sympy check of the per-unit wire values, the wire check, the register design through Yosys and OpenSTA (the shift register in CI, the shift register and the whole design in the release), the sign-off and the error histograms, and print the pending list. The variant picks the cell list from `signoff/busarc.ci.toml` or `signoff/busarc.release.toml`, and a pending row that only the release can fail is narrowed to `busarc-release:`. Each cell and corner thus has one proof depth, and its pending rows read the same in CI and in the release. The release run must pass on all cores before any change to the stage, the decks or the cell table lands.
 
 ```
 make test
 make release
 ```
 
-CI runs `.ci/run`, which installs `make` and `fonts-dejavu-core` from Debian, checks that the machine's tools and kit are there, and calls `make test`.
+CI runs `.ci/run`, which installs `make`, `fonts-dejavu-core` and `python3-sympy` from Debian, checks that the machine's tools and kit are there, and calls `make test` with Debian's python3 for the sympy check.
 
 ## Mapping and timing
 
@@ -144,6 +158,7 @@ On the libraries of release run R7 the whole design maps and times at every corn
 | Rust stable (cargo) | the `busarc` crate |
 | `signoff` | the project's sign-off, which the project needs; only a last line of SIGNOFF PASS is signed off |
 | OpenSTA and Yosys | read by `signoff`, and run by `busarc paths` on a sample design |
+| Python 3 with sympy | the check of the per-unit wire formulas (`tests/wire_units.py`) |
 
 Nothing from the kit is committed. A missing kit, cell, corner section or Liberty header field stops the run with an error that names it. Before the first deck, `run`, `characterise` and `drive` also follow the corner's section of `cornerMOSlv.lib` through its `.include` and `.lib` lines, resolved on the sourcepath of the kit's `.spiceinit` as ngspice resolves them, and check the OSDI files that `.spiceinit` loads. A relative `PDK_ROOT` is made absolute at start, because ngspice runs in the worker folders.
 
@@ -153,7 +168,7 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## Sign-off
 
-`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Four faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and the pending check names the arcs that the faulted fit leaves out. `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. The refit passes its own proof, since fit and proof share the changed netlist, so signoff's arcs check, which simulates the kit's netlist, must find CLK to Q. `tests/faults/double_cp.patch` and `tests/faults/halve_cp.patch` give the Cp cross-check twice and half the fitted Cp, and the pending check names the `cp:` rows that they raise on sg13g2_dfrbp_1 at tt. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet. signoff reads only the rows keyed by its configuration's name, and none is keyed so today, so both variants must end in SIGNOFF PASS. The project's own rows (arcs left out, Cp, parts not built) are checked by `busarc pending`, and nothing is released while the list holds any row.
+`signoff run signoff/busarc.toml` judges the written libraries: OpenSTA and Yosys read them, signoff re-simulates delay and slew on and off the grid against the kit's netlist, compares capacitance roughly, and compares the tables with the kit's. `signoff/busarc.limits.toml` is a locked copy. Five faults are planted in signoff's copy of the project, in CI and in the release alike. `tests/faults/drop_cp.patch` holds Cp at zero in the fit, and the pending check names the arcs that the faulted fit leaves out. `tests/faults/long_inverter.sh` draws the Q output inverter of sg13g2_dfrbp_1 twice as long in `build/netlists` before a refit at tt. The refit passes its own proof, since fit and proof share the changed netlist, so signoff's arcs check, which simulates the kit's netlist, must find CLK to Q. `tests/faults/double_cp.patch` and `tests/faults/halve_cp.patch` give the Cp cross-check twice and half the fitted Cp, and the pending check names the `cp:` rows that they raise on sg13g2_dfrbp_1 at tt. `tests/faults/lumped_c.patch` sends every line with RT below 10 to lumped C in the ladder rule, and the CI wire check must miss on the 3,250 um Metal1 line of sg13g2_dfrbp_2. `signoff/pending` lists every figure not met yet and every cell, corner, part and fault of the specification not built yet. signoff reads only the rows keyed by its configuration's name, and none is keyed so today, so both variants must end in SIGNOFF PASS. The project's own rows (arcs left out, Cp, parts not built) are checked by `busarc pending`, and nothing is released while the list holds any row.
 
 ## CI time
 

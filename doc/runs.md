@@ -50,6 +50,8 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | W0 | 9ec5fb9 | 6 cores (`taskset -c 2-7`), clean clone, R5's cache copied in | the six cells at tt, ss and ff, then sg13g2_dfrbp_1 alone at each corner, 0 decks simulated, the libraries, reports, fits and errors that W1 and W2 are compared with |
 | W1 | 4979ad6 | as W0 | the runs of W0 after the flow split, the result model and the Liberty model split, 0 decks simulated, libraries, reports, fits and errors byte-identical to W0 |
 | W2 | ab6ff23 | 4 cores (`taskset -c 2-5`), as W0 otherwise | the runs of W0 after the comment pass and the drive and kit splits, 0 decks simulated, byte-identical to W0 |
+| O12 | 82d51cf and work tree, not committed | 8 jobs on 8 cores, work tree with the cache of a tt run of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 | the wire screen: ten line decks behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt (200 sections, one at 400), the eight stage current sweeps, and offline predictions in scripts that were not kept. The stage as fitted came out 12.1 to 16.6% late on 3,000 um of Metal1 behind sg13g2_dfrbp_2, the effective-capacitance trials missed by 10 to 57%, and the measured driver law stayed within 0.52 of the bound on every line |
+| O13 | 72b3b8e | 6 jobs on 8 cores, scratch work tree with `tests/faults/lumped_c.patch` applied, the cache of the work tree copied in | the CI wire check with long lines sent to lumped C, missed on 12 of 28 checked arc edges at 2.50 to 5.95 times the bound, all on the three long sg13g2_dfrbp_2 lines |
 | L1 | b149765 | `-j 2` on 8 cores shared with ngspice runs, release build of the work tree | `wires/rule.csv` and `doc/wires_rule.png` for thresholds 50,20,80, 725 corners and 672 centres in 31.7 s wall and 63 s CPU, worst centre error of a named model 0.80% |
 | L2 | b149765 | as L1 | `--thresholds 50,10,90` into a scratch folder, not committed, 80 s CPU, pi6 the largest model named |
 | L3 | b149765 | as L1 | `--thresholds 50,2,98` into a scratch folder, not committed, 59.6 s wall, pi6 the largest model named, worst centre error 0.82% |

@@ -1,102 +1,94 @@
 # Wires
 
+A net behind a flop's clock arc is the basic stage of the PRACTICS paper (section 3, Access time models): the cell's output stage, seen as R0 shunted by Cp, drives a distributed RC line of total resistance Rw and capacitance Cw into a load Cl. We predict the far-end delay and transition of such a net from the arc edge's fitted stage in three ways and hold every prediction against the real cell driving a finely segmented line in ngspice.
+
+| Approximation | Far-end delay | Far-end transition |
+| --- | --- | --- |
+| Lumped C | delay(s, Cw + Cl), the line's resistance ignored | transition(s, Cw + Cl) |
+| Elmore | delay(s, Cw + Cl) + ln2 * Rw * (Cw/2 + Cl) | transition(s, Cw + Cl) and ln4 * Rw * (Cw/2 + Cl) in quadrature |
+| Pi ladder | the switched stage, with its driver law, drives Cp and N pi sections in time, far-end 50% point | far-end 20 to 80% time, scaled as below |
+
+Elmore keeps the stage's own delay at the whole load, so the turn-on time stays in it (finding B of the design review). The pi ladder is the gated model. Its number of sections N comes from the ladder rule, read at the paper's two ratios, RT = R0/Rw and CT = Cl/Cw. Lumped C and Elmore are reported, not gated.
+
 ## Per-unit values
 
-We give each routing layer a resistance and a capacitance per unit length at its minimum width and spacing, with the wire model of the PRACTICS paper, section 5, Cache design spaces in PRACTICS:
+Rw and Cw follow the paper's per-unit formulas (section 5, Cache design spaces in PRACTICS) at minimum width and spacing:
 
     Rw_unit = rho / (H * W)                    rho = RPSQ * H
     Cw_unit = 2 * K * eps0 * W * (1/T + A/S)   A = H / W
 
-W is the wire width, H its thickness, S the spacing to its neighbours, T the dielectric gap to the plate under it and K the relative permittivity around it. We use eps0 = 8.8541878128e-12 F/m. Rw_unit reduces to RPSQ / W, and Cw_unit to 2 * K * eps0 * (W/T + H/S).
+The scan of the paper garbles the capacitance formula, and we read it as 2 * K * eps0 * (W/T + H/S): a plate term to the layer below and a side term to a neighbour, each counted for both faces. Every input comes from the kit's typical ITF (`libs.tech/parasitics/itf/sg13g2_typ.itf`). W, S, H and RPSQ are the layer's own WMIN, SMIN, THICKNESS and RPSQ. K is the ER of the dielectric listed directly above the conductor, which is the one it is embedded in. T is the gap down to the next routing conductor, the dielectrics in between less that conductor's thickness, because a conductor sits in the dielectric listed above it. GatPoly and Activ carry a LAYER_TYPE and are not plates under routing, so the plate of Metal1 is the field surface at the top of Trench.
 
-Every input comes from the kit's typical interconnect stack, the ITF at `libs.tech/parasitics/itf/sg13g2_typ.itf`, which lists the stack from the top down. The entries are taken as follows:
+| Layer | W (um) | H (um) | S (um) | RPSQ (ohm/sq) | K | T (um), from | Rw_unit (ohm/um) | Cw_unit (fF/um) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Metal1 | 0.16 | 0.42 | 0.18 | 0.110 | 4.1 (ox1) | 1.08, dummyOx 0.64 + nitride 0.04 + fox 0.40 | 0.6875 | 0.1802 |
+| Metal2 | 0.20 | 0.49 | 0.21 | 0.088 | 4.1 (ox2) | 0.50, ox1 0.92 − Metal1 0.42 | 0.4400 | 0.1985 |
+| TopMetal1 | 1.5 | 2.0 | 1.5 | 0.018 | 4.1 (oxTopMetal1) | 0.85, ox5 1.34 − Metal5 0.49 | 0.0120 | 0.2249 |
 
-- W, S, H and RPSQ are the WMIN, SMIN, THICKNESS and RPSQ of the layer's own CONDUCTOR entry.
-- K is the ER of the dielectric listed directly above the conductor, which is the one the conductor is embedded in.
-- T is found from the ITF convention that a conductor sits in the dielectric listed directly above it, with its bottom on the top of the dielectric listed directly below it. The plate is the next routing conductor further down, and T is the sum of the dielectric thicknesses between the layer's bottom and the plate's bottom, less the plate's own thickness.
-- Conductors with a LAYER_TYPE (GatPoly as GATE, Activ as DIFFUSION) are device layers and are passed over. With no routing conductor below, as under Metal1, the plate is the field surface at the top of Trench, the lowest dielectric, and T is the sum of the dielectrics above it.
+The gap under Metal1 holds three dielectrics (ER 4.1, 6.5 and 3.95), whose series permittivity is 4.098 against the 4.1 used, 0.04% on Cw_unit. `busarc wires units` prints these values in SI with the entries of T. The reader refuses a line that it cannot read, with its file and line, and a layer that the file lacks by name.
 
-The tables give the entries behind each value. A minus sign marks the plate's thickness, which is subtracted.
+`tests/wire_units.py` (`make wire-units`) checks the formulas as implemented with sympy. It proves the two forms of Cw_unit equal and Rw_unit equal to RPSQ/W, checks the units ohm per metre and farad per metre, compares the command's values for the three layers and one other point with sympy's to 1e-9, and holds Metal2 to a calculation from the ITF numbers written out in the test (0.088/0.2 = 0.44 ohm/um, and 0.1985 fF/um) to 0.1%.
 
-### Metal1
+OpenROAD's `setRC.tcl` for this kit can be set beside ours for Metal2 capacitance only. It gives 0.169 fF/um against our 0.1985 fF/um, 1.17 times lower, and ours is the dense case with neighbours at minimum spacing on both sides. Its resistances are a correlation fit to routed designs, 12.4 times ours on Metal1 (8.546 against 0.6875 ohm/um) and 5.8 times on Metal2, its Metal1 capacitance is a placeholder of 1e-10, and it has no TopMetal1 entry, so none of these serves as a reference.
 
-| Symbol | ITF entry | Value |
-| --- | --- | --- |
-| W | Metal1 WMIN | 0.16 um |
-| H | Metal1 THICKNESS | 0.42 um |
-| S | Metal1 SMIN | 0.18 um |
-| RPSQ | Metal1 RPSQ | 0.110 ohm/sq |
-| K | ox1 ER | 4.1 |
-| T | dummyOx THICKNESS | 0.64 um |
-| | nitride THICKNESS | 0.04 um |
-| | fox THICKNESS | 0.40 um |
-| | sum, down to the top of Trench | 1.08 um |
-| Rw_unit | | 0.6875 ohm/um |
-| Cw_unit | | 0.1802 fF/um |
+## Driver law
 
-The gap under Metal1 holds three dielectrics (ER 4.1, 6.5 and 3.95). Their series permittivity, Σt / Σ(t/ER), is 4.098 against the 4.1 of ox1 that we use for K. Taking it for K would lower Cw_unit by 0.04%.
+A stage fitted on lumped loads and driven in time into the line lands late on long lines. In the screen (run O12) sg13g2_dfrbp_2 on 3,000 um of Metal1 came out 12.1 to 16.6% late at the far end and 17 to 21% late at the near end, more than three times the bound. The real output stage is close to a current source for most of its swing, so on a resistive line, whose near end rises early, it keeps delivering current where the resistor R0 would not.
 
-### Metal2
+We tried the effective-capacitance step first, on the same lines (run O12). A Ceff matched by charge at the stage's 50% point with the stage's own waveform put the near end 10 to 16% early, and the transitions 47 to 49% short with the far end driven by that waveform. A ramp matched the same way behind a Thevenin resistor of R0 cannot give the stage's edge, because the fitted k_tr of 0.67 to 0.72 makes the lumped edge straighter than any ramp behind R0 * C, and its far-end transitions came out 43 to 57% long. A constant current up to a knee set from k_tr brought the delays within 2.8% but left the fall transitions 7.5 to 11.9% long, and a square-law triode in its place still missed by 1.35 times the bound.
 
-| Symbol | ITF entry | Value |
-| --- | --- | --- |
-| W | Metal2 WMIN | 0.20 um |
-| H | Metal2 THICKNESS | 0.49 um |
-| S | Metal2 SMIN | 0.21 um |
-| RPSQ | Metal2 RPSQ | 0.088 ohm/sq |
-| K | ox2 ER | 4.1 |
-| T | ox1 THICKNESS | 0.92 um |
-| | Metal1 THICKNESS | −0.42 um |
-| | sum | 0.50 um |
-| Rw_unit | | 0.4400 ohm/um |
-| Cw_unit | | 0.1985 fF/um |
+The step that we kept measures the law instead of fitting it. `decks/stage_iv.sp` cuts the output stage's gate loose (`kit::output_stage`), holds it fully on for the edge and sweeps the output with a DC source. Its current at 24 points of the swing, over the current at the start, is the driver law f(v). The switched stage then pulls its output with g(t) * f(v) in place of g(t) * (1 − v), scaled so that the integral of dv/f from 0 to 50% equals ln 2. The lumped 50% crossing is then exactly that of the fitted stage at any load and slew, so the law adds no parameter and moves no lumped table. The far-end edge from the integration is scaled by the stage's lumped edge over the law's lumped edge at Cw + Cl before the stage's own k_tr and floor apply, so that a line of no resistance gives the stage's transition. At the largest loads that scale lies within 1.5% of one, so the measured law alone accounts for the k_tr that the lumped fit found.
 
-### TopMetal1
+| Share of the swing done | 25% | 50% | 75% | 90% |
+| --- | --- | --- | --- | --- |
+| Pull-up current (rising output) | 0.931 | 0.818 | 0.567 | 0.270 |
+| Pull-down current (falling output) | 0.950 | 0.873 | 0.687 | 0.369 |
 
-| Symbol | ITF entry | Value |
-| --- | --- | --- |
-| W | TopMetal1 WMIN | 1.5 um |
-| H | TopMetal1 THICKNESS | 2.0 um |
-| S | TopMetal1 SMIN | 1.5 um |
-| RPSQ | TopMetal1 RPSQ | 0.018 ohm/sq |
-| K | oxTopMetal1 ER | 4.1 |
-| T | ox5 THICKNESS | 1.34 um |
-| | Metal5 THICKNESS | −0.49 um |
-| | sum | 0.85 um |
-| Rw_unit | | 0.01200 ohm/um |
-| Cw_unit | | 0.2249 fF/um |
+Both cells and both outputs give the same shape at tt, with different R0 (run R8).
 
-### Command
+## Ladder rule
 
-`busarc wires units` reads the ITF and prints one JSON object per layer, in SI units. The Rw_unit and Cw_unit above are its `r_per_m` and `c_per_m` (687500, 440000 and 12000 ohm/m, 1.8017e-10, 1.9845e-10 and 2.2493e-10 F/m) scaled to ohm/um and fF/um.
+`busarc wires rule` divides the (RT, CT) plane into cells and names for each the simplest of lumped C and 1, 2, 3, 4, 6, 8, 12 or 16 pi sections whose far-end delay (at 50%) and transition (20 to 80%) stay within 1% of a 1,000-section line behind an ideal R0 step. With time in units of Rw * Cw that response depends on RT and CT alone. The grid is quarter-decade, RT from 0.01 to 1e4 and CT from 1e-4 to 1e3, and a cell names the simplest model that holds at its four corners. The generator also checks every cell's centre, where the worst error of a named model is 0.80% (run L1). Six sections suffice everywhere for the kit's thresholds, and lines with RT above 100 are lumped.
 
-| Option | Default | Meaning |
-| --- | --- | --- |
-| `--itf` | `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf` | stack to read |
-| `--layers` | `Metal1,Metal2,TopMetal1` | conductors to report |
-| `--geometry` | none | one point W,H,S,T,K,RPSQ (um, um, um, um, -, ohm/sq) in place of the ITF |
+![Ladder rule](wires_rule.png)
 
-| Field | Unit | Meaning |
-| --- | --- | --- |
-| `name` | | conductor |
-| `W`, `H`, `S`, `T` | m | geometry as above |
-| `K`, `RPSQ` | -, ohm/sq | |
-| `r_per_m`, `c_per_m` | ohm/m, F/m | Rw_unit and Cw_unit |
-| `k_entry` | | dielectric that gives K |
-| `k_series` | - | series permittivity of the dielectrics in T |
-| `plate` | | routing conductor, or the dielectric whose top is the field surface |
-| `t_entries` | m | the entries summed into T, a conductor being subtracted |
+The table is `wires/rule.csv`, generated and committed with its generator named on its first line, with the thresholds on its second. The reader refuses a garbled or hand-edited file with its line, and thresholds other than the library's. A point on a grid line takes the stricter cell. RT above 1e4 takes the top row, since every model's error falls with RT there (the lumped error halves every quarter decade and every pi ladder is below 1e-5 at RT 1e4). RT below 0.01 and CT outside the grid are refused. Tests take a point just inside and just past every boundary of the committed table.
 
-With `--geometry` only the point, `r_per_m` and `c_per_m` are printed.
+The integration is BDF2 with a backward Euler first step, one tridiagonal solve per step for the change of the node voltages, and steps that follow the net's Elmore estimate. Bounded by a step count, it holds a 1,000-section line within 0.1% of the distributed line's series solution, and halving the steps moves a crossing by less than 1e-5.
 
-The reader refuses a line it cannot read with the file and line number. That covers an unknown keyword, an unclosed brace, a key without `=`, a key it does not know, a number that does not parse and a missing required key. Thicknesses, widths, spacings and RPSQ must be above zero and ER at least 1. A requested layer that is not in the file is refused by name, and so is a layer whose T comes out at zero or below.
+## Reference and playback
 
-### Checks
+The reference is the real cell in its clock deck (`decks/ff_clk.sp`) with a 200-section pi ladder of the same Rw and Cw on each output into Cl. The deck measures the delay from CLK and the transition at the far node, and both at the driving end. Each run of a check also runs its longest checked line with 400 sections. In run R8 the far end moved by at most 0.015 ps in delay and 0.025 ps in transition, under 0.001 of the bound.
 
-The sympy test (`make wire-units`, after the release build) checks the formulas as implemented. It proves that the two forms of Cw_unit above are equal and that Rw_unit reduces to RPSQ / W. It checks with `sympy.physics.units` that the results come out in ohm/m and F/m. It then compares the values that `busarc wires units` prints for the three layers, and one `--geometry` point, with sympy at the same geometry to 1e-9. Last, Metal2 is held to a hand calculation from the ITF numbers (0.088 / 0.2 = 0.44 ohm/um, and ER 4.1, W 0.2, H 0.49, S 0.21, T 0.92 − 0.42 for Cw_unit) to 0.1%.
+As a second simulation, the ladder that the rule chooses runs in ngspice behind the real cell at one length per layer. Set against the 200-section line it shows the ladder's own error, and set against the prediction it shows the stage's.
 
-### OpenROAD's values
+## Nets
 
-OpenROAD's flow for this kit sets its own per-unit values in `$FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl`, in kohm/um and pF/um. Only its Metal2 capacitance can be set beside ours. It gives 1.69121E-04 pF/um (0.169 fF/um) against our 0.1985 fF/um, so ours is 1.17 times higher. Our figure takes neighbours at minimum spacing on both sides and a plate above and below, which is the dense case.
+`wires/nets.toml` lists the lines. Each net is one driver, one layer at minimum width and one length, with the same line on Q and Q_N, so one deck checks every arc edge of sg13g2_dfrbp_1 or sg13g2_dfrbp_2 at tt. The clock slew is 96.6 ps, a kit index value that no anchor uses, and Cl is 5 fF. Lines reach each cell's `max_capacitance` (0.3 pF and 0.6 pF), and a longer one is refused. TopMetal1 lines keep RT above 100, the lumped region.
 
-The other entries are not comparable. Its resistances are a correlation fit to routed designs and differ from the ITF by 12.4 times on Metal1 (8.546 against 0.6875 ohm/um) and 5.8 times on Metal2 (2.535 against 0.44 ohm/um). Its Metal1 capacitance is a placeholder of 1e-10, and it has no TopMetal1 entry.
+The `rule` lengths are every length that was looked at while the method above was chosen, in the screen and in the trials of the driver step. The gate judges only the `checked` lengths, and the reader refuses a length that stands in both lists. Among the checked lines are the long sg13g2_dfrbp_2 lines on Metal1 and Metal2 where lumped C misses by several times the bound.
+
+| Driver | Layer | Rule lengths (um) | Checked lengths (um) | In CI |
+| --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | Metal1 | 2, 600, 1500 | 250, 900, 1600 | 900 |
+| sg13g2_dfrbp_1 | Metal2 | | 300, 1100, 1450 | 1100 |
+| sg13g2_dfrbp_1 | TopMetal1 | | 200, 800, 1250 | 800, with playback |
+| sg13g2_dfrbp_2 | Metal1 | 300, 1000, 3000, 3100 | 450, 1800, 2500, 3250 | 1800, 3250 with playback |
+| sg13g2_dfrbp_2 | Metal2 | 1, 2900 | 500, 2000, 2950 | 2950, with playback |
+| sg13g2_dfrbp_2 | TopMetal1 | | 400, 900, 1250 | 1250 |
+
+CI (`make wires`) fits both drivers from their nine anchors at tt and runs the seven CI nets, and the release (`make wires-release`) runs every net.
+
+## Results
+
+RESULTS
+
+## Planted fault
+
+`tests/faults/lumped_c.patch` makes the rule return lumped C for every line with RT below 10. signoff plants it in its own copy and runs the CI wire check, which must fail on sg13g2_dfrbp_2's 3,250 um Metal1 line. In run O13 the faulted check missed on the three long sg13g2_dfrbp_2 lines of CI at 2.50 to 5.95 times the bound, and the dfrbp_1 lines that the fault also sends to lumped C stayed within it.
+
+## Limits
+
+- The check runs at tt only (pending row `part:wire-corners`).
+- One clock slew and one far load are checked. The rule's region above RT 100 is held by TopMetal1 lines and the pi ladders by Metal1 and Metal2, but CT stays between 0.008 and 0.12, so the rule's high-CT cells are checked only by its own survey.
+- The driver law is the stage's DC current with its gate fully on, taken at the same time as the turn-on g(t). Where the gate still moves while the output crosses most of its swing, at slow clock edges into short lines, that product is an approximation that this check does not reach.
