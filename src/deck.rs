@@ -1559,17 +1559,19 @@ mod tests {
             .collect()
     }
 
-    #[test]
-    fn stage_gates_ramp_against_their_outputs() {
-        let cells = table();
-        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
-        let text = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n\
+    // both output stages and one inner device
+    const STAGED_DFRBP: &str = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n\
 XP16 Q net1 VDD VDD sg13_lv_pmos w=1.12u l=130n\n\
 XN16 Q net1 VSS VSS sg13_lv_nmos w=740n l=130n\n\
 XP14 Q_N net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n\
 XN14 Q_N net5 VSS VSS sg13_lv_nmos w=740n l=130n\n\
 XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
-        let netlist = crate::kit::extract_subckt(text, &cell.name).unwrap();
+
+    #[test]
+    fn stage_gates_ramp_against_their_outputs() {
+        let cells = table();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let netlist = crate::kit::extract_subckt(STAGED_DFRBP, &cell.name).unwrap();
         let corner = crate::kit::kit_corner("tt").unwrap();
         let thresholds = kit_thresholds();
         let setting = test_setting(&corner, &netlist, &thresholds);
@@ -1752,5 +1754,215 @@ XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
                 "{deck}"
             );
         }
+    }
+
+    // LINES
+
+    fn line(sections: usize) -> Line {
+        Line {
+            resistance: 1000.0,
+            capacitance: 40e-15,
+            sections,
+            far: 10e-15,
+        }
+    }
+
+    #[test]
+    fn two_sections_have_half_capacitance_at_both_ends() {
+        let text = ladder("q", "q_near", "Q", &line(2)).unwrap();
+        let lines: Vec<&str> = text.lines().skip(1).collect();
+        assert_eq!(
+            lines,
+            [
+                "rline_q_1 q_near line_q_1 5.000000e2",
+                "rline_q_2 line_q_1 Q 5.000000e2",
+                "cline_q_0 q_near 0 1.000000e-14",
+                "cline_q_1 line_q_1 0 2.000000e-14",
+                "cline_q_2 Q 0 1.000000e-14",
+                "cload_q Q 0 10.000000f",
+            ]
+        );
+    }
+
+    #[test]
+    fn a_line_past_its_limits_is_refused() {
+        let refused = [
+            line(0),
+            Line {
+                resistance: 0.0,
+                ..line(2)
+            },
+            Line {
+                far: -1e-18,
+                ..line(2)
+            },
+            Line {
+                capacitance: f64::NAN,
+                ..line(2)
+            },
+            Line {
+                far: f64::INFINITY,
+                ..line(2)
+            },
+        ];
+        for line in refused {
+            assert!(ladder("q", "q_near", "Q", &line).is_err(), "{line:?}");
+        }
+        let unloaded = Line {
+            far: 0.0,
+            ..line(1)
+        };
+        assert!(ladder("q", "q_near", "Q", &unloaded).is_ok());
+    }
+
+    #[test]
+    #[ignore = "listed miss: an infinite line resistance passes the check and is written as inf"]
+    fn an_infinite_line_resistance_is_refused() {
+        let line = Line {
+            resistance: f64::INFINITY,
+            ..line(2)
+        };
+        assert!(ladder("q", "q_near", "Q", &line).is_err());
+    }
+
+    #[test]
+    fn a_line_moves_only_the_output_port_to_the_near_node() {
+        let netlist =
+            crate::kit::extract_subckt(".subckt dff Q Q_N CLK D RESET_B VDD VSS\n.ends\n", "dff")
+                .unwrap();
+        let inputs = ["CLK".to_string(), "D".into(), "RESET_B".into()];
+        let text = output_instances(
+            &netlist,
+            &["Q".into(), "Q_N".into()],
+            &inputs,
+            &Load::Line(line(2)),
+        )
+        .unwrap();
+        let placed: Vec<&str> = text.lines().filter(|line| line.starts_with('x')).collect();
+        assert_eq!(
+            placed,
+            [
+                "xq q_near open_q_q_n CLK D RESET_B VDD VSS dff",
+                "xq_n open_q_n_q q_n_near CLK D RESET_B VDD VSS dff"
+            ]
+        );
+        assert!(text.contains("rline_q_1 q_near line_q_1 "), "{text}");
+        assert!(text.contains("rline_q_n_2 line_q_n_1 Q_N "), "{text}");
+        assert!(text.contains("cload_q_n Q_N 0 10.000000f"), "{text}");
+        assert!(output_instances(&netlist, &["Q".into()], &inputs, &Load::Line(line(0))).is_err());
+    }
+
+    #[test]
+    fn near_measures_sit_on_the_near_node() {
+        let cells = table();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let family = &cell.family[0];
+        let edges = plan(cell, family, 100e-12, 50e-15).edges;
+        let text = near_measure_lines(cell, family, &edges);
+        let near: Vec<&str> = text
+            .lines()
+            .filter(|line| line.starts_with("meas "))
+            .collect();
+        let far = measure_lines(cell, family, &edges);
+        let timed = far.lines().filter(|line| line.contains(" targ ")).count();
+        assert_eq!(near.len(), timed);
+        for name in [
+            "delay_q_rise",
+            "slew_q_fall",
+            "delay_qn_fall",
+            "slew_qn_rise",
+        ] {
+            assert!(
+                text.contains(&format!("meas tran near_{name} ")),
+                "{name} in {text}"
+            );
+        }
+        for line in near {
+            let node = if line.contains("_qn_") {
+                "q_n_near"
+            } else {
+                "q_near"
+            };
+            let (trig, targ) = line.split_once(" targ ").unwrap();
+            assert!(targ.starts_with(&format!("v({node}) ")), "{line}");
+            if line.contains("near_slew_") {
+                assert!(trig.contains(&format!("trig v({node}) ")), "{line}");
+            } else {
+                assert!(trig.contains("trig v(CLK) val={v_in} "), "{line}");
+            }
+        }
+        assert!(
+            text.contains("meas tran near_slew_q_rise trig v(q_near) val={v_low} rise=1 "),
+            "{text}"
+        );
+    }
+
+    // OUTPUT STAGE CURRENT
+
+    #[test]
+    fn stage_current_starts_at_the_rail_the_output_leaves() {
+        let last = STAGE_IV_POINTS - 1;
+        assert_eq!(stage_iv_volts(1.2, true, 0), 0.0);
+        assert_eq!(stage_iv_volts(1.2, false, 0), 1.2);
+        assert!((stage_iv_volts(1.2, true, 6) - 0.3).abs() < 1e-12);
+        assert!((stage_iv_volts(1.2, false, 6) - 0.9).abs() < 1e-12);
+        assert!((stage_iv_volts(1.2, true, last) - 1.15).abs() < 1e-12);
+        assert!((stage_iv_volts(1.2, false, last) - 0.05).abs() < 1e-12);
+    }
+
+    #[test]
+    fn stage_current_deck_holds_the_gate_for_the_edge() {
+        let cells = table();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let netlist = crate::kit::extract_subckt(STAGED_DFRBP, &cell.name).unwrap();
+        let corner = crate::kit::kit_corner("tt").unwrap();
+        let thresholds = kit_thresholds();
+        let setting = test_setting(&corner, &netlist, &thresholds);
+        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), STAGE_IV_TEMPLATE)
+            .unwrap()
+            .text;
+        let deck = |rises: bool| stage_iv_deck(&template, cell, &setting, "Q", rises).unwrap();
+
+        let rising = deck(true);
+        assert!(rising.contains("vgate stage_q 0 0\n"), "{rising}");
+        assert!(
+            rising.contains("meas dc i_stage_0 find i(vforce) at=0.000000\n"),
+            "{rising}"
+        );
+        let falling = deck(false);
+        assert!(falling.contains("vgate stage_q 0 1.2\n"), "{falling}");
+        assert!(
+            falling.contains("meas dc i_stage_0 find i(vforce) at=1.200000\n"),
+            "{falling}"
+        );
+
+        for deck in [&rising, &falling] {
+            assert!(deck.contains("vforce Q 0 0\n"), "{deck}");
+            for held in ["vclk CLK 0 0", "vd D 0 0", "vreset_b RESET_B 0 0"] {
+                assert!(deck.contains(held), "{held} in {deck}");
+            }
+            assert!(
+                deck.contains("xdut Q open_dut_q_n CLK D RESET_B VDD VSS stage_q sg13g2_dfrbp_1"),
+                "{deck}"
+            );
+            assert!(deck.contains("XN16 Q stage_q VSS VSS"), "{deck}");
+            assert!(
+                deck.contains("dc vforce -0.012500 1.212500 0.012500"),
+                "{deck}"
+            );
+        }
+
+        // no stage to cut
+        assert!(stage_iv_deck(&template, cell, &setting, "CLK", true).is_err());
+        let bare = crate::kit::extract_subckt(
+            ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
+            &cell.name,
+        )
+        .unwrap();
+        let setting = Setting {
+            netlist: &bare,
+            ..setting
+        };
+        assert!(stage_iv_deck(&template, cell, &setting, "Q", true).is_err());
     }
 }

@@ -329,7 +329,7 @@ pub fn run(request: &Request) -> Result<WireSummary> {
     }
 
     // summary
-    let convergence = longest.map(|index| convergence(&nets[index], index, &ends, request));
+    let convergence = longest.map(|index| convergence(&nets[index], index, &ends, &request.nets));
     let convergence = convergence.transpose()?;
     let mut law_rows = Vec::new();
     for driver in &drivers {
@@ -478,18 +478,18 @@ fn convergence(
     net: &Net,
     index: usize,
     ends: &BTreeMap<(usize, Kind), Ends>,
-    request: &Request,
+    nets: &Nets,
 ) -> Result<Convergence> {
     let coarse = ends
         .get(&(index, Kind::Reference))
-        .ok_or_else(|| anyhow!("{}: no {}-section run", net.name(), request.nets.sections))?;
+        .ok_or_else(|| anyhow!("{}: no {}-section run", net.name(), nets.sections))?;
     let fine = ends
         .get(&(index, Kind::Converged))
-        .ok_or_else(|| anyhow!("{}: no {}-section run", net.name(), request.nets.converged))?;
+        .ok_or_else(|| anyhow!("{}: no {}-section run", net.name(), nets.converged))?;
     let mut worst = Convergence {
         net: net.name(),
-        sections: request.nets.sections,
-        converged: request.nets.converged,
+        sections: nets.sections,
+        converged: nets.converged,
         worst_delay: 0.0,
         worst_transition: 0.0,
         worst_share: 0.0,
@@ -501,7 +501,7 @@ fn convergence(
                 net.name(),
                 key.0,
                 key.1,
-                request.nets.sections
+                nets.sections
             )
         })?;
         worst.worst_delay = worst.worst_delay.max((found.delay - reference.delay).abs());
@@ -514,4 +514,311 @@ fn convergence(
             .max(ratio(found.transition, reference.transition));
     }
     Ok(worst)
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use crate::prove::bound;
+
+    // ratios of exactly 1.0 come out exact at these two
+    pub(crate) const DELAY: f64 = 300e-12;
+    pub(crate) const TRANSITION: f64 = 150e-12;
+
+    pub(crate) fn reference() -> Far {
+        Far {
+            delay: DELAY,
+            transition: TRANSITION,
+        }
+    }
+
+    // An arc edge whose ladder lies the given shares of the bound late
+    pub(crate) fn edge(net: &str, set: Set, delay: f64, transition: f64) -> EdgeCheck {
+        let predicted = Far {
+            delay: DELAY + delay * bound(DELAY),
+            transition: TRANSITION + transition * bound(TRANSITION),
+        };
+        EdgeCheck {
+            net: net.into(),
+            cell: "sg13g2_dfrbp_1".into(),
+            layer: "Metal2".into(),
+            length_um: 500.0,
+            set: set.name().into(),
+            arc: "CLK->Q".into(),
+            edge: Edge::Rise,
+            wire: Wire {
+                resistance: 500.0,
+                capacitance: 40e-15,
+                far: 10e-15,
+            },
+            rt: 3.2,
+            ct: 0.25,
+            model: Some("pi2".into()),
+            sections: Some(2),
+            reference: Some(reference()),
+            near: None,
+            lumped: predicted,
+            elmore: predicted,
+            fitted: Some(predicted),
+            ladder: Some(predicted),
+            playback: None,
+            failure: None,
+        }
+    }
+
+    fn checked(net: &str, delay: f64, transition: f64) -> EdgeCheck {
+        edge(net, Set::Checked, delay, transition)
+    }
+
+    fn named(verdict: &Verdict, prefix: &str) -> bool {
+        verdict.missed.iter().any(|miss| miss.starts_with(prefix))
+    }
+
+    // GATE
+
+    #[test]
+    fn all_within_the_bound_pass() {
+        let verdict = verdict(&[checked("a", 0.4, 0.9), checked("b", -0.95, 0.1)]);
+        assert_eq!(verdict.checked, 2);
+        assert!(verdict.missed.is_empty(), "{:?}", verdict.missed);
+    }
+
+    #[test]
+    fn edges_just_past_the_bound_are_named() {
+        let verdict = verdict(&[
+            checked("late", 1.001, 0.5),
+            checked("fine", 0.999, 0.999),
+            checked("slow", 0.5, 1.001),
+            checked("early", -1.001, 0.0),
+        ]);
+        assert_eq!(verdict.checked, 4);
+        assert_eq!(verdict.missed.len(), 3, "{:?}", verdict.missed);
+        assert!(named(&verdict, "late CLK->Q rise: delay at 1.00"));
+        assert!(named(
+            &verdict,
+            "slow CLK->Q rise: delay at 0.50 and transition at 1.00"
+        ));
+        assert!(named(&verdict, "early"));
+        assert!(!named(&verdict, "fine"));
+    }
+
+    #[test]
+    fn a_ratio_of_exactly_one_passes() {
+        let edges = [checked("late", 1.0, 1.0), checked("early", -1.0, -1.0)];
+        for edge in &edges {
+            assert_eq!(edge.ratios(), Some((1.0, 1.0)));
+        }
+        let verdict = verdict(&edges);
+        assert!(verdict.missed.is_empty(), "{:?}", verdict.missed);
+        assert_eq!(verdict.worst.unwrap().1, 1.0);
+    }
+
+    #[test]
+    fn the_worst_is_picked_in_either_order() {
+        let (small, large) = (checked("small", 0.3, 0.2), checked("large", 0.1, 0.7));
+        for edges in [[small.clone(), large.clone()], [large, small]] {
+            let (label, worst) = verdict(&edges).worst.unwrap();
+            assert_eq!(label, "large CLK->Q rise");
+            assert!((worst - 0.7).abs() < 1e-12, "{worst}");
+        }
+    }
+
+    fn with_nan(net: &str, delay: bool, transition: bool) -> EdgeCheck {
+        let mut edge = checked(net, 0.2, 0.2);
+        let ladder = edge.ladder.as_mut().unwrap();
+        if delay {
+            ladder.delay = f64::NAN;
+        }
+        if transition {
+            ladder.transition = f64::NAN;
+        }
+        edge
+    }
+
+    #[test]
+    fn nan_on_both_ratios_is_missed_and_the_worst() {
+        let alone = verdict(&[with_nan("garbled", true, true)]);
+        assert!(named(&alone, "garbled"), "{:?}", alone.missed);
+        assert!(alone.worst.unwrap().1.is_nan());
+
+        let after = verdict(&[checked("fine", 0.9, 0.1), with_nan("garbled", true, true)]);
+        assert!(named(&after, "garbled"));
+        assert_eq!(after.worst.unwrap().0, "garbled CLK->Q rise");
+    }
+
+    #[test]
+    #[ignore = "listed miss: f64::max drops a NaN, so a NaN on one ratio passes the gate"]
+    fn nan_on_one_ratio_is_missed() {
+        for (delay, transition) in [(true, false), (false, true)] {
+            let verdict = verdict(&[with_nan("garbled", delay, transition)]);
+            assert!(
+                named(&verdict, "garbled"),
+                "NaN delay {delay}, transition {transition}: {:?}",
+                verdict.missed
+            );
+            assert!(verdict.worst.unwrap().1.is_nan());
+        }
+    }
+
+    #[test]
+    #[ignore = "listed miss: a finite ratio after a NaN one replaces it as the worst"]
+    fn nan_stays_the_worst_before_a_finite_ratio() {
+        let verdict = verdict(&[with_nan("garbled", true, true), checked("fine", 0.9, 0.1)]);
+        assert_eq!(verdict.worst.unwrap().0, "garbled CLK->Q rise");
+    }
+
+    #[test]
+    fn an_edge_without_reference_or_prediction_fails_with_its_reason() {
+        let mut unmeasured = checked("unmeasured", 0.1, 0.1);
+        unmeasured.reference = None;
+        unmeasured.failure = Some("the reference line run failed".into());
+        let mut unpredicted = checked("unpredicted", 0.1, 0.1);
+        unpredicted.ladder = None;
+        let verdict = verdict(&[unmeasured, unpredicted, checked("fine", 0.1, 0.1)]);
+        assert_eq!(verdict.checked, 3);
+        assert_eq!(
+            verdict.missed,
+            [
+                "unmeasured CLK->Q rise: the reference line run failed",
+                "unpredicted CLK->Q rise: no reference or prediction"
+            ]
+        );
+    }
+
+    #[test]
+    fn rule_edges_are_never_gated() {
+        let mut unmeasured = edge("unmeasured", Set::Rule, 0.0, 0.0);
+        unmeasured.reference = None;
+        let verdict = verdict(&[
+            edge("far off", Set::Rule, 5.0, 5.0),
+            unmeasured,
+            checked("fine", 0.2, 0.3),
+        ]);
+        assert_eq!(verdict.checked, 1);
+        assert!(verdict.missed.is_empty(), "{:?}", verdict.missed);
+        assert_eq!(verdict.worst.unwrap().0, "fine CLK->Q rise");
+    }
+
+    #[test]
+    fn no_checked_edge_leaves_nothing_checked() {
+        for edges in [vec![], vec![edge("rule", Set::Rule, 0.1, 0.1)]] {
+            let verdict = verdict(&edges);
+            assert_eq!(verdict.checked, 0);
+            assert!(verdict.worst.is_none());
+        }
+    }
+
+    // LONGEST LINE
+
+    fn net(set: Set, length_um: f64) -> Net {
+        Net {
+            cell: "sg13g2_dfrbp_1".into(),
+            layer: "Metal2".into(),
+            length_um,
+            set,
+            ci: true,
+            playback: false,
+        }
+    }
+
+    fn wire(resistance: f64, capacitance: f64) -> Wire {
+        Wire {
+            resistance,
+            capacitance,
+            far: 10e-15,
+        }
+    }
+
+    #[test]
+    fn longest_checked_takes_the_largest_time_constant() {
+        // the shorter line has the larger time constant
+        let nets = [net(Set::Checked, 900.0), net(Set::Checked, 600.0)];
+        let wires = [wire(300.0, 90e-15), wire(1000.0, 60e-15)];
+        assert_eq!(longest_checked(&nets, &wires), Some(1));
+        let (nets, wires) = ([nets[1].clone(), nets[0].clone()], [wires[1], wires[0]]);
+        assert_eq!(longest_checked(&nets, &wires), Some(0));
+
+        let nets = [net(Set::Checked, 600.0), net(Set::Rule, 2000.0)];
+        let wires = [wire(1000.0, 60e-15), wire(4000.0, 200e-15)];
+        assert_eq!(longest_checked(&nets, &wires), Some(0));
+        assert_eq!(longest_checked(&nets[1..], &wires[1..]), None);
+    }
+
+    // CONVERGENCE
+
+    fn nets() -> Nets {
+        Nets {
+            corner: "tt".into(),
+            slew_ps: 50.0,
+            far_ff: 10.0,
+            sections: 200,
+            converged: 400,
+            line: Vec::new(),
+        }
+    }
+
+    fn ends(values: &[(Edge, f64, f64)]) -> Ends {
+        let mut ends = Ends::default();
+        for &(edge, delay, transition) in values {
+            ends.far
+                .insert(("Q".into(), edge), Far { delay, transition });
+        }
+        ends
+    }
+
+    #[test]
+    fn convergence_fails_when_a_run_is_missing() {
+        let line = net(Set::Checked, 600.0);
+        let run = ends(&[(Edge::Rise, DELAY, TRANSITION)]);
+        for (kind, missing) in [(Kind::Converged, "200"), (Kind::Reference, "400")] {
+            let ends = BTreeMap::from([((3, kind), run.clone())]);
+            let error = convergence(&line, 3, &ends, &nets())
+                .unwrap_err()
+                .to_string();
+            assert!(
+                error.contains(&format!("no {missing}-section run")),
+                "{error}"
+            );
+        }
+
+        // a fine edge with no coarse one
+        let ends = BTreeMap::from([
+            ((3, Kind::Reference), run.clone()),
+            (
+                (3, Kind::Converged),
+                ends(&[
+                    (Edge::Rise, DELAY, TRANSITION),
+                    (Edge::Fall, DELAY, TRANSITION),
+                ]),
+            ),
+        ]);
+        let error = convergence(&line, 3, &ends, &nets())
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("no Q fall at 200 sections"), "{error}");
+    }
+
+    #[test]
+    fn convergence_takes_the_worst_difference() {
+        let line = net(Set::Checked, 600.0);
+        let coarse = ends(&[
+            (Edge::Rise, DELAY, TRANSITION),
+            (Edge::Fall, DELAY, TRANSITION),
+        ]);
+        let (larger, smaller) = ((303e-12, 149e-12), (301e-12, 150.5e-12));
+        for (rise, fall) in [(larger, smaller), (smaller, larger)] {
+            let fine = ends(&[(Edge::Rise, rise.0, rise.1), (Edge::Fall, fall.0, fall.1)]);
+            let ends = BTreeMap::from([
+                ((0, Kind::Reference), coarse.clone()),
+                ((0, Kind::Converged), fine),
+            ]);
+            let found = convergence(&line, 0, &ends, &nets()).unwrap();
+            assert_eq!((found.sections, found.converged), (200, 400));
+            assert!((found.worst_delay - 3e-12).abs() < 1e-18, "{found:?}");
+            assert!((found.worst_transition - 1e-12).abs() < 1e-18, "{found:?}");
+
+            // 3 ps against the 15.15 ps bound of 303 ps
+            assert!((found.worst_share - 0.198_019_8).abs() < 1e-6, "{found:?}");
+        }
+    }
 }

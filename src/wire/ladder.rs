@@ -570,6 +570,51 @@ mod tests {
         assert_eq!(step.far, switched.far);
     }
 
+    // DRIVER LAWS
+
+    // current falling as 1 - v^2, so it stays near full drive early on
+    fn saturated() -> Law {
+        let currents: Vec<f64> = (0..24).map(|k| 1.0 - (k as f64 / 24.0).powi(2)).collect();
+        Law::from_currents(&currents).unwrap()
+    }
+
+    #[test]
+    fn lumped_lawful_driver_crosses_at_the_law_levels() {
+        let (r0, cp, load) = (4e3, 3e-15, 10e-15);
+        let stage = stage(r0, cp, 100e-12, 1.5);
+        let law = saturated();
+        assert!((law.level(0.5).unwrap() - level(0.5)).abs() < 1e-12);
+        assert!((law.level(0.9).unwrap() - level(0.9)).abs() > 0.1);
+        let driver = Lawful::new(Switched::of(&stage, 0.0).unwrap(), law.clone());
+        let found = crossings(&driver, &Net::lumped(cp, 0.0, load), &SHARES).unwrap();
+        for (k, &share) in SHARES.iter().enumerate() {
+            let q = law.level(share).unwrap() * r0 * (cp + load);
+            let wanted = crossing_time(q, stage.tau(0.0), stage.alpha);
+            assert!(
+                relative(found.far[k], wanted) < 1e-4,
+                "{share}: {:e} against {wanted:e}",
+                found.far[k]
+            );
+        }
+    }
+
+    #[test]
+    fn resistor_law_is_the_switched_driver() {
+        let switched = Switched::of(&stage(4e3, 3e-15, 60e-12, 1.5), 0.0).unwrap();
+        let lawful = Lawful::new(switched, Law::resistor(24));
+        for net in [
+            Net::lumped(3e-15, 0.0, 10e-15),
+            Net::line(3e-15, 2e3, 20e-15, 8, 5e-15),
+        ] {
+            let alone = crossings(&switched, &net, &SHARES).unwrap();
+            let with_law = crossings(&lawful, &net, &SHARES).unwrap();
+            for k in 0..SHARES.len() {
+                assert!(relative(with_law.near[k], alone.near[k]) < 1e-9, "{net}");
+                assert!(relative(with_law.far[k], alone.far[k]) < 1e-9, "{net}");
+            }
+        }
+    }
+
     // LINES
 
     // Far end of a distributed line from an ideal source and with no load.

@@ -334,3 +334,90 @@ fn failed_section(out: &mut String, summary: &WireSummary) {
     }
     let _ = writeln!(out);
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::result::RunStats;
+    use crate::wire::check::tests::{edge, reference};
+    use crate::wire::check::{verdict, Scope};
+    use crate::wire::nets::Set;
+
+    fn summary(edges: Vec<EdgeCheck>) -> WireSummary {
+        WireSummary {
+            corner: "tt".into(),
+            scope: Scope::Ci,
+            slew: 50e-12,
+            far: 10e-15,
+            sections: 200,
+            units: Vec::new(),
+            laws: Vec::new(),
+            verdict: verdict(&edges),
+            edges,
+            convergence: None,
+            stats: RunStats::default(),
+            failed_runs: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn a_missing_edge_is_named_under_missed() {
+        let mut missing = edge("long", Set::Checked, 0.0, 0.0);
+        missing.ladder = None;
+        let text = text(&summary(vec![
+            edge("short", Set::Checked, 0.3, 0.2),
+            missing,
+        ]));
+        assert!(
+            text.contains("**Missed** on 1 of 2 checked arc edges"),
+            "{text}"
+        );
+        assert!(
+            text.contains("- long CLK->Q rise: no reference or prediction"),
+            "{text}"
+        );
+        assert!(!text.contains("- short"), "{text}");
+    }
+
+    #[test]
+    fn a_clean_run_says_all_pass() {
+        let clean = text(&summary(vec![edge("short", Set::Checked, 0.3, -0.5)]));
+        assert!(
+            clean.contains(
+                "All 1 checked arc edges pass, the worst at 0.50 of the bound (short CLK->Q rise)."
+            ),
+            "{clean}"
+        );
+        assert!(!clean.contains("Missed"), "{clean}");
+
+        let empty = text(&summary(vec![edge("rule", Set::Rule, 0.3, 0.2)]));
+        assert!(
+            empty.contains("**Missed** on 0 of 0 checked arc edges"),
+            "{empty}"
+        );
+        assert!(
+            empty.contains("- no checked arc edge was in scope"),
+            "{empty}"
+        );
+    }
+
+    #[test]
+    fn approximation_error_by_hand() {
+        // lumped 270 ps against 300 ps is -10.0%, 168 ps against 150 ps +12.0%
+        let mut row = edge("short", Set::Checked, 0.0, 0.0);
+        row.lumped = Far {
+            delay: 270e-12,
+            transition: 168e-12,
+        };
+        assert_eq!(row.reference, Some(reference()));
+        let text = text(&summary(vec![row]));
+        let line = text
+            .lines()
+            .find(|line| line.starts_with("| checked | Metal2 |"))
+            .unwrap_or_else(|| panic!("no row in {text}"));
+        assert_eq!(
+            line,
+            "| checked | Metal2 | sg13g2_dfrbp_1 | 500 | CLK->Q | rise | -10.0% / +12.0% | +0.0% / +0.0% | +0.0% / +0.0% | +0.0% / +0.0% |"
+        );
+    }
+}

@@ -156,17 +156,21 @@ pub fn wire_of(context: &Session, net: &Net, per_unit: (f64, f64), far: f64) -> 
                 .find(|pin| &pin.name == output)
                 .and_then(|pin| pin.max_capacitance)
                 .ok_or_else(|| anyhow!("the kit gives {} {output} no max_capacitance", net.cell))?;
-            if wire.total() > limit {
-                bail!(
-                    "{}: line and far load of {:.2} fF exceed the max_capacitance of {output}, {:.2} fF",
-                    net.name(),
-                    wire.total() * 1e15,
-                    limit * 1e15
-                );
-            }
+            within_limit(&net.name(), output, wire.total(), limit)?;
         }
     }
     Ok(wire)
+}
+
+fn within_limit(net: &str, output: &str, total: f64, limit: f64) -> Result<()> {
+    if total > limit {
+        bail!(
+            "{net}: line and far load of {:.2} fF exceed the max_capacitance of {output}, {:.2} fF",
+            total * 1e15,
+            limit * 1e15
+        );
+    }
+    Ok(())
 }
 
 fn load(wire: &Wire, sections: usize) -> Load {
@@ -297,4 +301,134 @@ fn near_end(measures: &BTreeMap<String, f64>, output: &str, edge: Edge) -> Resul
         bail!("no positive near-end delay and transition for {output} {edge}: {delay:e} s, {transition:e} s");
     }
     Ok(Far { delay, transition })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ngspice::Run;
+
+    // LIMIT
+
+    #[test]
+    fn a_line_just_over_the_limit_is_refused() {
+        let limit = 300e-15;
+        assert!(within_limit("net", "Q", limit * (1.0 - 1e-9), limit).is_ok());
+        assert!(within_limit("net", "Q", limit, limit).is_ok());
+        let error = within_limit("net", "Q", limit * (1.0 + 1e-9), limit)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains(
+                "net: line and far load of 300.00 fF exceed the max_capacitance of Q, 300.00 fF"
+            ),
+            "{error}"
+        );
+    }
+
+    #[test]
+    #[ignore = "listed miss: `total > limit` is false for NaN, so a garbled total or limit passes"]
+    fn a_garbled_total_or_limit_is_refused() {
+        assert!(within_limit("net", "Q", f64::NAN, 300e-15).is_err());
+        assert!(within_limit("net", "Q", 100e-15, f64::NAN).is_err());
+    }
+
+    // MEASURES
+
+    fn outcome(measures: &[(String, f64)]) -> Outcome {
+        Outcome {
+            label: "stage current sg13g2_dfrbp_1/Q rise".into(),
+            key: "key".into(),
+            cached: false,
+            result: Ok(Run {
+                measures: measures.iter().cloned().collect(),
+                cpu_seconds: 0.1,
+            }),
+        }
+    }
+
+    fn near_measures(delay: f64, transition: f64) -> BTreeMap<String, f64> {
+        BTreeMap::from([
+            ("near_delay_q_rise".to_string(), delay),
+            ("near_slew_q_rise".to_string(), transition),
+        ])
+    }
+
+    #[test]
+    fn near_end_reads_its_own_measures() {
+        let found = near_end(&near_measures(180e-12, 90e-12), "Q", Edge::Rise).unwrap();
+        assert_eq!(
+            found,
+            Far {
+                delay: 180e-12,
+                transition: 90e-12
+            }
+        );
+        let error = near_end(&near_measures(180e-12, 90e-12), "Q", Edge::Fall)
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("near_delay_q_fall"), "{error}");
+    }
+
+    #[test]
+    fn near_end_refuses_values_at_or_below_zero() {
+        for (delay, transition) in [(0.0, 90e-12), (180e-12, -1e-15), (f64::NAN, 90e-12)] {
+            let error = near_end(&near_measures(delay, transition), "Q", Edge::Rise)
+                .unwrap_err()
+                .to_string();
+            assert!(error.contains("no positive near-end delay"), "{error}");
+        }
+        assert!(near_end(&near_measures(1e-18, 1e-18), "Q", Edge::Rise).is_ok());
+    }
+
+    fn currents(values: impl Fn(usize) -> f64) -> Vec<(String, f64)> {
+        (0..deck::STAGE_IV_POINTS)
+            .map(|point| (deck::stage_iv_measure(point), values(point)))
+            .collect()
+    }
+
+    #[test]
+    fn law_of_takes_the_current_magnitude() {
+        // a source current is negative for a rising output
+        let points = deck::STAGE_IV_POINTS as f64;
+        let found = law_of(&outcome(&currents(|point| {
+            -2e-3 * (1.0 - point as f64 / points)
+        })))
+        .unwrap();
+        let resistor = Law::resistor(deck::STAGE_IV_POINTS);
+        assert!((found.scale - 1.0).abs() < 1e-12, "{found:?}");
+        for (found, wanted) in found.shape.iter().zip(&resistor.shape) {
+            assert!((found - wanted).abs() < 1e-12, "{found} against {wanted}");
+        }
+    }
+
+    #[test]
+    fn law_of_refuses_a_missing_or_failed_run() {
+        let mut measures = currents(|_| 1e-3);
+        measures.remove(7);
+        let error = format!("{:#}", law_of(&outcome(&measures)).unwrap_err());
+        assert!(error.contains("i_stage_7"), "{error}");
+
+        let error = format!(
+            "{:#}",
+            law_of(&outcome(&currents(|point| if point == 5 {
+                0.0
+            } else {
+                1e-3
+            })))
+            .unwrap_err()
+        );
+        assert!(
+            error.contains("stage current sg13g2_dfrbp_1/Q rise"),
+            "{error}"
+        );
+        assert!(error.contains("point 5"), "{error}");
+
+        let failed = Outcome {
+            result: Err("ngspice ended with status 1".into()),
+            ..outcome(&[])
+        };
+        let error = format!("{:#}", law_of(&failed).unwrap_err());
+        assert!(error.contains("ngspice ended with status 1"), "{error}");
+    }
 }
