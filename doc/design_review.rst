@@ -179,9 +179,9 @@ Findings
        effective-capacitance step missed in both directions (run O12), so
        the stage drives the ladder with its output stage's measured DC
        current law in place of the resistor R0, normalised to keep the
-       lumped 50% crossing. In run R8 every checked arc edge passes, the
-       worst at RESULT_WORST of the bound. The checked long lines of
-       sg13g2_dfrbp_2 on Metal1 and Metal2 have lumped C RESULT_LUMPED off,
+       lumped 50% crossing. In run R9 every checked arc edge passes, the
+       worst at 0.40 of the bound. The checked long lines of
+       sg13g2_dfrbp_2 on Metal1 and Metal2 have lumped C 11 to 30% off,
        and TopMetal1 lines stay in the rule's lumped region.
        ``tests/faults/lumped_c.patch`` sends lines with RT below 10 to
        lumped C and missed at 2.50 to 5.95 times the bound in run O13.

@@ -329,7 +329,8 @@ pub fn ladder(tag: &str, near: &str, far: &str, line: &Line) -> Result<String> {
     if sections == 0 {
         bail!("a line on {far} needs at least one section");
     }
-    if !(resistance > 0.0 && capacitance > 0.0 && load >= 0.0) || !load.is_finite() {
+    let finite = resistance.is_finite() && capacitance.is_finite() && load.is_finite();
+    if !(finite && resistance > 0.0 && capacitance > 0.0 && load >= 0.0) {
         bail!("line on {far} has resistance {resistance}, capacitance {capacitance} and far load {load}; the first two must be above zero and the load finite and not negative");
     }
     let node = |k: usize| match k {
@@ -1816,7 +1817,6 @@ XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
     }
 
     #[test]
-    #[ignore = "listed miss: an infinite line resistance passes the check and is written as inf"]
     fn an_infinite_line_resistance_is_refused() {
         let line = Line {
             resistance: f64::INFINITY,

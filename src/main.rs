@@ -454,9 +454,10 @@ fn wires_check(args: WiresCheckArgs) -> Result<()> {
         scope,
         font: args.font,
     };
+    let inputs = wire::check::inputs(&request)?;
     let _build = hold_build(&request.flow.build)?;
     flow::write_netlists(&request.flow)?;
-    let summary = wire::check::run(&request)?;
+    let summary = wire::check::run(&request, inputs)?;
     let [markdown, _, _] = wire::report::paths(&request.flow.build.join("report"));
     eprintln!("report: {}", markdown.display());
     let verdict = &summary.verdict;

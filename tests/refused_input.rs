@@ -62,6 +62,57 @@ fn earlier_outputs(build: &Path) -> [PathBuf; 2] {
     outputs
 }
 
+// REFUSED WIRE CHECKS
+#[test]
+fn refused_wire_checks_leave_no_build_folder() {
+    let dir = scratch("no-wire-folder");
+    let build = dir.join("build");
+    let cases: [(&[&str], &[&str]); 6] = [
+        (&["--scope", "nokit"], &["unknown scope 'nokit'"]),
+        (&["--kit", "nokit"], &["kit 'nokit' is not supported"]),
+        (
+            &["--nets", "tests/cases/wires/shared_length.toml"],
+            &[
+                "shared_length.toml",
+                "length 600 um is both a rule and a checked length",
+            ],
+        ),
+        (
+            &[
+                "--nets",
+                "tests/cases/wires/over_the_limit.toml",
+                "--scope",
+                "release",
+            ],
+            &["sg13g2_dfrbp_1/Metal1/2000um", "max_capacitance"],
+        ),
+        (
+            &["--rule", "tests/cases/wires/unknown_model_rule.csv"],
+            &["unknown_model_rule.csv", "pi5"],
+        ),
+        (
+            &["--itf", "tests/cases/wires/no_such.itf"],
+            &["no_such.itf"],
+        ),
+    ];
+    for (words, expected) in cases {
+        let mut all = vec!["wires", "check"];
+        all.extend(words);
+        all.extend(["--build", build_word(&build)]);
+        let output = busarc(&all, &[]);
+        let text = said(&output);
+        assert!(!output.status.success(), "{words:?} passed: {text}");
+        for word in expected {
+            assert!(text.contains(word), "{words:?}: {word} not in {text}");
+        }
+        assert!(
+            !build.exists(),
+            "{words:?} left {} behind: {text}",
+            build.display()
+        );
+    }
+}
+
 // REFUSED COMMANDS LEAVE NO BUILD FOLDER
 #[test]
 fn refused_commands_leave_no_build_folder() {

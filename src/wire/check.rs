@@ -5,7 +5,10 @@ use super::predict::{self, Far, Wire};
 use super::report;
 use super::rule::{Rule, Shares};
 use super::runs::{self, DeckRequest, Driver, Ends, Kind, Planned};
-use crate::flow::{Options, Session};
+use crate::cell::CellTable;
+use crate::flow::{self, Options, Session};
+use crate::kit::Kit;
+use crate::liberty;
 use crate::prove::ratio;
 use crate::result::{Edge, RunStats};
 use anyhow::{anyhow, bail, Result};
@@ -155,14 +158,22 @@ pub fn verdict(edges: &[EdgeCheck]) -> Verdict {
             missed.push(format!("{}: {reason}", edge.label()));
             continue;
         };
-        let larger = delay.max(transition);
+        // a NaN on either ratio is the larger
+        let larger = if delay.is_nan() || transition.is_nan() {
+            f64::NAN
+        } else {
+            delay.max(transition)
+        };
         if !(larger <= 1.0) {
             missed.push(format!(
                 "{}: delay at {delay:.2} and transition at {transition:.2} of the bound",
                 edge.label()
             ));
         }
-        if worst.as_ref().is_none_or(|kept| !(larger <= kept.1)) {
+        if worst
+            .as_ref()
+            .is_none_or(|kept| !kept.1.is_nan() && !(larger <= kept.1))
+        {
             worst = Some((edge.label(), larger));
         }
     }
@@ -208,10 +219,28 @@ impl Planning<'_> {
     }
 }
 
-pub fn run(request: &Request) -> Result<WireSummary> {
-    let context = Session::open(&request.flow)?;
-    let shares = Shares::of(&context.thresholds)?;
-    let rule = Rule::read(&request.rule, &shares)?;
+// Everything that a run reads besides its decks, checked before the build
+// folder is taken
+pub struct Inputs {
+    pub units: Vec<LayerUnits>,
+    pub rule: Rule,
+    pub nets: Vec<Net>,
+    pub wires: Vec<Wire>,
+}
+
+pub fn inputs(request: &Request) -> Result<Inputs> {
+    let kit = Kit::from_env(&request.flow.kit)?;
+    let corner = &request.flow.corner;
+    kit.check_models(corner)?;
+    let kit_library = liberty::read_kit(&kit.liberty(&corner.process)?)?;
+    if corner.shipped() {
+        kit_library.check_corner(corner)?;
+    }
+    let thresholds = flow::thresholds(&kit_library.header()?.at_corner(corner))?;
+    let rule = Rule::read(&request.rule, &Shares::of(&thresholds)?)?;
+    let table = CellTable::load(&request.flow.cell_table)?;
+
+    // per-unit values of every layer in the list
     let stack = itf::read(&request.itf)?;
     let mut units = Vec::new();
     for layer in request.nets.layers() {
@@ -222,11 +251,10 @@ pub fn run(request: &Request) -> Result<WireSummary> {
             c_per_m,
         });
     }
+
+    // every line against its driver's limit
     let nets = request.nets.in_scope(request.scope == Scope::Release);
     let far = request.nets.far_ff * 1e-15;
-    let slew = request.nets.slew_ps * 1e-12;
-
-    // every line checked against its driver's limit first
     let mut wires = Vec::new();
     for net in &nets {
         let layer = units
@@ -234,12 +262,31 @@ pub fn run(request: &Request) -> Result<WireSummary> {
             .find(|units| units.layer == net.layer)
             .ok_or_else(|| anyhow!("no per-unit values for {}", net.layer))?;
         wires.push(runs::wire_of(
-            &context,
+            &kit_library,
+            &table,
             net,
             (layer.r_per_m, layer.c_per_m),
             far,
         )?);
     }
+    Ok(Inputs {
+        units,
+        rule,
+        nets,
+        wires,
+    })
+}
+
+pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
+    let Inputs {
+        units,
+        rule,
+        nets,
+        wires,
+    } = inputs;
+    let context = Session::open(&request.flow)?;
+    let far = request.nets.far_ff * 1e-15;
+    let slew = request.nets.slew_ps * 1e-12;
 
     // anchors and stage currents
     let drivers = runs::fit_drivers(&request.flow, &context)?;
@@ -647,7 +694,6 @@ pub(crate) mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: f64::max drops a NaN, so a NaN on one ratio passes the gate"]
     fn nan_on_one_ratio_is_missed() {
         for (delay, transition) in [(true, false), (false, true)] {
             let verdict = verdict(&[with_nan("garbled", delay, transition)]);
@@ -661,7 +707,6 @@ pub(crate) mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: a finite ratio after a NaN one replaces it as the worst"]
     fn nan_stays_the_worst_before_a_finite_ratio() {
         let verdict = verdict(&[with_nan("garbled", true, true), checked("fine", 0.9, 0.1)]);
         assert_eq!(verdict.worst.unwrap().0, "garbled CLK->Q rise");

@@ -75,6 +75,7 @@ pub fn text(summary: &WireSummary) -> String {
     units_section(&mut out, summary);
     law_section(&mut out, summary);
     gate_section(&mut out, summary);
+    line_section(&mut out, summary);
     approximation_section(&mut out, summary);
     convergence_section(&mut out, summary);
     playback_section(&mut out, summary);
@@ -216,6 +217,81 @@ fn gate_row(out: &mut String, edge: &EdgeCheck) {
         edge.ct,
         edge.model.clone().unwrap_or_else(|| "none".into())
     );
+}
+
+// Largest error by size over the net's arc edges, with its sign
+fn worst_error(edges: &[&EdgeCheck], pick: impl Fn(&EdgeCheck) -> Option<(f64, f64)>) -> String {
+    let mut worst: Option<f64> = None;
+    for edge in edges {
+        let Some((predicted, measured)) = pick(edge) else {
+            return "-".into();
+        };
+        let error = 100.0 * (predicted / measured - 1.0);
+        if worst.is_none_or(|kept| !(error.abs() <= kept.abs())) {
+            worst = Some(error);
+        }
+    }
+    or_dash(worst, |error| format!("{error:+.1}%"))
+}
+
+fn line_section(out: &mut String, summary: &WireSummary) {
+    let _ = writeln!(
+        out,
+        "## Worst error per line
+"
+    );
+    let _ = writeln!(
+        out,
+        "Largest error over the four arc edges of each line against the 200-section line, delay then transition.\n"
+    );
+    let _ = writeln!(
+        out,
+        "| Set | Layer | Cell | Length (um) | Models | Lumped C | Elmore | Stage as fitted | Driver law |"
+    );
+    let _ = writeln!(
+        out,
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    );
+    let mut names: Vec<&str> = summary.edges.iter().map(|edge| edge.net.as_str()).collect();
+    names.dedup();
+    for name in names {
+        let edges: Vec<&EdgeCheck> = summary
+            .edges
+            .iter()
+            .filter(|edge| edge.net == name)
+            .collect();
+        let first = edges[0];
+        let mut models: Vec<String> = edges.iter().filter_map(|edge| edge.model.clone()).collect();
+        models.sort();
+        models.dedup();
+        let both = |pick: fn(&EdgeCheck) -> Option<Far>| {
+            format!(
+                "{} / {}",
+                worst_error(&edges, |edge| Some((
+                    pick(edge)?.delay,
+                    edge.reference?.delay
+                ))),
+                worst_error(&edges, |edge| Some((
+                    pick(edge)?.transition,
+                    edge.reference?.transition
+                )))
+            )
+        };
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            first.set,
+            first.layer,
+            first.cell,
+            first.length_um,
+            models.join(", "),
+            both(|edge| Some(edge.lumped)),
+            both(|edge| Some(edge.elmore)),
+            both(|edge| edge.fitted),
+            both(|edge| edge.ladder)
+        );
+    }
+    let _ = writeln!(out);
 }
 
 fn approximation_section(out: &mut String, summary: &WireSummary) {

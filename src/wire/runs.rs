@@ -1,10 +1,11 @@
 use super::law::Law;
 use super::nets::Net;
 use super::predict::{Far, Wire};
-use crate::cell::CellDef;
+use crate::cell::{CellDef, CellTable};
 use crate::deck::{self, Line, Load, Template};
 use crate::flow::{self, edge_values, measure, FittedFamily, Options, Session};
 use crate::kit::Netlist;
+use crate::liberty::KitLibrary;
 use crate::pool::{Job, Outcome};
 use crate::result::{Edge, EdgeResult, EDGES};
 use anyhow::{anyhow, bail, Context, Result};
@@ -139,15 +140,21 @@ fn law_of(outcome: &Outcome) -> Result<Law> {
 }
 
 // Lines of a net must stay within the driver's max_capacitance
-pub fn wire_of(context: &Session, net: &Net, per_unit: (f64, f64), far: f64) -> Result<Wire> {
+pub fn wire_of(
+    kit_library: &KitLibrary,
+    table: &CellTable,
+    net: &Net,
+    per_unit: (f64, f64),
+    far: f64,
+) -> Result<Wire> {
     let length = net.length_um * 1e-6;
     let wire = Wire {
         resistance: per_unit.0 * length,
         capacitance: per_unit.1 * length,
         far,
     };
-    let kit_cell = context.kit_library.cell(&net.cell)?;
-    let cell = context.table.get(&net.cell)?;
+    let kit_cell = kit_library.cell(&net.cell)?;
+    let cell = table.get(&net.cell)?;
     for family in &cell.family {
         for output in &family.outputs {
             let limit = kit_cell
@@ -163,7 +170,7 @@ pub fn wire_of(context: &Session, net: &Net, per_unit: (f64, f64), far: f64) -> 
 }
 
 fn within_limit(net: &str, output: &str, total: f64, limit: f64) -> Result<()> {
-    if total > limit {
+    if !(total <= limit) {
         bail!(
             "{net}: line and far load of {:.2} fF exceed the max_capacitance of {output}, {:.2} fF",
             total * 1e15,
@@ -327,7 +334,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: `total > limit` is false for NaN, so a garbled total or limit passes"]
     fn a_garbled_total_or_limit_is_refused() {
         assert!(within_limit("net", "Q", f64::NAN, 300e-15).is_err());
         assert!(within_limit("net", "Q", 100e-15, f64::NAN).is_err());

@@ -44,7 +44,7 @@ The step that we kept measures the law instead of fitting it. `decks/stage_iv.sp
 | Pull-up current (rising output) | 0.931 | 0.818 | 0.567 | 0.270 |
 | Pull-down current (falling output) | 0.950 | 0.873 | 0.687 | 0.369 |
 
-Both cells and both outputs give the same shape at tt, with different R0 (run R8).
+Both cells and both outputs give the same shape at tt, with different R0 (run R9).
 
 ## Ladder rule
 
@@ -58,7 +58,7 @@ The integration is BDF2 with a backward Euler first step, one tridiagonal solve 
 
 ## Reference and playback
 
-The reference is the real cell in its clock deck (`decks/ff_clk.sp`) with a 200-section pi ladder of the same Rw and Cw on each output into Cl. The deck measures the delay from CLK and the transition at the far node, and both at the driving end. Each run of a check also runs its longest checked line with 400 sections. In run R8 the far end moved by at most 0.015 ps in delay and 0.025 ps in transition, under 0.001 of the bound.
+The reference is the real cell in its clock deck (`decks/ff_clk.sp`) with a 200-section pi ladder of the same Rw and Cw on each output into Cl. The deck measures the delay from CLK and the transition at the far node, and both at the driving end. Each run of a check also runs its longest checked line with 400 sections. In run R9 the far end moved by at most 0.015 ps in delay and 0.025 ps in transition, under 0.001 of the bound.
 
 As a second simulation, the ladder that the rule chooses runs in ngspice behind the real cell at one length per layer. Set against the 200-section line it shows the ladder's own error, and set against the prediction it shows the stage's.
 
@@ -81,7 +81,35 @@ CI (`make wires`) fits both drivers from their nine anchors at tt and runs the s
 
 ## Results
 
-RESULTS
+Run R9 ran every net at tt. All 76 checked arc edges pass the gate, the worst at 0.40 of the bound (sg13g2_dfrbp_2, 3,250 um of Metal1, CLK to Q fall delay, 1,220.6 ps against 1,196.9 ps). The table gives the largest error over the four arc edges of each line, delay then transition, as `build/report/wires.md` prints it.
+
+| Set | Layer | Cell | Length (um) | Ladder | Lumped C | Elmore | Stage as fitted | Driver law (gated) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| checked | Metal1 | sg13g2_dfrbp_1 | 250 | pi1 | -1.7% / -1.5% | -0.7% / -1.4% | +0.7% / +0.5% | -0.8% / -0.8% |
+| checked | Metal1 | sg13g2_dfrbp_1 | 900 | pi2 | -4.3% / -3.5% | +2.6% / -2.9% | +3.7% / +2.8% | +0.6% / -0.2% |
+| checked | Metal1 | sg13g2_dfrbp_1 | 1600 | pi2 | -8.1% / -6.4% | +5.0% / -4.6% | +7.0% / +4.7% | +1.0% / -0.3% |
+| checked | Metal2 | sg13g2_dfrbp_1 | 300 | pi1 | -1.4% / -1.4% | -0.5% / -1.3% | +0.7% / +0.4% | -0.7% / -0.8% |
+| checked | Metal2 | sg13g2_dfrbp_1 | 1100 | pi2 | -3.7% / -2.7% | +2.4% / -2.3% | +3.3% / +2.4% | +0.6% / +0.1% |
+| checked | Metal2 | sg13g2_dfrbp_1 | 1450 | pi2 | -5.0% / -3.6% | +3.2% / -3.0% | +4.4% / +3.1% | +0.7% / +0.2% |
+| checked | TopMetal1 | sg13g2_dfrbp_1 | 200 | lumped | -1.0% / -0.8% | -1.0% / -0.8% | -1.0% / -0.8% | -1.0% / -0.8% |
+| checked | TopMetal1 | sg13g2_dfrbp_1 | 800 | lumped | -0.6% / +0.1% | -0.5% / +0.1% | -0.6% / +0.1% | -0.6% / +0.1% |
+| checked | TopMetal1 | sg13g2_dfrbp_1 | 1250 | lumped | -0.6% / +0.2% | +0.5% / +0.2% | -0.6% / +0.2% | -0.6% / +0.2% |
+| checked | Metal1 | sg13g2_dfrbp_2 | 450 | pi2 | -3.7% / -4.2% | +0.8% / -3.5% | +1.0% / +2.0% | -1.4% / -1.9% |
+| checked | Metal1 | sg13g2_dfrbp_2 | 1800 | pi2 | -14.0% / -15.5% | +7.3% / -6.9% | +10.6% / +6.6% | +1.1% / -0.4% |
+| checked | Metal1 | sg13g2_dfrbp_2 | 2500 | pi2 | -20.3% / -22.4% | +10.2% / -7.2% | +14.8% / +6.8% | +1.6% / +0.9% |
+| checked | Metal1 | sg13g2_dfrbp_2 | 3250 | pi2 | -26.6% / -29.7% | +12.3% / -6.7% | +18.1% / +5.6% | +2.0% / +1.7% |
+| checked | Metal2 | sg13g2_dfrbp_2 | 500 | pi2 | -3.1% / -3.4% | +0.8% / -3.0% | +0.8% / +1.4% | -1.3% / -1.6% |
+| checked | Metal2 | sg13g2_dfrbp_2 | 2000 | pi2 | -10.9% / -10.4% | +6.1% / -6.1% | +8.8% / +6.0% | +1.0% / -0.4% |
+| checked | Metal2 | sg13g2_dfrbp_2 | 2950 | pi2 | -16.8% / -16.3% | +9.2% / -7.1% | +13.2% / +7.2% | +1.5% / +0.6% |
+| checked | TopMetal1 | sg13g2_dfrbp_2 | 400 | lumped | -1.5% / -1.7% | -1.5% / -1.7% | -1.5% / -1.7% | -1.5% / -1.7% |
+| checked | TopMetal1 | sg13g2_dfrbp_2 | 900 | lumped | -0.8% / -0.9% | -0.6% / -0.9% | -0.8% / -0.9% | -0.8% / -0.9% |
+| checked | TopMetal1 | sg13g2_dfrbp_2 | 1250 | lumped | -0.7% / -0.7% | -0.4% / -0.7% | -0.7% / -0.7% | -0.7% / -0.7% |
+| rule | Metal1 | sg13g2_dfrbp_2 | 3000 | pi2 | -24.5% / -27.3% | +11.7% / -6.9% | +17.2% / +6.1% | +1.9% / +1.4% |
+| rule | Metal2 | sg13g2_dfrbp_2 | 2900 | pi2 | -16.5% / -15.9% | +9.1% / -7.1% | +13.0% / +7.2% | +1.5% / +0.6% |
+
+Lumped C misses on the long sg13g2_dfrbp_2 lines by 11 to 30%, two to six times the bound, and Elmore, which keeps the stage's turn-on, comes out 6 to 12% late there. The stage as fitted, R0 as a resistor on the same ladder, lands up to 18.1% late, as the screen found. On TopMetal1 every model is lumped and within 1.7%. The lines of the `rule` set are shown for the screen's two lines and are not gated.
+
+In the ladder playback of run R9 the two-section ladder behind the real cell lies 0.18 to 0.34 of the bound from the 200-section line on the long sg13g2_dfrbp_2 lines (up to 1.7% on delay, more than the 1% that the rule allows behind an ideal step), while the prediction lies within 0.17 of the bound of the playback. On those lines most of the remaining error is thus the ladder's, not the stage's. On TopMetal1 both stay within 0.10.
 
 ## Planted fault
 
