@@ -130,14 +130,8 @@ struct WiresCheckArgs {
     rule: PathBuf,
     #[arg(long, default_value = histogram::FONT)]
     font: PathBuf,
-    #[arg(short = 'j', long, value_parser = parse_jobs)]
-    jobs: Option<usize>,
-    #[arg(long, default_value = "build")]
-    build: PathBuf,
-    #[arg(long, default_value = "cells/sg13g2.toml")]
-    cell_table: PathBuf,
-    #[arg(long, default_value = kit::KIT_NAME)]
-    kit: String,
+    #[command(flatten)]
+    place: Place,
 }
 
 #[derive(Args, Clone)]
@@ -175,6 +169,13 @@ struct Common {
     cells: Vec<String>,
     #[arg(long, default_value = "tt")]
     corner: String,
+    #[command(flatten)]
+    place: Place,
+}
+
+// Where and how the ngspice runs go
+#[derive(Args, Clone)]
+struct Place {
     /// Parallel ngspice runs, one thread each, 1 to 256 [default: the machine's cores, at most 256]
     #[arg(short = 'j', long, value_parser = parse_jobs)]
     jobs: Option<usize>,
@@ -260,7 +261,8 @@ fn parse_geometry(text: &str) -> std::result::Result<itf::Geometry, String> {
 }
 
 fn options(common: &Common) -> Result<Options> {
-    let workers = match common.jobs {
+    let place = &common.place;
+    let workers = match place.jobs {
         Some(jobs) => jobs,
         None => std::thread::available_parallelism()
             .map(|n| n.get())
@@ -269,9 +271,9 @@ fn options(common: &Common) -> Result<Options> {
     };
     Ok(Options {
         root: std::env::current_dir()?,
-        build: common.build.clone(),
-        cell_table: common.cell_table.clone(),
-        kit: common.kit.clone(),
+        build: place.build.clone(),
+        cell_table: place.cell_table.clone(),
+        kit: place.kit.clone(),
         cells: common.cells.clone(),
         corner: kit::kit_corner(&common.corner)?,
         workers,
@@ -428,10 +430,7 @@ fn wires_check(args: WiresCheckArgs) -> Result<()> {
     let common = Common {
         cells: nets.cells(),
         corner: nets.corner.clone(),
-        jobs: args.jobs,
-        build: args.build.clone(),
-        cell_table: args.cell_table.clone(),
-        kit: args.kit.clone(),
+        place: args.place.clone(),
     };
     let flow_options = options(&common)?;
     flow::check_request(
@@ -594,7 +593,7 @@ mod tests {
 
     fn jobs(words: &[&str]) -> Option<usize> {
         match parse(words).unwrap().command {
-            Some(Command::Run(common) | Command::Characterise(common)) => common.jobs,
+            Some(Command::Run(common) | Command::Characterise(common)) => common.place.jobs,
             _ => panic!("not a run"),
         }
     }

@@ -98,19 +98,24 @@ fn refused_wire_checks_leave_no_build_folder() {
     for (words, expected) in cases {
         let mut all = vec!["wires", "check"];
         all.extend(words);
-        all.extend(["--build", build_word(&build)]);
-        let output = busarc(&all, &[]);
-        let text = said(&output);
-        assert!(!output.status.success(), "{words:?} passed: {text}");
-        for word in expected {
-            assert!(text.contains(word), "{words:?}: {word} not in {text}");
-        }
-        assert!(
-            !build.exists(),
-            "{words:?} left {} behind: {text}",
-            build.display()
-        );
+        refused_without_folder(&all, expected, &build);
     }
+}
+
+fn refused_without_folder(words: &[&str], expected: &[&str], build: &Path) {
+    let mut all = words.to_vec();
+    all.extend(["--build", build_word(build)]);
+    let output = busarc(&all, &[]);
+    let text = said(&output);
+    assert!(!output.status.success(), "{words:?} passed: {text}");
+    for word in expected {
+        assert!(text.contains(word), "{words:?}: {word} not in {text}");
+    }
+    assert!(
+        !build.exists(),
+        "{words:?} left {} behind: {text}",
+        build.display()
+    );
 }
 
 // REFUSED COMMANDS LEAVE NO BUILD FOLDER
@@ -170,19 +175,7 @@ fn refused_commands_leave_no_build_folder() {
         ),
     ];
     for (words, expected) in cases {
-        let mut all = words.to_vec();
-        all.extend(["--build", build_word(&build)]);
-        let output = busarc(&all, &[]);
-        let text = said(&output);
-        assert!(!output.status.success(), "{words:?} passed: {text}");
-        for word in expected {
-            assert!(text.contains(word), "{words:?}: {word} not in {text}");
-        }
-        assert!(
-            !build.exists(),
-            "{words:?} left {} behind: {text}",
-            build.display()
-        );
+        refused_without_folder(words, expected, &build);
     }
 
     for words in [

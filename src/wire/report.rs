@@ -489,11 +489,42 @@ mod tests {
         let text = text(&summary(vec![row]));
         let line = text
             .lines()
-            .find(|line| line.starts_with("| checked | Metal2 |"))
+            .find(|line| line.starts_with("| checked | Metal2 |") && line.contains("CLK->Q"))
             .unwrap_or_else(|| panic!("no row in {text}"));
         assert_eq!(
             line,
             "| checked | Metal2 | sg13g2_dfrbp_1 | 500 | CLK->Q | rise | -10.0% / +12.0% | +0.0% / +0.0% | +0.0% / +0.0% | +0.0% / +0.0% |"
         );
+    }
+
+    #[test]
+    fn worst_per_line_by_size_in_both_orders() {
+        // -6.0% outweighs +5.0% on delay, +4.0% outweighs -2.0% on transition
+        let lumped = |delay: f64, transition: f64| Far {
+            delay: 300e-12 * (1.0 + delay),
+            transition: 150e-12 * (1.0 + transition),
+        };
+        let mut first = edge("short", Set::Checked, 0.0, 0.0);
+        first.lumped = lumped(0.05, -0.02);
+        let mut second = edge("short", Set::Checked, 0.0, 0.0);
+        second.edge = crate::result::Edge::Fall;
+        second.lumped = lumped(-0.06, 0.04);
+        for rows in [
+            vec![first.clone(), second.clone()],
+            vec![second.clone(), first.clone()],
+        ] {
+            let text = text(&summary(rows));
+            let line = text
+                .lines()
+                .find(|line| line.starts_with("| checked | Metal2 |") && !line.contains("CLK->Q"))
+                .unwrap_or_else(|| panic!("no line row in {text}"));
+            assert!(line.contains("| -6.0% / +4.0% |"), "{line}");
+        }
+
+        // a missing reference leaves a dash
+        let mut bare = first.clone();
+        bare.reference = None;
+        let text = text(&summary(vec![bare, second]));
+        assert!(text.contains("| - / - |"), "{text}");
     }
 }
