@@ -9,7 +9,7 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 {held}
-vgate {port} 0 {gate_level}
+vstage {port} 0 {gate_level}
 vforce {output} 0 0
 
 {instance}

@@ -488,3 +488,92 @@ figures.
        ``corner_without_a_library_fails`` and
        ``files_just_newer_than_every_library_pass`` in
        ``src/histogram.rs`` put the files 1 ms either side of a library.
+
+Review of the wire method
+-------------------------
+
+The wire part replaced the plan's effective-capacitance step with the output
+stage's measured current law. One reviewer who saw only the BUSARC request,
+the wire note, the net list, the ladder rule, a release-scope report and the
+code worked cases through it, with about a hundred ngspice decks of its own
+run one at a time, and found seven faults. Each row gives the failing case
+from that work and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Measured ends were keyed by net, output and edge only, so when two
+       families drive one output the later deck overwrote the earlier. With
+       sg13g2_dllrq_1 on 1,500 um of Metal1 the report held GATE_N to Q
+       against the D to Q deck's 1,045.0 ps rise delay in place of its own
+       1,064.2 ps, and printed 0.50 of the bound where the true figure was
+       0.13. Arc edges of one output fitted with different side states would
+       overwrite each other the same way.
+     - high
+     - Ends are keyed by family, output and edge, and each deck records only
+       the arc edges fitted with its side state.
+     - Tests ``each_family_reads_its_own_ends`` in ``src/wire/check.rs`` and
+       ``ends_hold_only_the_planned_edges_under_their_family`` in
+       ``src/wire/runs.rs``. The committed drivers have one family and one
+       side state, so their figures did not move.
+   * - W2
+     - The stage current deck named its held inputs ``v<pin>``, so a pin
+       named GATE clashed with the deck's own ``vgate`` source and ngspice
+       stopped on sg13g2_dlhq_1, sg13g2_slgcp_1 and sg13g2_lgcp_1. Two
+       families on one output also swept the same stage twice.
+     - medium
+     - Held inputs are ``vin_<pin>`` and the gate source is ``vstage``. One
+       sweep runs per cell, output and edge.
+     - Test ``stage_current_decks_of_every_cell_name_each_element_once`` in
+       ``tests/kit_checks.rs`` renders the deck for every output of every
+       cell in the table, both edges. It fails on the old names.
+   * - W3
+     - The driver law was scaled to cross 50% where the resistor does, while
+       the prediction reads the library's delay threshold. At a 40%
+       threshold the lumped crossing of the committed laws sits 6.1% (rise)
+       and 7.0% (fall) from the stage's. Every kit header is 50/20/80, so no
+       figure moved.
+     - low
+     - The law is scaled at each edge's own delay share before use.
+     - Tests ``normalised_at_another_delay_share`` in ``src/wire/law.rs`` and
+       ``a_line_of_no_resistance_gives_the_stage_at_other_thresholds`` in
+       ``src/wire/predict.rs``, which fails without the scaling.
+   * - W4
+     - The lumped-C fault's ``says`` text also matched the line printed for a
+       failed reference run, so a broken run could pass for a catch.
+     - low
+     - ``says`` now ends in ``CLK->Q rise: delay at``, which only a value
+       outside the bound prints.
+     - The ``lumped_c`` entry of ``signoff/busarc.toml``.
+   * - W5
+     - The checked lengths were unseen only by name. 2,950 um lies 1.7% from
+       the rule length 2,900 um, 3,250 um 4.8% from 3,100 um, and every
+       checked line had the same slew and a CT between 0.008 and 0.12, the
+       band of the rule set.
+     - low
+     - The driver law has no fitted parameter, so nothing was tuned to the
+       rule lengths, and the lengths stay. Checked lines at a far load of
+       250 fF (CT 0.73 to 13.9) and at the slowest kit slew, 2,507.4 ps,
+       were added, two of them in CI.
+     - ``wires/nets.toml`` and the wire note's results. The near pairs are
+       named in the note.
+   * - W6
+     - The wire note put the series permittivity under Metal1 at 0.04% of
+       Cw_unit. It acts on the plate term only, 6% of Metal1's Cw_unit, so
+       the figure is 0.002%.
+     - low
+     - Corrected.
+     - The wire note, Per-unit values.
+   * - W7
+     - A far load of zero was accepted by the net reader and then refused by
+       the ladder rule on every arc edge, whose CT starts at 1e-4.
+     - low
+     - The reader refuses a far load that is not above zero and says why.
+     - Test ``settings_just_past_their_limits`` in ``src/wire/nets.rs``.

@@ -1034,13 +1034,14 @@ pub fn stage_iv_deck(
     let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
     let held: Vec<String> = inputs
         .iter()
-        .map(|pin| format!("v{} {pin} 0 0", pin.to_ascii_lowercase()))
+        .map(|pin| format!("vin_{} {pin} 0 0", pin.to_ascii_lowercase()))
         .collect();
     let mut connected = inputs.clone();
     connected.push(output.to_string());
     connected.push(gate.port.clone());
 
-    // pull-up on for a rising output
+    // Held inputs take a prefix of their own, so that a pin named GATE or STAGE
+    // cannot clash with the deck's own sources. The pull-up is on for a rising output.
     values.insert("output", output.to_string());
     values.insert("port", gate.port.clone());
     values.insert("gate_level", format!("{}", if rises { 0.0 } else { vdd }));
@@ -1924,13 +1925,13 @@ XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
         let deck = |rises: bool| stage_iv_deck(&template, cell, &setting, "Q", rises).unwrap();
 
         let rising = deck(true);
-        assert!(rising.contains("vgate stage_q 0 0\n"), "{rising}");
+        assert!(rising.contains("vstage stage_q 0 0\n"), "{rising}");
         assert!(
             rising.contains("meas dc i_stage_0 find i(vforce) at=0.000000\n"),
             "{rising}"
         );
         let falling = deck(false);
-        assert!(falling.contains("vgate stage_q 0 1.2\n"), "{falling}");
+        assert!(falling.contains("vstage stage_q 0 1.2\n"), "{falling}");
         assert!(
             falling.contains("meas dc i_stage_0 find i(vforce) at=1.200000\n"),
             "{falling}"
@@ -1938,7 +1939,7 @@ XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
 
         for deck in [&rising, &falling] {
             assert!(deck.contains("vforce Q 0 0\n"), "{deck}");
-            for held in ["vclk CLK 0 0", "vd D 0 0", "vreset_b RESET_B 0 0"] {
+            for held in ["vin_clk CLK 0 0", "vin_d D 0 0", "vin_reset_b RESET_B 0 0"] {
                 assert!(deck.contains(held), "{held} in {deck}");
             }
             assert!(

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use busarc::cell::CellTable;
-use busarc::deck::{timing_deck, Setting, Template};
+use busarc::deck::{stage_iv_deck, timing_deck, Setting, Template, STAGE_IV_TEMPLATE};
 use busarc::kit::{kit_corner, Kit, KIT_NAME};
 use busarc::liberty::{read_kit, KitLibrary};
 
@@ -318,4 +318,59 @@ fn kit_in_equal_units_renders_the_same_decks() {
         assert!(a == b, "deck {position} differs");
     }
     let _ = std::fs::remove_dir_all(&dir);
+}
+
+// Every output of every cell in the table gets a stage current deck whose
+// elements all have names of their own, for both edges.
+#[test]
+fn stage_current_decks_of_every_cell_name_each_element_once() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = Kit::from_env(KIT_NAME).unwrap();
+    let corner = kit_corner("tt").unwrap();
+    let library = read_kit(&kit.liberty("tt").unwrap()).unwrap();
+    let thresholds =
+        busarc::flow::thresholds(&library.header().unwrap().at_corner(&corner)).unwrap();
+    let template = Template::load(root, STAGE_IV_TEMPLATE).unwrap();
+    let table = CellTable::load(&root.join("cells/sg13g2.toml")).unwrap();
+    let mut decks = 0;
+    for cell in &table.cell {
+        let netlist = kit.subckt(&cell.name).unwrap();
+        let setting = Setting {
+            corner: &corner,
+            netlist: &netlist,
+            models: "models",
+            ngspice: "ngspice-45",
+            thresholds: &thresholds,
+        };
+        for output in cell.outputs() {
+            for rises in [true, false] {
+                let deck = stage_iv_deck(&template.text, cell, &setting, &output.name, rises)
+                    .unwrap_or_else(|error| panic!("{} {}: {error:#}", cell.name, output.name));
+                let top = deck.split(".ends").last().unwrap();
+                let mut names: Vec<String> = top
+                    .lines()
+                    .map(str::trim)
+                    .filter(|line| {
+                        line.starts_with(|c: char| c.is_ascii_alphabetic())
+                            && !line.starts_with('.')
+                    })
+                    .filter_map(|line| line.split_whitespace().next())
+                    .map(str::to_ascii_lowercase)
+                    .filter(|name| name.starts_with('v') || name.starts_with('x'))
+                    .collect();
+                let count = names.len();
+                names.sort();
+                names.dedup();
+                assert_eq!(
+                    names.len(),
+                    count,
+                    "{} {}: {names:?}",
+                    cell.name,
+                    output.name
+                );
+                decks += 1;
+            }
+        }
+    }
+    assert!(decks >= 16, "{decks} decks");
 }

@@ -4,7 +4,7 @@ use super::nets::{Net, Nets, Set};
 use super::predict::{self, Far, Wire};
 use super::report;
 use super::rule::{Rule, Shares};
-use super::runs::{self, DeckRequest, Driver, Ends, Kind, Planned};
+use super::runs::{self, DeckRequest, Driver, EndKey, Ends, Kind, Planned};
 use crate::cell::CellTable;
 use crate::flow::{self, Options, Session};
 use crate::kit::Kit;
@@ -72,6 +72,7 @@ pub struct EdgeCheck {
     pub set: String,
     pub arc: String,
     pub edge: Edge,
+    pub slew: f64,
     pub wire: Wire,
     pub rt: f64,
     pub ct: f64,
@@ -202,7 +203,7 @@ impl Planning<'_> {
     // rule's choice per arc edge, or the reason there is none
     fn models(&self, net: &Net, wire: &Wire) -> Result<Vec<(String, Edge, Result<usize>)>> {
         let mut models = Vec::new();
-        for edge in self.driver(&net.cell)?.edges() {
+        for (_, edge) in self.driver(&net.cell)?.edges() {
             let choice = match &edge.stage {
                 None => Err(anyhow!("{} {} has no fitted stage", edge.arc, edge.edge)),
                 Some(stage) => {
@@ -254,7 +255,6 @@ pub fn inputs(request: &Request) -> Result<Inputs> {
 
     // every line against its driver's limit
     let nets = request.nets.in_scope(request.scope == Scope::Release);
-    let far = request.nets.far_ff * 1e-15;
     let mut wires = Vec::new();
     for net in &nets {
         let layer = units
@@ -266,7 +266,7 @@ pub fn inputs(request: &Request) -> Result<Inputs> {
             &table,
             net,
             (layer.r_per_m, layer.c_per_m),
-            far,
+            net.far_ff * 1e-15,
         )?);
     }
     Ok(Inputs {
@@ -285,8 +285,6 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
         wires,
     } = inputs;
     let context = Session::open(&request.flow)?;
-    let far = request.nets.far_ff * 1e-15;
-    let slew = request.nets.slew_ps * 1e-12;
 
     // anchors and stage currents
     let drivers = runs::fit_drivers(&request.flow, &context)?;
@@ -306,7 +304,7 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
             options: &request.flow,
             context: &context,
             driver: planning.driver(&net.cell)?,
-            slew,
+            slew: net.slew_ps * 1e-12,
         };
         let mut kinds = vec![(Kind::Reference, request.nets.sections)];
         if Some(index) == longest {
@@ -341,7 +339,7 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
             outcome,
             &owner.cell,
             plan.family,
-            &plan.outputs,
+            &plan.keys,
             request.flow.corner.vdd,
             lumped,
         ) {
@@ -358,7 +356,7 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
     let mut edges = Vec::new();
     for (index, (net, wire)) in nets.iter().zip(&wires).enumerate() {
         let driver = planning.driver(&net.cell)?;
-        for (edge, (_, _, choice)) in driver.edges().zip(&choices[index]) {
+        for ((family, edge), (_, _, choice)) in driver.edges().zip(&choices[index]) {
             let law = laws
                 .get(&(net.cell.clone(), edge.output.clone(), edge.edge))
                 .ok_or_else(|| {
@@ -369,9 +367,12 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
                         edge.edge
                     )
                 })?;
-            edges.push(edge_check(
-                net, wire, edge, choice, law, slew, index, &ends,
-            )?);
+            let found = Found {
+                index,
+                family,
+                ends: &ends,
+            };
+            edges.push(edge_check(net, wire, edge, choice, law, &found)?);
         }
     }
 
@@ -380,7 +381,7 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
     let convergence = convergence.transpose()?;
     let mut law_rows = Vec::new();
     for driver in &drivers {
-        for edge in driver.edges() {
+        for (_, edge) in driver.edges() {
             let stage = edge.stage.as_ref().ok_or_else(|| {
                 anyhow!(
                     "{} {} {} has no fitted stage",
@@ -403,8 +404,8 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
     let summary = WireSummary {
         corner: request.flow.corner.name.clone(),
         scope: request.scope,
-        slew,
-        far,
+        slew: request.nets.slew_ps * 1e-12,
+        far: request.nets.far_ff * 1e-15,
         sections: request.nets.sections,
         units,
         laws: law_rows,
@@ -423,17 +424,38 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
     Ok(summary)
 }
 
-#[allow(clippy::too_many_arguments)]
+// Measured ends of one net, read with the arc edge's own family
+struct Found<'a> {
+    index: usize,
+    family: usize,
+    ends: &'a BTreeMap<(usize, Kind), Ends>,
+}
+
+impl Found<'_> {
+    fn far(&self, kind: Kind, key: &EndKey) -> Option<Far> {
+        self.ends
+            .get(&(self.index, kind))
+            .and_then(|ends| ends.far.get(key))
+            .copied()
+    }
+
+    fn near(&self, key: &EndKey) -> Option<Far> {
+        self.ends
+            .get(&(self.index, Kind::Reference))
+            .and_then(|ends| ends.near.get(key))
+            .copied()
+    }
+}
+
 fn edge_check(
     net: &Net,
     wire: &Wire,
     edge: &crate::result::EdgeResult,
     choice: &Result<usize>,
     law: &Law,
-    slew: f64,
-    index: usize,
-    ends: &BTreeMap<(usize, Kind), Ends>,
+    found: &Found,
 ) -> Result<EdgeCheck> {
+    let slew = net.slew_ps * 1e-12;
     let stage = edge.stage.as_ref().ok_or_else(|| {
         anyhow!(
             "{} {} {} has no fitted stage",
@@ -442,12 +464,8 @@ fn edge_check(
             edge.edge
         )
     })?;
-    let key = (edge.output.clone(), edge.edge);
-    let end = |kind: Kind| {
-        ends.get(&(index, kind))
-            .and_then(|ends| ends.far.get(&key))
-            .copied()
-    };
+    let key = (found.family, edge.output.clone(), edge.edge);
+    let end = |kind: Kind| found.far(kind, &key);
     let (rt, ct) = wire.ratios(stage.r0);
     let mut failure = None;
     let (mut fitted, mut ladder, mut playback) = (None, None, None);
@@ -480,16 +498,14 @@ fn edge_check(
         set: net.set.name().into(),
         arc: edge.arc.clone(),
         edge: edge.edge,
+        slew,
         wire: *wire,
         rt,
         ct,
         model: choice.as_ref().ok().map(|&n| model_name(n)),
         sections: choice.as_ref().ok().copied(),
         reference,
-        near: ends
-            .get(&(index, Kind::Reference))
-            .and_then(|ends| ends.near.get(&key))
-            .copied(),
+        near: found.near(&key),
         lumped: predict::lumped(stage, slew, wire),
         elmore: predict::elmore(stage, slew, wire),
         fitted,
@@ -546,8 +562,8 @@ fn convergence(
             anyhow!(
                 "{}: no {} {} at {} sections",
                 net.name(),
-                key.0,
                 key.1,
+                key.2,
                 nets.sections
             )
         })?;
@@ -593,6 +609,7 @@ pub(crate) mod tests {
             set: set.name().into(),
             arc: "CLK->Q".into(),
             edge: Edge::Rise,
+            slew: 96.6e-12,
             wire: Wire {
                 resistance: 500.0,
                 capacitance: 40e-15,
@@ -760,9 +777,12 @@ pub(crate) mod tests {
             cell: "sg13g2_dfrbp_1".into(),
             layer: "Metal2".into(),
             length_um,
+            slew_ps: 96.6,
+            far_ff: 10.0,
             set,
             ci: true,
             playback: false,
+            setting: String::new(),
         }
     }
 
@@ -806,7 +826,7 @@ pub(crate) mod tests {
         let mut ends = Ends::default();
         for &(edge, delay, transition) in values {
             ends.far
-                .insert(("Q".into(), edge), Far { delay, transition });
+                .insert((0, "Q".into(), edge), Far { delay, transition });
         }
         ends
     }
@@ -865,5 +885,40 @@ pub(crate) mod tests {
             // 3 ps against the 15.15 ps bound of 303 ps
             assert!((found.worst_share - 0.198_019_8).abs() < 1e-6, "{found:?}");
         }
+    }
+
+    #[test]
+    fn each_family_reads_its_own_ends() {
+        // a latch's gate and data families both drive Q
+        let mut reference = Ends::default();
+        for (family, delay) in [(0, 1064.2e-12), (1, 1045.0e-12)] {
+            let far = Far {
+                delay,
+                transition: 800e-12,
+            };
+            reference.far.insert((family, "Q".into(), Edge::Rise), far);
+            reference.near.insert((family, "Q".into(), Edge::Rise), far);
+        }
+        let ends = BTreeMap::from([((2, Kind::Reference), reference)]);
+        let key = |family| (family, "Q".to_string(), Edge::Rise);
+        for (family, delay) in [(0, 1064.2e-12), (1, 1045.0e-12)] {
+            let found = Found {
+                index: 2,
+                family,
+                ends: &ends,
+            };
+            assert_eq!(
+                found.far(Kind::Reference, &key(family)).unwrap().delay,
+                delay
+            );
+            assert_eq!(found.near(&key(family)).unwrap().delay, delay);
+            assert!(found.far(Kind::Converged, &key(family)).is_none());
+        }
+        let other = Found {
+            index: 3,
+            family: 0,
+            ends: &ends,
+        };
+        assert!(other.far(Kind::Reference, &key(0)).is_none());
     }
 }

@@ -4,8 +4,8 @@ use serde::{Deserialize, Serialize};
 // Output stage current over the swing, from the stage's DC sweep with its gate
 // fully on. `shape` holds the current at shares k/n of the swing done, over the
 // current at the start, and the current is zero at the far rail. The stage's R0
-// stays the law's scale: `scale` makes the lumped 50% crossing that of R0, so a
-// line that shrinks to nothing gives the fitted stage's delay.
+// stays the law's scale: `scale` makes the lumped crossing at the delay share
+// that of R0, so a line that shrinks to nothing gives the fitted stage's delay.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Law {
     pub shape: Vec<f64>,
@@ -32,6 +32,21 @@ impl Law {
         Ok(Law {
             shape: unscaled.shape,
             scale,
+        })
+    }
+
+    // The same shape scaled to cross the delay share where a resistor does
+    pub fn normalised(&self, share: f64) -> Result<Law> {
+        if !(share > 0.0 && share < 1.0) {
+            bail!("delay share {share} lies outside 0 to 1");
+        }
+        let unscaled = Law {
+            shape: self.shape.clone(),
+            scale: 1.0,
+        };
+        Ok(Law {
+            shape: self.shape.clone(),
+            scale: unscaled.integral(share) / (1.0 / (1.0 - share)).ln(),
         })
     }
 
@@ -171,6 +186,28 @@ mod tests {
         assert!(Law::from_currents(&[1.0, f64::NAN]).is_err());
         assert!(Law::from_currents(&[1.0, -1e-9]).is_err());
         assert!(Law::from_currents(&[1.0, 1e-30]).is_ok());
+    }
+
+    #[test]
+    fn normalised_at_another_delay_share() {
+        let currents: Vec<f64> = (0..24)
+            .map(|k| {
+                if k <= 12 {
+                    2.0
+                } else {
+                    2.0 * (24 - k) as f64 / 12.0
+                }
+            })
+            .collect();
+        let law = Law::from_currents(&currents).unwrap();
+        for share in [0.4, 0.5, 0.6] {
+            let scaled = law.normalised(share).unwrap();
+            let resistor = (1.0 / (1.0 - share)).ln();
+            assert!(close(scaled.level(share).unwrap(), resistor, 1e-12));
+        }
+        assert!(close(law.normalised(0.5).unwrap().scale, law.scale, 1e-12));
+        assert!(law.normalised(0.0).is_err());
+        assert!(law.normalised(1.0).is_err());
     }
 
     #[test]

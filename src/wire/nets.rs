@@ -18,6 +18,10 @@ pub struct Nets {
 pub struct Lines {
     pub cell: String,
     pub layer: String,
+    #[serde(default)]
+    pub slew_ps: Option<f64>, // in place of the list's own
+    #[serde(default)]
+    pub far_ff: Option<f64>,
     pub rule: Vec<f64>,
     pub checked: Vec<f64>,
     #[serde(default)]
@@ -47,14 +51,20 @@ pub struct Net {
     pub cell: String,
     pub layer: String,
     pub length_um: f64,
+    pub slew_ps: f64,
+    pub far_ff: f64,
     pub set: Set,
     pub ci: bool,
     pub playback: bool,
+    pub setting: String, // the slew or far load where it differs from the list's
 }
 
 impl Net {
     pub fn name(&self) -> String {
-        format!("{}/{}/{}um", self.cell, self.layer, self.length_um)
+        format!(
+            "{}/{}/{}um{}",
+            self.cell, self.layer, self.length_um, self.setting
+        )
     }
 }
 
@@ -78,9 +88,7 @@ impl Nets {
         if !(self.slew_ps > 0.0 && self.slew_ps.is_finite()) {
             bail!("slew_ps {} must be above zero", self.slew_ps);
         }
-        if !(self.far_ff >= 0.0 && self.far_ff.is_finite()) {
-            bail!("far_ff {} must not be negative", self.far_ff);
-        }
+        check_far(self.far_ff)?;
         if self.sections < 2 {
             bail!("sections {} must be at least 2", self.sections);
         }
@@ -95,17 +103,26 @@ impl Nets {
             bail!("no [[line]] entry");
         }
 
-        // one entry per driver and layer
+        // one entry per driver, layer, slew and far load
         for (position, lines) in self.line.iter().enumerate() {
-            let name = format!("{}/{}", lines.cell, lines.layer);
+            let name = format!("{}/{}{}", lines.cell, lines.layer, self.setting(lines));
             if lines.cell.trim().is_empty() || lines.layer.trim().is_empty() {
                 bail!("line entry {} has an empty cell or layer", position + 1);
             }
-            if self.line[..position]
-                .iter()
-                .any(|other| other.cell == lines.cell && other.layer == lines.layer)
-            {
+            if self.line[..position].iter().any(|other| {
+                other.cell == lines.cell
+                    && other.layer == lines.layer
+                    && self.setting(other) == self.setting(lines)
+            }) {
                 bail!("{name} stands twice");
+            }
+            if let Some(slew) = lines.slew_ps {
+                if !(slew > 0.0 && slew.is_finite()) {
+                    bail!("{name}: slew_ps {slew} must be above zero");
+                }
+            }
+            if let Some(far) = lines.far_ff {
+                check_far(far).with_context(|| name.clone())?;
             }
             lines.check().with_context(|| name.clone())?;
         }
@@ -124,6 +141,18 @@ impl Nets {
         Ok(())
     }
 
+    // suffix of an entry whose slew or far load is its own
+    fn setting(&self, lines: &Lines) -> String {
+        let mut setting = String::new();
+        if let Some(slew) = lines.slew_ps.filter(|&slew| slew != self.slew_ps) {
+            setting.push_str(&format!("/{slew}ps"));
+        }
+        if let Some(far) = lines.far_ff.filter(|&far| far != self.far_ff) {
+            setting.push_str(&format!("/{far}fF"));
+        }
+        setting
+    }
+
     pub fn nets(&self) -> Vec<Net> {
         let mut nets = Vec::new();
         for lines in &self.line {
@@ -133,6 +162,9 @@ impl Nets {
                         cell: lines.cell.clone(),
                         layer: lines.layer.clone(),
                         length_um,
+                        slew_ps: lines.slew_ps.unwrap_or(self.slew_ps),
+                        far_ff: lines.far_ff.unwrap_or(self.far_ff),
+                        setting: self.setting(lines),
                         set,
                         ci: lines.ci.iter().any(|&l| same(l, length_um)),
                         playback: lines.playback.is_some_and(|l| same(l, length_um)),
@@ -170,6 +202,14 @@ impl Nets {
         }
         layers
     }
+}
+
+// The ladder rule's CT starts at 1e-4, so a line needs a far load
+fn check_far(far: f64) -> Result<()> {
+    if !(far > 0.0 && far.is_finite()) {
+        bail!("far_ff {far} must be above zero, since the ladder rule starts at CT = 1e-4");
+    }
+    Ok(())
 }
 
 fn same(a: f64, b: f64) -> bool {
@@ -295,9 +335,32 @@ playback = 1500
         refused("sections = 200", "sections = 1", "at least 2");
         refused("converged = 400", "converged = 200", "must exceed sections");
         assert!(with("converged = 400", "converged = 201").is_ok());
-        refused("far_ff = 5.0", "far_ff = -1e-9", "must not be negative");
-        assert!(with("far_ff = 5.0", "far_ff = 0.0").is_ok());
+        refused("far_ff = 5.0", "far_ff = 0.0", "must be above zero");
+        assert!(with("far_ff = 5.0", "far_ff = 1e-9").is_ok());
         refused("slew_ps = 96.6", "slew_ps = 0.0", "above zero");
+    }
+
+    #[test]
+    fn an_entry_of_its_own_slew_or_far_load() {
+        let heavy = "\n[[line]]\ncell = \"sg13g2_dfrbp_2\"\nlayer = \"Metal1\"\nfar_ff = 250.0\nslew_ps = 2507.4\nrule = []\nchecked = [1900]\n";
+        let nets = Nets::parse(&format!("{GOOD}{heavy}")).unwrap().nets();
+        let last = nets.last().unwrap();
+        assert_eq!(last.name(), "sg13g2_dfrbp_2/Metal1/1900um/2507.4ps/250fF");
+        assert_eq!((last.slew_ps, last.far_ff), (2507.4, 250.0));
+        assert_eq!(nets[0].name(), "sg13g2_dfrbp_2/Metal1/1000um");
+        assert_eq!((nets[0].slew_ps, nets[0].far_ff), (96.6, 5.0));
+
+        // the list's own values are no new entry
+        let same = heavy.replace("far_ff = 250.0\nslew_ps = 2507.4", "far_ff = 5.0");
+        let error = format!("{:#}", Nets::parse(&format!("{GOOD}{same}")).unwrap_err());
+        assert!(
+            error.contains("sg13g2_dfrbp_2/Metal1 stands twice"),
+            "{error}"
+        );
+        for bad in ["far_ff = 0.0", "slew_ps = 0.0", "slew_ps = -1.0"] {
+            let text = heavy.replace("far_ff = 250.0", bad);
+            assert!(Nets::parse(&format!("{GOOD}{text}")).is_err(), "{bad}");
+        }
     }
 
     #[test]

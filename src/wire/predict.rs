@@ -58,12 +58,13 @@ pub fn elmore(stage: &Stage, slew: f64, wire: &Wire) -> Far {
 }
 
 // The switched stage drives Cp and the pi ladder in time, with its current over
-// the swing following the law. The far edge is scaled by the stage's own edge
+// the swing following the law, scaled to cross the edge's delay share as R0 does. The far edge is scaled by the stage's own edge
 // over the law's edge on the lumped total, so that a line of no resistance gives
 // the stage's transition.
 pub fn ladder(stage: &Stage, slew: f64, wire: &Wire, sections: usize, law: &Law) -> Result<Far> {
     let levels = stage.levels;
     let shares = [share(levels.delay), share(levels.start), share(levels.end)];
+    let law = law.normalised(shares[0])?;
     let switched = Switched::of(stage, slew)?;
     let driver = ladder::Lawful::new(switched, law.clone());
     let net = if sections == 0 {
@@ -201,6 +202,24 @@ mod tests {
                     "{sections} sections, {law:?}: {found:?} against {wanted:?}"
                 );
             }
+        }
+    }
+
+    #[test]
+    fn a_line_of_no_resistance_gives_the_stage_at_other_thresholds() {
+        for rises in [true, false] {
+            let mut shifted = stage();
+            shifted.levels = Levels::new(&Thresholds::new(50.0, 40.0, 20.0, 80.0).unwrap(), rises);
+            let wanted = lumped(&shifted, SLEW, &wire(1e-3));
+            let found = ladder(&shifted, SLEW, &wire(1e-3), 4, &flat_to_middle()).unwrap();
+            assert!(
+                relative(found.delay, wanted.delay) < 1e-3,
+                "rises {rises}: {found:?} against {wanted:?}"
+            );
+            assert!(
+                relative(found.transition, wanted.transition) < 1e-3,
+                "rises {rises}: {found:?} against {wanted:?}"
+            );
         }
     }
 

@@ -55,7 +55,7 @@ pub fn text(summary: &WireSummary) -> String {
     let _ = writeln!(out, "# Wires at {}\n", summary.corner);
     let _ = writeln!(
         out,
-        "Scope {}: {} arc edges on {} nets, {} of them gated. Clock slew {} ps, far load {:.1} fF, reference lines of {} pi sections. This run simulated {} decks, took {} from the cache, had {} fail and refused the values of {}.\n",
+        "Scope {}: {} arc edges on {} nets, {} of them gated. Clock slew {} ps and far load {:.1} fF unless a net's name gives its own, reference lines of {} pi sections. This run simulated {} decks, took {} from the cache, had {} fail and refused the values of {}.\n",
         match summary.scope {
             super::check::Scope::Ci => "ci",
             super::check::Scope::Release => "release",
@@ -246,12 +246,9 @@ fn line_section(out: &mut String, summary: &WireSummary) {
     );
     let _ = writeln!(
         out,
-        "| Set | Layer | Cell | Length (um) | Models | Lumped C | Elmore | Stage as fitted | Driver law |"
+        "| Set | Net | Models | Lumped C | Elmore | Stage as fitted | Driver law |"
     );
-    let _ = writeln!(
-        out,
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
-    );
+    let _ = writeln!(out, "| --- | --- | --- | --- | --- | --- | --- |");
     let mut names: Vec<&str> = summary.edges.iter().map(|edge| edge.net.as_str()).collect();
     names.dedup();
     for name in names {
@@ -279,11 +276,9 @@ fn line_section(out: &mut String, summary: &WireSummary) {
         };
         let _ = writeln!(
             out,
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {} |",
             first.set,
-            first.layer,
-            first.cell,
-            first.length_um,
+            first.net,
             models.join(", "),
             both(|edge| Some(edge.lumped)),
             both(|edge| Some(edge.elmore)),
@@ -302,12 +297,9 @@ fn approximation_section(out: &mut String, summary: &WireSummary) {
     );
     let _ = writeln!(
         out,
-        "| Set | Layer | Cell | Length (um) | Arc | Edge | Lumped C | Elmore | Stage as fitted | Driver law |"
+        "| Set | Net | Arc | Edge | Lumped C | Elmore | Stage as fitted | Driver law |"
     );
-    let _ = writeln!(
-        out,
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
-    );
+    let _ = writeln!(out, "| --- | --- | --- | --- | --- | --- | --- | --- |");
     let mut rows: Vec<&EdgeCheck> = summary.edges.iter().collect();
     rows.sort_by(|a, b| {
         (&a.layer, &a.cell, &a.set)
@@ -327,11 +319,9 @@ fn approximation_section(out: &mut String, summary: &WireSummary) {
         };
         let _ = writeln!(
             out,
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {} | {} |",
             edge.set,
-            edge.layer,
-            edge.cell,
-            edge.length_um,
+            edge.net,
             edge.arc,
             edge.edge,
             both(edge.lumped),
@@ -489,11 +479,11 @@ mod tests {
         let text = text(&summary(vec![row]));
         let line = text
             .lines()
-            .find(|line| line.starts_with("| checked | Metal2 |") && line.contains("CLK->Q"))
+            .find(|line| line.starts_with("| checked | short |") && line.contains("CLK->Q"))
             .unwrap_or_else(|| panic!("no row in {text}"));
         assert_eq!(
             line,
-            "| checked | Metal2 | sg13g2_dfrbp_1 | 500 | CLK->Q | rise | -10.0% / +12.0% | +0.0% / +0.0% | +0.0% / +0.0% | +0.0% / +0.0% |"
+            "| checked | short | CLK->Q | rise | -10.0% / +12.0% | +0.0% / +0.0% | +0.0% / +0.0% | +0.0% / +0.0% |"
         );
     }
 
@@ -516,7 +506,7 @@ mod tests {
             let text = text(&summary(rows));
             let line = text
                 .lines()
-                .find(|line| line.starts_with("| checked | Metal2 |") && !line.contains("CLK->Q"))
+                .find(|line| line.starts_with("| checked | short |") && !line.contains("CLK->Q"))
                 .unwrap_or_else(|| panic!("no line row in {text}"));
             assert!(line.contains("| -6.0% / +4.0% |"), "{line}");
         }

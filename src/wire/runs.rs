@@ -7,13 +7,14 @@ use crate::flow::{self, edge_values, measure, FittedFamily, Options, Session};
 use crate::kit::Netlist;
 use crate::liberty::KitLibrary;
 use crate::pool::{Job, Outcome};
-use crate::result::{Edge, EdgeResult, EDGES};
+use crate::result::{Edge, EdgeResult};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Serialize;
 use std::collections::BTreeMap;
 
-// (output, edge) to far and near ends
-pub type EndValues = BTreeMap<(String, Edge), Far>;
+// (family, output, edge), since two families can drive one output
+pub type EndKey = (usize, String, Edge);
+pub type EndValues = BTreeMap<EndKey, Far>;
 
 #[derive(Clone, Debug, Default, Serialize)]
 pub struct Ends {
@@ -46,8 +47,14 @@ pub struct Driver {
 }
 
 impl Driver {
-    pub fn edges(&self) -> impl Iterator<Item = &EdgeResult> {
-        self.families.iter().flat_map(|family| family.edges.iter())
+    // (family index, arc edge)
+    pub fn edges(&self) -> impl Iterator<Item = (usize, &EdgeResult)> {
+        self.families.iter().flat_map(|family| {
+            family
+                .edges
+                .iter()
+                .map(move |edge| (family.family_index, edge))
+        })
     }
 }
 
@@ -88,7 +95,12 @@ pub fn driver_laws(
     let mut keys = Vec::new();
     for driver in drivers {
         let setting = flow::setting(context, options, &driver.netlist);
-        for edge in driver.edges() {
+        for (_, edge) in driver.edges() {
+            // one sweep per output edge, whichever family drives it
+            let key = (driver.cell.name.clone(), edge.output.clone(), edge.edge);
+            if keys.contains(&key) {
+                continue;
+            }
             let rises = edge.edge == Edge::Rise;
             jobs.push(Job {
                 label: format!(
@@ -103,7 +115,7 @@ pub fn driver_laws(
                     rises,
                 )?,
             });
-            keys.push((driver.cell.name.clone(), edge.output.clone(), edge.edge));
+            keys.push(key);
         }
     }
 
@@ -198,7 +210,7 @@ pub struct Planned {
     pub net: usize,
     pub kind: Kind,
     pub family: usize,
-    pub outputs: Vec<String>,
+    pub keys: Vec<(String, Edge)>, // the arc edges fitted with this deck's side state
 }
 
 // One deck per side state that the family's outputs were fitted with
@@ -226,13 +238,12 @@ pub fn jobs_for(
         sides.sort_unstable();
         sides.dedup();
         for side in sides {
-            let mut outputs: Vec<String> = family
+            let keys: Vec<(String, Edge)> = family
                 .sides
                 .iter()
                 .filter(|(_, &chosen)| chosen == side)
-                .map(|((output, _), _)| output.clone())
+                .map(|(key, _)| key.clone())
                 .collect();
-            outputs.dedup();
             let deck = deck::output_deck(
                 &family.template.text,
                 &driver.cell,
@@ -251,7 +262,7 @@ pub fn jobs_for(
                 net: net_index,
                 kind,
                 family: family.family_index,
-                outputs,
+                keys,
             });
         }
     }
@@ -264,7 +275,7 @@ pub fn ends_of(
     outcome: &Outcome,
     cell: &CellDef,
     family_index: usize,
-    outputs: &[String],
+    keys: &[(String, Edge)],
     vdd: f64,
     lumped: bool,
 ) -> Result<Ends> {
@@ -275,22 +286,21 @@ pub fn ends_of(
     let family = &cell.family[family_index];
     let far = edge_values(&run.measures, cell, family, vdd)?;
     let mut ends = Ends::default();
-    for output in outputs {
-        for edge in EDGES {
-            let key = (output.clone(), edge);
-            let (delay, transition) = far
-                .get(&key)
-                .copied()
-                .ok_or_else(|| anyhow!("no far-end values for {output} {edge}"))?;
-            let at_far = Far { delay, transition };
-            let at_near = if lumped {
-                at_far
-            } else {
-                near_end(&run.measures, output, edge)?
-            };
-            ends.far.insert(key.clone(), at_far);
-            ends.near.insert(key, at_near);
-        }
+    for key in keys {
+        let (output, edge) = (&key.0, key.1);
+        let (delay, transition) = far
+            .get(key)
+            .copied()
+            .ok_or_else(|| anyhow!("no far-end values for {output} {edge}"))?;
+        let at_far = Far { delay, transition };
+        let at_near = if lumped {
+            at_far
+        } else {
+            near_end(&run.measures, output, edge)?
+        };
+        let key = (family_index, output.clone(), edge);
+        ends.far.insert(key.clone(), at_far);
+        ends.near.insert(key, at_near);
     }
     Ok(ends)
 }
@@ -436,5 +446,48 @@ mod tests {
         };
         let error = format!("{:#}", law_of(&failed).unwrap_err());
         assert!(error.contains("ngspice ended with status 1"), "{error}");
+    }
+
+    #[test]
+    fn ends_hold_only_the_planned_edges_under_their_family() {
+        let cells = CellTable::load(
+            &std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2.toml"),
+        )
+        .unwrap();
+        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
+        let family = &cell.family[0];
+        let vdd = 1.2;
+        let mut measures: Vec<(String, f64)> = deck::timing_measures(cell, family)
+            .into_iter()
+            .map(|name| {
+                let value = if name.starts_with("low_") {
+                    0.0
+                } else if name.starts_with("high_") {
+                    vdd
+                } else {
+                    150e-12
+                };
+                (name, value)
+            })
+            .collect();
+        for output in ["q", "qn"] {
+            for edge in ["rise", "fall"] {
+                measures.push((format!("near_delay_{output}_{edge}"), 120e-12));
+                measures.push((format!("near_slew_{output}_{edge}"), 60e-12));
+            }
+        }
+        let keys = [("Q".to_string(), Edge::Rise)];
+        let ends = ends_of(&outcome(&measures), cell, 0, &keys, vdd, false).unwrap();
+        assert_eq!(ends.far.len(), 1);
+        assert_eq!(ends.far[&(0, "Q".to_string(), Edge::Rise)].delay, 150e-12);
+        assert_eq!(ends.near[&(0, "Q".to_string(), Edge::Rise)].delay, 120e-12);
+
+        // the same run read as another family's keeps that family's index
+        let ends = ends_of(&outcome(&measures), cell, 0, &keys, vdd, true).unwrap();
+        assert_eq!(ends.near[&(0, "Q".to_string(), Edge::Rise)].delay, 150e-12);
+
+        // a missing measure fails the run
+        measures.retain(|(name, _)| name != "near_slew_q_rise");
+        assert!(ends_of(&outcome(&measures), cell, 0, &keys, vdd, false).is_err());
     }
 }

@@ -78,7 +78,7 @@ target/release/busarc wires rule -j 2
 | `build/report/wires.json` | the same figures |
 | `build/report/wires_rule.png` | the ladder rule's regions with every checked arc edge marked |
 
-`busarc wires units` prints the per-unit R and C of Metal1, Metal2 and TopMetal1 from the kit's typical ITF, and `make wire-units` checks them with sympy. `busarc wires rule` regenerates the committed ladder rule, `wires/rule.csv`, and its picture `doc/wires_rule.png`. A net list that repeats a length, shares one between its rule and checked lists, gives a layer other than one playback length, or names a line whose capacitance exceeds its driver's `max_capacitance` is refused before the first deck.
+`busarc wires units` prints the per-unit R and C of Metal1, Metal2 and TopMetal1 from the kit's typical ITF, and `make wire-units` checks them with sympy. `busarc wires rule` regenerates the committed ladder rule, `wires/rule.csv`, and its picture `doc/wires_rule.png`. A net list that repeats a length, shares one between its rule and checked lists, gives a layer other than one playback length, has a far load that is not above zero, or names a line whose capacitance exceeds its driver's `max_capacitance` is refused before the build folder is taken, and so are a garbled ladder rule and a garbled ITF.
 
 ## Failures
 
@@ -109,8 +109,8 @@ CI samples whole cells. It writes and proves sg13g2_dfrbp_1 at tt, ss and ff at 
 | `make test` (CI) | sg13g2_dfrbp_1 | tt, ss, ff | every written point | `signoff run signoff/busarc.toml`, variant `ci` |
 | `make test` (CI) | sg13g2_slgcp_1 | tt | every written point | the rebuilt check of the same run |
 | `make release` | all seven | tt, ss, ff | every written point | `signoff run signoff/busarc.toml -D variant=release` |
-| `make test` (CI) | lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the seven CI nets | tt | every arc edge of each net | the lumped-C fault |
-| `make release` | lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2, all 28 nets | tt | every arc edge of each net | the lumped-C fault |
+| `make test` (CI) | lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2, the nine CI nets | tt | every arc edge of each net | the lumped-C fault |
+| `make release` | lines behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2, all 38 nets | tt | every arc edge of each net | the lumped-C fault |
 
 Both run the unit tests, the pending check at each corner, the drive check, the sympy check of the per-unit wire values, the wire check, the register design through Yosys and OpenSTA (the shift register in CI, the shift register and the whole design in the release), the sign-off and the error histograms, and print the pending list. The variant picks the cell list from `signoff/busarc.ci.toml` or `signoff/busarc.release.toml`, and a pending row that only the release can fail is narrowed to `busarc-release:`. Each cell and corner thus has one proof depth, and its pending rows read the same in CI and in the release. The release run must pass on all cores before any change to the stage, the decks or the cell table lands.
 

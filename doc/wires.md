@@ -25,7 +25,7 @@ The scan of the paper garbles the capacitance formula, and we read it as 2 * K *
 | Metal2 | 0.20 | 0.49 | 0.21 | 0.088 | 4.1 (ox2) | 0.50, ox1 0.92 − Metal1 0.42 | 0.4400 | 0.1985 |
 | TopMetal1 | 1.5 | 2.0 | 1.5 | 0.018 | 4.1 (oxTopMetal1) | 0.85, ox5 1.34 − Metal5 0.49 | 0.0120 | 0.2249 |
 
-The gap under Metal1 holds three dielectrics (ER 4.1, 6.5 and 3.95), whose series permittivity is 4.098 against the 4.1 used, 0.04% on Cw_unit. `busarc wires units` prints these values in SI with the entries of T. The reader refuses a line that it cannot read, with its file and line, and a layer that the file lacks by name.
+The gap under Metal1 holds three dielectrics (ER 4.1, 6.5 and 3.95), whose series permittivity is 4.098 against the 4.1 used. Taken for the plate term alone, which is 6% of Metal1's Cw_unit, it would lower Cw_unit by 0.002%. `busarc wires units` prints these values in SI with the entries of T. The reader refuses a line that it cannot read, with its file and line, and a layer that the file lacks by name.
 
 `tests/wire_units.py` (`make wire-units`) checks the formulas as implemented with sympy. It proves the two forms of Cw_unit equal and Rw_unit equal to RPSQ/W, checks the units ohm per metre and farad per metre, compares the command's values for the three layers and one other point with sympy's to 1e-9, and holds Metal2 to a calculation from the ITF numbers written out in the test (0.088/0.2 = 0.44 ohm/um, and 0.1985 fF/um) to 0.1%.
 
@@ -37,7 +37,7 @@ A stage fitted on lumped loads and driven in time into the line lands late on lo
 
 We tried the effective-capacitance step first, on the same lines (run O12). A Ceff matched by charge at the stage's 50% point with the stage's own waveform put the near end 10 to 16% early, and the transitions 47 to 49% short with the far end driven by that waveform. A ramp matched the same way behind a Thevenin resistor of R0 cannot give the stage's edge, because the fitted k_tr of 0.67 to 0.72 makes the lumped edge straighter than any ramp behind R0 * C, and its far-end transitions came out 43 to 57% long. A constant current up to a knee set from k_tr brought the delays within 2.8% but left the fall transitions 7.5 to 11.9% long, and a square-law triode in its place still missed by 1.35 times the bound.
 
-The step that we kept measures the law instead of fitting it. `decks/stage_iv.sp` cuts the output stage's gate loose (`kit::output_stage`), holds it fully on for the edge and sweeps the output with a DC source. Its current at 24 points of the swing, over the current at the start, is the driver law f(v). The switched stage then pulls its output with g(t) * f(v) in place of g(t) * (1 − v), scaled so that the integral of dv/f from 0 to 50% equals ln 2. The lumped 50% crossing is then exactly that of the fitted stage at any load and slew, so the law adds no parameter and moves no lumped table. The far-end edge from the integration is scaled by the stage's lumped edge over the law's lumped edge at Cw + Cl before the stage's own k_tr and floor apply, so that a line of no resistance gives the stage's transition. At the largest loads that scale lies within 1.5% of one, so the measured law alone accounts for the k_tr that the lumped fit found.
+The step that we kept measures the law instead of fitting it. `decks/stage_iv.sp` cuts the output stage's gate loose (`kit::output_stage`), holds it fully on for the edge and sweeps the output with a DC source, once per cell, output and edge. Its current at 24 points of the swing, over the current at the start, is the driver law f(v). The switched stage then pulls its output with g(t) * f(v) in place of g(t) * (1 − v), scaled so that the integral of dv/f up to the edge's delay share p equals ln(1/(1 − p)), ln 2 at the kit's 50%. The lumped crossing at the delay threshold is then exactly that of the fitted stage at any load and slew, so the law adds no parameter and moves no lumped table. The far-end edge from the integration is scaled by the stage's lumped edge over the law's lumped edge at Cw + Cl before the stage's own k_tr and floor apply, so that a line of no resistance gives the stage's transition. At the largest loads that scale lies within 1.5% of one (run O12), so the measured law alone accounts for the k_tr that the lumped fit found.
 
 | Share of the swing done | 25% | 50% | 75% | 90% |
 | --- | --- | --- | --- | --- |
@@ -64,50 +64,64 @@ As a second simulation, the ladder that the rule chooses runs in ngspice behind 
 
 ## Nets
 
-`wires/nets.toml` lists the lines. Each net is one driver, one layer at minimum width and one length, with the same line on Q and Q_N, so one deck checks every arc edge of sg13g2_dfrbp_1 or sg13g2_dfrbp_2 at tt. The clock slew is 96.6 ps, a kit index value that no anchor uses, and Cl is 5 fF. Lines reach each cell's `max_capacitance` (0.3 pF and 0.6 pF), and a longer one is refused. TopMetal1 lines keep RT above 100, the lumped region.
+`wires/nets.toml` lists the lines. Each net is one driver, one layer at minimum width and one length, with the same line on Q and Q_N, so one deck checks every arc edge of sg13g2_dfrbp_1 or sg13g2_dfrbp_2 at tt. The clock slew is 96.6 ps, a kit index value that no anchor uses, and Cl is 5 fF, unless an entry gives its own, which the net's name then carries (`/250fF`, `/2507.4ps`). Lines reach each cell's `max_capacitance` (0.3 pF and 0.6 pF), and a longer one is refused. TopMetal1 lines keep RT above 100, the lumped region.
 
-The `rule` lengths are every length that was looked at while the method above was chosen, in the screen and in the trials of the driver step. The gate judges only the `checked` lengths, and the reader refuses a length that stands in both lists. Among the checked lines are the long sg13g2_dfrbp_2 lines on Metal1 and Metal2 where lumped C misses by several times the bound.
+The `rule` lengths are every length that was looked at while the method above was chosen, in the screen and in the trials of the driver step. The gate judges only the `checked` lengths, and the reader refuses a length that stands in both lists of an entry. The driver law has no fitted parameter, so nothing was tuned to the rule lengths, but some checked lengths lie close to them (2,950 um beside 2,900 um on Metal2, 3,250 um beside 3,100 um on Metal1) and test little that the rule set did not. The entries at 250 fF, where CT reaches 13.9, and at the slowest kit slew were added after the method was fixed and had not been looked at. Among the checked lines are the long sg13g2_dfrbp_2 lines on Metal1 and Metal2 where lumped C misses by several times the bound.
 
-| Driver | Layer | Rule lengths (um) | Checked lengths (um) | In CI |
-| --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | Metal1 | 2, 600, 1500 | 250, 900, 1600 | 900 |
-| sg13g2_dfrbp_1 | Metal2 | | 300, 1100, 1450 | 1100 |
-| sg13g2_dfrbp_1 | TopMetal1 | | 200, 800, 1250 | 800, with playback |
-| sg13g2_dfrbp_2 | Metal1 | 300, 1000, 3000, 3100 | 450, 1800, 2500, 3250 | 1800, 3250 with playback |
-| sg13g2_dfrbp_2 | Metal2 | 1, 2900 | 500, 2000, 2950 | 2950, with playback |
-| sg13g2_dfrbp_2 | TopMetal1 | | 400, 900, 1250 | 1250 |
+| Driver | Layer | Slew, far load | Rule lengths (um) | Checked lengths (um) | In CI |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | Metal1 | 96.6 ps, 5 fF | 2, 600, 1500 | 250, 900, 1600 | 900 |
+| sg13g2_dfrbp_1 | Metal2 | 96.6 ps, 5 fF | | 300, 1100, 1450 | 1100 |
+| sg13g2_dfrbp_1 | TopMetal1 | 96.6 ps, 5 fF | | 200, 800, 1250 | 800, with playback |
+| sg13g2_dfrbp_2 | Metal1 | 96.6 ps, 5 fF | 300, 1000, 3000, 3100 | 450, 1800, 2500, 3250 | 1800, 3250 with playback |
+| sg13g2_dfrbp_2 | Metal2 | 96.6 ps, 5 fF | 1, 2900 | 500, 2000, 2950 | 2950, with playback |
+| sg13g2_dfrbp_2 | TopMetal1 | 96.6 ps, 5 fF | | 400, 900, 1250 | 1250 |
+| sg13g2_dfrbp_1 | Metal1 | 96.6 ps, 250 fF | | 100, 250 | |
+| sg13g2_dfrbp_2 | Metal1 | 96.6 ps, 250 fF | | 500, 1000, 1900 | 1900 |
+| sg13g2_dfrbp_1 | Metal2 | 2,507.4 ps, 5 fF | | 600, 1400 | |
+| sg13g2_dfrbp_2 | Metal1 | 2,507.4 ps, 5 fF | | 700, 2200, 3200 | 3200 |
 
-CI (`make wires`) fits both drivers from their nine anchors at tt and runs the seven CI nets, and the release (`make wires-release`) runs every net.
+CI (`make wires`) fits both drivers from their nine anchors at tt and runs the nine CI nets, and the release (`make wires-release`) runs all 38.
 
 ## Results
 
-Run R9 ran every net at tt. All 76 checked arc edges pass the gate, the worst at 0.40 of the bound (sg13g2_dfrbp_2, 3,250 um of Metal1, CLK to Q fall delay, 1,220.6 ps against 1,196.9 ps). The table gives the largest error over the four arc edges of each line, delay then transition, as `build/report/wires.md` prints it.
+Run R9 ran every net at tt. All 116 checked arc edges pass the gate, the worst at 0.40 of the bound (sg13g2_dfrbp_2, 3,250 um of Metal1, CLK to Q fall delay, 1,220.6 ps against 1,196.9 ps). The table gives the largest error over the four arc edges of each line, delay then transition, as `build/report/wires.md` prints it.
 
-| Set | Layer | Cell | Length (um) | Ladder | Lumped C | Elmore | Stage as fitted | Driver law (gated) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| checked | Metal1 | sg13g2_dfrbp_1 | 250 | pi1 | -1.7% / -1.5% | -0.7% / -1.4% | +0.7% / +0.5% | -0.8% / -0.8% |
-| checked | Metal1 | sg13g2_dfrbp_1 | 900 | pi2 | -4.3% / -3.5% | +2.6% / -2.9% | +3.7% / +2.8% | +0.6% / -0.2% |
-| checked | Metal1 | sg13g2_dfrbp_1 | 1600 | pi2 | -8.1% / -6.4% | +5.0% / -4.6% | +7.0% / +4.7% | +1.0% / -0.3% |
-| checked | Metal2 | sg13g2_dfrbp_1 | 300 | pi1 | -1.4% / -1.4% | -0.5% / -1.3% | +0.7% / +0.4% | -0.7% / -0.8% |
-| checked | Metal2 | sg13g2_dfrbp_1 | 1100 | pi2 | -3.7% / -2.7% | +2.4% / -2.3% | +3.3% / +2.4% | +0.6% / +0.1% |
-| checked | Metal2 | sg13g2_dfrbp_1 | 1450 | pi2 | -5.0% / -3.6% | +3.2% / -3.0% | +4.4% / +3.1% | +0.7% / +0.2% |
-| checked | TopMetal1 | sg13g2_dfrbp_1 | 200 | lumped | -1.0% / -0.8% | -1.0% / -0.8% | -1.0% / -0.8% | -1.0% / -0.8% |
-| checked | TopMetal1 | sg13g2_dfrbp_1 | 800 | lumped | -0.6% / +0.1% | -0.5% / +0.1% | -0.6% / +0.1% | -0.6% / +0.1% |
-| checked | TopMetal1 | sg13g2_dfrbp_1 | 1250 | lumped | -0.6% / +0.2% | +0.5% / +0.2% | -0.6% / +0.2% | -0.6% / +0.2% |
-| checked | Metal1 | sg13g2_dfrbp_2 | 450 | pi2 | -3.7% / -4.2% | +0.8% / -3.5% | +1.0% / +2.0% | -1.4% / -1.9% |
-| checked | Metal1 | sg13g2_dfrbp_2 | 1800 | pi2 | -14.0% / -15.5% | +7.3% / -6.9% | +10.6% / +6.6% | +1.1% / -0.4% |
-| checked | Metal1 | sg13g2_dfrbp_2 | 2500 | pi2 | -20.3% / -22.4% | +10.2% / -7.2% | +14.8% / +6.8% | +1.6% / +0.9% |
-| checked | Metal1 | sg13g2_dfrbp_2 | 3250 | pi2 | -26.6% / -29.7% | +12.3% / -6.7% | +18.1% / +5.6% | +2.0% / +1.7% |
-| checked | Metal2 | sg13g2_dfrbp_2 | 500 | pi2 | -3.1% / -3.4% | +0.8% / -3.0% | +0.8% / +1.4% | -1.3% / -1.6% |
-| checked | Metal2 | sg13g2_dfrbp_2 | 2000 | pi2 | -10.9% / -10.4% | +6.1% / -6.1% | +8.8% / +6.0% | +1.0% / -0.4% |
-| checked | Metal2 | sg13g2_dfrbp_2 | 2950 | pi2 | -16.8% / -16.3% | +9.2% / -7.1% | +13.2% / +7.2% | +1.5% / +0.6% |
-| checked | TopMetal1 | sg13g2_dfrbp_2 | 400 | lumped | -1.5% / -1.7% | -1.5% / -1.7% | -1.5% / -1.7% | -1.5% / -1.7% |
-| checked | TopMetal1 | sg13g2_dfrbp_2 | 900 | lumped | -0.8% / -0.9% | -0.6% / -0.9% | -0.8% / -0.9% | -0.8% / -0.9% |
-| checked | TopMetal1 | sg13g2_dfrbp_2 | 1250 | lumped | -0.7% / -0.7% | -0.4% / -0.7% | -0.7% / -0.7% | -0.7% / -0.7% |
-| rule | Metal1 | sg13g2_dfrbp_2 | 3000 | pi2 | -24.5% / -27.3% | +11.7% / -6.9% | +17.2% / +6.1% | +1.9% / +1.4% |
-| rule | Metal2 | sg13g2_dfrbp_2 | 2900 | pi2 | -16.5% / -15.9% | +9.1% / -7.1% | +13.0% / +7.2% | +1.5% / +0.6% |
+| Set | Net | Ladder | Lumped C | Elmore | Stage as fitted | Driver law (gated) |
+| --- | --- | --- | --- | --- | --- | --- |
+| checked | sg13g2_dfrbp_1/Metal1/250um | pi1 | -1.7% / -1.5% | -0.7% / -1.4% | +0.7% / +0.5% | -0.8% / -0.8% |
+| checked | sg13g2_dfrbp_1/Metal1/900um | pi2 | -4.3% / -3.5% | +2.6% / -2.9% | +3.7% / +2.8% | +0.6% / -0.2% |
+| checked | sg13g2_dfrbp_1/Metal1/1600um | pi2 | -8.1% / -6.4% | +5.0% / -4.6% | +7.0% / +4.7% | +1.0% / -0.3% |
+| checked | sg13g2_dfrbp_1/Metal2/300um | pi1 | -1.4% / -1.4% | -0.5% / -1.3% | +0.7% / +0.4% | -0.7% / -0.8% |
+| checked | sg13g2_dfrbp_1/Metal2/1100um | pi2 | -3.7% / -2.7% | +2.4% / -2.3% | +3.3% / +2.4% | +0.6% / +0.1% |
+| checked | sg13g2_dfrbp_1/Metal2/1450um | pi2 | -5.0% / -3.6% | +3.2% / -3.0% | +4.4% / +3.1% | +0.7% / +0.2% |
+| checked | sg13g2_dfrbp_1/TopMetal1/200um | lumped | -1.0% / -0.8% | -1.0% / -0.8% | -1.0% / -0.8% | -1.0% / -0.8% |
+| checked | sg13g2_dfrbp_1/TopMetal1/800um | lumped | -0.6% / +0.1% | -0.5% / +0.1% | -0.6% / +0.1% | -0.6% / +0.1% |
+| checked | sg13g2_dfrbp_1/TopMetal1/1250um | lumped | -0.6% / +0.2% | +0.5% / +0.2% | -0.6% / +0.2% | -0.6% / +0.2% |
+| rule | sg13g2_dfrbp_2/Metal1/3000um | pi2 | -24.5% / -27.3% | +11.7% / -6.9% | +17.2% / +6.1% | +1.9% / +1.4% |
+| checked | sg13g2_dfrbp_2/Metal1/450um | pi2 | -3.7% / -4.2% | +0.8% / -3.5% | +1.0% / +2.0% | -1.4% / -1.9% |
+| checked | sg13g2_dfrbp_2/Metal1/1800um | pi2 | -14.0% / -15.5% | +7.3% / -6.9% | +10.6% / +6.6% | +1.1% / -0.4% |
+| checked | sg13g2_dfrbp_2/Metal1/2500um | pi2 | -20.3% / -22.4% | +10.2% / -7.2% | +14.8% / +6.8% | +1.6% / +0.9% |
+| checked | sg13g2_dfrbp_2/Metal1/3250um | pi2 | -26.6% / -29.7% | +12.3% / -6.7% | +18.1% / +5.6% | +2.0% / +1.7% |
+| rule | sg13g2_dfrbp_2/Metal2/2900um | pi2 | -16.5% / -15.9% | +9.1% / -7.1% | +13.0% / +7.2% | +1.5% / +0.6% |
+| checked | sg13g2_dfrbp_2/Metal2/500um | pi2 | -3.1% / -3.4% | +0.8% / -3.0% | +0.8% / +1.4% | -1.3% / -1.6% |
+| checked | sg13g2_dfrbp_2/Metal2/2000um | pi2 | -10.9% / -10.4% | +6.1% / -6.1% | +8.8% / +6.0% | +1.0% / -0.4% |
+| checked | sg13g2_dfrbp_2/Metal2/2950um | pi2 | -16.8% / -16.3% | +9.2% / -7.1% | +13.2% / +7.2% | +1.5% / +0.6% |
+| checked | sg13g2_dfrbp_2/TopMetal1/400um | lumped | -1.5% / -1.7% | -1.5% / -1.7% | -1.5% / -1.7% | -1.5% / -1.7% |
+| checked | sg13g2_dfrbp_2/TopMetal1/900um | lumped | -0.8% / -0.9% | -0.6% / -0.9% | -0.8% / -0.9% | -0.8% / -0.9% |
+| checked | sg13g2_dfrbp_2/TopMetal1/1250um | lumped | -0.7% / -0.7% | -0.4% / -0.7% | -0.7% / -0.7% | -0.7% / -0.7% |
+| checked | sg13g2_dfrbp_1/Metal1/100um/250fF | pi1 | -0.8% / -1.0% | +1.6% / -1.0% | +1.6% / +1.3% | -0.5% / +0.3% |
+| checked | sg13g2_dfrbp_1/Metal1/250um/250fF | pi1 | -1.6% / -2.4% | +3.1% / -2.2% | +3.2% / +2.5% | -0.5% / +0.4% |
+| checked | sg13g2_dfrbp_2/Metal1/500um/250fF | pi1 | -4.8% / -8.8% | +6.9% / -6.8% | +7.4% / +6.2% | -0.6% / +0.3% |
+| checked | sg13g2_dfrbp_2/Metal1/1000um/250fF | pi1 | -10.4% / -15.7% | +11.0% / -9.3% | +12.6% / +8.1% | +0.6% / +0.9% |
+| checked | sg13g2_dfrbp_2/Metal1/1900um/250fF | pi2 | -20.3% / -26.8% | +14.7% / -9.8% | +18.2% / +7.3% | +0.7% / +1.3% |
+| checked | sg13g2_dfrbp_1/Metal2/600um/2507.4ps | pi1 | -1.2% / -1.7% | +0.5% / -1.5% | +0.8% / +0.9% | +0.2% / -0.5% |
+| checked | sg13g2_dfrbp_1/Metal2/1400um/2507.4ps | pi2 | -3.5% / -3.5% | +2.2% / -2.9% | +3.1% / +3.0% | +0.4% / +0.2% |
+| checked | sg13g2_dfrbp_2/Metal1/700um/2507.4ps | pi2 | -3.0% / -5.7% | +1.2% / -4.4% | +1.3% / +3.6% | -0.4% / -0.8% |
+| checked | sg13g2_dfrbp_2/Metal1/2200um/2507.4ps | pi2 | -13.0% / -19.3% | +6.6% / -7.2% | +9.7% / +6.9% | +0.9% / +0.6% |
+| checked | sg13g2_dfrbp_2/Metal1/3200um/2507.4ps | pi2 | -21.0% / -29.3% | +9.8% / -6.7% | +14.5% / +5.7% | +1.5% / +1.6% |
 
-Lumped C misses on the long sg13g2_dfrbp_2 lines by 11 to 30%, two to six times the bound, and Elmore, which keeps the stage's turn-on, comes out 6 to 12% late there. The stage as fitted, R0 as a resistor on the same ladder, lands up to 18.1% late, as the screen found. On TopMetal1 every model is lumped and within 1.7%. The lines of the `rule` set are shown for the screen's two lines and are not gated.
+Lumped C misses on the long sg13g2_dfrbp_2 lines by 11 to 30%, two to six times the bound, and Elmore, which keeps the stage's turn-on, comes out 6 to 15% late there. The stage as fitted, R0 as a resistor on the same ladder, lands up to 18.2% late, as the screen found. The driver law stays within 2.0% everywhere, at 250 fF and at 2,507.4 ps of clock slew as well. On TopMetal1 every model is lumped and within 1.7%. Of the `rule` set only the screen's two lines are shown, and they are not gated.
 
 In the ladder playback of run R9 the two-section ladder behind the real cell lies 0.18 to 0.34 of the bound from the 200-section line on the long sg13g2_dfrbp_2 lines (up to 1.7% on delay, more than the 1% that the rule allows behind an ideal step), while the prediction lies within 0.17 of the bound of the playback. On those lines most of the remaining error is thus the ladder's, not the stage's. On TopMetal1 both stay within 0.10.
 
@@ -118,5 +132,6 @@ In the ladder playback of run R9 the two-section ladder behind the real cell lie
 ## Limits
 
 - The check runs at tt only (pending row `part:wire-corners`).
-- One clock slew and one far load are checked. The rule's region above RT 100 is held by TopMetal1 lines and the pi ladders by Metal1 and Metal2, but CT stays between 0.008 and 0.12, so the rule's high-CT cells are checked only by its own survey.
-- The driver law is the stage's DC current with its gate fully on, taken at the same time as the turn-on g(t). Where the gate still moves while the output crosses most of its swing, at slow clock edges into short lines, that product is an approximation that this check does not reach.
+- Only the clock arcs of the two flops drive lines. The stage current deck renders for every output of every cell in the table, but no latch or clock gate stands in the net list.
+- Two clock slews and two far loads are checked, with CT from 0.008 to 13.9. The rule's pi1, pi2 and lumped cells are reached, but its three- to six-section cells lie below RT 0.56, which these drivers cannot reach within their `max_capacitance`, so only the rule's own survey checks them.
+- The driver law is the stage's DC current with its gate fully on, taken at the same time as the turn-on g(t). Where the gate still moves while the output crosses most of its swing that product is an approximation. At 2,507.4 ps of clock slew it held on lines from 600 um up, and shorter lines at slow edges are not checked.
