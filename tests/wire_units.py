@@ -115,7 +115,7 @@ report("Metal2 R", error < 1e-3, f"{layers['Metal2']['r_per_m'] * 1e-6:.4f} ohm/
 
 metal2_c = 2 * 4.1 * 8.8541878128e-12 * (0.2 / (0.92 - 0.42) + 0.49 / 0.21) * 1e9  # fF/um
 error = relative(layers["Metal2"]["c_per_m"] * 1e9, metal2_c)
-report("Metal2 C", error < 1e-3, f"{layers['Metal2']['c_per_m'] * 1e9:.4f} fF/um against {metal2_c:.4f} by hand, {error:.1e} apart")
+report("Metal2 C", error < 1e-3, f"{layers['Metal2']['c_per_m'] * 1e9:.4f} fF/um against {metal2_c:.4f} from the ITF numbers, {error:.1e} apart")
 
 if failures:
     print(f"{failures} checks failed")

@@ -243,7 +243,7 @@ impl Fields {
     }
 
     // Keys that the reader does not know (ETCH, RHO and the like) would change the
-    // geometry unseen, so they are refused rather than skipped.
+    // geometry unseen, so they are refused.
     fn finish(self) -> Result<()> {
         match self.used.iter().position(|used| !used) {
             Some(index) => bail!("unknown key {} in {}", self.pairs[index].0, self.owner),

@@ -27,12 +27,7 @@ impl Law {
         }
         let full = currents[0];
         let shape: Vec<f64> = currents.iter().map(|current| current / full).collect();
-        let unscaled = Law { shape, scale: 1.0 };
-        let scale = unscaled.integral(0.5) / std::f64::consts::LN_2;
-        Ok(Law {
-            shape: unscaled.shape,
-            scale,
-        })
+        Law { shape, scale: 1.0 }.normalised(0.5)
     }
 
     // The same shape scaled to cross the delay share where a resistor does
@@ -45,8 +40,8 @@ impl Law {
             scale: 1.0,
         };
         Ok(Law {
-            shape: self.shape.clone(),
             scale: unscaled.integral(share) / (1.0 / (1.0 - share)).ln(),
+            shape: unscaled.shape,
         })
     }
 

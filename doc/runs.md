@@ -52,7 +52,10 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | W2 | ab6ff23 | 4 cores (`taskset -c 2-5`), as W0 otherwise | the runs of W0 after the comment pass and the drive and kit splits, 0 decks simulated, byte-identical to W0 |
 | O12 | 82d51cf and work tree, not committed | 8 jobs on 8 cores, work tree with the cache of a tt run of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 | the wire screen: ten line decks behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt (200 sections, one at 400), the eight stage current sweeps, and offline predictions in scripts that were not kept. The stage as fitted came out 12.1 to 16.6% late on 3,000 um of Metal1 behind sg13g2_dfrbp_2, the effective-capacitance trials missed by 10 to 57%, and the measured driver law stayed within 0.52 of the bound on every line |
 | O13 | 72b3b8e | 6 jobs on 8 cores, scratch work tree with `tests/faults/lumped_c.patch` applied, the cache of the work tree copied in | the CI wire check with long lines sent to lumped C, missed on 12 of 28 checked arc edges at 2.50 to 5.95 times the bound, all on the three long sg13g2_dfrbp_2 lines |
+| R8 | 6883dd6 | 6 cores (`taskset -c 2-7`) beside T11, clean clone, empty HOME and cache | `make release` with the wire check of 28 nets, 4,548 cell decks and 40 wire decks simulated, 33 min 9 s wall and 105 min 28 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, faults 5 of 5), kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, every checked wire arc edge within 0.40 of the bound |
+| T11 | 32a66c3 | 2 cores (`taskset -c 0,1`) beside R8, clean clone, empty HOME and cache | `.ci/run` with the wire check of seven nets, 31 min 47 s wall and 45 min 48 s CPU, faults check 441 s for five faults, SIGNOFF PASS |
 | L1 | b149765 | `-j 2` on 8 cores shared with ngspice runs, release build of the work tree | `wires/rule.csv` and `doc/wires_rule.png` for thresholds 50,20,80, 725 corners and 672 centres in 31.7 s wall and 63 s CPU, worst centre error of a named model 0.80% |
+| L4 | work tree after 43e57f2 | `-j 6` on 8 cores, release build | `wires/rule.csv` regenerated after its first line's wording changed, 1,397 points in 12.2 s wall and 71 s CPU, the table and `doc/wires_rule.png` unchanged but for that line |
 | L2 | b149765 | as L1 | `--thresholds 50,10,90` into a scratch folder, not committed, 80 s CPU, pi6 the largest model named |
 | L3 | b149765 | as L1 | `--thresholds 50,2,98` into a scratch folder, not committed, 59.6 s wall, pi6 the largest model named, worst centre error 0.82% |
 
