@@ -26,6 +26,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | T8 | 923177a | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | 607 decks after issue 15 changed the decks, 15 min 5 s wall and 28 min 16 s CPU, faults check 220 s |
 | T9 | 8d73973 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 after issue 16 split the flow and moved pin capacitance to the pin's own ramp, 13 min 35 s wall and 25 min 26 s CPU, faults check 198 s, SIGNOFF PASS |
 | T10 | ecd4aa8 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the sample of issue 18, 609 decks of sg13g2_dfrbp_1 at tt, ss and ff and 165 of sg13g2_slgcp_1 at tt (one more from the cache), 17 min 49 s wall and 33 min 18 s CPU, faults check 296 s for four faults, SIGNOFF PASS |
+| T11 | 32a66c3 | 2 cores (`taskset -c 0,1`) beside R8, clean clone, empty HOME and cache | `.ci/run` with the wire check of seven nets, 31 min 47 s wall and 45 min 48 s CPU, faults check 441 s for five faults, SIGNOFF PASS |
 | R1 | 37ffe21 | 8 cores, work tree with earlier runs in the cache | `make full`, 1,928 decks simulated and 1,878 from the cache, libraries byte-identical to those of R2 with the same worst errors, the anchors and points that O6 refit |
 | R2 | f71aba3 | 8 cores, clean clone, empty HOME and cache | `make release`, 3,800 decks, 23 min 52 s wall and 118 min 0 s CPU, SIGNOFF OPEN on the clock gate's three rows, the results of the stage method note, kit medians 1.80%, 1.67% and 2.09%, the paths comparison |
 | R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
@@ -33,6 +34,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | R5 | 923177a | 6 cores (`taskset -c 2-7`), the clone of R4 with its cache | `make release` with the `refine:` rows listed, 3 min 11 s wall and 10 min 31 s CPU, SIGNOFF OPEN on the clock gate's three rows, the kit medians and drive factor of R2 |
 | R6 | 9167e3d | 8 cores, clean clone, empty HOME, R5's cache copied in | `make release` after issue 16 moved input pin capacitance to the pin's own ramp, 120 pin capacitance decks simulated (40 per corner) and every other deck from the cache, 4 min 5 s wall and 15 min 36 s CPU, SIGNOFF OPEN on the clock gate's three rows, arcs 256 of 256, faults 2 of 2, kit medians 1.80%, 1.67% and 2.09%, drive factor 0.9995, the pin capacitance tables of the report |
 | R7 | 8b30fd6 | 8 cores, clean clone, empty HOME and cache | `make release` of the seven cells with the nine anchors, the slew-dominated rule and the switching-node Cp check, 4,548 decks simulated (median 0.54 CPU s, 3,647 s of ngspice in all), 14 min 54 s wall and 81 min 48 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, capacitance 63 of 63, faults 4 of 4, lock 2 of 2), every arc edge within its proof at every corner, kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, the whole register design mapped and timed at tt, ss and ff |
+| R8 | 6883dd6 | 6 cores (`taskset -c 2-7`) beside T11, clean clone, empty HOME and cache | `make release` with the wire check of 28 nets, 4,548 cell decks and 40 wire decks simulated, 33 min 9 s wall and 105 min 28 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, faults 5 of 5), kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, every checked wire arc edge within 0.40 of the bound |
 | O1 | not recorded | not recorded, deck not kept | one ngspice run of the flop stimulus at 18.6 ps and 1 fF, in which 0.3 pF on Q_N made CLK to Q rise 4.5% faster |
 | O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
 | O3 | not recorded | work tree, build not kept | the decks of T3 with the plain root, delays of sg13g2_slgcp_1 3 to 8 ps late, latch arcs at 0.38 to 0.86 and sg13g2_dfrbp_2 at 0.99 of the bound |
@@ -52,12 +54,10 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | W2 | ab6ff23 | 4 cores (`taskset -c 2-5`), as W0 otherwise | the runs of W0 after the comment pass and the drive and kit splits, 0 decks simulated, byte-identical to W0 |
 | O12 | 82d51cf and work tree, not committed | 8 jobs on 8 cores, work tree with the cache of a tt run of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 | the wire screen: ten line decks behind sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at tt (200 sections, one at 400), the eight stage current sweeps, and offline predictions in scripts that were not kept. The stage as fitted came out 12.1 to 16.6% late on 3,000 um of Metal1 behind sg13g2_dfrbp_2, the effective-capacitance trials missed by 10 to 57%, and the measured driver law stayed within 0.52 of the bound on every line |
 | O13 | 72b3b8e | 6 jobs on 8 cores, scratch work tree with `tests/faults/lumped_c.patch` applied, the cache of the work tree copied in | the CI wire check with long lines sent to lumped C, missed on 12 of 28 checked arc edges at 2.50 to 5.95 times the bound, all on the three long sg13g2_dfrbp_2 lines |
-| R8 | 6883dd6 | 6 cores (`taskset -c 2-7`) beside T11, clean clone, empty HOME and cache | `make release` with the wire check of 28 nets, 4,548 cell decks and 40 wire decks simulated, 33 min 9 s wall and 105 min 28 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, faults 5 of 5), kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, every checked wire arc edge within 0.40 of the bound |
-| T11 | 32a66c3 | 2 cores (`taskset -c 0,1`) beside R8, clean clone, empty HOME and cache | `.ci/run` with the wire check of seven nets, 31 min 47 s wall and 45 min 48 s CPU, faults check 441 s for five faults, SIGNOFF PASS |
 | L1 | b149765 | `-j 2` on 8 cores shared with ngspice runs, release build of the work tree | `wires/rule.csv` and `doc/wires_rule.png` for thresholds 50,20,80, 725 corners and 672 centres in 31.7 s wall and 63 s CPU, worst centre error of a named model 0.80% |
-| L4 | work tree after 43e57f2 | `-j 6` on 8 cores, release build | `wires/rule.csv` regenerated after its first line's wording changed, 1,397 points in 12.2 s wall and 71 s CPU, the table and `doc/wires_rule.png` unchanged but for that line |
 | L2 | b149765 | as L1 | `--thresholds 50,10,90` into a scratch folder, not committed, 80 s CPU, pi6 the largest model named |
 | L3 | b149765 | as L1 | `--thresholds 50,2,98` into a scratch folder, not committed, 59.6 s wall, pi6 the largest model named, worst centre error 0.82% |
+| L4 | work tree after 43e57f2 | `-j 6` on 8 cores, release build | `wires/rule.csv` regenerated after its first line's wording changed, 1,397 points in 12.2 s wall and 71 s CPU, the table and `doc/wires_rule.png` unchanged but for that line |
 
 ## CI time
 
