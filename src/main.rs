@@ -425,7 +425,7 @@ fn main() -> Result<()> {
 }
 
 fn wires_check(args: WiresCheckArgs) -> Result<()> {
-    let scope = wire::check::Scope::parse(&args.scope)?;
+    let scope = wire::result::Scope::parse(&args.scope)?;
     let nets = wire::nets::Nets::load(&args.nets)?;
     let common = Common {
         cells: nets.cells(),

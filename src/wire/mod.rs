@@ -5,5 +5,6 @@ pub mod law;
 pub mod nets;
 pub mod predict;
 pub mod report;
+pub mod result;
 pub mod rule;
 pub mod runs;

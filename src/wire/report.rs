@@ -1,5 +1,5 @@
-use super::check::{EdgeCheck, WireSummary};
 use super::predict::Far;
+use super::result::{EdgeCheck, Scope, WireSummary};
 use super::rule::{self, Rule};
 use crate::prove::ratio;
 use anyhow::{Context, Result};
@@ -57,8 +57,8 @@ pub fn text(summary: &WireSummary) -> String {
         out,
         "Scope {}: {} arc edges on {} nets, {} of them gated. Clock slew {} ps and far load {:.1} fF unless a net's name gives its own, reference lines of {} pi sections. This run simulated {} decks, took {} from the cache, had {} fail and refused the values of {}.\n",
         match summary.scope {
-            super::check::Scope::Ci => "ci",
-            super::check::Scope::Release => "release",
+            Scope::Ci => "ci",
+            Scope::Release => "release",
         },
         summary.edges.len(),
         nets(summary),
@@ -405,9 +405,9 @@ fn failed_section(out: &mut String, summary: &WireSummary) {
 mod tests {
     use super::*;
     use crate::result::RunStats;
-    use crate::wire::check::tests::{edge, reference};
-    use crate::wire::check::{verdict, Scope};
     use crate::wire::nets::Set;
+    use crate::wire::result::tests::{edge, reference};
+    use crate::wire::result::verdict;
 
     fn summary(edges: Vec<EdgeCheck>) -> WireSummary {
         WireSummary {
