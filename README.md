@@ -172,4 +172,4 @@ Liberty is read and written by a small reader and writer of our own in `src/libe
 
 ## CI time
 
-`.ci/run` took 17 min 49 s on two cores in run T10, with the clock gate at tt added to the sample, within the 60 minutes that CI must keep and the 45 that its budget aims at. A clean `make release` of the seven cells took 14 min 54 s on all eight cores in run R7. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.
+`.ci/run` took 19 min 43 s on two cores in run T12, with the wire check of nine nets and the lumped-C fault added, within the 60 minutes that CI must keep and the 45 that its budget aims at. Run T11 of the first wire commit took 31 min 47 s, with a cold release on the other six cores for its whole length, and that difference was not split out. A clean `make release` of the seven cells took 14 min 54 s on all eight cores in run R7. Every run that our documents quote is listed with its commit and machine in `doc/runs.md`.

@@ -27,6 +27,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | T9 | 8d73973 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the 607 decks of T4 after issue 16 split the flow and moved pin capacitance to the pin's own ramp, 13 min 35 s wall and 25 min 26 s CPU, faults check 198 s, SIGNOFF PASS |
 | T10 | ecd4aa8 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the sample of issue 18, 609 decks of sg13g2_dfrbp_1 at tt, ss and ff and 165 of sg13g2_slgcp_1 at tt (one more from the cache), 17 min 49 s wall and 33 min 18 s CPU, faults check 296 s for four faults, SIGNOFF PASS |
 | T11 | 32a66c3 | 2 cores (`taskset -c 0,1`) beside R8, clean clone, empty HOME and cache | `.ci/run` with the wire check of seven nets, 31 min 47 s wall and 45 min 48 s CPU, faults check 441 s for five faults, SIGNOFF PASS |
+| T12 | 9d2eba0 | 2 cores (`taskset -c 0,1`) beside R9 for its first 8 minutes, clean clone, empty HOME and cache | `.ci/run` after the review of the wire method, 609 cell decks of sg13g2_dfrbp_1 and 165 of sg13g2_slgcp_1, the wire check of nine nets (36 arc edges, worst 0.40 of the bound), 19 min 43 s wall and 36 min 21 s CPU, faults check 363 s for five faults, SIGNOFF PASS |
 | R1 | 37ffe21 | 8 cores, work tree with earlier runs in the cache | `make full`, 1,928 decks simulated and 1,878 from the cache, libraries byte-identical to those of R2 with the same worst errors, the anchors and points that O6 refit |
 | R2 | f71aba3 | 8 cores, clean clone, empty HOME and cache | `make release`, 3,800 decks, 23 min 52 s wall and 118 min 0 s CPU, SIGNOFF OPEN on the clock gate's three rows, the results of the stage method note, kit medians 1.80%, 1.67% and 2.09%, the paths comparison |
 | R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
@@ -35,6 +36,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | R6 | 9167e3d | 8 cores, clean clone, empty HOME, R5's cache copied in | `make release` after issue 16 moved input pin capacitance to the pin's own ramp, 120 pin capacitance decks simulated (40 per corner) and every other deck from the cache, 4 min 5 s wall and 15 min 36 s CPU, SIGNOFF OPEN on the clock gate's three rows, arcs 256 of 256, faults 2 of 2, kit medians 1.80%, 1.67% and 2.09%, drive factor 0.9995, the pin capacitance tables of the report |
 | R7 | 8b30fd6 | 8 cores, clean clone, empty HOME and cache | `make release` of the seven cells with the nine anchors, the slew-dominated rule and the switching-node Cp check, 4,548 decks simulated (median 0.54 CPU s, 3,647 s of ngspice in all), 14 min 54 s wall and 81 min 48 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, capacitance 63 of 63, faults 4 of 4, lock 2 of 2), every arc edge within its proof at every corner, kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, the whole register design mapped and timed at tt, ss and ff |
 | R8 | 6883dd6 | 6 cores (`taskset -c 2-7`) beside T11, clean clone, empty HOME and cache | `make release` with the wire check of 28 nets, 4,548 cell decks and 40 wire decks simulated, 33 min 9 s wall and 105 min 28 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, faults 5 of 5), kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, every checked wire arc edge within 0.40 of the bound |
+| R9 | 9d2eba0 | 6 cores (`taskset -c 2-7`) beside T12, clean clone, empty HOME, R8's cache copied in | `make release` after the review of the wire method, no cell deck simulated (4,554 from the cache), 18 wire decks simulated and 50 from the cache for 38 nets, 8 min 9 s wall and 25 min 33 s CPU, SIGNOFF PASS on the release variant (faults 5 of 5 in 290 s), kit medians 1.95%, 1.92% and 2.22%, all 116 checked wire arc edges within the bound, the worst at 0.40 |
 | O1 | not recorded | not recorded, deck not kept | one ngspice run of the flop stimulus at 18.6 ps and 1 fF, in which 0.3 pF on Q_N made CLK to Q rise 4.5% faster |
 | O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
 | O3 | not recorded | work tree, build not kept | the decks of T3 with the plain root, delays of sg13g2_slgcp_1 3 to 8 ps late, latch arcs at 0.38 to 0.86 and sg13g2_dfrbp_2 at 0.99 of the bound |

@@ -35,7 +35,7 @@ OpenROAD's `setRC.tcl` for this kit can be set beside ours for Metal2 capacitanc
 
 A stage fitted on lumped loads and driven in time into the line lands late on long lines. In the screen (run O12) sg13g2_dfrbp_2 on 3,000 um of Metal1 came out 12.1 to 16.6% late at the far end and 17 to 21% late at the near end, more than three times the bound. The real output stage is close to a current source for most of its swing, so on a resistive line, whose near end rises early, it keeps delivering current where the resistor R0 would not.
 
-We tried the effective-capacitance step first, on the same lines (run O12). A Ceff matched by charge at the stage's 50% point with the stage's own waveform put the near end 10 to 16% early, and the transitions 47 to 49% short with the far end driven by that waveform. A ramp matched the same way behind a Thevenin resistor of R0 cannot give the stage's edge, because the fitted k_tr of 0.67 to 0.72 makes the lumped edge straighter than any ramp behind R0 * C, and its far-end transitions came out 43 to 57% long. A constant current up to a knee set from k_tr brought the delays within 2.8% but left the fall transitions 7.5 to 11.9% long, and a square-law triode in its place still missed by 1.35 times the bound.
+We tried the effective-capacitance step first, on the same lines (run O12). A Ceff matched by charge at the stage's 50% point with the stage's own waveform put the near end 10 to 16% early, and the transitions 47 to 49% short with the far end driven by that waveform. A ramp matched the same way behind a Thevenin resistor of R0 cannot give the stage's edge, because the fitted k_tr of 0.67 to 0.72 makes the lumped edge straighter than any ramp behind R0 * C, and its far-end transitions came out 43 to 57% long. A constant current up to a knee set from k_tr brought the delays within 2.8% but left the fall transitions 7.5 to 11.9% long, and a square-law triode in its place still missed by 1.37 times the bound.
 
 The step that we kept measures the law instead of fitting it. `decks/stage_iv.sp` cuts the output stage's gate loose (`kit::output_stage`), holds it fully on for the edge and sweeps the output with a DC source, once per cell, output and edge. Its current at 24 points of the swing, over the current at the start, is the driver law f(v). The switched stage then pulls its output with g(t) * f(v) in place of g(t) * (1 − v), scaled so that the integral of dv/f up to the edge's delay share p equals ln(1/(1 − p)), ln 2 at the kit's 50%. The lumped crossing at the delay threshold is then exactly that of the fitted stage at any load and slew, so the law adds no parameter and moves no lumped table. The far-end edge from the integration is scaled by the stage's lumped edge over the law's lumped edge at Cw + Cl before the stage's own k_tr and floor apply, so that a line of no resistance gives the stage's transition. At the largest loads that scale lies within 1.5% of one (run O12), so the measured law alone accounts for the k_tr that the lumped fit found.
 
@@ -52,7 +52,7 @@ Both cells and both outputs give the same shape at tt, with different R0 (run R9
 
 ![Ladder rule](wires_rule.png)
 
-The table is `wires/rule.csv`, generated and committed with its generator named on its first line, with the thresholds on its second. The reader refuses a garbled or hand-edited file with its line, and thresholds other than the library's. A point on a grid line takes the stricter cell. RT above 1e4 takes the top row, since every model's error falls with RT there (the lumped error halves every quarter decade and every pi ladder is below 1e-5 at RT 1e4). RT below 0.01 and CT outside the grid are refused. Tests take a point just inside and just past every boundary of the committed table.
+The table is `wires/rule.csv`, generated and committed with its generator named on its first line, with the thresholds on its second. The reader refuses a garbled file with its line, and thresholds other than the library's. A point on a grid line takes the stricter cell. RT above 1e4 takes the top row, since every model's error falls with RT there (the lumped error halves every quarter decade and every pi ladder is below 1e-5 at RT 1e4). RT below 0.01 and CT outside the grid are refused. Tests take a point just inside and just past every boundary of the committed table.
 
 The integration is BDF2 with a backward Euler first step, one tridiagonal solve per step for the change of the node voltages, and steps that follow the net's Elmore estimate. Bounded by a step count, it holds a 1,000-section line within 0.1% of the distributed line's series solution, and halving the steps moves a crossing by less than 1e-5.
 
@@ -66,7 +66,7 @@ As a second simulation, the ladder that the rule chooses runs in ngspice behind 
 
 `wires/nets.toml` lists the lines. Each net is one driver, one layer at minimum width and one length, with the same line on Q and Q_N, so one deck checks every arc edge of sg13g2_dfrbp_1 or sg13g2_dfrbp_2 at tt. The clock slew is 96.6 ps, a kit index value that no anchor uses, and Cl is 5 fF, unless an entry gives its own, which the net's name then carries (`/250fF`, `/2507.4ps`). Lines reach each cell's `max_capacitance` (0.3 pF and 0.6 pF), and a longer one is refused. TopMetal1 lines keep RT above 100, the lumped region.
 
-The `rule` lengths are every length that was looked at while the method above was chosen, in the screen and in the trials of the driver step. The gate judges only the `checked` lengths, and the reader refuses a length that stands in both lists of an entry. The driver law has no fitted parameter, so nothing was tuned to the rule lengths, but some checked lengths lie close to them (2,950 um beside 2,900 um on Metal2, 3,250 um beside 3,100 um on Metal1) and test little that the rule set did not. The entries at 250 fF, where CT reaches 13.9, and at the slowest kit slew were added after the method was fixed and had not been looked at. Among the checked lines are the long sg13g2_dfrbp_2 lines on Metal1 and Metal2 where lumped C misses by several times the bound.
+The `rule` lengths are every length that was looked at while the method above was chosen, in the screen and in the trials of the driver step. The gate judges only the `checked` lengths, and the reader refuses a length that stands in both lists of an entry. The driver law has no fitted parameter, so nothing was tuned to the rule lengths, but some checked lengths lie close to them (2,950 um beside 2,900 um on Metal2, 3,250 um beside 3,100 um on Metal1) and test little that the rule set did not. The entries at 250 fF, where CT reaches 13.9, and at the slowest kit slew were added after the method was fixed. The 250 fF lengths are those that the review of the wire method ran, and no figure of the method moved after that review. Among the checked lines are the long sg13g2_dfrbp_2 lines on Metal1 and Metal2 where lumped C misses by several times the bound.
 
 | Driver | Layer | Slew, far load | Rule lengths (um) | Checked lengths (um) | In CI |
 | --- | --- | --- | --- | --- | --- |
