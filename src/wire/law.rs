@@ -128,9 +128,8 @@ mod tests {
         }
     }
 
-    #[test]
-    fn constant_current_to_the_middle() {
-        // flat to half the swing, then straight to zero
+    // flat to half the swing, then straight to zero
+    fn flat_to_middle() -> Law {
         let currents: Vec<f64> = (0..24)
             .map(|k| {
                 if k <= 12 {
@@ -140,7 +139,12 @@ mod tests {
                 }
             })
             .collect();
-        let law = Law::from_currents(&currents).unwrap();
+        Law::from_currents(&currents).unwrap()
+    }
+
+    #[test]
+    fn constant_current_to_the_middle() {
+        let law = flat_to_middle();
         assert!(close(law.scale, 0.5 / std::f64::consts::LN_2, 1e-12));
         assert!(close(
             law.level(0.5).unwrap(),
@@ -185,16 +189,7 @@ mod tests {
 
     #[test]
     fn normalised_at_another_delay_share() {
-        let currents: Vec<f64> = (0..24)
-            .map(|k| {
-                if k <= 12 {
-                    2.0
-                } else {
-                    2.0 * (24 - k) as f64 / 12.0
-                }
-            })
-            .collect();
-        let law = Law::from_currents(&currents).unwrap();
+        let law = flat_to_middle();
         for share in [0.4, 0.5, 0.6] {
             let scaled = law.normalised(share).unwrap();
             let resistor = (1.0 / (1.0 - share)).ln();
