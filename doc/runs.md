@@ -28,6 +28,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | T10 | ecd4aa8 | 2 cores (`taskset -c 0,1`), clean clone, empty HOME and cache | the sample of issue 18, 609 decks of sg13g2_dfrbp_1 at tt, ss and ff and 165 of sg13g2_slgcp_1 at tt (one more from the cache), 17 min 49 s wall and 33 min 18 s CPU, faults check 296 s for four faults, SIGNOFF PASS |
 | T11 | 32a66c3 | 2 cores (`taskset -c 0,1`) beside R8, clean clone, empty HOME and cache | `.ci/run` with the wire check of seven nets, 31 min 47 s wall and 45 min 48 s CPU, faults check 441 s for five faults, SIGNOFF PASS |
 | T12 | 9d2eba0 | 2 cores (`taskset -c 0,1`) beside R9 for its first 8 minutes, clean clone, empty HOME and cache | `.ci/run` after the review of the wire method, 609 cell decks of sg13g2_dfrbp_1 and 165 of sg13g2_slgcp_1, the wire check of nine nets (36 arc edges, worst 0.40 of the bound), 19 min 43 s wall and 36 min 21 s CPU, faults check 363 s for five faults, SIGNOFF PASS |
+| G12 | cc50f9b | 8 cores, clean clone, empty HOME and cache | `.ci/run` on the final main of issue 9, 9 min 32 s wall and 43 min 32 s CPU, faults check 252 s for five faults, wire gate 36 arc edges within 0.40 of the bound, SIGNOFF PASS |
 | R1 | 37ffe21 | 8 cores, work tree with earlier runs in the cache | `make full`, 1,928 decks simulated and 1,878 from the cache, libraries byte-identical to those of R2 with the same worst errors, the anchors and points that O6 refit |
 | R2 | f71aba3 | 8 cores, clean clone, empty HOME and cache | `make release`, 3,800 decks, 23 min 52 s wall and 118 min 0 s CPU, SIGNOFF OPEN on the clock gate's three rows, the results of the stage method note, kit medians 1.80%, 1.67% and 2.09%, the paths comparison |
 | R3 | c789f28 | 6 cores (`taskset -c 2-7`), clean clone, empty HOME and cache | the 3,800 decks of R2 in 11 min 55 s wall and 54 min 50 s CPU, the pending list matched at every corner, the kit medians of R2 and drive factor 0.9995 |
