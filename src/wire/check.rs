@@ -4,14 +4,13 @@ use super::nets::{Net, Nets, Set};
 use super::predict::{self, Far, Wire};
 use super::report;
 use super::result::{verdict, Convergence, DriverLaw, EdgeCheck, LayerUnits, Scope, WireSummary};
-use super::rule::{Rule, Shares};
+use super::rule::{Model, Rule, Shares};
 use super::runs::{self, DeckRequest, Driver, EndKey, Ends, Kind, Planned};
 use crate::cell::CellTable;
 use crate::flow::{self, Options, Session};
 use crate::kit::Kit;
 use crate::liberty;
 use crate::prove::ratio;
-use crate::result::Edge;
 use anyhow::{anyhow, Result};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
@@ -42,7 +41,7 @@ impl Planning<'_> {
     }
 
     // rule's choice per arc edge, or the reason there is none
-    fn models(&self, net: &Net, wire: &Wire) -> Result<Vec<(String, Edge, Result<usize>)>> {
+    fn models(&self, net: &Net, wire: &Wire) -> Result<Vec<Result<Model>>> {
         let mut models = Vec::new();
         for (_, edge) in self.driver(&net.cell)?.edges() {
             let choice = match &edge.stage {
@@ -51,11 +50,10 @@ impl Planning<'_> {
                     let (rt, ct) = wire.ratios(stage.r0);
                     self.rule
                         .choose(rt, ct)
-                        .map(|model| model.sections())
                         .map_err(|error| anyhow!("ladder rule: {error:#}"))
                 }
             };
-            models.push((edge.output.clone(), edge.edge, choice));
+            models.push(choice);
         }
         Ok(models)
     }
@@ -155,7 +153,7 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
         if net.playback {
             let mut sections: Vec<usize> = models
                 .iter()
-                .filter_map(|(_, _, choice)| choice.as_ref().ok().copied())
+                .filter_map(|choice| choice.as_ref().ok().map(Model::sections))
                 .collect();
             sections.sort_unstable();
             sections.dedup();
@@ -197,7 +195,7 @@ pub fn run(request: &Request, inputs: Inputs) -> Result<WireSummary> {
     let mut edges = Vec::new();
     for (index, (net, wire)) in nets.iter().zip(&wires).enumerate() {
         let driver = planning.driver(&net.cell)?;
-        for ((family, edge), (_, _, choice)) in driver.edges().zip(&choices[index]) {
+        for ((family, edge), choice) in driver.edges().zip(&choices[index]) {
             let law = laws
                 .get(&(net.cell.clone(), edge.output.clone(), edge.edge))
                 .ok_or_else(|| {
@@ -292,7 +290,7 @@ fn edge_check(
     net: &Net,
     wire: &Wire,
     edge: &crate::result::EdgeResult,
-    choice: &Result<usize>,
+    choice: &Result<Model>,
     law: &Law,
     found: &Found,
 ) -> Result<EdgeCheck> {
@@ -311,11 +309,12 @@ fn edge_check(
     let mut failure = None;
     let (mut fitted, mut ladder, mut playback) = (None, None, None);
     match choice {
-        Ok(sections) => {
+        Ok(model) => {
+            let sections = model.sections();
             let resistor = Law::resistor(law.shape.len());
             match (
-                predict::ladder(stage, slew, wire, *sections, &resistor),
-                predict::ladder(stage, slew, wire, *sections, law),
+                predict::ladder(stage, slew, wire, sections, &resistor),
+                predict::ladder(stage, slew, wire, sections, law),
             ) {
                 (Ok(a), Ok(b)) => {
                     fitted = Some(a);
@@ -323,7 +322,7 @@ fn edge_check(
                 }
                 (Err(error), _) | (_, Err(error)) => failure = Some(format!("{error:#}")),
             }
-            playback = end(Kind::Playback(*sections));
+            playback = end(Kind::Playback(sections));
         }
         Err(error) => failure = Some(format!("{error:#}")),
     }
@@ -343,8 +342,8 @@ fn edge_check(
         wire: *wire,
         rt,
         ct,
-        model: choice.as_ref().ok().map(|&n| model_name(n)),
-        sections: choice.as_ref().ok().copied(),
+        model: choice.as_ref().ok().map(Model::to_string),
+        sections: choice.as_ref().ok().map(Model::sections),
         reference,
         near: found.near(&key),
         lumped: predict::lumped(stage, slew, wire),
@@ -354,13 +353,6 @@ fn edge_check(
         playback,
         failure,
     })
-}
-
-pub fn model_name(sections: usize) -> String {
-    match sections {
-        0 => "lumped".into(),
-        n => format!("pi{n}"),
-    }
 }
 
 // The longest checked line, by its own time constant
@@ -423,6 +415,7 @@ fn convergence(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::result::Edge;
     use crate::wire::result::tests::{DELAY, TRANSITION};
     // LONGEST LINE
 
