@@ -1569,78 +1569,88 @@ XP14 Q_N net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n\
 XN14 Q_N net5 VSS VSS sg13_lv_nmos w=740n l=130n\n\
 XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
 
-    #[test]
-    fn stage_gates_ramp_against_their_outputs() {
+    // sg13g2_dfrbp_1 with its output stages at tt
+    fn with_staged_dfrbp(check: impl FnOnce(&CellDef, &Setting)) {
         let cells = table();
         let cell = cells.get("sg13g2_dfrbp_1").unwrap();
         let netlist = crate::kit::extract_subckt(STAGED_DFRBP, &cell.name).unwrap();
         let corner = crate::kit::kit_corner("tt").unwrap();
         let thresholds = kit_thresholds();
-        let setting = test_setting(&corner, &netlist, &thresholds);
-        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.output_cap.deck)
-            .unwrap()
-            .text;
-        let (held, held_ramps) = output_cap_deck(&template, cell, &setting, 20e-12).unwrap();
-        let (ramped, ramps) = switching_cap_deck(&template, cell, &setting, 20e-12).unwrap();
-        assert_eq!(held_ramps, ramps);
-        assert!(!held.contains("stage_"), "{held}");
+        check(cell, &test_setting(&corner, &netlist, &thresholds));
+    }
 
-        // stage devices alone take the new ports
-        assert!(
-            ramped
-                .contains(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS stage_q stage_q_n\n"),
-            "{ramped}"
-        );
-        assert!(ramped.contains("XN16 Q stage_q VSS VSS"), "{ramped}");
-        assert!(ramped.contains("XP14 Q_N stage_q_n VDD VDD"), "{ramped}");
-        assert!(ramped.contains("XP15 net1 net5 VDD VDD"), "{ramped}");
-        assert!(
-            ramped.contains("xdut Q Q_N CLK D RESET_B VDD VSS stage_q stage_q_n sg13g2_dfrbp_1"),
-            "{ramped}"
-        );
+    #[test]
+    fn stage_gates_ramp_against_their_outputs() {
+        with_staged_dfrbp(|cell, setting| {
+            let template =
+                Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), &cell.output_cap.deck)
+                    .unwrap()
+                    .text;
+            let (held, held_ramps) = output_cap_deck(&template, cell, &setting, 20e-12).unwrap();
+            let (ramped, ramps) = switching_cap_deck(&template, cell, &setting, 20e-12).unwrap();
+            assert_eq!(held_ramps, ramps);
+            assert!(!held.contains("stage_"), "{held}");
 
-        // mirrored breakpoints, single and double ramps alike
-        for output in ["q", "q_n"] {
-            let force = pwl_points(&ramped, &format!("vforce_{output}"));
-            let gate = pwl_points(&ramped, &format!("vstage_{output}"));
-            assert_eq!(force, pwl_points(&held, &format!("vforce_{output}")));
-            assert_eq!(force.len(), gate.len());
-            assert_eq!(force.len(), 1 + 2 * 8);
-            for ((force_time, force_volts), (gate_time, gate_volts)) in force.iter().zip(&gate) {
-                assert_eq!(force_time, gate_time);
-                assert!(
-                    (force_volts + gate_volts - 1.2).abs() < 1e-12,
-                    "{force:?} {gate:?}"
-                );
+            // stage devices alone take the new ports
+            assert!(
+                ramped.contains(
+                    ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS stage_q stage_q_n\n"
+                ),
+                "{ramped}"
+            );
+            assert!(ramped.contains("XN16 Q stage_q VSS VSS"), "{ramped}");
+            assert!(ramped.contains("XP14 Q_N stage_q_n VDD VDD"), "{ramped}");
+            assert!(ramped.contains("XP15 net1 net5 VDD VDD"), "{ramped}");
+            assert!(
+                ramped
+                    .contains("xdut Q Q_N CLK D RESET_B VDD VSS stage_q stage_q_n sg13g2_dfrbp_1"),
+                "{ramped}"
+            );
+
+            // mirrored breakpoints, single and double ramps alike
+            for output in ["q", "q_n"] {
+                let force = pwl_points(&ramped, &format!("vforce_{output}"));
+                let gate = pwl_points(&ramped, &format!("vstage_{output}"));
+                assert_eq!(force, pwl_points(&held, &format!("vforce_{output}")));
+                assert_eq!(force.len(), gate.len());
+                assert_eq!(force.len(), 1 + 2 * 8);
+                for ((force_time, force_volts), (gate_time, gate_volts)) in force.iter().zip(&gate)
+                {
+                    assert_eq!(force_time, gate_time);
+                    assert!(
+                        (force_volts + gate_volts - 1.2).abs() < 1e-12,
+                        "{force:?} {gate:?}"
+                    );
+                }
             }
-        }
-        let mine: Vec<&ForceRamp> = ramps.iter().filter(|r| r.output == "Q").collect();
-        let gate = pwl_points(&ramped, "vstage_q");
-        for (index, ramp) in mine.iter().enumerate() {
-            let (start, end) = (&gate[1 + 2 * index], &gate[2 + 2 * index]);
-            assert_eq!(start.0, seconds(ramp.start));
-            assert_eq!(end.0, seconds(ramp.start + ramp.length));
-            assert_eq!(start.1 > end.1, ramp.up, "{ramp:?}");
-        }
-        assert!(mine.iter().any(|r| r.double) && mine.iter().any(|r| !r.double));
+            let mine: Vec<&ForceRamp> = ramps.iter().filter(|r| r.output == "Q").collect();
+            let gate = pwl_points(&ramped, "vstage_q");
+            for (index, ramp) in mine.iter().enumerate() {
+                let (start, end) = (&gate[1 + 2 * index], &gate[2 + 2 * index]);
+                assert_eq!(start.0, seconds(ramp.start));
+                assert_eq!(end.0, seconds(ramp.start + ramp.length));
+                assert_eq!(start.1 > end.1, ramp.up, "{ramp:?}");
+            }
+            assert!(mine.iter().any(|r| r.double) && mine.iter().any(|r| !r.double));
 
-        // a cell without a stage is refused
-        let bare = crate::kit::extract_subckt(
-            ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
-            &cell.name,
-        )
-        .unwrap();
-        let setting = Setting {
-            netlist: &bare,
-            ..setting
-        };
-        let error = switching_cap_deck(&template, cell, &setting, 20e-12)
-            .unwrap_err()
-            .to_string();
-        assert!(
-            error.contains("sg13g2_dfrbp_1: output Q has no output stage"),
-            "{error}"
-        );
+            // a cell without a stage is refused
+            let bare = crate::kit::extract_subckt(
+                ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
+                &cell.name,
+            )
+            .unwrap();
+            let setting = Setting {
+                netlist: &bare,
+                ..*setting
+            };
+            let error = switching_cap_deck(&template, cell, &setting, 20e-12)
+                .unwrap_err()
+                .to_string();
+            assert!(
+                error.contains("sg13g2_dfrbp_1: output Q has no output stage"),
+                "{error}"
+            );
+        });
     }
 
     // Inverted, negative-unate and latch outputs
@@ -1913,57 +1923,55 @@ XP15 net1 net5 VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n";
 
     #[test]
     fn stage_current_deck_holds_the_gate_for_the_edge() {
-        let cells = table();
-        let cell = cells.get("sg13g2_dfrbp_1").unwrap();
-        let netlist = crate::kit::extract_subckt(STAGED_DFRBP, &cell.name).unwrap();
-        let corner = crate::kit::kit_corner("tt").unwrap();
-        let thresholds = kit_thresholds();
-        let setting = test_setting(&corner, &netlist, &thresholds);
-        let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), STAGE_IV_TEMPLATE)
-            .unwrap()
-            .text;
-        let deck = |rises: bool| stage_iv_deck(&template, cell, &setting, "Q", rises).unwrap();
+        with_staged_dfrbp(|cell, setting| {
+            let template = Template::load(Path::new(env!("CARGO_MANIFEST_DIR")), STAGE_IV_TEMPLATE)
+                .unwrap()
+                .text;
+            let deck = |rises: bool| stage_iv_deck(&template, cell, &setting, "Q", rises).unwrap();
 
-        let rising = deck(true);
-        assert!(rising.contains("vstage stage_q 0 0\n"), "{rising}");
-        assert!(
-            rising.contains("meas dc i_stage_0 find i(vforce) at=0.000000\n"),
-            "{rising}"
-        );
-        let falling = deck(false);
-        assert!(falling.contains("vstage stage_q 0 1.2\n"), "{falling}");
-        assert!(
-            falling.contains("meas dc i_stage_0 find i(vforce) at=1.200000\n"),
-            "{falling}"
-        );
+            let rising = deck(true);
+            assert!(rising.contains("vstage stage_q 0 0\n"), "{rising}");
+            assert!(
+                rising.contains("meas dc i_stage_0 find i(vforce) at=0.000000\n"),
+                "{rising}"
+            );
+            let falling = deck(false);
+            assert!(falling.contains("vstage stage_q 0 1.2\n"), "{falling}");
+            assert!(
+                falling.contains("meas dc i_stage_0 find i(vforce) at=1.200000\n"),
+                "{falling}"
+            );
 
-        for deck in [&rising, &falling] {
-            assert!(deck.contains("vforce Q 0 0\n"), "{deck}");
-            for held in ["vin_clk CLK 0 0", "vin_d D 0 0", "vin_reset_b RESET_B 0 0"] {
-                assert!(deck.contains(held), "{held} in {deck}");
+            for deck in [&rising, &falling] {
+                assert!(deck.contains("vforce Q 0 0\n"), "{deck}");
+                for held in ["vin_clk CLK 0 0", "vin_d D 0 0", "vin_reset_b RESET_B 0 0"] {
+                    assert!(deck.contains(held), "{held} in {deck}");
+                }
+                assert!(
+                    deck.contains(
+                        "xdut Q open_dut_q_n CLK D RESET_B VDD VSS stage_q sg13g2_dfrbp_1"
+                    ),
+                    "{deck}"
+                );
+                assert!(deck.contains("XN16 Q stage_q VSS VSS"), "{deck}");
+                assert!(
+                    deck.contains("dc vforce -0.012500 1.212500 0.012500"),
+                    "{deck}"
+                );
             }
-            assert!(
-                deck.contains("xdut Q open_dut_q_n CLK D RESET_B VDD VSS stage_q sg13g2_dfrbp_1"),
-                "{deck}"
-            );
-            assert!(deck.contains("XN16 Q stage_q VSS VSS"), "{deck}");
-            assert!(
-                deck.contains("dc vforce -0.012500 1.212500 0.012500"),
-                "{deck}"
-            );
-        }
 
-        // no stage to cut
-        assert!(stage_iv_deck(&template, cell, &setting, "CLK", true).is_err());
-        let bare = crate::kit::extract_subckt(
-            ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
-            &cell.name,
-        )
-        .unwrap();
-        let setting = Setting {
-            netlist: &bare,
-            ..setting
-        };
-        assert!(stage_iv_deck(&template, cell, &setting, "Q", true).is_err());
+            // no stage to cut
+            assert!(stage_iv_deck(&template, cell, &setting, "CLK", true).is_err());
+            let bare = crate::kit::extract_subckt(
+                ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n",
+                &cell.name,
+            )
+            .unwrap();
+            let setting = Setting {
+                netlist: &bare,
+                ..*setting
+            };
+            assert!(stage_iv_deck(&template, cell, &setting, "Q", true).is_err());
+        });
     }
 }

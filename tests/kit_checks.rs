@@ -4,8 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use busarc::cell::CellTable;
-use busarc::deck::{stage_iv_deck, timing_deck, Setting, Template, STAGE_IV_TEMPLATE};
-use busarc::kit::{kit_corner, Kit, KIT_NAME};
+use busarc::deck::{stage_iv_deck, timing_deck, Setting, Template, Thresholds, STAGE_IV_TEMPLATE};
+use busarc::kit::{kit_corner, Corner, Kit, Netlist, KIT_NAME};
 use busarc::liberty::{read_kit, KitLibrary};
 
 const TYPICAL_LIBERTY: &str = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
@@ -45,6 +45,20 @@ fn busarc(args: &[&str], pdk_root: &Path, bin: &Path) -> Output {
         .env_remove("RUST_BACKTRACE")
         .output()
         .unwrap()
+}
+
+fn setting<'a>(
+    corner: &'a Corner,
+    netlist: &'a Netlist,
+    thresholds: &'a Thresholds,
+) -> Setting<'a> {
+    Setting {
+        corner,
+        netlist,
+        models: "models",
+        ngspice: "ngspice-45",
+        thresholds,
+    }
 }
 
 fn earlier_outputs(build: &Path) -> [PathBuf; 2] {
@@ -260,13 +274,7 @@ fn kit_in_equal_units_renders_the_same_decks() {
         let header = library.header().unwrap().at_corner(&corner);
         let thresholds = busarc::flow::thresholds(&header).unwrap();
         let netlist = kit.subckt("sg13g2_dfrbp_1").unwrap();
-        let setting = Setting {
-            corner: &corner,
-            netlist: &netlist,
-            models: "models",
-            ngspice: "ngspice-45",
-            thresholds: &thresholds,
-        };
+        let setting = setting(&corner, &netlist, &thresholds);
         let table = CellTable::load(&root.join("cells/sg13g2.toml")).unwrap();
         let cell = table.get("sg13g2_dfrbp_1").unwrap();
         let kit_cell = library.cell(&cell.name).unwrap();
@@ -335,13 +343,7 @@ fn stage_current_decks_of_every_cell_name_each_element_once() {
     let mut decks = 0;
     for cell in &table.cell {
         let netlist = kit.subckt(&cell.name).unwrap();
-        let setting = Setting {
-            corner: &corner,
-            netlist: &netlist,
-            models: "models",
-            ngspice: "ngspice-45",
-            thresholds: &thresholds,
-        };
+        let setting = setting(&corner, &netlist, &thresholds);
         for output in cell.outputs() {
             for rises in [true, false] {
                 let deck = stage_iv_deck(&template.text, cell, &setting, &output.name, rises)
