@@ -51,7 +51,7 @@ The ninth anchor, the rule, its threshold of 2, the seventeen-anchor set and the
 
 ## Decks
 
-A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, because the other output's load moves the measured delay. In run O1 (the flop stimulus at 18.6 ps and 1 fF), loading Q_N with 0.3 pF made CLK to Q rise 4.5% faster.
+A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, because the other output's load moves the measured delay. The tables hold with the other output open.
 
 | Timeline | Families | Stimulus | Measured edges |
 | --- | --- | --- | --- |
