@@ -51,7 +51,7 @@ The ninth anchor, the rule, its threshold of 2, the seventeen-anchor set and the
 
 ## Decks
 
-A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, because the other output's load moves the measured delay. The tables hold with the other output open.
+A deck measures every output arc of the family at one (slew, load) point. It holds one instance of the cell per measured output, each with the table's load on its own output and the sibling output open, as a Liberty table assumes, because the other output's load moves the measured delay.
 
 | Timeline | Families | Stimulus | Measured edges |
 | --- | --- | --- | --- |
@@ -65,7 +65,7 @@ Each stimulus waits until the previous output has settled to within 1% of its ra
 
 Where an arc allows several side states, each runs once at the middle anchor and the arc keeps the state whose rise and fall delays add up to the most, so both of its tables come from one state. States within 0.05 ps of the one kept so far count as a tie, which keeps the first in the cell table's order. The report lists the delay of every state and how far the kept state falls short of each edge's own slowest.
 
-The transient step is capped at 20 ps with `trtol=0.1` and `reltol=1e-4`. In run O2 (the same stimulus and point), ngspice's defaults with a 20 ps cap read the Q rise transition as 29 ps against 19.2 ps with a 0.2 ps step, and these settings read 19.4 ps.
+The transient step is capped at 20 ps with `trtol=0.1` and `reltol=1e-4`. In run O2 (the flop stimulus at 18.6 ps and 1 fF), ngspice's defaults with a 20 ps cap read the Q rise transition as 29 ps against 19.2 ps with a 0.2 ps step, and these settings read 19.4 ps.
 
 Input pin capacitance is the charge drawn from the pin's source during the pin's own ramp (0 to 100% in 100 ps), divided by the supply. The rising and the falling ramp are integrated separately in every side state of the cell table. The window ends with the ramp because the settling after it holds the charge that internal nodes pull through their gate-drain overlap as they switch after the clock edge, and the net that drives the pin never sees that charge during its own transition. We write the figures as follows:
 

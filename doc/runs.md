@@ -38,7 +38,7 @@ Only the runs that a document quotes are listed, so some numbers are missing. Th
 | R7 | 8b30fd6 | 8 cores, clean clone, empty HOME and cache | `make release` of the seven cells with the nine anchors, the slew-dominated rule and the switching-node Cp check, 4,548 decks simulated (median 0.54 CPU s, 3,647 s of ngspice in all), 14 min 54 s wall and 81 min 48 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, capacitance 63 of 63, faults 4 of 4, lock 2 of 2), every arc edge within its proof at every corner, kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, the whole register design mapped and timed at tt, ss and ff |
 | R8 | 6883dd6 | 6 cores (`taskset -c 2-7`) beside T11, clean clone, empty HOME and cache | `make release` with the wire check of 28 nets, 4,548 cell decks and 40 wire decks simulated, 33 min 9 s wall and 105 min 28 s CPU, SIGNOFF PASS on the release variant (arcs 327 of 327, faults 5 of 5), kit medians 1.95%, 1.92% and 2.22%, drive factor 0.9997, every checked wire arc edge within 0.40 of the bound |
 | R9 | 9d2eba0 | 6 cores (`taskset -c 2-7`) beside T12, clean clone, empty HOME, R8's cache copied in | `make release` after the review of the wire method, no cell deck simulated (4,554 from the cache), 18 wire decks simulated and 50 from the cache for 38 nets, 8 min 9 s wall and 25 min 33 s CPU, SIGNOFF PASS on the release variant (faults 5 of 5 in 290 s), kit medians 1.95%, 1.92% and 2.22%, all 116 checked wire arc edges within the bound, the worst at 0.40 |
-| O2 | not recorded | not recorded, decks not kept | ngspice runs of the same stimulus, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
+| O2 | not recorded | not recorded, decks not kept | ngspice runs of the flop stimulus at 18.6 ps and 1 fF, the Q rise transition read as 29 ps, 19.2 ps and 19.4 ps under three step settings |
 | O3 | not recorded | work tree, build not kept | the decks of T3 with the plain root, delays of sg13g2_slgcp_1 3 to 8 ps late, latch arcs at 0.38 to 0.86 and sg13g2_dfrbp_2 at 0.99 of the bound |
 | O4 | not recorded | refits of the cached decks of O3, builds not kept | two other transition floors, the clock gate no nearer than 2.2 times the bound, sg13g2_dfrbp_2 CLK to Q_N at 1.02 under the first |
 | O5 | not recorded | scratch build at tt, binaries not kept | four more floors on the clock gate alone, none within the bound |
